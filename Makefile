@@ -1,0 +1,28 @@
+PYTHON ?= python3
+CONFIG := signoff/heath.toml
+
+.PHONY: all channel generated tables test signoff check lane pulse driver dac
+
+all: generated
+
+channel:
+	$(PYTHON) -m heath.channel
+
+# the committed channel netlist must be what its generator writes now
+generated: channel
+	git diff --exit-code -- channel/
+
+tables:
+	$(PYTHON) -m heath.tables
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+check: all test signoff
+
+lane pulse driver dac:
+	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)

@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+"""Lane bench: codes from short block searches, then PRBS7 through the whole transistor lane."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from heath import lane, measure, spice, zq  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description="the whole transistor lane at the corner in force")
+    parser.add_argument("--rate", type=float, default=8.0, help="Gb/s")
+    parser.add_argument("--bits", type=int, default=128, help="data bits in the burst")
+    args = parser.parse_args()
+
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "dev" / "lane" / corner)
+    try:
+        figures, codes = lane.run(workdir, rate_gbps=args.rate, nbits=args.bits)
+    except (spice.SpiceError, zq.ZQError, measure.MeasureError) as err:
+        print(f"lane bench failed: {err}", file=sys.stderr)
+        return 1
+
+    for name in ("pu", "pd", "trim_p", "trim_n", "threshold_up", "threshold_dn", "delay"):
+        print(f"code_{name} = {getattr(codes, name)}")
+    for name, value in codes.notes.items():
+        print(f"{name} = {value:.4g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

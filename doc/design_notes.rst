@@ -1,0 +1,73 @@
+Design notes
+============
+
+Each note gives a design failure met while building the slice, its cause and its fix, grouped by block. Figures name the run that made them.
+
+Channel
+-------
+
+Coupler impedances
+   The plan gave Z0e = 130 ohm and Z0o = 43.3 ohm for Kb = 0.25. That pair has k = 0.5 and Kb = k/2 only in the weak-coupling limit. The exact backward step on 75 ohm lines is (Z0e - 75)/(Z0e + 75), which is 0.268 for 130 ohm, and a lossless single coupler built that way gave 0.269 in ngspice. The couplers are now 125 ohm and 45 ohm (sqrt(Z0e Z0o) = 75 ohm), which gives 0.251 in the same run (tests/test_channel.py, Kb case).
+
+Ladder run time
+   The first ladder had 2.5 ps cells and a loss section every 10 ps, about 6,200 equations, and took 211 CPU seconds for 25 ns. Neighbouring cells now share a small mutual inductance, so 5 ps cells hold the phase to about 18 GHz, and the loss is lumped in symmetric sections every 100 ps. Both subcircuits take 40.5 CPU seconds for 25 ns at a 1 ps step.
+
+Loss-section reflections
+   Evenly spaced loss sections reflected in step and added up to 2 dB of error near 20 GHz. Each section's loss is now split evenly between its series and shunt branches, and the sections are symmetric.
+
+Far-end crosstalk of the couplers
+   The first inductance and capacitance matrices of the coupler sections did not give every mode the same velocity, and far-end crosstalk was 0.0146 of the aggressor step. The uniform-medium form brought it to about 0.010 lossless. What remains comes from the junctions between coupler and plain line, and in the lossy channel it is 0.6% of the step (2 mV at tap 4).
+
+Sizing tables
+-------------
+
+Numeric transconductance in weak inversion
+   A one-sided derivative of the drain current was noisy below about 1 nA a fin, where ngspice's 1 pA current tolerance dominates. The tables now hold the model's own gm, and the numeric derivative is kept as a check above 0.1% of full current.
+
+Transmitter
+-----------
+
+Clocked-inverter select in mux2
+   Charge sharing in the stacked clocked-inverter select gave 5.3 ps of data-dependent jitter at tt. The select is now a transmission gate fed by equal inverters on both inputs, and the final stage shows 0.86 ps at tt and 0.48 ps at ss (144-bit PRBS7 into a 75 ohm line).
+
+Fully retimed mux2
+   Three latches in every mux2 cost 115 CPU seconds for 19 ns of the transmitter. One latch on d1 with a keeper is enough because each stage's inputs only change while its clock is low, and the cell has 14 devices.
+
+Predriver edge rate
+   A three-stage predriver gave 11 ps pad edges, under the 15 ps limit. One slew-limited stage gives 23 to 24 ps at tt, but the spread from ss to ff was then 2.2 times and didn't fit 15 to 25 ps. A boost branch switched by bit 4 of the other side's code speeds up the edge at ss only, because only the ss calibration sets that bit.
+
+Driver code range
+   A base of 26 unit legs gave a 4.02% step and put the ff calibration at code 1. A base of 27 legs, a larger resistor share and a slightly weaker unit leg give steps of at most 3.87% and codes from 2 (ff) to 23 (ss).
+
+Lossless line in the mux bench
+   A lossless T line load stopped ngspice with "timestep too small". The line now carries rel=10.
+
+Receiver
+--------
+
+Trim compression
+   With 4-fin PMOS steering switches the full trim code gave 11 mV, not 27, because the switches starved the trim current at a source-gate voltage of about 0.35 V. The switches are now 16 fins, and each binary leg is switched at its source.
+
+Trim step at ss
+   The first trim step was 1.4 mV at ss, because the first stage's transconductance was higher than the hand estimate. A 4-fin bias diode (least significant leg at half the reference) and a 108-fin first-stage tail give 1.78 mV at ss.
+
+Reference kick-back
+   The input pair's gate charge moved the threshold reference by about 5 mV during a pulse. A 100 fF capacitor on each reference in slice/rx.sp holds it to 1.7 mV with the real 2.9 kohm DAC output.
+
+Bias and DAC run time
+   The first unary DAC with 32-high stacks had about 1,650 devices in its bench and took 14 s an operating point. The DACs became degenerated 4-stacks in a 2+2 segmented arrangement, with 70 (up) and 58 (dn) devices and 80 in rxbias. A lane still spends a third of its time in these static cells, because every BSIM-CMG instance costs about 31 microseconds a time point whatever it does.
+
+DC code sweeps
+   A DC sweep across codes failed to converge whenever a logic level flipped. The dac bench runs one operating point per code and starts each seed from the nominal solution of the same code.
+
+Error amplifier at ss
+   A PMOS-input error amplifier in rxbias drove a deep weak-inversion mirror into its own source node at ss and left the sense node 40 mV off. It is now an NMOS-input amplifier, with the mirror sized so its gate sits near 0.3 V. Unequal load drain voltages gave a systematic offset of 2 to 4 mV, which degenerated loads brought under 0.2 mV.
+
+Up-DAC step
+   The up step was 1% low because of the output conductance of the fixed top source. The up reference resistor is 1% larger than the down one.
+
+Bias start-up ringing
+   The bias rang with a 20% overshoot at start-up at ff. A 1 pF capacitor from vdd to the mirror gate removes it.
+
+Mismatch seeds under sign-off
+   Every seed of the first dac bench drew the same mismatch under signoff, because the sign-off header carries `.option seed=1` and ngspice keeps the first seed option it reads. The bench drops that line before adding its own.

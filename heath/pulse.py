@@ -1,0 +1,78 @@
+"""Coupled pulses at the far tap: the calibrated driver sends PRBS7 past both aggressors."""
+
+from heath import measure, prbs, spice, zq
+from heath.channel import make_options
+
+UI_S = 125e-12
+START_S = 0.5e-9
+VICTIM_SEED = 0x7F
+AGGRESSOR_SEEDS = (0x15, 0x6A)
+DATA_EDGE_S = 15e-12
+DATA_OHM = 50.0
+AGGRESSOR_EDGE_S = 20e-12
+AGGRESSOR_OHM = 75.0
+STEP_S = 1e-12
+TAIL_S = 0.9e-9
+
+# the tap pulse starts when the edge reaches coupler 4 and lasts twice the coupler's delay,
+# so each edge is looked for from a little before that point
+LEAD_S = 25e-12
+WINDOW_S = 125e-12
+
+
+def source(name, node, bits, edge_s, ohm, vdd_v):
+    text = prbs.pwl(bits, UI_S, START_S, 0.0, vdd_v, edge_s)
+    return f"V{name} {node}_src 0 pwl(\n{text}\n+ )\nR{name} {node}_src {node} {ohm:g}\n"
+
+
+def deck(pu_code, pd_code, vdd_v, nbits):
+    victim = prbs.prbs7(nbits, VICTIM_SEED)
+    stop_s = START_S + nbits * UI_S + TAIL_S
+    lines = [
+        "* coupled pulses at the far tap",
+        spice.corner_header(),
+        spice.cell_netlist(),
+        f".include {spice.ROOT / 'channel' / 'heath_channel.sp'}",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "Vtt vtt 0 {vdd/2}",
+        "",
+        "* victim through the driver",
+        source("data", "data", victim, DATA_EDGE_S, DATA_OHM, vdd_v),
+        zq.driver_line("drv", "data", pu_code, pd_code, "pad"),
+        "Xpad_tx pad vss pad",
+        "",
+        "* aggressors",
+    ]
+    for index, seed in enumerate(AGGRESSOR_SEEDS, start=1):
+        lines.append(source(f"ag{index}", f"ag{index}", prbs.prbs7(nbits, seed),
+                            AGGRESSOR_EDGE_S, AGGRESSOR_OHM, vdd_v))
+    lines += [
+        "* channel and far tap",
+        "Xchannel pad ag1 ag2 tap4 vtt heath_channel",
+        "Xpad_rx tap4 vss pad",
+        "Crx tap4 vss {5f*cscale}",
+        "",
+        f".tran {STEP_S:g} {stop_s:.6g} 0 {STEP_S:g}",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", victim, stop_s
+
+
+def smallest_pulses(workdir, pu_code, pd_code, nbits):
+    """Smallest rising and falling pulse at the far tap over the pattern, in volts."""
+    vdd_v = spice.corner_values()["vdd"]
+    text, victim, stop_s = deck(pu_code, pd_code, vdd_v, nbits)
+    plots, _ = spice.run(text, workdir, "pulse")
+    wave = spice.transient(plots)
+    time_s = wave["time"]
+    spice.require_span(time_s, stop_s)
+
+    # victim edges at the driver pad, then carried to the far tap
+    sent = prbs.edges(victim, UI_S, START_S)
+    found_s, directions = measure.crossings(time_s, wave["v(pad)"], vdd_v / 2)
+    if len(found_s) != len(sent) or any(int(d) != p for d, (_, p) in zip(directions, sent)):
+        raise measure.MeasureError(f"the driver pad made {len(found_s)} transitions for {len(sent)} sent")
+    delay_s = make_options().taps_ps[-1] * 1e-12 - LEAD_S
+    edges = [(edge_s + delay_s, int(d)) for edge_s, d in zip(found_s, directions)]
+    return measure.pulse_heights(time_s, wave["v(tap4)"], wave["v(vtt)"], edges, WINDOW_S)

@@ -1,0 +1,251 @@
+"""ngspice runs for the benches: corner header, cell netlist, batch run and raw-file reader."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "heath.limits.toml"
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+# lines of an ngspice log that void a run
+FATAL_PATTERNS = [
+    re.compile(r"^\s*Error", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"simulation interrupted", re.IGNORECASE),
+    re.compile(r"no simulations run", re.IGNORECASE),
+    re.compile(r"unable to find definition", re.IGNORECASE),
+    re.compile(r"unknown subckt", re.IGNORECASE),
+]
+
+
+TOKEN = re.compile(rb"\S+")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner_header(corner=None, overrides=None):
+    """Models, temperature and parameters of a corner, as signoff would set them."""
+    if corner is None and os.environ.get("SIGNOFF_HEADER"):
+        text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        if overrides:
+            text += "".join(f".param {key}={value}\n" for key, value in overrides.items())
+        return text
+    corner = corner or os.environ.get("SIGNOFF_CORNER") or "tt"
+    table = corners()
+    if corner not in table:
+        raise SpiceError(f"unknown corner {corner!r}; corners are {', '.join(table)}")
+    entry = table[corner]
+    model = pdk_root() / "asap7" / "models" / "ngspice" / MODEL_FILES[entry["process"]]
+    if not model.is_file():
+        raise SpiceError(f"model file {model} is missing")
+    params = {"vdd": entry["vdd"], **entry.get("params", {})}
+    params.update(overrides or {})
+    lines = [f"* {corner}", f".include {model}", f".temp {entry['temp']}"]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def corner_values(corner=None):
+    """vdd, temp and parameters of the corner in force, as numbers."""
+    if corner is None and os.environ.get("SIGNOFF_CORNER"):
+        values = {"vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
+        for key in ("rscale", "cscale", "cwire"):
+            values[key] = float(os.environ[f"SIGNOFF_{key.upper()}"])
+        return values
+    entry = corners()[corner or "tt"]
+    return {"vdd": entry["vdd"], "temp": entry["temp"], **entry.get("params", {})}
+
+
+def cell_netlist():
+    """The leaf cells: signoff's netlist when it runs the bench, else cells/*.sp."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return "".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.sp")))
+
+
+def spiceinit():
+    osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not osdi.is_file():
+        raise SpiceError(f"{osdi} is missing")
+    return f"osdi {osdi}\nset num_threads=1\nset ngbehavior=hsa\n"
+
+
+def run(deck, workdir, name="run", timeout=3600):
+    """Run one deck in batch mode and return the plots of its raw file and the log.
+
+    The deck holds no control block: one is added that runs it and writes the raw file,
+    so that .meas lines still work. The run is voided by a non-zero exit, a fatal line in
+    the log or a raw file that is missing or cut short.
+    """
+    if re.search(r"^\s*\.control", deck, re.IGNORECASE | re.MULTILINE):
+        raise SpiceError("a deck for run() must not hold its own control block")
+    body, found = re.subn(r"^\s*\.end\s*$", "", deck.rstrip(), flags=re.IGNORECASE | re.MULTILINE)
+    if not found:
+        raise SpiceError("the deck has no .end line")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(spiceinit())
+    deck_path = workdir / f"{name}.sp"
+    raw_path = workdir / f"{name}.raw"
+    log_path = workdir / f"{name}.log"
+    control = f".control\nset filetype=binary\nrun\nwrite {raw_path.name}\nquit\n.endc\n"
+    deck_path.write_text(body + "\n" + control + ".end\n")
+    raw_path.unlink(missing_ok=True)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log_path, "w") as log:
+        result = subprocess.run(
+            ["ngspice", "-b", deck_path.name],
+            cwd=workdir, stdout=log, stderr=subprocess.STDOUT, env=env, timeout=timeout,
+        )
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with {result.returncode}; see {log_path}")
+    for line in text.splitlines():
+        # the echoed title is the deck's own text, not a message
+        if line.startswith("Circuit:"):
+            continue
+        if any(pattern.search(line) for pattern in FATAL_PATTERNS):
+            raise SpiceError(f"ngspice: {line.strip()} (see {log_path})")
+    return read_raw(raw_path), text
+
+
+def measures(log_text, names):
+    """Values of the named .meas lines in an ngspice log; a measure that failed is an error."""
+    values = {}
+    for name in names:
+        pattern = rf"^{re.escape(name)}\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
+        found = re.findall(pattern, log_text, re.IGNORECASE | re.MULTILINE)
+        if len(found) != 1:
+            raise SpiceError(f"measure {name} was printed {len(found)} times, not once")
+        values[name] = float(found[0])
+    return values
+
+
+def read_raw(path):
+    """Plots of an ngspice raw file (binary or ascii), as a list of dicts of arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"raw file {path} is missing")
+    data = path.read_bytes()
+    if not data:
+        raise SpiceError(f"raw file {path} is empty")
+    plots = []
+    offset = 0
+    while offset < len(data):
+        plot, offset = _read_plot(data, offset, path)
+        plots.append(plot)
+    return plots
+
+
+def _read_plot(data, offset, path):
+    header = {}
+    names = []
+    while True:
+        end = data.find(b"\n", offset)
+        if end < 0:
+            raise SpiceError(f"raw file {path} ends inside a header")
+        line = data[offset:end].decode("latin-1")
+        offset = end + 1
+        if line.startswith("Variables:"):
+            try:
+                count = int(header.get("no. variables", "0"))
+            except ValueError as err:
+                raise SpiceError(f"raw file {path} has a garbled header") from err
+            for _ in range(count):
+                end = data.find(b"\n", offset)
+                if end < 0:
+                    raise SpiceError(f"raw file {path} ends inside the variable list")
+                fields = data[offset:end].decode("latin-1").split()
+                offset = end + 1
+                if len(fields) < 3:
+                    raise SpiceError(f"raw file {path} has a garbled variable line")
+                names.append(fields[1].lower())
+            continue
+        if line.startswith("Binary:") or line.startswith("Values:"):
+            binary = line.startswith("Binary:")
+            break
+        if ":" in line:
+            key, value = line.split(":", 1)
+            header[key.strip().lower()] = value.strip()
+    try:
+        nvars = int(header["no. variables"])
+        npoints = int(header["no. points"])
+    except (KeyError, ValueError) as err:
+        raise SpiceError(f"raw file {path} has a garbled header") from err
+    if npoints < 0:
+        raise SpiceError(f"raw file {path} has a garbled header")
+    if nvars != len(names) or nvars == 0:
+        raise SpiceError(f"raw file {path} lists {len(names)} variables, header says {nvars}")
+    complex_data = "complex" in header.get("flags", "")
+    width = 2 if complex_data else 1
+    if binary:
+        size = npoints * nvars * width * 8
+        if offset + size > len(data):
+            raise SpiceError(f"raw file {path} is cut short: {len(data) - offset} of {size} bytes")
+        values = np.frombuffer(data, dtype="<f8", count=npoints * nvars * width, offset=offset)
+        offset += size
+    else:
+        # a point is its index, then one token for each variable
+        numbers = []
+        for _ in range(npoints):
+            for column in range(nvars + 1):
+                token = TOKEN.search(data, offset)
+                if token is None:
+                    raise SpiceError(f"raw file {path} is cut short")
+                offset = token.end()
+                if column:
+                    try:
+                        numbers.extend(float(part) for part in token.group().split(b","))
+                    except ValueError as err:
+                        raise SpiceError(f"raw file {path} holds a garbled value") from err
+        if len(numbers) != npoints * nvars * width:
+            raise SpiceError(f"raw file {path} holds {len(numbers)} values, header says {npoints * nvars * width}")
+        values = np.array(numbers)
+        while offset < len(data) and data[offset:offset + 1].isspace():
+            offset += 1
+    values = values.reshape(npoints, nvars * width)
+    if complex_data:
+        values = values[:, 0::2] + 1j * values[:, 1::2]
+    if not np.all(np.isfinite(values)):
+        raise SpiceError(f"raw file {path} holds values that are not finite")
+    plot = {name: values[:, index].copy() for index, name in enumerate(names)}
+    plot["__name__"] = header.get("plotname", "")
+    return plot, offset
+
+
+def transient(plots):
+    for plot in plots:
+        if plot["__name__"].lower().startswith("transient"):
+            return plot
+    raise SpiceError("the raw file holds no transient analysis")
+
+
+def require_span(time_s, stop_s, name="transient"):
+    """A run that aborted can still exit 0: the time axis must reach the stop time."""
+    if len(time_s) < 2:
+        raise SpiceError(f"{name} holds {len(time_s)} points")
+    if time_s[-1] < stop_s * (1 - 1e-9) - 1e-15:
+        raise SpiceError(f"{name} stopped at {time_s[-1]:.4g} s of {stop_s:.4g} s")
+    if np.any(np.diff(time_s) < 0):
+        raise SpiceError(f"{name} has a time axis that runs backwards")

@@ -1,0 +1,209 @@
+"""ZQ calibration of the driver: a binary search of each code against a 75 ohm reference."""
+
+import argparse
+import os
+from pathlib import Path
+
+from heath.spice import ROOT, SpiceError, cell_netlist, corner_header, corner_values, run
+
+REFERENCE_OHM = 75.0
+CODE_BITS = 5
+CODE_MAX = (1 << CODE_BITS) - 1
+VTT_STEP_V = 5e-3
+
+# the pad level that a 75 ohm driver gives into a 75 ohm line terminated to VDD/2
+TARGET_SHARE = {"pullup": 0.75, "pulldown": 0.25}
+
+
+class ZQError(RuntimeError):
+    pass
+
+
+def _side(side):
+    if side not in TARGET_SHARE:
+        raise ZQError(f"side must be 'pullup' or 'pulldown', not {side!r}")
+    return side
+
+
+def _code(code):
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= CODE_MAX:
+        raise ZQError(f"a code must be an integer from 0 to {CODE_MAX}, not {code!r}")
+    return code
+
+
+def code_nets(pu_code, pd_code):
+    """Rails of pu0..pu4 and pd0..pd4 for two codes.
+
+    A code counts enabled unit legs. The pull-up bits are active low because they drive
+    the PMOS leg switches directly, and the pull-down bits are active high.
+    """
+    pu_code = _code(pu_code)
+    pd_code = _code(pd_code)
+    pullup = ["vss" if pu_code >> bit & 1 else "vdd" for bit in range(CODE_BITS)]
+    pulldown = ["vdd" if pd_code >> bit & 1 else "vss" for bit in range(CODE_BITS)]
+    return pullup + pulldown
+
+
+def driver_line(name, data, pu_code, pd_code, pad):
+    """One driver instance with static inputs: data and both codes tied to the rails."""
+    nets = [data, "vdd"] + code_nets(pu_code, pd_code) + [pad, "vdd", "vss"]
+    return f"X{name} {' '.join(nets)} driver"
+
+
+def supplies():
+    return "Vdd vdd 0 {vdd}\nVss vss 0 0\nVtt vtt 0 {vdd/2}\n"
+
+
+def search_deck(side, code, corner=None):
+    """One step of the search: the driver at one code into the reference resistor to VTT."""
+    data = "vdd" if _side(side) == "pullup" else "vss"
+    codes = (code, 0) if side == "pullup" else (0, code)
+    return (
+        f"* zq {side} step at code {code}\n"
+        + corner_header(corner)
+        + cell_netlist()
+        + supplies()
+        + driver_line("dut", data, *codes, "pad") + "\n"
+        + f"Rzq pad vtt {REFERENCE_OHM:g}\n"
+        + ".op\n.end\n"
+    )
+
+
+def pad_level(side, code, workdir, corner=None):
+    """Pad voltage and supply of one search step, from its own ngspice run."""
+    plots, _ = run(search_deck(side, code, corner), workdir, f"zq_{side}_{code:02d}")
+    op = plots[0]
+    for name in ("v(pad)", "v(vdd)"):
+        if name not in op or op[name].size != 1:
+            raise ZQError(f"the {side} step at code {code} gave no single {name}")
+    return float(op["v(pad)"][0]), float(op["v(vdd)"][0])
+
+
+def is_weak(side, pad_v, vdd_v):
+    """Comparator decision: the driver is still weaker than the reference."""
+    target_v = TARGET_SHARE[_side(side)] * vdd_v
+    return pad_v < target_v if side == "pullup" else pad_v > target_v
+
+
+def binary_search(weak):
+    """Largest code at which weak(code) holds, found MSB first.
+
+    weak(code) must fall from True to False as the code rises. A search that ends on a rail
+    without a flip raises ZQError, because the reference is then out of the code range.
+    """
+    code = 0
+    for bit in reversed(range(CODE_BITS)):
+        trial = code | 1 << bit
+        if weak(trial):
+            code = trial
+    if code == CODE_MAX:
+        raise ZQError(f"still weaker than the reference at code {CODE_MAX}")
+    if code == 0 and not weak(0):
+        raise ZQError("already stronger than the reference at code 0")
+    return code
+
+
+def search(side, workdir, corner=None):
+    """Code of one side, one ngspice operating point a step."""
+    _side(side)
+
+    def weak(code):
+        return is_weak(side, *pad_level(side, code, workdir, corner))
+
+    return binary_search(weak)
+
+
+def measure_deck(pu_code, pd_code, vtt_v, corner=None, step_v=VTT_STEP_V):
+    """Both output levels into 75 ohm to VTT, VTT swept one step either side of VDD/2."""
+    return (
+        f"* driver impedance at pu {pu_code} pd {pd_code}\n"
+        + corner_header(corner)
+        + cell_netlist()
+        + supplies()
+        + driver_line("high", "vdd", pu_code, pd_code, "pad_high") + "\n"
+        + driver_line("low", "vss", pu_code, pd_code, "pad_low") + "\n"
+        + f"Rline_high pad_high vtt {REFERENCE_OHM:g}\n"
+        + f"Rline_low pad_low vtt {REFERENCE_OHM:g}\n"
+        + f".dc Vtt {vtt_v - step_v:.9g} {vtt_v + step_v:.9g} {step_v:.9g}\n"
+        + ".end\n"
+    )
+
+
+def impedance(rail_v, pad_v, vtt_v):
+    """Large-signal impedance, rail to pad over the current that the line draws."""
+    current_a = (pad_v - vtt_v) / REFERENCE_OHM
+    if current_a == 0 or (rail_v - pad_v) / current_a <= 0:
+        raise ZQError(f"pad at {pad_v:.4f} V draws no current from the {rail_v:.3f} V rail")
+    return (rail_v - pad_v) / current_a
+
+
+def incremental_impedance(pad_v, vtt_v):
+    """Small-signal impedance from the two outer points of the VTT sweep."""
+    current_a = [(pad - vtt) / REFERENCE_OHM for pad, vtt in zip(pad_v, vtt_v)]
+    if current_a[-1] == current_a[0]:
+        raise ZQError("the VTT sweep moved no current")
+    return -(pad_v[-1] - pad_v[0]) / (current_a[-1] - current_a[0])
+
+
+def measure(pu_code, pd_code, workdir, corner=None):
+    """Impedance of both levels at the given codes, against the line's load line."""
+    vdd_v = corner_values(corner)["vdd"]
+    plots, _ = run(measure_deck(_code(pu_code), _code(pd_code), vdd_v / 2, corner), workdir, "zq_measure")
+    sweep = plots[0]
+    vtt_v = sweep.get("v(vtt)")
+    if vtt_v is None or vtt_v.size != 3:
+        raise ZQError("the VTT sweep did not give three points")
+    result = {}
+    for side, net, rail_v in (("pullup", "v(pad_high)", vdd_v), ("pulldown", "v(pad_low)", 0.0)):
+        pad_v = sweep[net]
+        result[f"{side}_ohm"] = impedance(rail_v, pad_v[1], vtt_v[1])
+        result[f"{side}_incr_ohm"] = incremental_impedance(pad_v, vtt_v)
+        result[f"{side}_pad_v"] = float(pad_v[1])
+    return result
+
+
+def impedance_table(side, workdir, corner=None):
+    """Large-signal impedance at every code of one side, code 0 first, one run a code."""
+    vtt_share = 0.5
+    rail_share = 1.0 if _side(side) == "pullup" else 0.0
+    table = []
+    for code in range(CODE_MAX + 1):
+        pad_v, vdd_v = pad_level(side, code, workdir, corner)
+        table.append(impedance(rail_share * vdd_v, pad_v, vtt_share * vdd_v))
+    return table
+
+
+def workdir_default():
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    return ROOT / "build" / "dev" / "zq" / corner
+
+
+def calibrate(workdir=None, corner=None):
+    """Pull-up and pull-down codes at the corner in force, and the impedances they give."""
+    workdir = Path(workdir) if workdir else workdir_default()
+    pu_code = search("pullup", workdir, corner)
+    pd_code = search("pulldown", workdir, corner)
+    return {"pu_code": pu_code, "pd_code": pd_code, **measure(pu_code, pd_code, workdir, corner)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="driver impedance at every code and after calibration")
+    parser.add_argument("corner", choices=["tt", "ss", "ff"])
+    args = parser.parse_args()
+    workdir = ROOT / "build" / "dev" / "zq" / args.corner
+    for side in ("pullup", "pulldown"):
+        table = impedance_table(side, workdir, args.corner)
+        steps = [100 * (table[code] / table[code + 1] - 1) for code in range(CODE_MAX)]
+        print(f"{side}: code 0 {table[0]:.1f} ohm, code {CODE_MAX} {table[-1]:.1f} ohm, "
+              f"largest step {max(steps):.2f}%, smallest step {min(steps):.2f}%")
+    for key, value in calibrate(workdir, args.corner).items():
+        print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SpiceError, ZQError) as err:
+        raise SystemExit(f"error: {err}")

@@ -1,0 +1,1 @@
+coupler_ps = -25.0
