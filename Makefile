@@ -1,6 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/heath.toml
 
+# one thread a process: benches and tests run side by side on every core
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
+
 .PHONY: all channel generated tables test signoff check lane pulse driver dac
 
 all: generated

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Design benches of the receive clocked cells and the per-bit deserializer.
-
-python3 benches/dline_dev.py {rslatch,clkbuf,dline,sampler,deser} --corner tt [--code 20]
-
-Runs go to build/dev/deser/. These benches are not registered with signoff.
-"""
+"""Design benches of the receive clocked cells and the deserializer, not run by signoff."""
 
 import argparse
 import resource
@@ -234,7 +229,7 @@ def dline_input_capacitance(corner):
     """Charge drawn by the dline input on a full rising edge, over vdd."""
     deck = header(corner)
     deck += "vin src 0 pwl(0 0 200p 0 220p {vdd})\nvsense src in 0\n"
-    deck += "xdut in late vss vss vss vss vss vss vdd 0 dline\nvss vss 0 0\n"
+    deck += "xdut in late zero zero zero zero zero zero vdd 0 dline\nvzero zero 0 0\n"
     deck += "xbit_buffer late ck ckb vddb 0 clkbuf\n"
     deck += ".tran 0.1p 400p 0 0.5p\n.meas tran charge integ i(vsense) from=150p to=380p\n.end\n"
     _, log, _ = simulate(deck, f"dline_cin_{corner}", 400e-12)
@@ -458,6 +453,7 @@ def main():
     parser.add_argument("bench", choices=["rslatch", "clkbuf", "dline", "sampler", "deser"])
     parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
     parser.add_argument("--code", type=int, default=20)
+    parser.add_argument("--tstop-ns", type=float, default=25.0)
     args = parser.parse_args()
     if not 0 <= args.code <= 63:
         raise SystemExit("code must be 0 to 63")
@@ -468,7 +464,9 @@ def main():
     elif args.bench == "sampler":
         figures = {f"{edge}_{k}": v for edge in ("rise", "fall") for k, v in sampler_bench(args.corner, edge).items()}
     elif args.bench == "deser":
-        figures = deser_bench(args.corner, args.code)
+        if not 8.0 <= args.tstop_ns <= 100.0:
+            raise SystemExit("tstop must be 8 to 100 ns")
+        figures = deser_bench(args.corner, args.code, args.tstop_ns * 1e-9)
     else:
         capacitance = dline_input_capacitance(args.corner)
         codes, rise_s, fall_s, cpu_s = dline_table(args.corner, dline_input_f=capacitance)

@@ -1,6 +1,7 @@
 .subckt demux2 d ck ckb q0 q1 vdd vss mis=0
 * The storage nodes are dynamic and hold for at most 500 ps at 1 GHz. The early path
 * has three latches, so it ends in an extra inverter to keep q0 true.
+
 * late master
 Nmn_l1_pass d ckb l1_s vss nmos_lvt l=21e-9 nfin=1 delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ minimum, 2 GHz at most
 Nmp_l1_pass d ck l1_s vdd pmos_lvt l=21e-9 nfin=1 delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ minimum, 2 GHz at most
@@ -26,6 +27,8 @@ Nmn_e2_inv e2_b e2_s vss vss nmos_lvt l=21e-9 nfin=1 delvtrand={mis*agauss(0,0.0
 Nmp_e2_inv e2_b e2_s vdd vdd pmos_lvt l=21e-9 nfin=1 delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ minimum
 
 * early retime
+* q0 takes d at the falling edge of ck and q1 at the next rising edge, and both change just
+* after that rising edge.
 Nmn_e3_pass e2_b ck e3_s vss nmos_lvt l=21e-9 nfin=1 delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ minimum, 2 GHz at most
 Nmp_e3_pass e2_b ckb e3_s vdd pmos_lvt l=21e-9 nfin=1 delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ minimum, 2 GHz at most
 Nmn_e3_inv e3_b e3_s vss vss nmos_lvt l=21e-9 nfin=1 delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ minimum

@@ -1,6 +1,7 @@
 .subckt sampler d ck ckb qe qo vdd vss mis=0
 * The storage nodes are dynamic. No node holds for more than half a strobe period
 * while the strobe runs, and nothing downstream reads them while it is idle.
+
 * even master
 Nmn_even1_pass d ckb even1_s vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ aperture under 15 ps at ss
 Nmp_even1_pass d ck even1_s vdd pmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ aperture under 15 ps at ss
@@ -26,6 +27,8 @@ Nmn_odd2_inv odd2_b odd2_s vss vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agaus
 Nmp_odd2_inv odd2_b odd2_s vdd vdd pmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ same as master
 
 * odd retime
+* The odd bit passes a third latch, open while ck is high, so qo changes on the rising edge
+* together with qe and the 2 GHz stage can take both on the same clock phase.
 Nmn_odd3_pass odd2_b ck odd3_s vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ same as master
 Nmp_odd3_pass odd2_b ckb odd3_s vdd pmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ same as master
 Nmn_odd3_inv odd3_b odd3_s vss vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ same as master

@@ -19,16 +19,16 @@ Every figure below comes from ngspice on the schematic netlists of the cells (tr
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| PRBS7 errors through driver, channel and receiver, both aggressors switching | 0 | RESULT_ERRORS | tt | lane bench |
-| Bits compared | at least 127 | RESULT_BITS | tt | lane bench |
-| Latch output eye width at the sampler input | at least 0.55 UI | RESULT_EYE | tt | lane bench |
-| Energy a bit, driver, receiver and strobe path | at most 2 pJ | RESULT_ENERGY | tt | lane bench |
+| PRBS7 errors through driver, channel and receiver, both aggressors switching | 0 | 0 | tt | lane bench |
+| Bits compared | at least 127 | 128 | tt | lane bench |
+| Latch output eye width at the sampler input | at least 0.55 UI | 0.849 UI | tt | lane bench |
+| Energy a bit, driver, receiver and strobe path | at most 2 pJ | 0.32 pJ | tt | lane bench |
 | Coupled pulse at the far pad, rising and falling | at least 30 mV | 56.3 mV, 57.8 mV | ss | pulse bench |
 | Driver impedance after calibration, high and low | 67.5 to 82.5 ohm | 76.5 ohm, 75.3 ohm | ss | driver bench |
 | Threshold DAC span, worst of 20 mismatch seeds | at least 40 mV | 41.4 mV | ss | dac bench |
 | Threshold DAC largest and smallest step, 20 seeds | at most 3 mV, at least 0 | 2.89 mV, 2.67 mV | ss | dac bench |
 
-The lane at tt took RESULT_CPU CPU seconds, of which RESULT_CPU_LANE went into the one transient of the whole lane. Block figures at every corner are in doc/datasheet.rst, design failures with their causes and fixes in doc/design_notes.rst, and the review of the plan in doc/design_review.rst.
+The lane at tt (`signoff sim signoff/heath.toml lane --corner tt`) took 2,185 CPU seconds on a shared machine: 195 for the code searches and 1,990 for the one 25 ns transient of the whole lane at a 1 ps step, which holds about 1,200 FinFETs. That is over the 400 CPU seconds that the plan budgeted, because every BSIM-CMG instance costs about 31 microseconds a time point whatever it does. The codes it found were driver 10 and 10, trims 0, thresholds 11 and 10, and delay code 19. Block figures at every corner are in doc/datasheet.rst, design failures with their causes and fixes in doc/design_notes.rst, and the review of the plan in doc/design_review.rst.
 
 ## Set-up
 
