@@ -146,3 +146,52 @@ Receive clock path
      - 2.6
      - 3.0
      - same run
+
+Lane
+----
+
+The lane bench finds its codes by short block searches at its corner (driver codes by the ZQ search against 75 ohm, comparator trims at zero mismatch, thresholds at half the smallest coupled pulse, the delay code from the measured strobe path delay), then runs one transient of the whole transistor lane: both transmitters from 1, 2 and 4 GHz bench clocks, the channel with both aggressors switching their own PRBS7, both receivers, the strobe buffer and one bit's deserializer. A burst is one idle word, a 16 UI low preamble, one word of toggling strobe with DQ low, 128 bits of PRBS7 and a 24 UI toggling postamble. The bits are read from the deserializer's 1 GHz outputs and compared with those sent. A short run proves no low error rate: the figures count the bits simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Run
+   * - Errors in bits compared
+     - 0 in 128
+     - 0 in 128
+     - 0 in 128
+     - lane bench (signoff sim)
+   * - Latch output eye width at the sampler input (UI)
+     - 0.849
+     - 0.845
+     - 0.872
+     - lane bench
+   * - Energy a bit, strobe path shared by eight bits (pJ)
+     - 0.323
+     - 0.268
+     - 0.421
+     - lane bench
+   * - of which DQ transmitter, DQ receiver, deserializer (pJ)
+     - 0.103, 0.172, 0.013
+     - 0.098, 0.132, 0.010
+     - 0.118, 0.238, 0.020
+     - lane bench
+   * - Codes: driver, thresholds up and down, delay
+     - 10/10, 11/10, 19
+     - 23/21, 11/10, 6
+     - 2/3, 12/11, 28
+     - lane bench
+   * - Strobe path delay at delay codes 0 and 63 (ps)
+     - 119.6, 350.5
+     - 162.2, 452.7
+     - 95.9, 298.4
+     - lane bench, deskew search
+   * - CPU seconds, code searches and lane transient
+     - 195, 1,990
+     - 185, 1,617
+     - 182, 2,722
+     - lane bench, on a shared machine

@@ -26,7 +26,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - Mainline coupling of 0.05 inductive and 0.03 capacitive over 700 ps gives about 21 mV of far-end crosstalk per aggressor and moves data edges by about 15 ps each way.
      - blocks both margins
      - Stripline mainlines with equal inductive and capacitive coupling of 0.04, so far-end crosstalk cancels. Crosstalk is taken from the model's aggressor responses.
-     - tests/test_channel.py (near-end and far-end crosstalk). Lane with both aggressors switching at tt. The lane at ss and ff and the model margins: not covered yet.
+     - tests/test_channel.py (near-end and far-end crosstalk). Lane with both aggressors switching at tt, ss and ff. The model margins: not covered yet.
    * - R4
      - A 2.8 mV step that follows VDD is 2.66 mV at 0.665 V, so code 15 is 39.9 mV, under the 40 mV span row.
      - blocks dac_span
@@ -41,7 +41,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - The deskew sweep spans more than one UI, so it holds two passing runs, and centring between the first and last passing code lands in the closed region.
      - blocks lane errors
      - Keep the longest passing run. A run that touches code 0 or 63 is open-ended and loses to a closed one. The delay line reaches at least 190 ps at the fast corner.
-     - Logic bench case with two passing runs: not covered yet. Lane at every corner: tt only so far.
+     - Lane at every corner. Logic bench case with two passing runs: not covered yet.
    * - R7
      - One divider chain clocked all eight demultiplexers while each sampler ran from its own delay line, so a delay sweep moved sampler outputs against a fixed demultiplexer edge.
      - blocks lane errors

@@ -21,8 +21,10 @@ Every figure below comes from ngspice on the schematic netlists of the cells (tr
 |---|---|---|---|---|
 | PRBS7 errors through driver, channel and receiver, both aggressors switching | 0 | 0 | tt | lane bench |
 | Bits compared | at least 127 | 128 | tt | lane bench |
-| Latch output eye width at the sampler input | at least 0.55 UI | 0.849 UI | tt | lane bench |
+| PRBS7 errors and bits compared, both aggressors switching | 0, at least 127 | 0 in 128 at ss, 0 in 128 at ff | ss, ff | lane bench |
+| Latch output eye width at the sampler input | at least 0.55 UI | 0.845 UI (0.849 UI at tt) | ss | lane bench |
 | Energy a bit, driver, receiver and strobe path | at most 2 pJ | 0.32 pJ | tt | lane bench |
+| Comparator offset after trim, worst of 30 mismatch seeds | at most 6 mV | 1.0 mV (raw 5.1 mV, sigma 2.1 mV) | ss | comparator bench |
 | Coupled pulse at the far pad, rising and falling | at least 30 mV | 56.3 mV, 57.8 mV | ss | pulse bench |
 | Driver impedance after calibration, high and low | 67.5 to 82.5 ohm | 76.5 ohm, 75.3 ohm | ss | driver bench |
 | Threshold DAC span, worst of 20 mismatch seeds | at least 40 mV | 41.4 mV | ss | dac bench |
