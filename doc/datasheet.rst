@@ -164,9 +164,9 @@ The lane bench finds its codes by short block searches at its corner (driver cod
      - 0 in 128
      - 0 in 128
      - 0 in 128
-     - lane bench (signoff sim)
+     - lane bench
    * - Latch output eye width at the sampler input (UI)
-     - 0.849
+     - 0.857
      - 0.845
      - 0.872
      - lane bench
@@ -191,7 +191,7 @@ The lane bench finds its codes by short block searches at its corner (driver cod
      - 95.9, 298.4
      - lane bench, deskew search
    * - CPU seconds, code searches and lane transient
-     - 195, 1,990
-     - 185, 1,617
+     - 153, 1,810
+     - 123, 1,543
      - 182, 2,722
-     - lane bench, on a shared machine
+     - lane bench; tt and ss in the signoff run of .ci/run, ff in its own signoff sim

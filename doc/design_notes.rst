@@ -76,7 +76,7 @@ Lane
 ----
 
 Simulation cost
-   The plan budgeted about one CPU second a bit for the lane. Every BSIM-CMG instance costs about 31 microseconds a time point in ngspice whatever it does (a chain of 100 FinFETs took 6.6 CPU seconds for 2 ns at a 1 ps step, and tolerances and solver options moved that by under 15%). The lane holds about 1,200 FinFETs and runs about 25,000 time points, so the lane at tt took 1,990 CPU seconds for its transient on a shared machine. The burst was cut to one idle word and the run stops 0.4 ns after the last strobe pulse reaches the receiver. The largest remaining share is the static bias of the two receivers (416 devices), which is the next place to cut.
+   The plan budgeted about one CPU second a bit for the lane. Every BSIM-CMG instance costs about 31 microseconds a time point in ngspice whatever it does (a chain of 100 FinFETs took 6.6 CPU seconds for 2 ns at a 1 ps step, and tolerances and solver options moved that by under 15%). The lane holds about 1,200 FinFETs and runs about 25,000 time points, so the lane at tt took 1,810 CPU seconds for its transient in the signoff run of .ci/run. The burst was cut to one idle word and the run stops 0.4 ns after the last strobe pulse reaches the receiver. The largest remaining share is the static bias of the two receivers (416 devices), which is the next place to cut.
 
 Strobe delay across a period
    The first deskew search paired each strobe edge with the next sampler clock edge, which at code 63 (350 ps at tt, more than a 250 ps strobe period) belonged to the previous strobe edge, so the delay line looked non-monotonic. The search now pairs the n-th rising edges of the strobe and the sampler clock, counted from a strobe that starts at rest.

@@ -22,7 +22,7 @@ Every figure below comes from ngspice on the schematic netlists of the cells (tr
 | PRBS7 errors through driver, channel and receiver, both aggressors switching | 0 | 0 | tt | lane bench |
 | Bits compared | at least 127 | 128 | tt | lane bench |
 | PRBS7 errors and bits compared, both aggressors switching | 0, at least 127 | 0 in 128 at ss, 0 in 128 at ff | ss, ff | lane bench |
-| Latch output eye width at the sampler input | at least 0.55 UI | 0.845 UI (0.849 UI at tt) | ss | lane bench |
+| Latch output eye width at the sampler input | at least 0.55 UI | 0.845 UI (0.857 UI at tt) | ss | lane bench |
 | Energy a bit, driver, receiver and strobe path | at most 2 pJ | 0.32 pJ | tt | lane bench |
 | Comparator offset after trim, worst of 30 mismatch seeds | at most 6 mV | 1.0 mV (raw 5.1 mV, sigma 2.1 mV) | ss | comparator bench |
 | Coupled pulse at the far pad, rising and falling | at least 30 mV | 56.3 mV, 57.8 mV | ss | pulse bench |
@@ -30,7 +30,7 @@ Every figure below comes from ngspice on the schematic netlists of the cells (tr
 | Threshold DAC span, worst of 20 mismatch seeds | at least 40 mV | 41.4 mV | ss | dac bench |
 | Threshold DAC largest and smallest step, 20 seeds | at most 3 mV, at least 0 | 2.89 mV, 2.67 mV | ss | dac bench |
 
-The lane at tt (`signoff sim signoff/heath.toml lane --corner tt`) took 2,185 CPU seconds on a shared machine: 195 for the code searches and 1,990 for the one 25 ns transient of the whole lane at a 1 ps step, which holds about 1,200 FinFETs. That is over the 400 CPU seconds that the plan budgeted, because every BSIM-CMG instance costs about 31 microseconds a time point whatever it does. The codes it found were driver 10 and 10, trims 0, thresholds 11 and 10, and delay code 19. Block figures at every corner are in doc/datasheet.rst, design failures with their causes and fixes in doc/design_notes.rst, and the review of the plan in doc/design_review.rst.
+The lane figures at tt and ss are those of `signoff run signoff/heath.toml` in a run of .ci/run on a clean clone, and the ff figures come from `signoff sim signoff/heath.toml lane --corner ff` on the same cells. The lane at tt took 1,963 CPU seconds: 153 for the code searches and 1,810 for the one 25 ns transient of the whole lane at a 1 ps step, which holds about 1,200 FinFETs. That is over the 400 CPU seconds that the plan budgeted, because every BSIM-CMG instance costs about 31 microseconds a time point whatever it does. The codes it found were driver 10 and 10, trims 0, thresholds 11 and 10, and delay code 19. Block figures at every corner are in doc/datasheet.rst, design failures with their causes and fixes in doc/design_notes.rst, and the review of the plan in doc/design_review.rst.
 
 ## Set-up
 
