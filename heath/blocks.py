@@ -1,0 +1,1091 @@
+"""Block runs that the peak-distortion model is built from, all made at the corner in force."""
+
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, fields
+from pathlib import Path
+
+import numpy as np
+
+from heath import lane, offset, spice, zq
+from heath.measure import crossings
+
+ROOT = spice.ROOT
+UI_S = 125e-12
+GRID_S = 1e-12
+RESPONSE_S = 1.6e-9
+WORKERS = 2
+
+# bench sources
+DATA_EDGE_S = 15e-12
+DATA_OHM = 50.0
+AGGRESSOR_EDGE_S = lane.AGGRESSOR_EDGE_S
+AGGRESSOR_OHM = lane.AGGRESSOR_OHM
+
+# edge runs
+EDGE_AT_S = 50e-12
+AGGRESSOR_SPACING_S = 1.3e-9
+
+# comparator runs
+THRESHOLD_CODE = 10
+PULSE_LEVEL = 0.1
+SHAPE_STEP_S = 4e-12
+WIDTH_FACTORS = (0.75, 1.0, 1.3)
+OVERDRIVE_MAX_V = 12e-3
+OVERDRIVE_ROUNDS = 5
+DELAY_SWEEP_V = (5e-3, 7e-3, 10e-3, 14e-3, 20e-3, 28e-3, 40e-3)
+CLEAR_LEAD_S = 50e-12
+CLEAR_HOLD_S = 30e-12
+LATCH_WAIT_S = 40e-12
+
+# strobe path
+STROBE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+SETTLE_S = 100e-12
+STROBE_START_S = SETTLE_S + 60e-12
+SET_PULSE_S = 40e-12
+STROBE_WAIT_S = 520e-12
+
+# sampler aperture
+APERTURE_RANGE_S = (-10e-12, 50e-12)
+APERTURE_ROUNDS = 6
+APERTURE_CLOCK_S = SETTLE_S + 50e-12
+APERTURE_READ_S = 60e-12
+APERTURE_LEVEL = 0.1
+
+# The 2 GHz divider loads the sampler's ckb by its own input inverter alone, so a trial
+# carries that inverter in place of the whole divider, sized as in cells/div2.sp.
+DIVIDER_INPUT = """Ndivider_n{index} divider_ckb{index} ckb{index} 0 0 nmos_lvt l=21e-9 nfin=2
+Ndivider_p{index} divider_ckb{index} ckb{index} vdd vdd pmos_lvt l=21e-9 nfin=2
+Cw_divider_ckb{index} divider_ckb{index} 0 {{cwire*cscale}}"""
+
+# comparator noise and trim
+TRIM_CODES = (-8, 8)
+NOISE_BAND_HZ = (1e6, 1e12)
+NOISE_NODE = "o3"
+
+RAW_OFFSET_SEEDS = range(1, 19)
+
+# Tight local truncation error control gives edges within 0.1 ps of a 1 ps fixed step
+# through the channel ladder, whose capacitors hold far less than the default chgtol.
+FINE = {"options": ".options klu trtol=1 chgtol=1e-16", "max_step_s": 5e-12}
+COARSE = {"options": ".options klu", "max_step_s": 5e-12}
+DIGITAL = {"options": ".options klu", "max_step_s": 1e-12}
+DIGITAL_FROM_REST = {"options": ".options klu", "max_step_s": 1e-12, "uic": True}
+
+
+class BlockError(ValueError):
+    pass
+
+
+def _finite_array(values, name, ndim=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as err:
+        raise BlockError(f"{name} is not an array of numbers") from err
+    if array.ndim != ndim:
+        raise BlockError(f"{name} has {array.ndim} dimensions, not {ndim}")
+    if array.size == 0:
+        raise BlockError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise BlockError(f"{name} holds values that are not finite")
+    return array
+
+
+def _finite(value, name):
+    if isinstance(value, bool):
+        raise BlockError(f"{name} must be a number, not {value!r}")
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as err:
+        raise BlockError(f"{name} must be a number, not {value!r}") from err
+    if not math.isfinite(number):
+        raise BlockError(f"{name} is {number}")
+    return number
+
+
+def _trace(time_s, volts, name="volts"):
+    time_s = _finite_array(time_s, "time_s")
+    volts = _finite_array(volts, name)
+    if volts.size != time_s.size or time_s.size < 2:
+        raise BlockError(f"{name} has {volts.size} points and time_s has {time_s.size}")
+    if np.any(np.diff(time_s) < 0):
+        raise BlockError("time_s runs backwards")
+    return time_s, volts
+
+
+def _integer(value, name, low, high):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not low <= value <= high:
+        raise BlockError(f"{name} must be an integer from {low} to {high}, not {value!r}")
+    return int(value)
+
+
+@dataclass
+class BlockRuns:
+    corner: str
+    vdd_v: float
+    ui_s: float
+    codes: dict
+    response_time_s: np.ndarray
+    victim_rise_v: np.ndarray
+    victim_fall_v: np.ndarray
+    aggressor_rise_v: np.ndarray
+    aggressor_fall_v: np.ndarray
+    strobe_rise_v: np.ndarray
+    strobe_fall_v: np.ndarray
+    overdrive_v: np.ndarray
+    delay_s: np.ndarray
+    pulse_width_s: np.ndarray
+    least_overdrive_v: np.ndarray
+    noise_v_rms: float
+    trim_step_v: float
+    dac_step_up_v: float
+    dac_step_dn_v: float
+    dac_zero_up_v: float
+    dac_zero_dn_v: float
+    raw_offsets_v: np.ndarray
+    strobe_codes: np.ndarray
+    strobe_rise_delay_s: np.ndarray
+    strobe_fall_delay_s: np.ndarray
+    data_path_delay_s: float
+    setup_s: float
+    hold_s: float
+    cpu_s: float
+
+    def __post_init__(self):
+        if not isinstance(self.corner, str) or not self.corner:
+            raise BlockError(f"corner must be a name, not {self.corner!r}")
+        for name in ("vdd_v", "ui_s", "noise_v_rms", "trim_step_v", "dac_step_up_v", "dac_step_dn_v",
+                     "dac_zero_up_v", "dac_zero_dn_v", "data_path_delay_s", "setup_s", "hold_s", "cpu_s"):
+            setattr(self, name, _finite(getattr(self, name), name))
+        for name in ("vdd_v", "ui_s", "noise_v_rms", "dac_step_up_v", "dac_step_dn_v"):
+            if getattr(self, name) <= 0:
+                raise BlockError(f"{name} must be positive, not {getattr(self, name)}")
+        if self.trim_step_v <= 0:
+            raise BlockError(f"trim_step_v is {self.trim_step_v}: a positive trim code must raise comparator P's trip point")
+        if self.cpu_s < 0:
+            raise BlockError(f"cpu_s is negative ({self.cpu_s})")
+        self.codes = check_codes(self.codes)
+
+        time_s = _finite_array(self.response_time_s, "response_time_s")
+        if time_s.size < 2 or time_s[0] != 0 or not np.allclose(np.diff(time_s), GRID_S, rtol=1e-6, atol=0):
+            raise BlockError(f"response_time_s must start at 0 and step by {GRID_S:g} s")
+        self.response_time_s = time_s
+        for name in ("victim_rise_v", "victim_fall_v", "strobe_rise_v", "strobe_fall_v"):
+            values = _finite_array(getattr(self, name), name)
+            if values.size != time_s.size:
+                raise BlockError(f"{name} has {values.size} points, response_time_s has {time_s.size}")
+            setattr(self, name, values)
+        for name in ("aggressor_rise_v", "aggressor_fall_v"):
+            values = _finite_array(getattr(self, name), name, ndim=2)
+            if values.shape != (2, time_s.size):
+                raise BlockError(f"{name} has shape {values.shape}, not (2, {time_s.size})")
+            setattr(self, name, values)
+
+        self.overdrive_v, self.delay_s = _pair(self, "overdrive_v", "delay_s", 6)
+        self.pulse_width_s, self.least_overdrive_v = _pair(self, "pulse_width_s", "least_overdrive_v", 3)
+        for name in ("overdrive_v", "pulse_width_s"):
+            values = getattr(self, name)
+            if np.any(values <= 0) or np.any(np.diff(values) <= 0):
+                raise BlockError(f"{name} must be positive and rising")
+        for name in ("delay_s", "least_overdrive_v"):
+            if np.any(getattr(self, name) <= 0):
+                raise BlockError(f"{name} must be positive")
+
+        self.raw_offsets_v = _finite_array(self.raw_offsets_v, "raw_offsets_v")
+        if self.raw_offsets_v.size < len(RAW_OFFSET_SEEDS):
+            raise BlockError(f"raw_offsets_v holds {self.raw_offsets_v.size} values, fewer than {len(RAW_OFFSET_SEEDS)}")
+
+        codes = np.asarray(self.strobe_codes)
+        if codes.ndim != 1 or codes.size < 9 or not np.issubdtype(codes.dtype, np.integer):
+            raise BlockError("strobe_codes must be at least 9 integer delay codes")
+        if codes[0] != 0 or codes[-1] != 63 or np.any(np.diff(codes) <= 0):
+            raise BlockError("strobe_codes must rise from 0 to 63")
+        self.strobe_codes = codes.astype(int)
+        for name in ("strobe_rise_delay_s", "strobe_fall_delay_s"):
+            values = _finite_array(getattr(self, name), name)
+            if values.size != codes.size:
+                raise BlockError(f"{name} has {values.size} values for {codes.size} codes")
+            if np.any(values <= 0):
+                raise BlockError(f"{name} must be positive")
+            setattr(self, name, values)
+
+    def to_json(self, path):
+        record = {}
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if isinstance(value, np.ndarray):
+                value = value.tolist()
+            record[item.name] = value
+        Path(path).write_text(json.dumps(record, allow_nan=False) + "\n")
+
+    @classmethod
+    def from_json(cls, path):
+        try:
+            record = json.loads(Path(path).read_text())
+        except (OSError, ValueError) as err:
+            raise BlockError(f"{path}: {err}") from err
+        if not isinstance(record, dict):
+            raise BlockError(f"{path} does not hold a record of block runs")
+        names = [item.name for item in fields(cls)]
+        missing = [name for name in names if name not in record]
+        unknown = [name for name in record if name not in names]
+        if missing or unknown:
+            raise BlockError(f"{path}: missing fields {missing}, unknown fields {unknown}")
+        return cls(**record)
+
+
+def _pair(runs, first, second, least):
+    a = _finite_array(getattr(runs, first), first)
+    b = _finite_array(getattr(runs, second), second)
+    if a.size != b.size or a.size < least:
+        raise BlockError(f"{first} and {second} must hold the same number of points, at least {least}")
+    return a, b
+
+
+def check_codes(codes):
+    if not isinstance(codes, dict) or set(codes) != {"pu", "pd", "slew"}:
+        raise BlockError(f"codes must hold exactly pu, pd and slew, not {codes!r}")
+    slew = codes["slew"]
+    return {
+        "pu": _integer(codes["pu"], "pu code", 0, zq.CODE_MAX),
+        "pd": _integer(codes["pd"], "pd code", 0, zq.CODE_MAX),
+        "slew": None if slew is None else _integer(slew, "slew code", 0, 3),
+    }
+
+
+# edge timing
+
+def single_edge(time_s, volts, level, direction, name):
+    """Time of the only crossing of level, which must go in the given direction."""
+    times_s, directions = crossings(time_s, volts, level)
+    if len(times_s) != 1 or directions[0] != direction:
+        found = ", ".join("rising" if d > 0 else "falling" for d in directions) or "none"
+        raise BlockError(f"{name} must cross {level:.4g} V once {'rising' if direction > 0 else 'falling'}; found {found}")
+    return float(times_s[0])
+
+
+def edge_sequence(time_s, volts, level, directions, name, after_s=None):
+    """Crossings of level (after after_s), which must come in exactly the given order of directions."""
+    times_s, found = crossings(time_s, volts, level)
+    if after_s is not None:
+        times_s, found = times_s[times_s > after_s], found[times_s > after_s]
+    if [int(d) for d in found] != [int(d) for d in directions]:
+        raise BlockError(f"{name} crossed {level:.4g} V as {list(map(int, found))}, expected {list(directions)}")
+    return times_s
+
+
+def paired_delays(start_s, start_directions, stop_s, stop_directions):
+    """Delay of a non-inverting path from each start edge to the stop edge of the same rank.
+
+    Both edge lists must be counted from rest. The path can hold more than one edge at a
+    time, so an edge is paired by its rank and not by the next stop edge after it.
+    """
+    start_s = _finite_array(start_s, "start edges")
+    stop_s = _finite_array(stop_s, "stop edges")
+    if start_s.size != stop_s.size:
+        raise BlockError(f"{start_s.size} start edges and {stop_s.size} stop edges")
+    if list(map(int, start_directions)) != list(map(int, stop_directions)):
+        raise BlockError("start and stop edges of the same rank go in opposite directions")
+    delays_s = stop_s - start_s
+    if np.any(delays_s < 0):
+        raise BlockError("a stop edge comes before its start edge")
+    return delays_s
+
+
+def response(time_s, volts, edge_s, points, step_s=GRID_S):
+    """volts on a uniform grid from edge_s, less its value at edge_s."""
+    time_s, volts = _trace(time_s, volts)
+    grid_s = edge_s + step_s * np.arange(points)
+    if edge_s < time_s[0] or grid_s[-1] > time_s[-1] * (1 + 1e-12):
+        raise BlockError(f"a response of {points} points from {edge_s:.4g} s runs past the simulated {time_s[-1]:.4g} s")
+    return np.interp(grid_s, time_s, volts) - np.interp(edge_s, time_s, volts)
+
+
+def full_width_half_max(time_s, volts):
+    """Width of a single positive pulse at half its peak."""
+    time_s, volts = _trace(time_s, volts)
+    peak = volts.max()
+    if peak <= 0:
+        raise BlockError("the pulse has no positive peak")
+    times_s, directions = crossings(time_s, volts, peak / 2)
+    if len(times_s) != 2 or list(directions) != [1, -1]:
+        raise BlockError(f"the pulse crosses half its peak {len(times_s)} times, not once each way")
+    return float(times_s[1] - times_s[0])
+
+
+# comparator and latch
+
+@dataclass
+class PulseResult:
+    overdrive_v: float
+    set: bool
+    delay_s: float = float("nan")
+
+
+def pulse_result(time_s, input_v, threshold_v, q_v, vdd_v, start_s, stop_s):
+    """Overdrive of one test pulse and, if it set the latch, its input-to-q delay.
+
+    input_v is the comparator input less cm, threshold_v the threshold before the pulse.
+    The latch starts cleared. q must rise at most once inside the window, and only after
+    the input has passed the threshold.
+    """
+    time_s, input_v = _trace(time_s, input_v, "input_v")
+    _, q_v = _trace(time_s, q_v, "q_v")
+    inside = (time_s >= start_s) & (time_s <= stop_s)
+    if np.count_nonzero(inside) < 3:
+        raise BlockError(f"the window {start_s:.4g} to {stop_s:.4g} s holds too few points")
+    window_s = time_s[inside]
+    excess_v = input_v[inside] - threshold_v
+    overdrive_v = float(excess_v.max())
+    if q_v[inside][0] > vdd_v / 2:
+        raise BlockError(f"the latch was already set at {start_s:.4g} s")
+    q_times_s, q_directions = crossings(window_s, q_v[inside], vdd_v / 2)
+    if len(q_times_s) == 0:
+        return PulseResult(overdrive_v, False)
+    if len(q_times_s) != 1 or q_directions[0] != 1:
+        raise BlockError(f"q crossed mid-rail {len(q_times_s)} times in the pulse at {start_s:.4g} s")
+    if overdrive_v <= 0:
+        raise BlockError(f"q rose at {q_times_s[0]:.4g} s with the input below threshold")
+    in_times_s, in_directions = crossings(window_s, excess_v, 0.0)
+    rising = in_times_s[in_directions > 0]
+    if len(rising) == 0 or rising[0] > q_times_s[0]:
+        raise BlockError(f"q rose at {q_times_s[0]:.4g} s before the input passed the threshold")
+    return PulseResult(overdrive_v, True, float(q_times_s[0] - rising[0]))
+
+
+class Bisection:
+    """Bracket of a pass/fail boundary that shrinks by trials at its midpoint.
+
+    fail_at and pass_at are the ends of the search. A trial's value may differ from the
+    midpoint that was asked for (a measured overdrive or offset), and it is what moves the
+    bracket. A trial outside the bracket must agree with the side it lies on. The result
+    needs a pass seen inside the search.
+    """
+
+    def __init__(self, fail_at, pass_at, name):
+        self.fail_at = float(fail_at)
+        self.pass_at = float(pass_at)
+        self.sense = 1.0 if self.pass_at > self.fail_at else -1.0
+        self.name = name
+        self.seen_pass = False
+
+    def midpoint(self):
+        return (self.fail_at + self.pass_at) / 2
+
+    def add(self, value, passed):
+        value = float(value)
+        if not math.isfinite(value):
+            raise BlockError(f"{self.name}: a trial at {value}")
+        beyond_pass = (value - self.pass_at) * self.sense >= 0
+        beyond_fail = (value - self.fail_at) * self.sense <= 0
+        if beyond_pass or beyond_fail:
+            if passed != beyond_pass:
+                raise BlockError(f"{self.name}: a trial at {value:.4g} {'passed' if passed else 'failed'}, "
+                                 f"against the bracket from {self.fail_at:.4g} (fail) to {self.pass_at:.4g} (pass)")
+            if beyond_pass and value == self.pass_at:
+                self.seen_pass = True
+            return
+        if passed:
+            self.pass_at, self.seen_pass = value, True
+        else:
+            self.fail_at = value
+
+    def width(self):
+        return abs(self.pass_at - self.fail_at)
+
+    def result(self):
+        if not self.seen_pass:
+            raise BlockError(f"{self.name}: no trial passed inside the search, which ends at {self.pass_at:.4g}")
+        return self.pass_at
+
+
+# sampler aperture
+
+def captured_level(time_s, storage_v, clock_s, read_s):
+    """Level held by a latch storage node read_s after its clock edge closed it."""
+    time_s, storage_v = _trace(time_s, storage_v, "storage_v")
+    at_s = clock_s + read_s
+    if at_s > time_s[-1]:
+        raise BlockError(f"the run stops before {at_s:.4g} s, where the captured level is read")
+    return float(np.interp(at_s, time_s, storage_v))
+
+
+def captured(level_v, intended_v, vdd_v, share=APERTURE_LEVEL):
+    """A capture passes when the stored level lies within share of vdd of the intended rail."""
+    return abs(level_v - intended_v) <= share * vdd_v
+
+
+# noise and trim
+
+def integrated_noise_v(freq_hz, output_density_v, input_density_v):
+    """Input-referred rms noise: output noise integrated over the sweep, over the gain at its low end."""
+    freq_hz = _finite_array(freq_hz, "freq_hz")
+    output_v = _finite_array(output_density_v, "output noise density")
+    input_v = _finite_array(input_density_v, "input noise density")
+    if not freq_hz.size == output_v.size == input_v.size or freq_hz.size < 10:
+        raise BlockError("the noise sweep needs at least 10 points of frequency, output and input density")
+    if np.any(np.diff(freq_hz) <= 0) or freq_hz[0] <= 0:
+        raise BlockError("noise frequencies must be positive and rising")
+    if np.any(output_v < 0) or np.any(input_v <= 0):
+        raise BlockError("noise densities must be positive")
+    gain = output_v[0] / input_v[0]
+    total_v = math.sqrt(float(np.sum((output_v[1:] ** 2 + output_v[:-1] ** 2) * np.diff(freq_hz)) / 2))
+    return total_v / gain
+
+
+def trim_step_v(codes, trips_v):
+    """Least-squares slope of trip point against signed trim code."""
+    codes = _finite_array(codes, "trim codes")
+    trips_v = _finite_array(trips_v, "trip points")
+    if codes.size != trips_v.size or codes.size < 2 or np.ptp(codes) == 0:
+        raise BlockError("a trim step needs trip points at two different codes at least")
+    slope, _ = np.polyfit(codes, trips_v, 1)
+    return float(slope)
+
+
+# decks
+
+def code_nets(codes):
+    if codes.get("slew") is None:
+        return zq.code_nets(codes["pu"], codes["pd"])
+    return zq.code_nets(codes["pu"], codes["pd"], codes["slew"])
+
+
+def driver(name, data, pad, codes):
+    """The transmit driver, enabled, with its codes on the rails, and its pad."""
+    rails = {"vdd": "vdd", "vss": "0"}
+    nets = " ".join(rails[net] for net in code_nets(codes))
+    return f"X{name} {data} vdd {nets} {pad} vdd 0 driver\nXpad_{name} {pad} 0 pad"
+
+
+def receiver(name, pad, clr, out, threshold=THRESHOLD_CODE):
+    """heath_rx with trims at 0 and both thresholds at one code."""
+    settings = lane.Codes(pu=0, pd=0, threshold_up=threshold, threshold_dn=threshold)
+    return lane.rx_instance(name, pad, clr, settings, out).rstrip()
+
+
+def step_source(name, node, rising, at_s, vdd_v, edge_s=DATA_EDGE_S, ohm=DATA_OHM):
+    before, after = (0.0, vdd_v) if rising else (vdd_v, 0.0)
+    points = f"0 {before} {at_s - edge_s / 2:.6g} {before} {at_s + edge_s / 2:.6g} {after}"
+    return f"V{name} {node}_src 0 pwl({points})\nR{name} {node}_src {node} {ohm:g}"
+
+
+def pwl_source(name, node, points, ohm=None):
+    text = "\n".join(f"+ {time_s:.9g} {volts:.9g}" for time_s, volts in points)
+    if ohm is None:
+        return f"V{name} {node} 0 pwl(\n{text}\n+ )"
+    return f"V{name} {node}_src 0 pwl(\n{text}\n+ )\nR{name} {node}_src {node} {ohm:g}"
+
+
+SUPPLIES = ["Vdd vdd 0 {vdd}", "Vrx vdd_rx 0 {vdd}", "Vcodes vdd_codes 0 {vdd}", "Vtt vtt 0 {vdd/2}"]
+
+
+def deck(title, body, includes=(), analysis=""):
+    lines = [title, spice.corner_header(), spice.cell_netlist()]
+    lines += [f".include {ROOT / path}" for path in includes]
+    lines += SUPPLIES + list(body) + [analysis, ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transient(stop_s, settings, saved):
+    # A start from rest (uic) skips an operating point that the dynamic nodes of the clocked
+    # cells push into source stepping, at several seconds a run; such a deck waits SETTLE_S.
+    start = " uic" if settings.get("uic") else ""
+    return "\n".join([
+        settings["options"],
+        ".save " + " ".join(saved),
+        f".tran {GRID_S:g} {stop_s:.6g} 0 {settings['max_step_s']:g}{start}",
+    ])
+
+
+def run_transient(text, workdir, name, stop_s):
+    plots, _ = spice.run(text, workdir, name)
+    wave = spice.transient(plots)
+    spice.require_span(wave["time"], stop_s, name)
+    return wave
+
+
+def deser_clock_path():
+    """heath_deser with only the stages that load the strobe or the sampler clock.
+
+    The 1 GHz divider and the demultiplexers load neither, so they are left out, with the
+    wire loads of the nets that only they used, to save run time. The subcircuit keeps the
+    ports of slice/deser.sp.
+    """
+    text = (ROOT / "slice" / "deser.sp").read_text()
+    clock_nets = {"strobe", "strobe_late", "ck", "ckb"}
+    lines = text.splitlines()
+    used = set()
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "xX":
+            nets = [word for word in words[1:-1] if "=" not in word]
+            if clock_nets & set(nets):
+                used.update(nets)
+    kept = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "xX" and not used & set(words[1:-1]) & clock_nets:
+            continue
+        if words and words[0][0] in "cC" and words[1] not in used:
+            continue
+        kept.append(line)
+    body = "\n".join(kept) + "\n"
+    if not re.search(r"(?im)^\s*x\S*\s.*\bdline\b", body):
+        raise BlockError("slice/deser.sp holds no delay line on the strobe")
+    return re.sub(r"\bheath_deser\b", "heath_deser_clock", body)
+
+
+# runs
+
+def edge_runs(workdir, codes, rising, vdd_v):
+    """The victim's and the strobe's own transition, one polarity, each through its own line."""
+    stop_s = EDGE_AT_S + RESPONSE_S + 10e-12
+    body = [
+        "Vclr clr 0 {vdd}",
+        step_source("dq", "dq_d", rising, EDGE_AT_S, vdd_v),
+        step_source("dqs", "dqs_d", rising, EDGE_AT_S, vdd_v),
+        driver("tx_dq", "dq_d", "dq_pad", codes),
+        driver("tx_dqs", "dqs_d", "dqs_pad", codes),
+        "Vag1 ag1_src 0 0", f"Rag1 ag1_src ag1 {AGGRESSOR_OHM:g}",
+        "Vag2 ag2_src 0 0", f"Rag2 ag2_src ag2 {AGGRESSOR_OHM:g}",
+        "Xchannel dq_pad ag1 ag2 dq_tap vtt heath_channel",
+        "Xstrobe_channel dqs_pad dqs_tap vtt heath_strobe_channel",
+        receiver("rx_dq", "dq_tap", "clr", "dq"),
+        receiver("rx_dqs", "dqs_tap", "clr", "dqs"),
+    ]
+    saved = ["v(dq_d)", "v(dqs_d)", "v(dq_tap)", "v(dqs_tap)", "v(vtt)",
+             "v(xrx_dq.tap_ac)", "v(xrx_dq.cm)", "v(xrx_dqs.tap_ac)", "v(xrx_dqs.cm)"]
+    name = "edges_rise" if rising else "edges_fall"
+    text = deck(f"edge responses, {'rising' if rising else 'falling'}", body,
+                ("slice/rx.sp", "channel/heath_channel.sp"), transient(stop_s, FINE, saved))
+    wave = run_transient(text, workdir, name, stop_s)
+
+    points = int(round(RESPONSE_S / GRID_S))
+    direction = 1 if rising else -1
+    out = {}
+    for line in ("dq", "dqs"):
+        edge_s = single_edge(wave["time"], wave[f"v({line}_d)"], vdd_v / 2, direction, f"{line} driver input")
+        tap_v = wave[f"v(xrx_{line}.tap_ac)"] - wave[f"v(xrx_{line}.cm)"]
+        out[line] = response(wave["time"], tap_v, edge_s, points)
+        out[f"{line}_pad"] = response(wave["time"], wave[f"v({line}_tap)"] - wave["v(vtt)"], edge_s, points)
+    return out
+
+
+AGGRESSOR_EVENTS = (("ag1", 1), ("ag2", 1), ("ag1", -1), ("ag2", -1))
+
+
+def aggressor_runs(workdir, codes, vdd_v):
+    """Each neighbour's isolated transition at the victim's comparator input, one after another."""
+    times_s = {line: [] for line in ("ag1", "ag2")}
+    for index, (line, direction) in enumerate(AGGRESSOR_EVENTS):
+        times_s[line].append((EDGE_AT_S + index * AGGRESSOR_SPACING_S, direction))
+    stop_s = EDGE_AT_S + (len(AGGRESSOR_EVENTS) - 1) * AGGRESSOR_SPACING_S + RESPONSE_S + 10e-12
+    body = [
+        "Vclr clr 0 {vdd}",
+        "Vdq dq_d_src 0 0", f"Rdq dq_d_src dq_d {DATA_OHM:g}",
+        driver("tx_dq", "dq_d", "dq_pad", codes),
+    ]
+    for line, events in times_s.items():
+        points = [(0.0, 0.0)]
+        level = 0.0
+        for at_s, direction in events:
+            after = vdd_v if direction > 0 else 0.0
+            points += [(at_s - AGGRESSOR_EDGE_S / 2, level), (at_s + AGGRESSOR_EDGE_S / 2, after)]
+            level = after
+        body.append(pwl_source(line, line, points, AGGRESSOR_OHM))
+    body += ["Xchannel dq_pad ag1 ag2 dq_tap vtt heath_channel", receiver("rx_dq", "dq_tap", "clr", "dq")]
+    saved = ["v(ag1_src)", "v(ag2_src)", "v(xrx_dq.tap_ac)", "v(xrx_dq.cm)"]
+    text = deck("aggressor responses", body, ("slice/rx.sp", "channel/heath_channel.sp"),
+                transient(stop_s, COARSE, saved))
+    wave = run_transient(text, workdir, "aggressors", stop_s)
+
+    points = int(round(RESPONSE_S / GRID_S))
+    tap_v = wave["v(xrx_dq.tap_ac)"] - wave["v(xrx_dq.cm)"]
+    rise = np.zeros((2, points))
+    fall = np.zeros((2, points))
+    for index, line in enumerate(("ag1", "ag2")):
+        directions = [direction for _, direction in times_s[line]]
+        edges_s = edge_sequence(wave["time"], wave[f"v({line}_src)"], vdd_v / 2, directions, f"{line} source")
+        rise[index] = response(wave["time"], tap_v, edges_s[0], points)
+        fall[index] = response(wave["time"], tap_v, edges_s[1], points)
+    return rise, fall
+
+
+def pulse_shape(pad_response_v, tap_response_v):
+    """Main lobe of the channel's pad pulse down to PULSE_LEVEL of its peak, on a SHAPE_STEP_S grid.
+
+    A coarse grid keeps the forced pad source from cutting the time step at every point.
+    """
+    peak = int(np.argmax(tap_response_v))
+    level = PULSE_LEVEL * pad_response_v[peak]
+    below = np.flatnonzero(pad_response_v[:peak] < level)
+    after = np.flatnonzero(pad_response_v[peak:] < level)
+    if below.size == 0 or after.size == 0:
+        raise BlockError("the victim's pad pulse does not rise from and fall back to rest")
+    first, last = below[-1], peak + after[0]
+    grid = np.arange(first, last + 1)
+    shape = np.interp(np.arange(first, last + SHAPE_STEP_S / GRID_S / 2, SHAPE_STEP_S / GRID_S), grid,
+                      pad_response_v[first:last + 1])
+    shape = np.clip(shape - max(shape[0], shape[-1]), 0, None)
+    return SHAPE_STEP_S * np.arange(shape.size), shape / shape.max()
+
+
+class ComparatorBench:
+    """heath_rx with its pad forced to scaled copies of the channel's pulse, one run a round."""
+
+    def __init__(self, workdir, shape, tap_gain, vdd_v):
+        self.workdir = Path(workdir)
+        self.shape_time_s, self.shape = shape
+        self.tap_gain = tap_gain
+        self.vdd_v = vdd_v
+        self.runs = 0
+
+    def run(self, pulses, threshold_v):
+        """pulses: (stretch, target overdrive); returns a PulseResult for each, in order."""
+        vdd_v = self.vdd_v
+        pad = [(0.0, vdd_v / 2)]
+        clear = [(0.0, vdd_v)]
+        windows = []
+        at_s = CLEAR_LEAD_S + 2 * DATA_EDGE_S
+        for stretch, target_v in pulses:
+            amplitude_v = (threshold_v + target_v) / self.tap_gain
+            times_s = at_s + stretch * self.shape_time_s
+            pad += [(t, vdd_v / 2 + amplitude_v * v) for t, v in zip(times_s, self.shape)]
+            release_s = at_s - CLEAR_LEAD_S
+            stop_s = times_s[-1] + LATCH_WAIT_S
+            clear += [(release_s, vdd_v), (release_s + DATA_EDGE_S, 0.0),
+                      (stop_s, 0.0), (stop_s + DATA_EDGE_S, vdd_v)]
+            windows.append((release_s + DATA_EDGE_S, stop_s))
+            at_s = stop_s + DATA_EDGE_S + CLEAR_HOLD_S + CLEAR_LEAD_S
+        stop_s = at_s - CLEAR_LEAD_S
+        body = [
+            pwl_source("pad", "pad", pad),
+            pwl_source("clr", "clr", clear, DATA_OHM),
+            receiver("rx", "pad", "clr", "rx"),
+            "Xload rx_q 0 vdd rx_even rx_odd vdd 0 sampler",
+        ]
+        saved = ["v(xrx.tap_ac)", "v(xrx.cm)", "v(xrx.ref_up)", "v(rx_q)"]
+        name = f"comparator_{self.runs}"
+        text = deck("comparator and latch against overdrive", body, ("slice/rx.sp",),
+                    transient(stop_s, DIGITAL, saved))
+        wave = run_transient(text, self.workdir, name, stop_s)
+        self.runs += 1
+
+        time_s = wave["time"]
+        input_v = wave["v(xrx.tap_ac)"] - wave["v(xrx.cm)"]
+        threshold_now_v = wave["v(xrx.ref_up)"] - wave["v(xrx.cm)"]
+        results = []
+        for start, stop in windows:
+            level_v = float(np.interp(start, time_s, threshold_now_v))
+            results.append(pulse_result(time_s, input_v, level_v, wave["v(rx_q)"], vdd_v, start, stop))
+        return results
+
+
+def comparator_runs(workdir, edges, threshold_v, vdd_v):
+    """Least overdrive at three pulse widths by bisection, and delay against overdrive.
+
+    The first run also holds a fixed sweep at the channel's own width. Every pulse at that
+    width narrows its bracket, and every one that sets the latch is a point of delay
+    against overdrive.
+    """
+    pad_v, tap_v = edges["dq_pad"], edges["dq"]
+    shape = pulse_shape(pad_v, tap_v)
+    tap_gain = float(tap_v.max() / pad_v[np.argmax(tap_v)])
+    width_s = full_width_half_max(GRID_S * np.arange(tap_v.size), np.clip(tap_v, 0, None))
+    bench = ComparatorBench(workdir, shape, tap_gain, vdd_v)
+
+    searches = {factor: Bisection(0.0, OVERDRIVE_MAX_V, f"least overdrive at {factor:g} times the pulse width")
+                for factor in WIDTH_FACTORS}
+    points = []
+    for round_index in range(OVERDRIVE_ROUNDS):
+        pulses = [(factor, search.midpoint()) for factor, search in searches.items()]
+        if round_index == 0:
+            pulses += [(1.0, target_v) for target_v in DELAY_SWEEP_V]
+        for (factor, _), result in zip(pulses, bench.run(pulses, threshold_v)):
+            searches[factor].add(result.overdrive_v, result.set)
+            if factor == 1.0 and result.set:
+                points.append((result.overdrive_v, result.delay_s))
+    points.sort()
+    return {
+        "pulse_width_s": width_s * np.array(WIDTH_FACTORS),
+        "least_overdrive_v": np.array([search.result() for search in searches.values()]),
+        "overdrive_v": np.array([overdrive_v for overdrive_v, _ in points]),
+        "delay_s": np.array([delay_s for _, delay_s in points]),
+        "comparator_runs": bench.runs,
+    }
+
+
+def sampler_input(instance, nets):
+    """Vector of the node on the sampler's d pin inside one heath_deser_clock instance.
+
+    nets maps the ports of heath_deser to the nets of the instance.
+    """
+    text = (ROOT / "slice" / "deser.sp").read_text()
+    for line in text.splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][0] in "xX" and words[-1] == "sampler":
+            node = words[1]
+            return f"v({nets[node]})" if node in nets else f"v({instance}.{node})"
+    raise BlockError("slice/deser.sp holds no sampler")
+
+
+def deser_ports():
+    text = (ROOT / "slice" / "deser.sp").read_text()
+    found = re.search(r"(?im)^\.subckt\s+heath_deser\s+([^\n]*)$", text)
+    if not found:
+        raise BlockError("slice/deser.sp holds no heath_deser")
+    return [word for word in found.group(1).split() if "=" not in word]
+
+
+def strobe_runs(workdir, vdd_v, codes=STROBE_CODES):
+    """Strobe latch output to the sampler clock at each delay code, and data latch to sampler input.
+
+    Each code has its own strobe latch, strobe buffer (with the seven other bits' delay-line
+    inputs) and clock path. The data latch follows the same set and reset pulses into the
+    first clock path's sampler input, as the lane wires the receiver's q to heath_deser's d.
+    """
+    rise_s = [STROBE_START_S]
+    fall_s = [STROBE_START_S + UI_S]
+    stop_s = fall_s[-1] + STROBE_WAIT_S
+    set_points, reset_points = [(0.0, 0.0)], [(0.0, 0.0)]
+    for points, starts in ((set_points, rise_s), (reset_points, fall_s)):
+        for at_s in starts:
+            lead_s = at_s - 30e-12
+            points += [(lead_s, 0.0), (lead_s + DATA_EDGE_S, vdd_v),
+                       (lead_s + SET_PULSE_S, vdd_v), (lead_s + SET_PULSE_S + DATA_EDGE_S, 0.0)]
+    body = [
+        "Vrst rst 0 {vdd}",
+        pwl_source("clear", "clear", [(0.0, vdd_v), (SETTLE_S, vdd_v), (SETTLE_S + DATA_EDGE_S, 0.0)], DATA_OHM),
+        pwl_source("set", "set", set_points, DATA_OHM),
+        pwl_source("reset", "reset", reset_points, DATA_OHM),
+        deser_clock_path(),
+        "Xdata_latch set reset clear data_q data_qb vdd 0 rslatch",
+        "Cw_data_qb data_qb 0 {cwire*cscale}",
+    ]
+    ports = deser_ports()
+    saved = ["v(data_q)"]
+    probe = None
+    for code in codes:
+        nets = ["data_q" if code == codes[0] else "0", f"strobe_{code}", "rst"]
+        nets += lane.code_rails(code, 6).replace("vdd_codes", "vdd").split()
+        nets += [f"q{index}_{code}" for index in range(lane.WORD_UI)] + [f"wclk_{code}", "vdd", "0"]
+        if len(nets) != len(ports):
+            raise BlockError(f"heath_deser has {len(ports)} ports, the strobe deck connects {len(nets)}")
+        body += [
+            f"Xlatch_{code} set reset clear latch_{code} latch_b_{code} vdd 0 rslatch",
+            f"Cw_latch_b_{code} latch_b_{code} 0 {{cwire*cscale}}",
+            f"Xstrobe_{code} latch_{code} strobe_{code} strobe_b_{code} vdd 0 heath_strobe",
+            f"Xdeser_{code} {' '.join(nets)} heath_deser_clock",
+        ]
+        saved += [f"v(latch_{code})", f"v(xdeser_{code}.ck)"]
+        if probe is None:
+            probe = sampler_input(f"xdeser_{code}", dict(zip(ports, nets)))
+            saved.append(probe)
+    text = deck("strobe path delay", body, ("slice/strobe.sp",), transient(stop_s, DIGITAL, sorted(set(saved))))
+    wave = run_transient(text, workdir, "strobe_path", stop_s)
+
+    time_s = wave["time"]
+    directions = [1, -1]
+    rise, fall = [], []
+    for code in codes:
+        starts_s = edge_sequence(time_s, wave[f"v(latch_{code})"], vdd_v / 2, directions, f"strobe latch {code}", SETTLE_S)
+        stops_s = edge_sequence(time_s, wave[f"v(xdeser_{code}.ck)"], vdd_v / 2, directions, f"sampler clock {code}",
+                                SETTLE_S)
+        delays_s = paired_delays(starts_s, directions, stops_s, directions)
+        rise.append(delays_s[0])
+        fall.append(delays_s[1])
+    data_path_s = data_path_delay(time_s, wave["v(data_q)"], wave[probe], vdd_v, SETTLE_S)
+    return np.array(codes), np.array(rise), np.array(fall), data_path_s
+
+
+def data_path_delay(time_s, latch_q_v, sampler_d_v, vdd_v, after_s=None):
+    """Largest delay from the data latch output to the sampler input over its edges."""
+    directions = [1, -1]
+    starts_s = edge_sequence(time_s, latch_q_v, vdd_v / 2, directions, "data latch q", after_s)
+    stops_s = edge_sequence(time_s, sampler_d_v, vdd_v / 2, directions, "sampler d", after_s)
+    return float(np.max(paired_delays(starts_s, directions, stops_s, directions)))
+
+
+APERTURE_CASES = [(flop, rising, side) for flop in ("even", "odd") for rising in (True, False)
+                  for side in ("setup", "hold")]
+
+
+def aperture_run(workdir, trials, vdd_v, name):
+    """One sampler a trial, each with its own clock buffer, divider and data source.
+
+    trials: (flop, rising, offset_s) with offset_s the data edge against the clock edge
+    that closes that flop's master, at the sources. Returns the measured offset and the
+    level left on the master storage for each trial.
+    """
+    clock_points = [(0.0, 0.0)]
+    for at_s, level in ((APERTURE_CLOCK_S, vdd_v), (APERTURE_CLOCK_S + UI_S, 0.0)):
+        clock_points += [(at_s - DATA_EDGE_S / 2, vdd_v - level), (at_s + DATA_EDGE_S / 2, level)]
+    body = [pwl_source("clock", "clock", clock_points, DATA_OHM)]
+    stop_s = APERTURE_CLOCK_S + UI_S + APERTURE_READ_S + 60e-12
+    saved = []
+    for index, (flop, rising, offset_s) in enumerate(trials):
+        edge_s = APERTURE_CLOCK_S + (UI_S if flop == "odd" else 0.0)
+        body += [
+            step_source(f"d{index}", f"d{index}", rising, edge_s + offset_s, vdd_v),
+            f"Xclock{index} clock ck{index} ckb{index} vdd 0 clkbuf",
+            f"Xsampler{index} d{index} ck{index} ckb{index} qe{index} qo{index} vdd 0 sampler",
+            DIVIDER_INPUT.format(index=index),
+            f"Cw_ck{index} ck{index} 0 {{cwire*cscale}}",
+            f"Cw_ckb{index} ckb{index} 0 {{cwire*cscale}}",
+        ]
+        saved += [f"v(d{index})", f"v(ck{index})", f"v(xsampler{index}.{flop}1_b)"]
+    text = deck("sampler aperture", body, (), transient(stop_s, DIGITAL_FROM_REST, saved))
+    wave = run_transient(text, workdir, name, stop_s)
+
+    time_s = wave["time"]
+    results = []
+    for index, (flop, rising, _) in enumerate(trials):
+        clock_direction = 1 if flop == "even" else -1
+        clocks_s, clock_dirs = crossings(time_s, wave[f"v(ck{index})"], vdd_v / 2)
+        closing = clocks_s[(clock_dirs == clock_direction) & (clocks_s > SETTLE_S)]
+        if len(closing) != 1:
+            raise BlockError(f"sampler clock {index} made {len(closing)} closing edges, not one")
+        data_s = single_edge(time_s, wave[f"v(d{index})"], vdd_v / 2, 1 if rising else -1, f"data {index}")
+        level_v = captured_level(time_s, wave[f"v(xsampler{index}.{flop}1_b)"], closing[0], APERTURE_READ_S)
+        results.append((data_s - closing[0], level_v))
+    return results
+
+
+def aperture_search(workdir, vdd_v):
+    """Setup and hold of both flops and both data edges, by bisection of the data edge.
+
+    The bisection moves the data source against the clock source. Each figure is the data
+    edge against the clock edge at the sampler's own pins in the trial that bounds it.
+    """
+    low_s, high_s = APERTURE_RANGE_S
+    searches, measured = {}, {}
+    for case in APERTURE_CASES:
+        flop, rising, side = case
+        # setup passes with an early edge, hold with a late one
+        ends = (high_s, low_s) if side == "setup" else (low_s, high_s)
+        searches[case] = Bisection(*ends, f"{side} of the {flop} flop, {'rising' if rising else 'falling'} data")
+        measured[case] = {}
+    for round_index in range(APERTURE_ROUNDS):
+        trials = [(flop, rising, search.midpoint()) for (flop, rising, _), search in searches.items()]
+        results = aperture_run(workdir, trials, vdd_v, f"aperture_{round_index}")
+        for (case, search), (_, _, source_s), (offset_s, level_v) in zip(searches.items(), trials, results):
+            _, rising, side = case
+            # the master storage holds the inverted data
+            new_v = 0.0 if rising else vdd_v
+            intended_v = new_v if side == "setup" else vdd_v - new_v
+            search.add(source_s, captured(level_v, intended_v, vdd_v))
+            measured[case][source_s] = offset_s
+    setup_s = max(-measured[case][search.result()] for case, search in searches.items() if case[2] == "setup")
+    hold_s = max(measured[case][search.result()] for case, search in searches.items() if case[2] == "hold")
+    return setup_s, hold_s
+
+
+def dac_runs(workdir, vdd_v):
+    """Code-0 threshold and step of both DACs inside the receiver, at zero mismatch."""
+    settings = lane.Codes(pu=0, pd=0, threshold_up=15, threshold_dn=15)
+    body = [
+        "Vpad pad_src 0 {vdd/2}", "Rpad pad_src pad 75", "Vclr clr 0 {vdd}",
+        lane.rx_instance("rx", "pad", "clr", settings, "rx").rstrip(),
+    ]
+    text = deck("threshold dac", body, ("slice/rx.sp",), ".dc Vcodes 0 {vdd} {vdd}")
+    plots, _ = spice.run(text, workdir, "dac")
+    sweep = plots[0]
+    if sweep["v(xrx.cm)"].size != 2:
+        raise BlockError("the DAC sweep did not give codes 0 and 15")
+    up_v = sweep["v(xrx.ref_up)"] - sweep["v(xrx.cm)"]
+    dn_v = sweep["v(xrx.cm)"] - sweep["v(xrx.ref_dn)"]
+    return {
+        "dac_zero_up_v": float(up_v[0]), "dac_zero_dn_v": float(dn_v[0]),
+        "dac_step_up_v": float(up_v[1] - up_v[0]) / 15, "dac_step_dn_v": float(dn_v[1] - dn_v[0]) / 15,
+    }
+
+
+def comparator_body(trims, inputs):
+    """rxbias and both DACs at code 0, with comparator P at each trim code on its own bias output.
+
+    inputs gives the line that sets each comparator's input, inp{index} against cm.
+    """
+    if len(trims) > 2:
+        raise BlockError("rxbias has two comparator bias outputs")
+    body = [
+        "Xbias cm ibias0 ibias1 ibias2 ibias3 vdd 0 rxbias",
+        "Xdac_up cm ref_up 0 0 0 0 ibias2 vdd 0 thdac_up",
+        "Xdac_dn cm ref_dn 0 0 0 0 ibias3 vdd 0 thdac_dn",
+        "Vmid mid 0 {vdd/2}",
+    ]
+    for index, trim in enumerate(trims):
+        rails = lane.trim_rails(trim).replace("vdd_codes", "vdd")
+        body.append(inputs.format(index=index))
+        body.append(f"Xcomp{index} inp{index} cm {rails} ibias{index} out{index} vdd 0 comparator")
+        body.append(f"Cload{index} out{index} 0 1f")
+    for index in range(len(trims), 2):
+        body.append(f"Ndummy{index} ibias{index} ibias{index} 0 0 nmos_lvt l=21e-9 nfin=4")
+    return body
+
+
+# Each comparator's input is driven from its own output in negative feedback, so one
+# operating point settles it at its trip point. A .dc sweep through the trip point needs
+# many Newton iterations a point because of the comparator's gain.
+TRIP_LOOP = "Efeedback{index} inp{index} cm out{index} mid -1"
+
+
+def trip_points(workdir, trims, vdd_v, name):
+    """Input offset of comparator P at each trim code, at the operating point of a feedback loop."""
+    text = deck("comparator trip points", comparator_body(trims, TRIP_LOOP), (), ".op")
+    plots, _ = spice.run(text, workdir, name)
+    point = plots[0]
+    trips_v = []
+    for index, trim in enumerate(trims):
+        residual_v = abs(float(point[f"v(out{index})"][0]) - vdd_v / 2)
+        if residual_v > 0.1 * vdd_v:
+            raise BlockError(f"comparator at trim {trim:+d} settled {residual_v:.3f} V from mid-rail, off its trip point")
+        trips_v.append(float(point[f"v(inp{index})"][0] - point["v(cm)"][0]))
+    return trips_v
+
+
+def trim_run(workdir, vdd_v):
+    """Trim step, fitted through the trip points at the trim codes of TRIM_CODES."""
+    return trim_step_v(TRIM_CODES, trip_points(workdir, TRIM_CODES, vdd_v, "trim"))
+
+
+def run_spectrum(text, workdir, name):
+    """Run a .noise deck and return its spectrum plot.
+
+    spice.run writes only the last plot, which for .noise holds the integrals, so this run
+    asks for the spectrum plot by name. The log gets the same checks as spice.run's.
+    """
+    body = re.sub(r"(?im)^\s*\.end\s*$", "", text.rstrip())
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(spice.spiceinit())
+    raw_path = workdir / f"{name}.raw"
+    raw_path.unlink(missing_ok=True)
+    control = f".control\nset filetype=binary\nrun\nsetplot noise1\nwrite {raw_path.name}\nquit\n.endc\n"
+    (workdir / f"{name}.sp").write_text(body + "\n" + control + ".end\n")
+    with open(workdir / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=log,
+                                stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    text = (workdir / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise BlockError(f"ngspice exited with {result.returncode}; see {workdir / name}.log")
+    for line in text.splitlines():
+        if not line.startswith("Circuit:") and any(pattern.search(line) for pattern in spice.FATAL_PATTERNS):
+            raise BlockError(f"ngspice: {line.strip()} (see {workdir / name}.log)")
+    if re.search(r"(?i)using klu", text):
+        raise BlockError("the noise run used KLU, which gives wrong .noise results")
+    for plot in spice.read_raw(raw_path):
+        if "onoise_spectrum" in plot and "inoise_spectrum" in plot:
+            return plot
+    raise BlockError(f"{raw_path} holds no noise spectrum")
+
+
+def noise_run(workdir, vdd_v):
+    """Input-referred noise of comparator P at its trip point, from .noise with Sparse.
+
+    The noise is read at o3, the last linear stage. At the output the CMOS buffer, held at
+    mid-rail, adds a gain of about 1e5 with a pole near 0.4 GHz that the comparator never
+    sees in operation, and that narrow band would hide most of the noise.
+    """
+    trip_v, = trip_points(workdir, (0,), vdd_v, "noise_trip")
+    low_hz, high_hz = NOISE_BAND_HZ
+    body = comparator_body((0,), f"Vin vin 0 dc {trip_v:.9g} ac 1\nEinp{{index}} inp{{index}} cm vin 0 1")
+    text = deck("comparator noise", body, (), f".noise v(xcomp0.{NOISE_NODE}) Vin dec 20 {low_hz:g} {high_hz:g}")
+    plot = run_spectrum(text, workdir, "noise")
+    return integrated_noise_v(np.real(plot["frequency"]), np.abs(plot["onoise_spectrum"]),
+                              np.abs(plot["inoise_spectrum"]))
+
+
+def raw_offsets(workdir, seeds=RAW_OFFSET_SEEDS):
+    """Raw offset of the comparator bench's fixed seeds, in seed order, and the CPU seconds spent."""
+    start = _cpu_s()
+    bench = offset.OffsetBench(spice.corner_header(), spice.cell_netlist(), workdir)
+    values = np.array([bench.trip(seed, 0) for seed in seeds])
+    return values, _cpu_s() - start
+
+
+def _cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def measure_blocks(workdir, raw_offsets_v=None, log=sys.stderr):
+    """Every block run at the corner in force, timed; raw_offsets_v may come from raw_offsets()."""
+    workdir = Path(workdir)
+    start = _cpu_s()
+    wall = time.monotonic()
+    values = spice.corner_values()
+    vdd_v = values["vdd"]
+    corner = os.environ.get("SIGNOFF_CORNER") or "tt"
+
+    calibration = zq.calibrate(workdir / "zq")
+    codes = check_codes({"pu": calibration["pu_code"], "pd": calibration["pd_code"],
+                         "slew": calibration.get("slew_code")})
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        rise = pool.submit(edge_runs, workdir / "edges_rise", codes, True, vdd_v)
+        fall = pool.submit(edge_runs, workdir / "edges_fall", codes, False, vdd_v)
+        aggressors = pool.submit(aggressor_runs, workdir / "aggressors", codes, vdd_v)
+        strobe = pool.submit(strobe_runs, workdir / "strobe", vdd_v)
+        aperture = pool.submit(aperture_search, workdir / "aperture", vdd_v)
+        dac = pool.submit(dac_runs, workdir / "dac", vdd_v)
+        trim = pool.submit(trim_run, workdir / "trim", vdd_v)
+        noise = pool.submit(noise_run, workdir / "noise", vdd_v)
+        edges = rise.result()
+        dac_figures = dac.result()
+        threshold_v = dac_figures["dac_zero_up_v"] + THRESHOLD_CODE * dac_figures["dac_step_up_v"]
+        comparator = pool.submit(comparator_runs, workdir / "comparator", edges, threshold_v, vdd_v)
+        if raw_offsets_v is None:
+            offsets = pool.submit(raw_offsets, workdir / "offsets")
+        falling = fall.result()
+        aggressor_rise, aggressor_fall = aggressors.result()
+        strobe_codes, strobe_rise, strobe_fall, data_path_s = strobe.result()
+        setup_s, hold_s = aperture.result()
+        comparator_figures = comparator.result()
+        noise_v = noise.result()
+        if raw_offsets_v is None:
+            raw_offsets_v, offsets_cpu_s = offsets.result()
+            print(f"raw offsets of {len(RAW_OFFSET_SEEDS)} seeds took {offsets_cpu_s:.1f} CPU s", file=log)
+
+    points = int(round(RESPONSE_S / GRID_S))
+    runs = BlockRuns(
+        corner=corner,
+        vdd_v=vdd_v,
+        ui_s=UI_S,
+        codes=codes,
+        response_time_s=GRID_S * np.arange(points),
+        victim_rise_v=edges["dq"],
+        victim_fall_v=falling["dq"],
+        aggressor_rise_v=aggressor_rise,
+        aggressor_fall_v=aggressor_fall,
+        strobe_rise_v=edges["dqs"],
+        strobe_fall_v=falling["dqs"],
+        overdrive_v=comparator_figures["overdrive_v"],
+        delay_s=comparator_figures["delay_s"],
+        pulse_width_s=comparator_figures["pulse_width_s"],
+        least_overdrive_v=comparator_figures["least_overdrive_v"],
+        noise_v_rms=noise_v,
+        trim_step_v=trim.result(),
+        raw_offsets_v=raw_offsets_v,
+        strobe_codes=strobe_codes,
+        strobe_rise_delay_s=strobe_rise,
+        strobe_fall_delay_s=strobe_fall,
+        data_path_delay_s=data_path_s,
+        setup_s=setup_s,
+        hold_s=hold_s,
+        cpu_s=_cpu_s() - start,
+        **dac_figures,
+    )
+    print(f"block runs at {corner}: {runs.cpu_s:.1f} CPU s, {time.monotonic() - wall:.0f} s wall", file=log)
+    return runs
+
+
+def measure(workdir, raw_offsets_v=None):
+    return measure_blocks(workdir, raw_offsets_v)
