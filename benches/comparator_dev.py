@@ -464,8 +464,7 @@ def run_prbs(corner, code=10, seed=7):
     # edge times of q against the pad pulses that caused them
     q_edges = crossings(time, q, vdd / 2)
     if len(q_edges) != len(edges):
-        print(f"q_edges = {len(q_edges)}")
-        print(f"pad_transitions = {len(edges)}")
+        raise spice.SpiceError(f"q made {len(q_edges)} edges for {len(edges)} pad transitions")
     delays = []
     for n, bit in edges:
         at = start + n * UI_S
@@ -473,8 +472,11 @@ def run_prbs(corner, code=10, seed=7):
         wave = pad[window] if bit else -pad[window]
         half = crossings(time[window], wave, wave.max() / 2, rising=True)
         candidates = q_edges[(q_edges > at) & (q_edges < at + UI_S)]
-        if len(half) and len(candidates):
-            delays.append((candidates[0] - half[0], candidates[0] - at, bit))
+        if not len(half):
+            raise spice.SpiceError(f"the pad pulse of bit {n} has no half-height crossing")
+        if not len(candidates):
+            raise spice.SpiceError(f"the pad pulse of bit {n} made no latch edge within a UI")
+        delays.append((candidates[0] - half[0], candidates[0] - at, bit))
     delays = np.array(delays)
     residual = delays[:, 1]
     latency = np.median(residual)
@@ -519,9 +521,12 @@ def main():
         "train": lambda: run_train(args.corner, args.code),
         "prbs": lambda: run_prbs(args.corner, args.code),
     }
-    for name, test in tests.items():
-        if args.test in (name, "all"):
-            test()
+    try:
+        for name, test in tests.items():
+            if args.test in (name, "all"):
+                test()
+    except (spice.SpiceError, ValueError) as err:
+        raise SystemExit(f"comparator design bench: {err}")
 
 
 if __name__ == "__main__":

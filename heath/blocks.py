@@ -1,5 +1,6 @@
 """Block runs that the peak-distortion model is built from, all made at the corner in force."""
 
+import argparse
 import json
 import math
 import os
@@ -9,7 +10,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field, fields
+from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
@@ -31,30 +32,34 @@ AGGRESSOR_OHM = lane.AGGRESSOR_OHM
 
 # edge runs
 EDGE_AT_S = 50e-12
-AGGRESSOR_SPACING_S = 1.3e-9
+AGGRESSOR_SPACING_S = 1.1e-9
 
 # comparator runs
 THRESHOLD_CODE = 10
-PULSE_LEVEL = 0.1
+PULSE_LEAD = 0.1
+PULSE_TAIL = 0.25
 SHAPE_STEP_S = 4e-12
 WIDTH_FACTORS = (0.75, 1.0, 1.3)
 OVERDRIVE_MAX_V = 12e-3
-OVERDRIVE_ROUNDS = 5
-DELAY_SWEEP_V = (5e-3, 7e-3, 10e-3, 14e-3, 20e-3, 28e-3, 40e-3)
-CLEAR_LEAD_S = 50e-12
-CLEAR_HOLD_S = 30e-12
-LATCH_WAIT_S = 40e-12
+OVERDRIVE_ROUNDS = 4
+DELAY_SWEEP_V = (5e-3, 7e-3, 10e-3, 15e-3, 24e-3, 40e-3)
+CLEAR_LEAD_S = 30e-12
+CLEAR_HOLD_S = 20e-12
+LATCH_WAIT_S = 25e-12
 
 # strobe path
-STROBE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
-SETTLE_S = 100e-12
-STROBE_START_S = SETTLE_S + 60e-12
+# The codes are split over two runs, because the low ones are through long before code 63.
+# A wait too short for a corner stops with an edge count error.
+STROBE_RUNS = (((0, 8, 16, 24, 32), 380e-12), ((40, 48, 56, 63), 560e-12))
+CLEAR_RELEASE_S = 5e-12
+SET_LEAD_S = 30e-12
+STROBE_START_S = 50e-12
 SET_PULSE_S = 40e-12
-STROBE_WAIT_S = 520e-12
 
 # sampler aperture
 APERTURE_RANGE_S = (-10e-12, 50e-12)
 APERTURE_ROUNDS = 6
+SETTLE_S = 100e-12
 APERTURE_CLOCK_S = SETTLE_S + 50e-12
 APERTURE_READ_S = 60e-12
 APERTURE_LEVEL = 0.1
@@ -477,6 +482,17 @@ def step_source(name, node, rising, at_s, vdd_v, edge_s=DATA_EDGE_S, ohm=DATA_OH
     return f"V{name} {node}_src 0 pwl({points})\nR{name} {node}_src {node} {ohm:g}"
 
 
+def forced_source(name, node, points):
+    """A node forced to a piecewise-linear wave by a behavioural source.
+
+    A pwl voltage source makes every corner a breakpoint, and ngspice cuts its time step
+    to a tenth after each one; a dense pulse shape then costs a third more run time.
+    """
+    pairs = [f"{time_s:.9g}, {volts:.9g}" for time_s, volts in points]
+    rows = [", ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+    return f"B{name} {node} 0 v = pwl(time,\n+ " + ",\n+ ".join(rows) + ")"
+
+
 def pwl_source(name, node, points, ohm=None):
     text = "\n".join(f"+ {time_s:.9g} {volts:.9g}" for time_s, volts in points)
     if ohm is None:
@@ -620,22 +636,24 @@ def aggressor_runs(workdir, codes, vdd_v):
 
 
 def pulse_shape(pad_response_v, tap_response_v):
-    """Main lobe of the channel's pad pulse down to PULSE_LEVEL of its peak, on a SHAPE_STEP_S grid.
+    """The channel's pad pulse from PULSE_LEAD of its peak to PULSE_TAIL of it, on a SHAPE_STEP_S grid.
 
-    A coarse grid keeps the forced pad source from cutting the time step at every point.
+    Below those levels the pulse lies far under any threshold, so it is closed by a ramp of
+    one grid step at each end. A coarse grid keeps the forced pad source from cutting the
+    time step at every point.
     """
     peak = int(np.argmax(tap_response_v))
-    level = PULSE_LEVEL * pad_response_v[peak]
-    below = np.flatnonzero(pad_response_v[:peak] < level)
-    after = np.flatnonzero(pad_response_v[peak:] < level)
+    top_v = pad_response_v[peak]
+    below = np.flatnonzero(pad_response_v[:peak] < PULSE_LEAD * top_v)
+    after = np.flatnonzero(pad_response_v[peak:] < PULSE_TAIL * top_v)
     if below.size == 0 or after.size == 0:
         raise BlockError("the victim's pad pulse does not rise from and fall back to rest")
     first, last = below[-1], peak + after[0]
-    grid = np.arange(first, last + 1)
-    shape = np.interp(np.arange(first, last + SHAPE_STEP_S / GRID_S / 2, SHAPE_STEP_S / GRID_S), grid,
-                      pad_response_v[first:last + 1])
-    shape = np.clip(shape - max(shape[0], shape[-1]), 0, None)
-    return SHAPE_STEP_S * np.arange(shape.size), shape / shape.max()
+    step = SHAPE_STEP_S / GRID_S
+    samples = np.arange(first, last + step / 2, step)
+    shape = np.interp(samples, np.arange(first, last + 1), pad_response_v[first:last + 1]) / top_v
+    shape = np.concatenate(([0.0], shape, [0.0]))
+    return SHAPE_STEP_S * np.arange(shape.size), shape
 
 
 class ComparatorBench:
@@ -667,7 +685,7 @@ class ComparatorBench:
             at_s = stop_s + DATA_EDGE_S + CLEAR_HOLD_S + CLEAR_LEAD_S
         stop_s = at_s - CLEAR_LEAD_S
         body = [
-            pwl_source("pad", "pad", pad),
+            forced_source("pad", "pad", pad),
             pwl_source("clr", "clr", clear, DATA_OHM),
             receiver("rx", "pad", "clr", "rx"),
             "Xload rx_q 0 vdd rx_even rx_odd vdd 0 sampler",
@@ -675,7 +693,7 @@ class ComparatorBench:
         saved = ["v(xrx.tap_ac)", "v(xrx.cm)", "v(xrx.ref_up)", "v(rx_q)"]
         name = f"comparator_{self.runs}"
         text = deck("comparator and latch against overdrive", body, ("slice/rx.sp",),
-                    transient(stop_s, DIGITAL, saved))
+                    transient(stop_s, FINE, saved))
         wave = run_transient(text, self.workdir, name, stop_s)
         self.runs += 1
 
@@ -745,36 +763,38 @@ def deser_ports():
     return [word for word in found.group(1).split() if "=" not in word]
 
 
-def strobe_runs(workdir, vdd_v, codes=STROBE_CODES):
+def strobe_runs(workdir, vdd_v, codes, wait_s, name, data_path=False):
     """Strobe latch output to the sampler clock at each delay code, and data latch to sampler input.
 
     Each code has its own strobe latch, strobe buffer (with the seven other bits' delay-line
-    inputs) and clock path. The data latch follows the same set and reset pulses into the
-    first clock path's sampler input, as the lane wires the receiver's q to heath_deser's d.
+    inputs) and clock path. With data_path, a data latch follows the same set and reset
+    pulses into the first clock path's sampler input, as the lane wires the receiver's q to
+    heath_deser's d. Returns the rising and falling delay of each code, and the data path
+    delay or None.
     """
-    rise_s = [STROBE_START_S]
-    fall_s = [STROBE_START_S + UI_S]
-    stop_s = fall_s[-1] + STROBE_WAIT_S
+    rise_s = STROBE_START_S
+    fall_s = STROBE_START_S + UI_S
+    stop_s = fall_s + wait_s
     set_points, reset_points = [(0.0, 0.0)], [(0.0, 0.0)]
-    for points, starts in ((set_points, rise_s), (reset_points, fall_s)):
-        for at_s in starts:
-            lead_s = at_s - 30e-12
-            points += [(lead_s, 0.0), (lead_s + DATA_EDGE_S, vdd_v),
-                       (lead_s + SET_PULSE_S, vdd_v), (lead_s + SET_PULSE_S + DATA_EDGE_S, 0.0)]
+    for points, at_s in ((set_points, rise_s), (reset_points, fall_s)):
+        lead_s = at_s - SET_LEAD_S
+        points += [(lead_s, 0.0), (lead_s + DATA_EDGE_S, vdd_v),
+                   (lead_s + SET_PULSE_S, vdd_v), (lead_s + SET_PULSE_S + DATA_EDGE_S, 0.0)]
+    clear = [(0.0, vdd_v), (CLEAR_RELEASE_S, vdd_v), (CLEAR_RELEASE_S + DATA_EDGE_S, 0.0)]
     body = [
         "Vrst rst 0 {vdd}",
-        pwl_source("clear", "clear", [(0.0, vdd_v), (SETTLE_S, vdd_v), (SETTLE_S + DATA_EDGE_S, 0.0)], DATA_OHM),
+        pwl_source("clear", "clear", clear, DATA_OHM),
         pwl_source("set", "set", set_points, DATA_OHM),
         pwl_source("reset", "reset", reset_points, DATA_OHM),
         deser_clock_path(),
-        "Xdata_latch set reset clear data_q data_qb vdd 0 rslatch",
-        "Cw_data_qb data_qb 0 {cwire*cscale}",
     ]
+    if data_path:
+        body += ["Xdata_latch set reset clear data_q data_qb vdd 0 rslatch", "Cw_data_qb data_qb 0 {cwire*cscale}"]
     ports = deser_ports()
-    saved = ["v(data_q)"]
+    saved = ["v(data_q)"] if data_path else []
     probe = None
     for code in codes:
-        nets = ["data_q" if code == codes[0] else "0", f"strobe_{code}", "rst"]
+        nets = ["data_q" if data_path and code == codes[0] else "0", f"strobe_{code}", "rst"]
         nets += lane.code_rails(code, 6).replace("vdd_codes", "vdd").split()
         nets += [f"q{index}_{code}" for index in range(lane.WORD_UI)] + [f"wclk_{code}", "vdd", "0"]
         if len(nets) != len(ports):
@@ -786,24 +806,21 @@ def strobe_runs(workdir, vdd_v, codes=STROBE_CODES):
             f"Xdeser_{code} {' '.join(nets)} heath_deser_clock",
         ]
         saved += [f"v(latch_{code})", f"v(xdeser_{code}.ck)"]
-        if probe is None:
+        if data_path and probe is None:
             probe = sampler_input(f"xdeser_{code}", dict(zip(ports, nets)))
             saved.append(probe)
     text = deck("strobe path delay", body, ("slice/strobe.sp",), transient(stop_s, DIGITAL, sorted(set(saved))))
-    wave = run_transient(text, workdir, "strobe_path", stop_s)
+    wave = run_transient(text, workdir, name, stop_s)
 
     time_s = wave["time"]
     directions = [1, -1]
-    rise, fall = [], []
+    delays = {}
     for code in codes:
-        starts_s = edge_sequence(time_s, wave[f"v(latch_{code})"], vdd_v / 2, directions, f"strobe latch {code}", SETTLE_S)
-        stops_s = edge_sequence(time_s, wave[f"v(xdeser_{code}.ck)"], vdd_v / 2, directions, f"sampler clock {code}",
-                                SETTLE_S)
-        delays_s = paired_delays(starts_s, directions, stops_s, directions)
-        rise.append(delays_s[0])
-        fall.append(delays_s[1])
-    data_path_s = data_path_delay(time_s, wave["v(data_q)"], wave[probe], vdd_v, SETTLE_S)
-    return np.array(codes), np.array(rise), np.array(fall), data_path_s
+        starts_s = edge_sequence(time_s, wave[f"v(latch_{code})"], vdd_v / 2, directions, f"strobe latch {code}")
+        stops_s = edge_sequence(time_s, wave[f"v(xdeser_{code}.ck)"], vdd_v / 2, directions, f"sampler clock {code}")
+        delays[code] = paired_delays(starts_s, directions, stops_s, directions)
+    data_path_s = data_path_delay(time_s, wave["v(data_q)"], wave[probe], vdd_v) if data_path else None
+    return delays, data_path_s
 
 
 def data_path_delay(time_s, latch_q_v, sampler_d_v, vdd_v, after_s=None):
@@ -883,9 +900,16 @@ def aperture_search(workdir, vdd_v):
             intended_v = new_v if side == "setup" else vdd_v - new_v
             search.add(source_s, captured(level_v, intended_v, vdd_v))
             measured[case][source_s] = offset_s
-    setup_s = max(-measured[case][search.result()] for case, search in searches.items() if case[2] == "setup")
-    hold_s = max(measured[case][search.result()] for case, search in searches.items() if case[2] == "hold")
-    return setup_s, hold_s
+    return aperture_figures({case: measured[case][search.result()] for case, search in searches.items()})
+
+
+def aperture_figures(boundaries_s):
+    """Worst setup and hold over the cases, from each case's boundary (data edge less clock edge)."""
+    setups_s = [-offset_s for (_, _, side), offset_s in boundaries_s.items() if side == "setup"]
+    holds_s = [offset_s for (_, _, side), offset_s in boundaries_s.items() if side == "hold"]
+    if not setups_s or not holds_s:
+        raise BlockError("the aperture needs at least one setup and one hold boundary")
+    return max(setups_s), max(holds_s)
 
 
 def dac_runs(workdir, vdd_v):
@@ -1004,25 +1028,30 @@ def noise_run(workdir, vdd_v):
 
 
 def raw_offsets(workdir, seeds=RAW_OFFSET_SEEDS):
-    """Raw offset of the comparator bench's fixed seeds, in seed order, and the CPU seconds spent."""
-    start = _cpu_s()
+    """Raw offset of comparator P at each of the comparator bench's fixed seeds, in seed order.
+
+    This is the dearest part of the block runs (about 2.5 CPU seconds a seed), so a caller
+    may run it once a corner and hand the values to measure().
+    """
     bench = offset.OffsetBench(spice.corner_header(), spice.cell_netlist(), workdir)
-    values = np.array([bench.trip(seed, 0) for seed in seeds])
-    return values, _cpu_s() - start
+    return np.array([bench.trip(seed, 0) for seed in seeds])
 
 
-def _cpu_s():
+def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
-def measure_blocks(workdir, raw_offsets_v=None, log=sys.stderr):
-    """Every block run at the corner in force, timed; raw_offsets_v may come from raw_offsets()."""
+def measure(workdir, raw_offsets_v=None, log=sys.stderr):
+    """Every block run at the corner in force, with its CPU seconds.
+
+    raw_offsets_v, when given, must come from raw_offsets() at the same corner, and its
+    runs are then not counted in cpu_s.
+    """
     workdir = Path(workdir)
-    start = _cpu_s()
-    wall = time.monotonic()
-    values = spice.corner_values()
-    vdd_v = values["vdd"]
+    start_s = cpu_seconds()
+    wall_start_s = time.monotonic()
+    vdd_v = spice.corner_values()["vdd"]
     corner = os.environ.get("SIGNOFF_CORNER") or "tt"
 
     calibration = zq.calibrate(workdir / "zq")
@@ -1032,60 +1061,139 @@ def measure_blocks(workdir, raw_offsets_v=None, log=sys.stderr):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         rise = pool.submit(edge_runs, workdir / "edges_rise", codes, True, vdd_v)
         fall = pool.submit(edge_runs, workdir / "edges_fall", codes, False, vdd_v)
-        aggressors = pool.submit(aggressor_runs, workdir / "aggressors", codes, vdd_v)
-        strobe = pool.submit(strobe_runs, workdir / "strobe", vdd_v)
-        aperture = pool.submit(aperture_search, workdir / "aperture", vdd_v)
         dac = pool.submit(dac_runs, workdir / "dac", vdd_v)
+        strobe = [pool.submit(strobe_runs, workdir / f"strobe_{index}", vdd_v, run_codes, wait_s, "strobe_path",
+                              data_path=index == 0)
+                  for index, (run_codes, wait_s) in enumerate(STROBE_RUNS)]
+        aggressors = pool.submit(aggressor_runs, workdir / "aggressors", codes, vdd_v)
+        aperture = pool.submit(aperture_search, workdir / "aperture", vdd_v)
         trim = pool.submit(trim_run, workdir / "trim", vdd_v)
         noise = pool.submit(noise_run, workdir / "noise", vdd_v)
-        edges = rise.result()
+
+        # the comparator runs use the victim's own pulse and the threshold at THRESHOLD_CODE
         dac_figures = dac.result()
         threshold_v = dac_figures["dac_zero_up_v"] + THRESHOLD_CODE * dac_figures["dac_step_up_v"]
-        comparator = pool.submit(comparator_runs, workdir / "comparator", edges, threshold_v, vdd_v)
-        if raw_offsets_v is None:
-            offsets = pool.submit(raw_offsets, workdir / "offsets")
-        falling = fall.result()
-        aggressor_rise, aggressor_fall = aggressors.result()
-        strobe_codes, strobe_rise, strobe_fall, data_path_s = strobe.result()
-        setup_s, hold_s = aperture.result()
-        comparator_figures = comparator.result()
-        noise_v = noise.result()
-        if raw_offsets_v is None:
-            raw_offsets_v, offsets_cpu_s = offsets.result()
-            print(f"raw offsets of {len(RAW_OFFSET_SEEDS)} seeds took {offsets_cpu_s:.1f} CPU s", file=log)
+        comparator = pool.submit(comparator_runs, workdir / "comparator", rise.result(), threshold_v, vdd_v)
 
-    points = int(round(RESPONSE_S / GRID_S))
+        strobe_delays, data_path_s = {}, None
+        for future in strobe:
+            delays, data_path = future.result()
+            strobe_delays.update(delays)
+            data_path_s = data_path if data_path is not None else data_path_s
+        results = {
+            "rise": rise.result(), "fall": fall.result(), "aggressors": aggressors.result(),
+            "aperture": aperture.result(), "trim": trim.result(), "noise": noise.result(),
+            "comparator": comparator.result(),
+        }
+    blocks_cpu_s = cpu_seconds() - start_s
+    if raw_offsets_v is None:
+        raw_offsets_v = raw_offsets(workdir / "offsets")
+        print(f"raw offsets of {len(RAW_OFFSET_SEEDS)} seeds: {cpu_seconds() - start_s - blocks_cpu_s:.1f} CPU s",
+              file=log)
+
+    code_list = sorted(strobe_delays)
+    comparator_figures = results["comparator"]
     runs = BlockRuns(
         corner=corner,
         vdd_v=vdd_v,
         ui_s=UI_S,
         codes=codes,
-        response_time_s=GRID_S * np.arange(points),
-        victim_rise_v=edges["dq"],
-        victim_fall_v=falling["dq"],
-        aggressor_rise_v=aggressor_rise,
-        aggressor_fall_v=aggressor_fall,
-        strobe_rise_v=edges["dqs"],
-        strobe_fall_v=falling["dqs"],
+        response_time_s=GRID_S * np.arange(int(round(RESPONSE_S / GRID_S))),
+        victim_rise_v=results["rise"]["dq"],
+        victim_fall_v=results["fall"]["dq"],
+        aggressor_rise_v=results["aggressors"][0],
+        aggressor_fall_v=results["aggressors"][1],
+        strobe_rise_v=results["rise"]["dqs"],
+        strobe_fall_v=results["fall"]["dqs"],
         overdrive_v=comparator_figures["overdrive_v"],
         delay_s=comparator_figures["delay_s"],
         pulse_width_s=comparator_figures["pulse_width_s"],
         least_overdrive_v=comparator_figures["least_overdrive_v"],
-        noise_v_rms=noise_v,
-        trim_step_v=trim.result(),
+        noise_v_rms=results["noise"],
+        trim_step_v=results["trim"],
         raw_offsets_v=raw_offsets_v,
-        strobe_codes=strobe_codes,
-        strobe_rise_delay_s=strobe_rise,
-        strobe_fall_delay_s=strobe_fall,
+        strobe_codes=np.array(code_list),
+        strobe_rise_delay_s=np.array([strobe_delays[code][0] for code in code_list]),
+        strobe_fall_delay_s=np.array([strobe_delays[code][1] for code in code_list]),
         data_path_delay_s=data_path_s,
-        setup_s=setup_s,
-        hold_s=hold_s,
-        cpu_s=_cpu_s() - start,
+        setup_s=results["aperture"][0],
+        hold_s=results["aperture"][1],
+        cpu_s=cpu_seconds() - start_s,
         **dac_figures,
     )
-    print(f"block runs at {corner}: {runs.cpu_s:.1f} CPU s, {time.monotonic() - wall:.0f} s wall", file=log)
+    print(f"block runs at {corner}: {blocks_cpu_s:.1f} CPU s without the raw offsets, {runs.cpu_s:.1f} CPU s in all, "
+          f"{time.monotonic() - wall_start_s:.0f} s wall", file=log)
     return runs
 
 
-def measure(workdir, raw_offsets_v=None):
-    return measure_blocks(workdir, raw_offsets_v)
+def summary(runs):
+    """Headline figures of a record, in the units of the datasheet."""
+    figures = {
+        "pu_code": runs.codes["pu"], "pd_code": runs.codes["pd"],
+        "victim_rise_peak_mv": 1e3 * runs.victim_rise_v.max(),
+        "victim_fall_peak_mv": -1e3 * runs.victim_fall_v.min(),
+        "strobe_rise_peak_mv": 1e3 * runs.strobe_rise_v.max(),
+        "strobe_fall_peak_mv": -1e3 * runs.strobe_fall_v.min(),
+        "victim_peak_ps": 1e12 * runs.response_time_s[np.argmax(runs.victim_rise_v)],
+    }
+    for index in range(2):
+        figures[f"aggressor{index + 1}_rise_peak_mv"] = 1e3 * np.abs(runs.aggressor_rise_v[index]).max()
+        figures[f"aggressor{index + 1}_fall_peak_mv"] = 1e3 * np.abs(runs.aggressor_fall_v[index]).max()
+    for overdrive_v, delay_s in zip(runs.overdrive_v, runs.delay_s):
+        figures[f"delay_at_{1e3 * overdrive_v:.2f}_mv_ps"] = 1e12 * delay_s
+    for width_s, least_v in zip(runs.pulse_width_s, runs.least_overdrive_v):
+        figures[f"least_overdrive_at_{1e12 * width_s:.1f}_ps_mv"] = 1e3 * least_v
+    figures.update({
+        "noise_mv_rms": 1e3 * runs.noise_v_rms,
+        "trim_step_mv": 1e3 * runs.trim_step_v,
+        "dac_step_up_mv": 1e3 * runs.dac_step_up_v, "dac_step_dn_mv": 1e3 * runs.dac_step_dn_v,
+        "dac_zero_up_mv": 1e3 * runs.dac_zero_up_v, "dac_zero_dn_mv": 1e3 * runs.dac_zero_dn_v,
+        "raw_offset_sigma_mv": 1e3 * np.std(runs.raw_offsets_v, ddof=1),
+        "raw_offset_worst_mv": 1e3 * np.abs(runs.raw_offsets_v).max(),
+    })
+    for code, rise_s, fall_s in zip(runs.strobe_codes, runs.strobe_rise_delay_s, runs.strobe_fall_delay_s):
+        figures[f"strobe_code{code}_rise_ps"] = 1e12 * rise_s
+        figures[f"strobe_code{code}_fall_ps"] = 1e12 * fall_s
+    figures.update({
+        "data_path_ps": 1e12 * runs.data_path_delay_s,
+        "setup_ps": 1e12 * runs.setup_s, "hold_ps": 1e12 * runs.hold_s,
+        "cpu_s": runs.cpu_s,
+    })
+    return figures
+
+
+def use_corner(name):
+    """Set the environment that signoff gives a bench at one of the limits file's corners."""
+    table = spice.corners()
+    if name not in table:
+        raise BlockError(f"unknown corner {name!r}; corners are {', '.join(table)}")
+    entry = table[name]
+    params = entry.get("params", {})
+    os.environ.update({
+        "SIGNOFF_CORNER": name, "SIGNOFF_VDD": str(entry["vdd"]), "SIGNOFF_TEMP": str(entry["temp"]),
+        **{f"SIGNOFF_{key.upper()}": str(value) for key, value in params.items()},
+    })
+
+
+def main():
+    parser = argparse.ArgumentParser(description="block runs for the peak-distortion model at one corner")
+    parser.add_argument("output", type=Path, help="JSON file for the record")
+    parser.add_argument("--corner", help="corner of signoff/heath.limits.toml, when run outside signoff")
+    args = parser.parse_args()
+    try:
+        if args.corner:
+            use_corner(args.corner)
+        corner = os.environ.get("SIGNOFF_CORNER") or "tt"
+        workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "dev" / "blocks" / corner)
+        runs = measure(workdir)
+        runs.to_json(args.output)
+    except (spice.SpiceError, BlockError, zq.ZQError, ValueError) as err:
+        print(f"block runs failed: {err}", file=sys.stderr)
+        return 1
+    for name, value in summary(runs).items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -7,12 +7,12 @@ from heath import offset, spice
 from heath.offset import OffsetError, Ramp, crossing, read_ramp, search_trim, seeded_header, trim_bits, worst
 
 VDD = 0.665
-SIGNOFF_HEADER = """* ss
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
-.option seed=1 
-.temp 105
-.param vdd=0.665
-"""
+
+
+def signoff_header():
+    """A header as signoff writes it, with the kit under PDK_ROOT."""
+    model = spice.pdk_root() / "asap7" / "models" / "ngspice" / "7nm_SS.pm"
+    return f"* ss\n.include {model}\n.option seed=1 \n.temp 105\n.param vdd=0.665\n"
 
 
 def comparator_wave(ramp, offset_v, lag_s=60e-12, width_v=0.05e-3):
@@ -182,7 +182,7 @@ def seed_lines(text):
 
 
 def test_header_seed_is_replaced():
-    text = seeded_header(SIGNOFF_HEADER, 7)
+    text = seeded_header(signoff_header(), 7)
     assert seed_lines(text) == [".option seed=7"]
     assert ".temp 105" in text and "7nm_SS.pm" in text
 
@@ -200,11 +200,11 @@ def test_header_without_seed_gets_one():
 def test_bad_seed_raises():
     for seed in (0, -1, 1.5, True):
         with pytest.raises(ValueError):
-            seeded_header(SIGNOFF_HEADER, seed)
+            seeded_header(signoff_header(), seed)
 
 
 def test_deck_holds_one_seed_and_mismatch_everywhere():
-    deck = offset.offset_deck(SIGNOFF_HEADER, "", 12, -3, Ramp(0.0, 1e-3))
+    deck = offset.offset_deck(signoff_header(), "", 12, -3, Ramp(0.0, 1e-3))
     assert seed_lines(deck) == [".option seed=12"]
     instances = [line for line in deck.splitlines() if line.startswith("X")]
     assert [line.split()[-2] for line in instances] == ["comparator", "rslatch", "sampler"]

@@ -1,0 +1,384 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from heath import blocks, zq
+from heath.blocks import BlockError, BlockRuns, Bisection
+
+PS = 1e-12
+VDD = 0.7
+
+
+def square(time_s, edges_s, vdd=VDD, edge_s=10 * PS):
+    """A rail-to-rail wave that starts low and toggles at each of edges_s with a linear ramp."""
+    volts = np.zeros_like(time_s)
+    level = 0.0
+    for at_s in edges_s:
+        target = vdd - level
+        ramp = np.clip((time_s - at_s) / edge_s + 0.5, 0, 1)
+        volts = np.where(time_s >= at_s - edge_s / 2, level + (target - level) * ramp, volts)
+        level = target
+    return volts
+
+
+# edge pairing
+
+def test_paired_delay_known_value():
+    delays = blocks.paired_delays([100 * PS, 225 * PS], [1, -1], [137 * PS, 262 * PS], [1, -1])
+    assert delays == pytest.approx([37 * PS, 37 * PS], abs=1e-16)
+
+
+def test_delay_longer_than_a_period_pairs_by_rank():
+    # a 352 ps path under a 250 ps strobe period: the next clock edge after a strobe edge
+    # belongs to the strobe edge before it
+    time_s = np.arange(0, 1.2e-9, 0.5 * PS)
+    strobe_s = [100 * PS + k * 125 * PS for k in range(4)]
+    strobe = square(time_s, strobe_s)
+    clock = square(time_s, [at_s + 352 * PS for at_s in strobe_s])
+    directions = [1, -1, 1, -1]
+    starts_s = blocks.edge_sequence(time_s, strobe, VDD / 2, directions, "strobe")
+    stops_s = blocks.edge_sequence(time_s, clock, VDD / 2, directions, "clock")
+    assert blocks.paired_delays(starts_s, directions, stops_s, directions) == pytest.approx([352 * PS] * 4, abs=0.01 * PS)
+
+
+def test_strobe_edge_paired_with_next_clock_edge_fails():
+    starts_s, directions = [100 * PS, 225 * PS, 350 * PS, 475 * PS], [1, -1, 1, -1]
+    clocks_s = [400 * PS, 525 * PS, 650 * PS, 775 * PS]
+    with pytest.raises(BlockError, match="opposite directions"):
+        blocks.paired_delays(starts_s, directions, clocks_s[1:] + [900 * PS], [-1, 1, -1, 1])
+    with pytest.raises(BlockError, match="4 start edges and 3 stop edges"):
+        blocks.paired_delays(starts_s, directions, clocks_s[1:], [-1, 1, -1])
+
+
+def test_stop_before_start_fails():
+    with pytest.raises(BlockError, match="before its start"):
+        blocks.paired_delays([100 * PS], [1], [90 * PS], [1])
+
+
+def test_edge_sequence_rejects_missing_and_extra_edges():
+    time_s = np.arange(0, 600 * PS, PS)
+    wave = square(time_s, [100 * PS, 225 * PS, 350 * PS])
+    with pytest.raises(BlockError, match="expected"):
+        blocks.edge_sequence(time_s, wave, VDD / 2, [1, -1], "wave")
+    with pytest.raises(BlockError, match="expected"):
+        blocks.edge_sequence(time_s, wave, VDD / 2, [1, -1, 1, -1], "wave")
+    found = blocks.edge_sequence(time_s, wave, VDD / 2, [1, -1, 1], "wave")
+    assert found == pytest.approx([100 * PS, 225 * PS, 350 * PS], abs=0.01 * PS)
+
+
+def test_edge_sequence_skips_settling():
+    time_s = np.arange(0, 600 * PS, PS)
+    wave = square(time_s, [20 * PS, 40 * PS, 200 * PS])
+    found = blocks.edge_sequence(time_s, wave, VDD / 2, [1], "wave", after_s=100 * PS)
+    assert found == pytest.approx([200 * PS], abs=0.01 * PS)
+
+
+def test_truncated_run_loses_its_last_edge():
+    time_s = np.arange(0, 600 * PS, PS)
+    wave = square(time_s, [100 * PS, 500 * PS])
+    cut = time_s < 450 * PS
+    with pytest.raises(BlockError):
+        blocks.edge_sequence(time_s[cut], wave[cut], VDD / 2, [1, -1], "wave")
+
+
+def test_single_edge_direction_and_count():
+    time_s = np.arange(0, 300 * PS, PS)
+    wave = square(time_s, [120.5 * PS])
+    assert blocks.single_edge(time_s, wave, VDD / 2, 1, "d") == pytest.approx(120.5 * PS, abs=0.01 * PS)
+    with pytest.raises(BlockError, match="once falling"):
+        blocks.single_edge(time_s, wave, VDD / 2, -1, "d")
+    with pytest.raises(BlockError):
+        blocks.single_edge(time_s, square(time_s, [100 * PS, 200 * PS]), VDD / 2, 1, "d")
+
+
+def test_data_path_delay_is_the_larger_of_both_edges():
+    time_s = np.arange(0, 600 * PS, 0.5 * PS)
+    latch = square(time_s, [100 * PS, 300 * PS])
+    slow_rise = square(time_s, [104 * PS, 301 * PS])
+    slow_fall = square(time_s, [101 * PS, 304 * PS])
+    assert blocks.data_path_delay(time_s, latch, slow_rise, VDD) == pytest.approx(4 * PS, abs=0.01 * PS)
+    assert blocks.data_path_delay(time_s, latch, slow_fall, VDD) == pytest.approx(4 * PS, abs=0.01 * PS)
+    assert blocks.data_path_delay(time_s, latch, latch, VDD) == 0.0
+
+
+# responses
+
+def test_response_less_value_before_edge():
+    time_s = np.arange(0, 3e-9, 0.7 * PS)
+    tau_s, arrive_s, edge_s = 80 * PS, 900 * PS, 150.3 * PS
+    volts = 0.3 + np.where(time_s > arrive_s, 0.05 * (1 - np.exp(-(time_s - arrive_s) / tau_s)), 0.0)
+    values = blocks.response(time_s, volts, edge_s, 1600)
+    assert values.size == 1600
+    assert values[0] == pytest.approx(0.0, abs=1e-12)
+    at = int(round((arrive_s + tau_s - edge_s) / PS))
+    assert values[at] == pytest.approx(0.05 * (1 - math.exp(-(at * PS + edge_s - arrive_s) / tau_s)), abs=2e-5)
+
+
+def test_response_past_the_run_fails():
+    time_s = np.arange(0, 1.5e-9, PS)
+    with pytest.raises(BlockError, match="runs past"):
+        blocks.response(time_s, np.zeros_like(time_s), 50 * PS, 1600)
+
+
+def test_full_width_half_max_of_a_triangle():
+    time_s = np.arange(0, 400 * PS, 0.5 * PS)
+    volts = np.clip(1 - np.abs(time_s - 200 * PS) / (60 * PS), 0, None)
+    assert blocks.full_width_half_max(time_s, volts) == pytest.approx(60 * PS, abs=0.01 * PS)
+    with pytest.raises(BlockError):
+        blocks.full_width_half_max(time_s, volts + np.clip(1 - np.abs(time_s - 330 * PS) / (20 * PS), 0, None))
+
+
+def test_pulse_shape_keeps_the_peak_and_closes_at_rest():
+    time_s = np.arange(1600) * PS
+    pad = 0.074 * np.exp(-0.5 * ((time_s - 760 * PS) / (30 * PS)) ** 2)
+    shape_time_s, shape = blocks.pulse_shape(pad, 0.95 * pad)
+    assert shape[0] == 0 and shape[-1] == 0
+    assert shape.max() == pytest.approx(1.0, abs=0.01)
+    assert np.allclose(np.diff(shape_time_s), blocks.SHAPE_STEP_S)
+
+
+# comparator and latch
+
+def comparator_trace(peak_v, delay_s, set_latch=True, threshold_v=0.03):
+    time_s = np.arange(0, 400 * PS, 0.5 * PS)
+    input_v = (threshold_v + peak_v) * np.clip(1 - np.abs(time_s - 200 * PS) / (80 * PS), 0, None)
+    crossing_s = 200 * PS - 80 * PS * (1 - threshold_v / (threshold_v + peak_v))
+    q_v = square(time_s, [crossing_s + delay_s]) if set_latch else np.zeros_like(time_s)
+    return time_s, input_v, q_v
+
+
+def test_pulse_result_known_overdrive_and_delay():
+    time_s, input_v, q_v = comparator_trace(5e-3, 37 * PS)
+    result = blocks.pulse_result(time_s, input_v, 0.03, q_v, VDD, 50 * PS, 380 * PS)
+    assert result.set
+    assert result.overdrive_v == pytest.approx(5e-3, abs=1e-6)
+    assert result.delay_s == pytest.approx(37 * PS, abs=0.05 * PS)
+
+
+def test_pulse_result_without_set():
+    time_s, input_v, q_v = comparator_trace(2e-3, 0, set_latch=False)
+    result = blocks.pulse_result(time_s, input_v, 0.03, q_v, VDD, 50 * PS, 380 * PS)
+    assert not result.set and result.overdrive_v == pytest.approx(2e-3, abs=1e-6)
+
+
+def test_pulse_result_rejects_a_latch_set_without_input():
+    time_s, input_v, q_v = comparator_trace(5e-3, -60 * PS)
+    with pytest.raises(BlockError, match="before the input"):
+        blocks.pulse_result(time_s, input_v, 0.03, q_v, VDD, 50 * PS, 380 * PS)
+    with pytest.raises(BlockError, match="already set"):
+        blocks.pulse_result(time_s, input_v, 0.03, np.full_like(time_s, VDD), VDD, 50 * PS, 380 * PS)
+
+
+def test_pulse_result_rejects_a_garbled_trace():
+    time_s, input_v, q_v = comparator_trace(5e-3, 37 * PS)
+    input_v[300] = np.nan
+    with pytest.raises(BlockError):
+        blocks.pulse_result(time_s, input_v, 0.03, q_v, VDD, 50 * PS, 380 * PS)
+
+
+def bisect(search, boundary, rounds=12):
+    for _ in range(rounds):
+        value = search.midpoint()
+        search.add(value, value >= boundary if search.sense > 0 else value <= boundary)
+    return search.result()
+
+
+def test_least_overdrive_bisection_finds_boundary():
+    least = bisect(Bisection(0.0, 12e-3, "od"), 3.3e-3)
+    assert 3.3e-3 <= least < 3.3e-3 + 12e-3 / 2**11
+
+
+def test_setup_bisection_runs_the_other_way():
+    # setup passes for an early data edge (negative offset) and fails for a late one
+    boundary = bisect(Bisection(40 * PS, -40 * PS, "setup"), -6.5 * PS)
+    assert -6.5 * PS - 80 * PS / 2**11 < boundary <= -6.5 * PS
+
+
+def test_bisection_takes_measured_values_and_rejects_contradictions():
+    search = Bisection(0.0, 12e-3, "od")
+    search.add(5.7e-3, True)
+    search.add(2.1e-3, False)
+    search.add(20e-3, True)
+    assert (search.fail_at, search.pass_at) == (2.1e-3, 5.7e-3)
+    with pytest.raises(BlockError, match="against the bracket"):
+        search.add(1.0e-3, True)
+    with pytest.raises(BlockError, match="against the bracket"):
+        search.add(8e-3, False)
+
+
+def test_bisection_without_a_pass_fails():
+    search = Bisection(0.0, 12e-3, "od")
+    for _ in range(5):
+        search.add(search.midpoint(), False)
+    with pytest.raises(BlockError, match="no trial passed"):
+        search.result()
+
+
+# sampler aperture
+
+@pytest.mark.parametrize("first, second", [(6.7, 4.1), (4.1, 6.7)])
+def test_aperture_worst_in_both_orders(first, second):
+    boundaries = {
+        ("even", True, "setup"): -first * PS, ("odd", True, "setup"): -second * PS,
+        ("even", True, "hold"): -first / 3 * PS, ("odd", True, "hold"): -second / 3 * PS,
+    }
+    setup_s, hold_s = blocks.aperture_figures(boundaries)
+    assert setup_s == pytest.approx(6.7 * PS)
+    assert hold_s == pytest.approx(-4.1 / 3 * PS)
+
+
+def test_captured_level_read_after_the_clock():
+    time_s = np.arange(0, 300 * PS, PS)
+    storage = np.where(time_s < 150 * PS, VDD, 0.02)
+    assert blocks.captured_level(time_s, storage, 100 * PS, 60 * PS) == pytest.approx(0.02)
+    assert blocks.captured(0.02, 0.0, VDD) and not blocks.captured(0.2, 0.0, VDD)
+    with pytest.raises(BlockError):
+        blocks.captured_level(time_s, storage, 280 * PS, 60 * PS)
+
+
+# noise and trim
+
+def single_pole_noise(input_density_v, gain, pole_hz):
+    freq_hz = np.logspace(6, 12, 121)
+    output_v = gain * input_density_v / np.sqrt(1 + (freq_hz / pole_hz) ** 2)
+    flat_input_v = np.full_like(freq_hz, input_density_v)
+    expected_v = input_density_v * math.sqrt(pole_hz * (math.atan(1e12 / pole_hz) - math.atan(1e6 / pole_hz)))
+    return freq_hz, output_v, flat_input_v, expected_v
+
+
+def test_noise_of_a_single_pole():
+    freq_hz, output_v, input_v, expected_v = single_pole_noise(2.6e-9, 150.0, 8.4e9)
+    assert blocks.integrated_noise_v(freq_hz, output_v, input_v) == pytest.approx(expected_v, rel=0.01)
+    assert expected_v == pytest.approx(0.30e-3, rel=0.02)
+
+
+def test_noise_of_a_garbled_sweep_fails():
+    freq_hz, output_v, input_v, _ = single_pole_noise(2.6e-9, 150.0, 8.4e9)
+    with pytest.raises(BlockError):
+        blocks.integrated_noise_v(freq_hz[::-1], output_v, input_v)
+    with pytest.raises(BlockError):
+        blocks.integrated_noise_v(freq_hz, output_v[:-5], input_v)
+    output_v[40] = np.nan
+    with pytest.raises(BlockError):
+        blocks.integrated_noise_v(freq_hz, output_v, input_v)
+
+
+@pytest.mark.parametrize("step_v", [1.55e-3, -1.55e-3])
+def test_trim_step_keeps_its_sign(step_v):
+    trips_v = [0.4e-3 + code * step_v for code in (-8, 8)]
+    assert blocks.trim_step_v((-8, 8), trips_v) == pytest.approx(step_v)
+
+
+def test_trim_step_needs_two_codes():
+    with pytest.raises(BlockError):
+        blocks.trim_step_v((8, 8), (1e-3, 2e-3))
+
+
+# decks
+
+def test_clock_path_keeps_the_clock_loads_only():
+    text = blocks.deser_clock_path()
+    instances = [line.split()[-2] if "=" in line.split()[-1] else line.split()[-1]
+                 for line in text.splitlines() if line[:1] and line[:1] in "xX"]
+    assert sorted(instances) == ["clkbuf", "div2", "dline", "sampler"]
+    capacitors = [line.split()[1] for line in text.splitlines() if line[:1] and line[:1] in "cC"]
+    assert "ck" in capacitors and "ck1" not in capacitors and "even_early" not in capacitors
+    assert ".subckt heath_deser_clock" in text and ".ends heath_deser_clock" in text
+
+
+def test_sampler_input_follows_the_port():
+    nets = dict(zip(blocks.deser_ports(), ["data_q"] + ["n"] * 30))
+    assert blocks.sampler_input("xdeser_0", nets) == "v(data_q)"
+
+
+def test_driver_passes_the_slew_code_when_present(monkeypatch):
+    calls = []
+
+    def code_nets(*args):
+        calls.append(args)
+        return ["vss"] * (10 + 2 * (len(args) == 3))
+
+    monkeypatch.setattr(zq, "code_nets", code_nets)
+    blocks.driver("tx", "d", "pad", {"pu": 10, "pd": 11, "slew": None})
+    blocks.driver("tx", "d", "pad", {"pu": 10, "pd": 11, "slew": 2})
+    assert calls == [(10, 11), (10, 11, 2)]
+
+
+# record
+
+def sample_runs(**changes):
+    points = 50
+    time_s = np.arange(points) * PS
+    pulse = np.exp(-0.5 * ((time_s - 25 * PS) / (5 * PS)) ** 2)
+    values = dict(
+        corner="ss", vdd_v=0.665, ui_s=125e-12, codes={"pu": 23, "pd": 21, "slew": None},
+        response_time_s=time_s, victim_rise_v=0.06 * pulse, victim_fall_v=-0.06 * pulse,
+        aggressor_rise_v=np.vstack([0.002 * pulse, 0.0019 * pulse]),
+        aggressor_fall_v=np.vstack([-0.002 * pulse, -0.0019 * pulse]),
+        strobe_rise_v=0.061 * pulse, strobe_fall_v=-0.061 * pulse,
+        overdrive_v=np.array([3.1, 5, 7, 10, 15, 24, 40]) * 1e-3,
+        delay_s=np.array([44, 38, 35, 33, 31, 29, 28.3]) * PS,
+        pulse_width_s=np.array([71, 95, 123]) * PS, least_overdrive_v=np.array([3.8, 2.7, 2.2]) * 1e-3,
+        noise_v_rms=0.43e-3, trim_step_v=1.78e-3, dac_step_up_v=2.78e-3, dac_step_dn_v=2.78e-3,
+        dac_zero_up_v=1e-5, dac_zero_dn_v=-2e-5, raw_offsets_v=np.linspace(-4e-3, 5e-3, 18),
+        strobe_codes=np.array([0, 8, 16, 24, 32, 40, 48, 56, 63]),
+        strobe_rise_delay_s=np.linspace(162, 455, 9) * PS, strobe_fall_delay_s=np.linspace(161, 453, 9) * PS,
+        data_path_delay_s=0.0, setup_s=7.5 * PS, hold_s=-1.2 * PS, cpu_s=131.0,
+    )
+    values.update(changes)
+    return BlockRuns(**values)
+
+
+def assert_same(first, second):
+    for name, value in vars(first).items():
+        other = getattr(second, name)
+        if isinstance(value, np.ndarray):
+            assert value.dtype.kind == other.dtype.kind and np.array_equal(value, other), name
+        else:
+            assert value == other, name
+
+
+def test_record_round_trips_exactly(tmp_path):
+    runs = sample_runs()
+    runs.to_json(tmp_path / "blocks.json")
+    again = BlockRuns.from_json(tmp_path / "blocks.json")
+    assert_same(runs, again)
+    again.to_json(tmp_path / "again.json")
+    assert (tmp_path / "blocks.json").read_text() == (tmp_path / "again.json").read_text()
+
+
+@pytest.mark.parametrize("edit", [
+    lambda record: record.pop("hold_s"),
+    lambda record: record.update(victim_rise_v=record["victim_rise_v"][:-1]),
+    lambda record: record.update(aggressor_fall_v=record["aggressor_fall_v"][:1]),
+    lambda record: record.update(noise_v_rms=float("nan")),
+    lambda record: record.update(strobe_codes=record["strobe_codes"][:-1]),
+    lambda record: record.update(raw_offsets_v=record["raw_offsets_v"][:17]),
+    lambda record: record.update(extra=1),
+    lambda record: record.update(codes={"pu": 23, "pd": 21}),
+    lambda record: record.update(response_time_s=[t * 2 for t in record["response_time_s"]]),
+])
+def test_record_with_a_bad_field_fails(tmp_path, edit):
+    sample_runs().to_json(tmp_path / "blocks.json")
+    record = json.loads((tmp_path / "blocks.json").read_text())
+    edit(record)
+    (tmp_path / "bad.json").write_text(json.dumps(record))
+    with pytest.raises(BlockError):
+        BlockRuns.from_json(tmp_path / "bad.json")
+
+
+def test_record_that_is_cut_short_fails(tmp_path):
+    sample_runs().to_json(tmp_path / "blocks.json")
+    text = (tmp_path / "blocks.json").read_text()
+    (tmp_path / "cut.json").write_text(text[: len(text) // 2])
+    with pytest.raises(BlockError):
+        BlockRuns.from_json(tmp_path / "cut.json")
+    with pytest.raises(BlockError):
+        BlockRuns.from_json(tmp_path / "missing.json")
+
+
+def test_trim_sign_convention_is_enforced():
+    with pytest.raises(BlockError, match="trim"):
+        sample_runs(trim_step_v=-1.78e-3)
