@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel generated tables test signoff check lane pulse driver dac
+.PHONY: all channel generated tables test signoff check lane pulse driver dac blocks
 
 all: generated
 
@@ -30,3 +30,8 @@ check: all test signoff
 
 lane pulse driver dac:
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
+
+# block runs that the model is built from, at one corner, into build/blocks/
+blocks:
+	mkdir -p build/blocks
+	$(PYTHON) -m heath.blocks --corner $(or $(CORNER),tt) build/blocks/$(or $(CORNER),tt).json

@@ -83,3 +83,27 @@ Strobe delay across a period
 
 Test run time
    pytest took over ten minutes while lanes ran beside it, because numpy's linear algebra started a thread for every core in the channel model's tests. The Makefile sets one thread a process, and the tests take about 11 seconds.
+
+Block runs for the model
+------------------------
+
+Noise read at the comparator output
+   The first noise run took .noise at the comparator output with the input at its trip point and gave 0.063 mV rms at tt. There the CMOS output buffer sits at mid-rail with a gain of about 1.2e5 and a pole near 0.4 GHz, which narrows the band that the integral covers, although the comparator never works there in operation. The run now reads the noise at o3, the last linear stage, and gives 0.293 mV at tt, as the comparator design bench does (heath.blocks.noise_run at tt).
+
+Noise spectrum not written
+   spice.run writes only the last plot of a run, which for .noise holds the integrals and not the spectrum, so the first noise run had nothing to integrate. heath/blocks.py runs its noise deck with a control block that writes the spectrum plot, with the same log checks.
+
+Trip points by a DC sweep
+   A .dc sweep of 400 points through the trip points of two comparators cost 9.4 CPU seconds at tt, because Newton needs many iterations a point next to the comparator's gain. Each comparator now drives its own input from its output in negative feedback, and one operating point settles it at its trip point: 2.4 CPU seconds, and a trim step of 1.553 mV against 1.550 mV from the sweep. The same loop failed to converge at 4 of 8 seeds with mismatch, so the raw offsets stay on the comparator bench's ramp (heath/offset.py).
+
+Floating wire loads in the clock path
+   The strobe runs keep only the stages of heath_deser that load the strobe or the sampler clock. The first cut kept the wire loads of the 1 GHz nets that only the removed stages used, and a capacitor alone on a node made the operating point fail with a singular matrix. Those wire loads are now removed with their stages.
+
+Time step in the delay line
+   A maximum step of 2, 3 and 5 ps moved the strobe path delay at code 0 by 2.0, 5.1 and 12.5 ps against 1 ps, and at code 63 by under 3 ps, at tt. A step of 0.5 ps moved code 0 by another 0.5 ps. The strobe and aperture runs use 1 ps, as the lane does.
+
+Start from rest in the strobe runs
+   A start from rest (uic) skips an operating point that costs several seconds, but at power-up a wave ran through every delay line and reached the sampler clock 165 to 185 ps later, where it was counted as a strobe edge. The strobe runs start from an operating point. The aperture runs hold no delay line, start from rest and wait 100 ps.
+
+Breakpoints of the pulse source
+   The comparator runs first forced the pad with a pwl source holding the channel's pulse at 1 ps. Every corner of a pwl source is a breakpoint, after which ngspice cuts its step to a tenth, and one run of three pulses took 6,550 time points for 1.8 ns (30 CPU seconds). The pulse is now sampled at 4 ps and applied through a behavioural source, which cuts another third for overdrives within 0.07 mV and delays within 0.2 ps of the pwl source.

@@ -36,7 +36,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - The voltage budget had no line for the comparator's own overdrive, and a 50 ps pulse that must exceed threshold by 10 mV for 30 ps left under 1 mV of margin.
      - blocks the voltage margin
      - An overdrive line in the budget. The comparator is specified on the worst pattern's pulse, and the model takes the least overdrive that sets the latch for each pulse width.
-     - Comparator design bench (least overdrive against pulse width). Model margin_mv at ss: not covered yet.
+     - Comparator design bench (least overdrive against pulse width). The block runs for the model (heath/blocks.py) measure the least overdrive at 0.75, 1 and 1.3 times the channel's own pulse width at every corner. Model margin_mv at ss: not covered yet.
    * - R6
      - The deskew sweep spans more than one UI, so it holds two passing runs, and centring between the first and last passing code lands in the closed region.
      - blocks lane errors
@@ -61,7 +61,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - The deskew code trained on the model ignored the strobe path's fixed delays, so on transistors the strobe samples 20 to 60 ps late at the slow corner.
      - blocks lane errors at ss
      - The model takes the absolute delay of both paths at every code from block benches, and the lane prints the model's sampling position against the transistors'.
-     - The lane picks its delay code from the measured absolute path delays at its corner. The model's sampling position: not covered yet.
+     - The lane picks its delay code from the measured absolute path delays at its corner. The block runs for the model (heath/blocks.py) measure the strobe path at nine codes from 0 to 63 and the data path at every corner. The model's sampling position: not covered yet.
    * - S1
      - With a low strobe through the preamble and a strobe path of about 60 ps at code 0, the passing run for data bit 0 touches code 0 and loses to a closed run, so no edge samples bit 0.
      - blocks lane_bits and training

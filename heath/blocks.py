@@ -41,7 +41,7 @@ PULSE_TAIL = 0.25
 SHAPE_STEP_S = 4e-12
 WIDTH_FACTORS = (0.75, 1.0, 1.3)
 OVERDRIVE_MAX_V = 12e-3
-OVERDRIVE_ROUNDS = 4
+OVERDRIVE_ROUNDS = 5
 DELAY_SWEEP_V = (5e-3, 7e-3, 10e-3, 15e-3, 24e-3, 40e-3)
 CLEAR_LEAD_S = 30e-12
 CLEAR_HOLD_S = 20e-12
@@ -521,6 +521,29 @@ def transient(stop_s, settings, saved):
     ])
 
 
+def nodeset(text, workdir, name):
+    """.nodeset lines that hold every node voltage of an operating-point deck.
+
+    The receiver's operating point needs about a thousand Newton iterations of gmin
+    stepping from scratch, and a few from these.
+    """
+    plots, _ = spice.run(text, workdir, name)
+    point = plots[0]
+
+    # KLU takes no .nodeset on a node that a source already sets
+    forced = set()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0][0] in "vVbBeE":
+            forced.update(f"v({node.lower()})" for node in words[1:3])
+    entries = [f"{name}={float(values[0]):.9g}" for name, values in point.items()
+               if name.startswith("v(") and "#" not in name and name not in forced]
+    if not entries:
+        raise BlockError(f"the operating point {name} gave no node voltages")
+    rows = [" ".join(entries[index:index + 6]) for index in range(0, len(entries), 6)]
+    return ".nodeset " + "\n+ ".join(rows)
+
+
 def run_transient(text, workdir, name, stop_s):
     plots, _ = spice.run(text, workdir, name)
     wave = spice.transient(plots)
@@ -665,6 +688,7 @@ class ComparatorBench:
         self.tap_gain = tap_gain
         self.vdd_v = vdd_v
         self.runs = 0
+        self.nodeset = None
 
     def run(self, pulses, threshold_v):
         """pulses: (stretch, target overdrive); returns a PulseResult for each, in order."""
@@ -690,9 +714,13 @@ class ComparatorBench:
             receiver("rx", "pad", "clr", "rx"),
             "Xload rx_q 0 vdd rx_even rx_odd vdd 0 sampler",
         ]
+        # every run starts from the same operating point, found once
+        if self.nodeset is None:
+            self.nodeset = nodeset(deck("comparator operating point", body, ("slice/rx.sp",), ".op"),
+                                   self.workdir, "comparator_op")
         saved = ["v(xrx.tap_ac)", "v(xrx.cm)", "v(xrx.ref_up)", "v(rx_q)"]
         name = f"comparator_{self.runs}"
-        text = deck("comparator and latch against overdrive", body, ("slice/rx.sp",),
+        text = deck("comparator and latch against overdrive", body + [self.nodeset], ("slice/rx.sp",),
                     transient(stop_s, FINE, saved))
         wave = run_transient(text, self.workdir, name, stop_s)
         self.runs += 1

@@ -382,3 +382,13 @@ def test_record_that_is_cut_short_fails(tmp_path):
 def test_trim_sign_convention_is_enforced():
     with pytest.raises(BlockError, match="trim"):
         sample_runs(trim_step_v=-1.78e-3)
+
+
+# circuit
+
+def test_positive_trim_raises_the_trip_point_of_comparator_p(tmp_path):
+    # t0..t3 steer the trim current out of o1p while t4 is low, so a positive code needs
+    # a higher input to trip
+    trips_v = blocks.trip_points(tmp_path, (-8, 8), 0.7, "trim")
+    assert trips_v[1] - trips_v[0] > 16 * 1.0e-3
+    assert blocks.trim_run(tmp_path, 0.7) == pytest.approx(1.55e-3, rel=0.1)

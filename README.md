@@ -39,6 +39,7 @@ The project needs ngspice, the ASAP7 kit under `PDK_ROOT`, Python 3.11 with the 
 ```
 python3 -m pip install -r requirements.txt
 make lane CORNER=tt      # runs the whole transistor lane at typical and prints its figures
+make blocks CORNER=ss    # block runs for the model at the slow corner, into build/blocks/ss.json
 make check               # regenerates the channel, runs pytest, then signoff run signoff/heath.toml
 ```
 
@@ -51,7 +52,7 @@ make check               # regenerates the channel, runs pytest, then signoff ru
 | cells | one hand-written subcircuit for each leaf cell, each size with its reason |
 | slice | assemblies of leaf cells: transmitter, receiver, one bit's deserializer |
 | channel | the generated coupled-line channel (written by heath/channel.py) |
-| heath | Python: ngspice runs, channel generator, calibration, measurements, lane |
+| heath | Python: ngspice runs, channel generator, calibration, measurements, block runs for the model, lane |
 | benches | the sign-off benches: lane, pulse, driver, dac |
 | tests | pytest cases with known answers; tests/cases holds inputs written here |
 | doc | datasheet, design notes, design review, sizing tables and plots |
