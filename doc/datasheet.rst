@@ -147,6 +147,106 @@ Receive clock path
      - 3.0
      - same run
 
+Model inputs
+------------
+
+The peak-distortion model is built from block runs that heath/blocks.py makes at the corner in force (heath.blocks.measure), and the model and lane benches each make their own. The record (heath.blocks.BlockRuns, written and read as JSON) holds the following runs.
+
+- Edge responses. The calibrated driver, fed from a 50 ohm source with a 15 ps edge, sends one isolated transition of each polarity down the victim line, past both quiet aggressors, to a whole receiver at tap 4, and the same down the strobe line. A response is tap_ac less cm inside heath_rx, from the 50% crossing at the driver input, less its value there, for 1.6 ns at 1 ps. Each neighbour then switches alone through 75 ohm with a 20 ps edge, its own crossing at the source being time zero.
+- Comparator and latch. The pad of a receiver at threshold code 10 is forced to the victim's own pad pulse, scaled and stretched to 0.75, 1 and 1.3 times its width. The least overdrive that sets the latch comes from five bisection rounds of one pulse a width (comparator P, bracket at most 0.375 mV, the upper end reported). Every pulse at the channel's own width that sets the latch, together with a sweep up to 40 mV, is a point of the delay from the input's threshold crossing to q at mid-rail.
+- Comparator noise. A .noise run (Sparse) of comparator P with its real bias at its trip point, read at o3, integrated from 1 MHz to 1 THz and divided by the gain at 1 MHz.
+- Trim step. Trip points of comparator P at trim codes -8 and +8 with its real bias. A positive code raises comparator P's trip point, so the step is positive, and the record refuses any other sign.
+- Threshold DACs. Operating points of the receiver at codes 0 and 15, at zero mismatch.
+- Raw offsets. The comparator bench's ramp (heath/offset.py) at mismatch seeds 1 to 18, untrimmed. This part can be run once a corner (heath.blocks.raw_offsets) and handed to measure().
+- Strobe and data path. One strobe latch, strobe buffer (heath_strobe, with the seven other delay lines' input stages) and deserializer clock path (slice/deser.sp without the demultiplexers and the 1 GHz divider) for each delay code, from the latch output to the sampler's ck, for the first rising and falling strobe edge. A data latch drives the sampler's d as the lane connects it.
+- Sampler aperture. Each trial is a sampler with its own clock buffer and the divider's input stage. A capture passes when the master storage is within 10% of the supply of the intended rail 60 ps after the closing clock edge. Setup and hold of both flops and both data edges come from six bisection rounds of the data edge against the clock, measured at the sampler's pins, and the worst of each is recorded.
+
+Figures come from `python3 -m heath.blocks --corner CORNER build/blocks/CORNER.json` (make blocks), at zero mismatch unless stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Driver codes from the ZQ search, pull-up and pull-down
+     - 10, 10
+     - 23, 21
+     - 2, 3
+   * - Victim pulse peak at the comparator input, rising and falling edge (mV)
+     - 70.2, 70.8
+     - 67.6, 68.6
+     - 76.2, 77.9
+   * - Strobe line pulse peak at the comparator input, rising and falling (mV)
+     - 70.2, 70.8
+     - 67.7, 68.6
+     - 76.2, 78.0
+   * - Neighbour 1 and neighbour 2 peak at the victim's comparator input, rising edge (mV)
+     - 1.85, 1.75
+     - 1.75, 1.64
+     - 1.91, 1.85
+   * - Victim pulse width at half maximum, comparator input (ps)
+     - 94.7
+     - 96.1
+     - 90.1
+   * - Comparator and latch delay (ps) at the overdrive in brackets (mV)
+     - 37.1 (4.0), 32.6 (8.2), 31.0 (12.9), 28.5 (36.9)
+     - 51.5 (4.2), 42.3 (8.7), 39.8 (13.4), 36.2 (37.8)
+     - 32.7 (3.6), 28.1 (7.5), 26.5 (12.0), 24.0 (35.7)
+   * - Least overdrive that sets the latch at the victim's pulse width (mV)
+     - 2.59
+     - 4.23
+     - 2.74
+   * - Least overdrive at 0.75 and 1.3 times that width (mV)
+     - 3.67, 2.17
+     - 5.16, 3.47
+     - 3.49, 2.85
+   * - Comparator input noise (mV rms)
+     - 0.293
+     - 0.426
+     - 0.267
+   * - Trim step, positive codes raising comparator P's trip point (mV a code)
+     - 1.553
+     - 1.811
+     - 1.494
+   * - Threshold DAC step, up and down (mV)
+     - 2.899, 2.900
+     - 2.777, 2.778
+     - 3.039, 3.044
+   * - Threshold at code 0, up and down (mV)
+     - -0.035, 0.000
+     - 0.364, 0.000
+     - -0.096, 0.000
+   * - Raw offset over mismatch seeds 1 to 18, sigma and worst (mV)
+     - 2.20, 4.13
+     - 2.30, 4.80
+     - 2.18, 4.04
+   * - Strobe path delay at code 0, rising and falling strobe (ps)
+     - 121.2, 121.3
+     - 164.1, 164.1
+     - 97.4, 97.5
+   * - Strobe path delay at code 63, rising and falling strobe (ps)
+     - 352.3, 351.2
+     - 456.4, 454.5
+     - 300.0, 298.8
+   * - Data path delay, latch q to sampler d (ps)
+     - 0
+     - 0
+     - 0
+   * - Sampler setup and hold, worst of both flops and data edges (ps)
+     - 6.7, -1.8
+     - 7.6, -2.0
+     - 5.6, -0.7
+   * - CPU seconds of measure(), without and with the raw offsets
+     - 196, 272
+     - 125, 172
+     - 132, 220
+
+The least overdrive is the upper end of a bracket at most 0.375 mV wide, so the figures at the two wider pulses at ff agree within it. The data path delay is zero because the lane connects the receiver's q to the deserializer's d as one net, and the run measures it between the two pins. A negative hold means that the data can change that long before the clock's mid-rail crossing and the sampler still keeps the old bit. The window of setup and hold is 4.9 ps at tt and 5.6 ps at ss.
+
+The CPU seconds were taken while other runs kept 6 to 7 of the machine's 8 cores busy. Under that load the same ngspice run takes up to 1.7 times its CPU time on a quiet machine (a 2 ns receiver transient took 14.1 CPU seconds quiet and 17.5 to 23.5 seconds loaded). The raw offsets alone take 47 to 114 CPU seconds, most at ff, where the comparator bench's ramp often has to be repeated with a shorter step.
+
 Lane
 ----
 
