@@ -57,18 +57,13 @@ STROBE_START_S = 50e-12
 SET_PULSE_S = 40e-12
 
 # sampler aperture
-APERTURE_RANGE_S = (-10e-12, 50e-12)
+APERTURE_RANGE_S = (-10e-12, 30e-12)
 APERTURE_ROUNDS = 6
 SETTLE_S = 100e-12
 APERTURE_CLOCK_S = SETTLE_S + 50e-12
 APERTURE_READ_S = 60e-12
 APERTURE_LEVEL = 0.1
 
-# The 2 GHz divider loads the sampler's ckb by its own input inverter alone, so a trial
-# carries that inverter in place of the whole divider, sized as in cells/div2.sp.
-DIVIDER_INPUT = """Ndivider_n{index} divider_ckb{index} ckb{index} 0 0 nmos_lvt l=21e-9 nfin=2
-Ndivider_p{index} divider_ckb{index} ckb{index} vdd vdd pmos_lvt l=21e-9 nfin=2
-Cw_divider_ckb{index} divider_ckb{index} 0 {{cwire*cscale}}"""
 
 # comparator noise and trim
 TRIM_CODES = (-8, 8)
@@ -330,7 +325,7 @@ def full_width_half_max(time_s, volts):
 @dataclass
 class PulseResult:
     overdrive_v: float
-    set: bool
+    latched: bool
     delay_s: float = float("nan")
 
 
@@ -401,9 +396,6 @@ class Bisection:
             self.pass_at, self.seen_pass = value, True
         else:
             self.fail_at = value
-
-    def width(self):
-        return abs(self.pass_at - self.fail_at)
 
     def result(self):
         if not self.seen_pass:
@@ -536,8 +528,8 @@ def nodeset(text, workdir, name):
         words = line.split()
         if len(words) > 2 and words[0][0] in "vVbBeE":
             forced.update(f"v({node.lower()})" for node in words[1:3])
-    entries = [f"{name}={float(values[0]):.9g}" for name, values in point.items()
-               if name.startswith("v(") and "#" not in name and name not in forced]
+    entries = [f"{vector}={float(values[0]):.9g}" for vector, values in point.items()
+               if vector.startswith("v(") and "#" not in vector and vector not in forced]
     if not entries:
         raise BlockError(f"the operating point {name} gave no node voltages")
     rows = [" ".join(entries[index:index + 6]) for index in range(0, len(entries), 6)]
@@ -756,8 +748,8 @@ def comparator_runs(workdir, edges, threshold_v, vdd_v):
         if round_index == 0:
             pulses += [(1.0, target_v) for target_v in DELAY_SWEEP_V]
         for (factor, _), result in zip(pulses, bench.run(pulses, threshold_v)):
-            searches[factor].add(result.overdrive_v, result.set)
-            if factor == 1.0 and result.set:
+            searches[factor].add(result.overdrive_v, result.latched)
+            if factor == 1.0 and result.latched:
                 points.append((result.overdrive_v, result.delay_s))
     points.sort()
     return {
@@ -859,48 +851,50 @@ def data_path_delay(time_s, latch_q_v, sampler_d_v, vdd_v, after_s=None):
     return float(np.max(paired_delays(starts_s, directions, stops_s, directions)))
 
 
-APERTURE_CASES = [(flop, rising, side) for flop in ("even", "odd") for rising in (True, False)
-                  for side in ("setup", "hold")]
+def aperture_run(workdir, units, vdd_v, name):
+    """One sampler a unit, each with its own clock buffer, divider and data source.
 
-
-def aperture_run(workdir, trials, vdd_v, name):
-    """One sampler a trial, each with its own clock buffer, divider and data source.
-
-    trials: (flop, rising, offset_s) with offset_s the data edge against the clock edge
-    that closes that flop's master, at the sources. Returns the measured offset and the
-    level left on the master storage for each trial.
+    A unit is (even_rising, even_offset_s, odd_offset_s). Its data moves once near the
+    rising clock edge that closes the even flop's master and back near the falling edge that
+    closes the odd one's, each offset from its clock edge at the sources. Returns, for each
+    unit and flop, the offset measured at the sampler's pins and the level left on the
+    master storage.
     """
-    clock_points = [(0.0, 0.0)]
-    for at_s, level in ((APERTURE_CLOCK_S, vdd_v), (APERTURE_CLOCK_S + UI_S, 0.0)):
-        clock_points += [(at_s - DATA_EDGE_S / 2, vdd_v - level), (at_s + DATA_EDGE_S / 2, level)]
+    rise_s, fall_s = APERTURE_CLOCK_S, APERTURE_CLOCK_S + UI_S
+    clock_points = [(0.0, 0.0), (rise_s - DATA_EDGE_S / 2, 0.0), (rise_s + DATA_EDGE_S / 2, vdd_v),
+                    (fall_s - DATA_EDGE_S / 2, vdd_v), (fall_s + DATA_EDGE_S / 2, 0.0)]
     body = [pwl_source("clock", "clock", clock_points, DATA_OHM)]
-    stop_s = APERTURE_CLOCK_S + UI_S + APERTURE_READ_S + 60e-12
+    stop_s = fall_s + APERTURE_READ_S + 60e-12
     saved = []
-    for index, (flop, rising, offset_s) in enumerate(trials):
-        edge_s = APERTURE_CLOCK_S + (UI_S if flop == "odd" else 0.0)
+    for index, (even_rising, even_offset_s, odd_offset_s) in enumerate(units):
+        low, high = (0.0, vdd_v) if even_rising else (vdd_v, 0.0)
+        data_points = [(0.0, low)]
+        for at_s, before, after in ((rise_s + even_offset_s, low, high), (fall_s + odd_offset_s, high, low)):
+            data_points += [(at_s - DATA_EDGE_S / 2, before), (at_s + DATA_EDGE_S / 2, after)]
         body += [
-            step_source(f"d{index}", f"d{index}", rising, edge_s + offset_s, vdd_v),
+            pwl_source(f"d{index}", f"d{index}", data_points, DATA_OHM),
             f"Xclock{index} clock ck{index} ckb{index} vdd 0 clkbuf",
             f"Xsampler{index} d{index} ck{index} ckb{index} qe{index} qo{index} vdd 0 sampler",
-            DIVIDER_INPUT.format(index=index),
+            f"Xdivider{index} ckb{index} vdd ck2_{index} ck2b_{index} vdd 0 div2",
             f"Cw_ck{index} ck{index} 0 {{cwire*cscale}}",
             f"Cw_ckb{index} ckb{index} 0 {{cwire*cscale}}",
         ]
-        saved += [f"v(d{index})", f"v(ck{index})", f"v(xsampler{index}.{flop}1_b)"]
+        saved += [f"v(d{index})", f"v(ck{index})", f"v(xsampler{index}.even1_b)", f"v(xsampler{index}.odd1_b)"]
     text = deck("sampler aperture", body, (), transient(stop_s, DIGITAL_FROM_REST, saved))
     wave = run_transient(text, workdir, name, stop_s)
 
     time_s = wave["time"]
     results = []
-    for index, (flop, rising, _) in enumerate(trials):
-        clock_direction = 1 if flop == "even" else -1
-        clocks_s, clock_dirs = crossings(time_s, wave[f"v(ck{index})"], vdd_v / 2)
-        closing = clocks_s[(clock_dirs == clock_direction) & (clocks_s > SETTLE_S)]
-        if len(closing) != 1:
-            raise BlockError(f"sampler clock {index} made {len(closing)} closing edges, not one")
-        data_s = single_edge(time_s, wave[f"v(d{index})"], vdd_v / 2, 1 if rising else -1, f"data {index}")
-        level_v = captured_level(time_s, wave[f"v(xsampler{index}.{flop}1_b)"], closing[0], APERTURE_READ_S)
-        results.append((data_s - closing[0], level_v))
+    for index, (even_rising, _, _) in enumerate(units):
+        direction = 1 if even_rising else -1
+        clocks_s = edge_sequence(time_s, wave[f"v(ck{index})"], vdd_v / 2, [1, -1], f"sampler clock {index}", SETTLE_S)
+        data_s = edge_sequence(time_s, wave[f"v(d{index})"], vdd_v / 2, [direction, -direction], f"data {index}")
+        results.append([
+            (data_s[0] - clocks_s[0], captured_level(time_s, wave[f"v(xsampler{index}.even1_b)"], clocks_s[0],
+                                                     APERTURE_READ_S)),
+            (data_s[1] - clocks_s[1], captured_level(time_s, wave[f"v(xsampler{index}.odd1_b)"], clocks_s[1],
+                                                     APERTURE_READ_S)),
+        ])
     return results
 
 
@@ -908,26 +902,34 @@ def aperture_search(workdir, vdd_v):
     """Setup and hold of both flops and both data edges, by bisection of the data edge.
 
     The bisection moves the data source against the clock source. Each figure is the data
-    edge against the clock edge at the sampler's own pins in the trial that bounds it.
+    edge against the clock edge at the sampler's own pins in the trial that bounds it. One
+    unit carries an even and an odd trial of the same side, the odd flop seeing the data
+    move back, so it tests the other data edge.
     """
     low_s, high_s = APERTURE_RANGE_S
     searches, measured = {}, {}
-    for case in APERTURE_CASES:
-        flop, rising, side = case
-        # setup passes with an early edge, hold with a late one
-        ends = (high_s, low_s) if side == "setup" else (low_s, high_s)
-        searches[case] = Bisection(*ends, f"{side} of the {flop} flop, {'rising' if rising else 'falling'} data")
-        measured[case] = {}
+    for side in ("setup", "hold"):
+        for even_rising in (True, False):
+            for flop, rising in (("even", even_rising), ("odd", not even_rising)):
+                # setup passes with an early edge, hold with a late one
+                ends = (high_s, low_s) if side == "setup" else (low_s, high_s)
+                case = (flop, rising, side)
+                searches[case] = Bisection(*ends, f"{side} of the {flop} flop, {'rising' if rising else 'falling'} data")
+                measured[case] = {}
+    units = [(side, even_rising) for side in ("setup", "hold") for even_rising in (True, False)]
     for round_index in range(APERTURE_ROUNDS):
-        trials = [(flop, rising, search.midpoint()) for (flop, rising, _), search in searches.items()]
+        trials = [(even_rising, searches[("even", even_rising, side)].midpoint(),
+                   searches[("odd", not even_rising, side)].midpoint()) for side, even_rising in units]
         results = aperture_run(workdir, trials, vdd_v, f"aperture_{round_index}")
-        for (case, search), (_, _, source_s), (offset_s, level_v) in zip(searches.items(), trials, results):
-            _, rising, side = case
-            # the master storage holds the inverted data
-            new_v = 0.0 if rising else vdd_v
-            intended_v = new_v if side == "setup" else vdd_v - new_v
-            search.add(source_s, captured(level_v, intended_v, vdd_v))
-            measured[case][source_s] = offset_s
+        for (side, even_rising), trial, flops in zip(units, trials, results):
+            for flop, rising, source_s, (offset_s, level_v) in zip(("even", "odd"), (even_rising, not even_rising),
+                                                                  trial[1:], flops):
+                # the master storage holds the inverted data
+                new_v = 0.0 if rising else vdd_v
+                intended_v = new_v if side == "setup" else vdd_v - new_v
+                case = (flop, rising, side)
+                searches[case].add(source_s, captured(level_v, intended_v, vdd_v))
+                measured[case][source_s] = offset_s
     return aperture_figures({case: measured[case][search.result()] for case, search in searches.items()})
 
 

@@ -152,7 +152,7 @@ def comparator_trace(peak_v, delay_s, set_latch=True, threshold_v=0.03):
 def test_pulse_result_known_overdrive_and_delay():
     time_s, input_v, q_v = comparator_trace(5e-3, 37 * PS)
     result = blocks.pulse_result(time_s, input_v, 0.03, q_v, VDD, 50 * PS, 380 * PS)
-    assert result.set
+    assert result.latched
     assert result.overdrive_v == pytest.approx(5e-3, abs=1e-6)
     assert result.delay_s == pytest.approx(37 * PS, abs=0.05 * PS)
 
@@ -160,7 +160,7 @@ def test_pulse_result_known_overdrive_and_delay():
 def test_pulse_result_without_set():
     time_s, input_v, q_v = comparator_trace(2e-3, 0, set_latch=False)
     result = blocks.pulse_result(time_s, input_v, 0.03, q_v, VDD, 50 * PS, 380 * PS)
-    assert not result.set and result.overdrive_v == pytest.approx(2e-3, abs=1e-6)
+    assert not result.latched and result.overdrive_v == pytest.approx(2e-3, abs=1e-6)
 
 
 def test_pulse_result_rejects_a_latch_set_without_input():
