@@ -235,17 +235,17 @@ Figures come from `python3 -m heath.blocks --corner CORNER build/blocks/CORNER.j
      - 0
      - 0
    * - Sampler setup and hold, worst of both flops and data edges (ps)
-     - 6.7, -1.8
-     - 7.6, -2.0
-     - 5.6, -0.7
+     - 6.1, -1.8
+     - 7.4, -2.1
+     - 5.6, -1.3
    * - CPU seconds of measure(), without and with the raw offsets
-     - 196, 272
-     - 125, 172
-     - 132, 220
+     - 166, 245
+     - 147, 194
+     - 171, 276
 
-The least overdrive is the upper end of a bracket at most 0.375 mV wide, so the figures at the two wider pulses at ff agree within it. The data path delay is zero because the lane connects the receiver's q to the deserializer's d as one net, and the run measures it between the two pins. A negative hold means that the data can change that long before the clock's mid-rail crossing and the sampler still keeps the old bit. The window of setup and hold is 4.9 ps at tt and 5.6 ps at ss.
+The least overdrive is the upper end of a bracket at most 0.375 mV wide, so the figures at the two wider pulses at ff agree within it. The data path delay is zero because the lane connects the receiver's q to the deserializer's d as one net, and the run measures it between the two pins. A negative hold means that the data can change that long before the clock's mid-rail crossing and the sampler still keeps the old bit. The window of setup and hold is 4.3 ps at tt and 5.3 ps at ss.
 
-The CPU seconds were taken while other runs kept 6 to 7 of the machine's 8 cores busy. Under that load the same ngspice run takes up to 1.7 times its CPU time on a quiet machine (a 2 ns receiver transient took 14.1 CPU seconds quiet and 17.5 to 23.5 seconds loaded). The raw offsets alone take 47 to 114 CPU seconds, most at ff, where the comparator bench's ramp often has to be repeated with a shorter step.
+The CPU seconds were taken while other runs kept 4 to 7 of the machine's 8 cores busy. Under that load the same ngspice run takes up to 1.7 times its CPU time on a quiet machine (a 2 ns receiver transient took 14.1 CPU seconds quiet and 17.5 to 23.5 seconds loaded). The raw offsets alone took 47 to 106 CPU seconds, most at ff, where the comparator bench's ramp often has to be repeated with a shorter step.
 
 Lane
 ----

@@ -107,3 +107,6 @@ Start from rest in the strobe runs
 
 Breakpoints of the pulse source
    The comparator runs first forced the pad with a pwl source holding the channel's pulse at 1 ps. Every corner of a pwl source is a breakpoint, after which ngspice cuts its step to a tenth, and one run of three pulses took 6,550 time points for 1.8 ns (30 CPU seconds). The pulse is now sampled at 4 ps and applied through a behavioural source, which cuts another third for overdrives within 0.07 mV and delays within 0.2 ps of the pwl source.
+
+Divider load in the aperture trials
+   To save run time the first aperture trials loaded the sampler's ckb with the divider's input inverter alone. The divider's pass gates take that net too, so the load was too light. Each trial now carries the whole divider, and two trials share one sampler (the even flop at the rising edge, the odd flop at the falling edge, the data moving back between them), which keeps about the run time of the first version.
