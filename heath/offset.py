@@ -1,6 +1,5 @@
 """Comparator offset under mismatch: the ramp deck, its trip point and the trim search."""
 
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -21,9 +20,6 @@ WIDE_WINDOW_V = 3e-3
 NARROW_WINDOW_V = 0.75e-3
 LAG_LIMIT_V = 0.5e-3
 ATTEMPTS = 3
-
-OPTION_LINE = re.compile(r"^\s*\.options?\b", re.IGNORECASE)
-SEED_SETTING = re.compile(r"\bseed\s*=\s*\S+", re.IGNORECASE)
 
 
 class OffsetError(spice.SpiceError):
@@ -52,23 +48,6 @@ def trim_bits(code):
         raise ValueError(f"trim code {code} is outside {TRIM_CODES.start}..{TRIM_CODES.stop - 1}")
     magnitude = abs(code)
     return [(magnitude >> k) & 1 for k in range(4)] + [int(code < 0)]
-
-
-def seeded_header(header, seed):
-    """The corner header with its own seed setting replaced by seed."""
-    if not isinstance(seed, int) or isinstance(seed, bool) or seed < 1:
-        raise ValueError(f"seed {seed!r} is not a positive integer")
-
-    # ngspice keeps the first seed it reads, so the header's one must go
-    lines = []
-    for line in header.splitlines():
-        if OPTION_LINE.match(line) and SEED_SETTING.search(line):
-            line = SEED_SETTING.sub("", line).rstrip()
-            if OPTION_LINE.sub("", line).strip() == "":
-                continue
-        lines.append(line)
-    lines.append(f".option seed={seed}")
-    return "\n".join(lines) + "\n"
 
 
 @dataclass
@@ -107,7 +86,7 @@ def offset_deck(header, cells, seed, code, ramp, max_step_s=MAX_STEPS_S[0]):
     """One comparator with mismatch at a fixed trim code, driven by an input ramp."""
     bits = " ".join("vdd" if bit else "0" for bit in trim_bits(code))
     return f"""comparator offset, seed {seed}, trim {code:+d}
-{seeded_header(header, seed)}{cells.rstrip()}
+{spice.with_seed(header, seed)}{cells.rstrip()}
 
 * supplies and bias
 * ibias comes from a bench current source in place of rxbias, so the comparator's own

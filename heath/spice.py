@@ -25,6 +25,8 @@ FATAL_PATTERNS = [
 
 
 TOKEN = re.compile(rb"\S+")
+OPTION_LINE = re.compile(r"^\s*\.options?\b", re.IGNORECASE)
+SEED_SETTING = re.compile(r"\bseed\s*=\s*\S+", re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):
@@ -44,8 +46,13 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
-def corner_header(corner=None, overrides=None):
-    """Models, temperature and parameters of a corner, as signoff would set them."""
+def corner_header(corner=None, overrides=None, seed=None):
+    """Models, temperature and parameters of a corner, as signoff would set them.
+
+    With a seed, the header draws its mismatch from that seed alone.
+    """
+    if seed is not None:
+        return with_seed(corner_header(corner, overrides), seed)
     if corner is None and os.environ.get("SIGNOFF_HEADER"):
         text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         if overrides:
@@ -63,6 +70,23 @@ def corner_header(corner=None, overrides=None):
     params.update(overrides or {})
     lines = [f"* {corner}", f".include {model}", f".temp {entry['temp']}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def with_seed(header, seed):
+    """The header with its own seed settings replaced by seed."""
+    if not isinstance(seed, int) or isinstance(seed, bool) or seed < 1:
+        raise ValueError(f"seed {seed!r} is not a positive integer")
+
+    # ngspice keeps the first seed it reads, so the header's one must go
+    lines = []
+    for line in header.splitlines():
+        if OPTION_LINE.match(line) and SEED_SETTING.search(line):
+            line = SEED_SETTING.sub("", line).rstrip()
+            if OPTION_LINE.sub("", line).strip() == "":
+                continue
+        lines.append(line)
+    lines.append(f".option seed={seed}")
     return "\n".join(lines) + "\n"
 
 

@@ -3,8 +3,8 @@ import re
 import numpy as np
 import pytest
 
-from heath import offset, spice
-from heath.offset import OffsetError, Ramp, crossing, read_ramp, search_trim, seeded_header, trim_bits, worst
+from heath import offset
+from heath.offset import OffsetError, Ramp, crossing, read_ramp, search_trim, trim_bits, worst
 
 VDD = 0.665
 SIGNOFF_HEADER = """* ss
@@ -181,28 +181,6 @@ def seed_lines(text):
     return [line for line in text.splitlines() if re.search(r"(?i)^\s*\.options?\b.*\bseed\s*=", line)]
 
 
-def test_header_seed_is_replaced():
-    text = seeded_header(SIGNOFF_HEADER, 7)
-    assert seed_lines(text) == [".option seed=7"]
-    assert ".temp 105" in text and "7nm_SS.pm" in text
-
-
-def test_seed_dropped_from_shared_option_line():
-    text = seeded_header(".OPTIONS reltol=1e-4 SEED=3\n.temp 27\n", 2)
-    assert seed_lines(text) == [".option seed=2"]
-    assert ".OPTIONS reltol=1e-4" in text
-
-
-def test_header_without_seed_gets_one():
-    assert seed_lines(seeded_header(".temp 27\n", 4)) == [".option seed=4"]
-
-
-def test_bad_seed_raises():
-    for seed in (0, -1, 1.5, True):
-        with pytest.raises(ValueError):
-            seeded_header(SIGNOFF_HEADER, seed)
-
-
 def test_deck_holds_one_seed_and_mismatch_everywhere():
     deck = offset.offset_deck(SIGNOFF_HEADER, "", 12, -3, Ramp(0.0, 1e-3))
     assert seed_lines(deck) == [".option seed=12"]
@@ -211,30 +189,3 @@ def test_deck_holds_one_seed_and_mismatch_everywhere():
     assert all(line.endswith("mis=1") for line in instances)
     assert instances[0].split()[3:8] == ["vdd", "vdd", "0", "0", "vdd"]
     assert deck.rstrip().endswith(".end")
-
-
-# ngspice draw against the seed
-
-def one_device_current(tmp_path, header, name):
-    deck = f"""seed check
-{header}Vd d 0 0.5
-Vg g 0 0.4
-Nm d g 0 0 nmos_lvt l=21e-9 nfin=1 delvtrand={{agauss(0,0.015,1)}}
-.op
-.end
-"""
-    plots, _ = spice.run(deck, tmp_path, name)
-    return float(plots[0]["i(vd)"][0])
-
-
-def test_ngspice_draw_follows_own_seed(tmp_path):
-    header = ".option seed=1\n" + spice.corner_header("tt")
-    first = one_device_current(tmp_path, seeded_header(header, 2), "seed2")
-    again = one_device_current(tmp_path, seeded_header(header, 2), "seed2_again")
-    other = one_device_current(tmp_path, seeded_header(header, 3), "seed3")
-    assert first == again
-    assert first != other
-
-    # appending a seed behind the header's own one changes nothing
-    stale = one_device_current(tmp_path, header + ".option seed=3\n", "stale")
-    assert stale == one_device_current(tmp_path, seeded_header(header, 1), "seed1")

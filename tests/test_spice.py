@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -177,3 +178,84 @@ def test_measures():
 def test_corner_header_unknown_corner():
     with pytest.raises(SpiceError, match="unknown corner"):
         spice.corner_header("nokit")
+
+
+# seeds
+
+SIGNOFF_HEADER = """* ss
+.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.option seed=1 
+.temp 105
+.param vdd=0.665
+"""
+
+
+def seed_lines(text):
+    return [line for line in text.splitlines() if re.search(r"(?i)^\s*\.options?\b.*\bseed\s*=", line)]
+
+
+def test_header_seed_is_replaced():
+    text = spice.with_seed(SIGNOFF_HEADER, 7)
+    assert seed_lines(text) == [".option seed=7"]
+    assert ".temp 105" in text and "7nm_SS.pm" in text
+
+
+def test_seed_dropped_from_shared_option_line():
+    text = spice.with_seed(".OPTIONS reltol=1e-4 SEED=3\n.temp 27\n", 2)
+    assert seed_lines(text) == [".option seed=2"]
+    assert ".OPTIONS reltol=1e-4" in text
+
+
+def test_header_without_seed_gets_one():
+    assert seed_lines(spice.with_seed(".temp 27\n", 4)) == [".option seed=4"]
+
+
+def test_bad_seed_raises():
+    for seed in (0, -1, 1.5, True, "3"):
+        with pytest.raises(ValueError):
+            spice.with_seed(SIGNOFF_HEADER, seed)
+
+
+def test_corner_header_takes_seed_under_signoff(tmp_path, monkeypatch):
+    header = tmp_path / "header.sp"
+    header.write_text(SIGNOFF_HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    text = spice.corner_header(seed=9, overrides={"cwire": "0.3e-15"})
+    assert seed_lines(text) == [".option seed=9"]
+    assert ".param cwire=0.3e-15" in text and ".param vdd=0.665" in text
+    assert [line.strip() for line in seed_lines(spice.corner_header())] == [".option seed=1"]
+
+
+def test_corner_header_takes_seed_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    text = spice.corner_header("ss", seed=5)
+    assert seed_lines(text) == [".option seed=5"]
+    assert ".temp 105" in text
+    assert seed_lines(spice.corner_header("ss")) == []
+
+
+# ngspice draw against the seed
+
+def one_device_current(tmp_path, header, name):
+    deck = f"""seed check
+{header}Vd d 0 0.5
+Vg g 0 0.4
+Nm d g 0 0 nmos_lvt l=21e-9 nfin=1 delvtrand={{agauss(0,0.015,1)}}
+.op
+.end
+"""
+    plots, _ = run(deck, tmp_path, name)
+    return float(plots[0]["i(vd)"][0])
+
+
+def test_ngspice_draw_follows_own_seed(tmp_path):
+    header = ".option seed=1\n" + spice.corner_header("tt")
+    first = one_device_current(tmp_path, spice.with_seed(header, 2), "seed2")
+    again = one_device_current(tmp_path, spice.with_seed(header, 2), "seed2_again")
+    other = one_device_current(tmp_path, spice.with_seed(header, 3), "seed3")
+    assert first == again
+    assert first != other
+
+    # appending a seed behind the header's own one changes nothing
+    stale = one_device_current(tmp_path, header + ".option seed=3\n", "stale")
+    assert stale == one_device_current(tmp_path, spice.with_seed(header, 1), "seed1")
