@@ -103,27 +103,83 @@ Receiver
      -
      - comparator design bench, overdrive sweep
    * - Pad to latch delay, rise and fall (ps)
-     - 27.1, 25.5
-     - 34.8, 32.3
-     - 23.5, 22.0
-     - 127-bit PRBS7 of XTL pulses through heath_rx
-   * - Threshold DAC step (mV)
-     - 2.90
-     - 2.78
-     - 3.04
-     - dac bench at zero mismatch
+     - 27.5, 25.5
+     - 35.0, 32.5
+     - 23.6, 22.0
+     - 127-bit PRBS7 of XTL pulses through heath_rx, threshold code 10 (`python3 benches/comparator_dev.py prbs --corner X`)
+   * - Errors in that run
+     - 0 in 127
+     - 0 in 127
+     - 0 in 127
+     - same run
+   * - Threshold DAC step, zero mismatch (mV)
+     - 2.900
+     - 2.782
+     - 3.042
+     - dac bench
    * - Threshold DAC span, worst of 20 mismatch seeds (mV)
-     - 43.2
-     - 41.4
-     - 45.4
+     - 43.17
+     - 41.41
+     - 45.29
      - dac bench
    * - Threshold DAC largest and smallest step, 20 seeds (mV)
-     - 3.02, 2.78
-     - 2.89, 2.67
-     - 3.16, 2.92
+     - 3.005, 2.754
+     - 2.882, 2.640
+     - 3.150, 2.895
      - dac bench
+   * - Comparator bias current from rxbias, ibias0 (uA)
+     - 20.01
+     - 15.73
+     - 26.35
+     - dac bench, zero mismatch
 
-The DAC step follows VDD, so it exceeds 3 mV at the fast corner (3.04 mV at zero mismatch). The specification judges the step at the slow corner only.
+The comparator rows above the pad to latch delay were taken with the stacked bias and DAC set that preceded the present one and have not been run again. The dac bench figures come from `signoff sim signoff/heath.toml dac --corner X` on the cells of the smaller bias and DAC set, which takes 12 to 14 CPU seconds a corner. The DAC step follows VDD, so it exceeds 3 mV at the fast corner (3.042 mV at zero mismatch, 3.150 mV for the worst seed), and the worst seed at tt reaches 3.005 mV. The specification judges the step at the slow corner only. The comparator bench drives its comparator from a bench source of 20 uA times vdd/0.7 over rscale (15.83 uA at ss), and the bias current row shows how far the real rxbias output lies from it.
+
+The threshold DAC was also run at two crossings of process and temperature at 0.665 V, each with the passives of its process corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 0 C
+     - ff, 105 C
+     - Run
+   * - Threshold DAC step, zero mismatch (mV)
+     - 2.740
+     - 2.794
+     - `signoff sim signoff/heath.toml dac --corner ss --at temp=0`, and `--corner ff --at temp=105 --at vdd=0.665`
+   * - Threshold DAC span, worst of 20 mismatch seeds (mV)
+     - 40.79
+     - 41.59
+     - same runs
+   * - Threshold DAC largest and smallest step, 20 seeds (mV)
+     - 2.845, 2.594
+     - 2.895, 2.652
+     - same runs
+
+Device counts of the static receiver cells, each FinFET instance counted once whatever its fin count:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Before the smaller set
+   * - rxbias
+     - 10
+     - 80
+   * - thdac_up
+     - 17
+     - 70
+   * - thdac_dn
+     - 17
+     - 58
+   * - One receiver (rxbias and both DACs)
+     - 44
+     - 208
+   * - Both receivers of the lane
+     - 88
+     - 416
 
 Receive clock path
 ------------------

@@ -55,28 +55,46 @@ Reference kick-back
    The input pair's gate charge moved the threshold reference by about 5 mV during a pulse. A 100 fF capacitor on each reference in slice/rx.sp holds it to 1.7 mV with the real 2.9 kohm DAC output.
 
 Bias and DAC run time
-   The first unary DAC with 32-high stacks had about 1,650 devices in its bench and took 14 s an operating point. The DACs became degenerated 4-stacks in a 2+2 segmented arrangement, with 70 (up) and 58 (dn) devices and 80 in rxbias. A lane still spends a third of its time in these static cells, because every BSIM-CMG instance costs about 31 microseconds a time point whatever it does.
+   The first unary DAC with 32-high stacks had about 1,650 devices in its bench and took 14 s an operating point. The second set used degenerated 4-stacks in a 2+2 segmented DAC, with 80 devices in rxbias, 70 in thdac_up and 58 in thdac_dn, and a lane still spent about a third of its time in these static cells, because every BSIM-CMG instance costs about 31 microseconds a time point whatever it does. It was replaced by the smaller set below.
+
+Smaller bias and DAC set
+   The set now holds 44 devices a receiver (rxbias 10, thdac_up 17, thdac_dn 17), down from 208, so the lane's two receivers carry 88 static devices in place of 416. Every current source is one device of many fins over a resistor, in place of a stack. The DACs are binary, with 256 fins and 0.2 V of degeneration a unit (1, 2, 4 and 8 units), which puts the sigma of the step at the major carry near 1.6% of a step at ss. Each cell is steered by two switches, and the complement of each bit comes from a one-device inverter with a 500 kohm load, so no decoder is needed. The fixed top source of thdac_up is a resistor from vdd. The dac bench at ss meets its rows with a worst span of 41.41 mV and steps of 2.640 to 2.882 mV over its 20 seeds (`signoff sim signoff/heath.toml dac --corner ss`). A 127-bit receiver PRBS through heath_rx at threshold code 10 took 125 CPU seconds at tt against 224 with the stacked set, with 0 errors and the same pad to latch delay within 0.1 ps (`python3 benches/comparator_dev.py prbs --corner tt`, on each set), and it has 0 errors at ss and ff too. The static supply current of the set is about the same as before (192 against 188 uA at tt and code 10, dac bench deck).
+
+DAC bias diode at ss
+   The first single-device DAC used nmos_lvt for its bias diode and cells at about 8 nA a fin. At ss the diode's gate-source voltage, which is also its drain-source voltage, was only 0.08 V, below the four thermal voltages that weak inversion needs for saturation, so the saturated cells ran above their share. With the mirror and amplifier errors below, the step at ss came out 2.906 mV, only 1.2% below the 2.942 mV at tt where the supply alone puts it 5% below (zero-mismatch operating points of the dac bench deck at tt and ss). The diode and cells are now nmos_sram, whose higher threshold puts the diode at 0.19 V at ss and 0.25 to 0.28 V elsewhere.
+
+Mirror drain voltage
+   The 21 nm PMOS mirror changes its current by about 0.25% for 10 mV of drain voltage, even with 0.1 V of source degeneration. With the master drain at 0.6 vdd the ibias2 to master ratio was 0.993 at tt, 1.004 at ss and 0.984 at ss and 0 C, because the DAC bias diodes sit at 0.58 to 0.70 vdd depending on temperature (zero-mismatch operating points of the dac bench deck). The master now feeds a copy of the DAC bias diode (Nreplica) above the sense resistor, which equals the DAC's degeneration resistor, so the master drain sits where ibias2 and ibias3 do and the ratio is 1.000 at every corner. ibias0 and ibias1 feed the comparators' 4-fin diodes about 0.1 V lower, so a 5 kohm resistor in series brings their drains up to the master's, and the comparator bias is within 0.7% of the comparator bench's source at tt, ss and ff (comparator_bias_ua of the dac bench).
+
+Error amplifier offset
+   The error amplifier's tail is a resistor, so its current follows vref less a gate-source voltage that falls with temperature. At ss it ran 26% above its share of the master current, the load drains then differed by 34 mV, and with an amplifier gain of about 20 the sense node sat 1.6 mV high (zero-mismatch operating point at ss). The loads and the master are now pmos_rvt, which keeps the diode-connected load saturated at ss, the pair is nmos_slvt at 0.29 vdd, which leaves it about 0.22 V of drain-source voltage, and the tail resistor splits the remaining error between tt and ss. The sense node is 0.47 mV low at tt, 0.80 mV high at ss and 0.72 mV low at ff, against 200, 190 and 210 mV, and within 1.3 mV at the crossings.
+
+Up-DAC pull resistor
+   The first up DAC with a pull resistor gave a step of 3.077 mV against 2.942 mV for the down DAC at tt. The pull current falls as ref rises, so the up code moves cm down by about 10 mV over the range, and that in turn raises the pull current, which adds 5% to the step on top of the resistor acting in parallel with Rref. Both are ratios of resistors, so the up reference resistor (3.372 kohm) is sized for them and the steps agree within 0.1% at every corner.
 
 DC code sweeps
-   A DC sweep across codes failed to converge whenever a logic level flipped. The dac bench runs one operating point per code and starts each seed from the nominal solution of the same code.
+   A DC sweep across codes failed to converge whenever a logic level flipped. The dac bench runs one operating point per code.
+
+Cold operating points
+   From a cold start every operating point of the current set needs dynamic gmin stepping, about 0.13 CPU seconds a run, and the dac bench took 58 CPU seconds at tt (`python3 benches/dac.py`). Each seed now starts from the nominal solution of the same code, which converges directly, gives the same thresholds within a microvolt and brings the bench to 17 CPU seconds at tt, and to 12 to 14 CPU seconds a corner under `signoff sim`, against 29 at ss for the stacked set.
 
 Error amplifier at ss
-   A PMOS-input error amplifier in rxbias drove a deep weak-inversion mirror into its own source node at ss and left the sense node 40 mV off. It is now an NMOS-input amplifier, with the mirror sized so its gate sits near 0.3 V. Unequal load drain voltages gave a systematic offset of 2 to 4 mV, which degenerated loads brought under 0.2 mV.
+   A PMOS-input error amplifier in the stacked rxbias drove a deep weak-inversion mirror into its own source node at ss and left the sense node 40 mV off, and was replaced by an NMOS-input amplifier.
 
 Up-DAC step
-   The up step was 1% low because of the output conductance of the fixed top source. The up reference resistor is 1% larger than the down one.
+   The up step of the stacked design was 1% low because of the output conductance of its fixed top source, now a resistor.
 
 Bias start-up ringing
-   The bias rang with a 20% overshoot at start-up at ff. A 1 pF capacitor from vdd to the mirror gate removes it.
+   The stacked bias rang with a 20% overshoot at start-up at ff until a 1 pF capacitor was placed from vdd to the mirror gate. The current set has 0.2 pF there. With supply ramps of 0.1 and 10 ns at ss and ff, every bias node and both thresholds at code 15 reach the operating point without ringing (at most two turns of direction larger than 1 mV). On the 0.1 ns ramp the sense node first jumps to about 0.44 V while the mirror gate is still high, and cm rises up to 21 mV above its final value at ff before the DAC currents are established. The thresholds are within 0.1 mV of their final value after 47 ns at ss and 25 ns at ff (`python3 benches/bias_dev.py --corner ss --ramp 1e-10`, and the same for ff and 1e-8).
 
 Mismatch seeds under sign-off
-   Every seed of the first dac bench drew the same mismatch under signoff, because the sign-off header carries `.option seed=1` and ngspice keeps the first seed option it reads. The bench drops that line before adding its own.
+   Every seed of the first dac bench drew the same mismatch under signoff, because the sign-off header carries `.option seed=1` and ngspice keeps the first seed option it reads. The seed handling now lives in heath/spice.py (`corner_header(seed=...)`, built on `with_seed`), which drops that line before adding its own seed, and the dac bench and the comparator's offset decks both use it.
 
 Lane
 ----
 
 Simulation cost
-   The plan budgeted about one CPU second a bit for the lane. Every BSIM-CMG instance costs about 31 microseconds a time point in ngspice whatever it does (a chain of 100 FinFETs took 6.6 CPU seconds for 2 ns at a 1 ps step, and tolerances and solver options moved that by under 15%). The lane holds about 1,200 FinFETs and runs about 25,000 time points, so the lane at tt took 1,810 CPU seconds for its transient in the signoff run of .ci/run. The burst was cut to one idle word and the run stops 0.4 ns after the last strobe pulse reaches the receiver. The largest remaining share is the static bias of the two receivers (416 devices), which is the next place to cut.
+   The plan budgeted about one CPU second a bit for the lane. Every BSIM-CMG instance costs about 31 microseconds a time point in ngspice whatever it does (a chain of 100 FinFETs took 6.6 CPU seconds for 2 ns at a 1 ps step, and tolerances and solver options moved that by under 15%). The lane holds about 1,200 FinFETs and runs about 25,000 time points, so the lane at tt took 1,810 CPU seconds for its transient in the signoff run of .ci/run. The burst was cut to one idle word and the run stops 0.4 ns after the last strobe pulse reaches the receiver. The largest remaining share was the static bias of the two receivers (416 devices), since cut to 88 (see Smaller bias and DAC set). The lane has not been run again with the smaller set.
 
 Strobe delay across a period
    The first deskew search paired each strobe edge with the next sampler clock edge, which at code 63 (350 ps at tt, more than a 250 ps strobe period) belonged to the previous strobe edge, so the delay line looked non-monotonic. The search now pairs the n-th rising edges of the strobe and the sampler clock, counted from a strobe that starts at rest.

@@ -90,5 +90,5 @@ The plan was read by reviewers who had no part in it, with only the specificatio
    * - S6
      - Binary-weighted DAC cells with 16 fins per LSB give a step sigma of about 0.4 mV at the middle code, so over a quarter of DACs exceed 3 mV, and the dac deck draws no mismatch.
      - blocks the DAC rows
-     - Equal unary current cells and a dac bench over fixed mismatch seeds, bias mirror included, that prints the worst span and steps.
+     - Current cells of 256 fins and 0.2 V of resistor degeneration a unit, so that even the binary major carry has a step sigma near 1.6% of a step, and a dac bench over fixed mismatch seeds, bias mirror included, that prints the worst span and steps.
      - dac bench at ss over its mismatch seeds.
