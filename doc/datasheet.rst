@@ -233,47 +233,47 @@ Figures come from `python3 -m heath.blocks --corner CORNER build/blocks/CORNER.j
    * - Victim pulse peak at the comparator input, rising and falling edge (mV)
      - 70.2, 70.8
      - 67.6, 68.6
-     - 76.2, 77.9
+     - 76.3, 77.9
    * - Strobe line pulse peak at the comparator input, rising and falling (mV)
-     - 70.2, 70.8
-     - 67.7, 68.6
-     - 76.2, 78.0
+     - 70.3, 70.8
+     - 67.8, 68.6
+     - 76.3, 77.9
    * - Neighbour 1 and neighbour 2 peak at the victim's comparator input, rising edge (mV)
      - 1.85, 1.75
      - 1.75, 1.64
      - 1.91, 1.85
    * - Victim pulse width at half maximum, comparator input (ps)
-     - 94.7
+     - 94.6
      - 96.1
      - 90.1
    * - Comparator and latch delay (ps) at the overdrive in brackets (mV)
-     - 37.1 (4.0), 32.6 (8.2), 31.0 (12.9), 28.5 (36.9)
-     - 51.5 (4.2), 42.3 (8.7), 39.8 (13.4), 36.2 (37.8)
-     - 32.7 (3.6), 28.1 (7.5), 26.5 (12.0), 24.0 (35.7)
+     - 37.2 (3.9), 32.6 (8.3), 31.0 (12.9), 28.4 (37.0)
+     - 51.0 (4.3), 42.3 (8.7), 39.8 (13.5), 36.2 (37.8)
+     - 32.8 (3.6), 28.1 (7.6), 26.5 (12.1), 24.0 (35.8)
    * - Least overdrive that sets the latch at the victim's pulse width (mV)
-     - 2.59
-     - 4.23
-     - 2.74
+     - 3.01
+     - 3.65
+     - 2.73
    * - Least overdrive at 0.75 and 1.3 times that width (mV)
-     - 3.67, 2.17
-     - 5.16, 3.47
-     - 3.49, 2.85
+     - 3.63, 2.21
+     - 4.80, 3.63
+     - 3.48, 2.90
    * - Comparator input noise (mV rms)
-     - 0.293
-     - 0.426
+     - 0.294
+     - 0.430
      - 0.267
    * - Trim step, positive codes raising comparator P's trip point (mV a code)
-     - 1.553
-     - 1.811
+     - 1.551
+     - 1.802
      - 1.494
    * - Threshold DAC step, up and down (mV)
      - 2.899, 2.900
-     - 2.777, 2.778
-     - 3.039, 3.044
+     - 2.782, 2.782
+     - 3.041, 3.043
    * - Threshold at code 0, up and down (mV)
-     - -0.035, 0.000
-     - 0.364, 0.000
-     - -0.096, 0.000
+     - 0.081, 0.000
+     - -0.150, 0.000
+     - 0.111, 0.000
    * - Raw offset over mismatch seeds 1 to 18, sigma and worst (mV)
      - 2.20, 4.13
      - 2.30, 4.80
@@ -295,13 +295,13 @@ Figures come from `python3 -m heath.blocks --corner CORNER build/blocks/CORNER.j
      - 7.4, -2.1
      - 5.6, -1.3
    * - CPU seconds of measure(), without and with the raw offsets
-     - 166, 245
-     - 147, 194
-     - 171, 276
+     - 120, 193
+     - 91, 140
+     - 108, 208
 
-The least overdrive is the upper end of a bracket at most 0.375 mV wide, so the figures at the two wider pulses at ff agree within it. The data path delay is zero because the lane connects the receiver's q to the deserializer's d as one net, and the run measures it between the two pins. A negative hold means that the data can change that long before the clock's mid-rail crossing and the sampler still keeps the old bit. The window of setup and hold is 4.3 ps at tt and 5.3 ps at ss.
+The least overdrive is the upper end of a bracket at most 0.375 mV wide, so the figures at the two wider pulses at ff agree within it. The data path delay is zero because the lane connects the receiver's q to the deserializer's d as one net, and the run measures it between the two pins. A negative hold means that the data can change that long before the clock's mid-rail crossing and the sampler still keeps the old bit. The window of setup and hold is 4.3 ps at tt and ff and 5.3 ps at ss.
 
-The CPU seconds were taken while other runs kept 4 to 7 of the machine's 8 cores busy. Under that load the same ngspice run takes up to 1.7 times its CPU time on a quiet machine (a 2 ns receiver transient took 14.1 CPU seconds quiet and 17.5 to 23.5 seconds loaded). The raw offsets alone took 47 to 106 CPU seconds, most at ff, where the comparator bench's ramp often has to be repeated with a shorter step.
+The CPU seconds were taken while other runs kept 4 to 5 of the machine's 8 cores busy. Under such load the same ngspice run takes up to 1.7 times its CPU time on a quiet machine (a 2 ns receiver transient took 14.1 CPU seconds quiet and 17.5 to 23.5 seconds loaded). The raw offsets alone took 49 to 100 CPU seconds, most at ff, where the comparator bench's ramp often has to be repeated with a shorter step.
 
 Lane
 ----
