@@ -1,27 +1,38 @@
-.subckt driver d oe pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdd vss mis=0
+.subckt driver d oe pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 sl0 sl1 pad vdd vss mis=0
 * enable inverter
 Noeb_p oeb oe vdd vdd pmos_lvt l=21e-9 nfin=1 delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ static
 Noeb_n oeb oe vss vss nmos_lvt l=21e-9 nfin=1 delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ static
 
+* slew code inverters
+Nsl0b_p sl0b sl0 vdd vdd pmos_lvt l=21e-9 nfin=1 delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ static
+Nsl0b_n sl0b sl0 vss vss nmos_lvt l=21e-9 nfin=1 delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ static
+Nsl1b_p sl1b sl1 vdd vdd pmos_lvt l=21e-9 nfin=1 delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ static
+Nsl1b_n sl1b sl1 vss vss nmos_lvt l=21e-9 nfin=1 delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ static
+
 * pull-up predriver
-* pg falls slowly to set the pad edge and rises fast to avoid crowbar current. The boost
-* branch is enabled by pd4, which is set only on slow silicon, so the edge stays within
-* 15 to 25 ps at every corner. pd4 serves here because it is active high like this stack.
+* pg falls slowly to set the pad edge and rises fast to avoid crowbar current. The slew
+* code adds branches to the slow side only, and its own calibration sets it from 0 at ff
+* to 3 at ss.
 Npg_p1 pg d vdd vdd pmos_lvt l=21e-9 nfin=30 delvtrand={mis*agauss(0,0.015,1)/sqrt(30)} $ fast turn-off
 Npg_p2 pg oe vdd vdd pmos_lvt l=21e-9 nfin=1 delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ holds pg high while disabled
-Npg_n1 pg d pg_s vss nmos_lvt l=21e-9 nfin=8 delvtrand={mis*agauss(0,0.015,1)/sqrt(8)} $ 23 ps pad edge at tt
-Npg_n3 pg d pg_t vss nmos_lvt l=21e-9 nfin=16 delvtrand={mis*agauss(0,0.015,1)/sqrt(16)} $ boost for ss
-Npg_n4 pg_t pd4 pg_s vss nmos_lvt l=21e-9 nfin=16 delvtrand={mis*agauss(0,0.015,1)/sqrt(16)} $ boost for ss
-Npg_n2 pg_s oe vss vss nmos_lvt l=21e-9 nfin=24 delvtrand={mis*agauss(0,0.015,1)/sqrt(24)} $ carries both branches
+Npg_n1 pg d pg_s vss nmos_lvt l=21e-9 nfin=6 delvtrand={mis*agauss(0,0.015,1)/sqrt(6)} $ code 0 alone, 19 ps at ff
+Npg_a0 pg d pg_b0 vss nmos_lvt l=21e-9 nfin=4 delvtrand={mis*agauss(0,0.015,1)/sqrt(4)} $ sl0 branch
+Npg_e0 pg_b0 sl0 pg_s vss nmos_lvt l=21e-9 nfin=4 delvtrand={mis*agauss(0,0.015,1)/sqrt(4)} $ sl0 branch
+Npg_a1 pg d pg_b1 vss nmos_lvt l=21e-9 nfin=9 delvtrand={mis*agauss(0,0.015,1)/sqrt(9)} $ sl1 branch
+Npg_e1 pg_b1 sl1 pg_s vss nmos_lvt l=21e-9 nfin=9 delvtrand={mis*agauss(0,0.015,1)/sqrt(9)} $ sl1 branch
+Npg_n2 pg_s oe vss vss nmos_lvt l=21e-9 nfin=40 delvtrand={mis*agauss(0,0.015,1)/sqrt(40)} $ shared, wide so branches add
 
 * pull-down predriver
-* Mirror of the pull-up predriver, boosted by pu4, which is active low like this stack.
+* The mirror of the pull-up side, on sl0b and sl1b. Its code 0 branch is one fin weaker
+* because the PMOS stack is relatively stronger at ff.
 Nng_n1 ng d vss vss nmos_lvt l=21e-9 nfin=20 delvtrand={mis*agauss(0,0.015,1)/sqrt(20)} $ fast turn-off
 Nng_n2 ng oeb vss vss nmos_lvt l=21e-9 nfin=1 delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ holds ng low while disabled
-Nng_p2 ng d ng_s vdd pmos_lvt l=21e-9 nfin=7 delvtrand={mis*agauss(0,0.015,1)/sqrt(7)} $ 23 ps pad edge at tt
-Nng_p3 ng d ng_t vdd pmos_lvt l=21e-9 nfin=20 delvtrand={mis*agauss(0,0.015,1)/sqrt(20)} $ boost for ss
-Nng_p4 ng_t pu4 ng_s vdd pmos_lvt l=21e-9 nfin=20 delvtrand={mis*agauss(0,0.015,1)/sqrt(20)} $ boost for ss
-Nng_p1 ng_s oeb vdd vdd pmos_lvt l=21e-9 nfin=27 delvtrand={mis*agauss(0,0.015,1)/sqrt(27)} $ carries both branches
+Nng_p2 ng d ng_s vdd pmos_lvt l=21e-9 nfin=5 delvtrand={mis*agauss(0,0.015,1)/sqrt(5)} $ code 0 alone, 20 ps at ff
+Nng_a0 ng d ng_b0 vdd pmos_lvt l=21e-9 nfin=4 delvtrand={mis*agauss(0,0.015,1)/sqrt(4)} $ sl0 branch
+Nng_e0 ng_b0 sl0b ng_s vdd pmos_lvt l=21e-9 nfin=4 delvtrand={mis*agauss(0,0.015,1)/sqrt(4)} $ sl0 branch
+Nng_a1 ng d ng_b1 vdd pmos_lvt l=21e-9 nfin=9 delvtrand={mis*agauss(0,0.015,1)/sqrt(9)} $ sl1 branch
+Nng_e1 ng_b1 sl1b ng_s vdd pmos_lvt l=21e-9 nfin=9 delvtrand={mis*agauss(0,0.015,1)/sqrt(9)} $ sl1 branch
+Nng_p1 ng_s oeb vdd vdd pmos_lvt l=21e-9 nfin=40 delvtrand={mis*agauss(0,0.015,1)/sqrt(40)} $ shared, wide so branches add
 
 * pull-up legs
 * pu0 to pu4 are active low because they drive the leg switches directly. A unit leg is
@@ -68,10 +79,14 @@ Rpd4 pd4_r pad {1720/16*rscale}
 Cw_oeb oeb vss {cwire*cscale}
 Cw_pg pg vss {cwire*cscale}
 Cw_pg_s pg_s vss {cwire*cscale}
-Cw_pg_t pg_t vss {cwire*cscale}
+Cw_pg_b0 pg_b0 vss {cwire*cscale}
+Cw_pg_b1 pg_b1 vss {cwire*cscale}
 Cw_ng ng vss {cwire*cscale}
 Cw_ng_s ng_s vss {cwire*cscale}
-Cw_ng_t ng_t vss {cwire*cscale}
+Cw_ng_b0 ng_b0 vss {cwire*cscale}
+Cw_ng_b1 ng_b1 vss {cwire*cscale}
+Cw_sl0b sl0b vss {cwire*cscale}
+Cw_sl1b sl1b vss {cwire*cscale}
 Cw_pub_r pub_r vss {cwire*cscale}
 Cw_pu0_s pu0_s vss {cwire*cscale}
 Cw_pu0_r pu0_r vss {cwire*cscale}

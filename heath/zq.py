@@ -1,15 +1,38 @@
-"""ZQ calibration of the driver: a binary search of each code against a 75 ohm reference."""
+"""ZQ and slew calibration of the driver: a binary search of each impedance code against a 75 ohm
+reference, then the slew code whose edges into that reference lie closest to 20 ps."""
 
 import argparse
 import os
 from pathlib import Path
 
-from heath.spice import ROOT, SpiceError, cell_netlist, corner_header, corner_values, run
+import numpy as np
+
+from heath import condition, edge, prbs
+from heath.measure import MeasureError
+from heath.spice import ROOT, SpiceError, cell_netlist, require_span, run, transient
 
 REFERENCE_OHM = 75.0
 CODE_BITS = 5
 CODE_MAX = (1 << CODE_BITS) - 1
+SLEW_BITS = 2
+SLEW_MAX = (1 << SLEW_BITS) - 1
 VTT_STEP_V = 5e-3
+
+# the slew code has no bearing on static levels
+STATIC_SLEW = 0
+
+# slew calibration: a short pattern at 8 Gb/s from a bench source, judged against the middle
+# of the specification's 15 to 25 ps
+UI_S = 125e-12
+DATA_EDGE_S = 15e-12
+DATA_OHM = 50.0
+STEP_S = 1e-12
+
+# runs of one to three bits at either level
+SLEW_BITS_SENT = np.array([0, 1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 0], dtype=np.uint8)
+SLEW_START_S = 0.3e-9
+SLEW_STOP_S = SLEW_START_S + (len(SLEW_BITS_SENT) + 2) * UI_S
+SLEW_TARGET_S = 20e-12
 
 # the pad level that a 75 ohm driver gives into a 75 ohm line terminated to VDD/2
 TARGET_SHARE = {"pullup": 0.75, "pulldown": 0.25}
@@ -31,22 +54,30 @@ def _code(code):
     return code
 
 
-def code_nets(pu_code, pd_code):
-    """Rails of pu0..pu4 and pd0..pd4 for two codes.
+def _slew(code):
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= SLEW_MAX:
+        raise ZQError(f"a slew code must be an integer from 0 to {SLEW_MAX}, not {code!r}")
+    return code
 
-    A code counts enabled unit legs. The pull-up bits are active low because they drive
-    the PMOS leg switches directly, and the pull-down bits are active high.
+
+def code_nets(pu_code, pd_code, slew_code):
+    """Rails of pu0..pu4, pd0..pd4 and sl0 sl1 for the three codes.
+
+    An impedance code counts enabled unit legs. The pull-up bits are active low because they
+    drive the PMOS leg switches directly, and the pull-down and slew bits are active high.
     """
     pu_code = _code(pu_code)
     pd_code = _code(pd_code)
+    slew_code = _slew(slew_code)
     pullup = ["vss" if pu_code >> bit & 1 else "vdd" for bit in range(CODE_BITS)]
     pulldown = ["vdd" if pd_code >> bit & 1 else "vss" for bit in range(CODE_BITS)]
-    return pullup + pulldown
+    slew = ["vdd" if slew_code >> bit & 1 else "vss" for bit in range(SLEW_BITS)]
+    return pullup + pulldown + slew
 
 
-def driver_line(name, data, pu_code, pd_code, pad):
-    """One driver instance with static inputs: data and both codes tied to the rails."""
-    nets = [data, "vdd"] + code_nets(pu_code, pd_code) + [pad, "vdd", "vss"]
+def driver_line(name, data, pu_code, pd_code, slew_code, pad):
+    """One driver instance, enabled, with its codes tied to the rails."""
+    nets = [data, "vdd"] + code_nets(pu_code, pd_code, slew_code) + [pad, "vdd", "vss"]
     return f"X{name} {' '.join(nets)} driver"
 
 
@@ -60,10 +91,10 @@ def search_deck(side, code, corner=None):
     codes = (code, 0) if side == "pullup" else (0, code)
     return (
         f"* zq {side} step at code {code}\n"
-        + corner_header(corner)
+        + condition.at(corner).header()
         + cell_netlist()
         + supplies()
-        + driver_line("dut", data, *codes, "pad") + "\n"
+        + driver_line("dut", data, *codes, STATIC_SLEW, "pad") + "\n"
         + f"Rzq pad vtt {REFERENCE_OHM:g}\n"
         + ".op\n.end\n"
     )
@@ -117,11 +148,11 @@ def measure_deck(pu_code, pd_code, vtt_v, corner=None, step_v=VTT_STEP_V):
     """Both output levels into 75 ohm to VTT, VTT swept one step either side of VDD/2."""
     return (
         f"* driver impedance at pu {pu_code} pd {pd_code}\n"
-        + corner_header(corner)
+        + condition.at(corner).header()
         + cell_netlist()
         + supplies()
-        + driver_line("high", "vdd", pu_code, pd_code, "pad_high") + "\n"
-        + driver_line("low", "vss", pu_code, pd_code, "pad_low") + "\n"
+        + driver_line("high", "vdd", pu_code, pd_code, STATIC_SLEW, "pad_high") + "\n"
+        + driver_line("low", "vss", pu_code, pd_code, STATIC_SLEW, "pad_low") + "\n"
         + f"Rline_high pad_high vtt {REFERENCE_OHM:g}\n"
         + f"Rline_low pad_low vtt {REFERENCE_OHM:g}\n"
         + f".dc Vtt {vtt_v - step_v:.9g} {vtt_v + step_v:.9g} {step_v:.9g}\n"
@@ -145,21 +176,27 @@ def incremental_impedance(pad_v, vtt_v):
     return -(pad_v[-1] - pad_v[0]) / (current_a[-1] - current_a[0])
 
 
-def measure(pu_code, pd_code, workdir, corner=None):
-    """Impedance of both levels at the given codes, against the line's load line."""
-    vdd_v = corner_values(corner)["vdd"]
-    plots, _ = run(measure_deck(_code(pu_code), _code(pd_code), vdd_v / 2, corner), workdir, "zq_measure")
-    sweep = plots[0]
+def sweep_impedances(sweep, vdd_v):
+    """Both levels' impedances from the VTT sweep of measure_deck."""
     vtt_v = sweep.get("v(vtt)")
     if vtt_v is None or vtt_v.size != 3:
         raise ZQError("the VTT sweep did not give three points")
     result = {}
     for side, net, rail_v in (("pullup", "v(pad_high)", vdd_v), ("pulldown", "v(pad_low)", 0.0)):
-        pad_v = sweep[net]
+        pad_v = sweep.get(net)
+        if pad_v is None or pad_v.size != 3:
+            raise ZQError(f"the VTT sweep did not give three points of {net}")
         result[f"{side}_ohm"] = impedance(rail_v, pad_v[1], vtt_v[1])
         result[f"{side}_incr_ohm"] = incremental_impedance(pad_v, vtt_v)
         result[f"{side}_pad_v"] = float(pad_v[1])
     return result
+
+
+def measure(pu_code, pd_code, workdir, corner=None):
+    """Impedance of both levels at the given codes, against the line's load line."""
+    vdd_v = condition.at(corner).values()["vdd"]
+    plots, _ = run(measure_deck(_code(pu_code), _code(pd_code), vdd_v / 2, corner), workdir, "zq_measure")
+    return sweep_impedances(plots[0], vdd_v)
 
 
 def impedance_table(side, workdir, corner=None):
@@ -180,12 +217,76 @@ def workdir_default():
     return ROOT / "build" / "dev" / "zq" / corner
 
 
+def slew_deck(pu_code, pd_code, slew_code, corner=None):
+    """A short pattern through the last mux2, held transparent, and the driver into 75 ohm and the pad."""
+    vdd_v = condition.at(corner).values()["vdd"]
+    pattern = prbs.pwl(SLEW_BITS_SENT, UI_S, SLEW_START_S, 0.0, vdd_v, DATA_EDGE_S)
+    return (
+        f"* driver edges at slew code {slew_code}\n"
+        + condition.at(corner).header()
+        + cell_netlist()
+        + supplies()
+        + f"Vdata data_src 0 pwl(\n{pattern}\n+ )\nRdata data_src data {DATA_OHM:g}\n"
+        + "Xlast data vss vdd vss ser vdd vss mux2\n"
+        + "Cw_ser ser vss {cwire*cscale}\n"
+        + driver_line("dut", "ser", pu_code, pd_code, slew_code, "pad") + "\n"
+        + "Xpad pad vss pad\n"
+        + f"Rzq pad vtt {REFERENCE_OHM:g}\n"
+        + f".tran {STEP_S:g} {SLEW_STOP_S:g} 0 {STEP_S:g}\n"
+        + ".end\n"
+    )
+
+
+def slew_edges(pu_code, pd_code, slew_code, workdir, corner=None):
+    """Every 20 to 80% pad edge of the pattern at one slew code."""
+    plots, _ = run(slew_deck(_code(pu_code), _code(pd_code), _slew(slew_code), corner), workdir,
+                   f"zq_slew_{slew_code}")
+    wave = transient(plots)
+    require_span(wave["time"], SLEW_STOP_S, f"slew run at code {slew_code}")
+    sent = len(prbs.edges(SLEW_BITS_SENT, UI_S, SLEW_START_S))
+    edges = edge.transitions(wave["time"], wave["v(pad)"], SLEW_START_S, SLEW_STOP_S - UI_S)
+    if len(edges) != sent:
+        raise ZQError(f"the pad made {len(edges)} transitions at slew code {slew_code} for {sent} sent")
+    return edges
+
+
+def slew_error_s(edges):
+    """Distance of the edge farthest from the target."""
+    widths = [item.width_s for item in edges]
+    if not widths or not np.all(np.isfinite(widths)):
+        raise ZQError("a slew run gave no measured edges")
+    return max(abs(width - SLEW_TARGET_S) for width in widths)
+
+
+def slew_search(edges_at):
+    """The slew code whose edges lie closest to the target, and the edges at each code tried.
+
+    Edges shorten as the code rises, so the codes are tried upwards and the search stops at
+    the first code that does worse than the one before.
+    """
+    tried = {}
+    for code in range(SLEW_MAX + 1):
+        tried[code] = edges_at(code)
+        if code and slew_error_s(tried[code]) > slew_error_s(tried[code - 1]):
+            return code - 1, tried
+    return min(tried, key=lambda code: (slew_error_s(tried[code]), code)), tried
+
+
 def calibrate(workdir=None, corner=None):
-    """Pull-up and pull-down codes at the corner in force, and the impedances they give."""
+    """Impedance codes, then the slew code, at the corner in force, and what they give."""
     workdir = Path(workdir) if workdir else workdir_default()
     pu_code = search("pullup", workdir, corner)
     pd_code = search("pulldown", workdir, corner)
-    return {"pu_code": pu_code, "pd_code": pd_code, **measure(pu_code, pd_code, workdir, corner)}
+    slew_code, tried = slew_search(lambda code: slew_edges(pu_code, pd_code, code, workdir, corner))
+    widths_ps = [item.width_s * 1e12 for item in tried[slew_code]]
+    return {
+        "pu_code": pu_code,
+        "pd_code": pd_code,
+        "slew_code": slew_code,
+        "slew_edge_min_ps": min(widths_ps),
+        "slew_edge_max_ps": max(widths_ps),
+        **measure(pu_code, pd_code, workdir, corner),
+    }
 
 
 def main():
@@ -205,5 +306,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SpiceError, ZQError) as err:
+    except (SpiceError, ZQError, MeasureError) as err:
         raise SystemExit(f"error: {err}")

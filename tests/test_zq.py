@@ -1,6 +1,10 @@
+import numpy as np
 import pytest
 
 from heath import zq
+from heath.edge import Edge
+
+PS = 1e-12
 
 
 def weak_below(threshold, calls=None):
@@ -43,17 +47,36 @@ def test_comparator_sides():
 
 
 def test_code_nets_polarity():
-    nets = zq.code_nets(0b00101, 0b10010)
+    nets = zq.code_nets(0b00101, 0b10010, 0b10)
     assert nets[:5] == ["vss", "vdd", "vss", "vdd", "vdd"]
-    assert nets[5:] == ["vss", "vdd", "vss", "vss", "vdd"]
+    assert nets[5:10] == ["vss", "vdd", "vss", "vss", "vdd"]
+    assert nets[10:] == ["vss", "vdd"]
+    assert zq.code_nets(0, 0, 0b01)[10:] == ["vdd", "vss"]
+
+
+def test_driver_line_follows_the_port_order():
+    # driver d oe pu0..pu4 pd0..pd4 sl0 sl1 pad vdd vss
+    fields = zq.driver_line("dut", "ser", 1, 16, 3, "pad").split()
+    assert fields[0] == "Xdut" and fields[-1] == "driver"
+    assert fields[1:3] == ["ser", "vdd"]
+    assert fields[3:8] == ["vss", "vdd", "vdd", "vdd", "vdd"]
+    assert fields[8:13] == ["vss", "vss", "vss", "vss", "vdd"]
+    assert fields[13:15] == ["vdd", "vdd"]
+    assert fields[15:18] == ["pad", "vdd", "vss"]
 
 
 @pytest.mark.parametrize("code", [-1, 32, 3.0, True, "7"])
 def test_code_nets_rejects_bad_codes(code):
     with pytest.raises(zq.ZQError):
-        zq.code_nets(code, 0)
+        zq.code_nets(code, 0, 0)
     with pytest.raises(zq.ZQError):
-        zq.code_nets(0, code)
+        zq.code_nets(0, code, 0)
+
+
+@pytest.mark.parametrize("code", [-1, 4, 1.0, False, "2"])
+def test_code_nets_rejects_bad_slew_codes(code):
+    with pytest.raises(zq.ZQError):
+        zq.code_nets(0, 0, code)
 
 
 def test_large_signal_impedance():
@@ -79,3 +102,94 @@ def test_incremental_impedance():
     assert zq.incremental_impedance(pad_v, vtt_v) == pytest.approx(80.0)
     with pytest.raises(zq.ZQError):
         zq.incremental_impedance([0.5, 0.5, 0.5], [0.35, 0.35, 0.35])
+
+
+# pad order of the impedance measurement
+
+def sweep(pullup_ohm, pulldown_ohm, vdd_v=0.70):
+    """VTT sweep of two linear drivers into 75 ohm, as measure_deck's .dc gives it."""
+    vtt_v = np.array([0.345, 0.350, 0.355])
+    high_v = (vdd_v * 75 + vtt_v * pullup_ohm) / (75 + pullup_ohm)
+    low_v = vtt_v * pulldown_ohm / (75 + pulldown_ohm)
+    return {"v(vtt)": vtt_v, "v(pad_high)": high_v, "v(pad_low)": low_v}
+
+
+@pytest.mark.parametrize("pullup_ohm, pulldown_ohm", [(60.0, 90.0), (90.0, 60.0)])
+def test_sweep_impedances_known_answer(pullup_ohm, pulldown_ohm):
+    result = zq.sweep_impedances(sweep(pullup_ohm, pulldown_ohm), 0.70)
+    assert result["pullup_ohm"] == pytest.approx(pullup_ohm)
+    assert result["pulldown_ohm"] == pytest.approx(pulldown_ohm)
+    assert result["pullup_incr_ohm"] == pytest.approx(pullup_ohm)
+    assert result["pulldown_incr_ohm"] == pytest.approx(pulldown_ohm)
+
+
+def test_sweep_with_its_pads_swapped_fails():
+    swapped = sweep(60.0, 90.0)
+    swapped["v(pad_high)"], swapped["v(pad_low)"] = swapped["v(pad_low)"], swapped["v(pad_high)"]
+    with pytest.raises(zq.ZQError):
+        zq.sweep_impedances(swapped, 0.70)
+
+
+def test_sweep_missing_or_short_fails():
+    short = {name: values[:2] for name, values in sweep(75.0, 75.0).items()}
+    with pytest.raises(zq.ZQError):
+        zq.sweep_impedances(short, 0.70)
+    missing = sweep(75.0, 75.0)
+    del missing["v(pad_low)"]
+    with pytest.raises(zq.ZQError):
+        zq.sweep_impedances(missing, 0.70)
+
+
+def test_measure_deck_drives_each_pad_to_its_own_rail():
+    deck = zq.measure_deck(10, 12, 0.35, corner="tt")
+    instances = {line.split()[0]: line.split() for line in deck.splitlines() if line.endswith(" driver")}
+    assert instances["Xhigh"][1] == "vdd" and instances["Xhigh"][15] == "pad_high"
+    assert instances["Xlow"][1] == "vss" and instances["Xlow"][15] == "pad_low"
+    assert "Rline_high pad_high vtt 75" in deck and "Rline_low pad_low vtt 75" in deck
+
+
+# slew code search
+
+def edges(*widths_ps):
+    return [Edge(index * 125 * PS, 1 if index % 2 == 0 else -1, width * PS) for index, width in enumerate(widths_ps)]
+
+
+@pytest.mark.parametrize("widths", [(19.0, 24.0), (24.0, 19.0)])
+def test_slew_error_is_the_farthest_edge_in_any_order(widths):
+    assert zq.slew_error_s(edges(*widths)) == pytest.approx(4.0 * PS)
+
+
+def test_slew_error_rejects_no_edges():
+    with pytest.raises(zq.ZQError):
+        zq.slew_error_s([])
+
+
+def searched(widths_by_code):
+    calls = []
+
+    def edges_at(code):
+        calls.append(code)
+        return edges(*widths_by_code[code])
+
+    code, tried = zq.slew_search(edges_at)
+    return code, calls, tried
+
+
+def test_slew_search_stops_past_the_best_code():
+    # worst distances from 20 ps: 12, 2.5, 4, 6
+    code, calls, tried = searched({0: (30.0, 32.0), 1: (21.0, 22.5), 2: (16.0, 17.0), 3: (14.0, 15.0)})
+    assert code == 1
+    assert calls == [0, 1, 2]
+    assert set(tried) == {0, 1, 2}
+
+
+def test_slew_search_slowest_code_at_a_fast_corner():
+    code, calls, _ = searched({0: (19.0, 21.5), 1: (15.0, 16.0), 2: (13.0, 14.0), 3: (12.0, 12.5)})
+    assert code == 0
+    assert calls == [0, 1]
+
+
+def test_slew_search_fastest_code_at_a_slow_corner():
+    code, calls, _ = searched({0: (45.0, 48.0), 1: (31.0, 33.0), 2: (23.5, 24.5), 3: (19.5, 20.5)})
+    assert code == 3
+    assert calls == [0, 1, 2, 3]
