@@ -5,16 +5,13 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel generated tables test signoff check lane pulse driver dac
+.PHONY: all channel tables test signoff check lane pulse driver dac tx
 
-all: generated
+all: channel
 
+# signoff compares the committed channel/heath_channel.sp with this build ([[rebuilt]])
 channel:
-	$(PYTHON) -m heath.channel
-
-# the committed channel netlist must be what its generator writes now
-generated: channel
-	git diff --exit-code -- channel/
+	$(PYTHON) -m heath.channel --output build/channel/heath_channel.sp
 
 tables:
 	$(PYTHON) -m heath.tables
@@ -28,5 +25,5 @@ signoff:
 
 check: all test signoff
 
-lane pulse driver dac:
+lane pulse driver dac tx:
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)

@@ -46,7 +46,10 @@ class Options:
     skin_share: float = 0.5
     skin_ac_dc_ratio: float = 10.0
     pad_f: float = 150e-15
-    receiver_f: float = 5e-15
+    # the receiver's series equivalent at 4 GHz, tt (python3 -m heath.rxload tt); a deck that
+    # includes the netlist sets its own corner's values as rx_tap_f and rx_tap_ohm
+    receiver_f: float = 9.22e-15
+    receiver_ohm: float = 605.0
     cell_ps: float = 5.0
     coupler_cell_ps: float = 5.0
     lump_ps: float = 100.0
@@ -78,7 +81,7 @@ def make_options(**values):
     options = dataclasses.replace(Options(), **values)
 
     checked = {}
-    for name in ("z0_ohm", "coupler_ps", "end_ps", "loss_hz", "pad_f", "receiver_f",
+    for name in ("z0_ohm", "coupler_ps", "end_ps", "loss_hz", "pad_f", "receiver_f", "receiver_ohm",
                  "cell_ps", "coupler_cell_ps", "lump_ps"):
         checked[name] = _number(name, getattr(options, name), low=0)
     checked["kb"] = _number("kb", options.kb, low=0, high=1)
@@ -337,6 +340,9 @@ class Network:
     def capacitor(self, a, b, farad):
         self.lumped.append((self.node(a), self.node(b), lambda f: 2j * np.pi * f * farad))
 
+    def series_rc(self, a, b, farad, ohm):
+        self.lumped.append((self.node(a), self.node(b), lambda f: 1 / (ohm + 1 / (2j * np.pi * f * farad))))
+
     def source(self, node, ohm):
         """1 V behind ohm, as its Norton equivalent."""
         self.resistor(node, "0", ohm)
@@ -412,6 +418,7 @@ def build_network(channel, strobe=False, driven=None, tap_load=None, matched_tap
     """The channel with its driven line behind z0 and every other line port idle at z0 to vtt.
 
     tap4 carries tap_load (default, a pad and receiver like every other tap), or z0 if matched_tap.
+    A receiver is its series RC (receiver_f, receiver_ohm).
     """
     opts = channel.options
     lines = channel_lines(strobe)
@@ -420,7 +427,6 @@ def build_network(channel, strobe=False, driven=None, tap_load=None, matched_tap
     if driven not in lines:
         raise ChannelError(f"line {driven!r} is not in the channel; lines are {', '.join(lines)}")
     network = Network()
-    tap_farad = opts.pad_f + opts.receiver_f
 
     for index, (start_s, stop_s, coupler) in enumerate(channel.sections):
         nodes_a = [channel.boundary_node(line, index) for line in lines]
@@ -439,7 +445,8 @@ def build_network(channel, strobe=False, driven=None, tap_load=None, matched_tap
             elif tap.startswith("tap") and tap_load is not None:
                 network.capacitor(tap, "0", tap_load)
             else:
-                network.capacitor(tap, "0", tap_farad)
+                network.capacitor(tap, "0", opts.pad_f)
+                network.series_rc(tap, "0", opts.receiver_f, opts.receiver_ohm)
 
     for line in lines:
         network.resistor(f"{line}_end", "vtt", opts.z0_ohm)
@@ -659,7 +666,8 @@ def subcircuit(channel, strobe):
             node = channel.tap_node(line, coupler, victim)
             if node != tap:
                 loads.append(f"Cpad_{node} {node} 0 {{{opts.pad_f * 1e15:g}f*cscale}}")
-                loads.append(f"Crx_{node} {node} 0 {{{opts.receiver_f * 1e15:g}f*cscale}}")
+                loads.append(f"Crx_{node} {node} {node}_rx {{rx_tap_f}}")
+                loads.append(f"Rrx_{node} {node}_rx 0 {{rx_tap_ohm}}")
     body = Ladder(channel, strobe).build()
     text = [f".subckt {name} {' '.join(ports)} {tap} vtt", "* terminations and tap loads", *loads,
             "* line ladder", *body, f".ends {name}"]
@@ -679,6 +687,8 @@ def netlist(channel):
         f"* mainlines {opts.z0_ohm:g} ohm, {loss}",
         f"* couplers Kb {opts.kb:g} (Z0e {z_even:.1f} ohm, Z0o {z_odd:.1f} ohm, {opts.coupler_ps:g} ps) "
         f"at {', '.join(f'{tap:g}' for tap in opts.taps_ps)} ps, termination at {opts.end_ps:g} ps",
+        "* every tap but tap4 carries a pad and a receiver's series RC, rx_tap_f and rx_tap_ohm, "
+        "which the including deck sets (heath/rxload.py)",
         "",
     ]
     return "\n".join(head) + subcircuit(channel, strobe=False) + "\n" + subcircuit(channel, strobe=True)

@@ -1,6 +1,6 @@
-"""Coupled pulses at the far tap: the calibrated driver sends PRBS7 past both aggressors."""
+"""Coupled pulses at the far tap: the calibrated driver sends PRBS7 past both aggressors into a real receiver."""
 
-from heath import measure, prbs, spice, zq
+from heath import measure, prbs, rxload, spice, zq
 from heath.channel import make_options
 
 UI_S = 125e-12
@@ -25,13 +25,14 @@ def source(name, node, bits, edge_s, ohm, vdd_v):
     return f"V{name} {node}_src 0 pwl(\n{text}\n+ )\nR{name} {node}_src {node} {ohm:g}\n"
 
 
-def deck(pu_code, pd_code, vdd_v, nbits):
+def deck(codes, load, vdd_v, nbits):
     victim = prbs.prbs7(nbits, VICTIM_SEED)
     stop_s = START_S + nbits * UI_S + TAIL_S
     lines = [
         "* coupled pulses at the far tap",
         spice.corner_header(),
         spice.cell_netlist(),
+        f".include {rxload.RX_NETLIST}",
         f".include {spice.ROOT / 'channel' / 'heath_channel.sp'}",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
@@ -39,7 +40,7 @@ def deck(pu_code, pd_code, vdd_v, nbits):
         "",
         "* victim through the driver",
         source("data", "data", victim, DATA_EDGE_S, DATA_OHM, vdd_v),
-        zq.driver_line("drv", "data", pu_code, pd_code, "pad"),
+        zq.driver_line("drv", "data", codes["pu_code"], codes["pd_code"], codes["slew_code"], "pad"),
         "Xpad_tx pad vss pad",
         "",
         "* aggressors",
@@ -48,31 +49,45 @@ def deck(pu_code, pd_code, vdd_v, nbits):
         lines.append(source(f"ag{index}", f"ag{index}", prbs.prbs7(nbits, seed),
                             AGGRESSOR_EDGE_S, AGGRESSOR_OHM, vdd_v))
     lines += [
-        "* channel and far tap",
+        "* channel, other taps loaded by the receiver's series RC",
+        load.params().rstrip(),
         "Xchannel pad ag1 ag2 tap4 vtt heath_channel",
-        "Xpad_rx tap4 vss pad",
-        "Crx tap4 vss {5f*cscale}",
         "",
+        "* far tap",
+        rxload.receiver_line("rx", "tap4").rstrip(),
+        "",
+        "* KLU took a third less CPU than Sparse here, with the same figures",
+        ".options klu",
         f".tran {STEP_S:g} {stop_s:.6g} 0 {STEP_S:g}",
         ".end",
     ]
     return "\n".join(lines) + "\n", victim, stop_s
 
 
-def smallest_pulses(workdir, pu_code, pd_code, nbits):
-    """Smallest rising and falling pulse at the far tap over the pattern, in volts."""
+def far_tap_heights(time_s, pad_v, tap_v, vtt_v, victim_bits, vdd_v, delay_s):
+    """Smallest rising and falling pulse at the far tap, in volts.
+
+    Each transition of the driver pad must match one of the pattern's, in order and sign.
+    Its pulse is looked for over WINDOW_S from LEAD_S before the pad crossing plus delay_s.
+    """
+    sent = prbs.edges(victim_bits, UI_S, START_S)
+    found_s, directions = measure.crossings(time_s, pad_v, vdd_v / 2)
+    if len(found_s) != len(sent) or any(int(d) != p for d, (_, p) in zip(directions, sent)):
+        raise measure.MeasureError(f"the driver pad made {len(found_s)} transitions for {len(sent)} sent")
+    edges = [(edge_s + delay_s - LEAD_S, int(d)) for edge_s, d in zip(found_s, directions)]
+    return measure.pulse_heights(time_s, tap_v, vtt_v, edges, WINDOW_S)
+
+
+def smallest_pulses(workdir, codes, load, nbits):
+    """Smallest rising and falling pulse at the far tap over the pattern, in volts.
+
+    codes is what zq.calibrate() returns and load what rxload.measure() gives at the same corner.
+    """
     vdd_v = spice.corner_values()["vdd"]
-    text, victim, stop_s = deck(pu_code, pd_code, vdd_v, nbits)
+    text, victim, stop_s = deck(codes, load, vdd_v, nbits)
     plots, _ = spice.run(text, workdir, "pulse")
     wave = spice.transient(plots)
     time_s = wave["time"]
     spice.require_span(time_s, stop_s)
-
-    # victim edges at the driver pad, then carried to the far tap
-    sent = prbs.edges(victim, UI_S, START_S)
-    found_s, directions = measure.crossings(time_s, wave["v(pad)"], vdd_v / 2)
-    if len(found_s) != len(sent) or any(int(d) != p for d, (_, p) in zip(directions, sent)):
-        raise measure.MeasureError(f"the driver pad made {len(found_s)} transitions for {len(sent)} sent")
-    delay_s = make_options().taps_ps[-1] * 1e-12 - LEAD_S
-    edges = [(edge_s + delay_s, int(d)) for edge_s, d in zip(found_s, directions)]
-    return measure.pulse_heights(time_s, wave["v(tap4)"], wave["v(vtt)"], edges, WINDOW_S)
+    delay_s = make_options().taps_ps[-1] * 1e-12
+    return far_tap_heights(time_s, wave["v(pad)"], wave["v(tap4)"], wave["v(vtt)"], victim, vdd_v, delay_s)

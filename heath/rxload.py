@@ -1,0 +1,128 @@
+"""Input admittance of the receiver at its pad, and the series RC that stands for it on the channel's taps."""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from heath import condition
+from heath.spice import ROOT, SpiceError, cell_netlist, run
+
+RX_NETLIST = ROOT / "slice" / "rx.sp"
+
+# the Nyquist frequency at 8 Gb/s; the coupled pulse is about 50 ps wide, so the run spans 1 to 8 GHz
+FREQUENCY_HZ = 4e9
+AC_STEP_HZ = 1e9
+AC_POINTS = 8
+
+# trims at zero and both thresholds at code 8, the codes the coarse deskew trains with
+TRIM_CODE = 0
+THRESHOLD_CODE = 8
+
+
+class LoadError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class TapLoad:
+    """Series capacitor and resistor from the tap to ground."""
+
+    farad: float
+    ohm: float
+    freq_hz: float
+
+    def params(self):
+        return f".param rx_tap_f={self.farad:.6g} rx_tap_ohm={self.ohm:.6g}\n"
+
+
+def rails(code, width):
+    return " ".join("vdd" if code >> bit & 1 else "vss" for bit in range(width))
+
+
+def receiver_line(name, pad, clr="vss"):
+    """heath_rx with zero trims and both thresholds at THRESHOLD_CODE."""
+    trim = rails(TRIM_CODE, 5)
+    threshold = rails(THRESHOLD_CODE, 4)
+    return (f"X{name} {pad} {clr} {trim} {trim} {threshold} {threshold} "
+            f"{name}_outp {name}_outn {name}_q {name}_qb vdd vss heath_rx\n")
+
+
+def deck(corner=None):
+    """The receiver and, beside it, a bare pad, each driven by its own AC source at VDD/2."""
+    return (
+        "* receiver input admittance\n"
+        + condition.at(corner).header()
+        + cell_netlist()
+        + f".include {RX_NETLIST}\n"
+        + "Vdd vdd 0 {vdd}\nVss vss 0 0\n"
+        + "Vrx rx_pad 0 dc {vdd/2} ac 1\n"
+        + receiver_line("rx", "rx_pad")
+        + "Vbare bare_pad 0 dc {vdd/2} ac 1\n"
+        + "Xbare bare_pad vss pad\n"
+        + f".ac lin {AC_POINTS} {AC_STEP_HZ:g} {AC_POINTS * AC_STEP_HZ:g}\n"
+        + ".end\n"
+    )
+
+
+def admittance(plot):
+    """Receiver admittance less the bare pad's, from the currents of the two AC sources.
+
+    ngspice gives a source's current flowing into its positive terminal, so the current a
+    source delivers to its pad is -i.
+    """
+    try:
+        freq_hz = np.real(plot["frequency"])
+        total = -plot["i(vrx)"]
+        pad = -plot["i(vbare)"]
+    except KeyError as err:
+        raise LoadError(f"the AC run holds no {err.args[0]}") from err
+    if freq_hz.size == 0 or not (freq_hz.size == total.size == pad.size):
+        raise LoadError("the AC run holds no points, or vectors of unequal length")
+    return freq_hz, total - pad
+
+
+def series_rc(freq_hz, admittance_s):
+    """Series R and C with the same admittance at freq_hz."""
+    freq_hz = float(freq_hz)
+    admittance_s = complex(admittance_s)
+    if not (freq_hz > 0 and math.isfinite(freq_hz)) or not np.isfinite(admittance_s) or admittance_s == 0:
+        raise LoadError(f"no series RC has admittance {admittance_s} at {freq_hz} Hz")
+    impedance = 1 / admittance_s
+    if impedance.imag >= 0:
+        raise LoadError(f"the load is not capacitive at {freq_hz:g} Hz (Z = {impedance:.4g} ohm)")
+    if impedance.real < 0:
+        raise LoadError(f"the load has a negative real part at {freq_hz:g} Hz (Z = {impedance:.4g} ohm)")
+    farad = -1 / (2 * math.pi * freq_hz * impedance.imag)
+    return TapLoad(farad=farad, ohm=impedance.real, freq_hz=freq_hz)
+
+
+def measure(workdir, corner=None):
+    """The receiver's admittance from 1 to 8 GHz and its series RC at FREQUENCY_HZ, at the corner in force."""
+    plots, _ = run(deck(corner), workdir, "rx_admittance")
+    freq_hz, admittance_s = admittance(plots[0])
+    index = np.flatnonzero(np.isclose(freq_hz, FREQUENCY_HZ, rtol=1e-9))
+    if index.size != 1:
+        raise LoadError(f"the AC run holds no point at {FREQUENCY_HZ:g} Hz")
+    return series_rc(FREQUENCY_HZ, admittance_s[index[0]]), freq_hz, admittance_s
+
+
+def main():
+    parser = argparse.ArgumentParser(description="receiver input admittance at a corner")
+    parser.add_argument("corner", choices=["tt", "ss", "ff"])
+    args = parser.parse_args()
+    load, freq_hz, admittance_s = measure(ROOT / "build" / "dev" / "rxload" / args.corner, args.corner)
+    for freq, value in zip(freq_hz, admittance_s):
+        equivalent = series_rc(freq, value)
+        print(f"{freq / 1e9:g} GHz: Y = {value.real * 1e3:.4f} + j{value.imag * 1e3:.4f} mS, "
+              f"series {equivalent.farad * 1e15:.2f} fF and {equivalent.ohm:.1f} ohm")
+    print(load.params(), end="")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SpiceError, LoadError) as err:
+        sys.exit(f"error: {err}")
