@@ -1,25 +1,24 @@
 #!/usr/bin/env python3
-"""Driver bench: ZQ calibration at the corner in force, then the impedance at both levels."""
+"""Driver bench: ZQ and slew calibration at the corner in force, then the impedance at both levels."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from heath.spice import SpiceError  # noqa: E402
-from heath.zq import ZQError, calibrate  # noqa: E402
+from heath import bench, zq  # noqa: E402
+
+SHOWN = ("slew_edge_min_ps", "slew_edge_max_ps", "pullup_ohm", "pulldown_ohm")
 
 
 def main():
     try:
-        result = calibrate()
-    except (SpiceError, ZQError) as err:
+        codes = zq.calibrate()
+    except bench.ERRORS as err:
         print(f"driver bench failed: {err}", file=sys.stderr)
         return 1
-    print(f"pu_code = {result['pu_code']}")
-    print(f"pd_code = {result['pd_code']}")
-    print(f"pullup_ohm = {result['pullup_ohm']:.3f}")
-    print(f"pulldown_ohm = {result['pulldown_ohm']:.3f}")
+    shown = {name: codes[name] for name in SHOWN}
+    bench.print_figures({**bench.code_figures(codes), **shown, "cpu_s": bench.cpu_s()})
     return 0
 
 

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Pulse bench: the calibrated driver sends PRBS7 into the channel, the far tap is measured."""
+"""Pulse bench: the calibrated driver sends PRBS7 into the channel, the far tap's receiver is measured."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from heath import measure, pulse, spice, zq  # noqa: E402
+from heath import bench, pulse, zq  # noqa: E402
 
 VICTIM_BITS = 128
 
@@ -14,14 +14,13 @@ VICTIM_BITS = 128
 def main():
     workdir = zq.workdir_default()
     try:
-        codes = zq.calibrate(workdir)
-        rise_v, fall_v = pulse.smallest_pulses(workdir, codes["pu_code"], codes["pd_code"], VICTIM_BITS)
-    except (spice.SpiceError, zq.ZQError, measure.MeasureError) as err:
+        codes, load = bench.codes_and_load(workdir)
+        rise_v, fall_v = pulse.smallest_pulses(workdir, codes, load, VICTIM_BITS)
+    except bench.ERRORS as err:
         print(f"pulse bench failed: {err}", file=sys.stderr)
         return 1
-
-    print(f"rise_mv = {rise_v * 1e3:.2f}")
-    print(f"fall_mv = {fall_v * 1e3:.2f}")
+    figures = {**bench.code_figures(codes, load), "rise_mv": rise_v * 1e3, "fall_mv": fall_v * 1e3}
+    bench.print_figures({**figures, "cpu_s": bench.cpu_s()})
     return 0
 
 

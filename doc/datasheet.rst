@@ -15,7 +15,7 @@ The channel is the project's own model (channel/heath_channel.sp, written by hea
      - Value
      - Run
    * - Insertion loss, driver pad to coupler 4, 4 GHz
-     - 4.97 dB (model 5.00 dB)
+     - 4.98 dB (model 5.00 dB)
      - tests/test_channel.py, ngspice AC
    * - Backward coupling Kb, one lossless coupler
      - 0.251
@@ -35,6 +35,8 @@ The channel is the project's own model (channel/heath_channel.sp, written by hea
 Transmitter
 -----------
 
+The driver's impedance codes come from the ZQ search against a 75 ohm reference, and its slew code from edges of a short pattern into the same reference, all at the corner in force. The tx bench sends a 128-bit PRBS7, with an idle word before and after it, from 1, 2 and 4 GHz bench clocks through heath_tx into the channel. The neighbours are quiet, and tap4 carries a pad and the receiver's series RC. A pad edge runs from the last 20% crossing before the mid-level crossing to the first 80% crossing after it, with the levels taken as the burst's settled medians. Jitter is the peak-to-peak spread of the mid-level crossings folded on the bit grid. The launched wave is (v + 75 i)/2 at the channel's input, which leaves out the waves that the channel sends back.
+
 .. list-table::
    :header-rows: 1
 
@@ -47,29 +49,102 @@ Transmitter
      - 76.5, 76.7
      - 76.5, 75.3
      - 75.3, 75.4
-     - driver bench (signoff)
-   * - Calibrated codes, pull-up and pull-down
-     - 10, 10
-     - 23, 21
-     - 2, 3
-     - driver bench (signoff)
-   * - Pad edge, 20 to 80% (ps)
-     - 22.9 to 24.5
-     - 19.4 to 21.1
-     - 15.8 to 16.4
-     - 144-bit PRBS7 through heath_tx into a 75 ohm line
-   * - Final-stage data-dependent jitter (ps)
-     - 0.86
-     - 0.48
-     - 1.12
-     - same run
+     - driver bench
+   * - Calibrated codes, pull-up, pull-down and slew
+     - 10, 10, 1
+     - 23, 21, 3
+     - 2, 3, 0
+     - driver bench
+   * - Edges into the 75 ohm reference at the chosen slew code (ps)
+     - 19.9 to 21.4
+     - 20.8 to 21.5
+     - 18.1 to 20.0
+     - driver bench
+   * - Pad edge, 20 to 80%, smallest and largest (ps)
+     - 18.0, 23.8
+     - 18.8, 24.3
+     - 16.6, 22.1
+     - tx bench
+   * - Pad edge, mean rising and falling (ps)
+     - 19.6, 21.0
+     - 20.5, 21.3
+     - 18.1, 19.6
+     - tx bench
+   * - Pad crossing jitter, peak to peak (ps)
+     - 4.27
+     - 5.93
+     - 3.68
+     - tx bench
+   * - Launched wave, smallest and largest edge (ps)
+     - 19.4, 22.0
+     - 20.2, 22.5
+     - 17.8, 20.5
+     - tx bench
+   * - Launched wave jitter, peak to peak (ps)
+     - 2.96
+     - 4.57
+     - 3.05
+     - tx bench
+   * - Last mux2 jitter at the driver input, peak to peak (ps)
+     - 0.72
+     - 0.64
+     - 1.09
+     - tx bench
+   * - Receiver's series equivalent on the taps, 4 GHz (fF, ohm)
+     - 9.22, 605
+     - 8.02, 698
+     - 10.10, 574
+     - .ac of heath_rx in the pulse and tx benches
    * - Coupled pulse at the far pad, smallest rising and falling (mV)
-     - 59.0, 60.1
-     - 56.3, 57.8
-     -
-     - pulse bench (signoff), both aggressors switching
+     - 59.9, 61.1
+     - 55.2, 56.8
+     - 65.7, 66.8
+     - pulse bench, both aggressors switching
+   * - CPU seconds of the driver, tx and pulse benches
+     - 13, 81, 217
+     - 20, 68, 199
+     - 11, 87, 237
+     - each bench's cpu_s
 
-Driver codes count enabled unit legs. The pull-up bits are active low and the pull-down bits are active high. The codes span 48 to 106 ohm at tt, and no step exceeds 3.9% at any corner.
+Each run is `signoff sim signoff/heath.toml BENCH --corner CORNER`. The pad jitter exceeds its 3 ps row at every corner because the channel's taps send reflections back to the pad (Design notes, Transmitter), and the row stands in signoff/pending.
+
+Driver codes count enabled unit legs. The pull-up bits are active low and the pull-down bits are active high. The slew code (sl0, sl1) is active high, and a higher code gives a faster edge. The impedance codes span 48.3 to 105.8 ohm at tt, and no step exceeds 3.87% at any corner (python3 -m heath.zq CORNER).
+
+The slew code was also checked where the specification's ranges cross. Each row is the tx bench with the corner's values moved by signoff's --at option.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and change
+     - Slew code
+     - Pad edge (ps)
+     - Launched edge (ps)
+     - Pad jitter (ps)
+   * - ss, 0 C
+     - 3
+     - 17.3 to 22.5
+     - 18.5 to 20.9
+     - 4.38
+   * - ff, 105 C, 0.665 V
+     - 1
+     - 16.0 to 21.7
+     - 18.0 to 19.6
+     - 4.23
+   * - tt, 105 C, 0.665 V
+     - 2
+     - 16.7 to 21.8
+     - 18.3 to 19.9
+     - 4.29
+   * - ss, rscale and cscale 0.8
+     - 3
+     - 16.4 to 22.8
+     - 18.1 to 20.3
+     - 5.62
+   * - ff, rscale and cscale 1.2
+     - 0
+     - 18.5 to 23.5
+     - 19.6 to 22.6
+     - 4.45
 
 Receiver
 --------
