@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from heath import lane, offset, spice, zq
+from heath import lane, offset, rxload, spice, zq
 from heath.measure import crossings
 
 ROOT = spice.ROOT
@@ -576,10 +576,11 @@ def deser_clock_path():
 
 # runs
 
-def edge_runs(workdir, codes, rising, vdd_v):
+def edge_runs(workdir, codes, rising, vdd_v, tap_load):
     """The victim's and the strobe's own transition, one polarity, each through its own line."""
     stop_s = EDGE_AT_S + RESPONSE_S + 10e-12
     body = [
+        tap_load.params(),
         "Vclr clr 0 {vdd}",
         step_source("dq", "dq_d", rising, EDGE_AT_S, vdd_v),
         step_source("dqs", "dqs_d", rising, EDGE_AT_S, vdd_v),
@@ -613,13 +614,14 @@ def edge_runs(workdir, codes, rising, vdd_v):
 AGGRESSOR_EVENTS = (("ag1", 1), ("ag2", 1), ("ag1", -1), ("ag2", -1))
 
 
-def aggressor_runs(workdir, codes, vdd_v):
+def aggressor_runs(workdir, codes, vdd_v, tap_load):
     """Each neighbour's isolated transition at the victim's comparator input, one after another."""
     times_s = {line: [] for line in ("ag1", "ag2")}
     for index, (line, direction) in enumerate(AGGRESSOR_EVENTS):
         times_s[line].append((EDGE_AT_S + index * AGGRESSOR_SPACING_S, direction))
     stop_s = EDGE_AT_S + (len(AGGRESSOR_EVENTS) - 1) * AGGRESSOR_SPACING_S + RESPONSE_S + 10e-12
     body = [
+        tap_load.params(),
         "Vclr clr 0 {vdd}",
         "Vdq dq_d_src 0 0", f"Rdq dq_d_src dq_d {DATA_OHM:g}",
         driver("tx_dq", "dq_d", "dq_pad", codes),
@@ -1087,15 +1089,16 @@ def measure(workdir, raw_offsets_v=None, log=sys.stderr):
     calibration = zq.calibrate(workdir / "zq")
     codes = check_codes({"pu": calibration["pu_code"], "pd": calibration["pd_code"],
                          "slew": calibration.get("slew_code")})
+    tap_load, _, _ = rxload.measure(workdir / "rxload")
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        rise = pool.submit(edge_runs, workdir / "edges_rise", codes, True, vdd_v)
-        fall = pool.submit(edge_runs, workdir / "edges_fall", codes, False, vdd_v)
+        rise = pool.submit(edge_runs, workdir / "edges_rise", codes, True, vdd_v, tap_load)
+        fall = pool.submit(edge_runs, workdir / "edges_fall", codes, False, vdd_v, tap_load)
         dac = pool.submit(dac_runs, workdir / "dac", vdd_v)
         strobe = [pool.submit(strobe_runs, workdir / f"strobe_{index}", vdd_v, run_codes, wait_s, "strobe_path",
                               data_path=index == 0)
                   for index, (run_codes, wait_s) in enumerate(STROBE_RUNS)]
-        aggressors = pool.submit(aggressor_runs, workdir / "aggressors", codes, vdd_v)
+        aggressors = pool.submit(aggressor_runs, workdir / "aggressors", codes, vdd_v, tap_load)
         aperture = pool.submit(aperture_search, workdir / "aperture", vdd_v)
         trim = pool.submit(trim_run, workdir / "trim", vdd_v)
         noise = pool.submit(noise_run, workdir / "noise", vdd_v)
