@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""Model bench: the block runs at the corner in force, then the peak-distortion margins."""
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from heath import blocks, measure, model, plant, spice, zq  # noqa: E402
+
+MV = 1e3
+PS = 1e12
+
+
+def cpu_s():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def figures(channel, codes, windows, margins):
+    """Every printed figure, in print order."""
+    out = {
+        "margin_mv": margins.margin_v * MV,
+        "margin_ui": margins.margin_ui,
+        "margin_ps": margins.margin_s * PS,
+        "noise_mv": margins.noise_v_rms * MV,
+        "noise_1e12_mv": margins.noise_v * MV,
+        "offset_mv": margins.offset_v * MV,
+        "rj_ps": margins.rj_s_rms * PS,
+        "strobe_rj_ps": margins.strobe_rj_s_rms * PS,
+        "rj_1e12_ps": margins.rj_s * PS,
+        "setup_ps": margins.setup_s * PS,
+        "hold_ps": margins.hold_s * PS,
+        "duty_error_ps": margins.duty_error_s * PS,
+        "deskew_step_ps": margins.deskew_step_s * PS,
+        "edge_spread_ps": margins.edge_spread_s * PS,
+        "eye_width_1e12_ui": margins.eye_width_s / margins.ui_s,
+        "strobe_margin_mv": margins.strobe_margin_v * MV,
+    }
+    for sign, label in ((1, "rise"), (-1, "fall")):
+        side = margins.sides[sign]
+        out[f"{label}_threshold_mv"] = side.threshold_v * MV
+        out[f"{label}_pulse_min_mv"] = side.pulse_min_v * MV
+        out[f"{label}_pulse_max_mv"] = side.pulse_max_v * MV
+        out[f"{label}_disturbance_mv"] = side.disturbance_v * MV
+        out[f"{label}_width_ps"] = side.width_s * PS
+        out[f"{label}_least_overdrive_mv"] = side.least_overdrive_v * MV
+        out[f"{label}_above_mv"] = (side.above_v - margins.offset_v - margins.noise_v) * MV
+        out[f"{label}_below_mv"] = (side.below_v - margins.offset_v - margins.noise_v) * MV
+        out[f"{label}_eye_height_mv"] = side.eye_height_v * MV
+        out[f"strobe_{label}_setup_ps"] = margins.setup_side_s[sign] * PS
+        out[f"strobe_{label}_hold_ps"] = margins.hold_side_s[sign] * PS
+    bands = channel.aggressor_bands()
+    out["crosstalk_rise_mv"] = (bands[1][1] - bands[1][0]) / 2 * MV
+    out["crosstalk_fall_mv"] = (bands[-1][1] - bands[-1][0]) / 2 * MV
+    for name in ("trim_p", "trim_n", "threshold_up", "threshold_dn"):
+        out[f"code_dq_{name}"] = int(getattr(codes, name)[0])
+        out[f"code_dqs_{name}"] = int(getattr(codes, name)[model.STROBE])
+    out["code_delay"] = int(codes.delay[0])
+    for name, window in windows.items():
+        out[f"window_{name}_low"] = window.low
+        out[f"window_{name}_high"] = window.high
+    return out
+
+
+def scan(channel, codes):
+    """Margins against the strobe delay code and each DQ threshold code, the others held."""
+    delay = []
+    for code in range(model.DELAY_CODES):
+        trial = codes.copy()
+        trial.delay[0] = code
+        delay.append(channel.margins(trial).margin_s)
+    thresholds = {}
+    for name in ("threshold_up", "threshold_dn"):
+        values = []
+        for code in range(model.THRESHOLD_CODES):
+            trial = codes.copy()
+            getattr(trial, name)[0] = code
+            values.append(channel.margins(trial).margin_v)
+        thresholds[name] = values
+    return delay, thresholds
+
+
+def plot(channel, codes, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    delay, thresholds = scan(channel, codes)
+    figure, (timing, voltage) = plt.subplots(1, 2, figsize=(7.0, 2.8), dpi=100)
+    timing.plot(range(model.DELAY_CODES), [value / channel.ui_s for value in delay], ".-", color="tab:blue")
+    timing.axhline(0.15, color="grey", linestyle="--", linewidth=0.8)
+    timing.axvline(codes.delay[0], color="tab:red", linewidth=0.8)
+    timing.set_ylim(bottom=-0.3)
+    timing.set_xlabel("delay code")
+    timing.set_ylabel("timing margin (UI)")
+    for name, label in (("threshold_up", "comparator P"), ("threshold_dn", "comparator N")):
+        voltage.plot(range(model.THRESHOLD_CODES), [value * MV for value in thresholds[name]], ".-", label=label)
+    voltage.axhline(6, color="grey", linestyle="--", linewidth=0.8)
+    voltage.axvline(codes.threshold_up[0], color="tab:red", linewidth=0.8)
+    voltage.set_xlabel("threshold code")
+    voltage.set_ylabel("voltage margin (mV)")
+    voltage.legend(fontsize=7)
+    figure.suptitle(f"model bench at {channel.corner}, every other code at its trained value", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="block runs and the peak-distortion margins at the corner in force")
+    parser.add_argument("--corner", help="corner when run outside signoff")
+    parser.add_argument("--plot", help="write the margin scan to this PNG")
+    parser.add_argument("--save", help="write the block runs to this JSON file")
+    args = parser.parse_args()
+    if args.corner:
+        plant.corner_environment(args.corner)
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "dev" / "model" / corner)
+
+    start = cpu_s()
+    try:
+        runs = blocks.measure(workdir)
+        if args.save:
+            runs.to_json(args.save)
+        middle = cpu_s()
+        channel = model.Model(runs)
+        codes, windows = channel.train()
+        margins = channel.margins(codes)
+        if args.plot:
+            plot(channel, codes, args.plot)
+    except (spice.SpiceError, zq.ZQError, measure.MeasureError, model.ModelError) as err:
+        print(f"model bench failed: {err}", file=sys.stderr)
+        return 1
+
+    for name, value in figures(channel, codes, windows, margins).items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_blocks_s = {middle - start:.1f}")
+    print(f"cpu_model_s = {cpu_s() - middle:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,394 @@
+"""The byte as the model run bit by bit: the plant that the training logic runs against."""
+
+import argparse
+import csv
+import json
+import math
+import os
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+
+from heath.model import (
+    BLOCK_FIELDS, DELAY_CODES, LANES, STROBE, Codes, Model, ModelError, pulses, superpose, transitions_of,
+)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+DQ_LANES = LANES - 1
+LANE_NAMES = [f"DQ{index}" for index in range(DQ_LANES)] + ["DQS"]
+SIDES = {"p": 1, "n": -1}
+
+# strobe spine: the buffer sits at the DQ0 end and the eight delay lines hang off a minimum-width
+# M6 spine at the DQ slice pitch, with the kit's routing figures
+# ($FLOW_HOME/platforms/asap7/setRC.tcl, M6: 1.18619e-2 kohm/um, 1.76146e-1 fF/um)
+SPINE_LAYER = "M6"
+SPINE_OHM_PER_UM = 11.8619
+SPINE_F_PER_UM = 0.176146e-15
+SLICE_PITCH_UM = 20.0
+# a delay line's input stage, two slvt fins of each type (doc/tables/delay.csv, cin a fin)
+DLINE_INPUT_FINS = 4
+# the strobe buffer's output stage against the 2-fin inverter of the delay table
+BUFFER_FINS = 8
+TABLE_FINS = 2
+TABLE_LOADS_FF = (1.0, 8.0)
+
+
+class PlantError(ValueError):
+    pass
+
+
+def _spine_parameters(corner, values):
+    """Drive resistance of the strobe buffer and input capacitance of a delay line at a corner."""
+    rows = {}
+    with open(ROOT / "doc" / "tables" / "delay.csv") as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    for row in csv.DictReader(lines):
+        if row["vt"] == "slvt" and row["corner"] == corner and row["load"] == "cap" and row["nfin_n"] == str(TABLE_FINS):
+            rows[float(row["load_ff"])] = row
+    if not all(load in rows for load in TABLE_LOADS_FF):
+        raise PlantError(f"doc/tables/delay.csv has no slvt load rows at corner {corner}")
+    low, high = (rows[load] for load in TABLE_LOADS_FF)
+    slope_s_per_f = (float(high["tpd_ps"]) - float(low["tpd_ps"])) * 1e-12 / ((TABLE_LOADS_FF[1] - TABLE_LOADS_FF[0]) * 1e-15)
+    driver_ohm = slope_s_per_f / math.log(2) * TABLE_FINS / BUFFER_FINS
+    tap_f = DLINE_INPUT_FINS * float(low["cin_per_fin_ff"]) * 1e-15 + values["cwire"] * values["cscale"]
+    return driver_ohm, tap_f
+
+
+def spine_delays_s(driver_ohm, tap_f, rscale=1.0, cscale=1.0, lanes=DQ_LANES, pitch_um=SLICE_PITCH_UM):
+    """The spine's own delay to each delay line's input, 0.69 times the Elmore delay.
+
+    The block runs already hold the buffer driving the delay lines' inputs as a lumped
+    load, so the driver resistance is counted against the wire's capacitance only.
+    """
+    ohm_per_um = SPINE_OHM_PER_UM * rscale
+    f_per_um = SPINE_F_PER_UM * cscale
+    positions_um = (np.arange(lanes) + 0.5) * pitch_um
+    lengths_um = np.diff(np.concatenate(([0.0], positions_um)))
+    wire_f = f_per_um * lengths_um
+    node_f = wire_f / 2 + np.concatenate((wire_f[1:] / 2, [0.0])) + tap_f
+    path_ohm = np.cumsum(ohm_per_um * lengths_um)
+    elmore_s = np.array([driver_ohm * wire_f.sum() + np.sum(node_f * np.minimum(path_ohm[lane], path_ohm))
+                         for lane in range(lanes)])
+    return math.log(2) * elmore_s
+
+
+def byte_neighbours():
+    """DQ i between DQ i-1 (aggressor row 0) and DQ i+1 (row 1); the edge bits and the strobe have fewer."""
+    rows = []
+    for lane in range(DQ_LANES):
+        rows.append([[other, row] for other, row in ((lane - 1, 0), (lane + 1, 1)) if 0 <= other < DQ_LANES])
+    rows.append([])
+    return rows
+
+
+def lane_neighbours():
+    """Two neighbours for every DQ, as the transistor lane has, taken around the byte."""
+    rows = [[[(lane - 1) % DQ_LANES, 0], [(lane + 1) % DQ_LANES, 1]] for lane in range(DQ_LANES)]
+    rows.append([])
+    return rows
+
+
+class BytePlant:
+    """Eight DQ lanes and the strobe, each with its own offsets, neighbours and strobe wire."""
+
+    lanes = LANES
+
+    def __init__(self, blocks, offsets_v, wire_delay_s, neighbours, aggressor_offset_s=None, notes=None):
+        self.model = Model(blocks)
+        self.blocks = SimpleNamespace(**{name: getattr(blocks, name) for name in BLOCK_FIELDS})
+        self.offsets_v = np.array(offsets_v, dtype=float)
+        if self.offsets_v.shape != (LANES, 2) or not np.all(np.isfinite(self.offsets_v)):
+            raise PlantError(f"offsets_v must be a finite array of shape ({LANES}, 2)")
+        self.wire_delay_s = np.array(wire_delay_s, dtype=float)
+        if self.wire_delay_s.shape != (DQ_LANES,) or not np.all(np.isfinite(self.wire_delay_s)):
+            raise PlantError(f"wire_delay_s must be a finite array of {DQ_LANES} values")
+        if len(neighbours) != LANES:
+            raise PlantError(f"neighbours must list {LANES} lanes")
+        self.neighbours = []
+        for lane, pairs in enumerate(neighbours):
+            pairs = [(int(other), int(row)) for other, row in pairs]
+            if lane == STROBE and pairs:
+                raise PlantError("the strobe line has no neighbours")
+            for other, row in pairs:
+                if not (0 <= other < DQ_LANES and other != lane and row in (0, 1)):
+                    raise PlantError(f"lane {lane} lists a bad neighbour ({other}, {row})")
+            if len({row for _, row in pairs}) != len(pairs):
+                raise PlantError(f"lane {lane} uses one aggressor row twice")
+            self.neighbours.append(pairs)
+        if aggressor_offset_s is None:
+            aggressor_offset_s = self.model.aggressor_alignment_s()
+        self.aggressor_offset_s = float(aggressor_offset_s)
+        if not math.isfinite(self.aggressor_offset_s):
+            raise PlantError("aggressor_offset_s is not finite")
+        self.notes = dict(notes or {})
+
+    @property
+    def ui_s(self):
+        return self.model.ui_s
+
+    @property
+    def corner(self):
+        return self.model.corner
+
+    @classmethod
+    def from_blocks(cls, blocks, offsets_v, wire_delay_s, neighbours, aggressor_offset_s=None, notes=None):
+        return cls(blocks, offsets_v, wire_delay_s, neighbours, aggressor_offset_s, notes)
+
+    @classmethod
+    def from_file(cls, path):
+        path = Path(path)
+        try:
+            table = json.loads(path.read_text())
+        except FileNotFoundError as err:
+            raise PlantError(f"plant file {path} is missing") from err
+        except json.JSONDecodeError as err:
+            raise PlantError(f"plant file {path} is not valid JSON: {err}") from err
+        for key in ("blocks", "lanes", "aggressor_offset_s"):
+            if key not in table:
+                raise PlantError(f"plant file {path} has no {key!r}")
+        missing = [name for name in BLOCK_FIELDS if name not in table["blocks"]]
+        if missing:
+            raise PlantError(f"plant file {path} lacks block fields {', '.join(missing)}")
+        lanes = table["lanes"]
+        if len(lanes) != LANES:
+            raise PlantError(f"plant file {path} holds {len(lanes)} lanes, not {LANES}")
+        try:
+            offsets_v = [lane["offsets_v"] for lane in lanes]
+            wire_delay_s = [lane["wire_delay_s"] for lane in lanes[:DQ_LANES]]
+            neighbours = [lane["neighbours"] for lane in lanes]
+        except KeyError as err:
+            raise PlantError(f"plant file {path} has a lane without {err}") from err
+        try:
+            return cls(SimpleNamespace(**table["blocks"]), offsets_v, wire_delay_s, neighbours,
+                       table["aggressor_offset_s"], table.get("notes"))
+        except ModelError as err:
+            raise PlantError(f"plant file {path}: {err}") from err
+
+    def to_file(self, path, generator):
+        body = {
+            "corner": self.corner,
+            "aggressor_offset_s": self.aggressor_offset_s,
+            "notes": self.notes,
+            "lanes": [
+                {
+                    "name": LANE_NAMES[lane],
+                    "offsets_v": [round(float(value), 9) for value in self.offsets_v[lane]],
+                    "wire_delay_s": round(float(self.wire_delay_s[lane]), 15) if lane < DQ_LANES else 0.0,
+                    "neighbours": [list(pair) for pair in self.neighbours[lane]],
+                }
+                for lane in range(LANES)
+            ],
+            "blocks": {name: _plain(getattr(self.blocks, name)) for name in BLOCK_FIELDS},
+        }
+        text = json.dumps(body, indent=1)
+        Path(path).write_text('{"generated": ' + json.dumps(generator) + ",\n" + text[1:].lstrip("\n"))
+
+    def lane_model(self, lane):
+        """The peak-distortion model of one DQ lane at the plant's own parameters."""
+        if not 0 <= lane < DQ_LANES:
+            raise PlantError(f"lane {lane} is not a DQ lane")
+        return Model(self.blocks, neighbours=[row for _, row in self.neighbours[lane]],
+                     offsets_v=self.offsets_v[lane], strobe_offsets_v=self.offsets_v[STROBE],
+                     wire_delay_s=self.wire_delay_s[lane])
+
+    def windows(self):
+        """Passing windows and centre codes of every DQ lane, each trained alone."""
+        result = []
+        for lane in range(DQ_LANES):
+            codes, windows = self.lane_model(lane).train(lane)
+            result.append({"codes": codes, "windows": windows})
+        return result
+
+    # one lane's comparator, read with the line idle
+
+    def _threshold_v(self, lane, sign, code, trim):
+        model = self.model
+        return model.threshold_v(sign, code, trim, self.offsets_v[lane, 0 if sign > 0 else 1])
+
+    def comparator_high(self, lane, side, trim, rng):
+        if not 0 <= lane < LANES:
+            raise PlantError(f"lane {lane} is outside 0..{LANES - 1}")
+        if side not in SIDES:
+            raise PlantError(f"side must be 'p' or 'n', not {side!r}")
+        if isinstance(trim, bool) or int(trim) != trim or not -15 <= trim <= 15:
+            raise PlantError(f"trim {trim!r} is outside -15..15")
+        trip_v = self._threshold_v(lane, SIDES[side], 0, int(trim))
+        return bool(rng.normal(0.0, self.model.noise_v_rms) > trip_v)
+
+    # the byte, bit by bit
+
+    def tap_waveforms(self, dq_bits, dqs_bits):
+        model = self.model
+        slots = dq_bits.shape[1]
+        length = slots * model.samples_per_ui + model.rise_v.size
+        shift = int(round(self.aggressor_offset_s / model.step_s))
+        transitions = [transitions_of(bits) for bits in dq_bits]
+        waves = []
+        crosstalk = {}
+        for lane in range(DQ_LANES):
+            wave_v = superpose(transitions[lane], model.rise_v, model.fall_v, model.samples_per_ui, length=length)
+            for other, row in self.neighbours[lane]:
+                if (other, row) not in crosstalk:
+                    crosstalk[(other, row)] = superpose(transitions[other], model.aggressor_rise_v[row],
+                                                        model.aggressor_fall_v[row], model.samples_per_ui, shift, length)
+                wave_v = wave_v + crosstalk[(other, row)]
+            waves.append(wave_v)
+        waves.append(superpose(transitions_of(dqs_bits), model.strobe_rise_v, model.strobe_fall_v,
+                               model.samples_per_ui, length=length))
+        time_s = model.first_s + np.arange(length) * model.step_s
+        return time_s, waves
+
+    def receive(self, dq_bits, dqs_bits, codes, rng):
+        dq_bits = np.asarray(dq_bits)
+        dqs_bits = np.asarray(dqs_bits)
+        if dq_bits.ndim != 2 or dq_bits.shape[0] != DQ_LANES or dq_bits.shape[1] == 0:
+            raise PlantError(f"dq_bits must have shape ({DQ_LANES}, n), not {dq_bits.shape}")
+        if dqs_bits.shape != (dq_bits.shape[1],):
+            raise PlantError(f"dqs_bits must hold {dq_bits.shape[1]} bits, not shape {dqs_bits.shape}")
+        for name, bits in (("dq_bits", dq_bits), ("dqs_bits", dqs_bits)):
+            if not np.all((bits == 0) | (bits == 1)):
+                raise PlantError(f"{name} must hold only 0 and 1")
+        if not isinstance(codes, Codes):
+            raise PlantError("codes must be a heath.plant.Codes")
+
+        model = self.model
+        time_s, waves = self.tap_waveforms(dq_bits.astype(np.uint8), dqs_bits.astype(np.uint8))
+
+        def noise():
+            return rng.normal(0.0, model.noise_v_rms)
+
+        def latch(lane):
+            thresholds = {
+                1: self._threshold_v(lane, 1, codes.threshold_up[lane], codes.trim_p[lane]),
+                -1: self._threshold_v(lane, -1, codes.threshold_dn[lane], codes.trim_n[lane]),
+            }
+            return model.latch_edges(time_s, waves[lane], thresholds, noise)
+
+        strobe_s, strobe_directions = latch(STROBE)
+        received = []
+        for lane in range(DQ_LANES):
+            data_s, data_directions = latch(lane)
+            data_s = data_s + model.data_path_delay_s
+            clock_s = np.array([edge_s + model.strobe_path_delay(int(sign), int(codes.delay[lane])) + self.wire_delay_s[lane]
+                                for edge_s, sign in zip(strobe_s, strobe_directions)])
+            received.append(sample(data_s, data_directions, clock_s, model.setup_s, model.hold_s, rng))
+        return received
+
+
+def sample(data_s, directions, clock_s, setup_s, hold_s, rng):
+    """Bits a sampler takes at each clock edge from a latch output that starts low.
+
+    A data edge inside the clock's setup and hold window leaves the bit to the rng.
+    """
+    bits = np.zeros(clock_s.size, dtype=np.uint8)
+    if clock_s.size == 0:
+        return bits
+    levels = np.concatenate(([0], (np.asarray(directions) > 0).astype(np.uint8)))
+    before = np.searchsorted(data_s, clock_s, side="right")
+    bits[:] = levels[before]
+    if setup_s + hold_s > 0 and data_s.size:
+        first = np.searchsorted(data_s, clock_s - setup_s, side="left")
+        last = np.searchsorted(data_s, clock_s + hold_s, side="right")
+        for index in np.flatnonzero(last > first):
+            bits[index] = rng.integers(0, 2)
+    return bits
+
+
+def _plain(value):
+    if isinstance(value, np.ndarray):
+        return _plain(value.tolist())
+    if isinstance(value, (list, tuple)):
+        return [_plain(item) for item in value]
+    if isinstance(value, (np.floating, float)):
+        return float(f"{float(value):.7g}")
+    if isinstance(value, np.integer):
+        return int(value)
+    return value
+
+
+def lane_plant(blocks):
+    """The plant that the lane bench trains on: zero offsets, two neighbours for every DQ, no spine."""
+    return BytePlant(blocks, np.zeros((LANES, 2)), np.zeros(DQ_LANES), lane_neighbours())
+
+
+def byte_plant(blocks, corner, values):
+    """The byte at a corner: offsets from the comparator bench's seeds, strobe wires from the spine."""
+    raw_v = np.asarray(blocks.raw_offsets_v, dtype=float)
+    if raw_v.size < 2 * LANES:
+        raise PlantError(f"the block runs hold {raw_v.size} raw offsets, {2 * LANES} are needed")
+    driver_ohm, tap_f = _spine_parameters(corner, values)
+    wire_s = spine_delays_s(driver_ohm, tap_f, values["rscale"], values["cscale"])
+    notes = {
+        "offsets": "lane i takes the comparator bench's seeds 2i+1 (p) and 2i+2 (n)",
+        "spine": (f"{SPINE_LAYER} at {SPINE_OHM_PER_UM:g} ohm/um and {SPINE_F_PER_UM * 1e15:g} fF/um times rscale and "
+                  f"cscale, delay lines at a {SLICE_PITCH_UM:g} um pitch from the buffer at the DQ0 end, "
+                  f"buffer {driver_ohm:.0f} ohm, tap {tap_f * 1e15:.3f} fF, 0.69 times the Elmore delay"),
+    }
+    return BytePlant(blocks, raw_v[:2 * LANES].reshape(LANES, 2), wire_s, byte_neighbours(), notes=notes)
+
+
+def corner_environment(corner):
+    """Set the corner as signoff would, so that the block runs use it."""
+    from heath import spice
+
+    table = spice.corners()
+    if corner not in table:
+        raise PlantError(f"unknown corner {corner!r}; corners are {', '.join(table)}")
+    entry = table[corner]
+    os.environ.pop("SIGNOFF_HEADER", None)
+    os.environ.pop("SIGNOFF_NETLIST", None)
+    os.environ["SIGNOFF_CORNER"] = corner
+    os.environ["SIGNOFF_PROCESS"] = entry["process"]
+    os.environ["SIGNOFF_VDD"] = str(entry["vdd"])
+    os.environ["SIGNOFF_TEMP"] = str(entry["temp"])
+    for key, value in entry.get("params", {}).items():
+        os.environ[f"SIGNOFF_{key.upper()}"] = str(value)
+    return spice.corner_values()
+
+
+def write(corner, workdir=None, blocks_json=None):
+    from heath import blocks as block_runs
+
+    values = corner_environment(corner)
+    workdir = Path(workdir or ROOT / "build" / "dev" / "plant" / corner)
+    runs = block_runs.measure(workdir)
+    if blocks_json:
+        runs.to_json(blocks_json)
+    if runs.corner != corner:
+        raise PlantError(f"the block runs were made at {runs.corner}, not {corner}")
+    plant = byte_plant(runs, corner, values)
+    windows = plant.windows()
+    plant.notes["windows"] = [
+        {name: [window.low, window.high] for name, window in entry["windows"].items()} for entry in windows
+    ]
+    plant.notes["centres"] = [entry["codes"].to_dict() for entry in windows]
+    path = CASES / f"plant_{corner}.json"
+    plant.to_file(path, f"generated by `python3 -m heath.plant write {corner}` from the block runs at {corner}; do not edit")
+    return path, plant, windows, runs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m heath.plant")
+    commands = parser.add_subparsers(dest="command", required=True)
+    writer = commands.add_parser("write", help="run the block runs at a corner and write tests/cases/plant_CORNER.json")
+    writer.add_argument("corner")
+    writer.add_argument("--workdir")
+    args = parser.parse_args(argv)
+    try:
+        path, plant, windows, runs = write(args.corner, args.workdir)
+    except (PlantError, ModelError) as err:
+        print(f"plant: {err}", file=sys.stderr)
+        return 1
+    for lane, entry in enumerate(windows):
+        parts = ", ".join(f"{name} {window.low}..{window.high}" for name, window in entry["windows"].items())
+        print(f"{LANE_NAMES[lane]}: wire {plant.wire_delay_s[lane] * 1e12:.1f} ps, {parts}")
+    print(f"wrote {path.relative_to(ROOT)}; block runs took {runs.cpu_s:.0f} CPU s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+

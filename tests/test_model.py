@@ -1,0 +1,241 @@
+import math
+
+import numpy as np
+import pytest
+
+from heath import model, prbs
+from heath.model import Codes, Model, ModelError
+from conftest import PEAK_S, PS, TIME_S, UI_S, make_blocks, triangle, two_tap
+
+NOISE_1E12_V = model.Q_1E12 * 0.5e-3
+
+
+def codes_at(threshold=10, delay=24):
+    return Codes.uniform(threshold_up=threshold, threshold_dn=threshold, delay=delay)
+
+
+def two_tap_blocks(post_v, **fields):
+    rise_v = two_tap(50e-3, post_v)
+    return make_blocks(victim_rise_v=rise_v, victim_fall_v=-rise_v, strobe_rise_v=rise_v, strobe_fall_v=-rise_v, **fields)
+
+
+def test_q_at_1e12():
+    assert model.Q_1E12 == pytest.approx(7.034, abs=1e-3)
+
+
+def test_two_tap_worst_pattern_is_a_fall_one_bit_before():
+    margins = Model(two_tap_blocks(6e-3)).margins(codes_at())
+    rising = margins.sides[1]
+    assert rising.pulse_min_v == pytest.approx(44e-3, abs=1e-9)
+    assert rising.pulse_max_v == pytest.approx(50e-3, abs=1e-9)
+    assert rising.disturbance_v == pytest.approx(6e-3, abs=1e-9)
+    bits = rising.worst_bits[rising.cursor - 2:rising.cursor + 1]
+    assert bits.tolist() == [1, 0, 1]
+    falling = margins.sides[-1]
+    assert falling.worst_bits[falling.cursor - 2:falling.cursor + 1].tolist() == [0, 1, 0]
+
+
+def test_two_tap_voltage_margin_in_closed_form():
+    # above: 44 - 20 - 4 - noise, below: 20 - 6 - noise, so the threshold can fall by less
+    margins = Model(two_tap_blocks(6e-3)).margins(codes_at())
+    assert margins.offset_v == 0
+    assert margins.noise_v == pytest.approx(NOISE_1E12_V)
+    assert margins.margin_v == pytest.approx(14e-3 - NOISE_1E12_V, abs=1e-9)
+    assert margins.sides[1].above_v == pytest.approx(20e-3, abs=1e-9)
+
+
+def test_negative_post_tap_cannot_shrink_a_pulse():
+    # a rise can only follow a fall, whose post tap here adds to the pulse
+    margins = Model(two_tap_blocks(-6e-3)).margins(codes_at())
+    assert margins.sides[1].pulse_min_v == pytest.approx(50e-3, abs=1e-9)
+    assert margins.sides[1].pulse_max_v == pytest.approx(56e-3, abs=1e-9)
+    assert margins.sides[1].disturbance_v == pytest.approx(6e-3, abs=1e-9)
+
+
+def test_two_tap_timing_margin_in_closed_form():
+    margins = Model(two_tap_blocks(6e-3)).margins(codes_at(delay=24))
+
+    # triangles cross 20 mV at 30 * 20 / 50 and 30 * 20 / 44 ps up their leading side
+    early_s = PEAK_S - 30 * PS + 30 * PS * 20 / 50 + 30 * PS
+    late_s = PEAK_S - 30 * PS + 30 * PS * 20 / 44 + 30 * PS
+    assert margins.sides[1].edge_early_s == pytest.approx(early_s, abs=1e-15)
+    assert margins.sides[1].edge_late_s == pytest.approx(late_s, abs=1e-15)
+    assert margins.edge_spread_s == pytest.approx(late_s - early_s, abs=1e-15)
+
+    half_s = (UI_S - (late_s - early_s)) / 2
+    clock_s = late_s + (100 + 4 * 24) * PS
+    offset_s = math.remainder(clock_s - (late_s + 10 * PS + half_s), UI_S)
+    assert margins.sampling_offset_s[1] == pytest.approx(offset_s, abs=1e-15)
+
+    rj_s = model.Q_1E12 * math.hypot(0.3 * PS, 0.3 * PS)
+    assert margins.rj_s == pytest.approx(rj_s, rel=1e-6)
+    assert margins.deskew_step_s == pytest.approx(4 * PS)
+    setup_s = half_s + offset_s - 5 * PS
+    hold_s = half_s - offset_s - 3 * PS
+    assert margins.margin_s == pytest.approx(min(setup_s, hold_s) - rj_s - 2 * PS, abs=1e-15)
+    assert margins.margin_ui == pytest.approx(margins.margin_s / UI_S)
+
+
+def test_small_overdrive_makes_the_latest_edge():
+    # 39 mV threshold: the largest pulse has 11 mV of overdrive (34.7 ps), the smallest 5 mV (42.67 ps)
+    delays_s = np.array([60, 45, 38, 35, 32, 30]) * PS
+    channel = Model(two_tap_blocks(6e-3, delay_s=delays_s, dac_step_up_v=2.6e-3, dac_step_dn_v=2.6e-3))
+    margins = channel.margins(codes_at(threshold=15))
+    early_s = PEAK_S - 30 * PS + 30 * PS * 39 / 50 + 34.7 * PS
+    late_s = PEAK_S - 30 * PS + 30 * PS * 39 / 44 + (45 - 7 / 3) * PS
+    assert margins.sides[1].edge_early_s == pytest.approx(early_s, abs=1e-15)
+    assert margins.sides[1].edge_late_s == pytest.approx(late_s, abs=1e-15)
+    assert margins.edge_spread_s == pytest.approx(late_s - early_s, abs=1e-15)
+
+
+@pytest.mark.parametrize("early", [True, False])
+def test_timing_margin_takes_the_smaller_side(early):
+    # the clock sits 20 ps from the eye centre, towards the setup side or the hold side
+    zero = Model(two_tap_blocks(6e-3)).margins(codes_at(delay=24))
+    shift = -5 if early else 5
+    moved = Model(two_tap_blocks(6e-3)).margins(codes_at(delay=24 + shift))
+    side = moved.setup_side_s if early else moved.hold_side_s
+    other = moved.hold_side_s if early else moved.setup_side_s
+    assert side[1] < other[1]
+    assert moved.margin_s == pytest.approx(side[1] - moved.rj_s - 2 * PS, abs=1e-15)
+    assert moved.margin_s < zero.margin_s - 15 * PS
+
+
+@pytest.mark.parametrize("rise_mv, fall_mv", [(50, 40), (40, 50)])
+def test_smaller_polarity_sets_the_voltage_margin(rise_mv, fall_mv):
+    blocks = make_blocks(victim_rise_v=triangle(PEAK_S, rise_mv * 1e-3), victim_fall_v=-triangle(PEAK_S, fall_mv * 1e-3))
+    margins = Model(blocks).margins(codes_at())
+    assert margins.margin_v == pytest.approx(40e-3 - 20e-3 - 4e-3 - NOISE_1E12_V, abs=1e-9)
+
+
+@pytest.mark.parametrize("heights_mv", [(3, 1), (1, 3)])
+def test_each_neighbour_counts_at_its_worst_alignment(heights_mv):
+    rows = np.array([triangle(PEAK_S - 60 * PS, height * 1e-3, 40 * PS) for height in heights_mv])
+    blocks = make_blocks(aggressor_rise_v=rows, aggressor_fall_v=-rows)
+    both = Model(blocks).margins(codes_at()).sides[1]
+    assert both.pulse_min_v == pytest.approx(46e-3, abs=1e-9)
+    assert both.disturbance_v == pytest.approx(4e-3, abs=1e-9)
+    for row in (0, 1):
+        alone = Model(blocks, neighbours=(row,)).margins(codes_at()).sides[1]
+        assert alone.pulse_min_v == pytest.approx(50e-3 - heights_mv[row] * 1e-3, abs=1e-9)
+
+
+def test_unequal_strobe_delays_show_as_duty_error():
+    codes = np.array([0, 8, 16, 24, 32, 40, 48, 56, 63])
+    for rise_ps, fall_ps in ((100, 103), (103, 100)):
+        blocks = make_blocks(strobe_rise_delay_s=(rise_ps + 4.0 * codes) * PS, strobe_fall_delay_s=(fall_ps + 4.0 * codes) * PS)
+        assert Model(blocks).margins(codes_at()).duty_error_s == pytest.approx(3 * PS, abs=1e-15)
+
+
+def test_windows_of_the_two_tap_case():
+    channel = Model(two_tap_blocks(6e-3))
+    window = channel.delay_window(codes_at())
+    assert (window.low, window.high, window.open_ended) == (11, 38, False)
+    assert window.centre == 24
+    up = channel.threshold_window(codes_at(), 0, 1)
+    assert (up.low, up.high, up.open_ended) == (4, 15, True)
+
+
+def test_longest_closed_run_wins():
+    passed = [True] * 10 + [False] * 3 + [True] * 8 + [False] * 2 + [True] * 4
+    window = model.passing_window(passed)
+    assert (window.low, window.high, window.open_ended) == (13, 20, False)
+    assert model.passing_window([False] * 5) is None
+    assert model.passing_window(passed, prefer_closed=False).low == 0
+
+
+def test_trim_nulls_the_code_zero_trip_point():
+    channel = Model(make_blocks(dac_zero_up_v=5e-3, trim_step_v=2e-3))
+    assert channel.null_trim(1) == -2
+    assert channel.null_trim(1, offset_v=-9e-3) == 2
+    assert channel.threshold_v(1, 10, 3) == pytest.approx(5e-3 + 20e-3 + 6e-3)
+
+
+def test_residual_offset_is_the_worst_seed_after_its_own_trim():
+    offsets_v = np.zeros(18)
+    offsets_v[[3, 11]] = [2.9e-3, -0.7e-3]
+    channel = Model(make_blocks(raw_offsets_v=offsets_v, trim_step_v=2e-3))
+    assert channel.residual_offset_v() == pytest.approx(0.9e-3)
+
+
+def test_prediction_of_a_prbs_burst():
+    channel = Model(two_tap_blocks(6e-3))
+    dq = np.concatenate((np.zeros(8, dtype=np.uint8), prbs.prbs7(127), np.zeros(8, dtype=np.uint8)))
+    dqs = np.zeros(dq.size, dtype=np.uint8)
+    dqs[4:-4] = (np.arange(dq.size - 8) + 1) % 2
+    neighbours = np.zeros((2, dq.size), dtype=np.uint8)
+    prediction = channel.predict(dq, neighbours, dqs, codes_at(delay=24))
+    assert prediction.eye_height_v == pytest.approx(38e-3, abs=1e-9)
+    spread_s = 30 * PS * 20 / 44 - 30 * PS * 20 / 50
+    assert prediction.edge_spread_s == pytest.approx(spread_s, abs=1e-15)
+    assert prediction.eye_width_s == pytest.approx(UI_S - spread_s, abs=1e-15)
+    expected = channel.margins(codes_at(delay=24)).sampling_offset_s[1]
+    assert prediction.sampling_position_s == pytest.approx(expected, abs=0.1 * PS)
+
+
+def test_eye_height_of_a_known_waveform():
+    bits = np.array([0, 1, 1, 0, 0, 1, 0])
+    time_s = np.arange(0, 1200) * PS
+    tap_v = np.zeros(time_s.size)
+    heights = {1: 30e-3, 5: 40e-3, 3: -35e-3, 6: -45e-3}
+    for slot, height in heights.items():
+        tap_v += triangle(100 * PS + slot * UI_S, height, time_s=time_s)
+    tap_v += triangle(100 * PS + 2 * UI_S + 20 * PS, 5e-3, time_s=time_s)
+    tap_v += triangle(100 * PS + 4 * UI_S - 20 * PS, -7e-3, time_s=time_s)
+    height_v = model.eye_height(time_s, tap_v, bits, 0.0, UI_S, 100 * PS)
+    assert height_v == pytest.approx(min(30e-3 - 5e-3, 35e-3 - 7e-3), abs=1e-12)
+
+
+def test_eye_height_outside_the_waveform_raises():
+    with pytest.raises(ModelError):
+        model.eye_height(np.arange(100) * PS, np.zeros(100), [0, 1, 0], 0.0, UI_S, 100 * PS)
+
+
+def test_dead_strobe_cannot_be_predicted():
+    channel = Model(make_blocks())
+    dq = prbs.prbs7(64)
+    with pytest.raises(ModelError, match="strobe"):
+        channel.predict(dq, np.zeros((2, 64), dtype=np.uint8), np.zeros(64, dtype=np.uint8), codes_at())
+
+
+def truncated(array):
+    cut = np.array(array, copy=True)
+    cut[TIME_S > PEAK_S - 5 * PS] = cut[np.searchsorted(TIME_S, PEAK_S - 5 * PS)]
+    return cut
+
+
+GARBLED = {
+    "a value that is not finite": {"victim_rise_v": np.where(TIME_S == PEAK_S, np.nan, two_tap(50e-3, 0))},
+    "a truncated response": {"victim_rise_v": truncated(two_tap(50e-3, 0))},
+    "a short response": {"victim_fall_v": -two_tap(50e-3, 0)[:-10]},
+    "rise and fall swapped": {"victim_rise_v": -two_tap(50e-3, 0), "victim_fall_v": two_tap(50e-3, 0)},
+    "an uneven time axis": {"response_time_s": np.concatenate((TIME_S[:100], TIME_S[100:] + 0.5 * PS))},
+    "a falling overdrive axis": {"overdrive_v": np.array([40, 20, 10, 7, 4, 2]) * 1e-3},
+    "too few overdrive points": {"overdrive_v": np.array([2, 10, 40]) * 1e-3, "delay_s": np.full(3, 30 * PS)},
+    "too few raw offsets": {"raw_offsets_v": np.zeros(10)},
+    "a strobe table without code 63": {"strobe_codes": np.arange(0, 45, 5)},
+    "a negative noise": {"noise_v_rms": -0.5e-3},
+    "a unit interval off the time grid": {"ui_s": 125.5e-12},
+    "one aggressor row": {"aggressor_rise_v": np.zeros((1, TIME_S.size))},
+}
+
+
+@pytest.mark.parametrize("fault", list(GARBLED))
+def test_garbled_block_runs_fail(fault):
+    with pytest.raises(ModelError):
+        Model(make_blocks(**GARBLED[fault]))
+
+
+def test_missing_field_fails():
+    blocks = make_blocks()
+    del blocks.setup_s
+    with pytest.raises(ModelError, match="setup_s"):
+        Model(blocks)
+
+
+@pytest.mark.parametrize("field, value", [("delay", [0] * 7), ("threshold_up", [16] * 9), ("trim_p", [0.5] * 9)])
+def test_bad_codes_fail(field, value):
+    table = Codes.uniform().to_dict()
+    table[field] = value
+    with pytest.raises(ModelError):
+        Codes(**table)

@@ -1,0 +1,246 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from heath import plant, prbs
+from heath.model import Model, superpose, transitions_of
+from heath.plant import BytePlant, Codes, PlantError
+from conftest import PEAK_S, PS, TIME_S, UI_S, make_blocks, triangle
+
+PREAMBLE = 32
+BITS = 160
+
+
+def pulse_blocks(height_v=40e-3, **fields):
+    rise_v = triangle(PEAK_S, height_v)
+    table = dict(victim_rise_v=rise_v, victim_fall_v=-rise_v, strobe_rise_v=rise_v, strobe_fall_v=-rise_v,
+                 dac_step_up_v=2.5e-3, dac_step_dn_v=2.5e-3, noise_v_rms=0.05e-3)
+    table.update(fields)
+    return make_blocks(**table)
+
+
+def quiet_plant(blocks=None, offsets_v=None):
+    blocks = blocks or pulse_blocks()
+    offsets_v = np.zeros((9, 2)) if offsets_v is None else offsets_v
+    return BytePlant.from_blocks(blocks, offsets_v, np.zeros(8), plant.byte_neighbours(), aggressor_offset_s=0.0)
+
+
+def burst(slots=PREAMBLE + BITS + 24):
+    dq = np.zeros((8, slots), dtype=np.uint8)
+    for lane in range(8):
+        dq[lane, PREAMBLE + 8:PREAMBLE + 8 + BITS] = prbs.prbs7(BITS, 1 + 13 * lane)
+    dqs = np.zeros(slots, dtype=np.uint8)
+    dqs[PREAMBLE:] = (np.arange(slots - PREAMBLE) + 1) % 2
+    return dq, dqs
+
+
+def errors(received, sent):
+    """Errors at the best word alignment, as training finds it."""
+    best = None
+    for lag in range(-8, 24):
+        index = PREAMBLE + np.arange(received.size) - lag
+        inside = (index >= 0) & (index < sent.size)
+        count = int(np.count_nonzero(received[inside] != sent[index[inside]]))
+        best = count if best is None else min(best, count)
+    return best
+
+
+def trained(channel_plant, lane=0):
+    codes, _ = channel_plant.lane_model(lane).train(lane)
+    return codes
+
+
+def test_trim_raises_the_trip_point_of_either_comparator():
+    offsets_v = np.zeros((9, 2))
+    offsets_v[3] = [6e-3, -6e-3]
+    channel = quiet_plant(make_blocks(noise_v_rms=0.5e-3), offsets_v)
+    rng = np.random.default_rng(7)
+
+    def share(side, trim):
+        return np.mean([channel.comparator_high(3, side, trim, rng) for _ in range(200)])
+
+    # p trips at 6 mV + 2 mV a trim code, n at -6 mV + 2 mV a code, noise 0.5 mV
+    assert share("p", -2) < 0.02 and share("p", -4) > 0.98
+    assert share("n", 4) < 0.02 and share("n", 2) > 0.98
+    assert 0.2 < share("p", -3) < 0.8
+
+
+def test_positive_trim_loses_a_pulse_near_its_threshold():
+    channel = quiet_plant()
+    dq, dqs = burst()
+    rng = np.random.default_rng(1)
+    codes = trained(channel)
+    codes.threshold_up[0] = 13
+    assert errors(channel.receive(dq, dqs, codes, rng)[0], dq[0]) == 0
+    codes.trim_p[0] = 2
+    assert errors(channel.receive(dq, dqs, codes, rng)[0], dq[0]) > 10
+    codes.trim_p[0] = -2
+    codes.threshold_up[0] = 15
+    assert errors(channel.receive(dq, dqs, codes, rng)[0], dq[0]) == 0
+
+
+def test_threshold_window_of_a_known_pulse():
+    # a 40 mV pulse needs 4 mV of overdrive: codes 1 to 14 of 2.5 mV pass, code 0 sees no pulse edge
+    channel = quiet_plant()
+    window = channel.lane_model(0).threshold_window(trained(channel), 0, 1)
+    assert (window.low, window.high) == (1, 14)
+
+    dq, dqs = burst()
+    rng = np.random.default_rng(3)
+    codes = trained(channel)
+    counts = []
+    for code in range(16):
+        codes.threshold_up[0] = code
+        counts.append(errors(channel.receive(dq, dqs, codes, rng)[0], dq[0]))
+    assert counts[1:15] == [0] * 14
+    assert counts[0] > 10 and counts[15] > 10
+
+
+def test_sampler_takes_the_level_between_edges():
+    rng = np.random.default_rng(0)
+    data_s = np.array([0.0, 100.0, 200.0]) * PS
+    directions = np.array([1, -1, 1])
+    clock_s = np.array([-50.0, 50.0, 150.0, 250.0]) * PS
+    assert plant.sample(data_s, directions, clock_s, 5 * PS, 3 * PS, rng).tolist() == [0, 1, 0, 1]
+
+
+def test_sampler_leaves_a_setup_or_hold_violation_to_chance():
+    data_s = np.array([0.0, 100.0]) * PS
+    directions = np.array([1, -1])
+
+    # setup 5 ps before the clock, hold 3 ps after it
+    for clock_ps in (104.0, 98.0):
+        seen = {int(plant.sample(data_s, directions, np.array([clock_ps]) * PS, 5 * PS, 3 * PS,
+                                 np.random.default_rng(seed))[0]) for seed in range(20)}
+        assert seen == {0, 1}
+    rng = np.random.default_rng(0)
+    assert plant.sample(data_s, directions, np.array([106.0, 96.0]) * PS, 5 * PS, 3 * PS, rng).tolist() == [0, 1]
+
+
+def test_trained_strobe_samples_the_bit_centre_not_its_edge():
+    channel = quiet_plant()
+    codes = trained(channel)
+    lane_model = channel.lane_model(0)
+    margins = lane_model.margins(codes, 0)
+    step_s = lane_model.deskew_step(int(codes.delay[0]))
+    assert all(abs(offset) <= step_s for offset in margins.sampling_offset_s.values())
+
+    dq, dqs = burst()
+    rng = np.random.default_rng(5)
+    assert errors(channel.receive(dq, dqs, codes, rng)[0], dq[0]) == 0
+
+    # half a UI away the clock lands on the data edges
+    half = int(round(UI_S / 2 / step_s))
+    codes.delay[0] += half if codes.delay[0] + half < 64 else -half
+    assert errors(channel.receive(dq, dqs, codes, rng)[0], dq[0]) > 10
+
+
+def test_dead_strobe_gives_empty_samples():
+    channel = quiet_plant()
+    dq, dqs = burst()
+    received = channel.receive(dq, np.zeros_like(dqs), trained(channel), np.random.default_rng(0))
+    assert len(received) == 8
+    assert all(bits.size == 0 for bits in received)
+
+
+def test_every_strobe_edge_gives_one_sample_starting_with_a_rising_one():
+    channel = quiet_plant()
+    dq, dqs = burst()
+    received = channel.receive(dq, dqs, trained(channel), np.random.default_rng(0))
+    edges = int(np.count_nonzero(np.diff(np.concatenate(([0], dqs)))))
+    assert all(bits.size == edges for bits in received)
+
+
+def test_edge_bits_have_one_neighbour():
+    rows = np.array([triangle(PEAK_S - 60 * PS, 3e-3, 40 * PS), triangle(PEAK_S - 60 * PS, 1e-3, 40 * PS)])
+    blocks = pulse_blocks(aggressor_rise_v=rows, aggressor_fall_v=-rows)
+    channel = quiet_plant(blocks)
+    dq, dqs = burst()
+    _, waves = channel.tap_waveforms(dq, dqs)
+    length = waves[0].size
+
+    def wave(lane, rise_v, fall_v):
+        return superpose(transitions_of(dq[lane]), rise_v, fall_v, round(UI_S / PS), length=length)
+
+    own = wave(0, blocks.victim_rise_v, blocks.victim_fall_v)
+    assert np.allclose(waves[0], own + wave(1, rows[1], -rows[1]))
+    middle = wave(4, blocks.victim_rise_v, blocks.victim_fall_v) + wave(3, rows[0], -rows[0]) + wave(5, rows[1], -rows[1])
+    assert np.allclose(waves[4], middle)
+    assert plant.byte_neighbours()[7] == [[6, 0]]
+    assert plant.byte_neighbours()[8] == []
+    assert all(len(pairs) == 2 for pairs in plant.lane_neighbours()[:8])
+
+
+def test_lane_plant_has_zero_offsets_and_no_spine():
+    channel = plant.lane_plant(make_blocks())
+    assert channel.lanes == 9
+    assert channel.ui_s == UI_S
+    assert not channel.offsets_v.any() and not channel.wire_delay_s.any()
+
+
+def test_spine_delay_in_closed_form():
+    # one delay line 10 um out: the buffer drives the whole wire, the wire's half and the tap
+    delays_s = plant.spine_delays_s(1000.0, 1e-15, lanes=1, pitch_um=20.0)
+    wire_ohm = 10 * plant.SPINE_OHM_PER_UM
+    wire_f = 10 * plant.SPINE_F_PER_UM
+    elmore_s = 1000.0 * wire_f + (wire_f / 2 + 1e-15) * wire_ohm
+    assert delays_s[0] == pytest.approx(math.log(2) * elmore_s)
+    byte_s = plant.spine_delays_s(1000.0, 1e-15)
+    assert np.all(np.diff(byte_s) > 0)
+
+
+def test_plant_file_round_trip(tmp_path):
+    offsets_v = np.arange(18).reshape(9, 2) * 1e-4
+    channel = BytePlant.from_blocks(make_blocks(), offsets_v, np.linspace(0, 7, 8) * PS, plant.byte_neighbours())
+    path = tmp_path / "plant_tt.json"
+    channel.to_file(path, "generated by a test")
+    assert path.read_text().splitlines()[0].startswith('{"generated": "generated by a test"')
+    again = BytePlant.from_file(path)
+    assert np.allclose(again.offsets_v, offsets_v)
+    assert np.allclose(again.wire_delay_s, channel.wire_delay_s)
+    assert again.neighbours == channel.neighbours
+    assert again.aggressor_offset_s == channel.aggressor_offset_s
+
+
+@pytest.mark.parametrize("damage", ["missing block field", "short response", "eight lanes", "truncated"])
+def test_damaged_plant_file_fails(tmp_path, damage):
+    path = tmp_path / "plant.json"
+    BytePlant.from_blocks(make_blocks(), np.zeros((9, 2)), np.zeros(8), plant.byte_neighbours()).to_file(path, "test")
+    text = path.read_text()
+    table = json.loads(text)
+    if damage == "missing block field":
+        del table["blocks"]["hold_s"]
+    elif damage == "short response":
+        table["blocks"]["victim_rise_v"] = table["blocks"]["victim_rise_v"][:-5]
+    elif damage == "eight lanes":
+        table["lanes"] = table["lanes"][:8]
+    path.write_text(text[:len(text) // 2] if damage == "truncated" else json.dumps(table))
+    with pytest.raises(PlantError):
+        BytePlant.from_file(path)
+
+
+def test_missing_plant_file_fails(tmp_path):
+    with pytest.raises(PlantError, match="missing"):
+        BytePlant.from_file(tmp_path / "plant_nokit.json")
+
+
+@pytest.mark.parametrize("shape", [(7, 10), (8, 0)])
+def test_bad_bit_arrays_fail(shape):
+    channel = quiet_plant()
+    with pytest.raises(PlantError):
+        channel.receive(np.zeros(shape, dtype=np.uint8), np.zeros(shape[1], dtype=np.uint8), Codes.uniform(),
+                        np.random.default_rng(0))
+
+
+def test_model_of_a_plant_lane_uses_its_own_parameters():
+    offsets_v = np.zeros((9, 2))
+    offsets_v[2] = [3e-3, -1e-3]
+    channel = BytePlant.from_blocks(make_blocks(), offsets_v, np.arange(8) * 5 * PS, plant.byte_neighbours())
+    lane = channel.lane_model(2)
+    assert isinstance(lane, Model)
+    assert lane.offsets_v == {1: 3e-3, -1: -1e-3}
+    assert lane.wire_delay_s == pytest.approx(10 * PS)
+    assert lane.neighbours == (0, 1)
+    assert channel.lane_model(0).neighbours == (1,)
