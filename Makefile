@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel generated tables test signoff check lane pulse driver dac
+.PHONY: all channel generated tables test signoff check lane pulse driver dac model plots plants
 
 all: generated
 
@@ -28,5 +28,13 @@ signoff:
 
 check: all test signoff
 
-lane pulse driver dac:
+lane pulse driver dac model:
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
+
+# margin scan at the slow corner, from a run of the model bench
+plots:
+	$(PYTHON) benches/model.py --corner ss --plot doc/plots/model_ss.png
+
+# plant files for the logic bench, each from the block runs at its corner
+plants:
+	for corner in tt ss ff; do $(PYTHON) -m heath.plant write $$corner || exit 1; done

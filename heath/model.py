@@ -17,9 +17,19 @@ DELAY_CODES = 64
 COARSE_THRESHOLD = 8
 RESPONSE_STEP_S = 1e-12
 
-# a response must have died down to this share of its peak over its last SETTLED_S
+# a response must have died down to this share of its peak over its last SETTLED_S; crosstalk
+# is judged against the victim's peak, because its own ripple is a large share of its peak
 SETTLED_SHARE = 0.05
+CROSSTALK_SETTLED_SHARE = 0.01
 SETTLED_S = 50e-12
+
+# a comparator is left to its noise within this many sigmas of its threshold
+NOISE_GUARD = 5.0
+
+# the bit pairs (previous, this) of a pulse of each sign, and those on which an excursion of
+# that sign would flip the latch
+PULSE_PAIRS = {1: {(0, 1)}, -1: {(1, 0)}}
+QUIET_PAIRS = {1: {(0, 0)}, -1: {(1, 1)}}
 
 BLOCK_FIELDS = (
     "corner", "vdd_v", "ui_s", "response_time_s",
@@ -70,10 +80,10 @@ def _rising(array, name):
     return array
 
 
-def _settled(response_v, name, step_s):
-    peak_v = np.max(np.abs(response_v))
+def _settled(response_v, name, step_s, limit_v=None):
+    limit_v = SETTLED_SHARE * np.max(np.abs(response_v)) if limit_v is None else limit_v
     tail = max(1, int(round(SETTLED_S / step_s)))
-    if np.max(np.abs(response_v[-tail:])) > SETTLED_SHARE * peak_v:
+    if np.max(np.abs(response_v[-tail:])) > limit_v:
         raise ModelError(f"{name} has not settled at its end, so the run looks truncated")
     return response_v
 
@@ -377,16 +387,17 @@ class Model:
         self.samples_per_ui = int(round(samples))
         self.first_s = float(self.time_s[0])
         count = self.time_s.size
-        self.rise_v = _pulse(_settled(_vector(blocks.victim_rise_v, "victim_rise_v", count), "victim_rise_v", self.step_s), 1, "victim_rise_v")
-        self.fall_v = _pulse(_settled(_vector(blocks.victim_fall_v, "victim_fall_v", count), "victim_fall_v", self.step_s), -1, "victim_fall_v")
-        self.strobe_rise_v = _pulse(_settled(_vector(blocks.strobe_rise_v, "strobe_rise_v", count), "strobe_rise_v", self.step_s), 1, "strobe_rise_v")
-        self.strobe_fall_v = _pulse(_settled(_vector(blocks.strobe_fall_v, "strobe_fall_v", count), "strobe_fall_v", self.step_s), -1, "strobe_fall_v")
+        self.rise_v = self._response(blocks, "victim_rise_v", 1)
+        self.fall_v = self._response(blocks, "victim_fall_v", -1)
+        self.strobe_rise_v = self._response(blocks, "strobe_rise_v", 1)
+        self.strobe_fall_v = self._response(blocks, "strobe_fall_v", -1)
         aggressors = {}
         for name in ("aggressor_rise_v", "aggressor_fall_v"):
             array = np.asarray(getattr(blocks, name), dtype=float)
             if array.shape != (2, count):
                 raise ModelError(f"{name} must have shape (2, {count}), not {array.shape}")
-            aggressors[name] = np.array([_settled(_vector(row, f"{name}[{index}]"), f"{name}[{index}]", self.step_s)
+            limit_v = CROSSTALK_SETTLED_SHARE * np.max(np.abs(self.rise_v))
+            aggressors[name] = np.array([_settled(_vector(row, f"{name}[{index}]"), f"{name}[{index}]", self.step_s, limit_v)
                                          for index, row in enumerate(array)])
         self.aggressor_rise_v = aggressors["aggressor_rise_v"]
         self.aggressor_fall_v = aggressors["aggressor_fall_v"]
@@ -425,7 +436,9 @@ class Model:
         }
         if any(np.any(delays <= 0) for delays in self.strobe_delay_s.values()):
             raise ModelError("strobe path delays must be positive")
-        self.data_path_delay_s = _scalar(blocks.data_path_delay_s, "data_path_delay_s", positive=True)
+        self.data_path_delay_s = _scalar(blocks.data_path_delay_s, "data_path_delay_s")
+        if self.data_path_delay_s < 0:
+            raise ModelError(f"data_path_delay_s is negative ({self.data_path_delay_s})")
         self.setup_s = _scalar(blocks.setup_s, "setup_s")
         self.hold_s = _scalar(blocks.hold_s, "hold_s")
         self.wire_delay_s = _scalar(wire_delay_s, "wire_delay_s")
@@ -434,6 +447,10 @@ class Model:
         self.peak_delay_s = self.first_s + self.step_s * 0.5 * (np.argmax(self.rise_v) + np.argmin(self.fall_v))
         self._aggressor_bands = None
         self._sides = {}
+
+    def _response(self, blocks, name, sign):
+        response_v = _vector(getattr(blocks, name), name, self.time_s.size)
+        return _pulse(_settled(response_v, name, self.step_s), sign, name)
 
     # thresholds and offsets
 
@@ -458,18 +475,20 @@ class Model:
                 worst_v = max(worst_v, abs(self.dac_zero_v[sign] + offset_v + trim * self.trim_step_v))
         return worst_v
 
-    def least_overdrive(self, width_s):
+    def least_overdrive(self, width_s, strict=True):
+        """Least overdrive for a pulse of this width, linear between the table's points.
+
+        Narrower pulses follow the first segment and wider ones keep the last value. When
+        strict, a width more than half the table's reach outside it raises.
+        """
         table_s = self.width_table_s
         reach_s = table_s[-1] - table_s[0]
-        if not table_s[0] - 0.5 * reach_s <= width_s <= table_s[-1] + 0.5 * reach_s:
+        if strict and not table_s[0] - 0.5 * reach_s <= width_s <= table_s[-1] + 0.5 * reach_s:
             raise ModelError(f"a pulse of {width_s * 1e12:.1f} ps lies far outside the least-overdrive "
                              f"table ({table_s[0] * 1e12:.1f} to {table_s[-1] * 1e12:.1f} ps)")
-        if width_s <= table_s[0]:
-            index = 0
-        elif width_s >= table_s[-1]:
-            index = table_s.size - 2
-        else:
-            index = int(np.searchsorted(table_s, width_s)) - 1
+        if width_s >= table_s[-1]:
+            return float(self.least_overdrive_table_v[-1])
+        index = 0 if width_s <= table_s[0] else int(np.searchsorted(table_s, width_s)) - 1
         slope = ((self.least_overdrive_table_v[index + 1] - self.least_overdrive_table_v[index])
                  / (table_s[index + 1] - table_s[index]))
         return float(self.least_overdrive_table_v[index] + slope * (width_s - table_s[index]))
@@ -554,14 +573,13 @@ class Model:
         return float((isolated_v[index] - isolated_v[index - 1]) / self.step_s)
 
     def side(self, sign, threshold_v):
-        pulse_pairs = {(0, 1)} if sign > 0 else {(1, 0)}
-        other_pairs = {(0, 0), (0, 1), (1, 0), (1, 1)} - pulse_pairs
+        pulse_pairs, quiet_pairs = PULSE_PAIRS[sign], QUIET_PAIRS[sign]
         columns = self._window_columns()
         band_low, band_high = self.aggressor_bands()[sign]
 
         lowest, lowest_bits, slots = self._extreme(sign, self.rise_v, self.fall_v, pulse_pairs, False, columns)
         highest, _, _ = self._extreme(sign, self.rise_v, self.fall_v, pulse_pairs, True, columns)
-        quiet, _, _ = self._extreme(sign, self.rise_v, self.fall_v, other_pairs, True, columns)
+        quiet, _, _ = self._extreme(sign, self.rise_v, self.fall_v, quiet_pairs, True, columns)
 
         at = int(np.argmax(lowest))
         pulse_min_v = float(lowest[at]) + band_low
@@ -603,11 +621,11 @@ class Model:
                                   self.samples_per_ui)
         offset = -slots[0] * self.samples_per_ui
         own_v = wave_v[columns + offset]
-        next_v = wave_v[columns + offset + self.samples_per_ui]
 
+        # every bit of the strobe's toggling has a transition, so only the idle line is quiet
         at = int(np.argmax(own_v))
         peak_v = float(own_v[at])
-        quiet_v = max(float(np.max(next_v)), 0.0)
+        quiet_v = 0.0
         width_s = pulse_width_s(wave_v, columns[at] + offset, self.step_s)
         crossing = first_crossing(own_v, threshold_v, 0, at + 1)
         if crossing is None:
@@ -705,7 +723,8 @@ class Model:
     def _passes(self, codes, bit):
         sides = self.sides(codes, bit)
         strobe_sides = self.strobe_sides(codes)
-        if any(side.above_v < 0 or side.below_v <= 0 for side in (*sides.values(), *strobe_sides.values())):
+        guard_v = NOISE_GUARD * self.noise_v_rms
+        if any(min(side.above_v, side.below_v) < guard_v for side in (*sides.values(), *strobe_sides.values())):
             return False
         _, _, setup, hold = self.sampling(sides, strobe_sides, int(codes.delay[bit]))
         return all(setup[sign] >= 0 and hold[sign] >= 0 for sign in (1, -1))
@@ -832,7 +851,7 @@ class Model:
         return np.array(edges_s), np.array(directions, dtype=int)
 
 
-def pulses(time_s, values_v, threshold_v, model, noise_v=None, guard=5.0):
+def pulses(time_s, values_v, threshold_v, model, noise_v=None, guard=NOISE_GUARD):
     """Pulses of values above threshold that set a comparator: (crossing time, peak, threshold used).
 
     A candidate is any run above the threshold less guard noise sigmas. With noise_v, a
@@ -861,7 +880,7 @@ def pulses(time_s, values_v, threshold_v, model, noise_v=None, guard=5.0):
             width_s = pulse_width_s(values_v, peak, step_s)
         except ModelError:
             continue
-        if peak_v - level_v < model.least_overdrive(width_s):
+        if peak_v - level_v < model.least_overdrive(width_s, strict=False):
             continue
         crossing = first_crossing(values_v, level_v, max(start - 1, 0), peak + 1)
         found.append((float(time_s[0] + crossing * step_s), peak_v, level_v))
@@ -888,12 +907,14 @@ def eye_height(time_s, tap_v, bits, first_edge_s, ui_s, peak_delay_s):
     first_edge_s is slot 0's edge at the driver input and peak_delay_s the isolated
     pulse's delay from there to its peak. For each polarity, the smallest peak in the
     window of a transition of that sign, less the largest excursion of that sign in the
-    window of a bit without one. A window outside the waveform raises.
+    window of a bit without a transition that such an excursion would flip (a low bit after
+    a low one for the positive sign, a high bit after a high one for the negative). A
+    window outside the waveform raises.
     """
     time_s = _rising(_vector(time_s, "time_s", least=2), "time_s")
     tap_v = _vector(tap_v, "tap_v", time_s.size)
     bits = _bit_array(bits, "bits")
-    transitions = transitions_of(bits)
+    previous = np.concatenate(([0], bits[:-1]))
     starts_s = first_edge_s + np.arange(bits.size) * ui_s + peak_delay_s - ui_s / 2
     if starts_s[0] < time_s[0] or starts_s[-1] + ui_s > time_s[-1]:
         raise ModelError("bit windows lie outside the waveform")
@@ -905,7 +926,11 @@ def eye_height(time_s, tap_v, bits, first_edge_s, ui_s, peak_delay_s):
             window_v = sign * tap_v[index[slot]:index[slot + 1]]
             if window_v.size == 0:
                 raise ModelError("a bit window holds no samples")
-            (peaks if transitions[slot] == sign else quiet).append(float(window_v.max()))
+            pair = (int(previous[slot]), int(bits[slot]))
+            if pair in PULSE_PAIRS[sign]:
+                peaks.append(float(window_v.max()))
+            elif pair in QUIET_PAIRS[sign]:
+                quiet.append(float(window_v.max()))
         if not peaks:
             raise ModelError(f"the bits hold no {'rising' if sign > 0 else 'falling'} transition")
         heights.append(min(peaks) - (max(quiet) if quiet else 0.0))

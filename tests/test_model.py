@@ -28,7 +28,8 @@ def test_two_tap_worst_pattern_is_a_fall_one_bit_before():
     rising = margins.sides[1]
     assert rising.pulse_min_v == pytest.approx(44e-3, abs=1e-9)
     assert rising.pulse_max_v == pytest.approx(50e-3, abs=1e-9)
-    assert rising.disturbance_v == pytest.approx(6e-3, abs=1e-9)
+    # on a low bit after a low one the post tap can only come from a fall
+    assert rising.disturbance_v == pytest.approx(0.0, abs=1e-9)
     bits = rising.worst_bits[rising.cursor - 2:rising.cursor + 1]
     assert bits.tolist() == [1, 0, 1]
     falling = margins.sides[-1]
@@ -36,20 +37,21 @@ def test_two_tap_worst_pattern_is_a_fall_one_bit_before():
 
 
 def test_two_tap_voltage_margin_in_closed_form():
-    # above: 44 - 20 - 4 - noise, below: 20 - 6 - noise, so the threshold can fall by less
-    margins = Model(two_tap_blocks(6e-3)).margins(codes_at())
+    # threshold 18 mV: above 44 - 18 - 4 = 22 mV, below 18 - 0 mV, less the noise
+    margins = Model(two_tap_blocks(6e-3)).margins(codes_at(threshold=9))
     assert margins.offset_v == 0
     assert margins.noise_v == pytest.approx(NOISE_1E12_V)
-    assert margins.margin_v == pytest.approx(14e-3 - NOISE_1E12_V, abs=1e-9)
-    assert margins.sides[1].above_v == pytest.approx(20e-3, abs=1e-9)
+    assert margins.margin_v == pytest.approx(18e-3 - NOISE_1E12_V, abs=1e-9)
+    assert margins.sides[1].above_v == pytest.approx(22e-3, abs=1e-9)
 
 
 def test_negative_post_tap_cannot_shrink_a_pulse():
-    # a rise can only follow a fall, whose post tap here adds to the pulse
-    margins = Model(two_tap_blocks(-6e-3)).margins(codes_at())
+    # a rise can only follow a fall, whose post tap here adds to the pulse and disturbs a low bit
+    margins = Model(two_tap_blocks(-6e-3)).margins(codes_at(threshold=9))
     assert margins.sides[1].pulse_min_v == pytest.approx(50e-3, abs=1e-9)
     assert margins.sides[1].pulse_max_v == pytest.approx(56e-3, abs=1e-9)
     assert margins.sides[1].disturbance_v == pytest.approx(6e-3, abs=1e-9)
+    assert margins.margin_v == pytest.approx(12e-3 - NOISE_1E12_V, abs=1e-9)
 
 
 def test_two_tap_timing_margin_in_closed_form():
@@ -132,8 +134,9 @@ def test_windows_of_the_two_tap_case():
     window = channel.delay_window(codes_at())
     assert (window.low, window.high, window.open_ended) == (11, 38, False)
     assert window.centre == 24
+    # 2 mV codes: code 1 leaves under five noise sigmas above a quiet low bit
     up = channel.threshold_window(codes_at(), 0, 1)
-    assert (up.low, up.high, up.open_ended) == (4, 15, True)
+    assert (up.low, up.high, up.open_ended) == (2, 15, True)
 
 
 def test_longest_closed_run_wins():
@@ -165,7 +168,7 @@ def test_prediction_of_a_prbs_burst():
     dqs[4:-4] = (np.arange(dq.size - 8) + 1) % 2
     neighbours = np.zeros((2, dq.size), dtype=np.uint8)
     prediction = channel.predict(dq, neighbours, dqs, codes_at(delay=24))
-    assert prediction.eye_height_v == pytest.approx(38e-3, abs=1e-9)
+    assert prediction.eye_height_v == pytest.approx(44e-3, abs=1e-9)
     spread_s = 30 * PS * 20 / 44 - 30 * PS * 20 / 50
     assert prediction.edge_spread_s == pytest.approx(spread_s, abs=1e-15)
     assert prediction.eye_width_s == pytest.approx(UI_S - spread_s, abs=1e-15)
@@ -180,8 +183,14 @@ def test_eye_height_of_a_known_waveform():
     heights = {1: 30e-3, 5: 40e-3, 3: -35e-3, 6: -45e-3}
     for slot, height in heights.items():
         tap_v += triangle(100 * PS + slot * UI_S, height, time_s=time_s)
-    tap_v += triangle(100 * PS + 2 * UI_S + 20 * PS, 5e-3, time_s=time_s)
-    tap_v += triangle(100 * PS + 4 * UI_S - 20 * PS, -7e-3, time_s=time_s)
+
+    # excursions that would flip the latch: up on a low bit, down on a high one
+    tap_v += triangle(100 * PS + 4 * UI_S + 20 * PS, 5e-3, time_s=time_s)
+    tap_v += triangle(100 * PS + 2 * UI_S - 20 * PS, -7e-3, time_s=time_s)
+
+    # and larger ones of the harmless sign
+    tap_v += triangle(100 * PS + 2 * UI_S + 30 * PS, 9e-3, 20 * PS, time_s=time_s)
+    tap_v += triangle(100 * PS + 4 * UI_S - 30 * PS, -9e-3, 20 * PS, time_s=time_s)
     height_v = model.eye_height(time_s, tap_v, bits, 0.0, UI_S, 100 * PS)
     assert height_v == pytest.approx(min(30e-3 - 5e-3, 35e-3 - 7e-3), abs=1e-12)
 
