@@ -26,8 +26,9 @@ SETTLED_S = 50e-12
 # a comparator is left to its noise within this many sigmas of its threshold
 NOISE_GUARD = 5.0
 
-# the bit pairs (previous, this) of a pulse of each sign, and those on which an excursion of
-# that sign would flip the latch
+# bit pairs (previous, this) of a pulse of each sign, and of a quiet bit on which an excursion
+# of that sign would flip the latch; a quiet bit must be followed by another, because the next
+# pulse's leading skirt reaches back into the window
 PULSE_PAIRS = {1: {(0, 1)}, -1: {(1, 0)}}
 QUIET_PAIRS = {1: {(0, 0)}, -1: {(1, 1)}}
 
@@ -251,13 +252,13 @@ class Prediction:
     clock_s: np.ndarray = field(repr=False)
 
 
-def worst_sums(rise_taps, fall_taps, cursor, cursor_pairs, largest):
+def worst_sums(rise_taps, fall_taps, allowed, largest):
     """Extreme over every bit sequence of the sum of transition responses, for each column.
 
     rise_taps[j] and fall_taps[j] hold the response of a rising and a falling transition
     into slot j at every evaluation point (columns). The transition into slot j depends on
     bits j-1 and j, so the extreme is found exactly by dynamic programming over the bits.
-    Into slot cursor only the (previous, next) bit pairs in cursor_pairs are allowed.
+    allowed maps a slot to the (previous, next) bit pairs that its transition may have.
     Returns the extreme and the bits (slot -1 to the last slot) that reach it, per column.
     """
     slots, columns = rise_taps.shape
@@ -270,10 +271,10 @@ def worst_sums(rise_taps, fall_taps, cursor, cursor_pairs, largest):
         gain = np.zeros((2, 2, columns))
         gain[0, 1] = rise_taps[slot]
         gain[1, 0] = fall_taps[slot]
-        if slot == cursor:
+        if slot in allowed:
             for previous in (0, 1):
                 for bit in (0, 1):
-                    if (previous, bit) not in cursor_pairs:
+                    if (previous, bit) not in allowed[slot]:
                         gain[previous, bit] = forbidden
         total = best[:, None, :] + gain
         pick = np.argmax(total, axis=0) if largest else np.argmin(total, axis=0)
@@ -525,10 +526,12 @@ class Model:
         half = self.samples_per_ui // 2
         return np.arange(centre - half, centre - half + self.samples_per_ui)
 
-    def _extreme(self, sign, rise_v, fall_v, pairs, largest, columns):
+    def _extreme(self, sign, rise_v, fall_v, allowed, largest, columns):
+        """Extreme over the bits at each column; allowed maps slots (0 the cursor) to their bit pairs."""
         slots = self._slots(columns)
+        index = {int(np.flatnonzero(slots == slot)[0]): pairs for slot, pairs in allowed.items()}
         value, bits = worst_sums(sign * self._taps(rise_v, columns, slots), sign * self._taps(fall_v, columns, slots),
-                                 int(np.flatnonzero(slots == 0)[0]), pairs, largest)
+                                 index, largest)
         return value, bits, slots
 
     def aggressor_bands(self):
@@ -539,10 +542,9 @@ class Model:
             for sign in (1, -1):
                 low = high = 0.0
                 for row in self.neighbours:
-                    pairs = {(0, 0), (0, 1), (1, 0), (1, 1)}
                     rise, fall = self.aggressor_rise_v[row], self.aggressor_fall_v[row]
-                    low += float(np.min(self._extreme(sign, rise, fall, pairs, False, columns)[0]))
-                    high += float(np.max(self._extreme(sign, rise, fall, pairs, True, columns)[0]))
+                    low += float(np.min(self._extreme(sign, rise, fall, {}, False, columns)[0]))
+                    high += float(np.max(self._extreme(sign, rise, fall, {}, True, columns)[0]))
                 bands[sign] = (low, high)
             self._aggressor_bands = bands
         return self._aggressor_bands
@@ -554,11 +556,10 @@ class Model:
         peak = int(round((self.peak_delay_s - self.first_s) / self.step_s))
         columns = peak - np.arange(self.samples_per_ui)
         swing_v = np.zeros(self.samples_per_ui)
-        everything = {(0, 0), (0, 1), (1, 0), (1, 1)}
         for row in self.neighbours:
             rise, fall = self.aggressor_rise_v[row], self.aggressor_fall_v[row]
-            swing_v += self._extreme(1, rise, fall, everything, True, columns)[0]
-            swing_v -= self._extreme(1, rise, fall, everything, False, columns)[0]
+            swing_v += self._extreme(1, rise, fall, {}, True, columns)[0]
+            swing_v -= self._extreme(1, rise, fall, {}, False, columns)[0]
         return float(np.argmax(swing_v) * self.step_s)
 
     # worst-case pulses of one comparator
@@ -573,13 +574,14 @@ class Model:
         return float((isolated_v[index] - isolated_v[index - 1]) / self.step_s)
 
     def side(self, sign, threshold_v):
-        pulse_pairs, quiet_pairs = PULSE_PAIRS[sign], QUIET_PAIRS[sign]
+        pulse_bits = {0: PULSE_PAIRS[sign]}
+        quiet_bits = {0: QUIET_PAIRS[sign], 1: QUIET_PAIRS[sign]}
         columns = self._window_columns()
         band_low, band_high = self.aggressor_bands()[sign]
 
-        lowest, lowest_bits, slots = self._extreme(sign, self.rise_v, self.fall_v, pulse_pairs, False, columns)
-        highest, _, _ = self._extreme(sign, self.rise_v, self.fall_v, pulse_pairs, True, columns)
-        quiet, _, _ = self._extreme(sign, self.rise_v, self.fall_v, quiet_pairs, True, columns)
+        lowest, lowest_bits, slots = self._extreme(sign, self.rise_v, self.fall_v, pulse_bits, False, columns)
+        highest, _, _ = self._extreme(sign, self.rise_v, self.fall_v, pulse_bits, True, columns)
+        quiet, _, _ = self._extreme(sign, self.rise_v, self.fall_v, quiet_bits, True, columns)
 
         at = int(np.argmax(lowest))
         pulse_min_v = float(lowest[at]) + band_low
@@ -907,9 +909,9 @@ def eye_height(time_s, tap_v, bits, first_edge_s, ui_s, peak_delay_s):
     first_edge_s is slot 0's edge at the driver input and peak_delay_s the isolated
     pulse's delay from there to its peak. For each polarity, the smallest peak in the
     window of a transition of that sign, less the largest excursion of that sign in the
-    window of a bit without a transition that such an excursion would flip (a low bit after
-    a low one for the positive sign, a high bit after a high one for the negative). A
-    window outside the waveform raises.
+    window of a quiet bit that such an excursion would flip: for the positive sign a low bit
+    between low bits, for the negative sign a high bit between high bits. A window outside
+    the waveform raises.
     """
     time_s = _rising(_vector(time_s, "time_s", least=2), "time_s")
     tap_v = _vector(tap_v, "tap_v", time_s.size)
@@ -927,9 +929,10 @@ def eye_height(time_s, tap_v, bits, first_edge_s, ui_s, peak_delay_s):
             if window_v.size == 0:
                 raise ModelError("a bit window holds no samples")
             pair = (int(previous[slot]), int(bits[slot]))
+            following = (int(bits[slot]), int(bits[slot + 1])) if slot + 1 < bits.size else None
             if pair in PULSE_PAIRS[sign]:
                 peaks.append(float(window_v.max()))
-            elif pair in QUIET_PAIRS[sign]:
+            elif pair in QUIET_PAIRS[sign] and following in QUIET_PAIRS[sign]:
                 quiet.append(float(window_v.max()))
         if not peaks:
             raise ModelError(f"the bits hold no {'rising' if sign > 0 else 'falling'} transition")

@@ -54,6 +54,16 @@ def test_negative_post_tap_cannot_shrink_a_pulse():
     assert margins.margin_v == pytest.approx(12e-3 - NOISE_1E12_V, abs=1e-9)
 
 
+def test_next_pulse_skirt_is_no_disturbance():
+    # an 8 mV precursor a UI early: it lowers a pulse followed by a fall, but on a quiet low
+    # bit it can only come from a rise, which makes that bit no longer quiet
+    rise_v = two_tap(50e-3, 0.0) + triangle(PEAK_S - UI_S, 8e-3)
+    margins = Model(make_blocks(victim_rise_v=rise_v, victim_fall_v=-rise_v)).margins(codes_at(threshold=9))
+    assert margins.sides[1].pulse_min_v == pytest.approx(42e-3, abs=1e-9)
+    assert margins.sides[1].pulse_max_v == pytest.approx(50e-3, abs=1e-9)
+    assert margins.sides[1].disturbance_v == pytest.approx(0.0, abs=1e-9)
+
+
 def test_two_tap_timing_margin_in_closed_form():
     margins = Model(two_tap_blocks(6e-3)).margins(codes_at(delay=24))
 
@@ -177,20 +187,21 @@ def test_prediction_of_a_prbs_burst():
 
 
 def test_eye_height_of_a_known_waveform():
-    bits = np.array([0, 1, 1, 0, 0, 1, 0])
-    time_s = np.arange(0, 1200) * PS
+    bits = np.array([0, 1, 1, 1, 0, 0, 0, 1, 0])
+    time_s = np.arange(0, 1500) * PS
     tap_v = np.zeros(time_s.size)
-    heights = {1: 30e-3, 5: 40e-3, 3: -35e-3, 6: -45e-3}
+    heights = {1: 30e-3, 7: 40e-3, 4: -35e-3, 8: -45e-3}
     for slot, height in heights.items():
         tap_v += triangle(100 * PS + slot * UI_S, height, time_s=time_s)
 
-    # excursions that would flip the latch: up on a low bit, down on a high one
-    tap_v += triangle(100 * PS + 4 * UI_S + 20 * PS, 5e-3, time_s=time_s)
+    # excursions that would flip the latch: up on a low bit between low ones, down on a high one
+    tap_v += triangle(100 * PS + 5 * UI_S + 20 * PS, 5e-3, time_s=time_s)
     tap_v += triangle(100 * PS + 2 * UI_S - 20 * PS, -7e-3, time_s=time_s)
 
-    # and larger ones of the harmless sign
+    # larger ones of the harmless sign, and one on a low bit before a rise
     tap_v += triangle(100 * PS + 2 * UI_S + 30 * PS, 9e-3, 20 * PS, time_s=time_s)
-    tap_v += triangle(100 * PS + 4 * UI_S - 30 * PS, -9e-3, 20 * PS, time_s=time_s)
+    tap_v += triangle(100 * PS + 5 * UI_S - 30 * PS, -9e-3, 20 * PS, time_s=time_s)
+    tap_v += triangle(100 * PS + 6 * UI_S, 12e-3, 20 * PS, time_s=time_s)
     height_v = model.eye_height(time_s, tap_v, bits, 0.0, UI_S, 100 * PS)
     assert height_v == pytest.approx(min(30e-3 - 5e-3, 35e-3 - 7e-3), abs=1e-12)
 
