@@ -83,3 +83,19 @@ Strobe delay across a period
 
 Test run time
    pytest took over ten minutes while lanes ran beside it, because numpy's linear algebra started a thread for every core in the channel model's tests. The Makefile sets one thread a process, and the tests take about 11 seconds.
+
+Model
+-----
+
+Disturbance on any bit without a transition
+   The first model counted as a disturbance every excursion in the window of a bit without a transition, as the first definition of eye height read. At ss the isolated pulse at the comparator input is 96 ps wide at half its peak, with a slow dielectric tail, so a rising pulse is still at 37 mV where the next bit's window starts. On a bit that stays high that tail is harmless, yet it made the largest disturbance 37 mV against a threshold of 23 mV, and no delay code passed (model bench on the first block runs at ss). A positive excursion can only flip the latch on a low bit and a negative one on a high bit, so only those bits count now.
+
+Next pulse's skirt in a quiet bit's window
+   With that fix the model's threshold windows at ss began at code 4 or 5, while PRBS7 sweeps of the plant built from the same block runs passed from code 1 or 2. The window of a quiet low bit took in the leading skirt of a rising pulse in the next bit (about 5 mV), which is an early arrival of a true pulse and not a false set. A quiet bit must now be followed by another quiet bit, and the disturbance at ss fell from 9.5 mV to 4.4 mV, of which 4.1 mV is crosstalk.
+
+Crosstalk responses taken for truncated runs
+   The model rejects a response that has not settled over its last 50 ps, as a sign of a truncated run. A neighbour's response at the victim's comparator input peaks at only 1.7 mV and carries a ripple of 0.1 to 0.15 mV, 7% of that peak, so the check failed on the first block runs at ss. Crosstalk is now judged against 1% of the victim's pulse peak.
+
+Data path of zero delay
+   The model required a positive delay from the data latch to the sampler input. The latch output is the sampler's d net itself, so the block runs measure 0 ps, and a delay of zero is now accepted.
+
