@@ -16,7 +16,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - Only 45 to 55% of the channel's step arrives within the coupler's 50 ps at the slow corner, so a matched tap sees about 36 to 40 mV and the worst PRBS7 pulse 25 to 30 mV, leaving 2 to 6 mV of voltage margin.
      - blocks the voltage margin and training
      - The pad is left at high impedance, so the pulse doubles (about 68 mV isolated, 56 mV worst). The budget is rebuilt from the channel's own step response, and the 5 dB includes couplers 1 to 3.
-     - pulse bench (rise_mv, fall_mv) at ss. Model margin_mv at ss: not covered yet.
+     - pulse bench (rise_mv, fall_mv) at ss. Model bench (margin_mv) at ss.
    * - R2
      - Reading "25% coupling" as the coupler's coupling factor gives Kb = 0.125 and an isolated pulse of 19 mV, under the 30 mV pulse row.
      - blocks the pulse rows
@@ -26,7 +26,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - Mainline coupling of 0.05 inductive and 0.03 capacitive over 700 ps gives about 21 mV of far-end crosstalk per aggressor and moves data edges by about 15 ps each way.
      - blocks both margins
      - Stripline mainlines with equal inductive and capacitive coupling of 0.04, so far-end crosstalk cancels. Crosstalk is taken from the model's aggressor responses.
-     - tests/test_channel.py (near-end and far-end crosstalk). Lane with both aggressors switching at tt, ss and ff. The model margins: not covered yet.
+     - tests/test_channel.py (near-end and far-end crosstalk). Lane with both aggressors switching at tt, ss and ff. Model bench at ss, with both neighbours' measured responses at their worst alignment.
    * - R4
      - A 2.8 mV step that follows VDD is 2.66 mV at 0.665 V, so code 15 is 39.9 mV, under the 40 mV span row.
      - blocks dac_span
@@ -36,7 +36,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - The voltage budget had no line for the comparator's own overdrive, and a 50 ps pulse that must exceed threshold by 10 mV for 30 ps left under 1 mV of margin.
      - blocks the voltage margin
      - An overdrive line in the budget. The comparator is specified on the worst pattern's pulse, and the model takes the least overdrive that sets the latch for each pulse width.
-     - Comparator design bench (least overdrive against pulse width). Model margin_mv at ss: not covered yet.
+     - Comparator design bench (least overdrive against pulse width). Model bench (margin_mv) at ss, with the least overdrive of the block runs for the worst pattern's pulse width.
    * - R6
      - The deskew sweep spans more than one UI, so it holds two passing runs, and centring between the first and last passing code lands in the closed region.
      - blocks lane errors
@@ -61,7 +61,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - The deskew code trained on the model ignored the strobe path's fixed delays, so on transistors the strobe samples 20 to 60 ps late at the slow corner.
      - blocks lane errors at ss
      - The model takes the absolute delay of both paths at every code from block benches, and the lane prints the model's sampling position against the transistors'.
-     - The lane picks its delay code from the measured absolute path delays at its corner. The model's sampling position: not covered yet.
+     - The lane picks its delay code from the measured absolute path delays at its corner. The model's sampling position (heath.model.Model.predict) against the lane's: not printed by the lane yet.
    * - S1
      - With a low strobe through the preamble and a strobe path of about 60 ps at code 0, the passing run for data bit 0 touches code 0 and loses to a closed run, so no edge samples bit 0.
      - blocks lane_bits and training
