@@ -330,6 +330,8 @@ def transitions_of(bits, initial=0):
 
 def pulse_width_s(wave_v, peak_index, step_s):
     """Full width at half maximum of the pulse that peaks at peak_index."""
+    if not wave_v[peak_index] > 0:
+        raise ModelError("a pulse must peak above zero")
     half = wave_v[peak_index] / 2
     left = peak_index
     while left > 0 and wave_v[left - 1] > half:

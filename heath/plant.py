@@ -12,8 +12,10 @@ from types import SimpleNamespace
 import numpy as np
 
 from heath.model import (
-    BLOCK_FIELDS, DELAY_CODES, LANES, STROBE, Codes, Model, ModelError, pulses, superpose, transitions_of,
+    BLOCK_FIELDS, DELAY_CODES, LANES, STROBE, THRESHOLD_CODES, Codes, Model, ModelError, passing_window, superpose,
+    transitions_of,
 )
+from heath.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -297,6 +299,74 @@ def sample(data_s, directions, clock_s, setup_s, hold_s, rng):
     return bits
 
 
+def prbs_burst(bits=256, preamble=32, postamble=24):
+    """PRBS7 on every DQ (each its own seed) after a low preamble and a word of toggling strobe."""
+    slots = preamble + 8 + bits + postamble
+    dq_bits = np.zeros((DQ_LANES, slots), dtype=np.uint8)
+    for lane in range(DQ_LANES):
+        dq_bits[lane, preamble + 8:preamble + 8 + bits] = prbs7(bits, 1 + 13 * lane)
+    dqs_bits = np.zeros(slots, dtype=np.uint8)
+    dqs_bits[preamble:] = (np.arange(slots - preamble) + 1) % 2
+    return dq_bits, dqs_bits, preamble
+
+
+def burst_errors(received, sent, first_slot, max_lag=40):
+    """Errors at the word alignment that gives the fewest, the k-th sample against slot first_slot + k - lag.
+
+    Only alignments that compare every slot from the first to the last 1 sent count, so a
+    dead lane or a missing strobe can't pass; with none of them, every bit sent is an error.
+    """
+    ones = np.flatnonzero(sent)
+    best = sent.size
+    for lag in range(-8, max_lag):
+        index = first_slot + np.arange(received.size) - lag
+        inside = (index >= 0) & (index < sent.size)
+        if ones.size and (received.size == 0 or index[0] > ones[0] or index[-1] < ones[-1]):
+            continue
+        best = min(best, int(np.count_nonzero(received[inside] != sent[index[inside]])))
+    return best
+
+
+def sweep(plant, codes, rng, bits=256):
+    """Windows that PRBS7 bursts through the plant pass, for every DQ lane, each code moved alone."""
+    dq_bits, dqs_bits, first = prbs_burst(bits)
+
+    def passed(trial):
+        received = plant.receive(dq_bits, dqs_bits, trial, rng)
+        return [burst_errors(received[lane], dq_bits[lane], first) == 0 for lane in range(DQ_LANES)]
+
+    delay = np.zeros((DQ_LANES, DELAY_CODES), dtype=bool)
+    for code in range(DELAY_CODES):
+        trial = codes.copy()
+        trial.delay[:] = code
+        delay[:, code] = passed(trial)
+    thresholds = {name: np.zeros((DQ_LANES, THRESHOLD_CODES), dtype=bool) for name in ("threshold_up", "threshold_dn")}
+    for name, table in thresholds.items():
+        for code in range(THRESHOLD_CODES):
+            trial = codes.copy()
+            getattr(trial, name)[:DQ_LANES] = code
+            table[:, code] = passed(trial)
+    return [
+        {"delay": passing_window(delay[lane]),
+         **{name: passing_window(table[lane], prefer_closed=False) for name, table in thresholds.items()}}
+        for lane in range(DQ_LANES)
+    ]
+
+
+def centre_codes(plant):
+    """Every lane at the centre codes that the plant file's notes hold for it."""
+    centres = plant.notes.get("centres")
+    if not centres or len(centres) != DQ_LANES:
+        raise PlantError("the plant file holds no centre codes for its lanes")
+    codes = Codes.uniform()
+    for lane, entry in enumerate(centres):
+        for name in ("trim_p", "trim_n", "threshold_up", "threshold_dn", "delay"):
+            getattr(codes, name)[lane] = entry[name][lane]
+    for name in ("trim_p", "trim_n", "threshold_up", "threshold_dn"):
+        getattr(codes, name)[STROBE] = centres[0][name][STROBE]
+    return codes
+
+
 def _plain(value):
     if isinstance(value, np.ndarray):
         return _plain(value.tolist())
@@ -376,8 +446,18 @@ def main(argv=None):
     writer = commands.add_parser("write", help="run the block runs at a corner and write tests/cases/plant_CORNER.json")
     writer.add_argument("corner")
     writer.add_argument("--workdir")
+    sweeper = commands.add_parser("sweep", help="windows that PRBS7 bursts pass through tests/cases/plant_CORNER.json")
+    sweeper.add_argument("corner")
     args = parser.parse_args(argv)
     try:
+        if args.command == "sweep":
+            plant = BytePlant.from_file(CASES / f"plant_{args.corner}.json")
+            found = sweep(plant, centre_codes(plant), np.random.default_rng(1))
+            for lane, windows in enumerate(found):
+                parts = ", ".join(f"{name} {window.low}..{window.high}" if window else f"{name} none"
+                                  for name, window in windows.items())
+                print(f"{LANE_NAMES[lane]}: {parts}")
+            return 0
         path, plant, windows, runs = write(args.corner, args.workdir)
     except (PlantError, ModelError) as err:
         print(f"plant: {err}", file=sys.stderr)

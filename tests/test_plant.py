@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from heath import plant, prbs
+from heath import plant
 from heath.model import Model, superpose, transitions_of
 from heath.plant import BytePlant, Codes, PlantError
 from conftest import PEAK_S, PS, TIME_S, UI_S, make_blocks, triangle
@@ -27,24 +27,13 @@ def quiet_plant(blocks=None, offsets_v=None):
     return BytePlant.from_blocks(blocks, offsets_v, np.zeros(8), plant.byte_neighbours(), aggressor_offset_s=0.0)
 
 
-def burst(slots=PREAMBLE + BITS + 24):
-    dq = np.zeros((8, slots), dtype=np.uint8)
-    for lane in range(8):
-        dq[lane, PREAMBLE + 8:PREAMBLE + 8 + BITS] = prbs.prbs7(BITS, 1 + 13 * lane)
-    dqs = np.zeros(slots, dtype=np.uint8)
-    dqs[PREAMBLE:] = (np.arange(slots - PREAMBLE) + 1) % 2
+def burst():
+    dq, dqs, _ = plant.prbs_burst(BITS, PREAMBLE)
     return dq, dqs
 
 
 def errors(received, sent):
-    """Errors at the best word alignment, as training finds it."""
-    best = None
-    for lag in range(-8, 24):
-        index = PREAMBLE + np.arange(received.size) - lag
-        inside = (index >= 0) & (index < sent.size)
-        count = int(np.count_nonzero(received[inside] != sent[index[inside]]))
-        best = count if best is None else min(best, count)
-    return best
+    return plant.burst_errors(received, sent, PREAMBLE)
 
 
 def trained(channel_plant, lane=0):
@@ -244,3 +233,25 @@ def test_model_of_a_plant_lane_uses_its_own_parameters():
     assert lane.wire_delay_s == pytest.approx(10 * PS)
     assert lane.neighbours == (0, 1)
     assert channel.lane_model(0).neighbours == (1,)
+
+
+def test_burst_errors_find_the_word_alignment():
+    sent = np.zeros(60, dtype=np.uint8)
+    sent[20:40] = np.arange(20) % 3 == 0
+    received = sent[10 - 3:50 - 3].copy()
+    assert plant.burst_errors(received, sent, 10) == 0
+    received[5] ^= 1
+    assert plant.burst_errors(received, sent, 10) == 1
+    assert plant.burst_errors(np.zeros(40, dtype=np.uint8), sent, 10) == 7
+
+
+def test_sweep_of_a_quiet_plant_finds_the_model_windows():
+    channel = quiet_plant()
+    codes = trained(channel)
+    for lane in range(1, 8):
+        for name in ("trim_p", "trim_n", "threshold_up", "threshold_dn", "delay"):
+            getattr(codes, name)[lane] = getattr(codes, name)[0]
+    found = plant.sweep(channel, codes, np.random.default_rng(2), bits=128)
+    expected = channel.lane_model(0).delay_window(codes)
+    assert all((entry["delay"].low, entry["delay"].high) == (expected.low, expected.high) for entry in found)
+    assert all((entry["threshold_up"].low, entry["threshold_up"].high) == (1, 14) for entry in found)
