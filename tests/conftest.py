@@ -3,6 +3,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from heath import spice
+
 UI_S = 125e-12
 PS = 1e-12
 TIME_S = np.arange(-50, 1200) * PS
@@ -45,3 +47,10 @@ def make_blocks(**fields):
 @pytest.fixture
 def blocks():
     return make_blocks
+
+
+@pytest.fixture
+def signoff_header():
+    """A slow-corner header as signoff writes it, with the kit under PDK_ROOT."""
+    model = spice.pdk_root() / "asap7" / "models" / "ngspice" / "7nm_SS.pm"
+    return f"* ss\n.include {model}\n.option seed=1 \n.temp 105\n.param vdd=0.665\n"
