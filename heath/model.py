@@ -651,16 +651,16 @@ class Model:
         return self._sides[key]
 
     def sides(self, codes, bit):
-        return {sign: self._cached("dq", sign, self.threshold_v(sign, *self._dq_codes(codes, bit, sign), self.offsets_v[sign]))
+        return {sign: self._cached("dq", sign, self.threshold_v(sign, *self._lane_codes(codes, bit, sign), self.offsets_v[sign]))
                 for sign in (1, -1)}
 
     def strobe_sides(self, codes):
-        return {sign: self._cached("dqs", sign, self.threshold_v(sign, *self._dq_codes(codes, STROBE, sign),
+        return {sign: self._cached("dqs", sign, self.threshold_v(sign, *self._lane_codes(codes, STROBE, sign),
                                                                  self.strobe_offsets_v[sign]))
                 for sign in (1, -1)}
 
     @staticmethod
-    def _dq_codes(codes, lane, sign):
+    def _lane_codes(codes, lane, sign):
         if sign > 0:
             return int(codes.threshold_up[lane]), int(codes.trim_p[lane])
         return int(codes.threshold_dn[lane]), int(codes.trim_n[lane])
@@ -671,13 +671,13 @@ class Model:
         The eye centre is placed half an opening after the latest data edge, and each
         strobe edge's distance from it is folded into one UI.
         """
-        early_s = min(side.edge_early_s for side in sides.values())
-        late_s = max(side.edge_late_s for side in sides.values())
-        if not (math.isfinite(early_s) and math.isfinite(late_s)):
-            spread_s = self.ui_s
-            late_s = 0.0
+        # a side whose worst pulse never crosses its threshold closes the eye
+        edges_s = [value for side in sides.values() for value in (side.edge_early_s, side.edge_late_s)]
+        if all(math.isfinite(value) for value in edges_s):
+            late_s = max(side.edge_late_s for side in sides.values())
+            spread_s = late_s - min(side.edge_early_s for side in sides.values())
         else:
-            spread_s = late_s - early_s
+            late_s, spread_s = 0.0, self.ui_s
         half_s = (self.ui_s - spread_s) / 2
         centre_s = late_s + self.data_path_delay_s + half_s
         offsets, setup, hold = {}, {}, {}
@@ -806,11 +806,11 @@ class Model:
         time_s, tap_v = self.tap_waveform(dq_bits, aggressor_bits, aggressor_offset_s)
         height_v = eye_height(time_s, tap_v, dq_bits, 0.0, self.ui_s, self.peak_delay_s)
 
-        thresholds = {sign: self.threshold_v(sign, *self._dq_codes(codes, bit, sign), self.offsets_v[sign]) for sign in (1, -1)}
+        thresholds = {sign: self.threshold_v(sign, *self._lane_codes(codes, bit, sign), self.offsets_v[sign]) for sign in (1, -1)}
         edges_s, directions = self.latch_edges(time_s, tap_v, thresholds)
         edges_s = edges_s + self.data_path_delay_s
         strobe_time_s, strobe_v = self._strobe_waveform(dqs_bits)
-        strobe_thresholds = {sign: self.threshold_v(sign, *self._dq_codes(codes, STROBE, sign), self.strobe_offsets_v[sign])
+        strobe_thresholds = {sign: self.threshold_v(sign, *self._lane_codes(codes, STROBE, sign), self.strobe_offsets_v[sign])
                              for sign in (1, -1)}
         strobe_edges_s, strobe_directions = self.latch_edges(strobe_time_s, strobe_v, strobe_thresholds)
         code = int(codes.delay[bit])

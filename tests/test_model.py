@@ -259,3 +259,12 @@ def test_bad_codes_fail(field, value):
     table[field] = value
     with pytest.raises(ModelError):
         Codes(**table)
+
+
+@pytest.mark.parametrize("rise_mv, fall_mv", [(50, 20), (20, 50)])
+def test_a_pulse_under_its_threshold_closes_the_eye(rise_mv, fall_mv):
+    blocks = make_blocks(victim_rise_v=triangle(PEAK_S, rise_mv * 1e-3), victim_fall_v=-triangle(PEAK_S, fall_mv * 1e-3))
+    margins = Model(blocks).margins(codes_at(threshold=14))
+    assert margins.edge_spread_s == UI_S
+    assert margins.margin_s < 0
+    assert margins.margin_v < 0
