@@ -1,7 +1,7 @@
 HEATH data slice datasheet
 ==========================
 
-HEATH is one DQ and its strobe of a crosstalk transfer logic (XTL) DRAM interface at 8 Gb/s per pin on ASAP7, 0.7 V plus or minus 5%, 0 to 105 C. Every figure below comes from ngspice on the schematic netlists of the cells (nothing is drawn), with an estimated wire load of 0.15 fF on every local net. The run that made each figure is named beside it. Corners are those of signoff/heath.limits.toml: tt (0.7 V, 25 C), ss (0.665 V, 105 C, passives +20%) and ff (0.735 V, 0 C, passives -20%).
+HEATH is one DQ and its strobe of a crosstalk transfer logic (XTL) DRAM interface at 8 Gb/s per pin on ASAP7, 0.7 V plus or minus 5%, 0 to 105 C. Every figure below comes from ngspice on the schematic netlists of the cells (nothing is drawn), with an estimated wire load of 0.15 fF on every local net, except those of the Model section, which come from the peak-distortion model built from such runs. The run that made each figure is named beside it. Corners are those of signoff/heath.limits.toml: tt (0.7 V, 25 C), ss (0.665 V, 105 C, passives +20%) and ff (0.735 V, 0 C, passives -20%).
 
 Channel
 -------
@@ -351,3 +351,279 @@ The lane bench finds its codes by short block searches at its corner (driver cod
      - 123, 1,543
      - 182, 2,722
      - lane bench; tt and ss in the signoff run of .ci/run, ff in its own signoff sim
+
+Model
+-----
+
+The model (heath/model.py) is a peak-distortion analysis of one DQ between its two neighbours and of the strobe, built from the block runs of the Model inputs section at the same corner. The comparator input of the DQ is the sum of the responses of its own transitions and its neighbours', each starting at its slot's edge at the driver input. Rising and falling transitions have responses of their own, and the transition into bit k is set by bits k-1 and k, so the worst pattern of each polarity is found exactly by dynamic programming over the bits at every instant of the bit window. Each neighbour is taken at the alignment and pattern that hurt most, separately for every figure. The strobe toggles every slot, so its pattern is fixed and it has no neighbours.
+
+A pulse sets or resets the latch when its peak passes the threshold by the least overdrive for its width at half maximum. The latch edge follows the threshold crossing by the comparator and latch delay for that overdrive, reaches the sampler after the data path delay, and is sampled by the strobe's own latch edge delayed by the strobe path at the bit's delay code. Rising and falling strobe edges take their own path delays.
+
+Definitions
+~~~~~~~~~~~
+
+These definitions hold for the model's predictions and for the transistor lane's figures that are compared with them.
+
+Bit window
+   The unit interval centred on slot k's edge at the driver input plus the isolated pulse's delay to its peak (the mean of the rising and falling pulses' delays).
+
+Eye height
+   For each polarity, the smallest peak at the comparator input in the window of a transition of that sign, less the largest excursion of that sign in the window of a quiet bit that such an excursion would flip. For the positive sign a quiet bit is a low bit between two low bits, and for the negative sign a high bit between two high bits. The eye height is the smaller of the two polarities (heath.model.eye_height).
+
+Eye width
+   The unit interval less the peak-to-peak spread of the latch output's edges about the bit grid at the sampler input. Every edge is folded into one unit interval and the spread is the shortest arc that holds them all (heath.measure.eye_width_ui).
+
+Sampling position
+   The mean over the burst of each sampler clock edge less the eye centre, folded into half a unit interval either side. The eye centre is the middle of the widest gap between the folded latch-output edges (heath.measure.eye_centre_s).
+
+Margins
+~~~~~~~
+
+The voltage margin is how far either threshold can move from its trained code before the worst pattern fails, the smallest of four figures. Above a threshold it is the smallest pulse less the threshold and less the least overdrive for that pulse's width. Below a threshold it is the threshold less the largest disturbance on a quiet bit. Each is reduced by the residual offset and by the noise at 1e-12, which is 7.03 times the comparator's input noise. The residual offset is the largest code-0 trip point left when each seed of the comparator bench is trimmed to its own nearest code.
+
+The timing margin is how far the strobe can move from its trained position, the smaller side over both strobe edges. The earliest latch edge pairs the earliest threshold crossing with the delay of the largest pulse's overdrive, and the latest edge pairs the latest crossing with the delay of the smallest. The data eye at the sampler runs from the latest edge to the earliest one a unit interval later. The setup side is the distance from the latest edge to the sampler clock less the setup time, and the hold side is the distance from the clock to the next earliest edge less the hold time. Both are reduced by the random jitter at 1e-12 and by half a delay step, which allows for the resolution of training. The random jitter is the comparator noise over the isolated pulse's slope at the threshold, data and strobe added in quadrature. The strobe's duty error enters through the separate rising and falling path delays.
+
+The model counts no device noise of the delay line, the buffers or the sampler, because ngspice's transient is noiseless and no run measures their jitter. Each response ends 1.6 ns after its edge, where the AC coupling's slow tail (0.8, 0.5 and 1.3 mV at tt, ss and ff) is cut off.
+
+The codes are those that the training sequence reaches on the model. The trims null the code-0 trip point at zero mismatch, the delay is set to the centre of its window at threshold code 8, each threshold to the centre of its window, and the delay again to the centre of its window at the trained thresholds. A window is the longest run of passing codes, and a closed run beats one that touches code 0 or 63. A code passes when the worst pattern clears each threshold by five noise sigmas and the sampler's setup and hold are met with no jitter.
+
+Every figure below is printed by the model bench, `signoff sim signoff/heath.toml model --corner CORNER`, on block runs made in the same run. The rows require at least 6 mV and 0.15 UI at ss.
+
+.. list-table:: Voltage budget (mV)
+   :header-rows: 1
+
+   * - Item
+     - tt
+     - ss
+     - ff
+   * - Smallest pulse, worst pattern and crosstalk (P / N)
+     - 54.5 / 56.5
+     - 52.6 / 54.9
+     - 61.1 / 63.0
+   * - Largest disturbance on a quiet bit (P / N)
+     - 4.6 / 5.8
+     - 4.2 / 5.6
+     - 5.3 / 6.2
+   * - of which crosstalk, both neighbours at their worst alignment
+     - 4.4
+     - 4.3
+     - 4.4
+   * - Trained threshold (P / N)
+     - 26.2 / 26.1
+     - 24.9 / 25.0
+     - 27.5 / 27.4
+   * - Least overdrive for the worst pulse's width (P / N)
+     - 3.3 / 3.4
+     - 4.2 / 4.3
+     - 2.9 / 3.0
+   * - Residual offset after trim
+     - 0.8
+     - 0.9
+     - 0.7
+   * - Noise at 1e-12, and rms
+     - 2.07, 0.29
+     - 3.02, 0.43
+     - 1.88, 0.27
+   * - Margin above the threshold (P / N)
+     - 22.2 / 24.3
+     - 19.6 / 21.7
+     - 28.1 / 30.0
+   * - Margin below the threshold (P / N)
+     - 18.7 / 17.4
+     - 16.8 / 15.6
+     - 19.6 / 18.5
+   * - Voltage margin
+     - 17.4
+     - 15.6
+     - 18.5
+
+.. list-table:: Timing budget (ps)
+   :header-rows: 1
+
+   * - Item
+     - tt
+     - ss
+     - ff
+   * - Edge spread of the latch output at the sampler
+     - 18.8
+     - 19.3
+     - 15.8
+   * - Random jitter rms, data / strobe
+     - 0.20 / 0.23
+     - 0.32 / 0.33
+     - 0.16 / 0.16
+   * - Random jitter at 1e-12, one side
+     - 2.2
+     - 3.3
+     - 1.6
+   * - Sampler setup / hold
+     - 6.1 / -1.8
+     - 7.4 / -2.1
+     - 5.6 / -1.3
+   * - Strobe duty error
+     - 0.4
+     - 0.4
+     - 0.6
+   * - Delay step at the trained code
+     - 3.7
+     - 4.6
+     - 3.2
+   * - Setup / hold side, rising strobe edge
+     - 49.5 / 52.4
+     - 47.6 / 52.9
+     - 52.4 / 52.4
+   * - Setup / hold side, falling strobe edge
+     - 49.9 / 52.0
+     - 47.2 / 53.2
+     - 51.8 / 53.1
+   * - Timing margin (ps / UI)
+     - 45.5 / 0.364
+     - 41.6 / 0.333
+     - 48.6 / 0.389
+
+.. list-table:: Trained codes and windows
+   :header-rows: 1
+
+   * - Item
+     - tt
+     - ss
+     - ff
+   * - Threshold codes, DQ (P / N)
+     - 9 / 9
+     - 9 / 9
+     - 9 / 9
+   * - Threshold window, DQ P
+     - 3 to 15
+     - 3 to 15
+     - 3 to 15
+   * - Threshold window, DQ N
+     - 3 to 15
+     - 3 to 15
+     - 3 to 15
+   * - Threshold codes, strobe (P / N)
+     - 8 / 8
+     - 8 / 8
+     - 8 / 8
+   * - Threshold window, strobe P and N
+     - 1 to 15
+     - 1 to 15
+     - 1 to 15
+   * - Trims, DQ (P / N)
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - Delay window at threshold code 8
+     - 4 to 31
+     - 22 to 42
+     - 12 to 43
+   * - Delay window at the trained thresholds
+     - 5 to 32
+     - 22 to 43
+     - 12 to 44
+   * - Delay code
+     - 18
+     - 32
+     - 28
+   * - CPU seconds, block runs / model
+     - 223.9 / 0.2
+     - 152.2 / 0.2
+     - 258.5 / 0.1
+
+The margin scan below comes from the same run of the model bench at ss (`make plots`). Each point moves one code from its trained value and holds the others.
+
+.. image:: plots/model_ss.png
+
+Plant
+~~~~~
+
+The plant (heath/plant.py) is the model run bit by bit for the whole byte, and the logic bench trains against it. The comparator input of DQ i is the sum of its own transitions and those of DQ i-1 and DQ i+1, so DQ0 and DQ7 have one neighbour and the strobe has none. The neighbours' source edges lag the DQ's own edges by the common delay that swings the DQ's pulse peak most (11, 6 and 8 ps at tt, ss and ff). A pulse sets or resets the latch as in the model, with a new noise draw on the threshold for every pulse, and a data edge within the sampler's setup and hold of a clock edge leaves that sample to chance.
+
+Each lane has its own parameters. The comparator offsets are the raw offsets of the comparator bench's seeds at the plant's corner, two a lane in seed order (DQ0 takes seeds 1 and 2, the strobe seeds 17 and 18). The strobe reaches each bit's delay line along a spine of minimum-width M6, with the kit's routing figures of 11.86 ohm/um and 0.176 fF/um (the asap7 platform's setRC values) scaled by rscale and cscale. The strobe buffer sits at the DQ0 end and the eight delay lines hang off the spine at a 20 um pitch. Each bit's wire delay is 0.69 times its Elmore delay: the buffer's drive resistance into the wire's capacitance, and the wire's resistance into the wire and delay-line inputs beyond it. The drive resistance comes from the slvt inverter with two fins of doc/tables/delay.csv, scaled to the buffer's eight, and is 2.2 kohm at ss. The block runs already hold the buffer driving the delay lines' inputs as a lumped load, so only the wire is added.
+
+The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are written by `python3 -m heath.plant write CORNER` (make plants), which makes its own block runs at that corner. The table gives each lane's parameters and windows. The model's windows are those of the worst pattern, each lane trained alone. The PRBS7 windows are those that bursts of 256 bits through the plant pass when one code of every lane moves from the centre codes of the file (`python3 -m heath.plant sweep CORNER`). The thresholds pass from lower codes under PRBS7 than under the worst pattern, because the model takes both neighbours at their worst alignment and pattern while the plant holds one alignment.
+
+.. list-table:: Plant lanes and their windows
+   :header-rows: 1
+
+   * - Lane
+     - Neighbours
+     - Offsets P / N at ss (mV)
+     - Strobe wire tt / ss / ff (ps)
+     - Delay window tt / ss / ff, model
+     - Delay window tt / ss / ff, PRBS7
+     - Threshold windows P / N at ss, model
+     - Threshold windows P / N at ss, PRBS7
+   * - DQ0
+     - DQ1
+     - -1.2 / -0.6
+     - 30.4 / 50.6 / 18.3
+     - 30..57 / 11..32 / 6..38
+     - 30..57 / 10..32 / 6..38
+     - 2..15 / 3..15
+     - 1..15 / 2..15
+   * - DQ1
+     - DQ0, DQ2
+     - +0.1 / -0.6
+     - 34.6 / 56.6 / 21.1
+     - 30..56 / 10..31 / 6..37
+     - 29..57 / 9..31 / 5..38
+     - 3..15 / 3..15
+     - 2..15 / 1..15
+   * - DQ2
+     - DQ1, DQ3
+     - -1.0 / +1.4
+     - 38.2 / 61.6 / 23.5
+     - 29..55 / 9..29 / 5..36
+     - 28..56 / 8..30 / 4..37
+     - 3..15 / 3..15
+     - 1..15 / 2..15
+   * - DQ3
+     - DQ2, DQ4
+     - +2.3 / -3.0
+     - 41.1 / 65.8 / 25.5
+     - 28..54 / 8..29 / 4..36
+     - 27..55 / 8..29 / 4..36
+     - 3..15 / 3..15
+     - 1..15 / 1..15
+   * - DQ4
+     - DQ3, DQ5
+     - +4.5 / -0.7
+     - 43.4 / 69.0 / 27.0
+     - 27..54 / 7..28 / 4..35
+     - 27..54 / 6..28 / 3..36
+     - 2..15 / 4..15
+     - 1..15 / 2..15
+   * - DQ5
+     - DQ4, DQ6
+     - -0.1 / +2.2
+     - 45.1 / 71.4 / 28.1
+     - 27..54 / 34..55 / 4..35
+     - 26..54 / 6..28 / 3..36
+     - 3..15 / 3..15
+     - 2..15 / 1..15
+   * - DQ6
+     - DQ5, DQ7
+     - -3.1 / +2.4
+     - 46.1 / 72.8 / 28.7
+     - 26..53 / 6..27 / 3..35
+     - 26..54 / 6..27 / 3..35
+     - 3..15 / 3..15
+     - 1..15 / 1..15
+   * - DQ7
+     - DQ6
+     - +3.5 / +1.1
+     - 46.4 / 73.3 / 29.0
+     - 25..53 / 6..27 / 3..35
+     - 25..53 / 6..27 / 2..35
+     - 2..15 / 3..15
+     - 1..15 / 1..15
+   * - DQS
+     - none
+     - +2.1 / +4.8
+     - -
+     - -
+     - -
+     - 1..15 / 1..15
+     - -
+
+The lane bench builds its own plant at its corner with heath.plant.lane_plant: zero offsets, two neighbours for every DQ and no spine, as the transistor lane has.

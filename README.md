@@ -15,7 +15,7 @@ HEATH is a transistor-level data slice for a DRAM interface at 8 Gb/s per pin, b
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists of the cells (transistors, with an estimated 0.15 fF wire load on every local net); nothing is drawn and no figure comes from a model. Rows and corners are those of signoff/heath.limits.toml, and signoff/pending lists every row that is not met yet.
+Every figure below comes from ngspice on the schematic netlists of the cells (transistors, with an estimated 0.15 fF wire load on every local net), except the margins, which come from the peak-distortion model built from block runs at the same corner; nothing is drawn. Rows and corners are those of signoff/heath.limits.toml, and signoff/pending lists every row that is not met yet.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
@@ -29,6 +29,7 @@ Every figure below comes from ngspice on the schematic netlists of the cells (tr
 | Driver impedance after calibration, high and low | 67.5 to 82.5 ohm | 76.5 ohm, 75.3 ohm | ss | driver bench |
 | Threshold DAC span, worst of 20 mismatch seeds | at least 40 mV | 41.4 mV | ss | dac bench |
 | Threshold DAC largest and smallest step, 20 seeds | at most 3 mV, at least 0 | 2.89 mV, 2.67 mV | ss | dac bench |
+| Estimated margin at 1e-12, crosstalk included (model) | at least 6 mV and 0.15 UI | 15.6 mV, 0.333 UI (noise 0.43 mV rms, residual offset 0.9 mV, jitter 0.32 ps rms) | ss | model bench |
 
 The lane figures at tt and ss are those of `signoff run signoff/heath.toml` in a run of .ci/run on a clean clone, and the ff figures come from `signoff sim signoff/heath.toml lane --corner ff` on the same cells. The lane at tt took 1,963 CPU seconds: 153 for the code searches and 1,810 for the one 25 ns transient of the whole lane at a 1 ps step, which holds about 1,200 FinFETs. That is over the 400 CPU seconds that the plan budgeted, because every BSIM-CMG instance costs about 31 microseconds a time point whatever it does. The codes it found were driver 10 and 10, trims 0, thresholds 11 and 10, and delay code 19. Block figures at every corner are in doc/datasheet.rst, design failures with their causes and fixes in doc/design_notes.rst, and the review of the plan in doc/design_review.rst.
 
@@ -40,6 +41,8 @@ The project needs ngspice, the ASAP7 kit under `PDK_ROOT`, Python 3.11 with the 
 python3 -m pip install -r requirements.txt
 make lane CORNER=tt      # runs the whole transistor lane at typical and prints its figures
 make blocks CORNER=ss    # block runs for the model at the slow corner, into build/blocks/ss.json
+make model CORNER=ss     # block runs and the model's margins at the slow corner
+make plants              # block runs at tt, ss and ff and the plant files for the logic bench
 make check               # regenerates the channel, runs pytest, then signoff run signoff/heath.toml
 ```
 
@@ -52,8 +55,8 @@ make check               # regenerates the channel, runs pytest, then signoff ru
 | cells | one hand-written subcircuit for each leaf cell, each size with its reason |
 | slice | assemblies of leaf cells: transmitter, receiver, one bit's deserializer |
 | channel | the generated coupled-line channel (written by heath/channel.py) |
-| heath | Python: ngspice runs, channel generator, calibration, measurements, block runs for the model, lane |
-| benches | the sign-off benches: lane, pulse, driver, dac |
+| heath | Python: ngspice runs, channel generator, calibration, measurements, block runs, the peak-distortion model and the byte plant, lane |
+| benches | the sign-off benches: lane, pulse, driver, dac, comparator, model |
 | tests | pytest cases with known answers; tests/cases holds inputs written here |
 | doc | datasheet, design notes, design review, sizing tables and plots |
 | signoff | the configuration, the locked limits and the pending list |
