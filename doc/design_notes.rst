@@ -144,3 +144,9 @@ Crosstalk responses taken for truncated runs
 Data path of zero delay
    The model required a positive delay from the data latch to the sampler input. The latch output is the sampler's d net itself, so the block runs measure 0 ps, and a delay of zero is now accepted.
 
+
+A dead lane passing the burst comparison
+   The plant's burst comparison took the word alignment with the fewest errors over a range of lags, and an all-zero stream found none at a lag where only the preamble and postamble were compared (tests/test_plant.py, word alignment case). An alignment now counts only if it compares every slot from the first to the last 1 sent, so a dead lane or a missing strobe fails every code, as the training rule requires.
+
+A pulse that never crosses its threshold
+   When one comparator's worst pulse stayed under its threshold, its latch edges were not numbers, and Python's min and max kept or dropped them by argument order, so the eye could look open for one polarity order and closed for the other. Such a side now closes the eye (tests/test_model.py, case with either polarity under the threshold).
