@@ -540,7 +540,7 @@ The plant (heath/plant.py) is the model run bit by bit for the whole byte, and t
 
 Each lane has its own parameters. The comparator offsets are the raw offsets of the comparator bench's seeds at the plant's corner, two a lane in seed order (DQ0 takes seeds 1 and 2, the strobe seeds 17 and 18). The strobe reaches each bit's delay line along a spine of minimum-width M6, with the kit's routing figures of 11.86 ohm/um and 0.176 fF/um (the asap7 platform's setRC values) scaled by rscale and cscale. The strobe buffer sits at the DQ0 end and the eight delay lines hang off the spine at a 20 um pitch. Each bit's wire delay is 0.69 times its Elmore delay: the buffer's drive resistance into the wire's capacitance, and the wire's resistance into the wire and delay-line inputs beyond it. The drive resistance comes from the slvt inverter with two fins of doc/tables/delay.csv, scaled to the buffer's eight, and is 2.2 kohm at ss. The block runs already hold the buffer driving the delay lines' inputs as a lumped load, so only the wire is added.
 
-The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are written by `python3 -m heath.plant write CORNER` (make plants), which makes its own block runs at that corner. The table gives each lane's parameters and windows. The model's windows are those of the worst pattern, each lane trained alone. The PRBS7 windows are those that bursts of 256 bits through the plant pass when one code of every lane moves from the centre codes of the file (`python3 -m heath.plant sweep CORNER`). The thresholds pass from lower codes under PRBS7 than under the worst pattern, because the model takes both neighbours at their worst alignment and pattern while the plant holds one alignment.
+The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are written by `python3 -m heath.plant write CORNER` (make plants), which makes its own block runs at that corner. The table gives each lane's parameters and windows. The model's windows are those of the worst pattern, each lane trained alone. The PRBS7 windows are those that bursts of 256 bits through the plant pass when one code of every lane moves from the centre codes of the file (`python3 -m heath.plant sweep CORNER`). The thresholds pass from lower codes under PRBS7 than under the worst pattern, because the model takes both neighbours at their worst alignment and pattern while the plant holds one alignment. The delay sweep holds two passing runs a UI apart, and the longer is kept, so a lane whose runs differ by one code can train a UI away from its neighbours (DQ5 at ss in the model). Both runs sample the same eye, and word alignment takes up the UI.
 
 .. list-table:: Plant lanes and their windows
    :header-rows: 1
