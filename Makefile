@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel tables test signoff check lane pulse driver dac tx blocks
+.PHONY: all channel tables test signoff check lane pulse driver dac tx model plots plants blocks
 
 all: channel
 
@@ -25,10 +25,18 @@ signoff:
 
 check: all test signoff
 
-lane pulse driver dac tx:
+lane pulse driver dac tx model:
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
 
 # block runs that the model is built from, at one corner, into build/blocks/
 blocks:
 	mkdir -p build/blocks
 	$(PYTHON) -m heath.blocks --corner $(or $(CORNER),tt) build/blocks/$(or $(CORNER),tt).json
+
+# margin scan at the slow corner, from a run of the model bench
+plots:
+	$(PYTHON) benches/model.py --corner ss --plot doc/plots/model_ss.png
+
+# plant files for the logic bench, each from the block runs at its corner
+plants:
+	for corner in tt ss ff; do $(PYTHON) -m heath.plant write $$corner || exit 1; done

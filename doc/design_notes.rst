@@ -140,3 +140,25 @@ Breakpoints of the pulse source
 
 Divider load in the aperture trials
    To save run time the first aperture trials loaded the sampler's ckb with the divider's input inverter alone. The divider's pass gates take that net too, so the load was too light. Each trial now carries the whole divider, and two trials share one sampler (the even flop at the rising edge, the odd flop at the falling edge, the data moving back between them), which keeps about the run time of the first version.
+
+Model
+-----
+
+Disturbance on any bit without a transition
+   The first model counted as a disturbance every excursion in the window of a bit without a transition, as the first definition of eye height read. At ss the isolated pulse at the comparator input is 96 ps wide at half its peak, with a slow dielectric tail, so a rising pulse is still at 37 mV where the next bit's window starts. On a bit that stays high that tail is harmless, yet it made the largest disturbance 37 mV against a threshold of 23 mV, and no delay code passed (model bench on the first block runs at ss). A positive excursion can only flip the latch on a low bit and a negative one on a high bit, so only those bits count now.
+
+Next pulse's skirt in a quiet bit's window
+   With that fix the model's threshold windows at ss began at code 4 or 5, while PRBS7 sweeps of the plant built from the same block runs passed from code 1 or 2. The window of a quiet low bit took in the leading skirt of a rising pulse in the next bit (about 5 mV), which is an early arrival of a true pulse and not a false set. A quiet bit must now be followed by another quiet bit, and the disturbance at ss fell from 9.5 mV to 4.4 mV, of which 4.1 mV is crosstalk.
+
+Crosstalk responses taken for truncated runs
+   The model rejects a response that has not settled over its last 50 ps, as a sign of a truncated run. A neighbour's response at the victim's comparator input peaks at only 1.7 mV and carries a ripple of 0.1 to 0.15 mV, 7% of that peak, so the check failed on the first block runs at ss. Crosstalk is now judged against 1% of the victim's pulse peak.
+
+Data path of zero delay
+   The model required a positive delay from the data latch to the sampler input. The latch output is the sampler's d net itself, so the block runs measure 0 ps, and a delay of zero is now accepted.
+
+
+A dead lane passing the burst comparison
+   The plant's burst comparison took the word alignment with the fewest errors over a range of lags, and an all-zero stream found none at a lag where only the preamble and postamble were compared (tests/test_plant.py, word alignment case). An alignment now counts only if it compares every slot from the first to the last 1 sent, so a dead lane or a missing strobe fails every code, as the training rule requires.
+
+A pulse that never crosses its threshold
+   When one comparator's worst pulse stayed under its threshold, its latch edges were not numbers, and Python's min and max kept or dropped them by argument order, so the eye could look open for one polarity order and closed for the other. Such a side now closes the eye (tests/test_model.py, case with either polarity under the threshold).
