@@ -1,0 +1,194 @@
+`timescale 1ps / 1ps
+
+module heath_framer import heath_pkg::*; (
+  input  logic                      clk_i,
+  input  logic                      rst_ni,
+  input  logic                      start_i,
+  input  logic                      training_i,
+  input  logic [4:0]                words_i,
+  input  logic [5:0]                release_i,
+  input  logic [NumDq-1:0]          lane_seen_i,
+  input  logic [NumDq-1:0]          lane_done_i,
+
+  output logic [NumLanes-1:0][15:0] word_o,
+  output logic                      oe_o,
+  output logic                      rx_clear_o,
+  output logic                      fifo_clear_o,
+  output logic                      lane_start_o,
+  output logic                      busy_o,
+  output logic                      done_o,
+  output logic                      timeout_o,
+  output logic [7:0]                round_trip_o
+);
+
+  localparam logic [2:0] GapCycles = 3'd4;
+
+  typedef enum logic [1:0] {
+    FrameIdle,
+    FrameSend,
+    FrameGap
+  } frame_e;
+
+  frame_e state_q, state_d;
+  logic [7:0] cycle_q, cycle_d;
+  logic [2:0] gap_q, gap_d;
+  logic [NumDq-1:0][6:0] prbs_q, prbs_d;
+  logic [NumLanes-1:0][15:0] word;
+  logic oe, rx_clear_q, rx_clear_d, fifo_clear_q, fifo_clear_d;
+  logic start_q, done_q, done_d, timeout_q, timeout_d;
+  logic seen_q, seen_d;
+  logic [7:0] round_trip_q, round_trip_d;
+  logic [1:0] preamble_q, preamble_d;
+  logic [4:0] words_q, words_d;
+
+  // burst layout in core words: preamble, toggling byte and data byte, data, last data byte
+  // and postamble byte, postamble word
+  logic [7:0] first_data, last_data, strobe_end, frame_end, release_end;
+  logic [NumDq-1:0][15:0] prbs_bits;
+  logic [NumDq-1:0][7:0] prbs_first;
+
+  always_comb begin
+    for (int lane = 0; lane < NumDq; lane++) begin
+      prbs_bits[lane] = prbs7_bits(prbs_q[lane]);
+    end
+  end
+
+  for (genvar lane = 0; lane < NumDq; lane++) begin : g_prbs_first
+    assign prbs_first[lane] = prbs_bits[lane][7:0];
+  end
+
+  assign first_data  = {6'd0, preamble_q};
+  assign last_data   = first_data + {3'd0, words_q};
+  assign strobe_end  = last_data + 8'd1;
+  assign frame_end   = last_data + 8'd2;
+  assign release_end = frame_end + {2'd0, release_i};
+
+  always_comb begin
+    state_d      = state_q;
+    cycle_d      = cycle_q;
+    gap_d        = gap_q;
+    prbs_d       = prbs_q;
+    word         = '0;
+    oe           = 1'b0;
+    rx_clear_d   = 1'b1;
+    fifo_clear_d = fifo_clear_q;
+    done_d       = 1'b0;
+    timeout_d    = timeout_q;
+    seen_d       = seen_q;
+    round_trip_d = round_trip_q;
+    preamble_d   = preamble_q;
+    words_d      = words_q;
+
+    unique case (state_q)
+      FrameIdle: begin
+        if (start_i) begin
+          state_d      = FrameSend;
+          cycle_d      = '0;
+          fifo_clear_d = 1'b0;
+          timeout_d    = 1'b0;
+          seen_d       = 1'b0;
+          round_trip_d = '0;
+          preamble_d   = training_i ? 2'd2 : 2'd1;
+          words_d      = words_i == 5'd0 ? 5'd1 : words_i;
+          for (int lane = 0; lane < NumDq; lane++) begin
+            prbs_d[lane] = prbs_seed(lane);
+          end
+        end
+      end
+
+      FrameSend: begin
+        cycle_d = cycle_q + 8'd1;
+
+        // data, offset by the toggling byte
+        for (int lane = 0; lane < NumDq; lane++) begin
+          if (cycle_q == first_data) begin
+            word[lane] = {prbs_first[lane], 8'h00};
+            prbs_d[lane] = prbs7_advance(prbs_q[lane], 1'b0);
+          end else if (cycle_q == last_data) begin
+            word[lane] = {8'h00, prbs_first[lane]};
+            prbs_d[lane] = prbs7_advance(prbs_q[lane], 1'b0);
+          end else if (cycle_q > first_data && cycle_q < last_data) begin
+            word[lane] = prbs_bits[lane];
+            prbs_d[lane] = prbs7_advance(prbs_q[lane], 1'b1);
+          end
+        end
+        if (cycle_q >= first_data && cycle_q <= strobe_end) begin
+          word[StrobeLane] = StrobeToggle;
+        end
+
+        // The line is driven from the first preamble word until the latches are cleared
+        // again, one round trip after the postamble has left.
+        oe         = cycle_q < release_end;
+        rx_clear_d = cycle_q < {2'd0, release_i} || cycle_q >= release_end;
+
+        // lanes still show the previous burst for the first cycles
+        if (!seen_q && cycle_q > 8'd1 && lane_seen_i != '0) begin
+          seen_d       = 1'b1;
+          round_trip_d = cycle_q;
+        end
+
+        if (cycle_q >= release_end && (&lane_done_i || cycle_q == BurstTimeout)) begin
+          state_d      = FrameGap;
+          gap_d        = GapCycles;
+          fifo_clear_d = 1'b1;
+          timeout_d    = !(&lane_done_i);
+        end
+      end
+
+      // the word clocks' pointers stay cleared for a few cycles before the next burst
+      FrameGap: begin
+        gap_d = gap_q - 3'd1;
+        if (gap_q == 3'd0) begin
+          state_d = FrameIdle;
+          done_d  = 1'b1;
+        end
+      end
+
+      default: state_d = FrameIdle;
+    endcase
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q      <= FrameIdle;
+      cycle_q      <= '0;
+      gap_q        <= '0;
+      prbs_q       <= '0;
+      rx_clear_q   <= 1'b1;
+      fifo_clear_q <= 1'b1;
+      start_q      <= 1'b0;
+      done_q       <= 1'b0;
+      timeout_q    <= 1'b0;
+      seen_q       <= 1'b0;
+      round_trip_q <= '0;
+      preamble_q   <= 2'd2;
+      words_q      <= 5'd1;
+    end else begin
+      state_q      <= state_d;
+      cycle_q      <= cycle_d;
+      gap_q        <= gap_d;
+      prbs_q       <= prbs_d;
+      rx_clear_q   <= rx_clear_d;
+      fifo_clear_q <= fifo_clear_d;
+      start_q      <= start_i && state_q == FrameIdle;
+      done_q       <= done_d;
+      timeout_q    <= timeout_d;
+      seen_q       <= seen_d;
+      round_trip_q <= round_trip_d;
+      preamble_q   <= preamble_d;
+      words_q      <= words_d;
+    end
+  end
+
+  // the gearbox takes the word half a core cycle after it settles
+  assign word_o       = word;
+  assign oe_o         = oe;
+  assign rx_clear_o   = rx_clear_q;
+  assign fifo_clear_o = fifo_clear_q;
+  assign lane_start_o = start_q;
+  assign busy_o       = state_q != FrameIdle;
+  assign done_o       = done_q;
+  assign timeout_o    = timeout_q;
+  assign round_trip_o = round_trip_q;
+
+endmodule
