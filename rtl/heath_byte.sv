@@ -69,7 +69,7 @@ module heath_byte import heath_pkg::*; (
   logic [NumDq-1:0] delay_fail, delay_open;
 
   logic frame_start, frame_training, frame_busy, frame_done, frame_timeout;
-  logic [4:0] frame_words, pairs;
+  logic [4:0] frame_words, burst_length, pairs;
   logic [NumLanes-1:0][15:0] frame_word;
   logic frame_oe, fifo_clear, lane_start;
   logic [7:0] round_trip;
@@ -212,7 +212,8 @@ module heath_byte import heath_pkg::*; (
     .busy_o       (frame_busy),
     .done_o       (frame_done),
     .timeout_o    (frame_timeout),
-    .round_trip_o (round_trip)
+    .round_trip_o (round_trip),
+    .words_o      (burst_length)
   );
 
   heath_tx_gearbox u_gearbox (
@@ -226,7 +227,7 @@ module heath_byte import heath_pkg::*; (
   );
 
   // a burst of N data words arrives as N + 2 pairs: toggling byte, data, postamble
-  assign pairs = frame_words + 5'd2;
+  assign pairs = burst_length + 5'd2;
 
   for (genvar lane = 0; lane < NumDq; lane++) begin : g_lane
     heath_rx_fifo u_fifo (
@@ -249,7 +250,7 @@ module heath_byte import heath_pkg::*; (
       .clk_i        (clk_i),
       .rst_ni       (rst_ni),
       .start_i      (lane_start),
-      .words_i      (frame_words),
+      .words_i      (burst_length),
       .valid_i      (fifo_valid[lane]),
       .pair_i       (fifo_data[lane]),
       .word_valid_o (rx_valid_o[lane]),

@@ -18,7 +18,8 @@ module heath_framer import heath_pkg::*; (
   output logic                      busy_o,
   output logic                      done_o,
   output logic                      timeout_o,
-  output logic [7:0]                round_trip_o
+  output logic [7:0]                round_trip_o,
+  output logic [4:0]                words_o
 );
 
   localparam logic [2:0] GapCycles = 3'd4;
@@ -190,5 +191,6 @@ module heath_framer import heath_pkg::*; (
   assign done_o       = done_q;
   assign timeout_o    = timeout_q;
   assign round_trip_o = round_trip_q;
+  assign words_o      = words_q;
 
 endmodule

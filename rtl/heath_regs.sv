@@ -123,9 +123,13 @@ module heath_regs import heath_pkg::*; (
             words_q   <= pwdata_i[4:0] > 5'd16 ? 5'd16 : pwdata_i[4:0];
             release_q <= pwdata_i[13:8];
           end
-          RegInterval: interval_q <= pwdata_i[15:0];
           default: ;
         endcase
+      end
+
+      // the interval may change while a deskew runs
+      if (write && global_access && offset == RegInterval) begin
+        interval_q <= pwdata_i[15:0];
       end
 
       if (code_write && lane_valid) begin
@@ -253,7 +257,7 @@ module heath_regs import heath_pkg::*; (
   assign pready_o  = 1'b1;
   assign pslverr_o = psel_i && penable_i && (
                        (!global_access && !lane_valid) ||
-                       (pwrite_i && busy_i && !(global_access && offset == RegCtrl)) ||
+                       (pwrite_i && busy_i && !(global_access && (offset == RegCtrl || offset == RegInterval))) ||
                        (pwrite_i && global_access && (offset == RegStatus || offset == RegRoundTrip)));
 
   assign pu_o          = pu_q;

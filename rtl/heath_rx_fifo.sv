@@ -20,28 +20,16 @@ module heath_rx_fifo (
 
   localparam logic [1:0] SettleCycles = 2'd3;
 
-  function automatic logic [4:0] gray5(logic [4:0] bin);
+  // pointers of up to five bits; the read pointer counts pairs in four
+  function automatic logic [4:0] gray(logic [4:0] bin);
     return bin ^ (bin >> 1);
   endfunction
 
-  function automatic logic [4:0] bin5(logic [4:0] gray);
+  function automatic logic [4:0] binary(logic [4:0] code);
     logic [4:0] bin;
-    bin[4] = gray[4];
+    bin[4] = code[4];
     for (int i = 3; i >= 0; i--) begin
-      bin[i] = bin[i+1] ^ gray[i];
-    end
-    return bin;
-  endfunction
-
-  function automatic logic [3:0] gray4(logic [3:0] bin);
-    return bin ^ (bin >> 1);
-  endfunction
-
-  function automatic logic [3:0] bin4(logic [3:0] gray);
-    logic [3:0] bin;
-    bin[3] = gray[3];
-    for (int i = 2; i >= 0; i--) begin
-      bin[i] = bin[i+1] ^ gray[i];
+      bin[i] = bin[i+1] ^ code[i];
     end
     return bin;
   endfunction
@@ -68,7 +56,7 @@ module heath_rx_fifo (
     .q_o    (rd_gray_wr)
   );
 
-  assign rd_pairs_wr = bin4(rd_gray_wr);
+  assign rd_pairs_wr = 4'(binary({1'b0, rd_gray_wr}));
   assign wr_ahead    = rd_pairs_wr - wr_count_q[4:1];
 
   always_ff @(posedge wr_clk_i or negedge wr_rst_n) begin
@@ -78,7 +66,7 @@ module heath_rx_fifo (
       wr_underflow_q <= 1'b0;
     end else begin
       wr_count_q <= wr_count_q + 5'd1;
-      wr_gray_q  <= gray5(wr_count_q + 5'd1);
+      wr_gray_q  <= gray(wr_count_q + 5'd1);
       // a pair that the reader has already passed is being written
       if (!wr_ahead[3] && wr_ahead != 4'd0) begin
         wr_underflow_q <= 1'b1;
@@ -124,7 +112,7 @@ module heath_rx_fifo (
     .q_o    (underflow_rd)
   );
 
-  assign wr_count_rd = bin5(wr_gray_rd);
+  assign wr_count_rd = binary(wr_gray_rd);
   assign lead        = wr_count_rd - {rd_count_q[3:0], 1'b0};
   assign surplus     = wr_count_rd - {pairs_i[3:0], 1'b0};
 
@@ -204,7 +192,7 @@ module heath_rx_fifo (
     end else begin
       state_q     <= state_d;
       rd_count_q  <= rd_count_d;
-      rd_gray_q   <= gray4(rd_count_d[3:0]);
+      rd_gray_q   <= 4'(gray({1'b0, rd_count_d[3:0]}));
       settle_q    <= settle_d;
       overflow_q  <= overflow_d;
       underflow_q <= underflow_d;

@@ -183,7 +183,7 @@ module heath_sequencer import heath_pkg::*; (
           dn_open_d       = '0;
           delay_fail_d    = '0;
           delay_open_d    = '0;
-        end else if (state_q == SeqDone && (deskew_i || (interval_i != '0 && interval_q == interval_i))) begin
+        end else if ((deskew_i && state_q != SeqFail) || (state_q == SeqDone && interval_i != '0 && interval_q == interval_i)) begin
           state_d      = SeqSweepBurst;
           sweep_d      = SweepDeskew;
           phase_d      = PhaseDeskew;

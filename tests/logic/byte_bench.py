@@ -1,0 +1,816 @@
+import copy
+import json
+import os
+import resource
+from pathlib import Path
+
+import numpy as np
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from heath import logic
+from heath.model import passing_window
+from heath.plant import BytePlant, Codes
+
+TX_PERIOD_PS = 1000
+CORE_PERIOD_PS = 2000
+# the core clock comes from a divider on the 1 GHz clock, so its edges lag
+CORE_LAG_PS = 50
+UI_PS = 125
+
+# The plant takes a whole burst, so the bench lets the line delay each slot by 45 ns: the
+# burst has left the transmitter and the latches have been released before its first
+# toggling slot arrives. The release register is set to match.
+LINE_DELAY_PS = 45000
+RELEASE_CYCLES = 22
+DESER_LATENCY_PS = 1500
+TAIL_UI = 8
+WORD_PHASES_PS = (60, 310, 560, 810, 1060, 1310, 1560, 1810)
+DESER_FILL = (3, 6, 1, 0, 5, 2, 7, 4)
+TRAINING_WORDS = 16
+TRIM_TIMEOUT_CYCLES = 16384
+POLL_PS = 4000
+
+WORKDIR = Path(os.environ.get("HEATH_LOGIC_DIR", logic.ROOT / "build" / "logic"))
+PLANT_DIR = Path(os.environ.get("HEATH_PLANT_DIR", logic.CASES))
+
+
+class BenchError(AssertionError):
+    pass
+
+
+class CachedPlant(BytePlant):
+    """The plant with its tap waveforms kept for bit patterns that it has seen."""
+
+    def tap_waveforms(self, dq_bits, dqs_bits):
+        if not hasattr(self, "_waves"):
+            self._waves = {}
+        key = (dq_bits.shape, dq_bits.tobytes(), dqs_bits.tobytes())
+        if key not in self._waves:
+            self._waves[key] = super().tap_waveforms(dq_bits, dqs_bits)
+        return self._waves[key]
+
+
+def load_plant(corner):
+    return CachedPlant.from_file(PLANT_DIR / f"plant_{corner}.json")
+
+
+def now_ps():
+    return int(get_sim_time("ps"))
+
+
+def field(value, lane, width):
+    return (value >> (width * lane)) & ((1 << width) - 1)
+
+
+class Byte:
+    """The logic closed around the plant: serializers, line, receivers, deserializers and registers."""
+
+    def __init__(self, dut, plant, seed):
+        self.dut = dut
+        self.plant = plant
+        self.rng = np.random.default_rng(seed)
+        self.phases_ps = list(WORD_PHASES_PS)
+        self.deser = [logic.Deserializer(fill) for fill in DESER_FILL]
+        self.dead_dq = set()
+        self.dead_strobe = False
+        self.expect_preamble_ui = 2 * logic.CORE_WORD_UI
+        self.bursts = []
+        self.received = [[] for _ in range(logic.DQ_LANES)]
+        self.release_ps = []
+        self.clear_ps = []
+        self.line_busy = False
+        self.rx_clock = 0
+        self.rx_word = 0
+        self.tracing = False
+        self.trace = []
+
+    # set-up
+
+    async def start(self):
+        dut = self.dut
+        for name in ("psel_i", "penable_i", "pwrite_i", "paddr_i", "pwdata_i", "rx_clk_i", "rx_word_i",
+                     "cmp_p_i", "cmp_n_i"):
+            getattr(dut, name).value = 0
+        dut.rst_ni.value = 0
+        Clock(dut.clk_tx_i, TX_PERIOD_PS, unit="ps").start()
+        await Timer(CORE_LAG_PS, unit="ps")
+        Clock(dut.clk_i, CORE_PERIOD_PS, unit="ps").start()
+        for _ in range(4):
+            await FallingEdge(dut.clk_i)
+        dut.rst_ni.value = 1
+        cocotb.start_soon(self.core_cycles())
+        cocotb.start_soon(self.transmitter())
+        cocotb.start_soon(self.latch_clear())
+        await self.write(logic.BURST, (RELEASE_CYCLES << 8) | TRAINING_WORDS)
+
+    # register interface
+
+    async def access(self, address, data=None):
+        dut = self.dut
+        await FallingEdge(dut.clk_i)
+        dut.psel_i.value = 1
+        dut.penable_i.value = 0
+        dut.pwrite_i.value = int(data is not None)
+        dut.paddr_i.value = address
+        dut.pwdata_i.value = data or 0
+        await FallingEdge(dut.clk_i)
+        dut.penable_i.value = 1
+        await Timer(100, unit="ps")
+        value = dut.prdata_o.value
+        error = int(dut.pslverr_o.value)
+        await FallingEdge(dut.clk_i)
+        dut.psel_i.value = 0
+        dut.penable_i.value = 0
+        dut.pwrite_i.value = 0
+        if error:
+            raise BenchError(f"the register access at {address:#x} answered with an error")
+        if not value.is_resolvable:
+            raise BenchError(f"the register at {address:#x} reads {value}")
+        return value.to_unsigned()
+
+    async def write(self, address, data):
+        await self.access(address, data)
+
+    async def read(self, address):
+        return await self.access(address)
+
+    async def set_codes(self, codes):
+        for lane in range(logic.LANES):
+            trims = (int(codes.trim_p[lane]) & 0x1F) | ((int(codes.trim_n[lane]) & 0x1F) << 8)
+            await self.write(logic.lane_register(lane, logic.LANE_TRIM), trims)
+            thresholds = int(codes.threshold_up[lane]) | (int(codes.threshold_dn[lane]) << 8)
+            await self.write(logic.lane_register(lane, logic.LANE_THRESHOLD), thresholds)
+            if lane < logic.DQ_LANES:
+                await self.write(logic.lane_register(lane, logic.LANE_DELAY), int(codes.delay[lane]))
+
+    async def state(self):
+        status = await self.read(logic.STATUS)
+        state = {
+            "busy": bool(status & 1), "done": bool(status >> 1 & 1), "fail": bool(status >> 2 & 1),
+            "phase": logic.PHASES[status >> 4 & 7] if (status >> 4 & 7) < len(logic.PHASES) else "unknown",
+            "phase_fail": status >> 8 & 0xF, "phase_timeout": status >> 12 & 0xF,
+            "trim_p": [], "trim_n": [], "threshold_up": [], "threshold_dn": [], "delay": [], "flags": [],
+            "errors": [], "compared_bits": [], "lane_pass": [],
+        }
+        for lane in range(logic.LANES):
+            trims = await self.read(logic.lane_register(lane, logic.LANE_TRIM))
+            thresholds = await self.read(logic.lane_register(lane, logic.LANE_THRESHOLD))
+            state["trim_p"].append(logic.signed5(trims))
+            state["trim_n"].append(logic.signed5(trims >> 8))
+            state["threshold_up"].append(thresholds & 0xF)
+            state["threshold_dn"].append(thresholds >> 8 & 0xF)
+            state["flags"].append(await self.read(logic.lane_register(lane, logic.LANE_FLAGS)))
+            if lane < logic.DQ_LANES:
+                state["delay"].append(await self.read(logic.lane_register(lane, logic.LANE_DELAY)))
+                result = await self.read(logic.lane_register(lane, logic.LANE_RESULT))
+                state["errors"].append(result & 0x1FF)
+                state["compared_bits"].append(16 * (result >> 16 & 0x1F))
+                state["lane_pass"].append(bool(result >> 28 & 1))
+        state["round_trip"] = (await self.read(logic.ROUND_TRIP)) & 0xFF
+        return state
+
+    async def wait_idle(self, limit_us):
+        """Poll the status until the sequencer is no longer busy; returns the time taken."""
+        start = now_ps()
+        await Timer(POLL_PS, unit="ps")
+        while (await self.read(logic.STATUS)) & 1:
+            if now_ps() - start > limit_us * 1e6:
+                raise BenchError(f"the sequencer is still busy after {limit_us} us")
+            await Timer(POLL_PS, unit="ps")
+        return now_ps() - start
+
+    # plant side
+
+    def pin_codes(self):
+        dut = self.dut
+        trim_p = dut.trim_p_o.value.to_unsigned()
+        trim_n = dut.trim_n_o.value.to_unsigned()
+        up = dut.threshold_up_o.value.to_unsigned()
+        down = dut.threshold_dn_o.value.to_unsigned()
+        delay = dut.delay_o.value.to_unsigned()
+        return Codes(
+            np.array([logic.trim_from_pins(field(trim_p, lane, 5)) for lane in range(logic.LANES)]),
+            np.array([logic.trim_from_pins(field(trim_n, lane, 5)) for lane in range(logic.LANES)]),
+            np.array([field(up, lane, 4) for lane in range(logic.LANES)]),
+            np.array([field(down, lane, 4) for lane in range(logic.LANES)]),
+            np.array([field(delay, lane, 6) for lane in range(logic.DQ_LANES)]),
+        )
+
+    async def core_cycles(self):
+        """Received words, the comparators for the trim loop and the trace, once a core cycle."""
+        dut = self.dut
+        low = True
+        last_pins = None
+        while True:
+            await FallingEdge(dut.clk_i)
+            valid = dut.rx_valid_o.value.to_unsigned()
+            if valid:
+                data = dut.rx_data_o.value.to_unsigned()
+                for lane in range(logic.DQ_LANES):
+                    if valid >> lane & 1:
+                        self.received[lane].append(field(data, lane, 16))
+
+            up = dut.threshold_up_o.value.to_unsigned()
+            down = dut.threshold_dn_o.value.to_unsigned()
+            if self.tracing:
+                pins = (up, down, dut.delay_o.value.to_unsigned(), dut.trim_p_o.value.to_unsigned(),
+                        dut.trim_n_o.value.to_unsigned())
+                if pins != last_pins:
+                    last_pins = pins
+                    codes = self.pin_codes()
+                    self.trace.append({"time_ps": now_ps(), **codes.to_dict()})
+
+            # Only a comparator whose threshold is at code 0 on an idle line is modelled; any
+            # other reads low, which the trim loop never looks at.
+            if (up == 0 or down == 0) and not self.line_busy:
+                trims = (dut.trim_p_o.value.to_unsigned(), dut.trim_n_o.value.to_unsigned())
+                high = [0, 0]
+                for side, (name, thresholds) in enumerate((("p", up), ("n", down))):
+                    for lane in range(logic.LANES):
+                        if field(thresholds, lane, 4) == 0:
+                            trim = logic.trim_from_pins(field(trims[side], lane, 5))
+                            if self.plant.comparator_high(lane, name, trim, self.rng):
+                                high[side] |= 1 << lane
+                dut.cmp_p_i.value = high[0]
+                dut.cmp_n_i.value = high[1]
+                low = False
+            elif not low:
+                dut.cmp_p_i.value = 0
+                dut.cmp_n_i.value = 0
+                low = True
+
+    async def latch_clear(self):
+        dut = self.dut
+        while True:
+            await dut.rx_clear_o.value_change
+            (self.clear_ps if int(dut.rx_clear_o.value) else self.release_ps).append(now_ps())
+
+    async def transmitter(self):
+        """Words into the serializers, from the line's enable to its release."""
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.tx_oe_o)
+            start = now_ps()
+            self.line_busy = True
+            words, launch = [], []
+            toggled = delivered = False
+            while True:
+                await FallingEdge(dut.clk_tx_i)
+                if not int(dut.tx_oe_o.value):
+                    break
+                value = dut.tx_word_o.value.to_unsigned()
+                words.append(value)
+                launch.append(now_ps() - TX_PERIOD_PS // 2)
+                if field(value, logic.DQ_LANES, 8):
+                    toggled = True
+                elif toggled and not delivered:
+                    delivered = True
+                    burst = {"start_ps": start, "problems": []}
+                    self.bursts.append(burst)
+                    cocotb.start_soon(self.deliver(burst, list(words), list(launch)))
+            self.line_busy = False
+            if not delivered:
+                self.bursts.append({"start_ps": start, "problems": ["the strobe never toggled and stopped"]})
+                continue
+            burst["line_off_ps"] = now_ps() - TX_PERIOD_PS // 2 + LINE_DELAY_PS
+            await Timer(4 * CORE_PERIOD_PS, unit="ps")
+            clears = [time for time in self.clear_ps if time > start]
+            if not clears:
+                burst["problems"].append("the latches were not cleared after the burst")
+            elif "postamble_end_ps" in burst and not burst["postamble_end_ps"] <= clears[0] < burst["line_off_ps"]:
+                burst["problems"].append(
+                    f"the latches were cleared at {clears[0]} ps, outside {burst['postamble_end_ps']} to "
+                    f"{burst['line_off_ps']} ps (postamble arrived, line released at the receiver)")
+
+    async def deliver(self, burst, words, launch):
+        """The burst through the line and the plant into each bit's word clock."""
+        dq = np.array([logic.serial_bits([field(word, lane, 8) for word in words]) for lane in range(logic.DQ_LANES)])
+        dqs = logic.serial_bits([field(word, logic.DQ_LANES, 8) for word in words])
+        data, problems = logic.split_burst(dq, dqs, self.expect_preamble_ui)
+        burst["problems"] += problems
+        burst["data"] = data
+        burst["codes"] = self.pin_codes()
+
+        def arrival_ps(slot):
+            return launch[slot // 8] + (slot % 8) * UI_PS + LINE_DELAY_PS
+
+        first = int(np.flatnonzero(dqs)[0])
+        last = int(np.flatnonzero(dqs)[-1]) + 1
+        burst["postamble_end_ps"] = arrival_ps(last - 1) + UI_PS
+        deadline = arrival_ps(first)
+        while not [time for time in self.release_ps if time > burst["start_ps"]] and now_ps() < deadline:
+            await Timer(UI_PS, unit="ps")
+        releases = [time for time in self.release_ps if time > burst["start_ps"]]
+        release = releases[0] if releases else deadline
+        slot0 = next(slot for slot in range(dq.shape[1]) if arrival_ps(slot) >= release)
+        if not 0 < slot0 < first:
+            burst["problems"].append(f"the latches were released at slot {slot0}, outside the preamble (slots 1 to {first - 1})")
+
+        # the line past the captured words is idle and low
+        stop = last + TAIL_UI
+        dq_line = np.zeros((logic.DQ_LANES, stop - slot0), dtype=np.uint8)
+        dqs_line = np.zeros(stop - slot0, dtype=np.uint8)
+        width = min(stop, dq.shape[1]) - slot0
+        dq_line[:, :width] = dq[:, slot0:slot0 + width]
+        dqs_line[:width] = dqs[slot0:slot0 + width]
+        for lane in self.dead_dq:
+            dq_line[lane] = 0
+        if self.dead_strobe:
+            dqs_line[:] = 0
+        samples = self.plant.receive(dq_line, dqs_line, burst["codes"], self.rng)
+
+        # reference result of every bit, from the samples and the data sent
+        burst["reference_pass"] = []
+        length = data.shape[1]
+        for lane in range(logic.DQ_LANES):
+            found = length > 0 and any(
+                8 - shift >= 0 and samples[lane].size >= 8 - shift + length
+                and np.array_equal(samples[lane][8 - shift:8 - shift + length], data[lane])
+                for shift in range(-8, 8))
+            burst["reference_pass"].append(bool(found))
+
+        # each bit's words on its own word clock
+        events = []
+        for lane in range(logic.DQ_LANES):
+            code = int(burst["codes"].delay[lane])
+            clock_ps = 1e12 * (self.plant.model.strobe_path_delay(1, code) + self.plant.wire_delay_s[lane])
+            # a word's data changes with the fall of the previous word clock
+            for word, index in self.deser[lane].feed(samples[lane]):
+                edge_ps = int(round(arrival_ps(first) + index * UI_PS + clock_ps + DESER_LATENCY_PS
+                                    + self.phases_ps[lane]))
+                events += [(edge_ps - 500, lane, "data", word), (edge_ps, lane, "clock", 1),
+                           (edge_ps + 500, lane, "clock", 0)]
+        events.sort()
+        if events and events[0][0] <= now_ps():
+            burst["problems"].append("the bench could not deliver the words in time")
+            return
+        burst["words_sent"] = sum(1 for event in events if event[2] == "clock" and event[3])
+        await self.drive(events)
+
+    async def drive(self, events):
+        dut = self.dut
+        index = 0
+        while index < len(events):
+            time = events[index][0]
+            await Timer(time - now_ps(), unit="ps")
+            word, clock = self.rx_word, self.rx_clock
+            while index < len(events) and events[index][0] == time:
+                _, lane, kind, value = events[index]
+                if kind == "data":
+                    self.rx_word = (self.rx_word & ~(0xFF << 8 * lane)) | (value << 8 * lane)
+                elif value:
+                    self.rx_clock |= 1 << lane
+                else:
+                    self.rx_clock &= ~(1 << lane)
+                index += 1
+            if self.rx_word != word:
+                dut.rx_word_i.value = self.rx_word
+            if self.rx_clock != clock:
+                dut.rx_clk_i.value = self.rx_clock
+
+    def problems(self):
+        return [f"burst at {burst['start_ps']} ps: {problem}" for burst in self.bursts for problem in burst["problems"]]
+
+
+# checks
+
+
+def model_windows(plant):
+    if not hasattr(plant, "_windows"):
+        plant._windows = plant.windows()
+    return plant._windows
+
+
+def window_misses(state, plant):
+    """Every trained code that lies outside its own bit's passing window."""
+    misses = []
+    model = plant.model
+    for lane in range(logic.LANES):
+        for index, (name, sign) in enumerate((("trim_p", 1), ("trim_n", -1))):
+            expected = model.null_trim(sign, plant.offsets_v[lane, index])
+            if abs(state[name][lane] - expected) > 1:
+                misses.append(f"lane {lane} {name} {state[name][lane]}, the 50% point is at {expected}")
+    windows = model_windows(plant)
+    for lane in range(logic.DQ_LANES):
+        own = windows[lane]["windows"]
+        for name, key in (("threshold_up", "dq_threshold_up"), ("threshold_dn", "dq_threshold_dn"), ("delay", "delay")):
+            window = own[key]
+            if not window.low <= state[name][lane] <= window.high:
+                misses.append(f"DQ{lane} {name} {state[name][lane]} outside {window.low}..{window.high}")
+        for name, key in (("threshold_up", "dqs_threshold_up"), ("threshold_dn", "dqs_threshold_dn")):
+            window = own[key]
+            if not window.low <= state[name][logic.STROBE_LANE] <= window.high:
+                misses.append(f"DQS {name} {state[name][logic.STROBE_LANE]} outside DQ{lane}'s {window.low}..{window.high}")
+    return misses
+
+
+def centre_codes(plant):
+    """Codes from each bit's own model windows, the strobe's from the middle of the bits' windows."""
+    windows = model_windows(plant)
+    codes = Codes.uniform()
+    model = plant.model
+    for lane in range(logic.LANES):
+        codes.trim_p[lane] = model.null_trim(1, plant.offsets_v[lane, 0])
+        codes.trim_n[lane] = model.null_trim(-1, plant.offsets_v[lane, 1])
+    for lane in range(logic.DQ_LANES):
+        own = windows[lane]["codes"]
+        codes.threshold_up[lane] = own.threshold_up[lane]
+        codes.threshold_dn[lane] = own.threshold_dn[lane]
+        codes.delay[lane] = own.delay[lane]
+    for name, key in (("threshold_up", "dqs_threshold_up"), ("threshold_dn", "dqs_threshold_dn")):
+        low = max(entry["windows"][key].low for entry in windows)
+        high = min(entry["windows"][key].high for entry in windows)
+        getattr(codes, name)[logic.STROBE_LANE] = (low + high) // 2
+    return codes
+
+
+def reference_runs(bursts, lane, first, last):
+    """Passing delay codes of one bit from the bench's own comparison over a deskew sweep."""
+    sweep = [burst for burst in bursts[first:last] if "reference_pass" in burst]
+    passed = [False] * 64
+    seen = set()
+    for burst in sweep:
+        code = int(burst["codes"].delay[lane])
+        passed[code] = burst["reference_pass"][lane]
+        seen.add(code)
+    if seen != set(range(64)):
+        raise BenchError(f"the sweep covered {len(seen)} delay codes, not 64")
+    return passed
+
+
+def burst_word_misses(byte, burst, first_word):
+    """Received words of every bit against the data sent, first and last word included."""
+    misses = []
+    data = burst["data"]
+    sent_words = [logic.core_words(data[lane]) for lane in range(logic.DQ_LANES)]
+    for lane in range(logic.DQ_LANES):
+        got = byte.received[lane][first_word[lane]:]
+        if got != sent_words[lane]:
+            misses.append(f"DQ{lane} received {len(got)} words, sent {len(sent_words[lane])}; "
+                          f"first {got[:1]} against {sent_words[lane][:1]}, last {got[-1:]} against {sent_words[lane][-1:]}")
+    return misses
+
+
+def check(misses, label):
+    if misses:
+        for miss in misses:
+            cocotb.log.error(f"{label}: {miss}")
+        raise BenchError(f"{label}: {len(misses)} misses, the first: {misses[0]}")
+
+
+def cpu_note(label, start_s):
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    cocotb.log.info(f"{label}: {usage.ru_utime + usage.ru_stime - start_s:.1f} CPU s")
+
+
+def cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+async def run_training(byte):
+    byte.expect_preamble_ui = 2 * logic.CORE_WORD_UI
+    start = now_ps()
+    await byte.write(logic.CTRL, 1)
+    elapsed_ps = await byte.wait_idle(limit_us=400)
+    state = await byte.state()
+    state["elapsed_ps"] = elapsed_ps
+    state["started_ps"] = start
+    return state
+
+
+def training_misses(byte, state):
+    misses = []
+    if not state["done"] or state["fail"] or state["phase_fail"] or state["phase_timeout"]:
+        misses.append(f"training ended {state['phase']} with done {state['done']}, fail {state['fail']}, "
+                      f"phase failures {state['phase_fail']:#x}, time-outs {state['phase_timeout']:#x}")
+    misses += window_misses(state, byte.plant)
+    misses += byte.problems()
+    fifo = [lane for lane in range(logic.DQ_LANES) if state["flags"][lane] >> 8 & 3]
+    if fifo:
+        misses.append(f"FIFO flags set on DQ{fifo}")
+    return misses
+
+
+def codes_table(state):
+    return {name: state[name] for name in ("trim_p", "trim_n", "threshold_up", "threshold_dn", "delay")}
+
+
+# cases
+
+
+@cocotb.test()
+async def reset_outputs(dut):
+    """Every top-level output is known during and after reset."""
+    outputs = sorted(handle._name for handle in dut if handle._name.endswith("_o"))
+    for name in ("psel_i", "penable_i", "pwrite_i", "paddr_i", "pwdata_i", "rx_clk_i", "rx_word_i",
+                 "cmp_p_i", "cmp_n_i"):
+        getattr(dut, name).value = 0
+    dut.rst_ni.value = 0
+    Clock(dut.clk_tx_i, TX_PERIOD_PS, unit="ps").start()
+    await Timer(CORE_LAG_PS, unit="ps")
+    Clock(dut.clk_i, CORE_PERIOD_PS, unit="ps").start()
+
+    unknown = {}
+    checked = 0
+
+    def count():
+        nonlocal checked
+        for name in outputs:
+            text = str(getattr(dut, name).value).lower()
+            checked += len(text)
+            bad = sum(character in "xzuwl-" for character in text)
+            if bad:
+                unknown[name] = max(unknown.get(name, 0), bad)
+
+    await Timer(3 * CORE_PERIOD_PS, unit="ps")
+    count()
+    await FallingEdge(dut.clk_i)
+    dut.rst_ni.value = 1
+    for _ in range(20):
+        await FallingEdge(dut.clk_i)
+        count()
+    total = sum(unknown.values())
+    WORKDIR.mkdir(parents=True, exist_ok=True)
+    (WORKDIR / "reset.json").write_text(json.dumps({"unknown_outputs": total, "checked_bits": checked,
+                                                    "outputs": outputs, "unknown": unknown}))
+    cocotb.log.info(f"reset: {len(outputs)} outputs, {checked} bit samples, {total} unknown")
+    if total:
+        raise BenchError(f"unknown outputs after reset: {unknown}")
+
+
+async def train_corner(dut, corner, seed, trace=False):
+    start_s = cpu_s()
+    byte = Byte(dut, load_plant(corner), seed)
+    await byte.start()
+    byte.tracing = trace
+    state = await run_training(byte)
+    cocotb.log.info(f"{corner}: trained in {state['elapsed_ps'] / 1e6:.1f} us over {len(byte.bursts)} bursts, "
+                    f"codes {codes_table(state)}, round trip {state['round_trip']} cycles")
+    windows = model_windows(byte.plant)
+    for lane in range(logic.DQ_LANES):
+        own = windows[lane]["windows"]
+        cocotb.log.info(f"{corner} DQ{lane} windows: " + ", ".join(f"{key} {window.low}..{window.high}"
+                                                                    for key, window in own.items()))
+    WORKDIR.mkdir(parents=True, exist_ok=True)
+    record = {"corner": corner, "state": state, "codes": codes_table(state),
+              "windows": [{key: [window.low, window.high] for key, window in entry["windows"].items()}
+                          for entry in windows]}
+    (WORKDIR / f"train_{corner}.json").write_text(json.dumps(record, indent=1))
+    if trace:
+        (WORKDIR / f"trace_{corner}.json").write_text(json.dumps(
+            {"corner": corner, "case": f"train_{corner}", "samples": byte.trace}))
+    cpu_note(f"train_{corner}", start_s)
+    check(training_misses(byte, state), f"training at {corner}")
+
+
+@cocotb.test()
+async def train_tt(dut):
+    """Training converges at the typical plant to codes inside each bit's own windows."""
+    await train_corner(dut, "tt", seed=11)
+
+
+@cocotb.test()
+async def train_ss(dut):
+    """Training converges at the slow plant; the trace of codes is recorded."""
+    await train_corner(dut, "ss", seed=12, trace=True)
+
+
+@cocotb.test()
+async def train_ff(dut):
+    """Training converges at the fast plant."""
+    await train_corner(dut, "ff", seed=13)
+
+
+@cocotb.test()
+async def deskew_two_runs(dut):
+    """A deskew sweep with two passing runs, one cut at code 63, keeps the closed run (R6)."""
+    start_s = cpu_s()
+    byte = Byte(dut, load_plant("ff"), seed=21)
+    await byte.start()
+    await byte.set_codes(centre_codes(byte.plant))
+    first = len(byte.bursts)
+    await byte.write(logic.CTRL, 2)
+    await byte.wait_idle(limit_us=200)
+    state = await byte.state()
+    misses = byte.problems()
+    if not state["done"]:
+        misses.append(f"the deskew ended {state['phase']} with fail {state['fail']}")
+    cut = []
+    for lane in range(logic.DQ_LANES):
+        passed = reference_runs(byte.bursts, lane, first, len(byte.bursts))
+        window = passing_window(passed, prefer_closed=True)
+        runs = "".join("#" if ok else "." for ok in passed)
+        cocotb.log.info(f"DQ{lane} {runs} logic {state['delay'][lane]}")
+        starts = [code for code in range(64) if passed[code] and (code == 0 or not passed[code - 1])]
+        if len(starts) >= 2 and passed[63] and window is not None and not window.open_ended:
+            cut.append(lane)
+        if window is None or state["delay"][lane] != window.centre:
+            misses.append(f"DQ{lane} delay {state['delay'][lane]}, the longest closed run gives "
+                          f"{None if window is None else window.centre}")
+    if not cut:
+        misses.append("no bit had two passing runs with one cut at code 63")
+    cocotb.log.info(f"bits with a run cut at code 63: {cut}")
+    cpu_note("deskew_two_runs", start_s)
+    check(misses, "deskew with two runs")
+
+
+async def test_bursts(byte, words):
+    """One test burst of each length; returns the misses of its words and flags."""
+    misses = []
+    byte.expect_preamble_ui = logic.CORE_WORD_UI
+    for count in words:
+        await byte.write(logic.BURST, (RELEASE_CYCLES << 8) | count)
+        first_word = [len(received) for received in byte.received]
+        before = len(byte.bursts)
+        await byte.write(logic.CTRL, 4)
+        await byte.wait_idle(limit_us=20)
+        if len(byte.bursts) != before + 1 or "data" not in byte.bursts[-1]:
+            misses.append(f"a burst of {count} words was not sent")
+            continue
+        burst = byte.bursts[-1]
+        if burst["data"].shape[1] != 16 * count:
+            misses.append(f"a burst of {count} words carried {burst['data'].shape[1]} data bits")
+            continue
+        misses += [f"{count} words: {miss}" for miss in burst_word_misses(byte, burst, first_word)]
+        for lane in range(logic.DQ_LANES):
+            flags = await byte.read(logic.lane_register(lane, logic.LANE_FLAGS))
+            result = await byte.read(logic.lane_register(lane, logic.LANE_RESULT))
+            if flags >> 8 & 3:
+                misses.append(f"{count} words: FIFO flags {flags >> 8 & 3} on DQ{lane}")
+            if not result >> 28 & 1:
+                misses.append(f"{count} words: DQ{lane} did not pass ({result & 0x1FF} errors, "
+                              f"{16 * (result >> 16 & 0x1F)} bits)")
+    misses += byte.problems()
+    return misses
+
+
+async def trained_byte(dut, corner, seed):
+    byte = Byte(dut, load_plant(corner), seed)
+    await byte.start()
+    await byte.set_codes(centre_codes(byte.plant))
+    return byte
+
+
+@cocotb.test()
+async def fifo_phase_sweep(dut):
+    """Every bit's word clock swept over a core cycle in 16 steps, a burst at each (R8)."""
+    start_s = cpu_s()
+    byte = await trained_byte(dut, "tt", seed=31)
+    misses = []
+    for step in range(16):
+        byte.phases_ps = [(phase + step * UI_PS) % CORE_PERIOD_PS for phase in WORD_PHASES_PS]
+        misses += [f"step {step}: {miss}" for miss in await test_bursts(byte, [TRAINING_WORDS])]
+    cpu_note("fifo_phase_sweep", start_s)
+    check(misses, "FIFO phase sweep")
+
+
+async def burst_case(dut, label, seed, lengths):
+    start_s = cpu_s()
+    byte = await trained_byte(dut, "tt", seed)
+    misses = await test_bursts(byte, lengths)
+    cpu_note(label, start_s)
+    check(misses, label)
+
+
+@cocotb.test()
+async def burst_first_last(dut):
+    """First and last word of bursts of 16, 5 and 2 words, burst layout and latch timing (S1, S2, R9)."""
+    await burst_case(dut, "burst_first_last", 41, [16, 5, 2])
+
+
+@cocotb.test()
+async def burst_one_word(dut):
+    """A burst of one core word is delivered with no FIFO flag (S4)."""
+    await burst_case(dut, "burst_one_word", 51, [1, 1])
+
+
+async def dead_line(dut, seed, dq=(), strobe=False):
+    byte = Byte(dut, load_plant("tt"), seed)
+    byte.dead_dq = set(dq)
+    byte.dead_strobe = strobe
+    await byte.start()
+    state = await run_training(byte)
+    misses = []
+    if state["done"] or not state["fail"]:
+        misses.append(f"training ended {state['phase']} with done {state['done']} and fail {state['fail']}")
+    if not state["phase_fail"] & 2 or state["phase_timeout"]:
+        misses.append(f"coarse deskew failure flag not set alone (failures {state['phase_fail']:#x}, "
+                      f"time-outs {state['phase_timeout']:#x})")
+    dead = set(range(logic.DQ_LANES)) if strobe else set(dq)
+    failed = {lane for lane in range(logic.DQ_LANES) if state["flags"][lane] >> 6 & 1}
+    if failed != dead:
+        misses.append(f"delay failure flags on DQ{sorted(failed)}, dead lines DQ{sorted(dead)}")
+    return misses
+
+
+@cocotb.test()
+async def dead_dq(dut):
+    """A dead DQ line fails training at the coarse deskew (S3)."""
+    start_s = cpu_s()
+    misses = await dead_line(dut, seed=61, dq=[3])
+    cpu_note("dead_dq", start_s)
+    check(misses, "dead DQ3")
+
+
+@cocotb.test()
+async def dead_strobe(dut):
+    """A missing strobe fails training at the coarse deskew (S3)."""
+    start_s = cpu_s()
+    misses = await dead_line(dut, seed=62, strobe=True)
+    cpu_note("dead_strobe", start_s)
+    check(misses, "dead strobe")
+
+
+@cocotb.test()
+async def trim_out_of_range(dut):
+    """An offset beyond the trim range ends in the trim failure flag within the trim time-out."""
+    start_s = cpu_s()
+    plant = load_plant("tt")
+    plant.offsets_v = plant.offsets_v.copy()
+    reach_v = 15 * plant.model.trim_step_v
+    plant.offsets_v[2, 0] = 1.5 * reach_v
+    byte = Byte(dut, plant, seed=71)
+    await byte.start()
+    state = await run_training(byte)
+    misses = []
+    if not state["fail"] or state["phase"] != "trim" or state["phase_fail"] != 1 or state["phase_timeout"]:
+        misses.append(f"training ended {state['phase']} with fail {state['fail']}, failures "
+                      f"{state['phase_fail']:#x}, time-outs {state['phase_timeout']:#x}")
+    failed = [lane for lane in range(logic.LANES) if state["flags"][lane] & 3]
+    if failed != [2] or state["flags"][2] & 3 != 1:
+        misses.append(f"trim failure flags on lanes {failed}, expected comparator p of DQ2 alone")
+    if state["elapsed_ps"] >= TRIM_TIMEOUT_CYCLES * CORE_PERIOD_PS:
+        misses.append(f"the failure took {state['elapsed_ps'] / 1e6:.1f} us, past the trim time-out")
+    cocotb.log.info(f"offset {plant.offsets_v[2, 0] * 1e3:.1f} mV against a trim reach of {reach_v * 1e3:.1f} mV: "
+                    f"failed after {state['elapsed_ps'] / 1e6:.1f} us")
+    cpu_note("trim_out_of_range", start_s)
+    check(misses, "trim out of range")
+
+
+@cocotb.test()
+async def deskew_repeat(dut):
+    """Deskew on request, then again by the interval after the strobe wire drifts (S5)."""
+    start_s = cpu_s()
+    byte = await trained_byte(dut, "tt", seed=81)
+    misses = []
+    first = len(byte.bursts)
+    await byte.write(logic.CTRL, 2)
+    await byte.wait_idle(limit_us=200)
+    before = await byte.state()
+    if not before["done"]:
+        misses.append(f"the requested deskew ended {before['phase']}")
+
+    # drift: every strobe wire 40 ps longer, then a repeat by the interval alone
+    byte.plant = copy.copy(byte.plant)
+    byte.plant.wire_delay_s = byte.plant.wire_delay_s + 40e-12
+    second = len(byte.bursts)
+    await byte.write(logic.INTERVAL, 1)
+    waited_ps = 0
+    while not (await byte.read(logic.STATUS)) & 1:
+        await Timer(POLL_PS, unit="ps")
+        waited_ps += POLL_PS
+        if waited_ps > 4 * 1024 * CORE_PERIOD_PS:
+            raise BenchError("no deskew started within four intervals")
+    await byte.write(logic.INTERVAL, 0)
+    await byte.wait_idle(limit_us=200)
+    after = await byte.state()
+    third = len(byte.bursts)
+    if third - second < 64:
+        misses.append(f"the interval started {third - second} bursts, not a sweep of 64")
+    for lane in range(logic.DQ_LANES):
+        for label, state, low, high in (("request", before, first, second), ("interval", after, second, second + 64)):
+            passed = reference_runs(byte.bursts, lane, low, high)
+            window = passing_window(passed, prefer_closed=True)
+            if window is None or state["delay"][lane] != window.centre:
+                misses.append(f"{label}: DQ{lane} delay {state['delay'][lane]}, the bench's own runs give "
+                              f"{None if window is None else window.centre}")
+    moved = [after["delay"][lane] - before["delay"][lane] for lane in range(logic.DQ_LANES)]
+    cocotb.log.info(f"delay codes on request {before['delay']}, after the drift {after['delay']} (moved {moved})")
+    if not after["done"]:
+        misses.append(f"the repeated deskew ended {after['phase']}")
+    misses += byte.problems()
+    cpu_note("deskew_repeat", start_s)
+    check(misses, "repeated deskew")
+
+
+if os.environ.get("HEATH_PLANT"):
+
+    @cocotb.test()
+    async def train_alone(dut):
+        """Training on one given plant file, for the lane bench."""
+        plant = CachedPlant.from_file(os.environ["HEATH_PLANT"])
+        byte = Byte(dut, plant, seed=91)
+        await byte.start()
+        state = await run_training(byte)
+        WORKDIR.mkdir(parents=True, exist_ok=True)
+        outcome = {**codes_table(state), "done": state["done"], "fail": state["fail"], "phase": state["phase"],
+                   "phase_fail": state["phase_fail"], "phase_timeout": state["phase_timeout"],
+                   "flags": state["flags"], "round_trip": state["round_trip"], "problems": byte.problems()}
+        (WORKDIR / "train.json").write_text(json.dumps(outcome, indent=1))
+        if not state["done"] or state["fail"]:
+            raise BenchError(f"training ended {state['phase']} with fail {state['fail']}")
