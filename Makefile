@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel generated tables test signoff check lane pulse driver dac
+.PHONY: all channel generated tables test signoff check lane pulse driver dac logic logic-cells logic-trace
 
 all: generated
 
@@ -30,3 +30,16 @@ check: all test signoff
 
 lane pulse driver dac:
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
+
+logic:
+	signoff sim $(CONFIG) logic
+
+# cells after synthesis on ASAP7, written to build/synth/cells.txt
+logic-cells:
+	yosys -q -c flow/synth.tcl
+	@grep -E "cells$$|Chip area" build/synth/cells.txt
+
+# training trace from the logic bench's record at ss
+logic-trace:
+	$(PYTHON) benches/logic.py --workdir build/logic --cases train_ss
+	$(PYTHON) -m heath.logic plot build/logic/trace_ss.json doc/plots/training_ss.png

@@ -286,7 +286,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m heath.logic")
     commands = parser.add_subparsers(dest="command", required=True)
     bench = commands.add_parser("bench", help="run every case and print failures, cases and unknown_outputs")
-    bench.add_argument("--workdir", default=str(ROOT / "build" / "logic"))
+    bench.add_argument("--workdir", default=os.path.join(os.environ.get("SIGNOFF_DIR", ROOT / "build"), "logic"))
     bench.add_argument("--cases", nargs="*")
     plot = commands.add_parser("plot", help="draw the training trace from a bench record")
     plot.add_argument("record")
@@ -306,8 +306,8 @@ def main(argv=None):
             raise LogicError(f"no plant file for {', '.join(missing)} in {plant_dir} "
                              f"(written by `python3 -m heath.plant write CORNER`)")
         (workdir / "reset.json").unlink(missing_ok=True)
-        results = simulate(workdir, args.cases)
-        unknown = read_unknown(workdir / "reset.json") if args.cases is None or "reset_outputs" in args.cases else 0
+        results = simulate(workdir, args.cases or None)
+        unknown = read_unknown(workdir / "reset.json") if "reset_outputs" in results else None
     except LogicError as err:
         print(f"logic: {err}", file=sys.stderr)
         return 1
@@ -318,7 +318,8 @@ def main(argv=None):
         print(f"case {name}: {'pass' if passed else 'FAIL'}")
     print(f"failures = {sum(not passed for passed in results.values())}")
     print(f"cases = {len(results)}")
-    print(f"unknown_outputs = {unknown}")
+    if unknown is not None:
+        print(f"unknown_outputs = {unknown}")
     print(f"cpu_s = {_cpu_s() - start_s:.1f}")
     return 0
 

@@ -66,6 +66,17 @@ def field(value, lane, width):
     return (value >> (width * lane)) & ((1 << width) - 1)
 
 
+async def power_up(dut):
+    """Inputs low, reset asserted, both clocks running."""
+    for name in ("psel_i", "penable_i", "pwrite_i", "paddr_i", "pwdata_i", "rx_clk_i", "rx_word_i",
+                 "cmp_p_i", "cmp_n_i"):
+        getattr(dut, name).value = 0
+    dut.rst_ni.value = 0
+    Clock(dut.clk_tx_i, TX_PERIOD_PS, unit="ps").start()
+    await Timer(CORE_LAG_PS, unit="ps")
+    Clock(dut.clk_i, CORE_PERIOD_PS, unit="ps").start()
+
+
 class Byte:
     """The logic closed around the plant: serializers, line, receivers, deserializers and registers."""
 
@@ -92,13 +103,7 @@ class Byte:
 
     async def start(self):
         dut = self.dut
-        for name in ("psel_i", "penable_i", "pwrite_i", "paddr_i", "pwdata_i", "rx_clk_i", "rx_word_i",
-                     "cmp_p_i", "cmp_n_i"):
-            getattr(dut, name).value = 0
-        dut.rst_ni.value = 0
-        Clock(dut.clk_tx_i, TX_PERIOD_PS, unit="ps").start()
-        await Timer(CORE_LAG_PS, unit="ps")
-        Clock(dut.clk_i, CORE_PERIOD_PS, unit="ps").start()
+        await power_up(dut)
         for _ in range(4):
             await FallingEdge(dut.clk_i)
         dut.rst_ni.value = 1
@@ -507,13 +512,7 @@ def codes_table(state):
 async def reset_outputs(dut):
     """Every top-level output is known during and after reset."""
     outputs = sorted(handle._name for handle in dut if handle._name.endswith("_o"))
-    for name in ("psel_i", "penable_i", "pwrite_i", "paddr_i", "pwdata_i", "rx_clk_i", "rx_word_i",
-                 "cmp_p_i", "cmp_n_i"):
-        getattr(dut, name).value = 0
-    dut.rst_ni.value = 0
-    Clock(dut.clk_tx_i, TX_PERIOD_PS, unit="ps").start()
-    await Timer(CORE_LAG_PS, unit="ps")
-    Clock(dut.clk_i, CORE_PERIOD_PS, unit="ps").start()
+    await power_up(dut)
 
     unknown = {}
     checked = 0

@@ -1,0 +1,278 @@
+Logic
+=====
+
+The byte logic (rtl/, top module ``heath_byte``) trains and runs one byte of eight DQ and the strobe. The core runs on 16-bit words at 500 MHz. A 2:1 gearbox turns each core word into two 8-bit words at 1 GHz for the serializer tree, and on the receive side each bit delivers 8-bit words on its own 1 GHz word clock, taken from that bit's own delayed strobe. Each bit's words cross into the core through a FIFO of eight 8-bit entries, so the 2:1 stage on the receive side is the FIFO's read of two entries a core cycle. The core holds the burst framer with a PRBS7 generator for each DQ, a word aligner and PRBS7 checker for each DQ, the training sequencer and the registers behind an APB interface.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Module
+     - Function
+   * - heath_byte
+     - top level
+   * - heath_regs
+     - APB registers: every code, control, status and the results of the last burst
+   * - heath_sequencer
+     - training phases, time-outs, sweeps, codes on the pins while a phase holds them, repeated deskew
+   * - heath_trim_search
+     - binary search of the 18 comparator trims over synchronised reads
+   * - heath_run_finder
+     - longest passing run of a code sweep and its centre (one for each DQ and one for the strobe)
+   * - heath_framer
+     - burst layout, PRBS7 data, line enable, latch clear and FIFO clear, burst time-out
+   * - heath_tx_gearbox
+     - core words to 1 GHz words
+   * - heath_rx_fifo
+     - one bit's FIFO: eight 8-bit entries, Gray pointers, read start, overflow and underflow flags
+   * - heath_rx_lane
+     - one bit's word alignment and PRBS7 check
+   * - heath_sync
+     - two-flop synchroniser
+
+Clocks and reset
+----------------
+
+``clk_i`` is the 500 MHz core clock and ``clk_tx_i`` the 1 GHz transmit clock. Both come from one source, and the core clock is taken from a divider on the 1 GHz clock, so its edges lag the 1 GHz edges slightly. The gearbox marks each core word by a toggle and takes the word on the 1 GHz edge in the middle of the core cycle, half a core cycle after it settles. ``rx_clk_i[i]`` is bit i's word clock. It runs only while a burst arrives and has any phase against the core clock. ``rst_ni`` is an asynchronous active-low reset of every flip-flop except the FIFO storage. The FIFO write pointers are also held reset between bursts by the core's FIFO clear, while the word clocks are stopped.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 10 56
+
+   * - Port
+     - Dir
+     - Bits
+     - Function
+   * - clk_i, rst_ni
+     - in
+     - 1, 1
+     - core clock, asynchronous reset
+   * - psel_i, penable_i, pwrite_i, paddr_i, pwdata_i
+     - in
+     - 1, 1, 1, 9, 32
+     - APB request, byte address
+   * - prdata_o, pready_o, pslverr_o
+     - out
+     - 32, 1, 1
+     - APB response; pready is always high
+   * - clk_tx_i
+     - in
+     - 1
+     - 1 GHz transmit clock
+   * - tx_word_o
+     - out
+     - 9 x 8
+     - transmit words, DQ0 to DQ7 then the strobe, bit 0 sent first
+   * - tx_oe_o
+     - out
+     - 1
+     - driver enable of the nine transmitters, aligned with the words
+   * - rx_clk_i, rx_word_i
+     - in
+     - 8, 8 x 8
+     - each bit's word clock and its words, bit 0 received first
+   * - rx_clear_o
+     - out
+     - 1
+     - clear of the receive RS latches, high while the line is idle
+   * - cmp_p_i, cmp_n_i
+     - in
+     - 9, 9
+     - comparator outputs, through two-flop synchronisers for the trim loop
+   * - drv_pu_o, drv_pd_o, drv_slew_o
+     - out
+     - 5, 5, 2
+     - driver pull-up, pull-down and slew codes
+   * - trim_p_o, trim_n_o
+     - out
+     - 9 x 5
+     - comparator trims in sign-magnitude (bit 4 set for a negative trim)
+   * - threshold_up_o, threshold_dn_o
+     - out
+     - 9 x 4
+     - threshold DAC codes
+   * - delay_o
+     - out
+     - 8 x 6
+     - strobe delay code of each DQ
+   * - rx_valid_o, rx_data_o
+     - out
+     - 8, 8 x 16
+     - aligned received data words of each DQ, one per valid cycle
+   * - done_o, fail_o
+     - out
+     - 1, 1
+     - training finished, training failed
+
+Bursts
+------
+
+Every burst is made of whole core words, counted from the first word that enters the gearbox:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 52
+
+   * - Core words
+     - Strobe
+     - DQ
+   * - 0 to P - 1
+     - low
+     - low (preamble; P = 2 while training, 1 for a test burst)
+   * - P
+     - toggling
+     - low byte low (toggling word), high byte data bits 0 to 7
+   * - P + 1 to P + N - 1
+     - toggling
+     - data
+   * - P + N
+     - toggling
+     - low byte the last 8 data bits, high byte low
+   * - P + N + 1
+     - toggling
+     - low (postamble, 24 UI in all)
+   * - P + N + 2 to R + P + N + 1
+     - low
+     - low, line still driven
+
+The strobe starts each toggle high, so every UI boundary of the burst carries a strobe edge. The line enable is high from word 0 to word R + P + N + 1, where R is the release delay register. The receive latches are released R + 1 core cycles after word 0 enters the gearbox and cleared again P + N + 2 cycles later. R must be set so that the release lands inside the preamble at the receivers. The clear then follows the postamble's arrival and comes before the end of the line enable reaches the receivers. ROUND_TRIP reports the cycles from word 0 to the first word seen in a FIFO, from which R is set. Every DQ carries its own PRBS7 (x^7 + x^6 + 1) from a seed whose first bit is a one, so the first one after the low preamble and toggling word marks data bit 0. A training burst holds N = 16 data words (256 bits), and a test burst holds the number of words in BURST.
+
+Receive path
+------------
+
+A burst of N data words arrives as N + 2 pairs of 8-bit words: the toggling word, the data and the postamble. A FIFO starts reading on the first core cycle in which its synchronised write pointer shows a word, whatever the burst length, and then reads one pair a cycle until N + 2 pairs have been read. It has no full or empty check inside a burst. Its pointers are reset only after the burst's last pair has been read, by the FIFO clear that the framer asserts once every FIFO has finished (or the burst has timed out after 255 cycles), and they stay reset for at least four cycles before the next burst.
+
+Writes run at one word a nanosecond and reads at two, so the FIFO holds at most six words. Reading starts four to six nanoseconds after the first write, so a pair is read at least three nanoseconds after its second word was written, and a slot is rewritten at least two nanoseconds after it was read. The flags are set only when a fault is certain, because each side sees the other's pointer late:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Flag
+     - Set when
+   * - overflow
+     - a pair is read while the synchronised write pointer is more than eight words ahead of it, or more words than N + 2 pairs were written when the reads are done
+   * - underflow
+     - a word is written into a pair that the synchronised read pointer shows as already read (checked on the word clock), or fewer words than N + 2 pairs were written when the reads are done
+
+The aligner finds the first one in a burst's pairs and takes each data word from that bit position across two pairs, so the toggling word and any bits left over in the deserializer are dropped. The checker compares each aligned word with the lane's own PRBS7 from its seed and counts bit errors. A lane passes a burst only if exactly 16 N bits were compared, they held both ones and zeros, and no error was found, so a dead DQ or a missing strobe fails.
+
+Training
+--------
+
+Training is started by CTRL.TRAIN and runs five phases. Each of the first four has its own failure flag and time-out, and a failure ends training in the fail state with the phase and the failing lanes in the registers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 52 16 16
+
+   * - Phase
+     - Operation
+     - Time-out (core cycles)
+     - Used in the bench
+   * - Trim
+     - line idle, every threshold at code 0; each of the 18 comparators in turn (DQ0 p, DQ0 n, ... DQS n) is read 64 times at trim -15 and at +15, then a binary search over -14..15 finds the first code that reads on the +15 side of 50%; equal readings at both rails fail that comparator
+     - 16,384
+     - 8,700
+   * - Coarse deskew
+     - every threshold at code 8; every DQ's delay swept 0 to 63 together, one training burst a code
+     - 32,768
+     - about 3,300
+   * - Threshold
+     - thresholds swept 0 to 15 under training bursts: all eight DQ up comparators together with their down comparators at 8, then the down comparators with the up ones at 8, then the strobe's up and down comparators with the DQ at their trained codes
+     - 32,768
+     - about 3,300
+   * - Deskew
+     - the coarse sweep repeated at the trained thresholds
+     - 32,768
+     - about 3,300
+   * - Done
+     - codes and status held; a deskew can be repeated
+     - none
+     -
+
+Every sweep keeps the longest run of passing codes and its centre, (first + last) / 2 rounded down. A run that touches either end of the sweep is open-ended. In the delay sweeps a closed run beats an open-ended one whatever their lengths, so of two passing runs the one cut at code 0 or 63 loses. In the threshold sweeps the longest run is kept and an open-ended window is reported in the lane's flags. A sweep with no passing code fails its lane. In the strobe's threshold sweeps a code passes only if all eight DQ pass.
+
+After Done, CTRL.DESKEW repeats the deskew phase, and so does INTERVAL when it is not zero, every INTERVAL x 1,024 core cycles. A deskew can also be requested from the idle state on codes written through the registers. A lane that finds no run keeps its old code and sets its flag.
+
+Registers
+---------
+
+Registers are 32 bits wide at byte addresses. Code, driver and burst registers can be written only while the sequencer is not busy, and such a write while busy, a write to a read-only register or an access outside the map answers with pslverr. CTRL and INTERVAL can be written at any time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 8 66
+
+   * - Address
+     - Register
+     - Access
+     - Fields
+   * - 0x00
+     - CTRL
+     - W
+     - [0] start training, [1] start a deskew, [2] send a test burst; reads 0
+   * - 0x04
+     - STATUS
+     - R
+     - [0] busy, [1] done, [2] fail, [6:4] phase (0 idle, 1 trim, 2 coarse, 3 threshold, 4 deskew, 5 done), [11:8] phase failed and [15:12] phase timed out (bit order trim, coarse, threshold, deskew)
+   * - 0x08
+     - DRIVER
+     - RW
+     - [4:0] pull-up code, [12:8] pull-down code, [17:16] slew code; reset 16, 16, 1
+   * - 0x0C
+     - BURST
+     - RW
+     - [4:0] data words of a test burst (1 to 16, reset 16), [13:8] release delay R in core cycles (reset 4)
+   * - 0x10
+     - INTERVAL
+     - RW
+     - [15:0] deskew interval in units of 1,024 core cycles, 0 off
+   * - 0x14
+     - ROUND_TRIP
+     - R
+     - [7:0] core cycles from word 0 to the first word seen, [8] the last burst timed out
+
+Each lane has five registers at 0x20 x (lane + 1), where lanes 0 to 7 are DQ0 to DQ7 and lane 8 is the strobe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 8 66
+
+   * - Offset
+     - Register
+     - Access
+     - Fields
+   * - +0x00
+     - TRIM
+     - RW
+     - [4:0] comparator p trim, [12:8] comparator n trim, two's complement -15..15 (-16 is written as -15); reset 0
+   * - +0x04
+     - THRESHOLD
+     - RW
+     - [3:0] up code, [11:8] down code; reset 8
+   * - +0x08
+     - DELAY
+     - RW
+     - [5:0] strobe delay code (DQ only); reset 0
+   * - +0x0C
+     - RESULT
+     - R
+     - last burst (DQ only): [8:0] bit errors, [20:16] words compared, [27:24] bit of the first one in its pair, [28] pass
+   * - +0x10
+     - FLAGS
+     - R
+     - [0] trim p failed, [1] trim n failed, [2] no up window, [3] no down window, [4] up window open-ended, [5] down window open-ended, [6] no delay run, [7] delay run open-ended, [8] FIFO overflow, [9] FIFO underflow (bits 6 to 9 DQ only)
+
+Size
+----
+
+``make logic-cells`` synthesises the byte with Yosys (read_slang) and maps it on the ASAP7 RVT typical libraries with the flow's excluded cells left out (flow/synth.tcl). It gives 14,449 cells and 2,064 um2, of which 2,254 are flip-flops: 512 hold the FIFO entries and the rest carry an asynchronous reset. The FIFO entries are 8-bit words on the 1 GHz side, which halves their flip-flops against 16-bit entries on the core side.
+
+Testbench
+---------
+
+The bench (tests/logic/byte_bench.py, run by benches/logic.py) closes both loops around the plant of heath.plant in Icarus under cocotb. It serializes the transmit words, delays every slot by 45 ns of line, hands the slots after the latch release to the plant with the codes on the pins, and turns each bit's samples into words on that bit's own word clock through a deserializer with its own power-on word phase. The 45 ns delay lets a whole burst leave the transmitter before its first toggling slot arrives, because the plant takes whole bursts, and the bench sets R to 22 cycles to match. Training checks each trained code against that bit's own model windows (plant.windows()) and each trim against its comparator's 50% point within one code. Test bursts compare every received word with the data sent. Every burst is checked for its layout and for the release and clear of the latches at the receivers.
