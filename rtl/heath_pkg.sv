@@ -10,6 +10,7 @@ package heath_pkg;
 
   // bursts
   localparam int unsigned TrainingWords = 16;
+  localparam int unsigned ThresholdWords = 8;
   localparam logic [15:0] StrobeToggle = 16'h5555;
   localparam logic [7:0] BurstTimeout = 8'd255;
 

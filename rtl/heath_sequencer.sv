@@ -160,7 +160,8 @@ module heath_sequencer import heath_pkg::*; (
     finder_clear    = 1'b0;
     frame_start_o   = 1'b0;
     frame_training_o = 1'b1;
-    frame_words_o   = 5'(TrainingWords);
+    // a threshold burst holds one whole PRBS7 period, a deskew burst two
+    frame_words_o   = delay_sweep ? 5'(TrainingWords) : 5'(ThresholdWords);
     up_we_o         = '0;
     dn_we_o         = '0;
     delay_we_o      = '0;

@@ -9,7 +9,7 @@ import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 
 from heath import logic
 from heath.model import passing_window
@@ -96,7 +96,6 @@ class Byte:
         self.line_busy = False
         self.rx_clock = 0
         self.rx_word = 0
-        self.tracing = False
         self.trace = []
 
     # set-up
@@ -107,7 +106,8 @@ class Byte:
         for _ in range(4):
             await FallingEdge(dut.clk_i)
         dut.rst_ni.value = 1
-        cocotb.start_soon(self.core_cycles())
+        cocotb.start_soon(self.receiver())
+        cocotb.start_soon(self.comparators())
         cocotb.start_soon(self.transmitter())
         cocotb.start_soon(self.latch_clear())
         await self.write(logic.BURST, (RELEASE_CYCLES << 8) | TRAINING_WORDS)
@@ -205,29 +205,28 @@ class Byte:
             np.array([field(delay, lane, 6) for lane in range(logic.DQ_LANES)]),
         )
 
-    async def core_cycles(self):
-        """Received words, the comparators for the trim loop and the trace, once a core cycle."""
+    async def receiver(self):
+        """Aligned words out of the logic, sampled in the middle of each core cycle that holds one."""
         dut = self.dut
-        low = True
-        last_pins = None
         while True:
-            await FallingEdge(dut.clk_i)
-            valid = dut.rx_valid_o.value.to_unsigned()
-            if valid:
+            await dut.rx_valid_o.value_change
+            while True:
+                await FallingEdge(dut.clk_i)
+                valid = dut.rx_valid_o.value.to_unsigned()
+                if not valid:
+                    break
                 data = dut.rx_data_o.value.to_unsigned()
                 for lane in range(logic.DQ_LANES):
                     if valid >> lane & 1:
                         self.received[lane].append(field(data, lane, 16))
 
+    async def comparators(self):
+        """The comparators as the trim loop reads them, once a core cycle while a threshold is at code 0."""
+        dut = self.dut
+        low = True
+        while True:
             up = dut.threshold_up_o.value.to_unsigned()
             down = dut.threshold_dn_o.value.to_unsigned()
-            if self.tracing:
-                pins = (up, down, dut.delay_o.value.to_unsigned(), dut.trim_p_o.value.to_unsigned(),
-                        dut.trim_n_o.value.to_unsigned())
-                if pins != last_pins:
-                    last_pins = pins
-                    codes = self.pin_codes()
-                    self.trace.append({"time_ps": now_ps(), **codes.to_dict()})
 
             # Only a comparator whose threshold is at code 0 on an idle line is modelled; any
             # other reads low, which the trim loop never looks at.
@@ -243,10 +242,24 @@ class Byte:
                 dut.cmp_p_i.value = high[0]
                 dut.cmp_n_i.value = high[1]
                 low = False
-            elif not low:
+                await FallingEdge(dut.clk_i)
+                continue
+            if not low:
                 dut.cmp_p_i.value = 0
                 dut.cmp_n_i.value = 0
                 low = True
+            await First(dut.threshold_up_o.value_change, dut.threshold_dn_o.value_change,
+                        Timer(32 * CORE_PERIOD_PS, unit="ps"))
+            await FallingEdge(dut.clk_i)
+
+    async def tracer(self):
+        """Codes on the pins whenever one changes."""
+        dut = self.dut
+        pins = (dut.threshold_up_o, dut.threshold_dn_o, dut.delay_o, dut.trim_p_o, dut.trim_n_o)
+        while True:
+            self.trace.append({"time_ps": now_ps(), **self.pin_codes().to_dict()})
+            await First(*(pin.value_change for pin in pins))
+            await FallingEdge(dut.clk_i)
 
     async def latch_clear(self):
         dut = self.dut
@@ -400,12 +413,25 @@ def window_misses(state, plant):
             if abs(state[name][lane] - expected) > 1:
                 misses.append(f"lane {lane} {name} {state[name][lane]}, the 50% point is at {expected}")
     windows = model_windows(plant)
+    trained = Codes(*(np.array(state[name]) for name in ("trim_p", "trim_n", "threshold_up", "threshold_dn", "delay")))
     for lane in range(logic.DQ_LANES):
         own = windows[lane]["windows"]
-        for name, key in (("threshold_up", "dq_threshold_up"), ("threshold_dn", "dq_threshold_dn"), ("delay", "delay")):
+        for name, key in (("threshold_up", "dq_threshold_up"), ("threshold_dn", "dq_threshold_dn")):
             window = own[key]
             if not window.low <= state[name][lane] <= window.high:
                 misses.append(f"DQ{lane} {name} {state[name][lane]} outside {window.low}..{window.high}")
+
+        # The model reports one delay run; a sweep longer than a UI can hold a second run of
+        # about the same length, which passes when both strobe edges keep setup and hold.
+        window = own["delay"]
+        if not window.low <= state["delay"][lane] <= window.high:
+            sides = plant.lane_model(lane).margins(trained, lane)
+            if min(min(sides.setup_side_s[sign], sides.hold_side_s[sign]) for sign in (1, -1)) < 0:
+                misses.append(f"DQ{lane} delay {state['delay'][lane]} outside {window.low}..{window.high} "
+                              f"and outside every passing run of the model")
+            else:
+                cocotb.log.info(f"DQ{lane} delay {state['delay'][lane]} lies in another passing run than the "
+                                f"model's {window.low}..{window.high}")
         for name, key in (("threshold_up", "dqs_threshold_up"), ("threshold_dn", "dqs_threshold_dn")):
             window = own[key]
             if not window.low <= state[name][logic.STROBE_LANE] <= window.high:
@@ -490,6 +516,12 @@ async def run_training(byte):
 
 def training_misses(byte, state):
     misses = []
+    last = len(byte.bursts)
+    for lane in range(logic.DQ_LANES):
+        window = passing_window(reference_runs(byte.bursts, lane, last - 64, last), prefer_closed=True)
+        if window is None or state["delay"][lane] != window.centre:
+            misses.append(f"DQ{lane} delay {state['delay'][lane]}, the bench's own runs of the last sweep give "
+                          f"{None if window is None else window.centre}")
     if not state["done"] or state["fail"] or state["phase_fail"] or state["phase_timeout"]:
         misses.append(f"training ended {state['phase']} with done {state['done']}, fail {state['fail']}, "
                       f"phase failures {state['phase_fail']:#x}, time-outs {state['phase_timeout']:#x}")
@@ -546,7 +578,8 @@ async def train_corner(dut, corner, seed, trace=False):
     start_s = cpu_s()
     byte = Byte(dut, load_plant(corner), seed)
     await byte.start()
-    byte.tracing = trace
+    if trace:
+        cocotb.start_soon(byte.tracer())
     state = await run_training(byte)
     cocotb.log.info(f"{corner}: trained in {state['elapsed_ps'] / 1e6:.1f} us over {len(byte.bursts)} bursts, "
                     f"codes {codes_table(state)}, round trip {state['round_trip']} cycles")
