@@ -83,3 +83,18 @@ Strobe delay across a period
 
 Test run time
    pytest took over ten minutes while lanes ran beside it, because numpy's linear algebra started a thread for every core in the channel model's tests. The Makefile sets one thread a process, and the tests take about 11 seconds.
+
+Logic
+-----
+
+Burst length after the burst
+   A test burst of one word read as failed although its one word arrived without an error. Each lane compared its count of checked words with the sequencer's burst length, which returns to the training length as soon as the test burst ends. The framer now holds the length from the start of each burst, and the lanes and FIFOs take it from there. Seen in the logic bench, case burst_one_word, on a development plant built from synthetic responses before the plant files existed.
+
+Interval written during a deskew
+   The deskew_repeat case set INTERVAL to 1, waited for the repeat to start and then wrote 0, which the registers refused with pslverr because every write was refused while busy. Only code, driver and burst registers are now locked while the sequencer is busy, and CTRL and INTERVAL can be written at any time.
+
+Icarus 13 and the RTL
+   Icarus 13 rejects packed array parameters, a signal named global (a keyword of SystemVerilog), a part-select of a packed element indexed by a loop variable, and an enum assigned from a conditional expression. The PRBS seeds are therefore a function of the lane, the gearbox and framer take bytes through generate assigns, and enum states are assigned in if statements. Verilator 5 lints the same files with -Wall and no waiver.
+
+Two open-ended delay runs
+   On the development plant at tt, DQ1 passed delay codes 0 to 27 and 35 to 63 at the trained thresholds. Both runs touch an end of the sweep, so the longest (35 to 63, centre 49) was kept, while the model's window for the bit is the run 0 to 27. Both are passing runs. The bench now accepts a delay outside the model's window when both strobe edges keep setup and hold at that code in the bit's own model, and it checks every kept delay against the centre that its own comparison of each burst gives.

@@ -34,7 +34,7 @@ The lane figures at tt and ss are those of `signoff run signoff/heath.toml` in a
 
 ## Set-up
 
-The project needs ngspice, the ASAP7 kit under `PDK_ROOT`, Python 3.11 with the packages pinned in requirements.txt, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges every row of the specification at every corner; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure left is on signoff/pending.
+The project needs ngspice, the ASAP7 kit under `PDK_ROOT`, Python 3.11 with the packages pinned in requirements.txt, and `signoff`, the sign-off command installed on the design machines. The logic bench also needs Icarus Verilog 13 (`iverilog`), and `make logic-cells` needs Yosys with read_slang and the flow's ASAP7 libraries under `FLOW_HOME`. `signoff run` judges every row of the specification at every corner; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure left is on signoff/pending.
 
 ```
 python3 -m pip install -r requirements.txt
@@ -51,8 +51,10 @@ make check               # regenerates the channel, runs pytest, then signoff ru
 | cells | one hand-written subcircuit for each leaf cell, each size with its reason |
 | slice | assemblies of leaf cells: transmitter, receiver, one bit's deserializer |
 | channel | the generated coupled-line channel (written by heath/channel.py) |
+| rtl | the SystemVerilog byte logic, one module a file (doc/logic.rst) |
+| flow | the logic's synthesis script for the cell count on ASAP7 |
 | heath | Python: ngspice runs, channel generator, calibration, measurements, lane |
 | benches | the sign-off benches: lane, pulse, driver, dac |
-| tests | pytest cases with known answers; tests/cases holds inputs written here |
+| tests | pytest cases with known answers; tests/cases holds inputs written here, tests/logic the cocotb bench of the logic, tests/faults the planted faults |
 | doc | datasheet, design notes, design review, sizing tables and plots |
 | signoff | the configuration, the locked limits and the pending list |
