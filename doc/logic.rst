@@ -138,7 +138,7 @@ Every burst is made of whole core words, counted from the first word that enters
      - low
      - low, line still driven
 
-The strobe starts each toggle high, so every UI boundary of the burst carries a strobe edge. The line enable is high from word 0 to word R + P + N + 1, where R is the release delay register. The receive latches are released R + 1 core cycles after word 0 enters the gearbox and cleared again P + N + 2 cycles later. R must be set so that the release lands inside the preamble at the receivers. The clear then follows the postamble's arrival and comes before the end of the line enable reaches the receivers. ROUND_TRIP reports the cycles from word 0 to the first word seen in a FIFO, from which R is set. Every DQ carries its own PRBS7 (x^7 + x^6 + 1) from a seed whose first bit is a one, so the first one after the low preamble and toggling word marks data bit 0. A training burst holds N = 16 data words (256 bits), and a test burst holds the number of words in BURST.
+The strobe starts each toggle high, so every UI boundary of the burst carries a strobe edge. The line enable is high from word 0 to word R + P + N + 1, where R is the release delay register. The receive latches are released R + 1 core cycles after word 0 enters the gearbox and cleared again P + N + 2 cycles later. R must be set so that the release lands inside the preamble at the receivers. The clear then follows the postamble's arrival and comes before the end of the line enable reaches the receivers. ROUND_TRIP reports the cycles from word 0 to the first word seen in a FIFO, from which R is set. Every DQ carries its own PRBS7 (x^7 + x^6 + 1) from a seed whose first bit is a one, so the first one after the low preamble and toggling word marks data bit 0. A training burst holds N = 16 data words (256 bits) in the delay sweeps and 8 words (128 bits, a whole PRBS7 period) in the threshold sweeps. A test burst holds the number of words in BURST.
 
 Receive path
 ------------
