@@ -272,8 +272,8 @@ def plot_trace(record_path, png_path):
     axes[1].set_ylabel("threshold up")
     axes[2].set_ylabel("delay code")
     axes[2].set_xlabel("simulated time (us)")
-    axes[1].legend(loc="upper right", fontsize=7)
-    axes[2].legend(loc="upper right", fontsize=6, ncol=4)
+    axes[1].legend(loc="upper left", fontsize=7)
+    axes[2].legend(loc="upper left", fontsize=6, ncol=4)
     for axis in axes:
         axis.grid(alpha=0.3)
     axes[0].set_title(f"byte training at {record['corner']} (logic bench, case {record['case']})", fontsize=9)

@@ -594,6 +594,7 @@ async def train_corner(dut, corner, seed, trace=False):
                           for entry in windows]}
     (WORKDIR / f"train_{corner}.json").write_text(json.dumps(record, indent=1))
     if trace:
+        byte.trace.append({"time_ps": now_ps(), **byte.pin_codes().to_dict()})
         (WORKDIR / f"trace_{corner}.json").write_text(json.dumps(
             {"corner": corner, "case": f"train_{corner}", "samples": byte.trace}))
     cpu_note(f"train_{corner}", start_s)
