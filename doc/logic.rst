@@ -163,7 +163,7 @@ The aligner finds the first one in a burst's pairs and takes each data word from
 Training
 --------
 
-Training is started by CTRL.TRAIN and runs five phases. Each of the first four has its own failure flag and time-out, and a failure ends training in the fail state with the phase and the failing lanes in the registers.
+Training is started by CTRL.TRAIN and runs five phases. The cycles taken are those of the logic bench, case train_ss, on tests/cases/plant_ss.json (``python3 benches/logic.py``), where a burst and its gap take about 58 cycles because the bench's line delays every slot by 45 ns. Each of the first four has its own failure flag and time-out, and a failure ends training in the fail state with the phase and the failing lanes in the registers.
 
 .. list-table::
    :header-rows: 1
@@ -172,23 +172,23 @@ Training is started by CTRL.TRAIN and runs five phases. Each of the first four h
    * - Phase
      - Operation
      - Time-out (core cycles)
-     - Used in the bench
+     - Taken at ss (core cycles)
    * - Trim
      - line idle, every threshold at code 0; each of the 18 comparators in turn (DQ0 p, DQ0 n, ... DQS n) is read 64 times at trim -15 and at +15, then a binary search over -14..15 finds the first code that reads on the +15 side of 50%; equal readings at both rails fail that comparator
      - 16,384
-     - 8,700
+     - 8,600
    * - Coarse deskew
      - every threshold at code 8; every DQ's delay swept 0 to 63 together, one training burst a code
      - 32,768
-     - about 3,300
+     - 3,750
    * - Threshold
      - thresholds swept 0 to 15 under training bursts: all eight DQ up comparators together with their down comparators at 8, then the down comparators with the up ones at 8, then the strobe's up and down comparators with the DQ at their trained codes
      - 32,768
-     - about 3,300
+     - 3,300
    * - Deskew
      - the coarse sweep repeated at the trained thresholds
      - 32,768
-     - about 3,300
+     - 3,650
    * - Done
      - codes and status held; a deskew can be repeated
      - none

@@ -93,7 +93,7 @@ module heath_sequencer import heath_pkg::*; (
   logic [NumComparators-1:0] trim_fail;
   logic finder_clear, finder_valid, finder_open_loses;
   logic [5:0] finder_last;
-  logic [NumLanes-1:0] finder_pass, finder_found, finder_open;
+  logic [NumLanes-1:0] finder_found, finder_open;
   logic [NumLanes-1:0][5:0] finder_centre;
   logic delay_sweep, timed, sweeping;
   logic [15:0] timeout;
@@ -111,24 +111,34 @@ module heath_sequencer import heath_pkg::*; (
     .fail_o       (trim_fail)
   );
 
-  // one finder a DQ lane, and one for the strobe against all eight
-  assign finder_pass = {&lane_pass_i, lane_pass_i};
+  // One finder a DQ lane. The strobe's sweeps come after the DQ sweeps, so DQ0's finder
+  // serves them against all eight bits.
+  logic strobe_sweep;
+  logic [NumDq-1:0] dq_pass, dq_found, dq_open;
+  logic [NumDq-1:0][5:0] dq_centre;
 
-  for (genvar lane = 0; lane < NumLanes; lane++) begin : g_finder
+  assign strobe_sweep = sweep_q == SweepUpStrobe || sweep_q == SweepDnStrobe;
+  assign dq_pass      = {lane_pass_i[NumDq-1:1], strobe_sweep ? &lane_pass_i : lane_pass_i[0]};
+
+  for (genvar lane = 0; lane < NumDq; lane++) begin : g_finder
     heath_run_finder #(.Width(6)) u_finder (
       .clk_i        (clk_i),
       .rst_ni       (rst_ni),
       .clear_i      (finder_clear),
       .valid_i      (finder_valid),
-      .pass_i       (finder_pass[lane]),
+      .pass_i       (dq_pass[lane]),
       .code_i       (code_q),
       .last_i       (finder_last),
       .open_loses_i (finder_open_loses),
-      .found_o      (finder_found[lane]),
-      .centre_o     (finder_centre[lane]),
-      .open_o       (finder_open[lane])
+      .found_o      (dq_found[lane]),
+      .centre_o     (dq_centre[lane]),
+      .open_o       (dq_open[lane])
     );
   end
+
+  assign finder_found  = {dq_found[0], dq_found};
+  assign finder_open   = {dq_open[0], dq_open};
+  assign finder_centre = {dq_centre[0], dq_centre};
 
   assign delay_sweep       = sweep_q == SweepCoarse || sweep_q == SweepDeskew;
   assign finder_last       = delay_sweep ? DelayLast : {2'd0, ThresholdLast};
