@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel generated tables test signoff check lane pulse driver dac model plots plants logic logic-cells logic-trace
+.PHONY: all channel generated tables test signoff check lane pulse driver dac model plots plants blocks logic logic-cells logic-trace
 
 all: generated
 
@@ -43,6 +43,11 @@ logic-cells:
 logic-trace:
 	$(PYTHON) benches/logic.py --workdir build/logic --cases train_ss
 	$(PYTHON) -m heath.logic plot build/logic/trace_ss.json doc/plots/training_ss.png
+
+# block runs that the model is built from, at one corner, into build/blocks/
+blocks:
+	mkdir -p build/blocks
+	$(PYTHON) -m heath.blocks --corner $(or $(CORNER),tt) build/blocks/$(or $(CORNER),tt).json
 
 # margin scan at the slow corner, from a run of the model bench
 plots:
