@@ -41,7 +41,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - The deskew sweep spans more than one UI, so it holds two passing runs, and centring between the first and last passing code lands in the closed region.
      - blocks lane errors
      - Keep the longest passing run. A run that touches code 0 or 63 is open-ended and loses to a closed one. The delay line reaches at least 190 ps at the fast corner.
-     - Lane at every corner. Logic bench case with two passing runs: not covered yet.
+     - Lane at every corner. Logic bench, case deskew_two_runs: a deskew on the ff plant, where bits have two passing runs and one of them is cut at code 63, keeps the centre of the closed run.
    * - R7
      - One divider chain clocked all eight demultiplexers while each sampler ran from its own delay line, so a delay sweep moved sampler outputs against a fixed demultiplexer edge.
      - blocks lane errors
@@ -51,12 +51,12 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - A four-entry FIFO written and read once a cycle through two-flop synchronisers sees itself full and drops one word in five, and starts each burst with stale pointers.
      - blocks the logic rows
      - Eight entries a bit, pointers reset while idle, reading from four words in, overflow and underflow flags.
-     - Logic bench case with the write and read phases swept over a cycle: not covered yet.
+     - Logic bench, case fifo_phase_sweep: every bit's word clock stepped over the core cycle in 16 steps of 125 ps, with a 16-word burst at each step, checks every word received and both FIFO flags.
    * - R9
      - With no postamble the last strobe edge never makes the word-clock edges for the last word, and releasing the line can fire a comparator and add a false strobe edge.
      - blocks lane_bits
      - A toggling postamble, latches cleared before the line is released, whole words of strobe cycles in every burst.
-     - The lane burst carries a 24 UI toggling postamble and counts every data bit. Logic bench burst-end case: not covered yet.
+     - The lane burst carries a 24 UI toggling postamble and counts every data bit. Logic bench, case burst_first_last: the first and last words of bursts of 16, 5 and 2 words, and the latch clear after the postamble has arrived and before the line is released.
    * - R10
      - The deskew code trained on the model ignored the strobe path's fixed delays, so on transistors the strobe samples 20 to 60 ps late at the slow corner.
      - blocks lane errors at ss
@@ -66,27 +66,27 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - With a low strobe through the preamble and a strobe path of about 60 ps at code 0, the passing run for data bit 0 touches code 0 and loses to a closed run, so no edge samples bit 0.
      - blocks lane_bits and training
      - One word of toggling strobe with DQ low (8 UI) follows the latch release and precedes the first data bit, and is dropped after word alignment.
-     - The lane burst carries the toggling word and compares every data bit. The logic's handling: not covered yet.
+     - The lane burst carries the toggling word and compares every data bit. Logic bench: every burst's layout is checked in every case, and the aligner drops the toggling word (cases burst_first_last and train_tt, train_ss, train_ff).
    * - S2
      - A postamble of 8 UI stops the strobe before the demultiplexers and the FIFO write take the last word.
      - blocks lane_bits
      - A toggling postamble of 24 UI, which covers demultiplexer latency, word slip and the FIFO write.
-     - The lane's postamble is 24 UI and the lane compares the last data word. The logic bench's last-word check: not covered yet.
+     - The lane's postamble is 24 UI and the lane compares the last data word. Logic bench, case burst_first_last: the last word of every burst is received.
    * - S3
      - A dead data line or a missing strobe gives no checker errors, so every code passes and training ends in Done.
      - blocks training
      - A code passes only if the expected number of bits was compared, not all of them were zero, and no error was found.
-     - The lane's comparison fails a stream of all zeros or all ones (tests/test_measure.py). Logic bench dead-data and dead-strobe cases: not covered yet.
+     - The lane's comparison fails a stream of all zeros or all ones (tests/test_measure.py). Logic bench, cases dead_dq and dead_strobe: training ends failed at the coarse deskew, with the dead bits' flags set.
    * - S4
      - A burst of one core word never reaches the four words that start the FIFO read, and its data is lost with no flag set.
      - blocks short bursts
      - Start reading a fixed number of core cycles after the first write, and reset the pointers only after the last word is read.
-     - Logic bench short-burst case: not covered yet.
+     - Logic bench, case burst_one_word.
    * - S5
      - A supply or temperature drift after training moves the strobe's buffer and delay line by 19 to 28 ps, more than the 29 ps of timing margin leaves.
      - blocks the timing margin in use
      - Drift is added to the timing budget, with periodic deskew that bounds it, and codes trained at one extreme are tested at the other.
-     - Not covered yet.
+     - The periodic deskew: logic bench, case deskew_repeat (a deskew on request, then one started by the interval after every strobe wire of the plant is made 40 ps longer). The drift in the timing budget and the codes tested at the other extreme: not covered yet.
    * - S6
      - Binary-weighted DAC cells with 16 fins per LSB give a step sigma of about 0.4 mV at the middle code, so over a quarter of DACs exceed 3 mV, and the dac deck draws no mismatch.
      - blocks the DAC rows

@@ -258,7 +258,8 @@ def plot_trace(record_path, png_path):
     samples = record["samples"]
     if len(samples) < 2:
         raise LogicError(f"the training record {record_path} holds {len(samples)} samples")
-    time_us = np.array([sample["time_ps"] for sample in samples]) * 1e-6
+    time_ps = np.array([sample["time_ps"] for sample in samples], dtype=float)
+    time_us = (time_ps - time_ps[0]) * 1e-6
     figure, axes = plt.subplots(3, 1, figsize=(7.0, 6.0), sharex=True)
     for lane in range(DQ_LANES):
         axes[0].step(time_us, [sample["trim_p"][lane] for sample in samples], where="post", lw=0.8)
@@ -271,7 +272,7 @@ def plot_trace(record_path, png_path):
     axes[0].set_ylabel("trim p")
     axes[1].set_ylabel("threshold up")
     axes[2].set_ylabel("delay code")
-    axes[2].set_xlabel("simulated time (us)")
+    axes[2].set_xlabel("time from the start of training (us)")
     axes[1].legend(loc="upper left", fontsize=7)
     axes[2].legend(loc="upper left", fontsize=6, ncol=4)
     for axis in axes:
