@@ -270,7 +270,7 @@ Each lane has five registers at 0x20 x (lane + 1), where lanes 0 to 7 are DQ0 to
 Size
 ----
 
-``make logic-cells`` synthesises the byte with Yosys (read_slang) and maps it on the ASAP7 RVT typical libraries with the flow's excluded cells left out (flow/synth.tcl). It gives 14,449 cells and 2,064 um2, of which 2,254 are flip-flops: 512 hold the FIFO entries and the rest carry an asynchronous reset. The FIFO entries are 8-bit words on the 1 GHz side, which halves their flip-flops against 16-bit entries on the core side.
+``make logic-cells`` synthesises the byte with Yosys (read_slang) and maps it on the ASAP7 RVT typical libraries with the flow's excluded cells left out (flow/synth.tcl). It gives 14,284 cells and 2,047 um2, of which 2,233 are flip-flops: 512 hold the FIFO entries and 1,721 carry an asynchronous reset. The eight receive lanes (FIFO, aligner and checker) take about 9,000 of the cells, the sequencer with its trim search and eight run finders about 2,600, the registers about 1,800, the framer about 900 and the gearbox about 440, each synthesised alone the same way. The FIFO entries are 8-bit words on the 1 GHz side, which halves their flip-flops against 16-bit entries on the core side.
 
 Testbench
 ---------
