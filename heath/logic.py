@@ -306,6 +306,13 @@ def main(argv=None):
         if missing:
             raise LogicError(f"no plant file for {', '.join(missing)} in {plant_dir} "
                              f"(written by `python3 -m heath.plant write CORNER`)")
+        from heath.plant import BytePlant, PlantError
+
+        for corner in CORNERS:
+            try:
+                BytePlant.from_file(plant_dir / f"plant_{corner}.json")
+            except PlantError as err:
+                raise LogicError(str(err)) from err
         (workdir / "reset.json").unlink(missing_ok=True)
         results = simulate(workdir, args.cases or None)
         unknown = read_unknown(workdir / "reset.json") if "reset_outputs" in results else None
