@@ -344,3 +344,7 @@ The trained codes against each bit's windows from the model (plant.windows()) ar
      - 6..38, 6..37, 5..36, 4..36, 4..35, 3..35, 3..35, 3..35
 
 At ss the delay sweep spans more than one UI, and DQ5 kept a second passing run (centre 44) where the model reports the first; the bench found code 44 inside a passing run of DQ5's model. Every DQ threshold trained to code 7 or 8 inside model windows that start at code 2 or 3 and reach code 15, so every threshold window is reported open-ended, and the strobe's thresholds trained to 7 inside 1..15.
+
+.. figure:: plots/training_ss.png
+
+   Trims, up thresholds and delay codes against time in the logic bench's case train_ss, on tests/cases/plant_ss.json, drawn from the bench's own record by ``make logic-trace``.
