@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel tables test signoff check lane pulse driver dac tx model plots plants blocks
+.PHONY: all channel tables test signoff check lane pulse driver dac tx model plots plants blocks logic logic-cells logic-trace
 
 all: channel
 
@@ -27,6 +27,19 @@ check: all test signoff
 
 lane pulse driver dac tx model:
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
+
+logic:
+	signoff sim $(CONFIG) logic
+
+# cells after synthesis on ASAP7, written to build/synth/cells.txt
+logic-cells:
+	yosys -q -c flow/synth.tcl
+	@grep -E "cells$$|Chip area" build/synth/cells.txt
+
+# training trace from the logic bench's record at ss
+logic-trace:
+	$(PYTHON) benches/logic.py --workdir build/logic --cases train_ss
+	$(PYTHON) -m heath.logic plot build/logic/trace_ss.json doc/plots/training_ss.png
 
 # block runs that the model is built from, at one corner, into build/blocks/
 blocks:
