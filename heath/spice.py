@@ -91,13 +91,19 @@ def spiceinit():
     return f"osdi {osdi}\nset num_threads=1\nset ngbehavior=hsa\n"
 
 
-def run(deck, workdir, name="run", timeout=3600):
+def run(deck, workdir, name="run"):
     """Run one deck in batch mode and return the plots of its raw file and the log.
 
-    The deck holds no control block: one is added that runs it and writes the raw file,
-    so that .meas lines still work. The run is voided by a non-zero exit, a fatal line in
-    the log or a raw file that is missing or cut short.
+    The deck holds no control block: one is added that runs it, writes the raw file and
+    prints the run statistics, so that .meas lines still work. The run is voided by a
+    non-zero exit, a fatal line in the log or a raw file that is missing or cut short.
     """
+    plots, text, _ = run_timed(deck, workdir, name)
+    return plots, text
+
+
+def run_timed(deck, workdir, name="run"):
+    """As run(), and the CPU seconds of the ngspice process itself, also when runs overlap."""
     if re.search(r"^\s*\.control", deck, re.IGNORECASE | re.MULTILINE):
         raise SpiceError("a deck for run() must not hold its own control block")
     body, found = re.subn(r"^\s*\.end\s*$", "", deck.rstrip(), flags=re.IGNORECASE | re.MULTILINE)
@@ -109,25 +115,24 @@ def run(deck, workdir, name="run", timeout=3600):
     deck_path = workdir / f"{name}.sp"
     raw_path = workdir / f"{name}.raw"
     log_path = workdir / f"{name}.log"
-    control = f".control\nset filetype=binary\nrun\nwrite {raw_path.name}\nquit\n.endc\n"
+    control = f".control\nset filetype=binary\nrun\nwrite {raw_path.name}\nrusage all\nquit\n.endc\n"
     deck_path.write_text(body + "\n" + control + ".end\n")
     raw_path.unlink(missing_ok=True)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log_path, "w") as log:
-        result = subprocess.run(
-            ["ngspice", "-b", deck_path.name],
-            cwd=workdir, stdout=log, stderr=subprocess.STDOUT, env=env, timeout=timeout,
-        )
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log, stderr=subprocess.STDOUT, env=env)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice exited with {result.returncode}; see {log_path}")
+    if process.returncode != 0:
+        raise SpiceError(f"ngspice exited with {process.returncode}; see {log_path}")
     for line in text.splitlines():
         # the echoed title is the deck's own text, not a message
         if line.startswith("Circuit:"):
             continue
         if any(pattern.search(line) for pattern in FATAL_PATTERNS):
             raise SpiceError(f"ngspice: {line.strip()} (see {log_path})")
-    return read_raw(raw_path), text
+    return read_raw(raw_path), text, usage.ru_utime + usage.ru_stime
 
 
 def measures(log_text, names):
@@ -140,6 +145,85 @@ def measures(log_text, names):
             raise SpiceError(f"measure {name} was printed {len(found)} times, not once")
         values[name] = float(found[0])
     return values
+
+
+STATISTICS = {
+    "iterations": "Total iterations",
+    "transient_iterations": "Transient iterations",
+    "timepoints": "Accepted timepoints",
+    "rejected": "Rejected timepoints",
+    "equations": "Circuit Equations",
+}
+
+
+def statistics(log_text):
+    """Newton iterations, time points and equations of a run, from its rusage lines."""
+    values = {}
+    for key, label in STATISTICS.items():
+        found = re.findall(rf"^{label}\s*=\s*([0-9]+)\s*$", log_text, re.MULTILINE)
+        if len(found) != 1:
+            raise SpiceError(f"the log gives {label!r} {len(found)} times, not once")
+        values[key] = int(found[0])
+    values["op_iterations"] = values["iterations"] - values["transient_iterations"]
+    return values
+
+
+def _logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return [line.split("$")[0].split(";")[0].strip() for line in lines]
+
+
+def count_devices(deck):
+    """FinFET instances (N lines) of a deck once flattened, its .sp includes read in."""
+    lines = []
+    for line in _logical_lines(deck)[1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].endswith(".sp"):
+            lines += _logical_lines(Path(words[1]).read_text())
+        else:
+            lines.append(line)
+
+    subckts = {}
+    top = []
+    body = None
+    for line in lines:
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            body = subckts.setdefault(words[1], [])
+        elif words[0] == ".ends":
+            body = None
+        else:
+            (top if body is None else body).append(words)
+
+    counts = {}
+
+    def count(name, trail=()):
+        if name in trail:
+            raise SpiceError(f"subcircuit {name} instantiates itself")
+        if name not in counts:
+            if name not in subckts:
+                raise SpiceError(f"subcircuit {name} is not defined")
+            counts[name] = total(subckts[name], trail + (name,))
+        return counts[name]
+
+    def total(statements, trail=()):
+        found = 0
+        for words in statements:
+            if words[0].startswith("n"):
+                found += 1
+            elif words[0].startswith("x"):
+                ports = [word for word in words[1:] if "=" not in word]
+                found += count(ports[-1], trail)
+        return found
+
+    return total(top)
 
 
 def read_raw(path):

@@ -5,7 +5,7 @@ import pytest
 
 from heath import spice
 from heath.measure import energy_per_bit_pj
-from heath.spice import SpiceError, measures, read_raw, require_span, run, transient
+from heath.spice import SpiceError, count_devices, measures, read_raw, require_span, run, run_timed, statistics, transient
 
 CASES = Path(__file__).parent / "cases"
 
@@ -62,6 +62,14 @@ def test_run_aborted_transient_raises(tmp_path):
 def test_run_undefined_subcircuit_raises(tmp_path):
     with pytest.raises(SpiceError):
         run((CASES / "spice_nosubckt.sp").read_text(), tmp_path, "nosubckt")
+
+
+def test_run_timed_gives_the_run_its_own_cpu(tmp_path):
+    deck = "rc step\nV1 a 0 pwl(0 0 10p 1)\nR1 a b 1k\nC1 b 0 1p\n.tran 0.1p 2n 0 0.1p\n.end\n"
+    plots, log, cpu_s = run_timed(deck, tmp_path, "timed")
+    assert 0 < cpu_s < 60
+    assert statistics(log)["timepoints"] >= 2000
+    assert transient(plots)["v(b)"][-1] > 0.8
 
 
 def test_run_title_is_not_read_as_a_message(tmp_path):
@@ -172,6 +180,42 @@ def test_measures():
         measures(log, ["rise"])
     with pytest.raises(SpiceError, match="2 times"):
         measures(log + "swing = 6.6e-01\n", ["swing"])
+
+
+def test_statistics_from_the_run_log(rc_raw):
+    log = (rc_raw[0].parent / "rc.log").read_text()
+    values = statistics(log)
+    assert values["timepoints"] > 100 and values["equations"] >= 3
+    assert values["op_iterations"] == values["iterations"] - values["transient_iterations"] > 0
+
+
+def test_statistics_need_every_line():
+    log = (
+        "Total iterations = 130\nTransient iterations = 120\nCircuit Equations = 5373\n"
+        "Accepted timepoints = 57\nRejected timepoints = 0\n"
+    )
+    values = statistics(log)
+    assert (values["op_iterations"], values["timepoints"], values["equations"]) == (10, 57, 5373)
+    with pytest.raises(SpiceError, match="Accepted"):
+        statistics(log.replace("Accepted", "Taken"))
+    with pytest.raises(SpiceError, match="Rejected"):
+        statistics(log.replace("= 0", "= none"))
+
+
+def test_count_devices_follows_instances_and_includes():
+    deck = (
+        "title Nn is not a device\n"
+        f".include {CASES / 'spice_count.sp'}\n"
+        ".include /models/missing.pm\n"
+        "Xone in mid vdd 0 buffer mis=1\n"
+        "Xtwo mid out vdd 0 buffer\n"
+        "Xthree out last vdd 0 inverter\n"
+        "Nkeeper 0 last 0 0 nmos_lvt l=21e-9 nfin=1 $ Xfake\n"
+        "* Ncomment a b c d\n"
+    )
+    assert count_devices(deck) == 2 * 5 + 2 + 1
+    with pytest.raises(SpiceError, match="not defined"):
+        count_devices(deck + "Xfour a b vdd 0 nothing\n")
 
 
 def test_corner_header_unknown_corner():
