@@ -137,6 +137,33 @@ def eye_centre_s(time_s, volts, level, ui_s, start_s, stop_s, min_crossings=MIN_
     return float(centre_s)
 
 
+def edge_spread_ps(time_s, volts, level, ui_s, start_s, stop_s, min_crossings=MIN_EYE_CROSSINGS):
+    """Peak-to-peak spread of the crossings about the bit grid, in ps: (1 - eye width) x UI."""
+    width_ui, _ = _eye(time_s, volts, level, ui_s, start_s, stop_s, min_crossings)
+    return float((1 - width_ui) * ui_s * 1e12)
+
+
+def fold(delta_s, ui_s):
+    """Time differences folded into [-ui_s/2, ui_s/2)."""
+    return np.mod(np.asarray(delta_s, dtype=float) + ui_s / 2, ui_s) - ui_s / 2
+
+
+def sampling_position_ps(time_s, data_v, clock_v, level, ui_s, start_s, stop_s, min_crossings=MIN_EYE_CROSSINGS):
+    """Mean place of the sampling clock's edges in the data eye, in ps, 0 at the eye centre.
+
+    The eye centre is eye_centre_s() of data_v. Every clock crossing of level in
+    [start_s, stop_s], rising and falling, is taken less the centre and folded into
+    [-UI/2, UI/2) before the mean, so a positive figure means that the clock samples late.
+    """
+    time_s, clock_v = _waveform(time_s, clock_v, "clock_v")
+    _, centre_s = _eye(time_s, data_v, level, ui_s, start_s, stop_s, min_crossings)
+    edges_s, _ = crossings(time_s, clock_v, level)
+    edges_s = edges_s[(edges_s >= start_s) & (edges_s <= stop_s)]
+    if edges_s.size < 2:
+        raise MeasureError(f"the clock crossed {level} V {edges_s.size} times between {start_s:.6g} and {stop_s:.6g} s")
+    return float(np.mean(fold(edges_s - centre_s, ui_s)) * 1e12)
+
+
 def sample(time_s, volts, at_s, level, min_margin_v=0.01):
     """Bits at the given instants (1 above level) and the smallest distance from level.
 
@@ -235,14 +262,34 @@ def pulse_heights(time_s, pad_v, baseline_v, edges, window_s=100e-12):
         baseline = np.full_like(pad_v, _number(baseline_v, "baseline_v"))
     else:
         _, baseline = _waveform(time_s, baseline, "baseline_v")
+    peaks_v = pulse_peaks(time_s, pad_v - baseline, edges, window_s)
+    polarities = np.array([edge[1] for edge in edges])
+    for polarity, name in ((1, "rising"), (-1, "falling")):
+        if not np.any(polarities == polarity):
+            raise MeasureError(f"no {name} edges given")
+    return float(peaks_v[polarities == 1].min()), float(peaks_v[polarities == -1].min())
+
+
+def _largest(time_s, volts, start_s, stop_s):
+    """Largest sample in [start_s, stop_s], the window ends interpolated."""
+    inside = (time_s > start_s) & (time_s < stop_s)
+    ends_v = np.interp([start_s, stop_s], time_s, volts)
+    return float(np.max(np.concatenate((ends_v, volts[inside]))))
+
+
+def pulse_peaks(time_s, pulse_v, edges, window_s):
+    """Peak of each edge's pulse, polarity x pulse_v at its largest in [t, t + window_s].
+
+    edges holds (time, polarity +1 or -1) pairs. A pulse of the wrong sign gives a
+    negative peak, which is returned as it is.
+    """
+    time_s, pulse_v = _waveform(time_s, pulse_v, "pulse_v")
     window_s = _number(window_s, "window_s")
     if window_s <= 0:
         raise MeasureError(f"window_s must be positive, not {window_s}")
     if len(edges) == 0:
         raise MeasureError("no edges given")
-
-    pulse_v = pad_v - baseline
-    peaks_v = {1: [], -1: []}
+    peaks_v = []
     for edge in edges:
         try:
             edge_s, polarity = edge
@@ -251,15 +298,60 @@ def pulse_heights(time_s, pad_v, baseline_v, edges, window_s=100e-12):
         if polarity not in (1, -1):
             raise MeasureError(f"edge at {edge_s} s has polarity {polarity!r}, not +1 or -1")
         start_s, stop_s = _window(time_s, edge_s, _number(edge_s, "edge time") + window_s)
-        inside = (time_s > start_s) & (time_s < stop_s)
-        ends_v = np.interp([start_s, stop_s], time_s, pulse_v)
-        samples_v = np.concatenate((ends_v, pulse_v[inside]))
-        peaks_v[polarity].append(float(np.max(polarity * samples_v)))
+        peaks_v.append(_largest(time_s, polarity * pulse_v, start_s, stop_s))
+    return np.array(peaks_v)
 
-    for polarity, name in ((1, "rising"), (-1, "falling")):
-        if not peaks_v[polarity]:
-            raise MeasureError(f"no {name} edges given")
-    return min(peaks_v[1]), min(peaks_v[-1])
+
+def eye_height_mv(time_s, input_v, slot_s, transitions, ui_s):
+    """Vertical opening of a train of return-to-zero pulses at a comparator input, in mV.
+
+    slot_s holds the nominal time of each bit's pulse peak and transitions its transition:
+    +1 rising, -1 falling, 0 none. Every bit owns the UI centred on its nominal time moved
+    by the mean offset of the peaks found on the transitions. For each polarity the opening
+    is the smallest peak of that sign on a transition less the largest excursion of that
+    sign on a bit without one, which counts as zero when the bit never goes that way,
+    because no threshold sits on the other side of zero. The smaller opening is returned.
+    """
+    time_s, input_v = _waveform(time_s, input_v, "input_v")
+    slot_s = _array(np.atleast_1d(slot_s), "slot_s")
+    ui_s = _number(ui_s, "ui_s")
+    if ui_s <= 0:
+        raise MeasureError(f"ui_s must be positive, not {ui_s}")
+    transitions = np.asarray(transitions)
+    if transitions.shape != slot_s.shape:
+        raise MeasureError(f"{transitions.size} transitions for {slot_s.size} bits")
+    if not np.all(np.isin(transitions, (-1, 0, 1))):
+        raise MeasureError("transitions must hold only -1, 0 and 1")
+    if np.any(np.diff(slot_s) <= 0):
+        raise MeasureError("slot_s must rise from bit to bit")
+    for value, name in ((1, "rising transition"), (-1, "falling transition"), (0, "bit without a transition")):
+        if not np.any(transitions == value):
+            raise MeasureError(f"the pattern holds no {name}")
+    if slot_s[0] - ui_s < time_s[0] or slot_s[-1] + ui_s > time_s[-1]:
+        raise MeasureError(f"bits from {slot_s[0]:.6g} to {slot_s[-1]:.6g} s do not fit the waveform with a UI to spare")
+
+    # place the windows on the pulses that were found
+    offsets_s = []
+    for centre_s, polarity in zip(slot_s, transitions):
+        if polarity:
+            inside = (time_s >= centre_s - ui_s / 2) & (time_s <= centre_s + ui_s / 2)
+            if not np.any(inside):
+                raise MeasureError(f"no sample lies within half a UI of {centre_s:.6g} s")
+            offsets_s.append(time_s[inside][np.argmax(polarity * input_v[inside])] - centre_s)
+    offset_s = float(np.mean(offsets_s))
+
+    heights_v = []
+    for polarity in (1, -1):
+        peaks_v = []
+        excursions_v = [0.0]
+        for centre_s, transition in zip(slot_s + offset_s, transitions):
+            largest_v = _largest(time_s, polarity * input_v, centre_s - ui_s / 2, centre_s + ui_s / 2)
+            if transition == polarity:
+                peaks_v.append(largest_v)
+            elif transition == 0:
+                excursions_v.append(largest_v)
+        heights_v.append(min(peaks_v) - max(excursions_v))
+    return float(min(heights_v) * 1e3)
 
 
 def energy_per_bit_pj(time_s, supply_currents_a, vdd_v, start_s, stop_s, nbits):

@@ -1,0 +1,35 @@
+"""Energy a bit of one DQ, split over the lane's supply domains."""
+
+from heath.measure import MeasureError, energy_per_bit_pj
+
+SUPPLIES = ("tx_dq", "tx_dqs", "rx_dq", "rx_dqs", "strobe", "deser")
+TRANSMIT = ("tx_dq", "tx_dqs")
+
+# one strobe path serves the eight bits of a byte
+STROBE_PATH = ("tx_dqs", "rx_dqs", "strobe")
+BITS_PER_STROBE = 8
+
+
+def share(name):
+    return 1.0 / BITS_PER_STROBE if name in STROBE_PATH else 1.0
+
+
+def split_pj(time_s, currents_a, vdd_v, start_s, nbits, ui_s, channel_delay_s):
+    """Energy a bit of every domain, scaled by its share, and their sum, in pJ.
+
+    currents_a maps every name in SUPPLIES to the current of its source as ngspice reads
+    it. The window is nbits UI from start_s for the transmitters, and channel_delay_s later
+    for the other domains, which see the same bits only once they have crossed the channel.
+    """
+    missing = [name for name in SUPPLIES if name not in currents_a]
+    if missing:
+        raise MeasureError(f"no supply current for {', '.join(missing)}")
+    if channel_delay_s < 0:
+        raise MeasureError(f"channel delay of {channel_delay_s} s is negative")
+    stop_s = start_s + nbits * ui_s
+    parts = {}
+    for name in SUPPLIES:
+        shift_s = 0.0 if name in TRANSMIT else channel_delay_s
+        energy = energy_per_bit_pj(time_s, {name: currents_a[name]}, vdd_v, start_s + shift_s, stop_s + shift_s, nbits)
+        parts[name] = energy * share(name)
+    return sum(parts.values()), parts

@@ -1,0 +1,86 @@
+import numpy as np
+import pytest
+
+from heath.energy import SUPPLIES, split_pj
+from heath.measure import MeasureError
+
+UI_S = 125e-12
+NBITS = 16
+START_S = 1e-9
+DELAY_S = 0.75e-9
+VDD_V = 0.7
+TIME_S = np.arange(0, 5001) * 1e-12
+
+
+def pulse_a(start_s, stop_s, amps):
+    """A current drawn from a supply between start_s and stop_s, with 10 ps ramps."""
+    corners_s = [0, start_s - 10e-12, start_s, stop_s, stop_s + 10e-12, TIME_S[-1]]
+    return np.interp(TIME_S, corners_s, [0, 0, -amps, -amps, 0, 0])
+
+
+def steady(amps=1e-3):
+    return {name: np.full_like(TIME_S, -amps) for name in SUPPLIES}
+
+
+def per_bit_pj(amps, seconds):
+    return VDD_V * amps * seconds / NBITS * 1e12
+
+
+def test_steady_draw_and_strobe_share():
+    total_pj, parts = split_pj(TIME_S, steady(), VDD_V, START_S, NBITS, UI_S, DELAY_S)
+    each_pj = per_bit_pj(1e-3, NBITS * UI_S)
+    assert parts["tx_dq"] == pytest.approx(each_pj, rel=1e-9)
+    assert parts["rx_dq"] == pytest.approx(each_pj, rel=1e-9)
+    assert parts["deser"] == pytest.approx(each_pj, rel=1e-9)
+    for name in ("tx_dqs", "rx_dqs", "strobe"):
+        assert parts[name] == pytest.approx(each_pj / 8, rel=1e-9)
+    assert total_pj == pytest.approx(each_pj * (3 + 3 / 8), rel=1e-9)
+
+
+def test_strobe_buffer_alone_counts_one_eighth():
+    currents = steady()
+    currents["strobe"] = currents["strobe"] + pulse_a(1.9e-9, 2.1e-9, 8e-3)
+    _, quiet = split_pj(TIME_S, steady(), VDD_V, START_S, NBITS, UI_S, DELAY_S)
+    _, parts = split_pj(TIME_S, currents, VDD_V, START_S, NBITS, UI_S, DELAY_S)
+    assert parts["strobe"] - quiet["strobe"] == pytest.approx(per_bit_pj(8e-3, 0.21e-9) / 8, rel=1e-6)
+
+
+def test_receive_side_windows_follow_the_channel_delay():
+    # a pulse seen only by the window at the transmitter and a smaller one seen only by the
+    # window shifted by the channel delay
+    early = pulse_a(1.2e-9, 1.4e-9, 4e-3)
+    late = pulse_a(3.1e-9, 3.3e-9, 2e-3)
+    currents = steady()
+    for name in SUPPLIES:
+        currents[name] = currents[name] + early + late
+    _, quiet = split_pj(TIME_S, steady(), VDD_V, START_S, NBITS, UI_S, DELAY_S)
+    _, parts = split_pj(TIME_S, currents, VDD_V, START_S, NBITS, UI_S, DELAY_S)
+    assert parts["tx_dq"] - quiet["tx_dq"] == pytest.approx(per_bit_pj(4e-3, 0.21e-9), rel=1e-6)
+    assert parts["rx_dq"] - quiet["rx_dq"] == pytest.approx(per_bit_pj(2e-3, 0.21e-9), rel=1e-6)
+    assert parts["deser"] - quiet["deser"] == pytest.approx(per_bit_pj(2e-3, 0.21e-9), rel=1e-6)
+    assert parts["rx_dqs"] - quiet["rx_dqs"] == pytest.approx(per_bit_pj(2e-3, 0.21e-9) / 8, rel=1e-6)
+
+
+def test_currents_with_the_wrong_sign_fail():
+    currents = {name: -values for name, values in steady().items()}
+    with pytest.raises(MeasureError, match="sign"):
+        split_pj(TIME_S, currents, VDD_V, START_S, NBITS, UI_S, DELAY_S)
+
+
+def test_bad_input_fails():
+    currents = steady()
+    del currents["deser"]
+    with pytest.raises(MeasureError, match="deser"):
+        split_pj(TIME_S, currents, VDD_V, START_S, NBITS, UI_S, DELAY_S)
+    with pytest.raises(MeasureError):
+        split_pj(TIME_S, steady(), VDD_V, START_S, NBITS, UI_S, -DELAY_S)
+    with pytest.raises(MeasureError, match="outside"):
+        split_pj(TIME_S, steady(), VDD_V, START_S, NBITS, UI_S, 3e-9)
+    currents = steady()
+    currents["rx_dq"] = currents["rx_dq"][:-10]
+    with pytest.raises(MeasureError):
+        split_pj(TIME_S, currents, VDD_V, START_S, NBITS, UI_S, DELAY_S)
+    currents = steady()
+    currents["tx_dq"][500] = np.nan
+    with pytest.raises(MeasureError):
+        split_pj(TIME_S, currents, VDD_V, START_S, NBITS, UI_S, DELAY_S)
