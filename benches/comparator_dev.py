@@ -50,18 +50,9 @@ Rload ibias vss 10k
 }
 FORCED = set()
 
-# next-stage loads that are not cells of this block: a synchroniser flop input on each
-# comparator output and the sampler input on q
-LOADS = """Nsyncp_n syncp outp 0 0 nmos_lvt l=21e-9 nfin=1
-Nsyncp_p syncp outp vdd_load vdd_load pmos_lvt l=21e-9 nfin=2
-Nsyncn_n syncn outn 0 0 nmos_lvt l=21e-9 nfin=1
-Nsyncn_p syncn outn vdd_load vdd_load pmos_lvt l=21e-9 nfin=2
-Nsamp_n samp q 0 0 nmos_lvt l=21e-9 nfin=2
+# the sampler input on q, the one next-stage load that heath_rx does not hold
+LOADS = """Nsamp_n samp q 0 0 nmos_lvt l=21e-9 nfin=2
 Nsamp_p samp q vdd_load vdd_load pmos_lvt l=21e-9 nfin=3
-Cw_outp outp 0 {cwire*cscale}
-Cw_outn outn 0 {cwire*cscale}
-Cw_q q 0 {cwire*cscale}
-Cw_qb qb 0 {cwire*cscale}
 """
 
 
@@ -267,7 +258,8 @@ def rx_instance(code_up, code_dn, trim_p=0, trim_n=0):
     tn = " ".join(level(b) for b in trim_bits(trim_n))
     up = " ".join(level(b) for b in code_bits(code_up))
     dn = " ".join(level(b) for b in code_bits(code_dn))
-    return f"Xrx pad clr {tp} {tn} {up} {dn} outp outn q qb vdd 0 heath_rx\n{LOADS}"
+    # the trim synchronisers' clock rests low
+    return f"Xrx pad clr 0 vdd {tp} {tn} {up} {dn} outp outn q qb syncp syncn vdd 0 heath_rx\n{LOADS}"
 
 
 def pad_source(points, corner):
