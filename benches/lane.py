@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Lane bench: codes from short block searches, then PRBS7 through the whole transistor lane."""
+"""Lane bench: codes from short block searches, a starting point from the blocks' own bias, then
+PRBS7 through the whole transistor lane."""
 
 import argparse
 import os
@@ -29,6 +30,7 @@ def main():
         print(f"code_{name} = {getattr(codes, name)}")
     for name, value in codes.notes.items():
         print(f"{name} = {value:.4g}")
+    figures["cpu_bench_s"] = lane.cpu_s()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -1,34 +1,81 @@
 import numpy as np
 import pytest
 
-from heath import lane, measure, prbs
+from heath import lane, measure, prbs, spice
 
 
 def test_burst_places_data_after_the_toggling_word():
-    burst = lane.make_burst(64)
+    burst = lane.make_burst(64, 10)
     dq = burst.dq()
     start = burst.data_start_ui
-    assert start == (burst.idle_words + burst.preamble_words + burst.sync_words) * 8
+    assert start == 10 + 8
     assert not dq[:start].any()
     assert np.array_equal(dq[start:start + 64], prbs.prbs7(64, lane.DATA_SEED))
     assert not dq[start + 64:].any()
+    assert len(dq) % 8 == 0 and len(dq) >= burst.strobe_stop_ui
 
 
 def test_strobe_rises_first_and_toggles_every_slot():
-    burst = lane.make_burst(64)
+    burst = lane.make_burst(64, 10)
     dqs = burst.dqs()
     first = burst.strobe_start_ui
     assert not dqs[:first].any()
     assert dqs[first] == 1
     window = dqs[first:burst.strobe_stop_ui]
     assert np.all(window[1:] != window[:-1])
-    assert burst.strobe_stop_ui - burst.data_start_ui == 64 + 8 * burst.postamble_words
+    assert burst.strobe_stop_ui - burst.data_start_ui == 64 + 24
+    assert (burst.strobe_stop_ui - first) % 8 == 0
     assert not dqs[burst.strobe_stop_ui:].any()
 
 
-def test_burst_must_hold_whole_words():
+def test_burst_must_hold_whole_words_and_start_the_strobe_on_an_even_slot():
     with pytest.raises(ValueError):
-        lane.make_burst(100)
+        lane.make_burst(100, 10)
+    with pytest.raises(ValueError):
+        lane.make_burst(64, 11)
+
+
+def test_plan_keeps_the_burst_rules():
+    plan = _plan(128)
+    ui_s = plan.ui_s
+
+    # 16 UI low at the pads from the idle start, and no more than one slot over
+    assert 16 * ui_s <= plan.preamble_s < 18 * ui_s
+    assert plan.burst.strobe_start_ui % 2 == 0
+
+    # the latches are released inside the preamble as the receiver sees it
+    arrival_s = plan.preamble_s + plan.channel_delay_s
+    assert arrival_s - 16 * ui_s < plan.release_s < arrival_s
+
+    # the gate moves in the middle of a ck4 low phase, before the first and after the last high one
+    rise_s, fall_s = plan.gate_s
+    assert rise_s + lane.TX_EDGE_S / 2 == pytest.approx(plan.launch_s(plan.burst.strobe_start_ui) - ui_s / 2)
+    assert fall_s + lane.TX_EDGE_S / 2 == pytest.approx(plan.launch_s(plan.burst.strobe_stop_ui) - ui_s / 2)
+
+    # the run ends once the last strobe pulse has reached the receiver
+    assert plan.stop_s == pytest.approx(plan.tx_time_s(plan.burst.strobe_stop_ui) + plan.channel_delay_s)
+
+
+def test_gate_edges_fall_in_ck4_low_phases():
+    plan = _plan()
+    timing = plan.tx
+    period_s = 2 * plan.ui_s
+    first_rise_s = timing.clock_delay_s["ck4"] + lane.TX_EDGE_S / 2
+    for edge_s in plan.gate_s:
+        middle_s = edge_s + lane.TX_EDGE_S / 2
+        phase_s = (middle_s - first_rise_s) % period_s
+        assert phase_s == pytest.approx(1.5 * plan.ui_s)
+
+
+def test_lane_deck_holds_one_gated_strobe_stage():
+    plan = _plan()
+    codes = lane.Codes(pu=10, pd=12)
+    text = lane.deck(plan, codes, "", start=".nodeset v(dq_q)=0\n", max_step_s=5e-12)
+    assert text.count("heath_strobe_tx") == 1 and text.count(" heath_tx") == 1
+    assert "Xstrobe dqs_q strobe strobe_b vdd_strobe 0 heath_strobe" in text
+    assert ".options klu" in text
+    assert ".tran 2.5e-12 " in text and text.rstrip().endswith(".end")
+    assert "Cstrobe_load" not in text
 
 
 def test_code_rails_are_lsb_first():
@@ -56,14 +103,14 @@ def test_tx_words_send_pin_zero_first():
     serial = np.zeros(16, dtype=np.uint8)
     serial[8] = 1
     text = lane.tx_word_sources("dq", serial, timing, 0.7)
-    first_pin = text.split("Vdq_d1")[0]
+    first_pin = text.split("Bdq_d1")[0]
     assert "0.7" in first_pin
-    assert "0.7" not in text.split("Vdq_d1")[1].split("Vdq_d2")[0]
+    assert "0.7" not in text.split("Bdq_d1")[1].split("Bdq_d2")[0]
 
 
 def _plan(nbits=64):
     values = {"vdd": 0.7, "temp": 25, "rscale": 1.0, "cscale": 1.0, "cwire": 0.15e-15}
-    return lane.LanePlan(corner=values, tx=lane.tx_timing(125e-12), burst=lane.make_burst(nbits), strobe_load_f=1e-15)
+    return lane.make_plan(values, 8.0, nbits)
 
 
 def test_compare_finds_shift_and_counts_errors():
@@ -81,9 +128,9 @@ def test_compare_finds_shift_and_counts_errors():
 def test_compare_counts_only_data_bits_inside_the_overlap():
     plan = _plan()
     sent = plan.burst.dq()
-    received = sent[:plan.burst.data_start_ui + 40].copy()
+    received = sent[:plan.burst.data_start_ui + 60].copy()
     errors, bits, shift = lane.compare(plan, received)
-    assert (errors, bits, shift) == (0, 40, 0)
+    assert (errors, bits, shift) == (0, 60, 0)
 
 
 def test_compare_rejects_a_dead_line():
@@ -119,12 +166,23 @@ def test_received_stream_needs_word_clock_edges():
         lane.received_stream(time_s, trace, 0.7, 0.0)
 
 
-def test_energy_shares_strobe_path_over_eight_bits():
-    plan = _plan()
-    time_s = np.linspace(0, plan.stop_s, 20001)
-    trace = {f"i(vsupply_{name})": np.full_like(time_s, -1e-3) for name in lane.SUPPLIES}
-    total, parts = lane.energy_pj(plan, time_s, trace)
-    per_domain = 0.7 * 1e-3 * plan.ui_s * 1e12
-    assert parts["tx_dq"] == pytest.approx(per_domain, rel=1e-6)
-    assert parts["strobe"] == pytest.approx(per_domain / 8, rel=1e-6)
-    assert total == pytest.approx(per_domain * (3 + 3 / 8), rel=1e-6)
+def test_behavioural_sources_match_pulse_and_pwl_sources(tmp_path):
+    text = "+ 0 0\n+ 1e-10 0\n+ 1.2e-10 0.7\n+ 4e-10 0.7\n+ 4.15e-10 0"
+    deck = "\n".join([
+        "bench sources",
+        lane.clock_source("ck", 250e-12, 212.5e-12, 0.7),
+        "Vref ref 0 pulse(0 0.7 212.5p 15p 15p 110p 250p)",
+        "Rload_ref ref 0 1k",
+        lane.table_source("table", "table", text, 50),
+        lane.pwl_source("pwl", "pwl", text, 50),
+        "Rload_table table 0 1k",
+        "Rload_pwl pwl 0 1k",
+        ".tran 0.5p 1n 0 0.5p",
+        ".end",
+    ])
+    plots, _ = spice.run(deck, tmp_path, "sources")
+    wave = spice.transient(plots)
+    assert np.max(np.abs(wave["v(ck_src)"] - wave["v(ref)"])) < 1e-6
+    assert np.max(np.abs(wave["v(ckb_src)"] + wave["v(ref)"] - 0.7)) < 1e-6
+    assert np.max(np.abs(wave["v(table)"] - wave["v(pwl)"])) < 1e-6
+    assert wave["v(ck_src)"][0] == 0 and wave["v(ckb_src)"][0] == pytest.approx(0.7)
