@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel generated tables test signoff check lane pulse driver dac
+.PHONY: all channel generated tables test signoff check lane pulse driver dac stepcheck
 
 all: generated
 
@@ -30,3 +30,7 @@ check: all test signoff
 
 lane pulse driver dac:
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
+
+# the lane at its maximum step against 1 ps at one corner; writes doc/stepcheck_CORNER.txt
+stepcheck:
+	$(PYTHON) -m heath.stepcheck --corner $(or $(CORNER),tt)
