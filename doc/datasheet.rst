@@ -150,7 +150,9 @@ Receive clock path
 Lane
 ----
 
-The lane bench finds its codes by short block searches at its corner (driver codes by the ZQ search against 75 ohm, comparator trims at zero mismatch, thresholds at half the smallest coupled pulse, the delay code from the measured strobe path delay), then runs one transient of the whole transistor lane: both transmitters from 1, 2 and 4 GHz bench clocks, the channel with both aggressors switching their own PRBS7, both receivers, the strobe buffer and one bit's deserializer. A burst is one idle word, a 16 UI low preamble, one word of toggling strobe with DQ low, 128 bits of PRBS7 and a 24 UI toggling postamble. The bits are read from the deserializer's 1 GHz outputs and compared with those sent. A short run proves no low error rate: the figures count the bits simulated.
+The lane bench finds its codes by short block searches at its corner (driver codes by the ZQ search against 75 ohm, comparator trims at zero mismatch, thresholds at half the smallest coupled pulse, the delay code from the measured strobe path delay). It then solves the transmitters, the receivers and the deserializer alone for a starting point and runs one transient of the whole transistor lane: the DQ transmitter from 1, 2 and 4 GHz bench clocks, the strobe transmitter (the last mux stage, gated from the bench, and its driver), the channel with both aggressors switching their own PRBS7, both receivers with their trim synchronisers on a 500 MHz bench clock, the strobe buffer loaded by the seven other delay lines' input stages, and one bit's deserializer. The lane holds 1,238 FinFETs. A burst is a 16 UI low preamble counted at the pads from the start of the run, one word of toggling strobe with DQ low, 128 bits of PRBS7 and a 24 UI toggling postamble. The bits are read from the deserializer's 1 GHz outputs and compared with those sent. A short run proves no low error rate: the figures count the bits simulated.
+
+The transient runs under KLU at a 1.5 ps maximum step, which `make stepcheck CORNER=tt` holds to a 1 ps run of the same lane (doc/stepcheck_tt.txt). Eye height is taken at the DQ comparator input (tap_ac less cm) over the data bits. Eye width and edge spread are taken on the latch output at the sampler input. The sampling position is positive when the sampler clock is late on the eye centre.
 
 .. list-table::
    :header-rows: 1
@@ -166,19 +168,39 @@ The lane bench finds its codes by short block searches at its corner (driver cod
      - 0 in 128
      - lane bench
    * - Latch output eye width at the sampler input (UI)
-     - 0.857
-     - 0.845
+     - 0.860
+     - 0.850
      - 0.872
+     - lane bench
+   * - Latch output edge spread at the sampler input (ps)
+     - 17.5
+     - 18.8
+     - 16.0
+     - lane bench
+   * - Eye height at the DQ comparator input (mV)
+     - 21.5
+     - 20.9
+     - 27.9
+     - lane bench
+   * - Sampling position, sampler clock less eye centre (ps)
+     - +8.6
+     - +11.4
+     - +5.3
      - lane bench
    * - Energy a bit, strobe path shared by eight bits (pJ)
      - 0.323
-     - 0.268
-     - 0.421
+     - 0.269
+     - 0.422
      - lane bench
    * - of which DQ transmitter, DQ receiver, deserializer (pJ)
-     - 0.103, 0.172, 0.013
+     - 0.103, 0.173, 0.013
      - 0.098, 0.132, 0.010
-     - 0.118, 0.238, 0.020
+     - 0.118, 0.239, 0.020
+     - lane bench
+   * - Strobe edges less data edges at the pads (ps)
+     - -1.4
+     - -0.7
+     - -1.0
      - lane bench
    * - Codes: driver, thresholds up and down, delay
      - 10/10, 11/10, 19
@@ -186,12 +208,24 @@ The lane bench finds its codes by short block searches at its corner (driver cod
      - 2/3, 12/11, 28
      - lane bench
    * - Strobe path delay at delay codes 0 and 63 (ps)
-     - 119.6, 350.5
-     - 162.2, 452.7
-     - 95.9, 298.4
+     - 119.4, 350.3
+     - 161.5, 452.1
+     - 96.0, 298.5
      - lane bench, deskew search
-   * - CPU seconds, code searches and lane transient
-     - 153, 1,810
-     - 123, 1,543
-     - 182, 2,722
-     - lane bench; tt and ss in the signoff run of .ci/run, ff in its own signoff sim
+   * - Operating point iterations, transient time points
+     - 8, 15,193
+     - 8, 15,193
+     - 8, 15,193
+     - lane bench
+   * - CPU seconds: code searches and starting point, transient, whole bench
+     - 153, 815, 968
+     - 175, 670, 846
+     - 176, 821, 997
+     - lane bench
+   * - Wall time of the bench (min)
+     - 16.2
+     - 14.2
+     - 16.7
+     - lane bench
+
+Every lane bench figure comes from `signoff sim signoff/heath.toml lane --corner CORNER`, with two or three lane runs at a time on the shared design machine. The tt run gave the same figures as the 1.5 ps run of `make stepcheck CORNER=tt` except for CPU time (726 seconds for its transient there), and CPU seconds on this machine move by up to 20% with its load. The transient is still over the 400 CPU seconds budgeted (signoff/pending, lane_cpu).

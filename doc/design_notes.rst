@@ -76,7 +76,37 @@ Lane
 ----
 
 Simulation cost
-   The plan budgeted about one CPU second a bit for the lane. Every BSIM-CMG instance costs about 31 microseconds a time point in ngspice whatever it does (a chain of 100 FinFETs took 6.6 CPU seconds for 2 ns at a 1 ps step, and tolerances and solver options moved that by under 15%). The lane holds about 1,200 FinFETs and runs about 25,000 time points, so the lane at tt took 1,810 CPU seconds for its transient in the signoff run of .ci/run. The burst was cut to one idle word and the run stops 0.4 ns after the last strobe pulse reaches the receiver. The largest remaining share is the static bias of the two receivers (416 devices), which is the next place to cut.
+   Every BSIM-CMG instance costs about 10 microseconds a Newton iteration in ngspice whatever it does, and the lane takes about 3.7 iterations a time point, so its transient follows its FinFET count times its number of time points. The first lane (1,206 FinFETs, 25 ns at a 1 ps step, Sparse) took 1,810 CPU seconds for its transient at tt in the signoff run of .ci/run. The present lane holds 1,238 FinFETs and runs 22.8 ns at a 1.5 ps maximum step, and its transient took 815, 670 and 821 CPU seconds at tt, ss and ff in `signoff sim signoff/heath.toml lane` (726 for the same tt deck in `make stepcheck CORNER=tt`). That is still over the 400 budgeted, so lane_cpu stays in signoff/pending. The static bias and DACs of the two receivers hold 416 of the 1,238 FinFETs. The levers below were measured on the tt lane with the tt codes. CPU seconds on this shared machine vary by up to 20% from run to run with its load, so each lever is also given in time points or iterations where that is the steadier figure.
+
+KLU
+   On the first 6 ns of the lane at a 1.5 ps step, Sparse took 296 CPU seconds, of which 67 went to factoring and solving, and KLU took 222, of which 15 (same 4,715 time points and 15,000 iterations). The lane deck and its starting-point runs ask for KLU. Runs with .noise keep Sparse because KLU breaks them.
+
+Operating point
+   The lane's operating point failed direct Newton and gmin stepping and converged only by source stepping, in about 2,300 iterations and 30 CPU seconds under KLU (92 under Sparse in the profile of the first lane). The bench now solves three blocks alone, each with 75 ohm to VTT on its pads: both transmitters with their inputs at their starting levels, both receivers held clear, and the strobe buffer with the deserializer held in reset. Every node voltage that a source does not fix goes to the lane as a .nodeset, and the lane's operating point then converges in 8 iterations. The three runs take 9 to 14 CPU seconds in the same bench run (ss and tt), and nothing is kept between runs.
+
+Deserializer operating point
+   The deserializer's .op failed by every stepping method, because its dynamic latches and the delay line's switched load nodes float at DC. A 1 Gohm shunt on every node made it converge, but it left stack and storage nodes up to 0.6 V from the lane's own solution, and the lane still needed source stepping from there. Taken as the first point of a 1 ps transient, the same deck converges by source stepping, so every block's operating point is taken that way.
+
+Nodesets under KLU
+   A .nodeset on a node that only a voltage source touches has no matrix entry under KLU, and ngspice stopped the run. The nodes inside a device (named with #) can't take a nodeset at all. The starting point leaves out both kinds.
+
+Maximum step
+   A 5 ps maximum step aborted at 3.9 ns with timestep too small, after repeated singular matrices in the strobe's last mux stage. With pwl and pulse bench sources, a 2 ps step cut the transient from 1,112 to 726 CPU seconds, but it moved the sampler clock 2.1 ps later and the latch outputs 0.5 ps later, so the sampling position moved by 1.6 ps against the 1 ps allowed. On the first 6 ns, tightening trtol to 1 still left 1.3 ps of that shift, so the error is outside the truncation-error control, and Gear integration left 2.1 ps. A 1.5 ps step keeps every compared figure within its limit at tt (doc/stepcheck_tt.txt: sampling position 0.72 ps, tap peaks 0.24 mV, eye width 0.02 ps, same errors) and takes 726 CPU seconds against 989 at 1 ps. Looser abstol, vntol and reltol moved the iterations by under 3%.
+
+Bench source breakpoints
+   ngspice puts a time point on every corner of a pwl or pulse source and cuts its step tenfold after each, and the lane's clocks, word inputs, controls and aggressors have about 60 corners a nanosecond. The bench sources are now behavioural sources with the same trapezoids and tables, which set no breakpoints. On the first 6 ns at a 1.5 ps step this cut the time points from 4,715 to 4,009 and the iterations from 15,004 to 13,089, and the whole lane now runs at its maximum step (15,193 time points in 22.8 ns). The pwl() table of a behavioural source extrapolates its last segment, which a unit test caught at -26 V by 1 ns, so each table repeats its last level at 1 s.
+
+Strobe transmitter
+   A 0101 strobe at the full rate is the 4 GHz clock, so the strobe transmitter (slice/strobe_tx.sp) is the last mux2 stage and its driver. The stage sends a gate from a bench source while ck4 is high and ground while it is low, and the gate moves in the middle of a ck4 low phase before the preamble ends and after the postamble. It replaces a copy of the whole mux tree and has 84 FinFETs fewer. At the pads the strobe's edges lead the data's by 1.4 ps at tt, 0.7 ps at ss and 1.0 ps at ff (strobe_skew_ps of the lane bench).
+
+Burst length
+   The idle word is gone. The run starts from the idle operating point with both pads driven low, so the 16 UI preamble is counted at the pads from time 0 and the first strobe edge leaves them at 2.03 ns. The latches and dividers are released 8 UI before the first strobe pulse reaches the receiver. The run stops when the last postamble pulse reaches the receiver, 1.9 ns after the word clock edge that reads the last data word at tt. The run is 22.8 ns against 25.
+
+Receiver loads
+   The comparator and latch outputs carried no wire load in the lane, and the synchronisers that the trim loop reads were missing, so the latch was set through less load than on the comparator bench. slice/rx.sp now puts a wire load on outp, outn, q and qb, and a sampler on each comparator output as the first synchroniser flop, as on the comparator bench. The flops are clocked by a 500 MHz bench clock through 50 ohm. This added 88 FinFETs, and the lane still gives 0 errors with an eye of 0.860 UI at tt (0.857 UI in the first lane).
+
+Strobe buffer load
+   The strobe buffer was loaded by one capacitor from a tt table value. The lane and its delay search now use heath_strobe, which loads the buffer with the seven other delay lines' input stages and their wire loads. The strobe path delay at codes 0 and 63 moved by at most 0.7 ps at every corner (119.4 and 350.3 ps at tt), and the delay codes stayed 19, 6 and 28 at tt, ss and ff.
 
 Strobe delay across a period
    The first deskew search paired each strobe edge with the next sampler clock edge, which at code 63 (350 ps at tt, more than a 250 ps strobe period) belonged to the previous strobe edge, so the delay line looked non-monotonic. The search now pairs the n-th rising edges of the strobe and the sampler clock, counted from a strobe that starts at rest.
