@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel tables test signoff check lane pulse driver dac tx model plots plants blocks logic logic-cells logic-trace
+.PHONY: all channel tables test signoff check lane pulse driver dac tx model plots plants blocks logic logic-cells logic-trace stepcheck
 
 all: channel
 
@@ -53,3 +53,7 @@ plots:
 # plant files for the logic bench, each from the block runs at its corner
 plants:
 	for corner in tt ss ff; do $(PYTHON) -m heath.plant write $$corner || exit 1; done
+
+# the lane at its maximum step against 1 ps at one corner; writes doc/stepcheck_CORNER.txt
+stepcheck:
+	$(PYTHON) -m heath.stepcheck --corner $(or $(CORNER),tt)
