@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel tables test signoff check lane pulse driver dac tx model plots plants blocks logic logic-cells logic-trace stepcheck
+.PHONY: all channel tables test signoff check lane pulse driver dac tx model plots plants blocks logic logic-cells logic-trace stepcheck crossings
 
 all: channel
 
@@ -57,3 +57,7 @@ plants:
 # the lane at its maximum step against 1 ps at one corner; writes doc/stepcheck_CORNER.txt
 stepcheck:
 	$(PYTHON) -m heath.stepcheck --corner $(or $(CORNER),tt)
+
+# every bench with corners at the crossings of the specification's ranges; writes doc/crossings.rst
+crossings:
+	$(PYTHON) -m heath.crossings run

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Lane bench: codes from short block searches, a starting point from the blocks' own bias, then
-PRBS7 through the whole transistor lane."""
+"""Lane bench: block runs, the model and the logic trained on it, a starting point from the blocks'
+own bias, then PRBS7 through the whole transistor lane and the model's figures for the same bits."""
 
 import argparse
 import os
@@ -9,7 +9,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from heath import lane, measure, spice, zq  # noqa: E402
+from heath import blocks, lane, logic, measure, model, plant, rxload, spice, zq  # noqa: E402
+
+ERRORS = (spice.SpiceError, zq.ZQError, measure.MeasureError, rxload.LoadError, blocks.BlockError,
+          model.ModelError, plant.PlantError, logic.LogicError)
 
 
 def main():
@@ -22,12 +25,12 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "dev" / "lane" / corner)
     try:
         figures, codes = lane.run(workdir, rate_gbps=args.rate, nbits=args.bits)
-    except (spice.SpiceError, zq.ZQError, measure.MeasureError) as err:
+    except ERRORS as err:
         print(f"lane bench failed: {err}", file=sys.stderr)
         return 1
 
-    for name in ("pu", "pd", "trim_p", "trim_n", "threshold_up", "threshold_dn", "delay"):
-        print(f"code_{name} = {getattr(codes, name)}")
+    for name, value in codes.figures().items():
+        print(f"{name} = {value}")
     for name, value in codes.notes.items():
         print(f"{name} = {value:.4g}")
     figures["cpu_bench_s"] = lane.cpu_s()

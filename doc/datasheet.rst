@@ -26,9 +26,9 @@ The channel is the project's own model (channel/heath_channel.sp, written by hea
    * - Near-end crosstalk per aggressor step
      - 0.018 early, 0.0165 settled
      - tests/test_channel.py
-   * - Isolated pulse at tap 4, 0.35 V incident step from 75 ohm
-     - +82.1 mV and -81.9 mV at tt, 76.1 mV at ss
-     - channel-only transient, ideal 75 ohm source
+   * - Isolated pulse at tap 4, 0.35 V incident step from 75 ohm, against the FFT of S21
+     - peak within 1.5% and 2 ps of the FFT's, and 40 to 55% of 2 Kb times the step
+     - tests/test_channel.py, test_tap_pulse_matches_fft (tt models, ideal 75 ohm source)
 
 .. image:: plots/channel_loss.png
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with only the specification, the locked limits and the plan, and each finding below was worked through the plan's own numbers. Findings R1 to R10 came from the first reading and are fixed in the plan. Findings S1 to S6 came from a second reading of the plan and the specification, and nothing was simulated for them when they were found. The last column names the test or run that covers each finding. A finding whose test or run does not exist yet is marked "not covered yet" and stands in signoff/pending.
+The plan was read by reviewers who had no part in it, with only the specification, the locked limits and the plan, and each finding below was worked through the plan's own numbers. Findings R1 to R10 came from the first reading and are fixed in the plan. Findings S1 to S6 came from a second reading of the plan and the specification, and nothing was simulated for them when they were found. Findings L1 to L6 came from a reading of the first lane's netlists, a run of its unit tests under mutation and a profile of its lane deck, and P1 to P5 from a reading of the revised plan. The last column names the test or run that covers each finding. A finding whose test or run does not exist yet is marked "not covered yet" and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
    * - R2
      - Reading "25% coupling" as the coupler's coupling factor gives Kb = 0.125 and an isolated pulse of 19 mV, under the 30 mV pulse row.
      - blocks the pulse rows
-     - Kb = 0.25 is the backward step ratio (Z0e = 130 ohm, Z0o = 43.3 ohm, 25 ps).
+     - Kb = 0.25 is the backward step ratio. The plan's Z0e = 130 ohm and Z0o = 43.3 ohm give 0.268 on 75 ohm lines, so the couplers are 125 ohm and 45 ohm, 25 ps (Design notes, Coupler impedances).
      - tests/test_channel.py: a lossless isolated transition gives Kb times the step at a matched port, and the generated pulse matches an FFT of its S21.
    * - R3
      - Mainline coupling of 0.05 inductive and 0.03 capacitive over 700 ps gives about 21 mV of far-end crosstalk per aggressor and moves data edges by about 15 ps each way.
@@ -41,7 +41,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - The deskew sweep spans more than one UI, so it holds two passing runs, and centring between the first and last passing code lands in the closed region.
      - blocks lane errors
      - Keep the longest passing run. A run that touches code 0 or 63 is open-ended and loses to a closed one. The delay line reaches at least 190 ps at the fast corner.
-     - Lane at every corner. Logic bench, case deskew_two_runs: a deskew on the ff plant, where bits have two passing runs and one of them is cut at code 63, keeps the centre of the closed run.
+     - Logic bench, case deskew_two_runs: a deskew on the ff plant, where bits have two passing runs and one of them is cut at code 63, keeps the centre of the closed run. The lane at tt, ss and ff runs on the delay code that this rule picks on the model of its corner, which shows that code on transistors, but the lane sweeps no delay code itself.
    * - R7
      - One divider chain clocked all eight demultiplexers while each sampler ran from its own delay line, so a delay sweep moved sampler outputs against a fixed demultiplexer edge.
      - blocks lane errors
@@ -92,3 +92,71 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - blocks the DAC rows
      - Current cells of 256 fins and 0.2 V of resistor degeneration a unit, so that even the binary major carry has a step sigma near 1.6% of a step, and a dac bench over fixed mismatch seeds, bias mirror included, that prints the worst span and steps.
      - dac bench at ss over its mismatch seeds.
+
+Review of the first lane and the revised plan
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The driver's edge-rate boost was switched by bit 4 of the impedance codes. A typical die at 105 C and 0.665 V calibrated to 14 and 13, got no boost and gave 28 ps pad edges, and codes 15 and 16 gave 17 ps rising against 27 ps falling.
+     - blocks the pulse rows off the sign-off corners
+     - The predriver has a 2-bit slew code of its own (sl0, sl1), chosen at the corner by edges into the 75 ohm reference (heath/zq.py), and no impedance bit reaches it.
+     - tx bench rows tx_edge_min, tx_edge_max and tx_jitter at tt, ss and ff. The tx bench at the five crossings (Transmitter table of the datasheet, and make crossings). tests/test_zq.py, slew search cases.
+   * - L2
+     - Comparator and latch outputs carried no wire load in the lane, and the trim synchroniser was missing, so the latch was set through about 35% less load than on the block benches.
+     - optimistic lane
+     - Wire loads on outp, outn, q and qb, and a synchroniser flop on each comparator output clocked at 500 MHz, inside slice/rx.sp.
+     - Lane bench at tt, ss and ff. Every bench that places heath_rx takes the same loads (heath/rxload.py receiver_line).
+   * - L3
+     - Every tap was loaded with 5 fF, while the receiver's input is about 8 to 10 fF through the AC coupling with the input pair's Miller charge.
+     - optimistic pulse rows and thresholds
+     - heath_rx at the pulse bench's far tap, and the receiver's series RC from an .ac of its input on every other tap of the channel, at the corner in force.
+     - pulse bench at ss (rise_mv, fall_mv). tests/test_rxload.py.
+   * - L4
+     - The strobe buffer's load was one capacitor from a tt table value.
+     - optimistic strobe delay
+     - slice/strobe.sp loads the buffer with the seven other delay lines' input stages and their wire loads.
+     - Lane bench and the model's strobe path runs (heath/blocks.py) at tt, ss and ff.
+   * - L5
+     - Measurement code behind sign-off figures had no tests, and seven mutations survived: sampling at the bit edge, a swapped trim sign, a threshold at the full pulse, a halved DAC step, the wrong edge pair for the strobe delay, an energy window not shifted by the channel delay, and swapped pull-up and pull-down pads.
+     - figures unguarded
+     - The calculations moved into heath modules with known-answer cases. The lane's threshold and delay searches were replaced by the training logic on the model, whose plant carries the cases for the sampling point, the trim sign and the threshold window.
+     - tests/test_plant.py (sampling at the bit centre, trim sign, threshold window of a known pulse), tests/test_dac.py (halved step), tests/test_blocks.py (edge pairing, trim sign on ngspice), tests/test_energy.py (channel delay), tests/test_zq.py (pads swapped).
+   * - L6
+     - The lane cost 1,600 to 2,700 CPU s a corner against 400, and CI took about 52 minutes on eight cores.
+     - blocks landing
+     - KLU, a 1.5 ps step held to 1 ps, a starting point from the blocks' own bias, behavioural bench sources, a smaller bias and DAC set, a one-stage strobe transmitter and a shorter burst.
+     - Lane CPU figures in the README and the datasheet. The transient is still over 400 CPU s and lane_cpu stands in signoff/pending with its figures.
+   * - P1
+     - With a 1,000 s lane, the main phase was about 4,800 CPU s, and a command bench without minutes stops at 30.
+     - blocks landing
+     - Measured minutes on every command bench, CI budgeted as main plus fault phase.
+     - CI time and bench CPU seconds in the README.
+   * - P2
+     - The whole lane bench (block runs, model, training and transient) can't fit 400 CPU s once the repairs add devices.
+     - blocks the CPU budget
+     - 400 s for the transient and 600 s for the whole bench, each printed by the bench from its own rusage (cpu_lane_s, cpu_bench_s). The step comparison is repeated at ss on the trained lane.
+     - Lane bench figures. make stepcheck CORNER=ss is not run yet (lane_step_ss in signoff/pending).
+   * - P3
+     - The eye-width agreement row can't fail: with 19 ps of spread in 0.845 UI, a model with no spread or twice the spread is within 20%.
+     - model errors unseen
+     - Rows of the project's own on the edge-spread error (20%) and the sampling-position error (6 ps).
+     - Lane bench rows model_spread_error and model_sampling_error at tt, ss and ff.
+   * - P4
+     - A layout fault that stops the flow with an error is no catch, and one that reruns the flow doubles its CI share.
+     - blocks the fault row
+     - A command fault on the routed database with the slipped constraints.
+     - Not covered yet: the flow is not built (fault_layout in signoff/pending).
+   * - P5
+     - A model of one victim and one strobe makes the byte eight identical bits, so a training result written to the wrong bit's register passes.
+     - logic fault unseen
+     - Plant parameters of each bit of their own (offsets from the comparator bench's seeds, strobe wire delays from the buffer's fan-out, one aggressor on the edge bits), and each bit's code checked against its own window.
+     - Logic bench, cases train_tt, train_ss and train_ff on tests/cases/plant_*.json.

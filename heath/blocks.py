@@ -464,8 +464,9 @@ def driver(name, data, pad, codes):
 
 def receiver(name, pad, clr, out, threshold=THRESHOLD_CODE):
     """heath_rx with trims at 0 and both thresholds at one code."""
-    settings = lane.Codes(pu=0, pd=0, threshold_up=threshold, threshold_dn=threshold)
-    return lane.rx_instance(name, pad, clr, settings, out).rstrip()
+    settings = rxload.RxCodes(threshold_up=threshold, threshold_dn=threshold)
+    return rxload.receiver_line(name, pad, settings, clr=clr, out=out, vdd="vdd_rx", vss="0",
+                                high="vdd_codes", low="0").rstrip()
 
 
 def step_source(name, node, rising, at_s, vdd_v, edge_s=DATA_EDGE_S, ohm=DATA_OHM):
@@ -817,7 +818,7 @@ def strobe_runs(workdir, vdd_v, codes, wait_s, name, data_path=False):
     probe = None
     for code in codes:
         nets = ["data_q" if data_path and code == codes[0] else "0", f"strobe_{code}", "rst"]
-        nets += lane.code_rails(code, 6).replace("vdd_codes", "vdd").split()
+        nets += rxload.code_nets(code, 6, "vdd", "0").split()
         nets += [f"q{index}_{code}" for index in range(lane.WORD_UI)] + [f"wclk_{code}", "vdd", "0"]
         if len(nets) != len(ports):
             raise BlockError(f"heath_deser has {len(ports)} ports, the strobe deck connects {len(nets)}")
@@ -946,10 +947,9 @@ def aperture_figures(boundaries_s):
 
 def dac_runs(workdir, vdd_v):
     """Code-0 threshold and step of both DACs inside the receiver, at zero mismatch."""
-    settings = lane.Codes(pu=0, pd=0, threshold_up=15, threshold_dn=15)
     body = [
         "Vpad pad_src 0 {vdd/2}", "Rpad pad_src pad 75", "Vclr clr 0 {vdd}",
-        lane.rx_instance("rx", "pad", "clr", settings, "rx").rstrip(),
+        receiver("rx", "pad", "clr", "rx", threshold=15),
     ]
     text = deck("threshold dac", body, ("slice/rx.sp",), ".dc Vcodes 0 {vdd} {vdd}")
     plots, _ = spice.run(text, workdir, "dac")
@@ -978,7 +978,7 @@ def comparator_body(trims, inputs):
         "Vmid mid 0 {vdd/2}",
     ]
     for index, trim in enumerate(trims):
-        rails = lane.trim_rails(trim).replace("vdd_codes", "vdd")
+        rails = rxload.trim_nets(trim, "vdd", "0")
         body.append(inputs.format(index=index))
         body.append(f"Xcomp{index} inp{index} cm {rails} ibias{index} out{index} vdd 0 comparator")
         body.append(f"Cload{index} out{index} 0 1f")
@@ -1074,7 +1074,7 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure(workdir, raw_offsets_v=None, log=sys.stderr):
+def measure(workdir, raw_offsets_v=None, log=sys.stderr, tap_load=None):
     """Every block run at the corner in force, with its CPU seconds.
 
     raw_offsets_v, when given, must come from raw_offsets() at the same corner, and its
@@ -1089,7 +1089,8 @@ def measure(workdir, raw_offsets_v=None, log=sys.stderr):
     calibration = zq.calibrate(workdir / "zq")
     codes = check_codes({"pu": calibration["pu_code"], "pd": calibration["pd_code"],
                          "slew": calibration.get("slew_code")})
-    tap_load, _, _ = rxload.measure(workdir / "rxload")
+    if tap_load is None:
+        tap_load, _, _ = rxload.measure(workdir / "rxload")
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         rise = pool.submit(edge_runs, workdir / "edges_rise", codes, True, vdd_v, tap_load)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from heath import energy, measure, prbs, pulse, spice, zq
+from heath import energy, measure, prbs, pulse, rxload, spice, zq
 from heath.channel import make_options
 
 ROOT = spice.ROOT
@@ -80,34 +80,49 @@ def make_burst(nbits, strobe_start_ui):
     return Burst(prbs.prbs7(nbits, DATA_SEED), strobe_start_ui)
 
 
+# the lane's DQ takes the codes that training finds for this bit of the byte
+LANE_BIT = 3
+STROBE_LANE = 8
+
+
 @dataclass
 class Codes:
+    """Driver codes, both receivers' trims and thresholds, and the bit's delay code."""
+
     pu: int
     pd: int
-    trim_p: int = 0
-    trim_n: int = 0
-    threshold_up: int = 8
-    threshold_dn: int = 8
+    slew: int
+    dq: rxload.RxCodes = field(default_factory=rxload.RxCodes)
+    dqs: rxload.RxCodes = field(default_factory=rxload.RxCodes)
     delay: int = 0
     notes: dict = field(default_factory=dict)
 
+    @classmethod
+    def trained(cls, driver, trained, bit=LANE_BIT):
+        """Codes of one bit and the strobe from the logic's registers (heath.model.Codes)."""
 
-def rail(bit):
-    return "vdd_codes" if bit else "0"
+        def receiver(lane):
+            return rxload.RxCodes(int(trained.trim_p[lane]), int(trained.trim_n[lane]),
+                                  int(trained.threshold_up[lane]), int(trained.threshold_dn[lane]))
+
+        return cls(pu=driver["pu"], pd=driver["pd"], slew=driver["slew"], dq=receiver(bit),
+                   dqs=receiver(STROBE_LANE), delay=int(trained.delay[bit]))
+
+    def figures(self):
+        out = {"code_pu": self.pu, "code_pd": self.pd, "code_slew": self.slew, "code_delay": self.delay}
+        for name, codes in (("dq", self.dq), ("dqs", self.dqs)):
+            for field_name in ("trim_p", "trim_n", "threshold_up", "threshold_dn"):
+                out[f"code_{name}_{field_name}"] = getattr(codes, field_name)
+        return out
 
 
 def code_rails(code, width):
-    if not 0 <= code < (1 << width):
-        raise ValueError(f"code {code} does not fit {width} bits")
-    return " ".join(rail((code >> index) & 1) for index in range(width))
+    return rxload.code_nets(code, width, "vdd_codes", "0")
 
 
 def trim_rails(code):
     """Sign-magnitude trim, t4 the sign: negative codes set it."""
-    if not -15 <= code <= 15:
-        raise ValueError(f"trim code {code} is outside -15..15")
-    magnitude = abs(code)
-    return code_rails(magnitude, 4) + " " + rail(code < 0)
+    return rxload.trim_nets(code, "vdd_codes", "0")
 
 
 def pwl_source(name, node, text, ohm):
@@ -210,6 +225,7 @@ class LanePlan:
     tx: TxTiming
     burst: Burst
     channel_delay_s: float = 0.75e-9
+    tap_load: rxload.TapLoad | None = None
 
     @property
     def ui_s(self):
@@ -279,7 +295,7 @@ def transmitter_sources(plan):
 def transmitters(codes):
     """Both transmitter instances: every driver code net of the lane is set here."""
     rails = {"vdd": "vdd_codes", "vss": "0"}
-    driver_codes = " ".join(rails[net] for net in zq.code_nets(codes.pu, codes.pd))
+    driver_codes = " ".join(rails[net] for net in zq.code_nets(codes.pu, codes.pd, codes.slew))
     data = " ".join(f"dq_d{pin}" for pin in range(WORD_UI))
     return (
         f"Xtx_dq {data} ck1 ck1b ck2 ck2b ck4 ck4b vdd_codes {driver_codes} dq_pad vdd_tx_dq 0 heath_tx\n"
@@ -313,14 +329,10 @@ def receiver_sources(plan):
 
 
 def receivers(codes):
-    """Both receivers with their trims and thresholds tied to the rails."""
-    settings = (
-        f"{trim_rails(codes.trim_p)} {trim_rails(codes.trim_n)} "
-        f"{code_rails(codes.threshold_up, 4)} {code_rails(codes.threshold_dn, 4)}"
-    )
+    """Both receivers with their own trims and thresholds tied to the rails."""
     return "".join(
-        f"Xrx_{name} {name}_tap clr sck sckb {settings} "
-        f"{name}_outp {name}_outn {name}_q {name}_qb {name}_syncp {name}_syncn vdd_rx_{name} 0 heath_rx\n"
+        rxload.receiver_line(f"rx_{name}", f"{name}_tap", getattr(codes, name), clr="clr", sck="sck", sckb="sckb",
+                             out=name, vdd=f"vdd_rx_{name}", vss="0", high="vdd_codes", low="0")
         for name in ("dq", "dqs")
     )
 
@@ -343,7 +355,7 @@ def includes(names):
 
 SLICES = ("tx", "strobe_tx", "rx", "strobe", "deser")
 SAVED = [
-    "dq_pad", "dqs_pad", "dq_tap", "dqs_tap", "xrx_dq.tap_ac", "xrx_dq.cm", "dq_q", "dqs_q",
+    "xtx_dq.ser", "dq_pad", "dqs_pad", "dq_tap", "dqs_tap", "xrx_dq.tap_ac", "xrx_dq.cm", "dq_q", "dqs_q",
     "strobe", "xdeser.ck", "wclk", "clr",
 ] + [f"q{index}" for index in range(WORD_UI)]
 
@@ -351,6 +363,9 @@ SAVED = [
 def deck(plan, codes, netlist, start="", max_step_s=MAX_STEP_S, aggressors=True):
     out = [f"heath lane {1e-9 / plan.ui_s:.3g} Gb/s", netlist, includes(SLICES)]
     out.append(f".include {ROOT / 'channel' / 'heath_channel.sp'}")
+    if plan.tap_load is None:
+        raise ValueError("the plan holds no receiver load for the channel's other taps")
+    out.append(plan.tap_load.params())
     out.append(".options klu")
     out.append(supplies())
 
@@ -479,23 +494,12 @@ def tap_peaks(plan, time_s, tap_v, edges_s, polarities):
     return measure.pulse_peaks(time_s, tap_v - plan.corner["vdd"] / 2, edges, pulse.WINDOW_S)
 
 
-def data_eye_height_mv(plan, time_s, trace, dq_edges_s, dq_slots):
-    """Eye height of the data bits at the DQ comparator input."""
-    burst = plan.burst
-    grid_s = float(np.mean(dq_edges_s - dq_slots * plan.ui_s))
-    bits = burst.dq()
-    slots = np.arange(burst.data_start_ui, burst.data_stop_ui)
-    transitions = bits[slots].astype(int) - bits[slots - 1].astype(int)
-    peak_s = grid_s + slots * plan.ui_s + make_options().taps_ps[-1] * 1e-12 + pulse.LEAD_S
-    comparator_v = trace["v(xrx_dq.tap_ac)"] - trace["v(xrx_dq.cm)"]
-    return measure.eye_height_mv(time_s, comparator_v, peak_s, transitions, plan.ui_s)
-
-
 @dataclass
 class LaneRun:
     figures: dict
     dq_peaks_v: np.ndarray
     dqs_peaks_v: np.ndarray
+    trace: dict = field(repr=False, default=None)
 
 
 def evaluate(plan, trace, log_text):
@@ -517,7 +521,6 @@ def evaluate(plan, trace, log_text):
     dqs_edges_s, dqs_slots, dqs_polarities = pad_edges(plan, time_s, trace["v(dqs_pad)"], plan.burst.dqs(), "DQS")
     dq_grid_s = float(np.mean(dq_edges_s - dq_slots * ui_s))
     skew_ps = float(np.mean(measure.fold(dqs_edges_s - dqs_slots * ui_s - dq_grid_s, ui_s)) * 1e12)
-    height_mv = data_eye_height_mv(plan, time_s, trace, dq_edges_s, dq_slots)
 
     currents = {name: trace[f"i(vsupply_{name})"] for name in energy.SUPPLIES}
     start_s = plan.tx_time_s(plan.burst.data_start_ui)
@@ -528,7 +531,6 @@ def evaluate(plan, trace, log_text):
         "errors": errors,
         "bits": bits,
         "eye_width_ui": eye_ui,
-        "eye_height_mv": height_mv,
         "edge_spread_ps": spread_ps,
         "sampling_position_ps": position_ps,
         "energy_pj": total_pj,
@@ -542,6 +544,7 @@ def evaluate(plan, trace, log_text):
         figures=figures,
         dq_peaks_v=tap_peaks(plan, time_s, trace["v(dq_tap)"], dq_edges_s, dq_polarities),
         dqs_peaks_v=tap_peaks(plan, time_s, trace["v(dqs_tap)"], dqs_edges_s, dqs_polarities),
+        trace=trace,
     )
 
 
@@ -554,164 +557,75 @@ def simulate(workdir, plan, codes, netlist, start, max_step_s=MAX_STEP_S, name="
     return result
 
 
-# code searches at the corner in force
+# codes from the logic, trained on the model of this corner
 
 
-def comparator_offset_v(workdir, trim, cells, header):
-    """Input offset of one comparator with its real bias, from a DC sweep at one trim code."""
-    text = "\n".join([
-        "comparator offset",
-        header,
-        cells,
-        "Vdd vdd 0 {vdd}",
-        "Vcode code 0 {vdd}",
-        "Xbias cm ibias0 ibias1 ibias2 ibias3 vdd 0 rxbias",
-        "Ndummy1 ibias1 ibias1 0 0 nmos_lvt l=21e-9 nfin=4",
-        "Xup cm ref_up 0 0 0 code ibias2 vdd 0 thdac_up",
-        "Xdn cm ref_dn 0 0 0 code ibias3 vdd 0 thdac_dn",
-        "Einp inp cm vin 0 1",
-        "Vin vin 0 0",
-        f"Xcomp inp cm {trim_rails(trim)} ibias0 out vdd 0 comparator",
-        "Cload out 0 1f",
-        ".dc Vin -40m 40m 0.1m",
-        ".end",
-    ]).replace("vdd_codes", "vdd")
-    plots, _ = spice.run(text, workdir, f"offset_{trim:+d}")
-    sweep = plots[0]
-    vdd = float(sweep["v(vdd)"][0])
-    found, _ = measure.crossings(sweep["v(vin)"], sweep["v(out)"], vdd / 2)
-    if len(found) != 1:
-        raise measure.MeasureError(f"comparator output crossed mid-rail {len(found)} times at trim {trim}")
-    return float(found[0])
+def trained_codes(workdir, plan):
+    """Block runs, the model and its plant, and the logic trained on it, all in this run."""
+    from heath import blocks, logic, model, plant
 
-
-def trim_code(workdir, cells, header):
-    """Trim that brings the zero-mismatch offset nearest zero, from two sweeps."""
-    offset0 = comparator_offset_v(workdir, 0, cells, header)
-    offset4 = comparator_offset_v(workdir, 4, cells, header)
-    step = (offset4 - offset0) / 4
-    if abs(step) < 0.5e-3:
-        raise measure.MeasureError(f"trim step of {step * 1e3:.2f} mV is too small to use")
-    code = int(np.clip(round(-offset0 / step), -15, 15))
-    return code, offset0, step
-
-
-def dac_step_v(workdir, cells, header):
-    """Threshold step of both DACs at the corner, from operating points at codes 0 and 15."""
-    text = "\n".join([
-        "threshold dac step",
-        header,
-        cells,
-        "Vdd vdd 0 {vdd}",
-        "Vcode code 0 {vdd}",
-        "Xbias cm ibias0 ibias1 ibias2 ibias3 vdd 0 rxbias",
-        "Ndummy0 ibias0 ibias0 0 0 nmos_lvt l=21e-9 nfin=4",
-        "Ndummy1 ibias1 ibias1 0 0 nmos_lvt l=21e-9 nfin=4",
-        "Xup cm ref_up code code code code ibias2 vdd 0 thdac_up",
-        "Xdn cm ref_dn code code code code ibias3 vdd 0 thdac_dn",
-        "Nload_up 0 ref_up 0 0 nmos_slvt l=21e-9 nfin=96",
-        "Nload_dn 0 ref_dn 0 0 nmos_slvt l=21e-9 nfin=96",
-        ".dc Vcode 0 {vdd} {vdd}",
-        ".end",
-    ])
-    plots, _ = spice.run(text, workdir, "dac_step")
-    sweep = plots[0]
-    span_up = sweep["v(ref_up)"] - sweep["v(cm)"]
-    span_dn = sweep["v(cm)"] - sweep["v(ref_dn)"]
-    step_up = (span_up[-1] - span_up[0]) / 15
-    step_dn = (span_dn[-1] - span_dn[0]) / 15
-    for name, step in (("up", step_up), ("dn", step_dn)):
-        if not 1e-3 < step < 5e-3:
-            raise measure.MeasureError(f"threshold DAC {name} step of {step * 1e3:.2f} mV is implausible")
-    return step_up, step_dn
-
-
-def threshold_codes(workdir, codes, cells, header):
-    """Thresholds at half the smallest pulse, from the pulse height and the DAC step."""
-    rise_v, fall_v = pulse.smallest_pulses(workdir, codes.pu, codes.pd, PULSE_BITS)
-    step_up, step_dn = dac_step_v(workdir, cells, header)
-    up = int(np.clip(round(0.5 * rise_v / step_up), 1, 15))
-    dn = int(np.clip(round(0.5 * fall_v / step_dn), 1, 15))
-    return up, dn, rise_v, fall_v, step_up, step_dn
-
-
-def strobe_delay_s(workdir, code, plan, cells, header):
-    """Delay from the strobe latch output to the sampler clock of one bit at one delay code."""
-    vdd = plan.corner["vdd"]
-    cycles = 5
-    period_s = 2 * plan.ui_s
-    clock = prbs.pwl_clock(cycles, period_s, 0.2e-9, 0.0, vdd, TX_EDGE_S)
-    word = " ".join(f"q{index}" for index in range(WORD_UI))
-    text = "\n".join([
-        "strobe path delay",
-        header,
-        cells,
-        includes(["strobe", "deser"]),
-        "Vdd vdd 0 {vdd}",
-        pwl_source("clock", "clock", clock, SOURCE_OHM),
-        "Xshape clock latch_b latch vdd 0 clkbuf",
-        "Xstrobe latch strobe strobe_b vdd 0 heath_strobe",
-        f"Xdeser 0 strobe 0 {code_rails(code, 6).replace('vdd_codes', 'vdd')} {word} wclk vdd 0 heath_deser",
-        f".tran 0.5p {0.2e-9 + cycles * period_s:.6g} 0 1p",
-        ".end",
-    ])
-    plots, _ = spice.run(text, workdir, f"strobe_delay_{code}")
-    wave = spice.transient(plots)
-    time_s = wave["time"]
-    start_s, start_dir = measure.crossings(time_s, wave["v(latch)"], vdd / 2)
-    stop_s, stop_dir = measure.crossings(time_s, wave["v(xdeser.ck)"], vdd / 2)
-    # the clock starts from rest, so the n-th rising edges of both belong together; the
-    # second pair is taken because the first edge leaves a chain that was idle
-    latch_rising = start_s[start_dir > 0]
-    clock_rising = stop_s[stop_dir > 0]
-    if len(latch_rising) < 3 or len(clock_rising) < 2:
-        raise measure.MeasureError(
-            f"the strobe path delay run at code {code} made {len(latch_rising)} strobe and {len(clock_rising)} clock edges")
-    return float(clock_rising[1] - latch_rising[1])
-
-
-def delay_code(workdir, plan, cells, header):
-    """Code that puts the sampler clock in the middle of the bit after the strobe edge.
-
-    The data latch output goes straight to the sampler, so the sampling point is the strobe
-    path delay modulo the UI; the first target at or past the code-0 delay is taken.
-    """
-    ui_s = plan.ui_s
-    first = strobe_delay_s(workdir, 0, plan, cells, header)
-    last = strobe_delay_s(workdir, 63, plan, cells, header)
-    if last <= first:
-        raise measure.MeasureError("the delay line is not monotonic between codes 0 and 63")
-    target = (np.floor((first - ui_s / 2) / ui_s) + 1) * ui_s + ui_s / 2
-    if target > last:
-        raise measure.MeasureError(f"no code reaches {target * 1e12:.1f} ps")
-    code = int(round(63 * (target - first) / (last - first)))
-    delay = strobe_delay_s(workdir, code, plan, cells, header)
-    slope = (last - first) / 63
-    code = int(np.clip(code + round((target - delay) / slope), 0, 63))
-    return code, target, {"delay_code0_ps": first * 1e12, "delay_code63_ps": last * 1e12}
-
-
-def find_codes(workdir, plan, cells, header):
     workdir = Path(workdir)
-    calibration = zq.calibrate(workdir / "zq")
-    codes = Codes(pu=calibration["pu_code"], pd=calibration["pd_code"])
-    trim, offset_v, trim_step_v = trim_code(workdir / "trim", cells, header)
-    codes.trim_p = codes.trim_n = trim
-    up, dn, rise_v, fall_v, step_up, step_dn = threshold_codes(workdir / "threshold", codes, cells, header)
-    codes.threshold_up, codes.threshold_dn = up, dn
-    codes.delay, target_s, delays = delay_code(workdir / "deskew", plan, cells, header)
-    codes.notes = {
-        "pullup_ohm": calibration["pullup_ohm"],
-        "pulldown_ohm": calibration["pulldown_ohm"],
-        "offset_mv": offset_v * 1e3,
-        "trim_step_mv": trim_step_v * 1e3,
-        "pulse_rise_mv": rise_v * 1e3,
-        "pulse_fall_mv": fall_v * 1e3,
-        "dac_step_mv": 0.5e3 * (step_up + step_dn),
-        "sample_target_ps": target_s * 1e12,
-        **delays,
+    runs = blocks.measure(workdir / "blocks", tap_load=plan.tap_load)
+    lane_model = model.Model(runs)
+    plant_path = workdir / "plant.json"
+    plant.lane_plant(runs).to_file(plant_path, "heath.lane.trained_codes, from the block runs of the same bench run")
+    outcome = logic.train(plant_path, workdir / "logic")
+    if not outcome.get("done") or outcome.get("fail") or not outcome.get("case_passed"):
+        raise measure.MeasureError(f"training ended in phase {outcome.get('phase')} with fail {outcome.get('fail')} "
+                                   f"(phase flags {outcome.get('phase_fail')}, time-outs {outcome.get('phase_timeout')})")
+    trained = model.Codes(*(np.array(outcome[name]) for name in ("trim_p", "trim_n", "threshold_up", "threshold_dn", "delay")))
+    codes = Codes.trained(runs.codes, trained)
+    codes.notes = {"blocks_cpu_s": runs.cpu_s}
+    return codes, lane_model, trained
+
+
+def model_figures(plan, trace, run, lane_model, trained, bit=LANE_BIT):
+    """The model's eye and sampling for the lane's own sequences, against the transistors'."""
+    from heath import model
+
+    time_s = trace["time"]
+    burst = plan.burst
+    ser_edges_s, ser_slots, _ = pad_edges(plan, time_s, trace["v(xtx_dq.ser)"], burst.dq(), "DQ serializer")
+    first_edge_s = float(np.mean(ser_edges_s - ser_slots * plan.ui_s))
+    aggressor_offset_s = plan.tx_time_s(0) - first_edge_s
+
+    # the run stops as the postamble's last pulse arrives, so the sequences end one word after the data
+    slots = burst.data_stop_ui + WORD_UI
+    dq_bits = burst.dq()[:slots]
+    aggressor_bits = np.array([prbs.prbs7(burst.slots, seed)[:slots] for seed in AGGRESSOR_SEEDS])
+
+    codes = trained.copy()
+    codes.delay[0] = trained.delay[bit]
+    prediction = lane_model.predict(dq_bits, aggressor_bits, burst.dqs()[:slots], codes, bit=0,
+                                    aggressor_offset_s=aggressor_offset_s)
+    comparator_v = trace["v(xrx_dq.tap_ac)"] - trace["v(xrx_dq.cm)"]
+    height_v = model.eye_height(time_s, comparator_v, dq_bits, first_edge_s, plan.ui_s, lane_model.peak_delay_s)
+    margins = lane_model.margins(codes, bit=0)
+
+    measured = run.figures
+    width_s = measured["eye_width_ui"] * plan.ui_s
+    spread_s = measured["edge_spread_ps"] * 1e-12
+    return {
+        "eye_height_mv": height_v * 1e3,
+        "model_eye_height_mv": prediction.eye_height_v * 1e3,
+        "model_eye_width_ui": prediction.eye_width_s / plan.ui_s,
+        "model_edge_spread_ps": prediction.edge_spread_s * 1e12,
+        "model_sampling_position_ps": prediction.sampling_position_s * 1e12,
+        "height_error_pct": percent_error(prediction.eye_height_v, height_v),
+        "width_error_pct": percent_error(prediction.eye_width_s, width_s),
+        "spread_error_pct": percent_error(prediction.edge_spread_s, spread_s),
+        "sampling_error_ps": abs(prediction.sampling_position_s * 1e12 - measured["sampling_position_ps"]),
+        "margin_mv": margins.margin_v * 1e3,
+        "margin_ui": margins.margin_ui,
+        "aggressor_offset_ps": aggressor_offset_s * 1e12,
     }
-    return codes
+
+
+def percent_error(model_value, measured_value):
+    """Model against transistors, in percent of the transistors' figure."""
+    if not np.isfinite(model_value) or not np.isfinite(measured_value) or measured_value <= 0:
+        raise measure.MeasureError(f"cannot compare a model figure of {model_value!r} with {measured_value!r}")
+    return float(100 * abs(model_value - measured_value) / measured_value)
 
 
 def cpu_s(*who):
@@ -721,21 +635,23 @@ def cpu_s(*who):
 
 
 def prepare(workdir, rate_gbps=8.0, nbits=128):
-    """Plan, codes and the starting point at the corner in force."""
+    """Plan, trained codes, model and starting point at the corner in force."""
     workdir = Path(workdir)
     header = spice.corner_header()
     cells = spice.cell_netlist()
     plan = make_plan(spice.corner_values(), rate_gbps, nbits)
-    codes = find_codes(workdir / "codes", plan, cells, header)
+    plan.tap_load, _, _ = rxload.measure(workdir / "rxload")
+    codes, lane_model, trained = trained_codes(workdir / "codes", plan)
     start = starting_point(workdir / "bias", plan, codes, header + cells)
-    return plan, codes, header + cells, start
+    return plan, codes, header + cells, start, lane_model, trained
 
 
 def run(workdir, rate_gbps=8.0, nbits=128, max_step_s=MAX_STEP_S):
-    """Codes, starting point, then the whole lane; returns the figures and the codes."""
+    """Trained codes, starting point, the whole lane, then the model's figures for its sequences."""
     workdir = Path(workdir)
-    plan, codes, netlist, start = prepare(workdir, rate_gbps, nbits)
+    plan, codes, netlist, start, lane_model, trained = prepare(workdir, rate_gbps, nbits)
     codes_s = cpu_s()
     result = simulate(workdir, plan, codes, netlist, start, max_step_s)
     result.figures["cpu_codes_s"] = codes_s
+    result.figures.update(model_figures(plan, result.trace, result, lane_model, trained))
     return result.figures, codes

@@ -302,58 +302,6 @@ def pulse_peaks(time_s, pulse_v, edges, window_s):
     return np.array(peaks_v)
 
 
-def eye_height_mv(time_s, input_v, slot_s, transitions, ui_s):
-    """Vertical opening of a train of return-to-zero pulses at a comparator input, in mV.
-
-    slot_s holds the nominal time of each bit's pulse peak and transitions its transition:
-    +1 rising, -1 falling, 0 none. Every bit owns the UI centred on its nominal time moved
-    by the mean offset of the peaks found on the transitions. For each polarity the opening
-    is the smallest peak of that sign on a transition less the largest excursion of that
-    sign on a bit without one, which counts as zero when the bit never goes that way,
-    because no threshold sits on the other side of zero. The smaller opening is returned.
-    """
-    time_s, input_v = _waveform(time_s, input_v, "input_v")
-    slot_s = _array(np.atleast_1d(slot_s), "slot_s")
-    ui_s = _number(ui_s, "ui_s")
-    if ui_s <= 0:
-        raise MeasureError(f"ui_s must be positive, not {ui_s}")
-    transitions = np.asarray(transitions)
-    if transitions.shape != slot_s.shape:
-        raise MeasureError(f"{transitions.size} transitions for {slot_s.size} bits")
-    if not np.all(np.isin(transitions, (-1, 0, 1))):
-        raise MeasureError("transitions must hold only -1, 0 and 1")
-    if np.any(np.diff(slot_s) <= 0):
-        raise MeasureError("slot_s must rise from bit to bit")
-    for value, name in ((1, "rising transition"), (-1, "falling transition"), (0, "bit without a transition")):
-        if not np.any(transitions == value):
-            raise MeasureError(f"the pattern holds no {name}")
-    if slot_s[0] - ui_s < time_s[0] or slot_s[-1] + ui_s > time_s[-1]:
-        raise MeasureError(f"bits from {slot_s[0]:.6g} to {slot_s[-1]:.6g} s do not fit the waveform with a UI to spare")
-
-    # place the windows on the pulses that were found
-    offsets_s = []
-    for centre_s, polarity in zip(slot_s, transitions):
-        if polarity:
-            inside = (time_s >= centre_s - ui_s / 2) & (time_s <= centre_s + ui_s / 2)
-            if not np.any(inside):
-                raise MeasureError(f"no sample lies within half a UI of {centre_s:.6g} s")
-            offsets_s.append(time_s[inside][np.argmax(polarity * input_v[inside])] - centre_s)
-    offset_s = float(np.mean(offsets_s))
-
-    heights_v = []
-    for polarity in (1, -1):
-        peaks_v = []
-        excursions_v = [0.0]
-        for centre_s, transition in zip(slot_s + offset_s, transitions):
-            largest_v = _largest(time_s, polarity * input_v, centre_s - ui_s / 2, centre_s + ui_s / 2)
-            if transition == polarity:
-                peaks_v.append(largest_v)
-            elif transition == 0:
-                excursions_v.append(largest_v)
-        heights_v.append(min(peaks_v) - max(excursions_v))
-    return float(min(heights_v) * 1e3)
-
-
 def energy_per_bit_pj(time_s, supply_currents_a, vdd_v, start_s, stop_s, nbits):
     """Energy the supplies deliver between start_s and stop_s, over nbits, in pJ.
 

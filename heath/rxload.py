@@ -38,16 +38,41 @@ class TapLoad:
         return f".param rx_tap_f={self.farad:.6g} rx_tap_ohm={self.ohm:.6g}\n"
 
 
-def rails(code, width):
-    return " ".join("vdd" if code >> bit & 1 else "vss" for bit in range(width))
+def code_nets(code, width, high="vdd", low="vss"):
+    """Rails of a code's bits, bit 0 first."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < (1 << width):
+        raise LoadError(f"code {code!r} does not fit {width} bits")
+    return " ".join(high if code >> bit & 1 else low for bit in range(width))
 
 
-def receiver_line(name, pad, clr="vss"):
-    """heath_rx with zero trims and both thresholds at THRESHOLD_CODE."""
-    trim = rails(TRIM_CODE, 5)
-    threshold = rails(THRESHOLD_CODE, 4)
-    return (f"X{name} {pad} {clr} {trim} {trim} {threshold} {threshold} "
-            f"{name}_outp {name}_outn {name}_q {name}_qb vdd vss heath_rx\n")
+def trim_nets(code, high="vdd", low="vss"):
+    """Sign-magnitude trim, t4 the sign: negative codes set it."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not -15 <= code <= 15:
+        raise LoadError(f"trim code {code!r} is outside -15..15")
+    return code_nets(abs(int(code)), 4, high, low) + " " + (high if code < 0 else low)
+
+
+@dataclass(frozen=True)
+class RxCodes:
+    trim_p: int = TRIM_CODE
+    trim_n: int = TRIM_CODE
+    threshold_up: int = THRESHOLD_CODE
+    threshold_dn: int = THRESHOLD_CODE
+
+
+def receiver_line(name, pad, codes=RxCodes(), clr="vss", sck="vss", sckb="vdd", out=None,
+                  vdd="vdd", vss="vss", high="vdd", low="vss"):
+    """One heath_rx with its codes tied to the rails high and low.
+
+    With the default sck and sckb the trim synchronisers hold still and load the comparator
+    outputs as in the lane.
+    """
+    out = out or name
+    return (
+        f"X{name} {pad} {clr} {sck} {sckb} {trim_nets(codes.trim_p, high, low)} {trim_nets(codes.trim_n, high, low)} "
+        f"{code_nets(codes.threshold_up, 4, high, low)} {code_nets(codes.threshold_dn, 4, high, low)} "
+        f"{out}_outp {out}_outn {out}_q {out}_qb {out}_syncp {out}_syncn {vdd} {vss} heath_rx\n"
+    )
 
 
 def deck(corner=None):

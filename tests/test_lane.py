@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from heath import lane, measure, prbs, spice
+from heath import lane, measure, prbs, rxload, spice
 
 
 def test_burst_places_data_after_the_toggling_word():
@@ -69,7 +69,8 @@ def test_gate_edges_fall_in_ck4_low_phases():
 
 def test_lane_deck_holds_one_gated_strobe_stage():
     plan = _plan()
-    codes = lane.Codes(pu=10, pd=12)
+    plan.tap_load = rxload.TapLoad(9e-15, 600.0, 4e9)
+    codes = lane.Codes(pu=10, pd=12, slew=1)
     text = lane.deck(plan, codes, "", start=".nodeset v(dq_q)=0\n", max_step_s=5e-12)
     assert text.count("heath_strobe_tx") == 1 and text.count(" heath_tx") == 1
     assert "Xstrobe dqs_q strobe strobe_b vdd_strobe 0 heath_strobe" in text
@@ -186,3 +187,26 @@ def test_behavioural_sources_match_pulse_and_pwl_sources(tmp_path):
     assert np.max(np.abs(wave["v(ckb_src)"] + wave["v(ref)"] - 0.7)) < 1e-6
     assert np.max(np.abs(wave["v(table)"] - wave["v(pwl)"])) < 1e-6
     assert wave["v(ck_src)"][0] == 0 and wave["v(ckb_src)"][0] == pytest.approx(0.7)
+
+
+def test_lane_deck_gives_each_receiver_its_own_codes():
+    plan = _plan()
+    plan.tap_load = rxload.TapLoad(9e-15, 600.0, 4e9)
+    codes = lane.Codes(pu=10, pd=12, slew=2, dq=rxload.RxCodes(-2, 3, 9, 7), dqs=rxload.RxCodes(1, 0, 5, 6), delay=21)
+    text = lane.deck(plan, codes, "", start="", max_step_s=1.5e-12)
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith(("Xrx_", "Xdeser", "Xtx_dq "))}
+    dq, dqs = lines["Xrx_dq"], lines["Xrx_dqs"]
+    assert dq[5:10] == ["0", "vdd_codes", "0", "0", "vdd_codes"]
+    assert dqs[5:10] == ["vdd_codes", "0", "0", "0", "0"]
+    assert dq[15:19] == ["vdd_codes", "0", "0", "vdd_codes"]
+    assert dqs[15:19] == ["vdd_codes", "0", "vdd_codes", "0"]
+    assert lines["Xdeser"][4:10] == ["vdd_codes", "0", "vdd_codes", "0", "vdd_codes", "0"]
+    # pu0..pu4 active low, pd0..pd4 active high, then sl0 sl1
+    assert lines["Xtx_dq "[:-1]][16:28] == ["vdd_codes", "0", "vdd_codes", "0", "vdd_codes",
+                                            "0", "0", "vdd_codes", "vdd_codes", "0", "0", "vdd_codes"]
+    assert ".param rx_tap_f=9e-15 rx_tap_ohm=600" in text
+
+
+def test_lane_deck_without_a_tap_load_raises():
+    with pytest.raises(ValueError, match="receiver load"):
+        lane.deck(_plan(), lane.Codes(pu=10, pd=12, slew=1), "", start="")

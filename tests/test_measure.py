@@ -8,7 +8,6 @@ from heath.measure import (
     edge_spread_ps,
     energy_per_bit_pj,
     eye_centre_s,
-    eye_height_mv,
     eye_height_v,
     eye_width_ui,
     pulse_heights,
@@ -191,76 +190,6 @@ def test_sampling_position_rejects_a_dead_clock_and_bad_input():
     clock_v[4] = np.nan
     with pytest.raises(MeasureError):
         sampling_position_ps(time_s, data_v, clock_v, 0.35, UI_S, 0.0, time_s[-1])
-
-
-# eye height at the comparator input
-
-def rz_train(peaks_v, slot0_s=1e-9, lag_s=0.0):
-    """Gaussian pulses of 10 ps sigma, one a UI, with the given signed peaks."""
-    time_s = np.arange(0, slot0_s + (len(peaks_v) + 2) * UI_S, 1 * PS)
-    volts = np.zeros_like(time_s)
-    centres_s = slot0_s + np.arange(len(peaks_v)) * UI_S
-    for centre_s, peak_v in zip(centres_s, peaks_v):
-        volts += peak_v * np.exp(-0.5 * ((time_s - centre_s - lag_s) / (10 * PS)) ** 2)
-    return time_s, volts, centres_s
-
-
-TRANSITIONS = [1, 0, -1, 0, 1, -1, 0, 1, 0, -1, 0]
-PEAKS_V = [0.060, 0.008, -0.055, -0.005, 0.045, -0.070, 0.003, 0.050, 0.0, -0.048, -0.002]
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_eye_height_known_answer_in_both_orders(order):
-    transitions = TRANSITIONS[::order]
-    time_s, volts, centres_s = rz_train(PEAKS_V[::order])
-
-    # rising: 45 less 8 mV; falling: 48 less 5 mV
-    assert eye_height_mv(time_s, volts, centres_s, transitions, UI_S) == pytest.approx(37.0, abs=1e-6)
-
-    # the windows follow the pulses when they arrive 55 ps after the nominal times, where a
-    # window on the nominal time would take in most of the pulse before
-    time_s, volts, centres_s = rz_train(PEAKS_V[::order], lag_s=55 * PS)
-    assert eye_height_mv(time_s, volts, centres_s, transitions, UI_S) == pytest.approx(37.0, abs=1e-6)
-
-
-def test_eye_height_picks_the_smaller_polarity():
-    peaks_v = list(PEAKS_V)
-    peaks_v[3] = -0.020
-    time_s, volts, centres_s = rz_train(peaks_v)
-    assert eye_height_mv(time_s, volts, centres_s, TRANSITIONS, UI_S) == pytest.approx(28.0, abs=1e-6)
-
-
-def test_eye_height_counts_no_excursion_of_the_other_sign():
-    peaks_v = [0.060, -0.004, -0.065, -0.004, 0.045, -0.070, -0.003, 0.050, 0.0, -0.068, -0.002]
-    time_s, volts, centres_s = rz_train(peaks_v)
-
-    # on a 3 mV negative pedestal no bit without a transition goes positive, so the rising
-    # side opens to its smallest peak, 42 mV; the falling side opens 68 less 7 mV
-    assert eye_height_mv(time_s, volts - 0.003, centres_s, TRANSITIONS, UI_S) == pytest.approx(42.0, abs=1e-6)
-
-
-def test_eye_height_swapped_polarity_is_closed():
-    time_s, volts, centres_s = rz_train(PEAKS_V)
-    assert eye_height_mv(time_s, -volts, centres_s, TRANSITIONS, UI_S) < -4
-
-
-def test_eye_height_rejects_bad_input():
-    time_s, volts, centres_s = rz_train(PEAKS_V)
-    with pytest.raises(MeasureError, match="transitions"):
-        eye_height_mv(time_s, volts, centres_s, TRANSITIONS[:-1], UI_S)
-    with pytest.raises(MeasureError, match="without"):
-        eye_height_mv(time_s, volts, centres_s[:4], [1, -1, 1, -1], UI_S)
-    with pytest.raises(MeasureError, match="falling"):
-        eye_height_mv(time_s, volts, centres_s[:2], [1, 0], UI_S)
-    with pytest.raises(MeasureError):
-        eye_height_mv(time_s, volts, centres_s, [2] + TRANSITIONS[1:], UI_S)
-    with pytest.raises(MeasureError, match="fit"):
-        eye_height_mv(time_s, volts, centres_s + 2 * UI_S, TRANSITIONS, UI_S)
-    with pytest.raises(MeasureError, match="rise"):
-        eye_height_mv(time_s, volts, centres_s[::-1], TRANSITIONS, UI_S)
-    volts[300] = np.nan
-    with pytest.raises(MeasureError):
-        eye_height_mv(time_s, volts, centres_s, TRANSITIONS, UI_S)
 
 
 # sampling

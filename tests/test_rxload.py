@@ -63,9 +63,22 @@ def test_admittance_rejects_a_missing_or_short_run():
 
 def test_receiver_line_codes():
     fields = rxload.receiver_line("rx", "tap4").split()
-    # pad clr tp0..tp4 tn0..tn4 up0..up3 dn0..dn3 outp outn q qb vdd vss
-    assert fields[1:3] == ["tap4", "vss"]
-    assert fields[3:13] == ["vss"] * 10
-    assert fields[13:17] == ["vss", "vss", "vss", "vdd"]
-    assert fields[17:21] == ["vss", "vss", "vss", "vdd"]
-    assert fields[-1] == "heath_rx" and len(fields) == 28
+    # pad clr sck sckb tp0..tp4 tn0..tn4 up0..up3 dn0..dn3 outp outn q qb syncp syncn vdd vss
+    assert fields[1:5] == ["tap4", "vss", "vss", "vdd"]
+    assert fields[5:15] == ["vss"] * 10
+    assert fields[15:19] == ["vss", "vss", "vss", "vdd"]
+    assert fields[19:23] == ["vss", "vss", "vss", "vdd"]
+    assert fields[-1] == "heath_rx" and len(fields) == 32
+
+
+def test_receiver_line_trained_codes():
+    codes = rxload.RxCodes(trim_p=-3, trim_n=5, threshold_up=9, threshold_dn=6)
+    fields = rxload.receiver_line("rx", "tap", codes, high="hi", low="lo").split()
+    assert fields[5:10] == ["hi", "hi", "lo", "lo", "hi"]
+    assert fields[10:15] == ["hi", "lo", "hi", "lo", "lo"]
+    assert fields[15:19] == ["hi", "lo", "lo", "hi"]
+    assert fields[19:23] == ["lo", "hi", "hi", "lo"]
+    with pytest.raises(LoadError):
+        rxload.receiver_line("rx", "tap", rxload.RxCodes(trim_p=16))
+    with pytest.raises(LoadError):
+        rxload.receiver_line("rx", "tap", rxload.RxCodes(threshold_up=16))
