@@ -381,9 +381,11 @@ The CPU seconds were taken while other runs kept 4 to 5 of the machine's 8 cores
 Lane
 ----
 
-The lane bench finds its codes by short block searches at its corner (driver codes by the ZQ search against 75 ohm, comparator trims at zero mismatch, thresholds at half the smallest coupled pulse, the delay code from the measured strobe path delay). It then solves the transmitters, the receivers and the deserializer alone for a starting point and runs one transient of the whole transistor lane: the DQ transmitter from 1, 2 and 4 GHz bench clocks, the strobe transmitter (the last mux stage, gated from the bench, and its driver), the channel with both aggressors switching their own PRBS7, both receivers with their trim synchronisers on a 500 MHz bench clock, the strobe buffer loaded by the seven other delay lines' input stages, and one bit's deserializer. The lane holds 1,238 FinFETs. A burst is a 16 UI low preamble counted at the pads from the start of the run, one word of toggling strobe with DQ low, 128 bits of PRBS7 and a 24 UI toggling postamble. The bits are read from the deserializer's 1 GHz outputs and compared with those sent. A short run proves no low error rate: the figures count the bits simulated.
+The lane bench trains its codes at its own corner and in its own run. It measures the block runs of the Model inputs section, builds the model and its plant for one DQ between two neighbours with zero offsets (heath.plant.lane_plant), and trains the SystemVerilog byte in Icarus against that plant through the whole sequence (heath.logic.train). The lane takes DQ3's trims, thresholds and delay code and the strobe's trims and thresholds from the logic's registers, and the driver codes from the ZQ and slew calibration. It then solves the transmitters, the receivers and the deserializer alone for a starting point and runs one transient of the whole transistor lane: the DQ transmitter from 1, 2 and 4 GHz bench clocks, the strobe transmitter (the last mux stage, gated from the bench, and its driver), the channel with both aggressors switching their own PRBS7 and every other tap loaded with the receiver's series RC, both receivers with their trim synchronisers on a 500 MHz bench clock, the strobe buffer loaded by the seven other delay lines' input stages, and one bit's deserializer. The lane holds 926 FinFETs. A burst is a 16 UI low preamble counted at the pads from the start of the run, one word of toggling strobe with DQ low, 128 bits of PRBS7 and a 24 UI toggling postamble. The bits are read from the deserializer's 1 GHz outputs and compared with those sent. A short run proves no low error rate: the figures count the bits simulated.
 
-The transient runs under KLU at a 1.5 ps maximum step, which `make stepcheck CORNER=tt` holds to a 1 ps run of the same lane (doc/stepcheck_tt.txt). Eye height is taken at the DQ comparator input (tap_ac less cm) over the data bits. Eye width and edge spread are taken on the latch output at the sampler input. The sampling position is positive when the sampler clock is late on the eye centre.
+The transient runs under KLU at a 1.5 ps maximum step, which `make stepcheck` holds to a 1 ps run of the same lane (doc/stepcheck_tt.txt, and doc/stepcheck_ss.txt on the trained lane). After the transient the model predicts the eye for the same DQ, strobe and aggressor bits, with the aggressors at the lane's own alignment, and the bench prints each figure beside the transistors' (definitions in the Model section). The transistors' eye height is taken on the DQ comparator input (tap_ac less cm) by the same function as the model's. The sampling position is positive when the sampler clock is late on the eye centre.
+
+Every figure is printed by `signoff sim signoff/heath.toml lane --corner tt,ss,ff`, three lanes run side by side on the shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -392,74 +394,99 @@ The transient runs under KLU at a 1.5 ps maximum step, which `make stepcheck COR
      - tt
      - ss
      - ff
-     - Run
+     - Source
    * - Errors in bits compared
      - 0 in 128
      - 0 in 128
      - 0 in 128
-     - lane bench
+     - transistors
    * - Latch output eye width at the sampler input (UI)
-     - 0.860
-     - 0.850
-     - 0.872
-     - lane bench
+     - 0.874
+     - 0.882
+     - 0.881
+     - transistors
+   * - Model's eye width, and its error against the transistors
+     - 0.890, 1.8%
+     - 0.877, 0.6%
+     - 0.897, 1.9%
+     - model
    * - Latch output edge spread at the sampler input (ps)
-     - 17.5
-     - 18.8
-     - 16.0
-     - lane bench
+     - 15.8
+     - 14.7
+     - 14.9
+     - transistors
+   * - Model's edge spread, and its error
+     - 13.8, 12.8%
+     - 15.4, 4.8%
+     - 12.8, 14.1%
+     - model
    * - Eye height at the DQ comparator input (mV)
-     - 21.5
-     - 20.9
-     - 27.9
-     - lane bench
+     - 55.2
+     - 50.9
+     - 59.5
+     - transistors
+   * - Model's eye height, and its error
+     - 55.8, 1.1%
+     - 52.1, 2.2%
+     - 59.9, 0.6%
+     - model
    * - Sampling position, sampler clock less eye centre (ps)
-     - +8.6
-     - +11.4
-     - +5.3
-     - lane bench
+     - +4.1
+     - +3.7
+     - +4.9
+     - transistors
+   * - Model's sampling position, and its error (ps)
+     - +3.5, 0.63
+     - +4.0, 0.30
+     - +3.9, 0.96
+     - model
+   * - Margins at the trained codes, voltage and timing
+     - 14.5 mV, 0.369 UI
+     - 12.8 mV, 0.341 UI
+     - 15.5 mV, 0.379 UI
+     - model
    * - Energy a bit, strobe path shared by eight bits (pJ)
-     - 0.323
-     - 0.269
-     - 0.422
-     - lane bench
+     - 0.326
+     - 0.273
+     - 0.421
+     - transistors
    * - of which DQ transmitter, DQ receiver, deserializer (pJ)
-     - 0.103, 0.173, 0.013
-     - 0.098, 0.132, 0.010
-     - 0.118, 0.239, 0.020
-     - lane bench
+     - 0.104, 0.173, 0.013
+     - 0.097, 0.132, 0.015
+     - 0.115, 0.241, 0.020
+     - transistors
    * - Strobe edges less data edges at the pads (ps)
-     - -1.4
-     - -0.7
-     - -1.0
-     - lane bench
-   * - Codes: driver, thresholds up and down, delay
-     - 10/10, 11/10, 19
-     - 23/21, 11/10, 6
-     - 2/3, 12/11, 28
-     - lane bench
-   * - Strobe path delay at delay codes 0 and 63 (ps)
-     - 119.4, 350.3
-     - 161.5, 452.1
-     - 96.0, 298.5
-     - lane bench, deskew search
+     - -1.1
+     - -0.8
+     - -1.3
+     - transistors
+   * - Driver codes pull-up, pull-down, slew
+     - 10, 10, 1
+     - 23, 21, 3
+     - 2, 3, 0
+     - ZQ and slew calibration
+   * - Trained codes: DQ trims, DQ thresholds, delay
+     - 0/0, 8/8, 18
+     - 1/1, 7/8, 32
+     - 0/0, 8/8, 28
+     - logic on the model
+   * - Trained codes: strobe trims and thresholds
+     - 0/1, 7/7
+     - 1/1, 7/7
+     - 0/1, 7/7
+     - logic on the model
    * - Operating point iterations, transient time points
-     - 8, 15,193
-     - 8, 15,193
-     - 8, 15,193
-     - lane bench
-   * - CPU seconds: code searches and starting point, transient, whole bench
-     - 153, 815, 968
-     - 175, 670, 846
-     - 176, 821, 997
-     - lane bench
-   * - Wall time of the bench (min)
-     - 16.2
-     - 14.2
-     - 16.7
-     - lane bench
+     - 13, 15,195
+     - 12, 15,193
+     - 14, 15,193
+     - transistors
+   * - CPU seconds: block runs, everything before the transient, transient, whole bench
+     - 210, 285, 524, 810
+     - 198, 262, 479, 742
+     - 251, 321, 548, 869
+     - lane bench rusage
 
-Every lane bench figure comes from `signoff sim signoff/heath.toml lane --corner CORNER`, with two or three lane runs at a time on the shared design machine. The tt run gave the same figures as the 1.5 ps run of `make stepcheck CORNER=tt` except for CPU time (726 seconds for its transient there), and CPU seconds on this machine move by up to 20% with its load. The transient is still over the 400 CPU seconds budgeted (signoff/pending, lane_cpu).
+The transient is over the 400 CPU seconds budgeted for it and the whole bench over 600, and lane_cpu stands in signoff/pending with these figures. The three lanes ran side by side with other runs on the machine, which adds up to about 20% to a run's CPU seconds. The training's share of the whole bench was taken with a plant that has since been made faster (Logic section).
 
 Model
 -----
