@@ -8,6 +8,7 @@ from heath import plant
 from heath.model import Model, superpose, transitions_of
 from heath.plant import BytePlant, Codes, PlantError
 from conftest import PEAK_S, PS, TIME_S, UI_S, make_blocks, triangle
+import plant_record
 
 PREAMBLE = 32
 BITS = 160
@@ -255,3 +256,12 @@ def test_sweep_of_a_quiet_plant_finds_the_model_windows():
     expected = channel.lane_model(0).delay_window(codes)
     assert all((entry["delay"].low, entry["delay"].high) == (expected.low, expected.high) for entry in found)
     assert all((entry["threshold_up"].low, entry["threshold_up"].high) == (1, 14) for entry in found)
+
+
+def test_receive_gives_the_recorded_bits():
+    record = json.loads((plant.CASES / "plant_bits.json").read_text())
+    del record["generated"]
+    cases = list(plant_record.cases())
+    assert [case[0] for case in cases] == list(record)
+    for name, channel, dq, dqs, chain in cases:
+        assert plant_record.run(channel, dq, dqs, chain, name) == record[name], name
