@@ -479,26 +479,28 @@ class Model:
         return worst_v
 
     def least_overdrive(self, width_s, strict=True):
-        """Least overdrive for a pulse of this width, linear between the table's points.
+        """Least overdrive for a pulse of this width (or an array of widths), linear between the table's points.
 
         Narrower pulses follow the first segment and wider ones keep the last value. When
         strict, a width more than half the table's reach outside it raises.
         """
         table_s = self.width_table_s
+        table_v = self.least_overdrive_table_v
         reach_s = table_s[-1] - table_s[0]
-        if strict and not table_s[0] - 0.5 * reach_s <= width_s <= table_s[-1] + 0.5 * reach_s:
-            raise ModelError(f"a pulse of {width_s * 1e12:.1f} ps lies far outside the least-overdrive "
+        widths_s = np.asarray(width_s, dtype=float)
+        outside_s = widths_s[~((table_s[0] - 0.5 * reach_s <= widths_s) & (widths_s <= table_s[-1] + 0.5 * reach_s))]
+        if strict and outside_s.size:
+            raise ModelError(f"a pulse of {outside_s[0] * 1e12:.1f} ps lies far outside the least-overdrive "
                              f"table ({table_s[0] * 1e12:.1f} to {table_s[-1] * 1e12:.1f} ps)")
-        if width_s >= table_s[-1]:
-            return float(self.least_overdrive_table_v[-1])
-        index = 0 if width_s <= table_s[0] else int(np.searchsorted(table_s, width_s)) - 1
-        slope = ((self.least_overdrive_table_v[index + 1] - self.least_overdrive_table_v[index])
-                 / (table_s[index + 1] - table_s[index]))
-        return float(self.least_overdrive_table_v[index] + slope * (width_s - table_s[index]))
+        index = np.clip(np.searchsorted(table_s, widths_s) - 1, 0, table_s.size - 2)
+        slope = (table_v[index + 1] - table_v[index]) / (table_s[index + 1] - table_s[index])
+        least_v = np.where(widths_s >= table_s[-1], table_v[-1], table_v[index] + slope * (widths_s - table_s[index]))
+        return float(least_v) if least_v.ndim == 0 else least_v
 
     def latch_delay(self, overdrive_v):
-        """Comparator and latch delay; held at the table's ends outside it."""
-        return float(np.interp(overdrive_v, self.overdrive_v, self.delay_s))
+        """Comparator and latch delay (of one overdrive or an array); held at the table's ends outside it."""
+        delay_s = np.interp(overdrive_v, self.overdrive_v, self.delay_s)
+        return float(delay_s) if np.ndim(delay_s) == 0 else delay_s
 
     def strobe_path_delay(self, sign, code):
         return float(np.interp(code, self.strobe_codes, self.strobe_delay_s[sign])) + self.wire_delay_s
@@ -833,62 +835,124 @@ class Model:
                            length=length)
         return self.first_s + np.arange(length) * self.step_s, wave_v
 
-    def latch_edges(self, time_s, tap_v, thresholds_v, noise_v=None):
+    def latch_edges(self, time_s, tap_v, thresholds_v, noise_v=None, known=None):
         """Latch output edges (time, +1 set or -1 reset) of one lane, the latch starting clear.
 
         A pulse sets or resets the latch when its peak passes the threshold by the least
         overdrive for its width. The edge comes the latch delay for that overdrive after the
         threshold crossing. noise_v, when given, draws a threshold shift for each pulse.
+        known, a dict that the caller keeps for this tap waveform, holds the candidate pulses
+        of every threshold met so far, since the noise never moves them.
         """
-        events = []
+        step_s = time_s[1] - time_s[0]
+        guard_v = NOISE_GUARD * self.noise_v_rms if noise_v is not None else 0.0
+        known = {} if known is None else known
+        times_s, signs = [], []
         for sign in (1, -1):
-            for cross_s, peak_v, threshold_v in pulses(time_s, sign * tap_v, thresholds_v[sign], self, noise_v):
-                events.append((cross_s + self.latch_delay(peak_v - threshold_v), sign))
-        events.sort()
-        state = -1
-        edges_s, directions = [], []
-        for edge_s, sign in events:
-            if sign != state:
-                edges_s.append(edge_s)
-                directions.append(sign)
-                state = sign
-        return np.array(edges_s), np.array(directions, dtype=int)
+            values_v = sign * tap_v
+            key = (sign, thresholds_v[sign] - guard_v)
+            if key not in known:
+                known[key] = candidate_pulses(values_v, key[1], step_s, self)
+            cross_s, peak_v, threshold_v = pulses(time_s, values_v, thresholds_v[sign], known[key], noise_v)
+            times_s.append(cross_s + self.latch_delay(peak_v - threshold_v))
+            signs.append(np.full(cross_s.size, sign))
+        times_s = np.concatenate(times_s)
+        signs = np.concatenate(signs)
+        order = np.lexsort((signs, times_s))
+        times_s, signs = times_s[order], signs[order]
+
+        # a set of a latch already set, or a reset of one already clear, makes no edge
+        edge = signs != np.concatenate(([-1], signs[:-1]))
+        return times_s[edge], signs[edge]
 
 
-def pulses(time_s, values_v, threshold_v, model, noise_v=None, guard=NOISE_GUARD):
-    """Pulses of values above threshold that set a comparator: (crossing time, peak, threshold used).
-
-    A candidate is any run above the threshold less guard noise sigmas. With noise_v, a
-    callable giving one draw, each candidate gets its own threshold shift.
-    """
-    step_s = time_s[1] - time_s[0]
-    floor_v = threshold_v - (guard * model.noise_v_rms if noise_v is not None else 0.0)
+def runs_above(values_v, floor_v):
+    """First sample and first peak of every run of values above floor_v."""
     above = values_v > floor_v
-    if not above.any():
-        return []
     change = np.flatnonzero(np.diff(above.astype(np.int8)))
-    starts = list(change[~above[change]] + 1)
-    stops = list(change[above[change]] + 1)
-    if above[0]:
-        starts.insert(0, 0)
-    if above[-1]:
-        stops.append(above.size)
-    found = []
-    for start, stop in zip(starts, stops):
-        peak = start + int(np.argmax(values_v[start:stop]))
-        peak_v = float(values_v[peak])
-        level_v = threshold_v + (noise_v() if noise_v is not None else 0.0)
-        if peak_v <= level_v:
-            continue
+    starts = change[~above[change]] + 1
+    stops = change[above[change]] + 1
+    if above.size and above[0]:
+        starts = np.concatenate(([0], starts))
+    if above.size and above[-1]:
+        stops = np.concatenate((stops, [above.size]))
+    peaks = np.array([start + np.argmax(values_v[start:stop]) for start, stop in zip(starts, stops)], dtype=int)
+    return starts, peaks
+
+
+def candidate_pulses(values_v, floor_v, step_s, model):
+    """Runs of values above floor_v: first sample, peak sample, peak and least overdrive for its width.
+
+    The least overdrive is NaN where the pulse does not fall to half its peak inside the waveform.
+    """
+    starts, peaks = runs_above(values_v, floor_v)
+    width_s = pulse_widths_s(values_v, peaks, step_s)
+    return starts, peaks, values_v[peaks], model.least_overdrive(width_s, strict=False)
+
+
+def pulses(time_s, values_v, threshold_v, candidates, noise_v=None):
+    """Candidate pulses that set a comparator: crossing times, peaks and thresholds used.
+
+    Candidates are the runs above the threshold less a guard for the noise. With noise_v,
+    a callable giving that many draws, each candidate gets its own threshold shift.
+    """
+    starts, peaks, peak_v, least_v = candidates
+    level_v = threshold_v + (noise_v(peaks.size) if noise_v is not None else np.zeros(peaks.size))
+    sets = (peak_v > level_v) & (peak_v - level_v >= least_v)
+    step_s = time_s[1] - time_s[0]
+    crossing = first_crossings(values_v, level_v[sets], np.maximum(starts[sets] - 1, 0), peaks[sets] + 1)
+    return time_s[0] + crossing * step_s, peak_v[sets], level_v[sets]
+
+
+def _first_past(values_v, starts, direction, level_v, reach):
+    """Index of the first sample at or below level_v, stepping away from each start.
+
+    The index is -1 where the waveform ends first and -2 where no such sample lies within reach.
+    """
+    index = starts[:, None] + direction * np.arange(1, reach + 1)
+    inside = (index >= 0) & (index < values_v.size)
+    hit = inside & (values_v[np.clip(index, 0, values_v.size - 1)] <= level_v[:, None])
+    first = index[np.arange(starts.size), np.argmax(hit, axis=1)]
+    return np.where(hit.any(axis=1), first, np.where(inside[:, -1], -2, -1))
+
+
+def pulse_widths_s(wave_v, peaks, step_s, reach=256):
+    """pulse_width_s of many peaks at once, NaN where it would raise.
+
+    A half-maximum point more than reach samples from its peak is left to pulse_width_s.
+    """
+    widths_s = np.full(peaks.size, np.nan)
+    half = wave_v[peaks] / 2
+    before = _first_past(wave_v, peaks, -1, half, reach)
+    after = _first_past(wave_v, peaks, 1, half, reach)
+    positive = wave_v[peaks] > 0
+    found = positive & (before >= 0) & (after >= 0)
+    left, right, level = before[found], after[found], half[found]
+    start = left + (level - wave_v[left]) / (wave_v[left + 1] - wave_v[left])
+    stop = right - 1 + (wave_v[right - 1] - level) / (wave_v[right - 1] - wave_v[right])
+    widths_s[found] = (stop - start) * step_s
+    for index in np.flatnonzero(positive & ((before == -2) | (after == -2))):
         try:
-            width_s = pulse_width_s(values_v, peak, step_s)
+            widths_s[index] = pulse_width_s(wave_v, peaks[index], step_s)
         except ModelError:
-            continue
-        if peak_v - level_v < model.least_overdrive(width_s, strict=False):
-            continue
-        crossing = first_crossing(values_v, level_v, max(start - 1, 0), peak + 1)
-        found.append((float(time_s[0] + crossing * step_s), peak_v, level_v))
-    return found
+            pass
+    return widths_s
+
+
+def first_crossings(values_v, levels_v, starts, stops, reach=64):
+    """first_crossing of many windows at once; every window must reach its level."""
+    index = starts[:, None] + np.arange(reach)
+    hit = (index < stops[:, None]) & (values_v[np.minimum(index, values_v.size - 1)] >= levels_v[:, None])
+    at = index[np.arange(starts.size), np.argmax(hit, axis=1)]
+    before, after = values_v[at - 1], values_v[at]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        crossing = np.where((at == starts) | (after == before), at, at - 1 + (levels_v - before) / (after - before))
+    for row in np.flatnonzero(~hit.any(axis=1)):
+        found = first_crossing(values_v, levels_v[row], starts[row], stops[row])
+        if found is None:
+            raise ModelError(f"samples {starts[row]} to {stops[row]} never reach {levels_v[row]:.6g} V")
+        crossing[row] = found
+    return crossing
 
 
 def step_waveform(edges_s, directions, vdd_v, start_s, stop_s, edge_s=1e-12):

@@ -36,6 +36,8 @@ DLINE_INPUT_FINS = 4
 BUFFER_FINS = 8
 TABLE_FINS = 2
 TABLE_LOADS_FF = (1.0, 8.0)
+# bursts whose waveforms and pulse candidates are kept, because training repeats a few bit patterns
+KEPT_BURSTS = 8
 
 
 class PlantError(ValueError):
@@ -127,6 +129,10 @@ class BytePlant:
             raise PlantError("aggressor_offset_s is not finite")
         self.notes = dict(notes or {})
 
+        # The kept bursts hold waveforms of this plant's responses, neighbours and alignment.
+        # A copy shares them, so a copy may change offsets, codes or wires but not those.
+        self._bursts = {}
+
     @property
     def ui_s(self):
         return self.model.ui_s
@@ -211,14 +217,21 @@ class BytePlant:
         return model.threshold_v(sign, code, trim, self.offsets_v[lane, 0 if sign > 0 else 1])
 
     def comparator_high(self, lane, side, trim, rng):
-        if not 0 <= lane < LANES:
-            raise PlantError(f"lane {lane} is outside 0..{LANES - 1}")
+        return bool(self.comparators_high([lane], side, [trim], rng)[0])
+
+    def comparators_high(self, lanes, side, trims, rng):
+        """comparator_high of several lanes on one side, drawn in the order given."""
         if side not in SIDES:
             raise PlantError(f"side must be 'p' or 'n', not {side!r}")
-        if isinstance(trim, bool) or int(trim) != trim or not -15 <= trim <= 15:
-            raise PlantError(f"trim {trim!r} is outside -15..15")
-        trip_v = self._threshold_v(lane, SIDES[side], 0, int(trim))
-        return bool(rng.normal(0.0, self.model.noise_v_rms) > trip_v)
+        for lane, trim in zip(lanes, trims, strict=True):
+            if not 0 <= lane < LANES:
+                raise PlantError(f"lane {lane} is outside 0..{LANES - 1}")
+            if isinstance(trim, bool) or int(trim) != trim or not -15 <= trim <= 15:
+                raise PlantError(f"trim {trim!r} is outside -15..15")
+        sign = SIDES[side]
+        trips_v = self.model.threshold_v(sign, 0, np.asarray(trims, dtype=int),
+                                         self.offsets_v[np.asarray(lanes, dtype=int), 0 if sign > 0 else 1])
+        return rng.normal(0.0, self.model.noise_v_rms, len(lanes)) > trips_v
 
     # the byte, bit by bit
 
@@ -243,6 +256,15 @@ class BytePlant:
         time_s = model.first_s + np.arange(length) * model.step_s
         return time_s, waves
 
+    def _kept(self, dq_bits, dqs_bits):
+        """Tap waveforms of a burst and a store for each lane's pulse candidates, kept while its bits recur."""
+        key = (dq_bits.shape, dq_bits.tobytes(), dqs_bits.tobytes())
+        if key not in self._bursts:
+            if len(self._bursts) == KEPT_BURSTS:
+                del self._bursts[next(iter(self._bursts))]
+            self._bursts[key] = (*self.tap_waveforms(dq_bits, dqs_bits), [{} for _ in range(LANES)])
+        return self._bursts[key]
+
     def receive(self, dq_bits, dqs_bits, codes, rng):
         dq_bits = np.asarray(dq_bits)
         dqs_bits = np.asarray(dqs_bits)
@@ -257,25 +279,25 @@ class BytePlant:
             raise PlantError("codes must be a heath.plant.Codes")
 
         model = self.model
-        time_s, waves = self.tap_waveforms(dq_bits.astype(np.uint8), dqs_bits.astype(np.uint8))
+        time_s, waves, known = self._kept(dq_bits.astype(np.uint8), dqs_bits.astype(np.uint8))
 
-        def noise():
-            return rng.normal(0.0, model.noise_v_rms)
+        def noise(count):
+            return rng.normal(0.0, model.noise_v_rms, count)
 
         def latch(lane):
             thresholds = {
                 1: self._threshold_v(lane, 1, codes.threshold_up[lane], codes.trim_p[lane]),
                 -1: self._threshold_v(lane, -1, codes.threshold_dn[lane], codes.trim_n[lane]),
             }
-            return model.latch_edges(time_s, waves[lane], thresholds, noise)
+            return model.latch_edges(time_s, waves[lane], thresholds, noise, known[lane])
 
         strobe_s, strobe_directions = latch(STROBE)
         received = []
         for lane in range(DQ_LANES):
             data_s, data_directions = latch(lane)
             data_s = data_s + model.data_path_delay_s
-            clock_s = np.array([edge_s + model.strobe_path_delay(int(sign), int(codes.delay[lane])) + self.wire_delay_s[lane]
-                                for edge_s, sign in zip(strobe_s, strobe_directions)])
+            path_s = {sign: model.strobe_path_delay(sign, int(codes.delay[lane])) for sign in (1, -1)}
+            clock_s = strobe_s + np.where(strobe_directions > 0, path_s[1], path_s[-1]) + self.wire_delay_s[lane]
             received.append(sample(data_s, data_directions, clock_s, model.setup_s, model.hold_s, rng))
         return received
 

@@ -5,7 +5,9 @@ import numpy as np
 import pytest
 
 from heath import plant
-from heath.model import Model, superpose, transitions_of
+from heath.model import (
+    Model, ModelError, first_crossing, first_crossings, pulse_width_s, pulse_widths_s, superpose, transitions_of,
+)
 from heath.plant import BytePlant, Codes, PlantError
 from conftest import PEAK_S, PS, TIME_S, UI_S, make_blocks, triangle
 import plant_record
@@ -265,3 +267,68 @@ def test_receive_gives_the_recorded_bits():
     assert [case[0] for case in cases] == list(record)
     for name, channel, dq, dqs, chain in cases:
         assert plant_record.run(channel, dq, dqs, chain, name) == record[name], name
+
+
+def pulse_train():
+    """Pulses of known width, one cut by the start, one by the end, a negative one and a wide one."""
+    time_s = np.arange(0, 2000) * PS
+    wave_v = (triangle(10 * PS, 10e-3, time_s=time_s) + triangle(300 * PS, 40e-3, time_s=time_s)
+              + triangle(700 * PS, 30e-3, 200 * PS, time_s=time_s) - triangle(1200 * PS, 20e-3, time_s=time_s)
+              + triangle(1990 * PS, 25e-3, time_s=time_s))
+    return wave_v, np.array([10, 300, 700, 1200, 1990])
+
+
+@pytest.mark.parametrize("reach", [256, 5])
+def test_vector_pulse_widths_match_the_scalar_search(reach):
+    wave_v, peaks = pulse_train()
+    widths_s = pulse_widths_s(wave_v, peaks, PS, reach)
+
+    # a triangle's full width at half maximum is its half base
+    assert widths_s[1] == pytest.approx(30 * PS) and widths_s[2] == pytest.approx(200 * PS)
+    for peak, width_s in zip(peaks, widths_s):
+        try:
+            expected_s = pulse_width_s(wave_v, peak, PS)
+        except ModelError:
+            assert math.isnan(width_s)
+        else:
+            assert width_s == expected_s
+    assert np.isnan(widths_s[[0, 3, 4]]).all()
+
+
+@pytest.mark.parametrize("reach", [64, 3])
+def test_vector_crossings_match_the_scalar_search(reach):
+    wave_v, _ = pulse_train()
+    rng = np.random.default_rng(4)
+    starts = np.array([0, 250, 280, 290, 600, 650])
+    stops = np.array([11, 301, 301, 301, 701, 701])
+    levels_v = np.array([1e-3, 5e-3, 20e-3, 39e-3, 2e-3, 25e-3]) + rng.normal(0, 1e-4, 6)
+    found = first_crossings(wave_v, levels_v, starts, stops, reach)
+    expected = [first_crossing(wave_v, level_v, start, stop) for level_v, start, stop in zip(levels_v, starts, stops)]
+    assert found.tolist() == expected
+    assert 285 < found[2] < 286
+    with pytest.raises(ModelError, match="never reach"):
+        first_crossings(wave_v, np.array([50e-3]), np.array([250]), np.array([301]), reach)
+
+
+def test_least_overdrive_of_an_array_matches_each_width():
+    model = Model(make_blocks(least_overdrive_v=np.array([6e-3, 4e-3, 3.5e-3])))
+    widths_s = np.array([12, 20, 25, 30, 37, 40, 48, 90]) * PS
+    least_v = model.least_overdrive(widths_s, strict=False)
+    assert least_v.tolist() == [model.least_overdrive(width_s, strict=False) for width_s in widths_s]
+    assert least_v[2] == pytest.approx(5e-3) and least_v[-1] == pytest.approx(3.5e-3)
+    with pytest.raises(ModelError, match="90.0 ps"):
+        model.least_overdrive(widths_s)
+
+
+def test_comparators_drawn_together_match_one_at_a_time():
+    offsets_v = np.linspace(-8e-3, 8e-3, 18).reshape(9, 2)
+    channel = quiet_plant(make_blocks(noise_v_rms=3e-3), offsets_v)
+    lanes, trims = [0, 3, 4, 8], [0, -4, 2, 15]
+    for side in ("p", "n"):
+        together = channel.comparators_high(lanes, side, trims, np.random.default_rng(9))
+        rng = np.random.default_rng(9)
+        assert together.tolist() == [channel.comparator_high(lane, side, trim, rng) for lane, trim in zip(lanes, trims)]
+    with pytest.raises(PlantError):
+        channel.comparators_high([0, 9], "p", [0, 0], np.random.default_rng(0))
+    with pytest.raises(PlantError):
+        channel.comparators_high([0], "p", [16], np.random.default_rng(0))
