@@ -1,7 +1,9 @@
 """The SystemVerilog byte in Icarus under cocotb, closed around the plant, and what its bench reports."""
 
 import argparse
+import bisect
 import json
+import math
 import os
 import resource
 import sys
@@ -94,13 +96,42 @@ class Deserializer:
 
     def feed(self, samples):
         """Words completed by these samples: (word, index of the sample that completed it)."""
-        words = []
-        for index, bit in enumerate(np.asarray(samples, dtype=np.uint8)):
-            self.held.append(int(bit))
-            if len(self.held) == WORD_UI:
-                words.append((sum(bit << position for position, bit in enumerate(self.held)), index))
-                self.held = []
-        return words
+        bits = np.concatenate((np.array(self.held, dtype=np.uint8), np.asarray(samples, dtype=np.uint8)))
+        count = bits.size // WORD_UI
+        words = np.packbits(bits[:count * WORD_UI].reshape(count, WORD_UI), axis=1, bitorder="little")[:, 0]
+        last = (np.arange(count) + 1) * WORD_UI - 1 - len(self.held)
+        self.held = bits[count * WORD_UI:].tolist()
+        return [(int(word), int(index)) for word, index in zip(words, last)]
+
+
+def word_clock_changes(rises, half_word_ps):
+    """Changes of the words and word clocks, [(time, [(lane, kind, value)])], from each word's clock rise (time, lane, word).
+
+    The logic takes a word only on the rising edge of its clock. A bit's clock therefore falls,
+    and its next word is set, at the next rise of any bit before its own next one, or half a
+    word clock after its rise if none comes sooner, which halves the changes to be driven. The
+    first word of every bit is set half a word clock before the first rise.
+    """
+    if not rises:
+        return []
+    times = sorted({time for time, _, _ in rises})
+    start = times[0] - half_word_ps
+    changes = {start: []}
+    own = [[] for _ in range(DQ_LANES)]
+    for time, lane, word in sorted(rises):
+        own[lane].append((time, word))
+    for lane, words in enumerate(own):
+        for index, (time, word) in enumerate(words):
+            if index == 0:
+                changes[start].append((lane, "data", word))
+            changes.setdefault(time, []).append((lane, "clock", 1))
+            following = words[index + 1][0] if index + 1 < len(words) else math.inf
+            after = bisect.bisect_right(times, time)
+            fall = times[after] if after < len(times) and times[after] < following else time + half_word_ps
+            changes.setdefault(fall, []).append((lane, "clock", 0))
+            if index + 1 < len(words):
+                changes[fall].append((lane, "data", words[index + 1][1]))
+    return sorted(changes.items())
 
 
 def split_burst(dq, dqs, preamble_ui):

@@ -117,3 +117,46 @@ def test_read_unknown(tmp_path):
     path.unlink()
     with pytest.raises(logic.LogicError):
         logic.read_unknown(path)
+
+
+def replay(changes):
+    """Clock and word of every bit after each change time, from word_clock_changes."""
+    clock, word = [0] * 8, [None] * 8
+    seen = []
+    for time, group in changes:
+        before = (list(clock), list(word))
+        for lane, kind, value in group:
+            if kind == "data":
+                word[lane] = value
+            else:
+                clock[lane] = value
+        seen.append((time, before, (list(clock), list(word))))
+    return seen
+
+
+def test_word_clocks_rise_at_each_word_with_that_word_in_place():
+    rises = [(3000, 0, 0x55), (1300, 1, 0x22), (1000, 0, 0x11), (2000, 0, 0x33), (2300, 1, 0x44), (9000, 1, 0x66)]
+    changes = logic.word_clock_changes(rises, 500)
+    times = [time for time, _ in changes]
+    assert times == sorted(set(times))
+
+    # lane 0 falls at lane 1's rises and lane 1 at lane 0's, the last fall half a word late
+    assert times == [500, 1000, 1300, 2000, 2300, 3000, 9000, 9500]
+    by_time = {time: (before, after) for time, before, after in replay(changes)}
+    for time, lane, word in rises:
+        (clock_before, word_before), (clock_after, word_after) = by_time[time]
+        assert clock_before[lane] == 0 and clock_after[lane] == 1
+        assert word_before[lane] == word == word_after[lane]
+    rise_times = {(time, lane) for time, lane, _ in rises}
+    for time, (before, after) in by_time.items():
+        for lane in range(8):
+            if before[0][lane] == 0 and after[0][lane] == 1:
+                assert (time, lane) in rise_times
+    assert by_time[9500][1][0] == [0] * 8
+    assert logic.word_clock_changes([], 500) == []
+
+
+def test_a_bit_alone_falls_half_a_word_after_each_rise():
+    changes = logic.word_clock_changes([(1000, 5, 1), (2000, 5, 2)], 500)
+    assert changes == [(500, [(5, "data", 1)]), (1000, [(5, "clock", 1)]),
+                       (1500, [(5, "clock", 0), (5, "data", 2)]), (2000, [(5, "clock", 1)]), (2500, [(5, "clock", 0)])]

@@ -9,7 +9,7 @@ import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
+from cocotb.triggers import Event, FallingEdge, First, RisingEdge, Timer
 
 from heath import logic
 from heath.model import passing_window
@@ -27,12 +27,15 @@ UI_PS = 125
 LINE_DELAY_PS = 45000
 RELEASE_CYCLES = 22
 DESER_LATENCY_PS = 1500
+HALF_WORD_PS = 500
 TAIL_UI = 8
 WORD_PHASES_PS = (60, 310, 560, 810, 1060, 1310, 1560, 1810)
 DESER_FILL = (3, 6, 1, 0, 5, 2, 7, 4)
 TRAINING_WORDS = 16
 TRIM_TIMEOUT_CYCLES = 16384
 POLL_PS = 4000
+# training and deskews end in done or fail, which wake the bench, so their timer only bounds a hang
+PHASE_POLL_PS = 1000000
 
 WORKDIR = Path(os.environ.get("HEATH_LOGIC_DIR", logic.ROOT / "build" / "logic"))
 PLANT_DIR = Path(os.environ.get("HEATH_PLANT_DIR", logic.CASES))
@@ -42,20 +45,8 @@ class BenchError(AssertionError):
     pass
 
 
-class CachedPlant(BytePlant):
-    """The plant with its tap waveforms kept for bit patterns that it has seen."""
-
-    def tap_waveforms(self, dq_bits, dqs_bits):
-        if not hasattr(self, "_waves"):
-            self._waves = {}
-        key = (dq_bits.shape, dq_bits.tobytes(), dqs_bits.tobytes())
-        if key not in self._waves:
-            self._waves[key] = super().tap_waveforms(dq_bits, dqs_bits)
-        return self._waves[key]
-
-
 def load_plant(corner):
-    return CachedPlant.from_file(PLANT_DIR / f"plant_{corner}.json")
+    return BytePlant.from_file(PLANT_DIR / f"plant_{corner}.json")
 
 
 def now_ps():
@@ -72,9 +63,11 @@ async def power_up(dut):
                  "cmp_p_i", "cmp_n_i"):
         getattr(dut, name).value = 0
     dut.rst_ni.value = 0
-    Clock(dut.clk_tx_i, TX_PERIOD_PS, unit="ps").start()
+
+    # the simulator toggles both clocks itself, with no Python call at each edge
+    Clock(dut.clk_tx_i, TX_PERIOD_PS, unit="ps", impl="gpi").start()
     await Timer(CORE_LAG_PS, unit="ps")
-    Clock(dut.clk_i, CORE_PERIOD_PS, unit="ps").start()
+    Clock(dut.clk_i, CORE_PERIOD_PS, unit="ps", impl="gpi").start()
 
 
 class Byte:
@@ -92,6 +85,7 @@ class Byte:
         self.bursts = []
         self.received = [[] for _ in range(logic.DQ_LANES)]
         self.release_ps = []
+        self.released = Event()
         self.clear_ps = []
         self.line_busy = False
         self.rx_clock = 0
@@ -178,15 +172,19 @@ class Byte:
         state["round_trip"] = (await self.read(logic.ROUND_TRIP)) & 0xFF
         return state
 
-    async def wait_idle(self, limit_us):
-        """Poll the status until the sequencer is no longer busy; returns the time taken."""
+    async def wait_idle(self, limit_us, poll_ps=POLL_PS):
+        """Read the status until the sequencer is no longer busy; returns the time taken.
+
+        The status is read at each rise of done or fail and otherwise every poll_ps.
+        """
+        dut = self.dut
         start = now_ps()
-        await Timer(POLL_PS, unit="ps")
-        while (await self.read(logic.STATUS)) & 1:
+        while True:
+            await First(RisingEdge(dut.done_o), RisingEdge(dut.fail_o), Timer(poll_ps, unit="ps"))
+            if not (await self.read(logic.STATUS)) & 1:
+                return now_ps() - start
             if now_ps() - start > limit_us * 1e6:
                 raise BenchError(f"the sequencer is still busy after {limit_us} us")
-            await Timer(POLL_PS, unit="ps")
-        return now_ps() - start
 
     # plant side
 
@@ -223,33 +221,41 @@ class Byte:
     async def comparators(self):
         """The comparators as the trim loop reads them, once a core cycle while a threshold is at code 0."""
         dut = self.dut
-        low = True
+        pins = (dut.threshold_up_o, dut.threshold_dn_o, dut.trim_p_o, dut.trim_n_o)
+        levels = {"pins": tuple(pin.value.to_unsigned() for pin in pins)}
+        sides = {}
+        written = (0, 0)
+
+        # the pins are read again only when one of them changes
+        async def watch():
+            while True:
+                await First(*(pin.value_change for pin in pins))
+                levels["pins"] = tuple(pin.value.to_unsigned() for pin in pins)
+
+        cocotb.start_soon(watch())
         while True:
-            up = dut.threshold_up_o.value.to_unsigned()
-            down = dut.threshold_dn_o.value.to_unsigned()
+            up, down, trim_p, trim_n = levels["pins"]
 
             # Only a comparator whose threshold is at code 0 on an idle line is modelled; any
             # other reads low, which the trim loop never looks at.
-            if (up == 0 or down == 0) and not self.line_busy:
-                trims = (dut.trim_p_o.value.to_unsigned(), dut.trim_n_o.value.to_unsigned())
-                high = [0, 0]
-                for side, (name, thresholds) in enumerate((("p", up), ("n", down))):
-                    for lane in range(logic.LANES):
-                        if field(thresholds, lane, 4) == 0:
-                            trim = logic.trim_from_pins(field(trims[side], lane, 5))
-                            if self.plant.comparator_high(lane, name, trim, self.rng):
-                                high[side] |= 1 << lane
-                dut.cmp_p_i.value = high[0]
-                dut.cmp_n_i.value = high[1]
-                low = False
-                await FallingEdge(dut.clk_i)
-                continue
-            if not low:
-                dut.cmp_p_i.value = 0
-                dut.cmp_n_i.value = 0
-                low = True
-            await First(dut.threshold_up_o.value_change, dut.threshold_dn_o.value_change,
-                        Timer(32 * CORE_PERIOD_PS, unit="ps"))
+            active = (up == 0 or down == 0) and not self.line_busy
+            high = [0, 0]
+            if active:
+                key = levels["pins"]
+                if key not in sides:
+                    sides[key] = []
+                    for name, thresholds, trims in (("p", up, trim_p), ("n", down, trim_n)):
+                        lanes = [lane for lane in range(logic.LANES) if field(thresholds, lane, 4) == 0]
+                        sides[key].append((name, lanes, [logic.trim_from_pins(field(trims, lane, 5)) for lane in lanes]))
+                for side, (name, lanes, trims) in enumerate(sides[key]):
+                    reads = self.plant.comparators_high(lanes, name, trims, self.rng)
+                    high[side] = sum(1 << lane for lane, read in zip(lanes, reads) if read)
+            if tuple(high) != written:
+                dut.cmp_p_i.value, dut.cmp_n_i.value = high
+                written = tuple(high)
+
+            if not active:
+                await First(pins[0].value_change, pins[1].value_change, Timer(32 * CORE_PERIOD_PS, unit="ps"))
             await FallingEdge(dut.clk_i)
 
     async def tracer(self):
@@ -265,22 +271,30 @@ class Byte:
         dut = self.dut
         while True:
             await dut.rx_clear_o.value_change
-            (self.clear_ps if int(dut.rx_clear_o.value) else self.release_ps).append(now_ps())
+            if int(dut.rx_clear_o.value):
+                self.clear_ps.append(now_ps())
+            else:
+                self.release_ps.append(now_ps())
+
+                # a fresh event for the next release, so that no waiter sees an old one
+                self.released.set()
+                self.released = Event()
 
     async def transmitter(self):
         """Words into the serializers, from the line's enable to its release."""
         dut = self.dut
+        enable, tx_words, tx_clock = dut.tx_oe_o, dut.tx_word_o, dut.clk_tx_i
         while True:
-            await RisingEdge(dut.tx_oe_o)
+            await RisingEdge(enable)
             start = now_ps()
             self.line_busy = True
             words, launch = [], []
             toggled = delivered = False
             while True:
-                await FallingEdge(dut.clk_tx_i)
-                if not int(dut.tx_oe_o.value):
+                await FallingEdge(tx_clock)
+                if not int(enable.value):
                     break
-                value = dut.tx_word_o.value.to_unsigned()
+                value = tx_words.value.to_unsigned()
                 words.append(value)
                 launch.append(now_ps() - TX_PERIOD_PS // 2)
                 if field(value, logic.DQ_LANES, 8):
@@ -320,9 +334,10 @@ class Byte:
         last = int(np.flatnonzero(dqs)[-1]) + 1
         burst["postamble_end_ps"] = arrival_ps(last - 1) + UI_PS
         deadline = arrival_ps(first)
-        while not [time for time in self.release_ps if time > burst["start_ps"]] and now_ps() < deadline:
-            await Timer(UI_PS, unit="ps")
         releases = [time for time in self.release_ps if time > burst["start_ps"]]
+        while not releases and now_ps() < deadline:
+            await First(self.released.wait(), Timer(deadline - now_ps(), unit="ps"))
+            releases = [time for time in self.release_ps if time > burst["start_ps"]]
         release = releases[0] if releases else deadline
         slot0 = next(slot for slot in range(dq.shape[1]) if arrival_ps(slot) >= release)
         if not 0 < slot0 < first:
@@ -352,43 +367,39 @@ class Byte:
             burst["reference_pass"].append(bool(found))
 
         # each bit's words on its own word clock
-        events = []
+        rises = []
         for lane in range(logic.DQ_LANES):
             code = int(burst["codes"].delay[lane])
             clock_ps = 1e12 * (self.plant.model.strobe_path_delay(1, code) + self.plant.wire_delay_s[lane])
-            # a word's data changes with the fall of the previous word clock
             for word, index in self.deser[lane].feed(samples[lane]):
                 edge_ps = int(round(arrival_ps(first) + index * UI_PS + clock_ps + DESER_LATENCY_PS
                                     + self.phases_ps[lane]))
-                events += [(edge_ps - 500, lane, "data", word), (edge_ps, lane, "clock", 1),
-                           (edge_ps + 500, lane, "clock", 0)]
-        events.sort()
-        if events and events[0][0] <= now_ps():
+                rises.append((edge_ps, lane, word))
+        if rises and min(rises)[0] - HALF_WORD_PS <= now_ps():
             burst["problems"].append("the bench could not deliver the words in time")
             return
-        burst["words_sent"] = sum(1 for event in events if event[2] == "clock" and event[3])
-        await self.drive(events)
+        burst["words_sent"] = len(rises)
+        await self.drive(logic.word_clock_changes(rises, HALF_WORD_PS))
 
-    async def drive(self, events):
+    async def drive(self, changes):
         dut = self.dut
-        index = 0
-        while index < len(events):
-            time = events[index][0]
-            await Timer(time - now_ps(), unit="ps")
+        word_pins, clock_pins = dut.rx_word_i, dut.rx_clk_i
+        last = now_ps()
+        for time, group in changes:
+            await Timer(time - last, unit="ps")
+            last = time
             word, clock = self.rx_word, self.rx_clock
-            while index < len(events) and events[index][0] == time:
-                _, lane, kind, value = events[index]
+            for lane, kind, value in group:
                 if kind == "data":
                     self.rx_word = (self.rx_word & ~(0xFF << 8 * lane)) | (value << 8 * lane)
                 elif value:
                     self.rx_clock |= 1 << lane
                 else:
                     self.rx_clock &= ~(1 << lane)
-                index += 1
             if self.rx_word != word:
-                dut.rx_word_i.value = self.rx_word
+                word_pins.value = self.rx_word
             if self.rx_clock != clock:
-                dut.rx_clk_i.value = self.rx_clock
+                clock_pins.value = self.rx_clock
 
     def problems(self):
         return [f"burst at {burst['start_ps']} ps: {problem}" for burst in self.bursts for problem in burst["problems"]]
@@ -507,7 +518,7 @@ async def run_training(byte):
     byte.expect_preamble_ui = 2 * logic.CORE_WORD_UI
     start = now_ps()
     await byte.write(logic.CTRL, 1)
-    elapsed_ps = await byte.wait_idle(limit_us=400)
+    elapsed_ps = await byte.wait_idle(limit_us=400, poll_ps=PHASE_POLL_PS)
     state = await byte.state()
     state["elapsed_ps"] = elapsed_ps
     state["started_ps"] = start
@@ -628,7 +639,7 @@ async def deskew_two_runs(dut):
     await byte.set_codes(centre_codes(byte.plant))
     first = len(byte.bursts)
     await byte.write(logic.CTRL, 2)
-    await byte.wait_idle(limit_us=200)
+    await byte.wait_idle(limit_us=200, poll_ps=PHASE_POLL_PS)
     state = await byte.state()
     misses = byte.problems()
     if not state["done"]:
@@ -793,7 +804,7 @@ async def deskew_repeat(dut):
     misses = []
     first = len(byte.bursts)
     await byte.write(logic.CTRL, 2)
-    await byte.wait_idle(limit_us=200)
+    await byte.wait_idle(limit_us=200, poll_ps=PHASE_POLL_PS)
     before = await byte.state()
     if not before["done"]:
         misses.append(f"the requested deskew ended {before['phase']}")
@@ -810,7 +821,7 @@ async def deskew_repeat(dut):
         if waited_ps > 4 * 1024 * CORE_PERIOD_PS:
             raise BenchError("no deskew started within four intervals")
     await byte.write(logic.INTERVAL, 0)
-    await byte.wait_idle(limit_us=200)
+    await byte.wait_idle(limit_us=200, poll_ps=PHASE_POLL_PS)
     after = await byte.state()
     third = len(byte.bursts)
     if third - second < 64:
@@ -836,7 +847,7 @@ if os.environ.get("HEATH_PLANT"):
     @cocotb.test()
     async def train_alone(dut):
         """Training on one given plant file, for the lane bench."""
-        plant = CachedPlant.from_file(os.environ["HEATH_PLANT"])
+        plant = BytePlant.from_file(os.environ["HEATH_PLANT"])
         byte = Byte(dut, plant, seed=91)
         await byte.start()
         state = await run_training(byte)
