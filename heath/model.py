@@ -449,6 +449,8 @@ class Model:
         # bit window centred on the isolated pulse peak
         self.peak_delay_s = self.first_s + self.step_s * 0.5 * (np.argmax(self.rise_v) + np.argmin(self.fall_v))
         self._aggressor_bands = None
+        self._worst_pulses = {}
+        self._strobe_pulses = {}
         self._sides = {}
 
     def _response(self, blocks, name, sign):
@@ -577,28 +579,38 @@ class Model:
         index = int(np.ceil(crossing))
         return float((isolated_v[index] - isolated_v[index - 1]) / self.step_s)
 
+    def _worst(self, sign):
+        """Worst patterns of one comparator and the width of its smallest pulse, which no threshold moves."""
+        if sign not in self._worst_pulses:
+            pulse_bits = {0: PULSE_PAIRS[sign]}
+            quiet_bits = {0: QUIET_PAIRS[sign], 1: QUIET_PAIRS[sign]}
+            columns = self._window_columns()
+            band_low, band_high = self.aggressor_bands()[sign]
+
+            lowest, lowest_bits, slots = self._extreme(sign, self.rise_v, self.fall_v, pulse_bits, False, columns)
+            highest, _, _ = self._extreme(sign, self.rise_v, self.fall_v, pulse_bits, True, columns)
+            quiet, _, _ = self._extreme(sign, self.rise_v, self.fall_v, quiet_bits, True, columns)
+
+            at = int(np.argmax(lowest))
+            pulse_min_v = float(lowest[at]) + band_low
+            pulse_max_v = float(np.max(highest)) + band_high
+            disturbance_v = float(np.max(quiet)) + band_high
+
+            # width of the worst pattern's own pulse
+            bits = lowest_bits[:, at]
+            wave_v = sign * superpose(transitions_of(bits[1:], bits[0]), self.rise_v, self.fall_v, self.samples_per_ui)
+            offset = -slots[0] * self.samples_per_ui
+            window = wave_v[columns + offset]
+            width_s = pulse_width_s(wave_v, columns[0] + offset + int(np.argmax(window)), self.step_s)
+            least_v = self.least_overdrive(width_s)
+            self._worst_pulses[sign] = (columns, slots, lowest, highest, at, pulse_min_v, pulse_max_v,
+                                        disturbance_v, bits, width_s, least_v)
+        return self._worst_pulses[sign]
+
     def side(self, sign, threshold_v):
-        pulse_bits = {0: PULSE_PAIRS[sign]}
-        quiet_bits = {0: QUIET_PAIRS[sign], 1: QUIET_PAIRS[sign]}
-        columns = self._window_columns()
+        columns, slots, lowest, highest, at, pulse_min_v, pulse_max_v, disturbance_v, bits, width_s, least_v = \
+            self._worst(sign)
         band_low, band_high = self.aggressor_bands()[sign]
-
-        lowest, lowest_bits, slots = self._extreme(sign, self.rise_v, self.fall_v, pulse_bits, False, columns)
-        highest, _, _ = self._extreme(sign, self.rise_v, self.fall_v, pulse_bits, True, columns)
-        quiet, _, _ = self._extreme(sign, self.rise_v, self.fall_v, quiet_bits, True, columns)
-
-        at = int(np.argmax(lowest))
-        pulse_min_v = float(lowest[at]) + band_low
-        pulse_max_v = float(np.max(highest)) + band_high
-        disturbance_v = float(np.max(quiet)) + band_high
-
-        # width of the worst pattern's own pulse
-        bits = lowest_bits[:, at]
-        wave_v = sign * superpose(transitions_of(bits[1:], bits[0]), self.rise_v, self.fall_v, self.samples_per_ui)
-        offset = -slots[0] * self.samples_per_ui
-        window = wave_v[columns + offset]
-        width_s = pulse_width_s(wave_v, columns[0] + offset + int(np.argmax(window)), self.step_s)
-        least_v = self.least_overdrive(width_s)
 
         # threshold crossings on the leading side, then the latch edges
         early = first_crossing(highest + band_high, threshold_v, 0, int(np.argmax(highest)) + 1)
@@ -616,23 +628,30 @@ class Model:
         return Side(sign, threshold_v, pulse_min_v, pulse_max_v, disturbance_v, width_s, least_v,
                     early_s, late_s, edge_early_s, edge_late_s, slope_v_s, bits, 1 - int(slots[0]))
 
+    def _strobe_worst(self, sign):
+        """The strobe's own pulse in the bit window and its width, which no threshold moves."""
+        if sign not in self._strobe_pulses:
+            columns = self._window_columns()
+            slots = self._slots(columns)
+            cursor = int(np.flatnonzero(slots == 0)[0]) + 1
+            level = 1 if sign > 0 else 0
+            bits = np.array([level ^ ((cursor - index) % 2) for index in range(slots.size + 1)], dtype=np.uint8)
+            wave_v = sign * superpose(transitions_of(bits[1:], bits[0]), self.strobe_rise_v, self.strobe_fall_v,
+                                      self.samples_per_ui)
+            offset = -slots[0] * self.samples_per_ui
+            own_v = wave_v[columns + offset]
+            at = int(np.argmax(own_v))
+            width_s = pulse_width_s(wave_v, columns[at] + offset, self.step_s)
+            self._strobe_pulses[sign] = (columns, cursor, bits, own_v, at, width_s, self.least_overdrive(width_s))
+        return self._strobe_pulses[sign]
+
     def strobe_side(self, sign, threshold_v):
         """The strobe toggles every slot, so its pattern is fixed and it has no neighbours."""
-        columns = self._window_columns()
-        slots = self._slots(columns)
-        cursor = int(np.flatnonzero(slots == 0)[0]) + 1
-        level = 1 if sign > 0 else 0
-        bits = np.array([level ^ ((cursor - index) % 2) for index in range(slots.size + 1)], dtype=np.uint8)
-        wave_v = sign * superpose(transitions_of(bits[1:], bits[0]), self.strobe_rise_v, self.strobe_fall_v,
-                                  self.samples_per_ui)
-        offset = -slots[0] * self.samples_per_ui
-        own_v = wave_v[columns + offset]
+        columns, cursor, bits, own_v, at, width_s, least_v = self._strobe_worst(sign)
 
         # every bit of the strobe's toggling has a transition, so only the idle line is quiet
-        at = int(np.argmax(own_v))
         peak_v = float(own_v[at])
         quiet_v = 0.0
-        width_s = pulse_width_s(wave_v, columns[at] + offset, self.step_s)
         crossing = first_crossing(own_v, threshold_v, 0, at + 1)
         if crossing is None:
             cross_s = edge_s = math.nan
@@ -640,7 +659,7 @@ class Model:
             cross_s = self.first_s + (columns[0] + crossing) * self.step_s
             edge_s = cross_s + self.latch_delay(peak_v - threshold_v)
         slope_v_s = self._slope(sign * (self.strobe_rise_v if sign > 0 else self.strobe_fall_v), threshold_v)
-        return Side(sign, threshold_v, peak_v, peak_v, quiet_v, width_s, self.least_overdrive(width_s),
+        return Side(sign, threshold_v, peak_v, peak_v, quiet_v, width_s, least_v,
                     cross_s, cross_s, edge_s, edge_s, slope_v_s, bits, cursor)
 
     # margins at a set of codes
