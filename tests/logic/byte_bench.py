@@ -304,6 +304,13 @@ class Byte:
                     burst = {"start_ps": start, "problems": []}
                     self.bursts.append(burst)
                     cocotb.start_soon(self.deliver(burst, list(words), list(launch)))
+
+                    # The rest of the enable carries no word that the burst uses. The enable
+                    # changes on a rising clock edge, so the line is still taken as busy until
+                    # the falling edge after it, as if every word were read.
+                    await FallingEdge(enable)
+                    await FallingEdge(tx_clock)
+                    break
             self.line_busy = False
             if not delivered:
                 self.bursts.append({"start_ps": start, "problems": ["the strobe never toggled and stopped"]})
