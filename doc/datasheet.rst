@@ -702,3 +702,5 @@ The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are w
      - -
 
 The lane bench builds its own plant at its corner with heath.plant.lane_plant: zero offsets, two neighbours for every DQ and no spine, as the transistor lane has.
+
+The plant keeps the tap waveforms and pulse candidates of the last eight bursts that it was given, because training repeats two bit patterns and only the codes and the noise draws change from one burst to the next. A training burst of 320 slots then takes about 6 ms in receive(), and about 0.1 s when its bits are new (50 repeats of heath.plant.prbs_burst(256) on each plant file). One training on tests/cases/plant_ss.json through heath.logic.train, as the lane bench runs it, took 24.0, 24.0 and 24.6 CPU seconds in three runs of ``logic.train("tests/cases/plant_ss.json", WORKDIR)`` while other runs kept 3 of the machine's 8 cores busy. For 66 fixed-seed bursts across trims, thresholds and delay codes at and just past the edges of each window, at tt, ss and ff, receive() gives exactly the bits of the record tests/cases/plant_bits.json and leaves its random generator in the same state (tests/test_plant.py).

@@ -277,7 +277,9 @@ Testbench
 
 The bench (tests/logic/byte_bench.py, run by benches/logic.py) closes both loops around the plant of heath.plant in Icarus under cocotb. It serializes the transmit words, delays every slot by 45 ns of line, hands the slots after the latch release to the plant with the codes on the pins, and turns each bit's samples into words on that bit's own word clock through a deserializer with its own power-on word phase. The 45 ns delay lets a whole burst leave the transmitter before its first toggling slot arrives, because the plant takes whole bursts, and the bench sets R to 22 cycles to match. Training checks each trained code against that bit's own model windows (plant.windows()) and each trim against its comparator's 50% point within one code. Test bursts compare every received word with the data sent. Every burst is checked for its layout and for the release and clear of the latches at the receivers.
 
-The cases and their results below come from one run of ``python3 benches/logic.py`` on tests/cases/plant_tt.json, plant_ss.json and plant_ff.json, which took 313 CPU seconds. A profiled run of train_ss spent about half of its time in the plant's receive(). Every case also fails on a burst whose layout or latch timing is wrong.
+The logic takes a word only on the rising edge of its word clock. Each bit's word clock therefore falls, and its next word is set, at the next rise of another bit's word clock, or half a word clock after its own rise when no other rise comes first (heath.logic.word_clock_changes). This halves the changes that the bench drives and leaves every rising edge where the bit's samples put it. Both clocks of the logic are toggled by the simulator itself, and the bench reads STATUS at each rise of done_o or fail_o while training or deskewing.
+
+The cases and their results below come from one run of ``signoff sim signoff/heath.toml logic`` on tests/cases/plant_tt.json, plant_ss.json and plant_ff.json, which took 106 CPU seconds while other runs kept about 3 of the machine's 8 cores busy. The same command took 136 CPU seconds under a load of 6. In a perf record of ``heath.logic.train`` on plant_ss.json, Icarus (vvp and the C++ runtime that it calls) took about 60% of the CPU time, and the plant's receive() takes about 6 ms a burst once the burst's waveforms are kept. Every case also fails on a burst whose layout or latch timing is wrong.
 
 .. list-table::
    :header-rows: 1
@@ -294,35 +296,35 @@ The cases and their results below come from one run of ``python3 benches/logic.p
    * - train_tt, train_ss, train_ff
      - training ends in Done with no flag; each trim within one code of its comparator's 50% point, each DQ threshold inside that bit's model window, each strobe threshold inside every bit's strobe window, each delay equal to the centre of the bench's own longest run and inside a passing run of that bit's model
      - pass
-     - 72, 73, 56
+     - 20, 20, 20
    * - deskew_two_runs
      - a deskew on the ff plant, where every bit passes two runs and the later one is cut at code 63, keeps the centre of the closed run for every bit
      - pass
-     - 20
+     - 7
    * - fifo_phase_sweep
      - 16 bursts of 16 words with every word clock stepped by 125 ps over the core cycle; every word of every bit received and no FIFO flag
      - pass
-     - 7
+     - 2
    * - burst_first_last
      - bursts of 16, 5 and 2 words: first and last word of every bit, exact word count, no FIFO flag
      - pass
-     - 2
+     - under 1
    * - burst_one_word
      - two bursts of one word: the word of every bit, no FIFO flag
      - pass
-     - 1
+     - under 1
    * - dead_dq, dead_strobe
      - DQ3 held low, or the strobe held low, in the line: training ends failed at the coarse deskew, with no time-out and with the delay flag of exactly the dead bits
      - pass
-     - 20, 19
+     - 8, 7
    * - trim_out_of_range
-     - DQ2's comparator p offset at 1.5 times the trim reach (34.9 mV against 23.3 mV at tt): training ends failed in the trim phase with that comparator's flag alone; the bench, polling every 4 us, saw it 16.4 us after the start, against a time-out of 32.8 us
+     - DQ2's comparator p offset at 1.5 times the trim reach (34.9 mV against 23.3 mV at tt): training ends failed in the trim phase with that comparator's flag alone; the bench saw it 16.6 us after the start, against a time-out of 32.8 us
      - pass
-     - 4
+     - 2
    * - deskew_repeat
      - a deskew on request, then every strobe wire made 40 ps longer and a deskew started by INTERVAL = 1; both keep the centre of the bench's own longest run (the codes moved by 10 to 11)
      - pass
-     - 35
+     - 16
 
 The trained codes against each bit's windows from the model (plant.windows()) are:
 
@@ -334,16 +336,16 @@ The trained codes against each bit's windows from the model (plant.windows()) ar
      - Delay code, DQ0 to DQ7
      - Model delay window, DQ0 to DQ7
    * - tt
-     - 43 42 41 41 40 39 39 39
-     - 30..57, 30..56, 29..55, 28..55, 27..54, 27..53, 27..53, 26..53
+     - 44 42 42 41 40 39 39 39
+     - 30..57, 30..56, 29..55, 28..54, 27..54, 27..54, 26..53, 25..53
    * - ss
-     - 21 20 18 18 17 44 16 16
-     - 11..32, 10..31, 9..29, 8..29, 7..28, 7..27, 6..27, 6..27
+     - 21 20 19 18 17 44 16 16
+     - 11..32, 10..31, 9..29, 8..29, 7..28, 34..55, 6..27, 6..27
    * - ff
-     - 22 21 20 20 19 19 19 19
-     - 6..38, 6..37, 5..36, 4..36, 4..35, 3..35, 3..35, 3..35
+     - 22 21 21 20 19 19 19 19
+     - 6..38, 6..37, 5..36, 4..36, 4..35, 4..35, 3..35, 3..35
 
-At ss the delay sweep spans more than one UI, and DQ5 kept a second passing run (centre 44) where the model reports the first; the bench found code 44 inside a passing run of DQ5's model. Every DQ threshold trained to code 7 or 8 inside model windows that start at code 2 or 3 and reach code 15, so every threshold window is reported open-ended, and the strobe's thresholds trained to 7 inside 1..15.
+At ss the delay sweep spans more than one UI, and DQ5 trains to the later of its two passing runs (centre 44), as its model does, a UI away from the other bits. Word alignment takes up the UI. Every DQ threshold trained to code 7 or 8 inside model windows that start at code 2 or 3 and reach code 15, so every threshold window is reported open-ended, and the strobe's thresholds trained to 7 inside 1..15.
 
 .. figure:: plots/training_ss.png
 
