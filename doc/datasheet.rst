@@ -383,7 +383,7 @@ Lane
 
 The lane bench trains its codes at its own corner and in its own run. It measures the block runs of the Model inputs section, builds the model and its plant for one DQ between two neighbours with zero offsets (heath.plant.lane_plant), and trains the SystemVerilog byte in Icarus against that plant through the whole sequence (heath.logic.train). The lane takes DQ3's trims, thresholds and delay code and the strobe's trims and thresholds from the logic's registers, and the driver codes from the ZQ and slew calibration. It then solves the transmitters, the receivers and the deserializer alone for a starting point and runs one transient of the whole transistor lane: the DQ transmitter from 1, 2 and 4 GHz bench clocks, the strobe transmitter (the last mux stage, gated from the bench, and its driver), the channel with both aggressors switching their own PRBS7 and every other tap loaded with the receiver's series RC, both receivers with their trim synchronisers on a 500 MHz bench clock, the strobe buffer loaded by the seven other delay lines' input stages, and one bit's deserializer. The lane holds 926 FinFETs. A burst is a 16 UI low preamble counted at the pads from the start of the run, one word of toggling strobe with DQ low, 128 bits of PRBS7 and a 24 UI toggling postamble. The bits are read from the deserializer's 1 GHz outputs and compared with those sent. A short run proves no low error rate: the figures count the bits simulated.
 
-The transient runs under KLU at a 1.5 ps maximum step, which `make stepcheck` holds to a 1 ps run of the same lane (doc/stepcheck_tt.txt, and doc/stepcheck_ss.txt on the trained lane). After the transient the model predicts the eye for the same DQ, strobe and aggressor bits, with the aggressors at the lane's own alignment, and the bench prints each figure beside the transistors' (definitions in the Model section). The transistors' eye height is taken on the DQ comparator input (tap_ac less cm) by the same function as the model's. The sampling position is positive when the sampler clock is late on the eye centre.
+The transient runs under KLU at a 1.5 ps maximum step, which `make stepcheck` holds to a 1 ps run of the same lane: doc/stepcheck_ss.txt on the trained lane at ss (sampling position 0.43 ps, tap peaks 0.25 mV, eye width 0.10 ps, same errors), and doc/stepcheck_tt.txt at tt, which was taken before the lane's codes came from training and before the smaller bias and DAC set. After the transient the model predicts the eye for the same DQ, strobe and aggressor bits, with the aggressors at the lane's own alignment, and the bench prints each figure beside the transistors' (definitions in the Model section). The transistors' eye height is taken on the DQ comparator input (tap_ac less cm) by the same function as the model's. The sampling position is positive when the sampler clock is late on the eye centre.
 
 Every figure is printed by `signoff sim signoff/heath.toml lane --corner tt,ss,ff`, three lanes run side by side on the shared machine.
 

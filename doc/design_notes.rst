@@ -138,6 +138,15 @@ Receiver loads
 Strobe buffer load
    The strobe buffer was loaded by one capacitor from a tt table value. The lane and its delay search now use heath_strobe, which loads the buffer with the seven other delay lines' input stages and their wire loads. The strobe path delay at codes 0 and 63 moved by at most 0.7 ps at every corner (119.4 and 350.3 ps at tt), and the delay codes stayed 19, 6 and 28 at tt, ss and ff.
 
+Two definitions of eye height
+   The lane first measured its eye height with a function of its own, which counted every excursion of a bit without a transition, the pulses' own tails included, and gave 23.0 mV at tt where the model's definition gives 55.2 mV on the same waveform. A comparison between two definitions says nothing about the model, so the lane now measures the transistors' comparator input with the model's own function (heath.model.eye_height) and the lane's function was removed.
+
+Model comparison past the end of the run
+   The first trained lane at tt stopped with "bit windows lie outside the waveform", because the comparison took the whole burst in words, whose last slots lie after the run stops with the postamble's last pulse. The model and the transistors are now compared on the same sequences, which end one word after the data (signoff sim lane at tt, run again from its raw file).
+
+Codes from the training logic
+   The lane's code searches (trims at zero mismatch, thresholds at half the smallest pulse, the delay code at the middle of the bit) were replaced by the logic trained on the model of the lane's corner in the same bench run. The logic chose lower thresholds (8 and 8 at tt, against 11 and 10 from the searches) and delay code 18 (against 19), and the lane still compared 128 bits without an error at tt, ss and ff, with an eye of 0.874 to 0.882 UI (signoff sim lane --corner tt,ss,ff).
+
 Strobe delay across a period
    The first deskew search paired each strobe edge with the next sampler clock edge, which at code 63 (350 ps at tt, more than a 250 ps strobe period) belonged to the previous strobe edge, so the delay line looked non-monotonic. The search now pairs the n-th rising edges of the strobe and the sampler clock, counted from a strobe that starts at rest.
 

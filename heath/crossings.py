@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -115,15 +116,25 @@ def rst_table(crossing_rows):
     return "\n".join(out) + "\n"
 
 
-def run_all(selected, names):
-    failed = []
-    for crossing in selected:
-        out = OUT / crossing.name
-        with open(OUT / f"{crossing.name}.log", "w") as log:
-            result = subprocess.run(command(crossing, names, out), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            failed.append(f"{crossing.name} (exit {result.returncode})")
-    return failed
+def run_all(selected, names, workers=8):
+    """One signoff sim for each crossing and bench, each in its own folder, several at a time."""
+
+    def one(crossing, name):
+        out = OUT / crossing.name / name
+        with open(OUT / f"{crossing.name}_{name}.log", "w") as log:
+            code = subprocess.run(command(crossing, [name], out) + ["-j", "1"], cwd=ROOT, stdout=log,
+                                  stderr=subprocess.STDOUT).returncode
+        return f"{crossing.name} {name} (exit {code})" if code else None
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(one, crossing, name) for crossing in selected for name in names]
+        return [result for result in (job.result() for job in jobs) if result]
+
+
+def collect(selected, names):
+    """Rows of every bench at every crossing, from the tables that each run left."""
+    return [(crossing, [row for name in names for row in read_table(OUT / crossing.name / name / "spec" / "table.md")])
+            for crossing in selected]
 
 
 def main():
@@ -131,13 +142,12 @@ def main():
     parser.add_argument("action", choices=("run", "table"))
     parser.add_argument("--bench", action="append", help="only this bench (repeatable)")
     args = parser.parse_args()
-    names = args.bench or benches()
+    names = benches()
     OUT.mkdir(parents=True, exist_ok=True)
     os.environ.setdefault("OMP_NUM_THREADS", "1")
-    failed = run_all(CROSSINGS, names) if args.action == "run" else []
+    failed = run_all(CROSSINGS, args.bench or names) if args.action == "run" else []
 
-    collected = [(crossing, read_table(OUT / crossing.name / "spec" / "table.md")) for crossing in CROSSINGS]
-    TABLE.write_text(rst_table(collected))
+    TABLE.write_text(rst_table(collect(CROSSINGS, names)))
     if failed:
         raise CrossingError("signoff sim failed at " + ", ".join(failed))
 

@@ -10,28 +10,52 @@ HEATH is a transistor-level data slice for a DRAM interface at 8 Gb/s per pin, b
                                              pad ─ AC ─ comparator P ─┐ set
                               rxbias, thdac_up, thdac_dn               ├ rslatch ─ sampler ─ demux2 x2 ─ demux2 x4 ─ 8b @ 1 GHz
                                                   AC ─ comparator N ─┘ reset        ▲ both edges     ▲ div2 x2
- strobe: 0101 ─ same mux tree and driver ─ own line ─ same receiver ─ rslatch ─ clkbuf ─ dline (one a bit) ─ clkbuf
+ strobe: gate ─ last mux2 (4 GHz) and driver ─ own line ─ same receiver ─ rslatch ─ clkbuf ─ dline (one a bit) ─ clkbuf
 ```
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists of the cells (transistors, with an estimated 0.15 fF wire load on every local net), except the margins, which come from the peak-distortion model built from block runs at the same corner; nothing is drawn. Rows and corners are those of signoff/heath.limits.toml, and signoff/pending lists every row that is not met yet.
+Every figure below comes from ngspice on the schematic netlists of the cells (transistors, with an estimated 0.15 fF wire load on every local net), except those marked model, which come from the peak-distortion model built from block runs at the same corner, and those of the logic, which come from Icarus. Nothing is drawn. Rows and corners are those of signoff/heath.limits.toml and signoff/heath.toml, and signoff/pending lists every row and part that is not met or not built yet.
 
-| Row | Limit | Figure | Corner | Run |
+| Row | Limit | Figure | Corner | Source and run |
 |---|---|---|---|---|
-| PRBS7 errors through driver, channel and receiver, both aggressors switching | 0 | 0 | tt | lane bench |
-| Bits compared | at least 127 | 128 | tt | lane bench |
-| PRBS7 errors and bits compared, both aggressors switching | 0, at least 127 | 0 in 128 at ss, 0 in 128 at ff | ss, ff | lane bench |
-| Latch output eye width at the sampler input | at least 0.55 UI | 0.845 UI (0.857 UI at tt) | ss | lane bench |
-| Energy a bit, driver, receiver and strobe path | at most 2 pJ | 0.32 pJ | tt | lane bench |
-| Comparator offset after trim, worst of 30 mismatch seeds | at most 6 mV | 1.0 mV (raw 5.1 mV, sigma 2.1 mV) | ss | comparator bench |
-| Coupled pulse at the far pad, rising and falling | at least 30 mV | 56.3 mV, 57.8 mV | ss | pulse bench |
-| Driver impedance after calibration, high and low | 67.5 to 82.5 ohm | 76.5 ohm, 75.3 ohm | ss | driver bench |
-| Threshold DAC span, worst of 20 mismatch seeds | at least 40 mV | 41.4 mV | ss | dac bench |
-| Threshold DAC largest and smallest step, 20 seeds | at most 3 mV, at least 0 | 2.89 mV, 2.67 mV | ss | dac bench |
-| Estimated margin at 1e-12, crosstalk included (model) | at least 6 mV and 0.15 UI | 15.6 mV, 0.333 UI (noise 0.43 mV rms, residual offset 0.9 mV, jitter 0.32 ps rms) | ss | model bench |
+| PRBS7 errors through driver, channel and receiver, both aggressors switching | 0 | 0 in 128 bits | tt, ss, ff | transistors, lane bench |
+| Latch output eye width at the sampler input | at least 0.55 UI | 0.882 UI (0.874 at tt, 0.881 at ff) | ss | transistors, lane bench |
+| Energy a bit, driver, receiver and strobe path | at most 2 pJ | 0.326 pJ | tt | transistors, lane bench |
+| Model against transistors, eye height and eye width | at most 20% | 2.2% and 1.9% at worst | tt, ss, ff | model and transistors, lane bench |
+| Model against transistors, edge spread and sampling position (own rows) | at most 20%, 6 ps | 14.1% and 0.96 ps at worst | tt, ss, ff | model and transistors, lane bench |
+| Estimated margin at 1e-12, crosstalk included | at least 6 mV and 0.15 UI | 15.6 mV, 0.333 UI (noise 0.43 mV rms, residual offset 0.9 mV, jitter 0.32 ps rms) | ss | model, model bench |
+| Coupled pulse at the far pad, rising and falling | at least 30 mV | 55.2 mV, 56.8 mV | ss | transistors, pulse bench |
+| Comparator offset after trim, worst of 30 mismatch seeds | at most 6 mV | 1.0 mV (raw 5.1 mV, sigma 2.1 mV) | ss | transistors, comparator bench |
+| Threshold DAC span, worst of 20 mismatch seeds | at least 40 mV | 41.4 mV | ss | transistors, dac bench |
+| Threshold DAC largest and smallest step, 20 seeds | at most 3 mV, at least 0 | 2.88 mV, 2.64 mV | ss | transistors, dac bench |
+| Driver impedance after calibration, high and low | 67.5 to 82.5 ohm | 76.5 ohm, 75.3 ohm | ss | transistors, driver bench |
+| Pad edge 20 to 80%, smallest and largest (own rows) | 15 to 25 ps | 16.6 to 24.3 ps over the corners | tt, ss, ff | transistors, tx bench |
+| Final mux2 stage data-dependent jitter (own row) | at most 3 ps | 1.09 ps at worst | tt, ss, ff | transistors, tx bench |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 2, 0 | 0, 12, 0 | none | Icarus, logic bench |
 
-The lane figures at tt and ss are those of `signoff run signoff/heath.toml` in a run of .ci/run on a clean clone, and the ff figures come from `signoff sim signoff/heath.toml lane --corner ff` on the same cells. The lane at tt took 1,963 CPU seconds: 153 for the code searches and 1,810 for the one 25 ns transient of the whole lane at a 1 ps step, which holds about 1,200 FinFETs. That is over the 400 CPU seconds that the plan budgeted, because every BSIM-CMG instance costs about 31 microseconds a time point whatever it does. The codes it found were driver 10 and 10, trims 0, thresholds 11 and 10, and delay code 19. Block figures at every corner are in doc/datasheet.rst, design failures with their causes and fixes in doc/design_notes.rst, and the review of the plan in doc/design_review.rst.
+The lane, model and block figures are those of `signoff sim signoff/heath.toml BENCH --corner ...` on the cells as committed (doc/datasheet.rst names each run), and `signoff run signoff/heath.toml` in .ci/run judges the same rows. The lane bench trains its own codes: it measures the blocks, builds the model and its plant at its corner, trains the SystemVerilog byte on that plant in Icarus, and runs the whole transistor lane on the trims, thresholds and delay code read back from the logic's registers. At tt the logic chose thresholds 8 and 8 and delay code 18 for the lane's DQ, and the lane then compared 128 bits with no error. Block figures at every corner are in doc/datasheet.rst, the logic in doc/logic.rst, design failures with their causes and fixes in doc/design_notes.rst, and the review of the plan in doc/design_review.rst.
+
+Training trace at ss, codes against time from the logic bench's own record (doc/plots/training_ss.png):
+
+![training trace](doc/plots/training_ss.png)
+
+## Run time
+
+CPU seconds of each bench at one corner, from each bench's own rusage in `signoff sim` runs on this eight-core machine while other runs shared it (up to about 20% more than on a quiet machine):
+
+| Bench | Corners in CI | CPU seconds a corner | minutes in signoff/heath.toml |
+|---|---|---|---|
+| lane (block runs, training, starting point, transient) | tt, ss, ff | 742 to 869, of which the transient 479 to 548 | 40 |
+| model (block runs and the model) | ss | 156 to 262 | 10 |
+| logic (12 cases on three plants) | one | 106 | 6 |
+| pulse | ss | 199 to 237 | 10 |
+| comparator (30 seeds) | ss | 159 | 10 |
+| tx | tt, ss, ff | 68 to 87 | 5 |
+| driver | ss | 11 to 20 | 2 |
+| dac (20 seeds) | ss | 12 to 14 | 2 |
+
+The lane's transient is still over the 400 CPU seconds that the plan budgets, and the whole lane bench over 600 (lane_cpu in signoff/pending). Each BSIM-CMG instance costs about 10 microseconds a Newton iteration, and the lane's 926 FinFETs take about 3.7 iterations at each of its 15,195 time points, the step being held at 1.5 ps by the delay line's sensitivity to it (Design notes, Lane). CI runs every bench side by side, so its wall time on eight cores is set by the three lanes, and on two cores by the sum of about 4,000 CPU seconds of benches.
 
 ## Set-up
 
