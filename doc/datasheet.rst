@@ -281,7 +281,7 @@ Receive clock path
 Model inputs
 ------------
 
-The peak-distortion model is built from block runs that heath/blocks.py makes at the corner in force (heath.blocks.measure), and the model and lane benches each make their own. The record (heath.blocks.BlockRuns, written and read as JSON) holds the following runs.
+The peak-distortion model is built from block runs that heath/blocks.py makes at the corner in force (heath.blocks.measure), and the model and lane benches each make their own. The record (heath.blocks.BlockRuns, written and read as JSON) holds the following runs. The figures of this section were taken before the driver had its slew code and before the channel's other taps carried the receiver's series RC, and have not been taken again since.
 
 - Edge responses. The calibrated driver, fed from a 50 ohm source with a 15 ps edge, sends one isolated transition of each polarity down the victim line, past both quiet aggressors, to a whole receiver at tap 4, and the same down the strobe line. A response is tap_ac less cm inside heath_rx, from the 50% crossing at the driver input, less its value there, for 1.6 ns at 1 ps. Each neighbour then switches alone through 75 ohm with a 20 ps edge, its own crossing at the source being time zero.
 - Comparator and latch. The pad of a receiver at threshold code 10 is forced to the victim's own pad pulse, scaled and stretched to 0.75, 1 and 1.3 times its width. The least overdrive that sets the latch comes from five bisection rounds of one pulse a width (comparator P, bracket at most 0.375 mV, the upper end reported). Every pulse at the channel's own width that sets the latch, together with a sweep up to 40 mV, is a point of the delay from the input's threshold crossing to q at mid-rail.
@@ -523,7 +523,7 @@ The model counts no device noise of the delay line, the buffers or the sampler, 
 
 The codes are those that the training sequence reaches on the model. The trims null the code-0 trip point at zero mismatch, the delay is set to the centre of its window at threshold code 8, each threshold to the centre of its window, and the delay again to the centre of its window at the trained thresholds. A window is the longest run of passing codes, and a closed run beats one that touches code 0 or 63. A code passes when the worst pattern clears each threshold by five noise sigmas and the sampler's setup and hold are met with no jitter.
 
-Every figure below is printed by the model bench, `signoff sim signoff/heath.toml model --corner CORNER`, on block runs made in the same run. The rows require at least 6 mV and 0.15 UI at ss.
+Every figure below is printed by the model bench, `signoff sim signoff/heath.toml model --corner CORNER`, on block runs made in the same run. The rows require at least 6 mV and 0.15 UI at ss. These runs were made before the driver had its slew code and before the channel's other taps carried the receiver's series RC. On the cells as committed, the model bench in the run of .ci/run gave 15.6 mV and 0.332 UI at ss, and the lane bench gives the margins at its trained codes at tt, ss and ff (Lane section).
 
 .. list-table:: Voltage budget (mV)
    :header-rows: 1
@@ -765,3 +765,8 @@ The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are w
 The lane bench builds its own plant at its corner with heath.plant.lane_plant: zero offsets, two neighbours for every DQ and no spine, as the transistor lane has.
 
 The plant keeps the tap waveforms and pulse candidates of the last eight bursts that it was given, because training repeats two bit patterns and only the codes and the noise draws change from one burst to the next. A training burst of 320 slots then takes about 6 ms in receive(), and about 0.1 s when its bits are new (50 repeats of heath.plant.prbs_burst(256) on each plant file). One training on tests/cases/plant_ss.json through heath.logic.train, as the lane bench runs it, took 24.0, 24.0 and 24.6 CPU seconds in three runs of ``logic.train("tests/cases/plant_ss.json", WORKDIR)`` while other runs kept 3 of the machine's 8 cores busy. For 66 fixed-seed bursts across trims, thresholds and delay codes at and just past the edges of each window, at tt, ss and ff, receive() gives exactly the bits of the record tests/cases/plant_bits.json and leaves its random generator in the same state (tests/test_plant.py).
+
+.. include:: crossings.rst
+
+The table above is doc/crossings.rst, written by `make crossings` from one signoff sim of every bench with corners at each crossing. Every block bench met its rows at every crossing, except the DAC's largest step at ff with the passives 20% high (3.157 mV), which the specification judges at the slow corner only and which follows VDD by design. The model met both margin rows at ss 0 C (15.44 mV, 0.355 UI), ff 105 C 0.665 V (15.31 mV, 0.368 UI) and tt 105 C 0.665 V (15.56 mV, 0.358 UI). The lane compared 128 bits without an error at tt 105 C 0.665 V, with an eye of 0.893 UI and the model within 0.8% of its eye height and width. At four crossings the lane bench, and at two the model bench, stopped before giving a figure. Design notes, Crossed corners, gives each cause, and signoff/pending lists each case.
+

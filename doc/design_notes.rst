@@ -216,3 +216,21 @@ Icarus 13 and the RTL
 
 Two open-ended delay runs
    On the development plant at tt, DQ1 passed delay codes 0 to 27 and 35 to 63 at the trained thresholds. Both runs touch an end of the sweep, so the longest (35 to 63, centre 49) was kept, while the model's window for the bit is the run 0 to 27. Both are passing runs. The bench now accepts a delay outside the model's window when both strobe edges keep setup and hold at that code in the bit's own model, and it checks every kept delay against the centre that its own comparison of each burst gives.
+
+Crossed corners
+---------------
+
+Each case below was found by `make crossings` (doc/crossings.rst), and none of them is mended yet. Each stands in signoff/pending.
+
+Transmitter start-up state at ff, 105 C, 0.665 V
+   The lane bench stopped with "the DQ pad made 65 transitions for 64 sent". The transmitter's operating point for the starting point left the DQ pad high, because the mux2 latches are opaque while the bench clocks start low and the operating point can settle a keeper either way. The pad fell 0.77 ns into the run, when the clocks first opened the latches, before any data was sent. The bias deck of the transmitters must start its latches in the state that the low preamble gives.
+
+Deserializer operating point at ss, 0 C
+   The deserializer's bias deck for the starting point found no operating point (timestep too small in the transient's own operating point, node rst). Its dynamic latches and switched delay-line loads float at DC, which the tt, ss and ff runs survived by source stepping.
+
+Comparator runs at ss with the passives 20% low
+   The block runs gave fewer than the six points of delay against overdrive that the model needs, so both the lane bench and the model bench stopped. The comparator's resistor loads are 20% lower there, its gain falls, and the smallest overdrives of the run no longer set the latch. The comparator bench's own rows were met there (trimmed offset 1.085 mV), and its raw offset over the 30 seeds was 9.7 mV against 4.2 to 5.1 mV at the other crossings, which the trim absorbed. The block runs must place their overdrives from the least one that sets the latch.
+
+Receiver DAC operating point at ff with the passives 20% high
+   The block runs' DC run of the receiver's DAC found no operating point (timestep too small, node pad), so both the lane bench and the model bench stopped. The dac bench itself converged there, because it starts every point from the solution of the code before.
+

@@ -24,17 +24,17 @@ Every figure below comes from ngspice on the schematic netlists of the cells (tr
 | Energy a bit, driver, receiver and strobe path | at most 2 pJ | 0.326 pJ | tt | transistors, lane bench |
 | Model against transistors, eye height and eye width | at most 20% | 2.2% and 1.9% at worst | tt, ss, ff | model and transistors, lane bench |
 | Model against transistors, edge spread and sampling position (own rows) | at most 20%, 6 ps | 14.1% and 0.96 ps at worst | tt, ss, ff | model and transistors, lane bench |
-| Estimated margin at 1e-12, crosstalk included | at least 6 mV and 0.15 UI | 15.6 mV, 0.333 UI (noise 0.43 mV rms, residual offset 0.9 mV, jitter 0.32 ps rms) | ss | model, model bench |
+| Estimated margin at 1e-12, crosstalk included | at least 6 mV and 0.15 UI | 15.6 mV, 0.332 UI (noise 0.43 mV rms, residual offset 0.9 mV, jitter 0.32 ps rms) | ss | model, model bench |
 | Coupled pulse at the far pad, rising and falling | at least 30 mV | 55.2 mV, 56.8 mV | ss | transistors, pulse bench |
 | Comparator offset after trim, worst of 30 mismatch seeds | at most 6 mV | 1.0 mV (raw 5.1 mV, sigma 2.1 mV) | ss | transistors, comparator bench |
 | Threshold DAC span, worst of 20 mismatch seeds | at least 40 mV | 41.4 mV | ss | transistors, dac bench |
 | Threshold DAC largest and smallest step, 20 seeds | at most 3 mV, at least 0 | 2.88 mV, 2.64 mV | ss | transistors, dac bench |
 | Driver impedance after calibration, high and low | 67.5 to 82.5 ohm | 76.5 ohm, 75.3 ohm | ss | transistors, driver bench |
 | Pad edge 20 to 80%, smallest and largest (own rows) | 15 to 25 ps | 16.6 to 24.3 ps over the corners | tt, ss, ff | transistors, tx bench |
-| Final mux2 stage data-dependent jitter (own row) | at most 3 ps | 1.09 ps at worst | tt, ss, ff | transistors, tx bench |
+| Final mux2 stage data-dependent jitter (own row) | at most 3 ps | 1.13 ps at worst | tt, ss, ff | transistors, tx bench |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 2, 0 | 0, 12, 0 | none | Icarus, logic bench |
 
-The lane, model and block figures are those of `signoff sim signoff/heath.toml BENCH --corner ...` on the cells as committed (doc/datasheet.rst names each run), and `signoff run signoff/heath.toml` in .ci/run judges the same rows. The lane bench trains its own codes: it measures the blocks, builds the model and its plant at its corner, trains the SystemVerilog byte on that plant in Icarus, and runs the whole transistor lane on the trims, thresholds and delay code read back from the logic's registers. At tt the logic chose thresholds 8 and 8 and delay code 18 for the lane's DQ, and the lane then compared 128 bits with no error. Block figures at every corner are in doc/datasheet.rst, the logic in doc/logic.rst, design failures with their causes and fixes in doc/design_notes.rst, and the review of the plan in doc/design_review.rst.
+Every figure in the table is that of `signoff run signoff/heath.toml` in the run of .ci/run on a clean clone of this revision, which ended SIGNOFF OPEN with 27 of 30 rows met and the three rows of the logic's OpenROAD flow, not built yet, on signoff/pending. Only SIGNOFF PASS is signed off. doc/datasheet.rst gives every figure at every corner and names its run. The lane bench trains its own codes: it measures the blocks, builds the model and its plant at its corner, trains the SystemVerilog byte on that plant in Icarus, and runs the whole transistor lane on the trims, thresholds and delay code read back from the logic's registers. At tt the logic chose thresholds 8 and 8 and delay code 18 for the lane's DQ, and the lane then compared 128 bits with no error. Block figures at every corner and at the crossings of the specification's ranges (`make crossings`: the block benches meet their rows at every crossing, and the lane and model benches stop before a figure at some, as signoff/pending lists) are in doc/datasheet.rst, the logic in doc/logic.rst, design failures with their causes and fixes in doc/design_notes.rst, and the review of the plan in doc/design_review.rst.
 
 Training trace at ss, codes against time from the logic bench's own record (doc/plots/training_ss.png):
 
@@ -42,20 +42,22 @@ Training trace at ss, codes against time from the logic bench's own record (doc/
 
 ## Run time
 
-CPU seconds of each bench at one corner, from each bench's own rusage in `signoff sim` runs on this eight-core machine while other runs shared it (up to about 20% more than on a quiet machine):
+CPU seconds of each bench at one corner, from each bench's own rusage in the run of .ci/run on a clean clone of this revision (eight cores, every bench side by side):
 
 | Bench | Corners in CI | CPU seconds a corner | minutes in signoff/heath.toml |
 |---|---|---|---|
-| lane (block runs, training, starting point, transient) | tt, ss, ff | 742 to 869, of which the transient 479 to 548 | 40 |
-| model (block runs and the model) | ss | 156 to 262 | 10 |
-| logic (12 cases on three plants) | one | 106 | 6 |
-| pulse | ss | 199 to 237 | 10 |
-| comparator (30 seeds) | ss | 159 | 10 |
-| tx | tt, ss, ff | 68 to 87 | 5 |
-| driver | ss | 11 to 20 | 2 |
-| dac (20 seeds) | ss | 12 to 14 | 2 |
+| lane (block runs, training, starting point, transient) | tt, ss, ff | 766 to 854, of which the transient 570 to 628 and the block runs 159 to 200 | 40 |
+| model (block runs and the model) | ss | 158 | 10 |
+| logic (12 cases on three plants) | one | 112 | 6 |
+| comparator (30 seeds) | ss | about 160 (159 in its own signoff sim) | 10 |
+| pulse | ss | 121 | 10 |
+| tx | tt, ss, ff | 43 to 61 | 5 |
+| driver | ss | 15 | 2 |
+| dac (20 seeds) | ss | 12 to 14 (its own signoff sim) | 2 |
 
-The lane's transient is still over the 400 CPU seconds that the plan budgets, and the whole lane bench over 600 (lane_cpu in signoff/pending). Each BSIM-CMG instance costs about 10 microseconds a Newton iteration, and the lane's 926 FinFETs take about 3.7 iterations at each of its 15,195 time points, the step being held at 1.5 ps by the delay line's sensitivity to it (Design notes, Lane). CI runs every bench side by side, so its wall time on eight cores is set by the three lanes, and on two cores by the sum of about 4,000 CPU seconds of benches.
+That run took 17 minutes 35 seconds of wall time on eight cores: pytest 20 seconds, the main phase of signoff 874 seconds, and the fault phase (the logic fault reruns the logic bench) 111 seconds. Its benches add up to about 3,300 CPU seconds, so on two cores it should take about 35 to 40 minutes, set by the three lanes run two and then one at a time. This is an estimate and has not been run on two cores.
+
+The lane's transient is still over the 400 CPU seconds that the plan budgets, and the whole lane bench over 600 (lane_cpu in signoff/pending). Each BSIM-CMG instance costs about 10 microseconds a Newton iteration, and the lane's 926 FinFETs take about 3.7 iterations at each of its 15,195 time points, the step being held at 1.5 ps by the delay line's sensitivity to it (Design notes, Lane). In .ci/run the transient cost 570 to 628 CPU seconds, against 479 to 548 when the three lanes ran without the other benches beside them.
 
 ## Set-up
 
@@ -67,6 +69,8 @@ make lane CORNER=tt      # runs the whole transistor lane at typical and prints 
 make blocks CORNER=ss    # block runs for the model at the slow corner, into build/blocks/ss.json
 make model CORNER=ss     # block runs and the model's margins at the slow corner
 make plants              # block runs at tt, ss and ff and the plant files for the logic bench
+make stepcheck CORNER=ss # the lane at its 1.5 ps step against 1 ps; writes doc/stepcheck_ss.txt
+make crossings           # every bench at the five crossings of the ranges; writes doc/crossings.rst
 make check               # regenerates the channel, runs pytest, then signoff run signoff/heath.toml
 ```
 
