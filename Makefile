@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel tables test signoff check lane pulse driver dac tx blocks
+.PHONY: all channel tables test signoff check lane pulse driver dac tx blocks deskew-sweep
 
 all: channel
 
@@ -32,3 +32,7 @@ lane pulse driver dac tx:
 blocks:
 	mkdir -p build/blocks
 	$(PYTHON) -m heath.blocks --corner $(or $(CORNER),tt) build/blocks/$(or $(CORNER),tt).json
+
+# one bit's delay code swept from 0 to 63 on transistors, recorded in doc/deskew_sweep_CORNER.csv
+deskew-sweep:
+	$(PYTHON) -m heath.deskew_sweep --corner $(or $(CORNER),tt)

@@ -102,6 +102,15 @@ Bias start-up ringing
 Mismatch seeds under sign-off
    Every seed of the first dac bench drew the same mismatch under signoff, because the sign-off header carries `.option seed=1` and ngspice keeps the first seed option it reads. The seed handling now lives in heath/spice.py (`corner_header(seed=...)`, built on `with_seed`), which drops that line before adding its own seed, and the dac bench and the comparator's offset decks both use it.
 
+Receive clock path
+------------------
+
+Operating point of the deskew sweep
+   The deck of the deskew sweep found no operating point at delay code 1 at tt. The switched loads of the delay line float behind their open pass gates, the matrix went singular, and gmin and source stepping both failed, while codes 0 and 20 converged. Every code now starts from rest (uic). The preamble keeps the strobe low for 2 ns and the dividers in reset for the first 1 ns, so the power-up wave has died out before the first strobe edge, and the edges are counted from the strobe's first rise. At code 20 the sampler clock edges from rest fall within 0.01 ps of those from the operating point, and the word clock edges within 0.15 ps (`python3 -m heath.deskew_sweep --corner tt --codes 20`, each way).
+
+Last time step of the deskew sweep
+   With its stop time on the 1 ps grid, the run of code 6 at tt reached the stop time less 4e-22 s by rounding, and ngspice failed that last step as too small. The stop time now lies a quarter step off the grid.
+
 Lane
 ----
 
