@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel tables test signoff check lane pulse driver dac tx model plots plants blocks logic logic-cells logic-trace stepcheck crossings
+.PHONY: all channel tables test signoff check lane pulse driver dac tx model plots plants blocks logic logic-cells logic-trace stepcheck crossings deskew-sweep
 
 all: channel
 
@@ -61,3 +61,7 @@ stepcheck:
 # every bench with corners at the crossings of the specification's ranges; writes doc/crossings.rst
 crossings:
 	$(PYTHON) -m heath.crossings run
+
+# one bit's delay code swept from 0 to 63 on transistors, recorded in doc/deskew_sweep_CORNER.csv
+deskew-sweep:
+	$(PYTHON) -m heath.deskew_sweep --corner $(or $(CORNER),tt)
