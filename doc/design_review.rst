@@ -46,7 +46,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - One divider chain clocked all eight demultiplexers while each sampler ran from its own delay line, so a delay sweep moved sampler outputs against a fixed demultiplexer edge.
      - blocks lane errors
      - Each bit's sampler, demultiplexer and dividers run from its own delayed strobe, and each bit's words enter the core through its own FIFO.
-     - The lane's deserializer (slice/deser.sp) runs from its own delayed strobe. A recorded sweep of one bit's delay code: not covered yet.
+     - make deskew-sweep CORNER=tt (doc/deskew_sweep_tt.csv): one bit's delay code from 0 to 63 on transistors fails only at codes 2 and 36, where the sampler clock falls on a data edge, with passing runs 3 to 35 and two open-ended ones. Not run at ss or ff.
    * - R8
      - A four-entry FIFO written and read once a cycle through two-flop synchronisers sees itself full and drops one word in five, and starts each burst with stale pointers.
      - blocks the logic rows
