@@ -243,7 +243,7 @@ def plot(results, path, title):
 # bench
 
 def make_burst():
-    return lane.Burst(prbs.prbs7(DATA_BITS, lane.DATA_SEED), idle_words=0)
+    return lane.Burst(prbs.prbs7(DATA_BITS, lane.DATA_SEED), strobe_start_ui=lane.PREAMBLE_UI)
 
 
 def slot_s(slot):
@@ -251,7 +251,7 @@ def slot_s(slot):
 
 
 def release_s(burst):
-    return slot_s(burst.preamble_words * lane.WORD_UI // 2)
+    return slot_s(lane.PREAMBLE_UI // 2)
 
 
 def stop_s(burst):
