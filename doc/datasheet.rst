@@ -772,3 +772,40 @@ The plant keeps the tap waveforms and pulse candidates of the last eight bursts 
 
 The table above is doc/crossings.rst, written by `make crossings` from one signoff sim of every bench with corners at each crossing. Every block bench met its rows at every crossing, except the DAC's largest step at ff with the passives 20% high (3.157 mV), which the specification judges at the slow corner only and which follows VDD by design. The model met both margin rows at ss 0 C (15.44 mV, 0.355 UI), ff 105 C 0.665 V (15.31 mV, 0.368 UI) and tt 105 C 0.665 V (15.56 mV, 0.358 UI). The lane compared 128 bits without an error at tt 105 C 0.665 V, with an eye of 0.893 UI and the model within 0.8% of its eye height and width. At four crossings the lane bench, and at two the model bench, stopped before giving a figure. Design notes, Crossed corners, gives each cause, and signoff/pending lists each case.
 
+
+Planted faults
+--------------
+
+Each planted fault is a patch in tests/faults/ that signoff applies with `patch -p1` to a copy of the project. The copy then reruns only the row that the fault names, at that row's corners, and the fault counts only if that row fails there. A bench that stops with an error is no catch. Both circuit faults name rows taken at ss, so the lane is never rerun for them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row
+     - Clean
+     - With the fault
+   * - thdac_dn_bit3_node
+     - cells/thdac_dn.sp: bit 3's switch to ref has its drain on cm
+     - margin_voltage, at least 6 mV at ss
+     - 15.6 mV
+     - 3.57 mV
+   * - driver_pu4_resistor
+     - cells/driver.sp: the 16-unit pull-up leg resistor typed 155/16 ohm for 1550/16
+     - driver_pullup, 67.5 to 82.5 ohm at ss
+     - 76.5 ohm at code 23
+     - 91.6 ohm at code 15
+   * - logic_run_end
+     - rtl/heath_run_finder.sv: a run that ends on a failing code keeps that code as its last passing one
+     - logic_failures, at most 0 cases
+     - 0 of 12 cases
+     - 5 of 12 cases
+
+The circuit figures come from `signoff sim signoff/heath.toml model --corner ss` and `signoff sim signoff/heath.toml driver --corner ss`, each run once on the clean revision and once on a copy of it with the patch applied by `patch -p1`. The logic fault's figure comes from `signoff sim signoff/heath.toml logic` on such a copy, and its clean figure from the run of .ci/run that the README quotes (HEATH, Results).
+
+With bit 3 of the down DAC on cm, its eight units never pass through the reference resistor, so codes 8 to 15 give the thresholds of codes 0 to 7. The block runs take the DAC step from codes 0 and 15, so the model's down step falls from 2.78 to 1.30 mV. Training then places comparator N at code 10 (13.0 mV), 7.5 mV above the largest disturbance on a quiet bit, and after the residual offset (0.87 mV) and the noise at 1e-12 (3.02 mV) the margin below that threshold is 3.57 mV. The timing margin stays met (0.261 UI against 0.332). The dac bench also misses its span and smallest-step rows with this slip (19.4 mV and -19.75 mV at ss), but the fault names the model's row.
+
+With the resistor of the pull-up's 16-unit leg a tenth of its value, that leg is stronger than its weight. At ss code 16 is then already stronger than the 75 ohm reference while code 15 is weaker, so the ZQ search, which assumes binary weights, keeps code 15, and the pull-up impedance after calibration is 91.6 ohm. The pull-down side is untouched (75.3 ohm at code 21 in both runs).
+
+By their own rusage, the model bench took 218 CPU seconds on the clean revision and 266 with the DAC fault, and the driver bench 18.9 and 20.8, with other runs beside them on the machine. The fault phase of CI therefore grows by one model bench and one driver bench at ss.

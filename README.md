@@ -57,6 +57,8 @@ CPU seconds of each bench at one corner, from each bench's own rusage in the run
 
 That run took 17 minutes 35 seconds of wall time on eight cores: pytest 20 seconds, the main phase of signoff 874 seconds, and the fault phase (the logic fault reruns the logic bench) 111 seconds. Its benches add up to about 3,300 CPU seconds, so on two cores it should take about 35 to 40 minutes, set by the three lanes run two and then one at a time. This is an estimate and has not been run on two cores.
 
+The two planted circuit faults added since that run (Datasheet, Planted faults) rerun the model bench and the driver bench at ss, which took 266 and 21 CPU seconds with their patches in their own signoff sim. No CI run has timed the fault phase with them.
+
 The lane's transient is still over the 400 CPU seconds that the plan budgets, and the whole lane bench over 600 (lane_cpu in signoff/pending). Each BSIM-CMG instance costs about 10 microseconds a Newton iteration, and the lane's 926 FinFETs take about 3.7 iterations at each of its 15,195 time points, the step being held at 1.5 ps by the delay line's sensitivity to it (Design notes, Lane). In .ci/run the transient cost 570 to 628 CPU seconds, against 479 to 548 when the three lanes ran without the other benches beside them.
 
 ## Set-up
