@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel tables test signoff check lane pulse driver dac tx model plots plants blocks logic logic-cells logic-trace stepcheck crossings deskew-sweep
+.PHONY: all channel tables test signoff check lane pulse driver dac tx model plots plants blocks logic logic-cells logic-trace stepcheck crossings deskew-sweep wires
 
 all: channel
 
@@ -65,3 +65,7 @@ crossings:
 # one bit's delay code swept from 0 to 63 on transistors, recorded in doc/deskew_sweep_CORNER.csv
 deskew-sweep:
 	$(PYTHON) -m heath.deskew_sweep --corner $(or $(CORNER),tt)
+
+# every bench at tt, ss and ff with estimated and doubled wire loads; writes doc/wires.rst, doc/wires.csv and two plots
+wires:
+	$(PYTHON) -m heath.wires run
