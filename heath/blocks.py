@@ -786,7 +786,7 @@ def deser_ports():
     return [word for word in found.group(1).split() if "=" not in word]
 
 
-def strobe_runs(workdir, vdd_v, codes, wait_s, name, data_path=False):
+def strobe_runs(workdir, vdd_v, codes, wait_s, name, data_path=False, ui_s=UI_S):
     """Strobe latch output to the sampler clock at each delay code, and data latch to sampler input.
 
     Each code has its own strobe latch, strobe buffer (with the seven other bits' delay-line
@@ -796,7 +796,7 @@ def strobe_runs(workdir, vdd_v, codes, wait_s, name, data_path=False):
     delay or None.
     """
     rise_s = STROBE_START_S
-    fall_s = STROBE_START_S + UI_S
+    fall_s = STROBE_START_S + ui_s
     stop_s = fall_s + wait_s
     set_points, reset_points = [(0.0, 0.0)], [(0.0, 0.0)]
     for points, at_s in ((set_points, rise_s), (reset_points, fall_s)):
@@ -854,7 +854,7 @@ def data_path_delay(time_s, latch_q_v, sampler_d_v, vdd_v, after_s=None):
     return float(np.max(paired_delays(starts_s, directions, stops_s, directions)))
 
 
-def aperture_run(workdir, units, vdd_v, name):
+def aperture_run(workdir, units, vdd_v, name, ui_s=UI_S):
     """One sampler a unit, each with its own clock buffer, divider and data source.
 
     A unit is (even_rising, even_offset_s, odd_offset_s). Its data moves once near the
@@ -863,7 +863,7 @@ def aperture_run(workdir, units, vdd_v, name):
     unit and flop, the offset measured at the sampler's pins and the level left on the
     master storage.
     """
-    rise_s, fall_s = APERTURE_CLOCK_S, APERTURE_CLOCK_S + UI_S
+    rise_s, fall_s = APERTURE_CLOCK_S, APERTURE_CLOCK_S + ui_s
     clock_points = [(0.0, 0.0), (rise_s - DATA_EDGE_S / 2, 0.0), (rise_s + DATA_EDGE_S / 2, vdd_v),
                     (fall_s - DATA_EDGE_S / 2, vdd_v), (fall_s + DATA_EDGE_S / 2, 0.0)]
     body = [pwl_source("clock", "clock", clock_points, DATA_OHM)]
@@ -901,7 +901,7 @@ def aperture_run(workdir, units, vdd_v, name):
     return results
 
 
-def aperture_search(workdir, vdd_v):
+def aperture_search(workdir, vdd_v, ui_s=UI_S):
     """Setup and hold of both flops and both data edges, by bisection of the data edge.
 
     The bisection moves the data source against the clock source. Each figure is the data
@@ -923,7 +923,7 @@ def aperture_search(workdir, vdd_v):
     for round_index in range(APERTURE_ROUNDS):
         trials = [(even_rising, searches[("even", even_rising, side)].midpoint(),
                    searches[("odd", not even_rising, side)].midpoint()) for side, even_rising in units]
-        results = aperture_run(workdir, trials, vdd_v, f"aperture_{round_index}")
+        results = aperture_run(workdir, trials, vdd_v, f"aperture_{round_index}", ui_s)
         for (side, even_rising), trial, flops in zip(units, trials, results):
             for flop, rising, source_s, (offset_s, level_v) in zip(("even", "odd"), (even_rising, not even_rising),
                                                                   trial[1:], flops):
@@ -1074,13 +1074,17 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure(workdir, raw_offsets_v=None, log=sys.stderr, tap_load=None):
+def measure(workdir, raw_offsets_v=None, log=sys.stderr, tap_load=None, ui_s=UI_S):
     """Every block run at the corner in force, with its CPU seconds.
 
     raw_offsets_v, when given, must come from raw_offsets() at the same corner, and its
-    runs are then not counted in cpu_s.
+    runs are then not counted in cpu_s. ui_s sets the strobe's and the sampler clock's high
+    phase in the strobe and aperture runs, and the unit interval of the record.
     """
     workdir = Path(workdir)
+    ui_s = _finite(ui_s, "ui_s")
+    if ui_s <= 0 or abs(ui_s / GRID_S - round(ui_s / GRID_S)) > 1e-6:
+        raise BlockError(f"the unit interval must be a whole number of {GRID_S:g} s response steps, not {ui_s:g} s")
     start_s = cpu_seconds()
     wall_start_s = time.monotonic()
     vdd_v = spice.corner_values()["vdd"]
@@ -1097,10 +1101,10 @@ def measure(workdir, raw_offsets_v=None, log=sys.stderr, tap_load=None):
         fall = pool.submit(edge_runs, workdir / "edges_fall", codes, False, vdd_v, tap_load)
         dac = pool.submit(dac_runs, workdir / "dac", vdd_v)
         strobe = [pool.submit(strobe_runs, workdir / f"strobe_{index}", vdd_v, run_codes, wait_s, "strobe_path",
-                              data_path=index == 0)
+                              data_path=index == 0, ui_s=ui_s)
                   for index, (run_codes, wait_s) in enumerate(STROBE_RUNS)]
         aggressors = pool.submit(aggressor_runs, workdir / "aggressors", codes, vdd_v, tap_load)
-        aperture = pool.submit(aperture_search, workdir / "aperture", vdd_v)
+        aperture = pool.submit(aperture_search, workdir / "aperture", vdd_v, ui_s)
         trim = pool.submit(trim_run, workdir / "trim", vdd_v)
         noise = pool.submit(noise_run, workdir / "noise", vdd_v)
 
@@ -1130,7 +1134,7 @@ def measure(workdir, raw_offsets_v=None, log=sys.stderr, tap_load=None):
     runs = BlockRuns(
         corner=corner,
         vdd_v=vdd_v,
-        ui_s=UI_S,
+        ui_s=ui_s,
         codes=codes,
         response_time_s=GRID_S * np.arange(int(round(RESPONSE_S / GRID_S))),
         victim_rise_v=results["rise"]["dq"],
@@ -1213,13 +1217,14 @@ def main():
     parser = argparse.ArgumentParser(description="block runs for the peak-distortion model at one corner")
     parser.add_argument("output", type=Path, help="JSON file for the record")
     parser.add_argument("--corner", help="corner of signoff/heath.limits.toml, when run outside signoff")
+    parser.add_argument("--rate", type=float, default=8.0, help="Gb/s")
     args = parser.parse_args()
     try:
         if args.corner:
             use_corner(args.corner)
         corner = os.environ.get("SIGNOFF_CORNER") or "tt"
         workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "dev" / "blocks" / corner)
-        runs = measure(workdir)
+        runs = measure(workdir, ui_s=lane.unit_interval_s(args.rate))
         runs.to_json(args.output)
     except (spice.SpiceError, BlockError, zq.ZQError, ValueError) as err:
         print(f"block runs failed: {err}", file=sys.stderr)

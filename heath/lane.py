@@ -25,6 +25,9 @@ SYNC_CLOCK_S = 2e-9
 SYNC_CLOCK_DELAY_S = 0.3e-9
 PAD_LOAD_OHM = 75.0
 
+# last mux2 and driver, ck4 edge to the pad's mid-rail crossing (0.44 UI at 8 Gb/s)
+TX_PATH_S = 55e-12
+
 # make stepcheck holds this step to the 1 ps reference
 MAX_STEP_S = 1.5e-12
 REFERENCE_STEP_S = 1e-12
@@ -158,8 +161,21 @@ class TxTiming:
         return WORD_UI * self.ui_s
 
 
+def unit_interval_s(rate_gbps):
+    """Unit interval of a rate, on the block runs' 1 ps response grid."""
+    if not np.isfinite(rate_gbps) or rate_gbps <= 0:
+        raise ValueError(f"the rate must be a positive number of Gb/s, not {rate_gbps!r}")
+    ui_ps = 1e3 / rate_gbps
+    if abs(ui_ps - round(ui_ps)) > 1e-6:
+        raise ValueError(f"{rate_gbps:g} Gb/s gives a unit interval of {ui_ps:.4f} ps, not a whole number of ps")
+    return round(ui_ps) * 1e-12
+
+
 def tx_timing(ui_s):
-    """Clock phases and word timing of slice/tx.sp, scaled from its 8 Gb/s figures."""
+    """Clock phases and word timing of slice/tx.sp, scaled from its 8 Gb/s figures.
+
+    The clock phases scale with the unit interval and the path from ck4 to the pad does not.
+    """
     scale = ui_s / 125e-12
     half_edge_s = TX_EDGE_S / 2
     return TxTiming(
@@ -171,7 +187,7 @@ def tx_timing(ui_s):
         },
         word_change_s=0.25e-9 * scale,
         launch_ui=3.76,
-        latency_ui=4.2,
+        latency_ui=round(3.76 + TX_PATH_S / ui_s, 9),
     )
 
 
@@ -263,7 +279,7 @@ class LanePlan:
 
 def make_plan(corner, rate_gbps=8.0, nbits=128):
     """The shortest burst that keeps a 16 UI preamble at the pads from the start of the run."""
-    timing = tx_timing(1e-9 / rate_gbps)
+    timing = tx_timing(unit_interval_s(rate_gbps))
     slot = int(np.ceil(PREAMBLE_UI - timing.word_change_s / timing.ui_s - timing.latency_ui - 1e-9))
     slot = max(0, slot + slot % 2)
     plan = LanePlan(corner=corner, tx=timing, burst=make_burst(nbits, slot))
@@ -565,7 +581,7 @@ def trained_codes(workdir, plan):
     from heath import blocks, logic, model, plant
 
     workdir = Path(workdir)
-    runs = blocks.measure(workdir / "blocks", tap_load=plan.tap_load)
+    runs = blocks.measure(workdir / "blocks", tap_load=plan.tap_load, ui_s=plan.ui_s)
     lane_model = model.Model(runs)
     plant_path = workdir / "plant.json"
     plant.lane_plant(runs).to_file(plant_path, "heath.lane.trained_codes, from the block runs of the same bench run")

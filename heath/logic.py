@@ -267,10 +267,18 @@ def train(plant_path, workdir):
     plant_path = Path(plant_path).resolve()
     if not plant_path.is_file():
         raise LogicError(f"plant file {plant_path} is missing")
+    from heath.plant import BytePlant, PlantError
+
+    try:
+        ui_ps = BytePlant.from_file(plant_path).ui_s * 1e12
+    except (PlantError, ValueError) as err:
+        raise LogicError(f"plant file {plant_path}: {err}") from err
+    if abs(ui_ps - round(ui_ps)) > 1e-6:
+        raise LogicError(f"plant file {plant_path} has a unit interval of {ui_ps:.4f} ps, not a whole number of ps")
     workdir = Path(workdir)
     record = workdir / "train.json"
     record.unlink(missing_ok=True)
-    results = simulate(workdir, ["train_alone"], {"HEATH_PLANT": str(plant_path)})
+    results = simulate(workdir, ["train_alone"], {"HEATH_PLANT": str(plant_path), "HEATH_UI_PS": str(round(ui_ps))})
     if not record.is_file():
         raise LogicError(f"training left no record; see {workdir / 'sim.log'}")
     outcome = json.loads(record.read_text())

@@ -15,21 +15,23 @@ from heath import logic
 from heath.model import passing_window
 from heath.plant import BytePlant, Codes
 
-TX_PERIOD_PS = 1000
-CORE_PERIOD_PS = 2000
-# the core clock comes from a divider on the 1 GHz clock, so its edges lag
-CORE_LAG_PS = 50
-UI_PS = 125
+# Every time of the bench is a whole number of unit intervals, so a plant at another rate
+# sees the same cycles. The plant files of tests/cases are at 8 Gb/s.
+UI_PS = int(os.environ.get("HEATH_UI_PS", "125"))
+TX_PERIOD_PS = 8 * UI_PS
+CORE_PERIOD_PS = 16 * UI_PS
+# the core clock comes from a divider on the transmit clock, so its edges lag
+CORE_LAG_PS = UI_PS * 2 // 5
 
-# The plant takes a whole burst, so the bench lets the line delay each slot by 45 ns: the
+# The plant takes a whole burst, so the bench lets the line delay each slot by 360 UI: the
 # burst has left the transmitter and the latches have been released before its first
 # toggling slot arrives. The release register is set to match.
-LINE_DELAY_PS = 45000
+LINE_DELAY_PS = 360 * UI_PS
 RELEASE_CYCLES = 22
-DESER_LATENCY_PS = 1500
-HALF_WORD_PS = 500
+DESER_LATENCY_PS = 12 * UI_PS
+HALF_WORD_PS = 4 * UI_PS
 TAIL_UI = 8
-WORD_PHASES_PS = (60, 310, 560, 810, 1060, 1310, 1560, 1810)
+WORD_PHASES_PS = tuple(UI_PS * (12 + 50 * lane) // 25 for lane in range(8))
 DESER_FILL = (3, 6, 1, 0, 5, 2, 7, 4)
 TRAINING_WORDS = 16
 TRIM_TIMEOUT_CYCLES = 16384
@@ -45,8 +47,15 @@ class BenchError(AssertionError):
     pass
 
 
+def bench_plant(path):
+    plant = BytePlant.from_file(path)
+    if abs(plant.ui_s * 1e12 - UI_PS) > 1e-6:
+        raise BenchError(f"{path} holds a plant at a {plant.ui_s * 1e12:g} ps unit interval, the bench runs at {UI_PS} ps")
+    return plant
+
+
 def load_plant(corner):
-    return BytePlant.from_file(PLANT_DIR / f"plant_{corner}.json")
+    return bench_plant(PLANT_DIR / f"plant_{corner}.json")
 
 
 def now_ps():
@@ -854,7 +863,7 @@ if os.environ.get("HEATH_PLANT"):
     @cocotb.test()
     async def train_alone(dut):
         """Training on one given plant file, for the lane bench."""
-        plant = BytePlant.from_file(os.environ["HEATH_PLANT"])
+        plant = bench_plant(os.environ["HEATH_PLANT"])
         byte = Byte(dut, plant, seed=91)
         await byte.start()
         state = await run_training(byte)
