@@ -392,3 +392,10 @@ def test_positive_trim_raises_the_trip_point_of_comparator_p(tmp_path):
     trips_v = blocks.trip_points(tmp_path, (-8, 8), 0.7, "trim")
     assert trips_v[1] - trips_v[0] > 16 * 1.0e-3
     assert blocks.trim_run(tmp_path, 0.7) == pytest.approx(1.55e-3, rel=0.1)
+
+
+@pytest.mark.parametrize("ui_s", [100.5e-12, 0.0, -125e-12, float("nan")])
+def test_measure_refuses_a_unit_interval_off_the_response_grid(tmp_path, ui_s):
+    with pytest.raises(BlockError):
+        blocks.measure(tmp_path, ui_s=ui_s)
+    assert not any(tmp_path.iterdir())

@@ -210,3 +210,48 @@ def test_lane_deck_gives_each_receiver_its_own_codes():
 def test_lane_deck_without_a_tap_load_raises():
     with pytest.raises(ValueError, match="receiver load"):
         lane.deck(_plan(), lane.Codes(pu=10, pd=12, slew=1), "", start="")
+
+
+@pytest.mark.parametrize("rate_gbps, ui_s", [(8.0, 125e-12), (10.0, 100e-12), (5.0, 200e-12)])
+def test_unit_interval_of_a_rate(rate_gbps, ui_s):
+    assert lane.unit_interval_s(rate_gbps) == pytest.approx(ui_s, rel=1e-12)
+
+
+@pytest.mark.parametrize("rate_gbps", [3.0, 0.0, -10.0, float("nan")])
+def test_unit_interval_off_the_grid_raises(rate_gbps):
+    with pytest.raises(ValueError):
+        lane.unit_interval_s(rate_gbps)
+
+
+def test_ten_gigabit_plan_scales_clocks_but_not_the_transmit_path():
+    values = {"vdd": 0.7, "temp": 25, "rscale": 1.0, "cscale": 1.0, "cwire": 0.15e-15}
+    slow = lane.make_plan(values, 8.0, 64)
+    fast = lane.make_plan(values, 10.0, 64)
+    assert fast.ui_s == pytest.approx(100e-12)
+    assert fast.tx.word_s == pytest.approx(800e-12)
+    assert fast.tx.word_change_s == pytest.approx(200e-12)
+
+    # ck1, ck2 and ck4 keep their phases in UI, each less half an edge
+    for name, slow_s, fast_s in (("ck1", 500e-12, 400e-12), ("ck2", 140e-12, 112e-12), ("ck4", 220e-12, 176e-12)):
+        assert slow.tx.clock_delay_s[name] == pytest.approx(slow_s - lane.TX_EDGE_S / 2)
+        assert fast.tx.clock_delay_s[name] == pytest.approx(fast_s - lane.TX_EDGE_S / 2)
+
+    # the first slot leaves the pad 55 ps after its ck4 edge at either rate
+    assert slow.tx.latency_ui == 4.2
+    assert fast.tx.latency_ui == pytest.approx(4.31)
+    for plan in (slow, fast):
+        assert plan.tx_time_s(0) - plan.launch_s(0) == pytest.approx(55e-12)
+
+    # the burst keeps its slots, so the 10 Gb/s run is shorter by the ratio of the rates
+    assert fast.burst.strobe_start_ui == slow.burst.strobe_start_ui == 10
+    assert 16 * fast.ui_s <= fast.preamble_s < 18 * fast.ui_s
+    assert fast.stop_s - fast.channel_delay_s == pytest.approx(fast.tx_time_s(fast.burst.strobe_stop_ui))
+    assert fast.tx_time_s(20) - fast.tx_time_s(10) == pytest.approx(1e-9)
+
+
+def test_ten_gigabit_clock_sources_have_the_scaled_periods():
+    values = {"vdd": 0.7, "temp": 25, "rscale": 1.0, "cscale": 1.0, "cwire": 0.15e-15}
+    text = lane.transmitter_sources(lane.make_plan(values, 10.0, 64))
+    for name, period_s in (("ck1", 800e-12), ("ck2", 400e-12), ("ck4", 200e-12)):
+        line = next(row for row in text.splitlines() if row.startswith(f"B{name} "))
+        assert "floor((time-" in line and f")/{period_s:.6g})" in line
