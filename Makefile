@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel tables test signoff check lane pulse driver dac tx model plots plants blocks logic logic-cells logic-trace stepcheck crossings deskew-sweep
+.PHONY: all channel tables test signoff check lane lane10g pulse driver dac tx model plots plants blocks logic logic-cells logic-trace stepcheck crossings deskew-sweep
 
 all: channel
 
@@ -25,7 +25,7 @@ signoff:
 
 check: all test signoff
 
-lane pulse driver dac tx model:
+lane lane10g pulse driver dac tx model:
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
 
 logic:
@@ -46,9 +46,10 @@ blocks:
 	mkdir -p build/blocks
 	$(PYTHON) -m heath.blocks --corner $(or $(CORNER),tt) build/blocks/$(or $(CORNER),tt).json
 
-# margin scan at the slow corner, from a run of the model bench
+# margin scans from runs of the model bench, at the slow corner and at 10 Gb/s at typical
 plots:
 	$(PYTHON) benches/model.py --corner ss --plot doc/plots/model_ss.png
+	$(PYTHON) benches/model.py --corner tt --rate 10 --plot doc/plots/model_10g_tt.png
 
 # plant files for the logic bench, each from the block runs at its corner
 plants:

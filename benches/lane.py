@@ -22,7 +22,8 @@ def main():
     args = parser.parse_args()
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "dev" / "lane" / corner)
+    folder = "lane" if args.rate == 8.0 else f"lane{args.rate:g}g"
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "dev" / folder / corner)
     try:
         figures, codes = lane.run(workdir, rate_gbps=args.rate, nbits=args.bits)
     except ERRORS as err:

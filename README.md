@@ -66,6 +66,7 @@ The project needs ngspice, the ASAP7 kit under `PDK_ROOT`, Python 3.11 with the 
 ```
 python3 -m pip install -r requirements.txt
 make lane CORNER=tt      # runs the whole transistor lane at typical and prints its figures
+make lane10g             # the same lane at 10 Gb/s at typical, with its own block runs and training (stretch row)
 make blocks CORNER=ss    # block runs for the model at the slow corner, into build/blocks/ss.json
 make model CORNER=ss     # block runs and the model's margins at the slow corner
 make plants              # block runs at tt, ss and ff and the plant files for the logic bench
