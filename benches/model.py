@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from heath import blocks, measure, model, plant, spice, zq  # noqa: E402
+from heath import blocks, lane, measure, model, plant, spice, zq  # noqa: E402
 
 MV = 1e3
 PS = 1e12
@@ -118,15 +118,17 @@ def main():
     parser.add_argument("--corner", help="corner when run outside signoff")
     parser.add_argument("--plot", help="write the margin scan to this PNG")
     parser.add_argument("--save", help="write the block runs to this JSON file")
+    parser.add_argument("--rate", type=float, default=8.0, help="Gb/s")
     args = parser.parse_args()
     if args.corner:
         plant.corner_environment(args.corner)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "dev" / "model" / corner)
+    folder = "model" if args.rate == 8.0 else f"model{args.rate:g}g"
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "dev" / folder / corner)
 
     start = cpu_s()
     try:
-        runs = blocks.measure(workdir)
+        runs = blocks.measure(workdir, ui_s=lane.unit_interval_s(args.rate))
         if args.save:
             runs.to_json(args.save)
         middle = cpu_s()
@@ -135,7 +137,7 @@ def main():
         margins = channel.margins(codes)
         if args.plot:
             plot(channel, codes, args.plot)
-    except (spice.SpiceError, zq.ZQError, measure.MeasureError, model.ModelError) as err:
+    except (spice.SpiceError, zq.ZQError, measure.MeasureError, model.ModelError, ValueError) as err:
         print(f"model bench failed: {err}", file=sys.stderr)
         return 1
 
