@@ -490,6 +490,122 @@ Every figure is printed by `signoff sim signoff/heath.toml lane --corner tt,ss,f
 
 The transient is over the 400 CPU seconds budgeted for it and the whole bench over 600, and lane_cpu stands in signoff/pending with these figures. The three lanes ran side by side with other runs on the machine, which adds up to about 20% to a run's CPU seconds. The training's share of the whole bench was taken with a plant that has since been made faster (Logic section).
 
+10 Gb/s stretch lane
+--------------------
+
+The lane10g bench is the lane bench at 10 Gb/s (`signoff sim signoff/heath.toml lane10g --corner tt`, which runs `benches/lane.py --rate 10`). Its unit interval is 100 ps, and its bench clocks run at 1.25, 2.5 and 5 GHz with the phases of slice/tx.sp scaled to the unit interval. The path from ck4 to the pad is taken as a fixed 55 ps, which is 0.44 UI at 8 Gb/s and 0.55 UI at 10 Gb/s. Everything else is made in the same bench run at 10 Gb/s: the block runs (the strobe and aperture runs hold the strobe and the sampler clock high for one 100 ps unit interval), the model and its plant, and the training of the SystemVerilog byte in Icarus, whose bench clocks and line delay are whole numbers of the plant's unit interval. The burst holds the same slots as at 8 Gb/s, so it is 20% shorter in time, and the row is a stretch row at tt that gates nothing.
+
+The figures below come from one run of `signoff sim signoff/heath.toml lane10g --corner tt` on the shared machine. The margins at the model's own codes, with the noise, offset and jitter that they assume, come from `python3 benches/model.py --corner tt --rate 10` (`make plots`), whose block runs are its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Source
+   * - Errors in bits compared
+     - 0 in 128
+     - transistors
+   * - Latch output eye width at the sampler input (UI)
+     - 0.784
+     - transistors
+   * - Model's eye width, and its error against the transistors
+     - 0.791, 0.9%
+     - model
+   * - Latch output edge spread at the sampler input (ps)
+     - 21.6
+     - transistors
+   * - Model's edge spread, and its error
+     - 20.9, 3.2%
+     - model
+   * - Eye height at the DQ comparator input (mV)
+     - 48.7
+     - transistors
+   * - Model's eye height, and its error
+     - 50.2, 3.0%
+     - model
+   * - Sampling position, sampler clock less eye centre (ps)
+     - +1.1
+     - transistors
+   * - Model's sampling position, and its error (ps)
+     - +1.0, 0.15
+     - model
+   * - Margins at the trained codes, voltage and timing
+     - 13.8 mV, 0.283 UI
+     - model
+   * - Energy a bit, strobe path shared by eight bits (pJ)
+     - 0.267
+     - transistors
+   * - of which DQ transmitter, DQ receiver, deserializer (pJ)
+     - 0.083, 0.139, 0.017
+     - transistors
+   * - Strobe edges less data edges at the pads (ps)
+     - -3.0
+     - transistors
+   * - Driver codes pull-up, pull-down, slew
+     - 10, 10, 1
+     - ZQ and slew calibration
+   * - Trained codes: DQ trims, DQ thresholds, delay
+     - 0/0, 8/8, 34
+     - logic on the model
+   * - Trained codes: strobe trims and thresholds
+     - 0/1, 7/7
+     - logic on the model
+   * - Operating point iterations, transient time points
+     - 13, 12,263
+     - transistors
+   * - CPU seconds: block runs, everything before the transient, transient, whole bench
+     - 238, 284, 490, 773
+     - lane bench rusage
+
+The whole bench took 12.1 minutes of wall time. The logic trained every DQ to thresholds 8 (DQ2's comparator N to 7) and to delay code 34 or 35. The sampler needs a strobe path delay of half a unit interval plus a whole number of unit intervals. At tt that is 188 ps (code 18) at 8 Gb/s, and 150 or 250 ps at 10 Gb/s, where training kept the closed run about code 35 over the run that reaches code 0.
+
+The model bench at 10 Gb/s trains its own codes on the model (thresholds 9 and 9, delay 35) and gives the margins below. The 8 Gb/s column is a run of the model bench at tt on the same cells (`python3 benches/model.py --corner tt`), whose codes are thresholds 9 and 9 and delay 18.
+
+.. list-table:: Model margins at tt (model bench)
+   :header-rows: 1
+
+   * - Item
+     - 10 Gb/s
+     - 8 Gb/s
+   * - Smallest pulse, worst pattern and crosstalk (P / N, mV)
+     - 49.6 / 52.2
+     - 55.5 / 57.5
+   * - Largest disturbance on a quiet bit (P / N, mV)
+     - 4.7 / 6.5
+     - 4.6 / 5.9
+   * - Worst pulse's width at half maximum (P / N, ps)
+     - 67.2 / 66.3
+     - 83.1 / 81.7
+   * - Least overdrive for that width (P / N, mV)
+     - 3.80 / 3.82
+     - 3.34 / 3.38
+   * - Residual offset after trim, noise at 1e-12 and rms (mV)
+     - 0.77, 2.07, 0.29
+     - 0.77, 2.07, 0.29
+   * - Edge spread of the latch output at the sampler (ps)
+     - 24.4
+     - 17.8
+   * - Random jitter rms data / strobe, and at 1e-12 one side (ps)
+     - 0.21 / 0.21, 2.1
+     - 0.21 / 0.21, 2.1
+   * - Delay window at the trained thresholds
+     - 26 to 44
+     - 5 to 32
+   * - Voltage margin (mV)
+     - 16.7
+     - 17.4
+   * - Timing margin (ps / UI)
+     - 31.2 / 0.312
+     - 45.9 / 0.367
+   * - CPU seconds, block runs / model
+     - 263.8 / 1.6
+     - 277.3 / 0.1
+
+The isolated pulse at the comparator input is 93.7 ps wide at half its peak at tt (rising edge), nearly a whole unit interval at 10 Gb/s. A pulse that follows one of the other sign is therefore narrowed to about 67 ps and loses 5 to 6 mV of its peak, which sets the smaller pulse and the wider edge spread, and the timing margin falls more than the voltage margin. The narrowest pulse of the block runs' least-overdrive table is 70.3 ps wide (0.75 times the isolated pulse), so the least overdrive at 67 ps is extrapolated along the table's first segment. The margins assume the noise, offset and jitter stated and are estimates from the model. A run of 128 bits proves no low error rate.
+
+.. image:: plots/model_10g_tt.png
+
 Model
 -----
 
