@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from heath import blocks, lane, logic, measure, model, plant, rxload, spice, zq  # noqa: E402
 
 ERRORS = (spice.SpiceError, zq.ZQError, measure.MeasureError, rxload.LoadError, blocks.BlockError,
-          model.ModelError, plant.PlantError, logic.LogicError)
+          model.ModelError, plant.PlantError, logic.LogicError, ValueError)
 
 
 def main():
