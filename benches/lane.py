@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from heath import blocks, lane, logic, measure, model, plant, rxload, spice, zq  # noqa: E402
 
 ERRORS = (spice.SpiceError, zq.ZQError, measure.MeasureError, rxload.LoadError, blocks.BlockError,
-          model.ModelError, plant.PlantError, logic.LogicError)
+          model.ModelError, plant.PlantError, logic.LogicError, ValueError)
 
 
 def main():
@@ -22,7 +22,8 @@ def main():
     args = parser.parse_args()
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "dev" / "lane" / corner)
+    folder = "lane" if args.rate == 8.0 else f"lane{args.rate:g}g"
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "dev" / folder / corner)
     try:
         figures, codes = lane.run(workdir, rate_gbps=args.rate, nbits=args.bits)
     except ERRORS as err:
