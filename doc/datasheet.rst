@@ -889,6 +889,43 @@ The plant keeps the tap waveforms and pulse candidates of the last eight bursts 
 The table above is doc/crossings.rst, written by `make crossings` from one signoff sim of every bench with corners at each crossing. Every block bench met its rows at every crossing, except the DAC's largest step at ff with the passives 20% high (3.157 mV), which the specification judges at the slow corner only and which follows VDD by design. The model met both margin rows at ss 0 C (15.44 mV, 0.355 UI), ff 105 C 0.665 V (15.31 mV, 0.368 UI) and tt 105 C 0.665 V (15.56 mV, 0.358 UI). The lane compared 128 bits without an error at tt 105 C 0.665 V, with an eye of 0.893 UI and the model within 0.8% of its eye height and width. At four crossings the lane bench, and at two the model bench, stopped before giving a figure. Design notes, Crossed corners, gives each cause, and signoff/pending lists each case.
 
 
+.. include:: wires.rst
+
+.. image:: plots/wires_margins.png
+
+.. image:: plots/wires_eye_ss.png
+
+Nothing analog is drawn on ASAP7, so the run with every wire load doubled stands in for the layout step: it shows how far each figure moves once real wiring is added. The tables above and the two plots come from one `make wires` (heath/wires.py), which ran 44 signoff sims: every bench with corners at tt, ss and ff at both loads, and the 10 Gb/s stretch lane at tt at both loads. The sign-off configuration keeps the estimated 0.15 fF.
+
+Every row that holds with the estimated wire loads holds with them doubled, at every corner. The DAC's largest step misses its row, which is judged at ss alone, at tt and ff at both loads (3.005 and 3.15 mV), as at the crossings; the DAC is static, so wire loads leave it unmoved. The figures that moved most are these (all from that run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Estimated to doubled
+   * - strobe path insertion delay at delay code 0 (lane bench's block runs)
+     - 121 to 148 ps at tt, 164 to 210 ps at ss, 97 to 113 ps at ff
+   * - deskew step (model bench, ss)
+     - 4.62 to 4.99 ps
+   * - trained delay code (lane bench)
+     - 18 to 43 at tt, 32 to 20 at ss, 28 to 22 at ff
+   * - model's sampling position error (lane bench)
+     - 0.63 to 2.67 ps at tt (row at most 6 ps)
+   * - lane energy at tt
+     - 0.326 to 0.335 pJ/bit (the deserializer's share 0.013 to 0.022)
+   * - pulse at ss
+     - 55.24 to 55.09 mV rising, 56.77 to 56.62 mV falling
+   * - transmitter edges at ss
+     - 18.78 to 18.94 ps smallest, 24.32 to 24.54 ps largest (row 15 to 25 ps)
+   * - model bench margins at ss
+     - 15.60 to 15.74 mV, 0.332 to 0.337 UI
+   * - lane's timing margin at its trained codes, ss
+     - 0.341 to 0.307 UI
+
+The strobe path moves most, because the strobe buffer, the delay line's stages and the clock buffer each drive a wire load at every stage while the data path from latch to sampler has few. Training absorbs that delay with the delay code: at ss the passing window of the coarse sweep moved from codes 22 to 43 to codes 12 to 31, and at tt the window moved so far down that the run one UI later became the longer, closed one, so the logic chose code 43. The lane compared 128 bits without an error at every corner with either load, and so did the 10 Gb/s stretch lane at tt (eye width 0.784 and 0.781 UI, the model's timing margin at its trained codes 0.283 and 0.299 UI). The delay line spans 164 to 456 ps at ss with the estimated loads and 210 to 527 ps with them doubled, so it keeps more than two UI of range for a drawn strobe path.
+
+
 Planted faults
 --------------
 

@@ -241,5 +241,5 @@ Comparator runs at ss with the passives 20% low
    The block runs gave fewer than the six points of delay against overdrive that the model needs, so both the lane bench and the model bench stopped. The comparator's resistor loads are 20% lower there, its gain falls, and the smallest overdrives of the run no longer set the latch. The comparator bench's own rows were met there (trimmed offset 1.085 mV), and its raw offset over the 30 seeds was 9.7 mV against 4.2 to 5.1 mV at the other crossings, which the trim absorbed. The block runs must place their overdrives from the least one that sets the latch.
 
 Receiver DAC operating point at ff with the passives 20% high
-   The block runs' DC run of the receiver's DAC found no operating point (timestep too small, node pad), so both the lane bench and the model bench stopped. The dac bench itself converged there, because it starts every point from the solution of the code before.
+   The block runs' DC run of the receiver's DAC found no operating point (timestep too small, node pad), so both the lane bench and the model bench stopped. The dac bench itself converged there, because it starts every point from the solution of the code before. The same deck, run alone in ngspice, failed with dynamic and true gmin stepping and with source stepping, and also with itl1 = 2,000, gmin up to 1e-9, looser vntol and abstol, KLU and rshunt. It converged only with reltol = 1e-2, and a .nodeset of every node from that coarse solution still did not carry the run at reltol = 1e-4, so the Newton iteration cycles near the solution rather than starting too far from it. Not mended yet.
 

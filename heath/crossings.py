@@ -41,11 +41,16 @@ class CrossingError(RuntimeError):
     pass
 
 
-def benches(config=CONFIG):
-    """Benches of the configuration that a circuit corner bears on."""
+# benches of a stretch row at one corner, run at that corner alone
+STRETCH = {"lane10g": ("tt",)}
+
+
+def benches(config=CONFIG, stretch=False):
+    """Benches of the configuration that a circuit corner bears on, with or without the stretch ones."""
     with open(config, "rb") as handle:
         table = tomllib.load(handle)
-    names = [bench["name"] for bench in table.get("bench", []) if "no_corners" not in bench]
+    names = [bench["name"] for bench in table.get("bench", [])
+             if "no_corners" not in bench and (stretch or bench["name"] not in STRETCH)]
     if not names:
         raise CrossingError(f"{config} names no bench with corners")
     return names

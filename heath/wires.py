@@ -78,7 +78,7 @@ def run_all(runs, workers=WORKERS):
         return f"{run.corner} {run.load} {run.bench} (exit {code})" if code else None
 
     # the lanes first, so that the short benches fill in behind them
-    ordered = sorted(runs, key=lambda run: run.bench != "lane")
+    ordered = sorted(runs, key=lambda run: not run.bench.startswith("lane"))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return [result for result in pool.map(one, ordered) if result]
 
@@ -124,11 +124,15 @@ def moved(estimated, doubled):
     return doubled - estimated
 
 
+def corners_of(bench):
+    return crossings.STRETCH.get(bench, CORNERS)
+
+
 def collect(names):
     """Rows and printed figures of every bench at both loads, keyed by corner, bench and name."""
     rows, figures = [], []
     for corner in CORNERS:
-        for bench in names:
+        for bench in (name for name in names if corner in corners_of(name)):
             runs = {load: Run(corner, load, bench) for load in LOADS}
             judged = {load: row_results(run) for load, run in runs.items()}
             if [row["row"] for row in judged["estimated"]] != [row["row"] for row in judged["doubled"]]:
@@ -173,7 +177,8 @@ def rst_table(rows, figures):
         f"(cwire = {cwire['estimated']:g} fF, as signed off) and with every wire load doubled "
         f"(cwire = {cwire['doubled']:g} fF). Each run is `signoff sim signoff/heath.toml BENCH --corner CORNER`, "
         f"with `--at cwire={wire_load_f('tt', 'doubled'):g}` for the doubled load. A row judged at other corners "
-        "than its own is shown for how it moves. Figures come from ngspice on the schematic netlists.",
+        "than its own is shown for how it moves. The 10 Gb/s stretch lane (lane10g) was run at tt alone, the "
+        "one corner of its row. Figures come from ngspice on the schematic netlists.",
         "",
         ".. list-table:: Rows at both wire loads",
         "   :header-rows: 1",
@@ -306,13 +311,13 @@ def main():
     parser.add_argument("--bench", action="append", help="only this bench (repeatable)")
     parser.add_argument("--workers", type=int, default=WORKERS)
     args = parser.parse_args()
-    names = crossings.benches()
+    names = crossings.benches(stretch=True)
     os.environ.setdefault("OMP_NUM_THREADS", "1")
     failed = []
     if args.action == "run":
         selected = args.bench or names
-        failed = run_all([Run(corner, load, bench) for corner in CORNERS for load in LOADS for bench in selected],
-                         args.workers)
+        failed = run_all([Run(corner, load, bench) for bench in selected for corner in corners_of(bench)
+                          for load in LOADS], args.workers)
     # signoff sim also exits non-zero for a row missed away from its own corners, which the
     # table shows; a run that left no figure fails below, in collect()
     for entry in failed:
