@@ -43,6 +43,8 @@ WIDTH_FACTORS = (0.75, 1.0, 1.3)
 OVERDRIVE_MAX_V = 12e-3
 OVERDRIVE_ROUNDS = 5
 DELAY_SWEEP_V = (5e-3, 7e-3, 10e-3, 15e-3, 24e-3, 40e-3)
+DELAY_POINTS = 6
+TOP_UP_FACTORS = (1.15, 1.4, 1.8, 2.5, 3.5, 5.0)
 CLEAR_LEAD_S = 30e-12
 CLEAR_HOLD_S = 20e-12
 LATCH_WAIT_S = 25e-12
@@ -753,6 +755,15 @@ def comparator_runs(workdir, edges, threshold_v, vdd_v):
         for (factor, _), result in zip(pulses, bench.run(pulses, threshold_v)):
             searches[factor].add(result.overdrive_v, result.latched)
             if factor == 1.0 and result.latched:
+                points.append((result.overdrive_v, result.delay_s))
+
+    # where the least overdrive lies above the fixed sweep's first points (a comparator with
+    # less gain), the sweep is topped up from the least overdrive found
+    if len(points) < DELAY_POINTS:
+        least_v = searches[1.0].result()
+        top_up = [(1.0, least_v * factor) for factor in TOP_UP_FACTORS]
+        for result in bench.run(top_up, threshold_v):
+            if result.latched:
                 points.append((result.overdrive_v, result.delay_s))
     points.sort()
     return {

@@ -399,3 +399,47 @@ def test_measure_refuses_a_unit_interval_off_the_response_grid(tmp_path, ui_s):
     with pytest.raises(BlockError):
         blocks.measure(tmp_path, ui_s=ui_s)
     assert not any(tmp_path.iterdir())
+
+
+class StandInComparator:
+    """Latches on a pulse of any width whose overdrive passes least_v, with a delay that falls with overdrive."""
+
+    def __init__(self, least_v):
+        self.least_v = least_v
+        self.runs = 0
+        self.pulses = []
+
+    def run(self, pulses, threshold_v):
+        self.runs += 1
+        self.pulses.append(list(pulses))
+        results = []
+        for stretch, target_v in pulses:
+            latched = target_v >= self.least_v
+            delay_s = 20e-12 + 1e-15 / target_v if latched else float("nan")
+            results.append(blocks.PulseResult(target_v, latched, delay_s))
+        return results
+
+
+def comparator_edges():
+    time_s = 1e-12 * np.arange(400)
+    pulse_v = 0.05 * np.exp(-0.5 * ((time_s - 150e-12) / 30e-12) ** 2)
+    return {"dq_pad": pulse_v, "dq": 0.8 * pulse_v}
+
+
+@pytest.mark.parametrize("least_mv, top_up", [(3.0, False), (11.0, True)])
+def test_delay_points_are_topped_up_from_the_least_overdrive(monkeypatch, least_mv, top_up):
+    made = []
+
+    def bench(*args):
+        made.append(StandInComparator(least_mv * 1e-3))
+        return made[-1]
+
+    monkeypatch.setattr(blocks, "ComparatorBench", bench)
+    found = blocks.comparator_runs("unused", comparator_edges(), 0.025, 0.7)
+    assert found["overdrive_v"].size >= blocks.DELAY_POINTS
+    assert np.all(found["overdrive_v"] >= least_mv * 1e-3)
+    assert np.all(np.diff(found["overdrive_v"]) > 0)
+
+    # with the least overdrive under the fixed sweep, the sweep alone gives the points
+    assert made[0].runs == blocks.OVERDRIVE_ROUNDS + top_up
+    assert found["least_overdrive_v"][1] == pytest.approx(least_mv * 1e-3, abs=0.4e-3)
