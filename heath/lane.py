@@ -391,6 +391,8 @@ def deck(plan, codes, netlist, start="", max_step_s=MAX_STEP_S, aggressors=True)
 
 # starting point from the blocks' own bias
 
+SHUNT_OHM = 1e12
+
 
 def bias_decks(plan, codes, netlist):
     """Operating points of the blocks, each with its neighbours replaced by its DC load.
@@ -399,7 +401,8 @@ def bias_decks(plan, codes, netlist):
     the channel, and the deserializer's inputs are held low as the cleared latches hold them.
     """
     head = [netlist, supplies()]
-    tx = head + [includes(["tx", "strobe_tx"]), transmitter_sources(plan), transmitters(codes)]
+    tx = head + [includes(["tx", "strobe_tx"]), transmitter_sources(plan), transmitters(codes),
+                 latch_states(plan.corner["vdd"])]
     tx += [f"Rload_{name} {name}_pad vtt {PAD_LOAD_OHM}" for name in ("dq", "dqs")]
     rx = head + [includes(["rx"]), receiver_sources(plan), receivers(codes)]
     rx += [f"Rload_{name} {name}_tap vtt {PAD_LOAD_OHM}" for name in ("dq", "dqs")]
@@ -409,14 +412,38 @@ def bias_decks(plan, codes, netlist):
     return {name: ("\n".join([f"heath lane bias, {name}"] + lines), held) for name, (lines, held) in decks.items()}
 
 
+def latch_states(vdd):
+    """.ic lines that hold every mux2 latch of both transmitters at the preamble's low bit.
+
+    The latches are opaque while the bench clocks start low, so their keepers can settle either
+    way at DC, and at 0.735 V and 0 C they settled high and left both pads high. A .nodeset was
+    lost in the gmin stepping that the deck needs, so the states are held with .ic, which the
+    transient's own operating point keeps.
+    """
+    lines = []
+    for instance, name in (("xtx_dq", "tx"), ("xtx_dqs", "strobe_tx")):
+        for line in (ROOT / "slice" / f"{name}.sp").read_text().splitlines():
+            words = [word for word in line.split() if "=" not in word]
+            if words and words[0][0] in "xX" and words[-1] == "mux2":
+                node = f"{instance}.{words[0].lower()}"
+                lines += [f".ic v({node}.l_x)=0", f".ic v({node}.l_b)={vdd:.6g}"]
+    if not lines:
+        raise spice.SpiceError("slice/tx.sp and slice/strobe_tx.sp hold no mux2")
+    return "\n".join(lines) + "\n"
+
+
 def operating_point(workdir, name, text):
     """Node voltages of a deck's operating point.
 
     It is taken as the first point of a 1 ps transient, because the deserializer's dynamic
     latches fail the .op analysis by every stepping method and converge in the transient's own
-    operating point by source stepping.
+    operating point by source stepping. At 0 C they fail that too, and a deck that fails is run
+    again with a shunt of 1 Tohm on every node, which only this starting guess sees.
     """
-    plots, _ = spice.run(f"{text}\n.options klu\n.tran 1p 1p\n.end\n", workdir, name)
+    try:
+        plots, _ = spice.run(f"{text}\n.options klu\n.tran 1p 1p\n.end\n", workdir, name)
+    except spice.SpiceError:
+        plots, _ = spice.run(f"{text}\n.options klu rshunt={SHUNT_OHM:g}\n.tran 1p 1p\n.end\n", workdir, f"{name}_shunt")
     point = spice.transient(plots)
     return {vector: float(values[0]) for vector, values in point.items() if vector.startswith("v(")}
 
@@ -566,6 +593,7 @@ def trained_codes(workdir, plan):
 
     workdir = Path(workdir)
     runs = blocks.measure(workdir / "blocks", tap_load=plan.tap_load)
+    runs.to_json(workdir / "blocks.json")
     lane_model = model.Model(runs)
     plant_path = workdir / "plant.json"
     plant.lane_plant(runs).to_file(plant_path, "heath.lane.trained_codes, from the block runs of the same bench run")
@@ -594,8 +622,7 @@ def model_figures(plan, trace, run, lane_model, trained, bit=LANE_BIT):
     dq_bits = burst.dq()[:slots]
     aggressor_bits = np.array([prbs.prbs7(burst.slots, seed)[:slots] for seed in AGGRESSOR_SEEDS])
 
-    codes = trained.copy()
-    codes.delay[0] = trained.delay[bit]
+    codes = bit_codes(trained, bit)
     prediction = lane_model.predict(dq_bits, aggressor_bits, burst.dqs()[:slots], codes, bit=0,
                                     aggressor_offset_s=aggressor_offset_s)
     comparator_v = trace["v(xrx_dq.tap_ac)"] - trace["v(xrx_dq.cm)"]
@@ -621,6 +648,13 @@ def model_figures(plan, trace, run, lane_model, trained, bit=LANE_BIT):
     }
 
 
+def bit_codes(trained, bit=LANE_BIT):
+    """The logic's codes with this bit's delay code moved to bit 0, where the model reads it."""
+    codes = trained.copy()
+    codes.delay[0] = trained.delay[bit]
+    return codes
+
+
 def percent_error(model_value, measured_value):
     """Model against transistors, in percent of the transistors' figure."""
     if not np.isfinite(model_value) or not np.isfinite(measured_value) or measured_value <= 0:
@@ -634,22 +668,26 @@ def cpu_s(*who):
     return sum(usage.ru_utime + usage.ru_stime for usage in usages)
 
 
-def prepare(workdir, rate_gbps=8.0, nbits=128):
-    """Plan, trained codes, model and starting point at the corner in force."""
+def prepare(workdir, rate_gbps=8.0, nbits=128, given=None):
+    """Plan, trained codes, model and starting point at the corner in force.
+
+    given, a (codes, model, trained) triple made elsewhere, takes the place of the training, so
+    that codes trained at one condition can run at another. The starting point is still found here.
+    """
     workdir = Path(workdir)
     header = spice.corner_header()
     cells = spice.cell_netlist()
     plan = make_plan(spice.corner_values(), rate_gbps, nbits)
     plan.tap_load, _, _ = rxload.measure(workdir / "rxload")
-    codes, lane_model, trained = trained_codes(workdir / "codes", plan)
+    codes, lane_model, trained = given or trained_codes(workdir / "codes", plan)
     start = starting_point(workdir / "bias", plan, codes, header + cells)
     return plan, codes, header + cells, start, lane_model, trained
 
 
-def run(workdir, rate_gbps=8.0, nbits=128, max_step_s=MAX_STEP_S):
+def run(workdir, rate_gbps=8.0, nbits=128, max_step_s=MAX_STEP_S, given=None):
     """Trained codes, starting point, the whole lane, then the model's figures for its sequences."""
     workdir = Path(workdir)
-    plan, codes, netlist, start, lane_model, trained = prepare(workdir, rate_gbps, nbits)
+    plan, codes, netlist, start, lane_model, trained = prepare(workdir, rate_gbps, nbits, given)
     codes_s = cpu_s()
     result = simulate(workdir, plan, codes, netlist, start, max_step_s)
     result.figures["cpu_codes_s"] = codes_s

@@ -210,3 +210,12 @@ def test_lane_deck_gives_each_receiver_its_own_codes():
 def test_lane_deck_without_a_tap_load_raises():
     with pytest.raises(ValueError, match="receiver load"):
         lane.deck(_plan(), lane.Codes(pu=10, pd=12, slew=1), "", start="")
+
+
+def test_transmitter_latches_start_low():
+    lines = lane.latch_states(0.735).splitlines()
+    # seven mux2 stages in the DQ transmitter, one in the strobe's
+    assert len(lines) == 2 * 8
+    assert ".ic v(xtx_dq.xs4.l_x)=0" in lines and ".ic v(xtx_dq.xs4.l_b)=0.735" in lines
+    assert ".ic v(xtx_dqs.xs4.l_x)=0" in lines and ".ic v(xtx_dq.xs1a.l_b)=0.735" in lines
+    assert not any("=0.735" in line for line in lines if line.split("=")[0].endswith("l_x)"))
