@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel tables test signoff check lane pulse driver dac tx model plots plants blocks logic logic-cells logic-trace stepcheck crossings deskew-sweep
+.PHONY: all channel tables test signoff check lane pulse driver dac tx model plots plants blocks logic logic-cells logic-trace stepcheck crossings deskew-sweep drift
 
 all: channel
 
@@ -65,3 +65,8 @@ crossings:
 # one bit's delay code swept from 0 to 63 on transistors, recorded in doc/deskew_sweep_CORNER.csv
 deskew-sweep:
 	$(PYTHON) -m heath.deskew_sweep --corner $(or $(CORNER),tt)
+
+# codes trained at 0.735 V, 0 C run on the lane at 0.665 V, 105 C and the reverse, and the strobe
+# path's drift against the data path; writes doc/drift.txt
+drift:
+	$(PYTHON) -m heath.drift run

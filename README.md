@@ -71,6 +71,7 @@ make model CORNER=ss     # block runs and the model's margins at the slow corner
 make plants              # block runs at tt, ss and ff and the plant files for the logic bench
 make stepcheck CORNER=ss # the lane at its 1.5 ps step against 1 ps; writes doc/stepcheck_ss.txt
 make crossings           # every bench at the five crossings of the ranges; writes doc/crossings.rst
+make drift               # codes trained at one end of the range run on the lane at the other; writes doc/drift.txt
 make check               # regenerates the channel, runs pytest, then signoff run signoff/heath.toml
 ```
 
