@@ -618,6 +618,10 @@ Every figure below is printed by the model bench, `signoff sim signoff/heath.tom
      - 45.5 / 0.364
      - 41.6 / 0.333
      - 48.6 / 0.389
+   * - Strobe path drift against the data path from 0.735 V, 0 C to 0.665 V, 105 C, with no deskew (Drift after training)
+     - +32.7
+     - +40.6
+     - +26.8
 
 .. list-table:: Trained codes and windows
    :header-rows: 1
@@ -670,6 +674,87 @@ Every figure below is printed by the model bench, `signoff sim signoff/heath.tom
 The margin scan below comes from the same run of the model bench at ss (`make plots`). Each point moves one code from its trained value and holds the others.
 
 .. image:: plots/model_ss.png
+
+Drift after training
+~~~~~~~~~~~~~~~~~~~~
+
+The strobe reaches the sampler through the strobe buffer, the delay line and the clock buffer, while the data latch drives the sampler's d input directly, so the data path delay is 0 ps in every block run. Supply and temperature therefore move the strobe against the data after training. `make drift` (heath/drift.py) measures this in one run and writes doc/drift.txt. The strobe path delay is taken by the block runs' strobe deck (strobe latch q to sampler ck, the buffer loaded by the seven other delay lines' input stages) at the two delay codes that training chose at the ends of the range, 13 and 20. A positive drift means that the strobe arrives later against the data. The figure is the worst of both codes and both strobe edges.
+
+.. list-table:: Strobe path against the data path (make drift)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Drift from 0.735 V, 0 C to 0.665 V, 105 C (ps)
+     - +32.7
+     - +40.6
+     - +26.8
+   * - Temperature, 0 to 105 C at 0.7 V (ps, ps/C)
+     - +22.0, +0.208
+     - not run
+     - not run
+   * - Supply, 0.665 to 0.735 V at 25 C (ps, ps/mV)
+     - -10.7, -0.152
+     - not run
+     - not run
+
+The ss and ff columns keep each corner's own passives (rscale and cscale 1.2 and 0.8). The sensitivities were taken at tt alone, one side of the range at a time.
+
+The drift over the range exceeds what the timing budget can give up, so the deskew (phase 4 of training) is repeated every INTERVAL x 1,024 core cycles of 2 ns (Logic section). The interval follows the rule that DDR3 SDRAM datasheets give for the ZQ short calibration interval (section ZQ Calibration Commands), which divides the allowed drift by the sum of each sensitivity times its drift rate. The drift rates are not measured here. They are assumed to be 1 C/s and 15 mV/s, the example figures of that rule. The allowed drift is the model's timing margin at the codes trained at each end of the range, less the specification's 0.15 UI, the smaller of the two ends (43.0 ps at 0.665 V and 105 C, so 24.3 ps), because a strobe that drifts no further keeps the timing row. With the tt sensitivities this gives 24.3 / (0.208 x 1 + 0.152 x 15) = 9.7 s. The largest INTERVAL, 65535, is 134 ms, which is shorter, so INTERVAL = 65535 bounds the drift between deskews to 0.33 ps at the assumed rates. Every smaller non-zero value bounds it further at the cost of more deskews.
+
+Each case below trains at one end of the range exactly as the lane bench does before its transient (ZQ and slew calibration, block runs, model, plant and the logic trained in Icarus), then runs the whole transistor lane at the other end on those codes (driver, slew, trims, thresholds and DQ3's delay code). The lane at the run condition finds its own starting point in the same run. The model's margins come from block runs made at the run condition in the same run, once on the carried codes and once on the codes trained there.
+
+.. list-table:: Codes trained at one end of the range, run at the other (make drift, tt)
+   :header-rows: 1
+
+   * - Figure
+     - cold_to_hot
+     - hot_to_cold
+     - Source
+   * - Trained at, run at
+     - 0.735 V, 0 C; 0.665 V, 105 C
+     - 0.665 V, 105 C; 0.735 V, 0 C
+     -
+   * - Carried codes: driver and slew, DQ trims and thresholds, delay
+     - 9/9 and 1, 0/0 and 8/8, 20
+     - 14/13 and 2, 1/1 and 7/8, 13
+     - logic on the model
+   * - Errors in bits compared
+     - 0 in 128
+     - 0 in 128
+     - transistors
+   * - Latch output eye width at the sampler input (UI)
+     - 0.879
+     - 0.889
+     - transistors
+   * - Sampling position, sampler clock less eye centre (ps)
+     - +33.8
+     - -21.9
+     - transistors
+   * - Model's sampling position (ps)
+     - +32.9
+     - -23.1
+     - model
+   * - Eye height at the DQ comparator input, transistors and model (mV)
+     - 46.3, 53.9
+     - 66.2, 59.9
+     - transistors and model
+   * - Margins on the carried codes, voltage and timing
+     - 12.8 mV, 0.122 UI
+     - 15.5 mV, 0.166 UI
+     - model
+   * - Margins on the codes trained at the run condition
+     - 12.7 mV, 0.344 UI
+     - 15.7 mV, 0.354 UI
+     - model
+   * - CPU seconds: training at the first end, the case at the second (transient)
+     - 279, 610 (602)
+     - 267, 654 (641)
+     - rusage
+
+Both lanes compared 128 bits without an error. The sampler clock lay 33.8 ps late and 21.9 ps early on the eye centre, within 1.3 ps of the model's sampling position. The model's timing margin on the codes carried from 0 C to 105 C is 0.122 UI, under the specification's 0.15 UI, so training_drift stays in signoff/pending. Codes trained at 105 C and run at 0 C keep 0.166 UI. The model at the run condition is built from block runs with that condition's own driver codes (14/13 at 105 C, 9/9 at 0 C), so its pulses and voltage margin do not follow the carried driver codes. On the cold_to_hot lane the transistors' eye height was 16% under the model's, because the carried 9/9 drive is weaker at 105 C. The CPU seconds were taken with other work running on the machine.
 
 Plant
 ~~~~~
