@@ -1074,11 +1074,12 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure(workdir, raw_offsets_v=None, log=sys.stderr, tap_load=None):
+def measure(workdir, raw_offsets_v=None, log=sys.stderr, tap_load=None, driver_codes=None):
     """Every block run at the corner in force, with its CPU seconds.
 
     raw_offsets_v, when given, must come from raw_offsets() at the same corner, and its
-    runs are then not counted in cpu_s.
+    runs are then not counted in cpu_s. driver_codes (pu, pd and slew), when given, take the
+    place of the calibration, for codes carried from another condition.
     """
     workdir = Path(workdir)
     start_s = cpu_seconds()
@@ -1086,9 +1087,10 @@ def measure(workdir, raw_offsets_v=None, log=sys.stderr, tap_load=None):
     vdd_v = spice.corner_values()["vdd"]
     corner = os.environ.get("SIGNOFF_CORNER") or "tt"
 
-    calibration = zq.calibrate(workdir / "zq")
-    codes = check_codes({"pu": calibration["pu_code"], "pd": calibration["pd_code"],
-                         "slew": calibration.get("slew_code")})
+    if driver_codes is None:
+        calibration = zq.calibrate(workdir / "zq")
+        driver_codes = {"pu": calibration["pu_code"], "pd": calibration["pd_code"], "slew": calibration.get("slew_code")}
+    codes = check_codes(driver_codes)
     if tap_load is None:
         tap_load, _, _ = rxload.measure(workdir / "rxload")
 

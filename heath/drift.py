@@ -189,12 +189,26 @@ def train(name, workdir):
     }
 
 
-def case_run(carried, own, workdir):
-    """The whole lane at the run condition on the carried codes."""
+def carried_blocks(carried, own, workdir):
+    """Block runs at the run condition with the carried driver codes in place of its own calibration."""
     workdir = Path(workdir)
     use_condition(CONDITIONS[own["condition"]], workdir)
     start_s = lane.cpu_s()
-    run_model = model.Model(blocks.BlockRuns.from_json(own["blocks"]))
+
+    # the raw offsets do not depend on the driver, and the training here measured them in this run
+    raw_offsets_v = blocks.BlockRuns.from_json(own["blocks"]).raw_offsets_v
+    runs = blocks.measure(workdir / "blocks", raw_offsets_v=raw_offsets_v, driver_codes=carried["driver"])
+    path = workdir / "blocks.json"
+    runs.to_json(path)
+    return {"blocks": str(path), "cpu_s": lane.cpu_s() - start_s}
+
+
+def case_run(carried, run_blocks, condition, workdir):
+    """The whole lane at the run condition on the carried codes, and the model that they meet there."""
+    workdir = Path(workdir)
+    use_condition(CONDITIONS[condition], workdir)
+    start_s = lane.cpu_s()
+    run_model = model.Model(blocks.BlockRuns.from_json(run_blocks))
     carried_trained = model.Codes(**carried["trained"])
     codes = lane.Codes.trained(carried["driver"], carried_trained)
     figures, _ = lane.run(workdir, given=(codes, run_model, carried_trained))
@@ -202,12 +216,13 @@ def case_run(carried, own, workdir):
     return figures
 
 
-def model_margins(trainings):
-    """The model at each case's run condition, on the carried codes and on the codes trained there."""
+def model_margins(trainings, carried_runs):
+    """The model at each case's run condition on the carried codes, and the model of the training there on its own."""
     out = {}
     for case, carried, own in CASES:
-        run_model = model.Model(blocks.BlockRuns.from_json(trainings[own]["blocks"]))
-        for label, record in (("carried", trainings[carried]), ("own", trainings[own])):
+        for label, path, record in (("carried", carried_runs[case]["blocks"], trainings[carried]),
+                                    ("own", trainings[own]["blocks"], trainings[own])):
+            run_model = model.Model(blocks.BlockRuns.from_json(path))
             margins = run_model.margins(lane.bit_codes(model.Codes(**record["trained"])), bit=0)
             out[f"{case}_{label}"] = {"margin_mv": margins.margin_v * 1e3, "margin_ui": margins.margin_ui,
                                       "margin_ps": margins.margin_s * 1e12, "ui_s": margins.ui_s}
@@ -246,16 +261,19 @@ def run(workdir=OUT):
     """Training at both ends one after the other, then both lanes and the strobe runs two at a time."""
     workdir = Path(workdir)
 
-    # block runs hold two ngspice runs at a time, so the trainings go one by one
+    # block runs hold two ngspice runs at a time, so they go one by one
     with pool(1) as executor:
         jobs = {name: executor.submit(train, name, workdir / "train" / name) for name in CONDITIONS}
         trainings = {name: job.result() for name, job in jobs.items()}
+        jobs = {case: executor.submit(carried_blocks, trainings[carried], trainings[own], workdir / case / "carried")
+                for case, carried, own in CASES}
+        carried_runs = {case: job.result() for case, job in jobs.items()}
     codes = sorted({record["trained"]["delay"][lane.LANE_BIT] for record in trainings.values()})
 
-    margins = model_margins(trainings)
+    margins = model_margins(trainings, carried_runs)
 
     with pool(WORKERS) as executor:
-        cases = {case: executor.submit(case_run, trainings[carried], trainings[own], workdir / case)
+        cases = {case: executor.submit(case_run, trainings[carried], carried_runs[case]["blocks"], own, workdir / case)
                  for case, carried, own in CASES}
         strobes = {name: executor.submit(strobe_run, name, condition, codes, workdir / "strobe" / name)
                    for name, condition in all_conditions().items()}
@@ -263,7 +281,8 @@ def run(workdir=OUT):
         # a run that stops is recorded with its reason; the budget fails on a missing one
         lanes = {case: outcome(job) for case, job in cases.items()}
         strobe = {name: {"name": name, **outcome(job)} for name, job in strobes.items()}
-    return {"trainings": trainings, "margins": margins, "lanes": lanes, "strobe": strobe, "codes": codes}
+    return {"trainings": trainings, "carried_blocks": carried_runs, "margins": margins, "lanes": lanes,
+            "strobe": strobe, "codes": codes}
 
 
 # figures for the record
@@ -361,7 +380,8 @@ def report(results, figures):
     lines += [case_line(case, carried, own, lanes[case], results["margins"]) for case, carried, own in CASES]
     lines += [
         "",
-        "margin: the model at the run condition on the carried codes; own: the same model on the codes trained there",
+        "margin: the model at the run condition on the carried codes, from block runs there with the carried driver codes",
+        "own: the model of the training at the run condition, on its own codes",
         "",
         "codes of each training (DQ3 and the strobe, as the lane takes them)",
     ]
@@ -387,7 +407,8 @@ def report(results, figures):
                          (figures["skews_s"][name][code] for code in results["codes"]))
         lines.append(f"{head} {cells} {record['data_path_s'] * 1e12:>10.2f}")
     cpu = [f"training {name} {record['cpu_s']:.0f} (block runs {record['blocks_cpu_s']:.0f})" for name, record in trainings.items()]
-    cpu += [f"{case} {lanes[case]['cpu_case_s']:.0f} (transient {lanes[case]['cpu_lane_s']:.0f})"
+    cpu += [f"{case} block runs {results['carried_blocks'][case]['cpu_s']:.0f}" for case, _, _ in CASES]
+    cpu += [f"{case} lane {lanes[case]['cpu_case_s']:.0f} (transient {lanes[case]['cpu_lane_s']:.0f})"
             for case, _, _ in CASES if "failed" not in lanes[case]]
     cpu.append(f"strobe runs {sum(record.get('cpu_s', 0.0) for record in results['strobe'].values()):.0f}")
     verdict = "pass" if passed(results) else "FAIL"

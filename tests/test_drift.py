@@ -166,11 +166,10 @@ def test_verdict_needs_both_lanes_clean_and_the_carried_margin():
 
 
 def test_condition_sets_the_environment_of_signoff_sim(monkeypatch, tmp_path):
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_DIR"):
-        monkeypatch.delenv(key, raising=False)
+    # every key that use_condition sets or drops is set here first, so that the test restores it
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "stale.sp"))
-    for key in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
-                "SIGNOFF_RSCALE", "SIGNOFF_CSCALE", "SIGNOFF_CWIRE"):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_SEED", "SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD",
+                "SIGNOFF_TEMP", "SIGNOFF_RSCALE", "SIGNOFF_CSCALE", "SIGNOFF_CWIRE"):
         monkeypatch.setenv(key, "0")
     drift.use_condition(drift.CONDITIONS["hot"], tmp_path)
     values = spice.corner_values()
@@ -195,7 +194,8 @@ def full_record(lane_results):
     codes.update({f"code_{side}_{name}": 0 for side in ("dq", "dqs")
                   for name in ("trim_p", "trim_n", "threshold_up", "threshold_dn")})
     trainings = {name: {"lane_codes": codes, "cpu_s": 300.0, "blocks_cpu_s": 200.0} for name in drift.CONDITIONS}
-    return {**results(), "lanes": lane_results, "trainings": trainings}
+    carried = {case: {"blocks": "", "cpu_s": 150.0} for case, _, _ in drift.CASES}
+    return {**results(), "lanes": lane_results, "trainings": trainings, "carried_blocks": carried}
 
 
 def test_report_names_each_case_and_the_drift():
