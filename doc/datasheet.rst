@@ -704,7 +704,7 @@ The ss and ff columns keep each corner's own passives (rscale and cscale 1.2 and
 
 The drift over the range exceeds what the timing budget can give up, so the deskew (phase 4 of training) is repeated every INTERVAL x 1,024 core cycles of 2 ns (Logic section). The interval follows the rule that DDR3 SDRAM datasheets give for the ZQ short calibration interval (section ZQ Calibration Commands), which divides the allowed drift by the sum of each sensitivity times its drift rate. The drift rates are not measured here. They are assumed to be 1 C/s and 15 mV/s, the example figures of that rule. The allowed drift is the model's timing margin at the codes trained at each end of the range, less the specification's 0.15 UI, the smaller of the two ends (43.0 ps at 0.665 V and 105 C, so 24.3 ps), because a strobe that drifts no further keeps the timing row. With the tt sensitivities this gives 24.3 / (0.208 x 1 + 0.152 x 15) = 9.7 s. The largest INTERVAL, 65535, is 134 ms, which is shorter, so INTERVAL = 65535 bounds the drift between deskews to 0.33 ps at the assumed rates. Every smaller non-zero value bounds it further at the cost of more deskews.
 
-Each case below trains at one end of the range exactly as the lane bench does before its transient (ZQ and slew calibration, block runs, model, plant and the logic trained in Icarus), then runs the whole transistor lane at the other end on those codes (driver, slew, trims, thresholds and DQ3's delay code). The lane at the run condition finds its own starting point in the same run. The model's margins come from block runs made at the run condition in the same run, once on the carried codes and once on the codes trained there.
+Each case below trains at one end of the range exactly as the lane bench does before its transient (ZQ and slew calibration, block runs, model, plant and the logic trained in Icarus), then runs the whole transistor lane at the other end on those codes (driver, slew, trims, thresholds and DQ3's delay code). The lane at the run condition finds its own starting point in the same run. The model on the carried codes is built from block runs made at the run condition in the same run with the carried driver and slew codes in place of that condition's own calibration, and with the raw comparator offsets that the training there measured. The margins on the codes trained at the run condition come from that training's own block runs and model.
 
 .. list-table:: Codes trained at one end of the range, run at the other (make drift, tt)
    :header-rows: 1
@@ -713,9 +713,9 @@ Each case below trains at one end of the range exactly as the lane bench does be
      - cold_to_hot
      - hot_to_cold
      - Source
-   * - Trained at, run at
-     - 0.735 V, 0 C; 0.665 V, 105 C
-     - 0.665 V, 105 C; 0.735 V, 0 C
+   * - Trained at, then run at
+     - 0.735 V and 0 C, then 0.665 V and 105 C
+     - 0.665 V and 105 C, then 0.735 V and 0 C
      -
    * - Carried codes: driver and slew, DQ trims and thresholds, delay
      - 9/9 and 1, 0/0 and 8/8, 20
@@ -734,27 +734,27 @@ Each case below trains at one end of the range exactly as the lane bench does be
      - -21.9
      - transistors
    * - Model's sampling position (ps)
-     - +32.9
-     - -23.1
+     - +33.3
+     - -23.2
      - model
    * - Eye height at the DQ comparator input, transistors and model (mV)
-     - 46.3, 53.9
-     - 66.2, 59.9
+     - 46.3, 47.4
+     - 66.2, 66.3
      - transistors and model
    * - Margins on the carried codes, voltage and timing
-     - 12.8 mV, 0.122 UI
-     - 15.5 mV, 0.166 UI
+     - 12.7 mV, 0.103 UI
+     - 15.6 mV, 0.171 UI
      - model
    * - Margins on the codes trained at the run condition
      - 12.7 mV, 0.344 UI
      - 15.7 mV, 0.354 UI
      - model
-   * - CPU seconds: training at the first end, the case at the second (transient)
-     - 279, 610 (602)
-     - 267, 654 (641)
+   * - CPU seconds: training at the first end, block runs and lane at the second (transient)
+     - 368, 97, 646 (636)
+     - 271, 153, 653 (639)
      - rusage
 
-Both lanes compared 128 bits without an error. The sampler clock lay 33.8 ps late and 21.9 ps early on the eye centre, within 1.3 ps of the model's sampling position. The model's timing margin on the codes carried from 0 C to 105 C is 0.122 UI, under the specification's 0.15 UI, so training_drift stays in signoff/pending. Codes trained at 105 C and run at 0 C keep 0.166 UI. The model at the run condition is built from block runs with that condition's own driver codes (14/13 at 105 C, 9/9 at 0 C), so its pulses and voltage margin do not follow the carried driver codes. On the cold_to_hot lane the transistors' eye height was 16% under the model's, because the carried 9/9 drive is weaker at 105 C. The CPU seconds were taken with other work running on the machine.
+Both lanes compared 128 bits without an error. The sampler clock lay 33.8 ps late and 21.9 ps early on the eye centre, within 1.4 ps of the model's sampling position. The model's timing margin on the codes carried from 0 C to 105 C is 0.103 UI, under the specification's 0.15 UI, so training_drift stays in signoff/pending. Codes trained at 105 C and run at 0 C keep 0.171 UI. The carried 9/9 drive is weaker at 105 C than the 14/13 that calibration gives there, and the eye height at the comparator input fell to 46.3 mV, which the model on the carried driver codes predicts within 2.3%. The CPU seconds were taken with other work running on the machine.
 
 Plant
 ~~~~~
