@@ -139,7 +139,7 @@ Deserializer starting point at 0 C
    At tt, 0.735 V and 0 C and delay code 20 the deserializer's bias deck found no operating point (singular matrices on the delay line's switched load nodes, then gmin and source stepping failed with timestep too small), so the drift run's training at that end stopped before the lane (`make drift`, build/drift/train/cold/bias). A bias deck that fails is now run again with a shunt of 1 Tohm on every node (.options rshunt), which converged there by source stepping in 2,772 iterations. At code 13 the same deck converged without it. The shunt stays in the bias deck that gives the starting guess, and the lane runs without it. At tt, ss and ff the plain run converges, so the sign-off lanes take the same path as before. The crossed corner ss, 0 C stopped in the same deck (Crossed corners) and was not run again.
 
 Transmitter start-up state at 0.735 V, 0 C
-   The lane at tt, 0.735 V and 0 C on codes trained at 0.665 V and 105 C stopped with "the DQ pad made 65 transitions for 64 sent" (`make drift`, case hot_to_cold). The transmitters' bias deck had settled every mux2 latch high, because the latches are opaque while the bench clocks start low, so both pads started high and the DQ pad fell when the clocks first opened the latches. A .nodeset on the latch nodes was lost in the gmin stepping that the deck needs, so the bias deck now holds each latch at the preamble's low bit with .ic, which the transient's own operating point keeps, and the lane takes those voltages as its starting guess. The case then gave 0 errors in 128 bits. The .ic applies at every corner. At tt, ss and ff the lane's pad transitions matched those sent without it. With it the lane bench at tt gave the figures of the datasheet again (`signoff sim signoff/heath.toml lane --corner tt`: 0 errors in 128 bits, eye 0.874 UI, sampling position +4.10 ps, 13 operating point iterations, 15,195 time points, 768 CPU seconds), and ss and ff were not run again. The crossed corner ff, 105 C, 0.665 V stopped for the same cause (Crossed corners) and was not run again.
+   The lane at tt, 0.735 V and 0 C on codes trained at 0.665 V and 105 C stopped with "the DQ pad made 65 transitions for 64 sent" (`make drift`, case hot_to_cold). The transmitters' bias deck had settled every mux2 latch high, because the latches are opaque while the bench clocks start low, so both pads started high and the DQ pad fell when the clocks first opened the latches. A .nodeset on the latch nodes was lost in the gmin stepping that the deck needs, so the bias deck now holds each latch at the preamble's low bit with .ic, which the transient's own operating point keeps, and the lane takes those voltages as its starting guess. The case then gave 0 errors in 128 bits. The .ic applies at every corner. At tt, ss and ff the lane's pad transitions matched those sent without it. With it the lane bench gave the figures of the datasheet again at tt and ss (`signoff sim signoff/heath.toml lane --corner tt`, then `--corner ss`: 0 errors in 128 bits at both, eyes of 0.874 and 0.882 UI, sampling positions of +4.10 and +3.73 ps, 13 and 12 operating point iterations, 765 and 916 CPU seconds), and ff was not run again. The crossed corner ff, 105 C, 0.665 V stopped for the same cause (Crossed corners) and was not run again.
 
 Maximum step
    A 5 ps maximum step aborted at 3.9 ns with timestep too small, after repeated singular matrices in the strobe's last mux stage. With pwl and pulse bench sources, a 2 ps step cut the transient from 1,112 to 726 CPU seconds, but it moved the sampler clock 2.1 ps later and the latch outputs 0.5 ps later, so the sampling position moved by 1.6 ps against the 1 ps allowed. On the first 6 ns, tightening trtol to 1 still left 1.3 ps of that shift, so the error is outside the truncation-error control, and Gear integration left 2.1 ps. A 1.5 ps step keeps every compared figure within its limit at tt (doc/stepcheck_tt.txt: sampling position 0.72 ps, tap peaks 0.24 mV, eye width 0.02 ps, same errors) and takes 726 CPU seconds against 989 at 1 ps. Looser abstol, vntol and reltol moved the iterations by under 3%.
