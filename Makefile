@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel tables test signoff check lane lane10g pulse driver dac tx model plots plants blocks logic logic-cells logic-trace stepcheck crossings deskew-sweep wires
+.PHONY: all channel tables test signoff check lane lane10g pulse driver dac tx model plots plants blocks logic logic-cells logic-trace stepcheck crossings deskew-sweep wires drift
 
 all: channel
 
@@ -70,3 +70,8 @@ deskew-sweep:
 # every bench at tt, ss and ff with estimated and doubled wire loads; writes doc/wires.rst, doc/wires.csv and two plots
 wires:
 	$(PYTHON) -m heath.wires run
+
+# codes trained at 0.735 V, 0 C run on the lane at 0.665 V, 105 C and the reverse, and the strobe
+# path's drift against the data path; writes doc/drift.txt
+drift:
+	$(PYTHON) -m heath.drift run

@@ -1085,12 +1085,14 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure(workdir, raw_offsets_v=None, log=sys.stderr, tap_load=None, ui_s=UI_S):
+def measure(workdir, raw_offsets_v=None, log=sys.stderr, tap_load=None, ui_s=UI_S, driver_codes=None):
     """Every block run at the corner in force, with its CPU seconds.
 
     raw_offsets_v, when given, must come from raw_offsets() at the same corner, and its
     runs are then not counted in cpu_s. ui_s sets the strobe's and the sampler clock's high
-    phase in the strobe and aperture runs, and the unit interval of the record.
+    phase in the strobe and aperture runs, and the unit interval of the record. driver_codes
+    (pu, pd and slew), when given, take the place of the calibration, for codes carried from
+    another condition.
     """
     workdir = Path(workdir)
     ui_s = _finite(ui_s, "ui_s")
@@ -1101,9 +1103,10 @@ def measure(workdir, raw_offsets_v=None, log=sys.stderr, tap_load=None, ui_s=UI_
     vdd_v = spice.corner_values()["vdd"]
     corner = os.environ.get("SIGNOFF_CORNER") or "tt"
 
-    calibration = zq.calibrate(workdir / "zq")
-    codes = check_codes({"pu": calibration["pu_code"], "pd": calibration["pd_code"],
-                         "slew": calibration.get("slew_code")})
+    if driver_codes is None:
+        calibration = zq.calibrate(workdir / "zq")
+        driver_codes = {"pu": calibration["pu_code"], "pd": calibration["pd_code"], "slew": calibration.get("slew_code")}
+    codes = check_codes(driver_codes)
     if tap_load is None:
         tap_load, _, _ = rxload.measure(workdir / "rxload")
 

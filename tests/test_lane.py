@@ -255,3 +255,25 @@ def test_ten_gigabit_clock_sources_have_the_scaled_periods():
     for name, period_s in (("ck1", 800e-12), ("ck2", 400e-12), ("ck4", 200e-12)):
         line = next(row for row in text.splitlines() if row.startswith(f"B{name} "))
         assert "floor((time-" in line and f")/{period_s:.6g})" in line
+
+
+def test_transmitter_latches_start_low():
+    lines = lane.latch_states(0.735).splitlines()
+    # seven mux2 stages in the DQ transmitter, one in the strobe's
+    assert len(lines) == 2 * 8
+    assert ".ic v(xtx_dq.xs4.l_x)=0" in lines and ".ic v(xtx_dq.xs4.l_b)=0.735" in lines
+    assert ".ic v(xtx_dqs.xs4.l_x)=0" in lines and ".ic v(xtx_dq.xs1a.l_b)=0.735" in lines
+    assert not any("=0.735" in line for line in lines if line.split("=")[0].endswith("l_x)"))
+
+
+def test_model_reads_the_lane_bits_own_codes():
+    from heath import model
+
+    trained = model.Codes(trim_p=np.arange(9), trim_n=-np.arange(9), threshold_up=np.arange(9) + 1,
+                          threshold_dn=np.arange(9) + 2, delay=np.arange(8) * 5)
+    codes = lane.bit_codes(trained, bit=3)
+    assert (codes.trim_p[0], codes.trim_n[0], codes.threshold_up[0], codes.threshold_dn[0], codes.delay[0]) == (3, -3, 4, 5, 15)
+
+    # the logic's own record is left as it was
+    assert trained.trim_p[0] == 0 and trained.delay[0] == 0
+    assert list(codes.delay[1:]) == list(trained.delay[1:])
