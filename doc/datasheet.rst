@@ -859,7 +859,7 @@ Each case below trains at one end of the range exactly as the lane bench does be
      - transistors and model
    * - Margins on the carried codes, voltage and timing
      - 12.7 mV, 0.103 UI
-     - 15.6 mV, 0.171 UI
+     - 15.6 mV, 0.166 UI
      - model
    * - Margins on the codes trained at the run condition
      - 12.7 mV, 0.344 UI
@@ -870,7 +870,7 @@ Each case below trains at one end of the range exactly as the lane bench does be
      - 271, 153, 653 (639)
      - rusage
 
-Both lanes compared 128 bits without an error. The sampler clock lay 33.8 ps late and 21.9 ps early on the eye centre, within 1.4 ps of the model's sampling position. The model's timing margin on the codes carried from 0 C to 105 C is 0.103 UI, under the specification's 0.15 UI, so training_drift stays in signoff/pending. Codes trained at 105 C and run at 0 C keep 0.171 UI. The model reads DQ0's comparator codes with DQ3's delay code, as the lane bench's model comparison does. The two bits differ only in the trim of comparator N trained at 105 C (0 against 1), and with DQ3's own comparator codes the model gives 0.166 UI for hot_to_cold and the same figures elsewhere (the model alone, on the block runs of the same record). The carried 9/9 drive is weaker at 105 C than the 14/13 that calibration gives there, and the eye height at the comparator input fell to 46.3 mV, which the model on the carried driver codes predicts within 2.3%. The CPU seconds were taken with other work running on the machine.
+Both lanes compared 128 bits without an error. The sampler clock lay 33.8 ps late and 21.9 ps early on the eye centre, within 1.4 ps of the model's sampling position. The model's timing margin on the codes carried from 0 C to 105 C is 0.103 UI, under the specification's 0.15 UI, so training_drift stays in signoff/pending. Codes trained at 105 C and run at 0 C keep 0.166 UI. The model reads DQ3's own comparator and delay codes, as the transistor lane carries them. The margins in doc/drift.txt were computed again by `python3 -m heath.drift report` from the block runs of the same record after the model's comparison moved from DQ0's comparator codes to DQ3's (the two bits differ only in the trim of comparator N trained at 105 C, and the old reading gave 0.171 UI); the transistor figures are those of the run. The carried 9/9 drive is weaker at 105 C than the 14/13 that calibration gives there, and the eye height at the comparator input fell to 46.3 mV, which the model on the carried driver codes predicts within 2.3%. The CPU seconds were taken with other work running on the machine.
 
 Plant
 ~~~~~

@@ -174,6 +174,9 @@ Strobe delay across a period
 Test run time
    pytest took over ten minutes while lanes ran beside it, because numpy's linear algebra started a thread for every core in the channel model's tests. The Makefile sets one thread a process, and the tests take about 11 seconds.
 
+Model codes of the lane's own bit
+   The lane bench's model comparison and the drift record read the trims and thresholds of DQ0 with the delay code of DQ3, while the transistor lane carries DQ3's codes. The bits differ only where training gives them different codes (at tt, 0.665 V and 105 C the trim of comparator N, 0 against 1), and there the model's timing margin read 0.171 UI for 0.166. heath.lane.bit_codes now moves every code of the lane's bit into the place the model reads (tests/test_lane.py).
+
 Block runs for the model
 ------------------------
 
@@ -241,16 +244,16 @@ Two open-ended delay runs
 Crossed corners
 ---------------
 
-Each case below was found by `make crossings` (doc/crossings.rst), and none of them is mended yet. Each stands in signoff/pending.
+Each case below was found by `make crossings` (doc/crossings.rst). Two are mended, and the others stand in signoff/pending.
 
 Transmitter start-up state at ff, 105 C, 0.665 V
-   The lane bench stopped with "the DQ pad made 65 transitions for 64 sent". The transmitter's operating point for the starting point left the DQ pad high, because the mux2 latches are opaque while the bench clocks start low and the operating point can settle a keeper either way. The pad fell 0.77 ns into the run, when the clocks first opened the latches, before any data was sent. The bias deck of the transmitters must start its latches in the state that the low preamble gives.
+   The lane bench stopped with "the DQ pad made 65 transitions for 64 sent". The transmitter's operating point for the starting point left the DQ pad high, because the mux2 latches are opaque while the bench clocks start low and the operating point can settle a keeper either way. The pad fell 0.77 ns into the run, when the clocks first opened the latches, before any data was sent. The bias deck of the transmitters must start its latches in the state that the low preamble gives. Mended: the transmitters' bias deck now holds every mux2 latch at the preamble's low bit with .ic (Lane, transmitter start-up at 0.735 V and 0 C, the same cause). `signoff sim signoff/heath.toml lane --corner ff --at temp=105 --at vdd=0.665` then compared 128 bits without an error, with an eye of 0.888 UI.
 
 Deserializer operating point at ss, 0 C
-   The deserializer's bias deck for the starting point found no operating point (timestep too small in the transient's own operating point, node rst). Its dynamic latches and switched delay-line loads float at DC, which the tt, ss and ff runs survived by source stepping.
+   The deserializer's bias deck for the starting point found no operating point (timestep too small in the transient's own operating point, node rst). Its dynamic latches and switched delay-line loads float at DC, which the tt, ss and ff runs survived by source stepping. The retry with a 1 Tohm shunt on every node, which carries the deck at tt, 0.735 V and 0 C (Lane), still found no operating point here (`signoff sim signoff/heath.toml lane --corner ss --at temp=0`). Not mended yet.
 
 Comparator runs at ss with the passives 20% low
-   The block runs gave fewer than the six points of delay against overdrive that the model needs, so both the lane bench and the model bench stopped. The comparator's resistor loads are 20% lower there, its gain falls, and the smallest overdrives of the run no longer set the latch. The comparator bench's own rows were met there (trimmed offset 1.085 mV), and its raw offset over the 30 seeds was 9.7 mV against 4.2 to 5.1 mV at the other crossings, which the trim absorbed. The block runs must place their overdrives from the least one that sets the latch.
+   The block runs gave fewer than the six points of delay against overdrive that the model needs, so both the lane bench and the model bench stopped. The comparator's resistor loads are 20% lower there, its gain falls, and the smallest overdrives of the run no longer set the latch. The comparator bench's own rows were met there (trimmed offset 1.085 mV), and its raw offset over the 30 seeds was 9.7 mV against 4.2 to 5.1 mV at the other crossings, which the trim absorbed. The block runs must place their overdrives from the least one that sets the latch. Mended: when the fixed sweep leaves fewer than six points, the block runs add six pulses at 1.15 to 5 times the least overdrive found by the bisection (tests/test_blocks.py holds both cases with a stand-in comparator). At the sign-off corners the fixed sweep already gives the points, so their runs are unchanged. `signoff sim signoff/heath.toml model --corner ss --at rscale=0.8 --at cscale=0.8` then gave margins of 14.17 mV and 0.340 UI.
 
 Receiver DAC operating point at ff with the passives 20% high
    The block runs' DC run of the receiver's DAC found no operating point (timestep too small, node pad), so both the lane bench and the model bench stopped. The dac bench itself converged there, because it starts every point from the solution of the code before. The same deck, run alone in ngspice, failed with dynamic and true gmin stepping and with source stepping, and also with itl1 = 2,000, gmin up to 1e-9, looser vntol and abstol, KLU and rshunt. It converged only with reltol = 1e-2, and a .nodeset of every node from that coarse solution still did not carry the run at reltol = 1e-4, so the Newton iteration cycles near the solution rather than starting too far from it. Not mended yet.

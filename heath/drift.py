@@ -455,6 +455,9 @@ def main():
             if not saved.is_file():
                 raise DriftError(f"{saved} is missing; make drift writes it")
             results = json.loads(saved.read_text())
+
+            # the model's margins come again from the block runs that the record names
+            results["margins"] = model_margins(results["trainings"], results["carried_blocks"])
         text = report(results, budget(results))
     except (*ERRORS, DriftError, ValueError) as err:
         print(f"drift failed: {err}", file=sys.stderr)
