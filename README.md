@@ -22,6 +22,7 @@ Every figure below comes from ngspice on the schematic netlists of the cells (tr
 | PRBS7 errors through driver, channel and receiver, both aggressors switching | 0 | 0 in 128 bits | tt, ss, ff | transistors, lane bench |
 | Latch output eye width at the sampler input | at least 0.55 UI | 0.882 UI (0.874 at tt, 0.881 at ff) | ss | transistors, lane bench |
 | Energy a bit, driver, receiver and strobe path | at most 2 pJ | 0.326 pJ | tt | transistors, lane bench |
+| PRBS7 errors at 10 Gb/s (stretch row, gates nothing) | 0 | 0 in 128 bits, eye 0.784 UI | tt | transistors, lane10g bench |
 | Model against transistors, eye height and eye width | at most 20% | 2.2% and 1.9% at worst | tt, ss, ff | model and transistors, lane bench |
 | Model against transistors, edge spread and sampling position (own rows) | at most 20%, 6 ps | 14.1% and 0.96 ps at worst | tt, ss, ff | model and transistors, lane bench |
 | Estimated margin at 1e-12, crosstalk included | at least 6 mV and 0.15 UI | 15.6 mV, 0.332 UI (noise 0.43 mV rms, residual offset 0.9 mV, jitter 0.32 ps rms) | ss | model, model bench |
@@ -34,7 +35,7 @@ Every figure below comes from ngspice on the schematic netlists of the cells (tr
 | Final mux2 stage data-dependent jitter (own row) | at most 3 ps | 1.13 ps at worst | tt, ss, ff | transistors, tx bench |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 2, 0 | 0, 12, 0 | none | Icarus, logic bench |
 
-Every figure in the table is that of `signoff run signoff/heath.toml` in the run of .ci/run on a clean clone of this revision, which ended SIGNOFF OPEN with 27 of 30 rows met and the three rows of the logic's OpenROAD flow, not built yet, on signoff/pending. Only SIGNOFF PASS is signed off. doc/datasheet.rst gives every figure at every corner and names its run. The lane bench trains its own codes: it measures the blocks, builds the model and its plant at its corner, trains the SystemVerilog byte on that plant in Icarus, and runs the whole transistor lane on the trims, thresholds and delay code read back from the logic's registers. At tt the logic chose thresholds 8 and 8 and delay code 18 for the lane's DQ, and the lane then compared 128 bits with no error. Block figures at every corner and at the crossings of the specification's ranges (`make crossings`: the block benches meet their rows at every crossing, and the lane and model benches stop before a figure at some, as signoff/pending lists) are in doc/datasheet.rst, the logic in doc/logic.rst, design failures with their causes and fixes in doc/design_notes.rst, and the review of the plan in doc/design_review.rst.
+Every figure in the table is that of `signoff run signoff/heath.toml` in the run of .ci/run on a clean clone of this revision, which ended SIGNOFF OPEN with 27 of 30 rows met and the three rows of the logic's OpenROAD flow, not built yet, on signoff/pending, and all three planted faults caught (Datasheet, Planted faults). Only SIGNOFF PASS is signed off. doc/datasheet.rst gives every figure at every corner and names its run. The lane bench trains its own codes: it measures the blocks, builds the model and its plant at its corner, trains the SystemVerilog byte on that plant in Icarus, and runs the whole transistor lane on the trims, thresholds and delay code read back from the logic's registers. At tt the logic chose thresholds 8 and 8 and delay code 18 for the lane's DQ, and the lane then compared 128 bits with no error. Block figures at every corner and at the crossings of the specification's ranges (`make crossings`: the block benches meet their rows at every crossing, and the lane and model benches stop before a figure at some, as signoff/pending lists) are in doc/datasheet.rst, the logic in doc/logic.rst, design failures with their causes and fixes in doc/design_notes.rst, and the review of the plan in doc/design_review.rst.
 
 Training trace at ss, codes against time from the logic bench's own record (doc/plots/training_ss.png):
 
@@ -46,20 +47,19 @@ CPU seconds of each bench at one corner, from each bench's own rusage in the run
 
 | Bench | Corners in CI | CPU seconds a corner | minutes in signoff/heath.toml |
 |---|---|---|---|
-| lane (block runs, training, starting point, transient) | tt, ss, ff | 766 to 854, of which the transient 570 to 628 and the block runs 159 to 200 | 40 |
-| model (block runs and the model) | ss | 158 | 10 |
-| logic (12 cases on three plants) | one | 112 | 6 |
+| lane (block runs, training, starting point, transient) | tt, ss, ff | 772 to 903, of which the transient 508 to 554 and everything before it 263 to 349 | 40 |
+| lane10g (the same at 10 Gb/s) | tt | 716, of which the transient 429 | 30 |
+| model (block runs and the model) | ss | 202 | 10 |
+| logic (12 cases on three plants) | one | 166 | 6 |
 | comparator (30 seeds) | ss | about 160 (159 in its own signoff sim) | 10 |
-| pulse | ss | 121 | 10 |
-| tx | tt, ss, ff | 43 to 61 | 5 |
-| driver | ss | 15 | 2 |
+| pulse | ss | 168 | 10 |
+| tx | tt, ss, ff | 83 to 92 | 5 |
+| driver | ss | 17 | 2 |
 | dac (20 seeds) | ss | 12 to 14 (its own signoff sim) | 2 |
 
-That run took 17 minutes 35 seconds of wall time on eight cores: pytest 20 seconds, the main phase of signoff 874 seconds, and the fault phase (the logic fault reruns the logic bench) 111 seconds. Its benches add up to about 3,300 CPU seconds, so on two cores it should take about 35 to 40 minutes, set by the three lanes run two and then one at a time. This is an estimate and has not been run on two cores.
+That run took 18 minutes 14 seconds of wall time on eight cores: pytest 22 seconds, the main phase of signoff 879 seconds, and the fault phase 131 seconds, in which the three faults rerun the model bench at ss (171 CPU seconds of block runs), the driver bench at ss (14) and the logic bench (117). Its benches add up to about 4,500 CPU seconds, so on two cores it should take about 40 to 50 minutes, set by the four lane benches run two at a time. This is an estimate and has not been run on two cores.
 
-The two planted circuit faults added since that run (Datasheet, Planted faults) rerun the model bench and the driver bench at ss, which took 266 and 21 CPU seconds with their patches in their own signoff sim. No CI run has timed the fault phase with them.
-
-The lane's transient is still over the 400 CPU seconds that the plan budgets, and the whole lane bench over 600 (lane_cpu in signoff/pending). Each BSIM-CMG instance costs about 10 microseconds a Newton iteration, and the lane's 926 FinFETs take about 3.7 iterations at each of its 15,195 time points, the step being held at 1.5 ps by the delay line's sensitivity to it (Design notes, Lane). In .ci/run the transient cost 570 to 628 CPU seconds, against 479 to 548 when the three lanes ran without the other benches beside them.
+The lane's transient is still over the 400 CPU seconds that the plan budgets, and the whole lane bench over 600 (lane_cpu in signoff/pending). Each BSIM-CMG instance costs about 10 microseconds a Newton iteration, and the lane's 926 FinFETs take about 3.7 iterations at each of its 15,195 time points, the step being held at 1.5 ps by the delay line's sensitivity to it (Design notes, Lane). In the run of .ci/run above the transient cost 508 to 554 CPU seconds, and in an earlier run 479 to 548 when the three lanes ran without the other benches beside them.
 
 ## Set-up
 
