@@ -8,6 +8,7 @@ import tomllib
 from pathlib import Path
 
 import numpy as np
+import skrf
 from scipy import optimize
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -318,96 +319,113 @@ class Channel:
 
 # analytic model
 
-class Network:
-    """Frequency-domain network of lumped admittances and multiconductor line sections."""
+def section_network(frequency, modes, length_s, z0_ohm, name):
+    """A multiconductor section as a scikit-rf Network, its driver-side ports first, every port at z0_ohm.
 
-    GROUND = ("0", "vtt")
+    Each mode is a two-port from its chain matrix. scikit-rf has no multiconductor line, so the
+    modes are turned onto the conductors here: with one real reference impedance on every port,
+    the waves transform like the voltages, by the orthogonal eigenvectors of the coupling.
+    """
+    vectors, impedance, admittance = modes
+    z = impedance(frequency.f) * length_s
+    y = admittance(frequency.f) * length_s
+    theta = np.sqrt(z * y)
+    # cosh and sinh(x)/x are even, so the branch of the root does not matter
+    cosh = np.cosh(theta)
+    sinhc = np.where(np.abs(theta) < 1e-8, 1.0, np.sinh(theta) / np.where(theta == 0, 1, theta))
 
-    def __init__(self):
-        self.nodes = {}
-        self.lumped = []
+    # a DefinedGammaZ0 line would be renormalised from the mode's own impedance through Z-parameters,
+    # which are singular for whole half wavelengths and cost 1e-9 of the tap transfer near DC
+    lines = []
+    for mode in range(vectors.shape[1]):
+        chain = np.array([[cosh[:, mode], z[:, mode] * sinhc[:, mode]],
+                          [y[:, mode] * sinhc[:, mode], cosh[:, mode]]])
+        lines.append(skrf.Network(frequency=frequency, a=chain.transpose(2, 0, 1), z0=z0_ohm))
+    modal = lines[0] if len(lines) == 1 else skrf.network.concat_ports(lines, port_order="second")
+    turn = np.kron(np.eye(2), vectors)
+    return skrf.Network(frequency=frequency, s=turn @ modal.s @ turn.T, z0=z0_ohm, name=name)
+
+
+class Schematic:
+    """Multiconductor sections and one-port loads to ground by node, solved as scikit-rf Circuits.
+
+    Ground and vtt are the same node at AC, so every load is a one-port. The first port is the
+    source, 1 V open circuit behind its z0, and every other port is an idle z0 load.
+    """
+
+    def __init__(self, z0_ohm):
+        self.z0_ohm = z0_ohm
         self.lines = []
-        self.injections = {}
+        self.loads = []
+        self.ports = []
 
-    def node(self, name):
-        if name in self.GROUND:
-            return None
-        return self.nodes.setdefault(name, len(self.nodes))
+    def resistor(self, node, ohm):
+        self.loads.append((node, lambda f: np.full(np.shape(f), ohm, dtype=complex)))
 
-    def resistor(self, a, b, ohm):
-        self.lumped.append((self.node(a), self.node(b), lambda f: np.full(np.shape(f), 1 / ohm, dtype=complex)))
+    def capacitor(self, node, farad):
+        self.loads.append((node, lambda f: 1 / (2j * np.pi * f * farad)))
 
-    def capacitor(self, a, b, farad):
-        self.lumped.append((self.node(a), self.node(b), lambda f: 2j * np.pi * f * farad))
+    def series_rc(self, node, farad, ohm):
+        self.loads.append((node, lambda f: ohm + 1 / (2j * np.pi * f * farad)))
 
-    def series_rc(self, a, b, farad, ohm):
-        self.lumped.append((self.node(a), self.node(b), lambda f: 1 / (ohm + 1 / (2j * np.pi * f * farad))))
-
-    def source(self, node, ohm):
-        """1 V behind ohm, as its Norton equivalent."""
-        self.resistor(node, "0", ohm)
-        self.injections[self.node(node)] = 1 / ohm
+    def port(self, node):
+        self.ports.append(node)
 
     def line(self, nodes_a, nodes_b, modes, length_s):
         """Multiconductor section given as (eigenvectors, modal impedance, modal admittance) per unit."""
-        self.lines.append(([self.node(n) for n in nodes_a], [self.node(n) for n in nodes_b], modes, length_s))
+        self.lines.append((list(nodes_a), list(nodes_b), modes, length_s))
 
-    def solve(self, freq_hz):
-        """Node voltages, shape (frequencies, nodes).
+    def _port(self, frequency, node):
+        return skrf.circuit.Circuit.Port(frequency, f"port_{node}", z0=self.z0_ohm)
 
-        Each section adds its port currents as unknowns and its chain matrix as equations, which
-        stays well posed where a section is a whole number of half wavelengths.
+    def s_parameters(self, freq_hz, probes=()):
+        """scikit-rf Network between the ports and then the probe nodes, with every other node reduced.
+
+        A probe is a z0 port of this network, so it must be left open to leave its node as it is.
         """
-        freq_hz = np.asarray(freq_hz, dtype=float)
-        count = len(self.nodes)
-        size = count + sum(2 * len(nodes_a) for nodes_a, *_ in self.lines)
-        matrix = np.zeros((freq_hz.size, size, size), dtype=complex)
-        for a, b, function in self.lumped:
-            value = function(freq_hz)
-            for i, j, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
-                if i is not None and j is not None:
-                    matrix[:, i, j] += sign * value
+        freq_hz = np.atleast_1d(np.asarray(freq_hz, dtype=float))
+        if not (np.all(np.isfinite(freq_hz)) and freq_hz[0] > 0 and np.all(np.diff(freq_hz) > 0)):
+            raise ChannelError("frequencies must be finite, positive and increasing")
+        frequency = skrf.Frequency.from_f(freq_hz, unit="Hz")
+        members = {}
+        for number, (nodes_a, nodes_b, modes, length_s) in enumerate(self.lines):
+            section = section_network(frequency, modes, length_s, self.z0_ohm, f"section{number}")
+            for index, node in enumerate(nodes_a + nodes_b):
+                members.setdefault(node, []).append((section, index))
+        for number, (node, impedance) in enumerate(self.loads):
+            load = skrf.Network.from_z(impedance(frequency.f)[:, None, None], frequency=frequency,
+                                       z0=self.z0_ohm, name=f"load{number}")
+            members.setdefault(node, []).append((load, 0))
 
-        row = count
-        for nodes_a, nodes_b, (vectors, impedance, admittance), length_s in self.lines:
-            n = len(nodes_a)
-            z = impedance(freq_hz) * length_s
-            y = admittance(freq_hz) * length_s
-            theta = np.sqrt(z * y)
-            # cosh and sinh(x)/x are even, so the branch of the root does not matter
-            cosh = np.cosh(theta)
-            sinhc = np.where(np.abs(theta) < 1e-8, 1.0, np.sinh(theta) / np.where(theta == 0, 1, theta))
-            chain = np.zeros((freq_hz.size, 2 * n, 2 * n), dtype=complex)
-            for block, modal in (((0, 0), cosh), ((0, 1), -z * sinhc), ((1, 0), -y * sinhc), ((1, 1), cosh)):
-                rows = slice(block[0] * n, block[0] * n + n)
-                columns = slice(block[1] * n, block[1] * n + n)
-                chain[:, rows, columns] = np.einsum("ij,fj,kj->fik", vectors, modal, vectors)
-            current_a = slice(row, row + n)
-            current_b = slice(row + n, row + 2 * n)
+        outer = [*self.ports, *probes]
+        missing = [node for node in outer if node not in members]
+        if missing:
+            raise ChannelError(f"no node {', '.join(missing)} in the channel")
+        connections = [[(self._port(frequency, node), 0), *members[node]] for node in outer]
+        connections += [nodes for node, nodes in members.items() if node not in outer]
+        network = skrf.circuit.Circuit(connections, auto_reduce=True).network
+        network.name = "channel"
+        return network
 
-            # [V(l); I(l)] = chain [V(0); I(0)] with I(0) = Ia and I(l) = -Ib
-            for index in range(n):
-                if nodes_a[index] is not None:
-                    matrix[:, nodes_a[index], row + index] += 1
-                    matrix[:, current_a, nodes_a[index]] += chain[:, :n, index]
-                    matrix[:, current_b, nodes_a[index]] += chain[:, n:, index]
-                if nodes_b[index] is not None:
-                    matrix[:, nodes_b[index], row + n + index] += 1
-                    matrix[:, row + index, nodes_b[index]] -= 1
-            matrix[:, current_a, current_a] += chain[:, :n, n:]
-            matrix[:, current_b, current_a] += chain[:, n:, n:]
-            matrix[:, current_b, current_b] += np.eye(n)
-            row += 2 * n
+    def voltages(self, freq_hz, names):
+        """Voltages at the named nodes, shape (frequencies, names)."""
+        if not self.ports:
+            raise ChannelError("the channel has no source port")
+        probes = list(dict.fromkeys(name for name in names if name not in self.ports))
+        network = self.s_parameters(freq_hz, probes)
 
-        rhs = np.zeros((freq_hz.size, size, 1), dtype=complex)
-        for index, value in self.injections.items():
-            rhs[:, index, 0] = value
-        return np.linalg.solve(matrix, rhs)[:, :count, 0]
+        # the source and idle ports at z0, and the probes open
+        connections = [[(self._port(network.frequency, node), 0), (network, index)]
+                       for index, node in enumerate(self.ports)]
+        connections += [[(network, index)] for index in range(len(self.ports), network.nports)]
+        start = np.cumsum([0] + [len(members) for members in connections])
+        first = dict(zip([*self.ports, *probes], start))
 
-    def voltage(self, solution, name):
-        if name in self.GROUND:
-            return np.zeros(solution.shape[0], dtype=complex)
-        return solution[:, self.nodes[name]]
+        # a source of 1 V behind z0 sends a = 1/(2 sqrt(z0)), which scikit-rf takes as a peak power a^2/2
+        power = np.zeros(len(self.ports))
+        power[0] = 1 / (8 * self.z0_ohm)
+        volts = skrf.circuit.Circuit(connections).voltages(power, np.zeros(len(self.ports)))
+        return volts[:, [first[name] for name in names]]
 
 
 def channel_lines(strobe):
@@ -417,8 +435,8 @@ def channel_lines(strobe):
 def build_network(channel, strobe=False, driven=None, tap_load=None, matched_tap=False):
     """The channel with its driven line behind z0 and every other line port idle at z0 to vtt.
 
-    tap4 carries tap_load (default, a pad and receiver like every other tap), or z0 if matched_tap.
-    A receiver is its series RC (receiver_f, receiver_ohm).
+    tap4 carries tap_load (default, a pad and receiver like every other tap), or a second z0 port
+    if matched_tap. A receiver is its series RC (receiver_f, receiver_ohm).
     """
     opts = channel.options
     lines = channel_lines(strobe)
@@ -426,7 +444,8 @@ def build_network(channel, strobe=False, driven=None, tap_load=None, matched_tap
     driven = driven or victim
     if driven not in lines:
         raise ChannelError(f"line {driven!r} is not in the channel; lines are {', '.join(lines)}")
-    network = Network()
+    network = Schematic(opts.z0_ohm)
+    network.port(driven)
 
     for index, (start_s, stop_s, coupler) in enumerate(channel.sections):
         nodes_a = [channel.boundary_node(line, index) for line in lines]
@@ -438,22 +457,20 @@ def build_network(channel, strobe=False, driven=None, tap_load=None, matched_tap
         if not coupler:
             continue
         for line in lines:
-            network.resistor(f"{line}_far{coupler}", "vtt", opts.z0_ohm)
+            network.resistor(f"{line}_far{coupler}", opts.z0_ohm)
             tap = channel.tap_node(line, coupler, victim)
             if tap.startswith("tap") and matched_tap:
-                network.resistor(tap, "vtt", opts.z0_ohm)
+                network.port(tap)
             elif tap.startswith("tap") and tap_load is not None:
-                network.capacitor(tap, "0", tap_load)
+                network.capacitor(tap, tap_load)
             else:
-                network.capacitor(tap, "0", opts.pad_f)
-                network.series_rc(tap, "0", opts.receiver_f, opts.receiver_ohm)
+                network.capacitor(tap, opts.pad_f)
+                network.series_rc(tap, opts.receiver_f, opts.receiver_ohm)
 
     for line in lines:
-        network.resistor(f"{line}_end", "vtt", opts.z0_ohm)
-        if line == driven:
-            network.source(line, opts.z0_ohm)
-        else:
-            network.resistor(line, "vtt", opts.z0_ohm)
+        network.resistor(f"{line}_end", opts.z0_ohm)
+        if line != driven:
+            network.resistor(line, opts.z0_ohm)
     return network
 
 
@@ -467,7 +484,7 @@ def insertion_loss_db(channel, freq_hz, strobe=False):
     network = build_network(channel, strobe=strobe)
     line = STROBE if strobe else VICTIM
     node = channel.boundary_node(line, _last_coupler_index(channel))
-    return -20 * np.log10(np.abs(2 * network.voltage(network.solve(freq_hz), node)))
+    return -20 * np.log10(np.abs(2 * network.voltages(freq_hz, [node])[:, 0]))
 
 
 def tap_transfer(channel, freq_hz, strobe=False, tap_load=None, matched_tap=False, driven=None):
@@ -475,12 +492,13 @@ def tap_transfer(channel, freq_hz, strobe=False, tap_load=None, matched_tap=Fals
     freq_hz = np.atleast_1d(np.asarray(freq_hz, dtype=float))
     network = build_network(channel, strobe=strobe, driven=driven, tap_load=tap_load, matched_tap=matched_tap)
     victim = STROBE if strobe else VICTIM
-    return network.voltage(network.solve(freq_hz), channel.tap_node(victim, channel.last_coupler, victim))
+    return network.voltages(freq_hz, [channel.tap_node(victim, channel.last_coupler, victim)])[:, 0]
 
 
 def s21(channel, freq_hz, strobe=False):
     """S21 from the driver pad to tap4, both z0 ports."""
-    return 2 * tap_transfer(channel, freq_hz, strobe=strobe, matched_tap=True)
+    freq_hz = np.atleast_1d(np.asarray(freq_hz, dtype=float))
+    return build_network(channel, strobe=strobe, matched_tap=True).s_parameters(freq_hz).s21.s[:, 0, 0]
 
 
 def step_response(channel, step_v, rise_s, window_s=10e-9, resolution_s=0.5e-12, band_hz=100e9, **transfer):

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import skrf
 
 from heath import channel
 from heath.channel import ChannelError
@@ -93,6 +94,41 @@ def test_analytic_coupler_matches_closed_form(tmp_path):
     coupled = 1j * k * np.sin(theta) / (np.sqrt(1 - k * k) * np.cos(theta) + 1j * np.sin(theta))
     delay = np.exp(-2j * np.pi * freq_hz * 700e-12)
     assert np.allclose(channel.s21(single, freq_hz, strobe=True), coupled * delay, atol=1e-9)
+
+
+def test_coupler_section_matches_closed_form():
+    # a lone coupler section between z0 ports: backward and through waves, nothing at the isolated port
+    single = channel.Channel(channel.load_options(CASES / "channel_single_coupler.toml"))
+    freq_hz = np.array([1e9, 4e9, 10e9, 17e9])
+    frequency = skrf.Frequency.from_f(freq_hz, unit="Hz")
+    section = channel.section_network(frequency, single.section_modes(1, coupler=True), 25e-12, 75.0, "coupler")
+    k = channel.coupling_factor(0.25)
+    theta = 2 * np.pi * freq_hz * 25e-12
+    denominator = np.sqrt(1 - k * k) * np.cos(theta) + 1j * np.sin(theta)
+    assert np.allclose(section.s[:, 1, 0], 1j * k * np.sin(theta) / denominator, atol=1e-12)
+    assert np.allclose(section.s[:, 2, 0], np.sqrt(1 - k * k) / denominator, atol=1e-12)
+    assert np.allclose(section.s[:, 3, 0], 0, atol=1e-12)
+    assert np.allclose(section.s[:, 0, 0], 0, atol=1e-12)
+    assert np.allclose(section.s[:, 3, 2], section.s[:, 1, 0], atol=1e-12)
+
+
+def plain_line(delay_s, load_ohm):
+    modes = (np.eye(1), lambda f: 2j * np.pi * f[:, None] * 75.0, lambda f: 2j * np.pi * f[:, None] / 75.0)
+    network = channel.Schematic(75.0)
+    network.port("a")
+    network.line(["a"], ["b"], modes, delay_s)
+    network.resistor("b", load_ohm)
+    return network
+
+
+def test_probe_leaves_its_node_open():
+    # a 75 ohm line of 100 ps into 150 ohm: 2/3 of the source at the far end, and the echo at the near end
+    freq_hz = np.array([1e9, 2.5e9, 7e9])
+    delay = np.exp(-2j * np.pi * freq_hz * 100e-12)
+    volts = plain_line(100e-12, 150.0).voltages(freq_hz, ["b", "a"])
+    assert np.allclose(volts[:, 0], 2 / 3 * delay, atol=1e-12)
+    assert np.allclose(volts[:, 1], 0.5 + delay**2 / 6, atol=1e-12)
+    assert np.allclose(plain_line(100e-12, 150.0).s_parameters(freq_hz).s[:, 0, 0], delay**2 / 3, atol=1e-12)
 
 
 # insertion loss
@@ -279,3 +315,10 @@ def test_bad_model_calls(model):
         channel.build_network(model, driven="ag3")
     with pytest.raises(ChannelError, match="couplers alone"):
         channel.Channel(channel.make_options(loss_db=0.5))
+    with pytest.raises(ChannelError, match="no node dq_tap9"):
+        channel.build_network(model).voltages([4e9], ["dq_tap9"])
+    with pytest.raises(ChannelError, match="no source port"):
+        channel.Schematic(75.0).voltages([4e9], ["dq"])
+    for freq_hz in ([0.0, 4e9], [4e9, 2e9], [4e9, float("nan")]):
+        with pytest.raises(ChannelError, match="positive and increasing"):
+            channel.s21(model, freq_hz)
