@@ -21,6 +21,9 @@ Far-end crosstalk of the couplers
 Receiver load on the taps
    Every tap carried 5 fF for its receiver. An .ac of heath_rx at its pad, less a bare pad (python3 -m heath.rxload CORNER), gives at 4 GHz a series 9.22 fF and 605 ohm at tt, 8.02 fF and 698 ohm at ss and 10.10 fF and 574 ohm at ff. That is less than the 10 to 13 fF estimated for ss before the run. The equivalent capacitance moves by under 2% from 3 to 8 GHz (8.07 to 7.91 fF at ss), and a series RC keeps the tap free of DC like the real coupling capacitor. The pulse bench now places heath_rx at tap4, with zero trims and both thresholds at code 8, and every other tap carries the series RC that the including deck sets from the same .ac at its corner (rx_tap_f and rx_tap_ohm). The generator calibrates the loss with the tt equivalent on couplers 1 to 3, which moved the ladder's values by under 0.1%. With this load and the slew-coded driver the smallest pulses at ss are 55.2 and 56.8 mV, against 56.3 and 57.8 mV before (pulse bench).
 
+Analytic model on scikit-rf
+   The model's sections were first scikit-rf DefinedGammaZ0 lines, one for each mode. scikit-rf builds such a line at the mode's own impedance and renormalises it to 75 ohm through Z-parameters, which are singular where a lossless section is a whole number of half wavelengths long and ill-conditioned near DC, where the lossy line's impedance runs above 1e5 ohm. The single coupler's S21 then missed its closed form by 9.4e-10 at 10 GHz, against the 1e-9 that the test allows, and the tap transfer at 1 Hz came out as 1.04e-9 instead of 8.2e-11 (python, heath.channel.s21 and tap_transfer with the tt defaults). Each mode is now built from its chain matrix, which scikit-rf converts to S-parameters directly, and the single coupler agrees with its closed form within 1e-15. Reading the node voltages of the whole Circuit also took 3.8 to 4.4 CPU seconds for the victim's step response (heath.channel.step_response with 155 fF at tap 4, tt defaults), because scikit-rf inverts a matrix of all 119 internal ports at every frequency. The Circuit is now first reduced to its ports and the nodes to be read, which are then left open, and the same response takes 1.0 CPU seconds. Over 1 Hz to 60 GHz the insertion loss, tap transfers and S21 agree with the nodal solution that the model used before within 2e-13 dB and 3e-15 in magnitude, lossless too (a comparison run once against the previous heath/channel.py and not kept), and the generated netlist is unchanged (make channel).
+
 Sizing tables
 -------------
 

@@ -65,6 +65,8 @@ The lane's transient is still over the 400 CPU seconds that the plan budgets, an
 
 The project needs ngspice, the ASAP7 kit under `PDK_ROOT`, Python 3.11 with the packages pinned in requirements.txt, and `signoff`, the sign-off command installed on the design machines. The logic bench also needs Icarus Verilog 13 (`iverilog`), and `make logic-cells` needs Yosys with read_slang and the flow's ASAP7 libraries under `FLOW_HOME`. `signoff run` judges every row of the specification at every corner; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure left is on signoff/pending.
 
+scikit-rf carries the channel's frequency-domain model in heath/channel.py. Each line section is a Network made from the chain matrices of its modes, and a Circuit joins the sections with their terminations, pads and receiver loads. The model's S21, its insertion loss and its tap voltages come from that Circuit, and they set the loss that the generated netlist is calibrated to and the pulse that the channel tests compare with ngspice through an FFT. The split of the coupled lines into modes stays in heath/channel.py, because scikit-rf has no multiconductor line, and the ngspice ladder does not use scikit-rf.
+
 ```
 python3 -m pip install -r requirements.txt
 make lane CORNER=tt      # runs the whole transistor lane at typical and prints its figures
