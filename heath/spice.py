@@ -202,18 +202,38 @@ def _logical_lines(text):
     return [line.split("$")[0].split(";")[0].strip() for line in lines]
 
 
-def count_devices(deck):
-    """FinFET instances (N lines) of a deck once flattened, its .sp includes read in."""
+ELEMENT_KINDS = ("finfets", "resistors", "capacitors", "wire_loads")
+
+
+def _element_kind(words):
+    """Kind of one element line, or None; a capacitor valued by cwire is an estimated wire load."""
+    letter = words[0][0]
+    if letter == "n":
+        return "finfets"
+    if letter == "r":
+        return "resistors"
+    if letter == "c":
+        return "wire_loads" if any("cwire" in word for word in words[3:]) else "capacitors"
+    return None
+
+
+def count_elements(deck, top=None):
+    """FinFETs, resistors, capacitors and wire loads of a deck once flattened, its .sp includes read in.
+
+    With top, the subcircuit of that name is counted instead of the deck's own top level.
+    """
     lines = []
     for line in _logical_lines(deck)[1:]:
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and words[1].endswith(".sp"):
+            if not Path(words[1]).is_file():
+                raise SpiceError(f"included netlist {words[1]} is missing")
             lines += _logical_lines(Path(words[1]).read_text())
         else:
             lines.append(line)
 
     subckts = {}
-    top = []
+    statements = []
     body = None
     for line in lines:
         words = line.lower().split()
@@ -224,7 +244,7 @@ def count_devices(deck):
         elif words[0] == ".ends":
             body = None
         else:
-            (top if body is None else body).append(words)
+            (statements if body is None else body).append(words)
 
     counts = {}
 
@@ -238,16 +258,23 @@ def count_devices(deck):
         return counts[name]
 
     def total(statements, trail=()):
-        found = 0
+        found = dict.fromkeys(ELEMENT_KINDS, 0)
         for words in statements:
-            if words[0].startswith("n"):
-                found += 1
+            kind = _element_kind(words)
+            if kind:
+                found[kind] += 1
             elif words[0].startswith("x"):
                 ports = [word for word in words[1:] if "=" not in word]
-                found += count(ports[-1], trail)
+                for key, value in count(ports[-1], trail).items():
+                    found[key] += value
         return found
 
-    return total(top)
+    return count(top.lower()) if top else total(statements)
+
+
+def count_devices(deck):
+    """FinFET instances (N lines) of a deck once flattened, its .sp includes read in."""
+    return count_elements(deck)["finfets"]
 
 
 def read_raw(path):

@@ -6,7 +6,7 @@ import pytest
 
 from heath import spice
 from heath.measure import energy_per_bit_pj
-from heath.spice import SpiceError, count_devices, measures, read_raw, require_span, run, run_timed, statistics, transient
+from heath.spice import SpiceError, count_devices, count_elements, measures, read_raw, require_span, run, run_timed, statistics, transient
 
 CASES = Path(__file__).parent / "cases"
 
@@ -217,6 +217,24 @@ def test_count_devices_follows_instances_and_includes():
     assert count_devices(deck) == 2 * 5 + 2 + 1
     with pytest.raises(SpiceError, match="not defined"):
         count_devices(deck + "Xfour a b vdd 0 nothing\n")
+
+
+def test_count_elements_by_kind():
+    deck = (
+        "title Rr and Cc are not devices\n"
+        f".include {CASES / 'spice_elements.sp'}\n"
+        "Xpair in out vdd 0 pair\n"
+        "Rterm out 0 50\n"
+        "Cpad in 0 150f\n"
+    )
+    assert count_elements(deck) == {"finfets": 4, "resistors": 3, "capacitors": 2, "wire_loads": 3}
+    assert count_elements(deck, top="pair") == {"finfets": 4, "resistors": 2, "capacitors": 1, "wire_loads": 3}
+    assert count_elements(deck, top="stage") == {"finfets": 2, "resistors": 1, "capacitors": 0, "wire_loads": 1}
+    assert count_devices(deck) == 4
+    with pytest.raises(SpiceError, match="not defined"):
+        count_elements(deck, top="triple")
+    with pytest.raises(SpiceError, match="missing"):
+        count_elements(deck.replace("spice_elements.sp", "spice_missing.sp"))
 
 
 def test_corner_header_unknown_corner():
