@@ -161,8 +161,8 @@ class Window:
         return self.high - self.low + 1
 
 
-def passing_window(passed, prefer_closed=True):
-    """The longest run of passing codes, a closed run beating an open-ended one; None if none pass."""
+def passing_runs(passed):
+    """Every run of passing codes, in code order."""
     passed = np.asarray(passed, dtype=bool)
     runs = []
     start = None
@@ -172,6 +172,12 @@ def passing_window(passed, prefer_closed=True):
         elif not ok and start is not None:
             runs.append(Window(start, code - 1, start == 0 or code - 1 == len(passed) - 1))
             start = None
+    return runs
+
+
+def passing_window(passed, prefer_closed=True):
+    """The longest run of passing codes, a closed run beating an open-ended one; None if none pass."""
+    runs = passing_runs(passed)
     if not runs:
         return None
     if prefer_closed and any(not run.open_ended for run in runs):
@@ -754,13 +760,17 @@ class Model:
         _, _, setup, hold = self.sampling(sides, strobe_sides, int(codes.delay[bit]))
         return all(setup[sign] >= 0 and hold[sign] >= 0 for sign in (1, -1))
 
-    def delay_window(self, codes, bit=0):
+    def delay_passes(self, codes, bit=0):
+        """Whether each delay code of the bit passes, every other code held."""
         trial = codes.copy()
         passed = []
         for code in range(DELAY_CODES):
             trial.delay[bit] = code
             passed.append(self._passes(trial, bit))
-        return passing_window(passed)
+        return passed
+
+    def delay_window(self, codes, bit=0):
+        return passing_window(self.delay_passes(codes, bit))
 
     def threshold_window(self, codes, lane, sign, bit=0):
         """Passing codes of one comparator of the DQ (lane = bit) or the strobe (lane = 8)."""

@@ -157,6 +157,14 @@ def test_longest_closed_run_wins():
     assert model.passing_window(passed, prefer_closed=False).low == 0
 
 
+def test_every_passing_run_in_code_order():
+    passed = [False, True, True, False, True] + [False] * 3 + [True] * 2
+    runs = model.passing_runs(passed)
+    assert [(run.low, run.high, run.open_ended) for run in runs] == [(1, 2, False), (4, 4, False), (8, 9, True)]
+    assert model.passing_runs([False] * 4) == []
+    assert [(run.low, run.high) for run in model.passing_runs([True] * 3)] == [(0, 2)]
+
+
 def test_trim_nulls_the_code_zero_trip_point():
     channel = Model(make_blocks(dac_zero_up_v=5e-3, trim_step_v=2e-3))
     assert channel.null_trim(1) == -2
