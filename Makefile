@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel tables test signoff check lane lane10g pulse driver dac tx model plots plants blocks logic logic-cells logic-trace stepcheck crossings deskew-sweep wires drift
+.PHONY: all channel tables test signoff check lane lane10g pulse driver dac tx model plots plants blocks logic logic-cells logic-trace stepcheck crossings deskew-sweep wires drift x16
 
 all: channel
 
@@ -75,3 +75,13 @@ wires:
 # path's drift against the data path; writes doc/drift.txt
 drift:
 	$(PYTHON) -m heath.drift run
+
+# the x16 budget from the model at ss; the block runs and the second byte's raw offsets are made
+# into X16_RUNS when they are not there yet, and reused otherwise; writes doc/x16.rst
+X16_RUNS := build/x16/ss
+
+$(X16_RUNS)/offsets.json:
+	$(PYTHON) -m heath.x16 runs $(X16_RUNS)
+
+x16: $(X16_RUNS)/offsets.json logic-cells
+	$(PYTHON) -m heath.x16 write $(X16_RUNS)
