@@ -1011,6 +1011,11 @@ Every row that holds with the estimated wire loads holds with them doubled, at e
 The strobe path moves most, because the strobe buffer, the delay line's stages and the clock buffer each drive a wire load at every stage while the data path from latch to sampler has few. Training absorbs that delay with the delay code: at ss the passing window of the coarse sweep moved from codes 22 to 43 to codes 12 to 31, and at tt the window moved so far down that the run one UI later became the longer, closed one, so the logic chose code 43. The lane compared 128 bits without an error at every corner with either load, and so did the 10 Gb/s stretch lane at tt (eye width 0.784 and 0.781 UI, the model's timing margin at its trained codes 0.283 and 0.299 UI). The delay line spans 164 to 456 ps at ss with the estimated loads and 210 to 527 ps with them doubled, so it keeps more than two UI of range for a drawn strobe path.
 
 
+x16 interface
+-------------
+
+doc/x16.rst, written by `make x16`, budgets an x16 interface built from two HEATH bytes, each with its own strobe, delay lines and byte logic, from the model at ss. It gives the skew between the bytes and the delay codes that each byte trains to, the strobe fan-out, the margins of all sixteen bits at the codes that the SystemVerilog byte found on a plant of each byte, the energy and device counts, and the logic's address map for the second byte. In the run recorded there the worst of the sixteen bits is DQ8, next to the other byte, with 12.5 mV and 0.287 UI (model, an estimate with the noise and jitter stated there), and the bus takes 0.326 pJ a bit (transistor lane at tt).
+
 Planted faults
 --------------
 
