@@ -435,8 +435,8 @@ def write_document(path, facts):
     ], [60, 40])
     routing_text = (
         "These are assumptions, not measured routing. The longer lines of byte 1 are modelled as more of the "
-        "channel's own plain mainline (heath.channel, the same loss per unit of delay as the 700 ps from the driver "
-        "pad to tap 4), applied to every response of that byte with the nominal delay taken out, so its pulses are "
+        "channel's own plain mainline (heath.channel, with the loss per unit of delay that gives the channel its 5 dB "
+        "at 4 GHz from the driver pad to tap 4), applied to every response of that byte with the nominal delay taken out, so its pulses are "
         "smaller and wider. A strobe line has no coupled neighbour, as in the channel model, so the bits at the "
         "bus's outer edges (DQ0 and DQ15) have one neighbour and DQ7 and DQ8 each have one neighbour in the other "
         "byte. Both bytes train at once with the same seeds, so the other byte's bit of the same lane number "
@@ -488,6 +488,7 @@ def write_document(path, facts):
 
     # strobe fan-out
     fan = facts["fan"]
+    spread_ps = {lanes: (fan[lanes]["spine_s"][-1] - fan[lanes]["spine_s"][0]) * PS for lanes in (DQ_LANES, BITS)}
     fan_rows = [
         ["Delay lines on one strobe buffer", "8", "16"],
         ["Strobe buffer drive, from the delay table (ohm)", f"{fan[8]['driver_ohm']:.0f}", f"{fan[16]['driver_ohm']:.0f}"],
@@ -509,16 +510,18 @@ def write_document(path, facts):
     fan_text = (
         "The first column is the byte as built. Its strobe path delays are those of the block runs (the strobe "
         "latch output through heath_strobe, whose buffer carries the seven other delay lines' input stages, and "
-        "the bit's own delay line and clock buffer to the sampler's ck), with the spine's delay added as the plant "
-        "adds it to each bit. The second column is an estimate, not a run: the eight more delay lines' inputs are "
+        "the bit's own delay line and clock buffer to the sampler's ck). The spine's wire delay, which the plant "
+        "adds to each bit's strobe path, is given in its own row. The second column is an estimate, not a run: the eight more delay lines' inputs are "
         "added to the buffer as a lumped load through its drive resistance (0.69 R C), and the spine is twice as "
         "long. One strobe for sixteen bits would save about half of the strobe path's energy share, which is "
         "about a tenth of the energy a bit, but the strobe would no longer travel with the second byte's data. "
         "The skew between the bytes, and its drift with the board's temperature, would then fall on the delay "
-        "codes and the deskew interval, the spine's spread across the bits would double, and the longer and more "
-        "heavily loaded strobe path would drift further against the data path, which already costs the most "
-        "timing margin over the supply and temperature range (training_drift in signoff/pending). Two strobes "
-        "are therefore used.\n"
+        f"codes and the deskew interval. The spine's spread from the nearest to the farthest delay line would grow "
+        f"from {spread_ps[8]:.0f} to {spread_ps[16]:.0f} ps ({spread_ps[16] / (np.mean(step_s) * PS):.0f} delay codes), "
+        f"and its delay to the nearest line from {fan[8]['spine_s'][0] * PS:.0f} to {fan[16]['spine_s'][0] * PS:.0f} ps, "
+        "all of it in the strobe path. That longer and more heavily loaded path would drift further against the "
+        "data path, which already costs the most timing margin over the supply and temperature range "
+        "(training_drift in signoff/pending). Two strobes are therefore used.\n"
     )
 
     # margins
@@ -562,8 +565,8 @@ def write_document(path, facts):
         "Where the sweep holds two runs a UI apart, the logic and the model can settle in different runs, and the "
         "word alignment takes up the UI. The margins are those of Model.margins at 1e-12: how far "
         "either threshold can move from its trained code and how far the strobe can move from its trained "
-        "position, less the noise at 1e-12, the largest residual offset of the byte's seeds and the random jitter "
-        "that the model states. The specification's row for one byte asks for at least 6 mV and 0.15 UI.\n"
+        "position. The voltage margin is reduced by the noise at 1e-12 and the largest residual offset of the "
+        "byte's seeds, and the timing margin by the random jitter at 1e-12 and half a delay step. The specification's row for one byte asks for at least 6 mV and 0.15 UI.\n"
     )
 
     # energy and devices
