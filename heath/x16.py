@@ -14,6 +14,7 @@ import numpy as np
 from heath import channel as line_model
 from heath import plant as byte_plant
 from heath import spice
+from heath.energy import BITS_PER_STROBE
 from heath.model import BLOCK_FIELDS, DELAY_CODES, Codes, ModelError, passing_runs
 
 ROOT = spice.ROOT
@@ -43,9 +44,9 @@ SEEDS = (range(1, 19), range(19, 37))
 # signoff/heath.toml lane --corner tt` in the .ci/run of the README), strobe path shared by eight
 LANE_ENERGY_PJ = {"total": 0.326, "tx_dq": 0.104, "rx_dq": 0.173, "deser": 0.013}
 LANE_ENERGY_RUN = "signoff sim signoff/heath.toml lane --corner tt, in the .ci/run on a clean clone that the README names"
-BITS_PER_STROBE = 8
 
-# cells of the byte logic besides the receive lanes (Logic, Size)
+# the sequencer with its trim search and run finders, one byte (Logic, Size), and an estimate of
+# the x16's APB split: a select from paddr[9] and a 32-bit read multiplexer
 SEQUENCER_CELLS = 2600
 APB_SPLIT_CELLS = 40
 
@@ -724,9 +725,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m heath.x16")
     commands = parser.add_subparsers(dest="command", required=True)
     maker = commands.add_parser("runs", help="block runs at ss and the second byte's raw offsets into FOLDER")
-    maker.add_argument("folder", type=Path)
+    maker.add_argument("folder", type=Path, nargs="?", default=RUNS)
     writer = commands.add_parser("write", help="train both bytes on the model and write doc/x16.rst")
-    writer.add_argument("folder", type=Path)
+    writer.add_argument("folder", type=Path, nargs="?", default=RUNS)
     writer.add_argument("--output", type=Path, default=OUTPUT)
     writer.add_argument("--cells", type=Path, default=CELLS)
     args = parser.parse_args(argv)
