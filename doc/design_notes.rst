@@ -244,6 +244,9 @@ Icarus 13 and the RTL
 Two open-ended delay runs
    On the development plant at tt, DQ1 passed delay codes 0 to 27 and 35 to 63 at the trained thresholds. Both runs touch an end of the sweep, so the longest (35 to 63, centre 49) was kept, while the model's window for the bit is the run 0 to 27. Both are passing runs. The bench now accepts a delay outside the model's window when both strobe edges keep setup and hold at that code in the bit's own model, and it checks every kept delay against the centre that its own comparison of each burst gives.
 
+Transmit word into the gearbox
+   The first run of the OpenROAD flow missed setup by 198 ps at the slow corner after global routing, and the repair could not close it. The gearbox takes each core word at the 1 GHz edge in the middle of the core cycle, so the path from the core's flip-flops has 1 ns, and the framer drove word and oe from combinational logic: comparisons of the cycle count with the burst layout, adders and the PRBS (u_framer.preamble_q to u_gearbox.oe_o, 24 cells). The core clock tree was also about 120 ps longer than the transmit tree. The framer now computes word and oe from its next state and drives them from flip-flops, so each word still leaves in its own cycle and the path into the gearbox holds one flip-flop and the gearbox's enable. The logic bench gave 0 failures in 12 cases with 0 unknown outputs after the change (`python3 benches/logic.py`, 158 CPU seconds). The change adds 145 flip-flops.
+
 Crossed corners
 ---------------
 

@@ -34,8 +34,8 @@ module heath_framer import heath_pkg::*; (
   logic [7:0] cycle_q, cycle_d;
   logic [2:0] gap_q, gap_d;
   logic [NumDq-1:0][6:0] prbs_q, prbs_d;
-  logic [NumLanes-1:0][15:0] word;
-  logic oe, rx_clear_q, rx_clear_d, fifo_clear_q, fifo_clear_d;
+  logic [NumLanes-1:0][15:0] word_q, word_d;
+  logic oe_q, oe_d, rx_clear_q, rx_clear_d, fifo_clear_q, fifo_clear_d;
   logic start_q, done_q, done_d, timeout_q, timeout_d;
   logic seen_q, seen_d;
   logic [7:0] round_trip_q, round_trip_d;
@@ -44,33 +44,36 @@ module heath_framer import heath_pkg::*; (
 
   // burst layout in core words: preamble, toggling byte and data byte, data, last data byte
   // and postamble byte, postamble word
-  logic [7:0] first_data, last_data, strobe_end, frame_end, release_end;
-  logic [NumDq-1:0][15:0] prbs_bits;
-  logic [NumDq-1:0][7:0] prbs_first;
+  logic [7:0] first_data, last_data, frame_end, release_end;
+  logic [7:0] first_data_d, last_data_d, strobe_end_d, release_end_d;
+  logic [NumDq-1:0][15:0] prbs_bits_d;
+  logic [NumDq-1:0][7:0] prbs_first_d;
 
   always_comb begin
     for (int lane = 0; lane < NumDq; lane++) begin
-      prbs_bits[lane] = prbs7_bits(prbs_q[lane]);
+      prbs_bits_d[lane] = prbs7_bits(prbs_d[lane]);
     end
   end
 
   for (genvar lane = 0; lane < NumDq; lane++) begin : g_prbs_first
-    assign prbs_first[lane] = prbs_bits[lane][7:0];
+    assign prbs_first_d[lane] = prbs_bits_d[lane][7:0];
   end
 
   assign first_data  = {6'd0, preamble_q};
   assign last_data   = first_data + {3'd0, words_q};
-  assign strobe_end  = last_data + 8'd1;
   assign frame_end   = last_data + 8'd2;
   assign release_end = frame_end + {2'd0, release_i};
+
+  assign first_data_d  = {6'd0, preamble_d};
+  assign last_data_d   = first_data_d + {3'd0, words_d};
+  assign strobe_end_d  = last_data_d + 8'd1;
+  assign release_end_d = last_data_d + 8'd2 + {2'd0, release_i};
 
   always_comb begin
     state_d      = state_q;
     cycle_d      = cycle_q;
     gap_d        = gap_q;
     prbs_d       = prbs_q;
-    word         = '0;
-    oe           = 1'b0;
     rx_clear_d   = 1'b1;
     fifo_clear_d = fifo_clear_q;
     done_d       = 1'b0;
@@ -102,24 +105,13 @@ module heath_framer import heath_pkg::*; (
 
         // data, offset by the toggling byte
         for (int lane = 0; lane < NumDq; lane++) begin
-          if (cycle_q == first_data) begin
-            word[lane] = {prbs_first[lane], 8'h00};
-            prbs_d[lane] = prbs7_advance(prbs_q[lane], 1'b0);
-          end else if (cycle_q == last_data) begin
-            word[lane] = {8'h00, prbs_first[lane]};
+          if (cycle_q == first_data || cycle_q == last_data) begin
             prbs_d[lane] = prbs7_advance(prbs_q[lane], 1'b0);
           end else if (cycle_q > first_data && cycle_q < last_data) begin
-            word[lane] = prbs_bits[lane];
             prbs_d[lane] = prbs7_advance(prbs_q[lane], 1'b1);
           end
         end
-        if (cycle_q >= first_data && cycle_q <= strobe_end) begin
-          word[StrobeLane] = StrobeToggle;
-        end
 
-        // The line is driven from the first preamble word until the latches are cleared
-        // again, one round trip after the postamble has left.
-        oe         = cycle_q < release_end;
         rx_clear_d = cycle_q < {2'd0, release_i} || cycle_q >= release_end;
 
         // lanes still show the previous burst for the first cycles
@@ -149,8 +141,35 @@ module heath_framer import heath_pkg::*; (
     endcase
   end
 
+  // The gearbox takes the word in the middle of the core cycle, so word and oe leave flip-flops.
+  // They are computed from the next state, which keeps them in the cycle that they belong to.
+  always_comb begin
+    word_d = '0;
+    oe_d   = 1'b0;
+    if (state_d == FrameSend) begin
+      for (int lane = 0; lane < NumDq; lane++) begin
+        if (cycle_d == first_data_d) begin
+          word_d[lane] = {prbs_first_d[lane], 8'h00};
+        end else if (cycle_d == last_data_d) begin
+          word_d[lane] = {8'h00, prbs_first_d[lane]};
+        end else if (cycle_d > first_data_d && cycle_d < last_data_d) begin
+          word_d[lane] = prbs_bits_d[lane];
+        end
+      end
+      if (cycle_d >= first_data_d && cycle_d <= strobe_end_d) begin
+        word_d[StrobeLane] = StrobeToggle;
+      end
+
+      // The line is driven from the first preamble word until the latches are cleared
+      // again, one round trip after the postamble has left.
+      oe_d = cycle_d < release_end_d;
+    end
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
+      word_q       <= '0;
+      oe_q         <= 1'b0;
       state_q      <= FrameIdle;
       cycle_q      <= '0;
       gap_q        <= '0;
@@ -165,6 +184,8 @@ module heath_framer import heath_pkg::*; (
       preamble_q   <= 2'd2;
       words_q      <= 5'd1;
     end else begin
+      word_q       <= word_d;
+      oe_q         <= oe_d;
       state_q      <= state_d;
       cycle_q      <= cycle_d;
       gap_q        <= gap_d;
@@ -181,9 +202,8 @@ module heath_framer import heath_pkg::*; (
     end
   end
 
-  // the gearbox takes the word half a core cycle after it settles
-  assign word_o       = word;
-  assign oe_o         = oe;
+  assign word_o       = word_q;
+  assign oe_o         = oe_q;
   assign rx_clear_o   = rx_clear_q;
   assign fifo_clear_o = fifo_clear_q;
   assign lane_start_o = start_q;
