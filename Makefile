@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel tables test signoff check lane lane10g pulse driver dac tx model plots plants blocks logic logic-cells logic-trace stepcheck crossings deskew-sweep wires drift x16
+.PHONY: all channel tables test signoff check lane lane10g pulse driver dac tx model plots plants blocks logic logic-cells logic-trace flow flow-sta flow-png stepcheck crossings deskew-sweep wires drift x16
 
 all: channel
 
@@ -30,6 +30,20 @@ lane lane10g pulse driver dac tx model:
 
 logic:
 	signoff sim $(CONFIG) logic
+
+# the logic through ASAP7's stock OpenROAD flow into build/flow, then its timing at the slow and fast
+# corners one at a time and its routing violations
+flow:
+	signoff sim $(CONFIG) flow
+
+# the routed byte of build/flow timed against flow/constraint.sdc, without rerunning the flow
+flow-sta:
+	$(PYTHON) -m heath.flow sta
+
+# the routed layout of build/flow drawn to doc/plots/flow_layout.png
+flow-png:
+	klayout -zz -r flow/layout_png.py -rd gds=build/flow/results/asap7/heath/base/6_final.gds \
+		-rd lyp=$(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp -rd png=doc/plots/flow_layout.png
 
 # cells after synthesis on ASAP7, written to build/synth/cells.txt
 logic-cells:

@@ -1,0 +1,31 @@
+# The byte's training logic (heath_byte) through ASAP7's stock OpenROAD flow:
+#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=build/flow
+# run from the project's root by `make flow` (heath/flow.py prints the figures).
+export PLATFORM         = asap7
+export DESIGN_NAME      = heath_byte
+export DESIGN_NICKNAME  = heath
+
+HEATH_RTL = $(abspath rtl)
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES    = $(addprefix $(HEATH_RTL)/, heath_pkg.sv heath_sync.sv heath_run_finder.sv \
+                            heath_trim_search.sv heath_rx_fifo.sv heath_rx_lane.sv heath_framer.sv \
+                            heath_tx_gearbox.sv heath_sequencer.sv heath_regs.sv heath_byte.sv)
+export SDC_FILE         = $(abspath flow/constraint.sdc)
+
+# synthesis at the slow corner; the flow times and repairs at the slow and fast corners
+export CORNER           = WC
+export CORNERS          = slow fast
+export SLOW_LIB_FILES   = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
+
+# hold is repaired to 20 ps past zero, so that the 5% derate and the corners' spread keep it
+export HOLD_SLACK_MARGIN  = 20
+export SETUP_SLACK_MARGIN = 0
+
+# room for the detailed router between ASAP7's dense pins; the block is small and not congested
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN      = 2
+export PLACE_DENSITY    = 0.55
+export GPL_ROUTABILITY_DRIVEN = 0
+export SKIP_LAST_GASP   = 1

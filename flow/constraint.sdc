@@ -1,0 +1,38 @@
+# heath_byte on ASAP7: times in ps, loads in fF.
+current_design heath_byte
+
+# the core clock, 500 MHz
+create_clock -name core -period 2000 [get_ports clk_i]
+# the transmit stage's word clock, 1 GHz from the same source, edges aligned with the core's
+create_clock -name tx -period 1000 [get_ports clk_tx_i]
+# each bit's receive word clock, 1 GHz from its deskewed strobe, of no fixed phase to the core
+for {set bit 0} {$bit < 8} {incr bit} {
+  create_clock -name rx$bit -period 1000 [get_ports "rx_clk_i\[$bit\]"]
+}
+
+# Each receive FIFO crosses from its word clock to the core by Gray pointers through two-flop
+# synchronisers, and its words are read only after the pointer that covers them has crossed.
+for {set bit 0} {$bit < 8} {incr bit} {
+  set_clock_groups -asynchronous -group [get_clocks {core tx}] -group [get_clocks rx$bit]
+}
+
+set_clock_uncertainty 20 [all_clocks]
+# 5% derate on every cell and wire delay, late and early
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
+
+# port budgets: 20% of the period outside the block
+set core_inputs [list psel_i penable_i pwrite_i paddr_i* pwdata_i* rst_ni]
+foreach port $core_inputs {
+  set_input_delay 400 -clock core [get_ports $port]
+}
+set_output_delay 400 -clock core [get_ports {prdata_o* pready_o pslverr_o rx_clear_o drv_pu_o* drv_pd_o* drv_slew_o* trim_p_o* trim_n_o* threshold_up_o* threshold_dn_o* delay_o* rx_valid_o* rx_data_o* done_o fail_o}]
+set_output_delay 200 -clock tx [get_ports {tx_word_o* tx_oe_o}]
+for {set bit 0} {$bit < 8} {incr bit} {
+  set_input_delay 200 -clock rx$bit [get_ports "rx_word_i\[$bit\]*"]
+}
+# the comparators' outputs are static during the trim loop and enter through two-flop synchronisers
+set_false_path -from [get_ports {cmp_p_i* cmp_n_i*}]
+
+set_load 2 [all_outputs]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
