@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel tables test signoff check lane lane10g pulse driver dac tx model plots plants blocks logic logic-cells logic-trace stepcheck crossings deskew-sweep wires drift
+.PHONY: all channel tables test signoff check lane lane10g pulse driver dac tx model plots plants blocks logic logic-cells logic-trace stepcheck crossings deskew-sweep wires drift results
 
 all: channel
 
@@ -75,3 +75,8 @@ wires:
 # path's drift against the data path; writes doc/drift.txt
 drift:
 	$(PYTHON) -m heath.drift run
+
+# figures of a signoff run by row and corner, and the one-corner rows from doc/wires.csv; writes doc/results.rst
+RUN ?= build/signoff/heath
+results:
+	$(PYTHON) -m heath.results $(RUN)

@@ -3,6 +3,13 @@ HEATH data slice datasheet
 
 HEATH is one DQ and its strobe of a crosstalk transfer logic (XTL) DRAM interface at 8 Gb/s per pin on ASAP7, 0.7 V plus or minus 5%, 0 to 105 C. Every figure below comes from ngspice on the schematic netlists of the cells (nothing is drawn), with an estimated wire load of 0.15 fF on every local net, except those of the Model section, which come from the peak-distortion model built from such runs. The run that made each figure is named beside it. Corners are those of signoff/heath.limits.toml: tt (0.7 V, 25 C), ss (0.665 V, 105 C, passives +20%) and ff (0.735 V, 0 C, passives -20%).
 
+Results
+-------
+
+Every row of the specification and of the project's own, with the figure at each corner that the last sign-off run judged and the run's status, is in the first table below, which `make results RUN=build/signoff/heath` writes from that run's folder. The second table shows the rows judged at one corner at all three corners, from the estimated-load runs of `make wires`.
+
+.. include:: results.rst
+
 Channel
 -------
 

@@ -78,6 +78,7 @@ make stepcheck CORNER=ss # the lane at its 1.5 ps step against 1 ps; writes doc/
 make crossings           # every bench at the five crossings of the ranges; writes doc/crossings.rst
 make wires               # every bench at tt, ss and ff with estimated and doubled wire loads; writes doc/wires.rst
 make drift               # codes trained at one end of the range run on the lane at the other; writes doc/drift.txt
+make results RUN=build/signoff/heath  # every row's figure by corner from a signoff run's folder; writes doc/results.rst
 make check               # regenerates the channel, runs pytest, then signoff run signoff/heath.toml
 ```
 
