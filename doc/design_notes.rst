@@ -124,7 +124,7 @@ Lane
 ----
 
 Simulation cost
-   Every BSIM-CMG instance costs about 10 microseconds a Newton iteration in ngspice whatever it does, and the lane takes about 3.7 iterations a time point, so its transient follows its FinFET count times its number of time points. The first lane (1,206 FinFETs, 25 ns at a 1 ps step, Sparse) took 1,810 CPU seconds for its transient at tt in the signoff run of .ci/run. The present lane holds 1,238 FinFETs and runs 22.8 ns at a 1.5 ps maximum step, and its transient took 815, 670 and 821 CPU seconds at tt, ss and ff in `signoff sim signoff/heath.toml lane` (726 for the same tt deck in `make stepcheck CORNER=tt`). That is still over the 400 budgeted, so lane_cpu stays in signoff/pending. The static bias and DACs of the two receivers hold 416 of the 1,238 FinFETs. The levers below were measured on the tt lane with the tt codes. CPU seconds on this shared machine vary by up to 20% from run to run with its load, so each lever is also given in time points or iterations where that is the steadier figure.
+   Every BSIM-CMG instance costs about 10 microseconds a Newton iteration in ngspice whatever it does, and the lane takes about 3.7 iterations a time point, so its transient follows its FinFET count times its number of time points. The first lane (1,206 FinFETs, 25 ns at a 1 ps step, Sparse) took 1,810 CPU seconds for its transient at tt in the signoff run of .ci/run. With the levers below the lane held 1,238 FinFETs and ran 22.8 ns at a 1.5 ps maximum step, and its transient took 815, 670 and 821 CPU seconds at tt, ss and ff in `signoff sim signoff/heath.toml lane` (726 for the same tt deck in `make stepcheck CORNER=tt`). The static bias and DACs of the two receivers held 416 of those FinFETs, and the smaller bias and DAC set (Receiver) brought the lane to 926 FinFETs and its transient to 524, 479 and 548 CPU seconds. That is still over the 400 budgeted, so lane_cpu stays in signoff/pending. Each attempt on the budget is recorded with its run and its figures before and after in doc/attempts/lane_cpu-1.md to lane_cpu-4.md, and the last record gives the analysis of why 400 is out of reach with this lane. The levers below were measured on the tt lane with the tt codes. CPU seconds on this shared machine vary by up to 20% from run to run with its load, so each lever is also given in time points or iterations where that is the steadier figure.
 
 KLU
    On the first 6 ns of the lane at a 1.5 ps step, Sparse took 296 CPU seconds, of which 67 went to factoring and solving, and KLU took 222, of which 15 (same 4,715 time points and 15,000 iterations). The lane deck and its starting-point runs ask for KLU. Runs with .noise keep Sparse because KLU breaks them.

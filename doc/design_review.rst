@@ -16,32 +16,32 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - Only 45 to 55% of the channel's step arrives within the coupler's 50 ps at the slow corner, so a matched tap sees about 36 to 40 mV and the worst PRBS7 pulse 25 to 30 mV, leaving 2 to 6 mV of voltage margin.
      - blocks the voltage margin and training
      - The pad is left at high impedance, so the pulse doubles (about 68 mV isolated, 56 mV worst). The budget is rebuilt from the channel's own step response, and the 5 dB includes couplers 1 to 3.
-     - pulse bench (rise_mv, fall_mv) at ss. Model bench (margin_mv) at ss.
+     - Pulse bench at ss, `signoff sim signoff/heath.toml pulse --corner ss` (rise_mv and fall_mv, rows pulse_rise and pulse_fall). Model bench at ss, `signoff sim signoff/heath.toml model --corner ss` (margin_mv, row margin_voltage).
    * - R2
      - Reading "25% coupling" as the coupler's coupling factor gives Kb = 0.125 and an isolated pulse of 19 mV, under the 30 mV pulse row.
      - blocks the pulse rows
      - Kb = 0.25 is the backward step ratio. The plan's Z0e = 130 ohm and Z0o = 43.3 ohm give 0.268 on 75 ohm lines, so the couplers are 125 ohm and 45 ohm, 25 ps (Design notes, Coupler impedances).
-     - tests/test_channel.py: a lossless isolated transition gives Kb times the step at a matched port, and the generated pulse matches an FFT of its S21.
+     - tests/test_channel.py, cases test_coupler_impedances_give_kb (125 and 45 ohm give 0.25), test_kb_of_one_lossless_coupler (a lossless isolated transition gives Kb times the step at a matched port in ngspice), test_kb_at_tap4_of_lossless_channel, and test_tap_pulse_matches_fft (the generated channel's pulse at tap 4 against an FFT of its S21).
    * - R3
      - Mainline coupling of 0.05 inductive and 0.03 capacitive over 700 ps gives about 21 mV of far-end crosstalk per aggressor and moves data edges by about 15 ps each way.
      - blocks both margins
      - Stripline mainlines with equal inductive and capacitive coupling of 0.04, so far-end crosstalk cancels. Crosstalk is taken from the model's aggressor responses.
-     - tests/test_channel.py (near-end and far-end crosstalk). Lane with both aggressors switching at tt, ss and ff. Model bench at ss, with both neighbours' measured responses at their worst alignment.
+     - tests/test_channel.py, case test_crosstalk_from_aggressor (near-end crosstalk 0.016 to 0.020 of the aggressor step and far-end crosstalk under 0.008 on the lossy channel). Lane bench with both aggressors switching, `signoff sim signoff/heath.toml lane --corner tt,ss,ff` (row lane_errors). Model bench at ss, `signoff sim signoff/heath.toml model --corner ss`, with both neighbours' measured responses at their worst alignment (crosstalk_rise_mv, crosstalk_fall_mv, margin_mv), and tests/test_model.py, case test_each_neighbour_counts_at_its_worst_alignment.
    * - R4
      - A 2.8 mV step that follows VDD is 2.66 mV at 0.665 V, so code 15 is 39.9 mV, under the 40 mV span row.
      - blocks dac_span
      - Step 2.9 mV at typical, 2.76 mV and a 41.3 mV span at the slow corner. The fast-corner step of about 3.05 mV is stated in the datasheet.
-     - dac bench at ss (span_mv, step_max_mv, step_min_mv).
+     - dac bench at ss, `signoff sim signoff/heath.toml dac --corner ss` (span_mv, step_max_mv and step_min_mv, rows dac_span, dac_step_max and dac_step_min). The step at ff comes from the same bench at ff in make wires (datasheet, Receiver). tests/test_dac.py, cases test_ideal_staircase_known_answer and test_halved_step_halves_every_figure.
    * - R5
      - The voltage budget had no line for the comparator's own overdrive, and a 50 ps pulse that must exceed threshold by 10 mV for 30 ps left under 1 mV of margin.
      - blocks the voltage margin
      - An overdrive line in the budget. The comparator is specified on the worst pattern's pulse, and the model takes the least overdrive that sets the latch for each pulse width.
-     - Comparator design bench (least overdrive against pulse width). The block runs for the model (heath/blocks.py) measure the least overdrive at 0.75, 1 and 1.3 times the channel's own pulse width at every corner. Model bench (margin_mv) at ss, with the least overdrive for the worst pattern's pulse width.
+     - The block runs for the model, `python3 -m heath.blocks --corner CORNER build/blocks/CORNER.json` (make blocks), which the model and lane benches also make in their own runs, measure the least overdrive at 0.75, 1 and 1.3 times the channel's own pulse width at tt, ss and ff (tests/test_blocks.py, case test_least_overdrive_bisection_finds_boundary). Model bench at ss, `signoff sim signoff/heath.toml model --corner ss` (margin_mv, with rise_least_overdrive_mv and fall_least_overdrive_mv for the worst pattern's pulse width). The comparator design bench's sweep (`python3 benches/comparator_dev.py overdrive --corner CORNER`) was run on the bias and DAC set before the present one and not since.
    * - R6
      - The deskew sweep spans more than one UI, so it holds two passing runs, and centring between the first and last passing code lands in the closed region.
      - blocks lane errors
      - Keep the longest passing run. A run that touches code 0 or 63 is open-ended and loses to a closed one. The delay line reaches at least 190 ps at the fast corner.
-     - Logic bench, case deskew_two_runs: a deskew on the ff plant, where bits have two passing runs and one of them is cut at code 63, keeps the centre of the closed run. The lane at tt, ss and ff runs on the delay code that this rule picks on the model of its corner, which shows that code on transistors, but the lane sweeps no delay code itself.
+     - Logic bench, `signoff sim signoff/heath.toml logic`, case deskew_two_runs: a deskew on the ff plant, where bits have two passing runs and one of them is cut at code 63, keeps the centre of the closed run. tests/test_model.py, case test_longest_closed_run_wins. The lane bench, `signoff sim signoff/heath.toml lane --corner tt,ss,ff`, runs on the delay code that this rule picks on the model of its corner, which shows that code on transistors, but the lane sweeps no delay code itself.
    * - R7
      - One divider chain clocked all eight demultiplexers while each sampler ran from its own delay line, so a delay sweep moved sampler outputs against a fixed demultiplexer edge.
      - blocks lane errors
@@ -51,37 +51,37 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - A four-entry FIFO written and read once a cycle through two-flop synchronisers sees itself full and drops one word in five, and starts each burst with stale pointers.
      - blocks the logic rows
      - Eight entries a bit, pointers reset while idle, reading from four words in, overflow and underflow flags.
-     - Logic bench, case fifo_phase_sweep: every bit's word clock stepped over the core cycle in 16 steps of 125 ps, with a 16-word burst at each step, checks every word received and both FIFO flags.
+     - Logic bench, `signoff sim signoff/heath.toml logic`, case fifo_phase_sweep: every bit's word clock stepped over the core cycle in 16 steps of 125 ps, with a 16-word burst at each step, checks every word received and both FIFO flags.
    * - R9
      - With no postamble the last strobe edge never makes the word-clock edges for the last word, and releasing the line can fire a comparator and add a false strobe edge.
      - blocks lane_bits
      - A toggling postamble, latches cleared before the line is released, whole words of strobe cycles in every burst.
-     - The lane burst carries a 24 UI toggling postamble and counts every data bit. Logic bench, case burst_first_last: the first and last words of bursts of 16, 5 and 2 words, and the latch clear after the postamble has arrived and before the line is released.
+     - The lane bench's burst carries a 24 UI toggling postamble (tests/test_lane.py, case test_strobe_rises_first_and_toggles_every_slot), and the lane bench, `signoff sim signoff/heath.toml lane --corner tt,ss,ff`, compares every data bit (row lane_bits). Logic bench, `signoff sim signoff/heath.toml logic`, case burst_first_last: the first and last words of bursts of 16, 5 and 2 words, and the latch clear after the postamble has arrived and before the line is released.
    * - R10
      - The deskew code trained on the model ignored the strobe path's fixed delays, so on transistors the strobe samples 20 to 60 ps late at the slow corner.
      - blocks lane errors at ss
      - The model takes the absolute delay of both paths at every code from block benches, and the lane prints the model's sampling position against the transistors'.
-     - The lane picks its delay code from the measured absolute path delays at its corner. The block runs for the model (heath/blocks.py) measure the strobe path at nine codes from 0 to 63 and the data path at every corner. The model's sampling position (heath.model.Model.predict) against the lane's: not printed by the lane yet.
+     - The block runs for the model (heath/blocks.py) measure the absolute strobe path delay at nine codes from 0 to 63 and the data path delay at every corner, and the logic trains the lane's delay code on the model built from them. The lane bench, `signoff sim signoff/heath.toml lane --corner tt,ss,ff`, prints the model's sampling position against the transistors' (model_sampling_position_ps, sampling_position_ps, sampling_error_ps), judged by the row model_sampling_error. tests/test_measure.py, case test_sampling_position_known_answer.
    * - S1
      - With a low strobe through the preamble and a strobe path of about 60 ps at code 0, the passing run for data bit 0 touches code 0 and loses to a closed run, so no edge samples bit 0.
      - blocks lane_bits and training
      - One word of toggling strobe with DQ low (8 UI) follows the latch release and precedes the first data bit, and is dropped after word alignment.
-     - The lane burst carries the toggling word and compares every data bit. Logic bench: every burst's layout is checked in every case, and the aligner drops the toggling word (cases burst_first_last and train_tt, train_ss, train_ff).
+     - The lane bench's burst carries the toggling word (tests/test_lane.py, case test_burst_places_data_after_the_toggling_word), and the lane bench, `signoff sim signoff/heath.toml lane --corner tt,ss,ff`, compares every data bit. Logic bench, `signoff sim signoff/heath.toml logic`: every burst's layout is checked in every case (the check itself by tests/test_logic.py, case test_split_burst_names_each_layout_fault), and the aligner drops the toggling word (cases burst_first_last, train_tt, train_ss and train_ff).
    * - S2
      - A postamble of 8 UI stops the strobe before the demultiplexers and the FIFO write take the last word.
      - blocks lane_bits
      - A toggling postamble of 24 UI, which covers demultiplexer latency, word slip and the FIFO write.
-     - The lane's postamble is 24 UI and the lane compares the last data word. Logic bench, case burst_first_last: the last word of every burst is received.
+     - The lane's postamble is 24 UI (tests/test_lane.py, case test_strobe_rises_first_and_toggles_every_slot) and the lane bench, `signoff sim signoff/heath.toml lane --corner tt,ss,ff`, compares the last data word (row lane_bits). Logic bench, `signoff sim signoff/heath.toml logic`, case burst_first_last: the last word of every burst is received.
    * - S3
      - A dead data line or a missing strobe gives no checker errors, so every code passes and training ends in Done.
      - blocks training
      - A code passes only if the expected number of bits was compared, not all of them were zero, and no error was found.
-     - The lane's comparison fails a stream of all zeros or all ones (tests/test_measure.py). Logic bench, cases dead_dq and dead_strobe: training ends failed at the coarse deskew, with the dead bits' flags set.
+     - The lane's comparison fails a stream of all zeros or all ones (tests/test_measure.py, case test_align_constant_stream_never_passes, and tests/test_lane.py, case test_compare_rejects_a_dead_line), and so does the plant's (tests/test_plant.py, case test_burst_errors_find_the_word_alignment). Logic bench, `signoff sim signoff/heath.toml logic`, cases dead_dq and dead_strobe: training ends failed at the coarse deskew, with the dead bits' flags set.
    * - S4
      - A burst of one core word never reaches the four words that start the FIFO read, and its data is lost with no flag set.
      - blocks short bursts
      - Start reading a fixed number of core cycles after the first write, and reset the pointers only after the last word is read.
-     - Logic bench, case burst_one_word.
+     - Logic bench, `signoff sim signoff/heath.toml logic`, case burst_one_word.
    * - S5
      - A supply or temperature drift after training moves the strobe's buffer and delay line by 19 to 28 ps, more than the 29 ps of timing margin leaves.
      - blocks the timing margin in use
@@ -91,7 +91,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - Binary-weighted DAC cells with 16 fins per LSB give a step sigma of about 0.4 mV at the middle code, so over a quarter of DACs exceed 3 mV, and the dac deck draws no mismatch.
      - blocks the DAC rows
      - Current cells of 256 fins and 0.2 V of resistor degeneration a unit, so that even the binary major carry has a step sigma near 1.6% of a step, and a dac bench over fixed mismatch seeds, bias mirror included, that prints the worst span and steps.
-     - dac bench at ss over its mismatch seeds.
+     - dac bench at ss over its 20 mismatch seeds, `signoff sim signoff/heath.toml dac --corner ss` (worst span_mv, step_max_mv and step_min_mv). tests/test_dac.py, cases test_worst_values_in_either_order, test_worst_dac_in_either_row and test_draws_that_follow_the_seed_pass.
 
 Review of the first lane and the revised plan
 ---------------------------------------------
@@ -114,12 +114,12 @@ Review of the first lane and the revised plan
      - Comparator and latch outputs carried no wire load in the lane, and the trim synchroniser was missing, so the latch was set through about 35% less load than on the block benches.
      - optimistic lane
      - Wire loads on outp, outn, q and qb, and a synchroniser flop on each comparator output clocked at 500 MHz, inside slice/rx.sp.
-     - Lane bench at tt, ss and ff. Every bench that places heath_rx takes the same loads (heath/rxload.py receiver_line).
+     - Lane bench, `signoff sim signoff/heath.toml lane --corner tt,ss,ff`. Every bench that places heath_rx takes the same loads through heath.rxload.receiver_line (tests/test_rxload.py, cases test_receiver_line_codes and test_receiver_line_trained_codes).
    * - L3
      - Every tap was loaded with 5 fF, while the receiver's input is about 8 to 10 fF through the AC coupling with the input pair's Miller charge.
      - optimistic pulse rows and thresholds
      - heath_rx at the pulse bench's far tap, and the receiver's series RC from an .ac of its input on every other tap of the channel, at the corner in force.
-     - pulse bench at ss (rise_mv, fall_mv). tests/test_rxload.py.
+     - Pulse bench at ss, `signoff sim signoff/heath.toml pulse --corner ss` (rise_mv, fall_mv, rx_tap_ff and rx_tap_ohm). tests/test_rxload.py, cases test_series_rc_known_answer and test_admittance_is_the_receiver_less_its_pad. tests/test_channel.py, case test_taps_carry_the_receiver_series_rc.
    * - L4
      - The strobe buffer's load was one capacitor from a tt table value.
      - optimistic strobe delay
@@ -129,27 +129,27 @@ Review of the first lane and the revised plan
      - Measurement code behind sign-off figures had no tests, and seven mutations survived: sampling at the bit edge, a swapped trim sign, a threshold at the full pulse, a halved DAC step, the wrong edge pair for the strobe delay, an energy window not shifted by the channel delay, and swapped pull-up and pull-down pads.
      - figures unguarded
      - The calculations moved into heath modules with known-answer cases. The lane's threshold and delay searches were replaced by the training logic on the model, whose plant carries the cases for the sampling point, the trim sign and the threshold window.
-     - tests/test_plant.py (sampling at the bit centre, trim sign, threshold window of a known pulse), tests/test_dac.py (halved step), tests/test_blocks.py (edge pairing, trim sign on ngspice), tests/test_energy.py (channel delay), tests/test_zq.py (pads swapped).
+     - tests/test_plant.py, cases test_trained_strobe_samples_the_bit_centre_not_its_edge, test_trim_raises_the_trip_point_of_either_comparator and test_threshold_window_of_a_known_pulse. tests/test_dac.py, case test_halved_step_halves_every_figure. tests/test_blocks.py, cases test_strobe_edge_paired_with_next_clock_edge_fails and test_delay_longer_than_a_period_pairs_by_rank (edge pairing), and test_positive_trim_raises_the_trip_point_of_comparator_p (trim sign in ngspice). tests/test_energy.py, case test_receive_side_windows_follow_the_channel_delay. tests/test_zq.py, case test_sweep_with_its_pads_swapped_fails.
    * - L6
      - The lane cost 1,600 to 2,700 CPU s a corner against 400, and CI took about 52 minutes on eight cores.
      - blocks landing
      - KLU, a 1.5 ps step held to 1 ps, a starting point from the blocks' own bias, behavioural bench sources, a smaller bias and DAC set, a one-stage strobe transmitter and a shorter burst.
-     - Lane CPU figures in the README and the datasheet. The transient is still over 400 CPU s and lane_cpu stands in signoff/pending with its figures.
+     - The lane bench, `signoff sim signoff/heath.toml lane --corner tt,ss,ff`, prints its transient's and its whole run's CPU seconds (cpu_lane_s, cpu_bench_s), and the README's Run time gives them from the run of .ci/run. The transient is still over 400 CPU s, so lane_cpu stands in signoff/pending with its figures, and each attempt on it is recorded in doc/attempts/lane_cpu-1.md to lane_cpu-4.md.
    * - P1
      - With a 1,000 s lane, the main phase was about 4,800 CPU s, and a command bench without minutes stops at 30.
      - blocks landing
      - Measured minutes on every command bench, CI budgeted as main plus fault phase.
-     - CI time and bench CPU seconds in the README.
+     - The run of .ci/run on a clean clone, whose wall time and the CPU seconds of each bench are given in the README's Run time, and the measured minutes of every command bench in signoff/heath.toml. The flow and its layout fault are not built yet, so their share of CI is not covered yet (flow_setup_slack, flow_hold_slack, flow_violations and fault_layout in signoff/pending).
    * - P2
      - The whole lane bench (block runs, model, training and transient) can't fit 400 CPU s once the repairs add devices.
      - blocks the CPU budget
      - 400 s for the transient and 600 s for the whole bench, each printed by the bench from its own rusage (cpu_lane_s, cpu_bench_s). The step comparison is repeated at ss on the trained lane.
-     - Lane bench figures. make stepcheck CORNER=ss is not run yet (lane_step_ss in signoff/pending).
+     - The lane bench, `signoff sim signoff/heath.toml lane --corner tt,ss,ff`, prints cpu_lane_s and cpu_bench_s, both still over their budgets (lane_cpu in signoff/pending). `make stepcheck CORNER=ss` (doc/stepcheck_ss.txt) repeated the step comparison on the trained lane at ss: every compared figure within its limit of the 1 ps run.
    * - P3
      - The eye-width agreement row can't fail: with 19 ps of spread in 0.845 UI, a model with no spread or twice the spread is within 20%.
      - model errors unseen
      - Rows of the project's own on the edge-spread error (20%) and the sampling-position error (6 ps).
-     - Lane bench rows model_spread_error and model_sampling_error at tt, ss and ff.
+     - Lane bench rows model_spread_error and model_sampling_error, `signoff sim signoff/heath.toml lane --corner tt,ss,ff`. tests/test_measure.py, cases test_edge_spread_known_answer and test_sampling_position_known_answer.
    * - P4
      - A layout fault that stops the flow with an error is no catch, and one that reruns the flow doubles its CI share.
      - blocks the fault row
@@ -159,4 +159,4 @@ Review of the first lane and the revised plan
      - A model of one victim and one strobe makes the byte eight identical bits, so a training result written to the wrong bit's register passes.
      - logic fault unseen
      - Plant parameters of each bit of their own (offsets from the comparator bench's seeds, strobe wire delays from the buffer's fan-out, one aggressor on the edge bits), and each bit's code checked against its own window.
-     - Logic bench, cases train_tt, train_ss and train_ff on tests/cases/plant_*.json.
+     - Logic bench, `signoff sim signoff/heath.toml logic`, cases train_tt, train_ss and train_ff on tests/cases/plant_tt.json, plant_ss.json and plant_ff.json, each checking every bit's trims and thresholds against that bit's own model windows and its delay code against its own delay sweep. tests/test_plant.py, cases test_model_of_a_plant_lane_uses_its_own_parameters and test_edge_bits_have_one_neighbour.
