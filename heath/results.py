@@ -47,7 +47,7 @@ class Row:
         return self.figure.split(".")[0]
 
     @property
-    def measure(self):
+    def printed(self):
         return self.figure.split(".")[1]
 
     def limit(self, unit=False):
@@ -96,12 +96,12 @@ def rows(config=CONFIG, root=ROOT):
     for part in configuration(config, root):
         for spec in part.get("spec", []):
             try:
-                bench, measure = spec["figure"].split(".")
+                bench, figure = spec["figure"].split(".")
                 row = Row(spec["name"], spec["figure"], spec.get("unit", ""), spec.get("min"), spec.get("max"),
                           bool(spec.get("stretch", False)), tuple(spec.get("corners", ())))
             except (KeyError, ValueError) as err:
                 raise ResultsError(f"{config}: row {spec.get('name', '?')} is malformed ({err})") from err
-            if not bench or not measure:
+            if not bench or not figure:
                 raise ResultsError(f"{config}: row {row.name} has figure {row.figure!r}")
             found.append(row)
     names = [row.name for row in found]
@@ -196,7 +196,7 @@ def number(value):
 def source(row, netlist):
     if row.bench in TRANSISTOR_BENCHES:
         cells = f"transistors on the {netlist}" if netlist else "transistors"
-        if row.measure in MODEL_COMPARISONS:
+        if row.printed in MODEL_COMPARISONS:
             return f"model against {cells}, {row.bench} bench"
         return f"{cells}, {row.bench} bench"
     if row.bench == "model":
@@ -273,7 +273,7 @@ def wires_table(all_rows, wires, bench_table):
         ran.setdefault(bench, set()).add(corner)
     body = []
     for row in (row for row in all_rows if len(row.corners) == 1):
-        figures = [wires.get((corner, row.bench, row.measure)) for corner in CORNERS]
+        figures = [wires.get((corner, row.bench, row.printed)) for corner in CORNERS]
         if row.bench in ran:
             corners = ", ".join(corner for corner in CORNERS if corner in ran[row.bench])
             run = f"`signoff sim signoff/heath.toml {row.bench}` at {corners} in make wires"
