@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel tables test signoff check lane lane10g pulse driver dac tx model plots plants blocks logic logic-cells logic-trace stepcheck crossings deskew-sweep wires drift
+.PHONY: all channel tables test signoff check lane lane10g pulse driver dac tx model plots plants blocks logic logic-cells logic-trace stepcheck crossings deskew-sweep wires drift drift-plants
 
 all: channel
 
@@ -75,3 +75,7 @@ wires:
 # path's drift against the data path; writes doc/drift.txt
 drift:
 	$(PYTHON) -m heath.drift run
+
+# plant files of 0.735 V, 0 C and 0.665 V, 105 C at tt for the logic bench's drift case, from their own block runs
+drift-plants:
+	$(PYTHON) -m heath.drift plants

@@ -18,6 +18,8 @@ BENCH = ROOT / "tests" / "logic"
 CASES = ROOT / "tests" / "cases"
 TOP = "heath_byte"
 CORNERS = ("tt", "ss", "ff")
+# plants of the drift case: tt at 0.735 V, 0 C and at 0.665 V, 105 C
+PLANTS = (*CORNERS, "drift_cold", "drift_hot")
 SOURCES = ("heath_pkg.sv", "heath_sync.sv", "heath_run_finder.sv", "heath_trim_search.sv", "heath_rx_fifo.sv",
            "heath_rx_lane.sv", "heath_framer.sv", "heath_tx_gearbox.sv", "heath_sequencer.sv", "heath_regs.sv",
            "heath_byte.sv")
@@ -286,6 +288,22 @@ def train(plant_path, workdir):
     return outcome
 
 
+def deskew_drift(workdir):
+    """The bench's drift case alone; returns its record of the trained and deskewed codes."""
+    workdir = Path(workdir)
+    record = workdir / "deskew_drift.json"
+    record.unlink(missing_ok=True)
+    results = simulate(workdir, ["deskew_drift"])
+    if not record.is_file():
+        raise LogicError(f"the drift case left no record; see {workdir / 'sim.log'}")
+    try:
+        outcome = json.loads(record.read_text())
+    except json.JSONDecodeError as err:
+        raise LogicError(f"the drift record {record} is garbled: {err}") from err
+    outcome["case_passed"] = results.get("deskew_drift", False)
+    return outcome
+
+
 def plot_trace(record_path, png_path):
     """Codes against time from the bench's own training record."""
     import matplotlib
@@ -341,13 +359,13 @@ def main(argv=None):
     start_s = _cpu_s()
     try:
         plant_dir = Path(os.environ.get("HEATH_PLANT_DIR", CASES))
-        missing = [corner for corner in CORNERS if not (plant_dir / f"plant_{corner}.json").is_file()]
+        missing = [name for name in PLANTS if not (plant_dir / f"plant_{name}.json").is_file()]
         if missing:
             raise LogicError(f"no plant file for {', '.join(missing)} in {plant_dir} "
-                             f"(written by `python3 -m heath.plant write CORNER`)")
+                             f"(written by `make plants` and `make drift-plants`)")
         from heath.plant import BytePlant, PlantError
 
-        for corner in CORNERS:
+        for corner in PLANTS:
             try:
                 BytePlant.from_file(plant_dir / f"plant_{corner}.json")
             except PlantError as err:

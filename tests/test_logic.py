@@ -160,3 +160,21 @@ def test_a_bit_alone_falls_half_a_word_after_each_rise():
     changes = logic.word_clock_changes([(1000, 5, 1), (2000, 5, 2)], 500)
     assert changes == [(500, [(5, "data", 1)]), (1000, [(5, "clock", 1)]),
                        (1500, [(5, "clock", 0), (5, "data", 2)]), (2000, [(5, "clock", 1)]), (2500, [(5, "clock", 0)])]
+
+
+@pytest.mark.parametrize("written, passed", [(None, None), ("{\"trained\": ", None), ('{"trained": {}}', False)])
+def test_drift_case_needs_its_record(tmp_path, monkeypatch, written, passed):
+    def simulate(workdir, cases):
+        assert cases == ["deskew_drift"]
+        if written is not None:
+            (workdir / "deskew_drift.json").write_text(written)
+        return {"deskew_drift": passed} if passed is not None else {}
+
+    monkeypatch.setattr(logic, "simulate", simulate)
+    (tmp_path / "deskew_drift.json").write_text('{"trained": {"stale": true}}')
+    if passed is None:
+        with pytest.raises(logic.LogicError):
+            logic.deskew_drift(tmp_path)
+    else:
+        outcome = logic.deskew_drift(tmp_path)
+        assert outcome == {"trained": {}, "case_passed": False}

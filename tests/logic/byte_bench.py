@@ -38,6 +38,8 @@ TRIM_TIMEOUT_CYCLES = 16384
 POLL_PS = 4000
 # training and deskews end in done or fail, which wake the bench, so their timer only bounds a hang
 PHASE_POLL_PS = 1000000
+# INTERVAL = 1 starts a deskew 1,024 core cycles after the sequencer reaches done
+INTERVAL_PS = 1024 * CORE_PERIOD_PS
 
 WORKDIR = Path(os.environ.get("HEATH_LOGIC_DIR", logic.ROOT / "build" / "logic"))
 PLANT_DIR = Path(os.environ.get("HEATH_PLANT_DIR", logic.CASES))
@@ -812,6 +814,41 @@ async def trim_out_of_range(dut):
     check(misses, "trim out of range")
 
 
+async def interval_deskew(byte, plant, intervals=1):
+    """The plant changes under the trained byte and INTERVAL = 1 starts the next deskew; returns its codes."""
+    byte.plant = plant
+    first = len(byte.bursts)
+    await byte.write(logic.INTERVAL, 1)
+    waited_ps = 0
+    while not (await byte.read(logic.STATUS)) & 1:
+        await Timer(POLL_PS, unit="ps")
+        waited_ps += POLL_PS
+        if waited_ps > intervals * INTERVAL_PS:
+            raise BenchError(f"no deskew started within {intervals} interval{'s' if intervals > 1 else ''}")
+
+    # off again, so that no second deskew holds off the test bursts
+    await byte.write(logic.INTERVAL, 0)
+    await byte.wait_idle(limit_us=200, poll_ps=PHASE_POLL_PS)
+    state = await byte.state()
+    state["waited_ps"] = waited_ps
+    state["bursts"] = (first, len(byte.bursts))
+    return state
+
+
+def drift_misses(label, followed, trained):
+    """Delay codes that a deskew left more than one code from a full training's at the same plant."""
+    misses = []
+    if not followed["done"] or followed["fail"]:
+        misses.append(f"{label}: the deskew ended {followed['phase']} with fail {followed['fail']}")
+    if not trained["done"] or trained["fail"]:
+        misses.append(f"{label}: the full training ended {trained['phase']} with fail {trained['fail']}")
+    for lane in range(logic.DQ_LANES):
+        if abs(followed["delay"][lane] - trained["delay"][lane]) > 1:
+            misses.append(f"{label}: DQ{lane} delay {followed['delay'][lane]} after the deskew, "
+                          f"{trained['delay'][lane]} from a full training")
+    return misses
+
+
 @cocotb.test()
 async def deskew_repeat(dut):
     """Deskew on request, then again by the interval after the strobe wire drifts (S5)."""
@@ -826,20 +863,10 @@ async def deskew_repeat(dut):
         misses.append(f"the requested deskew ended {before['phase']}")
 
     # drift: every strobe wire 40 ps longer, then a repeat by the interval alone
-    byte.plant = copy.copy(byte.plant)
-    byte.plant.wire_delay_s = byte.plant.wire_delay_s + 40e-12
-    second = len(byte.bursts)
-    await byte.write(logic.INTERVAL, 1)
-    waited_ps = 0
-    while not (await byte.read(logic.STATUS)) & 1:
-        await Timer(POLL_PS, unit="ps")
-        waited_ps += POLL_PS
-        if waited_ps > 4 * 1024 * CORE_PERIOD_PS:
-            raise BenchError("no deskew started within four intervals")
-    await byte.write(logic.INTERVAL, 0)
-    await byte.wait_idle(limit_us=200, poll_ps=PHASE_POLL_PS)
-    after = await byte.state()
-    third = len(byte.bursts)
+    drifted = copy.copy(byte.plant)
+    drifted.wire_delay_s = drifted.wire_delay_s + 40e-12
+    after = await interval_deskew(byte, drifted, intervals=4)
+    second, third = after["bursts"]
     if third - second < 64:
         misses.append(f"the interval started {third - second} bursts, not a sweep of 64")
     for lane in range(logic.DQ_LANES):
@@ -856,6 +883,45 @@ async def deskew_repeat(dut):
     misses += byte.problems()
     cpu_note("deskew_repeat", start_s)
     check(misses, "repeated deskew")
+
+
+@cocotb.test()
+async def deskew_drift(dut):
+    """Trained at 0.735 V, 0 C, then 0.665 V, 105 C and back: each deskew started by the interval follows (S5)."""
+    start_s = cpu_s()
+    steps_s = {}
+
+    def step(name):
+        steps_s[name] = round(cpu_s() - start_s - sum(steps_s.values()), 1)
+
+    plants = {name: load_plant(f"drift_{name}") for name in ("cold", "hot")}
+    byte = Byte(dut, plants["cold"], seed=101)
+    await byte.start()
+    trained = {"cold": await run_training(byte)}
+    step("training at 0 C")
+    followed = {"hot": await interval_deskew(byte, plants["hot"])}
+    misses = [f"after the deskew at 105 C: {miss}" for miss in await test_bursts(byte, [TRAINING_WORDS])]
+    step("deskew and burst at 105 C")
+    trained["hot"] = await run_training(byte)
+    step("training at 105 C")
+    followed["cold"] = await interval_deskew(byte, plants["cold"])
+    misses += [f"after the deskew at 0 C: {miss}" for miss in await test_bursts(byte, [TRAINING_WORDS])]
+    step("deskew and burst at 0 C")
+    misses += drift_misses("0 C to 105 C", followed["hot"], trained["hot"])
+    misses += drift_misses("105 C to 0 C", followed["cold"], trained["cold"])
+    for name, carried in (("hot", "cold"), ("cold", "hot")):
+        cocotb.log.info(f"delay codes trained at {carried} {trained[carried]['delay']}, after the deskew at {name} "
+                        f"{followed[name]['delay']} (started after {followed[name]['waited_ps'] / 1e6:.2f} us), "
+                        f"full training at {name} {trained[name]['delay']}")
+    WORKDIR.mkdir(parents=True, exist_ok=True)
+    record = {"trained": {name: codes_table(state) for name, state in trained.items()},
+              "followed": {name: codes_table(state) for name, state in followed.items()},
+              "waited_ps": {name: state["waited_ps"] for name, state in followed.items()},
+              "misses": misses, "cpu_s": steps_s}
+    cocotb.log.info(f"deskew_drift CPU seconds: {steps_s}")
+    (WORKDIR / "deskew_drift.json").write_text(json.dumps(record, indent=1))
+    cpu_note("deskew_drift", start_s)
+    check(misses, "deskew after drift")
 
 
 if os.environ.get("HEATH_PLANT"):
