@@ -820,6 +820,10 @@ The ss and ff columns keep each corner's own passives (rscale and cscale 1.2 and
 
 The drift over the range exceeds what the timing budget can give up, so the deskew (phase 4 of training) is repeated every INTERVAL x 1,024 core cycles of 2 ns (Logic section). The interval follows the rule that DDR3 SDRAM datasheets give for the ZQ short calibration interval (section ZQ Calibration Commands), which divides the allowed drift by the sum of each sensitivity times its drift rate. The drift rates are not measured here. They are assumed to be 1 C/s and 15 mV/s, the example figures of that rule. The allowed drift is the model's timing margin at the codes trained at each end of the range, less the specification's 0.15 UI, the smaller of the two ends (43.0 ps at 0.665 V and 105 C, so 24.3 ps), because a strobe that drifts no further keeps the timing row. With the tt sensitivities this gives 24.3 / (0.208 x 1 + 0.152 x 15) = 9.7 s. The largest INTERVAL, 65535, is 134 ms, which is shorter, so INTERVAL = 65535 bounds the drift between deskews to 0.33 ps at the assumed rates. Every smaller non-zero value bounds it further at the cost of more deskews.
 
+The sensitivities were taken at codes 13 and 20, the lane's own codes. The byte trains its bits to codes 43 to 47 at 0.735 V and 0 C (Periodic deskew, below), where the delay line holds more stages and the strobe path drifts by 45.6 to 48.0 ps over the range, up to 1.47 times the drift at code 20. Scaling both sensitivities by that ratio, which was not measured for each one alone, shortens the interval to about 6.6 s, still about 50 times the 134 ms of INTERVAL = 65535.
+
+Without a deskew the carried codes do not hold the timing row. Codes carried from 0.735 V, 0 C to 0.665 V, 105 C keep 0.103 UI on the lane's model and -0.038 UI at the byte's worst bit, against the specification's 0.15 UI. INTERVAL must therefore be set after training to a value from 1 to 65535, the largest that the drift budget gives, and never left at 0 (off) in operation.
+
 Each case below trains at one end of the range exactly as the lane bench does before its transient (ZQ and slew calibration, block runs, model, plant and the logic trained in Icarus), then runs the whole transistor lane at the other end on those codes (driver, slew, trims, thresholds and DQ3's delay code). The lane at the run condition finds its own starting point in the same run. The model on the carried codes is built from block runs made at the run condition in the same run with the carried driver and slew codes in place of that condition's own calibration, and with the raw comparator offsets that the training there measured. The margins on the codes trained at the run condition come from that training's own block runs and model.
 
 .. list-table:: Codes trained at one end of the range, run at the other (make drift, tt)
@@ -870,7 +874,56 @@ Each case below trains at one end of the range exactly as the lane bench does be
      - 271, 153, 653 (639)
      - rusage
 
-Both lanes compared 128 bits without an error. The sampler clock lay 33.8 ps late and 21.9 ps early on the eye centre, within 1.4 ps of the model's sampling position. The model's timing margin on the codes carried from 0 C to 105 C is 0.103 UI, under the specification's 0.15 UI, so training_drift stays in signoff/pending. Codes trained at 105 C and run at 0 C keep 0.166 UI. The model reads DQ3's own comparator and delay codes, as the transistor lane carries them. The margins in doc/drift.txt were computed again by `python3 -m heath.drift report` from the block runs of the same record after the model's comparison moved from DQ0's comparator codes to DQ3's (the two bits differ only in the trim of comparator N trained at 105 C, and the old reading gave 0.171 UI); the transistor figures are those of the run. The carried 9/9 drive is weaker at 105 C than the 14/13 that calibration gives there, and the eye height at the comparator input fell to 46.3 mV, which the model on the carried driver codes predicts within 2.3%. The CPU seconds were taken with other work running on the machine.
+Both lanes compared 128 bits without an error. The sampler clock lay 33.8 ps late and 21.9 ps early on the eye centre, within 1.4 ps of the model's sampling position. The model's timing margin on the codes carried from 0 C to 105 C is 0.103 UI, under the specification's 0.15 UI, which is why the deskew must repeat in operation. Codes trained at 105 C and run at 0 C keep 0.166 UI. The model reads DQ3's own comparator and delay codes, as the transistor lane carries them. The margins in doc/drift.txt were computed again by `python3 -m heath.drift report` from the block runs of the same record after the model's comparison moved from DQ0's comparator codes to DQ3's (the two bits differ only in the trim of comparator N trained at 105 C, and the old reading gave 0.171 UI); the transistor figures are those of the run. The carried 9/9 drive is weaker at 105 C than the 14/13 that calibration gives there, and the eye height at the comparator input fell to 46.3 mV, which the model on the carried driver codes predicts within 2.3%. The CPU seconds were taken with other work running on the machine.
+
+Periodic deskew
+~~~~~~~~~~~~~~~
+
+The periodic deskew is shown on the logic against the plant and on the model. `make drift-plants` (python3 -m heath.drift plants) makes block runs at tt at 0.735 V and 0 C, which calibrate the driver to 9/9 and slew code 1, and at 0.665 V and 105 C on those same driver codes, each with its own raw comparator offsets, and writes the plant files tests/cases/plant_drift_cold.json and plant_drift_hot.json from them. The driver codes stay as calibrated cold because the deskew moves the delay codes alone. Both files hold the strobe spine of the tt plant (30.4 to 46.4 ps from DQ0 to DQ7), which is taken from the delay table at 25 C and 0.7 V, so the spine's own drift is not in the plants.
+
+The logic bench's case deskew_drift trains the byte on the cold plant, turns the plant to the hot one and writes INTERVAL = 1. It reads the codes after the deskew that the interval starts, writes INTERVAL = 0 and sends a burst of 16 words, then trains the byte fully on the hot plant. The same follows from hot to cold, against the cold training that started the case. The case fails if a deskew does not start within one interval (2.048 us), if any bit's delay code after a deskew lies more than one code from the full training's at the same plant, or if a word of the burst after a deskew is wrong. `python3 -m heath.drift deskew` runs the case alone on the committed plant files and computes the model's margins of every DQ on each set of codes from the plant file of the run condition, each bit with its own offsets, neighbours and strobe wire, and adds them to doc/drift.txt on the record of `make drift`.
+
+.. list-table:: Codes after the periodic deskew (logic bench, case deskew_drift, and the model; python3 -m heath.drift deskew)
+   :header-rows: 1
+
+   * - Figure
+     - cold_to_hot
+     - hot_to_cold
+     - Source
+   * - Delay codes DQ0 to DQ7 trained at the first end
+     - 47 46 45 44 44 43 43 43
+     - 36 35 34 33 33 32 32 32
+     - logic on the plant
+   * - Delay codes after the deskew started by INTERVAL = 1
+     - 36 35 34 34 32 32 32 32
+     - 47 46 45 44 44 43 43 43
+     - logic on the plant
+   * - Delay codes of a full training at the run condition
+     - 36 35 34 33 33 32 32 32
+     - 47 46 45 44 44 43 43 43
+     - logic on the plant
+   * - Deskew started after the plant changed (us)
+     - 0.88
+     - 0.88
+     - logic on the plant
+   * - Errors in the 16-word burst after the deskew
+     - 0 in 2,048 bits
+     - 0 in 2,048 bits
+     - logic on the plant
+   * - Least margins of the eight bits, carried codes (no deskew)
+     - 11.7 mV, -0.038 UI
+     - 15.0 mV, 0.054 UI
+     - model
+   * - Least margins of the eight bits, codes after the deskew
+     - 11.7 mV, 0.307 UI
+     - 15.0 mV, 0.360 UI
+     - model
+   * - Least margins of the eight bits, codes of the full training
+     - 12.4 mV, 0.330 UI
+     - 15.0 mV, 0.353 UI
+     - model
+
+Every bit's delay code after the deskew lies within one code of the full training's (DQ3 and DQ4 differ by one at 105 C), and the bursts after both deskews were received without an error. The bits are those of the plant, the model run bit by bit, not of the transistors. After the deskew the model's margins meet the specification's 6 mV and 0.15 UI at every bit at both ends. The voltage margins are those of the carried trims and thresholds, which the deskew leaves in place, and stay within 0.7 mV of the full training's. In the signoff sim of the logic bench on this revision the case took 90.4 CPU seconds, of which the two trainings took 34.1 and 32.9 and each deskew with its burst 11.8 and 11.6.
 
 Plant
 ~~~~~
@@ -1037,10 +1090,10 @@ Each planted fault is a patch in tests/faults/ that signoff applies with `patch 
    * - logic_run_end
      - rtl/heath_run_finder.sv: a run that ends on a failing code keeps that code as its last passing one
      - logic_failures, at most 0 cases
-     - 0 of 12 cases
-     - 5 of 12 cases
+     - 0 of 13 cases
+     - 5 of 13 cases
 
-The circuit figures come from `signoff sim signoff/heath.toml model --corner ss` and `signoff sim signoff/heath.toml driver --corner ss`, each run once on the clean revision and once on a copy of it with the patch applied by `patch -p1`. The logic fault's figure comes from `signoff sim signoff/heath.toml logic` on such a copy, and its clean figure from the run of .ci/run that the README quotes (HEATH, Results).
+The circuit figures come from `signoff sim signoff/heath.toml model --corner ss` and `signoff sim signoff/heath.toml driver --corner ss`, each run once on the clean revision and once on a copy of it with the patch applied by `patch -p1`. The logic fault's figures come from the logic bench (benches/logic.py) on such a copy, which took 253 CPU seconds, and from `signoff sim signoff/heath.toml logic` on the clean revision, both after the case deskew_drift was added. That case passes with the fault in place, because the deskew and the full training that it compares share the run finder, so the slip moves both codes alike.
 
 With bit 3 of the down DAC on cm, its eight units never pass through the reference resistor, so codes 8 to 15 give the thresholds of codes 0 to 7. The block runs take the DAC step from codes 0 and 15, so the model's down step falls from 2.78 to 1.30 mV. Training then places comparator N at code 10 (13.0 mV), 7.5 mV above the largest disturbance on a quiet bit, and after the residual offset (0.87 mV) and the noise at 1e-12 (3.02 mV) the margin below that threshold is 3.57 mV. The timing margin stays met (0.261 UI against 0.332). The dac bench also misses its span and smallest-step rows with this slip (19.4 mV and -19.75 mV at ss), but the fault names the model's row.
 

@@ -196,7 +196,7 @@ Training is started by CTRL.TRAIN and runs five phases. The cycles taken are tho
 
 Every sweep keeps the longest run of passing codes and its centre, (first + last) / 2 rounded down. A run that touches either end of the sweep is open-ended. In the delay sweeps a closed run beats an open-ended one whatever their lengths, so of two passing runs the one cut at code 0 or 63 loses. In the threshold sweeps the longest run is kept and an open-ended window is reported in the lane's flags. A sweep with no passing code fails its lane. In the strobe's threshold sweeps a code passes only if all eight DQ pass.
 
-After Done, CTRL.DESKEW repeats the deskew phase, and so does INTERVAL when it is not zero, every INTERVAL x 1,024 core cycles. A deskew can also be requested from the idle state on codes written through the registers. A lane that finds no run keeps its old code and sets its flag.
+After Done, CTRL.DESKEW repeats the deskew phase, and so does INTERVAL when it is not zero, every INTERVAL x 1,024 core cycles counted from the entry into Done. Without it the strobe path's drift after training takes the timing margin under the specification's 0.15 UI, so INTERVAL must be set to a non-zero value after training (datasheet, Drift after training). A deskew can also be requested from the idle state on codes written through the registers. A lane that finds no run keeps its old code and sets its flag.
 
 Registers
 ---------
@@ -279,7 +279,7 @@ The bench (tests/logic/byte_bench.py, run by benches/logic.py) closes both loops
 
 The logic takes a word only on the rising edge of its word clock. Each bit's word clock therefore falls, and its next word is set, at the next rise of another bit's word clock, or half a word clock after its own rise when no other rise comes first (heath.logic.word_clock_changes). This halves the changes that the bench drives and leaves every rising edge where the bit's samples put it. Both clocks of the logic are toggled by the simulator itself, and the bench reads STATUS at each rise of done_o or fail_o while training or deskewing.
 
-The cases and their results below come from one run of ``signoff sim signoff/heath.toml logic`` on tests/cases/plant_tt.json, plant_ss.json and plant_ff.json, which took 106 CPU seconds while other runs kept about 3 of the machine's 8 cores busy. The same command took 136 CPU seconds under a load of 6. In a perf record of ``heath.logic.train`` on plant_ss.json, Icarus (vvp and the C++ runtime that it calls) took about 60% of the CPU time, and the plant's receive() takes about 6 ms a burst once the burst's waveforms are kept. Every case also fails on a burst whose layout or latch timing is wrong.
+The cases and their results below come from one run of ``signoff sim signoff/heath.toml logic`` on tests/cases/plant_tt.json, plant_ss.json and plant_ff.json, which took 106 CPU seconds while other runs kept about 3 of the machine's 8 cores busy. The same command took 136 CPU seconds under a load of 6. The row of deskew_drift, which also reads tests/cases/plant_drift_cold.json and plant_drift_hot.json, comes from a later run of the same command, in which the whole bench took 267 CPU seconds and 4.5 minutes of wall time on the shared machine and every other case took 1.5 to 2 times the CPU seconds given below. In a perf record of ``heath.logic.train`` on plant_ss.json, Icarus (vvp and the C++ runtime that it calls) took about 60% of the CPU time, and the plant's receive() takes about 6 ms a burst once the burst's waveforms are kept. Every case also fails on a burst whose layout or latch timing is wrong.
 
 .. list-table::
    :header-rows: 1
@@ -325,6 +325,10 @@ The cases and their results below come from one run of ``signoff sim signoff/hea
      - a deskew on request, then every strobe wire made 40 ps longer and a deskew started by INTERVAL = 1; both keep the centre of the bench's own longest run (the codes moved by 10 to 11)
      - pass
      - 16
+   * - deskew_drift
+     - training on tests/cases/plant_drift_cold.json (tt at 0.735 V, 0 C), then the plant turned to plant_drift_hot.json (0.665 V, 105 C) with INTERVAL = 1; the deskew must start within one interval and leave every bit's delay code within one code of a full training on the hot plant, and a burst of 16 words after it must arrive without an error; then the same from hot to cold against the first training (the codes moved by 11 to 12 and the deskew started 0.88 us after each change)
+     - pass
+     - 90
 
 The trained codes against each bit's windows from the model (plant.windows()) are:
 

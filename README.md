@@ -76,6 +76,7 @@ make stepcheck CORNER=ss # the lane at its 1.5 ps step against 1 ps; writes doc/
 make crossings           # every bench at the five crossings of the ranges; writes doc/crossings.rst
 make wires               # every bench at tt, ss and ff with estimated and doubled wire loads; writes doc/wires.rst
 make drift               # codes trained at one end of the range run on the lane at the other; writes doc/drift.txt
+make drift-plants        # block runs at 0.735 V, 0 C and 0.665 V, 105 C at tt and the plant files of the logic bench's drift case
 make check               # regenerates the channel, runs pytest, then signoff run signoff/heath.toml
 ```
 
