@@ -326,7 +326,7 @@ The cases and their results below come from one run of ``signoff sim signoff/hea
      - pass
      - 16
    * - deskew_drift
-     - training on tests/cases/plant_drift_cold.json (tt at 0.735 V, 0 C), then the plant turned to plant_drift_hot.json (0.665 V, 105 C) with INTERVAL = 1; the deskew must start within one interval and leave every bit's delay code within one code of a full training on the hot plant, and a burst of 16 words after it must arrive without an error; then the same from hot to cold against the first training (the codes moved by 11 to 12 and the deskew started 0.88 us after each change)
+     - training on tests/cases/plant_drift_cold.json (tt at 0.735 V, 0 C), then the plant turned to plant_drift_hot.json (0.665 V, 105 C) with INTERVAL = 1; the deskew must start within one interval and leave every bit's delay code within one code of a full training on the hot plant, and a burst of 16 words after it must arrive without an error; then the same from hot to cold against the first training (the codes moved by 10 to 12 and the deskew started 0.88 us after each change)
      - pass
      - 90
 
