@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel tables test signoff check lane lane10g pulse driver dac tx model plots plants blocks logic logic-cells logic-trace flow flow-sta flow-png stepcheck crossings deskew-sweep wires drift x16 results
+.PHONY: all channel tables test signoff check lane lane10g pulse driver dac tx model plots plants blocks logic logic-cells logic-trace flow flow-sta flow-png stepcheck crossings deskew-sweep wires drift x16 results drift-plants
 
 all: channel
 
@@ -104,3 +104,7 @@ x16: $(X16_RUNS)/offsets.json logic-cells
 RUN ?= build/signoff/heath
 results:
 	$(PYTHON) -m heath.results $(RUN)
+
+# plant files of 0.735 V, 0 C and 0.665 V, 105 C at tt for the logic bench's drift case, from their own block runs
+drift-plants:
+	$(PYTHON) -m heath.drift plants

@@ -80,6 +80,7 @@ make wires               # every bench at tt, ss and ff with estimated and doubl
 make drift               # codes trained at one end of the range run on the lane at the other; writes doc/drift.txt
 make x16                 # two bytes with their own strobes, trained and budgeted on the model at ss; writes doc/x16.rst
 make results RUN=build/signoff/heath  # every row's figure by corner from a signoff run's folder; writes doc/results.rst
+make drift-plants        # block runs at 0.735 V, 0 C and 0.665 V, 105 C at tt and the plant files of the logic bench's drift case
 make check               # regenerates the channel, runs pytest, then signoff run signoff/heath.toml
 ```
 
