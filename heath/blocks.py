@@ -956,11 +956,20 @@ def aperture_figures(boundaries_s):
     return max(setups_s), max(holds_s)
 
 
+# At code 0 and zero mismatch both comparators of the idle receiver sit within 0.2 mV of
+# their trip points, where Newton cycles through their gain (ff with the passives 20% high
+# found no operating point). The DAC runs hold both trips this far above with the trims, as
+# a positive threshold does, which moves the references by a few nanovolts of gate current.
+DAC_RUN_TRIM = 8
+
+
 def dac_runs(workdir, vdd_v):
     """Code-0 threshold and step of both DACs inside the receiver, at zero mismatch."""
+    settings = rxload.RxCodes(trim_p=DAC_RUN_TRIM, trim_n=DAC_RUN_TRIM, threshold_up=15, threshold_dn=15)
     body = [
         "Vpad pad_src 0 {vdd/2}", "Rpad pad_src pad 75", "Vclr clr 0 {vdd}",
-        receiver("rx", "pad", "clr", "rx", threshold=15),
+        rxload.receiver_line("rx", "pad", settings, clr="clr", out="rx", vdd="vdd_rx", vss="0",
+                             high="vdd_codes", low="0", trim_high="vdd").rstrip(),
     ]
     text = deck("threshold dac", body, ("slice/rx.sp",), ".dc Vcodes 0 {vdd} {vdd}")
     plots, _ = spice.run(text, workdir, "dac")

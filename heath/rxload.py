@@ -61,15 +61,17 @@ class RxCodes:
 
 
 def receiver_line(name, pad, codes=RxCodes(), clr="vss", sck="vss", sckb="vdd", out=None,
-                  vdd="vdd", vss="vss", high="vdd", low="vss"):
+                  vdd="vdd", vss="vss", high="vdd", low="vss", trim_high=None):
     """One heath_rx with its codes tied to the rails high and low.
 
     With the default sck and sckb the trim synchronisers hold still and load the comparator
-    outputs as in the lane.
+    outputs as in the lane. trim_high, when given, is the high rail of the trims alone.
     """
     out = out or name
+    trim_high = trim_high or high
     return (
-        f"X{name} {pad} {clr} {sck} {sckb} {trim_nets(codes.trim_p, high, low)} {trim_nets(codes.trim_n, high, low)} "
+        f"X{name} {pad} {clr} {sck} {sckb} {trim_nets(codes.trim_p, trim_high, low)} "
+        f"{trim_nets(codes.trim_n, trim_high, low)} "
         f"{code_nets(codes.threshold_up, 4, high, low)} {code_nets(codes.threshold_dn, 4, high, low)} "
         f"{out}_outp {out}_outn {out}_q {out}_qb {out}_syncp {out}_syncn {vdd} {vss} heath_rx\n"
     )

@@ -82,3 +82,12 @@ def test_receiver_line_trained_codes():
         rxload.receiver_line("rx", "tap", rxload.RxCodes(trim_p=16))
     with pytest.raises(LoadError):
         rxload.receiver_line("rx", "tap", rxload.RxCodes(threshold_up=16))
+
+
+def test_receiver_line_trim_rail():
+    codes = rxload.RxCodes(trim_p=8, trim_n=-1, threshold_up=15, threshold_dn=0)
+    fields = rxload.receiver_line("rx", "tap", codes, high="sweep", low="lo", trim_high="hi").split()
+    assert fields[5:10] == ["lo", "lo", "lo", "hi", "lo"]
+    assert fields[10:15] == ["hi", "lo", "lo", "lo", "hi"]
+    assert fields[15:19] == ["sweep"] * 4
+    assert fields[19:23] == ["lo"] * 4
