@@ -142,17 +142,40 @@ def collect(selected, names):
             for crossing in selected]
 
 
+ENTRY = re.compile(r"^   \* - (?P<where>.*)\n     - (?P<row>.*)\n(?:     - .*\n){3}", re.MULTILINE)
+
+
+def update_table(text, crossing_rows):
+    """The table with the entries of the given crossings' rows replaced by their new figures."""
+    for crossing, rows in crossing_rows:
+        for row in rows:
+            new = rst_table([(crossing, [row])]).split("     - Status\n", 1)[1]
+            found = [match for match in ENTRY.finditer(text)
+                     if match.group("where") == crossing.where() and match.group("row") == row["Row"]]
+            if len(found) != 1:
+                raise CrossingError(f"the table holds {len(found)} entries for {row['Row']!r} at {crossing.where()}")
+            text = text[:found[0].start()] + new + text[found[0].end():]
+    return text
+
+
 def main():
     parser = argparse.ArgumentParser(description="benches at the crossed corners, and their table")
     parser.add_argument("action", choices=("run", "table"))
     parser.add_argument("--bench", action="append", help="only this bench (repeatable)")
+    parser.add_argument("--crossing", action="append", choices=[crossing.name for crossing in CROSSINGS],
+                        help="only this crossing (repeatable); its rows replace their entries in the table")
+    parser.add_argument("--workers", type=int, default=8, help="signoff sim runs at a time")
     args = parser.parse_args()
     names = benches()
+    selected = [crossing for crossing in CROSSINGS if not args.crossing or crossing.name in args.crossing]
     OUT.mkdir(parents=True, exist_ok=True)
     os.environ.setdefault("OMP_NUM_THREADS", "1")
-    failed = run_all(CROSSINGS, args.bench or names) if args.action == "run" else []
+    failed = run_all(selected, args.bench or names, args.workers) if args.action == "run" else []
 
-    TABLE.write_text(rst_table(collect(CROSSINGS, names)))
+    if args.crossing:
+        TABLE.write_text(update_table(TABLE.read_text(), collect(selected, args.bench or names)))
+    else:
+        TABLE.write_text(rst_table(collect(CROSSINGS, names)))
     if failed:
         raise CrossingError("signoff sim failed at " + ", ".join(failed))
 

@@ -1,5 +1,6 @@
 """The whole transistor lane: one DQ and the strobe through transmitters, channel and receivers."""
 
+import re
 import resource
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -449,19 +450,76 @@ def latch_states(vdd):
 
 
 def operating_point(workdir, name, text):
-    """Node voltages of a deck's operating point.
+    """Node voltages of a deck's operating point, and .ic lines for the nodes it holds.
 
     It is taken as the first point of a 1 ps transient, because the deserializer's dynamic
     latches fail the .op analysis by every stepping method and converge in the transient's own
     operating point by source stepping. At 0 C they fail that too, and a deck that fails is run
-    again with a shunt of 1 Tohm on every node, which only this starting guess sees.
+    again with a shunt of 1 Tohm on every node, which only this starting guess sees. At ss and
+    0 C that fails as well, and the deck is then powered up from rest (from_rest), whose end
+    state holds the nodes inside its instances. No lines are held unless the deck needs them.
     """
     try:
         plots, _ = spice.run(f"{text}\n.options klu\n.tran 1p 1p\n.end\n", workdir, name)
+        return first_point(plots), ""
     except spice.SpiceError:
+        pass
+    try:
         plots, _ = spice.run(f"{text}\n.options klu rshunt={SHUNT_OHM:g}\n.tran 1p 1p\n.end\n", workdir, f"{name}_shunt")
-    point = spice.transient(plots)
-    return {vector: float(values[0]) for vector, values in point.items() if vector.startswith("v(")}
+        return first_point(plots), ""
+    except spice.SpiceError:
+        pass
+
+    plots, _ = spice.run(f"{from_rest(text)}\n.options klu\n.tran 1p {REST_S:g} 0 5p uic\n.end\n", workdir, f"{name}_rest")
+    wave = spice.transient(plots)
+    spice.require_span(wave["time"], REST_S, f"{name} from rest")
+    end = {vector: float(values[-1]) for vector, values in wave.items() if vector.startswith("v(") and "#" not in vector}
+    held = {vector: volts for vector, volts in end.items() if "." in vector}
+    if not held:
+        raise spice.SpiceError(f"{name} from rest gave no node inside an instance to hold")
+    clamps = "".join(f".ic {vector}={volts:.9g}\n" for vector, volts in sorted(held.items()))
+    free = {vector: volts for vector, volts in end.items() if vector not in held}
+    try:
+        plots, _ = spice.run(f"{text}\n{nodesets(free)}{clamps}.options klu\n.tran 1p 1p\n.end\n", workdir, f"{name}_held")
+    except spice.SpiceError as err:
+        raise spice.SpiceError(f"{name} found no operating point, plain, shunted or held from rest: {err}") from err
+    point = first_point(plots)
+    return {vector: volts for vector, volts in point.items() if vector not in held}, clamps
+
+
+def first_point(plots):
+    return {vector: float(values[0]) for vector, values in spice.transient(plots).items() if vector.startswith("v(")}
+
+
+# power-up from rest
+REST_RAMP_S = 200e-12
+REST_S = 3e-9
+SUPPLY_LINE = re.compile(r"^(V\S+ \S+ 0) \{(vdd(?:/2)?)\}$")
+
+
+def from_rest(text, ramp_s=REST_RAMP_S):
+    """A bias deck powered up from rest: supplies and bench sources ramp from 0 to their levels at time 0.
+
+    The dynamic nodes then take the state that power-up gives them, where the .op at ss and 0 C
+    has too little leakage to decide them.
+    """
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += "\n" + line
+        else:
+            lines.append(line)
+    out = []
+    for line in lines:
+        supply = SUPPLY_LINE.match(line)
+        if supply:
+            line = f"{supply.group(1)} pwl(0 0 {ramp_s:g} {{{supply.group(2)}}})"
+        elif line[:1] in "bB" and "V=" in line:
+            head, level = line.split("V=", 1)
+            level = re.sub(r"\btime\b", "0", level)
+            line = f"{head}V=min(1,time/{ramp_s:g})*({level})"
+        out.append(line)
+    return "\n".join(out)
 
 
 def nodesets(voltages):
@@ -478,12 +536,17 @@ def nodesets(voltages):
 
 
 def starting_point(workdir, plan, codes, netlist):
-    """.nodeset lines for every node of the transmitters, receivers and deserializer."""
+    """.nodeset lines for every node of the transmitters, receivers and deserializer.
+
+    A block that needed holding from rest adds .ic lines for its own nodes in place of nodesets.
+    """
     voltages = {}
+    clamps = ""
     for name, (text, held) in bias_decks(plan, codes, netlist).items():
-        point = operating_point(Path(workdir), f"bias_{name}", text)
+        point, block_clamps = operating_point(Path(workdir), f"bias_{name}", text)
         voltages.update({vector: volts for vector, volts in point.items() if vector not in held})
-    return nodesets(voltages)
+        clamps += block_clamps
+    return nodesets(voltages) + clamps
 
 
 # reading the run
