@@ -136,7 +136,7 @@ Nodesets under KLU
    A .nodeset on a node that only a voltage source touches has no matrix entry under KLU, and ngspice stopped the run. The nodes inside a device (named with #) can't take a nodeset at all. The starting point leaves out both kinds.
 
 Deserializer starting point at 0 C
-   At tt, 0.735 V and 0 C and delay code 20 the deserializer's bias deck found no operating point (singular matrices on the delay line's switched load nodes, then gmin and source stepping failed with timestep too small), so the drift run's training at that end stopped before the lane (`make drift`, build/drift/train/cold/bias). A bias deck that fails is now run again with a shunt of 1 Tohm on every node (.options rshunt), which converged there by source stepping in 2,772 iterations. At code 13 the same deck converged without it. The shunt stays in the bias deck that gives the starting guess, and the lane runs without it. At tt, ss and ff the plain run converges, so the sign-off lanes take the same path as before. The crossed corner ss, 0 C stopped in the same deck (Crossed corners) and was not run again.
+   At tt, 0.735 V and 0 C and delay code 20 the deserializer's bias deck found no operating point (singular matrices on the delay line's switched load nodes, then gmin and source stepping failed with timestep too small), so the drift run's training at that end stopped before the lane (`make drift`, build/drift/train/cold/bias). A bias deck that fails is now run again with a shunt of 1 Tohm on every node (.options rshunt), which converged there by source stepping in 2,772 iterations. At code 13 the same deck converged without it. The shunt stays in the bias deck that gives the starting guess, and the lane runs without it. At tt, ss and ff the plain run converges, so the sign-off lanes take the same path as before. The crossed corner ss, 0 C failed with the shunt too and now takes a third step, a power-up from rest (Crossed corners).
 
 Transmitter start-up state at 0.735 V, 0 C
    The lane at tt, 0.735 V and 0 C on codes trained at 0.665 V and 105 C stopped with "the DQ pad made 65 transitions for 64 sent" (`make drift`, case hot_to_cold). The transmitters' bias deck had settled every mux2 latch high, because the latches are opaque while the bench clocks start low, so both pads started high and the DQ pad fell when the clocks first opened the latches. A .nodeset on the latch nodes was lost in the gmin stepping that the deck needs, so the bias deck now holds each latch at the preamble's low bit with .ic, which the transient's own operating point keeps, and the lane takes those voltages as its starting guess. The case then gave 0 errors in 128 bits. The .ic applies at every corner. At tt, ss and ff the lane's pad transitions matched those sent without it. With it the lane bench gave the figures of the datasheet again at tt and ss (`signoff sim signoff/heath.toml lane --corner tt`, then `--corner ss`: 0 errors in 128 bits at both, eyes of 0.874 and 0.882 UI, sampling positions of +4.10 and +3.73 ps, 13 and 12 operating point iterations, 765 and 916 CPU seconds), and ff was not run again. The crossed corner ff, 105 C, 0.665 V stopped for the same cause (Crossed corners) and was not run again.
@@ -250,7 +250,7 @@ Transmitter start-up state at ff, 105 C, 0.665 V
    The lane bench stopped with "the DQ pad made 65 transitions for 64 sent". The transmitter's operating point for the starting point left the DQ pad high, because the mux2 latches are opaque while the bench clocks start low and the operating point can settle a keeper either way. The pad fell 0.77 ns into the run, when the clocks first opened the latches, before any data was sent. The bias deck of the transmitters must start its latches in the state that the low preamble gives. Mended: the transmitters' bias deck now holds every mux2 latch at the preamble's low bit with .ic (Lane, transmitter start-up at 0.735 V and 0 C, the same cause). `signoff sim signoff/heath.toml lane --corner ff --at temp=105 --at vdd=0.665` then compared 128 bits without an error, with an eye of 0.888 UI.
 
 Deserializer operating point at ss, 0 C
-   The deserializer's bias deck for the starting point found no operating point (timestep too small in the transient's own operating point, node rst). Its dynamic latches and switched delay-line loads float at DC, which the tt, ss and ff runs survived by source stepping. The retry with a 1 Tohm shunt on every node, which carries the deck at tt, 0.735 V and 0 C (Lane), still found no operating point here (`signoff sim signoff/heath.toml lane --corner ss --at temp=0`). Not mended yet.
+   The deserializer's bias deck for the starting point found no operating point (timestep too small in the transient's own operating point, node rst), with or without the 1 Tohm shunt of its retry (`signoff sim signoff/heath.toml lane --corner ss --at temp=0`). The sampler's and demultiplexers' dynamic storage nodes and the delay line's switched-off load nodes are held at DC by leakage alone, and at ss and 0 C that leakage is too small to decide them. The matrix goes singular on those nodes and the Newton iteration diverges, with node voltages of 1e20 V in the log. At tt, ss and ff the leakage is enough for source stepping. The same deck at delay code 30 also failed under Sparse, with pivtol at 1e-20, with a shunt stepped from 1 Gohm (which converged in 634 iterations) to 10 Gohm, and from a .nodeset of every node taken from the end of a power-up transient. The circuit itself does not hang, because nothing reads those nodes before the first strobe edges write them. Mended: a bias deck that fails both plainly and with the shunt is now powered up from rest, with its supplies and bench sources ramped from 0 to their levels at time 0 over 200 ps and 3 ns run with uic (from_rest in heath/lane.py, tests/test_lane.py). Its end state holds every node inside the deck's instances with .ic, and the other nodes take a .nodeset from it, so the operating point converged in 5 iterations at code 30. The lane keeps the same .ic lines in its own operating point, so the deserializer starts in its power-up state and is released at the first time step. At tt, ss and ff the plain run converges, and their lanes take the same path as before. `signoff sim signoff/heath.toml lane --corner ss --at temp=0` then trained delay code 40 and compared 128 bits without an error, with an eye of 0.868 UI, a sampling position of +4.07 ps, the model within 1.3% of the transistors' eye height (53.66 against 52.96 mV) and 1.0 ps of their sampling position, and margins of 13.86 mV and 0.359 UI. The lane's operating point took 13 iterations. Its bias decks took 43 seconds of ngspice analysis time there, of which 31 went to the plain and shunted runs that failed, and the whole bench took 1,051 CPU seconds (`python3 -m heath.crossings run --crossing ss_cold --bench lane --workers 1`).
 
 Comparator runs at ss with the passives 20% low
    The block runs gave fewer than the six points of delay against overdrive that the model needs, so both the lane bench and the model bench stopped. The comparator's resistor loads are 20% lower there, its gain falls, and the smallest overdrives of the run no longer set the latch. The comparator bench's own rows were met there (trimmed offset 1.085 mV), and its raw offset over the 30 seeds was 9.7 mV against 4.2 to 5.1 mV at the other crossings, which the trim absorbed. The block runs must place their overdrives from the least one that sets the latch. Mended: when the fixed sweep leaves fewer than six points, the block runs add six pulses at 1.15 to 5 times the least overdrive found by the bisection (tests/test_blocks.py holds both cases with a stand-in comparator). At the sign-off corners the fixed sweep already gives the points, so their runs are unchanged. `signoff sim signoff/heath.toml model --corner ss --at rscale=0.8 --at cscale=0.8` then gave margins of 14.17 mV and 0.340 UI.

@@ -277,3 +277,24 @@ def test_model_reads_the_lane_bits_own_codes():
     # the logic's own record is left as it was
     assert trained.trim_p[0] == 0 and trained.delay[0] == 0
     assert list(codes.delay[1:]) == list(trained.delay[1:])
+
+
+def test_from_rest_ramps_supplies_and_holds_sources_at_time_zero():
+    text = "\n".join([
+        "title",
+        "Vsupply_deser vdd_deser 0 {vdd}",
+        "Vtt vtt 0 {vdd/2}",
+        "Vhold_dq dq_q 0 0",
+        "Brst rst_src 0 V=pwl(time,",
+        "+ 0, 0.7,",
+        "+ 1, 0)",
+        "Bsck sck_src 0 V=0.7*u(time-3e-10)",
+        "Xdeser dq_q strobe rst vdd_deser 0 heath_deser",
+    ])
+    lines = lane.from_rest(text, ramp_s=1e-10).splitlines()
+    assert lines[1] == "Vsupply_deser vdd_deser 0 pwl(0 0 1e-10 {vdd})"
+    assert lines[2] == "Vtt vtt 0 pwl(0 0 1e-10 {vdd/2})"
+    assert lines[3] == "Vhold_dq dq_q 0 0"
+    assert lines[4:7] == ["Brst rst_src 0 V=min(1,time/1e-10)*(pwl(0,", "+ 0, 0.7,", "+ 1, 0))"]
+    assert lines[7] == "Bsck sck_src 0 V=min(1,time/1e-10)*(0.7*u(0-3e-10))"
+    assert lines[8] == "Xdeser dq_q strobe rst vdd_deser 0 heath_deser"
