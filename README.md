@@ -35,7 +35,7 @@ Every figure below comes from ngspice on the schematic netlists of the cells (tr
 | Final mux2 stage data-dependent jitter (own row) | at most 3 ps | 1.13 ps at worst | tt, ss, ff | transistors, tx bench |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 2, 0 | 0, 12, 0 | none | Icarus, logic bench |
 
-Every figure in the table is that of `signoff run signoff/heath.toml` in the run of .ci/run on a clean clone of this revision, which ended SIGNOFF OPEN with 27 of 30 rows met and the three rows of the logic's OpenROAD flow, not built yet, on signoff/pending, and all three planted faults caught (Datasheet, Planted faults). Only SIGNOFF PASS is signed off. doc/datasheet.rst gives every figure at every corner and names its run. The lane bench trains its own codes: it measures the blocks, builds the model and its plant at its corner, trains the SystemVerilog byte on that plant in Icarus, and runs the whole transistor lane on the trims, thresholds and delay code read back from the logic's registers. At tt the logic chose thresholds 8 and 8 and delay code 18 for the lane's DQ, and the lane then compared 128 bits with no error. Block figures at every corner and at the crossings of the specification's ranges (`make crossings`: the block benches meet their rows at every crossing, and the lane and model benches stop before a figure at some, as signoff/pending lists) are in doc/datasheet.rst, the logic in doc/logic.rst, design failures with their causes and fixes in doc/design_notes.rst, and the review of the plan in doc/design_review.rst.
+Every figure in the table is that of `signoff run signoff/heath.toml` in the run of .ci/run on a clean clone of this revision, which ended SIGNOFF OPEN with 27 of 30 rows met and the three rows of the logic's OpenROAD flow, not built yet, on signoff/pending, and all three planted faults caught (Datasheet, Planted faults). Only SIGNOFF PASS is signed off. doc/datasheet.rst gives every figure at every corner and names its run. The lane bench trains its own codes: it measures the blocks, builds the model and its plant at its corner, trains the SystemVerilog byte on that plant in Icarus, and runs the whole transistor lane on the trims, thresholds and delay code read back from the logic's registers. At tt the logic chose thresholds 8 and 8 and delay code 18 for the lane's DQ, and the lane then compared 128 bits with no error. Block figures at every corner and at the crossings of the specification's ranges (`make crossings`: the block benches meet their rows at every crossing, and the lane compares 128 bits without an error at each) are in doc/datasheet.rst, the logic in doc/logic.rst, design failures with their causes and fixes in doc/design_notes.rst, and the review of the plan in doc/design_review.rst.
 
 Training trace at ss, codes against time from the logic bench's own record (doc/plots/training_ss.png):
 
