@@ -250,6 +250,9 @@ Two open-ended delay runs
 Transmit word into the gearbox
    The first run of the OpenROAD flow missed setup by 198 ps at the slow corner after global routing, and the repair could not close it. The gearbox takes each core word at the 1 GHz edge in the middle of the core cycle, so the path from the core's flip-flops has 1 ns, and the framer drove word and oe from combinational logic: comparisons of the cycle count with the burst layout, adders and the PRBS (u_framer.preamble_q to u_gearbox.oe_o, 24 cells). The core clock tree was also about 120 ps longer than the transmit tree. The framer now computes word and oe from its next state and drives them from flip-flops, so each word still leaves in its own cycle and the path into the gearbox holds one flip-flop and the gearbox's enable. The logic bench gave 0 failures in 12 cases with 0 unknown outputs after the change (`python3 benches/logic.py`, 158 CPU seconds). The change adds 145 flip-flops.
 
+Bit error count in one core cycle
+   With the transmit path mended, the flow's next run missed setup by 52 ps at the slow corner after global routing (its repair's own figure, both corners loaded, 5% derate), on 32 endpoints of the lanes' error counters. In one 2 ns cycle each lane shifted the received pair into alignment (a 32-to-16 bit shifter), compared it with the PRBS, counted the ones of the difference and added the count to its 9-bit total (g_lane[7].u_lane.errors_o[8]). The count of each word is now kept in a flip-flop and added in the next cycle, and a lane reports a pass only when no count is waiting. The lanes' totals settle three cycles before the FIFOs report their bursts done, so the sequencer reads the same totals as before. The logic bench gave 0 failures in 13 cases with 0 unknown outputs (`python3 benches/logic.py`, 254 CPU seconds).
+
 Crossed corners
 ---------------
 

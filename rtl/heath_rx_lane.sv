@@ -25,6 +25,8 @@ module heath_rx_lane import heath_pkg::*; #(
   logic [3:0] slip_q, slip_d;
   logic [6:0] expect_q, expect_d;
   logic [8:0] errors_q, errors_d;
+  logic [4:0] mismatch_q, mismatch_d;
+  logic pending_q, pending_d;
   logic [4:0] compared_q, compared_d;
   logic any_one_q, any_one_d, any_zero_q, any_zero_d;
 
@@ -52,11 +54,18 @@ module heath_rx_lane import heath_pkg::*; #(
     slip_d     = slip_q;
     expect_d   = expect_q;
     errors_d   = errors_q;
+    mismatch_d = mismatch_q;
+    pending_d  = 1'b0;
     compared_d = compared_q;
     any_one_d  = any_one_q;
     any_zero_d = any_zero_q;
     check      = 1'b0;
     word       = window[31:16];
+
+    // a word's bit errors are counted in the cycle after its comparison
+    if (pending_q) begin
+      errors_d = errors_q + {4'd0, mismatch_q};
+    end
 
     if (valid_i) begin
       // word alignment: data bit 0 is the first one after the preamble and the toggling word
@@ -76,7 +85,8 @@ module heath_rx_lane import heath_pkg::*; #(
 
       if (check && compared_q != words_i) begin
         compared_d = compared_q + 5'd1;
-        errors_d   = errors_q + {4'd0, count_ones(word ^ expected)};
+        mismatch_d = count_ones(word ^ expected);
+        pending_d  = 1'b1;
         expect_d   = prbs7_advance(expect_q, 1'b1);
         any_one_d  = any_one_q | (word != 16'h0000);
         any_zero_d = any_zero_q | (word != 16'hffff);
@@ -89,6 +99,7 @@ module heath_rx_lane import heath_pkg::*; #(
       slip_d     = '0;
       expect_d   = Seed;
       errors_d   = '0;
+      pending_d  = 1'b0;
       compared_d = '0;
       any_one_d  = 1'b0;
       any_zero_d = 1'b0;
@@ -103,6 +114,8 @@ module heath_rx_lane import heath_pkg::*; #(
       slip_q     <= '0;
       expect_q   <= Seed;
       errors_q   <= '0;
+      mismatch_q <= '0;
+      pending_q  <= 1'b0;
       compared_q <= '0;
       any_one_q  <= 1'b0;
       any_zero_q <= 1'b0;
@@ -115,6 +128,8 @@ module heath_rx_lane import heath_pkg::*; #(
       slip_q     <= slip_d;
       expect_q   <= expect_d;
       errors_q   <= errors_d;
+      mismatch_q <= mismatch_d;
+      pending_q  <= pending_d;
       compared_q <= compared_d;
       any_one_q  <= any_one_d;
       any_zero_q <= any_zero_d;
@@ -126,6 +141,6 @@ module heath_rx_lane import heath_pkg::*; #(
   assign errors_o     = errors_q;
   assign compared_o   = compared_q;
   assign slip_o       = slip_q;
-  assign pass_o       = compared_q == words_i && errors_q == 9'd0 && any_one_q && any_zero_q;
+  assign pass_o       = compared_q == words_i && !pending_q && errors_q == 9'd0 && any_one_q && any_zero_q;
 
 endmodule
