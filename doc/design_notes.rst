@@ -271,4 +271,4 @@ Receiver DAC operating point at ff with the passives 20% high
    The block runs' DC run of the receiver's DAC found no operating point (timestep too small, node pad), so both the lane bench and the model bench stopped. The dac bench itself converged there, because it loads the DACs with stand-in input devices and holds no comparator gain stage. The same deck, run alone in ngspice, failed with dynamic and true gmin stepping and with source stepping, and also with itl1 = 2,000, gmin up to 1e-9, looser vntol and abstol, KLU and rshunt. It converged only with reltol = 1e-2, and a .nodeset of every node from that coarse solution still did not carry the run at reltol = 1e-4, so the Newton iteration cycles near the solution rather than starting too far from it. The run sweeps the code rail from code 0 to code 15, and it is code 0 that fails, while code 15 alone converged in 949 iterations. At code 0 and zero mismatch both comparators of the idle receiver sit at their trip points: tap_ac is tied to cm through Rac, and the code-0 references lie 0.066 mV above cm (ref_up) and 0.1 uV below it (ref_dn) at this crossing, so each comparator's input is inside the range where its gain is highest. With both trims at +4 or +8, which move each trip point away from its input, code 0 converged in about 3,500 iterations. Mended: the DAC run now sets both trims to +8 on the supply, outside the swept code rail, which holds each trip point eight trim steps (10.7 mV at this crossing) above its input as a positive threshold does, and leaves both comparator outputs low as in the idle receiver (DAC_RUN_TRIM in heath/blocks.py). The trims reach the references only through the input pairs' gate current. Against the previous run the code-0 thresholds moved by at most 2 nV at tt, ss and ff and the steps by under 0.2 nV, and the run took 3.7 to 4.0 seconds of analysis time against 2.2 to 3.4 (heath.blocks.dac_runs at each corner, each way). `python3 -m heath.crossings run --crossing ff_slow_passives --bench lane --bench model --workers 1` then gave margins of 17.69 mV and 0.355 UI on the model bench, and on the lane bench delay code 24, 128 bits without an error, an eye of 0.864 UI, a sampling position of +2.55 ps and the model within 1.9% of the transistors' eye height (58.07 against 56.97 mV) and 1.4 ps of their sampling position. The lane bench took 1,031 CPU seconds. At ss, `signoff sim signoff/heath.toml model --corner ss` gave margins of 15.6 mV and 0.332 UI after the change, as the sign-off run before it, and `signoff sim signoff/heath.toml lane --corner ss` trained the same codes as the ss run of doc/wires.csv (delay 32, thresholds 7 and 8, trims 1 and 1), took the plain starting point (12 iterations), and repeated its transistor figures to the printed digits (0 errors in 128 bits, eye 0.882275 UI, eye height 50.9367 mV, sampling position +3.72536 ps) in 876 CPU seconds.
 
 Receiver synchroniser clock in the block runs
-   The receiver decks of the block runs leave the synchronisers' clock on the net vss, which no source sets there (their supplies are 0 and vdd), so it floats and settled at 0.47 V in the DAC run's operating point. The rxload deck defines vss, and the lane drives the clock. Tying vss to ground did not mend the DAC run above. The block runs have not been run with it tied, and their figures still carry the floating clock.
+   The receiver decks of the block runs leave the synchronisers' clock on the net vss, which no source sets there (their supplies are 0 and vdd), so it floats and settled at 0.47 V in the DAC run's operating point. The rxload deck defines vss, and the lane drives the clock. Tying vss to ground did not mend the DAC run above. The block runs now hold the synchronisers' clock at ground and its complement at the receiver's supply, as the rxload deck does. `signoff sim signoff/heath.toml model --corner ss` then gave margins of 15.6 mV and 0.3319 UI, as before.

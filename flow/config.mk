@@ -23,9 +23,11 @@ export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 0
 
 # room for the detailed router between ASAP7's dense pins; the block is small and not congested
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.55
 export GPL_ROUTABILITY_DRIVEN = 0
+export GPL_TIMING_DRIVEN = 0
 export SKIP_LAST_GASP   = 1
+export SKIP_REPORT_METRICS = 1

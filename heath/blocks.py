@@ -467,8 +467,8 @@ def driver(name, data, pad, codes):
 def receiver(name, pad, clr, out, threshold=THRESHOLD_CODE):
     """heath_rx with trims at 0 and both thresholds at one code."""
     settings = rxload.RxCodes(threshold_up=threshold, threshold_dn=threshold)
-    return rxload.receiver_line(name, pad, settings, clr=clr, out=out, vdd="vdd_rx", vss="0",
-                                high="vdd_codes", low="0").rstrip()
+    return rxload.receiver_line(name, pad, settings, clr=clr, sck="0", sckb="vdd_rx", out=out, vdd="vdd_rx",
+                                vss="0", high="vdd_codes", low="0").rstrip()
 
 
 def step_source(name, node, rising, at_s, vdd_v, edge_s=DATA_EDGE_S, ohm=DATA_OHM):
@@ -968,8 +968,8 @@ def dac_runs(workdir, vdd_v):
     settings = rxload.RxCodes(trim_p=DAC_RUN_TRIM, trim_n=DAC_RUN_TRIM, threshold_up=15, threshold_dn=15)
     body = [
         "Vpad pad_src 0 {vdd/2}", "Rpad pad_src pad 75", "Vclr clr 0 {vdd}",
-        rxload.receiver_line("rx", "pad", settings, clr="clr", out="rx", vdd="vdd_rx", vss="0",
-                             high="vdd_codes", low="0", trim_high="vdd").rstrip(),
+        rxload.receiver_line("rx", "pad", settings, clr="clr", sck="0", sckb="vdd_rx", out="rx", vdd="vdd_rx",
+                             vss="0", high="vdd_codes", low="0", trim_high="vdd").rstrip(),
     ]
     text = deck("threshold dac", body, ("slice/rx.sp",), ".dc Vcodes 0 {vdd} {vdd}")
     plots, _ = spice.run(text, workdir, "dac")
