@@ -283,7 +283,7 @@ def deck(code, burst, vdd, header, cells):
         latch_stand_in("strobe", "latch", burst.dqs(), vdd),
         latch_stand_in("data", "d", burst.dq(), vdd),
         lane.control_source("rst", "rst", [(0.0, release_s(burst))], vdd),
-        "Xstrobe latch strobe strobe_b vdd 0 heath_strobe",
+        "Xstrobe latch strobe vdd 0 heath_strobe",
         f"Xdeser d strobe rst {rails} {word} wclk vdd 0 heath_deser",
         "Cload_wclk wclk 0 {2f*cscale}",
         *[f"Cload_q{index} q{index} 0 {{1f*cscale}}" for index in range(lane.WORD_UI)],

@@ -357,7 +357,7 @@ def strobe_and_deserializer(codes):
     """The strobe buffer with the other bits' delay lines, and one bit's deserializer."""
     word = " ".join(f"q{index}" for index in range(WORD_UI))
     lines = [
-        "Xstrobe dqs_q strobe strobe_b vdd_strobe 0 heath_strobe",
+        "Xstrobe dqs_q strobe vdd_strobe 0 heath_strobe",
         f"Xdeser dq_q strobe rst {code_rails(codes.delay, 6)} {word} wclk vdd_deser 0 heath_deser",
         "Cload_wclk wclk 0 {2f*cscale}",
     ]

@@ -1,59 +1,66 @@
-.subckt heath_strobe latch strobe strobe_b vdd vss mis=0
-* strobe buffer
-xbuffer latch strobe strobe_b vdd vss clkbuf mis={mis}
+.subckt heath_strobe latch strobe vdd vss mis=0
+* The strobe slice sits in the middle of the byte, between DQ3 and DQ4. The lane's bit is DQ3,
+* whose delay line takes the strobe from the nearest tap on the DQ0 side.
+xspine latch dq0 dq1 dq2 strobe dq4 dq5 dq6 dq7 vdd vss heath_spine mis={mis}
 
 * the seven other bits' delay lines
-* Each is its own input inverter and the spacer behind it, so the buffer sees their gate
-* and Miller charge at every corner. Their later stages are left out.
-Nmn_in1 n0_1 strobe vss vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline input
-Nmp_in1 n0_1 strobe vdd vdd pmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline input
-Nmn_sp1 n1_1 n0_1 vss vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline spacer
-Nmp_sp1 n1_1 n0_1 vdd vdd pmos_slvt l=21e-9 nfin=3 delvtrand={mis*agauss(0,0.015,1)/sqrt(3)} $ as dline spacer
-Nmn_in2 n0_2 strobe vss vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline input
-Nmp_in2 n0_2 strobe vdd vdd pmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline input
-Nmn_sp2 n1_2 n0_2 vss vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline spacer
-Nmp_sp2 n1_2 n0_2 vdd vdd pmos_slvt l=21e-9 nfin=3 delvtrand={mis*agauss(0,0.015,1)/sqrt(3)} $ as dline spacer
-Nmn_in3 n0_3 strobe vss vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline input
-Nmp_in3 n0_3 strobe vdd vdd pmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline input
-Nmn_sp3 n1_3 n0_3 vss vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline spacer
-Nmp_sp3 n1_3 n0_3 vdd vdd pmos_slvt l=21e-9 nfin=3 delvtrand={mis*agauss(0,0.015,1)/sqrt(3)} $ as dline spacer
-Nmn_in4 n0_4 strobe vss vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline input
-Nmp_in4 n0_4 strobe vdd vdd pmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline input
-Nmn_sp4 n1_4 n0_4 vss vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline spacer
-Nmp_sp4 n1_4 n0_4 vdd vdd pmos_slvt l=21e-9 nfin=3 delvtrand={mis*agauss(0,0.015,1)/sqrt(3)} $ as dline spacer
-Nmn_in5 n0_5 strobe vss vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline input
-Nmp_in5 n0_5 strobe vdd vdd pmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline input
-Nmn_sp5 n1_5 n0_5 vss vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline spacer
-Nmp_sp5 n1_5 n0_5 vdd vdd pmos_slvt l=21e-9 nfin=3 delvtrand={mis*agauss(0,0.015,1)/sqrt(3)} $ as dline spacer
-Nmn_in6 n0_6 strobe vss vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline input
-Nmp_in6 n0_6 strobe vdd vdd pmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline input
-Nmn_sp6 n1_6 n0_6 vss vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline spacer
-Nmp_sp6 n1_6 n0_6 vdd vdd pmos_slvt l=21e-9 nfin=3 delvtrand={mis*agauss(0,0.015,1)/sqrt(3)} $ as dline spacer
-Nmn_in7 n0_7 strobe vss vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline input
-Nmp_in7 n0_7 strobe vdd vdd pmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline input
-Nmn_sp7 n1_7 n0_7 vss vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline spacer
-Nmp_sp7 n1_7 n0_7 vdd vdd pmos_slvt l=21e-9 nfin=3 delvtrand={mis*agauss(0,0.015,1)/sqrt(3)} $ as dline spacer
-
-Cw_strobe_b strobe_b vss {cwire*cscale}
-Cw_strobe1 strobe vss {cwire*cscale}
-Cw_strobe2 strobe vss {cwire*cscale}
-Cw_strobe3 strobe vss {cwire*cscale}
-Cw_strobe4 strobe vss {cwire*cscale}
-Cw_strobe5 strobe vss {cwire*cscale}
-Cw_strobe6 strobe vss {cwire*cscale}
-Cw_strobe7 strobe vss {cwire*cscale}
-Cw_n0_1 n0_1 vss {cwire*cscale}
-Cw_n1_1 n1_1 vss {cwire*cscale}
-Cw_n0_2 n0_2 vss {cwire*cscale}
-Cw_n1_2 n1_2 vss {cwire*cscale}
-Cw_n0_3 n0_3 vss {cwire*cscale}
-Cw_n1_3 n1_3 vss {cwire*cscale}
-Cw_n0_4 n0_4 vss {cwire*cscale}
-Cw_n1_4 n1_4 vss {cwire*cscale}
-Cw_n0_5 n0_5 vss {cwire*cscale}
-Cw_n1_5 n1_5 vss {cwire*cscale}
-Cw_n0_6 n0_6 vss {cwire*cscale}
-Cw_n1_6 n1_6 vss {cwire*cscale}
-Cw_n0_7 n0_7 vss {cwire*cscale}
-Cw_n1_7 n1_7 vss {cwire*cscale}
+xinput0 dq0 vdd vss heath_dline_input mis={mis}
+xinput1 dq1 vdd vss heath_dline_input mis={mis}
+xinput2 dq2 vdd vss heath_dline_input mis={mis}
+xinput4 dq4 vdd vss heath_dline_input mis={mis}
+xinput5 dq5 vdd vss heath_dline_input mis={mis}
+xinput6 dq6 vdd vss heath_dline_input mis={mis}
+xinput7 dq7 vdd vss heath_dline_input mis={mis}
 .ends heath_strobe
+
+.subckt heath_spine latch dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 vdd vss mis=0
+* spine buffers
+* Each half of the spine has its own buffer at the middle of the byte. One buffer at the DQ0
+* end of the whole spine gave edges of over 80 ps at ss (Design notes, Receive clock path).
+xbuffer_low latch low vdd vss spinebuf mis={mis}
+xbuffer_high latch high vdd vss spinebuf mis={mis}
+
+* DQ3 to DQ0
+xwire3 low dq3 vss heath_spine_segment
+xwire2 dq3 dq2 vss heath_spine_segment
+xwire1 dq2 dq1 vss heath_spine_segment
+xwire0 dq1 dq0 vss heath_spine_segment
+
+* DQ4 to DQ7
+xwire4 high dq4 vss heath_spine_segment
+xwire5 dq4 dq5 vss heath_spine_segment
+xwire6 dq5 dq6 vss heath_spine_segment
+xwire7 dq6 dq7 vss heath_spine_segment
+
+* each tap's stub to its delay line
+Cw_dq0 dq0 vss {cwire*cscale}
+Cw_dq1 dq1 vss {cwire*cscale}
+Cw_dq2 dq2 vss {cwire*cscale}
+Cw_dq3 dq3 vss {cwire*cscale}
+Cw_dq4 dq4 vss {cwire*cscale}
+Cw_dq5 dq5 vss {cwire*cscale}
+Cw_dq6 dq6 vss {cwire*cscale}
+Cw_dq7 dq7 vss {cwire*cscale}
+.ends heath_spine
+
+.subckt heath_spine_segment a b vss
+* One slice pitch (20 um) of minimum-width M6 (32 nm) as two pi sections, at the kit's routing
+* figures of 11.8619 ohm/um and 0.176146 fF/um ($FLOW_HOME/platforms/asap7/setRC.tcl).
+R1 a mid {118.619*rscale}
+R2 mid b {118.619*rscale}
+C1 a vss {0.88073e-15*cscale}
+C2 mid vss {1.76146e-15*cscale}
+C3 b vss {0.88073e-15*cscale}
+.ends heath_spine_segment
+
+.subckt heath_dline_input in vdd vss mis=0
+* A delay line's input inverter and the spacer behind it, so that the spine sees its gate and
+* Miller charge at every corner. The later stages are left out.
+Nmn_in n0 in vss vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline input
+Nmp_in n0 in vdd vdd pmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline input
+Nmn_sp n1 n0 vss vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline spacer
+Nmp_sp n1 n0 vdd vdd pmos_slvt l=21e-9 nfin=3 delvtrand={mis*agauss(0,0.015,1)/sqrt(3)} $ as dline spacer
+
+Cw_n0 n0 vss {cwire*cscale}
+Cw_n1 n1 vss {cwire*cscale}
+.ends heath_dline_input

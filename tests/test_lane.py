@@ -73,7 +73,7 @@ def test_lane_deck_holds_one_gated_strobe_stage():
     codes = lane.Codes(pu=10, pd=12, slew=1)
     text = lane.deck(plan, codes, "", start=".nodeset v(dq_q)=0\n", max_step_s=5e-12)
     assert text.count("heath_strobe_tx") == 1 and text.count(" heath_tx") == 1
-    assert "Xstrobe dqs_q strobe strobe_b vdd_strobe 0 heath_strobe" in text
+    assert "Xstrobe dqs_q strobe vdd_strobe 0 heath_strobe" in text
     assert ".options klu" in text
     assert ".tran 2.5e-12 " in text and text.rstrip().endswith(".end")
     assert "Cstrobe_load" not in text
