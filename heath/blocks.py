@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from heath import lane, offset, rxload, spice, zq
+from heath import lane, offset, rxload, spice, spine, zq
 from heath.measure import crossings
 
 ROOT = spice.ROOT
@@ -155,6 +155,8 @@ class BlockRuns:
     strobe_codes: np.ndarray
     strobe_rise_delay_s: np.ndarray
     strobe_fall_delay_s: np.ndarray
+    spine_rise_delay_s: np.ndarray
+    spine_fall_delay_s: np.ndarray
     data_path_delay_s: float
     setup_s: float
     hold_s: float
@@ -216,6 +218,11 @@ class BlockRuns:
                 raise BlockError(f"{name} has {values.size} values for {codes.size} codes")
             if np.any(values <= 0):
                 raise BlockError(f"{name} must be positive")
+            setattr(self, name, values)
+        for name in ("spine_rise_delay_s", "spine_fall_delay_s"):
+            values = _finite_array(getattr(self, name), name)
+            if values.size != spine.BITS or np.any(values <= 0):
+                raise BlockError(f"{name} must hold {spine.BITS} positive delays, DQ0 to DQ7")
             setattr(self, name, values)
 
     def to_json(self, path):
@@ -800,8 +807,8 @@ def deser_ports():
 def strobe_runs(workdir, vdd_v, codes, wait_s, name, data_path=False, ui_s=UI_S):
     """Strobe latch output to the sampler clock at each delay code, and data latch to sampler input.
 
-    Each code has its own strobe latch, strobe buffer (with the seven other bits' delay-line
-    inputs) and clock path. With data_path, a data latch follows the same set and reset
+    Each code has its own strobe latch, heath_strobe (the spine buffers and the M6 spine, with
+    the seven other bits' delay-line inputs at their taps) and clock path on DQ3's tap. With data_path, a data latch follows the same set and reset
     pulses into the first clock path's sampler input, as the lane wires the receiver's q to
     heath_deser's d. Returns the rising and falling delay of each code, and the data path
     delay or None.
@@ -836,7 +843,7 @@ def strobe_runs(workdir, vdd_v, codes, wait_s, name, data_path=False, ui_s=UI_S)
         body += [
             f"Xlatch_{code} set reset clear latch_{code} latch_b_{code} vdd 0 rslatch",
             f"Cw_latch_b_{code} latch_b_{code} 0 {{cwire*cscale}}",
-            f"Xstrobe_{code} latch_{code} strobe_{code} strobe_b_{code} vdd 0 heath_strobe",
+            f"Xstrobe_{code} latch_{code} strobe_{code} vdd 0 heath_strobe",
             f"Xdeser_{code} {' '.join(nets)} heath_deser_clock",
         ]
         saved += [f"v(latch_{code})", f"v(xdeser_{code}.ck)"]
@@ -1117,6 +1124,7 @@ def measure(workdir, raw_offsets_v=None, log=sys.stderr, tap_load=None, ui_s=UI_
         strobe = [pool.submit(strobe_runs, workdir / f"strobe_{index}", vdd_v, run_codes, wait_s, "strobe_path",
                               data_path=index == 0, ui_s=ui_s)
                   for index, (run_codes, wait_s) in enumerate(STROBE_RUNS)]
+        spine_run = pool.submit(spine.run, workdir / "spine", vdd_v, ui_s)
         aggressors = pool.submit(aggressor_runs, workdir / "aggressors", codes, vdd_v, tap_load)
         aperture = pool.submit(aperture_search, workdir / "aperture", vdd_v, ui_s)
         trim = pool.submit(trim_run, workdir / "trim", vdd_v)
@@ -1135,7 +1143,7 @@ def measure(workdir, raw_offsets_v=None, log=sys.stderr, tap_load=None, ui_s=UI_
         results = {
             "rise": rise.result(), "fall": fall.result(), "aggressors": aggressors.result(),
             "aperture": aperture.result(), "trim": trim.result(), "noise": noise.result(),
-            "comparator": comparator.result(),
+            "comparator": comparator.result(), "spine": spine_run.result(),
         }
     blocks_cpu_s = cpu_seconds() - start_s
     if raw_offsets_v is None:
@@ -1167,12 +1175,17 @@ def measure(workdir, raw_offsets_v=None, log=sys.stderr, tap_load=None, ui_s=UI_
         strobe_codes=np.array(code_list),
         strobe_rise_delay_s=np.array([strobe_delays[code][0] for code in code_list]),
         strobe_fall_delay_s=np.array([strobe_delays[code][1] for code in code_list]),
+        spine_rise_delay_s=results["spine"].input_rise_delay_s,
+        spine_fall_delay_s=results["spine"].input_fall_delay_s,
         data_path_delay_s=data_path_s,
         setup_s=results["aperture"][0],
         hold_s=results["aperture"][1],
         cpu_s=cpu_seconds() - start_s,
         **dac_figures,
     )
+    spine_figures = spine.summary(results["spine"])
+    print(f"strobe spine at {corner}: tap edges {spine_figures['edge_max_ps']:.1f} ps at most, wire to DQ0 "
+          f"{spine_figures['dq0_wire_ps']:.1f} ps and to DQ7 {spine_figures['dq7_wire_ps']:.1f} ps", file=log)
     print(f"block runs at {corner}: {blocks_cpu_s:.1f} CPU s without the raw offsets, {runs.cpu_s:.1f} CPU s in all, "
           f"{time.monotonic() - wall_start_s:.0f} s wall", file=log)
     return runs
@@ -1206,6 +1219,11 @@ def summary(runs):
     for code, rise_s, fall_s in zip(runs.strobe_codes, runs.strobe_rise_delay_s, runs.strobe_fall_delay_s):
         figures[f"strobe_code{code}_rise_ps"] = 1e12 * rise_s
         figures[f"strobe_code{code}_fall_ps"] = 1e12 * fall_s
+    wires_s = spine.wire_delays_s(runs.spine_rise_delay_s, runs.spine_fall_delay_s)
+    for bit, (rise_s, fall_s, wire_s) in enumerate(zip(runs.spine_rise_delay_s, runs.spine_fall_delay_s, wires_s)):
+        figures[f"spine_dq{bit}_rise_ps"] = 1e12 * rise_s
+        figures[f"spine_dq{bit}_fall_ps"] = 1e12 * fall_s
+        figures[f"spine_dq{bit}_wire_ps"] = 1e12 * wire_s
     figures.update({
         "data_path_ps": 1e12 * runs.data_path_delay_s,
         "setup_ps": 1e12 * runs.setup_s, "hold_ps": 1e12 * runs.hold_s,

@@ -1,7 +1,6 @@
 """The byte as the model run bit by bit: the plant that the training logic runs against."""
 
 import argparse
-import csv
 import json
 import math
 import os
@@ -11,6 +10,7 @@ from types import SimpleNamespace
 
 import numpy as np
 
+from heath import spine
 from heath.model import (
     BLOCK_FIELDS, DELAY_CODES, LANES, STROBE, THRESHOLD_CODES, Codes, Model, ModelError, passing_window, superpose,
     transitions_of,
@@ -23,60 +23,12 @@ DQ_LANES = LANES - 1
 LANE_NAMES = [f"DQ{index}" for index in range(DQ_LANES)] + ["DQS"]
 SIDES = {"p": 1, "n": -1}
 
-# strobe spine: the buffer sits at the DQ0 end and the eight delay lines hang off a minimum-width
-# M6 spine at the DQ slice pitch, with the kit's routing figures
-# ($FLOW_HOME/platforms/asap7/setRC.tcl, M6: 1.18619e-2 kohm/um, 1.76146e-1 fF/um)
-SPINE_LAYER = "M6"
-SPINE_OHM_PER_UM = 11.8619
-SPINE_F_PER_UM = 0.176146e-15
-SLICE_PITCH_UM = 20.0
-# a delay line's input stage, two slvt fins of each type (doc/tables/delay.csv, cin a fin)
-DLINE_INPUT_FINS = 4
-# the strobe buffer's output stage against the 2-fin inverter of the delay table
-BUFFER_FINS = 8
-TABLE_FINS = 2
-TABLE_LOADS_FF = (1.0, 8.0)
 # bursts whose waveforms and pulse candidates are kept, because training repeats a few bit patterns
 KEPT_BURSTS = 8
 
 
 class PlantError(ValueError):
     pass
-
-
-def _spine_parameters(corner, values):
-    """Drive resistance of the strobe buffer and input capacitance of a delay line at a corner."""
-    rows = {}
-    with open(ROOT / "doc" / "tables" / "delay.csv") as handle:
-        lines = [line for line in handle if not line.startswith("#")]
-    for row in csv.DictReader(lines):
-        if row["vt"] == "slvt" and row["corner"] == corner and row["load"] == "cap" and row["nfin_n"] == str(TABLE_FINS):
-            rows[float(row["load_ff"])] = row
-    if not all(load in rows for load in TABLE_LOADS_FF):
-        raise PlantError(f"doc/tables/delay.csv has no slvt load rows at corner {corner}")
-    low, high = (rows[load] for load in TABLE_LOADS_FF)
-    slope_s_per_f = (float(high["tpd_ps"]) - float(low["tpd_ps"])) * 1e-12 / ((TABLE_LOADS_FF[1] - TABLE_LOADS_FF[0]) * 1e-15)
-    driver_ohm = slope_s_per_f / math.log(2) * TABLE_FINS / BUFFER_FINS
-    tap_f = DLINE_INPUT_FINS * float(low["cin_per_fin_ff"]) * 1e-15 + values["cwire"] * values["cscale"]
-    return driver_ohm, tap_f
-
-
-def spine_delays_s(driver_ohm, tap_f, rscale=1.0, cscale=1.0, lanes=DQ_LANES, pitch_um=SLICE_PITCH_UM):
-    """The spine's own delay to each delay line's input, 0.69 times the Elmore delay.
-
-    The block runs already hold the buffer driving the delay lines' inputs as a lumped
-    load, so the driver resistance is counted against the wire's capacitance only.
-    """
-    ohm_per_um = SPINE_OHM_PER_UM * rscale
-    f_per_um = SPINE_F_PER_UM * cscale
-    positions_um = (np.arange(lanes) + 0.5) * pitch_um
-    lengths_um = np.diff(np.concatenate(([0.0], positions_um)))
-    wire_f = f_per_um * lengths_um
-    node_f = wire_f / 2 + np.concatenate((wire_f[1:] / 2, [0.0])) + tap_f
-    path_ohm = np.cumsum(ohm_per_um * lengths_um)
-    elmore_s = np.array([driver_ohm * wire_f.sum() + np.sum(node_f * np.minimum(path_ohm[lane], path_ohm))
-                         for lane in range(lanes)])
-    return math.log(2) * elmore_s
 
 
 def byte_neighbours():
@@ -401,25 +353,30 @@ def _plain(value):
     return value
 
 
+def spine_wires_s(blocks):
+    """Each bit's strobe wire from the block runs' spine: its delay less that of the bit the strobe path was measured at."""
+    try:
+        return spine.wire_delays_s(blocks.spine_rise_delay_s, blocks.spine_fall_delay_s)
+    except (AttributeError, ValueError) as err:
+        raise PlantError(f"the block runs give no strobe spine: {err}") from err
+
+
 def lane_plant(blocks):
-    """The plant that the lane bench trains on: zero offsets, two neighbours for every DQ, no spine."""
-    return BytePlant(blocks, np.zeros((LANES, 2)), np.zeros(DQ_LANES), lane_neighbours())
+    """The plant that the lane bench trains on: zero offsets, two neighbours for every DQ, the spine's wires."""
+    return BytePlant(blocks, np.zeros((LANES, 2)), spine_wires_s(blocks), lane_neighbours())
 
 
-def byte_plant(blocks, corner, values):
-    """The byte at a corner: offsets from the comparator bench's seeds, strobe wires from the spine."""
+def byte_plant(blocks):
+    """The byte at a corner: offsets from the comparator bench's seeds, strobe wires from the spine run."""
     raw_v = np.asarray(blocks.raw_offsets_v, dtype=float)
     if raw_v.size < 2 * LANES:
         raise PlantError(f"the block runs hold {raw_v.size} raw offsets, {2 * LANES} are needed")
-    driver_ohm, tap_f = _spine_parameters(corner, values)
-    wire_s = spine_delays_s(driver_ohm, tap_f, values["rscale"], values["cscale"])
     notes = {
         "offsets": "lane i takes the comparator bench's seeds 2i+1 (p) and 2i+2 (n)",
-        "spine": (f"{SPINE_LAYER} at {SPINE_OHM_PER_UM:g} ohm/um and {SPINE_F_PER_UM * 1e15:g} fF/um times rscale and "
-                  f"cscale, delay lines at a {SLICE_PITCH_UM:g} um pitch from the buffer at the DQ0 end, "
-                  f"buffer {driver_ohm:.0f} ohm, tap {tap_f * 1e15:.3f} fF, 0.69 times the Elmore delay"),
+        "spine": (f"strobe wires from the block runs' spine run (heath_spine), each bit's delay to its delay line's "
+                  f"input stage less DQ{spine.STROBE_BIT}'s, the mean of both strobe edges"),
     }
-    return BytePlant(blocks, raw_v[:2 * LANES].reshape(LANES, 2), wire_s, byte_neighbours(), notes=notes)
+    return BytePlant(blocks, raw_v[:2 * LANES].reshape(LANES, 2), spine_wires_s(blocks), byte_neighbours(), notes=notes)
 
 
 def corner_environment(corner):
@@ -444,14 +401,14 @@ def corner_environment(corner):
 def write(corner, workdir=None, blocks_json=None):
     from heath import blocks as block_runs
 
-    values = corner_environment(corner)
+    corner_environment(corner)
     workdir = Path(workdir or ROOT / "build" / "dev" / "plant" / corner)
     runs = block_runs.measure(workdir)
     if blocks_json:
         runs.to_json(blocks_json)
     if runs.corner != corner:
         raise PlantError(f"the block runs were made at {runs.corner}, not {corner}")
-    plant = byte_plant(runs, corner, values)
+    plant = byte_plant(runs)
     windows = plant.windows()
     plant.notes["windows"] = [
         {name: [window.low, window.high] for name, window in entry["windows"].items()} for entry in windows

@@ -38,6 +38,8 @@ def make_blocks(**fields):
         raw_offsets_v=np.zeros(18),
         strobe_codes=codes, strobe_rise_delay_s=(100 + 4.0 * codes) * PS,
         strobe_fall_delay_s=(100 + 4.0 * codes) * PS,
+        spine_rise_delay_s=np.array([37, 36, 34, 30, 30, 34, 36, 37]) * PS,
+        spine_fall_delay_s=np.array([38, 37, 35, 31, 31, 35, 37, 38]) * PS,
         data_path_delay_s=10 * PS, setup_s=5 * PS, hold_s=3 * PS, cpu_s=1.0,
     )
     table.update(fields)

@@ -325,6 +325,8 @@ def sample_runs(**changes):
         dac_zero_up_v=1e-5, dac_zero_dn_v=-2e-5, raw_offsets_v=np.linspace(-4e-3, 5e-3, 18),
         strobe_codes=np.array([0, 8, 16, 24, 32, 40, 48, 56, 63]),
         strobe_rise_delay_s=np.linspace(162, 455, 9) * PS, strobe_fall_delay_s=np.linspace(161, 453, 9) * PS,
+        spine_rise_delay_s=np.array([36.6, 35.9, 33.7, 29.9, 29.9, 33.7, 35.9, 36.6]) * PS,
+        spine_fall_delay_s=np.array([36.9, 36.2, 34.0, 30.0, 30.0, 34.0, 36.2, 36.9]) * PS,
         data_path_delay_s=0.0, setup_s=7.5 * PS, hold_s=-1.2 * PS, cpu_s=131.0,
     )
     values.update(changes)
@@ -356,6 +358,9 @@ def test_record_round_trips_exactly(tmp_path):
     lambda record: record.update(noise_v_rms=float("nan")),
     lambda record: record.update(strobe_codes=record["strobe_codes"][:-1]),
     lambda record: record.update(raw_offsets_v=record["raw_offsets_v"][:17]),
+    lambda record: record.pop("spine_fall_delay_s"),
+    lambda record: record.update(spine_rise_delay_s=record["spine_rise_delay_s"][:7]),
+    lambda record: record.update(spine_rise_delay_s=[-value for value in record["spine_rise_delay_s"]]),
     lambda record: record.update(extra=1),
     lambda record: record.update(codes={"pu": 23, "pd": 21}),
     lambda record: record.update(response_time_s=[t * 2 for t in record["response_time_s"]]),

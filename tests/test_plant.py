@@ -165,22 +165,29 @@ def test_edge_bits_have_one_neighbour():
     assert all(len(pairs) == 2 for pairs in plant.lane_neighbours()[:8])
 
 
-def test_lane_plant_has_zero_offsets_and_no_spine():
+def test_lane_plant_has_zero_offsets_and_the_spine_wires():
     channel = plant.lane_plant(make_blocks())
     assert channel.lanes == 9
     assert channel.ui_s == UI_S
-    assert not channel.offsets_v.any() and not channel.wire_delay_s.any()
+    assert not channel.offsets_v.any()
+    assert channel.wire_delay_s == pytest.approx(np.array([7, 6, 4, 0, 0, 4, 6, 7]) * PS)
 
 
-def test_spine_delay_in_closed_form():
-    # one delay line 10 um out: the buffer drives the whole wire, the wire's half and the tap
-    delays_s = plant.spine_delays_s(1000.0, 1e-15, lanes=1, pitch_um=20.0)
-    wire_ohm = 10 * plant.SPINE_OHM_PER_UM
-    wire_f = 10 * plant.SPINE_F_PER_UM
-    elmore_s = 1000.0 * wire_f + (wire_f / 2 + 1e-15) * wire_ohm
-    assert delays_s[0] == pytest.approx(math.log(2) * elmore_s)
-    byte_s = plant.spine_delays_s(1000.0, 1e-15)
-    assert np.all(np.diff(byte_s) > 0)
+def test_byte_plant_takes_its_wires_from_the_spine_run():
+    rise_s = np.array([40, 35, 30, 20, 21, 31, 36, 41]) * PS
+    fall_s = np.array([42, 37, 32, 22, 22, 33, 38, 44]) * PS
+    channel = plant.byte_plant(make_blocks(spine_rise_delay_s=rise_s, spine_fall_delay_s=fall_s,
+                                           raw_offsets_v=np.arange(18) * 1e-4))
+    assert channel.wire_delay_s == pytest.approx(np.array([20, 15, 10, 0, 0.5, 11, 16, 21.5]) * PS)
+
+
+def test_block_runs_without_a_spine_give_no_plant():
+    blocks = make_blocks()
+    del blocks.spine_fall_delay_s
+    with pytest.raises(PlantError):
+        plant.lane_plant(blocks)
+    with pytest.raises(PlantError):
+        plant.lane_plant(make_blocks(spine_rise_delay_s=np.full(7, 30 * PS)))
 
 
 def test_plant_file_round_trip(tmp_path):
