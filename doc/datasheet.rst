@@ -278,7 +278,53 @@ Receive clock path
      - 3.0
      - same run
 
-`make deskew-sweep CORNER=tt` sweeps one bit's delay code from 0 to 63 on transistors: the strobe through heath_strobe, and the bit's delay line, sampler, dividers and demultiplexers of heath_deser, with 64 PRBS7 bits a code on the data input. Every code but two passed, and the passing runs were codes 0 to 1 (open-ended), 3 to 35 and 37 to 63 (open-ended). Codes 2 and 36 failed, where the sampler clock fell within 0.023 UI of a data edge, so no demultiplexer timing splits the eye. The run took 11,469 CPU seconds, and its record is doc/deskew_sweep_tt.csv with the plot doc/plots/deskew_sweep_tt.png. It was made before the lane's bench controls became behavioural sources of the same waveform, which the sweep's reset now uses, and was not run again since. It was not run at ss or ff.
+The strobe latch drives the eight delay lines along a spine of minimum-width M6 (32 nm) across the byte (heath_spine in slice/strobe.sp). The strobe slice sits in the middle of the byte, between DQ3 and DQ4, and each half of the spine has its own buffer (spinebuf, 8 fins into 32) driving four taps at the 20 um slice pitch, so DQ3 and DQ4 lie 20 um and DQ0 and DQ7 80 um from their buffer. Each 20 um segment is two pi sections at the asap7 platform's routing figures for M6 (11.8619 ohm/um and 0.176146 fF/um, its setRC values), scaled by rscale and cscale. Every tap carries a 0.15 fF stub and a delay line's input inverter and spacer. The lane's DQ takes the strobe at DQ3's tap, and so does the block runs' strobe path delay.
+
+The figures below come from `python3 -m heath.spine --corner CORNER` (the spine run that the block runs make at every corner), with the strobe latch set and reset once. Delays run from the latch output's mid-rail crossing, and edges are 20 to 80% of the supply. A bit's strobe wire is its delay to the output of its delay line's input stage and spacer less DQ3's, the mean of both strobe edges. This is what the plant adds for that bit. The halves are mirror images at zero mismatch, so DQ4 to DQ7 repeat DQ3 to DQ0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Edge at DQ3's tap (nearest), rising and falling (ps)
+     - 12.1, 10.6
+     - 19.1, 15.8
+     - 8.0, 7.3
+   * - Edge at DQ0's tap (farthest), rising and falling (ps)
+     - 14.1, 12.8
+     - 21.6, 18.7
+     - 9.4, 8.7
+   * - Delay to DQ3's tap, rising and falling (ps)
+     - 14.6, 13.5
+     - 20.5, 18.5
+     - 11.5, 10.5
+   * - Delay to DQ0's tap, rising and falling (ps)
+     - 19.3, 18.0
+     - 27.0, 24.9
+     - 14.5, 13.5
+   * - Strobe wire of DQ0, DQ1 and DQ2 against DQ3 (ps)
+     - 4.8, 4.3, 2.7
+     - 6.8, 6.0, 3.9
+     - 3.2, 2.8, 1.8
+   * - Strobe path delay at code 0 and 63, rising strobe, through DQ3's tap (ps)
+     - 125.5, 356.6
+     - 171.3, 463.6
+     - 100.1, 302.7
+   * - Strobe path delay at code 0 and 63, falling strobe (ps)
+     - 125.8, 355.8
+     - 171.2, 461.7
+     - 100.3, 301.7
+
+The strobe path delays are those of the block runs in the plant files (`make plants`), from the strobe latch output through the spine, DQ3's delay line and the clock buffer to the sampler's ck. The spine run itself took 0.7 to 2.1 CPU seconds a corner. One buffer at the DQ0 end of the whole spine could not drive it (Design notes, Receive clock path).
+
+After the spine went in, the lane at ss (`signoff sim signoff/heath.toml lane --corner ss`) trained delay code 30 and compared 128 bits without an error, with an eye of 0.882 UI. Its sampler clock lay 4.0 ps late on the eye centre against 1.4 ps in the model, an error of 2.6 ps (row at most 6 ps), and the errors of edge spread, eye height and eye width were 12.8%, 2.2% and 1.7%. In that lane the strobe latch output reached DQ3's tap 20.7 ps (rising) and 18.8 ps (falling) later, within 0.3 ps of the spine run, and the sampler clock 310.3 and 310.2 ps later. A strobe run of codes 24, 30 and 32 alone at ss gives 310.5 and 309.5 ps at code 30, while the model interpolates 309.6 and 308.5 ps between the block runs' codes 24 and 32, so about 1 ps of the error comes from the table's spacing of eight codes. Before the spine, the lane at ss trained code 32, one of the table's codes, and the error was 0.30 ps (Lane). The lane's transient took 676 CPU seconds for 15,193 time points and 922 FinFETs, and the whole bench 960, with other runs on the machine.
+
+The model bench after the spine went in (`signoff sim signoff/heath.toml model --corner ss`, and the same at tt) gives margins of 15.6 mV and 0.351 UI at ss and 17.4 mV and 0.372 UI at tt, against 15.6 mV and 0.333 UI, and 17.4 mV and 0.364 UI, in the run of the Margins section, which was made before it. Its strobe duty error is 0.42 ps at ss and 0.75 ps at tt. The bench took 227 and 253 CPU seconds with other runs on the machine. The spine adds its own run (0.7 CPU seconds at ss) and about 0.6 CPU seconds to each of the two strobe runs: the strobe run of codes 0 to 32 at ss took 36.0 CPU seconds with the spine and 35.4 with the lumped load of the seven delay lines, run one after the other on the same deck.
+
+`make deskew-sweep CORNER=tt` sweeps one bit's delay code from 0 to 63 on transistors: the strobe through heath_strobe, and the bit's delay line, sampler, dividers and demultiplexers of heath_deser, with 64 PRBS7 bits a code on the data input. Every code but two passed, and the passing runs were codes 0 to 1 (open-ended), 3 to 35 and 37 to 63 (open-ended). Codes 2 and 36 failed, where the sampler clock fell within 0.023 UI of a data edge, so no demultiplexer timing splits the eye. The run took 11,469 CPU seconds, and its record is doc/deskew_sweep_tt.csv with the plot doc/plots/deskew_sweep_tt.png. It was made before the lane's bench controls became behavioural sources of the same waveform, which the sweep's reset now uses, and before the strobe spine ran on transistors, and was not run again since. It was not run at ss or ff.
 
 Model inputs
 ------------
@@ -291,7 +337,8 @@ The peak-distortion model is built from block runs that heath/blocks.py makes at
 - Trim step. Trip points of comparator P at trim codes -8 and +8 with its real bias. A positive code raises comparator P's trip point, so the step is positive, and the record refuses any other sign.
 - Threshold DACs. Operating points of the receiver at codes 0 and 15, at zero mismatch.
 - Raw offsets. The comparator bench's ramp (heath/offset.py) at mismatch seeds 1 to 18, untrimmed. This part can be run once a corner (heath.blocks.raw_offsets) and handed to measure().
-- Strobe and data path. One strobe latch, strobe buffer (heath_strobe, with the seven other delay lines' input stages) and deserializer clock path (slice/deser.sp without the demultiplexers and the 1 GHz divider) for each delay code, from the latch output to the sampler's ck, for the first rising and falling strobe edge. A data latch drives the sampler's d as the lane connects it.
+- Strobe and data path. One strobe latch, strobe spine (heath_strobe: both spine buffers and the M6 spine, with the seven other delay lines' input stages at their taps and DQ3's tap to the delay line) and deserializer clock path (slice/deser.sp without the demultiplexers and the 1 GHz divider) for each delay code, from the latch output to the sampler's ck, for the first rising and falling strobe edge. A data latch drives the sampler's d as the lane connects it.
+- Strobe spine. The strobe latch drives heath_spine with a delay line's input stage at all eight taps, and each bit's delay to its input stage gives the plant's strobe wire of that bit (Receive clock path). The record keeps these delays, DQ0 to DQ7, as spine_rise_delay_s and spine_fall_delay_s.
 - Sampler aperture. Each trial is a sampler with its own clock buffer and the divider's input stage. A capture passes when the master storage is within 10% of the supply of the intended rail 60 ps after the closing clock edge. Setup and hold of both flops and both data edges come from six bisection rounds of the data edge against the clock, measured at the sampler's pins, and the worst of each is recorded.
 
 Figures come from `python3 -m heath.blocks --corner CORNER build/blocks/CORNER.json` (make blocks), at zero mismatch unless stated.
@@ -383,7 +430,7 @@ The CPU seconds were taken while other runs kept 4 to 5 of the machine's 8 cores
 Lane
 ----
 
-The lane bench trains its codes at its own corner and in its own run. It measures the block runs of the Model inputs section, builds the model and its plant for one DQ between two neighbours with zero offsets (heath.plant.lane_plant), and trains the SystemVerilog byte in Icarus against that plant through the whole sequence (heath.logic.train). The lane takes DQ3's trims, thresholds and delay code and the strobe's trims and thresholds from the logic's registers, and the driver codes from the ZQ and slew calibration. It then solves the transmitters, the receivers and the deserializer alone for a starting point and runs one transient of the whole transistor lane: the DQ transmitter from 1, 2 and 4 GHz bench clocks, the strobe transmitter (the last mux stage, gated from the bench, and its driver), the channel with both aggressors switching their own PRBS7 and every other tap loaded with the receiver's series RC, both receivers with their trim synchronisers on a 500 MHz bench clock, the strobe buffer loaded by the seven other delay lines' input stages, and one bit's deserializer. The lane holds 926 FinFETs. A burst is a 16 UI low preamble counted at the pads from the start of the run, one word of toggling strobe with DQ low, 128 bits of PRBS7 and a 24 UI toggling postamble. The bits are read from the deserializer's 1 GHz outputs and compared with those sent. A short run proves no low error rate: the figures count the bits simulated.
+The lane bench trains its codes at its own corner and in its own run. It measures the block runs of the Model inputs section, builds the model and its plant for one DQ between two neighbours with zero offsets and the spine's strobe wires (heath.plant.lane_plant), and trains the SystemVerilog byte in Icarus against that plant through the whole sequence (heath.logic.train). The lane takes DQ3's trims, thresholds and delay code and the strobe's trims and thresholds from the logic's registers, and the driver codes from the ZQ and slew calibration. It then solves the transmitters, the receivers and the deserializer alone for a starting point and runs one transient of the whole transistor lane: the DQ transmitter from 1, 2 and 4 GHz bench clocks, the strobe transmitter (the last mux stage, gated from the bench, and its driver), the channel with both aggressors switching their own PRBS7 and every other tap loaded with the receiver's series RC, both receivers with their trim synchronisers on a 500 MHz bench clock, the strobe spine with the seven other delay lines' input stages at their taps, and one bit's deserializer on DQ3's tap. The lane holds 922 FinFETs (926 in the runs of the table below, before the spine buffers took the place of the strobe's clkbuf). A burst is a 16 UI low preamble counted at the pads from the start of the run, one word of toggling strobe with DQ low, 128 bits of PRBS7 and a 24 UI toggling postamble. The bits are read from the deserializer's 1 GHz outputs and compared with those sent. A short run proves no low error rate: the figures count the bits simulated.
 
 The transient runs under KLU at a 1.5 ps maximum step, which `make stepcheck` holds to a 1 ps run of the same lane: doc/stepcheck_ss.txt on the trained lane at ss (sampling position 0.43 ps, tap peaks 0.25 mV, eye width 0.10 ps, same errors), and doc/stepcheck_tt.txt at tt, which was taken before the lane's codes came from training and before the smaller bias and DAC set. After the transient the model predicts the eye for the same DQ, strobe and aggressor bits, with the aggressors at the lane's own alignment, and the bench prints each figure beside the transistors' (definitions in the Model section). The transistors' eye height is taken on the DQ comparator input (tap_ac less cm) by the same function as the model's. The sampling position is positive when the sampler clock is late on the eye centre.
 
@@ -877,9 +924,9 @@ Plant
 
 The plant (heath/plant.py) is the model run bit by bit for the whole byte, and the logic bench trains against it. The comparator input of DQ i is the sum of its own transitions and those of DQ i-1 and DQ i+1, so DQ0 and DQ7 have one neighbour and the strobe has none. The neighbours' source edges lag the DQ's own edges by the common delay that swings the DQ's pulse peak most (11, 6 and 8 ps at tt, ss and ff). A pulse sets or resets the latch as in the model, with a new noise draw on the threshold for every pulse, and a data edge within the sampler's setup and hold of a clock edge leaves that sample to chance.
 
-Each lane has its own parameters. The comparator offsets are the raw offsets of the comparator bench's seeds at the plant's corner, two a lane in seed order (DQ0 takes seeds 1 and 2, the strobe seeds 17 and 18). The strobe reaches each bit's delay line along a spine of minimum-width M6, with the kit's routing figures of 11.86 ohm/um and 0.176 fF/um (the asap7 platform's setRC values) scaled by rscale and cscale. The strobe buffer sits at the DQ0 end and the eight delay lines hang off the spine at a 20 um pitch. Each bit's wire delay is 0.69 times its Elmore delay: the buffer's drive resistance into the wire's capacitance, and the wire's resistance into the wire and delay-line inputs beyond it. The drive resistance comes from the slvt inverter with two fins of doc/tables/delay.csv, scaled to the buffer's eight, and is 2.2 kohm at ss. The block runs already hold the buffer driving the delay lines' inputs as a lumped load, so only the wire is added.
+Each lane has its own parameters. The comparator offsets are the raw offsets of the comparator bench's seeds at the plant's corner, two a lane in seed order (DQ0 takes seeds 1 and 2, the strobe seeds 17 and 18). Each bit's strobe wire is the one that the block runs' spine run gives at the plant's corner (Receive clock path): its delay to its delay line's input stage less DQ3's, since the strobe path delays of the block runs are measured through DQ3's tap. The wires are zero for DQ3 and DQ4 and at most 4.8, 6.8 and 3.2 ps at tt, ss and ff for DQ0 and DQ7. Before the spine ran on transistors, the plant took them from an Elmore estimate with one buffer at the DQ0 end, 30 to 46, 51 to 73 and 18 to 29 ps at tt, ss and ff, on top of a strobe path that had no wire.
 
-The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are written by `python3 -m heath.plant write CORNER` (make plants), which makes its own block runs at that corner. The table gives each lane's parameters and windows. The model's windows are those of the worst pattern, each lane trained alone. The PRBS7 windows are those that bursts of 256 bits through the plant pass when one code of every lane moves from the centre codes of the file (`python3 -m heath.plant sweep CORNER`). The thresholds pass from lower codes under PRBS7 than under the worst pattern, because the model takes both neighbours at their worst alignment and pattern while the plant holds one alignment. The delay sweep holds two passing runs a UI apart, and the longer is kept, so a lane whose runs differ by one code can train a UI away from its neighbours (DQ5 at ss in the model). Both runs sample the same eye, and word alignment takes up the UI.
+The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are written by `python3 -m heath.plant write CORNER` (make plants), which makes its own block runs at that corner. The table gives each lane's parameters and windows. The model's windows are those of the worst pattern, each lane trained alone. The PRBS7 windows are those that bursts of 256 bits through the plant pass when one code of every lane moves from the centre codes of the file (`python3 -m heath.plant sweep CORNER`). The thresholds pass from lower codes under PRBS7 than under the worst pattern, because the model takes both neighbours at their worst alignment and pattern while the plant holds one alignment. The delay sweep holds two passing runs a UI apart, and the longer is kept, so a lane whose runs differ by one code can train a UI away from its neighbours, as DQ5 at ss did in the model before the spine ran on transistors. Both runs sample the same eye, and word alignment takes up the UI.
 
 .. list-table:: Plant lanes and their windows
    :header-rows: 1
@@ -895,67 +942,67 @@ The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are w
    * - DQ0
      - DQ1
      - -1.2 / -0.6
-     - 30.4 / 50.6 / 18.3
-     - 30..57 / 11..32 / 6..38
-     - 30..57 / 10..32 / 6..38
+     - 4.8 / 6.8 / 3.2
+     - 2..29 / 19..40 / 10..42
+     - 1..29 / 19..39 / 9..42
      - 2..15 / 3..15
      - 1..15 / 2..15
    * - DQ1
      - DQ0, DQ2
      - +0.1 / -0.6
-     - 34.6 / 56.6 / 21.1
-     - 30..56 / 10..31 / 6..37
-     - 29..57 / 9..31 / 5..38
+     - 4.3 / 6.0 / 2.8
+     - 2..30 / 19..40 / 11..42
+     - 2..30 / 19..40 / 10..42
      - 3..15 / 3..15
-     - 2..15 / 1..15
+     - 1..15 / 1..15
    * - DQ2
      - DQ1, DQ3
      - -1.0 / +1.4
-     - 38.2 / 61.6 / 23.5
-     - 29..55 / 9..29 / 5..36
-     - 28..56 / 8..30 / 4..37
+     - 2.7 / 3.9 / 1.8
+     - 3..30 / 20..40 / 11..42
+     - 2..30 / 20..41 / 10..43
      - 3..15 / 3..15
      - 1..15 / 2..15
    * - DQ3
      - DQ2, DQ4
      - +2.3 / -3.0
-     - 41.1 / 65.8 / 25.5
-     - 28..54 / 8..29 / 4..36
-     - 27..55 / 8..29 / 4..36
+     - 0.0 / 0.0 / 0.0
+     - 4..31 / 21..41 / 12..43
+     - 3..31 / 20..42 / 11..43
      - 3..15 / 3..15
-     - 1..15 / 1..15
+     - 0..15 / 1..15
    * - DQ4
      - DQ3, DQ5
      - +4.5 / -0.7
-     - 43.4 / 69.0 / 27.0
-     - 27..54 / 7..28 / 4..35
-     - 27..54 / 6..28 / 3..36
+     - -0.0 / -0.0 / -0.0
+     - 4..31 / 21..41 / 12..43
+     - 3..31 / 20..41 / 11..43
      - 2..15 / 4..15
      - 1..15 / 2..15
    * - DQ5
      - DQ4, DQ6
      - -0.1 / +2.2
-     - 45.1 / 71.4 / 28.1
-     - 27..54 / 34..55 / 4..35
-     - 26..54 / 6..28 / 3..36
+     - 2.7 / 3.9 / 1.8
+     - 3..30 / 20..40 / 11..42
+     - 2..30 / 20..41 / 10..43
      - 3..15 / 3..15
      - 2..15 / 1..15
    * - DQ6
      - DQ5, DQ7
      - -3.1 / +2.4
-     - 46.1 / 72.8 / 28.7
-     - 26..53 / 6..27 / 3..35
-     - 26..54 / 6..27 / 3..35
+     - 4.3 / 6.0 / 2.8
+     - 2..29 / 20..40 / 11..42
+     - 2..30 / 19..40 / 10..42
      - 3..15 / 3..15
      - 1..15 / 1..15
    * - DQ7
      - DQ6
      - +3.5 / +1.1
-     - 46.4 / 73.3 / 29.0
-     - 25..53 / 6..27 / 3..35
-     - 25..53 / 6..27 / 2..35
+     - 4.8 / 6.8 / 3.2
+     - 1..29 / 19..40 / 10..42
+     - 1..29 / 19..39 / 9..42
      - 2..15 / 3..15
-     - 1..15 / 1..15
+     - 1..15 / 2..15
    * - DQS
      - none
      - +2.1 / +4.8
@@ -965,7 +1012,7 @@ The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are w
      - 1..15 / 1..15
      - -
 
-The lane bench builds its own plant at its corner with heath.plant.lane_plant: zero offsets, two neighbours for every DQ and no spine, as the transistor lane has.
+The lane bench builds its own plant at its corner with heath.plant.lane_plant: zero offsets and two neighbours for every DQ, as the transistor lane has, and the strobe wires of its own block runs, which are zero for DQ3, the lane's bit.
 
 The plant keeps the tap waveforms and pulse candidates of the last eight bursts that it was given, because training repeats two bit patterns and only the codes and the noise draws change from one burst to the next. A training burst of 320 slots then takes about 6 ms in receive(), and about 0.1 s when its bits are new (50 repeats of heath.plant.prbs_burst(256) on each plant file). One training on tests/cases/plant_ss.json through heath.logic.train, as the lane bench runs it, took 24.0, 24.0 and 24.6 CPU seconds in three runs of ``logic.train("tests/cases/plant_ss.json", WORKDIR)`` while other runs kept 3 of the machine's 8 cores busy. For 66 fixed-seed bursts across trims, thresholds and delay codes at and just past the edges of each window, at tt, ss and ff, receive() gives exactly the bits of the record tests/cases/plant_bits.json and leaves its random generator in the same state (tests/test_plant.py).
 

@@ -117,6 +117,9 @@ Strobe drift after training
 Model of carried codes
    The first drift run built the model at the run condition from block runs with that condition's own driver calibration (14/13 at 105 C), while the lane ran the carried 9/9. The transistors' eye height on the cold_to_hot lane was then 16% under the model's (46.3 against 53.9 mV) and the model's timing margin 0.122 UI. The drift run now makes block runs at the run condition with the carried driver and slew codes (heath.blocks.measure takes driver_codes), and the model on them predicts 47.4 mV and a timing margin of 0.103 UI (`make drift`).
 
+Strobe spine
+   The strobe reached the eight delay lines through one capacitor in the first lane, and then through the seven other delay lines' input stages as a lumped load on the clkbuf. The plant added each bit's wire to that as 0.69 times an Elmore delay, from the clkbuf at the DQ0 end along 150 um of minimum-width M6 (50.6 to 73.3 ps at ss), and no transistor run drove the wire. Driven on transistors that way (`python3 benches/spine_dev.py --corner ss --spine end-clkbuf`), the clkbuf gave a rising edge of 83.7 ps (20 to 80%) at the nearest tap (DQ0) and 96.6 ps at DQ3, and from DQ4 on the rising edge did not reach 80% of the supply before the strobe fell one UI later. The wire alone holds about 2.1 kohm and 32 fF at ss, so no buffer at one end could bring the far tap under the 30 ps allowed. Two clkbufs in the middle of the byte, one for each half, still gave 45.4 ps rising at the far taps (`--spine centre-clkbuf`). The strobe slice now sits between DQ3 and DQ4, and each half of the spine has its own spinebuf (8 fins into 32) driving four taps 20 um apart. The far taps' edges are 21.6 ps rising and 18.7 ps falling at ss (`python3 -m heath.spine --corner ss`). The clkbuf keeps its size, because it also clocks every sampler.
+
 Lane
 ----
 

@@ -10,7 +10,7 @@ HEATH is a transistor-level data slice for a DRAM interface at 8 Gb/s per pin, b
                                              pad ─ AC ─ comparator P ─┐ set
                               rxbias, thdac_up, thdac_dn               ├ rslatch ─ sampler ─ demux2 x2 ─ demux2 x4 ─ 8b @ 1 GHz
                                                   AC ─ comparator N ─┘ reset        ▲ both edges     ▲ div2 x2
- strobe: gate ─ last mux2 (4 GHz) and driver ─ own line ─ same receiver ─ rslatch ─ clkbuf ─ dline (one a bit) ─ clkbuf
+ strobe: gate ─ last mux2 (4 GHz) and driver ─ own line ─ same receiver ─ rslatch ─ spinebuf x2 ─ M6 spine ─ dline (one a bit) ─ clkbuf
 ```
 
 ## Results
