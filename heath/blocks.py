@@ -808,10 +808,13 @@ def strobe_runs(workdir, vdd_v, codes, wait_s, name, data_path=False, ui_s=UI_S)
     """Strobe latch output to the sampler clock at each delay code, and data latch to sampler input.
 
     Each code has its own strobe latch, heath_strobe (the spine buffers and the M6 spine, with
-    the seven other bits' delay-line inputs at their taps) and clock path on DQ3's tap. With data_path, a data latch follows the same set and reset
-    pulses into the first clock path's sampler input, as the lane wires the receiver's q to
-    heath_deser's d. Returns the rising and falling delay of each code, and the data path
-    delay or None.
+    the seven other bits' delay-line inputs at their taps) and clock path on DQ3's tap. The
+    delays run from a reference latch that follows the same set and reset pulses into a
+    sampler's d, the load under which the comparator runs time the latch, so the strobe
+    latch's own heavier load counts in the strobe path. With data_path, a data latch follows
+    the same pulses into the first clock path's sampler input, as the lane wires the
+    receiver's q to heath_deser's d. Returns the rising and falling delay of each code, and
+    the data path delay or None.
     """
     rise_s = STROBE_START_S
     fall_s = STROBE_START_S + ui_s
@@ -828,11 +831,14 @@ def strobe_runs(workdir, vdd_v, codes, wait_s, name, data_path=False, ui_s=UI_S)
         pwl_source("set", "set", set_points, DATA_OHM),
         pwl_source("reset", "reset", reset_points, DATA_OHM),
         deser_clock_path(),
+        "Xreference_latch set reset clear reference reference_b vdd 0 rslatch",
+        "Cw_reference_b reference_b 0 {cwire*cscale}",
+        "Xreference_load reference 0 vdd reference_even reference_odd vdd 0 sampler",
     ]
     if data_path:
         body += ["Xdata_latch set reset clear data_q data_qb vdd 0 rslatch", "Cw_data_qb data_qb 0 {cwire*cscale}"]
     ports = deser_ports()
-    saved = ["v(data_q)"] if data_path else []
+    saved = ["v(reference)"] + (["v(data_q)"] if data_path else [])
     probe = None
     for code in codes:
         nets = ["data_q" if data_path and code == codes[0] else "0", f"strobe_{code}", "rst"]
@@ -856,8 +862,9 @@ def strobe_runs(workdir, vdd_v, codes, wait_s, name, data_path=False, ui_s=UI_S)
     time_s = wave["time"]
     directions = [1, -1]
     delays = {}
+    starts_s = edge_sequence(time_s, wave["v(reference)"], vdd_v / 2, directions, "reference latch")
     for code in codes:
-        starts_s = edge_sequence(time_s, wave[f"v(latch_{code})"], vdd_v / 2, directions, f"strobe latch {code}")
+        edge_sequence(time_s, wave[f"v(latch_{code})"], vdd_v / 2, directions, f"strobe latch {code}")
         stops_s = edge_sequence(time_s, wave[f"v(xdeser_{code}.ck)"], vdd_v / 2, directions, f"sampler clock {code}")
         delays[code] = paired_delays(starts_s, directions, stops_s, directions)
     data_path_s = data_path_delay(time_s, wave["v(data_q)"], wave[probe], vdd_v) if data_path else None
