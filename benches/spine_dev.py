@@ -33,6 +33,25 @@ def centre_fed():
     return lines + [f"Cw_dq{bit} dq{bit} 0 {{cwire*cscale}}" for bit in range(spine.BITS)]
 
 
+def latch_load(corner):
+    """The strobe latch's mid-rail crossings with the spine as its load against a sampler's d and a clkbuf."""
+    vdd_v = spice.corner_values()["vdd"]
+    text, stop_s = spine.deck(vdd_v, spine.UI_S)
+    twins = ["Xsampled set reset clear sampled sampled_b vdd 0 rslatch", "Cw_sampled_b sampled_b 0 {cwire*cscale}",
+             "Xsampler sampled 0 vdd sampled_even sampled_odd vdd 0 sampler",
+             "Xbuffered set reset clear buffered buffered_b vdd 0 rslatch", "Cw_buffered_b buffered_b 0 {cwire*cscale}",
+             "Xclock buffered clock clock_b vdd 0 clkbuf", "Cw_clock_b clock_b 0 {cwire*cscale}"]
+    text = text.replace("Xlatch set reset", "\n".join(twins) + "\nXlatch set reset")
+    text = text.replace(".save v(latch)", ".save v(sampled) v(buffered) v(latch)")
+    wave = blocks.run_transient(text, ROOT / "build" / "dev" / "spine" / f"{corner}_latch_load", "latch_load", stop_s)
+    edges = {name: blocks.edge_sequence(wave["time"], wave[f"v({name})"], vdd_v / 2, [1, -1], name)
+             for name in ("sampled", "buffered", "latch")}
+    for name in ("latch", "buffered"):
+        late_ps = 1e12 * (edges[name] - edges["sampled"])
+        print(f"{name}_late_rise_ps = {late_ps[0]:.3g}")
+        print(f"{name}_late_fall_ps = {late_ps[1]:.3g}")
+
+
 SPINES = {"end-clkbuf": end_fed, "centre-clkbuf": centre_fed, "heath_spine": lambda: None}
 
 
@@ -40,8 +59,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="ss")
     parser.add_argument("--spine", choices=SPINES, default="heath_spine")
+    parser.add_argument("--latch-load", action="store_true",
+                        help="how much later the strobe latch switches with the spine as its load")
     args = parser.parse_args()
     blocks.use_corner(args.corner)
+    if args.latch_load:
+        latch_load(args.corner)
+        return 0
     workdir = ROOT / "build" / "dev" / "spine" / f"{args.corner}_{args.spine}"
     vdd_v = spice.corner_values()["vdd"]
     text, stop_s = spine.deck(vdd_v, spine.UI_S, SPINES[args.spine]())

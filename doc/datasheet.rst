@@ -310,19 +310,19 @@ The figures below come from `python3 -m heath.spine --corner CORNER` (the spine 
      - 6.8, 6.0, 3.9
      - 3.2, 2.8, 1.8
    * - Strobe path delay at code 0 and 63, rising strobe, through DQ3's tap (ps)
-     - 125.5, 356.6
-     - 171.3, 463.6
-     - 100.1, 302.7
+     - 127.0, 358.2
+     - 173.1, 465.4
+     - 101.5, 304.1
    * - Strobe path delay at code 0 and 63, falling strobe (ps)
-     - 125.8, 355.8
-     - 171.2, 461.7
-     - 100.3, 301.7
+     - 128.1, 358.1
+     - 173.9, 464.4
+     - 102.5, 303.9
 
-The strobe path delays are those of the block runs in the plant files (`make plants`), from the strobe latch output through the spine, DQ3's delay line and the clock buffer to the sampler's ck. The spine run itself took 0.7 to 2.1 CPU seconds a corner. One buffer at the DQ0 end of the whole spine could not drive it (Design notes, Receive clock path).
+The strobe path delays are those of the block runs in the plant files (`make plants`). They run from the output of a reference latch that drives a sampler's d, as the comparator runs load the latch, to the sampler's ck, so they hold the strobe latch's own load (both spine buffers), the spine, DQ3's delay line and the clock buffer. The spine run itself took 0.7 to 2.1 CPU seconds a corner. One buffer at the DQ0 end of the whole spine could not drive it (Design notes, Receive clock path).
 
-After the spine went in, the lane at ss (`signoff sim signoff/heath.toml lane --corner ss`) trained delay code 30 and compared 128 bits without an error, with an eye of 0.882 UI. Its sampler clock lay 4.0 ps late on the eye centre against 1.4 ps in the model, an error of 2.6 ps (row at most 6 ps), and the errors of edge spread, eye height and eye width were 12.8%, 2.2% and 1.7%. In that lane the strobe latch output reached DQ3's tap 20.7 ps (rising) and 18.8 ps (falling) later, within 0.3 ps of the spine run, and the sampler clock 310.3 and 310.2 ps later. A strobe run of codes 24, 30 and 32 alone at ss gives 310.5 and 309.5 ps at code 30, while the model interpolates 309.6 and 308.5 ps between the block runs' codes 24 and 32, so about 1 ps of the error comes from the table's spacing of eight codes. Before the spine, the lane at ss trained code 32, one of the table's codes, and the error was 0.30 ps (Lane). The lane's transient took 676 CPU seconds for 15,193 time points and 922 FinFETs, and the whole bench 960, with other runs on the machine.
+After the spine went in, the lane at ss (`signoff sim signoff/heath.toml lane --corner ss`) trained delay code 30 and compared 128 bits without an error, with an eye of 0.882 UI. Its sampler clock lay 4.04 ps late on the eye centre against 3.65 ps in the model, an error of 0.38 ps (row at most 6 ps), and the errors of edge spread, eye height and eye width were 12.8%, 2.2% and 1.7%. The model's margins at the lane's trained codes were 13.1 mV and 0.330 UI. In that lane the strobe latch output reached DQ3's tap 20.7 ps (rising) and 18.8 ps (falling) later, within 0.3 ps of the spine run. The lane's transient took 607 CPU seconds for 15,193 time points and 922 FinFETs, and the whole bench 876, with other runs on the machine. The first lane with the spine, whose block runs still timed the strobe path from the strobe latch's own output, gave the same transistor figures and an error of 2.6 ps (Design notes, Receive clock path).
 
-The model bench after the spine went in (`signoff sim signoff/heath.toml model --corner ss`, and the same at tt) gives margins of 15.6 mV and 0.351 UI at ss and 17.4 mV and 0.372 UI at tt, against 15.6 mV and 0.333 UI, and 17.4 mV and 0.364 UI, in the run of the Margins section, which was made before it. Its strobe duty error is 0.42 ps at ss and 0.75 ps at tt. The bench took 227 and 253 CPU seconds with other runs on the machine. The spine adds its own run (0.7 CPU seconds at ss) and about 0.6 CPU seconds to each of the two strobe runs: the strobe run of codes 0 to 32 at ss took 36.0 CPU seconds with the spine and 35.4 with the lumped load of the seven delay lines, run one after the other on the same deck.
+The model bench after the spine went in (`signoff sim signoff/heath.toml model --corner ss`, and the same at tt) gives margins of 15.6 mV and 0.331 UI at ss and 17.4 mV and 0.354 UI at tt, against 15.6 mV and 0.333 UI, and 17.4 mV and 0.364 UI, in the run of the Margins section, which was made before it. Its strobe duty error is 1.23 ps at ss and 1.64 ps at tt (0.4 ps before), because the spine buffers delay the strobe latch's falling edge by 0.9 ps more than its rising one at ss. The bench took 235 and 255 CPU seconds with other runs on the machine. The spine adds its own run (0.7 CPU seconds at ss) and about 0.6 CPU seconds to each of the two strobe runs: the strobe run of codes 0 to 32 at ss took 36.0 CPU seconds with the spine and 35.4 with the lumped load of the seven delay lines, run one after the other on the same deck, before the reference latch and its sampler (about 30 FinFETs against the run's 900) joined each strobe run.
 
 `make deskew-sweep CORNER=tt` sweeps one bit's delay code from 0 to 63 on transistors: the strobe through heath_strobe, and the bit's delay line, sampler, dividers and demultiplexers of heath_deser, with 64 PRBS7 bits a code on the data input. Every code but two passed, and the passing runs were codes 0 to 1 (open-ended), 3 to 35 and 37 to 63 (open-ended). Codes 2 and 36 failed, where the sampler clock fell within 0.023 UI of a data edge, so no demultiplexer timing splits the eye. The run took 11,469 CPU seconds, and its record is doc/deskew_sweep_tt.csv with the plot doc/plots/deskew_sweep_tt.png. It was made before the lane's bench controls became behavioural sources of the same waveform, which the sweep's reset now uses, and before the strobe spine ran on transistors, and was not run again since. It was not run at ss or ff.
 
@@ -337,7 +337,7 @@ The peak-distortion model is built from block runs that heath/blocks.py makes at
 - Trim step. Trip points of comparator P at trim codes -8 and +8 with its real bias. A positive code raises comparator P's trip point, so the step is positive, and the record refuses any other sign.
 - Threshold DACs. Operating points of the receiver at codes 0 and 15, at zero mismatch.
 - Raw offsets. The comparator bench's ramp (heath/offset.py) at mismatch seeds 1 to 18, untrimmed. This part can be run once a corner (heath.blocks.raw_offsets) and handed to measure().
-- Strobe and data path. One strobe latch, strobe spine (heath_strobe: both spine buffers and the M6 spine, with the seven other delay lines' input stages at their taps and DQ3's tap to the delay line) and deserializer clock path (slice/deser.sp without the demultiplexers and the 1 GHz divider) for each delay code, from the latch output to the sampler's ck, for the first rising and falling strobe edge. A data latch drives the sampler's d as the lane connects it.
+- Strobe and data path. One strobe latch, strobe spine (heath_strobe: both spine buffers and the M6 spine, with the seven other delay lines' input stages at their taps and DQ3's tap to the delay line) and deserializer clock path (slice/deser.sp without the demultiplexers and the 1 GHz divider) for each delay code, from the output of a reference latch that drives a sampler's d, as on the comparator runs, to the sampler's ck, so the strobe latch's own load (the two spine buffers) counts in the path, for the first rising and falling strobe edge. A data latch drives the sampler's d as the lane connects it.
 - Strobe spine. The strobe latch drives heath_spine with a delay line's input stage at all eight taps, and each bit's delay to its input stage gives the plant's strobe wire of that bit (Receive clock path). The record keeps these delays, DQ0 to DQ7, as spine_rise_delay_s and spine_fall_delay_s.
 - Sampler aperture. Each trial is a sampler with its own clock buffer and the divider's input stage. A capture passes when the master storage is within 10% of the supply of the intended rail 60 ps after the closing clock edge. Setup and hold of both flops and both data edges come from six bisection rounds of the data edge against the clock, measured at the sampler's pins, and the worst of each is recorded.
 
@@ -943,66 +943,66 @@ The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are w
      - DQ1
      - -1.2 / -0.6
      - 4.8 / 6.8 / 3.2
-     - 2..29 / 19..40 / 10..42
-     - 1..29 / 19..39 / 9..42
+     - 1..29 / 19..39 / 9..41
+     - 1..28 / 18..39 / 9..41
      - 2..15 / 3..15
-     - 1..15 / 2..15
+     - 1..15 / 1..15
    * - DQ1
      - DQ0, DQ2
      - +0.1 / -0.6
      - 4.3 / 6.0 / 2.8
-     - 2..30 / 19..40 / 11..42
-     - 2..30 / 19..40 / 10..42
+     - 2..29 / 19..39 / 10..42
+     - 1..29 / 18..40 / 9..42
      - 3..15 / 3..15
-     - 1..15 / 1..15
+     - 2..15 / 1..15
    * - DQ2
      - DQ1, DQ3
      - -1.0 / +1.4
      - 2.7 / 3.9 / 1.8
-     - 3..30 / 20..40 / 11..42
-     - 2..30 / 20..41 / 10..43
+     - 2..29 / 19..40 / 10..42
+     - 2..29 / 19..40 / 10..42
      - 3..15 / 3..15
      - 1..15 / 2..15
    * - DQ3
      - DQ2, DQ4
      - +2.3 / -3.0
      - 0.0 / 0.0 / 0.0
-     - 4..31 / 21..41 / 12..43
-     - 3..31 / 20..42 / 11..43
+     - 3..30 / 20..41 / 11..42
+     - 3..30 / 20..41 / 10..43
      - 3..15 / 3..15
-     - 0..15 / 1..15
+     - 1..15 / 1..15
    * - DQ4
      - DQ3, DQ5
      - +4.5 / -0.7
      - -0.0 / -0.0 / -0.0
-     - 4..31 / 21..41 / 12..43
-     - 3..31 / 20..41 / 11..43
+     - 3..30 / 20..40 / 11..42
+     - 3..30 / 20..40 / 10..43
      - 2..15 / 4..15
      - 1..15 / 2..15
    * - DQ5
      - DQ4, DQ6
      - -0.1 / +2.2
      - 2.7 / 3.9 / 1.8
-     - 3..30 / 20..40 / 11..42
-     - 2..30 / 20..41 / 10..43
+     - 2..29 / 20..40 / 10..42
+     - 2..30 / 19..40 / 10..42
      - 3..15 / 3..15
-     - 2..15 / 1..15
+     - 1..15 / 1..15
    * - DQ6
      - DQ5, DQ7
      - -3.1 / +2.4
      - 4.3 / 6.0 / 2.8
-     - 2..29 / 20..40 / 11..42
-     - 2..30 / 19..40 / 10..42
+     - 2..29 / 19..40 / 10..41
+     - 1..29 / 19..40 / 9..42
      - 3..15 / 3..15
      - 1..15 / 1..15
    * - DQ7
      - DQ6
      - +3.5 / +1.1
      - 4.8 / 6.8 / 3.2
-     - 1..29 / 19..40 / 10..42
-     - 1..29 / 19..39 / 9..42
+     - 1..28 / 19..39 / 9..41
+     - 1..28 / 18..39 / 9..41
      - 2..15 / 3..15
-     - 1..15 / 2..15
+     - 1..15 / 1..15
    * - DQS
      - none
      - +2.1 / +4.8

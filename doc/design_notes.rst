@@ -120,6 +120,9 @@ Model of carried codes
 Strobe spine
    The strobe reached the eight delay lines through one capacitor in the first lane, and then through the seven other delay lines' input stages as a lumped load on the clkbuf. The plant added each bit's wire to that as 0.69 times an Elmore delay, from the clkbuf at the DQ0 end along 150 um of minimum-width M6 (50.6 to 73.3 ps at ss), and no transistor run drove the wire. Driven on transistors that way (`python3 benches/spine_dev.py --corner ss --spine end-clkbuf`), the clkbuf gave a rising edge of 83.7 ps (20 to 80%) at the nearest tap (DQ0) and 96.6 ps at DQ3, and from DQ4 on the rising edge did not reach 80% of the supply before the strobe fell one UI later. The wire alone holds about 2.1 kohm and 32 fF at ss, so no buffer at one end could bring the far tap under the 30 ps allowed. Two clkbufs in the middle of the byte, one for each half, still gave 45.4 ps rising at the far taps (`--spine centre-clkbuf`). The strobe slice now sits between DQ3 and DQ4, and each half of the spine has its own spinebuf (8 fins into 32) driving four taps 20 um apart. The far taps' edges are 21.6 ps rising and 18.7 ps falling at ss (`python3 -m heath.spine --corner ss`). The clkbuf keeps its size, because it also clocks every sampler.
 
+Strobe latch load
+   The first lane at ss with the spine compared 128 bits without an error, but the model's sampling position was 2.6 ps early on the transistors' (1.4 against 4.0 ps), where it had been 0.30 ps before (`signoff sim signoff/heath.toml lane --corner ss`). The two spinebufs load the strobe latch's q with 32 fins, and its q crossed mid-rail 1.8 ps (rising) and 2.7 ps (falling) later than that of a latch driving a sampler's d, the load under which the comparator runs time every latch for the model (0.8 and 1.0 ps with the clkbuf before, `python3 benches/spine_dev.py --corner ss --latch-load`). The block runs measured the strobe path from the strobe latch's own q, so the model never saw that delay. The interpolation of the strobe table between codes 24 and 32 added about 1 ps, measured at code 30 by a strobe run of codes 24, 30 and 32 at ss. The table keeps its spacing of eight codes, because each further code costs a delay line and clock path in the strobe runs. The strobe runs now time the path from a reference latch that follows the same set and reset pulses into a sampler's d, so the strobe latch's own load counts in the strobe path. The lane at ss then trained the same codes and gave the same transistor figures, and the model's sampling position came within 0.38 ps of them (3.65 against 4.04 ps).
+
 Lane
 ----
 

@@ -279,7 +279,7 @@ The bench (tests/logic/byte_bench.py, run by benches/logic.py) closes both loops
 
 The logic takes a word only on the rising edge of its word clock. Each bit's word clock therefore falls, and its next word is set, at the next rise of another bit's word clock, or half a word clock after its own rise when no other rise comes first (heath.logic.word_clock_changes). This halves the changes that the bench drives and leaves every rising edge where the bit's samples put it. Both clocks of the logic are toggled by the simulator itself, and the bench reads STATUS at each rise of done_o or fail_o while training or deskewing.
 
-The cases and their results below come from one run of ``signoff sim signoff/heath.toml logic`` on tests/cases/plant_tt.json, plant_ss.json and plant_ff.json, which took 176.8 CPU seconds while other runs kept most of the machine's 8 cores busy (plant files of the block runs with the strobe spine). Before the spine ran on transistors, the same command took 106 CPU seconds under a load of about 3. In a perf record of ``heath.logic.train`` on plant_ss.json, Icarus (vvp and the C++ runtime that it calls) took about 60% of the CPU time, and the plant's receive() takes about 6 ms a burst once the burst's waveforms are kept. Every case also fails on a burst whose layout or latch timing is wrong.
+The cases and their results below come from one run of ``signoff sim signoff/heath.toml logic`` on tests/cases/plant_tt.json, plant_ss.json and plant_ff.json, which took 176.1 CPU seconds while other runs kept most of the machine's 8 cores busy (plant files of the block runs with the strobe spine). Before the spine ran on transistors, the same command took 106 CPU seconds under a load of about 3. In a perf record of ``heath.logic.train`` on plant_ss.json, Icarus (vvp and the C++ runtime that it calls) took about 60% of the CPU time, and the plant's receive() takes about 6 ms a burst once the burst's waveforms are kept. Every case also fails on a burst whose layout or latch timing is wrong.
 
 .. list-table::
    :header-rows: 1
@@ -296,7 +296,7 @@ The cases and their results below come from one run of ``signoff sim signoff/hea
    * - train_tt, train_ss, train_ff
      - training ends in Done with no flag; each trim within one code of its comparator's 50% point, each DQ threshold inside that bit's model window, each strobe threshold inside every bit's strobe window, each delay equal to the centre of the bench's own longest run and inside a passing run of that bit's model
      - pass
-     - 32, 33, 33
+     - 27, 32, 34
    * - deskew_two_runs
      - a deskew on the ff plant, where every bit passes two runs and the later one is cut at code 63, keeps the centre of the closed run for every bit
      - pass
@@ -316,13 +316,13 @@ The cases and their results below come from one run of ``signoff sim signoff/hea
    * - dead_dq, dead_strobe
      - DQ3 held low, or the strobe held low, in the line: training ends failed at the coarse deskew, with no time-out and with the delay flag of exactly the dead bits
      - pass
-     - 15, 11
+     - 16, 12
    * - trim_out_of_range
      - DQ2's comparator p offset at 1.5 times the trim reach (34.9 mV against 23.3 mV at tt): training ends failed in the trim phase with that comparator's flag alone; the bench saw it 16.6 us after the start, against a time-out of 32.8 us
      - pass
      - 4
    * - deskew_repeat
-     - a deskew on request, then every strobe wire made 40 ps longer and a deskew started by INTERVAL = 1; both keep the centre of the bench's own longest run (the codes moved by 23 at tt)
+     - a deskew on request, then every strobe wire made 40 ps longer and a deskew started by INTERVAL = 1; both keep the centre of the bench's own longest run (the codes moved by 23 to 24 at tt)
      - pass
      - 24
 
@@ -336,14 +336,14 @@ The trained codes against each bit's windows from the model (plant.windows()) ar
      - Delay code, DQ0 to DQ7
      - Model delay window, DQ0 to DQ7
    * - tt
-     - 15 15 16 17 16 15 15 15
-     - 2..29, 2..30, 3..30, 4..31, 4..31, 3..30, 2..29, 1..29
+     - 14 15 15 16 16 15 15 15
+     - 1..29, 2..29, 2..29, 3..30, 3..30, 2..29, 2..29, 1..28
    * - ss
-     - 29 29 30 30 30 30 29 29
-     - 19..40, 19..40, 20..40, 21..41, 21..41, 20..40, 20..40, 19..40
+     - 28 29 29 30 30 29 29 28
+     - 19..39, 19..39, 19..40, 20..41, 20..40, 20..40, 19..40, 19..39
    * - ff
-     - 26 26 26 27 27 26 26 26
-     - 10..42, 11..42, 11..42, 12..43, 12..43, 11..42, 11..42, 10..42
+     - 25 25 26 26 26 26 25 25
+     - 9..41, 10..42, 10..42, 11..42, 11..42, 10..42, 10..41, 9..41
 
 The bits' delay codes differ by at most two, because their strobe wires along the spine differ by at most 6.8 ps at ss, about one and a half codes. The delay sweep spans more than one UI, so a bit whose two passing runs differ by one code can train to the later run, a UI away from the other bits, and word alignment then takes up the UI. Every DQ threshold trained to code 7 or 8 inside model windows that start at code 2 to 4 and reach code 15, so every threshold window is reported open-ended, and the strobe's thresholds trained to 7 inside 1..15.
 
