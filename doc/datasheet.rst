@@ -320,9 +320,9 @@ The figures below come from `python3 -m heath.spine --corner CORNER` (the spine 
 
 The strobe path delays are those of the block runs in the plant files (`make plants`). They run from the output of a reference latch that drives a sampler's d, as the comparator runs load the latch, to the sampler's ck, so they hold the strobe latch's own load (both spine buffers), the spine, DQ3's delay line and the clock buffer. The spine run itself took 0.7 to 2.1 CPU seconds a corner. One buffer at the DQ0 end of the whole spine could not drive it (Design notes, Receive clock path).
 
-After the spine went in, the lane at ss (`signoff sim signoff/heath.toml lane --corner ss`) trained delay code 30 and compared 128 bits without an error, with an eye of 0.882 UI. Its sampler clock lay 4.04 ps late on the eye centre against 3.65 ps in the model, an error of 0.38 ps (row at most 6 ps), and the errors of edge spread, eye height and eye width were 12.8%, 2.2% and 1.7%. The model's margins at the lane's trained codes were 13.1 mV and 0.330 UI. In that lane the strobe latch output reached DQ3's tap 20.7 ps (rising) and 18.8 ps (falling) later, within 0.3 ps of the spine run. The lane's transient took 607 CPU seconds for 15,193 time points and 922 FinFETs, and the whole bench 876, with other runs on the machine. The first lane with the spine, whose block runs still timed the strobe path from the strobe latch's own output, gave the same transistor figures and an error of 2.6 ps (Design notes, Receive clock path).
+After the spine went in, the lane at ss (`signoff sim signoff/heath.toml lane --corner ss`) trained delay code 30 and compared 128 bits without an error, with an eye of 0.882 UI. Its sampler clock lay 4.04 ps late on the eye centre against 3.65 ps in the model, an error of 0.38 ps (row at most 6 ps), and the errors of edge spread, eye height and eye width were 12.8%, 2.2% and 1.7%. The model's margins at the lane's trained codes were 13.1 mV and 0.330 UI. In that lane the strobe latch output reached DQ3's tap 20.7 ps (rising) and 18.8 ps (falling) later, within 0.3 ps of the spine run. The lane's transient took 607 CPU seconds for 15,193 time points and 922 FinFETs, and the whole bench 876, with other runs on the machine. At tt (`signoff sim signoff/heath.toml lane --corner tt`) the lane trained delay code 16 and compared 128 bits without an error, with an eye of 0.874 UI, a sampling position of 2.80 ps against the model's 2.41 ps (error 0.39 ps), errors of edge spread, eye height and eye width of 12.5%, 1.1% and 1.8%, and 0.327 pJ a bit. Its transient took 636 CPU seconds and the whole bench 951. At ff (`signoff sim signoff/heath.toml lane --corner ff`) it trained delay code 26 and compared 128 bits without an error, with an eye of 0.881 UI, a sampling position of 1.64 ps against the model's 2.05 ps (error 0.41 ps), errors of edge spread, eye height and eye width of 14.1%, 0.6% and 1.9%, and 0.421 pJ a bit. Its transient took 652 CPU seconds and the whole bench 911. The three lanes ran one after another with other runs on the machine, and every lane row held at every corner. The first lane with the spine at ss, whose block runs still timed the strobe path from the strobe latch's own output, gave the same transistor figures and an error of 2.6 ps (Design notes, Receive clock path).
 
-The model bench after the spine went in (`signoff sim signoff/heath.toml model --corner ss`, and the same at tt) gives margins of 15.6 mV and 0.331 UI at ss and 17.4 mV and 0.354 UI at tt, against 15.6 mV and 0.333 UI, and 17.4 mV and 0.364 UI, in the run of the Margins section, which was made before it. Its strobe duty error is 1.23 ps at ss and 1.64 ps at tt (0.4 ps before), because the spine buffers delay the strobe latch's falling edge by 0.9 ps more than its rising one at ss. The bench took 235 and 255 CPU seconds with other runs on the machine. The spine adds its own run (0.7 CPU seconds at ss) and about 0.6 CPU seconds to each of the two strobe runs: the strobe run of codes 0 to 32 at ss took 36.0 CPU seconds with the spine and 35.4 with the lumped load of the seven delay lines, run one after the other on the same deck, before the reference latch and its sampler (about 30 FinFETs against the run's 900) joined each strobe run.
+The model bench after the spine went in (`signoff sim signoff/heath.toml model --corner ss`, and the same at tt) gives margins of 15.6 mV and 0.331 UI at ss and 17.4 mV and 0.354 UI at tt, against 15.6 mV and 0.333 UI, and 17.4 mV and 0.364 UI, in the run of the Margins section, which was made before it. Its strobe duty error is 1.23 ps at ss and 1.64 ps at tt (0.4 ps before). The spine buffers delay the strobe latch's falling edge by 0.9 ps (ss) and 0.8 ps (tt) more than its rising one (`python3 benches/spine_dev.py --latch-load`), which is most of that change. The bench took 235 and 255 CPU seconds with other runs on the machine. The spine adds its own run (0.7 CPU seconds at ss) and about 0.6 CPU seconds to each of the two strobe runs: the strobe run of codes 0 to 32 at ss took 36.0 CPU seconds with the spine and 35.4 with the lumped load of the seven delay lines, run one after the other on the same deck, before the reference latch and its sampler (about 30 FinFETs against the run's 900) joined each strobe run.
 
 `make deskew-sweep CORNER=tt` sweeps one bit's delay code from 0 to 63 on transistors: the strobe through heath_strobe, and the bit's delay line, sampler, dividers and demultiplexers of heath_deser, with 64 PRBS7 bits a code on the data input. Every code but two passed, and the passing runs were codes 0 to 1 (open-ended), 3 to 35 and 37 to 63 (open-ended). Codes 2 and 36 failed, where the sampler clock fell within 0.023 UI of a data edge, so no demultiplexer timing splits the eye. The run took 11,469 CPU seconds, and its record is doc/deskew_sweep_tt.csv with the plot doc/plots/deskew_sweep_tt.png. It was made before the lane's bench controls became behavioural sources of the same waveform, which the sweep's reset now uses, and before the strobe spine ran on transistors, and was not run again since. It was not run at ss or ff.
 
