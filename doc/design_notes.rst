@@ -115,10 +115,10 @@ Last time step of the deskew sweep
    With its stop time on the 1 ps grid, the run of code 6 at tt reached the stop time less 4e-22 s by rounding, and ngspice failed that last step as too small. The stop time now lies a quarter step off the grid.
 
 Strobe drift after training
-   Codes trained at tt, 0.735 V and 0 C and run at 0.665 V and 105 C gave 0 errors in 128 bits on the transistor lane, but the sampler clock lay 33.8 ps late on the eye centre and the model's timing margin on those codes was 0.103 UI against the specification's 0.15 (`make drift`, doc/drift.txt). The strobe buffer, delay line and clock buffer have no counterpart in the data path, where the latch drives the sampler directly, and their delay grows by 32.7 ps over that range (0.208 ps/C and -0.152 ps/mV at tt). The periodic deskew bounds the drift in operation, and INTERVAL = 65535 keeps it to 0.33 ps between deskews at an assumed 1 C/s and 15 mV/s. Codes carried over the whole range without a deskew are not mended, so INTERVAL must not be left at 0. The logic bench's case deskew_drift shows the deskew follow the whole range on plant files of both ends, and the model's least margin of the eight bits on its codes is 0.307 UI at 105 C (`python3 -m heath.drift deskew`).
+   Codes trained at tt, 0.735 V and 0 C and run at 0.665 V and 105 C gave 0 errors in 128 bits on the transistor lane, but the sampler clock lay 33.8 ps late on the eye centre and the model's timing margin on those codes was 0.103 UI against the specification's 0.15 (`make drift`, doc/drift.txt). The strobe buffer, delay line and clock buffer have no counterpart in the data path, where the latch drives the sampler directly, and their delay grows by 32.7 ps over that range (0.208 ps/C and -0.152 ps/mV at tt). The periodic deskew bounds the drift in operation, and INTERVAL = 65535 keeps it to 0.33 ps between deskews at an assumed 1 C/s and 15 mV/s. Codes carried over the whole range without a deskew are not mended, so INTERVAL must not be left at 0. The logic bench's case deskew_drift shows the deskew follow the whole range on plant files of both ends, and the model's least margin of the eight bits on its codes is 0.304 UI at 105 C (`python3 -m heath.drift deskew` on the plant files with the spine). The lanes and strobe runs of `make drift` predate the spine and have not been run again.
 
 Carried codes of the byte
-   On the plant files of both ends (`make drift-plants`) the byte trains to delay codes 43 to 47 at 0.735 V and 0 C, not to the lane's 20, because the spine's 30 to 46 ps of wire makes the earlier passing run touch code 0, and the closed run one UI later wins. The delay line's share of the strobe path grows with the code, so at those codes the strobe drifts 45.6 to 48.0 ps over the range against 32.7 ps at code 20, and the model's timing margin on the carried codes at 105 C is -0.038 UI at the byte's worst bit against 0.103 UI on the lane (doc/drift.txt). The periodic deskew takes up the larger drift as well. It moved every bit by 10 to 12 codes in the logic bench's case deskew_drift and left 0.307 UI.
+   On the plant files of both ends (`make drift-plants`) made before the spine ran on transistors, the byte trained to delay codes 43 to 47 at 0.735 V and 0 C, not to the lane's 20, because the plant's 30 to 46 ps of estimated spine wire made the earlier passing run touch code 0, and the closed run one UI later won. The delay line's share of the strobe path grows with the code, so at those codes the strobe drifted 45.6 to 48.0 ps over the range against 32.7 ps at code 20, and the model's timing margin on the carried codes at 105 C was -0.038 UI at the byte's worst bit. The plant files were written again from block runs with the spine on transistors, whose wires less DQ3's are under 5 ps. The byte now trains to codes 17 to 19 at 0.735 V and 0 C and 40 to 42 at 0.665 V and 105 C, the strobe drifts 31.7 to 32.9 ps over the range at the cold codes, and the carried codes keep 0.072 UI at 105 C and 0.004 UI at 0 C at the byte's worst bit, both under the specification's 0.15 UI (`python3 -m heath.drift deskew`, doc/drift.txt). The periodic deskew moved every bit by 22 to 24 codes in the logic bench's case deskew_drift and left 0.304 and 0.347 UI.
 
 Model of carried codes
    The first drift run built the model at the run condition from block runs with that condition's own driver calibration (14/13 at 105 C), while the lane ran the carried 9/9. The transistors' eye height on the cold_to_hot lane was then 16% under the model's (46.3 against 53.9 mV) and the model's timing margin 0.122 UI. The drift run now makes block runs at the run condition with the carried driver and slew codes (heath.blocks.measure takes driver_codes), and the model on them predicts 47.4 mV and a timing margin of 0.103 UI (`make drift`).

@@ -86,7 +86,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - A supply or temperature drift after training moves the strobe's buffer and delay line by 19 to 28 ps, more than the 29 ps of timing margin leaves.
      - blocks the timing margin in use
      - Drift is added to the timing budget, with periodic deskew that bounds it, and codes trained at one extreme are tested at the other.
-     - The periodic deskew: logic bench, cases deskew_repeat (a deskew on request, then one started by the interval after every strobe wire of the plant is made 40 ps longer) and deskew_drift (the byte trained on the plant of tt at 0.735 V, 0 C, the plant turned to 0.665 V, 105 C under INTERVAL = 1, and the reverse, on plant files written by `make drift-plants`). In deskew_drift the deskew started 0.88 us after each change and left every bit's delay code within one code of a full training at the new condition (moves of 10 to 12 codes), and the bursts after it had no error. The model's least margins of the eight bits on those codes are 11.7 mV and 0.307 UI at 105 C and 15.0 mV and 0.360 UI at 0 C (`python3 -m heath.drift deskew`, doc/drift.txt, datasheet section Periodic deskew). The drift and the codes tested at the other extreme: `make drift` (doc/drift.txt, datasheet section Drift after training). The strobe path drifts 32.7 ps against the data path from 0.735 V, 0 C to 0.665 V, 105 C at tt at code 20 (40.6 ps at ss, 26.8 ps at ff, and 45.6 to 48.0 ps at the byte's codes 43 to 47 at tt), and INTERVAL = 65535 bounds it to 0.33 ps between deskews at an assumed 1 C/s and 15 mV/s. Codes carried either way without a deskew gave 0 errors in 128 bits on the transistor lane, but the model's timing margin on the codes carried from 0 C to 105 C is 0.103 UI on the lane and -0.038 UI at the byte's worst bit, so INTERVAL must not be left at 0 after training.
+     - The periodic deskew: logic bench, cases deskew_repeat (a deskew on request, then one started by the interval after every strobe wire of the plant is made 40 ps longer) and deskew_drift (the byte trained on the plant of tt at 0.735 V, 0 C, the plant turned to 0.665 V, 105 C under INTERVAL = 1, and the reverse, on plant files written by `make drift-plants`). In deskew_drift, on plant files whose block runs hold the strobe spine, the deskew started 0.88 us after each change and left every bit's delay code within one code of a full training at the new condition (moves of 22 to 24 codes), and the bursts after it had no error. The model's least margins of the eight bits on those codes are 11.7 mV and 0.304 UI at 105 C and 15.0 mV and 0.347 UI at 0 C (`python3 -m heath.drift deskew`, doc/drift.txt, datasheet section Periodic deskew). The drift and the codes tested at the other extreme: `make drift` (doc/drift.txt, datasheet section Drift after training). The strobe path drifts 32.7 ps against the data path from 0.735 V, 0 C to 0.665 V, 105 C at tt at code 20 (40.6 ps at ss, 26.8 ps at ff), in strobe runs made before the spine, and 31.7 to 32.9 ps at the byte's codes 17 to 19 on the plant files with the spine. INTERVAL = 65535 bounds it to 0.33 ps between deskews at an assumed 1 C/s and 15 mV/s. Codes carried either way without a deskew gave 0 errors in 128 bits on the transistor lane (a run before the spine), but the model's timing margin on the codes carried from 0 C to 105 C is 0.103 UI on the lane and 0.072 UI at the byte's worst bit, and from 105 C to 0 C 0.004 UI at the byte's worst bit, so INTERVAL must not be left at 0 after training.
    * - S6
      - Binary-weighted DAC cells with 16 fins per LSB give a step sigma of about 0.4 mV at the middle code, so over a quarter of DACs exceed 3 mV, and the dac deck draws no mismatch.
      - blocks the DAC rows

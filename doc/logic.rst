@@ -279,7 +279,7 @@ The bench (tests/logic/byte_bench.py, run by benches/logic.py) closes both loops
 
 The logic takes a word only on the rising edge of its word clock. Each bit's word clock therefore falls, and its next word is set, at the next rise of another bit's word clock, or half a word clock after its own rise when no other rise comes first (heath.logic.word_clock_changes). This halves the changes that the bench drives and leaves every rising edge where the bit's samples put it. Both clocks of the logic are toggled by the simulator itself, and the bench reads STATUS at each rise of done_o or fail_o while training or deskewing.
 
-The cases and their results below come from one run of ``signoff sim signoff/heath.toml logic`` on tests/cases/plant_tt.json, plant_ss.json and plant_ff.json, which took 176.1 CPU seconds while other runs kept most of the machine's 8 cores busy (plant files of the block runs with the strobe spine). Before the spine ran on transistors, the same command took 106 CPU seconds under a load of about 3. In a perf record of ``heath.logic.train`` on plant_ss.json, Icarus (vvp and the C++ runtime that it calls) took about 60% of the CPU time, and the plant's receive() takes about 6 ms a burst once the burst's waveforms are kept. Every case also fails on a burst whose layout or latch timing is wrong. The row of deskew_drift, which also reads tests/cases/plant_drift_cold.json and plant_drift_hot.json, comes from an earlier run of the same command, before the spine, in which the whole bench took 267 CPU seconds and 4.5 minutes of wall time on the shared machine.
+The cases and their results below come from one run of ``signoff sim signoff/heath.toml logic`` on tests/cases/plant_tt.json, plant_ss.json and plant_ff.json, which took 176.1 CPU seconds while other runs kept most of the machine's 8 cores busy (plant files of the block runs with the strobe spine). Before the spine ran on transistors, the same command took 106 CPU seconds under a load of about 3. In a perf record of ``heath.logic.train`` on plant_ss.json, Icarus (vvp and the C++ runtime that it calls) took about 60% of the CPU time, and the plant's receive() takes about 6 ms a burst once the burst's waveforms are kept. Every case also fails on a burst whose layout or latch timing is wrong. The row of deskew_drift, which also reads tests/cases/plant_drift_cold.json and plant_drift_hot.json, comes from a run of that case alone by ``python3 -m heath.drift deskew`` on the plant files that ``make drift-plants`` wrote from block runs with the spine (datasheet, Periodic deskew).
 
 .. list-table::
    :header-rows: 1
@@ -326,9 +326,9 @@ The cases and their results below come from one run of ``signoff sim signoff/hea
      - pass
      - 24
    * - deskew_drift
-     - training on tests/cases/plant_drift_cold.json (tt at 0.735 V, 0 C), then the plant turned to plant_drift_hot.json (0.665 V, 105 C) with INTERVAL = 1; the deskew must start within one interval and leave every bit's delay code within one code of a full training on the hot plant, and a burst of 16 words after it must arrive without an error; then the same from hot to cold against the first training (the codes moved by 10 to 12 and the deskew started 0.88 us after each change)
+     - training on tests/cases/plant_drift_cold.json (tt at 0.735 V, 0 C), then the plant turned to plant_drift_hot.json (0.665 V, 105 C) with INTERVAL = 1; the deskew must start within one interval and leave every bit's delay code within one code of a full training on the hot plant, and a burst of 16 words after it must arrive without an error; then the same from hot to cold against the first training (the codes moved by 22 to 24 and the deskew started 0.88 us after each change)
      - pass
-     - 90
+     - 82
 
 The trained codes against each bit's windows from the model (plant.windows()) are:
 

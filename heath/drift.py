@@ -9,6 +9,7 @@ import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -259,13 +260,37 @@ def case_run(carried, run_blocks, condition, workdir):
     return figures
 
 
-def model_margins(trainings, carried_runs):
+def read_block_record(path):
+    """The fields of a block runs file, as written."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as err:
+        raise DriftError(f"{path}: {err}") from err
+    if not isinstance(record, dict):
+        raise DriftError(f"{path} does not hold a record of block runs")
+    return record
+
+
+def record_model(path, with_spine=True):
+    """The model of one set of block runs that a record names."""
+    if with_spine:
+        return model.Model(blocks.BlockRuns.from_json(path))
+
+    # block runs made before the strobe spine lack its two fields, which the model does not read
+    record = read_block_record(path)
+    missing = [name for name in model.BLOCK_FIELDS if name not in record]
+    if missing:
+        raise DriftError(f"{path}: missing fields {missing}")
+    return model.Model(SimpleNamespace(**{name: record[name] for name in model.BLOCK_FIELDS}))
+
+
+def model_margins(trainings, carried_runs, with_spine=True):
     """The model at each case's run condition on the carried codes, and the model of the training there on its own."""
     out = {}
     for case, carried, own in CASES:
         for label, path, record in (("carried", carried_runs[case]["blocks"], trainings[carried]),
                                     ("own", trainings[own]["blocks"], trainings[own])):
-            run_model = model.Model(blocks.BlockRuns.from_json(path))
+            run_model = record_model(path, with_spine)
             margins = run_model.margins(lane.bit_codes(model.Codes(**record["trained"])), bit=0)
             out[f"{case}_{label}"] = {"margin_mv": margins.margin_v * 1e3, "margin_ui": margins.margin_ui,
                                       "margin_ps": margins.margin_s * 1e12, "ui_s": margins.ui_s}
@@ -283,17 +308,33 @@ def plant_margins(plant_path, codes):
 
 
 def plant_drift_s(cold_path, hot_path, codes):
-    """Strobe path less data path at each DQ's delay code, hot plant less cold, the worse strobe edge.
+    """Strobe path less data path of each DQ at its delay code, hot plant less cold, the worse strobe edge.
 
-    Both plants hold the same spine, so each bit's wire delay cancels.
+    Each plant holds the spine of its own block runs, so each bit's strobe wire drifts with its end.
     """
-    ends = [plant.BytePlant.from_file(path).model for path in (cold_path, hot_path)]
+    ends = [plant.BytePlant.from_file(path) for path in (cold_path, hot_path)]
+    if len(codes) != plant.DQ_LANES:
+        raise DriftError(f"{len(codes)} delay codes for {plant.DQ_LANES} DQ lanes")
 
-    def skew_s(end, sign, code):
-        return path_skew_s(end.strobe_path_delay(sign, code), end.data_path_delay_s)
+    def skew_s(end, lane, sign, code):
+        model = end.lane_model(lane)
+        return path_skew_s(model.strobe_path_delay(sign, code), model.data_path_delay_s)
 
-    return [worst([skew_s(ends[1], sign, int(code)) - skew_s(ends[0], sign, int(code)) for sign in (1, -1)])
-            for code in codes]
+    return [worst([skew_s(ends[1], lane, sign, int(code)) - skew_s(ends[0], lane, sign, int(code)) for sign in (1, -1)])
+            for lane, code in enumerate(codes)]
+
+
+def lanes_have_spine(results):
+    """Whether the block runs that the record's trainings and carried codes name hold the strobe spine."""
+    paths = [record["blocks"] for record in results["trainings"].values()]
+    paths += [record["blocks"] for record in results["carried_blocks"].values()]
+    found = set()
+    for path in paths:
+        record = read_block_record(path)
+        found.add("spine_rise_delay_s" in record and "spine_fall_delay_s" in record)
+    if len(found) != 1:
+        raise DriftError("the record's block runs mix runs with and without the strobe spine")
+    return found.pop()
 
 
 def deskew_run(workdir, command=GENERATOR):
@@ -514,10 +555,15 @@ def report(results, figures):
         f"{'margin mV':>9} {'margin UI':>9} {'own mV':>7} {'own UI':>7}",
     ]
     lines += [case_line(case, carried, own, lanes[case], results["margins"]) for case, carried, own in CASES]
+    predating = [] if results.get("lanes_spine", True) else [
+        "the trainings, lanes and strobe path runs of this run, and the block runs that its margins are modelled on, "
+        "predate the strobe spine (heath_spine not yet run on transistors)",
+    ]
     lines += [
         "",
         "margin: the model at the run condition on the carried codes, from block runs there with the carried driver codes",
         "own: the model of the training at the run condition, on its own codes",
+        *predating,
         "",
         "codes of each training (DQ3 and the strobe, as the lane takes them)",
     ]
@@ -614,7 +660,8 @@ def main():
             results = json.loads(saved.read_text())
 
             # the model's margins come again from the block runs that the record names
-            results["margins"] = model_margins(results["trainings"], results["carried_blocks"])
+            results["lanes_spine"] = lanes_have_spine(results)
+            results["margins"] = model_margins(results["trainings"], results["carried_blocks"], results["lanes_spine"])
             if args.action == "deskew":
                 results["deskew"] = deskew_run(args.workdir / "deskew", DESKEW_GENERATOR)
                 saved.write_text(json.dumps(results, indent=1, default=plain))

@@ -1,5 +1,6 @@
 import json
 import math
+from pathlib import Path
 
 import pytest
 
@@ -301,13 +302,77 @@ def test_plant_margins_keep_each_bit_in_its_place():
 
 def test_plant_drift_is_the_hot_skew_less_the_cold_at_each_code():
     cold = drift.plant.CASES / "plant_tt.json"
-    assert drift.plant_drift_s(cold, cold, [10, 40]) == [0.0, 0.0]
+    codes = [10, 40, 10, 10, 20, 20, 30, 10]
+    assert drift.plant_drift_s(cold, cold, codes) == [0.0] * 8
     hot = drift.plant.CASES / "plant_ss.json"
-    slow, fast = (drift.plant.BytePlant.from_file(path).model for path in (hot, cold))
-    drift_s = drift.plant_drift_s(cold, hot, [10, 40, 10])
-    for code, value in zip((10, 40, 10), drift_s):
-        changes = [slow.strobe_path_delay(sign, code) - slow.data_path_delay_s
-                   - fast.strobe_path_delay(sign, code) + fast.data_path_delay_s for sign in (1, -1)]
+    slow, fast = (drift.plant.BytePlant.from_file(path) for path in (hot, cold))
+    drift_s = drift.plant_drift_s(cold, hot, codes)
+    for lane, (code, value) in enumerate(zip(codes, drift_s)):
+        slow_lane, fast_lane = slow.lane_model(lane), fast.lane_model(lane)
+        changes = [slow_lane.strobe_path_delay(sign, code) - slow_lane.data_path_delay_s
+                   - fast_lane.strobe_path_delay(sign, code) + fast_lane.data_path_delay_s for sign in (1, -1)]
         assert value == max(changes, key=abs)
-    assert drift_s[1] > drift_s[0] > 0 and drift_s[2] == drift_s[0]
-    assert drift.plant_drift_s(hot, cold, [10])[0] == pytest.approx(-drift_s[0])
+    assert drift_s[1] > drift_s[0] > 0
+    # DQ0 and DQ3 at one code differ by the change of DQ0's strobe wire alone
+    wire_change_s = (slow.wire_delay_s[0] - slow.wire_delay_s[3]) - (fast.wire_delay_s[0] - fast.wire_delay_s[3])
+    assert abs(wire_change_s) > 1e-12
+    assert drift_s[0] - drift_s[3] == pytest.approx(wire_change_s, abs=1e-15)
+    assert drift.plant_drift_s(hot, cold, codes)[0] == pytest.approx(-drift_s[0])
+    with pytest.raises(DriftError, match="8 DQ"):
+        drift.plant_drift_s(cold, hot, [10, 40])
+
+
+def spine_record(tmp_path, with_spine):
+    paths = {}
+    for index, name in enumerate(("cold", "hot", "cold_to_hot", "hot_to_cold")):
+        path = tmp_path / f"blocks_{index}.json"
+        record = {"corner": "tt"}
+        if with_spine[index]:
+            record.update(spine_rise_delay_s=[1e-11] * 8, spine_fall_delay_s=[1e-11] * 8)
+        path.write_text(json.dumps(record))
+        paths[name] = str(path)
+    return {"trainings": {name: {"blocks": paths[name]} for name in drift.CONDITIONS},
+            "carried_blocks": {case: {"blocks": paths[case]} for case, _, _ in drift.CASES}}
+
+
+def test_record_with_or_without_the_spine(tmp_path):
+    assert drift.lanes_have_spine(spine_record(tmp_path, (True, True, True, True)))
+    assert not drift.lanes_have_spine(spine_record(tmp_path, (False, False, False, False)))
+    with pytest.raises(DriftError, match="mix"):
+        drift.lanes_have_spine(spine_record(tmp_path, (True, False, True, True)))
+    record = spine_record(tmp_path, (True, True, True, True))
+    Path(record["carried_blocks"]["hot_to_cold"]["blocks"]).write_text('{"corner": ')
+    with pytest.raises(DriftError, match="blocks_3"):
+        drift.lanes_have_spine(record)
+    record["carried_blocks"]["hot_to_cold"]["blocks"] = str(tmp_path / "gone.json")
+    with pytest.raises(DriftError, match="gone"):
+        drift.lanes_have_spine(record)
+
+
+def test_report_of_a_run_before_the_spine_says_so():
+    lane_results = lanes()
+    for figures in lane_results.values():
+        figures.update(eye_width_ui=0.87, sampling_position_ps=3.5, cpu_case_s=600.0, cpu_lane_s=520.0)
+    record = full_record(lane_results)
+    assert "predate the strobe spine" not in drift.report(record, drift.budget(record))
+    record["lanes_spine"] = False
+    assert "predate the strobe spine" in drift.report(record, drift.budget(record))
+
+
+def test_model_of_block_runs_before_the_spine(tmp_path, blocks):
+    runs = blocks()
+    path = tmp_path / "blocks.json"
+    record = {name: value.tolist() if hasattr(value, "tolist") else value for name, value in vars(runs).items()}
+    del record["spine_rise_delay_s"], record["spine_fall_delay_s"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(drift.blocks.BlockError, match="spine_rise_delay_s"):
+        drift.record_model(path)
+    old = drift.record_model(path, with_spine=False)
+    assert old.strobe_path_delay(1, 20) == pytest.approx(drift.model.Model(runs).strobe_path_delay(1, 20))
+    del record["setup_s"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(DriftError, match="setup_s"):
+        drift.record_model(path, with_spine=False)
+    path.write_text('{"corner": ')
+    with pytest.raises(DriftError, match="blocks.json"):
+        drift.record_model(path, with_spine=False)
