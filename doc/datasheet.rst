@@ -1123,7 +1123,7 @@ The strobe path moves most, because the strobe buffer, the delay line's stages a
 x16 interface
 -------------
 
-doc/x16.rst, written by `make x16`, budgets an x16 interface built from two HEATH bytes, each with its own strobe, delay lines and byte logic, from the model at ss. It gives the skew between the bytes and the delay codes that each byte trains to, the strobe fan-out, the margins of all sixteen bits at the codes that the SystemVerilog byte found on a plant of each byte, the energy and device counts, and the logic's address map for the second byte. In the run recorded there the worst of the sixteen bits is DQ8, next to the other byte, with 12.5 mV and 0.287 UI (model, an estimate with the noise and jitter stated there), and the bus takes 0.326 pJ a bit (transistor lane at tt).
+doc/x16.rst, written by `make x16`, budgets an x16 interface built from two HEATH bytes, each with its own strobe, delay lines and byte logic, from the model at ss. It gives the skew between the bytes and the delay codes that each byte trains to, the strobe fan-out, the margins of all sixteen bits at the codes that the SystemVerilog byte found on a plant of each byte, the energy and device counts, and the logic's address map for the second byte. In the run recorded there, on block runs at ss with the strobe spine, the least voltage margin of the sixteen bits is DQ2's 11.4 mV and the least timing margin DQ6's 0.304 UI (model, an estimate with the noise and jitter stated there). The bus takes 0.326 pJ a bit, from the parts of the transistor lane at tt in the Lane table (the lane at tt with the spine gave 0.327 pJ a bit). The page's one-strobe column now comes from a transistor run of a spine with eight taps on each buffer, whose spread from the nearest to the farthest delay line is 36.1 ps against 6.8 ps for the byte as built.
 
 Planted faults
 --------------

@@ -129,6 +129,12 @@ Strobe spine
 Strobe latch load
    The first lane at ss with the spine compared 128 bits without an error, but the model's sampling position was 2.6 ps early on the transistors' (1.4 against 4.0 ps), where it had been 0.30 ps before (`signoff sim signoff/heath.toml lane --corner ss`). The two spinebufs load the strobe latch's q with 32 fins, and its q crossed mid-rail 1.8 ps (rising) and 2.7 ps (falling) later than that of a latch driving a sampler's d, the load under which the comparator runs time every latch for the model (0.8 and 1.0 ps with the clkbuf before, `python3 benches/spine_dev.py --corner ss --latch-load`). The block runs measured the strobe path from the strobe latch's own q, so the model never saw that delay. The interpolation of the strobe table between codes 24 and 32 added about 1 ps, measured at code 30 by a strobe run of codes 24, 30 and 32 at ss. The table keeps its spacing of eight codes, because each further code costs a delay line and clock path in the strobe runs. The strobe runs now time the path from a reference latch that follows the same set and reset pulses into a sampler's d, so the strobe latch's own load counts in the strobe path. The lane at ss then trained the same codes and gave the same transistor figures, and the model's sampling position came within 0.38 ps of them (3.65 against 4.04 ps).
 
+Drift record before the spine
+   The block runs that the record of the last `make drift` names predate the spine and lack its two fields, so BlockRuns.from_json refuses them, and `python3 -m heath.drift deskew` could not compute the lane's model margins again from them. Keeping the margins stored in the record instead gave 0.171 UI on the codes carried from 105 C to 0 C, a figure of the record's older reading of DQ0's comparator codes, not the 0.166 UI of the present model. The model reads none of the spine's fields, so the drift module now builds the model of such block runs from the fields that it reads, which gives 0.103 and 0.166 UI again (`python3 -m heath.drift report`), and doc/drift.txt states that the record's trainings, lanes, strobe runs and block runs predate the spine.
+
+Spine of the x16 page
+   After the spine ran on transistors, `make x16` could not have written its page, because heath/x16.py still took the strobe wires and the fan-out from the plant's old Elmore wire model, which the plant no longer has. The page now takes each bit's strobe wire from the block runs' spine fields, as the byte plant does, and its one-strobe column from a transistor run of a spine with eight taps on each buffer (python3 -m heath.x16 runs). Its spread from the nearest to the farthest delay line is 36.1 ps at ss against 6.8 ps for the byte as built, where the Elmore model had given 103 and 23 ps (doc/x16.rst, `make x16`).
+
 Lane
 ----
 

@@ -148,19 +148,44 @@ def neighbour_names(layout, bit):
 
 # strobe fan-out
 
-def strobe_spine(values, lanes):
-    """Strobe buffer drive, each delay line's tap load, and the spine's delay to each tap."""
-    driver_ohm, tap_f = byte_plant._spine_parameters(CORNER, values)
-    delays_s = byte_plant.spine_delays_s(driver_ohm, tap_f, values["rscale"], values["cscale"], lanes=lanes)
-    wire_f = byte_plant.SPINE_F_PER_UM * values["cscale"] * lanes * byte_plant.SLICE_PITCH_UM
-    return driver_ohm, tap_f, wire_f, delays_s
+# one strobe for sixteen bits: heath_spine with eight taps on each half in place of four; the
+# taps that heath.spine measures (dq0 to dq7) sit at these places, counted from each half's buffer
+LONG_SPINE_TAPS = {"low": {1: "dq3", 3: "dq2", 6: "dq1", 8: "dq0"}, "high": {1: "dq4", 3: "dq5", 6: "dq6", 8: "dq7"}}
 
 
-def lumped_delay_s(driver_ohm, load_f):
-    """Delay to the 50% point of an RC step, 0.69 R C."""
-    if driver_ohm < 0 or load_f < 0:
-        raise X16Error("a drive resistance and a load must not be negative")
-    return math.log(2) * driver_ohm * load_f
+def long_spine_lines(taps_a_half=DQ_LANES):
+    """Lines that stand in for heath_spine in heath.spine's deck: both spine buffers, each driving its half of 16 taps."""
+    lines = ["xbuffer_low latch low vdd 0 spinebuf", "xbuffer_high latch high vdd 0 spinebuf"]
+    for half, named in LONG_SPINE_TAPS.items():
+        if max(named) > taps_a_half:
+            raise X16Error(f"a half of {taps_a_half} taps has no tap {max(named)}")
+        previous = half
+        for tap in range(1, taps_a_half + 1):
+            node = named.get(tap, f"{half}{tap}")
+            lines.append(f"xwire_{half}{tap} {previous} {node} 0 heath_spine_segment")
+            lines.append(f"Cw_{node} {node} 0 {{cwire*cscale}}")
+            if tap not in named:
+                lines.append(f"xinput_{half}{tap} {node} vdd 0 heath_dline_input")
+            previous = node
+    return lines
+
+
+def spine_edges_s(rise_s, fall_s):
+    """Delay to each measured tap's delay line input, the mean of both strobe edges."""
+    rise_s = np.asarray(rise_s, dtype=float)
+    fall_s = np.asarray(fall_s, dtype=float)
+    if rise_s.shape != (DQ_LANES,) or fall_s.shape != (DQ_LANES,):
+        raise X16Error(f"a spine record holds {DQ_LANES} rising and {DQ_LANES} falling delays")
+    if not np.all(np.isfinite(rise_s)) or not np.all(np.isfinite(fall_s)) or np.any(rise_s <= 0) or np.any(fall_s <= 0):
+        raise X16Error("spine delays must be finite and positive")
+    return (rise_s + fall_s) / 2
+
+
+def spine_reach(rise_s, fall_s):
+    """Nearest and farthest delay line input of a spine, and the spread between them."""
+    mean_s = spine_edges_s(rise_s, fall_s)
+    return {"nearest_s": float(mean_s.min()), "farthest_s": float(mean_s.max()),
+            "spread_s": float(mean_s.max() - mean_s.min())}
 
 
 # codes
@@ -287,8 +312,8 @@ def read_cells(path):
 # runs
 
 def make_runs(folder):
-    """Block runs at ss and the second byte's raw offsets, one ngspice run at a time."""
-    from heath import blocks
+    """Block runs at ss, the second byte's raw offsets and a spine of sixteen taps, one ngspice run at a time."""
+    from heath import blocks, spine
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -300,9 +325,14 @@ def make_runs(folder):
         raise X16Error("the first byte's seeds must be those of the block runs")
     middle_s = cpu_s()
     second = blocks.raw_offsets(folder / "offsets", SEEDS[1])
+    spine_start_s = cpu_s()
+    long_spine = spine.run(folder / "long_spine", runs.vdd_v, runs.ui_s, long_spine_lines())
     runs.to_json(folder / "blocks.json")
     record = {"seeds": list(SEEDS[1]), "raw_offsets_v": second.tolist(),
-              "blocks_cpu_s": middle_s - start_s, "offsets_cpu_s": cpu_s() - middle_s}
+              "long_spine_rise_delay_s": long_spine.input_rise_delay_s.tolist(),
+              "long_spine_fall_delay_s": long_spine.input_fall_delay_s.tolist(),
+              "blocks_cpu_s": middle_s - start_s, "offsets_cpu_s": spine_start_s - middle_s,
+              "long_spine_cpu_s": cpu_s() - spine_start_s}
     (folder / "offsets.json").write_text(json.dumps(record) + "\n")
     return runs, record
 
@@ -319,6 +349,7 @@ def read_runs(folder):
         record = json.loads(path.read_text())
         offsets_v = np.asarray(record["raw_offsets_v"], dtype=float)
         seeds = list(record["seeds"])
+        spine_edges_s(record["long_spine_rise_delay_s"], record["long_spine_fall_delay_s"])
     except (OSError, ValueError, KeyError, TypeError) as err:
         raise X16Error(f"{path}: {err}") from err
     if seeds != list(SEEDS[1]) or offsets_v.shape != (len(SEEDS[1]),) or not np.all(np.isfinite(offsets_v)):
@@ -326,9 +357,9 @@ def read_runs(folder):
     return runs, record
 
 
-def build_bytes(runs, second_offsets_v, values, folder, channel):
+def build_bytes(runs, second_offsets_v, folder, channel):
     """A plant for each byte: its own seeds' offsets, neighbours, strobe wires and line lengths."""
-    _, _, _, spine_s = strobe_spine(values, DQ_LANES)
+    spine_s = byte_plant.spine_wires_s(runs)
     plants = []
     for byte, offsets_v in enumerate((np.asarray(runs.raw_offsets_v, dtype=float)[:18], second_offsets_v)):
         blocks = byte_blocks(runs, byte, offsets_v, channel)
@@ -489,40 +520,43 @@ def write_document(path, facts):
 
     # strobe fan-out
     fan = facts["fan"]
-    spread_ps = {lanes: (fan[lanes]["spine_s"][-1] - fan[lanes]["spine_s"][0]) * PS for lanes in (DQ_LANES, BITS)}
+    spread_ps = {lanes: fan[lanes]["spread_s"] * PS for lanes in (DQ_LANES, BITS)}
     fan_rows = [
-        ["Delay lines on one strobe buffer", "8", "16"],
-        ["Strobe buffer drive, from the delay table (ohm)", f"{fan[8]['driver_ohm']:.0f}", f"{fan[16]['driver_ohm']:.0f}"],
-        ["Input load of one delay line, gates and wire (fF)", f"{fan[8]['tap_f'] * 1e15:.3f}", f"{fan[16]['tap_f'] * 1e15:.3f}"],
-        ["Delay lines' inputs on the buffer (fF)", f"{8 * fan[8]['tap_f'] * 1e15:.2f}", f"{16 * fan[16]['tap_f'] * 1e15:.2f}"],
-        ["Buffer's delay into those inputs alone, 0.69 R C (ps)", f"{fan[8]['load_s'] * PS:.1f}", f"{fan[16]['load_s'] * PS:.1f}"],
-        ["Spine wire on the buffer, M6 at a 20 um pitch (fF)", f"{fan[8]['wire_f'] * 1e15:.1f}", f"{fan[16]['wire_f'] * 1e15:.1f}"],
+        ["Delay lines on each of the two spine buffers", f"{fan[8]['per_buffer']}", f"{fan[16]['per_buffer']}"],
+        ["Spine wire, M6 at a 20 um pitch, from each buffer to its farthest tap (um)",
+         f"{fan[8]['per_buffer'] * 20}", f"{fan[16]['per_buffer'] * 20}"],
+        ["Strobe latch q to the nearest delay line's input stage, mean of both edges (ps)",
+         f"{fan[8]['nearest_s'] * PS:.1f}", f"{fan[16]['nearest_s'] * PS:.1f}"],
+        ["Strobe latch q to the farthest delay line's input stage, mean of both edges (ps)",
+         f"{fan[8]['farthest_s'] * PS:.1f}", f"{fan[16]['farthest_s'] * PS:.1f}"],
+        ["Spread from the nearest to the farthest delay line (ps)", f"{spread_ps[8]:.1f}", f"{spread_ps[16]:.1f}"],
         ["Strobe path delay at code 0, rising and falling (ps)", f"{fan[8]['code0_s'][0] * PS:.1f}, {fan[8]['code0_s'][1] * PS:.1f}",
          f"{fan[16]['code0_s'][0] * PS:.1f}, {fan[16]['code0_s'][1] * PS:.1f}"],
         ["Strobe path delay at code 63, rising and falling (ps)", f"{fan[8]['code63_s'][0] * PS:.1f}, {fan[8]['code63_s'][1] * PS:.1f}",
          f"{fan[16]['code63_s'][0] * PS:.1f}, {fan[16]['code63_s'][1] * PS:.1f}"],
-        ["Spine delay to the nearest and farthest delay line (ps)", f"{fan[8]['spine_s'][0] * PS:.1f}, {fan[8]['spine_s'][-1] * PS:.1f}",
-         f"{fan[16]['spine_s'][0] * PS:.1f}, {fan[16]['spine_s'][-1] * PS:.1f}"],
         ["Skew of the other byte's data on the strobe that the delay codes must take (ps, codes)", "0, 0",
          f"{SECOND_BYTE_EXTRA_S * PS:.0f}, {SECOND_BYTE_EXTRA_S / np.mean(step_s):.1f}"],
         ["Strobe path energy a bit, at tt (pJ)", f"{facts['energy'][2]['strobe_path_pj'] / 8:.4f}",
-         f"{facts['energy'][1]['strobe_path_pj'] / 16:.4f} plus the larger buffer's own"],
+         f"{facts['energy'][1]['strobe_path_pj'] / 16:.4f} plus the longer spine's own"],
     ]
     fan_text = (
         "The first column is the byte as built. Its strobe path delays are those of the block runs (the strobe "
-        "latch output through heath_strobe, whose buffer carries the seven other delay lines' input stages, and "
-        "the bit's own delay line and clock buffer to the sampler's ck). The spine's wire delay, which the plant "
-        "adds to each bit's strobe path, is given in its own row. The second column is an estimate, not a run: the eight more delay lines' inputs are "
-        "added to the buffer as a lumped load through its drive resistance (0.69 R C), and the spine is twice as "
-        "long. One strobe for sixteen bits would save about half of the strobe path's energy share, which is "
-        "about a tenth of the energy a bit, but the strobe would no longer travel with the second byte's data. "
-        "The skew between the bytes, and its drift with the board's temperature, would then fall on the delay "
-        f"codes and the deskew interval. The spine's spread from the nearest to the farthest delay line would grow "
-        f"from {spread_ps[8]:.0f} to {spread_ps[16]:.0f} ps ({spread_ps[16] / (np.mean(step_s) * PS):.0f} delay codes), "
-        f"and its delay to the nearest line from {fan[8]['spine_s'][0] * PS:.0f} to {fan[16]['spine_s'][0] * PS:.0f} ps, "
-        "all of it in the strobe path. That longer and more heavily loaded path would drift further against the "
-        "data path, which already costs the most timing margin over the supply and temperature range "
-        "(training_drift in signoff/pending). Two strobes are therefore used.\n"
+        "latch output through heath_strobe, whose two spine buffers carry the M6 spine and the seven other delay "
+        "lines' input stages, and DQ3's own delay line and clock buffer to the sampler's ck). Its spine delays come "
+        "from the block runs' spine run (heath_spine on transistors, BlockRuns.spine_rise_delay_s and "
+        "spine_fall_delay_s), whose delays less DQ3's the plant adds to each bit's strobe path. The second column "
+        "is a transistor run of a spine for sixteen bits made in the same folder (heath.spine's deck with eight "
+        "taps and delay line input stages on each buffer in place of four), not of a built byte. Its strobe path "
+        "delays are the block runs' plus the longer spine's change at DQ3's tap. One strobe for sixteen bits "
+        "would save about half of the strobe path's energy share, which is about a tenth of the energy a bit, but "
+        "the strobe would no longer travel with the second byte's data. The skew between the bytes, and its drift "
+        "with the board's temperature, would then fall on the delay codes and the deskew interval. The spine's "
+        f"spread from the nearest to the farthest delay line would grow from {spread_ps[8]:.0f} to "
+        f"{spread_ps[16]:.0f} ps ({spread_ps[16] / (np.mean(step_s) * PS):.0f} delay codes), and its delay to the "
+        f"nearest line from {fan[8]['nearest_s'] * PS:.0f} to {fan[16]['nearest_s'] * PS:.0f} ps, all of it in the "
+        "strobe path. That longer and more heavily loaded path would drift further against the data path, which "
+        "already costs the most timing margin over the supply and temperature range (datasheet, Drift after "
+        "training). Two strobes are therefore used.\n"
     )
 
     # margins
@@ -558,7 +592,7 @@ def write_document(path, facts):
         ])
     margin_text = (
         "Each bit is the model of heath.model for that bit alone (plant.lane_model): its own comparator offsets, "
-        "its own neighbours, its own strobe wire (the spine's delay plus the strobe line's mismatch) and its "
+        "its own neighbours, its own strobe wire (the spine's delay to its delay line less DQ3's, plus the strobe line's mismatch) and its "
         "byte's line lengths, at the codes read from that byte's logic after training. Both bytes were trained by "
         "heath.logic.train, the SystemVerilog byte in Icarus under cocotb, on the plant file of that byte. "
         "The delay column gives the trained code, the runs of codes that pass the model's check for that bit "
@@ -644,6 +678,7 @@ def write_document(path, facts):
     cpu_rows = [
         ["Block runs at ss, one ngspice run at a time", f"{cpu['blocks']:.0f}", f"python3 -m heath.x16 runs {facts['folder']}"],
         ["Raw offsets of the second byte's 18 seeds", f"{cpu['offsets']:.0f}", "same run"],
+        ["Spine of sixteen taps", f"{cpu['long_spine']:.1f}", "same run"],
         ["Training of byte 0 and byte 1 in Icarus", f"{outcomes[0]['cpu_s']:.0f}, {outcomes[1]['cpu_s']:.0f}",
          f"python3 -m heath.x16 write {facts['folder']}"],
         ["Model of the sixteen bits and this page", f"{cpu['model']:.0f}", "same run"],
@@ -680,29 +715,40 @@ def write_document(path, facts):
     Path(path).write_text("\n".join(part.rstrip("\n") + "\n" for part in parts))
 
 
-def fan_out(runs, values):
-    """Strobe path of one byte as built, and estimated for one strobe serving sixteen bits."""
-    rise = np.asarray(runs.strobe_rise_delay_s, dtype=float)
-    fall = np.asarray(runs.strobe_fall_delay_s, dtype=float)
+def fan_out(runs, record):
+    """Strobe path of one byte as built, and estimated for one strobe serving sixteen bits.
+
+    Both spines are transistor runs of heath.spine, the byte's from the block runs. The strobe
+    path at sixteen taps adds the longer spine's change at the tap that the block runs time.
+    """
+    rise_s = np.asarray(runs.strobe_rise_delay_s, dtype=float)
+    fall_s = np.asarray(runs.strobe_fall_delay_s, dtype=float)
+    spines = {DQ_LANES: (runs.spine_rise_delay_s, runs.spine_fall_delay_s),
+              BITS: (record["long_spine_rise_delay_s"], record["long_spine_fall_delay_s"])}
+    from heath.spine import STROBE_BIT
+
     table = {}
-    for lanes in (DQ_LANES, BITS):
-        driver_ohm, tap_f, wire_f, spine_s = strobe_spine(values, lanes)
-        extra_s = lumped_delay_s(driver_ohm, (lanes - DQ_LANES) * tap_f)
+    for lanes, (spine_rise_s, spine_fall_s) in spines.items():
+        spine_rise_s = np.asarray(spine_rise_s, dtype=float)
+        spine_fall_s = np.asarray(spine_fall_s, dtype=float)
+        reach = spine_reach(spine_rise_s, spine_fall_s)
+        extra_rise_s = float(spine_rise_s[STROBE_BIT] - runs.spine_rise_delay_s[STROBE_BIT])
+        extra_fall_s = float(spine_fall_s[STROBE_BIT] - runs.spine_fall_delay_s[STROBE_BIT])
         table[lanes] = {
-            "driver_ohm": driver_ohm, "tap_f": tap_f, "wire_f": wire_f, "spine_s": spine_s,
-            "load_s": lumped_delay_s(driver_ohm, lanes * tap_f),
-            "code0_s": (rise[0] + extra_s, fall[0] + extra_s), "code63_s": (rise[-1] + extra_s, fall[-1] + extra_s),
+            **reach, "per_buffer": lanes // 2,
+            "code0_s": (rise_s[0] + extra_rise_s, fall_s[0] + extra_fall_s),
+            "code63_s": (rise_s[-1] + extra_rise_s, fall_s[-1] + extra_fall_s),
         }
     return table
 
 
 def write(folder, output=OUTPUT, cells_path=CELLS):
     start_s = cpu_s()
-    values = byte_plant.corner_environment(CORNER)
+    byte_plant.corner_environment(CORNER)
     runs, record = read_runs(folder)
     cells = read_cells(cells_path)
     channel = line_model.Channel()
-    plants = build_bytes(runs, np.asarray(record["raw_offsets_v"], dtype=float), values, folder, channel)
+    plants = build_bytes(runs, np.asarray(record["raw_offsets_v"], dtype=float), folder, channel)
     outcomes = train_bytes(plants, folder)
     trained = [trained_codes(outcome, byte) for byte, outcome in enumerate(outcomes)]
     rows = bit_rows(plants, trained)
@@ -711,11 +757,12 @@ def write(folder, output=OUTPUT, cells_path=CELLS):
         "folder": Path(folder).resolve().relative_to(ROOT) if Path(folder).resolve().is_relative_to(ROOT) else folder,
         "runs": runs, "rows": rows, "plants": plants, "outcomes": outcomes, "trained": trained,
         "channel": channel, "tap_s": line_model.Options().taps_ps[-1] * 1e-12,
-        "fan": fan_out(runs, values), "cells": cells, "parts": parts, "devices": devices, "lane": lane,
+        "fan": fan_out(runs, record), "cells": cells, "parts": parts, "devices": devices, "lane": lane,
         "energy": {strobes: energy_pj(LANE_ENERGY_PJ, BITS, strobes) for strobes in (1, 2)},
     }
     training_s = sum(outcome["cpu_s"] for outcome in outcomes)
     facts["cpu"] = {"blocks": record["blocks_cpu_s"], "offsets": record["offsets_cpu_s"],
+                    "long_spine": record["long_spine_cpu_s"],
                     "model": cpu_s() - start_s - training_s}
     write_document(output, facts)
     return facts

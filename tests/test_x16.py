@@ -138,10 +138,56 @@ def test_energy_with_two_strobes_and_one():
         x16.energy_pj({**parts, "total": 0.2}, 16, 2)
 
 
-def test_lumped_delay():
-    assert x16.lumped_delay_s(1e3, 1e-12) == pytest.approx(0.6931e-9, rel=1e-4)
-    with pytest.raises(X16Error):
-        x16.lumped_delay_s(-1.0, 1e-15)
+def test_long_spine_has_eight_taps_a_half():
+    lines = x16.long_spine_lines()
+    wires = [line.split() for line in lines if line.startswith("xwire_")]
+    assert len(wires) == 16
+    assert sum(line.startswith("xinput_") for line in lines) == 8
+    assert sum(line.startswith("Cw_") for line in lines) == 16
+    low = [wire[2] for wire in wires if wire[0].startswith("xwire_low")]
+    assert low[0] == "dq3" and low[-1] == "dq0" and low.index("dq2") < low.index("dq1")
+    high = [wire[2] for wire in wires if wire[0].startswith("xwire_high")]
+    assert high[0] == "dq4" and high[-1] == "dq7"
+    assert wires[0][1] == "low" and wires[1][1] == "dq3"
+    with pytest.raises(X16Error, match="no tap 8"):
+        x16.long_spine_lines(4)
+
+
+def test_spine_reach_in_both_orders():
+    rise_s = np.array([60, 50, 44, 40, 41, 45, 52, 64]) * PS
+    fall_s = np.array([62, 52, 46, 42, 41, 45, 52, 66]) * PS
+    reach = x16.spine_reach(rise_s, fall_s)
+    assert reach["nearest_s"] == pytest.approx(41 * PS)
+    assert reach["farthest_s"] == pytest.approx(65 * PS)
+    assert reach["spread_s"] == pytest.approx(24 * PS)
+    assert x16.spine_reach(rise_s[::-1], fall_s[::-1]) == reach
+
+
+def test_spine_reach_refuses_bad_input():
+    good_s = np.full(8, 40 * PS)
+    with pytest.raises(X16Error, match="8 rising"):
+        x16.spine_reach(good_s[:7], good_s)
+    bad_s = good_s.copy()
+    bad_s[2] = np.nan
+    with pytest.raises(X16Error, match="finite"):
+        x16.spine_reach(good_s, bad_s)
+    with pytest.raises(X16Error, match="positive"):
+        x16.spine_reach(-good_s, good_s)
+
+
+def test_fan_out_reads_the_spine_runs():
+    blocks = make_blocks()
+    record = {"long_spine_rise_delay_s": (np.array([37, 36, 34, 30, 30, 34, 36, 37]) + [60, 40, 20, 8, 8, 20, 40, 60]) * PS,
+              "long_spine_fall_delay_s": (np.array([38, 37, 35, 31, 31, 35, 37, 38]) + [60, 40, 20, 10, 10, 20, 40, 60]) * PS}
+    fan = x16.fan_out(blocks, record)
+    assert fan[8]["nearest_s"] == pytest.approx(30.5 * PS)
+    assert fan[8]["spread_s"] == pytest.approx(7 * PS)
+    assert fan[16]["farthest_s"] == pytest.approx(97.5 * PS)
+    assert fan[16]["per_buffer"] == 8 and fan[8]["per_buffer"] == 4
+    # code 0 at 100 ps, 63 at 352 ps; DQ3's tap is 8 ps later rising and 10 ps falling on the long spine
+    assert fan[8]["code0_s"] == pytest.approx((100 * PS, 100 * PS))
+    assert fan[16]["code0_s"] == pytest.approx((108 * PS, 110 * PS))
+    assert fan[16]["code63_s"] == pytest.approx((360 * PS, 362 * PS))
 
 
 def test_assemble_counts():
