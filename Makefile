@@ -90,8 +90,8 @@ wires:
 drift:
 	$(PYTHON) -m heath.drift run
 
-# the x16 budget from the model at ss; the block runs and the second byte's raw offsets are made
-# into X16_RUNS when they are not there yet, and reused otherwise; writes doc/x16.rst
+# the x16 budget from the model at ss; the block runs, the second byte's raw offsets and a spine of
+# sixteen taps are made into X16_RUNS when they are not there yet, and reused otherwise; writes doc/x16.rst
 X16_RUNS := build/x16/ss
 
 $(X16_RUNS)/offsets.json:

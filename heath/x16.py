@@ -447,7 +447,8 @@ def write_document(path, facts):
         "strobe receiver and buffer, and its own eight delay lines, and is trained by its own instance of the byte "
         "logic. The figures below come from the peak-distortion model at ss, built from one set of block runs "
         f"(heath.blocks.measure at ss with one ngspice run at a time) and reused for all sixteen bits. They are "
-        f"made by {source}, which reads the block runs and the second byte's raw offsets from {facts['folder']} "
+        f"made by {source}, which reads the block runs, the second byte's raw offsets and a spine run of sixteen "
+        f"taps from {facts['folder']} "
         f"and makes them there first when they are missing (python3 -m heath.x16 runs {facts['folder']}). "
         "Nothing on this page was run on transistors as an x16 bus, and every margin is an estimate of the model "
         "with the noise, offset and jitter that it states.\n"
@@ -688,7 +689,7 @@ def write_document(path, facts):
         "\n".join(head), intro,
         section("Routing", routing_text, routing),
         section("Skew between the bytes", skew_text, list_table(["Figure", "Byte 0", "Byte 1"], skew_rows, [60, 20, 20])),
-        section("Strobe fan-out", fan_text, list_table(["Figure", "One strobe, 8 bits (built)", "One strobe, 16 bits (estimate)"],
+        section("Strobe fan-out", fan_text, list_table(["Figure", "One strobe, 8 bits (built)", "One strobe, 16 bits (spine run and estimate)"],
                                                        fan_rows, [52, 24, 24])),
         section("Margins of the sixteen bits", margin_text,
                 list_table(["Bit", "Seeds p, n", "Raw offsets p, n (mV)", "Neighbours", "Strobe wire (ps)",
@@ -771,7 +772,7 @@ def write(folder, output=OUTPUT, cells_path=CELLS):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m heath.x16")
     commands = parser.add_subparsers(dest="command", required=True)
-    maker = commands.add_parser("runs", help="block runs at ss and the second byte's raw offsets into FOLDER")
+    maker = commands.add_parser("runs", help="block runs at ss, the second byte's raw offsets and a spine of sixteen taps into FOLDER")
     maker.add_argument("folder", type=Path, nargs="?", default=RUNS)
     writer = commands.add_parser("write", help="train both bytes on the model and write doc/x16.rst")
     writer.add_argument("folder", type=Path, nargs="?", default=RUNS)
