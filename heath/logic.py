@@ -21,7 +21,7 @@ CORNERS = ("tt", "ss", "ff")
 # plants of the drift case: tt at 0.735 V, 0 C and at 0.665 V, 105 C
 PLANTS = (*CORNERS, "drift_cold", "drift_hot")
 SOURCES = ("heath_pkg.sv", "heath_sync.sv", "heath_run_finder.sv", "heath_trim_search.sv", "heath_rx_fifo.sv",
-           "heath_rx_lane.sv", "heath_framer.sv", "heath_tx_gearbox.sv", "heath_sequencer.sv", "heath_regs.sv",
+           "heath_rx_lane.sv", "heath_rx_bit.sv", "heath_framer.sv", "heath_tx_gearbox.sv", "heath_sequencer.sv", "heath_regs.sv",
            "heath_byte.sv")
 
 WORD_UI = 8

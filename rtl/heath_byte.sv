@@ -75,8 +75,7 @@ module heath_byte import heath_pkg::*; (
   logic [7:0] round_trip;
 
   logic [NumComparators-1:0] comparator_raw, comparator;
-  logic [NumDq-1:0] fifo_valid, fifo_seen, fifo_done, fifo_overflow, fifo_underflow;
-  logic [NumDq-1:0][15:0] fifo_data;
+  logic [NumDq-1:0] fifo_seen, fifo_done, fifo_overflow, fifo_underflow;
   logic [NumDq-1:0][8:0] errors;
   logic [NumDq-1:0][4:0] compared;
   logic [NumDq-1:0][3:0] slip;
@@ -230,29 +229,22 @@ module heath_byte import heath_pkg::*; (
   assign pairs = burst_length + 5'd2;
 
   for (genvar lane = 0; lane < NumDq; lane++) begin : g_lane
-    heath_rx_fifo u_fifo (
-      .clk_i       (clk_i),
-      .rst_ni      (rst_ni),
-      .clear_i     (fifo_clear),
-      .start_i     (lane_start),
-      .pairs_i     (pairs),
-      .wr_clk_i    (rx_clk_i[lane]),
-      .wr_data_i   (rx_word_i[lane]),
-      .valid_o     (fifo_valid[lane]),
-      .data_o      (fifo_data[lane]),
-      .seen_o      (fifo_seen[lane]),
-      .done_o      (fifo_done[lane]),
-      .overflow_o  (fifo_overflow[lane]),
-      .underflow_o (fifo_underflow[lane])
-    );
+    localparam logic [6:0] Seed = prbs_seed(lane);
 
-    heath_rx_lane #(.Seed(prbs_seed(lane))) u_lane (
+    heath_rx_bit u_bit (
       .clk_i        (clk_i),
       .rst_ni       (rst_ni),
+      .seed_i       (Seed),
+      .clear_i      (fifo_clear),
       .start_i      (lane_start),
+      .pairs_i      (pairs),
       .words_i      (burst_length),
-      .valid_i      (fifo_valid[lane]),
-      .pair_i       (fifo_data[lane]),
+      .wr_clk_i     (rx_clk_i[lane]),
+      .wr_data_i    (rx_word_i[lane]),
+      .seen_o       (fifo_seen[lane]),
+      .done_o       (fifo_done[lane]),
+      .overflow_o   (fifo_overflow[lane]),
+      .underflow_o  (fifo_underflow[lane]),
       .word_valid_o (rx_valid_o[lane]),
       .word_o       (rx_data_o[lane]),
       .errors_o     (errors[lane]),

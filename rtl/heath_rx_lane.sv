@@ -1,10 +1,9 @@
 `timescale 1ps / 1ps
 
-module heath_rx_lane import heath_pkg::*; #(
-  parameter logic [6:0] Seed = 7'h40
-) (
+module heath_rx_lane import heath_pkg::*; (
   input  logic        clk_i,
   input  logic        rst_ni,
+  input  logic [6:0]  seed_i,
   input  logic        start_i,
   input  logic [4:0]  words_i,
 
@@ -97,7 +96,7 @@ module heath_rx_lane import heath_pkg::*; #(
       found_d    = 1'b0;
       shift_d    = 5'd16;
       slip_d     = '0;
-      expect_d   = Seed;
+      expect_d   = seed_i;
       errors_d   = '0;
       pending_d  = 1'b0;
       compared_d = '0;
@@ -112,7 +111,7 @@ module heath_rx_lane import heath_pkg::*; #(
       found_q    <= 1'b0;
       shift_q    <= 5'd16;
       slip_q     <= '0;
-      expect_q   <= Seed;
+      expect_q   <= '0;
       errors_q   <= '0;
       mismatch_q <= '0;
       pending_q  <= 1'b0;
