@@ -42,7 +42,7 @@ flow-sta:
 
 # the routed layout of build/flow drawn to doc/plots/flow_layout.png
 flow-png:
-	klayout -zz -r flow/layout_png.py -rd gds=build/flow/results/asap7/heath/base/6_final.gds \
+	klayout -zz -r flow/layout_png.py -rd gds=build/flow/results/asap7/byte/base/6_final.gds \
 		-rd lyp=$(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp -rd png=doc/plots/flow_layout.png
 
 # cells after synthesis on ASAP7, written to build/synth/cells.txt

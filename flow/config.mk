@@ -3,27 +3,31 @@
 # run from the project's root by `make flow` (heath/flow.py prints the figures).
 export PLATFORM         = asap7
 export DESIGN_NAME      = heath_byte
-export DESIGN_NICKNAME  = heath
+export DESIGN_NICKNAME  = byte
 
 HEATH_RTL = $(abspath rtl)
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES    = $(addprefix $(HEATH_RTL)/, heath_pkg.sv heath_sync.sv heath_run_finder.sv \
-                            heath_trim_search.sv heath_rx_fifo.sv heath_rx_lane.sv heath_framer.sv \
+                            heath_trim_search.sv heath_rx_fifo.sv heath_rx_lane.sv heath_rx_bit.sv heath_framer.sv \
                             heath_tx_gearbox.sv heath_sequencer.sv heath_regs.sv heath_byte.sv)
 export SDC_FILE         = $(abspath flow/constraint.sdc)
 
 # synthesis at the slow corner; the flow times and repairs at the slow and fast corners
 export CORNER           = WC
 export CORNERS          = slow fast
-export SLOW_LIB_FILES   = $(WC_NLDM_LIB_FILES)
-export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
+export SLOW_LIB_FILES   = $(WC_NLDM_LIB_FILES) $(ADDITIONAL_SLOW_LIBS)
+export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES) $(ADDITIONAL_FAST_LIBS)
+
+# each bit's FIFO and check is laid out once (flow/heath_rx_bit) and placed eight times, so the
+# detailed router sees the block once and the byte's own logic; flat, the router took 8,000 CPU s
+export BLOCKS           = heath_rx_bit
+export MACRO_PLACE_HALO = 2 2
 
 # hold is repaired to 20 ps past zero, so that the 5% derate and the corners' spread keep it
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 0
 
-# room for the detailed router between ASAP7's dense pins; the block is small and not congested
-export CORE_UTILIZATION = 45
+export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.55

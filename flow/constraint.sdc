@@ -28,8 +28,11 @@ foreach port $core_inputs {
 }
 set_output_delay 400 -clock core [get_ports {prdata_o* pready_o pslverr_o rx_clear_o drv_pu_o* drv_pd_o* drv_slew_o* trim_p_o* trim_n_o* threshold_up_o* threshold_dn_o* delay_o* rx_valid_o* rx_data_o* done_o fail_o}]
 set_output_delay 200 -clock tx [get_ports {tx_word_o* tx_oe_o}]
+# rx_word_i is flattened: bit k's word is rx_word_i[8k] to rx_word_i[8k+7]
 for {set bit 0} {$bit < 8} {incr bit} {
-  set_input_delay 200 -clock rx$bit [get_ports "rx_word_i\[$bit\]*"]
+  for {set index [expr {8 * $bit}]} {$index < 8 * $bit + 8} {incr index} {
+    set_input_delay 200 -clock rx$bit [get_ports "rx_word_i\[$index\]"]
+  }
 }
 # the comparators' outputs are static during the trim loop and enter through two-flop synchronisers
 set_false_path -from [get_ports {cmp_p_i* cmp_n_i*}]

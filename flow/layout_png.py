@@ -1,11 +1,13 @@
 """The routed byte's GDS drawn to a small PNG: klayout -zz -r flow/layout_png.py -rd gds=IN -rd png=OUT -rd lyp=LYP"""
 
-import klayout.db as db
 import klayout.lay as lay
 
 for name in ("gds", "png", "lyp"):
     if name not in globals():
         raise SystemExit(f"layout_png: -rd {name}=... is missing")
+
+# signal routing from M3 to M6, opaque; M1 and M2 hide everything at this scale
+COLOURS = {30: 0xff3070d0, 40: 0xffd04040, 50: 0xff30a050, 60: 0xffe09000}
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -13,6 +15,17 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.load_layout(gds, True)
 view.load_layer_props(lyp)
+layer = view.begin_layers()
+while not layer.at_end():
+    props = layer.current()
+    colour = COLOURS.get(props.source_layer) if props.source_datatype == 0 else None
+    props.visible = colour is not None
+    if colour is not None:
+        props.fill_color = colour
+        props.frame_color = colour
+        props.dither_pattern = 0
+    view.set_layer_properties(layer, props)
+    layer.next()
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 900)
+view.save_image(png, 640, 640)

@@ -12,20 +12,38 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "flow/config.mk"
-SDC = "flow/constraint.sdc"
 STA_SCRIPT = "flow/sta.tcl"
 # relative to the root, so that a copy of the project reads its own build
 WORK_HOME = Path("build") / "flow"
-RESULTS = WORK_HOME / "results" / "asap7" / "heath" / "base"
-REPORTS = WORK_HOME / "reports" / "asap7" / "heath" / "base"
-LOGS = WORK_HOME / "logs" / "asap7" / "heath" / "base"
 FLOW_STEPS = ("logs", "objects", "reports", "results")
+
+
+class Layout:
+    """One routed design of the flow: the byte, or the bit block that the byte places eight times."""
+
+    def __init__(self, name, nickname, sdc, blocks=()):
+        self.name = name
+        self.sdc = sdc
+        self.results = WORK_HOME / "results" / "asap7" / nickname / "base"
+        self.reports = WORK_HOME / "reports" / "asap7" / nickname / "base"
+        self.blocks = blocks
+
+    def block_libs(self, corner):
+        return [str(block.results / f"{block.name}_{corner}.lib") for block in self.blocks]
+
+
+BIT = Layout("heath_rx_bit", "byte_heath_rx_bit", "flow/heath_rx_bit/constraint.sdc")
+BYTE = Layout("heath_byte", "byte", "flow/constraint.sdc", blocks=(BIT,))
+LAYOUTS = (BYTE, BIT)
+SDC = BYTE.sdc
 
 # the flow's corners and the platform's Liberty lists for each
 CORNER_LIBS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
 
 STA_FIGURES = ("endpoints", "setup_slack_ps", "hold_slack_ps", "unrouted")
 DRC_LINE = re.compile(r"^\s*violation type:", re.IGNORECASE)
+# a constraint on an object that the routed netlist lacks constrains nothing
+UNMATCHED = re.compile(r"^\[WARNING STA-0(?:366|367|368)\] (.*)$", re.MULTILINE)
 
 
 class FlowError(RuntimeError):
@@ -64,13 +82,17 @@ def run_flow(log_path, cores):
         status = subprocess.run(make_command(cores=cores), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise FlowError(f"the flow stopped with exit {status} (log {log_path})")
-    for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
-        if not (ROOT / RESULTS / name).is_file():
-            raise FlowError(f"the flow left no {RESULTS / name}")
+    for layout in LAYOUTS:
+        for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
+            if not (ROOT / layout.results / name).is_file():
+                raise FlowError(f"the flow left no {layout.results / name}")
 
 
 def parse_sta(text):
     """The figures that flow/sta.tcl prints, every one of them, as floats."""
+    unmatched = UNMATCHED.findall(text)
+    if unmatched:
+        raise FlowError(f"the constraints name {len(unmatched)} objects that the routed byte lacks: {unmatched[0]}")
     figures = {}
     for name in STA_FIGURES:
         found = re.findall(rf"^heath {name} = (\S+)\s*$", text, re.MULTILINE)
@@ -88,24 +110,28 @@ def parse_sta(text):
     return figures
 
 
-def timing(corner, sdc, log_dir):
-    """setup and hold slack of the routed byte with one corner's Liberty alone loaded."""
+def timing(layout, corner, sdc, log_dir):
+    """setup and hold slack of one routed design with one corner's Liberty alone loaded."""
     if corner not in CORNER_LIBS:
         raise FlowError(f"no flow corner {corner}")
-    for name in ("6_final.odb", "6_final.spef"):
-        if not (ROOT / RESULTS / name).is_file():
-            raise FlowError(f"no routed database {RESULTS / name}: run the flow first")
+    inputs = [layout.results / "6_final.odb", layout.results / "6_final.spef"]
+    inputs += [Path(lib) for lib in layout.block_libs(corner)]
+    for path in inputs:
+        if not (ROOT / path).is_file():
+            raise FlowError(f"no {path}: run the flow first")
     if not (ROOT / sdc).is_file():
         raise FlowError(f"no constraint file {sdc}")
-    env = dict(os.environ, HEATH_ODB=str(RESULTS / "6_final.odb"), HEATH_SPEF=str(RESULTS / "6_final.spef"),
-               HEATH_SDC=str(sdc), HEATH_LIBS=" ".join(platform_value(CORNER_LIBS[corner])))
-    log_path = Path(log_dir) / f"sta_{corner}.log"
+    libs = platform_value(CORNER_LIBS[corner]) + layout.block_libs(corner)
+    env = dict(os.environ, HEATH_ODB=str(inputs[0]), HEATH_SPEF=str(inputs[1]), HEATH_SDC=str(sdc),
+               HEATH_LIBS=" ".join(libs))
+    log_path = Path(log_dir) / f"sta_{layout.name}_{corner}.log"
     log_path.parent.mkdir(parents=True, exist_ok=True)
     result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", STA_SCRIPT], cwd=ROOT, env=env,
                             capture_output=True, text=True)
     log_path.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise FlowError(f"the timing run at {corner} stopped with exit {result.returncode} (log {log_path})")
+        raise FlowError(f"the timing run of {layout.name} at {corner} stopped with exit {result.returncode} "
+                        f"(log {log_path})")
     return parse_sta(result.stdout)
 
 
@@ -128,31 +154,37 @@ def bench(args):
     if not args.keep:
         run_flow(log_dir / "flow.log", args.cores)
     flow_wall_s = time.monotonic() - start_wall_s
-    corners = {corner: timing(corner, SDC, log_dir) for corner in CORNER_LIBS}
-    drc = count_drc(ROOT / REPORTS / "5_route_drc.rpt")
-    unrouted = max(figures["unrouted"] for figures in corners.values())
 
-    for corner, figures in corners.items():
-        print(f"{corner}: setup {figures['setup_slack_ps']:.1f} ps, hold {figures['hold_slack_ps']:.1f} ps, "
+    timed = {(layout.name, corner): timing(layout, corner, layout.sdc, log_dir)
+             for layout in LAYOUTS for corner in CORNER_LIBS}
+    drc = {layout.name: count_drc(ROOT / layout.reports / "5_route_drc.rpt") for layout in LAYOUTS}
+    unrouted = {name: max(figures["unrouted"] for (each, _), figures in timed.items() if each == name)
+                for name in drc}
+
+    for (name, corner), figures in timed.items():
+        print(f"{name} {corner}: setup {figures['setup_slack_ps']:.1f} ps, hold {figures['hold_slack_ps']:.1f} ps, "
               f"{figures['endpoints']:.0f} endpoints")
-    print(f"routing violations {drc}, unrouted nets {unrouted:.0f}")
+    for name in drc:
+        print(f"{name}: routing violations {drc[name]}, unrouted nets {unrouted[name]:.0f}")
     print(f"flow wall time {flow_wall_s / 60:.1f} minutes, CPU {cpu_s():.0f} s")
-    print(f"setup_slack_ns = {min(f['setup_slack_ps'] for f in corners.values()) / 1000:.4f}")
-    print(f"hold_slack_ns = {min(f['hold_slack_ps'] for f in corners.values()) / 1000:.4f}")
-    print(f"violations = {drc + unrouted:.0f}")
+    print(f"setup_slack_ns = {min(f['setup_slack_ps'] for f in timed.values()) / 1000:.4f}")
+    print(f"hold_slack_ns = {min(f['hold_slack_ps'] for f in timed.values()) / 1000:.4f}")
+    print(f"violations = {sum(drc.values()) + sum(unrouted.values()):.0f}")
     return 0
 
 
 def sta(args):
-    """The routed byte timed against a constraint file; fails on negative slack at either corner."""
+    """The routed byte and its bit block timed against their constraint files; fails on negative slack."""
     status = 0
-    for corner in CORNER_LIBS:
-        figures = timing(corner, args.sdc, ROOT / WORK_HOME / "sta")
-        for name, check in (("setup_slack_ps", "setup"), ("hold_slack_ps", "hold")):
-            print(f"{corner}: {check} slack {figures[name]:.1f} ps")
-            if figures[name] < 0:
-                print(f"negative {check} slack at the {corner} corner: {figures[name]:.1f} ps")
-                status = 1
+    for layout in LAYOUTS:
+        sdc = args.sdc if layout is BYTE else layout.sdc
+        for corner in CORNER_LIBS:
+            figures = timing(layout, corner, sdc, ROOT / WORK_HOME / "sta")
+            for name, check in (("setup_slack_ps", "setup"), ("hold_slack_ps", "hold")):
+                print(f"{layout.name} {corner}: {check} slack {figures[name]:.1f} ps")
+                if figures[name] < 0:
+                    print(f"negative {check} slack of {layout.name} at the {corner} corner: {figures[name]:.1f} ps")
+                    status = 1
     return status
 
 
@@ -162,8 +194,8 @@ def main(argv=None):
     run = commands.add_parser("bench", help="run the flow, then time and check the routed byte")
     run.add_argument("--cores", type=int, default=os.cpu_count())
     run.add_argument("--keep", action="store_true", help="judge the routed database already in build/flow")
-    check = commands.add_parser("sta", help="time the routed byte against a constraint file")
-    check.add_argument("--sdc", default=SDC)
+    check = commands.add_parser("sta", help="time the routed byte against a constraint file, and its bit block")
+    check.add_argument("--sdc", default=SDC, help="the byte's constraints")
     args = parser.parse_args(argv)
     try:
         return bench(args) if args.command == "bench" else sta(args)

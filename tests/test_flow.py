@@ -44,6 +44,12 @@ def test_untimed_design_fails():
         flow.parse_sta(sta_text().replace("setup_slack_ps = 41.72", "setup_slack_ps = 1e+30"))
 
 
+def test_unmatched_constraint_fails():
+    text = "[WARNING STA-0366] port 'rx_word_i[0]*' not found.\n" + sta_text()
+    with pytest.raises(flow.FlowError, match="1 objects that the routed byte lacks: port 'rx_word_i"):
+        flow.parse_sta(text)
+
+
 def test_routing_violations_counted(tmp_path):
     assert flow.count_drc(CASES / "flow_drc.rpt") == 3
     empty = tmp_path / "clean.rpt"
@@ -58,4 +64,9 @@ def test_missing_violation_report_fails(tmp_path):
 
 def test_unknown_corner_fails():
     with pytest.raises(flow.FlowError, match="no flow corner typical"):
-        flow.timing("typical", flow.SDC, ROOT / "build" / "flow" / "sta")
+        flow.timing(flow.BYTE, "typical", flow.SDC, ROOT / "build" / "flow" / "sta")
+
+
+def test_byte_reads_its_block_views():
+    assert flow.BYTE.block_libs("slow") == [str(flow.BIT.results / "heath_rx_bit_slow.lib")]
+    assert flow.BIT.block_libs("fast") == []
