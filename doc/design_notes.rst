@@ -265,6 +265,12 @@ Transmit word into the gearbox
 Bit error count in one core cycle
    With the transmit path mended, the flow's next run missed setup by 52 ps at the slow corner after global routing (its repair's own figure, both corners loaded, 5% derate), on 32 endpoints of the lanes' error counters. In one 2 ns cycle each lane shifted the received pair into alignment (a 32-to-16 bit shifter), compared it with the PRBS, counted the ones of the difference and added the count to its 9-bit total (g_lane[7].u_lane.errors_o[8]). The count of each word is now kept in a flip-flop and added in the next cycle, and a lane reports a pass only when no count is waiting. The lanes' totals settle three cycles before the FIFOs report their bursts done, so the sequencer reads the same totals as before. The logic bench gave 0 failures in 13 cases with 0 unknown outputs (`python3 benches/logic.py`, 254 CPU seconds).
 
+Detailed routing of the flat byte
+   The byte went through the flow flat at first. Synthesis at the slow corner gave 16,925 cells (2,274 um2), and the flow took 33 minutes of wall time and 9,725 CPU seconds on the shared machine, of which the detailed router took 23 minutes and 8,240 CPU seconds (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` with the byte flat). Its first pass alone took 45 CPU minutes and left 4,478 violations, most of them end-of-line keep-outs and shorts on M2 between neighbouring cells' pins, and three more passes cleared them. Global routing found M2 38% and M3 30% used, so the time goes to ASAP7's pin access and not to congestion. The first pass took 46.6, 45.1 and 43.2 CPU minutes at 50%, 45% and 40% core utilization, the last with two sites of padding on each side of every cell, and area mapping in synthesis gave more cells (17,224), not fewer. Two thirds of the cells sit in the eight copies of one bit's FIFO and PRBS check, so that logic is now one module, heath_rx_bit (its PRBS seed became an input port), laid out once by its own run of the flow (flow/heath_rx_bit) and placed eight times in the byte as a macro with its Liberty views at the slow and fast corners. Its detailed routing took 480 CPU seconds.
+
+Register read path through the byte
+   With the bit block placed eight times, the byte missed setup by 17.3 ps at the slow corner in its own sign-off timing (`python3 -m heath.flow bench --keep` on that run), from paddr_i through the register read multiplexer to prdata_o. The constraint file gives each side of the block 20% of the 2 ns core cycle, which leaves 1.18 ns for a path from an input port to an output port, and the multiplexer over 50 registers took 1.2 ns. The registers now take the read data in the APB setup phase (psel_i high, penable_i low) and drive prdata_o from flip-flops in the access phase, so reads keep zero wait states and a register that changes in that one cycle reads its value of the setup phase. The logic bench reads every register through setup and access phases, as APB does.
+
 Crossed corners
 ---------------
 

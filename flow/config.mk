@@ -23,9 +23,9 @@ export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES) $(ADDITIONAL_FAST_LIBS)
 export BLOCKS           = heath_rx_bit
 export MACRO_PLACE_HALO = 2 2
 
-# hold is repaired to 20 ps past zero, so that the 5% derate and the corners' spread keep it
+# setup and hold are repaired to 20 ps past zero, so that the 5% derate and the corners' spread keep them
 export HOLD_SLACK_MARGIN  = 20
-export SETUP_SLACK_MARGIN = 0
+export SETUP_SLACK_MARGIN = 20
 
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1

@@ -82,6 +82,7 @@ module heath_regs import heath_pkg::*; (
   logic [NumDq-1:0][5:0] delay_q;
 
   logic write, global_access, lane_valid, dq_lane, code_write;
+  logic [31:0] read_data, prdata_q;
   logic [2:0] offset;
   logic [3:0] lane;
   logic [4:0] trim_p_wdata, trim_n_wdata;
@@ -180,70 +181,70 @@ module heath_regs import heath_pkg::*; (
   assign deskew_o = write && global_access && offset == RegCtrl && pwdata_i[1];
   assign burst_o  = write && global_access && offset == RegCtrl && pwdata_i[2];
 
-  // read data
+  // read data, taken in the setup phase so that the access phase drives it from flip-flops
   always_comb begin
-    prdata_o = '0;
+    read_data = '0;
     if (global_access) begin
       unique case (offset)
         RegStatus: begin
-          prdata_o[0]     = busy_i;
-          prdata_o[1]     = done_i;
-          prdata_o[2]     = fail_i;
-          prdata_o[6:4]   = phase_i;
-          prdata_o[11:8]  = phase_fail_i;
-          prdata_o[15:12] = phase_timeout_i;
+          read_data[0]     = busy_i;
+          read_data[1]     = done_i;
+          read_data[2]     = fail_i;
+          read_data[6:4]   = phase_i;
+          read_data[11:8]  = phase_fail_i;
+          read_data[15:12] = phase_timeout_i;
         end
         RegDriver: begin
-          prdata_o[4:0]   = pu_q;
-          prdata_o[12:8]  = pd_q;
-          prdata_o[17:16] = slew_q;
+          read_data[4:0]   = pu_q;
+          read_data[12:8]  = pd_q;
+          read_data[17:16] = slew_q;
         end
         RegBurst: begin
-          prdata_o[4:0]  = words_q;
-          prdata_o[13:8] = release_q;
+          read_data[4:0]  = words_q;
+          read_data[13:8] = release_q;
         end
-        RegInterval:  prdata_o[15:0] = interval_q;
+        RegInterval:  read_data[15:0] = interval_q;
         RegRoundTrip: begin
-          prdata_o[7:0] = round_trip_i;
-          prdata_o[8]   = timeout_i;
+          read_data[7:0] = round_trip_i;
+          read_data[8]   = timeout_i;
         end
         default: ;
       endcase
     end else if (lane_valid) begin
       unique case (offset)
         RegTrim: begin
-          prdata_o[4:0]  = trim_p_q[lane];
-          prdata_o[12:8] = trim_n_q[lane];
+          read_data[4:0]  = trim_p_q[lane];
+          read_data[12:8] = trim_n_q[lane];
         end
         RegThreshold: begin
-          prdata_o[3:0]  = up_q[lane];
-          prdata_o[11:8] = dn_q[lane];
+          read_data[3:0]  = up_q[lane];
+          read_data[11:8] = dn_q[lane];
         end
         RegDelay: begin
           if (dq_lane) begin
-            prdata_o[5:0] = delay_q[lane[2:0]];
+            read_data[5:0] = delay_q[lane[2:0]];
           end
         end
         RegResult: begin
           if (dq_lane) begin
-            prdata_o[8:0]   = errors_i[lane[2:0]];
-            prdata_o[20:16] = compared_i[lane[2:0]];
-            prdata_o[27:24] = slip_i[lane[2:0]];
-            prdata_o[28]    = pass_i[lane[2:0]];
+            read_data[8:0]   = errors_i[lane[2:0]];
+            read_data[20:16] = compared_i[lane[2:0]];
+            read_data[27:24] = slip_i[lane[2:0]];
+            read_data[28]    = pass_i[lane[2:0]];
           end
         end
         RegFlags: begin
-          prdata_o[0] = trim_fail_i[2 * lane];
-          prdata_o[1] = trim_fail_i[2 * lane + 1];
-          prdata_o[2] = up_fail_i[lane];
-          prdata_o[3] = dn_fail_i[lane];
-          prdata_o[4] = up_open_i[lane];
-          prdata_o[5] = dn_open_i[lane];
+          read_data[0] = trim_fail_i[2 * lane];
+          read_data[1] = trim_fail_i[2 * lane + 1];
+          read_data[2] = up_fail_i[lane];
+          read_data[3] = dn_fail_i[lane];
+          read_data[4] = up_open_i[lane];
+          read_data[5] = dn_open_i[lane];
           if (dq_lane) begin
-            prdata_o[6] = delay_fail_i[lane[2:0]];
-            prdata_o[7] = delay_open_i[lane[2:0]];
-            prdata_o[8] = overflow_i[lane[2:0]];
-            prdata_o[9] = underflow_i[lane[2:0]];
+            read_data[6] = delay_fail_i[lane[2:0]];
+            read_data[7] = delay_open_i[lane[2:0]];
+            read_data[8] = overflow_i[lane[2:0]];
+            read_data[9] = underflow_i[lane[2:0]];
           end
         end
         default: ;
@@ -251,9 +252,18 @@ module heath_regs import heath_pkg::*; (
     end
   end
 
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      prdata_q <= '0;
+    end else if (psel_i && !penable_i) begin
+      prdata_q <= read_data;
+    end
+  end
+
   logic unused_bus;
   assign unused_bus = ^{paddr_i[1:0], pwdata_i[31:18]};
 
+  assign prdata_o  = prdata_q;
   assign pready_o  = 1'b1;
   assign pslverr_o = psel_i && penable_i && (
                        (!global_access && !lane_valid) ||
