@@ -1125,10 +1125,77 @@ x16 interface
 
 doc/x16.rst, written by `make x16`, budgets an x16 interface built from two HEATH bytes, each with its own strobe, delay lines and byte logic, from the model at ss. It gives the skew between the bytes and the delay codes that each byte trains to, the strobe fan-out, the margins of all sixteen bits at the codes that the SystemVerilog byte found on a plant of each byte, the energy and device counts, and the logic's address map for the second byte. In the run recorded there, on block runs at ss with the strobe spine, the least voltage margin of the sixteen bits is DQ2's 11.4 mV and the least timing margin DQ6's 0.304 UI (model, an estimate with the noise and jitter stated there). The bus takes 0.326 pJ a bit, from the parts of the transistor lane at tt in the Lane table (the lane at tt with the spine gave 0.327 pJ a bit). The page's one-strobe column now comes from a transistor run of a spine with eight taps on each buffer, whose spread from the nearest to the farthest delay line is 36.1 ps against 6.8 ps for the byte as built.
 
+Logic layout
+------------
+
+The byte's logic (doc/logic.rst) is laid out by ASAP7's stock OpenROAD flow, run as installed by `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=build/flow` from the project root. The flow bench (`signoff sim signoff/heath.toml flow`, benches/flow.py and heath/flow.py) runs it from a clean build/flow, then times the routed result and counts what the router left. One bit's FIFO and PRBS check (heath_rx_bit, two thirds of the byte's cells) is laid out once by its own configuration (flow/heath_rx_bit) and placed eight times in the byte as a macro, with its LEF and its Liberty views at the slow and fast corners written by the flow. Synthesis maps to the slow corner's libraries. Placement, clock tree and routing repair setup and hold at the slow and fast corners together, to 20 ps past zero for setup and hold in the byte and for hold in the block.
+
+.. list-table:: Clocks of the byte (flow/constraint.sdc, times in ps)
+   :header-rows: 1
+
+   * - Clock
+     - Port
+     - Period
+     - Relation
+   * - core
+     - clk_i
+     - 2000
+     - the register interface, sequencer, framer and the FIFOs' read side
+   * - tx
+     - clk_tx_i
+     - 1000
+     - from the same source as core, edges aligned; the gearbox takes each core word at the edge in the middle of the core cycle
+   * - rx0 to rx7
+     - rx_clk_i[0] to rx_clk_i[7]
+     - 1000
+     - each bit's word clock from its own delay line, asynchronous to core and tx; each FIFO crosses into core by Gray pointers through two-flop synchronisers, declared as asynchronous clock groups
+
+Every clock has 20 ps of uncertainty, and every cell and wire delay is derated by 5% (late 1.05, early 0.95). The ports outside the block take 20% of their clock's period: 400 ps for the register interface, the codes and the received words on core, 200 ps for the transmit words on tx and each bit's received word on its rx clock. The comparator inputs enter through two-flop synchronisers and are not timed. Outputs see 2 fF and inputs are driven by a BUFx2 cell. Inside the byte, the bit block's ports take 30% of the core period on each side (flow/heath_rx_bit/constraint.sdc).
+
+Sign-off timing runs flow/sta.tcl in OpenROAD on the routed database and its extracted parasitics (6_final.odb and 6_final.spef) of the byte and of the block, once with the slow corner's Liberty alone loaded (SS, 0.63 V, 100 C) and once with the fast corner's alone (FF, 0.77 V, 25 C), with the macro's view of the same corner, propagated clocks and the constraint files above. A constraint that names no object of the netlist stops it. The routing violations are those that the detailed router's last report lists, and an unrouted net is a signal net of two or more pins without a wire.
+
+.. list-table:: The flow bench on this revision (`signoff sim signoff/heath.toml flow`, on the shared machine with one logic bench beside it for its first minutes)
+   :header-rows: 1
+
+   * - Figure
+     - heath_byte
+     - heath_rx_bit
+   * - Cells after synthesis at the slow corner
+     - 7,315 and eight bit blocks (2,512 um2 with the blocks)
+     - 1,297 (175 um2)
+   * - Die
+     - 118.0 um by 118.0 um
+     - 22.9 um by 22.9 um
+   * - Setup slack, slow corner alone, 5% derate
+     - 80.4 ps (2,753 endpoints)
+     - 387.9 ps (351 endpoints)
+   * - Setup slack, fast corner alone
+     - 325.2 ps
+     - 591.9 ps
+   * - Hold slack, slow corner alone
+     - 64.1 ps
+     - 61.4 ps
+   * - Hold slack, fast corner alone
+     - 19.8 ps
+     - 19.7 ps
+   * - Routing violations, unrouted nets
+     - 0, 0
+     - 0, 0
+   * - CPU seconds of the flow, of which detailed routing
+     - 7,617, of which 6,617
+     - 1,151, of which 637
+
+The bench printed setup_slack_ns = 0.0804, hold_slack_ns = 0.0197 and violations = 0, so flow_setup_slack, flow_hold_slack and flow_violations are met. The whole flow took 33.3 minutes of wall time and 8,877 CPU seconds by the bench's own rusage, on eight cores. That is more than twice the 15 minutes aimed for on eight cores, because ASAP7's detailed router takes about 0.4 CPU seconds for each routed net over its passes, and the byte's own logic still routes about 9,800 nets (Design notes, Logic). The worst setup path of the byte at the slow corner runs from paddr_i to pslverr_o through the address decode, and the worst hold path is a synchroniser's second stage at the fast corner (u_comparator_sync), which the flow repaired to its 20 ps margin.
+
+.. image:: plots/flow_layout.png
+   :width: 60%
+
+The picture (doc/plots/flow_layout.png, `make flow-png`) shows M3 (blue), M4 (red), M5 (green) and M6 (orange) of the routed byte; the eight bit blocks sit among the byte's own cells.
+
 Planted faults
 --------------
 
-Each planted fault is a patch in tests/faults/ that signoff applies with `patch -p1` to a copy of the project. The copy then reruns only the row that the fault names, at that row's corners, and the fault counts only if that row fails there. A bench that stops with an error is no catch. Both circuit faults name rows taken at ss, so the lane is never rerun for them.
+Each planted fault is a patch in tests/faults/ that signoff applies with `patch -p1` to a copy of the project. The copy then reruns only the row that the fault names, at that row's corners, and the fault counts only if that row fails there. A bench that stops with an error is no catch. Both circuit faults name rows taken at ss, so the lane is never rerun for them. The layout fault names no row: its copy holds the main run's routed byte and bit block, and its check times them again with the patched constraint file, so the flow is not rerun. The check passes on a clean copy and must fail on the patched one with a negative setup slack.
 
 .. list-table::
    :header-rows: 1
@@ -1153,6 +1220,11 @@ Each planted fault is a patch in tests/faults/ that signoff applies with `patch 
      - logic_failures, at most 0 cases
      - 0 of 13 cases
      - 5 of 13 cases
+   * - flow_period_ns
+     - flow/constraint.sdc: the transmit clock's period written as 1.0, in ns, where ASAP7's Liberty is read in ps
+     - its own check: `python3 -m heath.flow sta` on the main run's routed byte and bit block must show no negative slack
+     - all eight slacks positive (least 19.7 ps)
+     - setup -784.2 ps at slow and -673.8 ps at fast in heath_byte
 
 The circuit figures come from `signoff sim signoff/heath.toml model --corner ss` and `signoff sim signoff/heath.toml driver --corner ss`, each run once on the clean revision and once on a copy of it with the patch applied by `patch -p1`. The logic fault's figures come from the logic bench (benches/logic.py) on such a copy, which took 253 CPU seconds, and from `signoff sim signoff/heath.toml logic` on the clean revision, both after the case deskew_drift was added. That case passes with the fault in place, because the deskew and the full training that it compares share the run finder, so the slip moves both codes alike.
 

@@ -139,7 +139,7 @@ Review of the first lane and the revised plan
      - With a 1,000 s lane, the main phase was about 4,800 CPU s, and a command bench without minutes stops at 30.
      - blocks landing
      - Measured minutes on every command bench, CI budgeted as main plus fault phase.
-     - The run of .ci/run on a clean clone, whose wall time and the CPU seconds of each bench are given in the README's Run time, and the measured minutes of every command bench in signoff/heath.toml. The flow and its layout fault are not built yet, so their share of CI is not covered yet (flow_setup_slack, flow_hold_slack, flow_violations and fault_layout in signoff/pending).
+     - The run of .ci/run on a clean clone, whose wall time and the CPU seconds of each bench are given in the README's Run time, and the measured minutes of every command bench in signoff/heath.toml. The flow bench (`signoff sim signoff/heath.toml flow`, minutes = 60) took 33.3 minutes and 8,877 CPU seconds on eight cores, so CI's 30 minutes on eight cores and its share on two are not met (flow_time in signoff/pending); its fault reruns only the timing (Datasheet, Planted faults).
    * - P2
      - The whole lane bench (block runs, model, training and transient) can't fit 400 CPU s once the repairs add devices.
      - blocks the CPU budget
@@ -154,7 +154,7 @@ Review of the first lane and the revised plan
      - A layout fault that stops the flow with an error is no catch, and one that reruns the flow doubles its CI share.
      - blocks the fault row
      - A command fault on the routed database with the slipped constraints.
-     - Not covered yet: the flow is not built (fault_layout in signoff/pending).
+     - [[fault]] flow_period_ns in signoff/heath.toml: tests/faults/flow_period_ns.patch writes the transmit clock's period in ns, and `python3 -m heath.flow sta` on the main run's routed byte and bit block fails with setup -784.2 ps at slow, where the clean copy passes (Datasheet, Planted faults).
    * - P5
      - A model of one victim and one strobe makes the byte eight identical bits, so a training result written to the wrong bit's register passes.
      - logic fault unseen

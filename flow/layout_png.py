@@ -6,8 +6,9 @@ for name in ("gds", "png", "lyp"):
     if name not in globals():
         raise SystemExit(f"layout_png: -rd {name}=... is missing")
 
-# signal routing from M3 to M6, opaque; M1 and M2 hide everything at this scale
-COLOURS = {30: 0xff3070d0, 40: 0xffd04040, 50: 0xff30a050, 60: 0xffe09000}
+# signal routing on M3 and M4; M1 and M2 hide everything at this scale, and the power grid's M5 and M6
+# stripes would hide the routing
+COLOURS = {30: 0xff3070d0, 40: 0xffd04040}
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")

@@ -41,6 +41,10 @@ Training trace at ss, codes against time from the logic bench's own record (doc/
 
 ![training trace](doc/plots/training_ss.png)
 
+The byte's logic routed by ASAP7's stock OpenROAD flow, M3 and M4 only, with its eight bit blocks (doc/plots/flow_layout.png, `make flow-png` from the flow bench's build; Datasheet, Logic layout):
+
+![routed byte](doc/plots/flow_layout.png)
+
 ## Run time
 
 CPU seconds of each bench at one corner, from each bench's own rusage in the run of .ci/run on a clean clone of this revision (eight cores, every bench side by side):
@@ -63,7 +67,7 @@ The lane's transient is still over the 400 CPU seconds that the plan budgets, an
 
 ## Set-up
 
-The project needs ngspice, the ASAP7 kit under `PDK_ROOT`, Python 3.11 with the packages pinned in requirements.txt, and `signoff`, the sign-off command installed on the design machines. The logic bench also needs Icarus Verilog 13 (`iverilog`), and `make logic-cells` needs Yosys with read_slang and the flow's ASAP7 libraries under `FLOW_HOME`. `signoff run` judges every row of the specification at every corner; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure left is on signoff/pending.
+The project needs ngspice, the ASAP7 kit under `PDK_ROOT`, Python 3.11 with the packages pinned in requirements.txt, and `signoff`, the sign-off command installed on the design machines. The logic bench also needs Icarus Verilog 13 (`iverilog`), `make logic-cells` needs Yosys with read_slang and the flow's ASAP7 libraries under `FLOW_HOME`, and the flow bench needs OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD, Yosys and KLayout, run as installed (its `make lvs` is not used). `signoff run` judges every row of the specification at every corner; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure left is on signoff/pending.
 
 scikit-rf carries the channel's frequency-domain model in heath/channel.py. Each line section is a Network made from the chain matrices of its modes, and a Circuit joins the sections with their terminations, pads and receiver loads. The model's S21, its insertion loss and its tap voltages come from that Circuit, and they set the loss that the generated netlist is calibrated to and the pulse that the channel tests compare with ngspice through an FFT. The split of the coupled lines into modes stays in heath/channel.py, because scikit-rf has no multiconductor line, and the ngspice ladder does not use scikit-rf.
 
@@ -81,6 +85,9 @@ make drift               # codes trained at one end of the range run on the lane
 make x16                 # two bytes with their own strobes, trained and budgeted on the model at ss; writes doc/x16.rst
 make results RUN=build/signoff/heath  # every row's figure by corner from a signoff run's folder; writes doc/results.rst
 make drift-plants        # block runs at 0.735 V, 0 C and 0.665 V, 105 C at tt and the plant files of the logic bench's drift case
+make flow                # the byte's logic through ASAP7's stock OpenROAD flow into build/flow, timed at slow and fast
+make flow-sta            # the routed byte and its bit block of build/flow timed again against flow/constraint.sdc
+make flow-png            # the routed byte of build/flow drawn to doc/plots/flow_layout.png
 make check               # regenerates the channel, runs pytest, then signoff run signoff/heath.toml
 ```
 
@@ -94,7 +101,7 @@ make check               # regenerates the channel, runs pytest, then signoff ru
 | slice | assemblies of leaf cells: transmitter, receiver, one bit's deserializer |
 | channel | the generated coupled-line channel (written by heath/channel.py) |
 | rtl | the SystemVerilog byte logic, one module a file (doc/logic.rst) |
-| flow | the logic's synthesis script for the cell count on ASAP7 |
+| flow | the OpenROAD flow configurations and constraints of the byte and of its bit block, the sign-off timing script, the cell count script and the layout picture script |
 | heath | Python: ngspice runs, channel generator, calibration, measurements, block runs, the peak-distortion model and the byte plant, lane |
 | benches | the sign-off benches: lane, pulse, driver, dac, comparator, tx, model, logic |
 | tests | pytest cases with known answers; tests/cases holds inputs written here, tests/logic the cocotb bench of the logic, tests/faults the planted faults |
