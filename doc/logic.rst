@@ -27,13 +27,15 @@ The byte logic (rtl/, top module ``heath_byte``) trains and runs one byte of eig
      - one bit's FIFO: eight 8-bit entries, Gray pointers, read start, overflow and underflow flags
    * - heath_rx_lane
      - one bit's word alignment and PRBS7 check
+   * - heath_rx_bit
+     - one bit's FIFO and PRBS7 check together, with the seed as a port, so that the layout places one design eight times
    * - heath_sync
      - two-flop synchroniser
 
 Clocks and reset
 ----------------
 
-``clk_i`` is the 500 MHz core clock and ``clk_tx_i`` the 1 GHz transmit clock. Both come from one source, and the core clock is taken from a divider on the 1 GHz clock, so its edges lag the 1 GHz edges slightly. The gearbox marks each core word by a toggle and takes the word on the 1 GHz edge in the middle of the core cycle, half a core cycle after it settles. ``rx_clk_i[i]`` is bit i's word clock. It runs only while a burst arrives and has any phase against the core clock. ``rst_ni`` is an asynchronous active-low reset of every flip-flop except the FIFO storage. The FIFO write pointers are also held reset between bursts by the core's FIFO clear, while the word clocks are stopped.
+``clk_i`` is the 500 MHz core clock and ``clk_tx_i`` the 1 GHz transmit clock. Both come from one source, and the core clock is taken from a divider on the 1 GHz clock, so its edges lag the 1 GHz edges slightly. The framer drives each core word and the line enable from flip-flops, and the gearbox marks each core word by a toggle and takes the word on the 1 GHz edge in the middle of the core cycle. ``rx_clk_i[i]`` is bit i's word clock. It runs only while a burst arrives and has any phase against the core clock. ``rst_ni`` is an asynchronous active-low reset of every flip-flop except the FIFO storage. The FIFO write pointers are also held reset between bursts by the core's FIFO clear, while the word clocks are stopped.
 
 Ports
 -----
@@ -57,7 +59,7 @@ Ports
    * - prdata_o, pready_o, pslverr_o
      - out
      - 32, 1, 1
-     - APB response; pready is always high
+     - APB response; the read data is taken in the setup phase and driven from flip-flops in the access phase, and pready is always high
    * - clk_tx_i
      - in
      - 1
@@ -158,7 +160,7 @@ Writes run at one word a nanosecond and reads at two, so the FIFO holds at most 
    * - underflow
      - a word is written into a pair that the synchronised read pointer shows as already read (checked on the word clock), or fewer words than N + 2 pairs were written when the reads are done
 
-The aligner finds the first one in a burst's pairs and takes each data word from that bit position across two pairs, so the toggling word and any bits left over in the deserializer are dropped. The checker compares each aligned word with the lane's own PRBS7 from its seed and counts bit errors. A lane passes a burst only if exactly 16 N bits were compared, they held both ones and zeros, and no error was found, so a dead DQ or a missing strobe fails.
+The aligner finds the first one in a burst's pairs and takes each data word from that bit position across two pairs, so the toggling word and any bits left over in the deserializer are dropped. The checker compares each aligned word with the lane's own PRBS7 from its seed and counts its bit errors, which are added to the lane's total in the next cycle. A lane passes a burst only if exactly 16 N bits were compared, they held both ones and zeros, and no error was found, so a dead DQ or a missing strobe fails.
 
 Training
 --------
