@@ -1185,7 +1185,7 @@ Sign-off timing runs flow/sta.tcl in OpenROAD on the routed database and its ext
      - 7,617, of which 6,617
      - 1,151, of which 637
 
-The bench printed setup_slack_ns = 0.0804, hold_slack_ns = 0.0197 and violations = 0, so flow_setup_slack, flow_hold_slack and flow_violations are met. The whole flow took 33.3 minutes of wall time and 8,877 CPU seconds by the bench's own rusage, on eight cores. That is more than twice the 15 minutes aimed for on eight cores, because ASAP7's detailed router takes about 0.4 CPU seconds for each routed net over its passes, and the byte's own logic still routes about 9,800 nets (Design notes, Logic). The worst setup path of the byte at the slow corner runs from paddr_i to pslverr_o through the address decode, and the worst hold path is a synchroniser's second stage at the fast corner (u_comparator_sync), which the flow repaired to its 20 ps margin.
+The bench printed setup_slack_ns = 0.0804, hold_slack_ns = 0.0197 and violations = 0, so flow_setup_slack, flow_hold_slack and flow_violations are met. The whole flow took 33.3 minutes of wall time and 8,877 CPU seconds by the bench's own rusage, on eight cores. In the run of .ci/run on a clean clone of commit 2addad9 the bench printed the same slacks and counts and took 44.3 minutes and 9,809 CPU seconds beside the lanes. That is more than twice the 15 minutes aimed for on eight cores, because ASAP7's detailed router takes about 0.4 CPU seconds for each routed net over its passes, and the byte's own logic still routes about 9,800 nets (Design notes, Logic). The worst setup path of the byte at the slow corner runs from paddr_i to pslverr_o through the address decode, and the worst hold path is a synchroniser's second stage at the fast corner (u_comparator_sync), which the flow repaired to its 20 ps margin.
 
 .. image:: plots/flow_layout.png
    :width: 60%

@@ -20,12 +20,12 @@ Every figure below comes from ngspice on the schematic netlists of the cells (tr
 | Row | Limit | Figure | Corner | Source and run |
 |---|---|---|---|---|
 | PRBS7 errors through driver, channel and receiver, both aggressors switching | 0 | 0 in 128 bits | tt, ss, ff | transistors, lane bench |
-| Latch output eye width at the sampler input | at least 0.55 UI | 0.882 UI (0.874 at tt, 0.881 at ff) | ss | transistors, lane bench |
-| Energy a bit, driver, receiver and strobe path | at most 2 pJ | 0.326 pJ | tt | transistors, lane bench |
+| Latch output eye width at the sampler input | at least 0.55 UI | 0.874 UI at tt (0.882 at ss, 0.881 at ff) | tt, ss, ff | transistors, lane bench |
+| Energy a bit, driver, receiver and strobe path | at most 2 pJ | 0.327 pJ | tt | transistors, lane bench |
 | PRBS7 errors at 10 Gb/s (stretch row, gates nothing) | 0 | 0 in 128 bits, eye 0.784 UI | tt | transistors, lane10g bench |
 | Model against transistors, eye height and eye width | at most 20% | 2.2% and 1.9% at worst | tt, ss, ff | model and transistors, lane bench |
-| Model against transistors, edge spread and sampling position (own rows) | at most 20%, 6 ps | 14.1% and 0.96 ps at worst | tt, ss, ff | model and transistors, lane bench |
-| Estimated margin at 1e-12, crosstalk included | at least 6 mV and 0.15 UI | 15.6 mV, 0.332 UI (noise 0.43 mV rms, residual offset 0.9 mV, jitter 0.32 ps rms) | ss | model, model bench |
+| Model against transistors, edge spread and sampling position (own rows) | at most 20%, 6 ps | 14.2% and 0.41 ps at worst | tt, ss, ff | model and transistors, lane bench |
+| Estimated margin at 1e-12, crosstalk included | at least 6 mV and 0.15 UI | 15.6 mV, 0.331 UI | ss | model, model bench |
 | Coupled pulse at the far pad, rising and falling | at least 30 mV | 55.2 mV, 56.8 mV | ss | transistors, pulse bench |
 | Comparator offset after trim, worst of 30 mismatch seeds | at most 6 mV | 1.0 mV (raw 5.1 mV, sigma 2.1 mV) | ss | transistors, comparator bench |
 | Threshold DAC span, worst of 20 mismatch seeds | at least 40 mV | 41.4 mV | ss | transistors, dac bench |
@@ -33,9 +33,11 @@ Every figure below comes from ngspice on the schematic netlists of the cells (tr
 | Driver impedance after calibration, high and low | 67.5 to 82.5 ohm | 76.5 ohm, 75.3 ohm | ss | transistors, driver bench |
 | Pad edge 20 to 80%, smallest and largest (own rows) | 15 to 25 ps | 16.6 to 24.3 ps over the corners | tt, ss, ff | transistors, tx bench |
 | Final mux2 stage data-dependent jitter (own row) | at most 3 ps | 1.13 ps at worst | tt, ss, ff | transistors, tx bench |
-| Logic bench failures, cases, unknown outputs after reset | 0, at least 2, 0 | 0, 12, 0 | none | Icarus, logic bench |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 2, 0 | 0, 13, 0 | none | Icarus, logic bench |
+| Logic through the stock OpenROAD flow: worst setup and hold slack, each corner alone, 5% derate | at least 0 ns | 0.0804 ns, 0.0197 ns | slow, fast (one row at tt) | flow: OpenSTA on the routed byte and bit block, flow bench |
+| Routing violations and unrouted nets of the routed logic | 0 | 0 | none | flow bench |
 
-Every figure in the table is that of `signoff run signoff/heath.toml` in the run of .ci/run on a clean clone of this revision, which ended SIGNOFF OPEN with 27 of 30 rows met and the three rows of the logic's OpenROAD flow, not built yet, on signoff/pending, and all three planted faults caught (Datasheet, Planted faults). Only SIGNOFF PASS is signed off. doc/datasheet.rst gives every figure at every corner and names its run. The lane bench trains its own codes: it measures the blocks, builds the model and its plant at its corner, trains the SystemVerilog byte on that plant in Icarus, and runs the whole transistor lane on the trims, thresholds and delay code read back from the logic's registers. At tt the logic chose thresholds 8 and 8 and delay code 18 for the lane's DQ, and the lane then compared 128 bits with no error. Block figures at every corner and at the crossings of the specification's ranges (`make crossings`: the block benches meet their rows at every crossing, and the lane compares 128 bits without an error at each) are in doc/datasheet.rst, the logic in doc/logic.rst, design failures with their causes and fixes in doc/design_notes.rst, and the review of the plan in doc/design_review.rst.
+Every figure in the table is that of `signoff run signoff/heath.toml` in the run of .ci/run on a clean clone of commit 2addad9 on eight cores, whose last line was `SIGNOFF PASS heath: 3 passed; not applicable: lock, logic, liberty, arcs, reference, goals`: every row of the specification and of the project met at its corners (30 of 30), and all four planted faults caught (Datasheet, Planted faults). The lock check had nothing to compare there, because a clone in /tmp has no ../shared/lock beside it. `signoff run signoff/heath.toml --release` was started on this revision in a clone beside the shared folder and stopped after its lock check (PASS, 2 of 2 items), before any bench finished, so that its benches would not push the CI run's flow past its time limit; it has no last line yet. signoff/pending still holds two rows of the project's own, lane_cpu and flow_time, which no signoff check reads. Only SIGNOFF PASS is signed off. doc/datasheet.rst gives every figure at every corner and names its run. The lane bench trains its own codes: it measures the blocks, builds the model and its plant at its corner, trains the SystemVerilog byte on that plant in Icarus, and runs the whole transistor lane on the trims, thresholds and delay code read back from the logic's registers. At tt the logic chose thresholds 8 and 8 and delay code 16 for the lane's DQ, and the lane then compared 128 bits with no error. Block figures at every corner and at the crossings of the specification's ranges (`make crossings`: the block benches meet their rows at every crossing, and the lane compares 128 bits without an error at each) are in doc/datasheet.rst, the logic in doc/logic.rst, design failures with their causes and fixes in doc/design_notes.rst, and the review of the plan in doc/design_review.rst.
 
 Training trace at ss, codes against time from the logic bench's own record (doc/plots/training_ss.png):
 
@@ -51,19 +53,20 @@ CPU seconds of each bench at one corner, from each bench's own rusage in the run
 
 | Bench | Corners in CI | CPU seconds a corner | minutes in signoff/heath.toml |
 |---|---|---|---|
-| lane (block runs, training, starting point, transient) | tt, ss, ff | 772 to 903, of which the transient 508 to 554 and everything before it 263 to 349 | 40 |
-| lane10g (the same at 10 Gb/s) | tt | 716, of which the transient 429 | 30 |
-| model (block runs and the model) | ss | 202 | 10 |
-| logic (12 cases on three plants) | one | 166 | 6 |
+| lane (block runs, training, starting point, transient) | tt, ss, ff | 828 to 927, of which the transient 572 to 626 and everything before it 256 to 312 | 40 |
+| lane10g (the same at 10 Gb/s) | tt | 764, of which the transient 496 | 30 |
+| model (block runs and the model) | ss | 205 | 10 |
+| logic (13 cases on five plants) | one | 235 | 10 |
 | comparator (30 seeds) | ss | about 160 (159 in its own signoff sim) | 10 |
-| pulse | ss | 168 | 10 |
-| tx | tt, ss, ff | 83 to 92 | 5 |
-| driver | ss | 17 | 2 |
+| pulse | ss | 166 | 10 |
+| tx | tt, ss, ff | 49 to 78 | 5 |
+| driver | ss | 13 | 2 |
+| flow (OpenROAD flow of the byte and its bit block, then timing) | one | 9,809 (44.3 minutes of wall time) | 60 |
 | dac (20 seeds) | ss | 12 to 14 (its own signoff sim) | 2 |
 
-That run took 18 minutes 14 seconds of wall time on eight cores: pytest 22 seconds, the main phase of signoff 879 seconds, and the fault phase 131 seconds, in which the three faults rerun the model bench at ss (171 CPU seconds of block runs), the driver bench at ss (14) and the logic bench (117). Its benches add up to about 4,500 CPU seconds, so on two cores it should take about 40 to 50 minutes, set by the four lane benches run two at a time. This is an estimate and has not been run on two cores.
+That run took 54 minutes of wall time on eight cores (exit 0): pytest 23 seconds (600 cases), the main phase of signoff 2,900 seconds and the fault phase 260 seconds. The main phase is set by the flow bench, which took 44.3 minutes beside the lanes (33.3 minutes in its own signoff sim), so CI misses the 30 minutes aimed for on eight cores (flow_time in signoff/pending). Its benches and the flow add up to about 14,000 CPU seconds, so on two cores it should take about two hours, at CI's limit. This is an estimate and has not been run on two cores.
 
-The lane's transient is still over the 400 CPU seconds that the plan budgets, and the whole lane bench over 600 (lane_cpu in signoff/pending). Each BSIM-CMG instance costs about 10 microseconds a Newton iteration, and the lane's 926 FinFETs take about 3.7 iterations at each of its 15,195 time points, the step being held at 1.5 ps by the delay line's sensitivity to it (Design notes, Lane). In the run of .ci/run above the transient cost 508 to 554 CPU seconds, and in an earlier run 479 to 548 when the three lanes ran without the other benches beside them.
+The lane's transient is still over the 400 CPU seconds that the plan budgets, and the whole lane bench over 600 (lane_cpu in signoff/pending). Each BSIM-CMG instance costs about 10 microseconds a Newton iteration, and the lane's 926 FinFETs take about 3.7 iterations at each of its 15,195 time points, the step being held at 1.5 ps by the delay line's sensitivity to it (Design notes, Lane). In the run of .ci/run above the transient cost 572 to 626 CPU seconds with the strobe spine on transistors; the attempts to bring it down are recorded in doc/attempts/lane_cpu-1.md to lane_cpu-4.md.
 
 ## Set-up
 
