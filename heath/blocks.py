@@ -128,6 +128,17 @@ def _integer(value, name, low, high):
     return int(value)
 
 
+def read_record(path):
+    """The fields of a block runs file, as written."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as err:
+        raise BlockError(f"{path}: {err}") from err
+    if not isinstance(record, dict):
+        raise BlockError(f"{path} does not hold a record of block runs")
+    return record
+
+
 @dataclass
 class BlockRuns:
     corner: str
@@ -236,12 +247,7 @@ class BlockRuns:
 
     @classmethod
     def from_json(cls, path):
-        try:
-            record = json.loads(Path(path).read_text())
-        except (OSError, ValueError) as err:
-            raise BlockError(f"{path}: {err}") from err
-        if not isinstance(record, dict):
-            raise BlockError(f"{path} does not hold a record of block runs")
+        record = read_record(path)
         names = [item.name for item in fields(cls)]
         missing = [name for name in names if name not in record]
         unknown = [name for name in record if name not in names]

@@ -263,12 +263,9 @@ def case_run(carried, run_blocks, condition, workdir):
 def read_block_record(path):
     """The fields of a block runs file, as written."""
     try:
-        record = json.loads(Path(path).read_text())
-    except (OSError, ValueError) as err:
-        raise DriftError(f"{path}: {err}") from err
-    if not isinstance(record, dict):
-        raise DriftError(f"{path} does not hold a record of block runs")
-    return record
+        return blocks.read_record(path)
+    except blocks.BlockError as err:
+        raise DriftError(str(err)) from err
 
 
 def record_model(path, with_spine=True):
