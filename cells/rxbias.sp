@@ -8,27 +8,27 @@ Rvref_bottom vref vss {40k*rscale}
 * The loop holds sense at vref, so every output current follows vdd over the resistor.
 * The replica puts the master drain where the DAC bias diodes hold ibias2 and ibias3,
 * because the short mirror devices change their current by about 0.25% for 10 mV of drain.
-Nreplica top top sense vss nmos_sram l=21e-9 nfin=5120 delvtrand={mis*agauss(0,0.015,1)/sqrt(5120)} $ copy of the DAC bias diode
+Nreplica top top sense vss nmos_sram l=21e-9 nfin=5120 asej={jas(5120,640)} adej={jad(5120,640)} psej={jps(5120,640)} pdej={jpd(5120,640)} delvtrand={mis*agauss(0,0.015,1)/sqrt(5120)} $ copy of the DAC bias diode
 Rsense sense vss {10k*rscale}
 
 * error amplifier
 * the tail is a resistor, so the amplifier is biased before the loop carries any current
 * and no start-up circuit is needed.
-Nsense fold sense tail vss nmos_slvt l=21e-9 nfin=1024 delvtrand={mis*agauss(0,0.015,1)/sqrt(1024)} $ weak inversion, 0.66 mV pair sigma
-Nvref pgate vref tail vss nmos_slvt l=21e-9 nfin=1024 delvtrand={mis*agauss(0,0.015,1)/sqrt(1024)}
+Nsense fold sense tail vss nmos_slvt l=21e-9 nfin=1024 asej={jas(1024,128)} adej={jad(1024,128)} psej={jps(1024,128)} pdej={jpd(1024,128)} delvtrand={mis*agauss(0,0.015,1)/sqrt(1024)} $ weak inversion, 0.66 mV pair sigma
+Nvref pgate vref tail vss nmos_slvt l=21e-9 nfin=1024 asej={jas(1024,128)} adej={jad(1024,128)} psej={jps(1024,128)} pdej={jpd(1024,128)} delvtrand={mis*agauss(0,0.015,1)/sqrt(1024)}
 Rtail tail vss {18k*rscale}
-Nfold fold fold fold_src vdd pmos_rvt l=21e-9 nfin=256 delvtrand={mis*agauss(0,0.015,1)/sqrt(256)} $ density and drop of the master
-Nload pgate fold load_src vdd pmos_rvt l=21e-9 nfin=256 delvtrand={mis*agauss(0,0.015,1)/sqrt(256)}
+Nfold fold fold fold_src vdd pmos_rvt l=21e-9 nfin=256 asej={jas(256,32)} adej={jad(256,32)} psej={jps(256,32)} pdej={jpd(256,32)} delvtrand={mis*agauss(0,0.015,1)/sqrt(256)} $ density and drop of the master
+Nload pgate fold load_src vdd pmos_rvt l=21e-9 nfin=256 asej={jas(256,32)} adej={jad(256,32)} psej={jps(256,32)} pdej={jpd(256,32)} delvtrand={mis*agauss(0,0.015,1)/sqrt(256)}
 Rfold vdd fold_src {20k*rscale}
 Rload vdd load_src {20k*rscale}
 
 * output mirror
 Cgate vdd pgate {0.2p*cscale}
-Nmaster top pgate master_src vdd pmos_rvt l=21e-9 nfin=1024 delvtrand={mis*agauss(0,0.015,1)/sqrt(1024)} $ 0.1 V degeneration, 0.35% sigma
-Nout0 drop0 pgate out0_src vdd pmos_rvt l=21e-9 nfin=1024 delvtrand={mis*agauss(0,0.015,1)/sqrt(1024)}
-Nout1 drop1 pgate out1_src vdd pmos_rvt l=21e-9 nfin=1024 delvtrand={mis*agauss(0,0.015,1)/sqrt(1024)}
-Nout2 ibias2 pgate out2_src vdd pmos_rvt l=21e-9 nfin=1024 delvtrand={mis*agauss(0,0.015,1)/sqrt(1024)}
-Nout3 ibias3 pgate out3_src vdd pmos_rvt l=21e-9 nfin=1024 delvtrand={mis*agauss(0,0.015,1)/sqrt(1024)}
+Nmaster top pgate master_src vdd pmos_rvt l=21e-9 nfin=1024 asej={jas(1024,128)} adej={jad(1024,128)} psej={jps(1024,128)} pdej={jpd(1024,128)} delvtrand={mis*agauss(0,0.015,1)/sqrt(1024)} $ 0.1 V degeneration, 0.35% sigma
+Nout0 drop0 pgate out0_src vdd pmos_rvt l=21e-9 nfin=1024 asej={jas(1024,128)} adej={jad(1024,128)} psej={jps(1024,128)} pdej={jpd(1024,128)} delvtrand={mis*agauss(0,0.015,1)/sqrt(1024)}
+Nout1 drop1 pgate out1_src vdd pmos_rvt l=21e-9 nfin=1024 asej={jas(1024,128)} adej={jad(1024,128)} psej={jps(1024,128)} pdej={jpd(1024,128)} delvtrand={mis*agauss(0,0.015,1)/sqrt(1024)}
+Nout2 ibias2 pgate out2_src vdd pmos_rvt l=21e-9 nfin=1024 asej={jas(1024,128)} adej={jad(1024,128)} psej={jps(1024,128)} pdej={jpd(1024,128)} delvtrand={mis*agauss(0,0.015,1)/sqrt(1024)}
+Nout3 ibias3 pgate out3_src vdd pmos_rvt l=21e-9 nfin=1024 asej={jas(1024,128)} adej={jad(1024,128)} psej={jps(1024,128)} pdej={jpd(1024,128)} delvtrand={mis*agauss(0,0.015,1)/sqrt(1024)}
 Rmaster vdd master_src {5k*rscale}
 Rout0 vdd out0_src {5k*rscale}
 Rout1 vdd out1_src {5k*rscale}

@@ -12,6 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "heath.limits.toml"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
+# the junction functions of every FinFET line, which signoff includes by [spice] include
+JUNCTIONS = ROOT / "cells" / "junction.inc"
+
 # lines of an ngspice log that void a run
 FATAL_PATTERNS = [
     re.compile(r"^\s*Error", re.IGNORECASE),
@@ -68,7 +71,7 @@ def corner_header(corner=None, overrides=None, seed=None):
         raise SpiceError(f"model file {model} is missing")
     params = {"vdd": entry["vdd"], **entry.get("params", {})}
     params.update(overrides or {})
-    lines = [f"* {corner}", f".include {model}", f".temp {entry['temp']}"]
+    lines = [f"* {corner}", f".include {model}", f".include {JUNCTIONS}", f".temp {entry['temp']}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
 

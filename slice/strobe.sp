@@ -56,10 +56,10 @@ C3 b vss {0.88073e-15*cscale}
 .subckt heath_dline_input in vdd vss mis=0
 * A delay line's input inverter and the spacer behind it, so that the spine sees its gate and
 * Miller charge at every corner. The later stages are left out.
-Nmn_in n0 in vss vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline input
-Nmp_in n0 in vdd vdd pmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline input
-Nmn_sp n1 n0 vss vss nmos_slvt l=21e-9 nfin=2 delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline spacer
-Nmp_sp n1 n0 vdd vdd pmos_slvt l=21e-9 nfin=3 delvtrand={mis*agauss(0,0.015,1)/sqrt(3)} $ as dline spacer
+Nmn_in n0 in vss vss nmos_slvt l=21e-9 nfin=2 asej={jas(2,1)} adej={jad(2,1)} psej={jps(2,1)} pdej={jpd(2,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline input
+Nmp_in n0 in vdd vdd pmos_slvt l=21e-9 nfin=2 asej={jas(2,1)} adej={jad(2,1)} psej={jps(2,1)} pdej={jpd(2,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline input
+Nmn_sp n1 n0 vss vss nmos_slvt l=21e-9 nfin=2 asej={jas(2,1)} adej={jad(2,1)} psej={jps(2,1)} pdej={jpd(2,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ as dline spacer
+Nmp_sp n1 n0 vdd vdd pmos_slvt l=21e-9 nfin=3 asej={jas(3,1)} adej={jad(3,1)} psej={jps(3,1)} pdej={jpd(3,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(3)} $ as dline spacer
 
 Cw_n0 n0 vss {cwire*cscale}
 Cw_n1 n1 vss {cwire*cscale}
