@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel tables test signoff check lane lane10g pulse driver dac tx model plots plants blocks logic logic-cells logic-trace flow flow-sta flow-png stepcheck crossings deskew-sweep wires drift x16 results drift-plants
+.PHONY: all channel tables test signoff check lane lane10g pulse driver dac tx model plots plants blocks logic logic-cells logic-trace flow flow-sta flow-png stepcheck crossings deskew-sweep wires drift x16 results drift-plants junctions results-interim plot-eye plot-pulse plot-margins plot-10g
 
 all: channel
 
@@ -108,3 +108,32 @@ results:
 # plant files of 0.735 V, 0 C and 0.665 V, 105 C at tt for the logic bench's drift case, from their own block runs
 drift-plants:
 	$(PYTHON) -m heath.drift plants
+
+# junction areas of cells/junction.inc and the junction capacitance that the model applies at tt; writes doc/junctions.rst
+junctions:
+	$(PYTHON) -m heath.junction
+
+# every bench's figures by corner from signoff sim folders, one bench each, before a sign-off run exists;
+# writes doc/results_interim.rst
+INTERIM_RUNS ?= $(wildcard build/signoff/dev.*)
+results-interim:
+	$(PYTHON) -m heath.results --interim $(INTERIM_RUNS)
+
+# the DQ comparator input of a finished lane run at ss, with both trained trip points
+LANE_RUN ?= build/signoff/heath
+plot-eye:
+	$(PYTHON) -m heath.plots eye $(LANE_RUN) --corner ss --output doc/plots/lane_eye_ss.png
+
+# tap 4's pulse from ngspice on the channel netlist against the FFT of the model's transfer
+plot-pulse:
+	$(PYTHON) -m heath.plots tap-pulse --output doc/plots/tap_pulse.png
+
+# the model's margin scan on the block runs of the same lane run at ss
+plot-margins:
+	$(PYTHON) -m heath.plots margins $(LANE_RUN) --corner ss --output doc/plots/model_margins_ss.png
+
+# the model's margin scan at 10 Gb/s and tt, on block runs of its own
+plot-10g:
+	mkdir -p build/plots
+	$(PYTHON) benches/model.py --corner tt --rate 10 --save build/plots/model10g_tt.json
+	$(PYTHON) -m heath.plots margins build/plots/model10g_tt.json --output doc/plots/model_10g_tt.png

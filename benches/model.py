@@ -40,6 +40,7 @@ def figures(channel, codes, windows, margins):
         "deskew_step_ps": margins.deskew_step_s * PS,
         "edge_spread_ps": margins.edge_spread_s * PS,
         "eye_width_1e12_ui": margins.eye_width_s / margins.ui_s,
+        "dq_margin_mv": margins.dq_margin_v * MV,
         "strobe_margin_mv": margins.strobe_margin_v * MV,
     }
     for sign, label in ((1, "rise"), (-1, "fall")):

@@ -1,14 +1,243 @@
 HEATH data slice datasheet
 ==========================
 
-HEATH is one DQ and its strobe of a crosstalk transfer logic (XTL) DRAM interface at 8 Gb/s per pin on ASAP7, 0.7 V plus or minus 5%, 0 to 105 C. Every figure below comes from ngspice on the schematic netlists of the cells (nothing is drawn), with an estimated wire load of 0.15 fF on every local net, except those of the Model section, which come from the peak-distortion model built from such runs. The run that made each figure is named beside it. Corners are those of signoff/heath.limits.toml: tt (0.7 V, 25 C), ss (0.665 V, 105 C, passives +20%) and ff (0.735 V, 0 C, passives -20%).
+HEATH is one DQ and its strobe of a crosstalk transfer logic (XTL) DRAM interface at 8 Gb/s per pin on ASAP7, 0.7 V plus or minus 5%, 0 to 105 C. Every figure below comes from ngspice on the schematic netlists of the cells (nothing is drawn), with an estimated wire load of 0.15 fF on every local net, except those of the Model section, which come from the peak-distortion model built from such runs. The run that made each figure is named beside it. Corners are those of signoff/heath.limits.toml: tt (0.7 V, 25 C), ss (0.665 V, 105 C, passives +20%) and ff (0.735 V, 0 C, passives -20%). The junction areas of every FinFET (Junction capacitance) are new in this revision, and the circuits are being closed again on them. Until the sign-off run of this revision, the per-corner tables come from the newest `signoff sim` run of each bench and say so, and every other figure names the run that made it, most of them before the junction areas.
+
+Operation
+---------
+
+HEATH carries write bursts from the controller to the DRAM packages of one byte, eight DQ and the strobe. The byte logic (Logic reference) frames each burst in 16-bit core words at 500 MHz, and a gearbox hands every DQ two 8-bit words a core cycle at 1 GHz to its serializer, which sends them at 8 Gb/s. At the package each receiver turns the coupled pulses back into NRZ. The strobe, after its own receiver, the spine and one delay line for each bit, clocks that bit's sampler and deserializer, which return 8-bit words on the bit's own 1 GHz word clock. The logic trains the receivers' trims, thresholds and delay codes on PRBS7 bursts and then counts the errors of each received word.
+
+The normal programming sequence after power-up is:
+
+1. Release rst_ni. Every register takes its reset value: DRIVER 16, 16 and slew 1, every threshold 8, every trim and delay 0, BURST 16 words and R = 4, INTERVAL 0.
+2. Write DRIVER with the pull-up, pull-down and slew codes of the impedance calibration (Limitations).
+3. Send a test burst (CTRL[2]), read ROUND_TRIP[7:0] and write BURST[13:8] with R = ROUND_TRIP - P - 5, where P is the preamble in core words of the burst that ROUND_TRIP was read on (1 for a test burst, 2 for a training burst). This releases the receive latches inside the preamble at the receivers, which needs R + 1 between T and T + P, T being the core cycles from word 0 at the gearbox to its arrival at the receivers.
+4. Write CTRL[0] to start training, and poll STATUS until done (bit 1) or fail (bit 2). On a failure STATUS[6:4] gives the phase and each lane's FLAGS the cause.
+5. Write INTERVAL with a value from 1 to 65535. The deskew then repeats every INTERVAL x 1,024 core cycles (65535 is 134 ms), which holds the strobe path's drift within the timing margin (Drift after training).
+
+Test bursts (CTRL[2], BURST[4:0] words of PRBS7) and deskews on request (CTRL[1]) can follow at any time that STATUS shows the sequencer idle. The 5 cycles of step 3 are the receive path from the pads to the first FIFO read in the logic bench, with its deserializer latency of 12 UI. Its line of 45 ns (22.5 core cycles) read back ROUND_TRIP = 29 after training with R = 22 (heath.logic.train on tests/cases/plant_tt.json).
+
+Placement
+---------
+
+.. list-table:: Blocks of the write direction
+   :header-rows: 1
+
+   * - Block
+     - Placed at
+   * - Serializer (mux2 tree), driver and pad of each DQ, strobe transmitter (last mux2 stage and driver)
+     - controller
+   * - Mainline of 75 ohm for each DQ and the strobe, terminated in 75 ohm to VDD/2 beyond the last package
+     - board
+   * - Backward coupler with its far port terminated in 75 ohm
+     - each package
+   * - Pad, AC coupling, rxbias, thdac_up, thdac_dn, comparators P and N, rslatch of each DQ and the strobe
+     - each package
+   * - Strobe spine (two spinebufs and the M6 spine), the delay line, clkbuf, sampler, div2 and demux2 of each DQ
+     - each package
+   * - Byte logic: framer, gearbox, FIFOs, checkers, training sequencer and registers
+     - one design that drives both ends in every bench
+
+The logic holds the transmit side and the receive side of the write direction in one design, and the benches run it that way. A device that splits it needs the receivers' codes written at the package (Limitations).
+
+Pins
+----
+
+The analog slice of one DQ is heath_tx at the controller and heath_rx, heath_deser and the bit's tap of heath_strobe at the package. The strobe has heath_strobe_tx and its own heath_rx, whose latch output drives heath_strobe. Supplies are vdd and vss on every subcircuit.
+
+.. list-table:: Ports of the analog slice
+   :header-rows: 1
+
+   * - Subcircuit
+     - Port
+     - Dir
+     - Function
+     - Logic port
+   * - heath_tx
+     - d0 to d7
+     - in
+     - 8-bit word at 1 GHz, d0 sent first
+     - tx_word_o[lane]
+   * - heath_tx
+     - ck1, ck1b, ck2, ck2b, ck4, ck4b
+     - in
+     - 1, 2 and 4 GHz serializer clocks and their complements
+     - from the clock source
+   * - heath_tx, heath_strobe_tx
+     - oe
+     - in
+     - driver enable
+     - tx_oe_o
+   * - heath_tx, heath_strobe_tx
+     - pu0 to pu4, pd0 to pd4, sl0, sl1
+     - in
+     - pull-up code (active low), pull-down code (active high), slew code (active high, higher is faster)
+     - drv_pu_o, drv_pd_o, drv_slew_o
+   * - heath_tx, heath_strobe_tx
+     - pad
+     - out
+     - driver pad onto the mainline
+     -
+   * - heath_strobe_tx
+     - gate, ck4, ck4b
+     - in
+     - strobe gate, high while the strobe toggles, and the 4 GHz clock
+     - gate from the burst timing (a bench source in the lane)
+   * - heath_rx
+     - pad
+     - in
+     - coupler tap of the package
+     -
+   * - heath_rx
+     - clr
+     - in
+     - latch clear, high while the line is idle
+     - rx_clear_o
+   * - heath_rx
+     - tp0 to tp4, tn0 to tn4
+     - in
+     - trims of comparators P and N, sign and magnitude (tp4 and tn4 set for a negative trim)
+     - trim_p_o, trim_n_o
+   * - heath_rx
+     - up0 to up3, dn0 to dn3
+     - in
+     - threshold codes of comparators P and N
+     - threshold_up_o, threshold_dn_o
+   * - heath_rx
+     - sck, sckb
+     - in
+     - 500 MHz clock of the trim synchronisers and its complement
+     - a bench clock in the lane
+   * - heath_rx
+     - syncp, syncn
+     - out
+     - comparator outputs through the first synchroniser flop
+     - cmp_p_i, cmp_n_i
+   * - heath_rx
+     - q, qb, outp, outn
+     - out
+     - latch outputs (q to heath_deser or heath_strobe) and comparator outputs
+     -
+   * - heath_strobe
+     - latch, strobe
+     - in, out
+     - strobe latch output in, DQ3's tap of the spine out (the other seven taps load the spine inside)
+     -
+   * - heath_deser
+     - d, strobe, rst
+     - in
+     - latch output, the bit's spine tap, divider reset held with the latch clear
+     - rst from rx_clear_o
+   * - heath_deser
+     - c0 to c5
+     - in
+     - delay code
+     - delay_o[lane]
+   * - heath_deser
+     - q0 to q7, wclk
+     - out
+     - received word, q0 first, and the bit's 1 GHz word clock
+     - rx_word_i[lane], rx_clk_i[lane]
+
+Registers
+---------
+
+The register map, the register fields and the training phases are in the Logic reference (Registers and Training). Every register is 32 bits wide behind APB at byte addresses, with global registers from 0x00 and five registers for each lane at 0x20 x (lane + 1).
+
+Latency
+-------
+
+.. list-table:: Latency at 8 Gb/s
+   :header-rows: 1
+
+   * - Path
+     - Latency
+     - Source
+   * - Core word to the 1 GHz transmit word
+     - 1 ns, at the 1 GHz edge in the middle of the core cycle
+     - Logic reference, Clocks and reset
+   * - 1 GHz transmit word to the pad, first bit
+     - 4.2 UI (525 ps), of which 55 ps from the last ck4 edge to the pad
+     - slice/tx.sp clock phases as the lane bench drives them (heath.lane.tx_timing)
+   * - Driver pad to the tap of package 4
+     - 700 ps
+     - channel model
+   * - Toggling word at the receiver pads to the first FIFO read
+     - about 4.5 core cycles (9 ns)
+     - logic bench, deserializer latency 12 UI: ROUND_TRIP 29 less P = 2 and the line's 22.5 cycles
+   * - FIFO read to rx_data_o
+     - a data word is valid with rx_valid_o once both pairs that it spans have been read
+     - Logic reference, Receive path
+
+ROUND_TRIP gives the whole round trip of a device in core cycles, from word 0 at the gearbox to the first FIFO read.
+
+Power
+-----
+
+The table gives the average power of each supply domain while a burst runs, static and dynamic together. Each figure is the lane bench's energy a bit of that domain times 8 Gb/s. The strobe path serves eight bits, so its domains are given for the whole byte.
+
+.. include:: results_interim.rst
+   :start-after: .. start of table power
+   :end-before: .. end of table power
+
+The following figures are still open and are to be filled from the sign-off run.
+
+.. list-table:: Power still to be measured
+   :header-rows: 1
+
+   * - Figure
+     - Status
+   * - Static power by block at tt
+     - open: needs each domain's current with the line idle, which no bench prints yet
+   * - Dynamic power by block at tt
+     - open: the table above less the static power
+   * - Logic power at tt
+     - open: from the power report of the flow in build/flow, and no flow run of this revision exists
+
+Operating modes
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Started by
+     - Line
+     - Receivers
+   * - Idle
+     - reset, or the end of a burst
+     - not driven once the latches are cleared after the postamble
+     - latches held clear (rx_clear_o high), dividers reset
+   * - Training
+     - CTRL[0]
+     - training bursts, preamble of 2 core words, 16 data words in the delay sweeps and 8 in the threshold sweeps
+     - trims, thresholds and delay codes swept by the sequencer
+   * - Test burst
+     - CTRL[2]
+     - BURST[4:0] data words of PRBS7 (1 to 16), preamble of 1 core word
+     - each lane's RESULT holds the errors and words compared
+   * - Deskew
+     - CTRL[1], or every INTERVAL x 1,024 core cycles when INTERVAL is not 0
+     - training bursts
+     - delay codes swept at the trained thresholds
+
+Every burst carries the logic's own PRBS7 data. The byte has no port for write data from a controller core.
 
 Results
 -------
 
-Every row of the specification and of the project's own, with the figure at each corner that the last sign-off run judged and the run's status, is in the first table below, which `make results RUN=build/signoff/heath` writes from that run's folder. The second table shows the rows judged at one corner at all three corners, from the estimated-load runs of `make wires`.
+Every row of the specification and of the project's own, with the figure at each corner that the last sign-off run judged and the run's status, is in the first table below, which `make results RUN=build/signoff/heath` writes from that run's folder. That run is the one of .ci/run on a clean clone of commit 2addad9, before the junction areas. The second table shows the rows judged at one corner at all three corners, from the estimated-load runs of `make wires`. The same command also writes every figure that each bench printed at each corner of the run into per-corner tables, which the sections below include. Until the sign-off run of this revision they come from doc/results_interim.rst (`make results-interim`), made from `signoff sim` runs of single benches on the cells with junction areas.
 
 .. include:: results.rst
+   :end-before: .. end of rows
+
+Junction capacitance
+--------------------
+
+Every FinFET of cells/ and slice/ carries its source and drain junction areas and perimeters (asej, adej, psej, pdej) from the functions of cells/junction.inc, which take the device's total fins and its finger count. The finger count is the smallest divisor of the fins that leaves at most 8 fins a finger. The ASAP7 cards set bulkmod = 1 and no CJS or CJSWS of their own, so BSIM-CMG applies its defaults (CJS 5e-4 F/m2, CJSWS 5e-10 F/m, CJSWGS 0). The table shows that the model's drain junction at zero bias equals CJS times the area plus CJSWS times the perimeter, and that the sidewall term carries almost all of it. A reverse bias of VDD lowers it by 16%. The table is doc/junctions.rst, written by `make junctions` (heath/junction.py) from one ngspice run at tt.
+
+.. include:: junctions.rst
 
 Channel
 -------
@@ -39,85 +268,24 @@ The channel is the project's own model (channel/heath_channel.sp, written by hea
 
 .. image:: plots/channel_loss.png
 
+.. figure:: plots/tap_pulse.png
+
+   The pulse at tap 4 of the victim line for a 0.35 V incident step from 75 ohm with 20 ps edges and 155 fF at the tap, from ngspice on channel/heath_channel.sp and from the FFT of the scikit-rf model's transfer, the deck and criteria of tests/test_channel.py (`make plot-pulse`, heath/plots.py). The peaks are 82.0 and -81.8 mV from ngspice against 82.1 and -81.9 mV from the FFT, 1 ps apart.
+
 Transmitter
 -----------
 
 The driver's impedance codes come from the ZQ search against a 75 ohm reference, and its slew code from edges of a short pattern into the same reference, all at the corner in force. The tx bench sends a 128-bit PRBS7, with an idle word before and after it, from 1, 2 and 4 GHz bench clocks through heath_tx into the channel. The neighbours are quiet, and tap4 carries a pad and the receiver's series RC. A pad edge runs from the last 20% crossing before the mid-level crossing to the first 80% crossing after it, with the levels taken as the burst's settled medians. Jitter is the peak-to-peak spread of the mid-level crossings folded on the bit grid. The launched wave is (v + 75 i)/2 at the channel's input, which leaves out the waves that the channel sends back.
 
-.. list-table::
-   :header-rows: 1
+.. include:: results_interim.rst
+   :start-after: .. start of table transmitter
+   :end-before: .. end of table transmitter
 
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Run
-   * - Driver impedance after calibration, pull-up and pull-down (ohm)
-     - 76.5, 76.7
-     - 76.5, 75.3
-     - 75.3, 75.4
-     - driver bench
-   * - Calibrated codes, pull-up, pull-down and slew
-     - 10, 10, 1
-     - 23, 21, 3
-     - 2, 3, 0
-     - driver bench
-   * - Edges into the 75 ohm reference at the chosen slew code (ps)
-     - 19.9 to 21.4
-     - 20.8 to 21.5
-     - 18.1 to 20.0
-     - driver bench
-   * - Pad edge, 20 to 80%, smallest and largest (ps)
-     - 18.0, 23.8
-     - 18.8, 24.3
-     - 16.6, 22.1
-     - tx bench
-   * - Pad edge, mean rising and falling (ps)
-     - 19.6, 21.0
-     - 20.5, 21.3
-     - 18.1, 19.6
-     - tx bench
-   * - Pad crossing jitter, peak to peak (ps)
-     - 4.27
-     - 5.93
-     - 3.68
-     - tx bench
-   * - Launched wave, smallest and largest edge (ps)
-     - 19.4, 22.0
-     - 20.2, 22.5
-     - 17.8, 20.5
-     - tx bench
-   * - Launched wave jitter, peak to peak (ps)
-     - 2.96
-     - 4.57
-     - 3.05
-     - tx bench
-   * - Last mux2 jitter at the driver input, peak to peak (ps)
-     - 0.72
-     - 0.64
-     - 1.09
-     - tx bench
-   * - Receiver's series equivalent on the taps, 4 GHz (fF, ohm)
-     - 9.22, 605
-     - 8.02, 698
-     - 10.10, 574
-     - .ac of heath_rx in the pulse and tx benches
-   * - Coupled pulse at the far pad, smallest rising and falling (mV)
-     - 59.9, 61.1
-     - 55.2, 56.8
-     - 65.7, 66.8
-     - pulse bench, both aggressors switching
-   * - CPU seconds of the driver, tx and pulse benches
-     - 13, 81, 217
-     - 20, 68, 199
-     - 11, 87, 237
-     - each bench's cpu_s
-
-Each run is `signoff sim signoff/heath.toml BENCH --corner CORNER`. The tx_jitter row (at most 3 ps) judges the final serializer stage, the last mux2 at the driver input, as the plan budgets it. The pad's own crossings spread further (3.7 to 5.9 ps) because the channel's taps send reflections back to the pad (Design notes, Transmitter). That spread belongs to the channel, and the model and the lane count it in the eye at the receiver.
+Each run is `signoff sim signoff/heath.toml BENCH --corner CORNER`. The tx_jitter row (at most 3 ps) judges the final serializer stage, the last mux2 at the driver input, as the plan budgets it. The pad's own crossings spread further because the channel's taps send reflections back to the pad (Design notes, Transmitter). That spread belongs to the channel, and the model and the lane count it in the eye at the receiver.
 
 Driver codes count enabled unit legs. The pull-up bits are active low and the pull-down bits are active high. The slew code (sl0, sl1) is active high, and a higher code gives a faster edge. The impedance codes span 48.3 to 105.8 ohm at tt, and no step exceeds 3.87% at any corner (python3 -m heath.zq CORNER).
 
-The slew code was also checked where the specification's ranges cross. Each row is the tx bench with the corner's values moved by signoff's --at option.
+The slew code was also checked where the specification's ranges cross. Each row is the tx bench with the corner's values moved by signoff's --at option, on the cells before the junction areas.
 
 .. list-table::
    :header-rows: 1
@@ -156,66 +324,11 @@ The slew code was also checked where the specification's ranges cross. Each row 
 Receiver
 --------
 
-.. list-table::
-   :header-rows: 1
+.. include:: results_interim.rst
+   :start-after: .. start of table receiver
+   :end-before: .. end of table receiver
 
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Run
-   * - Comparator trim step (mV)
-     - 1.54
-     - 1.78
-     - 1.48
-     - comparator design bench, trim sweep
-   * - Comparator input noise, output noise over gain (mV rms)
-     - 0.29
-     - 0.43
-     - 0.27
-     - comparator design bench, .noise
-   * - Comparator chain gain and bandwidth
-     - 151, 8.4 GHz
-     - 69, 9.4 GHz
-     - 182, 11.2 GHz
-     - comparator design bench, .ac
-   * - Least overdrive that sets the latch, 50 ps pulse (mV)
-     - 3.1
-     - 5.3
-     -
-     - comparator design bench, overdrive sweep
-   * - Pad to latch delay, rise and fall (ps)
-     - 27.5, 25.5
-     - 35.0, 32.5
-     - 23.6, 22.0
-     - 127-bit PRBS7 of XTL pulses through heath_rx, threshold code 10 (`python3 benches/comparator_dev.py prbs --corner X`)
-   * - Errors in that run
-     - 0 in 127
-     - 0 in 127
-     - 0 in 127
-     - same run
-   * - Threshold DAC step, zero mismatch (mV)
-     - 2.900
-     - 2.782
-     - 3.042
-     - dac bench
-   * - Threshold DAC span, worst of 20 mismatch seeds (mV)
-     - 43.17
-     - 41.41
-     - 45.29
-     - dac bench
-   * - Threshold DAC largest and smallest step, 20 seeds (mV)
-     - 3.005, 2.754
-     - 2.882, 2.640
-     - 3.150, 2.895
-     - dac bench
-   * - Comparator bias current from rxbias, ibias0 (uA)
-     - 20.01
-     - 15.73
-     - 26.35
-     - dac bench, zero mismatch
-
-The comparator rows above the pad to latch delay were taken with the stacked bias and DAC set that preceded the present one and have not been run again. The dac bench figures come from `signoff sim signoff/heath.toml dac --corner X` on the cells of the smaller bias and DAC set, which takes 12 to 14 CPU seconds a corner. The DAC step follows VDD, so it exceeds 3 mV at the fast corner (3.042 mV at zero mismatch, 3.150 mV for the worst seed), and the worst seed at tt reaches 3.005 mV. The specification judges the step at the slow corner only. The comparator bench drives its comparator from a bench source of 20 uA times vdd/0.7 over rscale (15.83 uA at ss), and the bias current row shows how far the real rxbias output lies from it.
+The comparator bench drives its comparator from a bench source of 20 uA times vdd/0.7 over rscale, and the bias current row of the dac bench shows how far the real rxbias output lies from it. The DAC step follows VDD (Limitations).
 
 The threshold DAC was also run at two crossings of process and temperature at 0.665 V, each with the passives of its process corner.
 
@@ -266,28 +379,9 @@ Device counts of the static receiver cells, each FinFET instance counted once wh
 Receive clock path
 ------------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Run
-   * - Delay line, code 0 and code 63 (ps)
-     - 70.5, 299.7
-     - 95.7, 384.5
-     - 56.4, 256.8
-     - delay-line design bench, 4 GHz clock
-   * - Delay line duty-cycle error, worst code (ps)
-     - 2.9
-     - 2.6
-     - 3.0
-     - same run
-
 The strobe latch drives the eight delay lines along a spine of minimum-width M6 (32 nm) across the byte (heath_spine in slice/strobe.sp). The strobe slice sits in the middle of the byte, between DQ3 and DQ4, and each half of the spine has its own buffer (spinebuf, 8 fins into 32) driving four taps at the 20 um slice pitch, so DQ3 and DQ4 lie 20 um and DQ0 and DQ7 80 um from their buffer. Each 20 um segment is two pi sections at the asap7 platform's routing figures for M6 (11.8619 ohm/um and 0.176146 fF/um, its setRC values), scaled by rscale and cscale. Every tap carries a 0.15 fF stub and a delay line's input inverter and spacer. The lane's DQ takes the strobe at DQ3's tap, and so does the block runs' strobe path delay.
 
-The figures below come from `python3 -m heath.spine --corner CORNER` (the spine run that the block runs make at every corner), with the strobe latch set and reset once. Delays run from the latch output's mid-rail crossing, and edges are 20 to 80% of the supply. A bit's strobe wire is its delay to the output of its delay line's input stage and spacer less DQ3's, the mean of both strobe edges. This is what the plant adds for that bit. The halves are mirror images at zero mismatch, so DQ4 to DQ7 repeat DQ3 to DQ0.
+The figures below come from `python3 -m heath.spine --corner CORNER` (the spine run that the block runs make at every corner), with the strobe latch set and reset once, on the cells before the junction areas. On the cells with them, the block runs of the lane at ss give tap edges of at most 22.1 ps and a strobe wire of 6.7 ps to DQ0 and to DQ7 (build/signoff/dev.doc.lane, interim). Delays run from the latch output's mid-rail crossing, and edges are 20 to 80% of the supply. A bit's strobe wire is its delay to the output of its delay line's input stage and spacer less DQ3's, the mean of both strobe edges. This is what the plant adds for that bit. The halves are mirror images at zero mismatch, so DQ4 to DQ7 repeat DQ3 to DQ0.
 
 .. list-table::
    :header-rows: 1
@@ -327,9 +421,9 @@ The figures below come from `python3 -m heath.spine --corner CORNER` (the spine 
 
 The strobe path delays are those of the block runs in the plant files (`make plants`). They run from the output of a reference latch that drives a sampler's d, as the comparator runs load the latch, to the sampler's ck, so they hold the strobe latch's own load (both spine buffers), the spine, DQ3's delay line and the clock buffer. The spine run itself took 0.7 to 2.1 CPU seconds a corner. One buffer at the DQ0 end of the whole spine could not drive it (Design notes, Receive clock path).
 
-After the spine went in, the lane at ss (`signoff sim signoff/heath.toml lane --corner ss`) trained delay code 30 and compared 128 bits without an error, with an eye of 0.882 UI. Its sampler clock lay 4.04 ps late on the eye centre against 3.65 ps in the model, an error of 0.38 ps (row at most 6 ps), and the errors of edge spread, eye height and eye width were 12.8%, 2.2% and 1.7%. The model's margins at the lane's trained codes were 13.1 mV and 0.330 UI. In that lane the strobe latch output reached DQ3's tap 20.7 ps (rising) and 18.8 ps (falling) later, within 0.3 ps of the spine run. The lane's transient took 607 CPU seconds for 15,193 time points and 922 FinFETs, and the whole bench 876, with other runs on the machine. At tt (`signoff sim signoff/heath.toml lane --corner tt`) the lane trained delay code 16 and compared 128 bits without an error, with an eye of 0.874 UI, a sampling position of 2.80 ps against the model's 2.41 ps (error 0.39 ps), errors of edge spread, eye height and eye width of 12.5%, 1.1% and 1.8%, and 0.327 pJ a bit. Its transient took 636 CPU seconds and the whole bench 951. At ff (`signoff sim signoff/heath.toml lane --corner ff`) it trained delay code 26 and compared 128 bits without an error, with an eye of 0.881 UI, a sampling position of 1.64 ps against the model's 2.05 ps (error 0.41 ps), errors of edge spread, eye height and eye width of 14.1%, 0.6% and 1.9%, and 0.421 pJ a bit. Its transient took 652 CPU seconds and the whole bench 911. The three lanes ran one after another with other runs on the machine, and every lane row held at every corner. The first lane with the spine at ss, whose block runs still timed the strobe path from the strobe latch's own output, gave the same transistor figures and an error of 2.6 ps (Design notes, Receive clock path).
+The runs of this paragraph and the next were made on the cells before the junction areas, and the Lane and Margins sections give the newer ones. After the spine went in, the lane at ss (`signoff sim signoff/heath.toml lane --corner ss`) trained delay code 30 and compared 128 bits without an error, with an eye of 0.882 UI. Its sampler clock lay 4.04 ps late on the eye centre against 3.65 ps in the model, an error of 0.38 ps (row at most 6 ps), and the errors of edge spread, eye height and eye width were 12.8%, 2.2% and 1.7%. The model's margins at the lane's trained codes were 13.1 mV and 0.330 UI. In that lane the strobe latch output reached DQ3's tap 20.7 ps (rising) and 18.8 ps (falling) later, within 0.3 ps of the spine run. The lane's transient took 607 CPU seconds for 15,193 time points and 922 FinFETs, and the whole bench 876, with other runs on the machine. At tt (`signoff sim signoff/heath.toml lane --corner tt`) the lane trained delay code 16 and compared 128 bits without an error, with an eye of 0.874 UI, a sampling position of 2.80 ps against the model's 2.41 ps (error 0.39 ps), errors of edge spread, eye height and eye width of 12.5%, 1.1% and 1.8%, and 0.327 pJ a bit. Its transient took 636 CPU seconds and the whole bench 951. At ff (`signoff sim signoff/heath.toml lane --corner ff`) it trained delay code 26 and compared 128 bits without an error, with an eye of 0.881 UI, a sampling position of 1.64 ps against the model's 2.05 ps (error 0.41 ps), errors of edge spread, eye height and eye width of 14.1%, 0.6% and 1.9%, and 0.421 pJ a bit. Its transient took 652 CPU seconds and the whole bench 911. The three lanes ran one after another with other runs on the machine, and every lane row held at every corner. The first lane with the spine at ss, whose block runs still timed the strobe path from the strobe latch's own output, gave the same transistor figures and an error of 2.6 ps (Design notes, Receive clock path).
 
-The model bench after the spine went in (`signoff sim signoff/heath.toml model --corner ss`, and the same at tt) gives margins of 15.6 mV and 0.331 UI at ss and 17.4 mV and 0.354 UI at tt, against 15.6 mV and 0.333 UI, and 17.4 mV and 0.364 UI, in the run of the Margins section, which was made before it. Its strobe duty error is 1.23 ps at ss and 1.64 ps at tt (0.4 ps before). The spine buffers delay the strobe latch's falling edge by 0.9 ps (ss) and 0.8 ps (tt) more than its rising one (`python3 benches/spine_dev.py --latch-load`), which is most of that change. The bench took 235 and 255 CPU seconds with other runs on the machine. The spine adds its own run (0.7 CPU seconds at ss) and about 0.6 CPU seconds to each of the two strobe runs: the strobe run of codes 0 to 32 at ss took 36.0 CPU seconds with the spine and 35.4 with the lumped load of the seven delay lines, run one after the other on the same deck, before the reference latch and its sampler (about 30 FinFETs against the run's 900) joined each strobe run.
+The model bench after the spine went in (`signoff sim signoff/heath.toml model --corner ss`, and the same at tt) gives margins of 15.6 mV and 0.331 UI at ss and 17.4 mV and 0.354 UI at tt, against 15.6 mV and 0.333 UI, and 17.4 mV and 0.364 UI, in the model bench's run that the Margins section held before, which was made before it (Design notes, Model). Its strobe duty error is 1.23 ps at ss and 1.64 ps at tt (0.4 ps before). The spine buffers delay the strobe latch's falling edge by 0.9 ps (ss) and 0.8 ps (tt) more than its rising one (`python3 benches/spine_dev.py --latch-load`), which is most of that change. The bench took 235 and 255 CPU seconds with other runs on the machine. The spine adds its own run (0.7 CPU seconds at ss) and about 0.6 CPU seconds to each of the two strobe runs: the strobe run of codes 0 to 32 at ss took 36.0 CPU seconds with the spine and 35.4 with the lumped load of the seven delay lines, run one after the other on the same deck, before the reference latch and its sampler (about 30 FinFETs against the run's 900) joined each strobe run.
 
 `make deskew-sweep CORNER=tt` sweeps one bit's delay code from 0 to 63 on transistors: the strobe through heath_strobe, and the bit's delay line, sampler, dividers and demultiplexers of heath_deser, with 64 PRBS7 bits a code on the data input. Every code but two passed, and the passing runs were codes 0 to 1 (open-ended), 3 to 35 and 37 to 63 (open-ended). Codes 2 and 36 failed, where the sampler clock fell within 0.023 UI of a data edge, so no demultiplexer timing splits the eye. The run took 11,469 CPU seconds, and its record is doc/deskew_sweep_tt.csv with the plot doc/plots/deskew_sweep_tt.png. It was made before the lane's bench controls became behavioural sources of the same waveform, which the sweep's reset now uses, and before the strobe spine ran on transistors, and was not run again since. It was not run at ss or ff.
 
@@ -437,119 +531,26 @@ The CPU seconds were taken while other runs kept 4 to 5 of the machine's 8 cores
 Lane
 ----
 
-The lane bench trains its codes at its own corner and in its own run. It measures the block runs of the Model inputs section, builds the model and its plant for one DQ between two neighbours with zero offsets and the spine's strobe wires (heath.plant.lane_plant), and trains the SystemVerilog byte in Icarus against that plant through the whole sequence (heath.logic.train). The lane takes DQ3's trims, thresholds and delay code and the strobe's trims and thresholds from the logic's registers, and the driver codes from the ZQ and slew calibration. It then solves the transmitters, the receivers and the deserializer alone for a starting point and runs one transient of the whole transistor lane: the DQ transmitter from 1, 2 and 4 GHz bench clocks, the strobe transmitter (the last mux stage, gated from the bench, and its driver), the channel with both aggressors switching their own PRBS7 and every other tap loaded with the receiver's series RC, both receivers with their trim synchronisers on a 500 MHz bench clock, the strobe spine with the seven other delay lines' input stages at their taps, and one bit's deserializer on DQ3's tap. The lane holds 922 FinFETs (926 in the runs of the table below, before the spine buffers took the place of the strobe's clkbuf). A burst is a 16 UI low preamble counted at the pads from the start of the run, one word of toggling strobe with DQ low, 128 bits of PRBS7 and a 24 UI toggling postamble. The bits are read from the deserializer's 1 GHz outputs and compared with those sent. A short run proves no low error rate: the figures count the bits simulated.
+The lane bench trains its codes at its own corner and in its own run. It measures the block runs of the Model inputs section, builds the model and its plant for one DQ between two neighbours with zero offsets and the spine's strobe wires (heath.plant.lane_plant), and trains the SystemVerilog byte in Icarus against that plant through the whole sequence (heath.logic.train). The lane takes DQ3's trims, thresholds and delay code and the strobe's trims and thresholds from the logic's registers, and the driver codes from the ZQ and slew calibration. It then solves the transmitters, the receivers and the deserializer alone for a starting point and runs one transient of the whole transistor lane: the DQ transmitter from 1, 2 and 4 GHz bench clocks, the strobe transmitter (the last mux stage, gated from the bench, and its driver), the channel with both aggressors switching their own PRBS7 and every other tap loaded with the receiver's series RC, both receivers with their trim synchronisers on a 500 MHz bench clock, the strobe spine with the seven other delay lines' input stages at their taps, and one bit's deserializer on DQ3's tap. The lane holds 922 FinFETs (926 before the spine buffers took the place of the strobe's clkbuf). A burst is a 16 UI low preamble counted at the pads from the start of the run, one word of toggling strobe with DQ low, 128 bits of PRBS7 and a 24 UI toggling postamble. The bits are read from the deserializer's 1 GHz outputs and compared with those sent. A short run proves no low error rate: the figures count the bits simulated.
 
 The transient runs under KLU at a 1.5 ps maximum step, which `make stepcheck` holds to a 1 ps run of the same lane: doc/stepcheck_ss.txt on the trained lane at ss (sampling position 0.43 ps, tap peaks 0.25 mV, eye width 0.10 ps, same errors), and doc/stepcheck_tt.txt at tt, which was taken before the lane's codes came from training and before the smaller bias and DAC set. After the transient the model predicts the eye for the same DQ, strobe and aggressor bits, with the aggressors at the lane's own alignment, and the bench prints each figure beside the transistors' (definitions in the Model section). The transistors' eye height is taken on the DQ comparator input (tap_ac less cm) by the same function as the model's. The sampling position is positive when the sampler clock is late on the eye centre.
 
-Every figure is printed by `signoff sim signoff/heath.toml lane --corner tt,ss,ff`, three lanes run side by side on the shared machine.
+The table is written from the lane bench's printed figures at tt, ss and ff (`signoff sim signoff/heath.toml lane --corner CORNER`), including the codes that the logic chose.
 
-.. list-table::
-   :header-rows: 1
+.. include:: results_interim.rst
+   :start-after: .. start of table lane
+   :end-before: .. end of table lane
 
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Source
-   * - Errors in bits compared
-     - 0 in 128
-     - 0 in 128
-     - 0 in 128
-     - transistors
-   * - Latch output eye width at the sampler input (UI)
-     - 0.874
-     - 0.882
-     - 0.881
-     - transistors
-   * - Model's eye width, and its error against the transistors
-     - 0.890, 1.8%
-     - 0.877, 0.6%
-     - 0.897, 1.9%
-     - model
-   * - Latch output edge spread at the sampler input (ps)
-     - 15.8
-     - 14.7
-     - 14.9
-     - transistors
-   * - Model's edge spread, and its error
-     - 13.8, 12.8%
-     - 15.4, 4.8%
-     - 12.8, 14.1%
-     - model
-   * - Eye height at the DQ comparator input (mV)
-     - 55.2
-     - 50.9
-     - 59.5
-     - transistors
-   * - Model's eye height, and its error
-     - 55.8, 1.1%
-     - 52.1, 2.2%
-     - 59.9, 0.6%
-     - model
-   * - Sampling position, sampler clock less eye centre (ps)
-     - +4.1
-     - +3.7
-     - +4.9
-     - transistors
-   * - Model's sampling position, and its error (ps)
-     - +3.5, 0.63
-     - +4.0, 0.30
-     - +3.9, 0.96
-     - model
-   * - Margins at the trained codes, voltage and timing
-     - 14.5 mV, 0.369 UI
-     - 12.8 mV, 0.341 UI
-     - 15.5 mV, 0.379 UI
-     - model
-   * - Energy a bit, strobe path shared by eight bits (pJ)
-     - 0.326
-     - 0.273
-     - 0.421
-     - transistors
-   * - of which DQ transmitter, DQ receiver, deserializer (pJ)
-     - 0.104, 0.173, 0.013
-     - 0.097, 0.132, 0.015
-     - 0.115, 0.241, 0.020
-     - transistors
-   * - Strobe edges less data edges at the pads (ps)
-     - -1.1
-     - -0.8
-     - -1.3
-     - transistors
-   * - Driver codes pull-up, pull-down, slew
-     - 10, 10, 1
-     - 23, 21, 3
-     - 2, 3, 0
-     - ZQ and slew calibration
-   * - Trained codes: DQ trims, DQ thresholds, delay
-     - 0/0, 8/8, 18
-     - 1/1, 7/8, 32
-     - 0/0, 8/8, 28
-     - logic on the model
-   * - Trained codes: strobe trims and thresholds
-     - 0/1, 7/7
-     - 1/1, 7/7
-     - 0/1, 7/7
-     - logic on the model
-   * - Operating point iterations, transient time points
-     - 13, 15,195
-     - 12, 15,193
-     - 14, 15,193
-     - transistors
-   * - CPU seconds: block runs, everything before the transient, transient, whole bench
-     - 210, 285, 524, 810
-     - 198, 262, 479, 742
-     - 251, 321, 548, 869
-     - lane bench rusage
+.. figure:: plots/lane_eye_ss.png
 
-The transient is over the 400 CPU seconds budgeted for it and the whole bench over 600, and lane_cpu stands in signoff/pending with these figures. The three lanes ran side by side with other runs on the machine, which adds up to about 20% to a run's CPU seconds. The training's share of the whole bench was taken with a plant that has since been made faster (Logic section).
+   The DQ comparator input (tap_ac less cm) of the transistor lane at ss, its 128 bits folded on their bit windows, with the trip points of comparators P and N at the codes that the logic chose (thresholds 7 and 8, trims +1 and +1, so +21.1 and -24.1 mV by the DAC and trim steps of the same run's block runs). Interim: `signoff sim signoff/heath.toml lane --corner ss --out build/signoff/dev.doc.lane` on the cells with junction areas as they stood at that time, drawn from that run's own waveforms by `make plot-eye LANE_RUN=build/signoff/dev.doc.lane` (heath/plots.py).
 
 10 Gb/s stretch lane
 --------------------
 
 The lane10g bench is the lane bench at 10 Gb/s (`signoff sim signoff/heath.toml lane10g --corner tt`, which runs `benches/lane.py --rate 10`). Its unit interval is 100 ps, and its bench clocks run at 1.25, 2.5 and 5 GHz with the phases of slice/tx.sp scaled to the unit interval. The path from ck4 to the pad is taken as a fixed 55 ps, which is 0.44 UI at 8 Gb/s and 0.55 UI at 10 Gb/s. Everything else is made in the same bench run at 10 Gb/s: the block runs (the strobe and aperture runs hold the strobe and the sampler clock high for one 100 ps unit interval), the model and its plant, and the training of the SystemVerilog byte in Icarus, whose bench clocks and line delay are whole numbers of the plant's unit interval. The burst holds the same slots as at 8 Gb/s, so it is 20% shorter in time, and the row is a stretch row at tt that gates nothing.
 
-The figures below come from one run of `signoff sim signoff/heath.toml lane10g --corner tt` on the shared machine. The margins at the model's own codes, with the noise, offset and jitter that they assume, come from `python3 benches/model.py --corner tt --rate 10` (`make plots`), whose block runs are its own.
+The transistor figures below come from one run of `signoff sim signoff/heath.toml lane10g --corner tt` on the shared machine, on the cells before the junction areas. The table of the sign-off run follows it.
 
 .. list-table::
    :header-rows: 1
@@ -614,51 +615,15 @@ The figures below come from one run of `signoff sim signoff/heath.toml lane10g -
 
 The whole bench took 12.1 minutes of wall time. The logic trained every DQ to thresholds 8 (DQ2's comparator N to 7) and to delay code 34 or 35. The sampler needs a strobe path delay of half a unit interval plus a whole number of unit intervals. At tt that is 188 ps (code 18) at 8 Gb/s, and 150 or 250 ps at 10 Gb/s, where training kept the closed run about code 35 over the run that reaches code 0.
 
-The model bench at 10 Gb/s trains its own codes on the model (thresholds 9 and 9, delay 35) and gives the margins below. The 8 Gb/s column is a run of the model bench at tt on the same cells (`python3 benches/model.py --corner tt`), whose codes are thresholds 9 and 9 and delay 18.
+The model bench at 10 Gb/s trains its own codes on the model. On the cells with junction areas (`make plot-10g`, `python3 benches/model.py --corner tt --rate 10 --save build/plots/model10g_tt.json`, one run while the circuits are closed again) it trained thresholds 8 and 9 and delay code 16, and gave margins of 15.1 mV and 0.281 UI against the specification's 6 mV and 0.15 UI at 8 Gb/s. Its block runs took 236 CPU seconds. The margins assume the noise, offset and jitter that the model states, and a run of 128 bits proves no low error rate.
 
-.. list-table:: Model margins at tt (model bench)
-   :header-rows: 1
+.. include:: results_interim.rst
+   :start-after: .. start of table stretch_lane
+   :end-before: .. end of table stretch_lane
 
-   * - Item
-     - 10 Gb/s
-     - 8 Gb/s
-   * - Smallest pulse, worst pattern and crosstalk (P / N, mV)
-     - 49.6 / 52.2
-     - 55.5 / 57.5
-   * - Largest disturbance on a quiet bit (P / N, mV)
-     - 4.7 / 6.5
-     - 4.6 / 5.9
-   * - Worst pulse's width at half maximum (P / N, ps)
-     - 67.2 / 66.3
-     - 83.1 / 81.7
-   * - Least overdrive for that width (P / N, mV)
-     - 3.80 / 3.82
-     - 3.34 / 3.38
-   * - Residual offset after trim, noise at 1e-12 and rms (mV)
-     - 0.77, 2.07, 0.29
-     - 0.77, 2.07, 0.29
-   * - Edge spread of the latch output at the sampler (ps)
-     - 24.4
-     - 17.8
-   * - Random jitter rms data / strobe, and at 1e-12 one side (ps)
-     - 0.21 / 0.21, 2.1
-     - 0.21 / 0.21, 2.1
-   * - Delay window at the trained thresholds
-     - 26 to 44
-     - 5 to 32
-   * - Voltage margin (mV)
-     - 16.7
-     - 17.4
-   * - Timing margin (ps / UI)
-     - 31.2 / 0.312
-     - 45.9 / 0.367
-   * - CPU seconds, block runs / model
-     - 263.8 / 1.6
-     - 277.3 / 0.1
+.. figure:: plots/model_10g_tt.png
 
-The isolated pulse at the comparator input is 93.7 ps wide at half its peak at tt (rising edge), nearly a whole unit interval at 10 Gb/s. A pulse that follows one of the other sign is therefore narrowed to about 67 ps and loses 5 to 6 mV of its peak, which sets the smaller pulse and the wider edge spread, and the timing margin falls more than the voltage margin. The narrowest pulse of the block runs' least-overdrive table is 70.3 ps wide (0.75 times the isolated pulse), so the least overdrive at 67 ps is extrapolated along the table's first segment. The margins assume the noise, offset and jitter stated and are estimates from the model. A run of 128 bits proves no low error rate.
-
-.. image:: plots/model_10g_tt.png
+   Margins of the model at 10 Gb/s and tt with one code moved from its trained value at a time, from the block runs of the same run (heath.plots margins on build/plots/model10g_tt.json). The red lines mark the trained codes and the dashed lines the specification's 0.15 UI and 6 mV.
 
 Model
 -----
@@ -695,155 +660,23 @@ The model counts no device noise of the delay line, the buffers or the sampler, 
 
 The codes are those that the training sequence reaches on the model. The trims null the code-0 trip point at zero mismatch, the delay is set to the centre of its window at threshold code 8, each threshold to the centre of its window, and the delay again to the centre of its window at the trained thresholds. A window is the longest run of passing codes, and a closed run beats one that touches code 0 or 63. A code passes when the worst pattern clears each threshold by five noise sigmas and the sampler's setup and hold are met with no jitter.
 
-Every figure below is printed by the model bench, `signoff sim signoff/heath.toml model --corner CORNER`, on block runs made in the same run. The rows require at least 6 mV and 0.15 UI at ss. These runs were made before the driver had its slew code and before the channel's other taps carried the receiver's series RC. On the cells as committed, the model bench in the run of .ci/run gave 15.6 mV and 0.332 UI at ss, and the lane bench gives the margins at its trained codes at tt, ss and ff (Lane section).
+Every figure of the tables below is printed by the model bench, `signoff sim signoff/heath.toml model --corner CORNER`, on block runs made in the same run. The rows require at least 6 mV and 0.15 UI at ss. The lane bench gives the margins at its own trained codes at tt, ss and ff (Lane section).
 
-.. list-table:: Voltage budget (mV)
-   :header-rows: 1
+.. include:: results_interim.rst
+   :start-after: .. start of table model_voltage
+   :end-before: .. end of table model_voltage
 
-   * - Item
-     - tt
-     - ss
-     - ff
-   * - Smallest pulse, worst pattern and crosstalk (P / N)
-     - 54.5 / 56.5
-     - 52.6 / 54.9
-     - 61.1 / 63.0
-   * - Largest disturbance on a quiet bit (P / N)
-     - 4.6 / 5.8
-     - 4.2 / 5.6
-     - 5.3 / 6.2
-   * - of which crosstalk, both neighbours at their worst alignment
-     - 4.4
-     - 4.3
-     - 4.4
-   * - Trained threshold (P / N)
-     - 26.2 / 26.1
-     - 24.9 / 25.0
-     - 27.5 / 27.4
-   * - Least overdrive for the worst pulse's width (P / N)
-     - 3.3 / 3.4
-     - 4.2 / 4.3
-     - 2.9 / 3.0
-   * - Residual offset after trim
-     - 0.8
-     - 0.9
-     - 0.7
-   * - Noise at 1e-12, and rms
-     - 2.07, 0.29
-     - 3.02, 0.43
-     - 1.88, 0.27
-   * - Margin above the threshold (P / N)
-     - 22.2 / 24.3
-     - 19.6 / 21.7
-     - 28.1 / 30.0
-   * - Margin below the threshold (P / N)
-     - 18.7 / 17.4
-     - 16.8 / 15.6
-     - 19.6 / 18.5
-   * - Voltage margin
-     - 17.4
-     - 15.6
-     - 18.5
+.. include:: results_interim.rst
+   :start-after: .. start of table model_timing
+   :end-before: .. end of table model_timing
 
-.. list-table:: Timing budget (ps)
-   :header-rows: 1
+.. include:: results_interim.rst
+   :start-after: .. start of table model_codes
+   :end-before: .. end of table model_codes
 
-   * - Item
-     - tt
-     - ss
-     - ff
-   * - Edge spread of the latch output at the sampler
-     - 18.8
-     - 19.3
-     - 15.8
-   * - Random jitter rms, data / strobe
-     - 0.20 / 0.23
-     - 0.32 / 0.33
-     - 0.16 / 0.16
-   * - Random jitter at 1e-12, one side
-     - 2.2
-     - 3.3
-     - 1.6
-   * - Sampler setup / hold
-     - 6.1 / -1.8
-     - 7.4 / -2.1
-     - 5.6 / -1.3
-   * - Strobe duty error
-     - 0.4
-     - 0.4
-     - 0.6
-   * - Delay step at the trained code
-     - 3.7
-     - 4.6
-     - 3.2
-   * - Setup / hold side, rising strobe edge
-     - 49.5 / 52.4
-     - 47.6 / 52.9
-     - 52.4 / 52.4
-   * - Setup / hold side, falling strobe edge
-     - 49.9 / 52.0
-     - 47.2 / 53.2
-     - 51.8 / 53.1
-   * - Timing margin (ps / UI)
-     - 45.5 / 0.364
-     - 41.6 / 0.333
-     - 48.6 / 0.389
-   * - Strobe path drift against the data path from 0.735 V, 0 C to 0.665 V, 105 C, with no deskew (Drift after training)
-     - +32.7
-     - +40.6
-     - +26.8
+.. figure:: plots/model_margins_ss.png
 
-.. list-table:: Trained codes and windows
-   :header-rows: 1
-
-   * - Item
-     - tt
-     - ss
-     - ff
-   * - Threshold codes, DQ (P / N)
-     - 9 / 9
-     - 9 / 9
-     - 9 / 9
-   * - Threshold window, DQ P
-     - 3 to 15
-     - 3 to 15
-     - 3 to 15
-   * - Threshold window, DQ N
-     - 3 to 15
-     - 3 to 15
-     - 3 to 15
-   * - Threshold codes, strobe (P / N)
-     - 8 / 8
-     - 8 / 8
-     - 8 / 8
-   * - Threshold window, strobe P and N
-     - 1 to 15
-     - 1 to 15
-     - 1 to 15
-   * - Trims, DQ (P / N)
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-   * - Delay window at threshold code 8
-     - 4 to 31
-     - 22 to 42
-     - 12 to 43
-   * - Delay window at the trained thresholds
-     - 5 to 32
-     - 22 to 43
-     - 12 to 44
-   * - Delay code
-     - 18
-     - 32
-     - 28
-   * - CPU seconds, block runs / model
-     - 223.9 / 0.2
-     - 152.2 / 0.2
-     - 258.5 / 0.1
-
-The margin scan below comes from the same run of the model bench at ss (`make plots`). Each point moves one code from its trained value and holds the others.
-
-.. image:: plots/model_ss.png
+   Margins of the model at ss with one code moved from the model's own trained codes at a time (thresholds 9 and 9, trims 0, delay code 12, where the margins are 15.4 mV and 0.335 UI). The red lines mark the trained codes and the dashed lines the specification's 0.15 UI and 6 mV. Interim: drawn by `make plot-margins LANE_RUN=build/signoff/dev.doc.lane` (heath/plots.py) on the block runs of the same lane run as the eye in the Lane section.
 
 Drift after training
 ~~~~~~~~~~~~~~~~~~~~
@@ -1123,7 +956,7 @@ The strobe path moves most, because the strobe buffer, the delay line's stages a
 x16 interface
 -------------
 
-doc/x16.rst, written by `make x16`, budgets an x16 interface built from two HEATH bytes, each with its own strobe, delay lines and byte logic, from the model at ss. It gives the skew between the bytes and the delay codes that each byte trains to, the strobe fan-out, the margins of all sixteen bits at the codes that the SystemVerilog byte found on a plant of each byte, the energy and device counts, and the logic's address map for the second byte. In the run recorded there, on block runs at ss with the strobe spine, the least voltage margin of the sixteen bits is DQ2's 11.4 mV and the least timing margin DQ6's 0.304 UI (model, an estimate with the noise and jitter stated there). The bus takes 0.326 pJ a bit, from the parts of the transistor lane at tt in the Lane table (the lane at tt with the spine gave 0.327 pJ a bit). The page's one-strobe column now comes from a transistor run of a spine with eight taps on each buffer, whose spread from the nearest to the farthest delay line is 36.1 ps against 6.8 ps for the byte as built.
+doc/x16.rst, written by `make x16`, budgets an x16 interface built from two HEATH bytes, each with its own strobe, delay lines and byte logic, from the model at ss. It gives the skew between the bytes and the delay codes that each byte trains to, the strobe fan-out, the margins of all sixteen bits at the codes that the SystemVerilog byte found on a plant of each byte, the energy and device counts, and the logic's address map for the second byte. In the run recorded there, on block runs at ss with the strobe spine, the least voltage margin of the sixteen bits is DQ2's 11.4 mV and the least timing margin DQ6's 0.304 UI (model, an estimate with the noise and jitter stated there). The bus takes 0.326 pJ a bit, from the parts of the transistor lane at tt in the Lane table that preceded the junction areas (Design notes, Lane), and the lane at tt with the spine gave 0.327 pJ a bit. The page's one-strobe column now comes from a transistor run of a spine with eight taps on each buffer, whose spread from the nearest to the farthest delay line is 36.1 ps against 6.8 ps for the byte as built.
 
 Logic layout
 ------------
@@ -1190,7 +1023,7 @@ The bench printed setup_slack_ns = 0.0804, hold_slack_ns = 0.0197 and violations
 .. image:: plots/flow_layout.png
    :width: 60%
 
-The picture (doc/plots/flow_layout.png, `make flow-png`) shows M3 (blue), M4 (red), M5 (green) and M6 (orange) of the routed byte; the eight bit blocks sit among the byte's own cells.
+The picture (doc/plots/flow_layout.png, `make flow-png`) shows M3 (blue) and M4 (red) of the routed byte with a scale bar, and the eight bit blocks sit among the byte's own cells. It was drawn from the flow bench's build of commit 2addad9, before the scale bar was added to flow/layout_png.py, and no flow run of this revision exists yet.
 
 Planted faults
 --------------
@@ -1233,3 +1066,28 @@ With bit 3 of the down DAC on cm, its eight units never pass through the referen
 With the resistor of the pull-up's 16-unit leg a tenth of its value, that leg is stronger than its weight. At ss code 16 is then already stronger than the 75 ohm reference while code 15 is weaker, so the ZQ search, which assumes binary weights, keeps code 15, and the pull-up impedance after calibration is 91.6 ohm. The pull-down side is untouched (75.3 ohm at code 21 in both runs).
 
 By their own rusage, the model bench took 218 CPU seconds on the clean revision and 266 with the DAC fault, and the driver bench 18.9 and 20.8, with other runs beside them on the machine. The fault phase of CI therefore grows by one model bench and one driver bench at ss.
+
+Limitations
+-----------
+
+Impedance calibration
+   The driver's codes come from a search in the bench (heath/zq.py, binary search of each side against a 75 ohm reference, then the slew code), and the logic has no calibration phase, so DRIVER must be written with codes found outside the byte. Codes do not follow temperature and supply, and codes found at 0 C give about 85 ohm at 105 C. At tt the codes found at 0.735 V and 0 C (9 and 9) give 86.4 ohm pulling up and 83.7 ohm pulling down at 0.665 V and 105 C, outside 67.5 to 82.5 ohm, where the search there finds 14 and 13. At 0.7 V the codes of 0 C give 84.1 and 80.2 ohm at 105 C, at ss 83.4 and 80.4 ohm, and at ff from 0.735 V and 0 C to 0.665 V and 105 C 85.2 and 82.0 ohm. These come from heath.zq.search of both sides at the first condition and heath.zq.measure of those codes at the second (heath.condition overrides of tt, ss and ff), run once on the cells with junction areas. The on-die calibration loop of the architecture (ZQ pin, replicas and the logic's ZQ phase) is not built.
+
+Threshold DAC step
+   The DAC step follows VDD by design, and the specification judges it at ss alone. At ff it exceeds 3 mV (3.042 mV at zero mismatch and 3.150 mV for the worst of 20 seeds), and the worst seed at tt reaches 3.005 mV (make wires, estimated loads, doc/wires.csv). The DAC is static, so capacitance leaves these figures unchanged, and the dac bench at tt, ss and ff on the cells with junction areas repeats them (Receiver, interim table). No row judges the step at tt or ff.
+
+Error rate
+   Every transistor lane compares 128 bits of PRBS7. A run that short proves no low error rate, and the margins at 1e-12 are estimates of the model with the noise, offset and jitter that it states.
+
+Layout
+   Nothing analog is drawn. Every local net carries an estimated wire load of 0.15 fF, and the run with every wire load doubled (make wires) stands in for the layout step. The strobe spine's M6 wire is modelled from the platform's routing figures.
+
+Periodic deskew
+   INTERVAL resets to 0, which leaves the periodic deskew off, so the strobe path drifts against the data path until INTERVAL is written (Drift after training).
+
+Junction capacitance
+   The junction capacitances are the model's defaults for CJS and CJSWS on areas and perimeters derived from the kit's design rules (Junction capacitance). The kit gives no junction capacitance of its own.
+
+Byte logic
+   The logic holds both ends of the write direction in one design, sends only its own PRBS7 bursts and has no port for write data. The read direction and the bidirectional pins of the plan are not built.
+

@@ -57,6 +57,78 @@ Driver code range
 Lossless line in the mux bench
    A lossless T line load stopped ngspice with "timestep too small". The line now carries rel=10.
 
+Transmitter table before the junction areas
+   The datasheet's Transmitter section held this table until the junction areas went on every FinFET, when the section took the table that the results generator writes. Each column is `signoff sim signoff/heath.toml BENCH --corner CORNER` of the driver, tx and pulse benches on the cells without junction capacitance, and the receiver's series equivalent is the .ac of heath_rx in the pulse and tx benches. Its last mux2 jitter row (0.72, 0.64 and 1.09 ps) is older than the run of .ci/run on a clean clone of commit 2addad9, which judged tx_jitter at 0.81, 0.69 and 1.13 ps at tt, ss and ff.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+        - Run
+      * - Driver impedance after calibration, pull-up and pull-down (ohm)
+        - 76.5, 76.7
+        - 76.5, 75.3
+        - 75.3, 75.4
+        - driver bench
+      * - Calibrated codes, pull-up, pull-down and slew
+        - 10, 10, 1
+        - 23, 21, 3
+        - 2, 3, 0
+        - driver bench
+      * - Edges into the 75 ohm reference at the chosen slew code (ps)
+        - 19.9 to 21.4
+        - 20.8 to 21.5
+        - 18.1 to 20.0
+        - driver bench
+      * - Pad edge, 20 to 80%, smallest and largest (ps)
+        - 18.0, 23.8
+        - 18.8, 24.3
+        - 16.6, 22.1
+        - tx bench
+      * - Pad edge, mean rising and falling (ps)
+        - 19.6, 21.0
+        - 20.5, 21.3
+        - 18.1, 19.6
+        - tx bench
+      * - Pad crossing jitter, peak to peak (ps)
+        - 4.27
+        - 5.93
+        - 3.68
+        - tx bench
+      * - Launched wave, smallest and largest edge (ps)
+        - 19.4, 22.0
+        - 20.2, 22.5
+        - 17.8, 20.5
+        - tx bench
+      * - Launched wave jitter, peak to peak (ps)
+        - 2.96
+        - 4.57
+        - 3.05
+        - tx bench
+      * - Last mux2 jitter at the driver input, peak to peak (ps)
+        - 0.72
+        - 0.64
+        - 1.09
+        - tx bench
+      * - Receiver's series equivalent on the taps, 4 GHz (fF, ohm)
+        - 9.22, 605
+        - 8.02, 698
+        - 10.10, 574
+        - .ac of heath_rx in the pulse and tx benches
+      * - Coupled pulse at the far pad, smallest rising and falling (mV)
+        - 59.9, 61.1
+        - 55.2, 56.8
+        - 65.7, 66.8
+        - pulse bench, both aggressors switching
+      * - CPU seconds of the driver, tx and pulse benches
+        - 13, 81, 217
+        - 20, 68, 199
+        - 11, 87, 237
+        - each bench's cpu_s
+
 Receiver
 --------
 
@@ -105,6 +177,68 @@ Bias start-up ringing
 Mismatch seeds under sign-off
    Every seed of the first dac bench drew the same mismatch under signoff, because the sign-off header carries `.option seed=1` and ngspice keeps the first seed option it reads. The seed handling now lives in heath/spice.py (`corner_header(seed=...)`, built on `with_seed`), which drops that line before adding its own seed, and the dac bench and the comparator's offset decks both use it.
 
+Receiver table of the design benches
+   The datasheet's Receiver section held this table until the junction areas went on every FinFET. The comparator rows above the pad to latch delay come from the comparator design bench (benches/comparator_dev.py) with the stacked bias and DAC set, before the smaller set above, and were not run again. The pad to latch delay and its errors come from `python3 benches/comparator_dev.py prbs --corner CORNER` at threshold code 10, and the DAC and bias rows from `signoff sim signoff/heath.toml dac --corner CORNER` (12 to 14 CPU seconds a corner), both on the smaller set. The comparator bench drove its comparator from a bench source of 20 uA times vdd/0.7 over rscale (15.83 uA at ss), which the bias current row compares with the real rxbias output.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+        - Run
+      * - Comparator trim step (mV)
+        - 1.54
+        - 1.78
+        - 1.48
+        - comparator design bench, trim sweep
+      * - Comparator input noise, output noise over gain (mV rms)
+        - 0.29
+        - 0.43
+        - 0.27
+        - comparator design bench, .noise
+      * - Comparator chain gain and bandwidth
+        - 151, 8.4 GHz
+        - 69, 9.4 GHz
+        - 182, 11.2 GHz
+        - comparator design bench, .ac
+      * - Least overdrive that sets the latch, 50 ps pulse (mV)
+        - 3.1
+        - 5.3
+        -
+        - comparator design bench, overdrive sweep
+      * - Pad to latch delay, rise and fall (ps)
+        - 27.5, 25.5
+        - 35.0, 32.5
+        - 23.6, 22.0
+        - 127-bit PRBS7 of XTL pulses through heath_rx, threshold code 10 (`python3 benches/comparator_dev.py prbs --corner X`)
+      * - Errors in that run
+        - 0 in 127
+        - 0 in 127
+        - 0 in 127
+        - same run
+      * - Threshold DAC step, zero mismatch (mV)
+        - 2.900
+        - 2.782
+        - 3.042
+        - dac bench
+      * - Threshold DAC span, worst of 20 mismatch seeds (mV)
+        - 43.17
+        - 41.41
+        - 45.29
+        - dac bench
+      * - Threshold DAC largest and smallest step, 20 seeds (mV)
+        - 3.005, 2.754
+        - 2.882, 2.640
+        - 3.150, 2.895
+        - dac bench
+      * - Comparator bias current from rxbias, ibias0 (uA)
+        - 20.01
+        - 15.73
+        - 26.35
+        - dac bench, zero mismatch
+
 Receive clock path
 ------------------
 
@@ -134,6 +268,28 @@ Drift record before the spine
 
 Spine of the x16 page
    After the spine ran on transistors, `make x16` could not have written its page, because heath/x16.py still took the strobe wires and the fan-out from the plant's old Elmore wire model, which the plant no longer has. The page now takes each bit's strobe wire from the block runs' spine fields, as the byte plant does, and its one-strobe column from a transistor run of a spine with eight taps on each buffer (python3 -m heath.x16 runs). Its spread from the nearest to the farthest delay line is 36.1 ps at ss against 6.8 ps for the byte as built, where the Elmore model had given 103 and 23 ps (doc/x16.rst, `make x16`).
+
+Delay line span of the design bench
+   The datasheet's Receive clock path section opened with this table of the delay line alone (benches/dline_dev.py with a 4 GHz clock), taken before the strobe spine. The strobe path delays of the block runs took its place. They run from a reference latch through the strobe latch's load, the spine, DQ3's delay line and the clock buffer (datasheet, Model inputs).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+        - Run
+      * - Delay line, code 0 and code 63 (ps)
+        - 70.5, 299.7
+        - 95.7, 384.5
+        - 56.4, 256.8
+        - delay-line design bench, 4 GHz clock
+      * - Delay line duty-cycle error, worst code (ps)
+        - 2.9
+        - 2.6
+        - 3.0
+        - same run
 
 Lane
 ----
@@ -195,6 +351,108 @@ Test run time
 Model codes of the lane's own bit
    The lane bench's model comparison and the drift record read the trims and thresholds of DQ0 with the delay code of DQ3, while the transistor lane carries DQ3's codes. The bits differ only where training gives them different codes (at tt, 0.665 V and 105 C the trim of comparator N, 0 against 1), and there the model's timing margin read 0.171 UI for 0.166. heath.lane.bit_codes now moves every code of the lane's bit into the place the model reads (tests/test_lane.py).
 
+Lane table before the strobe spine
+   The datasheet's Lane section held this table of `signoff sim signoff/heath.toml lane --corner tt,ss,ff`, three lanes run side by side on the shared machine, on the cells before the strobe spine ran on transistors (926 FinFETs). Its trained delay codes 18, 32 and 28 are that lane's. With the spine the lane trained codes 16, 30 and 26 at tt, ss and ff (datasheet, Receive clock path), and the Lane table that the results generator writes took its place. The transient was over the 400 CPU seconds budgeted and the whole bench over 600 (lane_cpu in signoff/pending). Side by side with other runs a lane takes up to about 20% more CPU seconds.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+        - Source
+      * - Errors in bits compared
+        - 0 in 128
+        - 0 in 128
+        - 0 in 128
+        - transistors
+      * - Latch output eye width at the sampler input (UI)
+        - 0.874
+        - 0.882
+        - 0.881
+        - transistors
+      * - Model's eye width, and its error against the transistors
+        - 0.890, 1.8%
+        - 0.877, 0.6%
+        - 0.897, 1.9%
+        - model
+      * - Latch output edge spread at the sampler input (ps)
+        - 15.8
+        - 14.7
+        - 14.9
+        - transistors
+      * - Model's edge spread, and its error
+        - 13.8, 12.8%
+        - 15.4, 4.8%
+        - 12.8, 14.1%
+        - model
+      * - Eye height at the DQ comparator input (mV)
+        - 55.2
+        - 50.9
+        - 59.5
+        - transistors
+      * - Model's eye height, and its error
+        - 55.8, 1.1%
+        - 52.1, 2.2%
+        - 59.9, 0.6%
+        - model
+      * - Sampling position, sampler clock less eye centre (ps)
+        - +4.1
+        - +3.7
+        - +4.9
+        - transistors
+      * - Model's sampling position, and its error (ps)
+        - +3.5, 0.63
+        - +4.0, 0.30
+        - +3.9, 0.96
+        - model
+      * - Margins at the trained codes, voltage and timing
+        - 14.5 mV, 0.369 UI
+        - 12.8 mV, 0.341 UI
+        - 15.5 mV, 0.379 UI
+        - model
+      * - Energy a bit, strobe path shared by eight bits (pJ)
+        - 0.326
+        - 0.273
+        - 0.421
+        - transistors
+      * - of which DQ transmitter, DQ receiver, deserializer (pJ)
+        - 0.104, 0.173, 0.013
+        - 0.097, 0.132, 0.015
+        - 0.115, 0.241, 0.020
+        - transistors
+      * - Strobe edges less data edges at the pads (ps)
+        - -1.1
+        - -0.8
+        - -1.3
+        - transistors
+      * - Driver codes pull-up, pull-down, slew
+        - 10, 10, 1
+        - 23, 21, 3
+        - 2, 3, 0
+        - ZQ and slew calibration
+      * - Trained codes: DQ trims, DQ thresholds, delay
+        - 0/0, 8/8, 18
+        - 1/1, 7/8, 32
+        - 0/0, 8/8, 28
+        - logic on the model
+      * - Trained codes: strobe trims and thresholds
+        - 0/1, 7/7
+        - 1/1, 7/7
+        - 0/1, 7/7
+        - logic on the model
+      * - Operating point iterations, transient time points
+        - 13, 15,195
+        - 12, 15,193
+        - 14, 15,193
+        - transistors
+      * - CPU seconds: block runs, everything before the transient, transient, whole bench
+        - 210, 285, 524, 810
+        - 198, 262, 479, 742
+        - 251, 321, 548, 869
+        - lane bench rusage
+
 Block runs for the model
 ------------------------
 
@@ -243,6 +501,198 @@ A dead lane passing the burst comparison
 
 A pulse that never crosses its threshold
    When one comparator's worst pulse stayed under its threshold, its latch edges were not numbers, and Python's min and max kept or dropped them by argument order, so the eye could look open for one polarity order and closed for the other. Such a side now closes the eye (tests/test_model.py, case with either polarity under the threshold).
+
+Model budgets before the slew code
+   The datasheet's Margins section held these three tables, printed by the model bench (`signoff sim signoff/heath.toml model --corner CORNER`, block runs made in the same run) before the driver had its slew code and before the channel's other taps carried the receiver's series RC, and the margin scan below from the same run at ss (`make plots`), in which each point moves one code from its trained value and holds the others. On the cells of commit 2addad9 the model bench in the run of .ci/run gave 15.6 mV and 0.331 UI at ss. The model bench's tables that the results generator writes took their place, and the scan of `make plot-margins` on the sign-off run's lane at ss takes the place of the scan.
+
+   .. list-table:: Voltage budget (mV)
+      :header-rows: 1
+
+      * - Item
+        - tt
+        - ss
+        - ff
+      * - Smallest pulse, worst pattern and crosstalk (P / N)
+        - 54.5 / 56.5
+        - 52.6 / 54.9
+        - 61.1 / 63.0
+      * - Largest disturbance on a quiet bit (P / N)
+        - 4.6 / 5.8
+        - 4.2 / 5.6
+        - 5.3 / 6.2
+      * - of which crosstalk, both neighbours at their worst alignment
+        - 4.4
+        - 4.3
+        - 4.4
+      * - Trained threshold (P / N)
+        - 26.2 / 26.1
+        - 24.9 / 25.0
+        - 27.5 / 27.4
+      * - Least overdrive for the worst pulse's width (P / N)
+        - 3.3 / 3.4
+        - 4.2 / 4.3
+        - 2.9 / 3.0
+      * - Residual offset after trim
+        - 0.8
+        - 0.9
+        - 0.7
+      * - Noise at 1e-12, and rms
+        - 2.07, 0.29
+        - 3.02, 0.43
+        - 1.88, 0.27
+      * - Margin above the threshold (P / N)
+        - 22.2 / 24.3
+        - 19.6 / 21.7
+        - 28.1 / 30.0
+      * - Margin below the threshold (P / N)
+        - 18.7 / 17.4
+        - 16.8 / 15.6
+        - 19.6 / 18.5
+      * - Voltage margin
+        - 17.4
+        - 15.6
+        - 18.5
+
+   .. list-table:: Timing budget (ps)
+      :header-rows: 1
+
+      * - Item
+        - tt
+        - ss
+        - ff
+      * - Edge spread of the latch output at the sampler
+        - 18.8
+        - 19.3
+        - 15.8
+      * - Random jitter rms, data / strobe
+        - 0.20 / 0.23
+        - 0.32 / 0.33
+        - 0.16 / 0.16
+      * - Random jitter at 1e-12, one side
+        - 2.2
+        - 3.3
+        - 1.6
+      * - Sampler setup / hold
+        - 6.1 / -1.8
+        - 7.4 / -2.1
+        - 5.6 / -1.3
+      * - Strobe duty error
+        - 0.4
+        - 0.4
+        - 0.6
+      * - Delay step at the trained code
+        - 3.7
+        - 4.6
+        - 3.2
+      * - Setup / hold side, rising strobe edge
+        - 49.5 / 52.4
+        - 47.6 / 52.9
+        - 52.4 / 52.4
+      * - Setup / hold side, falling strobe edge
+        - 49.9 / 52.0
+        - 47.2 / 53.2
+        - 51.8 / 53.1
+      * - Timing margin (ps / UI)
+        - 45.5 / 0.364
+        - 41.6 / 0.333
+        - 48.6 / 0.389
+      * - Strobe path drift against the data path from 0.735 V, 0 C to 0.665 V, 105 C, with no deskew (Drift after training)
+        - +32.7
+        - +40.6
+        - +26.8
+
+   .. list-table:: Trained codes and windows
+      :header-rows: 1
+
+      * - Item
+        - tt
+        - ss
+        - ff
+      * - Threshold codes, DQ (P / N)
+        - 9 / 9
+        - 9 / 9
+        - 9 / 9
+      * - Threshold window, DQ P
+        - 3 to 15
+        - 3 to 15
+        - 3 to 15
+      * - Threshold window, DQ N
+        - 3 to 15
+        - 3 to 15
+        - 3 to 15
+      * - Threshold codes, strobe (P / N)
+        - 8 / 8
+        - 8 / 8
+        - 8 / 8
+      * - Threshold window, strobe P and N
+        - 1 to 15
+        - 1 to 15
+        - 1 to 15
+      * - Trims, DQ (P / N)
+        - 0 / 0
+        - 0 / 0
+        - 0 / 0
+      * - Delay window at threshold code 8
+        - 4 to 31
+        - 22 to 42
+        - 12 to 43
+      * - Delay window at the trained thresholds
+        - 5 to 32
+        - 22 to 43
+        - 12 to 44
+      * - Delay code
+        - 18
+        - 32
+        - 28
+      * - CPU seconds, block runs / model
+        - 223.9 / 0.2
+        - 152.2 / 0.2
+        - 258.5 / 0.1
+
+   .. image:: plots/model_ss.png
+
+Model margins at 10 Gb/s before the junction areas
+   The datasheet's 10 Gb/s section held this table of the model bench at tt, the 10 Gb/s column from `python3 benches/model.py --corner tt --rate 10` (`make plots`) with thresholds 9 and 9 and delay code 35, and the 8 Gb/s column from `python3 benches/model.py --corner tt` on the same cells with thresholds 9 and 9 and delay code 18, all before the junction areas. There the isolated pulse at the comparator input was 93.7 ps wide at half its peak at tt, nearly a whole unit interval at 10 Gb/s, so a pulse that followed one of the other sign was narrowed to about 67 ps and lost 5 to 6 mV of its peak, and the least overdrive at 67 ps was extrapolated along the first segment of the block runs' table, whose narrowest pulse was 70.3 ps. The plot doc/plots/model_10g_tt.png of that run was drawn again by `make plot-10g` on the cells with junction areas.
+
+   .. list-table:: Model margins at tt (model bench)
+      :header-rows: 1
+
+      * - Item
+        - 10 Gb/s
+        - 8 Gb/s
+      * - Smallest pulse, worst pattern and crosstalk (P / N, mV)
+        - 49.6 / 52.2
+        - 55.5 / 57.5
+      * - Largest disturbance on a quiet bit (P / N, mV)
+        - 4.7 / 6.5
+        - 4.6 / 5.9
+      * - Worst pulse's width at half maximum (P / N, ps)
+        - 67.2 / 66.3
+        - 83.1 / 81.7
+      * - Least overdrive for that width (P / N, mV)
+        - 3.80 / 3.82
+        - 3.34 / 3.38
+      * - Residual offset after trim, noise at 1e-12 and rms (mV)
+        - 0.77, 2.07, 0.29
+        - 0.77, 2.07, 0.29
+      * - Edge spread of the latch output at the sampler (ps)
+        - 24.4
+        - 17.8
+      * - Random jitter rms data / strobe, and at 1e-12 one side (ps)
+        - 0.21 / 0.21, 2.1
+        - 0.21 / 0.21, 2.1
+      * - Delay window at the trained thresholds
+        - 26 to 44
+        - 5 to 32
+      * - Voltage margin (mV)
+        - 16.7
+        - 17.4
+      * - Timing margin (ps / UI)
+        - 31.2 / 0.312
+        - 45.9 / 0.367
+      * - CPU seconds, block runs / model
+        - 263.8 / 1.6
+        - 277.3 / 0.1
 
 Logic
 -----

@@ -160,3 +160,103 @@ Review of the first lane and the revised plan
      - logic fault unseen
      - Plant parameters of each bit of their own (offsets from the comparator bench's seeds, strobe wire delays from the buffer's fan-out, one aggressor on the edge bits), and each bit's code checked against its own window.
      - Logic bench, `signoff sim signoff/heath.toml logic`, cases train_tt, train_ss and train_ff on tests/cases/plant_tt.json, plant_ss.json and plant_ff.json, each checking every bit's trims and thresholds against that bit's own model windows and its delay code against its own delay sweep. tests/test_plant.py, cases test_model_of_a_plant_lane_uses_its_own_parameters and test_edge_bits_have_one_neighbour.
+
+Review of the release candidate
+-------------------------------
+
+The signed-off release candidate was cloned fresh, run through CI and read again: its netlists, benches, model, measurement code and documents. Each finding was checked with a short run of one block or a mutation of one copy of the code. J1 to J3 concern the devices and the model's noise, M1 to M4 the model and its measurement code, and D1 and D2 the documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - J1
+     - No FinFET carried junction areas or perimeters, so BSIM-CMG simulated every source and drain junction at zero capacitance. With one finger of diffusion a fin, the tx bench's largest pad edge at ss rose from 24.3 to 26.4 ps against at most 25 ps, and the comparator chain's bandwidth at tt fell from 7.96 to 5.54 GHz.
+     - breaks tx_edge_max, optimistic margins
+     - Every FinFET line in cells/ and slice/ takes asej, adej, psej and pdej from the functions of cells/junction.inc, called with the device's own fins and a finger count that leaves at most 8 fins a finger. signoff includes the file through [spice] include in signoff/heath.toml, and heath.spice.corner_header() includes it in runs outside signoff.
+     - Every row at its corners in the sign-off run, `signoff run signoff/heath.toml`. `make crossings` and `make wires` (doc/crossings.rst, doc/wires.rst), rerun on the same netlists.
+   * - J2
+     - At ss the slew calibration ended on its last code (3) with the edges still slower than its target, and the tx bench's largest edge was 24.3 ps against at most 25 ps. No code was left for the junctions or for a crossing.
+     - blocks tx_edge_max
+     - The slow branch of the pre-driver is made stronger, so that the calibration at ss stops at slew code 2 or lower with at least 2 ps under the row.
+     - tx bench at every corner, `signoff sim signoff/heath.toml tx --corner tt,ss,ff` (rows tx_edge_min, tx_edge_max and tx_jitter), and at the five crossings of the ranges in `make crossings`.
+   * - J3
+     - The model's comparator noise came from a .noise run of comparator P with ideal sources on both inputs. That run leaves out the kT/C of Rac on the coupled input and the noise of the reference lines that Cref_up and Cref_dn hold. On the netlists with junctions it gives 0.344 mV rms at ss, against 0.450 mV with the receiver's network in place.
+     - optimistic margin_voltage
+     - heath.blocks.noise_run places both comparators inside the receiver's coupling and reference network (Cac, Rac, Cref_up, Cref_dn and their wire loads, read from slice/rx.sp), with the pad held by a source and each comparator at its own trip point. The model applies the larger of the two figures. The run uses Sparse, and a log that names KLU voids it.
+     - Model bench at ss and tt, `signoff sim signoff/heath.toml model --corner ss` (noise_mv, margin_mv). tests/test_blocks.py, cases test_receiver_noise_holds_the_coupling_resistor (below the coupling corner the input noise is Rac's own thermal noise, in ngspice), test_noise_deck_holds_the_receiver_network, test_noise_deck_without_a_network_part_fails and test_noise_run_keeps_the_noisier_comparator.
+   * - M1
+     - margin_mv took the DQ comparators alone. With both strobe thresholds at code 1 the model gave the strobe -1.26 mV at 1e-12 while margin_mv read 15.6 mV.
+     - byte errors unseen by margin_voltage
+     - margin_mv and margin_ui are the least over the DQ and the strobe comparators, because the strobe clocks every bit. The bench prints dq_margin_mv and strobe_margin_mv beside margin_mv. A strobe pulse that never reaches its threshold closes the timing margin. The timing margin and eye_width_1e12_ui apply the same jitter, data and strobe in quadrature.
+     - tests/test_model.py, cases test_least_voltage_margin_over_dq_and_strobe (the strobe least, then the DQ least, with the printed margin_mv following either), test_strobe_pulse_under_its_threshold_closes_both_margins (margin_mv and margin_ui) and test_strobe_jitter_in_the_timing_margin_and_the_eye_width. Model bench at ss, `signoff sim signoff/heath.toml model --corner ss`.
+   * - M2
+     - eye_height passed its tests with the largest quiet excursion replaced by the smallest, which moves the predicted eye height of a lane-like burst from 51.1 to 59.8 mV. The transistor figure comes from the same function, so the agreement row stayed met.
+     - eye height unguarded
+     - A known waveform with two quiet windows of each sign, of different size and in either order.
+     - tests/test_model.py, case test_eye_height_takes_the_largest_of_several_quiet_excursions.
+   * - M3
+     - Model.sampling passed with the earliest late edge in place of the latest, with the wrong edge pair for the spread and with the strobe's rise and fall delays swapped, because every fixture had symmetric comparators and equal strobe edges.
+     - sampling margin unguarded
+     - An asymmetric fixture: a 50 mV rising pulse with a 6 mV post tap, a wider 40 mV falling pulse with a 4 mV one, and a strobe fall path 10 ps slower than its rise path.
+     - tests/test_model.py, case test_sampling_of_unequal_comparators_and_strobe_edges: the spread is comparator P's latest edge less comparator N's earliest, and each strobe edge has its own offset, setup and hold. Case test_side_eye_height_from_the_smallest_pulse holds Side.eye_height_v to the smallest pulse.
+   * - M4
+     - sampling_position_ps passed with its falling clock edges dropped, because the known answer's clock had both edges at one phase.
+     - agreement figure unguarded
+     - Falling clock edges 6 ps after or before the rising ones in the known answer.
+     - tests/test_measure.py, case test_sampling_position_counts_both_clock_edges.
+   * - D1
+     - The datasheet's Lane, transmitter, comparator and model-budget tables, and the crossings, doubled wire-load and step-check records, predated the strobe spine or the slew code and disagreed with the signed-off run (delay codes 18, 32 and 28 against 16, 30 and 26).
+     - figures that describe no design
+     - Per-corner tables are written from the sign-off run's folder, and the records are rerun on the final netlists.
+     - `make results RUN=build/signoff/heath` (doc/results.rst), `make crossings`, `make wires` and `make stepcheck CORNER=ss`.
+   * - D2
+     - The driver's impedance codes came from a search in the bench, and the logic has no calibration phase. Codes found at 0 C give about 85 ohm at 105 C, outside the row.
+     - "after calibration" has no circuit behind it
+     - The datasheet's Limitations states that the driver codes come from a bench search at each corner and that no impedance calibration runs on the die.
+     - Datasheet, Limitations. The driver rows are judged on the searched codes by the driver bench, `signoff sim signoff/heath.toml driver --corner ss`.
+
+Mutations of the model and measurement code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the cases above were in, 45 mutations of heath/model.py and 25 of heath/measure.py were made, each alone on a copy of the project outside the repository, and the whole pytest suite was run against each. They were min and max swaps, sign flips, dropped terms, off-by-one codes, swapped edges and swapped comparators, and they include every mutation named in M2 to M4. 61 were caught and the 9 below survived. The case in the last column was then added, and a second run of tests/test_model.py and tests/test_measure.py caught all 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Mutation
+     - Why it survived
+     - Case that catches it
+   * - Timing margin taken at the better strobe edge (max for min)
+     - Every fixture gave both strobe edges the same path delay, so both had the same setup and hold.
+     - tests/test_model.py, test_sampling_of_unequal_comparators_and_strobe_edges
+   * - Residual offset left out of the voltage margin
+     - Every fixture whose margins were checked had zero raw offsets.
+     - tests/test_model.py, test_residual_offset_comes_off_every_voltage_figure
+   * - Of two equal closed runs, the higher one kept
+     - No case held two passing runs of the same size.
+     - tests/test_model.py, test_equal_closed_runs_go_to_the_lower_codes
+   * - Deskew step always taken over two codes
+     - The two differ only at codes 0 and 63, and every case trained to an inner code.
+     - tests/test_model.py, test_deskew_step_at_either_end_of_the_codes
+   * - Strobe rise and fall path delays swapped in Model.predict
+     - The predicted position is a mean over equal numbers of both edges, which the swap keeps, and the fixtures had equal delays.
+     - tests/test_model.py, test_predicted_clock_takes_each_strobe_edge_its_own_path
+   * - Median for mean in sampling_position_ps
+     - With the clock edges in two equal groups the median and the mean agree.
+     - tests/test_measure.py, test_sampling_position_counts_both_clock_edges (one rising edge 24 ps late)
+   * - Window allowed to start before the waveform in the eye measurements
+     - Only a window that ends after the waveform was tried.
+     - tests/test_measure.py, test_eye_width_needs_its_least_crossings_inside_the_waveform
+   * - Least crossing count of the eye measurements ignored
+     - The windows tried held either one crossing or far more than 16.
+     - tests/test_measure.py, test_eye_width_needs_its_least_crossings_inside_the_waveform
+   * - Least compared bits of align_and_compare one short
+     - The short overlap tried left far fewer bits than the limit.
+     - tests/test_measure.py, test_align_rejects_short_overlap_and_bad_bits (32 bits pass, 31 fail)

@@ -239,6 +239,7 @@ class Margins:
     sampling_offset_s: dict
     setup_side_s: dict
     hold_side_s: dict
+    dq_margin_v: float
     strobe_margin_v: float
 
     @property
@@ -734,6 +735,7 @@ class Model:
 
         rj_s_rms = max(self.noise_v_rms / side.slope_v_s for side in sides.values())
         strobe_rj_s_rms = max(self.noise_v_rms / side.slope_v_s for side in strobe_sides.values())
+        # data and strobe jitter in quadrature, for the margin and the eye width alike
         rj_s = Q_1E12 * math.hypot(rj_s_rms, strobe_rj_s_rms)
         step_s = self.deskew_step(code)
         timing = [min(setup[sign], hold[sign]) - rj_s - step_s / 2 for sign in (1, -1)]
@@ -741,12 +743,14 @@ class Model:
         duty_error_s = abs(float(fold(phases[-1] - phases[1], self.ui_s)))
 
         return Margins(
-            margin_v=min(voltage), margin_s=min(timing), ui_s=self.ui_s, sides=sides, strobe_sides=strobe_sides,
+            margin_v=min(*voltage, *strobe_voltage), margin_s=min(timing), ui_s=self.ui_s,
+            sides=sides, strobe_sides=strobe_sides,
             noise_v_rms=self.noise_v_rms, noise_v=noise_v, offset_v=offset_v,
             rj_s_rms=rj_s_rms, strobe_rj_s_rms=strobe_rj_s_rms, rj_s=rj_s,
             setup_s=self.setup_s, hold_s=self.hold_s, duty_error_s=duty_error_s, deskew_step_s=step_s,
-            edge_spread_s=spread_s, eye_width_s=self.ui_s - spread_s - 2 * Q_1E12 * rj_s_rms,
-            sampling_offset_s=offsets, setup_side_s=setup, hold_side_s=hold, strobe_margin_v=min(strobe_voltage),
+            edge_spread_s=spread_s, eye_width_s=self.ui_s - spread_s - 2 * rj_s,
+            sampling_offset_s=offsets, setup_side_s=setup, hold_side_s=hold, dq_margin_v=min(voltage),
+            strobe_margin_v=min(strobe_voltage),
         )
 
     # windows that training should find

@@ -1,4 +1,5 @@
-"""Figures of a signoff run by row and corner, and the rows of one corner at every corner from make wires."""
+"""Figures of a signoff run by row and corner, every bench's printed figures by corner, and the rows of one corner
+at every corner from make wires."""
 
 import argparse
 import csv
@@ -16,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "heath.toml"
 WIRES = ROOT / "doc" / "wires.csv"
 TABLE = ROOT / "doc" / "results.rst"
+INTERIM = ROOT / "doc" / "results_interim.rst"
 CORNERS = ("tt", "ss", "ff")
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -26,6 +28,159 @@ STRETCH_NOTE = re.compile(r"^stretch row (?P<row>\w+), (?P<status>[^:]+):")
 # benches whose figures come from ngspice on the cells, and the lane figures that compare the model with them
 TRANSISTOR_BENCHES = ("lane", "lane10g", "pulse", "comparator", "dac", "driver", "tx")
 MODEL_COMPARISONS = ("height_error_pct", "width_error_pct", "spread_error_pct", "sampling_error_ps")
+
+FIGURE = re.compile(r"^(?P<name>[a-z_][a-z0-9_]*) = (?P<value>\S+)$")
+PLACEHOLDER = re.compile(r"\{(?P<name>[a-z_][a-z0-9_]*)(?:\*(?P<scale>\d+(?:\.\d+)?))?\}")
+
+# lines that a bench prints beside its figures, which no table reads
+BLOCK_RUN_NOTES = (
+    re.compile(r"^raw offsets of \d+ seeds: \d+\.\d CPU s$"),
+    re.compile(r"^strobe spine at \w+: tap edges \d+\.\d ps at most, wire to DQ0 -?\d+\.\d ps and to DQ7 -?\d+\.\d ps$"),
+    re.compile(r"^block runs at \w+: \d+\.\d CPU s without the raw offsets, \d+\.\d CPU s in all, \d+ s wall$"),
+)
+NOTE_LINES = {
+    "comparator": (
+        re.compile(r"^seed \d+: raw [-+]\d+\.\d+ mV, trim [-+]\d+, trimmed [-+]\d+\.\d+ mV$"),
+        re.compile(r"^\d+ runs, \d+ repeated with a shorter step, largest ramp lag \d+\.\d+ mV$"),
+    ),
+    "model": BLOCK_RUN_NOTES,
+    "lane": BLOCK_RUN_NOTES,
+    "lane10g": BLOCK_RUN_NOTES,
+}
+
+
+@dataclass(frozen=True)
+class Table:
+    """A per-corner table: its marker, caption and lines of (bench, label, template of {figure} names)."""
+    marker: str
+    caption: str
+    lines: tuple
+
+
+TABLES = (
+    Table("transmitter", "Transmitter by corner", (
+        ("driver", "Driver impedance after calibration, pull-up and pull-down (ohm)", "{pullup_ohm}, {pulldown_ohm}"),
+        ("driver", "Calibrated codes, pull-up, pull-down and slew", "{pu_code}, {pd_code}, {slew_code}"),
+        ("driver", "Edges into the 75 ohm reference at the chosen slew code (ps)", "{slew_edge_min_ps} to {slew_edge_max_ps}"),
+        ("tx", "Codes in the tx bench, pull-up, pull-down and slew", "{pu_code}, {pd_code}, {slew_code}"),
+        ("tx", "Pad edge, 20 to 80%, smallest and largest (ps)", "{edge_min_ps}, {edge_max_ps}"),
+        ("tx", "Pad edge, mean rising and falling (ps)", "{edge_rise_ps}, {edge_fall_ps}"),
+        ("tx", "Pad crossing jitter, peak to peak (ps)", "{jitter_ps}"),
+        ("tx", "Launched wave, smallest and largest edge (ps)", "{launch_edge_min_ps}, {launch_edge_max_ps}"),
+        ("tx", "Launched wave jitter, peak to peak (ps)", "{launch_jitter_ps}"),
+        ("tx", "Last mux2 jitter at the driver input, peak to peak (ps)", "{ser_jitter_ps}"),
+        ("tx", "Edges timed", "{edges}"),
+        ("tx", "Receiver's series equivalent on the taps, 4 GHz (fF, ohm)", "{rx_tap_ff}, {rx_tap_ohm}"),
+        ("driver", "CPU seconds, driver bench", "{cpu_s}"),
+        ("tx", "CPU seconds, tx bench", "{cpu_s}"),
+    )),
+    Table("receiver", "Receiver by corner", (
+        ("pulse", "Coupled pulse at the far pad, smallest rising and falling (mV)", "{rise_mv}, {fall_mv}"),
+        ("pulse", "Driver codes of the pulse bench, pull-up, pull-down and slew", "{pu_code}, {pd_code}, {slew_code}"),
+        ("pulse", "Receiver's series equivalent on the taps, 4 GHz (fF, ohm)", "{rx_tap_ff}, {rx_tap_ohm}"),
+        ("comparator", "Comparator offset after trim, worst of the seeds (mV)", "{trimmed_offset_mv}"),
+        ("comparator", "Raw offset, worst and sigma (mV)", "{raw_offset_mv}, {raw_offset_sigma_mv}"),
+        ("comparator", "Trim step (mV a code)", "{trim_step_mv}"),
+        ("comparator", "Mismatch seeds", "{samples}"),
+        ("dac", "Threshold DAC step and span, zero mismatch (mV)", "{step_nominal_mv}, {span_nominal_mv}"),
+        ("dac", "Threshold DAC span, worst seed (mV)", "{span_mv}"),
+        ("dac", "Threshold DAC largest and smallest step, all seeds (mV)", "{step_max_mv}, {step_min_mv}"),
+        ("dac", "Mismatch seeds of the DAC", "{seeds}"),
+        ("dac", "Comparator bias current from rxbias, zero mismatch (uA)", "{comparator_bias_ua}"),
+        ("pulse", "CPU seconds, pulse bench", "{cpu_s}"),
+    )),
+    Table("lane", "Lane by corner", (
+        ("lane", "Errors in bits compared", "{errors} in {bits}"),
+        ("lane", "Latch output eye width at the sampler input (UI)", "{eye_width_ui}"),
+        ("lane", "Model's eye width (UI), and its error (%)", "{model_eye_width_ui}, {width_error_pct}"),
+        ("lane", "Latch output edge spread at the sampler input (ps)", "{edge_spread_ps}"),
+        ("lane", "Model's edge spread (ps), and its error (%)", "{model_edge_spread_ps}, {spread_error_pct}"),
+        ("lane", "Eye height at the DQ comparator input (mV)", "{eye_height_mv}"),
+        ("lane", "Model's eye height (mV), and its error (%)", "{model_eye_height_mv}, {height_error_pct}"),
+        ("lane", "Sampling position, sampler clock less eye centre (ps)", "{sampling_position_ps}"),
+        ("lane", "Model's sampling position, and its error (ps)", "{model_sampling_position_ps}, {sampling_error_ps}"),
+        ("lane", "Model's margins at the trained codes (mV, UI)", "{margin_mv}, {margin_ui}"),
+        ("lane", "Energy a bit, strobe path shared by eight bits (pJ)", "{energy_pj}"),
+        ("lane", "of which DQ transmitter, DQ receiver, deserializer (pJ)",
+         "{energy_tx_dq_pj}, {energy_rx_dq_pj}, {energy_deser_pj}"),
+        ("lane", "Strobe transmitter, strobe receiver, strobe latch and spine, one DQ's eighth (pJ)",
+         "{energy_tx_dqs_pj}, {energy_rx_dqs_pj}, {energy_strobe_pj}"),
+        ("lane", "Strobe edges less data edges at the pads (ps)", "{strobe_skew_ps}"),
+        ("lane", "Driver codes pull-up, pull-down, slew", "{code_pu}, {code_pd}, {code_slew}"),
+        ("lane", "Codes that the logic chose: DQ trims P/N, thresholds P/N, delay",
+         "{code_dq_trim_p}/{code_dq_trim_n}, {code_dq_threshold_up}/{code_dq_threshold_dn}, {code_delay}"),
+        ("lane", "Codes that the logic chose: strobe trims P/N, thresholds P/N",
+         "{code_dqs_trim_p}/{code_dqs_trim_n}, {code_dqs_threshold_up}/{code_dqs_threshold_dn}"),
+        ("lane", "Word shift, aggressor offset (ps)", "{word_shift}, {aggressor_offset_ps}"),
+        ("lane", "FinFETs, operating point iterations, transient time points", "{devices}, {op_iterations}, {timepoints}"),
+        ("lane", "CPU seconds: block runs, before the transient, transient, whole bench",
+         "{blocks_cpu_s}, {cpu_codes_s}, {cpu_lane_s}, {cpu_bench_s}"),
+    )),
+    # a pJ a bit at 8 Gb/s is 8 mW; the strobe path's domains are printed at an eighth, one DQ's share
+    Table("power", "Power by block while a burst runs at 8 Gb/s, in mW", (
+        ("lane", "DQ transmitter, one DQ", "{energy_tx_dq_pj*8}"),
+        ("lane", "DQ receiver (comparators, DACs, bias, latch), one DQ", "{energy_rx_dq_pj*8}"),
+        ("lane", "Delay line and deserializer, one DQ", "{energy_deser_pj*8}"),
+        ("lane", "Strobe transmitter, whole byte", "{energy_tx_dqs_pj*64}"),
+        ("lane", "Strobe receiver, whole byte", "{energy_rx_dqs_pj*64}"),
+        ("lane", "Strobe latch, spine buffers and spine, whole byte", "{energy_strobe_pj*64}"),
+        ("lane", "Analog slice of the byte, eight DQ and the strobe", "{energy_pj*64}"),
+    )),
+    Table("stretch_lane", "10 Gb/s stretch lane", (
+        ("lane10g", "Errors in bits compared", "{errors} in {bits}"),
+        ("lane10g", "Latch output eye width at the sampler input (UI)", "{eye_width_ui}"),
+        ("lane10g", "Model's eye width (UI), and its error (%)", "{model_eye_width_ui}, {width_error_pct}"),
+        ("lane10g", "Eye height at the DQ comparator input (mV)", "{eye_height_mv}"),
+        ("lane10g", "Model's eye height (mV), and its error (%)", "{model_eye_height_mv}, {height_error_pct}"),
+        ("lane10g", "Model's sampling position, and its error (ps)", "{model_sampling_position_ps}, {sampling_error_ps}"),
+        ("lane10g", "Model's margins at the trained codes (mV, UI)", "{margin_mv}, {margin_ui}"),
+        ("lane10g", "Energy a bit (pJ)", "{energy_pj}"),
+        ("lane10g", "Codes that the logic chose: DQ thresholds P/N, delay",
+         "{code_dq_threshold_up}/{code_dq_threshold_dn}, {code_delay}"),
+        ("lane10g", "CPU seconds: transient, whole bench", "{cpu_lane_s}, {cpu_bench_s}"),
+    )),
+    Table("model_voltage", "Voltage budget of the model bench, in mV", (
+        ("model", "Smallest pulse, worst pattern and crosstalk (P / N)", "{rise_pulse_min_mv} / {fall_pulse_min_mv}"),
+        ("model", "Largest disturbance on a quiet bit (P / N)", "{rise_disturbance_mv} / {fall_disturbance_mv}"),
+        ("model", "of which crosstalk, both neighbours at their worst alignment (P / N)",
+         "{crosstalk_rise_mv} / {crosstalk_fall_mv}"),
+        ("model", "Trained threshold (P / N)", "{rise_threshold_mv} / {fall_threshold_mv}"),
+        ("model", "Least overdrive for the worst pulse's width (P / N)",
+         "{rise_least_overdrive_mv} / {fall_least_overdrive_mv}"),
+        ("model", "Residual offset after trim", "{offset_mv}"),
+        ("model", "Noise at 1e-12, and rms", "{noise_1e12_mv}, {noise_mv}"),
+        ("model", "Margin above the threshold (P / N)", "{rise_above_mv} / {fall_above_mv}"),
+        ("model", "Margin below the threshold (P / N)", "{rise_below_mv} / {fall_below_mv}"),
+        ("model", "Voltage margin of the DQ, and of the strobe", "{margin_mv}, {strobe_margin_mv}"),
+    )),
+    Table("model_timing", "Timing budget of the model bench, in ps", (
+        ("model", "Edge spread of the latch output at the sampler", "{edge_spread_ps}"),
+        ("model", "Random jitter rms, data / strobe", "{rj_ps} / {strobe_rj_ps}"),
+        ("model", "Random jitter at 1e-12, one side", "{rj_1e12_ps}"),
+        ("model", "Sampler setup / hold", "{setup_ps} / {hold_ps}"),
+        ("model", "Strobe duty error", "{duty_error_ps}"),
+        ("model", "Delay step at the trained code", "{deskew_step_ps}"),
+        ("model", "Setup / hold side, rising strobe edge", "{strobe_rise_setup_ps} / {strobe_rise_hold_ps}"),
+        ("model", "Setup / hold side, falling strobe edge", "{strobe_fall_setup_ps} / {strobe_fall_hold_ps}"),
+        ("model", "Timing margin (ps / UI)", "{margin_ps} / {margin_ui}"),
+    )),
+    Table("model_codes", "Codes and windows that the model bench trains", (
+        ("model", "Threshold codes, DQ (P / N)", "{code_dq_threshold_up} / {code_dq_threshold_dn}"),
+        ("model", "Threshold window, DQ P", "{window_dq_threshold_up_low} to {window_dq_threshold_up_high}"),
+        ("model", "Threshold window, DQ N", "{window_dq_threshold_dn_low} to {window_dq_threshold_dn_high}"),
+        ("model", "Threshold codes, strobe (P / N)", "{code_dqs_threshold_up} / {code_dqs_threshold_dn}"),
+        ("model", "Threshold window, strobe P",
+         "{window_dqs_threshold_up_low} to {window_dqs_threshold_up_high}"),
+        ("model", "Threshold window, strobe N",
+         "{window_dqs_threshold_dn_low} to {window_dqs_threshold_dn_high}"),
+        ("model", "Trims, DQ (P / N) and strobe (P / N)",
+         "{code_dq_trim_p} / {code_dq_trim_n}, {code_dqs_trim_p} / {code_dqs_trim_n}"),
+        ("model", "Delay window at threshold code 8", "{window_coarse_low} to {window_coarse_high}"),
+        ("model", "Delay window at the trained thresholds", "{window_delay_low} to {window_delay_high}"),
+        ("model", "Delay code", "{code_delay}"),
+        ("model", "CPU seconds, block runs / model", "{cpu_blocks_s} / {cpu_model_s}"),
+    )),
+)
 
 
 class ResultsError(RuntimeError):
@@ -185,6 +340,87 @@ def read_wires(path=WIRES):
     return figures
 
 
+def read_figures(run_dir, bench, corner):
+    """Every figure that the bench printed at the corner, from spec/BENCH/CORNER/command.log."""
+    path = Path(run_dir) / "spec" / bench / corner / "command.log"
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing")
+    figures = {}
+    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
+        where = f"{path}:{line_number}"
+        text = line.strip()
+        if not text:
+            continue
+        match = FIGURE.match(text)
+        if match:
+            if match["name"] in figures:
+                raise ResultsError(f"{where}: {match['name']} printed twice")
+            figures[match["name"]] = finite(match["value"], where)
+        elif not any(pattern.match(text) for pattern in NOTE_LINES.get(bench, ())):
+            raise ResultsError(f"{where}: unparsed line {text[:80]!r}")
+    if not figures:
+        raise ResultsError(f"{path} holds no figure")
+    return figures
+
+
+def bench_corners(all_rows):
+    """Corners at which the run judges each bench, in corner order."""
+    found = {}
+    for row in all_rows:
+        found.setdefault(row.bench, set()).update(row.corners or CORNERS)
+    return {bench: sorted(corners, key=corner_order) for bench, corners in found.items()}
+
+
+def read_bench_figures(run_dir, all_rows, tables=TABLES):
+    """Figures of every bench that a table reads, at every corner where the run judges it."""
+    corners = bench_corners(all_rows)
+    wanted = {bench for table in tables for bench, _, _ in table.lines}
+    return {(bench, corner): read_figures(run_dir, bench, corner)
+            for bench in sorted(wanted & set(corners)) for corner in corners[bench]}
+
+
+def cell(value):
+    return str(int(value)) if float(value).is_integer() and abs(value) < 1e6 else number(value)
+
+
+def fill(template, figures, where):
+    def one(match):
+        if match["name"] not in figures:
+            raise ResultsError(f"{where} printed no {match['name']}")
+        value = figures[match["name"]]
+        return number(value * float(match["scale"])) if match["scale"] else cell(value)
+
+    return PLACEHOLDER.sub(one, template)
+
+
+def corner_table(table, figures, runs=None):
+    """One line a figure, one column a corner; a corner where the configuration runs no such bench says so.
+
+    runs, when given, names the run folder of each bench, and the caption marks the table as interim.
+    """
+    lines = [line for line in table.lines if any(key[0] == line[0] for key in figures)]
+    if not lines:
+        benches = sorted({bench for bench, _, _ in table.lines})
+        return [f".. start of table {table.marker}", "",
+                f"{table.caption}: no run of the {' and '.join(benches)} bench{'es' if len(benches) > 1 else ''} yet.", "",
+                f".. end of table {table.marker}", ""]
+    ran = sorted({corner for bench, corner in figures if bench in {line[0] for line in lines}}, key=corner_order)
+    body = []
+    for bench, label, template in lines:
+        cells = []
+        for corner in ran:
+            found = figures.get((bench, corner))
+            cells.append("not run" if found is None else fill(template, found, f"the {bench} bench at {corner}"))
+        body.append([label, *cells, f"{bench} bench"])
+    caption = table.caption
+    if runs is not None:
+        used = sorted({line[0] for line in lines})
+        caption += f" (interim: {', '.join(f'{bench} in {runs[bench]}' for bench in used if bench in runs)})"
+    out = [f".. start of table {table.marker}", ""]
+    out += rst_list_table(caption, ["Figure", *ran, "Bench"], body)
+    return out + ["", f".. end of table {table.marker}", ""]
+
+
 def corner_order(where):
     return (CORNERS.index(where), "") if where in CORNERS else (len(CORNERS), where)
 
@@ -289,15 +525,16 @@ def wires_table(all_rows, wires, bench_table):
                           ["Row", "Judged at", "Limit", "tt", "ss", "ff", "Run"], body)
 
 
-def render(run_dir, report, entries, all_rows, wires, bench_table, run_name=None):
+def render(report, entries, all_rows, wires, bench_table, figures=None, run_name=None):
     verdict = f"SIGNOFF {report['verdict']}"
     gating = [(row, words) for row, _, words in entries if not row.stretch]
     met = sum(1 for _, words in gating if words == "met")
+    run_words = run_name or "the sign-off run"
     out = [
-        f".. generated by heath/results.py (make results) from the signoff run in {run_dir}, verdict {verdict}; "
+        f".. generated by heath/results.py (make results) from the run folder of a signoff run, verdict {verdict}; "
         "do not edit",
         "",
-        f"The figures are those of `signoff run signoff/heath.toml` in {run_name or 'the run folder ' + str(run_dir)}. "
+        f"The figures are those of `signoff run signoff/heath.toml` in {run_words}. "
         f"The run ended {verdict}, with {met} of {len(gating)} rows met. Each figure is the one that the run "
         "judged at that corner, the status is the run's own, and a stretch row gates nothing.",
         "",
@@ -308,27 +545,101 @@ def render(run_dir, report, entries, all_rows, wires, bench_table, run_name=None
         "the sign-off run above, and a corner other than the row's own shows how the figure moves and is not judged.",
         "",
         *wires_table(all_rows, wires, bench_table),
+        "",
+        ".. end of rows",
+        "",
     ]
-    return "\n".join(out) + "\n"
+    if figures:
+        out += ["The tables below hold every figure that each bench printed at each corner where the run judges it "
+                "(spec/BENCH/CORNER/command.log of the same run). A bench that the run holds at fewer corners is "
+                "marked not run at the others.", ""]
+        for table in TABLES:
+            out += corner_table(table, figures)
+    return "\n".join(out).rstrip("\n") + "\n"
 
 
 def generate(run_dir, config=CONFIG, wires_path=WIRES, root=ROOT, run_name=None):
     all_rows = rows(config, root)
     report = read_report(run_dir)
     entries = judged(all_rows, report, read_values(run_dir))
-    return render(run_dir, report, entries, all_rows, read_wires(wires_path), benches(config, root), run_name)
+    figures = read_bench_figures(run_dir, all_rows)
+    return render(report, entries, all_rows, read_wires(wires_path), benches(config, root), figures, run_name)
+
+
+def read_bench_runs(folders):
+    """Every bench's figures at every corner that the signoff sim folders hold, with the folder that holds them."""
+    figures, where = {}, {}
+    for entry in map(str, folders):
+        # FOLDER=tt,ss takes those corners alone, for a folder whose other corners failed
+        name, _, only = entry.partition("=")
+        folder = Path(name)
+        wanted = set(only.split(",")) if only else None
+        logs = sorted((folder / "spec").glob("*/*/command.log"))
+        if not logs:
+            raise ResultsError(f"{folder} holds no spec/BENCH/CORNER/command.log")
+        if wanted and not wanted <= {log.parent.name for log in logs}:
+            raise ResultsError(f"{folder} holds no run at {', '.join(sorted(wanted - {log.parent.name for log in logs}))}")
+        for log in logs:
+            bench, corner = log.parent.parent.name, log.parent.name
+            if wanted and corner not in wanted:
+                continue
+            if (bench, corner) in figures:
+                raise ResultsError(f"{bench} at {corner} is in both {where[bench, corner]} and {folder}")
+            figures[bench, corner] = read_figures(folder, bench, corner)
+            where[bench, corner] = folder
+    return figures, where
+
+
+def render_interim(figures, where, names):
+    runs = sorted({(bench, names[where[key]]) for key in figures for bench in [key[0]]})
+    corners = {}
+    for bench, corner in figures:
+        corners.setdefault((bench, names[where[bench, corner]]), []).append(corner)
+    listed = ", ".join(f"{bench} at {', '.join(sorted(corners[bench, name], key=corner_order))} in {name}"
+                       for bench, name in runs)
+    out = [".. generated by heath/results.py (make results-interim) from signoff sim runs; not the sign-off run; "
+           "do not edit", "",
+           "These tables are interim. They hold every figure that each bench printed in the newest `signoff sim` run "
+           f"of it ({listed}), at the corners that run covered, and they are not the sign-off run's. "
+           "Each run holds the cells as they stood when it ran, and a figure here may miss its row. "
+           "`make results` on the sign-off run writes the same tables into doc/results.rst.", ""]
+    folders = {}
+    for bench, name in runs:
+        folders[bench] = f"{folders[bench]} and {name}" if bench in folders else name
+    for table in TABLES:
+        out += corner_table(table, figures, folders)
+    missing = sorted({bench for table in TABLES for bench, _, _ in table.lines} - {bench for bench, _ in figures})
+    if missing:
+        out += [f"No run of the {', '.join(missing)} bench{'es' if len(missing) > 1 else ''} is in these tables yet.", ""]
+    return "\n".join(out).rstrip("\n") + "\n"
+
+
+def interim(folders):
+    figures, where = read_bench_runs(folders)
+    names = {Path(str(folder).partition("=")[0]): Path(str(folder).partition("=")[0]).name for folder in folders}
+    return render_interim(figures, where, names)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="doc/results.rst from a signoff run's folder")
-    parser.add_argument("run_dir", help="build/signoff/heath of a signoff run")
+    parser = argparse.ArgumentParser(description="doc/results.rst from a signoff run's folder, or doc/results_interim.rst "
+                                                 "from signoff sim folders")
+    parser.add_argument("run_dir", nargs="?", help="build/signoff/heath of a signoff run")
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--wires", default=str(WIRES))
-    parser.add_argument("--output", default=str(TABLE))
+    parser.add_argument("--output")
     parser.add_argument("--run-name", help="the run in words, for example the run of .ci/run on a clean clone")
+    parser.add_argument("--interim", nargs="+", metavar="FOLDER", help="signoff sim folders, one bench each; "
+                        "FOLDER=tt,ss takes only those corners")
     args = parser.parse_args()
+    if args.interim:
+        if args.run_dir:
+            raise ResultsError("give a run folder or --interim folders, not both")
+        Path(args.output or INTERIM).write_text(interim(args.interim))
+        return
+    if not args.run_dir:
+        raise ResultsError("no run folder given")
     text = generate(args.run_dir, Path(args.config), Path(args.wires), run_name=args.run_name)
-    Path(args.output).write_text(text)
+    Path(args.output or TABLE).write_text(text)
 
 
 if __name__ == "__main__":

@@ -137,6 +137,18 @@ def test_eye_width_rejects_bad_input():
         eye_width_ui(time_s, volts, 0.35, UI_S, 0.0, time_s[-1])
 
 
+def test_eye_width_needs_its_least_crossings_inside_the_waveform():
+    bits = prbs7(127)
+    time_s, volts = nrz(bits, 500 * PS, [0.0] * 127)
+    times_s, _ = crossings(time_s, volts, 0.35)
+    stop_s = (times_s[9] + times_s[10]) / 2
+    with pytest.raises(MeasureError, match="10 crossings"):
+        eye_width_ui(time_s, volts, 0.35, UI_S, 0.0, stop_s)
+    assert eye_width_ui(time_s, volts, 0.35, UI_S, 0.0, stop_s, min_crossings=10) == pytest.approx(1.0)
+    with pytest.raises(MeasureError, match="outside"):
+        eye_width_ui(time_s, volts, 0.35, UI_S, time_s[0] - UI_S, time_s[-1])
+
+
 def test_edge_spread_known_answer():
     bits = prbs7(127)
     t0_s = 1040 * PS
@@ -177,6 +189,25 @@ def test_sampling_position_known_answer(offset_ps, expected_ps):
     clock_v = np.interp(time_s, clock_time_s, clock_v)
     position_ps = sampling_position_ps(time_s, data_v, clock_v, 0.35, UI_S, 0.0, stop_s)
     assert position_ps == pytest.approx(expected_ps, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset_ps, falling_ps", [(10, 6), (-20, -6)])
+def test_sampling_position_counts_both_clock_edges(offset_ps, falling_ps):
+    bits = prbs7(127)
+    t0_s = 1040 * PS
+    data_time_s, data_v = nrz(bits, t0_s, jitter(bits, t0_s, -10 * PS, 15 * PS))
+    stop_s = t0_s + 127 * UI_S
+
+    # rising clock edges at the offset, falling ones falling_ps after them, and one rising edge 24 ps late
+    slots = np.arange(10, 130)
+    clock_edges_s = 105 * PS + offset_ps * PS + slots * UI_S + np.where(slots % 2, falling_ps * PS, 0.0)
+    clock_edges_s[40] += 24 * PS
+    clock_time_s, clock_v = square_clock(clock_edges_s, data_time_s[-1])
+    time_s = np.union1d(data_time_s, clock_time_s)
+    data_v = np.interp(time_s, data_time_s, data_v)
+    clock_v = np.interp(time_s, clock_time_s, clock_v)
+    position_ps = sampling_position_ps(time_s, data_v, clock_v, 0.35, UI_S, 0.0, stop_s)
+    assert position_ps == pytest.approx(offset_ps + falling_ps / 2 + 24 / 120, abs=1e-6)
 
 
 def test_sampling_position_rejects_a_dead_clock_and_bad_input():
@@ -272,6 +303,11 @@ def test_align_tie_is_ambiguous():
 
 def test_align_rejects_short_overlap_and_bad_bits():
     sent = prbs7(127)
+
+    # a shift of 8 leaves exactly the 32 bits needed, one of 9 leaves 31
+    assert align_and_compare(sent[:40], sent[:40], 8) == (0, 40, 0)
+    with pytest.raises(MeasureError, match="31 bits"):
+        align_and_compare(sent[:40], sent[:40], 9)
     with pytest.raises(MeasureError, match="compare"):
         align_and_compare(sent[:40], sent, 10)
     with pytest.raises(MeasureError):

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 
 import numpy as np
@@ -8,6 +9,10 @@ from heath.model import Codes, Model, ModelError
 from conftest import PEAK_S, PS, TIME_S, UI_S, make_blocks, triangle, two_tap
 
 NOISE_1E12_V = model.Q_1E12 * 0.5e-3
+
+BENCH = importlib.util.spec_from_file_location("model_bench", model.__file__.replace("heath/model.py", "benches/model.py"))
+bench = importlib.util.module_from_spec(BENCH)
+BENCH.loader.exec_module(bench)
 
 
 def codes_at(threshold=10, delay=24):
@@ -132,6 +137,123 @@ def test_each_neighbour_counts_at_its_worst_alignment(heights_mv):
         assert alone.pulse_min_v == pytest.approx(50e-3 - heights_mv[row] * 1e-3, abs=1e-9)
 
 
+@pytest.mark.parametrize("dq_code, strobe_code", [(10, 1), (1, 10)])
+def test_least_voltage_margin_over_dq_and_strobe(dq_code, strobe_code):
+    # code 1 leaves 2 mV above a quiet line, under the noise at 1e-12; code 10 leaves 20 mV
+    codes = codes_at(threshold=dq_code)
+    codes.threshold_up[model.STROBE] = codes.threshold_dn[model.STROBE] = strobe_code
+    channel = Model(make_blocks())
+    margins = channel.margins(codes)
+    assert margins.dq_margin_v == pytest.approx(2e-3 * dq_code - NOISE_1E12_V, abs=1e-9)
+    assert margins.strobe_margin_v == pytest.approx(2e-3 * strobe_code - NOISE_1E12_V, abs=1e-9)
+    assert margins.margin_v == pytest.approx(2e-3 - NOISE_1E12_V, abs=1e-9)
+    printed = bench.figures(channel, codes, {}, margins)
+    assert printed["margin_mv"] == pytest.approx((2e-3 - NOISE_1E12_V) * 1e3, abs=1e-6)
+    assert printed["dq_margin_mv"] == pytest.approx(margins.dq_margin_v * 1e3)
+    assert printed["strobe_margin_mv"] == pytest.approx(margins.strobe_margin_v * 1e3)
+
+
+def test_strobe_pulse_under_its_threshold_closes_both_margins():
+    # a 25 mV strobe pulse never reaches the strobe comparators at code 15 (30 mV)
+    strobe_v = two_tap(25e-3, 0.0)
+    channel = Model(make_blocks(strobe_rise_v=strobe_v, strobe_fall_v=-strobe_v))
+    codes = codes_at()
+    codes.threshold_up[model.STROBE] = codes.threshold_dn[model.STROBE] = 5
+    open_margins = channel.margins(codes)
+    assert open_margins.margin_v == pytest.approx(10e-3 - NOISE_1E12_V, abs=1e-9)
+    assert open_margins.margin_ui > 0.3
+    codes.threshold_up[model.STROBE] = codes.threshold_dn[model.STROBE] = 15
+    margins = channel.margins(codes)
+    assert margins.dq_margin_v == pytest.approx(open_margins.dq_margin_v)
+    assert margins.margin_v == pytest.approx(25e-3 - 30e-3 - 4e-3 - NOISE_1E12_V, abs=1e-9)
+    assert margins.margin_s == pytest.approx(-UI_S / 2 - margins.rj_s - 2 * PS, abs=1e-15)
+    printed = bench.figures(channel, codes, {}, margins)
+    assert printed["margin_ui"] == pytest.approx(margins.margin_s / UI_S)
+    assert printed["margin_mv"] == pytest.approx(margins.margin_v * 1e3)
+
+
+def test_strobe_jitter_in_the_timing_margin_and_the_eye_width():
+    # a strobe pulse of half the data's slope: 0.5 mV of noise gives 0.6 ps against 0.3
+    strobe_v = triangle(PEAK_S, 50e-3, 60 * PS)
+    rise_v = two_tap(50e-3, 6e-3)
+    channel = Model(make_blocks(victim_rise_v=rise_v, victim_fall_v=-rise_v, strobe_rise_v=strobe_v, strobe_fall_v=-strobe_v,
+                                pulse_width_s=np.array([20, 40, 60]) * PS))
+    margins = channel.margins(codes_at())
+    assert margins.rj_s_rms == pytest.approx(0.3 * PS, rel=1e-6)
+    assert margins.strobe_rj_s_rms == pytest.approx(0.6 * PS, rel=1e-6)
+    rj_s = model.Q_1E12 * math.hypot(0.3 * PS, 0.6 * PS)
+    assert margins.rj_s == pytest.approx(rj_s, rel=1e-6)
+    setup_s, hold_s = margins.setup_side_s, margins.hold_side_s
+    least_s = min(min(setup_s[sign], hold_s[sign]) for sign in (1, -1))
+    assert margins.margin_s == pytest.approx(least_s - rj_s - 2 * PS, abs=1e-16)
+
+    # jitter closes the eye from both of its edges
+    spread_s = 30 * PS * 20 / 44 - 30 * PS * 20 / 50
+    assert margins.edge_spread_s == pytest.approx(spread_s, abs=1e-16)
+    assert margins.eye_width_s == pytest.approx(UI_S - spread_s - 2 * rj_s, abs=1e-16)
+    printed = bench.figures(channel, codes_at(), {}, margins)
+    assert printed["eye_width_1e12_ui"] == pytest.approx((UI_S - spread_s - 2 * rj_s) / UI_S, rel=1e-9)
+    assert printed["rj_1e12_ps"] == pytest.approx(rj_s / PS, rel=1e-9)
+
+
+def test_side_eye_height_from_the_smallest_pulse():
+    # a rise after a fall carries the fall's -6 mV post tap as +6: pulses of 50 and 56 mV, 6 mV on a quiet bit
+    channel = Model(two_tap_blocks(-6e-3))
+    margins = channel.margins(codes_at(threshold=9))
+    side = margins.sides[1]
+    assert (side.pulse_min_v, side.pulse_max_v, side.disturbance_v) == pytest.approx((50e-3, 56e-3, 6e-3), abs=1e-9)
+    assert side.eye_height_v == pytest.approx(44e-3, abs=1e-9)
+    printed = bench.figures(channel, codes_at(threshold=9), {}, margins)
+    assert printed["rise_eye_height_mv"] == pytest.approx(44.0, abs=1e-6)
+    assert printed["fall_eye_height_mv"] == pytest.approx(44.0, abs=1e-6)
+
+
+def asymmetric_blocks():
+    """A 50 mV rise with a 6 mV post tap, a wider 40 mV fall with a 4 mV one, strobe fall 10 ps behind its rise."""
+    codes = np.arange(9) * 8
+    codes[-1] = 63
+    rise_v = triangle(PEAK_S, 50e-3) + triangle(PEAK_S + UI_S, 6e-3)
+    fall_v = -(triangle(PEAK_S, 40e-3, 40 * PS) + triangle(PEAK_S + UI_S, 4e-3))
+    return make_blocks(victim_rise_v=rise_v, victim_fall_v=fall_v, strobe_codes=codes,
+                       strobe_rise_delay_s=(100 + 4.0 * codes) * PS, strobe_fall_delay_s=(110 + 4.0 * codes) * PS)
+
+
+def test_sampling_of_unequal_comparators_and_strobe_edges():
+    channel = Model(asymmetric_blocks())
+    codes = codes_at(threshold=10, delay=24)
+    sides = channel.sides(codes, 0)
+
+    # rise: 50 mV alone, 46 mV after a fall; fall: 40 mV alone, 40 - 6 mV after a rise (34 - 0.8 x
+    # at x ps before the peak); 20 mV thresholds and 30 ps latch delay
+    rise_early_s = PEAK_S - 30 * PS + 30 * PS * 20 / 50 + 30 * PS
+    rise_late_s = PEAK_S - 30 * PS + 30 * PS * 20 / 46 + 30 * PS
+    fall_early_s = PEAK_S - 20 * PS + 30 * PS
+    fall_late_s = PEAK_S - 17.5 * PS + 30 * PS
+    assert sides[1].edge_early_s == pytest.approx(rise_early_s, abs=1e-15)
+    assert sides[1].edge_late_s == pytest.approx(rise_late_s, abs=1e-15)
+    assert sides[-1].edge_early_s == pytest.approx(fall_early_s, abs=1e-15)
+    assert sides[-1].edge_late_s == pytest.approx(fall_late_s, abs=1e-15)
+
+    # the latest late edge is the rise's, the earliest early edge the fall's
+    spread_s, offsets, setup, hold = channel.sampling(sides, channel.strobe_sides(codes), 24)
+    assert spread_s == pytest.approx(rise_late_s - fall_early_s, abs=1e-15)
+    half_s = (UI_S - spread_s) / 2
+    centre_s = rise_late_s + 10 * PS + half_s
+    strobe_edge_s = PEAK_S - 30 * PS + 30 * PS * 20 / 50 + 30 * PS
+    for sign, path_ps in ((1, 196), (-1, 206)):
+        offset_s = math.remainder(strobe_edge_s + path_ps * PS - centre_s, UI_S)
+        assert offsets[sign] == pytest.approx(offset_s, abs=1e-15)
+        assert setup[sign] == pytest.approx(half_s + offset_s - 5 * PS, abs=1e-15)
+        assert hold[sign] == pytest.approx(half_s - offset_s - 3 * PS, abs=1e-15)
+    assert offsets[-1] - offsets[1] == pytest.approx(10 * PS, abs=1e-15)
+
+    # the timing margin is the smaller side of the worse strobe edge
+    margins = channel.margins(codes)
+    sides_s = [min(setup[sign], hold[sign]) for sign in (1, -1)]
+    assert abs(sides_s[0] - sides_s[1]) > 5 * PS
+    assert margins.margin_s == pytest.approx(min(sides_s) - margins.rj_s - margins.deskew_step_s / 2, abs=1e-15)
+
+
 def test_unequal_strobe_delays_show_as_duty_error():
     codes = np.array([0, 8, 16, 24, 32, 40, 48, 56, 63])
     for rise_ps, fall_ps in ((100, 103), (103, 100)):
@@ -157,6 +279,18 @@ def test_longest_closed_run_wins():
     assert model.passing_window(passed, prefer_closed=False).low == 0
 
 
+def test_equal_closed_runs_go_to_the_lower_codes():
+    passed = [False] + [True] * 3 + [False] * 2 + [True] * 3 + [False]
+    window = model.passing_window(passed)
+    assert (window.low, window.high) == (1, 3)
+
+
+def test_deskew_step_at_either_end_of_the_codes():
+    channel = Model(make_blocks())
+    for code in (0, 24, 63):
+        assert channel.deskew_step(code) == pytest.approx(4 * PS, rel=1e-9)
+
+
 def test_every_passing_run_in_code_order():
     passed = [False, True, True, False, True] + [False] * 3 + [True] * 2
     runs = model.passing_runs(passed)
@@ -179,6 +313,16 @@ def test_residual_offset_is_the_worst_seed_after_its_own_trim():
     assert channel.residual_offset_v() == pytest.approx(0.9e-3)
 
 
+def test_residual_offset_comes_off_every_voltage_figure():
+    offsets_v = np.zeros(18)
+    offsets_v[5] = 2.9e-3
+    zero = Model(two_tap_blocks(6e-3)).margins(codes_at(threshold=9))
+    margins = Model(two_tap_blocks(6e-3, raw_offsets_v=offsets_v, trim_step_v=2e-3)).margins(codes_at(threshold=9))
+    assert margins.offset_v == pytest.approx(0.9e-3)
+    for name in ("margin_v", "dq_margin_v", "strobe_margin_v"):
+        assert getattr(margins, name) == pytest.approx(getattr(zero, name) - 0.9e-3, abs=1e-9)
+
+
 def test_prediction_of_a_prbs_burst():
     channel = Model(two_tap_blocks(6e-3))
     dq = np.concatenate((np.zeros(8, dtype=np.uint8), prbs.prbs7(127), np.zeros(8, dtype=np.uint8)))
@@ -192,6 +336,21 @@ def test_prediction_of_a_prbs_burst():
     assert prediction.eye_width_s == pytest.approx(UI_S - spread_s, abs=1e-15)
     expected = channel.margins(codes_at(delay=24)).sampling_offset_s[1]
     assert prediction.sampling_position_s == pytest.approx(expected, abs=0.1 * PS)
+
+
+def test_predicted_clock_takes_each_strobe_edge_its_own_path():
+    codes = np.array([0, 8, 16, 24, 32, 40, 48, 56, 63])
+    channel = Model(two_tap_blocks(6e-3, strobe_fall_delay_s=(110 + 4.0 * codes) * PS))
+    dq = np.concatenate((np.zeros(8, dtype=np.uint8), prbs.prbs7(127), np.zeros(8, dtype=np.uint8)))
+    dqs = np.zeros(dq.size, dtype=np.uint8)
+    dqs[4:-4] = (np.arange(dq.size - 8) + 1) % 2
+    prediction = channel.predict(dq, np.zeros((2, dq.size), dtype=np.uint8), dqs, codes_at(delay=24))
+
+    # the first strobe edge rises, and every fall reaches the sampler 10 ps later in its UI; the
+    # first pulse has no edge before it, so its latch edge is left out
+    gaps_s = model.fold(np.diff(prediction.clock_s), UI_S)
+    assert gaps_s[2::2] == pytest.approx(np.full(gaps_s[2::2].size, 10 * PS), abs=1e-15)
+    assert gaps_s[1::2] == pytest.approx(np.full(gaps_s[1::2].size, -10 * PS), abs=1e-15)
 
 
 def test_eye_height_of_a_known_waveform():
@@ -210,6 +369,20 @@ def test_eye_height_of_a_known_waveform():
     tap_v += triangle(100 * PS + 2 * UI_S + 30 * PS, 9e-3, 20 * PS, time_s=time_s)
     tap_v += triangle(100 * PS + 5 * UI_S - 30 * PS, -9e-3, 20 * PS, time_s=time_s)
     tap_v += triangle(100 * PS + 6 * UI_S, 12e-3, 20 * PS, time_s=time_s)
+    height_v = model.eye_height(time_s, tap_v, bits, 0.0, UI_S, 100 * PS)
+    assert height_v == pytest.approx(min(30e-3 - 5e-3, 35e-3 - 7e-3), abs=1e-12)
+
+
+def test_eye_height_takes_the_largest_of_several_quiet_excursions():
+    bits = np.array([0, 1, 0, 0, 0, 0, 1, 1, 1, 1, 0])
+    time_s = np.arange(0, 1600) * PS
+    tap_v = np.zeros(time_s.size)
+    for slot, height in {1: 30e-3, 2: -35e-3, 6: 40e-3, 10: -45e-3}.items():
+        tap_v += triangle(100 * PS + slot * UI_S, height, time_s=time_s)
+
+    # two quiet low bits (slots 3 and 4) and two quiet high bits (7 and 8), the larger first in one pair
+    for slot, height in {3: 5e-3, 4: 2e-3, 7: -3e-3, 8: -7e-3}.items():
+        tap_v += triangle(100 * PS + slot * UI_S, height, 20 * PS, time_s=time_s)
     height_v = model.eye_height(time_s, tap_v, bits, 0.0, UI_S, 100 * PS)
     assert height_v == pytest.approx(min(30e-3 - 5e-3, 35e-3 - 7e-3), abs=1e-12)
 

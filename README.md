@@ -37,7 +37,7 @@ Every figure below comes from ngspice on the schematic netlists of the cells (tr
 | Logic through the stock OpenROAD flow: worst setup and hold slack, each corner alone, 5% derate | at least 0 ns | 0.0804 ns, 0.0197 ns | slow, fast (one row at tt) | flow: OpenSTA on the routed byte and bit block, flow bench |
 | Routing violations and unrouted nets of the routed logic | 0 | 0 | none | flow bench |
 
-Every figure in the table is that of `signoff run signoff/heath.toml` in the run of .ci/run on a clean clone of commit 2addad9 on eight cores, whose last line was `SIGNOFF PASS heath: 3 passed; not applicable: lock, logic, liberty, arcs, reference, goals`: every row of the specification and of the project met at its corners (30 of 30), and all four planted faults caught (Datasheet, Planted faults). The lock check had nothing to compare there, because a clone in /tmp has no ../shared/lock beside it. `signoff run signoff/heath.toml --release` was started on this revision in a clone beside the shared folder and stopped after its lock check (PASS, 2 of 2 items), before any bench finished, so that its benches would not push the CI run's flow past its time limit; it has no last line yet. signoff/pending still holds two rows of the project's own, lane_cpu and flow_time, which no signoff check reads. Only SIGNOFF PASS is signed off. doc/datasheet.rst gives every figure at every corner and names its run. The lane bench trains its own codes: it measures the blocks, builds the model and its plant at its corner, trains the SystemVerilog byte on that plant in Icarus, and runs the whole transistor lane on the trims, thresholds and delay code read back from the logic's registers. At tt the logic chose thresholds 8 and 8 and delay code 16 for the lane's DQ, and the lane then compared 128 bits with no error. Block figures at every corner and at the crossings of the specification's ranges (`make crossings`: the block benches meet their rows at every crossing, and the lane compares 128 bits without an error at each) are in doc/datasheet.rst, the logic in doc/logic.rst, design failures with their causes and fixes in doc/design_notes.rst, and the review of the plan in doc/design_review.rst.
+Every FinFET now carries its junction areas and perimeters (cells/junction.inc), and the circuits are being closed again on them, so the table still holds the last sign-off run, made before them. doc/datasheet.rst gives the junction capacitances that the model applies and the newest figures of each bench. Every figure in the table is that of `signoff run signoff/heath.toml` in the run of .ci/run on a clean clone of commit 2addad9 on eight cores, whose last line was `SIGNOFF PASS heath: 3 passed; not applicable: lock, logic, liberty, arcs, reference, goals`: every row of the specification and of the project met at its corners (30 of 30), and all four planted faults caught (Datasheet, Planted faults). The lock check had nothing to compare there, because a clone in /tmp has no ../shared/lock beside it. `signoff run signoff/heath.toml --release` was started on this revision in a clone beside the shared folder and stopped after its lock check (PASS, 2 of 2 items), before any bench finished, so that its benches would not push the CI run's flow past its time limit; it has no last line yet. signoff/pending still holds two rows of the project's own, lane_cpu and flow_time, which no signoff check reads. Only SIGNOFF PASS is signed off. doc/datasheet.rst gives every figure at every corner and names its run. The lane bench trains its own codes: it measures the blocks, builds the model and its plant at its corner, trains the SystemVerilog byte on that plant in Icarus, and runs the whole transistor lane on the trims, thresholds and delay code read back from the logic's registers. At tt the logic chose thresholds 8 and 8 and delay code 16 for the lane's DQ, and the lane then compared 128 bits with no error. Block figures at every corner and at the crossings of the specification's ranges (`make crossings`: the block benches meet their rows at every crossing, and the lane compares 128 bits without an error at each) are in doc/datasheet.rst, the logic in doc/logic.rst, design failures with their causes and fixes in doc/design_notes.rst, and the review of the plan in doc/design_review.rst.
 
 Training trace at ss, codes against time from the logic bench's own record (doc/plots/training_ss.png):
 
@@ -64,13 +64,37 @@ CPU seconds of each bench at one corner, from each bench's own rusage in the run
 | flow (OpenROAD flow of the byte and its bit block, then timing) | one | 9,809 (44.3 minutes of wall time) | 60 |
 | dac (20 seeds) | ss | 12 to 14 (its own signoff sim) | 2 |
 
-That run took 54 minutes of wall time on eight cores (exit 0): pytest 23 seconds (600 cases), the main phase of signoff 2,900 seconds and the fault phase 260 seconds. The main phase is set by the flow bench, which took 44.3 minutes beside the lanes (33.3 minutes in its own signoff sim), so CI misses the 30 minutes aimed for on eight cores (flow_time in signoff/pending). Its benches and the flow add up to about 14,000 CPU seconds, so on two cores it should take about two hours, at CI's limit. This is an estimate and has not been run on two cores.
+The CI time line below is that of the run of 2addad9, the last clean-clone run with both phases, and the next such run replaces it.
+
+| Step of .ci/run (run of 2addad9, eight cores) | Seconds |
+|---|---|
+| tool checks, virtual environment, packages and `make channel` | about 60, by difference |
+| pytest (600 cases) | 23 |
+| signoff main phase (every bench and check) | 2,900 |
+| signoff fault phase (four planted faults) | 260 |
+| whole run, exit 0 | 3,240 (54 minutes) |
+
+The main phase is set by the flow bench, which took 44.3 minutes beside the lanes (33.3 minutes in its own signoff sim), so CI misses the 30 minutes aimed for on eight cores (flow_time in signoff/pending). Its benches and the flow add up to about 14,000 CPU seconds, so on two cores it should take about two hours, at CI's limit. This is an estimate and has not been run on two cores.
 
 The lane's transient is still over the 400 CPU seconds that the plan budgets, and the whole lane bench over 600 (lane_cpu in signoff/pending). Each BSIM-CMG instance costs about 10 microseconds a Newton iteration, and the lane's 926 FinFETs take about 3.7 iterations at each of its 15,195 time points, the step being held at 1.5 ps by the delay line's sensitivity to it (Design notes, Lane). In the run of .ci/run above the transient cost 572 to 626 CPU seconds with the strobe spine on transistors; the attempts to bring it down are recorded in doc/attempts/lane_cpu-1.md to lane_cpu-4.md.
 
 ## Set-up
 
-The project needs ngspice, the ASAP7 kit under `PDK_ROOT`, Python 3.11 with the packages pinned in requirements.txt, and `signoff`, the sign-off command installed on the design machines. The logic bench also needs Icarus Verilog 13 (`iverilog`), `make logic-cells` needs Yosys with read_slang and the flow's ASAP7 libraries under `FLOW_HOME`, and the flow bench needs OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD, Yosys and KLayout, run as installed (its `make lvs` is not used). `signoff run` judges every row of the specification at every corner; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure left is on signoff/pending.
+The project needs the tools below. `signoff`, the sign-off command installed on the design machines, judges every row of the specification at every corner, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure left is on signoff/pending.
+
+| Tool | Version on the design machines | Needed by | Check in .ci/run |
+|---|---|---|---|
+| ngspice with OSDI | ngspice-45, KLU | every circuit bench; loads the kit's bsimcmg.osdi | on the PATH |
+| ASAP7 kit under `PDK_ROOT` | the install of README_ASAP7PDK_INSTALL_201210a, BSIM-CMG through OSDI | every circuit bench | `$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi` exists |
+| Python with the packages of requirements.txt | 3.11 | benches, model, tests | installed by .ci/run into build/venv |
+| Icarus Verilog | 13.0 | logic bench, training in the lane bench | on the PATH |
+| Yosys with read_slang | 0.69, read_slang built in | `make logic-cells` (with the flow's ASAP7 libraries under `FLOW_HOME`), the flow's synthesis | on the PATH |
+| OpenROAD-flow-scripts under `FLOW_HOME` | as installed, OpenROAD 26Q2 | flow bench, `make flow`, `make flow-sta` | `$FLOW_HOME/Makefile` and `$FLOW_HOME/platforms/asap7` exist, openroad on the PATH |
+| KLayout | 0.30 | the flow's GDS, `make flow-png` | on the PATH |
+| signoff | 1.6c | `make signoff`, `make check`, every bench run | on the PATH |
+| GNU Make | 4.4 | every target | installed by apt when missing |
+
+The flow runs as installed (its `make lvs` is not used).
 
 scikit-rf carries the channel's frequency-domain model in heath/channel.py. Each line section is a Network made from the chain matrices of its modes, and a Circuit joins the sections with their terminations, pads and receiver loads. The model's S21, its insertion loss and its tap voltages come from that Circuit, and they set the loss that the generated netlist is calibrated to and the pulse that the channel tests compare with ngspice through an FFT. The split of the coupled lines into modes stays in heath/channel.py, because scikit-rf has no multiconductor line, and the ngspice ladder does not use scikit-rf.
 
@@ -91,10 +115,17 @@ make drift-plants        # block runs at 0.735 V, 0 C and 0.665 V, 105 C at tt a
 make flow                # the byte's logic through ASAP7's stock OpenROAD flow into build/flow, timed at slow and fast
 make flow-sta            # the routed byte and its bit block of build/flow timed again against flow/constraint.sdc
 make flow-png            # the routed byte of build/flow drawn to doc/plots/flow_layout.png
+make junctions           # junction areas and the model's junction capacitance at tt; writes doc/junctions.rst
+make results-interim     # every bench's figures by corner from signoff sim folders; writes doc/results_interim.rst
+make plot-pulse          # tap 4's pulse from ngspice against the FFT of the model; doc/plots/tap_pulse.png
+make plot-eye LANE_RUN=build/signoff/heath      # comparator-input eye of the lane at ss with its trip points
+make plot-margins LANE_RUN=build/signoff/heath  # the model's margin scan on that lane's block runs at ss
+make plot-10g            # the model's margin scan at 10 Gb/s and tt; doc/plots/model_10g_tt.png
+python -m pytest -q tests  # the tests alone, about 40 seconds on the shared machine
 make check               # regenerates the channel, runs pytest, then signoff run signoff/heath.toml
 ```
 
-`.ci/run` installs the packages in a virtual environment and runs `make check`.
+`.ci/run` checks the tools as the table shows, installs the packages in a virtual environment and runs `make check`, which runs the tests (`python -m pytest -q tests`) before `signoff run`.
 
 ## Layout
 
