@@ -215,7 +215,8 @@ def run_noise(corner):
     text, _ = deck(corner, body, ".noise v(xdut.o3) Vdiff dec 20 1e6 1e12")
     plots, _ = spice.run(text, WORKDIR / f"noise_{corner}", "noise")
     onoise = float(np.real(plots[0]["v(onoise_total)"][0]))
-    text, _ = deck(corner, body, ".ac dec 40 1e6 1e12")
+    # the corner frequency is the first point below -3 dB, so the grid sets its resolution (1.2%)
+    text, _ = deck(corner, body, ".ac dec 200 1e6 1e12")
     plots, _ = spice.run(text, WORKDIR / f"noise_{corner}", "ac")
     plot = plots[0]
     freq_hz = np.real(plot["frequency"])
@@ -356,9 +357,9 @@ def least_set(records):
     return first
 
 
-def run_overdrive(corner, code=10):
-    """Least overdrive that sets the latch, at pulse widths of 30, 40 and 50 ps."""
-    for width in (30e-12, 40e-12, 50e-12):
+def run_overdrive(corner, code=10, widths_s=(30e-12, 40e-12, 50e-12)):
+    """Least overdrive that sets the latch at each pulse width."""
+    for width in widths_s:
         label = f"w{width * 1e12:.0f}"
         targets = np.arange(0, 16.5, 1.0) * 1e-3
         threshold, records, used = overdrive_sweep(corner, code, width, targets, f"od{label}")
@@ -380,7 +381,7 @@ def run_overdrive(corner, code=10):
                   f"outp_width_ps = {record['out_width'] * 1e12:.1f} delay_ps = {record['delay'] * 1e12:.1f} "
                   f"set = {int(record['set'])}")
         print(f"least_overdrive_{label}_mv = {least * 1e3:.2f}")
-        if width == 50e-12:
+        if round(width * 1e12) == 50:
             ods = np.array([r["overdrive"] for r in records])
             widths = np.array([r["out_width"] for r in records])
             order = np.argsort(ods)
@@ -491,6 +492,21 @@ def run_prbs(corner, code=10, seed=7):
         print("stand_ins = " + " ".join(used))
 
 
+def pulse_widths(text):
+    """Pulse widths in seconds from a comma-separated list in ps.
+
+    The latch is read 170 ps after each pulse starts, so a pulse must have ended by then.
+    """
+    try:
+        widths_s = [float(width) * 1e-12 for width in text.split(",")]
+    except ValueError:
+        raise SystemExit(f"comparator design bench: pulse widths {text!r} are not numbers in ps")
+    for width in widths_s:
+        if not EDGE_S <= width <= 140e-12:
+            raise SystemExit(f"comparator design bench: a pulse width of {width * 1e12:g} ps is outside 20 to 140 ps")
+    return widths_s
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("test", choices=["dc", "trim", "mismatch", "noise", "overdrive", "train", "prbs", "all"])
@@ -498,8 +514,10 @@ def main():
     parser.add_argument("--code", type=int, default=10)
     parser.add_argument("--stand-in", default="", help="cells to replace by bench models, comma separated")
     parser.add_argument("--max-step", default=MAX_STEP[0], help="transient step, 0.5p unless the lane's 1p is wanted")
+    parser.add_argument("--widths", default="30,40,50", help="overdrive pulse widths at half height (ps), comma separated")
     args = parser.parse_args()
     MAX_STEP[0] = args.max_step
+    widths_s = pulse_widths(args.widths)
     for name in filter(None, args.stand_in.split(",")):
         if name not in STAND_INS:
             raise SystemExit(f"no bench model for {name}")
@@ -509,7 +527,7 @@ def main():
         "trim": lambda: run_trim(args.corner),
         "mismatch": lambda: run_mismatch(args.corner),
         "noise": lambda: run_noise(args.corner),
-        "overdrive": lambda: run_overdrive(args.corner, args.code),
+        "overdrive": lambda: run_overdrive(args.corner, args.code, widths_s),
         "train": lambda: run_train(args.corner, args.code),
         "prbs": lambda: run_prbs(args.corner, args.code),
     }

@@ -2,15 +2,15 @@
 
 * bias mirror
 Nbias ibias ibias vss vss nmos_lvt l=21e-9 nfin=4 asej={jas(4,1)} adej={jad(4,1)} psej={jps(4,1)} pdej={jpd(4,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(4)} $ 5 uA a fin at tt
-Ntail1 tail1 ibias vss vss nmos_lvt l=21e-9 nfin=108 asej={jas(108,18)} adej={jad(108,18)} psej={jps(108,18)} pdej={jpd(108,18)} delvtrand={mis*agauss(0,0.015,1)/sqrt(108)} $ 27x, sets the trim step
+Ntail1 tail1 ibias vss vss nmos_lvt l=21e-9 nfin=128 asej={jas(128,16)} adej={jad(128,16)} psej={jps(128,16)} pdej={jpd(128,16)} delvtrand={mis*agauss(0,0.015,1)/sqrt(128)} $ 32x, o1 pole and trim step
 Ntail2 tail2 ibias vss vss nmos_lvt l=21e-9 nfin=60 asej={jas(60,10)} adej={jad(60,10)} psej={jps(60,10)} pdej={jpd(60,10)} delvtrand={mis*agauss(0,0.015,1)/sqrt(60)} $ 15x
 Ntail3 tail3 ibias vss vss nmos_lvt l=21e-9 nfin=32 asej={jas(32,4)} adej={jad(32,4)} psej={jps(32,4)} pdej={jpd(32,4)} delvtrand={mis*agauss(0,0.015,1)/sqrt(32)} $ 8x
 
 * input stage
-Nin1p o1m inp tail1 vss nmos_slvt l=21e-9 nfin=96 asej={jas(96,12)} adej={jad(96,12)} psej={jps(96,12)} pdej={jpd(96,12)} delvtrand={mis*agauss(0,0.015,1)/sqrt(96)} $ 2.8 uA a fin, gm/id 18, offset and noise
-Nin1n o1p inn tail1 vss nmos_slvt l=21e-9 nfin=96 asej={jas(96,12)} adej={jad(96,12)} psej={jps(96,12)} pdej={jpd(96,12)} delvtrand={mis*agauss(0,0.015,1)/sqrt(96)} $ 2.8 uA a fin, gm/id 18, offset and noise
-R1p vdd o1p {975*rscale} $ 0.26 V drop, gain 4
-R1m vdd o1m {975*rscale} $ 0.26 V drop, gain 4
+Nin1p o1m inp tail1 vss nmos_slvt l=21e-9 nfin=96 asej={jas(96,12)} adej={jad(96,12)} psej={jps(96,12)} pdej={jpd(96,12)} delvtrand={mis*agauss(0,0.015,1)/sqrt(96)} $ 3.3 uA a fin at tt, offset and noise
+Nin1n o1p inn tail1 vss nmos_slvt l=21e-9 nfin=96 asej={jas(96,12)} adej={jad(96,12)} psej={jps(96,12)} pdej={jpd(96,12)} delvtrand={mis*agauss(0,0.015,1)/sqrt(96)} $ 3.3 uA a fin at tt, offset and noise
+R1p vdd o1p {820*rscale} $ 0.26 V drop, gain 4
+R1m vdd o1m {820*rscale} $ 0.26 V drop, gain 4
 
 * second stage
 Nin2p o2m o1p tail2 vss nmos_slvt l=21e-9 nfin=48 asej={jas(48,6)} adej={jad(48,6)} psej={jps(48,6)} pdej={jpd(48,6)} delvtrand={mis*agauss(0,0.015,1)/sqrt(48)} $ offset over first gain
@@ -19,16 +19,18 @@ R2p vdd o2p {1760*rscale} $ 0.26 V drop, gain 4
 R2m vdd o2m {1760*rscale} $ 0.26 V drop, gain 4
 
 * third stage
-Nin3p mirror o2p tail3 vss nmos_slvt l=21e-9 nfin=24 asej={jas(24,3)} adej={jad(24,3)} psej={jps(24,3)} pdej={jpd(24,3)} delvtrand={mis*agauss(0,0.015,1)/sqrt(24)} $ 3.3 uA a fin at tt
-Nin3n o3 o2m tail3 vss nmos_slvt l=21e-9 nfin=24 asej={jas(24,3)} adej={jad(24,3)} psej={jps(24,3)} pdej={jpd(24,3)} delvtrand={mis*agauss(0,0.015,1)/sqrt(24)} $ 3.3 uA a fin at tt
-Nload3d mirror mirror vdd vdd pmos_slvt l=21e-9 nfin=8 asej={jas(8,1)} adej={jad(8,1)} psej={jps(8,1)} pdej={jpd(8,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(8)} $ o3 rests near vdd/2
-Nload3o o3 mirror vdd vdd pmos_slvt l=21e-9 nfin=8 asej={jas(8,1)} adej={jad(8,1)} psej={jps(8,1)} pdej={jpd(8,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(8)} $ o3 rests near vdd/2
+* stage three and the buffer are split into more fingers than their fins need, so that each
+* drain on o3, mirror, o4 and out lies mostly between two gates and carries less junction.
+Nin3p mirror o2p tail3 vss nmos_slvt l=21e-9 nfin=16 asej={jas(16,2)} adej={jad(16,2)} psej={jps(16,2)} pdej={jpd(16,2)} delvtrand={mis*agauss(0,0.015,1)/sqrt(16)} $ 5 uA a fin at tt, light gate load on o2
+Nin3n o3 o2m tail3 vss nmos_slvt l=21e-9 nfin=16 asej={jas(16,2)} adej={jad(16,2)} psej={jps(16,2)} pdej={jpd(16,2)} delvtrand={mis*agauss(0,0.015,1)/sqrt(16)} $ 5 uA a fin at tt, light gate load on o2
+Nload3d mirror mirror vdd vdd pmos_slvt l=21e-9 nfin=8 asej={jas(8,2)} adej={jad(8,2)} psej={jps(8,2)} pdej={jpd(8,2)} delvtrand={mis*agauss(0,0.015,1)/sqrt(8)} $ o3 rests near vdd/2
+Nload3o o3 mirror vdd vdd pmos_slvt l=21e-9 nfin=8 asej={jas(8,2)} adej={jad(8,2)} psej={jps(8,2)} pdej={jpd(8,2)} delvtrand={mis*agauss(0,0.015,1)/sqrt(8)} $ o3 rests near vdd/2
 
 * output buffer
-Nbuf1n o4 o3 vss vss nmos_lvt l=21e-9 nfin=2 asej={jas(2,1)} adej={jad(2,1)} psej={jps(2,1)} pdej={jpd(2,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ light load on o3
-Nbuf1p o4 o3 vdd vdd pmos_lvt l=21e-9 nfin=3 asej={jas(3,1)} adej={jad(3,1)} psej={jps(3,1)} pdej={jpd(3,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(3)} $ light load on o3
-Nbuf2n out o4 vss vss nmos_lvt l=21e-9 nfin=4 asej={jas(4,1)} adej={jad(4,1)} psej={jps(4,1)} pdej={jpd(4,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(4)} $ latch and synchroniser
-Nbuf2p out o4 vdd vdd pmos_lvt l=21e-9 nfin=6 asej={jas(6,1)} adej={jad(6,1)} psej={jps(6,1)} pdej={jpd(6,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(6)} $ latch and synchroniser
+Nbuf1n o4 o3 vss vss nmos_lvt l=21e-9 nfin=2 asej={jas(2,2)} adej={jad(2,2)} psej={jps(2,2)} pdej={jpd(2,2)} delvtrand={mis*agauss(0,0.015,1)/sqrt(2)} $ light load on o3
+Nbuf1p o4 o3 vdd vdd pmos_lvt l=21e-9 nfin=3 asej={jas(3,3)} adej={jad(3,3)} psej={jps(3,3)} pdej={jpd(3,3)} delvtrand={mis*agauss(0,0.015,1)/sqrt(3)} $ light load on o3
+Nbuf2n out o4 vss vss nmos_lvt l=21e-9 nfin=4 asej={jas(4,2)} adej={jad(4,2)} psej={jps(4,2)} pdej={jpd(4,2)} delvtrand={mis*agauss(0,0.015,1)/sqrt(4)} $ latch and synchroniser
+Nbuf2p out o4 vdd vdd pmos_lvt l=21e-9 nfin=6 asej={jas(6,2)} adej={jad(6,2)} psej={jps(6,2)} pdej={jpd(6,2)} delvtrand={mis*agauss(0,0.015,1)/sqrt(6)} $ latch and synchroniser
 
 * offset trim
 * t0..t3 sink 1, 2, 4 and 8 lsb from o1p while t4 is low, which raises the trip point,

@@ -49,8 +49,8 @@ class Options:
     pad_f: float = 150e-15
     # the receiver's series equivalent at 4 GHz, tt (python3 -m heath.rxload tt); a deck that
     # includes the netlist sets its own corner's values as rx_tap_f and rx_tap_ohm
-    receiver_f: float = 9.22e-15
-    receiver_ohm: float = 605.0
+    receiver_f: float = 9.07e-15
+    receiver_ohm: float = 615.0
     cell_ps: float = 5.0
     coupler_cell_ps: float = 5.0
     lump_ps: float = 100.0
