@@ -1,4 +1,4 @@
-.subckt driver d oe pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 sl0 sl1 pad vdd vss mis=0
+.subckt driver d oe pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 sl0 sl1 sl2 pad vdd vss mis=0
 * enable inverter
 Noeb_p oeb oe vdd vdd pmos_lvt l=21e-9 nfin=1 asej={jas(1,1)} adej={jad(1,1)} psej={jps(1,1)} pdej={jpd(1,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ static
 Noeb_n oeb oe vss vss nmos_lvt l=21e-9 nfin=1 asej={jas(1,1)} adej={jad(1,1)} psej={jps(1,1)} pdej={jpd(1,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ static
@@ -8,30 +8,38 @@ Nsl0b_p sl0b sl0 vdd vdd pmos_lvt l=21e-9 nfin=1 asej={jas(1,1)} adej={jad(1,1)}
 Nsl0b_n sl0b sl0 vss vss nmos_lvt l=21e-9 nfin=1 asej={jas(1,1)} adej={jad(1,1)} psej={jps(1,1)} pdej={jpd(1,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ static
 Nsl1b_p sl1b sl1 vdd vdd pmos_lvt l=21e-9 nfin=1 asej={jas(1,1)} adej={jad(1,1)} psej={jps(1,1)} pdej={jpd(1,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ static
 Nsl1b_n sl1b sl1 vss vss nmos_lvt l=21e-9 nfin=1 asej={jas(1,1)} adej={jad(1,1)} psej={jps(1,1)} pdej={jpd(1,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ static
+Nsl2b_p sl2b sl2 vdd vdd pmos_lvt l=21e-9 nfin=1 asej={jas(1,1)} adej={jad(1,1)} psej={jps(1,1)} pdej={jpd(1,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ static
+Nsl2b_n sl2b sl2 vss vss nmos_lvt l=21e-9 nfin=1 asej={jas(1,1)} adej={jad(1,1)} psej={jps(1,1)} pdej={jpd(1,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ static
 
 * pull-up predriver
 * pg falls slowly to set the pad edge and rises fast to avoid crowbar current. The slew
 * code adds branches to the slow side only, and its own calibration sets it from 0 at ff
-* to 3 at ss.
-Npg_p1 pg d vdd vdd pmos_lvt l=21e-9 nfin=30 asej={jas(30,5)} adej={jad(30,5)} psej={jps(30,5)} pdej={jpd(30,5)} delvtrand={mis*agauss(0,0.015,1)/sqrt(30)} $ fast turn-off
+* to 5 at ss. The sl2 branch outweighs sl0 and sl1 together, so that the code stays
+* monotonic and its upper half spans the slow conditions. Where its fins allow, a device
+* with a drain on pg has an even finger count, so that its drain is shared strips only.
+Npg_p1 pg d vdd vdd pmos_lvt l=21e-9 nfin=30 asej={jas(30,6)} adej={jad(30,6)} psej={jps(30,6)} pdej={jpd(30,6)} delvtrand={mis*agauss(0,0.015,1)/sqrt(30)} $ fast turn-off, 6 fingers for a shared drain
 Npg_p2 pg oe vdd vdd pmos_lvt l=21e-9 nfin=1 asej={jas(1,1)} adej={jad(1,1)} psej={jps(1,1)} pdej={jpd(1,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ holds pg high while disabled
-Npg_n1 pg d pg_s vss nmos_lvt l=21e-9 nfin=6 asej={jas(6,1)} adej={jad(6,1)} psej={jps(6,1)} pdej={jpd(6,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(6)} $ code 0 alone, 19 ps at ff
-Npg_a0 pg d pg_b0 vss nmos_lvt l=21e-9 nfin=4 asej={jas(4,1)} adej={jad(4,1)} psej={jps(4,1)} pdej={jpd(4,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(4)} $ sl0 branch
-Npg_e0 pg_b0 sl0 pg_s vss nmos_lvt l=21e-9 nfin=4 asej={jas(4,1)} adej={jad(4,1)} psej={jps(4,1)} pdej={jpd(4,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(4)} $ sl0 branch
-Npg_a1 pg d pg_b1 vss nmos_lvt l=21e-9 nfin=9 asej={jas(9,3)} adej={jad(9,3)} psej={jps(9,3)} pdej={jpd(9,3)} delvtrand={mis*agauss(0,0.015,1)/sqrt(9)} $ sl1 branch
-Npg_e1 pg_b1 sl1 pg_s vss nmos_lvt l=21e-9 nfin=9 asej={jas(9,3)} adej={jad(9,3)} psej={jps(9,3)} pdej={jpd(9,3)} delvtrand={mis*agauss(0,0.015,1)/sqrt(9)} $ sl1 branch
+Npg_n1 pg d pg_s vss nmos_lvt l=21e-9 nfin=7 asej={jas(7,1)} adej={jad(7,1)} psej={jps(7,1)} pdej={jpd(7,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(7)} $ code 0 alone, 18 to 19 ps at ff, rise matched to fall
+Npg_a0 pg d pg_b0 vss nmos_lvt l=21e-9 nfin=3 asej={jas(3,1)} adej={jad(3,1)} psej={jps(3,1)} pdej={jpd(3,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(3)} $ sl0 branch, ff hot and low near 20 ps on code 1
+Npg_e0 pg_b0 sl0 pg_s vss nmos_lvt l=21e-9 nfin=3 asej={jas(3,1)} adej={jad(3,1)} psej={jps(3,1)} pdej={jpd(3,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(3)} $ sl0 branch
+Npg_a1 pg d pg_b1 vss nmos_lvt l=21e-9 nfin=6 asej={jas(6,2)} adej={jad(6,2)} psej={jps(6,2)} pdej={jpd(6,2)} delvtrand={mis*agauss(0,0.015,1)/sqrt(6)} $ sl1 branch, twice sl0
+Npg_e1 pg_b1 sl1 pg_s vss nmos_lvt l=21e-9 nfin=6 asej={jas(6,1)} adej={jad(6,1)} psej={jps(6,1)} pdej={jpd(6,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(6)} $ sl1 branch
+Npg_a2 pg d pg_b2 vss nmos_lvt l=21e-9 nfin=16 asej={jas(16,2)} adej={jad(16,2)} psej={jps(16,2)} pdej={jpd(16,2)} delvtrand={mis*agauss(0,0.015,1)/sqrt(16)} $ sl2 branch, ss near 20 ps on code 5
+Npg_e2 pg_b2 sl2 pg_s vss nmos_lvt l=21e-9 nfin=16 asej={jas(16,2)} adej={jad(16,2)} psej={jps(16,2)} pdej={jpd(16,2)} delvtrand={mis*agauss(0,0.015,1)/sqrt(16)} $ sl2 branch
 Npg_n2 pg_s oe vss vss nmos_lvt l=21e-9 nfin=40 asej={jas(40,5)} adej={jad(40,5)} psej={jps(40,5)} pdej={jpd(40,5)} delvtrand={mis*agauss(0,0.015,1)/sqrt(40)} $ shared, wide so branches add
 
 * pull-down predriver
-* The mirror of the pull-up side, on sl0b and sl1b. Its code 0 branch is one fin weaker
-* because the PMOS stack is relatively stronger at ff.
+* The mirror of the pull-up side, on sl0b, sl1b and sl2b. Its code 0 branch is one fin weaker
+* because the PMOS stack is relatively stronger at ff, and it has two fingers for a shared drain.
 Nng_n1 ng d vss vss nmos_lvt l=21e-9 nfin=20 asej={jas(20,4)} adej={jad(20,4)} psej={jps(20,4)} pdej={jpd(20,4)} delvtrand={mis*agauss(0,0.015,1)/sqrt(20)} $ fast turn-off
 Nng_n2 ng oeb vss vss nmos_lvt l=21e-9 nfin=1 asej={jas(1,1)} adej={jad(1,1)} psej={jps(1,1)} pdej={jpd(1,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(1)} $ holds ng low while disabled
-Nng_p2 ng d ng_s vdd pmos_lvt l=21e-9 nfin=5 asej={jas(5,1)} adej={jad(5,1)} psej={jps(5,1)} pdej={jpd(5,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(5)} $ code 0 alone, 20 ps at ff
-Nng_a0 ng d ng_b0 vdd pmos_lvt l=21e-9 nfin=4 asej={jas(4,1)} adej={jad(4,1)} psej={jps(4,1)} pdej={jpd(4,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(4)} $ sl0 branch
-Nng_e0 ng_b0 sl0b ng_s vdd pmos_lvt l=21e-9 nfin=4 asej={jas(4,1)} adej={jad(4,1)} psej={jps(4,1)} pdej={jpd(4,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(4)} $ sl0 branch
-Nng_a1 ng d ng_b1 vdd pmos_lvt l=21e-9 nfin=9 asej={jas(9,3)} adej={jad(9,3)} psej={jps(9,3)} pdej={jpd(9,3)} delvtrand={mis*agauss(0,0.015,1)/sqrt(9)} $ sl1 branch
-Nng_e1 ng_b1 sl1b ng_s vdd pmos_lvt l=21e-9 nfin=9 asej={jas(9,3)} adej={jad(9,3)} psej={jps(9,3)} pdej={jpd(9,3)} delvtrand={mis*agauss(0,0.015,1)/sqrt(9)} $ sl1 branch
+Nng_p2 ng d ng_s vdd pmos_lvt l=21e-9 nfin=6 asej={jas(6,2)} adej={jad(6,2)} psej={jps(6,2)} pdej={jpd(6,2)} delvtrand={mis*agauss(0,0.015,1)/sqrt(6)} $ code 0 alone, 18 to 19 ps at ff
+Nng_a0 ng d ng_b0 vdd pmos_lvt l=21e-9 nfin=3 asej={jas(3,1)} adej={jad(3,1)} psej={jps(3,1)} pdej={jpd(3,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(3)} $ sl0 branch, ff hot and low near 20 ps on code 1
+Nng_e0 ng_b0 sl0b ng_s vdd pmos_lvt l=21e-9 nfin=3 asej={jas(3,1)} adej={jad(3,1)} psej={jps(3,1)} pdej={jpd(3,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(3)} $ sl0 branch
+Nng_a1 ng d ng_b1 vdd pmos_lvt l=21e-9 nfin=6 asej={jas(6,2)} adej={jad(6,2)} psej={jps(6,2)} pdej={jpd(6,2)} delvtrand={mis*agauss(0,0.015,1)/sqrt(6)} $ sl1 branch, twice sl0
+Nng_e1 ng_b1 sl1b ng_s vdd pmos_lvt l=21e-9 nfin=6 asej={jas(6,1)} adej={jad(6,1)} psej={jps(6,1)} pdej={jpd(6,1)} delvtrand={mis*agauss(0,0.015,1)/sqrt(6)} $ sl1 branch
+Nng_a2 ng d ng_b2 vdd pmos_lvt l=21e-9 nfin=16 asej={jas(16,2)} adej={jad(16,2)} psej={jps(16,2)} pdej={jpd(16,2)} delvtrand={mis*agauss(0,0.015,1)/sqrt(16)} $ sl2 branch, ss near 20 ps on code 5
+Nng_e2 ng_b2 sl2b ng_s vdd pmos_lvt l=21e-9 nfin=16 asej={jas(16,2)} adej={jad(16,2)} psej={jps(16,2)} pdej={jpd(16,2)} delvtrand={mis*agauss(0,0.015,1)/sqrt(16)} $ sl2 branch
 Nng_p1 ng_s oeb vdd vdd pmos_lvt l=21e-9 nfin=40 asej={jas(40,5)} adej={jad(40,5)} psej={jps(40,5)} pdej={jpd(40,5)} delvtrand={mis*agauss(0,0.015,1)/sqrt(40)} $ shared, wide so branches add
 
 * pull-up legs
@@ -81,12 +89,15 @@ Cw_pg pg vss {cwire*cscale}
 Cw_pg_s pg_s vss {cwire*cscale}
 Cw_pg_b0 pg_b0 vss {cwire*cscale}
 Cw_pg_b1 pg_b1 vss {cwire*cscale}
+Cw_pg_b2 pg_b2 vss {cwire*cscale}
 Cw_ng ng vss {cwire*cscale}
 Cw_ng_s ng_s vss {cwire*cscale}
 Cw_ng_b0 ng_b0 vss {cwire*cscale}
 Cw_ng_b1 ng_b1 vss {cwire*cscale}
+Cw_ng_b2 ng_b2 vss {cwire*cscale}
 Cw_sl0b sl0b vss {cwire*cscale}
 Cw_sl1b sl1b vss {cwire*cscale}
+Cw_sl2b sl2b vss {cwire*cscale}
 Cw_pub_r pub_r vss {cwire*cscale}
 Cw_pu0_s pu0_s vss {cwire*cscale}
 Cw_pu0_r pu0_r vss {cwire*cscale}

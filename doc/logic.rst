@@ -86,7 +86,7 @@ Ports
      - comparator outputs, through two-flop synchronisers for the trim loop
    * - drv_pu_o, drv_pd_o, drv_slew_o
      - out
-     - 5, 5, 2
+     - 5, 5, 3
      - driver pull-up, pull-down and slew codes
    * - trim_p_o, trim_n_o
      - out
@@ -224,7 +224,7 @@ Registers are 32 bits wide at byte addresses. Code, driver and burst registers c
    * - 0x08
      - DRIVER
      - RW
-     - [4:0] pull-up code, [12:8] pull-down code, [17:16] slew code; reset 16, 16, 1
+     - [4:0] pull-up code, [12:8] pull-down code, [18:16] slew code; reset 16, 16, 2
    * - 0x0C
      - BURST
      - RW

@@ -44,6 +44,23 @@ def tx_line(name, prefix, codes, pad):
     return f"X{name} {data} ck1 ck1b ck2 ck2b ck4 ck4b vdd {nets} {pad} vdd vss heath_tx\n"
 
 
+def latch_states(instance, vdd_v):
+    """.ic lines that hold every mux2 latch of one heath_tx at the idle word's low bit.
+
+    The latches are opaque while the bench clocks start low, so the operating point can leave
+    a keeper high, and the pad then falls when the clocks first open it, before any data.
+    """
+    lines = []
+    for line in (spice.ROOT / "slice" / "tx.sp").read_text().splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][0] in "xX" and words[-1] == "mux2":
+            node = f"{instance}.{words[0].lower()}"
+            lines += [f".ic v({node}.l_x)=0", f".ic v({node}.l_b)={vdd_v:.6g}"]
+    if not lines:
+        raise spice.SpiceError("slice/tx.sp holds no mux2")
+    return lines
+
+
 def deck(codes, load, burst, timing, corner=None):
     stop_s = pad_time_s(timing, burst.slots) + 2 * UI_S
     vdd_v = condition.at(corner).values()["vdd"]
@@ -66,6 +83,7 @@ def deck(codes, load, burst, timing, corner=None):
         "",
         "* transmitter",
         tx_line("tx", "dq", codes, "pad").rstrip(),
+        *latch_states("xtx", vdd_v),
         "",
         "* channel with quiet neighbours and a receiver on every tap",
         load.params().rstrip(),

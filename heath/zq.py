@@ -14,7 +14,7 @@ from heath.spice import ROOT, SpiceError, cell_netlist, require_span, run, trans
 REFERENCE_OHM = 75.0
 CODE_BITS = 5
 CODE_MAX = (1 << CODE_BITS) - 1
-SLEW_BITS = 2
+SLEW_BITS = 3
 SLEW_MAX = (1 << SLEW_BITS) - 1
 VTT_STEP_V = 5e-3
 
@@ -61,7 +61,7 @@ def _slew(code):
 
 
 def code_nets(pu_code, pd_code, slew_code):
-    """Rails of pu0..pu4, pd0..pd4 and sl0 sl1 for the three codes.
+    """Rails of pu0..pu4, pd0..pd4 and sl0..sl2 for the three codes.
 
     An impedance code counts enabled unit legs. The pull-up bits are active low because they
     drive the PMOS leg switches directly, and the pull-down and slew bits are active high.

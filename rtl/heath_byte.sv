@@ -31,7 +31,7 @@ module heath_byte import heath_pkg::*; (
   // codes
   output logic [4:0]                 drv_pu_o,
   output logic [4:0]                 drv_pd_o,
-  output logic [1:0]                 drv_slew_o,
+  output logic [2:0]                 drv_slew_o,
   output logic [NumLanes-1:0][4:0]   trim_p_o,
   output logic [NumLanes-1:0][4:0]   trim_n_o,
   output logic [NumLanes-1:0][3:0]   threshold_up_o,

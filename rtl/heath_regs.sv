@@ -18,7 +18,7 @@ module heath_regs import heath_pkg::*; (
   output logic                          burst_o,
   output logic [4:0]                    pu_o,
   output logic [4:0]                    pd_o,
-  output logic [1:0]                    slew_o,
+  output logic [2:0]                    slew_o,
   output logic [4:0]                    burst_words_o,
   output logic [5:0]                    release_o,
   output logic [15:0]                   interval_o,
@@ -74,7 +74,7 @@ module heath_regs import heath_pkg::*; (
   localparam logic [2:0] RegFlags = 3'd4;
 
   logic [4:0] pu_q, pd_q, words_q;
-  logic [1:0] slew_q;
+  logic [2:0] slew_q;
   logic [5:0] release_q;
   logic [15:0] interval_q;
   logic [NumLanes-1:0][4:0] trim_p_q, trim_n_q;
@@ -103,7 +103,7 @@ module heath_regs import heath_pkg::*; (
     if (!rst_ni) begin
       pu_q       <= 5'd16;
       pd_q       <= 5'd16;
-      slew_q     <= 2'd1;
+      slew_q     <= 3'd2;
       words_q    <= 5'd16;
       release_q  <= 6'd4;
       interval_q <= '0;
@@ -118,7 +118,7 @@ module heath_regs import heath_pkg::*; (
           RegDriver: begin
             pu_q   <= pwdata_i[4:0];
             pd_q   <= pwdata_i[12:8];
-            slew_q <= pwdata_i[17:16];
+            slew_q <= pwdata_i[18:16];
           end
           RegBurst: begin
             words_q   <= pwdata_i[4:0] > 5'd16 ? 5'd16 : pwdata_i[4:0];
@@ -197,7 +197,7 @@ module heath_regs import heath_pkg::*; (
         RegDriver: begin
           read_data[4:0]   = pu_q;
           read_data[12:8]  = pd_q;
-          read_data[17:16] = slew_q;
+          read_data[18:16] = slew_q;
         end
         RegBurst: begin
           read_data[4:0]  = words_q;

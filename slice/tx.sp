@@ -1,4 +1,4 @@
-.subckt heath_tx d0 d1 d2 d3 d4 d5 d6 d7 ck1 ck1b ck2 ck2b ck4 ck4b oe pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 sl0 sl1 pad vdd vss mis=0
+.subckt heath_tx d0 d1 d2 d3 d4 d5 d6 d7 ck1 ck1b ck2 ck2b ck4 ck4b oe pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 sl0 sl1 sl2 pad vdd vss mis=0
 * 1 GHz stage
 * Every mux2 sends d0 while its clock is high and then d1, latched at the falling edge,
 * while it is low, so its inputs may change only while its clock is low. d0 to d7 therefore
@@ -19,7 +19,7 @@ Xs2b s1c s1d ck2 ck2b s2b vdd vss mux2 mis={mis}
 * 0.5 ns + k ns, ck2 rises at 0.64 ns + k * 0.5 ns and ck4 at 0.72 ns + k * 0.25 ns. The word
 * held at the ck1 rise at 0.5 ns + k ns is sent from ck4's rise at 0.72 ns + k ns onwards.
 Xs4 s2a s2b ck4 ck4b ser vdd vss mux2 mis={mis}
-Xdrv ser oe pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 sl0 sl1 pad vdd vss driver mis={mis}
+Xdrv ser oe pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 sl0 sl1 sl2 pad vdd vss driver mis={mis}
 Xpad pad vss pad
 
 Cw_s1a s1a vss {cwire*cscale}

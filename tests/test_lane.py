@@ -192,7 +192,7 @@ def test_behavioural_sources_match_pulse_and_pwl_sources(tmp_path):
 def test_lane_deck_gives_each_receiver_its_own_codes():
     plan = _plan()
     plan.tap_load = rxload.TapLoad(9e-15, 600.0, 4e9)
-    codes = lane.Codes(pu=10, pd=12, slew=2, dq=rxload.RxCodes(-2, 3, 9, 7), dqs=rxload.RxCodes(1, 0, 5, 6), delay=21)
+    codes = lane.Codes(pu=10, pd=12, slew=6, dq=rxload.RxCodes(-2, 3, 9, 7), dqs=rxload.RxCodes(1, 0, 5, 6), delay=21)
     text = lane.deck(plan, codes, "", start="", max_step_s=1.5e-12)
     lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith(("Xrx_", "Xdeser", "Xtx_dq "))}
     dq, dqs = lines["Xrx_dq"], lines["Xrx_dqs"]
@@ -201,9 +201,9 @@ def test_lane_deck_gives_each_receiver_its_own_codes():
     assert dq[15:19] == ["vdd_codes", "0", "0", "vdd_codes"]
     assert dqs[15:19] == ["vdd_codes", "0", "vdd_codes", "0"]
     assert lines["Xdeser"][4:10] == ["vdd_codes", "0", "vdd_codes", "0", "vdd_codes", "0"]
-    # pu0..pu4 active low, pd0..pd4 active high, then sl0 sl1
-    assert lines["Xtx_dq "[:-1]][16:28] == ["vdd_codes", "0", "vdd_codes", "0", "vdd_codes",
-                                            "0", "0", "vdd_codes", "vdd_codes", "0", "0", "vdd_codes"]
+    # pu0..pu4 active low, pd0..pd4 active high, then sl0 sl1 sl2
+    assert lines["Xtx_dq "[:-1]][16:29] == ["vdd_codes", "0", "vdd_codes", "0", "vdd_codes",
+                                            "0", "0", "vdd_codes", "vdd_codes", "0", "0", "vdd_codes", "vdd_codes"]
     assert ".param rx_tap_f=9e-15 rx_tap_ohm=600" in text
 
 

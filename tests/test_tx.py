@@ -57,13 +57,34 @@ def test_pad_that_misses_a_bit_fails():
 
 
 def test_tx_line_follows_the_port_order():
-    # heath_tx d0..d7 ck1 ck1b ck2 ck2b ck4 ck4b oe pu0..pu4 pd0..pd4 sl0 sl1 pad vdd vss
-    codes = {"pu_code": 3, "pd_code": 16, "slew_code": 2}
+    # heath_tx d0..d7 ck1 ck1b ck2 ck2b ck4 ck4b oe pu0..pu4 pd0..pd4 sl0 sl1 sl2 pad vdd vss
+    codes = {"pu_code": 3, "pd_code": 16, "slew_code": 6}
     fields = tx.tx_line("tx", "dq", codes, "pad").split()
     assert fields[1:9] == [f"dq_d{pin}" for pin in range(8)]
     assert fields[9:15] == ["ck1", "ck1b", "ck2", "ck2b", "ck4", "ck4b"]
     assert fields[15] == "vdd"
     assert fields[16:21] == ["vss", "vss", "vdd", "vdd", "vdd"]
     assert fields[21:26] == ["vss", "vss", "vss", "vss", "vdd"]
-    assert fields[26:28] == ["vss", "vdd"]
-    assert fields[28:] == ["pad", "vdd", "vss", "heath_tx"]
+    assert fields[26:29] == ["vss", "vdd", "vdd"]
+    assert fields[29:] == ["pad", "vdd", "vss", "heath_tx"]
+
+
+def test_latch_states_hold_every_mux2_latch_low():
+    lines = tx.latch_states("xtx", 0.7)
+    stages = ("xs1a", "xs1b", "xs1c", "xs1d", "xs2a", "xs2b", "xs4")
+    assert len(lines) == 2 * len(stages)
+    for stage in stages:
+        assert f".ic v(xtx.{stage}.l_x)=0" in lines
+        assert f".ic v(xtx.{stage}.l_b)=0.7" in lines
+
+
+def test_burst_deck_holds_the_latches():
+    codes = {"pu_code": 10, "pd_code": 10, "slew_code": 2}
+
+    class Load:
+        def params(self):
+            return ".param rx_tap_f=1e-15 rx_tap_ohm=100\n"
+
+    text, _ = tx.deck(codes, Load(), BURST, TIMING, corner="tt")
+    assert text.count(".ic v(xtx.") == 14
+    assert text.index(".ic v(xtx.") > text.index("Xtx ")

@@ -47,22 +47,22 @@ def test_comparator_sides():
 
 
 def test_code_nets_polarity():
-    nets = zq.code_nets(0b00101, 0b10010, 0b10)
+    nets = zq.code_nets(0b00101, 0b10010, 0b110)
     assert nets[:5] == ["vss", "vdd", "vss", "vdd", "vdd"]
     assert nets[5:10] == ["vss", "vdd", "vss", "vss", "vdd"]
-    assert nets[10:] == ["vss", "vdd"]
-    assert zq.code_nets(0, 0, 0b01)[10:] == ["vdd", "vss"]
+    assert nets[10:] == ["vss", "vdd", "vdd"]
+    assert zq.code_nets(0, 0, 0b001)[10:] == ["vdd", "vss", "vss"]
 
 
 def test_driver_line_follows_the_port_order():
-    # driver d oe pu0..pu4 pd0..pd4 sl0 sl1 pad vdd vss
-    fields = zq.driver_line("dut", "ser", 1, 16, 3, "pad").split()
+    # driver d oe pu0..pu4 pd0..pd4 sl0 sl1 sl2 pad vdd vss
+    fields = zq.driver_line("dut", "ser", 1, 16, 4, "pad").split()
     assert fields[0] == "Xdut" and fields[-1] == "driver"
     assert fields[1:3] == ["ser", "vdd"]
     assert fields[3:8] == ["vss", "vdd", "vdd", "vdd", "vdd"]
     assert fields[8:13] == ["vss", "vss", "vss", "vss", "vdd"]
-    assert fields[13:15] == ["vdd", "vdd"]
-    assert fields[15:18] == ["pad", "vdd", "vss"]
+    assert fields[13:16] == ["vss", "vss", "vdd"]
+    assert fields[16:19] == ["pad", "vdd", "vss"]
 
 
 @pytest.mark.parametrize("code", [-1, 32, 3.0, True, "7"])
@@ -73,7 +73,7 @@ def test_code_nets_rejects_bad_codes(code):
         zq.code_nets(0, code, 0)
 
 
-@pytest.mark.parametrize("code", [-1, 4, 1.0, False, "2"])
+@pytest.mark.parametrize("code", [-1, 8, 1.0, False, "2"])
 def test_code_nets_rejects_bad_slew_codes(code):
     with pytest.raises(zq.ZQError):
         zq.code_nets(0, 0, code)
@@ -143,8 +143,8 @@ def test_sweep_missing_or_short_fails():
 def test_measure_deck_drives_each_pad_to_its_own_rail():
     deck = zq.measure_deck(10, 12, 0.35, corner="tt")
     instances = {line.split()[0]: line.split() for line in deck.splitlines() if line.endswith(" driver")}
-    assert instances["Xhigh"][1] == "vdd" and instances["Xhigh"][15] == "pad_high"
-    assert instances["Xlow"][1] == "vss" and instances["Xlow"][15] == "pad_low"
+    assert instances["Xhigh"][1] == "vdd" and instances["Xhigh"][16] == "pad_high"
+    assert instances["Xlow"][1] == "vss" and instances["Xlow"][16] == "pad_low"
     assert "Rline_high pad_high vtt 75" in deck and "Rline_low pad_low vtt 75" in deck
 
 
@@ -175,21 +175,36 @@ def searched(widths_by_code):
     return code, calls, tried
 
 
+LADDER = {0: (30.0, 32.0), 1: (21.0, 22.5), 2: (16.0, 17.0), 3: (14.0, 15.0),
+          4: (13.0, 13.5), 5: (12.0, 12.5), 6: (11.5, 12.0), 7: (11.0, 11.5)}
+
+
 def test_slew_search_stops_past_the_best_code():
     # worst distances from 20 ps: 12, 2.5, 4, 6
-    code, calls, tried = searched({0: (30.0, 32.0), 1: (21.0, 22.5), 2: (16.0, 17.0), 3: (14.0, 15.0)})
+    code, calls, tried = searched(LADDER)
     assert code == 1
     assert calls == [0, 1, 2]
     assert set(tried) == {0, 1, 2}
 
 
+def test_slew_search_stops_inside_the_upper_codes():
+    # worst distances from 20 ps: 21, 14, 9, 4.5, 1.5, 0.6, 1.2
+    widths = {0: (38.0, 41.0), 1: (30.0, 34.0), 2: (26.0, 29.0), 3: (22.5, 24.5),
+              4: (20.5, 21.5), 5: (19.4, 20.2), 6: (18.8, 19.3), 7: (18.0, 18.6)}
+    code, calls, _ = searched(widths)
+    assert code == 5
+    assert calls == [0, 1, 2, 3, 4, 5, 6]
+
+
 def test_slew_search_slowest_code_at_a_fast_corner():
-    code, calls, _ = searched({0: (19.0, 21.5), 1: (15.0, 16.0), 2: (13.0, 14.0), 3: (12.0, 12.5)})
+    code, calls, _ = searched({code: (19.0, 21.5) if code == 0 else widths for code, widths in LADDER.items()})
     assert code == 0
     assert calls == [0, 1]
 
 
 def test_slew_search_fastest_code_at_a_slow_corner():
-    code, calls, _ = searched({0: (45.0, 48.0), 1: (31.0, 33.0), 2: (23.5, 24.5), 3: (19.5, 20.5)})
-    assert code == 3
-    assert calls == [0, 1, 2, 3]
+    widths = {0: (45.0, 48.0), 1: (38.0, 40.0), 2: (33.0, 35.0), 3: (29.0, 31.0),
+              4: (26.0, 27.5), 5: (24.0, 25.0), 6: (22.0, 23.0), 7: (19.5, 20.5)}
+    code, calls, _ = searched(widths)
+    assert code == 7
+    assert calls == list(range(8))
