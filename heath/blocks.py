@@ -51,8 +51,10 @@ LATCH_WAIT_S = 25e-12
 
 # strobe path
 # The codes are split over two runs, because the low ones are through long before code 63.
-# A wait too short for a corner stops with an edge count error.
-STROBE_RUNS = (((0, 8, 16, 24, 32), 380e-12), ((40, 48, 56, 63), 560e-12))
+# A wait too short for a corner stops with an edge count error. At ss the sampler clock falls
+# 403 ps (code 32) and 560 ps (code 63) after the strobe does, and the waits are about 40% longer
+# to allow for doubled wire loads.
+STROBE_RUNS = (((0, 8, 16, 24, 32), 560e-12), ((40, 48, 56, 63), 800e-12))
 CLEAR_RELEASE_S = 5e-12
 SET_LEAD_S = 30e-12
 STROBE_START_S = 50e-12
@@ -71,6 +73,7 @@ APERTURE_LEVEL = 0.1
 TRIM_CODES = (-8, 8)
 NOISE_BAND_HZ = (1e6, 1e12)
 NOISE_NODE = "o3"
+NOISE_NETWORK = ("Cac", "Rac", "Cref_up", "Cref_dn", "Cw_tap_ac", "Cw_cm", "Cw_ref_up", "Cw_ref_dn")
 
 RAW_OFFSET_SEEDS = range(1, 19)
 
@@ -271,7 +274,7 @@ def check_codes(codes):
     return {
         "pu": _integer(codes["pu"], "pu code", 0, zq.CODE_MAX),
         "pd": _integer(codes["pd"], "pd code", 0, zq.CODE_MAX),
-        "slew": None if slew is None else _integer(slew, "slew code", 0, 3),
+        "slew": None if slew is None else _integer(slew, "slew code", 0, zq.SLEW_MAX),
     }
 
 
@@ -1083,20 +1086,75 @@ def run_spectrum(text, workdir, name):
     raise BlockError(f"{raw_path} holds no noise spectrum")
 
 
-def noise_run(workdir, vdd_v):
-    """Input-referred noise of comparator P at its trip point, from .noise with Sparse.
+def receiver_network(netlist=None):
+    """Coupling, reference and wire capacitors of the receiver, with Rac returned to acbias."""
+    netlist = Path(netlist) if netlist is not None else ROOT / "slice" / "rx.sp"
+    try:
+        text = netlist.read_text()
+    except OSError as err:
+        raise BlockError(f"{netlist}: {err}") from err
+    found = {}
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0] in NOISE_NETWORK:
+            if len(words) != 4:
+                raise BlockError(f"{netlist}: cannot read {line.strip()!r}")
+            found[words[0]] = words
+    missing = [name for name in NOISE_NETWORK if name not in found]
+    if missing:
+        raise BlockError(f"{netlist} has no {', '.join(missing)}")
+    if found["Rac"][1:3] != ["tap_ac", "cm"]:
+        raise BlockError(f"{netlist}: Rac no longer runs from tap_ac to cm")
+    found["Rac"][2] = "acbias"
+    return [" ".join("0" if word == "vss" else word for word in found[name]) for name in NOISE_NETWORK]
 
-    The noise is read at o3, the last linear stage. At the output the CMOS buffer, held at
-    mid-rail, adds a gain of about 1e5 with a pole near 0.4 GHz that the comparator never
-    sees in operation, and that narrow band would hide most of the noise.
+
+def noise_body(bias):
+    """Both comparators at trim 0 on rxbias and the DACs at code 0, inside the receiver's network."""
+    rails = rxload.trim_nets(0, "vdd", "0")
+    return [
+        "Xbias cm ibias0 ibias1 ibias2 ibias3 vdd 0 rxbias",
+        "Xdac_up cm ref_up 0 0 0 0 ibias2 vdd 0 thdac_up",
+        "Xdac_dn cm ref_dn 0 0 0 0 ibias3 vdd 0 thdac_dn",
+        "Vmid mid 0 {vdd/2}",
+        "Vpad pad 0 {vdd/2}",
+        bias,
+        f"Xcomp_p tap_ac ref_up {rails} ibias0 outp vdd 0 comparator",
+        f"Xcomp_n ref_dn tap_ac {rails} ibias1 outn vdd 0 comparator",
+        "Cload_p outp 0 1f",
+        "Cload_n outn 0 1f",
+        *receiver_network(),
+    ]
+
+
+def noise_spectrum(workdir, vdd_v, sign):
+    """Frequency, output and input-referred noise density of comparator P (sign +1) or N (-1).
+
+    The pad is held by an ideal source, so Rac's kT/C and the reference networks are seen as
+    in the receiver. The input is set to the comparator's trip point by a source in series
+    with Rac, whose value a loop from the comparator's own output finds first. The noise is
+    read at o3, the last linear stage, because the output buffer's narrow band at mid-rail
+    would hide most of it. The run uses Sparse.
     """
-    trip_v, = trip_points(workdir, (0,), vdd_v, "noise_trip")
+    label, out = ("p", "outp") if sign > 0 else ("n", "outn")
+    loop = deck("receiver trip point", noise_body(f"Efeedback acbias cm {out} mid {-sign}"), (), ".op")
+    plots, _ = spice.run(loop, workdir, f"noise_trip_{label}")
+    point = plots[0]
+    residual_v = abs(float(point[f"v({out})"][0]) - vdd_v / 2)
+    if residual_v > 0.1 * vdd_v:
+        raise BlockError(f"comparator {label.upper()} settled {residual_v:.3f} V from mid-rail, off its trip point")
+    trip_v = float(point["v(acbias)"][0] - point["v(cm)"][0])
+
     low_hz, high_hz = NOISE_BAND_HZ
-    body = comparator_body((0,), f"Vin vin 0 dc {trip_v:.9g} ac 1\nEinp{{index}} inp{{index}} cm vin 0 1")
-    text = deck("comparator noise", body, (), f".noise v(xcomp0.{NOISE_NODE}) Vin dec 20 {low_hz:g} {high_hz:g}")
-    plot = run_spectrum(text, workdir, "noise")
-    return integrated_noise_v(np.real(plot["frequency"]), np.abs(plot["onoise_spectrum"]),
-                              np.abs(plot["inoise_spectrum"]))
+    body = noise_body(f"Vtrip acbias cm dc {trip_v:.9g} ac 1")
+    text = deck("receiver noise", body, (), f".noise v(xcomp_{label}.{NOISE_NODE}) Vtrip dec 20 {low_hz:g} {high_hz:g}")
+    plot = run_spectrum(text, workdir, f"noise_{label}")
+    return np.real(plot["frequency"]), np.abs(plot["onoise_spectrum"]), np.abs(plot["inoise_spectrum"])
+
+
+def noise_run(workdir, vdd_v):
+    """The larger input-referred noise of the two comparators, which the model takes for both."""
+    return max(integrated_noise_v(*noise_spectrum(workdir, vdd_v, sign)) for sign in (1, -1))
 
 
 def raw_offsets(workdir, seeds=RAW_OFFSET_SEEDS):

@@ -33,3 +33,35 @@ def split_pj(time_s, currents_a, vdd_v, start_s, nbits, ui_s, channel_delay_s):
         energy = energy_per_bit_pj(time_s, {name: currents_a[name]}, vdd_v, start_s + shift_s, stop_s + shift_s, nbits)
         parts[name] = energy * share(name)
     return sum(parts.values()), parts
+
+
+def static_mw(currents_a, vdd_v):
+    """Power of every domain at the idle operating point, the first point of the run, in mW.
+
+    The whole domain counts here, also for the strobe path that eight bits share.
+    """
+    missing = [name for name in SUPPLIES if name not in currents_a]
+    if missing:
+        raise MeasureError(f"no supply current for {', '.join(missing)}")
+    power = {}
+    for name in SUPPLIES:
+        current = currents_a[name]
+        if len(current) == 0:
+            raise MeasureError(f"the supply current of {name} holds no points")
+        # a supply that delivers current reads negative
+        value = -float(current[0]) * vdd_v * 1e3
+        if value < -1e-6:
+            raise MeasureError(f"supply {name} sinks {-value:.4g} mW at the operating point")
+        power[name] = max(value, 0.0)
+    return power
+
+
+def dynamic_mw(parts_pj, static, ui_s):
+    """Power of every domain while the burst runs less its static power, whole domains, in mW."""
+    if ui_s <= 0:
+        raise MeasureError(f"a unit interval of {ui_s} s")
+    power = {}
+    for name in SUPPLIES:
+        burst_mw = parts_pj[name] / share(name) * 1e-12 / ui_s * 1e3
+        power[name] = burst_mw - static[name]
+    return power

@@ -631,6 +631,8 @@ def evaluate(plan, trace, log_text):
     currents = {name: trace[f"i(vsupply_{name})"] for name in energy.SUPPLIES}
     start_s = plan.tx_time_s(plan.burst.data_start_ui)
     total_pj, parts = energy.split_pj(time_s, currents, vdd, start_s, len(plan.burst.data_bits), ui_s, plan.channel_delay_s)
+    static = energy.static_mw(currents, vdd)
+    dynamic = energy.dynamic_mw(parts, static, ui_s)
 
     stats = spice.statistics(log_text)
     figures = {
@@ -641,6 +643,8 @@ def evaluate(plan, trace, log_text):
         "sampling_position_ps": position_ps,
         "energy_pj": total_pj,
         **{f"energy_{name}_pj": value for name, value in parts.items()},
+        **{f"static_{name}_mw": value for name, value in static.items()},
+        **{f"dynamic_{name}_mw": value for name, value in dynamic.items()},
         "strobe_skew_ps": skew_ps,
         "word_shift": shift,
         "op_iterations": stats["op_iterations"],
@@ -676,13 +680,15 @@ def trained_codes(workdir, plan):
     lane_model = model.Model(runs)
     plant_path = workdir / "plant.json"
     plant.lane_plant(runs).to_file(plant_path, "heath.lane.trained_codes, from the block runs of the same bench run")
+    training_start_s = cpu_s()
     outcome = logic.train(plant_path, workdir / "logic")
+    training_s = cpu_s() - training_start_s
     if not outcome.get("done") or outcome.get("fail") or not outcome.get("case_passed"):
         raise measure.MeasureError(f"training ended in phase {outcome.get('phase')} with fail {outcome.get('fail')} "
                                    f"(phase flags {outcome.get('phase_fail')}, time-outs {outcome.get('phase_timeout')})")
     trained = model.Codes(*(np.array(outcome[name]) for name in ("trim_p", "trim_n", "threshold_up", "threshold_dn", "delay")))
     codes = Codes.trained(runs.codes, trained)
-    codes.notes = {"blocks_cpu_s": runs.cpu_s}
+    codes.notes = {"blocks_cpu_s": runs.cpu_s, "training_cpu_s": training_s}
     return codes, lane_model, trained
 
 
@@ -760,7 +766,9 @@ def prepare(workdir, rate_gbps=8.0, nbits=128, given=None):
     plan = make_plan(spice.corner_values(), rate_gbps, nbits)
     plan.tap_load, _, _ = rxload.measure(workdir / "rxload")
     codes, lane_model, trained = given or trained_codes(workdir / "codes", plan)
+    start_s = cpu_s()
     start = starting_point(workdir / "bias", plan, codes, header + cells)
+    codes.notes["start_cpu_s"] = cpu_s() - start_s
     return plan, codes, header + cells, start, lane_model, trained
 
 

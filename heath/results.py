@@ -116,15 +116,15 @@ TABLES = (
         ("lane", "CPU seconds: block runs, before the transient, transient, whole bench",
          "{blocks_cpu_s}, {cpu_codes_s}, {cpu_lane_s}, {cpu_bench_s}"),
     )),
-    # a pJ a bit at 8 Gb/s is 8 mW; the strobe path's domains are printed at an eighth, one DQ's share
-    Table("power", "Power by block while a burst runs at 8 Gb/s, in mW", (
-        ("lane", "DQ transmitter, one DQ", "{energy_tx_dq_pj*8}"),
-        ("lane", "DQ receiver (comparators, DACs, bias, latch), one DQ", "{energy_rx_dq_pj*8}"),
-        ("lane", "Delay line and deserializer, one DQ", "{energy_deser_pj*8}"),
-        ("lane", "Strobe transmitter, whole byte", "{energy_tx_dqs_pj*64}"),
-        ("lane", "Strobe receiver, whole byte", "{energy_rx_dqs_pj*64}"),
-        ("lane", "Strobe latch, spine buffers and spine, whole byte", "{energy_strobe_pj*64}"),
-        ("lane", "Analog slice of the byte, eight DQ and the strobe", "{energy_pj*64}"),
+    # a pJ a bit at 8 Gb/s is 8 mW
+    Table("power", "Power by block at 8 Gb/s, static (idle operating point) and dynamic (burst less static), in mW", (
+        ("lane", "DQ transmitter, one DQ", "{static_tx_dq_mw}, {dynamic_tx_dq_mw}"),
+        ("lane", "DQ receiver (comparators, DACs, bias, latch), one DQ", "{static_rx_dq_mw}, {dynamic_rx_dq_mw}"),
+        ("lane", "Delay line and deserializer, one DQ", "{static_deser_mw}, {dynamic_deser_mw}"),
+        ("lane", "Strobe transmitter, whole byte", "{static_tx_dqs_mw}, {dynamic_tx_dqs_mw}"),
+        ("lane", "Strobe receiver, whole byte", "{static_rx_dqs_mw}, {dynamic_rx_dqs_mw}"),
+        ("lane", "Strobe latch, spine buffers and spine, whole byte", "{static_strobe_mw}, {dynamic_strobe_mw}"),
+        ("lane", "Analog slice of the byte, eight DQ and the strobe, in all while a burst runs", "{energy_pj*64}"),
     )),
     Table("stretch_lane", "10 Gb/s stretch lane", (
         ("lane10g", "Errors in bits compared", "{errors} in {bits}"),

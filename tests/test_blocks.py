@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from heath import blocks, zq
+from heath import blocks, spice, zq
 from heath.blocks import BlockError, BlockRuns, Bisection
 
 PS = 1e-12
@@ -265,6 +265,34 @@ def test_noise_of_a_garbled_sweep_fails():
         blocks.integrated_noise_v(freq_hz, output_v, input_v)
 
 
+@pytest.mark.parametrize("densities_v", [(3.0e-9, 2.6e-9), (2.6e-9, 3.0e-9)])
+def test_noise_run_keeps_the_noisier_comparator(monkeypatch, tmp_path, densities_v):
+    spectra = {1: single_pole_noise(densities_v[0], 150.0, 8.4e9), -1: single_pole_noise(densities_v[1], 150.0, 8.4e9)}
+    monkeypatch.setattr(blocks, "noise_spectrum", lambda workdir, vdd_v, sign: spectra[sign][:3])
+    expected_v = max(spectrum[3] for spectrum in spectra.values())
+    assert blocks.noise_run(tmp_path, VDD) == pytest.approx(expected_v, rel=0.01)
+
+
+def test_noise_deck_holds_the_receiver_network():
+    lines = blocks.noise_body("Vtrip acbias cm dc 0 ac 1")
+    names = [line.split()[0] for line in lines]
+    for name in blocks.NOISE_NETWORK:
+        assert names.count(name) == 1
+    assert "Rac tap_ac acbias" in " ".join(lines)
+    assert any(line.startswith("Cref_up ref_up 0 ") for line in lines)
+    assert any(line.startswith("Xcomp_p tap_ac ref_up ") for line in lines)
+    assert any(line.startswith("Xcomp_n ref_dn tap_ac ") for line in lines)
+
+
+@pytest.mark.parametrize("cut", ["Cref_dn", "Rac"])
+def test_noise_deck_without_a_network_part_fails(tmp_path, cut):
+    netlist = tmp_path / "rx.sp"
+    text = (blocks.ROOT / "slice" / "rx.sp").read_text()
+    netlist.write_text("\n".join(line for line in text.splitlines() if not line.startswith(cut + " ")))
+    with pytest.raises(BlockError, match=cut):
+        blocks.receiver_network(netlist)
+
+
 @pytest.mark.parametrize("step_v", [1.55e-3, -1.55e-3])
 def test_trim_step_keeps_its_sign(step_v):
     trips_v = [0.4e-3 + code * step_v for code in (-8, 8)]
@@ -304,6 +332,17 @@ def test_driver_passes_the_slew_code_when_present(monkeypatch):
     blocks.driver("tx", "d", "pad", {"pu": 10, "pd": 11, "slew": None})
     blocks.driver("tx", "d", "pad", {"pu": 10, "pd": 11, "slew": 2})
     assert calls == [(10, 11), (10, 11, 2)]
+
+
+@pytest.mark.parametrize("slew", [0, 5, zq.SLEW_MAX])
+def test_codes_take_every_slew_code(slew):
+    assert blocks.check_codes({"pu": 10, "pd": 11, "slew": slew})["slew"] == slew
+
+
+@pytest.mark.parametrize("slew", [-1, zq.SLEW_MAX + 1, 2.0, True])
+def test_codes_refuse_a_slew_code_off_the_range(slew):
+    with pytest.raises(BlockError, match="slew code"):
+        blocks.check_codes({"pu": 10, "pd": 11, "slew": slew})
 
 
 # record
@@ -397,6 +436,19 @@ def test_positive_trim_raises_the_trip_point_of_comparator_p(tmp_path):
     trips_v = blocks.trip_points(tmp_path, (-8, 8), 0.7, "trim")
     assert trips_v[1] - trips_v[0] > 16 * 1.0e-3
     assert blocks.trim_run(tmp_path, 0.7) == pytest.approx(1.55e-3, rel=0.1)
+
+
+def test_receiver_noise_holds_the_coupling_resistor(tmp_path, monkeypatch):
+    # below the coupling corner the input noise is Rac's own thermal noise, five times the comparator's
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    corner = spice.corners()["tt"]
+    kelvin = float(corner["temp"]) + 273.15
+    rac_ohm = 40e3 * float(corner.get("params", {}).get("rscale", 1.0))
+    for sign in (1, -1):
+        freq_hz, _, input_v = blocks.noise_spectrum(tmp_path, corner["vdd"], sign)
+        assert freq_hz[0] == pytest.approx(1e6)
+        assert input_v[0] == pytest.approx(math.sqrt(4 * 1.380649e-23 * kelvin * rac_ohm), rel=0.15)
 
 
 @pytest.mark.parametrize("ui_s", [100.5e-12, 0.0, -125e-12, float("nan")])

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from heath.energy import SUPPLIES, split_pj
+from heath.energy import SUPPLIES, dynamic_mw, split_pj, static_mw
 from heath.measure import MeasureError
 
 UI_S = 125e-12
@@ -84,3 +84,37 @@ def test_bad_input_fails():
     currents["tx_dq"][500] = np.nan
     with pytest.raises(MeasureError):
         split_pj(TIME_S, currents, VDD_V, START_S, NBITS, UI_S, DELAY_S)
+
+
+def test_static_power_from_the_first_point():
+    currents = steady(2e-3)
+    currents["rx_dq"] = currents["rx_dq"] + pulse_a(START_S, START_S + 1e-9, 1e-3)
+    currents["tx_dqs"] = np.full_like(TIME_S, -0.5e-3)
+    power = static_mw(currents, VDD_V)
+    assert power["rx_dq"] == pytest.approx(1.4, rel=1e-9)
+    assert power["tx_dqs"] == pytest.approx(0.35, rel=1e-9)
+
+
+def test_dynamic_power_is_the_burst_less_the_idle_whole_domain():
+    currents = steady(1e-3)
+    for name in ("tx_dq", "strobe"):
+        currents[name] = currents[name] + pulse_a(START_S, START_S + 20e-9, 2e-3)
+    _, parts = split_pj(TIME_S, currents, VDD_V, START_S, NBITS, UI_S, 0.0)
+    power = dynamic_mw(parts, static_mw(currents, VDD_V), UI_S)
+    assert power["tx_dq"] == pytest.approx(1.4, rel=1e-3)
+    assert power["strobe"] == pytest.approx(1.4, rel=1e-3)
+    assert power["rx_dq"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_supply_that_sinks_at_the_operating_point_fails():
+    currents = steady(1e-3)
+    currents["deser"] = -currents["deser"]
+    with pytest.raises(MeasureError, match="deser sinks"):
+        static_mw(currents, VDD_V)
+
+
+def test_static_power_needs_every_supply():
+    currents = steady()
+    del currents["strobe"]
+    with pytest.raises(MeasureError, match="strobe"):
+        static_mw(currents, VDD_V)

@@ -320,11 +320,13 @@ def test_interim_refuses_a_failed_bench_and_a_bench_twice(tmp_path):
         results.interim([tmp_path / "absent"])
 
 
-def test_power_is_energy_a_bit_at_8_gbps_and_the_strobe_path_whole(run_dir):
-    power = corner_table(generate(run_dir), "Power by block while a burst runs at 8 Gb/s, in mW")
-    assert power["DQ transmitter, one DQ"][0] == "0.832"
-    assert power["Strobe transmitter, whole byte"][0] == "0.704"
-    assert power["Analog slice of the byte, eight DQ and the strobe"][0] == "20.86"
+def test_power_is_static_and_dynamic_by_block_and_the_burst_in_all(run_dir):
+    power = corner_table(generate(run_dir), "Power by block at 8 Gb/s, static (idle operating point) and "
+                         "dynamic (burst less static), in mW")
+    assert power["DQ transmitter, one DQ"][0] == "0.05, 0.81"
+    assert power["DQ receiver (comparators, DACs, bias, latch), one DQ"][0] == "1.2, 0.19"
+    assert power["Strobe transmitter, whole byte"][0] == "0.05, 0.83"
+    assert power["Analog slice of the byte, eight DQ and the strobe, in all while a burst runs"][0] == "20.86"
 
 
 def test_a_table_without_a_run_keeps_its_markers(tmp_path):
