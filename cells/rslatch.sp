@@ -16,8 +16,8 @@ Nmn_qbfb qb q vss vss nmos_slvt l=21e-9 nfin=4 asej={jas(4,2)} adej={jad(4,2)} p
 * direct pull-up
 * Each input also lifts the opposite output through an nmos follower, so that q moves on the
 * input edge itself in both directions and rising and falling q edges stay within about 1 ps.
-Nmn_sf q_top s q vss nmos_slvt l=21e-9 nfin=5 asej={jas(5,5)} adej={jad(5,5)} psej={jps(5,5)} pdej={jpd(5,5)} delvtrand={mis*agauss(0,0.015,1)/sqrt(5)} $ balances set against reset delay
-Nmn_rf qb_top r qb vss nmos_slvt l=21e-9 nfin=5 asej={jas(5,5)} adej={jad(5,5)} psej={jps(5,5)} pdej={jpd(5,5)} delvtrand={mis*agauss(0,0.015,1)/sqrt(5)} $ mirror of the set follower
+Nmn_sf q_top s q vss nmos_slvt l=21e-9 nfin=7 asej={jas(7,7)} adej={jad(7,7)} psej={jps(7,7)} pdej={jpd(7,7)} delvtrand={mis*agauss(0,0.015,1)/sqrt(7)} $ 7 fins bring the set delay to the reset delay's with junctions
+Nmn_rf qb_top r qb vss nmos_slvt l=21e-9 nfin=5 asej={jas(5,5)} adej={jad(5,5)} psej={jps(5,5)} pdej={jpd(5,5)} delvtrand={mis*agauss(0,0.015,1)/sqrt(5)} $ lifts qb on reset, 5 fins as before
 
 * clear
 * The q side pull-ups hang from q_top, which clr cuts from vdd, so a comparator pulse that
