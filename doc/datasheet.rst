@@ -10,7 +10,7 @@ HEATH carries write bursts from the controller to the DRAM packages of one byte,
 
 The normal programming sequence after power-up is:
 
-1. Release rst_ni. Every register takes its reset value: DRIVER 16, 16 and slew 1, every threshold 8, every trim and delay 0, BURST 16 words and R = 4, INTERVAL 0.
+1. Release rst_ni. Every register takes its reset value: DRIVER 16, 16 and slew 2, every threshold 8, every trim and delay 0, BURST 16 words and R = 4, INTERVAL 0.
 2. Write DRIVER with the pull-up, pull-down and slew codes of the impedance calibration (Limitations).
 3. Send a test burst (CTRL[2]), read ROUND_TRIP[7:0] and write BURST[13:8] with R = ROUND_TRIP - P - 5, where P is the preamble in core words of the burst that ROUND_TRIP was read on (1 for a test burst, 2 for a training burst). This releases the receive latches inside the preamble at the receivers, which needs R + 1 between T and T + P, T being the core cycles from word 0 at the gearbox to its arrival at the receivers.
 4. Write CTRL[0] to start training, and poll STATUS until done (bit 1) or fail (bit 2). On a failure STATUS[6:4] gives the phase and each lane's FLAGS the cause.
@@ -70,7 +70,7 @@ The analog slice of one DQ is heath_tx at the controller and heath_rx, heath_des
      - driver enable
      - tx_oe_o
    * - heath_tx, heath_strobe_tx
-     - pu0 to pu4, pd0 to pd4, sl0, sl1
+     - pu0 to pu4, pd0 to pd4, sl0 to sl2
      - in
      - pull-up code (active low), pull-down code (active high), slew code (active high, higher is faster)
      - drv_pu_o, drv_pd_o, drv_slew_o
@@ -175,25 +175,13 @@ ROUND_TRIP gives the whole round trip of a device in core cycles, from word 0 at
 Power
 -----
 
-The table gives the average power of each supply domain while a burst runs, static and dynamic together. Each figure is the lane bench's energy a bit of that domain times 8 Gb/s. The strobe path serves eight bits, so its domains are given for the whole byte.
+The lane bench at tt gives each supply domain's static power, at the idle operating point where both drivers hold their pads low and the bias runs, and its dynamic power, the average while the 128-bit burst runs less the static power. The DQ domains are one DQ, and the strobe path's domains serve the whole byte. The receivers' bias and comparators are continuous-time, so most of the receive power is static.
 
 .. include:: results_interim.rst
    :start-after: .. start of table power
    :end-before: .. end of table power
 
-The following figures are still open and are to be filled from the sign-off run.
-
-.. list-table:: Power still to be measured
-   :header-rows: 1
-
-   * - Figure
-     - Status
-   * - Static power by block at tt
-     - open: needs each domain's current with the line idle, which no bench prints yet
-   * - Dynamic power by block at tt
-     - open: the table above less the static power
-   * - Logic power at tt
-     - open: from the power report of the flow in build/flow, and no flow run of this revision exists
+LOGIC_POWER_PARAGRAPH
 
 Operating modes
 ---------------
@@ -283,43 +271,58 @@ The driver's impedance codes come from the ZQ search against a 75 ohm reference,
 
 Each run is `signoff sim signoff/heath.toml BENCH --corner CORNER`. The tx_jitter row (at most 3 ps) judges the final serializer stage, the last mux2 at the driver input, as the plan budgets it. The pad's own crossings spread further because the channel's taps send reflections back to the pad (Design notes, Transmitter). That spread belongs to the channel, and the model and the lane count it in the eye at the receiver.
 
-Driver codes count enabled unit legs. The pull-up bits are active low and the pull-down bits are active high. The slew code (sl0, sl1) is active high, and a higher code gives a faster edge. The impedance codes span 48.3 to 105.8 ohm at tt, and no step exceeds 3.87% at any corner (python3 -m heath.zq CORNER).
+Driver codes count enabled unit legs. The pull-up bits are active low and the pull-down bits are active high. The slew code (sl0, sl1, sl2) is active high, and a higher code gives a faster edge. The impedance codes span 48.3 to 105.8 ohm at tt, and no step exceeds 3.87% at any corner (python3 -m heath.zq CORNER).
 
-The slew code was also checked where the specification's ranges cross. Each row is the tx bench with the corner's values moved by signoff's --at option, on the cells before the junction areas.
+The slew code has three bits, and each condition of the ranges lands on a code with room on both sides. The table gives the codes that calibration chose at the three corners and at the five crossings of the specification's ranges, with the tx bench's pad edges. Each row is `signoff sim signoff/heath.toml tx` at its corner, with the crossing's values moved by --at as heath/crossings.py sets them (build/signoff/dev.tx2.tx and one folder a crossing), on the driver of this revision. ss takes code 5, so codes 6 and 7 are spare, and every condition keeps at least 2.17 ps under the 25 ps row and 1.22 ps over 15 ps.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner and change
-     - Slew code
+   * - Condition
+     - Codes pu, pd, slew
+     - Edges into the 75 ohm reference (ps)
      - Pad edge (ps)
-     - Launched edge (ps)
-     - Pad jitter (ps)
+     - Final mux2 jitter (ps)
+   * - tt
+     - 10, 10, 2
+     - 18.6 to 19.4
+     - 16.90 to 21.70
+     - 0.96
+   * - ss
+     - 23, 21, 5
+     - 19.5 to 19.9
+     - 17.66 to 22.39
+     - 0.79
+   * - ff
+     - 2, 3, 0
+     - 17.8 to 19.0
+     - 16.26 to 20.84
+     - 1.34
    * - ss, 0 C
-     - 3
-     - 17.3 to 22.5
-     - 18.5 to 20.9
-     - 4.38
+     - 19, 18, 4
+     - 18.7 to 19.4
+     - 17.01 to 21.63
+     - 0.47
    * - ff, 105 C, 0.665 V
-     - 1
-     - 16.0 to 21.7
-     - 18.0 to 19.6
-     - 4.23
+     - 5, 5, 1
+     - 19.1 to 20.1
+     - 16.95 to 22.83
+     - 0.97
    * - tt, 105 C, 0.665 V
-     - 2
-     - 16.7 to 21.8
-     - 18.3 to 19.9
-     - 4.29
+     - 14, 13, 3
+     - 19.2 to 19.8
+     - 17.27 to 22.41
+     - 0.57
    * - ss, rscale and cscale 0.8
-     - 3
-     - 16.4 to 22.8
-     - 18.1 to 20.3
-     - 5.62
+     - 16, 12, 4
+     - 18.0 to 19.1
+     - 16.22 to 22.12
+     - 0.79
    * - ff, rscale and cscale 1.2
-     - 0
-     - 18.5 to 23.5
-     - 19.6 to 22.6
-     - 4.45
+     - 10, 12, 0
+     - 19.4 to 20.2
+     - 17.92 to 21.99
+     - 1.38
 
 Receiver
 --------
@@ -381,7 +384,7 @@ Receive clock path
 
 The strobe latch drives the eight delay lines along a spine of minimum-width M6 (32 nm) across the byte (heath_spine in slice/strobe.sp). The strobe slice sits in the middle of the byte, between DQ3 and DQ4, and each half of the spine has its own buffer (spinebuf, 8 fins into 32) driving four taps at the 20 um slice pitch, so DQ3 and DQ4 lie 20 um and DQ0 and DQ7 80 um from their buffer. Each 20 um segment is two pi sections at the asap7 platform's routing figures for M6 (11.8619 ohm/um and 0.176146 fF/um, its setRC values), scaled by rscale and cscale. Every tap carries a 0.15 fF stub and a delay line's input inverter and spacer. The lane's DQ takes the strobe at DQ3's tap, and so does the block runs' strobe path delay.
 
-The figures below come from `python3 -m heath.spine --corner CORNER` (the spine run that the block runs make at every corner), with the strobe latch set and reset once, on the cells before the junction areas. On the cells with them, the block runs of the lane at ss give tap edges of at most 22.1 ps and a strobe wire of 6.7 ps to DQ0 and to DQ7 (build/signoff/dev.doc.lane, interim). Delays run from the latch output's mid-rail crossing, and edges are 20 to 80% of the supply. A bit's strobe wire is its delay to the output of its delay line's input stage and spacer less DQ3's, the mean of both strobe edges. This is what the plant adds for that bit. The halves are mirror images at zero mismatch, so DQ4 to DQ7 repeat DQ3 to DQ0.
+The figures below come from `python3 -m heath.spine --corner CORNER` (the spine run that the block runs make at every corner, 0.7 to 0.9 CPU seconds), with the strobe latch set and reset once, on the cells of this revision. Delays run from the latch output's mid-rail crossing, and edges are 20 to 80% of the supply. A bit's strobe wire is its delay to the output of its delay line's input stage and spacer less DQ3's, the mean of both strobe edges. This is what the plant adds for that bit. The halves are mirror images at zero mismatch, so DQ4 to DQ7 repeat DQ3 to DQ0.
 
 .. list-table::
    :header-rows: 1
@@ -391,24 +394,24 @@ The figures below come from `python3 -m heath.spine --corner CORNER` (the spine 
      - ss
      - ff
    * - Edge at DQ3's tap (nearest), rising and falling (ps)
-     - 12.1, 10.6
-     - 19.1, 15.8
-     - 8.0, 7.3
+     - 12.4, 10.9
+     - 19.6, 16.3
+     - 8.3, 7.5
    * - Edge at DQ0's tap (farthest), rising and falling (ps)
-     - 14.1, 12.8
-     - 21.6, 18.7
-     - 9.4, 8.7
+     - 14.4, 13.0
+     - 22.1, 19.0
+     - 9.6, 8.9
    * - Delay to DQ3's tap, rising and falling (ps)
-     - 14.6, 13.5
-     - 20.5, 18.5
-     - 11.5, 10.5
+     - 16.4, 15.1
+     - 23.0, 20.9
+     - 12.7, 11.7
    * - Delay to DQ0's tap, rising and falling (ps)
-     - 19.3, 18.0
-     - 27.0, 24.9
-     - 14.5, 13.5
+     - 20.9, 19.6
+     - 29.5, 27.2
+     - 15.7, 14.7
    * - Strobe wire of DQ0, DQ1 and DQ2 against DQ3 (ps)
      - 4.8, 4.3, 2.7
-     - 6.8, 6.0, 3.9
+     - 6.8, 6.0, 3.8
      - 3.2, 2.8, 1.8
    * - Strobe path delay at code 0 and 63, rising strobe, through DQ3's tap (ps)
      - 127.0, 358.2
@@ -419,11 +422,7 @@ The figures below come from `python3 -m heath.spine --corner CORNER` (the spine 
      - 173.9, 464.4
      - 102.5, 303.9
 
-The strobe path delays are those of the block runs in the plant files (`make plants`). They run from the output of a reference latch that drives a sampler's d, as the comparator runs load the latch, to the sampler's ck, so they hold the strobe latch's own load (both spine buffers), the spine, DQ3's delay line and the clock buffer. The spine run itself took 0.7 to 2.1 CPU seconds a corner. One buffer at the DQ0 end of the whole spine could not drive it (Design notes, Receive clock path).
-
-The runs of this paragraph and the next were made on the cells before the junction areas, and the Lane and Margins sections give the newer ones. After the spine went in, the lane at ss (`signoff sim signoff/heath.toml lane --corner ss`) trained delay code 30 and compared 128 bits without an error, with an eye of 0.882 UI. Its sampler clock lay 4.04 ps late on the eye centre against 3.65 ps in the model, an error of 0.38 ps (row at most 6 ps), and the errors of edge spread, eye height and eye width were 12.8%, 2.2% and 1.7%. The model's margins at the lane's trained codes were 13.1 mV and 0.330 UI. In that lane the strobe latch output reached DQ3's tap 20.7 ps (rising) and 18.8 ps (falling) later, within 0.3 ps of the spine run. The lane's transient took 607 CPU seconds for 15,193 time points and 922 FinFETs, and the whole bench 876, with other runs on the machine. At tt (`signoff sim signoff/heath.toml lane --corner tt`) the lane trained delay code 16 and compared 128 bits without an error, with an eye of 0.874 UI, a sampling position of 2.80 ps against the model's 2.41 ps (error 0.39 ps), errors of edge spread, eye height and eye width of 12.5%, 1.1% and 1.8%, and 0.327 pJ a bit. Its transient took 636 CPU seconds and the whole bench 951. At ff (`signoff sim signoff/heath.toml lane --corner ff`) it trained delay code 26 and compared 128 bits without an error, with an eye of 0.881 UI, a sampling position of 1.64 ps against the model's 2.05 ps (error 0.41 ps), errors of edge spread, eye height and eye width of 14.1%, 0.6% and 1.9%, and 0.421 pJ a bit. Its transient took 652 CPU seconds and the whole bench 911. The three lanes ran one after another with other runs on the machine, and every lane row held at every corner. The first lane with the spine at ss, whose block runs still timed the strobe path from the strobe latch's own output, gave the same transistor figures and an error of 2.6 ps (Design notes, Receive clock path).
-
-The model bench after the spine went in (`signoff sim signoff/heath.toml model --corner ss`, and the same at tt) gives margins of 15.6 mV and 0.331 UI at ss and 17.4 mV and 0.354 UI at tt, against 15.6 mV and 0.333 UI, and 17.4 mV and 0.364 UI, in the model bench's run that the Margins section held before, which was made before it (Design notes, Model). Its strobe duty error is 1.23 ps at ss and 1.64 ps at tt (0.4 ps before). The spine buffers delay the strobe latch's falling edge by 0.9 ps (ss) and 0.8 ps (tt) more than its rising one (`python3 benches/spine_dev.py --latch-load`), which is most of that change. The bench took 235 and 255 CPU seconds with other runs on the machine. The spine adds its own run (0.7 CPU seconds at ss) and about 0.6 CPU seconds to each of the two strobe runs: the strobe run of codes 0 to 32 at ss took 36.0 CPU seconds with the spine and 35.4 with the lumped load of the seven delay lines, run one after the other on the same deck, before the reference latch and its sampler (about 30 FinFETs against the run's 900) joined each strobe run.
+The strobe path delays are those of the block runs in the plant files (`make plants`). They run from the output of a reference latch that drives a sampler's d, as the comparator runs load the latch, to the sampler's ck, so they hold the strobe latch's own load (both spine buffers), the spine, DQ3's delay line and the clock buffer. One buffer at the DQ0 end of the whole spine could not drive it (Design notes, Receive clock path).
 
 `make deskew-sweep CORNER=tt` sweeps one bit's delay code from 0 to 63 on transistors: the strobe through heath_strobe, and the bit's delay line, sampler, dividers and demultiplexers of heath_deser, with 64 PRBS7 bits a code on the data input. Every code but two passed, and the passing runs were codes 0 to 1 (open-ended), 3 to 35 and 37 to 63 (open-ended). Codes 2 and 36 failed, where the sampler clock fell within 0.023 UI of a data edge, so no demultiplexer timing splits the eye. The run took 11,469 CPU seconds, and its record is doc/deskew_sweep_tt.csv with the plot doc/plots/deskew_sweep_tt.png. It was made before the lane's bench controls became behavioural sources of the same waveform, which the sweep's reset now uses, and before the strobe spine ran on transistors, and was not run again since. It was not run at ss or ff.
 

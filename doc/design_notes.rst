@@ -129,6 +129,32 @@ Transmitter table before the junction areas
         - 11, 87, 237
         - each bench's cpu_s
 
+Pad edges at ss on the junction netlists
+   With junction areas on every FinFET the slew calibration at ss stopped at its last code (3) and the
+   pad edges reached 25.77 ps, over tx_edge_max (`signoff sim signoff/heath.toml tx --corner tt,ss,ff`,
+   first run on the junction netlists). About 1.5 ps of it came from the junctions of the predriver and
+   the legs, and code 3 gave edges only 12% shorter than code 2. At a fixed code the edges into the
+   reference scale with the condition by nearly fixed ratios (0.70 at ff to 1.49 at ss cold against tt),
+   and keeping the pad between 15 and 23 ps at the three corners and five crossings needs four groups of
+   conditions, so ss always took the last of four codes. The slew code now has a third bit (sl2) with
+   branches of 3 + 3, 6 + 6 and 16 + 16 fins behind the shared 40-fin enables. sl2 outweighs sl0 and sl1
+   together because the predriver's strength saturates, which keeps the code monotonic. ss calibrates to
+   code 5 of 7, and the pad edges lie between 16.22 and 22.83 ps at every corner and crossing
+   (build/signoff/dev.tx2.tx and its crossing folders, signoff sim with the settings of heath/crossings.py).
+   The DRIVER register's slew field is [18:16], reset to 2. Devices with a drain on pg or ng use an even
+   finger count where their fins allow, so their drains are shared strips only.
+
+Transmitter start-up state in the tx bench
+   On a trial ladder the tx bench stopped with "65 transitions for 64 sent" at ss, 0 C and at tt, 105 C,
+   0.665 V. The operating point left mux2 latches high, since they are opaque while the bench clocks
+   start low, and the pad fell before the idle word. The tx deck now holds every mux2 latch of heath_tx at
+   the idle word's low bit with .ic (heath.tx.latch_states), as the lane's bias deck does.
+
+Slew ladder at ff, 105 C and 0.665 V
+   With sl0 at 2 + 3 fins, ff at 105 C and 0.665 V took code 1 and its pad reached 23.52 ps, under
+   25 ps by less than the 2 ps aimed for (`signoff sim signoff/heath.toml tx --corner ff --at temp=105
+   --at vdd=0.665`). sl0 is now 3 + 3 fins, which gives 22.83 ps there while tt keeps code 2.
+
 Receiver
 --------
 
@@ -239,6 +265,19 @@ Receiver table of the design benches
         - 26.35
         - dac bench, zero mismatch
 
+Comparator speed on the junction netlists
+   The junctions took the comparator chain's -3 dB frequency from 8.41 to 5.96 GHz at tt and from 9.55
+   to 6.24 GHz at ss, and its least overdrive for a 50 ps pulse at ss from 5.47 to 8.62 mV
+   (`python3 benches/comparator_dev.py noise` and `overdrive`, each on the cells with and without the
+   junction terms). Most of the loss was at o3, where the drains of the 24-fin, three-finger input pair
+   and the one-finger load doubled the node's capacitance, and the rest at o1 from the 96-fin pair. Stage
+   three now has a 16-fin pair and its loads on two fingers, so their drains are shared strips only, the
+   output buffer and the RS latch are on more fingers, and the first stage has a 128-fin tail over
+   820 ohm. The chain gives 7.50 GHz at tt and 7.76 GHz at ss, and 7.28 mV of least overdrive at 50 ps
+   at ss. More third-stage current gave more bandwidth but less gain and needed more overdrive (8.82 mV
+   at 50 ps), and the first-stage pair keeps its 96 fins for offset and noise, so part of the loss stays.
+   The trim step at ss moves from 1.78 to 1.61 mV with the larger tail.
+
 Receive clock path
 ------------------
 
@@ -290,6 +329,27 @@ Delay line span of the design bench
         - 2.6
         - 3.0
         - same run
+
+Strobe runs at ss with junction capacitance
+   With junction areas the strobe path at ss grew from 173 and 465 ps at codes 0 and 63 to 253 and
+   577 ps, and the lane bench at ss stopped in its block runs with "sampler clock 32 crossed 0.3325 V
+   as [1], expected [1, -1]" (`signoff sim signoff/heath.toml lane --corner ss`, first run on the
+   junction netlists). The sampler clock of code 32 fell 403 ps after the strobe's falling edge, while
+   the first strobe run stopped 380 ps after it. The design was right and the window short. The strobe
+   runs of heath/blocks.py now wait 560 ps (codes 0 to 32) and 800 ps (codes 40 to 63). The drift
+   record's own strobe run (heath/drift.py) was not changed or run again.
+
+Delay line on the junction netlists
+   The junctions of the switches and stage drains about doubled the delay line's code-0 delay (70.5 to
+   153.6 ps at tt, 95.7 to 211.5 ps at ss, 56.4 to 119.5 ps at ff) and widened its range to 252.3,
+   318.6 and 218.4 ps at tt, ss and ff (`python3 benches/dline_dev.py dline --corner CORNER`). The
+   range at ff stays above the 190 ps that the deskew rule needs (design review R6), so the line was not
+   changed. At ss the step from code 15 to 16 is only 0.35 ps, still monotonic.
+
+Lane and model with the strobe spine, before the junction areas (history)
+   These runs were made on the cells without junction areas and are kept as history; the datasheet gives the runs of the present cells. After the spine went in, the lane at ss (`signoff sim signoff/heath.toml lane --corner ss`) trained delay code 30 and compared 128 bits without an error, with an eye of 0.882 UI. Its sampler clock lay 4.04 ps late on the eye centre against 3.65 ps in the model, an error of 0.38 ps (row at most 6 ps), and the errors of edge spread, eye height and eye width were 12.8%, 2.2% and 1.7%. The model's margins at the lane's trained codes were 13.1 mV and 0.330 UI. In that lane the strobe latch output reached DQ3's tap 20.7 ps (rising) and 18.8 ps (falling) later, within 0.3 ps of the spine run. The lane's transient took 607 CPU seconds for 15,193 time points and 922 FinFETs, and the whole bench 876, with other runs on the machine. At tt (`signoff sim signoff/heath.toml lane --corner tt`) the lane trained delay code 16 and compared 128 bits without an error, with an eye of 0.874 UI, a sampling position of 2.80 ps against the model's 2.41 ps (error 0.39 ps), errors of edge spread, eye height and eye width of 12.5%, 1.1% and 1.8%, and 0.327 pJ a bit. Its transient took 636 CPU seconds and the whole bench 951. At ff (`signoff sim signoff/heath.toml lane --corner ff`) it trained delay code 26 and compared 128 bits without an error, with an eye of 0.881 UI, a sampling position of 1.64 ps against the model's 2.05 ps (error 0.41 ps), errors of edge spread, eye height and eye width of 14.1%, 0.6% and 1.9%, and 0.421 pJ a bit. Its transient took 652 CPU seconds and the whole bench 911. The three lanes ran one after another with other runs on the machine, and every lane row held at every corner. The first lane with the spine at ss, whose block runs still timed the strobe path from the strobe latch's own output, gave the same transistor figures and an error of 2.6 ps (Design notes, Receive clock path).
+
+   The model bench after the spine went in (`signoff sim signoff/heath.toml model --corner ss`, and the same at tt) gives margins of 15.6 mV and 0.331 UI at ss and 17.4 mV and 0.354 UI at tt, against 15.6 mV and 0.333 UI, and 17.4 mV and 0.364 UI, in the model bench's run that the Margins section held before, which was made before it (Design notes, Model). Its strobe duty error is 1.23 ps at ss and 1.64 ps at tt (0.4 ps before). The spine buffers delay the strobe latch's falling edge by 0.9 ps (ss) and 0.8 ps (tt) more than its rising one (`python3 benches/spine_dev.py --latch-load`), which is most of that change. The bench took 235 and 255 CPU seconds with other runs on the machine. The spine adds its own run (0.7 CPU seconds at ss) and about 0.6 CPU seconds to each of the two strobe runs: the strobe run of codes 0 to 32 at ss took 36.0 CPU seconds with the spine and 35.4 with the lumped load of the seven delay lines, run one after the other on the same deck, before the reference latch and its sampler (about 30 FinFETs against the run's 900) joined each strobe run.
 
 Lane
 ----
@@ -452,6 +512,23 @@ Lane table before the strobe spine
         - 198, 262, 479, 742
         - 251, 321, 548, 869
         - lane bench rusage
+
+Latch set and reset delays apart
+   On the junction netlists the lane at tt missed the edge spread row by a little: the model gave
+   13.28 ps of spread against the transistors' 16.76 ps, 20.8% against the 20% allowed (`signoff sim
+   signoff/heath.toml lane --corner tt,ss,ff`, first lanes on the junction netlists). The block runs time
+   comparator P and the set edge, and the model takes that delay for both edges, while the reset path
+   through comparator N to the falling q was 1.6 to 2.6 ps faster. The latch alone set in 13.23 ps and
+   reset in 12.00 ps at tt (`python3 benches/dline_dev.py rslatch`), because the junctions slowed the
+   set follower Nmn_sf more than the reset device. After the RS latch moved to two fingers the lanes gave
+   16.5, 8.8 and 16.6% at tt, ss and ff. The set follower now has 7 fins, which brings set and reset
+   within 0.5 ps at every corner (10.53 and 10.91 ps at tt, 13.77 and 13.80 ps at ss, 8.74 and 9.22 ps at
+   ff, the same bench), so the model's one delay serves both edges.
+
+Slew codes of three bits in the block record
+   With the third slew bit ss calibrated to code 5, which the block runs' record refused as "slew code
+   must be an integer from 0 to 3, not 5", and the lane bench at ss stopped. The record now takes every
+   code up to zq.SLEW_MAX.
 
 Block runs for the model
 ------------------------
@@ -693,6 +770,23 @@ Model margins at 10 Gb/s before the junction areas
       * - CPU seconds, block runs / model
         - 263.8 / 1.6
         - 277.3 / 0.1
+
+Comparator noise without the receiver's network
+   The model's comparator noise came from a .noise run of comparator P with ideal sources on both
+   inputs, which leaves out the thermal noise of Rac and the kT/C of the coupling and reference
+   capacitors. noise_run in heath/blocks.py now holds both comparators inside the receiver's own Cac,
+   Rac, Cref_up and Cref_dn (read from slice/rx.sp), puts each at its trip point through a source in
+   series with Rac and runs .noise from there with Sparse, and the model takes the noisier comparator.
+   At ss this gives 0.450 mV rms against 0.344 mV from the old deck on the same cells
+   (`signoff sim signoff/heath.toml model --corner ss,tt`, build/signoff/dev.model.model), about
+   0.75 mV of voltage margin at 1e-12.
+
+Margins over the DQ alone
+   margin_mv took the DQ comparators only, although the strobe clocks every bit: with both strobe
+   thresholds at code 1 the model gave the strobe -1.58 mV while margin_mv read 15.19 mV on the same
+   block runs at ss. margin_mv is now the least over the DQ and the strobe comparators, and the bench
+   prints dq_margin_mv and strobe_margin_mv beside it. eye_width_s took the data side's jitter alone while
+   the timing margin took data and strobe in quadrature, and both now take the quadrature sum.
 
 Logic
 -----

@@ -84,11 +84,11 @@ The project needs the tools below. `signoff`, the sign-off command installed on 
 
 | Tool | Version on the design machines | Needed by | Check in .ci/run |
 |---|---|---|---|
-| ngspice with OSDI | ngspice-45, KLU | every circuit bench; loads the kit's bsimcmg.osdi | on the PATH |
-| ASAP7 kit under `PDK_ROOT` | the install of README_ASAP7PDK_INSTALL_201210a, BSIM-CMG through OSDI | every circuit bench | `$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi` exists |
-| Python with the packages of requirements.txt | 3.11 | benches, model, tests | installed by .ci/run into build/venv |
-| Icarus Verilog | 13.0 | logic bench, training in the lane bench | on the PATH |
-| Yosys with read_slang | 0.69, read_slang built in | `make logic-cells` (with the flow's ASAP7 libraries under `FLOW_HOME`), the flow's synthesis | on the PATH |
+| ngspice with OSDI | ngspice-45, KLU | every circuit bench; loads the kit's bsimcmg.osdi | on the PATH, ngspice-45 or later, and one ASAP7 FinFET simulated through OSDI |
+| ASAP7 kit under `PDK_ROOT` | the install of README_ASAP7PDK_INSTALL_201210a, BSIM-CMG through OSDI | every circuit bench | `$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi` exists, and the FinFET above runs on its 7nm_TT.pm |
+| Python with the packages of requirements.txt | 3.11 | benches, model, tests | Python 3.11 or later; the packages installed by .ci/run into build/venv |
+| Icarus Verilog | 13.0 | logic bench, training in the lane bench | on the PATH, version 13 or later |
+| Yosys with read_slang | 0.69, read_slang built in | `make logic-cells` (with the flow's ASAP7 libraries under `FLOW_HOME`), the flow's synthesis | on the PATH, and `help read_slang` answers |
 | OpenROAD-flow-scripts under `FLOW_HOME` | as installed, OpenROAD 26Q2 | flow bench, `make flow`, `make flow-sta` | `$FLOW_HOME/Makefile` and `$FLOW_HOME/platforms/asap7` exist, openroad on the PATH |
 | KLayout | 0.30 | the flow's GDS, `make flow-png` | on the PATH |
 | signoff | 1.6c | `make signoff`, `make check`, every bench run | on the PATH |
