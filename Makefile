@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel tables test signoff check lane lane10g pulse driver dac tx model plots plants blocks logic logic-cells logic-trace flow flow-sta flow-png stepcheck crossings deskew-sweep wires drift x16 results drift-plants junctions results-interim plot-eye plot-pulse plot-margins plot-10g
+.PHONY: all channel tables test signoff check lane lane10g pulse driver dac tx model plots plants blocks logic logic-cells logic-trace flow flow-sta flow-png stepcheck crossings deskew-sweep wires drift x16 results drift-plants junctions results-interim plot-eye plot-pulse plot-margins plot-10g zq-carried
 
 all: channel
 
@@ -99,6 +99,10 @@ $(X16_RUNS)/offsets.json:
 
 x16: $(X16_RUNS)/offsets.json logic-cells
 	$(PYTHON) -m heath.x16 write $(X16_RUNS)
+
+# driver codes found at one end of the ranges and used at the other; writes doc/zq_carried.txt
+zq-carried:
+	$(PYTHON) -m heath.zq carried
 
 # figures of a signoff run by row and corner, and the one-corner rows from doc/wires.csv; writes doc/results.rst
 RUN ?= build/signoff/heath

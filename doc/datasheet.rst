@@ -1070,7 +1070,7 @@ Limitations
 -----------
 
 Impedance calibration
-   The driver's codes come from a search in the bench (heath/zq.py, binary search of each side against a 75 ohm reference, then the slew code), and the logic has no calibration phase, so DRIVER must be written with codes found outside the byte. Codes do not follow temperature and supply, and codes found at 0 C give about 85 ohm at 105 C. At tt the codes found at 0.735 V and 0 C (9 and 9) give 86.4 ohm pulling up and 83.7 ohm pulling down at 0.665 V and 105 C, outside 67.5 to 82.5 ohm, where the search there finds 14 and 13. At 0.7 V the codes of 0 C give 84.1 and 80.2 ohm at 105 C, at ss 83.4 and 80.4 ohm, and at ff from 0.735 V and 0 C to 0.665 V and 105 C 85.2 and 82.0 ohm. These come from heath.zq.search of both sides at the first condition and heath.zq.measure of those codes at the second (heath.condition overrides of tt, ss and ff), run once on the cells with junction areas. The on-die calibration loop of the architecture (ZQ pin, replicas and the logic's ZQ phase) is not built.
+   The driver's codes come from a search in the bench (heath/zq.py, a binary search of each side against a 75 ohm reference, then the slew code), and the logic has no calibration phase, so DRIVER must be written with codes found outside the byte. The codes do not follow temperature and supply, and codes found at 0 C give about 85 ohm at 105 C. At tt the codes found at 0.735 V and 0 C (9 and 9) give 86.4 ohm pulling up and 83.7 ohm pulling down at 0.665 V and 105 C, outside 67.5 to 82.5 ohm, where the search there finds 14 and 13. The other cases of the record give 80.2 to 85.1 ohm at 105 C (`make zq-carried`, doc/zq_carried.txt, on the cells of this revision). The on-die calibration loop of the architecture (ZQ pin, replicas and the logic's calibration phase) is not built.
 
 Threshold DAC step
    The DAC step follows VDD by design, and the specification judges it at ss alone. At ff it exceeds 3 mV (3.042 mV at zero mismatch and 3.150 mV for the worst of 20 seeds), and the worst seed at tt reaches 3.005 mV (make wires, estimated loads, doc/wires.csv). The DAC is static, so capacitance leaves these figures unchanged, and the dac bench at tt, ss and ff on the cells with junction areas repeats them (Receiver, interim table). No row judges the step at tt or ff.

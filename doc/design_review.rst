@@ -183,8 +183,8 @@ The signed-off release candidate was cloned fresh, run through CI and read again
    * - J2
      - At ss the slew calibration ended on its last code (3) with the edges still slower than its target, and the tx bench's largest edge was 24.3 ps against at most 25 ps. No code was left for the junctions or for a crossing.
      - blocks tx_edge_max
-     - The slow branch of the pre-driver is made stronger, so that the calibration at ss stops at slew code 2 or lower with at least 2 ps under the row.
-     - tx bench at every corner, `signoff sim signoff/heath.toml tx --corner tt,ss,ff` (rows tx_edge_min, tx_edge_max and tx_jitter), and at the five crossings of the ranges in `make crossings`.
+     - A two-bit code could not give ss a lower code: keeping every corner and crossing between 15 and 23 ps at the pad needs four groups of conditions, and ss took the fourth. The slew code has a third bit (sl2, branches of 3 + 3, 6 + 6 and 16 + 16 fins), and ss calibrates to code 5 of 7, with codes 6 and 7 spare. The pad edges lie between 16.22 and 22.83 ps at every corner and crossing, at least 2.17 ps under the row.
+     - tx bench at every corner in the sign-off run (rows tx_edge_min, tx_edge_max and tx_jitter), and at the five crossings of the ranges in `make crossings` (doc/crossings.rst). tests/test_zq.py, a search that stops at code 5 of the eight.
    * - J3
      - The model's comparator noise came from a .noise run of comparator P with ideal sources on both inputs. That run leaves out the kT/C of Rac on the coupled input and the noise of the reference lines that Cref_up and Cref_dn hold. On the netlists with junctions it gives 0.344 mV rms at ss, against 0.450 mV with the receiver's network in place.
      - optimistic margin_voltage
@@ -218,8 +218,8 @@ The signed-off release candidate was cloned fresh, run through CI and read again
    * - D2
      - The driver's impedance codes came from a search in the bench, and the logic has no calibration phase. Codes found at 0 C give about 85 ohm at 105 C, outside the row.
      - "after calibration" has no circuit behind it
-     - The datasheet's Limitations states that the driver codes come from a bench search at each corner and that no impedance calibration runs on the die.
-     - Datasheet, Limitations. The driver rows are judged on the searched codes by the driver bench, `signoff sim signoff/heath.toml driver --corner ss`.
+     - The datasheet's Limitations states that the driver codes come from a bench search at each corner and that no impedance calibration runs on the die, with the impedance that codes found cold give hot. The on-die calibration is later work.
+     - Datasheet, Limitations, from `make zq-carried` (doc/zq_carried.txt). The driver rows are judged on the searched codes by the driver bench at ss in the sign-off run.
 
 Mutations of the model and measurement code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

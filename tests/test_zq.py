@@ -208,3 +208,24 @@ def test_slew_search_fastest_code_at_a_slow_corner():
     code, calls, _ = searched(widths)
     assert code == 7
     assert calls == list(range(8))
+
+
+def test_carried_codes_are_searched_at_one_end_and_measured_at_the_other(monkeypatch, tmp_path):
+    searched, measured = [], []
+
+    def fake_search(side, workdir, corner):
+        searched.append((side, corner.overrides.get("temp")))
+        return 9 if corner.overrides.get("temp") == 0 else 14
+
+    def fake_measure(pu, pd, workdir, corner):
+        measured.append((pu, pd, corner.overrides.get("temp")))
+        hot = corner.overrides.get("temp") == 105
+        return {"pullup_ohm": 86.4 if hot else 75.0, "pulldown_ohm": 83.7 if hot else 74.0}
+
+    monkeypatch.setattr(zq, "search", fake_search)
+    monkeypatch.setattr(zq, "measure", fake_measure)
+    lines = zq.carried(tmp_path, cases=(("tt", {"vdd": 0.735, "temp": 0}, {"vdd": 0.665, "temp": 105}),))
+    assert lines == ["tt 0.735 V 0 C: codes 9/9 give 75.0/74.0 ohm; at tt 0.665 V 105 C they give 86.4/83.7 ohm, "
+                     "where the search finds 14/14"]
+    assert measured == [(9, 9, 0), (9, 9, 105)]
+    assert searched == [("pullup", 0), ("pulldown", 0), ("pullup", 105), ("pulldown", 105)]
