@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel tables test signoff check lane lane10g pulse driver dac tx model plots plants blocks logic logic-cells logic-trace flow flow-sta flow-png stepcheck crossings deskew-sweep wires drift x16 results drift-plants junctions results-interim plot-eye plot-pulse plot-margins plot-10g zq-carried
+.PHONY: all channel tables test signoff check lane lane10g pulse driver dac tx model plots plants blocks blocks-table logic logic-cells logic-trace flow flow-sta flow-png stepcheck crossings deskew-sweep wires drift x16 results drift-plants junctions results-interim plot-eye plot-pulse plot-margins plot-10g zq-carried
 
 all: channel
 
@@ -59,6 +59,21 @@ logic-trace:
 blocks:
 	mkdir -p build/blocks
 	$(PYTHON) -m heath.blocks --corner $(or $(CORNER),tt) build/blocks/$(or $(CORNER),tt).json
+
+# datasheet table of the block runs; a corner whose record is missing or older than the
+# netlists is run again first, the three corners side by side
+blocks-table:
+	mkdir -p build/blocks
+	@pids=""; for corner in tt ss ff; do \
+	  record=build/blocks/$$corner.json; \
+	  if [ ! -f $$record ] || [ -n "$$(find cells slice -newer $$record -print -quit)" ]; then \
+	    echo "block runs at $$corner, log in build/blocks/$$corner.log"; \
+	    $(MAKE) --no-print-directory blocks CORNER=$$corner > build/blocks/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	  fi; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	if [ $$failed -ne 0 ]; then echo "block runs failed, see build/blocks/*.log"; exit 1; fi
+	$(PYTHON) -m heath.blocks_table build/blocks doc/blocks.rst
 
 # margin scans from runs of the model bench, at the slow corner and at 10 Gb/s at typical
 plots:

@@ -413,27 +413,19 @@ The figures below come from `python3 -m heath.spine --corner CORNER` (the spine 
      - 4.8, 4.3, 2.7
      - 6.8, 6.0, 3.8
      - 3.2, 2.8, 1.8
-   * - Strobe path delay at code 0 and 63, rising strobe, through DQ3's tap (ps)
-     - 127.0, 358.2
-     - 173.1, 465.4
-     - 101.5, 304.1
-   * - Strobe path delay at code 0 and 63, falling strobe (ps)
-     - 128.1, 358.1
-     - 173.9, 464.4
-     - 102.5, 303.9
 
-The strobe path delays are those of the block runs in the plant files (`make plants`). They run from the output of a reference latch that drives a sampler's d, as the comparator runs load the latch, to the sampler's ck, so they hold the strobe latch's own load (both spine buffers), the spine, DQ3's delay line and the clock buffer. One buffer at the DQ0 end of the whole spine could not drive it (Design notes, Receive clock path).
+The strobe path delays at codes 0 and 63 are in the Model inputs table (make blocks-table). They run from the output of a reference latch that drives a sampler's d, as the comparator runs load the latch, to the sampler's ck, so they hold the strobe latch's own load (both spine buffers), the spine, DQ3's delay line and the clock buffer. One buffer at the DQ0 end of the whole spine could not drive it (Design notes, Receive clock path).
 
 `make deskew-sweep CORNER=tt` sweeps one bit's delay code from 0 to 63 on transistors: the strobe through heath_strobe, and the bit's delay line, sampler, dividers and demultiplexers of heath_deser, with 64 PRBS7 bits a code on the data input. Every code but two passed, and the passing runs were codes 0 to 1 (open-ended), 3 to 35 and 37 to 63 (open-ended). Codes 2 and 36 failed, where the sampler clock fell within 0.023 UI of a data edge, so no demultiplexer timing splits the eye. The run took 11,469 CPU seconds, and its record is doc/deskew_sweep_tt.csv with the plot doc/plots/deskew_sweep_tt.png. It was made before the lane's bench controls became behavioural sources of the same waveform, which the sweep's reset now uses, and before the strobe spine ran on transistors, and was not run again since. It was not run at ss or ff.
 
 Model inputs
 ------------
 
-The peak-distortion model is built from block runs that heath/blocks.py makes at the corner in force (heath.blocks.measure), and the model and lane benches each make their own. The record (heath.blocks.BlockRuns, written and read as JSON) holds the following runs. The figures of this section were taken before the driver had its slew code and before the channel's other taps carried the receiver's series RC, and have not been taken again since.
+The peak-distortion model is built from block runs that heath/blocks.py makes at the corner in force (heath.blocks.measure), and the model and lane benches each make their own. The record (heath.blocks.BlockRuns, written and read as JSON) holds the following runs.
 
 - Edge responses. The calibrated driver, fed from a 50 ohm source with a 15 ps edge, sends one isolated transition of each polarity down the victim line, past both quiet aggressors, to a whole receiver at tap 4, and the same down the strobe line. A response is tap_ac less cm inside heath_rx, from the 50% crossing at the driver input, less its value there, for 1.6 ns at 1 ps. Each neighbour then switches alone through 75 ohm with a 20 ps edge, its own crossing at the source being time zero.
 - Comparator and latch. The pad of a receiver at threshold code 10 is forced to the victim's own pad pulse, scaled and stretched to 0.75, 1 and 1.3 times its width. The least overdrive that sets the latch comes from five bisection rounds of one pulse a width (comparator P, bracket at most 0.375 mV, the upper end reported). Every pulse at the channel's own width that sets the latch, together with a sweep up to 40 mV, is a point of the delay from the input's threshold crossing to q at mid-rail.
-- Comparator noise. A .noise run (Sparse) of comparator P with its real bias at its trip point, read at o3, integrated from 1 MHz to 1 THz and divided by the gain at 1 MHz.
+- Comparator noise. A .noise run (Sparse) of each of comparators P and N inside the receiver's Cac, Rac, Cref_up and Cref_dn and the wire loads of those nets, biased by rxbias, with both threshold DACs at code 0. Each comparator's input is held at its trip point, which a loop from its own output finds first. The noise is read at o3, integrated from 1 MHz to 1 THz and divided by the gain at 1 MHz, and the model takes the noisier of the two comparators for both.
 - Trim step. Trip points of comparator P at trim codes -8 and +8 with its real bias. A positive code raises comparator P's trip point, so the step is positive, and the record refuses any other sign.
 - Threshold DACs. Operating points of the receiver at codes 0 and 15, at zero mismatch.
 - Raw offsets. The comparator bench's ramp (heath/offset.py) at mismatch seeds 1 to 18, untrimmed. This part can be run once a corner (heath.blocks.raw_offsets) and handed to measure().
@@ -441,91 +433,13 @@ The peak-distortion model is built from block runs that heath/blocks.py makes at
 - Strobe spine. The strobe latch drives heath_spine with a delay line's input stage at all eight taps, and each bit's delay to its input stage gives the plant's strobe wire of that bit (Receive clock path). The record keeps these delays, DQ0 to DQ7, as spine_rise_delay_s and spine_fall_delay_s.
 - Sampler aperture. Each trial is a sampler with its own clock buffer and the divider's input stage. A capture passes when the master storage is within 10% of the supply of the intended rail 60 ps after the closing clock edge. Setup and hold of both flops and both data edges come from six bisection rounds of the data edge against the clock, measured at the sampler's pins, and the worst of each is recorded.
 
-Figures come from `python3 -m heath.blocks --corner CORNER build/blocks/CORNER.json` (make blocks), at zero mismatch unless stated.
+Figures come from `python3 -m heath.blocks --corner CORNER build/blocks/CORNER.json` (make blocks), at zero mismatch unless stated. `make blocks-table` writes the table below from the records of tt, ss and ff, and first runs make blocks at each corner whose record is missing or older than the netlists in cells/ and slice/, the three corners side by side. The figures are those of one such run that made all three records, on the cells and slice netlists of commit c510b23.
 
-.. list-table::
-   :header-rows: 1
+.. include:: blocks.rst
 
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - Driver codes from the ZQ search, pull-up and pull-down
-     - 10, 10
-     - 23, 21
-     - 2, 3
-   * - Victim pulse peak at the comparator input, rising and falling edge (mV)
-     - 70.2, 70.8
-     - 67.6, 68.6
-     - 76.3, 77.9
-   * - Strobe line pulse peak at the comparator input, rising and falling (mV)
-     - 70.3, 70.8
-     - 67.8, 68.6
-     - 76.3, 77.9
-   * - Neighbour 1 and neighbour 2 peak at the victim's comparator input, rising edge (mV)
-     - 1.85, 1.75
-     - 1.75, 1.64
-     - 1.91, 1.85
-   * - Victim pulse width at half maximum, comparator input (ps)
-     - 94.6
-     - 96.1
-     - 90.1
-   * - Comparator and latch delay (ps) at the overdrive in brackets (mV)
-     - 37.2 (3.9), 32.6 (8.3), 31.0 (12.9), 28.4 (37.0)
-     - 51.0 (4.3), 42.3 (8.7), 39.8 (13.5), 36.2 (37.8)
-     - 32.8 (3.6), 28.1 (7.6), 26.5 (12.1), 24.0 (35.8)
-   * - Least overdrive that sets the latch at the victim's pulse width (mV)
-     - 3.01
-     - 3.65
-     - 2.73
-   * - Least overdrive at 0.75 and 1.3 times that width (mV)
-     - 3.63, 2.21
-     - 4.80, 3.63
-     - 3.48, 2.90
-   * - Comparator input noise (mV rms)
-     - 0.294
-     - 0.430
-     - 0.267
-   * - Trim step, positive codes raising comparator P's trip point (mV a code)
-     - 1.551
-     - 1.802
-     - 1.494
-   * - Threshold DAC step, up and down (mV)
-     - 2.899, 2.900
-     - 2.782, 2.782
-     - 3.041, 3.043
-   * - Threshold at code 0, up and down (mV)
-     - 0.081, 0.000
-     - -0.150, 0.000
-     - 0.111, 0.000
-   * - Raw offset over mismatch seeds 1 to 18, sigma and worst (mV)
-     - 2.20, 4.13
-     - 2.30, 4.80
-     - 2.18, 4.04
-   * - Strobe path delay at code 0, rising and falling strobe (ps)
-     - 121.2, 121.3
-     - 164.1, 164.1
-     - 97.4, 97.5
-   * - Strobe path delay at code 63, rising and falling strobe (ps)
-     - 352.3, 351.2
-     - 456.4, 454.5
-     - 300.0, 298.8
-   * - Data path delay, latch q to sampler d (ps)
-     - 0
-     - 0
-     - 0
-   * - Sampler setup and hold, worst of both flops and data edges (ps)
-     - 6.1, -1.8
-     - 7.4, -2.1
-     - 5.6, -1.3
-   * - CPU seconds of measure(), without and with the raw offsets
-     - 120, 193
-     - 91, 140
-     - 108, 208
+The least overdrive is the upper end of a bracket at most 0.375 mV wide. The delay row gives the least and the largest overdrive of the record and the two points nearest even steps between them on a log scale. The data path delay is zero because the lane connects the receiver's q to the deserializer's d as one net, and the run measures it between the two pins. A negative hold means that the data can change that long before the clock's mid-rail crossing and the sampler still keeps the old bit. The window of setup and hold is 4.9 ps at tt, 5.3 ps at ss and 4.4 ps at ff.
 
-The least overdrive is the upper end of a bracket at most 0.375 mV wide, so the figures at the two wider pulses at ff agree within it. The data path delay is zero because the lane connects the receiver's q to the deserializer's d as one net, and the run measures it between the two pins. A negative hold means that the data can change that long before the clock's mid-rail crossing and the sampler still keeps the old bit. The window of setup and hold is 4.3 ps at tt and ff and 5.3 ps at ss.
-
-The CPU seconds were taken while other runs kept 4 to 5 of the machine's 8 cores busy. Under such load the same ngspice run takes up to 1.7 times its CPU time on a quiet machine (a 2 ns receiver transient took 14.1 CPU seconds quiet and 17.5 to 23.5 seconds loaded). The raw offsets alone took 49 to 100 CPU seconds, most at ff, where the comparator bench's ramp often has to be repeated with a shorter step.
+The CPU seconds are those of the same `make blocks-table` run, whose three corners ran side by side while other runs kept the machine's 8 cores loaded (a load average of 16 to 18). They took 172 to 179 seconds of wall time, and the raw offsets alone took 53 to 64 CPU seconds. Three runs of `make blocks CORNER=CORNER` side by side just before, under a load average of 13 to 18, gave every other figure of the table exactly and took 239 to 259 CPU seconds, so the CPU time of a run depends on the load.
 
 Lane
 ----
@@ -549,72 +463,7 @@ The table is written from the lane bench's printed figures at tt, ss and ff (`si
 
 The lane10g bench is the lane bench at 10 Gb/s (`signoff sim signoff/heath.toml lane10g --corner tt`, which runs `benches/lane.py --rate 10`). Its unit interval is 100 ps, and its bench clocks run at 1.25, 2.5 and 5 GHz with the phases of slice/tx.sp scaled to the unit interval. The path from ck4 to the pad is taken as a fixed 55 ps, which is 0.44 UI at 8 Gb/s and 0.55 UI at 10 Gb/s. Everything else is made in the same bench run at 10 Gb/s: the block runs (the strobe and aperture runs hold the strobe and the sampler clock high for one 100 ps unit interval), the model and its plant, and the training of the SystemVerilog byte in Icarus, whose bench clocks and line delay are whole numbers of the plant's unit interval. The burst holds the same slots as at 8 Gb/s, so it is 20% shorter in time, and the row is a stretch row at tt that gates nothing.
 
-The transistor figures below come from one run of `signoff sim signoff/heath.toml lane10g --corner tt` on the shared machine, on the cells before the junction areas. The table of the sign-off run follows it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - Source
-   * - Errors in bits compared
-     - 0 in 128
-     - transistors
-   * - Latch output eye width at the sampler input (UI)
-     - 0.784
-     - transistors
-   * - Model's eye width, and its error against the transistors
-     - 0.791, 0.9%
-     - model
-   * - Latch output edge spread at the sampler input (ps)
-     - 21.6
-     - transistors
-   * - Model's edge spread, and its error
-     - 20.9, 3.2%
-     - model
-   * - Eye height at the DQ comparator input (mV)
-     - 48.7
-     - transistors
-   * - Model's eye height, and its error
-     - 50.2, 3.0%
-     - model
-   * - Sampling position, sampler clock less eye centre (ps)
-     - +1.1
-     - transistors
-   * - Model's sampling position, and its error (ps)
-     - +1.0, 0.15
-     - model
-   * - Margins at the trained codes, voltage and timing
-     - 13.8 mV, 0.283 UI
-     - model
-   * - Energy a bit, strobe path shared by eight bits (pJ)
-     - 0.267
-     - transistors
-   * - of which DQ transmitter, DQ receiver, deserializer (pJ)
-     - 0.083, 0.139, 0.017
-     - transistors
-   * - Strobe edges less data edges at the pads (ps)
-     - -3.0
-     - transistors
-   * - Driver codes pull-up, pull-down, slew
-     - 10, 10, 1
-     - ZQ and slew calibration
-   * - Trained codes: DQ trims, DQ thresholds, delay
-     - 0/0, 8/8, 34
-     - logic on the model
-   * - Trained codes: strobe trims and thresholds
-     - 0/1, 7/7
-     - logic on the model
-   * - Operating point iterations, transient time points
-     - 13, 12,263
-     - transistors
-   * - CPU seconds: block runs, everything before the transient, transient, whole bench
-     - 238, 284, 490, 773
-     - lane bench rusage
-
-The whole bench took 12.1 minutes of wall time. The logic trained every DQ to thresholds 8 (DQ2's comparator N to 7) and to delay code 34 or 35. The sampler needs a strobe path delay of half a unit interval plus a whole number of unit intervals. At tt that is 188 ps (code 18) at 8 Gb/s, and 150 or 250 ps at 10 Gb/s, where training kept the closed run about code 35 over the run that reaches code 0.
-
-The model bench at 10 Gb/s trains its own codes on the model. On the cells with junction areas (`make plot-10g`, `python3 benches/model.py --corner tt --rate 10 --save build/plots/model10g_tt.json`, one run while the circuits are closed again) it trained thresholds 8 and 9 and delay code 16, and gave margins of 15.1 mV and 0.281 UI against the specification's 6 mV and 0.15 UI at 8 Gb/s. Its block runs took 236 CPU seconds. The margins assume the noise, offset and jitter that the model states, and a run of 128 bits proves no low error rate.
+The sign-off run's figures at 10 Gb/s follow. The model bench at 10 Gb/s trains its own codes on the model. On the cells with junction areas (`make plot-10g`, `python3 benches/model.py --corner tt --rate 10 --save build/plots/model10g_tt.json`, one run while the circuits are closed again) it trained thresholds 8 and 9 and delay code 16, and gave margins of 15.1 mV and 0.281 UI against the specification's 6 mV and 0.15 UI at 8 Gb/s. Its block runs took 236 CPU seconds. The margins assume the noise, offset and jitter that the model states, and a run of 128 bits proves no low error rate.
 
 .. include:: results_interim.rst
    :start-after: .. start of table stretch_lane

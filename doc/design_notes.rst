@@ -530,6 +530,72 @@ Slew codes of three bits in the block record
    must be an integer from 0 to 3, not 5", and the lane bench at ss stopped. The record now takes every
    code up to zq.SLEW_MAX.
 
+Lane at 10 Gb/s before the junction areas (history)
+   The transistor figures below come from one run of `signoff sim signoff/heath.toml lane10g --corner tt` on the shared machine, on the cells before the junction areas.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - Source
+      * - Errors in bits compared
+        - 0 in 128
+        - transistors
+      * - Latch output eye width at the sampler input (UI)
+        - 0.784
+        - transistors
+      * - Model's eye width, and its error against the transistors
+        - 0.791, 0.9%
+        - model
+      * - Latch output edge spread at the sampler input (ps)
+        - 21.6
+        - transistors
+      * - Model's edge spread, and its error
+        - 20.9, 3.2%
+        - model
+      * - Eye height at the DQ comparator input (mV)
+        - 48.7
+        - transistors
+      * - Model's eye height, and its error
+        - 50.2, 3.0%
+        - model
+      * - Sampling position, sampler clock less eye centre (ps)
+        - +1.1
+        - transistors
+      * - Model's sampling position, and its error (ps)
+        - +1.0, 0.15
+        - model
+      * - Margins at the trained codes, voltage and timing
+        - 13.8 mV, 0.283 UI
+        - model
+      * - Energy a bit, strobe path shared by eight bits (pJ)
+        - 0.267
+        - transistors
+      * - of which DQ transmitter, DQ receiver, deserializer (pJ)
+        - 0.083, 0.139, 0.017
+        - transistors
+      * - Strobe edges less data edges at the pads (ps)
+        - -3.0
+        - transistors
+      * - Driver codes pull-up, pull-down, slew
+        - 10, 10, 1
+        - ZQ and slew calibration
+      * - Trained codes: DQ trims, DQ thresholds, delay
+        - 0/0, 8/8, 34
+        - logic on the model
+      * - Trained codes: strobe trims and thresholds
+        - 0/1, 7/7
+        - logic on the model
+      * - Operating point iterations, transient time points
+        - 13, 12,263
+        - transistors
+      * - CPU seconds: block runs, everything before the transient, transient, whole bench
+        - 238, 284, 490, 773
+        - lane bench rusage
+
+   The whole bench took 12.1 minutes of wall time. The logic trained every DQ to thresholds 8 (DQ2's comparator N to 7) and to delay code 34 or 35. The sampler needs a strobe path delay of half a unit interval plus a whole number of unit intervals. At tt that is 188 ps (code 18) at 8 Gb/s, and 150 or 250 ps at 10 Gb/s, where training kept the closed run about code 35 over the run that reaches code 0.
+
 Block runs for the model
 ------------------------
 

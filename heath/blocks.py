@@ -52,7 +52,7 @@ LATCH_WAIT_S = 25e-12
 # strobe path
 # The codes are split over two runs, because the low ones are through long before code 63.
 # A wait too short for a corner stops with an edge count error. At ss the sampler clock falls
-# 403 ps (code 32) and 560 ps (code 63) after the strobe does, and the waits are about 40% longer
+# about 400 ps (code 32) and 576 ps (code 63) after the strobe does, and the waits are about 40% longer
 # to allow for doubled wire loads.
 STROBE_RUNS = (((0, 8, 16, 24, 32), 560e-12), ((40, 48, 56, 63), 800e-12))
 CLEAR_RELEASE_S = 5e-12
