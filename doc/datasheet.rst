@@ -331,6 +331,34 @@ Receiver
    :start-after: .. start of table receiver
    :end-before: .. end of table receiver
 
+The comparator chain's small-signal gain and bandwidth come from an .ac run of the comparator alone on the bench's 20 uA bias source, and its least overdrive from pulses at the pad of a whole receiver (heath_rx) at threshold code 10, each of the given width at half height and each from a cleared latch (comparator P, the lowest overdrive of the sweep that set the latch). Every device carries its junctions, and the third stage, output buffer and RS latch are on two or more fingers to keep them small (Design notes, Receive clock path).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Run
+   * - Chain gain at 1 MHz and -3 dB frequency
+     - 129.6, 7.50 GHz
+     - 63.2, 7.76 GHz
+     - 153.1, 9.44 GHz
+     - `python3 benches/comparator_dev.py noise --corner CORNER`
+   * - Stage three gain and -3 dB frequency
+     - 8.40, 12.74 GHz
+     - 6.07, 12.16 GHz
+     - 8.69, 16.79 GHz
+     - same runs
+   * - Least overdrive for a pulse of 30, 40, 50 and 95 ps (mV)
+     - 7.97, 5.95, 4.36, 1.15
+     - 12.30, 9.49, 7.28, 2.47
+     - not run
+     - `python3 benches/comparator_dev.py overdrive --corner CORNER --widths 30,40,50,95`
+
+The model takes its own least overdrive from the block runs (Model inputs), 4.89 mV at ss for the victim's own pulse, 95.6 ps wide at half height at the comparator input. The sweep above uses pulses of its own shape, so the two figures are not of the same pulse.
+
 The comparator bench drives its comparator from a bench source of 20 uA times vdd/0.7 over rscale, and the bias current row of the dac bench shows how far the real rxbias output lies from it. The DAC step follows VDD (Limitations).
 
 The threshold DAC was also run at two crossings of process and temperature at 0.665 V, each with the passives of its process corner.
