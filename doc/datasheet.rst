@@ -474,7 +474,7 @@ Lane
 
 The lane bench trains its codes at its own corner and in its own run. It measures the block runs of the Model inputs section, builds the model and its plant for one DQ between two neighbours with zero offsets and the spine's strobe wires (heath.plant.lane_plant), and trains the SystemVerilog byte in Icarus against that plant through the whole sequence (heath.logic.train). The lane takes DQ3's trims, thresholds and delay code and the strobe's trims and thresholds from the logic's registers, and the driver codes from the ZQ and slew calibration. It then solves the transmitters, the receivers and the deserializer alone for a starting point and runs one transient of the whole transistor lane: the DQ transmitter from 1, 2 and 4 GHz bench clocks, the strobe transmitter (the last mux stage, gated from the bench, and its driver), the channel with both aggressors switching their own PRBS7 and every other tap loaded with the receiver's series RC, both receivers with their trim synchronisers on a 500 MHz bench clock, the strobe spine with the seven other delay lines' input stages at their taps, and one bit's deserializer on DQ3's tap. The lane holds 922 FinFETs (926 before the spine buffers took the place of the strobe's clkbuf). A burst is a 16 UI low preamble counted at the pads from the start of the run, one word of toggling strobe with DQ low, 128 bits of PRBS7 and a 24 UI toggling postamble. The bits are read from the deserializer's 1 GHz outputs and compared with those sent. A short run proves no low error rate: the figures count the bits simulated.
 
-The transient runs under KLU at a 1.5 ps maximum step, which `make stepcheck` holds to a 1 ps run of the same lane: doc/stepcheck_ss.txt on the trained lane at ss (sampling position 0.43 ps, tap peaks 0.25 mV, eye width 0.10 ps, same errors), and doc/stepcheck_tt.txt at tt, which was taken before the lane's codes came from training and before the smaller bias and DAC set. After the transient the model predicts the eye for the same DQ, strobe and aggressor bits, with the aggressors at the lane's own alignment, and the bench prints each figure beside the transistors' (definitions in the Model section). The transistors' eye height is taken on the DQ comparator input (tap_ac less cm) by the same function as the model's. The sampling position is positive when the sampler clock is late on the eye centre.
+The transient runs under KLU at a 1.5 ps maximum step, which `make stepcheck` holds to a 1 ps run of the same lane: doc/stepcheck_ss.txt on the trained lane at ss of this revision (sampling position 0.35 ps, tap peaks 0.23 mV, eye width 0.09 ps, same errors, 548 against 794 CPU seconds of transient). After the transient the model predicts the eye for the same DQ, strobe and aggressor bits, with the aggressors at the lane's own alignment, and the bench prints each figure beside the transistors' (definitions in the Model section). The transistors' eye height is taken on the DQ comparator input (tap_ac less cm) by the same function as the model's. The sampling position is positive when the sampler clock is late on the eye centre.
 
 The table is written from the lane bench's printed figures at tt, ss and ff (`signoff sim signoff/heath.toml lane --corner CORNER`), including the codes that the logic chose.
 
@@ -832,7 +832,7 @@ The strobe path moves most, because the strobe buffer, the delay line's stages a
 x16 interface
 -------------
 
-doc/x16.rst, written by `make x16`, budgets an x16 interface built from two HEATH bytes, each with its own strobe, delay lines and byte logic, from the model at ss. It gives the skew between the bytes and the delay codes that each byte trains to, the strobe fan-out, the margins of all sixteen bits at the codes that the SystemVerilog byte found on a plant of each byte, the energy and device counts, and the logic's address map for the second byte. In the run recorded there, on block runs at ss with the strobe spine, the least voltage margin of the sixteen bits is DQ2's 11.4 mV and the least timing margin DQ6's 0.304 UI (model, an estimate with the noise and jitter stated there). The bus takes 0.326 pJ a bit, from the parts of the transistor lane at tt in the Lane table that preceded the junction areas (Design notes, Lane), and the lane at tt with the spine gave 0.327 pJ a bit. The page's one-strobe column now comes from a transistor run of a spine with eight taps on each buffer, whose spread from the nearest to the farthest delay line is 36.1 ps against 6.8 ps for the byte as built.
+doc/x16.rst, written by `make x16`, budgets an x16 interface built from two HEATH bytes, each with its own strobe, delay lines and byte logic, from the model at ss. It gives the skew between the bytes and the delay codes that each byte trains to, the strobe fan-out, the margins of all sixteen bits at the codes that the SystemVerilog byte found on a plant of each byte, the energy and device counts, and the logic's address map for the second byte. In the run recorded there, on block runs at ss of this revision, the least voltage margin of the sixteen bits is DQ13's 11.3 mV and the least timing margin DQ9's 0.297 UI (model, an estimate with the noise and jitter stated there). X16_ENERGY_SENTENCE The page's one-strobe column comes from a transistor run of a spine with eight taps on each buffer, whose spread from the nearest to the farthest delay line is 36.3 ps against 6.8 ps for the byte as built.
 
 Logic layout
 ------------

@@ -881,6 +881,15 @@ Detailed routing of the flat byte
 Register read path through the byte
    With the bit block placed eight times, the byte missed setup by 17.3 ps at the slow corner in its own sign-off timing (`python3 -m heath.flow bench --keep` on that run), from paddr_i through the register read multiplexer to prdata_o. The constraint file gives each side of the block 20% of the 2 ns core cycle, which leaves 1.18 ns for a path from an input port to an output port, and the multiplexer over 50 registers took 1.2 ns. The registers now take the read data in the APB setup phase (psel_i high, penable_i low) and drive prdata_o from flip-flops in the access phase, so reads keep zero wait states and a register that changes in that one cycle reads its value of the setup phase. The logic bench reads every register through setup and access phases, as APB does.
 
+Two-run deskew case on the junction plants
+   The logic bench's deskew_two_runs case took the ff plant because its windows held two passing runs
+   with the later one cut at code 63. The plant files of the junction netlists (make plants) lengthen the
+   delay line, and at ff every bit then passed a run cut at code 0 and a closed run, with code 63
+   failing on two bits, so the case failed with "no bit had two passing runs with one cut at code 63"
+   while the logic kept the closed run's centre on every bit (`signoff sim signoff/heath.toml logic`).
+   The case now makes every strobe wire of the ff plant 60 ps longer, which gives every bit a run cut at
+   code 0, a closed run of 30 codes and a run cut at code 63, as the case needs.
+
 Crossed corners
 ---------------
 

@@ -300,7 +300,7 @@ The cases and their results below come from one run of ``signoff sim signoff/hea
      - pass
      - 27, 32, 34
    * - deskew_two_runs
-     - a deskew on the ff plant, where every bit passes two runs and the later one is cut at code 63, keeps the centre of the closed run for every bit
+     - a deskew on the ff plant with every strobe wire 60 ps longer, where every bit passes a run cut at code 0, a closed run and a run cut at code 63, keeps the centre of the closed run for every bit
      - pass
      - 12
    * - fifo_phase_sweep

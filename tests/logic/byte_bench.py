@@ -652,9 +652,16 @@ async def train_ff(dut):
 async def deskew_two_runs(dut):
     """A deskew sweep with two passing runs, one cut at code 63, keeps the closed run (R6)."""
     start_s = cpu_s()
-    byte = Byte(dut, load_plant("ff"), seed=21)
+
+    # Every strobe wire 60 ps longer puts a closed run between a run cut at code 0 and one cut at
+    # code 63 on every bit of the ff plant, whose own windows hold no run cut at code 63 beside a
+    # closed one since the junction capacitance lengthened the delay line.
+    plant = load_plant("ff")
+    longer = copy.copy(plant)
+    longer.wire_delay_s = plant.wire_delay_s + 60e-12
+    byte = Byte(dut, longer, seed=21)
     await byte.start()
-    await byte.set_codes(centre_codes(byte.plant))
+    await byte.set_codes(centre_codes(plant))
     first = len(byte.bursts)
     await byte.write(logic.CTRL, 2)
     await byte.wait_idle(limit_us=200, poll_ps=PHASE_POLL_PS)
