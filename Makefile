@@ -76,9 +76,10 @@ blocks-table:
 	$(PYTHON) -m heath.blocks_table build/blocks doc/blocks.rst
 
 # margin scans from runs of the model bench, at the slow corner and at 10 Gb/s at typical
-plots:
-	$(PYTHON) benches/model.py --corner ss --plot doc/plots/model_ss.png
-	$(PYTHON) benches/model.py --corner tt --rate 10 --plot doc/plots/model_10g_tt.png
+plots: plot-pulse plot-10g
+	mkdir -p build/plots
+	$(PYTHON) benches/model.py --corner ss --save build/plots/model_ss.json
+	$(PYTHON) -m heath.plots margins build/plots/model_ss.json --output doc/plots/model_margins_ss.png
 
 # plant files for the logic bench, each from the block runs at its corner
 plants:

@@ -69,55 +69,9 @@ def figures(channel, codes, windows, margins):
     return out
 
 
-def scan(channel, codes):
-    """Margins against the strobe delay code and each DQ threshold code, the others held."""
-    delay = []
-    for code in range(model.DELAY_CODES):
-        trial = codes.copy()
-        trial.delay[0] = code
-        delay.append(channel.margins(trial).margin_s)
-    thresholds = {}
-    for name in ("threshold_up", "threshold_dn"):
-        values = []
-        for code in range(model.THRESHOLD_CODES):
-            trial = codes.copy()
-            getattr(trial, name)[0] = code
-            values.append(channel.margins(trial).margin_v)
-        thresholds[name] = values
-    return delay, thresholds
-
-
-def plot(channel, codes, path):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    delay, thresholds = scan(channel, codes)
-    figure, (timing, voltage) = plt.subplots(1, 2, figsize=(7.0, 2.8), dpi=100)
-    timing.plot(range(model.DELAY_CODES), [value / channel.ui_s for value in delay], ".-", color="tab:blue")
-    timing.axhline(0.15, color="grey", linestyle="--", linewidth=0.8)
-    timing.axvline(codes.delay[0], color="tab:red", linewidth=0.8)
-    timing.set_ylim(bottom=-0.3)
-    timing.set_xlabel("delay code")
-    timing.set_ylabel("timing margin (UI)")
-    for name, label in (("threshold_up", "comparator P"), ("threshold_dn", "comparator N")):
-        voltage.plot(range(model.THRESHOLD_CODES), [value * MV for value in thresholds[name]], ".-", label=label)
-    voltage.axhline(6, color="grey", linestyle="--", linewidth=0.8)
-    voltage.axvline(codes.threshold_up[0], color="tab:red", linewidth=0.8)
-    voltage.set_xlabel("threshold code")
-    voltage.set_ylabel("voltage margin (mV)")
-    voltage.legend(fontsize=7)
-    figure.suptitle(f"model bench at {channel.corner}, every other code at its trained value", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
-
-
 def main():
     parser = argparse.ArgumentParser(description="block runs and the peak-distortion margins at the corner in force")
     parser.add_argument("--corner", help="corner when run outside signoff")
-    parser.add_argument("--plot", help="write the margin scan to this PNG")
     parser.add_argument("--save", help="write the block runs to this JSON file")
     parser.add_argument("--rate", type=float, default=8.0, help="Gb/s")
     args = parser.parse_args()
@@ -136,8 +90,6 @@ def main():
         channel = model.Model(runs)
         codes, windows = channel.train()
         margins = channel.margins(codes)
-        if args.plot:
-            plot(channel, codes, args.plot)
     except (spice.SpiceError, zq.ZQError, measure.MeasureError, model.ModelError, ValueError) as err:
         print(f"model bench failed: {err}", file=sys.stderr)
         return 1

@@ -223,7 +223,7 @@ Every row of the specification and of the project's own, with the figure at each
 Junction capacitance
 --------------------
 
-Every FinFET of cells/ and slice/ carries its source and drain junction areas and perimeters (asej, adej, psej, pdej) from the functions of cells/junction.inc, which take the device's total fins and its finger count. The finger count is the smallest divisor of the fins that leaves at most 8 fins a finger. The ASAP7 cards set bulkmod = 1 and no CJS or CJSWS of their own, so BSIM-CMG applies its defaults (CJS 5e-4 F/m2, CJSWS 5e-10 F/m, CJSWGS 0). The table shows that the model's drain junction at zero bias equals CJS times the area plus CJSWS times the perimeter, and that the sidewall term carries almost all of it. A reverse bias of VDD lowers it by 16%. The table is doc/junctions.rst, written by `make junctions` (heath/junction.py) from one ngspice run at tt.
+Every FinFET of cells/ and slice/ carries its source and drain junction areas and perimeters (asej, adej, psej, pdej) from the functions of cells/junction.inc, which take the device's total fins and its finger count. The finger count is a layout choice of each device, with at most 8 fins a finger. Most devices take the smallest divisor of their fins that allows that, and devices on the fast nodes (the predriver's gate nets, the comparator's third stage and output buffer, the RS latch) take an even count where their fins allow, so that their drains lie only between two gates. A drain strip shared by two fingers carries 68 nm of sidewall a fin against 77 nm at the end of the active, and counts once for both fingers. BSIM-CMG is given the total fins (nfin) and no finger count, so the fingers set the junctions alone. The ASAP7 cards set bulkmod = 1 and no CJS or CJSWS of their own, so BSIM-CMG applies its defaults (CJS 5e-4 F/m2, CJSWS 5e-10 F/m, CJSWGS 0). The table shows that the model's drain junction at zero bias equals CJS times the area plus CJSWS times the perimeter, and that the sidewall term carries almost all of it. A reverse bias of VDD lowers it by 16%. The table is doc/junctions.rst, written by `make junctions` (heath/junction.py) from one ngspice run at tt.
 
 .. include:: junctions.rst
 

@@ -429,6 +429,19 @@ def bias_decks(plan, codes, netlist):
     return {name: ("\n".join([f"heath lane bias, {name}"] + lines), held) for name, (lines, held) in decks.items()}
 
 
+def mux2_latch_states(instance, slice_name, vdd):
+    """.ic lines that hold every mux2 latch of one transmitter instance at its idle low bit."""
+    lines = []
+    for line in (ROOT / "slice" / f"{slice_name}.sp").read_text().splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][0] in "xX" and words[-1] == "mux2":
+            node = f"{instance}.{words[0].lower()}"
+            lines += [f".ic v({node}.l_x)=0", f".ic v({node}.l_b)={vdd:.6g}"]
+    if not lines:
+        raise spice.SpiceError(f"slice/{slice_name}.sp holds no mux2")
+    return lines
+
+
 def latch_states(vdd):
     """.ic lines that hold every mux2 latch of both transmitters at the preamble's low bit.
 
@@ -437,15 +450,7 @@ def latch_states(vdd):
     lost in the gmin stepping that the deck needs, so the states are held with .ic, which the
     transient's own operating point keeps.
     """
-    lines = []
-    for instance, name in (("xtx_dq", "tx"), ("xtx_dqs", "strobe_tx")):
-        for line in (ROOT / "slice" / f"{name}.sp").read_text().splitlines():
-            words = [word for word in line.split() if "=" not in word]
-            if words and words[0][0] in "xX" and words[-1] == "mux2":
-                node = f"{instance}.{words[0].lower()}"
-                lines += [f".ic v({node}.l_x)=0", f".ic v({node}.l_b)={vdd:.6g}"]
-    if not lines:
-        raise spice.SpiceError("slice/tx.sp and slice/strobe_tx.sp hold no mux2")
+    lines = mux2_latch_states("xtx_dq", "tx", vdd) + mux2_latch_states("xtx_dqs", "strobe_tx", vdd)
     return "\n".join(lines) + "\n"
 
 

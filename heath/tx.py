@@ -50,15 +50,7 @@ def latch_states(instance, vdd_v):
     The latches are opaque while the bench clocks start low, so the operating point can leave
     a keeper high, and the pad then falls when the clocks first open it, before any data.
     """
-    lines = []
-    for line in (spice.ROOT / "slice" / "tx.sp").read_text().splitlines():
-        words = [word for word in line.split() if "=" not in word]
-        if words and words[0][0] in "xX" and words[-1] == "mux2":
-            node = f"{instance}.{words[0].lower()}"
-            lines += [f".ic v({node}.l_x)=0", f".ic v({node}.l_b)={vdd_v:.6g}"]
-    if not lines:
-        raise spice.SpiceError("slice/tx.sp holds no mux2")
-    return lines
+    return lane.mux2_latch_states(instance, "tx", vdd_v)
 
 
 def deck(codes, load, burst, timing, corner=None):
