@@ -800,33 +800,31 @@ The table above is doc/crossings.rst, written by `make crossings` from one signo
 
 Nothing analog is drawn on ASAP7, so the run with every wire load doubled stands in for the layout step: it shows how far each figure moves once real wiring is added. The tables above and the two plots come from one `make wires` (heath/wires.py), which ran 44 signoff sims: every bench with corners at tt, ss and ff at both loads, and the 10 Gb/s stretch lane at tt at both loads. The sign-off configuration keeps the estimated 0.15 fF.
 
-Every row that holds with the estimated wire loads holds with them doubled, at every corner. The DAC's largest step misses its row, which is judged at ss alone, at tt and ff at both loads (3.005 and 3.15 mV), as at the crossings; the DAC is static, so wire loads leave it unmoved. The figures that moved most are these (all from that run):
+Every row that holds with the estimated wire loads holds with them doubled, at every corner, on the cells of this revision. The DAC's largest step misses its row, which is judged at ss alone, at tt and ff at both loads (3.005 and 3.15 mV), as at the crossings; the DAC is static, so wire loads leave it unmoved. The read rows print no figure, because read mode is not built yet. The figures that moved most are these (all from that run):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Estimated to doubled
-   * - strobe path insertion delay at delay code 0 (lane bench's block runs)
-     - 121 to 148 ps at tt, 164 to 210 ps at ss, 97 to 113 ps at ff
    * - deskew step (model bench, ss)
-     - 4.62 to 4.99 ps
+     - 4.92 to 5.32 ps
    * - trained delay code (lane bench)
-     - 18 to 43 at tt, 32 to 20 at ss, 28 to 22 at ff
+     - 32 to 25 at tt, 12 to 26 at ss, 48 to 43 at ff
    * - model's sampling position error (lane bench)
-     - 0.63 to 2.67 ps at tt (row at most 6 ps)
+     - 0.05 to 0.57 ps at tt, 1.14 to 0.83 ps at ss, 0.10 to 1.27 ps at ff (row at most 6 ps)
    * - lane energy at tt
-     - 0.326 to 0.335 pJ/bit (the deserializer's share 0.013 to 0.022)
+     - 0.356 to 0.358 pJ/bit (the deserializer's share 0.0210 to 0.0214)
    * - pulse at ss
-     - 55.24 to 55.09 mV rising, 56.77 to 56.62 mV falling
+     - 56.22 to 56.08 mV rising, 57.59 to 57.45 mV falling
    * - transmitter edges at ss
-     - 18.78 to 18.94 ps smallest, 24.32 to 24.54 ps largest (row 15 to 25 ps)
+     - 17.66 to 17.83 ps smallest, 22.39 to 22.61 ps largest (row 15 to 25 ps)
    * - model bench margins at ss
-     - 15.60 to 15.74 mV, 0.332 to 0.337 UI
+     - 15.19 to 15.30 mV, 0.334 to 0.327 UI
    * - lane's timing margin at its trained codes, ss
-     - 0.341 to 0.307 UI
+     - 0.334 to 0.285 UI
 
-The strobe path moves most, because the strobe buffer, the delay line's stages and the clock buffer each drive a wire load at every stage while the data path from latch to sampler has few. Training absorbs that delay with the delay code: at ss the passing window of the coarse sweep moved from codes 22 to 43 to codes 12 to 31, and at tt the window moved so far down that the run one UI later became the longer, closed one, so the logic chose code 43. The lane compared 128 bits without an error at every corner with either load, and so did the 10 Gb/s stretch lane at tt (eye width 0.784 and 0.781 UI, the model's timing margin at its trained codes 0.283 and 0.299 UI). The delay line spans 164 to 456 ps at ss with the estimated loads and 210 to 527 ps with them doubled, so it keeps more than two UI of range for a drawn strobe path.
+The strobe path moves most, because the strobe buffer, the delay line's stages and the clock buffer each drive a wire load at every stage while the data path from latch to sampler has few. Training absorbs that delay with the delay code. At tt and ff the code falls by 5 to 7. At ss the model bench's window moved from codes 3 to 22 to codes 19 to 36, because the earlier run fell below code 0 and the run one UI later became the closed one, so the logic chose code 26. The lane compared 128 bits without an error at every corner with either load, and so did the 10 Gb/s stretch lane at tt (eye width 0.785 and 0.794 UI, the model's timing margin at its trained codes 0.267 and 0.275 UI).
 
 
 x16 interface

@@ -12,6 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import tomllib
+
 import numpy as np
 
 from heath import crossings, spice
@@ -21,6 +23,7 @@ CONFIG = crossings.CONFIG
 OUT = ROOT / "build" / "wires"
 RESULTS = ROOT / "doc" / "wires.csv"
 TABLE = ROOT / "doc" / "wires.rst"
+PENDING = ROOT / "signoff" / "pending"
 MARGIN_PLOT = ROOT / "doc" / "plots" / "wires_margins.png"
 EYE_PLOT = ROOT / "doc" / "plots" / "wires_eye_ss.png"
 CORNERS = ("tt", "ss", "ff")
@@ -101,26 +104,65 @@ def printed_figures(run):
     return figures
 
 
-def row_results(run):
-    """Rows judged in this run: name, value and unit from values.csv, limit and status from table.md."""
+def spec_names(config=CONFIG):
+    """Row names of the configuration and its included limits, by their about text."""
+    names = {}
+    paths = [Path(config)]
+    while paths:
+        with open(paths.pop(), "rb") as handle:
+            table = tomllib.load(handle)
+        for row in table.get("spec", []):
+            names[row["about"]] = row["name"]
+        if "include" in table:
+            paths.append(ROOT / table["include"])
+    return names
+
+
+def pending_rows(path=None):
+    path = Path(path or PENDING)
+    if not path.is_file():
+        raise WiresError(f"{path} is missing")
+    keys = [line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    return {key.split(":")[2] for key in keys if key.startswith("heath:spec:")}
+
+
+def row_results(run, pending=None, names=None):
+    """Rows judged in this run: name, value and unit from values.csv, limit and status from table.md.
+
+    A row that signoff could not measure is carried without figures only if signoff/pending
+    lists it, as it does for rows whose bench is not built yet.
+    """
     values_path = run.folder / "spec" / "values.csv"
     if not values_path.is_file():
         raise WiresError(f"{values_path} is missing")
     values = list(csv.DictReader(io.StringIO(values_path.read_text())))
     table = crossings.read_table(run.folder / "spec" / "table.md")
-    if len(values) != len(table) or not values:
-        raise WiresError(f"{run.folder}: {len(values)} values against {len(table)} table rows")
+    measured = [entry for entry in table if entry["Status"] != "not measured"]
+    unmeasured = []
+    for entry in table:
+        if entry["Status"] == "not measured":
+            pending = pending_rows() if pending is None else pending
+            names = spec_names() if names is None else names
+            name = names.get(entry["Row"])
+            if name is None or name not in pending:
+                raise WiresError(f"{run.folder}: row {entry['Row']!r} was not measured and is not on signoff/pending")
+            unmeasured.append({"row": name, "value": None, "unit": entry["Unit"], "limit": entry["Limit"],
+                               "status": entry["Status"]})
+    if len(values) != len(measured) or not values:
+        raise WiresError(f"{run.folder}: {len(values)} values against {len(measured)} measured table rows")
     rows = []
-    for value, entry in zip(values, table):
+    for value, entry in zip(values, measured):
         number = float(value["value"])
         if value["unit"] != entry["Unit"] or not math.isclose(number, float(entry["Worst"]), rel_tol=2e-3, abs_tol=2e-3):
             raise WiresError(f"{run.folder}: values.csv row {value['row']} does not match table.md row {entry['Row']!r}")
         rows.append({"row": value["row"], "value": number, "unit": value["unit"], "limit": entry["Limit"],
                      "status": entry["Status"]})
-    return rows
+    return rows + unmeasured
 
 
 def moved(estimated, doubled):
+    if estimated is None or doubled is None:
+        return None
     return doubled - estimated
 
 
@@ -162,7 +204,7 @@ def write_results(figures, path=RESULTS):
 
 
 def number(value):
-    return f"{value:.4g}"
+    return "not measured" if value is None else f"{value:.4g}"
 
 
 def rst_table(rows, figures):
@@ -198,7 +240,7 @@ def rst_table(rows, figures):
             f"     - {row['limit']} {row['unit']}",
             f"     - {number(row['estimated'])}",
             f"     - {number(row['doubled'])}",
-            f"     - {row['moved']:+.3g}",
+            f"     - {'' if row['moved'] is None else format(row['moved'], '+.3g')}",
             f"     - {row['status_doubled']}",
         ]
     lane = [entry for entry in figures if entry["bench"] == "lane" and entry["figure"] in LANE_FIGURES]

@@ -112,3 +112,40 @@ def test_a_clock_that_never_toggles_fails():
     time_s = np.arange(0, 1e-9, 1e-12)
     with pytest.raises(WiresError, match="clock"):
         wires.folded_eye(time_s, np.zeros_like(time_s), np.zeros_like(time_s), 0.5, 100e-12, 0, 1e-9)
+
+
+def unmeasured_run(out, corner, load):
+    make_run(out, corner, load, "driver")
+    table = out / f"{corner}_{load}" / "driver" / "spec" / "table.md"
+    table.write_text(table.read_text() + "| coupled pulse at the controller's pad in a read | at least 30 |  | mV | ss |  |  "
+                     "| not measured |\n")
+
+
+def test_a_row_not_measured_is_carried_when_pending_lists_it(out, monkeypatch, tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("heath:spec:pulse_read_rise   read mode is not built yet\n")
+    monkeypatch.setattr(wires, "PENDING", pending)
+    monkeypatch.setattr(wires, "spec_names", lambda: {"coupled pulse at the controller's pad in a read": "pulse_read_rise"})
+    unmeasured_run(out, "ss", "estimated")
+    unmeasured_run(out, "ss", "doubled")
+    rows, _ = wires.collect(["driver"])
+    read = [row for row in rows if row["row"] == "pulse_read_rise"][0]
+    assert read["estimated"] is None and read["moved"] is None and read["status_doubled"] == "not measured"
+    assert "not measured" in wires.rst_table(rows, [])
+
+
+def test_a_row_not_measured_and_not_pending_fails(out, monkeypatch, tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("heath:spec:lane_read_bits   read mode is not built yet\n")
+    monkeypatch.setattr(wires, "PENDING", pending)
+    monkeypatch.setattr(wires, "spec_names", lambda: {"coupled pulse at the controller's pad in a read": "pulse_read_rise"})
+    unmeasured_run(out, "ss", "estimated")
+    unmeasured_run(out, "ss", "doubled")
+    with pytest.raises(WiresError, match="not on signoff/pending"):
+        wires.collect(["driver"])
+
+
+def test_row_names_come_from_the_limits_and_the_configuration():
+    names = wires.spec_names()
+    assert names["coupled pulse at the far receiver pad, rising transition"] == "pulse_rise"
+    assert names["largest 20 to 80% pad edge over the burst, rising and falling"] == "tx_edge_max"
