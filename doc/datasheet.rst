@@ -484,7 +484,7 @@ The table is written from the lane bench's printed figures at tt, ss and ff (`si
 
 .. figure:: plots/lane_eye_ss.png
 
-   The DQ comparator input (tap_ac less cm) of the transistor lane at ss, its 128 bits folded on their bit windows, with the trip points of comparators P and N at the codes that the logic chose (thresholds 7 and 8, trims +1 and +1, so +21.1 and -24.1 mV by the DAC and trim steps of the same run's block runs). Interim: `signoff sim signoff/heath.toml lane --corner ss --out build/signoff/dev.doc.lane` on the cells with junction areas as they stood at that time, drawn from that run's own waveforms by `make plot-eye LANE_RUN=build/signoff/dev.doc.lane` (heath/plots.py).
+   The DQ comparator input (tap_ac less cm) of the transistor lane at ss, its 128 bits folded on their bit windows, with the trip points of comparators P and N at the codes that the logic chose (thresholds 7 and 8, trims +1 and +1, so +21.0 and -23.9 mV by the DAC and trim steps of the same run's block runs). From the lane bench of `signoff run signoff/heath.toml` in .ci/run on a clean clone of 0754406, drawn from that run's own waveforms by `make plot-eye LANE_RUN=build/signoff/heath` (heath/plots.py).
 
 10 Gb/s stretch lane
 --------------------
@@ -552,7 +552,7 @@ Every figure of the tables below is printed by the model bench, `signoff sim sig
 
 .. figure:: plots/model_margins_ss.png
 
-   Margins of the model at ss with one code moved from the model's own trained codes at a time (thresholds 9 and 9, trims 0, delay code 12, where the margins are 15.4 mV and 0.335 UI). The red lines mark the trained codes and the dashed lines the specification's 0.15 UI and 6 mV. Interim: drawn by `make plot-margins LANE_RUN=build/signoff/dev.doc.lane` (heath/plots.py) on the block runs of the same lane run as the eye in the Lane section.
+   Margins of the model at ss with one code moved from the model's own trained codes at a time (thresholds 9 and 9, trims 0, delay code 12, where the margins are 15.2 mV and 0.334 UI). The red lines mark the trained codes and the dashed lines the specification's 0.15 UI and 6 mV. Drawn by `make plot-margins LANE_RUN=build/signoff/heath` (heath/plots.py) on the block runs of the same lane run as the eye in the Lane section.
 
 Drift after training
 ~~~~~~~~~~~~~~~~~~~~
