@@ -491,11 +491,14 @@ The table is written from the lane bench's printed figures at tt, ss and ff (`si
 
 The lane10g bench is the lane bench at 10 Gb/s (`signoff sim signoff/heath.toml lane10g --corner tt`, which runs `benches/lane.py --rate 10`). Its unit interval is 100 ps, and its bench clocks run at 1.25, 2.5 and 5 GHz with the phases of slice/tx.sp scaled to the unit interval. The path from ck4 to the pad is taken as a fixed 55 ps, which is 0.44 UI at 8 Gb/s and 0.55 UI at 10 Gb/s. Everything else is made in the same bench run at 10 Gb/s: the block runs (the strobe and aperture runs hold the strobe and the sampler clock high for one 100 ps unit interval), the model and its plant, and the training of the SystemVerilog byte in Icarus, whose bench clocks and line delay are whole numbers of the plant's unit interval. The burst holds the same slots as at 8 Gb/s, so it is 20% shorter in time, and the row is a stretch row at tt that gates nothing.
 
-The sign-off run's figures at 10 Gb/s follow. The model bench at 10 Gb/s trains its own codes on the model. On the cells with junction areas (`make plot-10g`, `python3 benches/model.py --corner tt --rate 10 --save build/plots/model10g_tt.json`, one run while the circuits are closed again) it trained thresholds 8 and 9 and delay code 16, and gave margins of 15.1 mV and 0.281 UI against the specification's 6 mV and 0.15 UI at 8 Gb/s. Its block runs took 236 CPU seconds. The margins assume the noise, offset and jitter that the model states, and a run of 128 bits proves no low error rate.
+The table gives the lane10g bench of the sign-off run.
 
 .. include:: results_interim.rst
    :start-after: .. start of table stretch_lane
    :end-before: .. end of table stretch_lane
+
+The model bench at 10 Gb/s trains its own codes on the model. On the cells of this revision (`make plot-10g`, `python3 benches/model.py --corner tt --rate 10 --save build/plots/model10g_tt.json`) it trained thresholds 9 and 9 and delay code 16, and gave margins of 16.0 mV and 0.265 UI against the specification's 6 mV and 0.15 UI at 8 Gb/s. Its block runs took 262 CPU seconds. The margins assume the noise, offset and jitter that the model states, and a run of 128 bits proves no low error rate.
+
 
 .. figure:: plots/model_10g_tt.png
 
