@@ -1,7 +1,7 @@
 HEATH data slice datasheet
 ==========================
 
-HEATH is one DQ and its strobe of a crosstalk transfer logic (XTL) DRAM interface at 8 Gb/s per pin on ASAP7, 0.7 V plus or minus 5%, 0 to 105 C. Every figure below comes from ngspice on the schematic netlists of the cells (nothing is drawn), with an estimated wire load of 0.15 fF on every local net, except those of the Model section, which come from the peak-distortion model built from such runs. The run that made each figure is named beside it. Corners are those of signoff/heath.limits.toml: tt (0.7 V, 25 C), ss (0.665 V, 105 C, passives +20%) and ff (0.735 V, 0 C, passives -20%). The junction areas of every FinFET (Junction capacitance) are new in this revision, and the circuits are being closed again on them. Until the sign-off run of this revision, the per-corner tables come from the newest `signoff sim` run of each bench and say so, and every other figure names the run that made it, most of them before the junction areas.
+HEATH is one DQ and its strobe of a crosstalk transfer logic (XTL) DRAM interface at 8 Gb/s per pin on ASAP7, 0.7 V plus or minus 5%, 0 to 105 C. Every figure below comes from ngspice on the schematic netlists of the cells (nothing is drawn), with an estimated wire load of 0.15 fF on every local net, except those of the Model section, which come from the peak-distortion model built from such runs. The run that made each figure is named beside it. Corners are those of signoff/heath.limits.toml: tt (0.7 V, 25 C), ss (0.665 V, 105 C, passives +20%) and ff (0.735 V, 0 C, passives -20%). Every FinFET carries the junction areas and perimeters of its fins and fingers (Junction capacitance). The per-corner tables come from the sign-off run named in Results, and every other figure names the run that made it.
 
 Operation
 ---------
@@ -177,11 +177,11 @@ Power
 
 The lane bench at tt gives each supply domain's static power, at the idle operating point where both drivers hold their pads low and the bias runs, and its dynamic power, the average while the 128-bit burst runs less the static power. The DQ domains are one DQ, and the strobe path's domains serve the whole byte. The receivers' bias and comparators are continuous-time, so most of the receive power is static.
 
-.. include:: results_interim.rst
+.. include:: results.rst
    :start-after: .. start of table power
    :end-before: .. end of table power
 
-LOGIC_POWER_PARAGRAPH
+The byte's logic takes about 9.0 mW: 3.38 mW for the routed byte's top level and 0.708 mW for each of the eight bit blocks, from the power-grid analysis that the stock flow runs on each routed layout at the slow corner's Liberty (0.63 V), with OpenSTA's default switching activity and no activity from a simulation. The bit block's Liberty view, which the flow writes for the byte, holds no power tables, so the byte's figure leaves the blocks out and the two are added here. The flow has no typical corner, so no logic power at tt is given. These come from the flow bench of the run named in Results (build/flow/logs/asap7/byte/base/6_report.log and its bit block's).
 
 Operating modes
 ---------------
@@ -215,7 +215,7 @@ Every burst carries the logic's own PRBS7 data. The byte has no port for write d
 Results
 -------
 
-Every row of the specification and of the project's own, with the figure at each corner that the last sign-off run judged and the run's status, is in the first table below, which `make results RUN=build/signoff/heath` writes from that run's folder. That run is the one of .ci/run on a clean clone of commit 2addad9, before the junction areas. The second table shows the rows judged at one corner at all three corners, from the estimated-load runs of `make wires`. The same command also writes every figure that each bench printed at each corner of the run into per-corner tables, which the sections below include. Until the sign-off run of this revision they come from doc/results_interim.rst (`make results-interim`), made from `signoff sim` runs of single benches on the cells with junction areas.
+Every row of the specification and of the project's own, with the figure at each corner that the last sign-off run judged and the run's status, is in the first table below, which `make results RUN=build/signoff/heath` writes from that run's folder. That run is the one of .ci/run on a clean clone of commit 0754406 on eight cores. It ended SIGNOFF OPEN: the 30 rows that the slice has benches for were met at their corners and all four planted faults were caught, and the ten read rows stand on signoff/pending because read mode is not built yet. The second table shows the rows judged at one corner at all three corners, from the estimated-load runs of `make wires`. The same command also writes every figure that each bench printed at each corner of the run into per-corner tables, which the sections below include.
 
 .. include:: results.rst
    :end-before: .. end of rows
@@ -265,7 +265,7 @@ Transmitter
 
 The driver's impedance codes come from the ZQ search against a 75 ohm reference, and its slew code from edges of a short pattern into the same reference, all at the corner in force. The tx bench sends a 128-bit PRBS7, with an idle word before and after it, from 1, 2 and 4 GHz bench clocks through heath_tx into the channel. The neighbours are quiet, and tap4 carries a pad and the receiver's series RC. A pad edge runs from the last 20% crossing before the mid-level crossing to the first 80% crossing after it, with the levels taken as the burst's settled medians. Jitter is the peak-to-peak spread of the mid-level crossings folded on the bit grid. The launched wave is (v + 75 i)/2 at the channel's input, which leaves out the waves that the channel sends back.
 
-.. include:: results_interim.rst
+.. include:: results.rst
    :start-after: .. start of table transmitter
    :end-before: .. end of table transmitter
 
@@ -327,7 +327,7 @@ The slew code has three bits, and each condition of the ranges lands on a code w
 Receiver
 --------
 
-.. include:: results_interim.rst
+.. include:: results.rst
    :start-after: .. start of table receiver
    :end-before: .. end of table receiver
 
@@ -478,7 +478,7 @@ The transient runs under KLU at a 1.5 ps maximum step, which `make stepcheck` ho
 
 The table is written from the lane bench's printed figures at tt, ss and ff (`signoff sim signoff/heath.toml lane --corner CORNER`), including the codes that the logic chose.
 
-.. include:: results_interim.rst
+.. include:: results.rst
    :start-after: .. start of table lane
    :end-before: .. end of table lane
 
@@ -493,7 +493,7 @@ The lane10g bench is the lane bench at 10 Gb/s (`signoff sim signoff/heath.toml 
 
 The table gives the lane10g bench of the sign-off run.
 
-.. include:: results_interim.rst
+.. include:: results.rst
    :start-after: .. start of table stretch_lane
    :end-before: .. end of table stretch_lane
 
@@ -541,15 +541,15 @@ The codes are those that the training sequence reaches on the model. The trims n
 
 Every figure of the tables below is printed by the model bench, `signoff sim signoff/heath.toml model --corner CORNER`, on block runs made in the same run. The rows require at least 6 mV and 0.15 UI at ss. The lane bench gives the margins at its own trained codes at tt, ss and ff (Lane section).
 
-.. include:: results_interim.rst
+.. include:: results.rst
    :start-after: .. start of table model_voltage
    :end-before: .. end of table model_voltage
 
-.. include:: results_interim.rst
+.. include:: results.rst
    :start-after: .. start of table model_timing
    :end-before: .. end of table model_timing
 
-.. include:: results_interim.rst
+.. include:: results.rst
    :start-after: .. start of table model_codes
    :end-before: .. end of table model_codes
 
@@ -833,7 +833,7 @@ The strobe path moves most, because the strobe buffer, the delay line's stages a
 x16 interface
 -------------
 
-doc/x16.rst, written by `make x16`, budgets an x16 interface built from two HEATH bytes, each with its own strobe, delay lines and byte logic, from the model at ss. It gives the skew between the bytes and the delay codes that each byte trains to, the strobe fan-out, the margins of all sixteen bits at the codes that the SystemVerilog byte found on a plant of each byte, the energy and device counts, and the logic's address map for the second byte. In the run recorded there, on block runs at ss of this revision, the least voltage margin of the sixteen bits is DQ13's 11.3 mV and the least timing margin DQ9's 0.297 UI (model, an estimate with the noise and jitter stated there). X16_ENERGY_SENTENCE The page's one-strobe column comes from a transistor run of a spine with eight taps on each buffer, whose spread from the nearest to the farthest delay line is 36.3 ps against 6.8 ps for the byte as built.
+doc/x16.rst, written by `make x16`, budgets an x16 interface built from two HEATH bytes, each with its own strobe, delay lines and byte logic, from the model at ss. It gives the skew between the bytes and the delay codes that each byte trains to, the strobe fan-out, the margins of all sixteen bits at the codes that the SystemVerilog byte found on a plant of each byte, the energy and device counts, and the logic's address map for the second byte. In the run recorded there, on block runs at ss of this revision, the least voltage margin of the sixteen bits is DQ13's 11.3 mV and the least timing margin DQ9's 0.297 UI (model, an estimate with the noise and jitter stated there). The bus takes 0.356 pJ a bit with a strobe for each byte, from the parts of the transistor lane at tt of the run named in Results. The page's one-strobe column comes from a transistor run of a spine with eight taps on each buffer, whose spread from the nearest to the farthest delay line is 36.3 ps against 6.8 ps for the byte as built.
 
 Logic layout
 ------------
@@ -918,8 +918,8 @@ Each planted fault is a patch in tests/faults/ that signoff applies with `patch 
    * - thdac_dn_bit3_node
      - cells/thdac_dn.sp: bit 3's switch to ref has its drain on cm
      - margin_voltage, at least 6 mV at ss
-     - 15.6 mV
-     - 3.57 mV
+     - 15.19 mV
+     - 4.47 mV
    * - driver_pu4_resistor
      - cells/driver.sp: the 16-unit pull-up leg resistor typed 155/16 ohm for 1550/16
      - driver_pullup, 67.5 to 82.5 ohm at ss
@@ -933,16 +933,16 @@ Each planted fault is a patch in tests/faults/ that signoff applies with `patch 
    * - flow_period_ns
      - flow/constraint.sdc: the transmit clock's period written as 1.0, in ns, where ASAP7's Liberty is read in ps
      - its own check: `python3 -m heath.flow sta` on the main run's routed byte and bit block must show no negative slack
-     - all eight slacks positive (least 19.7 ps)
-     - setup -784.2 ps at slow and -673.8 ps at fast in heath_byte
+     - all eight slacks positive (least 19.4 ps)
+     - setup -683.6 ps at slow and -599.0 ps at fast in heath_byte
 
-The circuit figures come from `signoff sim signoff/heath.toml model --corner ss` and `signoff sim signoff/heath.toml driver --corner ss`, each run once on the clean revision and once on a copy of it with the patch applied by `patch -p1`. The logic fault's figures come from the logic bench (benches/logic.py) on such a copy, which took 253 CPU seconds, and from `signoff sim signoff/heath.toml logic` on the clean revision, both after the case deskew_drift was added. That case passes with the fault in place, because the deskew and the full training that it compares share the run finder, so the slip moves both codes alike.
+The figures come from the fault phase of the sign-off run named in Results, in which signoff applied each patch with `patch -p1` to a copy of the project and reran the row that the fault names, and from the same run's clean benches. All four were caught (faults 4 of 4, 275 seconds).
 
-With bit 3 of the down DAC on cm, its eight units never pass through the reference resistor, so codes 8 to 15 give the thresholds of codes 0 to 7. The block runs take the DAC step from codes 0 and 15, so the model's down step falls from 2.78 to 1.30 mV. Training then places comparator N at code 10 (13.0 mV), 7.5 mV above the largest disturbance on a quiet bit, and after the residual offset (0.87 mV) and the noise at 1e-12 (3.02 mV) the margin below that threshold is 3.57 mV. The timing margin stays met (0.261 UI against 0.332). The dac bench also misses its span and smallest-step rows with this slip (19.4 mV and -19.75 mV at ss), but the fault names the model's row.
+With bit 3 of the down DAC on cm, its eight units never pass through the reference resistor, so codes 8 to 15 give the thresholds of codes 0 to 7. The block runs take the DAC step from codes 0 and 15, so the model's down step falls to about a seventh of its value. Training then places comparator N at code 11 (14.3 mV), and after the residual offset (0.81 mV) and the noise at 1e-12 (3.40 mV) the margin below that threshold is 4.47 mV, under the 6 mV row. The timing margin stays met (0.271 UI against 0.334). These are the fault phase's model bench at ss.
 
 With the resistor of the pull-up's 16-unit leg a tenth of its value, that leg is stronger than its weight. At ss code 16 is then already stronger than the 75 ohm reference while code 15 is weaker, so the ZQ search, which assumes binary weights, keeps code 15, and the pull-up impedance after calibration is 91.6 ohm. The pull-down side is untouched (75.3 ohm at code 21 in both runs).
 
-By their own rusage, the model bench took 218 CPU seconds on the clean revision and 266 with the DAC fault, and the driver bench 18.9 and 20.8, with other runs beside them on the machine. The fault phase of CI therefore grows by one model bench and one driver bench at ss.
+Both circuit faults name rows taken at ss, so the fault phase of CI runs one model bench and one driver bench at ss beside the logic bench and the layout fault's timing.
 
 Limitations
 -----------
@@ -951,7 +951,7 @@ Impedance calibration
    The driver's codes come from a search in the bench (heath/zq.py, a binary search of each side against a 75 ohm reference, then the slew code), and the logic has no calibration phase, so DRIVER must be written with codes found outside the byte. The codes do not follow temperature and supply, and codes found at 0 C give about 85 ohm at 105 C. At tt the codes found at 0.735 V and 0 C (9 and 9) give 86.4 ohm pulling up and 83.7 ohm pulling down at 0.665 V and 105 C, outside 67.5 to 82.5 ohm, where the search there finds 14 and 13. The other cases of the record give 80.2 to 85.1 ohm at 105 C (`make zq-carried`, doc/zq_carried.txt, on the cells of this revision). The on-die calibration loop of the architecture (ZQ pin, replicas and the logic's calibration phase) is not built.
 
 Threshold DAC step
-   The DAC step follows VDD by design, and the specification judges it at ss alone. At ff it exceeds 3 mV (3.042 mV at zero mismatch and 3.150 mV for the worst of 20 seeds), and the worst seed at tt reaches 3.005 mV (make wires, estimated loads, doc/wires.csv). The DAC is static, so capacitance leaves these figures unchanged, and the dac bench at tt, ss and ff on the cells with junction areas repeats them (Receiver, interim table). No row judges the step at tt or ff.
+   The DAC step follows VDD by design, and the specification judges it at ss alone. At ff it exceeds 3 mV (3.042 mV at zero mismatch and 3.150 mV for the worst of 20 seeds), and the worst seed at tt reaches 3.005 mV (make wires, estimated loads, doc/wires.csv). The DAC is static, so capacitance leaves these figures unchanged, and the make wires run of this revision repeats them. No row judges the step at tt or ff.
 
 Error rate
    Every transistor lane compares 128 bits of PRBS7. A run that short proves no low error rate, and the margins at 1e-12 are estimates of the model with the noise, offset and jitter that it states.

@@ -498,7 +498,14 @@ def run_table(entries):
     for row, found, words in entries:
         figures = ", ".join(f"{number(value.value)} ({value.where})" for value in found) or "no figure"
         netlist = found[0].netlist if found else ""
-        body.append([row.name, row.limit(), row.unit, figures, words, source(row, netlist)])
+        try:
+            origin = source(row, netlist)
+        except ResultsError:
+            # a row that signoff/pending holds as not built has no bench to name yet
+            if found or "pending" not in words:
+                raise
+            origin = "none yet, not built (signoff/pending)"
+        body.append([row.name, row.limit(), row.unit, figures, words, origin])
     return rst_list_table("Rows of the sign-off run", ["Row", "Limit", "Unit", "Figure (corner)", "Status", "Source"],
                           body)
 

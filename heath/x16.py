@@ -42,8 +42,8 @@ SEEDS = (range(1, 19), range(19, 37))
 
 # energy a bit of the transistor lane at tt (Lane section of the datasheet, `signoff sim
 # signoff/heath.toml lane --corner tt` in the .ci/run of the README), strobe path shared by eight
-LANE_ENERGY_PJ = {"total": 0.326, "tx_dq": 0.104, "rx_dq": 0.173, "deser": 0.013}
-LANE_ENERGY_RUN = "signoff sim signoff/heath.toml lane --corner tt, in the .ci/run on a clean clone that the README names"
+LANE_ENERGY_PJ = {"total": 0.356, "tx_dq": 0.108, "rx_dq": 0.189, "deser": 0.021}
+LANE_ENERGY_RUN = "the lane bench of signoff run signoff/heath.toml in .ci/run on a clean clone of commit 0754406"
 
 # the sequencer with its trim search and run finders, one byte (Logic, Size), and an estimate of
 # the x16's APB split: a select from paddr[9] and a 32-bit read multiplexer

@@ -372,3 +372,11 @@ def test_interim_captions_name_their_runs(tmp_path):
     assert ".. list-table:: Receiver by corner (interim: dac in dev.dac.ss and dev.dac.tt)\n" in text
     assert corner_table(text, "Receiver by corner (interim: dac in dev.dac.ss and dev.dac.tt)")["Figure"] == \
         ["tt", "ss", "Bench"]
+
+
+def test_a_pending_row_without_a_bench_is_listed_as_not_built():
+    row = results.Row("lane_read_errors", "lane_read.errors", "bits", maximum=0)
+    text = "\n".join(results.run_table([(row, [], "not met, pending (read mode is not built yet)")]))
+    assert "none yet, not built (signoff/pending)" in text and "no figure" in text
+    with pytest.raises(results.ResultsError, match="no source is known"):
+        results.run_table([(row, [], "not met")])

@@ -15,29 +15,30 @@ HEATH is a transistor-level data slice for a DRAM interface at 8 Gb/s per pin, b
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists of the cells (transistors, with an estimated 0.15 fF wire load on every local net), except those marked model, which come from the peak-distortion model built from block runs at the same corner, and those of the logic, which come from Icarus. Nothing is drawn. Rows and corners are those of signoff/heath.limits.toml and signoff/heath.toml, and signoff/pending lists every row and part that is not met or not built yet.
+Every figure below comes from ngspice on the schematic netlists of the cells (transistors, with junction areas and perimeters on every FinFET from its fins and fingers, cells/junction.inc, and an estimated 0.15 fF wire load on every local net), except those marked model, which come from the peak-distortion model built from block runs at the same corner, and those of the logic, which come from Icarus and the stock OpenROAD flow. Nothing analog is drawn. Rows and corners are those of signoff/heath.limits.toml and signoff/heath.toml, and signoff/pending lists every row and part that is not met or not built yet.
 
 | Row | Limit | Figure | Corner | Source and run |
 |---|---|---|---|---|
 | PRBS7 errors through driver, channel and receiver, both aggressors switching | 0 | 0 in 128 bits | tt, ss, ff | transistors, lane bench |
-| Latch output eye width at the sampler input | at least 0.55 UI | 0.874 UI at tt (0.882 at ss, 0.881 at ff) | tt, ss, ff | transistors, lane bench |
-| Energy a bit, driver, receiver and strobe path | at most 2 pJ | 0.327 pJ | tt | transistors, lane bench |
-| PRBS7 errors at 10 Gb/s (stretch row, gates nothing) | 0 | 0 in 128 bits, eye 0.784 UI | tt | transistors, lane10g bench |
-| Model against transistors, eye height and eye width | at most 20% | 2.2% and 1.9% at worst | tt, ss, ff | model and transistors, lane bench |
-| Model against transistors, edge spread and sampling position (own rows) | at most 20%, 6 ps | 14.2% and 0.41 ps at worst | tt, ss, ff | model and transistors, lane bench |
-| Estimated margin at 1e-12, crosstalk included | at least 6 mV and 0.15 UI | 15.6 mV, 0.331 UI | ss | model, model bench |
-| Coupled pulse at the far pad, rising and falling | at least 30 mV | 55.2 mV, 56.8 mV | ss | transistors, pulse bench |
-| Comparator offset after trim, worst of 30 mismatch seeds | at most 6 mV | 1.0 mV (raw 5.1 mV, sigma 2.1 mV) | ss | transistors, comparator bench |
+| Latch output eye width at the sampler input | at least 0.55 UI | 0.876 UI at tt (0.881 at ss, 0.879 at ff) | tt, ss, ff | transistors, lane bench |
+| Energy a bit, driver, receiver and strobe path | at most 2 pJ | 0.356 pJ | tt | transistors, lane bench |
+| PRBS7 errors at 10 Gb/s (stretch row, gates nothing) | 0 | 0 in 128 bits, eye 0.785 UI | tt | transistors, lane10g bench |
+| Model against transistors, eye height and eye width | at most 20% | 2.2% and 1.8% at worst | tt, ss, ff | model and transistors, lane bench |
+| Model against transistors, edge spread and sampling position (own rows) | at most 20%, 6 ps | 13.1% and 1.14 ps at worst | tt, ss, ff | model and transistors, lane bench |
+| Estimated margin at 1e-12, crosstalk included, least of the DQ and strobe comparators | at least 6 mV and 0.15 UI | 15.19 mV, 0.334 UI | ss | model, model bench |
+| Coupled pulse at the far pad, rising and falling | at least 30 mV | 56.2 mV, 57.6 mV | ss | transistors, pulse bench |
+| Comparator offset after trim, worst of 30 mismatch seeds | at most 6 mV | 0.90 mV (raw 5.19 mV, sigma 2.16 mV) | ss | transistors, comparator bench |
 | Threshold DAC span, worst of 20 mismatch seeds | at least 40 mV | 41.4 mV | ss | transistors, dac bench |
 | Threshold DAC largest and smallest step, 20 seeds | at most 3 mV, at least 0 | 2.88 mV, 2.64 mV | ss | transistors, dac bench |
 | Driver impedance after calibration, high and low | 67.5 to 82.5 ohm | 76.5 ohm, 75.3 ohm | ss | transistors, driver bench |
-| Pad edge 20 to 80%, smallest and largest (own rows) | 15 to 25 ps | 16.6 to 24.3 ps over the corners | tt, ss, ff | transistors, tx bench |
-| Final mux2 stage data-dependent jitter (own row) | at most 3 ps | 1.13 ps at worst | tt, ss, ff | transistors, tx bench |
+| Pad edge 20 to 80%, smallest and largest (own rows) | 15 to 25 ps | 16.3 to 22.4 ps over the corners | tt, ss, ff | transistors, tx bench |
+| Final mux2 stage data-dependent jitter (own row) | at most 3 ps | 1.34 ps at worst | tt, ss, ff | transistors, tx bench |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 2, 0 | 0, 13, 0 | none | Icarus, logic bench |
-| Logic through the stock OpenROAD flow: worst setup and hold slack, each corner alone, 5% derate | at least 0 ns | 0.0804 ns, 0.0197 ns | slow, fast (one row at tt) | flow: OpenSTA on the routed byte and bit block, flow bench |
+| Logic through the stock OpenROAD flow: worst setup and hold slack, each corner alone, 5% derate | at least 0 ns | 0.0554 ns, 0.0194 ns | slow, fast (one row at tt) | flow: OpenSTA on the routed byte and bit block, flow bench |
 | Routing violations and unrouted nets of the routed logic | 0 | 0 | none | flow bench |
+| Ten read rows (lane_read_errors to margin_read_timing) | as locked | not built | tt, ss, ff | none yet: read mode, signoff/pending |
 
-Every FinFET now carries its junction areas and perimeters (cells/junction.inc), and the circuits are being closed again on them, so the table still holds the last sign-off run, made before them. doc/datasheet.rst gives the junction capacitances that the model applies and the newest figures of each bench. Every figure in the table is that of `signoff run signoff/heath.toml` in the run of .ci/run on a clean clone of commit 2addad9 on eight cores, whose last line was `SIGNOFF PASS heath: 3 passed; not applicable: lock, logic, liberty, arcs, reference, goals`: every row of the specification and of the project met at its corners (30 of 30), and all four planted faults caught (Datasheet, Planted faults). The lock check had nothing to compare there, because a clone in /tmp has no ../shared/lock beside it. `signoff run signoff/heath.toml --release` was started on this revision in a clone beside the shared folder and stopped after its lock check (PASS, 2 of 2 items), before any bench finished, so that its benches would not push the CI run's flow past its time limit; it has no last line yet. signoff/pending still holds two rows of the project's own, lane_cpu and flow_time, which no signoff check reads. Only SIGNOFF PASS is signed off. doc/datasheet.rst gives every figure at every corner and names its run. The lane bench trains its own codes: it measures the blocks, builds the model and its plant at its corner, trains the SystemVerilog byte on that plant in Icarus, and runs the whole transistor lane on the trims, thresholds and delay code read back from the logic's registers. At tt the logic chose thresholds 8 and 8 and delay code 16 for the lane's DQ, and the lane then compared 128 bits with no error. Block figures at every corner and at the crossings of the specification's ranges (`make crossings`: the block benches meet their rows at every crossing, and the lane compares 128 bits without an error at each) are in doc/datasheet.rst, the logic in doc/logic.rst, design failures with their causes and fixes in doc/design_notes.rst, and the review of the plan in doc/design_review.rst.
+Every figure in the table is that of `signoff run signoff/heath.toml` in the run of .ci/run on a clean clone of commit 0754406 on eight cores, in a folder beside the shared one so that the lock was compared (PASS, 2 of 2). Its last line was `SIGNOFF OPEN heath (not signed off): 3 passed; open: spec; not applicable: logic, liberty, arcs, reference, goals`: the 30 rows that the slice has benches for were met at their corners, all four planted faults were caught (4 of 4), and the ten read rows of the lock stand on signoff/pending because read mode is not built yet. Only SIGNOFF PASS is signed off, so this revision is not. signoff/pending also holds lane_cpu and flow_time, two rows of the project's own that no signoff check reads. The lane bench trains its own codes: it measures the blocks, builds the model and its plant at its corner, trains the SystemVerilog byte on that plant in Icarus, and runs the whole transistor lane on the trims, thresholds and delay code read back from the logic's registers. At tt the logic chose thresholds 8 and 8 and delay code 32 for the lane's DQ, and the lane then compared 128 bits with no error. doc/results.rst holds every row at every corner and every figure that each bench printed, and doc/datasheet.rst includes it. Block figures at the crossings of the specification's ranges (`make crossings`, doc/crossings.rst), with every wire load doubled (`make wires`, doc/wires.rst) and at a 1 ps step (`make stepcheck CORNER=ss`) were rerun on the same netlists. The logic is in doc/logic.rst, design failures with their causes and fixes in doc/design_notes.rst, and the reviews in doc/design_review.rst.
 
 Training trace at ss, codes against time from the logic bench's own record (doc/plots/training_ss.png):
 
@@ -49,34 +50,32 @@ The byte's logic routed by ASAP7's stock OpenROAD flow, M3 and M4 only, with its
 
 ## Run time
 
-CPU seconds of each bench at one corner, from each bench's own rusage in the run of .ci/run on a clean clone of this revision (eight cores, every bench side by side):
+CPU seconds of each bench at one corner, from each bench's own rusage in the run of .ci/run on a clean clone of 0754406 (eight cores, every bench side by side), except where a row names another run:
 
 | Bench | Corners in CI | CPU seconds a corner | minutes in signoff/heath.toml |
 |---|---|---|---|
-| lane (block runs, training, starting point, transient) | tt, ss, ff | 828 to 927, of which the transient 572 to 626 and everything before it 256 to 312 | 40 |
-| lane10g (the same at 10 Gb/s) | tt | 764, of which the transient 496 | 30 |
-| model (block runs and the model) | ss | 205 | 10 |
-| logic (13 cases on five plants) | one | 235 | 10 |
-| comparator (30 seeds) | ss | about 160 (159 in its own signoff sim) | 10 |
-| pulse | ss | 166 | 10 |
-| tx | tt, ss, ff | 49 to 78 | 5 |
-| driver | ss | 13 | 2 |
-| flow (OpenROAD flow of the byte and its bit block, then timing) | one | 9,809 (44.3 minutes of wall time) | 60 |
-| dac (20 seeds) | ss | 12 to 14 (its own signoff sim) | 2 |
+| lane (block runs, training, starting point, transient) | tt, ss, ff | 815 to 892, of which the transient 533 to 607 and everything before it 282 to 285 | 40 |
+| lane10g (the same at 10 Gb/s) | tt | 760, of which the transient 468 | 30 |
+| model (block runs and the model) | ss | 244 | 10 |
+| logic (13 cases on five plants) | one | 205 | 10 |
+| comparator (30 seeds) | ss | 191 in its own signoff sim (the bench prints no CPU figure) | 10 |
+| pulse | ss | 208 | 10 |
+| tx | tt, ss, ff | 67 to 83 | 5 |
+| driver | ss | 39 | 2 |
+| flow (OpenROAD flow of the byte and its bit block, then timing) | one | 9,627 (42.2 minutes of wall time) | 60 |
+| dac (20 seeds) | ss | 16 to 19 in its own signoff sims | 2 |
 
-The CI time line below is that of the run of 2addad9, the last clean-clone run with both phases, and the next such run replaces it.
-
-| Step of .ci/run (run of 2addad9, eight cores) | Seconds |
+| Step of .ci/run (run of 0754406, eight cores) | Seconds |
 |---|---|
-| tool checks, virtual environment, packages and `make channel` | about 60, by difference |
-| pytest (600 cases) | 23 |
-| signoff main phase (every bench and check) | 2,900 |
-| signoff fault phase (four planted faults) | 260 |
-| whole run, exit 0 | 3,240 (54 minutes) |
+| tool checks, virtual environment, packages and `make channel` | about 50, by difference |
+| pytest (697 cases) | 38 |
+| signoff main phase (every bench and check) | 2,899 |
+| signoff fault phase (four planted faults) | 275 |
+| whole run, exit 0 | 3,264 (54 minutes) |
 
-The main phase is set by the flow bench, which took 44.3 minutes beside the lanes (33.3 minutes in its own signoff sim), so CI misses the 30 minutes aimed for on eight cores (flow_time in signoff/pending). Its benches and the flow add up to about 14,000 CPU seconds, so on two cores it should take about two hours, at CI's limit. This is an estimate and has not been run on two cores.
+The main phase is set by the flow bench, which took 42.2 minutes beside the lanes, so CI misses the 30 minutes aimed for on eight cores (flow_time in signoff/pending). Its benches and the flow add up to about 14,000 CPU seconds, so on two cores it should take about two hours, at CI's limit. This is an estimate and has not been run on two cores.
 
-The lane's transient is still over the 400 CPU seconds that the plan budgets, and the whole lane bench over 600 (lane_cpu in signoff/pending). Each BSIM-CMG instance costs about 10 microseconds a Newton iteration, and the lane's 926 FinFETs take about 3.7 iterations at each of its 15,195 time points, the step being held at 1.5 ps by the delay line's sensitivity to it (Design notes, Lane). In the run of .ci/run above the transient cost 572 to 626 CPU seconds with the strobe spine on transistors; the attempts to bring it down are recorded in doc/attempts/lane_cpu-1.md to lane_cpu-4.md.
+The lane's transient is still over the 400 CPU seconds that the plan budgets, and the whole lane bench over 600 (lane_cpu in signoff/pending). Each BSIM-CMG instance costs about 10 microseconds a Newton iteration, and the lane's 934 FinFETs take about 3.7 iterations at each of its 15,193 time points, the step being held at 1.5 ps by the delay line's sensitivity to it (Design notes, Lane). The attempts to bring it down are recorded in doc/attempts/lane_cpu-1.md to lane_cpu-4.md.
 
 ## Set-up
 
@@ -121,7 +120,7 @@ make plot-pulse          # tap 4's pulse from ngspice against the FFT of the mod
 make plot-eye LANE_RUN=build/signoff/heath      # comparator-input eye of the lane at ss with its trip points
 make plot-margins LANE_RUN=build/signoff/heath  # the model's margin scan on that lane's block runs at ss
 make plot-10g            # the model's margin scan at 10 Gb/s and tt; doc/plots/model_10g_tt.png
-python -m pytest -q tests  # the tests alone, about 40 seconds on the shared machine
+python -m pytest -q tests  # the tests alone (697 cases), 38 seconds in the clean-clone run
 make check               # regenerates the channel, runs pytest, then signoff run signoff/heath.toml
 ```
 
