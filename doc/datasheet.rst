@@ -560,138 +560,14 @@ Every figure of the tables below is printed by the model bench, `signoff sim sig
 Drift after training
 ~~~~~~~~~~~~~~~~~~~~
 
-The strobe reaches the sampler through the strobe buffer, the delay line and the clock buffer, while the data latch drives the sampler's d input directly, so the data path delay is 0 ps in every block run. Supply and temperature therefore move the strobe against the data after training. `make drift` (heath/drift.py) measures this in one run and writes doc/drift.txt. The strobe path delay is taken by the block runs' strobe deck (strobe latch q to sampler ck, the buffer loaded by the seven other delay lines' input stages) at the two delay codes that training chose at the ends of the range, 13 and 20. A positive drift means that the strobe arrives later against the data. The figure is the worst of both codes and both strobe edges.
+The strobe reaches the sampler through the strobe buffer, the spine, the delay line and the clock buffer, while the data latch drives the sampler's d input directly, so the data path delay is 0 ps in every block run. Supply and temperature therefore move the strobe against the data after training. `make drift` (heath/drift.py) measures this in one run and writes doc/drift.txt, and `python3 -m heath.drift deskew` adds the logic bench's periodic deskew case to the same record. The record below is that of one such run on the cells of this revision.
 
-The strobe runs, both trainings and both transistor lanes of this section come from one run of `make drift` made before the strobe spine ran on transistors (heath_strobe then drove the delay lines' input stages without heath_spine), and they have not been run again. The model's margins beside the lanes were computed again by `python3 -m heath.drift report` with the present model from that run's own block runs, which predate the spine as well. doc/drift.txt says so in its record. The periodic deskew below comes from plant files whose block runs hold the spine.
+Over the range from 0.735 V and 0 C to 0.665 V and 105 C the strobe path moves 56.4 ps against the data path at tt (70.4 ps at ss and 45.7 ps at ff), against 32.7 ps before the junction areas, because the junctions doubled the delay line's own delay and its drift with it. The temperature sensitivity is 0.341 ps/C and the supply sensitivity -0.280 ps/mV at tt. Codes trained cold and carried to the hot end without a deskew leave the sampler 58 ps late on the eye centre, and the transistor lane then makes 4 errors in 128 bits (model timing margin -0.113 UI). Codes carried from hot to cold compare 128 bits without an error but keep only 0.016 UI. The record's verdict is therefore FAIL, and this revision does not hold the timing margin over the range without a deskew (training_drift on signoff/pending).
 
-.. list-table:: Strobe path against the data path (make drift)
-   :header-rows: 1
+The deskew (phase 4 of training) is repeated every INTERVAL x 1,024 core cycles of 2 ns (Logic section). The logic bench's case deskew_drift trains the byte on the cold plant, turns the plant to the hot one and writes INTERVAL = 1. The deskew then started 0.88 us after the change at each end, moved every bit by 11 to 13 codes, left every code within one code of a full training there, and the burst after it had no error. The least model margins of the eight bits after the deskew are 11.7 mV and 0.300 UI hot and 14.1 mV and 0.341 UI cold, against the specification's 6 mV and 0.15 UI. The interval follows the rule that DDR3 SDRAM datasheets give for the ZQ short calibration interval (section ZQ Calibration Commands), which divides the allowed drift (24.3 ps, the least own timing margin less 0.15 UI) by the sum of each sensitivity times its drift rate. The drift rates are not measured here. At the assumed 1 C/s and 15 mV/s the interval is 5.3 s, some 40 times the 134 ms of INTERVAL = 65535, so INTERVAL must be set after training to a value from 1 to 65535 and never left at 0 (off) in operation.
 
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - Drift from 0.735 V, 0 C to 0.665 V, 105 C (ps)
-     - +32.7
-     - +40.6
-     - +26.8
-   * - Temperature, 0 to 105 C at 0.7 V (ps, ps/C)
-     - +22.0, +0.208
-     - not run
-     - not run
-   * - Supply, 0.665 to 0.735 V at 25 C (ps, ps/mV)
-     - -10.7, -0.152
-     - not run
-     - not run
-
-The ss and ff columns keep each corner's own passives (rscale and cscale 1.2 and 0.8). The sensitivities were taken at tt alone, one side of the range at a time.
-
-The drift over the range exceeds what the timing budget can give up, so the deskew (phase 4 of training) is repeated every INTERVAL x 1,024 core cycles of 2 ns (Logic section). The interval follows the rule that DDR3 SDRAM datasheets give for the ZQ short calibration interval (section ZQ Calibration Commands), which divides the allowed drift by the sum of each sensitivity times its drift rate. The drift rates are not measured here. They are assumed to be 1 C/s and 15 mV/s, the example figures of that rule. The allowed drift is the model's timing margin at the codes trained at each end of the range, less the specification's 0.15 UI, the smaller of the two ends (43.0 ps at 0.665 V and 105 C, so 24.3 ps), because a strobe that drifts no further keeps the timing row. With the tt sensitivities this gives 24.3 / (0.208 x 1 + 0.152 x 15) = 9.7 s. The largest INTERVAL, 65535, is 134 ms, which is shorter, so INTERVAL = 65535 bounds the drift between deskews to 0.33 ps at the assumed rates. Every smaller non-zero value bounds it further at the cost of more deskews.
-
-The sensitivities were taken at codes 13 and 20, the lane's own codes in that run. On the plant files with the spine the byte trains its bits to codes 17 to 19 at 0.735 V and 0 C (Periodic deskew, below), where the strobe path of each bit, its own spine wire included, drifts by 31.7 to 32.9 ps over the range, at most 1.006 times the drift at code 20. The interval therefore stays at about 9.7 s, some 70 times the 134 ms of INTERVAL = 65535.
-
-Without a deskew the carried codes do not hold the timing row. Codes carried from 0.735 V, 0 C to 0.665 V, 105 C keep 0.103 UI on the lane's model and 0.072 UI at the byte's worst bit, and codes carried from 0.665 V, 105 C to 0.735 V, 0 C keep 0.004 UI at the byte's worst bit, against the specification's 0.15 UI. INTERVAL must therefore be set after training to a value from 1 to 65535, the largest that the drift budget gives, and never left at 0 (off) in operation.
-
-Each case below trains at one end of the range exactly as the lane bench does before its transient (ZQ and slew calibration, block runs, model, plant and the logic trained in Icarus), then runs the whole transistor lane at the other end on those codes (driver, slew, trims, thresholds and DQ3's delay code). The lane at the run condition finds its own starting point in the same run. The model on the carried codes is built from block runs made at the run condition in the same run with the carried driver and slew codes in place of that condition's own calibration, and with the raw comparator offsets that the training there measured. The margins on the codes trained at the run condition come from that training's own block runs and model.
-
-.. list-table:: Codes trained at one end of the range, run at the other (make drift, tt)
-   :header-rows: 1
-
-   * - Figure
-     - cold_to_hot
-     - hot_to_cold
-     - Source
-   * - Trained at, then run at
-     - 0.735 V and 0 C, then 0.665 V and 105 C
-     - 0.665 V and 105 C, then 0.735 V and 0 C
-     -
-   * - Carried codes: driver and slew, DQ trims and thresholds, delay
-     - 9/9 and 1, 0/0 and 8/8, 20
-     - 14/13 and 2, 1/1 and 7/8, 13
-     - logic on the model
-   * - Errors in bits compared
-     - 0 in 128
-     - 0 in 128
-     - transistors
-   * - Latch output eye width at the sampler input (UI)
-     - 0.879
-     - 0.889
-     - transistors
-   * - Sampling position, sampler clock less eye centre (ps)
-     - +33.8
-     - -21.9
-     - transistors
-   * - Model's sampling position (ps)
-     - +33.3
-     - -23.2
-     - model
-   * - Eye height at the DQ comparator input, transistors and model (mV)
-     - 46.3, 47.4
-     - 66.2, 66.3
-     - transistors and model
-   * - Margins on the carried codes, voltage and timing
-     - 12.7 mV, 0.103 UI
-     - 15.6 mV, 0.166 UI
-     - model
-   * - Margins on the codes trained at the run condition
-     - 12.7 mV, 0.344 UI
-     - 15.7 mV, 0.354 UI
-     - model
-   * - CPU seconds: training at the first end, block runs and lane at the second (transient)
-     - 368, 97, 646 (636)
-     - 271, 153, 653 (639)
-     - rusage
-
-Both lanes compared 128 bits without an error. The sampler clock lay 33.8 ps late and 21.9 ps early on the eye centre, within 1.4 ps of the model's sampling position. The model's timing margin on the codes carried from 0 C to 105 C is 0.103 UI, under the specification's 0.15 UI, which is why the deskew must repeat in operation. Codes trained at 105 C and run at 0 C keep 0.166 UI. The model reads DQ3's own comparator and delay codes, as the transistor lane carries them. The margins in doc/drift.txt were computed again by `python3 -m heath.drift report` from the block runs of the same record after the model's comparison moved from DQ0's comparator codes to DQ3's (the two bits differ only in the trim of comparator N trained at 105 C, and the old reading gave 0.171 UI); the transistor figures are those of the run. The carried 9/9 drive is weaker at 105 C than the 14/13 that calibration gives there, and the eye height at the comparator input fell to 46.3 mV, which the model on the carried driver codes predicts within 2.3%. The CPU seconds were taken with other work running on the machine.
-
-Periodic deskew
-~~~~~~~~~~~~~~~
-
-The periodic deskew is shown on the logic against the plant and on the model. `make drift-plants` (python3 -m heath.drift plants) makes block runs at tt at 0.735 V and 0 C, which calibrate the driver to 9/9 and slew code 1, and at 0.665 V and 105 C on those same driver codes, each with its own raw comparator offsets, and writes the plant files tests/cases/plant_drift_cold.json and plant_drift_hot.json from them. The driver codes stay as calibrated cold because the deskew moves the delay codes alone. Each file holds the spine run of its own block runs, so the spine's own drift is in the plants. Each bit's strobe wire, its spine delay less DQ3's, reaches 4.9 ps at DQ0 and DQ7 at 0.735 V and 0 C and 4.8 ps at 0.665 V and 105 C. The block runs took 312 and 223 CPU seconds, two ngspice runs at a time.
-
-The logic bench's case deskew_drift trains the byte on the cold plant, turns the plant to the hot one and writes INTERVAL = 1. It reads the codes after the deskew that the interval starts, writes INTERVAL = 0 and sends a burst of 16 words, then trains the byte fully on the hot plant. The same follows from hot to cold, against the cold training that started the case. The case fails if a deskew does not start within one interval (2.048 us), if any bit's delay code after a deskew lies more than one code from the full training's at the same plant, or if a word of the burst after a deskew is wrong. `python3 -m heath.drift deskew` runs the case alone on the committed plant files and computes the model's margins of every DQ on each set of codes from the plant file of the run condition, each bit with its own offsets, neighbours and strobe wire, and adds them to doc/drift.txt on the record of `make drift`.
-
-.. list-table:: Codes after the periodic deskew (logic bench, case deskew_drift, and the model; python3 -m heath.drift deskew)
-   :header-rows: 1
-
-   * - Figure
-     - cold_to_hot
-     - hot_to_cold
-     - Source
-   * - Delay codes DQ0 to DQ7 trained at the first end
-     - 17 18 18 19 18 18 17 17
-     - 40 40 41 42 42 41 41 41
-     - logic on the plant
-   * - Delay codes after the deskew started by INTERVAL = 1
-     - 40 40 41 41 41 41 41 41
-     - 17 17 18 18 19 18 17 17
-     - logic on the plant
-   * - Delay codes of a full training at the run condition
-     - 40 40 41 42 42 41 41 41
-     - 17 18 18 19 18 18 17 17
-     - logic on the plant
-   * - Deskew started after the plant changed (us)
-     - 0.88
-     - 0.88
-     - logic on the plant
-   * - Errors in the 16-word burst after the deskew
-     - 0 in 2,048 bits
-     - 0 in 2,048 bits
-     - logic on the plant
-   * - Least margins of the eight bits, carried codes (no deskew)
-     - 11.7 mV, 0.072 UI
-     - 15.0 mV, 0.004 UI
-     - model
-   * - Least margins of the eight bits, codes after the deskew
-     - 11.7 mV, 0.304 UI
-     - 15.0 mV, 0.347 UI
-     - model
-   * - Least margins of the eight bits, codes of the full training
-     - 12.4 mV, 0.322 UI
-     - 15.0 mV, 0.342 UI
-     - model
-
-The deskew moved every bit by 22 to 24 codes. Every bit's delay code after it lies within one code of the full training's (DQ3 and DQ4 differ by one at 105 C, and DQ1, DQ3 and DQ4 at 0 C), and the bursts after both deskews were received without an error. The bits are those of the plant, the model run bit by bit, not of the transistors. After the deskew the model's margins meet the specification's 6 mV and 0.15 UI at every bit at both ends. The voltage margins are those of the carried trims and thresholds, which the deskew leaves in place, and stay within 0.7 mV of the full training's. The table comes from one run of `python3 -m heath.drift deskew` on the plant files of `make drift-plants` with the spine. It ran the logic bench's case alone in 81.7 CPU seconds, of which the two trainings took 30.6 and 29.3 and each deskew with its burst 11.2 and 10.6, and 92 with the model's margins.
+.. include:: drift.txt
+   :literal:
 
 Plant
 ~~~~~
@@ -960,7 +836,7 @@ Layout
    Nothing analog is drawn. Every local net carries an estimated wire load of 0.15 fF, and the run with every wire load doubled (make wires) stands in for the layout step. The strobe spine's M6 wire is modelled from the platform's routing figures.
 
 Periodic deskew
-   INTERVAL resets to 0, which leaves the periodic deskew off, so the strobe path drifts against the data path until INTERVAL is written (Drift after training).
+   INTERVAL resets to 0, which leaves the periodic deskew off, so the strobe path drifts against the data path until INTERVAL is written (Drift after training). Over the whole supply and temperature range that drift (56.4 ps at tt) is more than the timing margin, and codes trained at one end fail at the other without a deskew.
 
 Junction capacitance
    The junction capacitances are the model's defaults for CJS and CJSWS on areas and perimeters derived from the kit's design rules (Junction capacitance). The kit gives no junction capacitance of its own.

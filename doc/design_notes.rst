@@ -854,6 +854,16 @@ Margins over the DQ alone
    prints dq_margin_mv and strobe_margin_mv beside it. eye_width_s took the data side's jitter alone while
    the timing margin took data and strobe in quadrature, and both now take the quadrature sum.
 
+Strobe path drift on the junction netlists
+   With the junction areas the delay line's own delay about doubled, and the strobe path's drift against
+   the data path over the range from 0.735 V, 0 C to 0.665 V, 105 C grew from 32.7 to 56.4 ps at tt
+   (`make drift`, doc/drift.txt). Codes trained cold and carried hot without a deskew then gave 4 errors in
+   128 bits on the transistor lane, where the record before the junction areas had none. The periodic
+   deskew still holds the margins (0.300 UI hot after it, logic bench case deskew_drift), and the
+   interval that the drift budget allows fell from 9.7 to 5.3 s, still 40 times INTERVAL's longest
+   setting. No fix is built: the carried codes would need a strobe path with less fixed delay or a data
+   path that tracks it, and the row stands on signoff/pending as training_drift.
+
 Logic
 -----
 
@@ -912,3 +922,138 @@ Receiver synchroniser clock in the block runs
 
 Crossings before the junction areas (history)
    The crossings record of the revision before the junction areas, doc/crossings.rst then, written by `make crossings` from one signoff sim of every bench with corners at each crossing. Every block bench met its rows at every crossing, except the DAC's largest step at ff with the passives 20% high (3.157 mV), which the specification judges at the slow corner only and which follows VDD by design. The model met both margin rows at ss 0 C (15.44 mV, 0.355 UI), ff 105 C 0.665 V (15.31 mV, 0.368 UI), tt 105 C 0.665 V (15.56 mV, 0.358 UI) and ff with the passives 20% high (17.69 mV, 0.355 UI). The lane compared 128 bits without an error at every crossing, with eyes of 0.864 to 0.894 UI. In the first run of `make crossings` the lane bench stopped before giving a figure at four crossings, and the model bench at two. Their four causes are mended (Design notes, Crossed corners), and the table holds the reruns of the benches they stopped, each a `signoff sim` at that crossing after the fix, run by `python3 -m heath.crossings run --crossing NAME --bench BENCH`, which replaces that crossing's entries: the lane at ff 105 C 0.665 V (eye 0.888 UI), the model and lane at ss with the passives 20% low (14.17 mV and 0.340 UI; eye 0.894 UI), the lane at ss 0 C (eye 0.868 UI) and the model and lane at ff with the passives 20% high (eye 0.864 UI). The lane at tt 105 C 0.665 V gave an eye of 0.893 UI with the model within 0.8% of its eye height and width in the first run.
+
+Drift after training before the junction areas (history)
+   The datasheet's section of the revision before the junction areas, from the run of `make drift` made before the strobe spine ran on transistors. It is kept as it stood.
+
+   The strobe reaches the sampler through the strobe buffer, the delay line and the clock buffer, while the data latch drives the sampler's d input directly, so the data path delay is 0 ps in every block run. Supply and temperature therefore move the strobe against the data after training. `make drift` (heath/drift.py) measures this in one run and writes doc/drift.txt. The strobe path delay is taken by the block runs' strobe deck (strobe latch q to sampler ck, the buffer loaded by the seven other delay lines' input stages) at the two delay codes that training chose at the ends of the range, 13 and 20. A positive drift means that the strobe arrives later against the data. The figure is the worst of both codes and both strobe edges.
+
+   The strobe runs, both trainings and both transistor lanes of this section come from one run of `make drift` made before the strobe spine ran on transistors (heath_strobe then drove the delay lines' input stages without heath_spine), and they have not been run again. The model's margins beside the lanes were computed again by `python3 -m heath.drift report` with the present model from that run's own block runs, which predate the spine as well. doc/drift.txt says so in its record. The periodic deskew below comes from plant files whose block runs hold the spine.
+
+   .. list-table:: Strobe path against the data path (make drift)
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - Drift from 0.735 V, 0 C to 0.665 V, 105 C (ps)
+        - +32.7
+        - +40.6
+        - +26.8
+      * - Temperature, 0 to 105 C at 0.7 V (ps, ps/C)
+        - +22.0, +0.208
+        - not run
+        - not run
+      * - Supply, 0.665 to 0.735 V at 25 C (ps, ps/mV)
+        - -10.7, -0.152
+        - not run
+        - not run
+
+   The ss and ff columns keep each corner's own passives (rscale and cscale 1.2 and 0.8). The sensitivities were taken at tt alone, one side of the range at a time.
+
+   The drift over the range exceeds what the timing budget can give up, so the deskew (phase 4 of training) is repeated every INTERVAL x 1,024 core cycles of 2 ns (Logic section). The interval follows the rule that DDR3 SDRAM datasheets give for the ZQ short calibration interval (section ZQ Calibration Commands), which divides the allowed drift by the sum of each sensitivity times its drift rate. The drift rates are not measured here. They are assumed to be 1 C/s and 15 mV/s, the example figures of that rule. The allowed drift is the model's timing margin at the codes trained at each end of the range, less the specification's 0.15 UI, the smaller of the two ends (43.0 ps at 0.665 V and 105 C, so 24.3 ps), because a strobe that drifts no further keeps the timing row. With the tt sensitivities this gives 24.3 / (0.208 x 1 + 0.152 x 15) = 9.7 s. The largest INTERVAL, 65535, is 134 ms, which is shorter, so INTERVAL = 65535 bounds the drift between deskews to 0.33 ps at the assumed rates. Every smaller non-zero value bounds it further at the cost of more deskews.
+
+   The sensitivities were taken at codes 13 and 20, the lane's own codes in that run. On the plant files with the spine the byte trains its bits to codes 17 to 19 at 0.735 V and 0 C (Periodic deskew, below), where the strobe path of each bit, its own spine wire included, drifts by 31.7 to 32.9 ps over the range, at most 1.006 times the drift at code 20. The interval therefore stays at about 9.7 s, some 70 times the 134 ms of INTERVAL = 65535.
+
+   Without a deskew the carried codes do not hold the timing row. Codes carried from 0.735 V, 0 C to 0.665 V, 105 C keep 0.103 UI on the lane's model and 0.072 UI at the byte's worst bit, and codes carried from 0.665 V, 105 C to 0.735 V, 0 C keep 0.004 UI at the byte's worst bit, against the specification's 0.15 UI. INTERVAL must therefore be set after training to a value from 1 to 65535, the largest that the drift budget gives, and never left at 0 (off) in operation.
+
+   Each case below trains at one end of the range exactly as the lane bench does before its transient (ZQ and slew calibration, block runs, model, plant and the logic trained in Icarus), then runs the whole transistor lane at the other end on those codes (driver, slew, trims, thresholds and DQ3's delay code). The lane at the run condition finds its own starting point in the same run. The model on the carried codes is built from block runs made at the run condition in the same run with the carried driver and slew codes in place of that condition's own calibration, and with the raw comparator offsets that the training there measured. The margins on the codes trained at the run condition come from that training's own block runs and model.
+
+   .. list-table:: Codes trained at one end of the range, run at the other (make drift, tt)
+      :header-rows: 1
+
+      * - Figure
+        - cold_to_hot
+        - hot_to_cold
+        - Source
+      * - Trained at, then run at
+        - 0.735 V and 0 C, then 0.665 V and 105 C
+        - 0.665 V and 105 C, then 0.735 V and 0 C
+        -
+      * - Carried codes: driver and slew, DQ trims and thresholds, delay
+        - 9/9 and 1, 0/0 and 8/8, 20
+        - 14/13 and 2, 1/1 and 7/8, 13
+        - logic on the model
+      * - Errors in bits compared
+        - 0 in 128
+        - 0 in 128
+        - transistors
+      * - Latch output eye width at the sampler input (UI)
+        - 0.879
+        - 0.889
+        - transistors
+      * - Sampling position, sampler clock less eye centre (ps)
+        - +33.8
+        - -21.9
+        - transistors
+      * - Model's sampling position (ps)
+        - +33.3
+        - -23.2
+        - model
+      * - Eye height at the DQ comparator input, transistors and model (mV)
+        - 46.3, 47.4
+        - 66.2, 66.3
+        - transistors and model
+      * - Margins on the carried codes, voltage and timing
+        - 12.7 mV, 0.103 UI
+        - 15.6 mV, 0.166 UI
+        - model
+      * - Margins on the codes trained at the run condition
+        - 12.7 mV, 0.344 UI
+        - 15.7 mV, 0.354 UI
+        - model
+      * - CPU seconds: training at the first end, block runs and lane at the second (transient)
+        - 368, 97, 646 (636)
+        - 271, 153, 653 (639)
+        - rusage
+
+   Both lanes compared 128 bits without an error. The sampler clock lay 33.8 ps late and 21.9 ps early on the eye centre, within 1.4 ps of the model's sampling position. The model's timing margin on the codes carried from 0 C to 105 C is 0.103 UI, under the specification's 0.15 UI, which is why the deskew must repeat in operation. Codes trained at 105 C and run at 0 C keep 0.166 UI. The model reads DQ3's own comparator and delay codes, as the transistor lane carries them. The margins in doc/drift.txt were computed again by `python3 -m heath.drift report` from the block runs of the same record after the model's comparison moved from DQ0's comparator codes to DQ3's (the two bits differ only in the trim of comparator N trained at 105 C, and the old reading gave 0.171 UI); the transistor figures are those of the run. The carried 9/9 drive is weaker at 105 C than the 14/13 that calibration gives there, and the eye height at the comparator input fell to 46.3 mV, which the model on the carried driver codes predicts within 2.3%. The CPU seconds were taken with other work running on the machine.
+
+   Periodic deskew
+
+   The periodic deskew is shown on the logic against the plant and on the model. `make drift-plants` (python3 -m heath.drift plants) makes block runs at tt at 0.735 V and 0 C, which calibrate the driver to 9/9 and slew code 1, and at 0.665 V and 105 C on those same driver codes, each with its own raw comparator offsets, and writes the plant files tests/cases/plant_drift_cold.json and plant_drift_hot.json from them. The driver codes stay as calibrated cold because the deskew moves the delay codes alone. Each file holds the spine run of its own block runs, so the spine's own drift is in the plants. Each bit's strobe wire, its spine delay less DQ3's, reaches 4.9 ps at DQ0 and DQ7 at 0.735 V and 0 C and 4.8 ps at 0.665 V and 105 C. The block runs took 312 and 223 CPU seconds, two ngspice runs at a time.
+
+   The logic bench's case deskew_drift trains the byte on the cold plant, turns the plant to the hot one and writes INTERVAL = 1. It reads the codes after the deskew that the interval starts, writes INTERVAL = 0 and sends a burst of 16 words, then trains the byte fully on the hot plant. The same follows from hot to cold, against the cold training that started the case. The case fails if a deskew does not start within one interval (2.048 us), if any bit's delay code after a deskew lies more than one code from the full training's at the same plant, or if a word of the burst after a deskew is wrong. `python3 -m heath.drift deskew` runs the case alone on the committed plant files and computes the model's margins of every DQ on each set of codes from the plant file of the run condition, each bit with its own offsets, neighbours and strobe wire, and adds them to doc/drift.txt on the record of `make drift`.
+
+   .. list-table:: Codes after the periodic deskew (logic bench, case deskew_drift, and the model; python3 -m heath.drift deskew)
+      :header-rows: 1
+
+      * - Figure
+        - cold_to_hot
+        - hot_to_cold
+        - Source
+      * - Delay codes DQ0 to DQ7 trained at the first end
+        - 17 18 18 19 18 18 17 17
+        - 40 40 41 42 42 41 41 41
+        - logic on the plant
+      * - Delay codes after the deskew started by INTERVAL = 1
+        - 40 40 41 41 41 41 41 41
+        - 17 17 18 18 19 18 17 17
+        - logic on the plant
+      * - Delay codes of a full training at the run condition
+        - 40 40 41 42 42 41 41 41
+        - 17 18 18 19 18 18 17 17
+        - logic on the plant
+      * - Deskew started after the plant changed (us)
+        - 0.88
+        - 0.88
+        - logic on the plant
+      * - Errors in the 16-word burst after the deskew
+        - 0 in 2,048 bits
+        - 0 in 2,048 bits
+        - logic on the plant
+      * - Least margins of the eight bits, carried codes (no deskew)
+        - 11.7 mV, 0.072 UI
+        - 15.0 mV, 0.004 UI
+        - model
+      * - Least margins of the eight bits, codes after the deskew
+        - 11.7 mV, 0.304 UI
+        - 15.0 mV, 0.347 UI
+        - model
+      * - Least margins of the eight bits, codes of the full training
+        - 12.4 mV, 0.322 UI
+        - 15.0 mV, 0.342 UI
+        - model
+
+   The deskew moved every bit by 22 to 24 codes. Every bit's delay code after it lies within one code of the full training's (DQ3 and DQ4 differ by one at 105 C, and DQ1, DQ3 and DQ4 at 0 C), and the bursts after both deskews were received without an error. The bits are those of the plant, the model run bit by bit, not of the transistors. After the deskew the model's margins meet the specification's 6 mV and 0.15 UI at every bit at both ends. The voltage margins are those of the carried trims and thresholds, which the deskew leaves in place, and stay within 0.7 mV of the full training's. The table comes from one run of `python3 -m heath.drift deskew` on the plant files of `make drift-plants` with the spine. It ran the logic bench's case alone in 81.7 CPU seconds, of which the two trainings took 30.6 and 29.3 and each deskew with its burst 11.2 and 10.6, and 92 with the model's margins.
