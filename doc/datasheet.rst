@@ -740,43 +740,40 @@ Every clock has 20 ps of uncertainty, and every cell and wire delay is derated b
 
 Sign-off timing runs flow/sta.tcl in OpenROAD on the routed database and its extracted parasitics (6_final.odb and 6_final.spef) of the byte and of the block, once with the slow corner's Liberty alone loaded (SS, 0.63 V, 100 C) and once with the fast corner's alone (FF, 0.77 V, 25 C), with the macro's view of the same corner, propagated clocks and the constraint files above. A constraint that names no object of the netlist stops it. The routing violations are those that the detailed router's last report lists, and an unrouted net is a signal net of two or more pins without a wire.
 
-.. list-table:: The flow bench on this revision (`signoff sim signoff/heath.toml flow`, on the shared machine with one logic bench beside it for its first minutes)
+.. list-table:: The flow bench of the sign-off run named in Results (beside the lanes, eight cores)
    :header-rows: 1
 
    * - Figure
      - heath_byte
      - heath_rx_bit
    * - Cells after synthesis at the slow corner
-     - 7,315 and eight bit blocks (2,512 um2 with the blocks)
+     - 7,279 and eight bit blocks (2,513 um2 with the blocks)
      - 1,297 (175 um2)
    * - Die
      - 118.0 um by 118.0 um
      - 22.9 um by 22.9 um
    * - Setup slack, slow corner alone, 5% derate
-     - 80.4 ps (2,753 endpoints)
-     - 387.9 ps (351 endpoints)
+     - 55.4 ps
+     - 387.9 ps
    * - Setup slack, fast corner alone
-     - 325.2 ps
+     - 400.0 ps
      - 591.9 ps
    * - Hold slack, slow corner alone
-     - 64.1 ps
+     - 64.3 ps
      - 61.4 ps
    * - Hold slack, fast corner alone
-     - 19.8 ps
+     - 19.4 ps
      - 19.7 ps
    * - Routing violations, unrouted nets
      - 0, 0
      - 0, 0
-   * - CPU seconds of the flow, of which detailed routing
-     - 7,617, of which 6,617
-     - 1,151, of which 637
 
-The bench printed setup_slack_ns = 0.0804, hold_slack_ns = 0.0197 and violations = 0, so flow_setup_slack, flow_hold_slack and flow_violations are met. The whole flow took 33.3 minutes of wall time and 8,877 CPU seconds by the bench's own rusage, on eight cores. In the run of .ci/run on a clean clone of commit 2addad9 the bench printed the same slacks and counts and took 44.3 minutes and 9,809 CPU seconds beside the lanes. That is more than twice the 15 minutes aimed for on eight cores, because ASAP7's detailed router takes about 0.4 CPU seconds for each routed net over its passes, and the byte's own logic still routes about 9,800 nets (Design notes, Logic). The worst setup path of the byte at the slow corner runs from paddr_i to pslverr_o through the address decode, and the worst hold path is a synchroniser's second stage at the fast corner (u_comparator_sync), which the flow repaired to its 20 ps margin.
+The bench printed setup_slack_ns = 0.0554, hold_slack_ns = 0.0194 and violations = 0, so flow_setup_slack, flow_hold_slack and flow_violations are met. The whole flow of both layouts took 42.2 minutes of wall time and 9,627 CPU seconds by the bench's own rusage, beside the lanes. That is nearly three times the 15 minutes aimed for on eight cores, because ASAP7's detailed router takes about 0.4 CPU seconds for each routed net over its passes, and the byte's own logic still routes about 9,800 nets (Design notes, Logic). The slacks come from the clean run of the layout fault's check in the same run (heath.flow sta on the routed byte and bit block).
 
 .. image:: plots/flow_layout.png
    :width: 60%
 
-The picture (doc/plots/flow_layout.png, `make flow-png`) shows M3 (blue) and M4 (red) of the routed byte with a scale bar, and the eight bit blocks sit among the byte's own cells. It was drawn from the flow bench's build of commit 2addad9, before the scale bar was added to flow/layout_png.py, and no flow run of this revision exists yet.
+The picture (doc/plots/flow_layout.png, `make flow-png` on the flow bench's build of the sign-off run named in Results) shows M3 (blue) and M4 (red) of the routed byte with a 20 um scale bar, and the eight bit blocks sit among the byte's own cells.
 
 Planted faults
 --------------
