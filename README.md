@@ -115,7 +115,9 @@ make flow                # the byte's logic through ASAP7's stock OpenROAD flow 
 make flow-sta            # the routed byte and its bit block of build/flow timed again against flow/constraint.sdc
 make flow-png            # the routed byte of build/flow drawn to doc/plots/flow_layout.png
 make junctions           # junction areas and the model's junction capacitance at tt; writes doc/junctions.rst
-make results-interim     # every bench's figures by corner from signoff sim folders; writes doc/results_interim.rst
+make blocks-table        # block runs at tt, ss and ff and the datasheet's Model inputs table; writes doc/blocks.rst
+make zq-carried          # driver codes found at 0 C used at 105 C; writes doc/zq_carried.txt
+make results-interim     # every bench's figures by corner from signoff sim folders, while designing; writes doc/results_interim.rst
 make plot-pulse          # tap 4's pulse from ngspice against the FFT of the model; doc/plots/tap_pulse.png
 make plot-eye LANE_RUN=build/signoff/heath      # comparator-input eye of the lane at ss with its trip points
 make plot-margins LANE_RUN=build/signoff/heath  # the model's margin scan on that lane's block runs at ss
