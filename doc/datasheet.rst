@@ -258,7 +258,7 @@ The channel is the project's own model (channel/heath_channel.sp, written by hea
 
 .. figure:: plots/tap_pulse.png
 
-   The pulse at tap 4 of the victim line for a 0.35 V incident step from 75 ohm with 20 ps edges and 155 fF at the tap, from ngspice on channel/heath_channel.sp and from the FFT of the scikit-rf model's transfer, the deck and criteria of tests/test_channel.py (`make plot-pulse`, heath/plots.py). The peaks are 82.0 and -81.8 mV from ngspice against 82.1 and -81.9 mV from the FFT, 1 ps apart.
+   The pulse at tap 4 of the victim line for a 0.35 V incident step from 75 ohm with 20 ps edges and 155 fF at the tap, from ngspice on channel/heath_channel.sp and from the FFT of the scikit-rf model's transfer, one deck and one comparison (heath.channel.tap_pulse) that tests/test_channel.py holds to its criteria (`make plot-pulse`, heath/plots.py). The peaks are 82.0 and -81.8 mV from ngspice against 82.1 and -81.9 mV from the FFT, 1 ps apart.
 
 Transmitter
 -----------

@@ -768,5 +768,45 @@ def main(argv=None):
     return 0
 
 
+# tap 4's pulse: a 0.7 V source through 75 ohm with 20 ps edges, held for 1 ns, into tap 4 with 155 fF
+PULSE_VTT_V = 0.35
+PULSE_SOURCE_V = 0.7
+PULSE_EDGE_S = 20e-12
+PULSE_START_S = 100e-12
+PULSE_LENGTH_S = 1000e-12
+PULSE_TAP_F = 155e-15
+PULSE_STOP_S = 2.2e-9
+
+
+def tap_pulse_deck(strobe=False, netlist=NETLIST):
+    options = make_options()
+    line = "dqs" if strobe else "dq"
+    if strobe:
+        instance = "X1 dqs tap4 vtt heath_strobe_channel"
+    else:
+        instance = "X1 dq ag1 ag2 tap4 vtt heath_channel\nRag1 ag1 vtt 75\nRag2 ag2 vtt 75"
+    start_s, edge_s, length_s, source_v = PULSE_START_S, PULSE_EDGE_S, PULSE_LENGTH_S, PULSE_SOURCE_V
+    return (f"* tap pulse against the fft of s21\n.param cscale=1\n"
+            f".param rx_tap_f={options.receiver_f:g} rx_tap_ohm={options.receiver_ohm:g}\n"
+            f".include {netlist}\nVvtt vtt 0 {PULSE_VTT_V}\n"
+            f"Vs source 0 PWL(0 0 {start_s:g} 0 {start_s + edge_s:g} {source_v} "
+            f"{start_s + length_s:g} {source_v} {start_s + length_s + edge_s:g} 0)\n"
+            f"Rs source {line} 75\nCtap tap4 0 {PULSE_TAP_F:g}\n{instance}\n"
+            f".save v(tap4)\n.tran 1p {PULSE_STOP_S:g} 0 1p\n.end\n")
+
+
+def tap_pulse(workdir, strobe=False, netlist=NETLIST):
+    """Tap 4 less VTT from ngspice on the channel netlist, and the same pulse from the FFT of the model."""
+    from heath import spice
+
+    plots, _ = spice.run(tap_pulse_deck(strobe, netlist), workdir, "tap_pulse_strobe" if strobe else "tap_pulse")
+    result = spice.transient(plots)
+    spice.require_span(result["time"], PULSE_STOP_S)
+    time_s = result["time"]
+    model_s, model_v = step_response(Channel(), PULSE_SOURCE_V, PULSE_EDGE_S, strobe=strobe, tap_load=PULSE_TAP_F)
+    fft_v = (np.interp(time_s - PULSE_START_S, model_s, model_v, left=0)
+             - np.interp(time_s - PULSE_START_S - PULSE_LENGTH_S, model_s, model_v, left=0))
+    return time_s, result["v(tap4)"] - PULSE_VTT_V, fft_v
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -15,16 +15,6 @@ PLOTS = ROOT / "doc" / "plots"
 MV = 1e3
 PS = 1e12
 
-# the tap pulse deck of tests/test_channel.py: a 0.7 V step through 75 ohm, 20 ps edges, 155 fF at tap 4
-VTT = 0.35
-SOURCE_V = 0.7
-EDGE_S = 20e-12
-START_S = 100e-12
-FALL_S = 1000e-12
-TAP_F = 155e-15
-STOP_S = 2.2e-9
-
-
 class PlotError(RuntimeError):
     pass
 
@@ -39,7 +29,7 @@ class TapPulse:
 
     def peaks(self):
         """Peak of each polarity, ngspice and FFT, as ((time, volts) ngspice, (time, volts) FFT) by sign."""
-        rising = self.time_s < START_S + FALL_S
+        rising = self.time_s < channel.PULSE_START_S + channel.PULSE_LENGTH_S
         found = {}
         for sign, part in ((1, rising), (-1, ~rising)):
             time_s = self.time_s[part]
@@ -49,27 +39,8 @@ class TapPulse:
         return found
 
 
-def tap_pulse_deck(netlist=channel.NETLIST):
-    options = channel.make_options()
-    return (f"* tap pulse against the fft of s21\n.param cscale=1\n"
-            f".param rx_tap_f={options.receiver_f:g} rx_tap_ohm={options.receiver_ohm:g}\n"
-            f".include {netlist}\nVvtt vtt 0 {VTT}\n"
-            f"Vs source 0 PWL(0 0 {START_S:g} 0 {START_S + EDGE_S:g} {SOURCE_V} "
-            f"{START_S + FALL_S:g} {SOURCE_V} {START_S + FALL_S + EDGE_S:g} 0)\n"
-            f"Rs source dq 75\nCtap tap4 0 {TAP_F:g}\n"
-            "X1 dq ag1 ag2 tap4 vtt heath_channel\nRag1 ag1 vtt 75\nRag2 ag2 vtt 75\n"
-            f".save v(tap4)\n.tran 1p {STOP_S:g} 0 1p\n.end\n")
-
-
 def tap_pulse(workdir):
-    plots, _ = spice.run(tap_pulse_deck(), workdir, "tap_pulse")
-    result = spice.transient(plots)
-    spice.require_span(result["time"], STOP_S)
-    time_s = result["time"]
-    model_s, model_v = channel.step_response(channel.Channel(), SOURCE_V, EDGE_S, tap_load=TAP_F)
-    fft_v = (np.interp(time_s - START_S, model_s, model_v, left=0)
-             - np.interp(time_s - START_S - FALL_S, model_s, model_v, left=0))
-    return TapPulse(time_s, result["v(tap4)"] - VTT, fft_v)
+    return TapPulse(*channel.tap_pulse(workdir))
 
 
 def plot_tap_pulse(pulse, path):

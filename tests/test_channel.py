@@ -198,20 +198,10 @@ def test_kb_at_tap4_of_lossless_channel(lossless_netlist, tmp_path):
 # pulse at the pad
 
 @pytest.mark.parametrize("strobe", [True, False], ids=["strobe", "victim"])
-def test_tap_pulse_matches_fft(model, tmp_path, strobe):
-    line, x1 = instance(strobe)
-    fall_s = 1000e-12
-    body = (f"Vs source 0 PWL(0 0 {START_S:g} 0 {START_S + EDGE_S:g} {SOURCE_V} "
-            f"{START_S + fall_s:g} {SOURCE_V} {START_S + fall_s + EDGE_S:g} 0)\n"
-            f"Rs source {line} 75\nCtap tap4 0 {TAP_F:g}\n{x1}")
-    result = tran(channel.NETLIST, body, ["tap4"], 2.2e-9, tmp_path, f"pulse_{line}")
-    time_s, tap = result["time"], result["v(tap4)"] - VTT
+def test_tap_pulse_matches_fft(tmp_path, strobe):
+    time_s, tap, expected = channel.tap_pulse(tmp_path, strobe)
 
-    model_s, model_v = channel.step_response(model, SOURCE_V, EDGE_S, strobe=strobe, tap_load=TAP_F)
-    expected = (np.interp(time_s - START_S, model_s, model_v, left=0)
-                - np.interp(time_s - START_S - fall_s, model_s, model_v, left=0))
-
-    rising = time_s < START_S + fall_s
+    rising = time_s < channel.PULSE_START_S + channel.PULSE_LENGTH_S
     for sign, part in ((1, rising), (-1, ~rising)):
         peak = np.argmax(sign * tap[part])
         model_peak = np.argmax(sign * expected[part])

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from heath import plots
+from heath import channel, plots
 from heath.plots import PlotError
 
 UI_S = 125e-12
@@ -62,7 +62,7 @@ def test_tap_pulse_that_the_plot_draws_matches_the_fft(tmp_path):
     for sign, (spice_peak, fft_peak) in pulse.peaks().items():
         assert spice_peak[1] == pytest.approx(fft_peak[1], rel=0.015)
         assert spice_peak[0] == pytest.approx(fft_peak[0], abs=2e-12)
-        assert 0.40 < sign * spice_peak[1] / (2 * 0.25 * plots.SOURCE_V / 2) < 0.55
+        assert 0.40 < sign * spice_peak[1] / (2 * 0.25 * channel.PULSE_SOURCE_V / 2) < 0.55
     path = tmp_path / "tap_pulse.png"
     plots.plot_tap_pulse(pulse, path)
     assert 0 < path.stat().st_size < 80_000
