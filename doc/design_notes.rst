@@ -920,6 +920,15 @@ Receiver DAC operating point at ff with the passives 20% high
 Receiver synchroniser clock in the block runs
    The receiver decks of the block runs leave the synchronisers' clock on the net vss, which no source sets there (their supplies are 0 and vdd), so it floats and settled at 0.47 V in the DAC run's operating point. The rxload deck defines vss, and the lane drives the clock. Tying vss to ground did not mend the DAC run above. The block runs now hold the synchronisers' clock at ground and its complement at the receiver's supply, as the rxload deck does. `signoff sim signoff/heath.toml model --corner ss` then gave margins of 15.6 mV and 0.3319 UI, as before.
 
+Records on the locked read rows
+   The first `make wires` on the junction netlists stopped writing its table with "2 values against 4
+   table rows": the pulse and model benches now carry the locked read rows, which print no figure
+   because read mode is not built, while heath/wires.py paired values.csv with table.md row by row. It now
+   carries a row that signoff could not measure only where signoff/pending lists it, and fails on any
+   other. `make results` stopped the same way on the lane_read bench, which does not exist yet, and now
+   lists such a pending row as not built. `make crossings` wrote its table but exits non-zero for the same
+   rows.
+
 Crossings before the junction areas (history)
    The crossings record of the revision before the junction areas, doc/crossings.rst then, written by `make crossings` from one signoff sim of every bench with corners at each crossing. Every block bench met its rows at every crossing, except the DAC's largest step at ff with the passives 20% high (3.157 mV), which the specification judges at the slow corner only and which follows VDD by design. The model met both margin rows at ss 0 C (15.44 mV, 0.355 UI), ff 105 C 0.665 V (15.31 mV, 0.368 UI), tt 105 C 0.665 V (15.56 mV, 0.358 UI) and ff with the passives 20% high (17.69 mV, 0.355 UI). The lane compared 128 bits without an error at every crossing, with eyes of 0.864 to 0.894 UI. In the first run of `make crossings` the lane bench stopped before giving a figure at four crossings, and the model bench at two. Their four causes are mended (Design notes, Crossed corners), and the table holds the reruns of the benches they stopped, each a `signoff sim` at that crossing after the fix, run by `python3 -m heath.crossings run --crossing NAME --bench BENCH`, which replaces that crossing's entries: the lane at ff 105 C 0.665 V (eye 0.888 UI), the model and lane at ss with the passives 20% low (14.17 mV and 0.340 UI; eye 0.894 UI), the lane at ss 0 C (eye 0.868 UI) and the model and lane at ff with the passives 20% high (eye 0.864 UI). The lane at tt 105 C 0.665 V gave an eye of 0.893 UI with the model within 0.8% of its eye height and width in the first run.
 
