@@ -58,12 +58,12 @@ CPU seconds of each bench at one corner, from each bench's own rusage in the run
 | lane10g (the same at 10 Gb/s) | tt | 760, of which the transient 468 | 30 |
 | model (block runs and the model) | ss | 244 | 10 |
 | logic (13 cases on five plants) | one | 205 | 10 |
-| comparator (30 seeds) | ss | 191 in its own signoff sim (the bench prints no CPU figure) | 10 |
+| comparator (30 seeds) | ss | 191 in `signoff sim signoff/heath.toml comparator --corner ss` on the re-sized comparator, before the RS latch's set follower grew (the bench prints no CPU figure) | 10 |
 | pulse | ss | 208 | 10 |
 | tx | tt, ss, ff | 67 to 83 | 5 |
 | driver | ss | 39 | 2 |
 | flow (OpenROAD flow of the byte and its bit block, then timing) | one | 9,627 (42.2 minutes of wall time) | 60 |
-| dac (20 seeds) | ss | 16 to 19 in its own signoff sims | 2 |
+| dac (20 seeds) | ss | 16 to 19 in `signoff sim signoff/heath.toml dac` at ss, tt and ff on the junction netlists | 2 |
 
 | Step of .ci/run (run of 0754406, eight cores) | Seconds |
 |---|---|
