@@ -5,7 +5,7 @@ CONFIG := signoff/heath.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all channel tables test signoff check lane lane10g pulse driver dac tx model plots plants blocks blocks-table logic logic-cells logic-trace flow flow-sta flow-png stepcheck crossings deskew-sweep wires drift x16 results drift-plants junctions results-interim plot-eye plot-pulse plot-margins plot-10g zq-carried
+.PHONY: all channel tables test signoff check lane lane_read lane10g pulse driver dac tx model plots plants blocks blocks-table logic logic-cells logic-trace flow flow-sta flow-png stepcheck crossings deskew-sweep wires drift x16 results drift-plants junctions results-interim plot-eye plot-pulse plot-margins plot-10g zq-carried
 
 all: channel
 
@@ -25,7 +25,7 @@ signoff:
 
 check: all test signoff
 
-lane lane10g pulse driver dac tx model:
+lane lane_read lane10g pulse driver dac tx model:
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
 
 logic:
@@ -155,5 +155,5 @@ plot-margins:
 # the model's margin scan at 10 Gb/s and tt, on block runs of its own
 plot-10g:
 	mkdir -p build/plots
-	$(PYTHON) benches/model.py --corner tt --rate 10 --save build/plots/model10g_tt.json
+	$(PYTHON) benches/model.py --corner tt --rate 10 --write-only --save build/plots/model10g_tt.json
 	$(PYTHON) -m heath.plots margins build/plots/model10g_tt.json --output doc/plots/model_10g_tt.png

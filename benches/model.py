@@ -10,11 +10,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from heath import blocks, measure, model, plant, spice, zq  # noqa: E402
+from heath import blocks, measure, model, plant, rxload, spice, zq  # noqa: E402
 from heath.stimulus import unit_interval_s  # noqa: E402
 
 MV = 1e3
 PS = 1e12
+PACKAGES = (1, 2, 3, 4)
+
+# only the edge and aggressor runs differ between modes and packages, so these are copies of the write record
+COPIES = [("read", 4)] + [(mode, package) for mode in ("write", "read") for package in PACKAGES[:-1]]
 
 
 def cpu_s():
@@ -60,13 +64,46 @@ def figures(channel, codes, windows, margins):
     bands = channel.aggressor_bands()
     out["crosstalk_rise_mv"] = (bands[1][1] - bands[1][0]) / 2 * MV
     out["crosstalk_fall_mv"] = (bands[-1][1] - bands[-1][0]) / 2 * MV
+    out.update(code_figures(codes, windows))
+    return out
+
+
+def code_figures(codes, windows, prefix=""):
+    out = {}
     for name in ("trim_p", "trim_n", "threshold_up", "threshold_dn"):
-        out[f"code_dq_{name}"] = int(getattr(codes, name)[0])
-        out[f"code_dqs_{name}"] = int(getattr(codes, name)[model.STROBE])
-    out["code_delay"] = int(codes.delay[0])
+        out[f"code_{prefix}dq_{name}"] = int(getattr(codes, name)[0])
+        out[f"code_{prefix}dqs_{name}"] = int(getattr(codes, name)[model.STROBE])
+    out[f"code_{prefix}delay"] = int(codes.delay[0])
     for name, window in windows.items():
-        out[f"window_{name}_low"] = window.low
-        out[f"window_{name}_high"] = window.high
+        out[f"window_{prefix}{name}_low"] = window.low
+        out[f"window_{prefix}{name}_high"] = window.high
+    return out
+
+
+def read_figures(codes, windows, margins):
+    """The read at package 4 on its own trained codes."""
+    return {
+        "read_margin_mv": margins.margin_v * MV,
+        "read_margin_ui": margins.margin_ui,
+        "read_dq_margin_mv": margins.dq_margin_v * MV,
+        "read_strobe_margin_mv": margins.strobe_margin_v * MV,
+        **code_figures(codes, windows, "read_"),
+    }
+
+
+def package_figures(records, codes):
+    """Margins of both modes at every package, each on the codes trained at package 4 of its mode.
+
+    records maps (mode, package) to block runs and codes maps a mode to its codes.
+    """
+    out = {}
+    for mode in ("write", "read"):
+        for package in PACKAGES:
+            if (mode, package) not in records:
+                raise model.ModelError(f"no block runs of a {mode} at package {package}")
+            margins = model.Model(records[(mode, package)]).margins(codes[mode])
+            out[f"{mode}_margin_mv_p{package}"] = margins.margin_v * MV
+            out[f"{mode}_margin_ui_p{package}"] = margins.margin_ui
     return out
 
 
@@ -74,7 +111,9 @@ def main():
     parser = argparse.ArgumentParser(description="block runs and the peak-distortion margins at the corner in force")
     parser.add_argument("--corner", help="corner when run outside signoff")
     parser.add_argument("--save", help="write the block runs to this JSON file")
+    parser.add_argument("--save-read", help="write the read's block runs at package 4 to this JSON file")
     parser.add_argument("--rate", type=float, default=8.0, help="Gb/s")
+    parser.add_argument("--write-only", action="store_true", help="the write at package 4 alone, without the copies")
     args = parser.parse_args()
     if args.corner:
         plant.corner_environment(args.corner)
@@ -84,18 +123,33 @@ def main():
 
     start = cpu_s()
     try:
-        runs = blocks.measure(workdir, ui_s=unit_interval_s(args.rate))
+        tap_load, _, _ = rxload.measure(workdir / "rxload")
+        own_load, _, _ = rxload.measure(workdir / "rxload_clamped", clamped=True)
+        runs = blocks.measure(workdir, tap_load=tap_load, ui_s=unit_interval_s(args.rate), own_load=own_load)
         if args.save:
             runs.to_json(args.save)
+        records = {("write", 4): runs}
+        if not args.write_only:
+            records.update(blocks.channel_copies(runs, workdir / "channels", COPIES, tap_load, own_load=own_load))
+            if args.save_read:
+                records[("read", 4)].to_json(args.save_read)
         middle = cpu_s()
+
         channel = model.Model(runs)
         codes, windows = channel.train()
         margins = channel.margins(codes)
+        printed = figures(channel, codes, windows, margins)
+        if not args.write_only:
+            reading = model.Model(records[("read", 4)])
+            read_codes, read_windows = reading.train()
+            read_margins = reading.margins(read_codes)
+            printed.update(read_figures(read_codes, read_windows, read_margins))
+            printed.update(package_figures(records, {"write": codes, "read": read_codes}))
     except (spice.SpiceError, zq.ZQError, measure.MeasureError, model.ModelError, ValueError) as err:
         print(f"model bench failed: {err}", file=sys.stderr)
         return 1
 
-    for name, value in figures(channel, codes, windows, margins).items():
+    for name, value in printed.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_blocks_s = {middle - start:.1f}")
     print(f"cpu_model_s = {cpu_s() - middle:.1f}")

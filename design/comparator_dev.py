@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from heath import spice  # noqa: E402
+from heath import rxload, spice  # noqa: E402
 
 WORKDIR = ROOT / "build" / "dev" / "rx"
 UI_S = 125e-12
@@ -259,8 +259,9 @@ def rx_instance(code_up, code_dn, trim_p=0, trim_n=0):
     tn = " ".join(level(b) for b in trim_bits(trim_n))
     up = " ".join(level(b) for b in code_bits(code_up))
     dn = " ".join(level(b) for b in code_bits(code_dn))
-    # the trim synchronisers' clock rests low
-    return f"Xrx pad clr 0 vdd {tp} {tn} {up} {dn} outp outn q qb syncp syncn vdd 0 heath_rx\n{LOADS}"
+    # the clamp is off and the trim synchronisers' clock rests low
+    driver = rxload.disabled_driver_line("rx", "pad", vdd="vdd", vss="0")
+    return f"Xrx pad clr 0 0 vdd {tp} {tn} {up} {dn} outp outn q qb syncp syncn vdd 0 heath_rx\n{driver}{LOADS}"
 
 
 def pad_source(points, corner):

@@ -6,7 +6,7 @@ HEATH is one DQ and its strobe of a crosstalk transfer logic (XTL) DRAM interfac
 Operation
 ---------
 
-HEATH carries write bursts from the controller to the DRAM packages of one byte, eight DQ and the strobe. The byte logic (Logic reference) frames each burst in 16-bit core words at 500 MHz, and a gearbox hands every DQ two 8-bit words a core cycle at 1 GHz to its serializer, which sends them at 8 Gb/s. At the package each receiver turns the coupled pulses back into NRZ. The strobe, after its own receiver, the spine and one delay line for each bit, clocks that bit's sampler and deserializer, which return 8-bit words on the bit's own 1 GHz word clock. The logic trains the receivers' trims, thresholds and delay codes on PRBS7 bursts and then counts the errors of each received word.
+HEATH carries write bursts from the controller to the DRAM packages of one byte, eight DQ and the strobe, and its pins are bidirectional, so a package can send read bursts back through the same couplers (Read mode). The byte logic (Logic reference) frames each burst in 16-bit core words at 500 MHz, and a gearbox hands every DQ two 8-bit words a core cycle at 1 GHz to its serializer, which sends them at 8 Gb/s. At the package each receiver turns the coupled pulses back into NRZ. The strobe, after its own receiver, the spine and one delay line for each bit, clocks that bit's sampler and deserializer, which return 8-bit words on the bit's own 1 GHz word clock. The logic trains the receivers' trims, thresholds and delay codes on PRBS7 bursts and then counts the errors of each received word.
 
 The normal programming sequence after power-up is:
 
@@ -39,12 +39,12 @@ Placement
    * - Byte logic: framer, gearbox, FIFOs, checkers, training sequencer and registers
      - one design that drives both ends in every bench
 
-The logic holds the transmit side and the receive side of the write direction in one design, and the benches run it that way. A device that splits it needs the receivers' codes written at the package (Limitations).
+Every pin carries a transmitter and a receiver at both ends, so in a read the package's serializer, driver and strobe transmitter send and the controller's receivers, strobe spine, delay lines and deserializers receive (Read mode). The logic holds the transmit side and the receive side of the write direction in one design, and the benches run it that way. A device that splits it needs the receivers' codes written at the package (Limitations).
 
 Pins
 ----
 
-The analog slice of one DQ is heath_tx at the controller and heath_rx, heath_deser and the bit's tap of heath_strobe at the package. The strobe has heath_strobe_tx and its own heath_rx, whose latch output drives heath_strobe. Supplies are vdd and vss on every subcircuit.
+The analog slice of one DQ is heath_tx at the controller and heath_rx, heath_deser and the bit's tap of heath_strobe at the package. Every pin holds both, so in a read the package's heath_tx sends and the controller's heath_rx, heath_deser and heath_strobe receive. On a pin whose heath_tx carries the pad, heath_rx takes pads=0, so that the pin has one pad cell. The strobe has heath_strobe_tx and its own heath_rx, whose latch output drives heath_strobe. Supplies are vdd and vss on every subcircuit.
 
 .. list-table:: Ports of the analog slice
    :header-rows: 1
@@ -94,6 +94,11 @@ The analog slice of one DQ is heath_tx at the controller and heath_rx, heath_des
      - in
      - latch clear, high while the line is idle
      - rx_clear_o
+   * - heath_rx
+     - clamp
+     - in
+     - ties the coupling's comparator side to cm while high: while the pin's own driver is enabled and for 1 ns after (Read mode)
+     - a bench source in the lanes (the logic's read mode)
    * - heath_rx
      - tp0 to tp4, tn0 to tn4
      - in
@@ -253,6 +258,12 @@ The channel is the project's own model (channel/heath_channel.sp, written by hea
    * - Isolated pulse at tap 4, 0.35 V incident step from 75 ohm, against the FFT of S21
      - peak within 1.5% and 2 ps of the FFT's, and 40 to 55% of 2 Kb times the step
      - tests/test_channel.py, test_tap_pulse_matches_fft (tt models, ideal 75 ohm source)
+   * - Read: a lossless step of 0.35 V incident driven at tap 4, at a matched controller port
+     - 0.2077 of the step, against Kb (1 - Kb^2)^3 = 0.2060 for couplers 1 to 3 on its way
+     - tests/test_channel.py, test_read_kb_at_controller_of_lossless_channel
+   * - Read: pulse at the open controller pad (155 fF) from tap 4, against the FFT of the read transfer
+     - 82.03 and -80.00 mV from ngspice against 82.17 and -80.19 mV, 1 ps apart
+     - tests/test_channel.py, test_read_pulse_matches_fft (heath.channel.tap_pulse with read=True)
 
 .. image:: plots/channel_loss.png
 
@@ -503,6 +514,58 @@ The model bench at 10 Gb/s trains its own codes on the model. On the cells of th
 .. figure:: plots/model_10g_tt.png
 
    Margins of the model at 10 Gb/s and tt with one code moved from its trained value at a time, from the block runs of the same run (heath.plots margins on build/plots/model10g_tt.json). The red lines mark the trained codes and the dashed lines the specification's 0.15 UI and 6 mV.
+
+Read mode
+---------
+
+Every DQ and strobe pin is a driver and a receiver on one pad, at the controller and at each package. In a read, package k drives its coupler tap with the same transmitter as the controller's (heath_tx and heath_strobe_tx with its own calibrated driver codes) and sends its strobe edge-aligned with its data. The backward wave on the mainline runs to the controller, whose own driver is disabled, so its pad is at high impedance and the pulse doubles there. The controller's receivers, strobe spine, delay lines and deserializers are those of the package in a write. A disabled driver keeps its legs' drains on its pad, so every receiving pad carries its own end's disabled driver beside its receiver, in both modes: about 27 fF, which makes a receiving pin's series equivalent at 4 GHz 39.6 fF and 73.8 ohm at tt against 9.07 fF and 615 ohm for the receiver alone (python3 -m heath.rxload tt). While an end transmits, its own receivers are clamped and their latches held clear.
+
+Turnaround
+~~~~~~~~~~
+
+Each receiver clamps the comparator side of its AC coupling (tap_ac) to cm while its own driver is enabled and for a hold time after, because the driver's VDD/4 swing reaches tap_ac through the coupling and no latch clear removes it (Design notes, Input clamp after turnaround). The end that ends its burst holds its pad low, disables its driver, and releases its clamp after the hold. The other end enables its driver into its low preamble, which reaches the first end's pad as a half-size falling pulse, and a falling pulse leaves a cleared latch as it is. Both lanes run this sequence at the minimum gap of one 500 MHz core cycle, the write lane after a read from package 4 and the read lane after a write, from a pad held low at DC, which is the worst case for the coupling's charge. The logic does not drive the clamp, the enables or the receive resets yet (Limitations), so the lanes drive them from bench sources through 50 ohm with the timing below, which the logic's read mode is to use.
+
+.. list-table:: Turnaround at the minimum gap, times from the start of the run (heath/lane.py)
+   :header-rows: 1
+
+   * - Event
+     - Time
+     - Rule
+   * - Sending end's driver disabled (oe falls)
+     - 200 ps
+     - TURN_OFF_S
+   * - Its receivers' clamp released
+     - 1,200 ps
+     - CLAMP_HOLD_S = 1 ns after the turn-off
+   * - Other end's driver enabled (oe rises)
+     - 1,435 ps
+     - its preamble reaches the first end's pad GAP_S after the turn-off, less the 700 ps to package 4 and the 65 ps from oe to the pad's half step (ENABLE_PATH_S, tt)
+   * - Preamble at the first end's pad
+     - 2,200 ps
+     - GAP_S = 2 ns, one core cycle
+   * - Receiving end's latches and dividers released
+     - 3,275 ps
+     - middle of the 16 UI preamble at the receiving pad
+   * - First strobe edge at the sending pad
+     - slot 22 of the burst
+     - the first even slot at least 16 UI after the enable
+
+The receiving end's dividers are reset in every preamble while its latches are held clear (rst with clr), so a false strobe edge costs one burst and never a lasting word slip.
+
+Read figures
+~~~~~~~~~~~~
+
+The read pulse at the controller's pad from package 4, with its receiver and disabled driver there and both neighbours switching at their taps, is in the Receiver table (pulse bench at ss), and it is within 3.5 mV of the write pulse at tap 4, as reciprocity predicts. The read lane (`signoff sim signoff/heath.toml lane_read --corner CORNER`, `benches/lane.py --mode read`) is the write lane mirrored: package 4's transmitter on its taps, the aggressors as 75 ohm sources with 20 ps edges at their own taps 4, the controller's transmitter in transistors for the tail of its write, and the controller's receivers, strobe spine and one bit's deserializer. It trains its codes with the unchanged SystemVerilog byte on a plant built from read block runs of its own corner, and its energy counts the controller's receive and strobe paths, with the package's transmitter printed beside it. The table gives the read lane of the sign-off run at every corner.
+
+.. include:: results.rst
+   :start-after: .. start of table read_lane
+   :end-before: .. end of table read_lane
+
+The model gives both modes at every package on the codes trained at package 4 (model bench at ss). The rows of the project's own require 6 mV and 0.15 UI at each.
+
+.. include:: results.rst
+   :start-after: .. start of table model_packages
+   :end-before: .. end of table model_packages
 
 Model
 -----
@@ -841,5 +904,11 @@ Junction capacitance
    The junction capacitances are the model's defaults for CJS and CJSWS on areas and perimeters derived from the kit's design rules (Junction capacitance). The kit gives no junction capacitance of its own.
 
 Byte logic
-   The logic holds both ends of the write direction in one design, sends only its own PRBS7 bursts and has no port for write data. The read direction and the bidirectional pins of the plan are not built.
+   The logic holds both ends of the write direction in one design, sends only its own PRBS7 bursts and has no port for write data. It has no read direction yet: no second code bank, no round trip for each package, and no outputs for the driver enables, the clamps and the receive resets of a turnaround, which the lanes drive from bench sources with the timing of Read mode. The read lane trains its codes with the unchanged logic on a plant built from read block runs.
+
+Read margin
+   The read voltage margin at ss is under the specification's 6 mV at every package on the codes trained at package 4, because the read's echoes and the neighbours' crosstalk come back to the open controller ends and double there (Results; Design notes, Read margin and the open controller end). A 75 ohm termination at VDD/2 on the idle packages' pins during a read met 6 mV and 0.15 UI at every package on the model with ideal resistors. That termination is not built.
+
+Turnaround residue
+   At the minimum gap the controller's pad has not settled when its clamp releases in a read, and the comparator input sits a few millivolts high at the latch release (residue_dq_mv in the read lane table), decaying over about 8 ns. The model does not count it.
 

@@ -24,6 +24,15 @@ Receiver load on the taps
 Analytic model on scikit-rf
    The model's sections were first scikit-rf DefinedGammaZ0 lines, one for each mode. scikit-rf builds such a line at the mode's own impedance and renormalises it to 75 ohm through Z-parameters, which are singular where a lossless section is a whole number of half wavelengths long and ill-conditioned near DC, where the lossy line's impedance runs above 1e5 ohm. The single coupler's S21 then missed its closed form by 9.4e-10 at 10 GHz, against the 1e-9 that the test allows, and the tap transfer at 1 Hz came out as 1.04e-9 instead of 8.2e-11 (python, heath.channel.s21 and tap_transfer with the tt defaults). Each mode is now built from its chain matrix, which scikit-rf converts to S-parameters directly, and the single coupler agrees with its closed form within 1e-15. Reading the node voltages of the whole Circuit also took 3.8 to 4.4 CPU seconds for the victim's step response (heath.channel.step_response with 155 fF at tap 4, tt defaults), because scikit-rf inverts a matrix of all 119 internal ports at every frequency. The Circuit is now first reduced to its ports and the nodes to be read, which are then left open, and the same response takes 1.0 CPU seconds. Over 1 Hz to 60 GHz the insertion loss, tap transfers and S21 agree with the nodal solution that the model used before within 2e-13 dB and 3e-15 in magnitude, lossless too (a comparison run once against the previous heath/channel.py and not kept), and the generated netlist is unchanged (make channel).
 
+Read echoes from the other packages' taps
+   In a read the pulse doubles at the controller's open pad, and its reflection runs back down the mainline. Part of it couples into the short lines of taps 1 to 3, which end at other packages' pads at high impedance, is reflected there towards their far ports and couples back onto the mainline towards the controller on its way. The model's read pulse (heath.channel.read_transfer, 155 fF at the controller's pad, tt defaults) carries echoes of the same sign of 2.7, 2.4 and 1.8 mV at 820, 1,020 and 1,220 ps after an 82 mV peak (6.5, 8.1 and 9.7 UI), where the write pulse carries under 0.6 mV, because the controller's 75 ohm driver absorbs them. With 75 ohm on the other taps in the same model the echoes fall to 0.3 to 0.55 mV, which confirms the path. The plan's claim that the taps absorb what the reflection couples into them holds only in part, so the read block runs last 1.6 ns past each edge, like the write ones, and the model superposes the echoes.
+
+FFT step timing
+   The step response from the channel model was summed from its 0.5 ps samples with a plain running sum, which put every step half a sample early. With the ladder's own lag of about 1 ps this left the strobe line's flat falling read peak exactly 2.0 ps from ngspice on the test's 1 ps grid. The sum is now trapezoidal: a 700 ps delay crosses half way at 710.00 ps, and the largest difference between ngspice and the FFT on the write pulse fell from 1.66 to 1.16 mV (tests/test_channel.py, pulse cases).
+
+Read margin and the open controller end
+   In a read the controller's receiving pad and the aggressors' controller ends are at high impedance, so every wave that comes back to them doubles. At ss the model gave 3.84 mV at package 4 and -0.43 to 1.26 mV at packages 1 to 3 on package 4's codes, against 15.07 mV in a write (model bench at ss, build/signoff/dev.read.model). The rising eye height fell from 45.7 to 25.1 mV. The victim's echoes from the open taps of the other packages took 10.8 mV of it (54.1 to 43.3 mV with the aggressors removed), and the neighbours' crosstalk band widened from 8.4 to 18.2 mV, because each neighbour's pulse also doubles at its own open controller end and comes back. An ideal resistor to VTT at every controller end (150 to 600 ohm) raised package 4 to 6.65 to 6.90 mV, but it takes as much from the doubled pulse as from the echoes, and packages 1 to 3 stayed at 2.9 to 6.1 mV on package 4's codes. An ideal 75 ohm to VTT at every tap of the three idle packages absorbs the echoes where they would turn back and keeps the whole pulse, which gave 6.59, 8.46, 9.64 and 9.70 mV and at least 0.293 UI at packages 1 to 4. A series 75 ohm and 5 pF gave 6.41 mV at the least, and 150 ohm was not enough (2.1 mV at package 1). In a write the same termination moved the margins by 0.27 to 0.77 mV. These runs predate the sending pin's own clamped receiver in the block runs (Lane). The termination is not built: its resistors stand in for a termination mode of the package pin's driver, which turns pull-up and pull-down code legs on together (python3 design/read_termination_dev.py build/dev/read/blocks_write_ss.json --corner ss with --loading controller:R or idle:R, folders under build/dev/readterm/, records in doc/attempts/margin_read_voltage-1.md to -3.md).
+
 Sizing tables
 -------------
 
@@ -277,6 +286,15 @@ Comparator speed on the junction netlists
    at ss. More third-stage current gave more bandwidth but less gain and needed more overdrive (8.82 mV
    at 50 ps), and the first-stage pair keeps its 96 fins for offset and noise, so part of the loss stays.
    The trim step at ss moves from 1.78 to 1.61 mV with the larger tail.
+
+Input clamp after turnaround
+   A pin's own driver swings its pad VDD/4 each way through the receiver's 200 fF coupling, and when the driver lets go the pad steps to VDD/2 and the step lands on tap_ac, which then decays with the coupling's 8 ns. In the worst case, a pad held low from DC and released in 20 ps, the receiver without a clamp left 127, 133 and 115 mV on the comparator input 1 ns after the moment that the clamp now releases at tt, ss and ff (design/clamp_dev.py, build/dev/clamp), more than any threshold. A first clamp of a 20-fin PMOS beside an NMOS, about 650 ohm, still left 5 mV there at tt: the step pushed about 35 fC through the clamp into cm, which rxbias holds with 1 pF behind about 5 kohm, so cm rose 20 mV and was still falling with a 5 ns time constant when the clamp opened, and tap_ac follows cm only through Rac. A 9 pF capacitor on cm inside heath_rx cuts that kick to 3.3 mV, and the residual 1 ns after the release is 0.15, 0.16 and 0.13 mV at tt, ss and ff. It drifts up to 0.45 mV 11 to 16 ns later, as cm recovers with about 50 ns.
+
+Clamp switch size
+   cm sits about 0.25 V under VDD, where an NMOS hardly conducts, so the switch is a PMOS alone, sized at ss, where its gate drive at cm is about 0.43 V: 48 fins give a 119 ps time constant with Cac and settle the step to 0.1 mV in 0.85 ns. Switches of 32 and 40 fins without a dummy injected 1.4 and 1.8 mV at their release at ss, and a 22-fin PMOS dummy with both ends on tap_ac, which turns on behind the switch, brings that within 0.07 mV at every corner. While clamped, the pad sees Cac in series with the switch, 256, 390 and 179 ohm with 177, 187 and 150 fF at 4 GHz at tt, ss and ff, and a series RC swept at tt costs a transmitting pad most near 100 ohm. A switch weak enough to cost its own pad under 5% of its rise within a 50 ps pulse does not settle the step within the 1 ns hold at ss, so the switch takes the highest on resistance that settles in time and costs about 7%. With the clamp low it leaks about 20 pA at 105 C (under 1 uV across Rac) and adds 3.6 to 4.1 fF at tap_ac, which lowers a 50 ps pulse at the comparator input by 1.3 to 2.2%.
+
+Receiving pin load
+   Every receiving pad also carries its own end's disabled driver. Its legs' drains add about 27 fF, so the series equivalent of a receiving pin at 4 GHz rose from 9.07 fF and 615 ohm to 39.6 fF and 73.8 ohm at tt (38.0 fF and 78.2 ohm at ss, 41.0 fF and 74.0 ohm at ff; python3 -m heath.rxload CORNER). The channel generator calibrates the loss to coupler 4 with the tt figure on taps 1 to 3, so the lines carry slightly less loss of their own for the same 5 dB.
 
 Receive clock path
 ------------------
@@ -596,6 +614,15 @@ Lane at 10 Gb/s before the junction areas (history)
 
    The whole bench took 12.1 minutes of wall time. The logic trained every DQ to thresholds 8 (DQ2's comparator N to 7) and to delay code 34 or 35. The sampler needs a strobe path delay of half a unit interval plus a whole number of unit intervals. At tt that is 188 ps (code 18) at 8 Gb/s, and 150 or 250 ps at 10 Gb/s, where training kept the closed run about code 35 over the run that reaches code 0.
 
+Sending pin's own receiver in the block runs
+   Each lane now starts from the other direction's tail, so the sending pad carries its own receiver, clamped, which python3 -m heath.rxload --clamped gives as 123 fF in series with 563 ohm at 4 GHz at tt. The block runs drove a bare driver and pad, so the model's pulses were 6 to 8 mV larger than the lane's, and the model's eye height missed the transistors' by 22.2% in the write lane and 33.7% in the read lane at tt (signoff sim lane and lane_read at tt, build/signoff/dev.lane.tt and dev.lane_read.tt), and by 20.7 to 26.5% at ss and ff. A single edge at tap 4 drops from 68.3 to 65.3 mV with that load, and the transitions that follow lose more, because the slower pad edge widens every pulse. With the same series RC beside every driver of the edge and aggressor runs, the model compared with the same lane waveforms within 2.6% and 7.1% in height and 1.7% and 4.9% in spread (a rerun of the tt block runs against those lanes' own waveforms). The edge and aggressor runs now place it beside every sending driver.
+
+Controller pad after a turn-off
+   In a read the controller's pad lets go into the mainline, whose far termination is 1.5 ns away and whose loaded taps reflect part of the step, so it settles more slowly than a tap, which ends in its coupler's 75 ohm far port after 25 ps. At the clamp release, 1 ns after the turn-off, the controller's pad was still 4.2 mV under VTT at tt and 5.1 mV at ss, and Cac carried that step to the comparator, which sat 4.7 and 6.9 mV positive at the latch release and decayed with Rac and Cac over about 8 ns (residue_dq_mv of lane_read at tt and ss). Package 4's pad in a write was at VTT within 0.1 mV at the release. No bit was lost at any corner, and the model does not count this residue, so the first bits of a read at the minimum gap ride on it.
+
+Lost clamp
+   A copy of the tree with the clamp devices removed from heath_rx (tests/cases/rx_clamp_lost.patch, a deliberate test bug applied to a copy outside the repository) ran the read lane at tt. The controller's DQ comparator input jumped to +155 mV at its driver's turn-off and still stood at +123 mV at the latch release, both latches were set at once, dq_q and dqs_q were high for 99.5% of the 3 ns after the release, and the bench stopped with "shifts 39, 40 tie at 19 errors, so the alignment is ambiguous" and exit 1 (build/dev/lane_noclamp/noclamp.tt). The same lane with the clamp gave 0 errors in 128 bits.
+
 Block runs for the model
 ------------------------
 
@@ -622,6 +649,12 @@ Breakpoints of the pulse source
 
 Divider load in the aperture trials
    To save run time the first aperture trials loaded the sampler's ckb with the divider's input inverter alone. The divider's pass gates take that net too, so the load was too light. Each trial now carries the whole divider, and two trials share one sampler (the even flop at the rising edge, the odd flop at the falling edge, the data moving back between them), which keeps about the run time of the first version.
+
+Read responses outlast the write ones
+   A read's edge and aggressor responses at the controller's comparator input carry echoes until about 2.7 ns after the edge at package 4, where a write's settle within 1.6 ns. Cut at 1.6 ns, the read runs at ss gave 9.51 mV of voltage margin and hid 5.7 mV of loss, so the read runs span 2.8 ns. The aggressor events of one run were 1.1 ns apart, which is enough at package 4 only: at package 1 the next event's crosstalk arrived inside the earlier event's window, and the model refused that response as unsettled (2.6 mV at the window's end). A write's events are now 1.1 ns apart plus coupler 4's delay less that of the package's coupler, and a read's 2.8 ns (heath/edge_runs.py, runs under build/signoff/dev.read.model).
+
+Operating points with the clamp
+   With the clamp in heath_rx each edge and aggressor run needed about 2,500 Newton iterations for its operating point, against 243 before, about 20 s a run. Each record's runs now start from two operating points found once with Sparse, one for a line resting low and one for a line resting high, and every mode and package converges from them in 5 iterations, with responses within 0.015 mV of a run that finds its own.
 
 Model
 -----

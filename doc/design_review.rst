@@ -246,6 +246,66 @@ The signed-off release candidate was cloned fresh, run through CI and read again
      - The run finders and each DQ's PRBS7 transmit word moved into the bit block, the phase timer also counts the Done prescale, both dies are sized to their cells (the bit block at 60%, the byte on an explicit core around the eight blocks), the detailed router takes global routing's pin access, and the flow takes the cores left beside the lanes. The top level holds 4,524 cells outside the bit blocks, but routes 5% more wire, because each block's transmit word now runs to the one gearbox, and the flow still takes about 40 minutes. flow_time stays on signoff/pending.
      - Flow bench in three attempts, doc/attempts/flow_time-1.md to flow_time-3.md, and the flow in .ci/run.
 
+Review of the read mode and the impedance calibration plans
+-----------------------------------------------------------
+
+The plan for bidirectional pins, read mode and the on-die impedance calibration was read against the specification and the slice as built, and each finding was worked through the plan's own numbers. V3 and V5 are covered in this revision. V1, V2 and V4 concern the logic's read mode and the impedance calibration, which are not built, and stand in signoff/pending under review_v1, review_v2 and review_v4. W1 to W4 came from the first runs of read mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - A ZQ loop that balances the pin at VDD/2 against a reference to VSS puts VDD/2 across each leg, twice its VDD/4 in use, so a half-transistor leg reads 7 to 15% high and the calibrated driver gives 65 to 70 ohm in use at tt.
+     - breaks driver rows
+     - A 75 ohm reference to VTT, the pull-up replica compared with 3VDD/4 and the pull-down with VDD/4, each calibrated alone, and the driver rows judged on the byte's drivers at both levels.
+     - Not covered yet: the on-die calibration is the next step of the plan's order of work after the logic's read mode. The zq bench at every corner will cover it. Until then the driver codes come from the bench search (Datasheet, Limitations).
+   * - V2
+     - One read round trip for four packages puts package 1's preamble 300 ps early, and a release window inside the preamble misses package 1's first strobe pulse at 15 to 30% of clock phases. With dividers reset only at power-on every later burst is then two bits off.
+     - blocks read lanes at package 1
+     - The latches are released anywhere before the first rising strobe pulse (a falling pulse leaves a cleared latch as it is), each package has its own round trip, and each bit's dividers are reset in every preamble while its latch is held clear.
+     - In part. Both lanes reset the receiving end's dividers and hold its latches clear from the start of the run to the middle of the preamble at its pad, from bench sources (lane and lane_read at tt, ss and ff). Not covered yet: the logic's read direction, a round trip for each package and a logic bench case reading package 1 and package 4 at swept clock phases, which the logic's read mode adds.
+   * - V3
+     - A transmitting pad swings VDD/4 into its own receiver's AC coupling. After a PRBS write that ends low, comparator P's input jumps by about 52 mV when the driver lets go, so the first read bit rides on 25 to 28 mV, and up to 89 mV after a write heavy in zeros.
+     - false strobe and data edges after turnaround
+     - heath_rx clamps tap_ac to cm through a 48-fin PMOS with a 22-fin dummy while its own driver is enabled and for 1 ns after, and a 9 pF capacitor holds cm against the charge (Design notes, Input clamp after turnaround). Each lane starts from the other direction's tail at the minimum gap of one core cycle, from a pad held low at DC, which is the write heavy in zeros.
+     - lane and lane_read at tt, ss and ff in the sign-off run, with the turnaround residue at the latch release printed (residue_dq_mv, residue_dqs_mv). design/clamp_dev.py at tt, ss and ff: 0.13 to 0.16 mV left 1 ns after the release, against 115 to 133 mV without a clamp. A read lane at tt on a copy without the clamp devices (tests/cases/rx_clamp_lost.patch) lost its alignment and exited 1 (Design notes, Lost clamp).
+   * - V4
+     - At ff the code step is 3.4%, and a pull-down matched to the pull-up carries both searches' errors. An untrimmed comparator's offset of a few mV costs 0.54% a mV.
+     - breaks the driver rows between calibrations
+     - Each replica calibrated against the reference alone, the nearer code kept, a trimmed ZQ comparator, and a budget that leaves 7% for drift with an interval set from it.
+     - Not covered yet: with V1, in the on-die calibration. The zq bench and a logic bench case calibrated cold and measured hot will cover it.
+   * - V5
+     - The CI arithmetic took the flow at its hoped-for 15 minutes and left out the turnaround tails and the extra transmitter in each lane.
+     - blocks CI's time
+     - Lanes priced at about 1,100 CPU seconds a corner and the flow at its measured time.
+     - The lanes measured 1,175 to 1,440 CPU seconds a corner with their turnarounds (signoff sim lane and lane_read at tt, ss and ff), over the price, and CI's time with every lane is in README.md's Run time section. lane_cpu and flow_time stay on signoff/pending.
+   * - W1
+     - A read's echoes and crosstalk come back to the open controller ends and double there. At ss the model gave a read voltage margin of 3.84 mV at package 4 and -0.43 to 1.26 mV at packages 1 to 3 on package 4's codes, against 15.07 mV in a write.
+     - breaks margin_read_voltage and the read rows at packages 1 to 4
+     - Not built. Three attempts on the model (doc/attempts/margin_read_voltage-1.md to -3.md): a termination at the controller's ends takes as much from the doubled pulse as from the echoes, and 75 ohm at VDD/2 on the idle packages' pins during a read meets 6 mV and 0.15 UI at every package (6.59 mV at the least). That termination needs a mode of the package's driver that turns pull-up and pull-down code legs on together (Design notes, Read margin and the open controller end).
+     - Not covered yet: margin_read_voltage and margin_read_p1_voltage to margin_read_p4_voltage stand on signoff/pending. The model bench at ss gives their figures in every sign-off run.
+   * - W2
+     - The block runs drove a bare driver and pad, while each lane's sending pad carries its own clamped receiver (123 fF and 563 ohm at 4 GHz at tt). The model's eye height missed the lanes' by 20.7 to 33.7%.
+     - breaks model_height_error and model_read_height_error
+     - The edge and aggressor runs, the pulse bench and the model bench place the sending pin's own clamped receiver as its series RC beside every sending driver (Design notes, Sending pin's own receiver in the block runs).
+     - lane and lane_read at tt, ss and ff in the sign-off run (height_error_pct, width_error_pct, spread_error_pct, sampling_error_ps). tests/test_blocks.py, case test_sending_pin_carries_its_own_clamped_receiver.
+   * - W3
+     - In a read the controller's pad settles slowly after its turn-off, because the mainline's far termination is 1.5 ns away. At the clamp release it was still 4.2 mV (tt) and 5.1 mV (ss) under VTT, and the comparator input sat 4.7 and 6.9 mV high at the latch release, decaying over about 8 ns.
+     - first read bits at the minimum gap
+     - Not fixed. No bit was lost at any corner, and the residue is printed by both lanes (residue_dq_mv, residue_dqs_mv). A longer clamp hold, or a gap longer than one core cycle, would lower it, and the model does not count it.
+     - lane_read at tt, ss and ff in the sign-off run.
+   * - W4
+     - A sending pin's own receiver stays clamped through its whole burst, so its pad carries Cac in series with the clamp's switch (187 fF and 390 ohm at 4 GHz at ss), which costs about 10% of every coupled pulse: at ss the write pulses fell from 53.8 and 55.0 mV to 48.4 and 49.5 mV and the read pulses from 49.9 and 52.7 mV to 44.5 and 47.4 mV when the pulse bench placed it (pulse bench at ss, build/signoff/dev.read.pulse against build/signoff/ver.pulse.ss).
+     - lowers every margin
+     - Not changed. The clamp is needed only while the pad is idle before a turnaround and for the hold after it, so it could be asserted from the end of the postamble, when the pad rests low, instead of from the driver's enable. The lanes, the block runs and the pulse bench place the clamped receiver beside every sending driver, so the rows are judged with the cost in.
+     - pulse bench at ss and both lanes at every corner in the sign-off run, with the clamped receiver on the sending pad.
+
 Mutations of the model and measurement code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -170,10 +170,10 @@ def driver(name, data, pad, codes):
 
 
 def receiver(name, pad, clr, out, threshold=THRESHOLD_CODE):
-    """heath_rx with trims at 0 and both thresholds at one code."""
+    """heath_rx with trims at 0, both thresholds at one code and its clamp off."""
     settings = rxload.RxCodes(threshold_up=threshold, threshold_dn=threshold)
     return rxload.receiver_line(name, pad, settings, clr=clr, sck="0", sckb="vdd_rx", out=out, vdd="vdd_rx",
-                                vss="0", high="vdd_codes", low="0").rstrip()
+                                vss="0", high="vdd_codes", low="0", clamp="0").rstrip()
 
 
 def step_source(name, node, rising, at_s, vdd_v, edge_s=SOURCE_EDGE_S, ohm=SOURCE_OHM):

@@ -7,15 +7,15 @@ import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
 
 from heath import rxload, spice, spine, zq
-from heath.block_deck import GRID_S, RESPONSE_S, ROOT, THRESHOLD_CODE, BlockError, cpu_seconds, finite_array, use_corner
+from heath.block_deck import GRID_S, ROOT, THRESHOLD_CODE, BlockError, cpu_seconds, finite_array, use_corner
 from heath.comparator_runs import comparator_runs
-from heath.edge_runs import aggressor_runs, edge_runs
+from heath.edge_runs import Direction, aggressor_runs, check_terminations, edge_runs, starting_point
 from heath.stimulus import UI_S, unit_interval_s
 from heath.strobe_runs import STROBE_RUNS, aperture_search, strobe_runs
 from heath.trip_runs import RAW_OFFSET_SEEDS, dac_runs, noise_run, raw_offsets, trim_run
@@ -85,10 +85,14 @@ class BlockRuns:
     setup_s: float
     hold_s: float
     cpu_s: float
+    mode: str = "write"
+    package: int = 4
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
             raise BlockError(f"corner must be a name, not {self.corner!r}")
+        direction = Direction(self.mode, self.package)
+        self.mode, self.package = direction.mode, int(direction.package)
         for name in ("vdd_v", "ui_s", "noise_v_rms", "trim_step_v", "dac_step_up_v", "dac_step_dn_v",
                      "dac_zero_up_v", "dac_zero_dn_v", "data_path_delay_s", "setup_s", "hold_s", "cpu_s"):
             setattr(self, name, _finite(getattr(self, name), name))
@@ -162,6 +166,13 @@ class BlockRuns:
     def from_json(cls, path):
         record = read_record(path)
         names = [item.name for item in fields(cls)]
+
+        # a record written before the read runs holds a write to package 4 and neither field
+        direction = [name for name in ("mode", "package") if name in record]
+        if len(direction) == 1:
+            raise BlockError(f"{path}: a record must give both mode and package or neither, not {direction[0]} alone")
+        if not direction:
+            record.update(mode="write", package=4)
         missing = [name for name in names if name not in record]
         unknown = [name for name in record if name not in names]
         if missing or unknown:
@@ -188,16 +199,21 @@ def check_codes(codes):
     }
 
 
-def measure(workdir, raw_offsets_v=None, log=sys.stderr, tap_load=None, ui_s=UI_S, driver_codes=None):
+def measure(workdir, raw_offsets_v=None, log=sys.stderr, tap_load=None, ui_s=UI_S, driver_codes=None,
+            mode="write", package=4, own_load=None):
     """Every block run at the corner in force, with its CPU seconds.
 
     raw_offsets_v, when given, must come from trip_runs.raw_offsets() at the same corner, and its
     runs are then not counted in cpu_s. ui_s sets the strobe's and the sampler clock's high
     phase in the strobe and aperture runs, and the unit interval of the record. driver_codes
     (pu, pd and slew), when given, take the place of the calibration, for codes carried from
-    another condition.
+    another condition. mode and package set the edge and aggressor runs (heath.edge_runs), and
+    the comparator runs take the victim's pulse of that mode. tap_load and own_load, the
+    receiving pin's load on every idle port and the sending pin's own clamped receiver, are
+    measured at the corner in force when not given.
     """
     workdir = Path(workdir)
+    direction = Direction(mode, package)
     ui_s = _finite(ui_s, "ui_s")
     if ui_s <= 0 or abs(ui_s / GRID_S - round(ui_s / GRID_S)) > 1e-6:
         raise BlockError(f"the unit interval must be a whole number of {GRID_S:g} s response steps, not {ui_s:g} s")
@@ -212,16 +228,17 @@ def measure(workdir, raw_offsets_v=None, log=sys.stderr, tap_load=None, ui_s=UI_
     codes = check_codes(driver_codes)
     if tap_load is None:
         tap_load, _, _ = rxload.measure(workdir / "rxload")
+    if own_load is None:
+        own_load, _, _ = rxload.measure(workdir / "rxload_clamped", clamped=True)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        rise = pool.submit(edge_runs, workdir / "edges_rise", codes, True, vdd_v, tap_load)
-        fall = pool.submit(edge_runs, workdir / "edges_fall", codes, False, vdd_v, tap_load)
+        _, rise, fall, aggressors = _submit_channel(pool, workdir, codes, vdd_v, tap_load, direction,
+                                                    own_load=own_load)
         dac = pool.submit(dac_runs, workdir / "dac", vdd_v)
         strobe = [pool.submit(strobe_runs, workdir / f"strobe_{index}", vdd_v, run_codes, wait_s, "strobe_path",
                               data_path=index == 0, ui_s=ui_s)
                   for index, (run_codes, wait_s) in enumerate(STROBE_RUNS)]
         spine_run = pool.submit(spine.run, workdir / "spine", vdd_v, ui_s)
-        aggressors = pool.submit(aggressor_runs, workdir / "aggressors", codes, vdd_v, tap_load)
         aperture = pool.submit(aperture_search, workdir / "aperture", vdd_v, ui_s)
         trim = pool.submit(trim_run, workdir / "trim", vdd_v)
         noise = pool.submit(noise_run, workdir / "noise", vdd_v)
@@ -254,13 +271,8 @@ def measure(workdir, raw_offsets_v=None, log=sys.stderr, tap_load=None, ui_s=UI_
         vdd_v=vdd_v,
         ui_s=ui_s,
         codes=codes,
-        response_time_s=GRID_S * np.arange(int(round(RESPONSE_S / GRID_S))),
-        victim_rise_v=results["rise"]["dq"],
-        victim_fall_v=results["fall"]["dq"],
-        aggressor_rise_v=results["aggressors"][0],
-        aggressor_fall_v=results["aggressors"][1],
-        strobe_rise_v=results["rise"]["dqs"],
-        strobe_fall_v=results["fall"]["dqs"],
+        response_time_s=response_grid_s(direction),
+        **_channel_fields(results["rise"], results["fall"], results["aggressors"]),
         overdrive_v=comparator_figures["overdrive_v"],
         delay_s=comparator_figures["delay_s"],
         pulse_width_s=comparator_figures["pulse_width_s"],
@@ -277,19 +289,112 @@ def measure(workdir, raw_offsets_v=None, log=sys.stderr, tap_load=None, ui_s=UI_
         setup_s=results["aperture"][0],
         hold_s=results["aperture"][1],
         cpu_s=cpu_seconds() - start_s,
+        mode=direction.mode,
+        package=direction.package,
         **dac_figures,
     )
     spine_figures = spine.summary(results["spine"])
     print(f"strobe spine at {corner}: tap edges {spine_figures['edge_max_ps']:.1f} ps at most, wire to DQ0 "
           f"{spine_figures['dq0_wire_ps']:.1f} ps and to DQ7 {spine_figures['dq7_wire_ps']:.1f} ps", file=log)
-    print(f"block runs at {corner}: {blocks_cpu_s:.1f} CPU s without the raw offsets, {runs.cpu_s:.1f} CPU s in all, "
-          f"{time.monotonic() - wall_start_s:.0f} s wall", file=log)
+    print(f"block runs at {corner}, {direction.mode} at package {direction.package}: {blocks_cpu_s:.1f} CPU s without "
+          f"the raw offsets, {runs.cpu_s:.1f} CPU s in all, {time.monotonic() - wall_start_s:.0f} s wall", file=log)
     return runs
+
+
+def _from_start(start, run, *args, **keywords):
+    point, _ = start.result()
+    return run(*args, start=point, **keywords)
+
+
+def _submit_channel(pool, workdir, codes, vdd_v, tap_load, direction, starts=None, terminations=None, own_load=None):
+    """The edge and aggressor runs of one mode and package, and the starting points that they start from.
+
+    A task waits only on a starting point, which was submitted before it, so the pool never
+    stalls. The aggressor run starts where the rising edge run does, with every line low.
+    starts, when given, are the futures of another mode's or package's starting points, from
+    which Newton's method converges in a few iterations as well. terminations, when given, go to
+    every run (heath.edge_runs.Termination).
+    """
+    args = (codes, vdd_v, tap_load, direction.mode, direction.package)
+    loads = {} if terminations is None else {"terminations": terminations}
+    if own_load is not None:
+        loads["own_load"] = own_load
+    if starts is None:
+        starts = [pool.submit(starting_point, workdir / "start", *args, rising=rising, **loads)
+                  for rising in (True, False)]
+    rise = pool.submit(_from_start, starts[0], edge_runs, workdir / "edges_rise", codes, True, *args[1:], **loads)
+    fall = pool.submit(_from_start, starts[1], edge_runs, workdir / "edges_fall", codes, False, *args[1:], **loads)
+    aggressors = pool.submit(_from_start, starts[0], aggressor_runs, workdir / "aggressors", *args, **loads)
+    return starts, rise, fall, aggressors
+
+
+def response_grid_s(direction):
+    return GRID_S * np.arange(int(round(direction.response_s / GRID_S)))
+
+
+def _channel_fields(rise, fall, aggressors):
+    return {
+        "victim_rise_v": rise["dq"], "victim_fall_v": fall["dq"],
+        "aggressor_rise_v": aggressors[0], "aggressor_fall_v": aggressors[1],
+        "strobe_rise_v": rise["dqs"], "strobe_fall_v": fall["dqs"],
+    }
+
+
+def channel_copies(runs, workdir, directions, tap_load=None, terminations=None, own_load=None):
+    """Copies of a record with the edge and aggressor runs of other modes and packages, keyed by (mode, package).
+
+    Every other field is the record's own, the comparator runs among them, so that a copy costs
+    three runs, and every copy starts from the first one's two starting points. A copy's cpu_s
+    is the record's plus those of its own runs and of the starting points. The runs are made at
+    the corner in force, which must be the record's, into workdir/MODEPACKAGE (read4).
+    terminations, when given, load ports of the lines in every run of every copy (a dict of
+    port to heath.edge_runs.Termination), and directions that need other loads need calls of
+    their own.
+    """
+    if not isinstance(runs, BlockRuns):
+        raise BlockError(f"channel copies need a record of block runs, not {type(runs).__name__}")
+    corner = os.environ.get("SIGNOFF_CORNER") or "tt"
+    vdd_v = spice.corner_values()["vdd"]
+    if corner != runs.corner or not math.isclose(vdd_v, runs.vdd_v, rel_tol=1e-9):
+        raise BlockError(f"the record was made at {runs.corner} ({runs.vdd_v:g} V) and the corner in force is "
+                         f"{corner} ({vdd_v:g} V)")
+    if terminations is not None:
+        check_terminations(terminations)
+    targets = [Direction(*target) for target in directions]
+    if not targets or len(set(targets)) != len(targets):
+        raise BlockError(f"channel copies need distinct modes and packages, not {list(directions)!r}")
+    workdir = Path(workdir)
+    if tap_load is None:
+        tap_load, _, _ = rxload.measure(workdir / "rxload")
+    if own_load is None:
+        own_load, _, _ = rxload.measure(workdir / "rxload_clamped", clamped=True)
+
+    copies = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        pending, starts = {}, None
+        for target in targets:
+            pending[target] = _submit_channel(pool, workdir / f"{target.mode}{target.package}", runs.codes, runs.vdd_v,
+                                              tap_load, target, starts, terminations, own_load)
+            starts = pending[target][0]
+        for target, futures in pending.items():
+            starts, rise, fall, aggressors = futures
+            rise, fall, aggressors = rise.result(), fall.result(), aggressors.result()
+            cpu_s = sum(start.result()[1] for start in starts) + rise["cpu_s"] + fall["cpu_s"] + aggressors[2]
+            copies[(target.mode, target.package)] = replace(
+                runs, mode=target.mode, package=target.package, cpu_s=runs.cpu_s + cpu_s,
+                response_time_s=response_grid_s(target), **_channel_fields(rise, fall, aggressors))
+    return copies
+
+
+def channel_copy(runs, workdir, mode, package, tap_load=None, terminations=None, own_load=None):
+    """One copy of channel_copies()."""
+    return channel_copies(runs, workdir, [(mode, package)], tap_load, terminations, own_load)[(mode, package)]
 
 
 def summary(runs):
     """Headline figures of a record, in the units of the datasheet."""
     figures = {
+        "mode": runs.mode, "package": runs.package,
         "pu_code": runs.codes["pu"], "pd_code": runs.codes["pd"],
         "victim_rise_peak_mv": 1e3 * runs.victim_rise_v.max(),
         "victim_fall_peak_mv": -1e3 * runs.victim_fall_v.min(),
@@ -333,13 +438,15 @@ def main():
     parser.add_argument("output", type=Path, help="JSON file for the record")
     parser.add_argument("--corner", help="corner of signoff/heath.limits.toml, when run outside signoff")
     parser.add_argument("--rate", type=float, default=8.0, help="Gb/s")
+    parser.add_argument("--mode", choices=("write", "read"), default="write")
+    parser.add_argument("--package", type=int, choices=(1, 2, 3, 4), default=4)
     args = parser.parse_args()
     try:
         if args.corner:
             use_corner(args.corner)
         corner = os.environ.get("SIGNOFF_CORNER") or "tt"
         workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "dev" / "blocks" / corner)
-        runs = measure(workdir, ui_s=unit_interval_s(args.rate))
+        runs = measure(workdir, ui_s=unit_interval_s(args.rate), mode=args.mode, package=args.package)
         runs.to_json(args.output)
     except (spice.SpiceError, BlockError, zq.ZQError, ValueError) as err:
         print(f"block runs failed: {err}", file=sys.stderr)

@@ -47,10 +47,11 @@ class Options:
     skin_share: float = 0.5
     skin_ac_dc_ratio: float = 10.0
     pad_f: float = 150e-15
-    # the receiver's series equivalent at 4 GHz, tt (python3 -m heath.rxload tt); a deck that
-    # includes the netlist sets its own corner's values as rx_tap_f and rx_tap_ohm
-    receiver_f: float = 9.07e-15
-    receiver_ohm: float = 615.0
+    # a receiving pin's series equivalent at 4 GHz, tt: the receiver and its own disabled driver
+    # (python3 -m heath.rxload tt); a deck that includes the netlist sets its own corner's values
+    # as rx_tap_f and rx_tap_ohm
+    receiver_f: float = 39.6e-15
+    receiver_ohm: float = 73.8
     cell_ps: float = 5.0
     coupler_cell_ps: float = 5.0
     lump_ps: float = 100.0
@@ -119,6 +120,12 @@ def load_options(path):
     except tomllib.TOMLDecodeError as err:
         raise ChannelError(f"channel options file {path} is not valid TOML: {err}") from err
     return make_options(**values)
+
+
+def line_ports(strobe, taps=len(Options.taps_ps)):
+    """Ports of the lines subcircuit but vtt: the controller ends, then every tap line by line."""
+    lines = [STROBE] if strobe else [VICTIM, *AGGRESSORS]
+    return [*lines, *(f"{line}_tap{coupler}" for line in lines for coupler in range(1, taps + 1))]
 
 
 def coupling_factor(kb):
@@ -224,10 +231,11 @@ class Channel:
             return f"{line}_in{coupler}"
         return f"{line}_out{self.sections[index - 1][2]}"
 
-    def tap_node(self, line, coupler, victim):
-        if line == victim and coupler == self.last_coupler:
-            return f"tap{coupler}"
+    def tap_node(self, line, coupler):
         return f"{line}_tap{coupler}"
+
+    def ports(self, strobe):
+        return line_ports(strobe, self.last_coupler)
 
     def coupling_matrix(self, count, coupler):
         """Capacitive coupling coefficients of a section: mainlines first, then their coupler traces."""
@@ -432,6 +440,32 @@ def channel_lines(strobe):
     return [STROBE] if strobe else [AGGRESSORS[0], VICTIM, AGGRESSORS[1]]
 
 
+def lines_network(channel, strobe=False):
+    """The coupled sections with the mainlines' terminations and the couplers' far ports, nothing else."""
+    opts = channel.options
+    lines = channel_lines(strobe)
+    network = Schematic(opts.z0_ohm)
+    for index, (start_s, stop_s, coupler) in enumerate(channel.sections):
+        nodes_a = [channel.boundary_node(line, index) for line in lines]
+        nodes_b = [channel.boundary_node(line, index + 1) for line in lines]
+        if coupler:
+            nodes_a += [channel.tap_node(line, coupler) for line in lines]
+            nodes_b += [f"{line}_far{coupler}" for line in lines]
+        network.line(nodes_a, nodes_b, channel.section_modes(len(lines), coupler), stop_s - start_s)
+        if coupler:
+            for line in lines:
+                network.resistor(f"{line}_far{coupler}", opts.z0_ohm)
+    for line in lines:
+        network.resistor(f"{line}_end", opts.z0_ohm)
+    return network
+
+
+def receiving_pad(channel, network, node):
+    opts = channel.options
+    network.capacitor(node, opts.pad_f)
+    network.series_rc(node, opts.receiver_f, opts.receiver_ohm)
+
+
 def build_network(channel, strobe=False, driven=None, tap_load=None, matched_tap=False):
     """The channel with its driven line behind z0 and every other line port idle at z0 to vtt.
 
@@ -444,33 +478,50 @@ def build_network(channel, strobe=False, driven=None, tap_load=None, matched_tap
     driven = driven or victim
     if driven not in lines:
         raise ChannelError(f"line {driven!r} is not in the channel; lines are {', '.join(lines)}")
-    network = Schematic(opts.z0_ohm)
+    network = lines_network(channel, strobe)
     network.port(driven)
-
-    for index, (start_s, stop_s, coupler) in enumerate(channel.sections):
-        nodes_a = [channel.boundary_node(line, index) for line in lines]
-        nodes_b = [channel.boundary_node(line, index + 1) for line in lines]
-        if coupler:
-            nodes_a += [channel.tap_node(line, coupler, victim) for line in lines]
-            nodes_b += [f"{line}_far{coupler}" for line in lines]
-        network.line(nodes_a, nodes_b, channel.section_modes(len(lines), coupler), stop_s - start_s)
-        if not coupler:
-            continue
-        for line in lines:
-            network.resistor(f"{line}_far{coupler}", opts.z0_ohm)
-            tap = channel.tap_node(line, coupler, victim)
-            if tap.startswith("tap") and matched_tap:
-                network.port(tap)
-            elif tap.startswith("tap") and tap_load is not None:
-                network.capacitor(tap, tap_load)
-            else:
-                network.capacitor(tap, opts.pad_f)
-                network.series_rc(tap, opts.receiver_f, opts.receiver_ohm)
-
     for line in lines:
-        network.resistor(f"{line}_end", opts.z0_ohm)
         if line != driven:
             network.resistor(line, opts.z0_ohm)
+        for coupler in range(1, channel.last_coupler + 1):
+            tap = channel.tap_node(line, coupler)
+            if line == victim and coupler == channel.last_coupler and matched_tap:
+                network.port(tap)
+            elif line == victim and coupler == channel.last_coupler and tap_load is not None:
+                network.capacitor(tap, tap_load)
+            else:
+                receiving_pad(channel, network, tap)
+    return network
+
+
+def build_read_network(channel, strobe=False, package=4, pad_load=None, matched=False):
+    """The channel driven at one package's tap behind z0, read at the controller end of the same line.
+
+    The aggressors' taps of that package idle at z0 to vtt, and every other tap and the aggressors'
+    controller ends carry a pad and a receiver. The controller end is z0 to vtt if matched, pad_load
+    alone if given, else a pad and a receiver.
+    """
+    opts = channel.options
+    if isinstance(package, bool) or package not in range(1, channel.last_coupler + 1):
+        raise ChannelError(f"package {package!r} has no tap; packages are 1 to {channel.last_coupler}")
+    victim = STROBE if strobe else VICTIM
+    network = lines_network(channel, strobe)
+    network.port(channel.tap_node(victim, package))
+    for line in channel_lines(strobe):
+        for coupler in range(1, channel.last_coupler + 1):
+            tap = channel.tap_node(line, coupler)
+            if coupler != package:
+                receiving_pad(channel, network, tap)
+            elif line != victim:
+                network.resistor(tap, opts.z0_ohm)
+        if line != victim:
+            receiving_pad(channel, network, line)
+        elif matched:
+            network.resistor(line, opts.z0_ohm)
+        elif pad_load is not None:
+            network.capacitor(line, pad_load)
+        else:
+            receiving_pad(channel, network, line)
     return network
 
 
@@ -492,7 +543,14 @@ def tap_transfer(channel, freq_hz, strobe=False, tap_load=None, matched_tap=Fals
     freq_hz = np.atleast_1d(np.asarray(freq_hz, dtype=float))
     network = build_network(channel, strobe=strobe, driven=driven, tap_load=tap_load, matched_tap=matched_tap)
     victim = STROBE if strobe else VICTIM
-    return network.voltages(freq_hz, [channel.tap_node(victim, channel.last_coupler, victim)])[:, 0]
+    return network.voltages(freq_hz, [channel.tap_node(victim, channel.last_coupler)])[:, 0]
+
+
+def read_transfer(channel, freq_hz, strobe=False, package=4, pad_load=None, matched=False):
+    """V(controller end) over the open-circuit voltage of the z0 source at the package's tap."""
+    freq_hz = np.atleast_1d(np.asarray(freq_hz, dtype=float))
+    network = build_read_network(channel, strobe=strobe, package=package, pad_load=pad_load, matched=matched)
+    return network.voltages(freq_hz, [STROBE if strobe else VICTIM])[:, 0]
 
 
 def s21(channel, freq_hz, strobe=False):
@@ -501,12 +559,14 @@ def s21(channel, freq_hz, strobe=False):
     return build_network(channel, strobe=strobe, matched_tap=True).s_parameters(freq_hz).s21.s[:, 0, 0]
 
 
-def step_response(channel, step_v, rise_s, window_s=10e-9, resolution_s=0.5e-12, band_hz=100e9, **transfer):
+def step_response(channel, step_v, rise_s, window_s=10e-9, resolution_s=0.5e-12, band_hz=100e9, read=False,
+                  **transfer):
     """tap4 after a source step of step_v (open circuit) with a linear edge of rise_s starting at t = 0.
 
     The tap transfer times the spectrum of the edge's slope, up to band_hz and zero above, is
     inverted by an FFT and summed. The tap returns to its DC level, so the window only has to
-    outlast the channel's tail.
+    outlast the channel's tail. With read, the source is at a package's tap and the response
+    is that of the controller end (read_transfer, which takes the keywords in transfer).
     """
     if min(rise_s, window_s, resolution_s, band_hz) <= 0:
         raise ChannelError("rise, window, resolution and band must be positive")
@@ -516,8 +576,10 @@ def step_response(channel, step_v, rise_s, window_s=10e-9, resolution_s=0.5e-12,
     spectrum = np.zeros(freq_hz.size, dtype=complex)
     probe_hz = np.maximum(freq_hz[used], 1.0)
     slope = np.sinc(probe_hz * rise_s) * np.exp(-1j * np.pi * probe_hz * rise_s)
-    spectrum[used] = tap_transfer(channel, probe_hz, **transfer) * slope
-    return np.arange(count) * resolution_s, step_v * np.cumsum(np.fft.irfft(spectrum, count))
+    spectrum[used] = (read_transfer if read else tap_transfer)(channel, probe_hz, **transfer) * slope
+    # trapezoidal sum: a plain running sum puts the step half a sample early
+    impulse = np.fft.irfft(spectrum, count)
+    return np.arange(count) * resolution_s, step_v * (np.cumsum(impulse) - impulse / 2)
 
 
 # ladder
@@ -536,7 +598,6 @@ class Ladder:
     def __init__(self, channel, strobe):
         self.channel = channel
         self.lines = channel_lines(strobe)
-        self.victim = STROBE if strobe else VICTIM
         self.elements = []
         self.ground = {}
         self.mutual = {}
@@ -572,7 +633,7 @@ class Ladder:
         ends_b = [channel.boundary_node(line, index + 1) for line in self.lines]
         if coupler:
             conductors += [f"{line}_t{coupler}" for line in self.lines]
-            ends_a += [channel.tap_node(line, coupler, self.victim) for line in self.lines]
+            ends_a += [channel.tap_node(line, coupler) for line in self.lines]
             ends_b += [f"{line}_far{coupler}" for line in self.lines]
         if coupler or channel.lossless:
             factor = 1.0
@@ -668,48 +729,95 @@ class Ladder:
         return previous
 
 
-def subcircuit(channel, strobe):
+def lines_subcircuit(channel, strobe):
+    opts = channel.options
+    name = "heath_strobe_lines" if strobe else "heath_lines"
+    loads = []
+    for line in channel_lines(strobe):
+        loads.append(f"Rterm_{line} {line}_end vtt {_value(opts.z0_ohm)}")
+        for coupler in range(1, channel.last_coupler + 1):
+            loads.append(f"Rfar_{line}_{coupler} {line}_far{coupler} vtt {_value(opts.z0_ohm)}")
+    body = Ladder(channel, strobe).build()
+    text = [f".subckt {name} {' '.join(channel.ports(strobe))} vtt", "* terminations", *loads,
+            "* line ladder", *body, f".ends {name}"]
+    return "\n".join(text) + "\n"
+
+
+def pad_and_receiver(node, pad_f):
+    return [f"Cpad_{node} {node} 0 {{{pad_f * 1e15:g}f*cscale}}",
+            f"Crx_{node} {node} {node}_rx {{rx_tap_f}}",
+            f"Rrx_{node} {node}_rx 0 {{rx_tap_ohm}}"]
+
+
+def wrapper_subcircuit(channel, strobe):
     opts = channel.options
     lines = channel_lines(strobe)
     victim = STROBE if strobe else VICTIM
     name = "heath_strobe_channel" if strobe else "heath_channel"
-    ports = [STROBE] if strobe else [VICTIM, *AGGRESSORS]
-    tap = channel.tap_node(victim, channel.last_coupler, victim)
+    outer = [STROBE] if strobe else [VICTIM, *AGGRESSORS]
+    tap = f"tap{channel.last_coupler}"
+    nets = {port: port for port in channel.ports(strobe)}
+    nets[channel.tap_node(victim, channel.last_coupler)] = tap
 
     loads = []
     for line in lines:
-        loads.append(f"Rterm_{line} {line}_end vtt {_value(opts.z0_ohm)}")
         for coupler in range(1, channel.last_coupler + 1):
-            loads.append(f"Rfar_{line}_{coupler} {line}_far{coupler} vtt {_value(opts.z0_ohm)}")
-            node = channel.tap_node(line, coupler, victim)
+            node = nets[channel.tap_node(line, coupler)]
             if node != tap:
-                loads.append(f"Cpad_{node} {node} 0 {{{opts.pad_f * 1e15:g}f*cscale}}")
-                loads.append(f"Crx_{node} {node} {node}_rx {{rx_tap_f}}")
-                loads.append(f"Rrx_{node} {node}_rx 0 {{rx_tap_ohm}}")
-    body = Ladder(channel, strobe).build()
-    text = [f".subckt {name} {' '.join(ports)} {tap} vtt", "* terminations and tap loads", *loads,
-            "* line ladder", *body, f".ends {name}"]
+                loads += pad_and_receiver(node, opts.pad_f)
+    lines_name = "heath_strobe_lines" if strobe else "heath_lines"
+    text = [f".subckt {name} {' '.join(outer)} {tap} vtt", "* tap loads", *loads,
+            f"Xlines {' '.join(nets.values())} vtt {lines_name}", f".ends {name}"]
     return "\n".join(text) + "\n"
 
 
 def netlist(channel):
     opts = channel.options
     z_even, z_odd = even_odd_ohm(opts.z0_ohm, opts.kb)
+    last = channel.last_coupler
     if channel.lossless:
         loss = "lossless"
     else:
         loss = (f"{insertion_loss_db(channel, [opts.loss_hz])[0]:.2f} dB at {opts.loss_hz / 1e9:g} GHz "
-                f"from the driver pad to coupler {channel.last_coupler}")
+                f"from the driver pad to coupler {last}")
     head = [
         "* generated by heath/channel.py (python3 -m heath.channel); do not edit by hand",
         f"* mainlines {opts.z0_ohm:g} ohm, {loss}",
         f"* couplers Kb {opts.kb:g} (Z0e {z_even:.1f} ohm, Z0o {z_odd:.1f} ohm, {opts.coupler_ps:g} ps) "
         f"at {', '.join(f'{tap:g}' for tap in opts.taps_ps)} ps, termination at {opts.end_ps:g} ps",
-        "* every tap but tap4 carries a pad and a receiver's series RC, rx_tap_f and rx_tap_ohm, "
-        "which the including deck sets (heath/rxload.py)",
+        "* heath_lines and heath_strobe_lines are the bare lines, with every controller end and every tap "
+        "as a port, the far terminations and the couplers' far ports inside, and no pad or receiver",
+        f"* heath_channel and heath_strobe_channel are those lines with a pad and a receiver's series RC "
+        f"on every tap but tap{last}, rx_tap_f and rx_tap_ohm, which the including deck sets (heath/rxload.py)",
         "",
     ]
-    return "\n".join(head) + subcircuit(channel, strobe=False) + "\n" + subcircuit(channel, strobe=True)
+    subcircuits = [lines_subcircuit(channel, strobe=False), wrapper_subcircuit(channel, strobe=False),
+                   lines_subcircuit(channel, strobe=True), wrapper_subcircuit(channel, strobe=True)]
+    return "\n".join(head) + "\n".join(subcircuits)
+
+
+def place(name, strobe, nets):
+    """One instance X{name} of the lines subcircuit, the ports in nets on the deck's nets.
+
+    Every port left out gets a pad and a receiver's series RC on a net of its own, {name}_{port}.
+    """
+    if not isinstance(name, str) or not name or any(character.isspace() for character in name):
+        raise ChannelError(f"an instance needs a name, not {name!r}")
+    ports = line_ports(strobe)
+    unknown = sorted(set(nets) - set(ports))
+    if unknown:
+        raise ChannelError(f"no port {', '.join(unknown)} on {'heath_strobe_lines' if strobe else 'heath_lines'}; "
+                           f"ports are {', '.join(ports)}")
+    for port, net in nets.items():
+        if not isinstance(net, str) or not net or any(character.isspace() for character in net):
+            raise ChannelError(f"port {port} needs a net name, not {net!r}")
+    connected = [nets.get(port, f"{name}_{port}") for port in ports]
+    lines_name = "heath_strobe_lines" if strobe else "heath_lines"
+    text = [f"X{name} {' '.join(connected)} vtt {lines_name}"]
+    for port in ports:
+        if port not in nets:
+            text += pad_and_receiver(f"{name}_{port}", Options().pad_f)
+    return "\n".join(text) + "\n"
 
 
 def write_netlist(channel, path=NETLIST):
@@ -768,7 +876,8 @@ def main(argv=None):
     return 0
 
 
-# tap 4's pulse: a 0.7 V source through 75 ohm with 20 ps edges, held for 1 ns, into tap 4 with 155 fF
+# tap 4's pulse: a 0.7 V source through 75 ohm with 20 ps edges, held for 1 ns, into tap 4 with 155 fF;
+# the read pulse is the same source at tap 4 into the controller pad with 155 fF
 PULSE_VTT_V = 0.35
 PULSE_SOURCE_V = 0.7
 PULSE_EDGE_S = 20e-12
@@ -778,35 +887,54 @@ PULSE_TAP_F = 155e-15
 PULSE_STOP_S = 2.2e-9
 
 
-def tap_pulse_deck(strobe=False, netlist=NETLIST):
+def tap_pulse_deck(strobe=False, netlist=NETLIST, read=False):
     options = make_options()
     line = "dqs" if strobe else "dq"
+    start_s, edge_s, length_s, source_v = PULSE_START_S, PULSE_EDGE_S, PULSE_LENGTH_S, PULSE_SOURCE_V
+    head = (f".param cscale=1\n.param rx_tap_f={options.receiver_f:g} rx_tap_ohm={options.receiver_ohm:g}\n"
+            f".include {netlist}\nVvtt vtt 0 {PULSE_VTT_V}\n"
+            f"Vs source 0 PWL(0 0 {start_s:g} 0 {start_s + edge_s:g} {source_v} "
+            f"{start_s + length_s:g} {source_v} {start_s + length_s + edge_s:g} 0)\n")
+    if read:
+        nets = {line: "pad", f"{line}_tap4": "tap4"}
+        idle = ""
+        if not strobe:
+            nets.update(ag1_tap4="ag1_tap4", ag2_tap4="ag2_tap4")
+            idle = "Rag1 ag1_tap4 vtt 75\nRag2 ag2_tap4 vtt 75\n"
+        return (f"* read pulse against the fft of the read transfer\n{head}"
+                f"Rs source tap4 75\nCpad pad 0 {PULSE_TAP_F:g}\n{idle}{place('ch', strobe, nets)}"
+                f".save v(pad)\n.tran 1p {PULSE_STOP_S:g} 0 1p\n.end\n")
     if strobe:
         instance = "X1 dqs tap4 vtt heath_strobe_channel"
     else:
         instance = "X1 dq ag1 ag2 tap4 vtt heath_channel\nRag1 ag1 vtt 75\nRag2 ag2 vtt 75"
-    start_s, edge_s, length_s, source_v = PULSE_START_S, PULSE_EDGE_S, PULSE_LENGTH_S, PULSE_SOURCE_V
-    return (f"* tap pulse against the fft of s21\n.param cscale=1\n"
-            f".param rx_tap_f={options.receiver_f:g} rx_tap_ohm={options.receiver_ohm:g}\n"
-            f".include {netlist}\nVvtt vtt 0 {PULSE_VTT_V}\n"
-            f"Vs source 0 PWL(0 0 {start_s:g} 0 {start_s + edge_s:g} {source_v} "
-            f"{start_s + length_s:g} {source_v} {start_s + length_s + edge_s:g} 0)\n"
+    return (f"* tap pulse against the fft of s21\n{head}"
             f"Rs source {line} 75\nCtap tap4 0 {PULSE_TAP_F:g}\n{instance}\n"
             f".save v(tap4)\n.tran 1p {PULSE_STOP_S:g} 0 1p\n.end\n")
 
 
-def tap_pulse(workdir, strobe=False, netlist=NETLIST):
-    """Tap 4 less VTT from ngspice on the channel netlist, and the same pulse from the FFT of the model."""
+def tap_pulse(workdir, strobe=False, netlist=NETLIST, read=False):
+    """Tap 4 less VTT from ngspice on the channel netlist, and the same pulse from the FFT of the model.
+
+    With read, the source is at tap 4 and the pulse is that of the controller pad.
+    """
     from heath import spice
 
-    plots, _ = spice.run(tap_pulse_deck(strobe, netlist), workdir, "tap_pulse_strobe" if strobe else "tap_pulse")
+    name = ("read_pulse" if read else "tap_pulse") + ("_strobe" if strobe else "")
+    plots, _ = spice.run(tap_pulse_deck(strobe, netlist, read), workdir, name)
     result = spice.transient(plots)
     spice.require_span(result["time"], PULSE_STOP_S)
     time_s = result["time"]
-    model_s, model_v = step_response(Channel(), PULSE_SOURCE_V, PULSE_EDGE_S, strobe=strobe, tap_load=PULSE_TAP_F)
+    if read:
+        model_s, model_v = step_response(Channel(), PULSE_SOURCE_V, PULSE_EDGE_S, read=True, strobe=strobe,
+                                         pad_load=PULSE_TAP_F)
+    else:
+        model_s, model_v = step_response(Channel(), PULSE_SOURCE_V, PULSE_EDGE_S, strobe=strobe,
+                                         tap_load=PULSE_TAP_F)
     fft_v = (np.interp(time_s - PULSE_START_S, model_s, model_v, left=0)
              - np.interp(time_s - PULSE_START_S - PULSE_LENGTH_S, model_s, model_v, left=0))
-    return time_s, result["v(tap4)"] - PULSE_VTT_V, fft_v
+    return time_s, result["v(pad)" if read else "v(tap4)"] - PULSE_VTT_V, fft_v
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -6,8 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from heath import energy, measure, prbs, pulse, rxload, spice, zq
-from heath.channel import make_options
+from heath import channel, energy, measure, prbs, pulse, rxload, spice, zq
 from heath.stimulus import (
     AGGRESSOR_EDGE_S, AGGRESSOR_OHM, AGGRESSOR_SEEDS, DATA_SEED, SOURCE_EDGE_S, SOURCE_OHM, WORD_UI, unit_interval_s,
 )
@@ -27,13 +26,28 @@ TX_PATH_S = 55e-12
 MAX_STEP_S = 1.5e-12
 REFERENCE_STEP_S = 1e-12
 
+# turnaround at the minimum gap, each time the start of a bench source's edge
+TURN_OFF_S = 0.2e-9
+CLAMP_HOLD_S = 1e-9
+GAP_S = 2e-9  # one 500 MHz core cycle
+
+# oe's edge to the pad's step halfway from VTT to its low level, heath_tx into 75 ohm at tt
+ENABLE_PATH_S = 65e-12
+
+MODES = ("write", "read")
+PACKAGE = 4
+
+# the controller's pads are dq_pad and dqs_pad, package 4's dq_tap and dqs_tap
+SENDING_PAD = {"write": "pad", "read": "tap"}
+RECEIVING_PAD = {"write": "tap", "read": "pad"}
+
 
 @dataclass
 class Burst:
     """Serial slots of one burst as the transmitters send them, slot 0 at the start of the run.
 
-    The run starts from the idle operating point, in which both drivers hold their pads low,
-    so the preamble is counted at the pads from time 0 and the strobe starts at an even slot.
+    The words are low until the strobe starts at an even slot, so the preamble at the pad
+    runs from the driver's enable to the first strobe edge.
     """
 
     data_bits: np.ndarray
@@ -207,10 +221,12 @@ def tx_word_sources(prefix, serial_bits, timing, vdd):
 
 
 def control_source(name, node, pulses, vdd, edge_s=SOURCE_EDGE_S, ohm=SOURCE_OHM):
-    """A level that is high over each (start, stop) interval, from a bench source."""
+    """A level that is high over each (start, stop) interval, from a bench source; a stop of None holds it high."""
     points = [(0.0, 0.0)]
     for start_s, stop_s in pulses:
-        points += [(start_s, 0.0), (start_s + edge_s, vdd), (stop_s, vdd), (stop_s + edge_s, 0.0)]
+        points += [(start_s, 0.0), (start_s + edge_s, vdd)]
+        if stop_s is not None:
+            points += [(stop_s, vdd), (stop_s + edge_s, 0.0)]
     if points[1][0] == 0.0:
         points = points[1:]
         points[0] = (0.0, vdd)
@@ -218,19 +234,42 @@ def control_source(name, node, pulses, vdd, edge_s=SOURCE_EDGE_S, ohm=SOURCE_OHM
     return table_source(name, node, text, ohm)
 
 
+def tap_delay_s(package=PACKAGE):
+    """Delay of the channel between the controller's pad and a package's tap, either way."""
+    return channel.make_options().taps_ps[package - 1] * 1e-12
+
+
 @dataclass
 class LanePlan:
-    """Everything a lane deck needs besides the codes."""
+    """Everything a lane deck needs besides the codes.
+
+    The end that receives the burst starts by ending one of its own: its driver holds its pad
+    low with oe high and its receivers are clamped. The sending end's driver is disabled until
+    its low preamble is timed to reach the receiving pad GAP_S after TURN_OFF_S.
+    """
 
     corner: dict
     tx: TxTiming
     burst: Burst
+    mode: str = "write"
     channel_delay_s: float = 0.75e-9
+    tap_delay_s: float = field(default_factory=tap_delay_s)
     tap_load: rxload.TapLoad | None = None
+    own_load: rxload.TapLoad | None = None
+
+    def __post_init__(self):
+        if self.mode not in MODES:
+            raise ValueError(f"a lane runs in mode {' or '.join(MODES)}, not {self.mode!r}")
 
     @property
     def ui_s(self):
         return self.tx.ui_s
+
+    def sending_pad(self, line):
+        return f"{line}_{SENDING_PAD[self.mode]}"
+
+    def receiving_pad(self, line):
+        return f"{line}_{RECEIVING_PAD[self.mode]}"
 
     def tx_time_s(self, slot_ui):
         """Time at which serial slot slot_ui leaves the driver pad."""
@@ -240,6 +279,29 @@ class LanePlan:
         """ck4 edge that starts serial slot slot_ui in the last mux stage."""
         return self.tx.word_change_s + (self.tx.launch_ui + slot_ui) * self.ui_s
 
+    # turnaround
+
+    @property
+    def turn_off_s(self):
+        return TURN_OFF_S
+
+    @property
+    def clamp_release_s(self):
+        return TURN_OFF_S + CLAMP_HOLD_S
+
+    @property
+    def arrival_s(self):
+        """The preamble's half-size falling pulse at the receiving pad."""
+        return TURN_OFF_S + GAP_S
+
+    @property
+    def enable_pad_s(self):
+        return self.arrival_s - self.tap_delay_s
+
+    @property
+    def enable_s(self):
+        return self.enable_pad_s - ENABLE_PATH_S
+
     @property
     def preamble_s(self):
         return self.tx_time_s(self.burst.strobe_start_ui)
@@ -248,6 +310,11 @@ class LanePlan:
     def release_s(self):
         # latches and dividers come out of reset in the middle of the preamble at the receiver
         return self.preamble_s - PREAMBLE_UI / 2 * self.ui_s + self.channel_delay_s
+
+    @property
+    def settled_s(self):
+        """From here on the sending pad crosses mid-rail only on the burst's own edges."""
+        return self.preamble_s - PREAMBLE_UI / 2 * self.ui_s
 
     @property
     def gate_s(self):
@@ -261,15 +328,31 @@ class LanePlan:
         # the last strobe pulse has reached the receiver; the last data word is out long before
         return self.tx_time_s(self.burst.strobe_stop_ui) + self.channel_delay_s
 
+    def turnaround(self):
+        """The turnaround times in ps, as the bench prints them."""
+        return {
+            "turn_off_ps": self.turn_off_s * 1e12,
+            "clamp_release_ps": self.clamp_release_s * 1e12,
+            "enable_ps": self.enable_s * 1e12,
+            "preamble_arrival_ps": self.arrival_s * 1e12,
+            "latch_release_ps": self.release_s * 1e12,
+        }
 
-def make_plan(corner, rate_gbps=8.0, nbits=128):
-    """The shortest burst that keeps a 16 UI preamble at the pads from the start of the run."""
+
+def make_plan(corner, rate_gbps=8.0, nbits=128, mode="write"):
+    """The shortest burst that leaves a 16 UI preamble at the pads after the turnaround."""
     timing = tx_timing(unit_interval_s(rate_gbps))
-    slot = int(np.ceil(PREAMBLE_UI - timing.word_change_s / timing.ui_s - timing.latency_ui - 1e-9))
+    plan = LanePlan(corner=corner, tx=timing, burst=make_burst(nbits, 0), mode=mode)
+    first_s = plan.enable_pad_s + PREAMBLE_UI * plan.ui_s
+    slot = int(np.ceil((first_s - timing.word_change_s) / timing.ui_s - timing.latency_ui - 1e-9))
     slot = max(0, slot + slot % 2)
-    plan = LanePlan(corner=corner, tx=timing, burst=make_burst(nbits, slot))
-    if plan.preamble_s < PREAMBLE_UI * plan.ui_s * (1 - 1e-9) or plan.gate_s[0] <= 0:
-        raise ValueError(f"a strobe from slot {slot} leaves a preamble of {plan.preamble_s / plan.ui_s:.2f} UI")
+    plan.burst = make_burst(nbits, slot)
+    if plan.preamble_s - plan.enable_pad_s < PREAMBLE_UI * plan.ui_s * (1 - 1e-9) or plan.gate_s[0] <= plan.enable_s:
+        raise ValueError(f"a strobe from slot {slot} leaves a preamble of "
+                         f"{(plan.preamble_s - plan.enable_pad_s) / plan.ui_s:.2f} UI")
+    order = [plan.turn_off_s, plan.clamp_release_s, plan.arrival_s, plan.release_s]
+    if plan.enable_s <= 0 or any(later <= earlier for earlier, later in zip(order, order[1:])):
+        raise ValueError(f"the turnaround is out of order: {plan.turnaround()}")
     return plan
 
 
@@ -283,6 +366,7 @@ def supplies():
 
 
 def transmitter_sources(plan):
+    """Bench clocks, shared by both ends, the sending end's words and strobe gate, and both ends' oe."""
     vdd = plan.corner["vdd"]
     ui_s = plan.ui_s
     text = ""
@@ -290,18 +374,41 @@ def transmitter_sources(plan):
         text += clock_source(name, period_s, plan.tx.clock_delay_s[name], vdd)
     text += tx_word_sources("dq", plan.burst.dq(), plan.tx, vdd)
     text += control_source("gate", "dqs_gate", [plan.gate_s], vdd)
+    text += control_source("oe_tx", "oe_tx", [(plan.enable_s, None)], vdd)
+    text += control_source("oe_idle", "oe_idle", [(0.0, plan.turn_off_s)], vdd)
     return text
 
 
-def transmitters(codes):
-    """Both transmitter instances: every driver code net of the lane is set here."""
+def transmitters(codes, plan):
+    """The sending end's transmitters and the receiving end's own, which ends its burst as the run starts.
+
+    Both ends calibrate the same driver at the same condition, so one set of codes serves both.
+    The receiving end's words and gate are low, and it shares the bench clocks.
+    """
     rails = {"vdd": "vdd_codes", "vss": "0"}
     driver_codes = " ".join(rails[net] for net in zq.code_nets(codes.pu, codes.pd, codes.slew))
     data = " ".join(f"dq_d{pin}" for pin in range(WORD_UI))
+    low = " ".join("0" for _ in range(WORD_UI))
+    clocks = "ck1 ck1b ck2 ck2b ck4 ck4b"
+    sending = {line: plan.sending_pad(line) for line in ("dq", "dqs")}
+    receiving = {line: plan.receiving_pad(line) for line in ("dq", "dqs")}
     return (
-        f"Xtx_dq {data} ck1 ck1b ck2 ck2b ck4 ck4b vdd_codes {driver_codes} dq_pad vdd_tx_dq 0 heath_tx\n"
-        f"Xtx_dqs dqs_gate ck4 ck4b vdd_codes {driver_codes} dqs_pad vdd_tx_dqs 0 heath_strobe_tx\n"
+        f"Xtx_dq {data} {clocks} oe_tx {driver_codes} {sending['dq']} vdd_tx_dq 0 heath_tx\n"
+        f"Xtx_dqs dqs_gate ck4 ck4b oe_tx {driver_codes} {sending['dqs']} vdd_tx_dqs 0 heath_strobe_tx\n"
+        f"Xidle_dq {low} {clocks} oe_idle {driver_codes} {receiving['dq']} vdd_idle_dq 0 heath_tx\n"
+        f"Xidle_dqs 0 ck4 ck4b oe_idle {driver_codes} {receiving['dqs']} vdd_idle_dqs 0 heath_strobe_tx\n"
     )
+
+
+def own_receivers(plan):
+    """The sending end's own receivers, clamped beside their drivers, as their series RC."""
+    if plan.own_load is None:
+        raise ValueError("the plan holds no load for the sending end's clamped receivers")
+    lines = [plan.own_load.params("rx_own").rstrip()]
+    for line in ("dq", "dqs"):
+        lines += [f"Crx_own_{line} {plan.sending_pad(line)} rx_own_{line} {{rx_own_f}}",
+                  f"Rrx_own_{line} rx_own_{line} 0 {{rx_own_ohm}}"]
+    return "\n".join(lines) + "\n"
 
 
 def aggressor_sources(plan, aggressors=True):
@@ -318,22 +425,37 @@ def aggressor_sources(plan, aggressors=True):
     return text
 
 
+def channels(plan):
+    """Both channels, the neighbours switching at the sending end: the controller's in a write, package 4's taps in a read."""
+    tap = f"tap{PACKAGE}"
+    if plan.mode == "write":
+        neighbours = {"ag1": "ag1", "ag2": "ag2"}
+    else:
+        neighbours = {f"ag1_{tap}": "ag1", f"ag2_{tap}": "ag2"}
+    return (
+        channel.place("channel", False, {"dq": "dq_pad", f"dq_{tap}": "dq_tap", **neighbours})
+        + channel.place("strobe_channel", True, {"dqs": "dqs_pad", f"dqs_{tap}": "dqs_tap"})
+    )
+
+
 def receiver_sources(plan):
-    """Clear and reset until the preamble, and the 500 MHz core clock of the synchronisers."""
+    """Clamp until the hold after the turn-off, clear and reset until the preamble, and the synchronisers' clock."""
     vdd = plan.corner["vdd"]
     release = [(0.0, plan.release_s)]
     return (
-        control_source("clr", "clr", release, vdd)
+        control_source("clamp", "clamp", [(0.0, plan.clamp_release_s)], vdd)
+        + control_source("clr", "clr", release, vdd)
         + control_source("rst", "rst", release, vdd)
         + clock_source("sck", SYNC_CLOCK_S, SYNC_CLOCK_DELAY_S, vdd)
     )
 
 
-def receivers(codes):
-    """Both receivers with their own trims and thresholds tied to the rails."""
+def receivers(codes, plan):
+    """Both receivers with their own trims and thresholds tied to the rails, no pad cell of their own."""
     return "".join(
-        rxload.receiver_line(f"rx_{name}", f"{name}_tap", getattr(codes, name), clr="clr", sck="sck", sckb="sckb",
-                             out=name, vdd=f"vdd_rx_{name}", vss="0", high="vdd_codes", low="0")
+        rxload.receiver_line(f"rx_{name}", plan.receiving_pad(name), getattr(codes, name), clr="clr", sck="sck",
+                             sckb="sckb", out=name, vdd=f"vdd_rx_{name}", vss="0", high="vdd_codes", low="0",
+                             clamp="clamp", pads=0)
         for name in ("dq", "dqs")
     )
 
@@ -356,13 +478,13 @@ def includes(names):
 
 SLICES = ("tx", "strobe_tx", "rx", "strobe", "deser")
 SAVED = [
-    "xtx_dq.ser", "dq_pad", "dqs_pad", "dq_tap", "dqs_tap", "xrx_dq.tap_ac", "xrx_dq.cm", "dq_q", "dqs_q",
-    "strobe", "xdeser.ck", "wclk", "clr",
+    "xtx_dq.ser", "dq_pad", "dqs_pad", "dq_tap", "dqs_tap", "xrx_dq.tap_ac", "xrx_dq.cm", "xrx_dqs.tap_ac",
+    "xrx_dqs.cm", "dq_q", "dqs_q", "strobe", "xdeser.ck", "wclk", "clr", "clamp", "oe_tx", "oe_idle",
 ] + [f"q{index}" for index in range(WORD_UI)]
 
 
 def deck(plan, codes, netlist, start="", max_step_s=MAX_STEP_S, aggressors=True):
-    out = [f"heath lane {1e-9 / plan.ui_s:.3g} Gb/s", netlist, includes(SLICES)]
+    out = [f"heath lane, {plan.mode}, {1e-9 / plan.ui_s:.3g} Gb/s", netlist, includes(SLICES)]
     out.append(f".include {ROOT / 'channel' / 'heath_channel.sp'}")
     if plan.tap_load is None:
         raise ValueError("the plan holds no receiver load for the channel's other taps")
@@ -371,16 +493,17 @@ def deck(plan, codes, netlist, start="", max_step_s=MAX_STEP_S, aggressors=True)
     out.append(supplies())
 
     out.append(transmitter_sources(plan))
-    out.append(transmitters(codes))
+    out.append(transmitters(codes, plan))
+    out.append(own_receivers(plan))
     out.append(aggressor_sources(plan, aggressors))
 
-    out.append("Xchannel dq_pad ag1 ag2 dq_tap vtt heath_channel")
-    out.append("Xstrobe_channel dqs_pad dqs_tap vtt heath_strobe_channel")
+    out.append(channels(plan))
 
     out.append(receiver_sources(plan))
-    out.append(receivers(codes))
+    out.append(receivers(codes, plan))
     out.append(strobe_and_deserializer(codes))
 
+    out.append(latch_states(plan.corner["vdd"]))
     out.append(start)
     saved = " ".join(f"v({node})" for node in SAVED)
     currents = " ".join(f"i(vsupply_{name})" for name in energy.SUPPLIES)
@@ -398,18 +521,23 @@ SHUNT_OHM = 1e12
 def bias_decks(plan, codes, netlist):
     """Operating points of the blocks, each with its neighbours replaced by its DC load.
 
-    Every node keeps its name in the lane. The pads and taps see 75 ohm to VTT as through
-    the channel, and the deserializer's inputs are held low as the cleared latches hold them.
+    Every node keeps its name in the lane. The pads see 75 ohm to VTT as through the channel,
+    so the receiving end's driver holds its pads low and the sending end's pads float at VTT.
+    The receivers' pads are left to the transmitters' deck, because their AC coupling keeps
+    the pads' level out of the receivers' bias. The deserializer's inputs are held low as the
+    cleared latches hold them.
     """
+    pads = [plan.sending_pad(line) for line in ("dq", "dqs")] + [plan.receiving_pad(line) for line in ("dq", "dqs")]
     head = [netlist, supplies()]
-    tx = head + [includes(["tx", "strobe_tx"]), transmitter_sources(plan), transmitters(codes),
+    tx = head + [includes(["tx", "strobe_tx"]), transmitter_sources(plan), transmitters(codes, plan),
                  latch_states(plan.corner["vdd"])]
-    tx += [f"Rload_{name} {name}_pad vtt {PAD_LOAD_OHM}" for name in ("dq", "dqs")]
-    rx = head + [includes(["rx"]), receiver_sources(plan), receivers(codes)]
-    rx += [f"Rload_{name} {name}_tap vtt {PAD_LOAD_OHM}" for name in ("dq", "dqs")]
+    tx += [f"Rload_{pad} {pad} vtt {PAD_LOAD_OHM}" for pad in pads]
+    rx = head + [includes(["rx"]), receiver_sources(plan), receivers(codes, plan)]
+    rx += [f"Rload_{pad} {pad} vtt {PAD_LOAD_OHM}" for pad in pads[2:]]
     deser = head + [includes(["strobe", "deser"]), receiver_sources(plan), strobe_and_deserializer(codes)]
     deser += ["Vhold_dq dq_q 0 0", "Vhold_dqs dqs_q 0 0"]
-    decks = {"tx": (tx, ()), "rx": (rx, ()), "deser": (deser, ("v(dq_q)", "v(dqs_q)"))}
+    decks = {"tx": (tx, ()), "rx": (rx, tuple(f"v({pad})" for pad in pads[2:])),
+             "deser": (deser, ("v(dq_q)", "v(dqs_q)"))}
     return {name: ("\n".join([f"heath lane bias, {name}"] + lines), held) for name, (lines, held) in decks.items()}
 
 
@@ -427,14 +555,17 @@ def mux2_latch_states(instance, slice_name, vdd):
 
 
 def latch_states(vdd):
-    """.ic lines that hold every mux2 latch of both transmitters at the preamble's low bit.
+    """.ic lines that hold every mux2 latch of all four transmitters at a low bit.
 
     The latches are opaque while the bench clocks start low, so their keepers can settle either
     way at DC, and at 0.735 V and 0 C they settled high and left both pads high. A .nodeset was
     lost in the gmin stepping that the deck needs, so the states are held with .ic, which the
-    transient's own operating point keeps.
+    transient's own operating point keeps. The receiving end's driver is enabled at the start,
+    so a latch that settled high there would drive its pad high.
     """
-    lines = mux2_latch_states("xtx_dq", "tx", vdd) + mux2_latch_states("xtx_dqs", "strobe_tx", vdd)
+    lines = []
+    for prefix in ("xtx", "xidle"):
+        lines += mux2_latch_states(f"{prefix}_dq", "tx", vdd) + mux2_latch_states(f"{prefix}_dqs", "strobe_tx", vdd)
     return "\n".join(lines) + "\n"
 
 
@@ -571,11 +702,17 @@ def compare(plan, received, max_shift=40):
 
 
 def pad_edges(plan, time_s, pad_v, bits, name):
-    """Measured pad crossings of the sent transitions, with their slots and polarities."""
+    """Measured pad crossings of the sent transitions, with their slots and polarities.
+
+    Only crossings after the middle of the preamble count, because a disabled driver's pad
+    rests at VTT, which is mid-rail.
+    """
     vdd = plan.corner["vdd"]
     previous = np.concatenate(([0], bits[:-1]))
     slots = np.flatnonzero(bits != previous)
     found_s, directions = measure.crossings(time_s, pad_v, vdd / 2)
+    after = found_s > plan.settled_s
+    found_s, directions = found_s[after], directions[after]
     polarities = np.where(bits[slots] == 1, 1, -1)
     if len(found_s) != len(slots) or np.any(directions != polarities):
         raise measure.MeasureError(f"the {name} pad made {len(found_s)} transitions for {len(slots)} sent")
@@ -584,7 +721,7 @@ def pad_edges(plan, time_s, pad_v, bits, name):
 
 def tap_peaks(plan, time_s, tap_v, edges_s, polarities):
     """Peak of every transition's pulse at the far tap, against VTT."""
-    delay_s = make_options().taps_ps[-1] * 1e-12 - pulse.LEAD_S
+    delay_s = plan.tap_delay_s - pulse.LEAD_S
     edges = list(zip(edges_s + delay_s, polarities))
     return measure.pulse_peaks(time_s, tap_v - plan.corner["vdd"] / 2, edges, pulse.WINDOW_S)
 
@@ -597,8 +734,27 @@ class LaneRun:
     trace: dict = field(repr=False, default=None)
 
 
+def enable_edge_s(plan, time_s, pad_v):
+    """The sending pad's step from VTT towards its low level as the driver is enabled."""
+    vdd = plan.corner["vdd"]
+    window = (time_s > plan.enable_s - plan.ui_s) & (time_s < plan.settled_s)
+    found_s, directions = measure.crossings(time_s[window], pad_v[window], 3 * vdd / 8)
+    if len(found_s) == 0 or directions[0] > 0:
+        raise measure.MeasureError(f"the sending pad did not step low after oe rose at {plan.enable_s * 1e12:.1f} ps")
+    return float(found_s[0])
+
+
+def turnaround_residue_v(plan, time_s, trace, line):
+    """Largest excursion of a receiver's comparator input between the clamp release and the preamble's arrival."""
+    inside = (time_s >= plan.clamp_release_s) & (time_s <= plan.arrival_s - plan.ui_s / 2)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError("the run holds no points between the clamp release and the preamble")
+    volts = trace[f"v(xrx_{line}.tap_ac)"][inside] - trace[f"v(xrx_{line}.cm)"][inside]
+    return float(np.max(np.abs(volts)))
+
+
 def evaluate(plan, trace, log_text):
-    """Bits, eye, sampling, energy and tap pulses of one lane run."""
+    """Bits, eye, sampling, energy, turnaround and tap pulses of one lane run."""
     time_s = trace["time"]
     spice.require_span(time_s, plan.stop_s, "lane transient")
     vdd = plan.corner["vdd"]
@@ -612,16 +768,22 @@ def evaluate(plan, trace, log_text):
     spread_ps = measure.edge_spread_ps(time_s, latch_v, vdd / 2, ui_s, *window)
     position_ps = measure.sampling_position_ps(time_s, latch_v, trace["v(xdeser.ck)"], vdd / 2, ui_s, *window)
 
-    dq_edges_s, dq_slots, dq_polarities = pad_edges(plan, time_s, trace["v(dq_pad)"], plan.burst.dq(), "DQ")
-    dqs_edges_s, dqs_slots, dqs_polarities = pad_edges(plan, time_s, trace["v(dqs_pad)"], plan.burst.dqs(), "DQS")
+    sending = {line: trace[f"v({plan.sending_pad(line)})"] for line in ("dq", "dqs")}
+    receiving = {line: trace[f"v({plan.receiving_pad(line)})"] for line in ("dq", "dqs")}
+    dq_edges_s, dq_slots, dq_polarities = pad_edges(plan, time_s, sending["dq"], plan.burst.dq(), "DQ")
+    dqs_edges_s, dqs_slots, dqs_polarities = pad_edges(plan, time_s, sending["dqs"], plan.burst.dqs(), "DQS")
+    enable_error_ps = {line: (enable_edge_s(plan, time_s, sending[line]) - plan.enable_pad_s) * 1e12
+                       for line in ("dq", "dqs")}
     dq_grid_s = float(np.mean(dq_edges_s - dq_slots * ui_s))
     skew_ps = float(np.mean(measure.fold(dqs_edges_s - dqs_slots * ui_s - dq_grid_s, ui_s)) * 1e12)
 
     currents = {name: trace[f"i(vsupply_{name})"] for name in energy.SUPPLIES}
     start_s = plan.tx_time_s(plan.burst.data_start_ui)
-    total_pj, parts = energy.split_pj(time_s, currents, vdd, start_s, len(plan.burst.data_bits), ui_s, plan.channel_delay_s)
+    total_pj, parts = energy.split_pj(time_s, currents, vdd, start_s, len(plan.burst.data_bits), ui_s,
+                                      plan.channel_delay_s, plan.mode)
     static = energy.static_mw(currents, vdd)
     dynamic = energy.dynamic_mw(parts, static, ui_s)
+    sender = {"energy_package_tx_pj": energy.transmit_pj(parts)} if plan.mode == "read" else {}
 
     stats = spice.statistics(log_text)
     figures = {
@@ -631,18 +793,24 @@ def evaluate(plan, trace, log_text):
         "edge_spread_ps": spread_ps,
         "sampling_position_ps": position_ps,
         "energy_pj": total_pj,
+        **sender,
         **{f"energy_{name}_pj": value for name, value in parts.items()},
         **{f"static_{name}_mw": value for name, value in static.items()},
         **{f"dynamic_{name}_mw": value for name, value in dynamic.items()},
         "strobe_skew_ps": skew_ps,
         "word_shift": shift,
+        **plan.turnaround(),
+        "enable_error_dq_ps": enable_error_ps["dq"],
+        "enable_error_dqs_ps": enable_error_ps["dqs"],
+        "residue_dq_mv": turnaround_residue_v(plan, time_s, trace, "dq") * 1e3,
+        "residue_dqs_mv": turnaround_residue_v(plan, time_s, trace, "dqs") * 1e3,
         "op_iterations": stats["op_iterations"],
         "timepoints": stats["timepoints"],
     }
     return LaneRun(
         figures=figures,
-        dq_peaks_v=tap_peaks(plan, time_s, trace["v(dq_tap)"], dq_edges_s, dq_polarities),
-        dqs_peaks_v=tap_peaks(plan, time_s, trace["v(dqs_tap)"], dqs_edges_s, dqs_polarities),
+        dq_peaks_v=tap_peaks(plan, time_s, receiving["dq"], dq_edges_s, dq_polarities),
+        dqs_peaks_v=tap_peaks(plan, time_s, receiving["dqs"], dqs_edges_s, dqs_polarities),
         trace=trace,
     )
 

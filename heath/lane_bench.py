@@ -6,14 +6,15 @@ from pathlib import Path
 import numpy as np
 
 from heath import blocks, logic, measure, model, plant, prbs, rxload, spice
-from heath.lane import LANE_BIT, MAX_STEP_S, Codes, make_plan, pad_edges, simulate, starting_point
+from heath.lane import LANE_BIT, MAX_STEP_S, PACKAGE, Codes, make_plan, pad_edges, simulate, starting_point
 from heath.stimulus import AGGRESSOR_SEEDS, WORD_UI
 
 
 def trained_codes(workdir, plan):
-    """Block runs, the model and its plant, and the logic trained on it, all in this run."""
+    """Block runs in the lane's own direction, the model and its plant, and the logic trained on it, all in this run."""
     workdir = Path(workdir)
-    runs = blocks.measure(workdir / "blocks", tap_load=plan.tap_load, ui_s=plan.ui_s)
+    runs = blocks.measure(workdir / "blocks", tap_load=plan.tap_load, ui_s=plan.ui_s, mode=plan.mode, package=PACKAGE,
+                          own_load=plan.own_load)
     runs.to_json(workdir / "blocks.json")
     lane_model = model.Model(runs)
     plant_path = workdir / "plant.json"
@@ -90,8 +91,8 @@ def cpu_s(*who):
     return sum(usage.ru_utime + usage.ru_stime for usage in usages)
 
 
-def prepare(workdir, rate_gbps=8.0, nbits=128, given=None):
-    """Plan, trained codes, model and starting point at the corner in force.
+def prepare(workdir, rate_gbps=8.0, nbits=128, given=None, mode="write"):
+    """Plan, trained codes, model and starting point at the corner in force, in either direction.
 
     given, a (codes, model, trained) triple made elsewhere, takes the place of the training, so
     that codes trained at one condition can run at another. The starting point is still found here.
@@ -99,8 +100,9 @@ def prepare(workdir, rate_gbps=8.0, nbits=128, given=None):
     workdir = Path(workdir)
     header = spice.corner_header()
     cells = spice.cell_netlist()
-    plan = make_plan(spice.corner_values(), rate_gbps, nbits)
+    plan = make_plan(spice.corner_values(), rate_gbps, nbits, mode)
     plan.tap_load, _, _ = rxload.measure(workdir / "rxload")
+    plan.own_load, _, _ = rxload.measure(workdir / "rxload_clamped", clamped=True)
     codes, lane_model, trained = given or trained_codes(workdir / "codes", plan)
     start_s = cpu_s()
     start = starting_point(workdir / "bias", plan, codes, header + cells)
@@ -108,10 +110,10 @@ def prepare(workdir, rate_gbps=8.0, nbits=128, given=None):
     return plan, codes, header + cells, start, lane_model, trained
 
 
-def run(workdir, rate_gbps=8.0, nbits=128, max_step_s=MAX_STEP_S, given=None):
+def run(workdir, rate_gbps=8.0, nbits=128, max_step_s=MAX_STEP_S, given=None, mode="write"):
     """Trained codes, starting point, the whole lane, then the model's figures for its sequences."""
     workdir = Path(workdir)
-    plan, codes, netlist, start, lane_model, trained = prepare(workdir, rate_gbps, nbits, given)
+    plan, codes, netlist, start, lane_model, trained = prepare(workdir, rate_gbps, nbits, given, mode)
     codes_s = cpu_s()
     result = simulate(workdir, plan, codes, netlist, start, max_step_s)
     result.figures["cpu_codes_s"] = codes_s

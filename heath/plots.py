@@ -72,11 +72,15 @@ class LaneEye:
 
 
 def lane_rate_gbps(bench):
-    if bench == "lane":
+    if bench in ("lane", "lane_read"):
         return 8.0
     if bench.startswith("lane") and bench.endswith("g"):
         return float(bench[4:-1])
     raise PlotError(f"{bench} is not a lane bench")
+
+
+def lane_mode(bench):
+    return "read" if bench.endswith("_read") else "write"
 
 
 def fold(time_s, volts, centre_s, ui_s, first, last):
@@ -107,7 +111,7 @@ def lane_eye(run_folder, bench="lane", corner="ss"):
         raise PlotError(f"{blocks_path} holds block runs at {runs.corner}, not {corner}")
     lane_model = model.Model(runs)
     trace = spice.transient(spice.read_raw(raw_path))
-    plan = lane.make_plan(spice.corner_values(corner), lane_rate_gbps(bench), int(figures["bits"]))
+    plan = lane.make_plan(spice.corner_values(corner), lane_rate_gbps(bench), int(figures["bits"]), lane_mode(bench))
     time_s = trace["time"]
     edges_s, slots, _ = lane.pad_edges(plan, time_s, trace["v(xtx_dq.ser)"], plan.burst.dq(), "DQ serializer")
     first_edge_s = float(np.mean(edges_s - slots * plan.ui_s))

@@ -1,4 +1,4 @@
-"""Input admittance of the receiver at its pad, and the series RC that stands for it on the channel's taps."""
+"""Input admittance of a receiving pin at its pad, the series RC that stands for it on the channel's taps, and the lines that place a pin."""
 
 import argparse
 import math
@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from heath import condition
+from heath import condition, zq
 from heath.spice import ROOT, SpiceError, cell_netlist, run
 
 RX_NETLIST = ROOT / "slice" / "rx.sp"
@@ -20,6 +20,10 @@ AC_POINTS = 8
 # trims at zero and both thresholds at code 8, the codes the coarse deskew trains with
 TRIM_CODE = 0
 THRESHOLD_CODE = 8
+
+# the codes of a disabled driver only set which leg switches are on; these are the ones that
+# the calibration chooses at tt
+NOMINAL_DRIVER_CODES = {"pu": 10, "pd": 10, "slew": 2}
 
 
 class LoadError(ValueError):
@@ -34,8 +38,10 @@ class TapLoad:
     ohm: float
     freq_hz: float
 
-    def params(self):
-        return f".param rx_tap_f={self.farad:.6g} rx_tap_ohm={self.ohm:.6g}\n"
+    def params(self, prefix="rx_tap"):
+        if not isinstance(prefix, str) or not prefix.isidentifier():
+            raise LoadError(f"{prefix!r} is no parameter name")
+        return f".param {prefix}_f={self.farad:.6g} {prefix}_ohm={self.ohm:.6g}\n"
 
 
 def code_nets(code, width, high="vdd", low="vss"):
@@ -61,24 +67,54 @@ class RxCodes:
 
 
 def receiver_line(name, pad, codes=RxCodes(), clr="vss", sck="vss", sckb="vdd", out=None,
-                  vdd="vdd", vss="vss", high="vdd", low="vss", trim_high=None):
+                  vdd="vdd", vss="vss", high="vdd", low="vss", trim_high=None, clamp="vss", pads=1):
     """One heath_rx with its codes tied to the rails high and low.
 
     With the default sck and sckb the trim synchronisers hold still and load the comparator
-    outputs as in the lane. trim_high, when given, is the high rail of the trims alone.
+    outputs as in the lane. trim_high, when given, is the high rail of the trims alone. pads
+    is 0 where the pin's transmitter on the same node carries the pad.
     """
+    if isinstance(pads, bool) or pads not in (0, 1):
+        raise LoadError(f"pads must be 0 or 1, not {pads!r}")
     out = out or name
     trim_high = trim_high or high
+    share = " pads=0" if pads == 0 else ""
     return (
-        f"X{name} {pad} {clr} {sck} {sckb} {trim_nets(codes.trim_p, trim_high, low)} "
+        f"X{name} {pad} {clr} {clamp} {sck} {sckb} {trim_nets(codes.trim_p, trim_high, low)} "
         f"{trim_nets(codes.trim_n, trim_high, low)} "
         f"{code_nets(codes.threshold_up, 4, high, low)} {code_nets(codes.threshold_dn, 4, high, low)} "
-        f"{out}_outp {out}_outn {out}_q {out}_qb {out}_syncp {out}_syncn {vdd} {vss} heath_rx\n"
+        f"{out}_outp {out}_outn {out}_q {out}_qb {out}_syncp {out}_syncn {vdd} {vss} heath_rx{share}\n"
     )
 
 
-def deck(corner=None):
-    """The receiver and, beside it, a bare pad, each driven by its own AC source at VDD/2."""
+def disabled_driver_line(name, pad, vdd="vdd", vss="vss", codes=None):
+    """The driver of a receiving pin, oe low, with its codes on the rails and no pad cell of its own."""
+    codes = NOMINAL_DRIVER_CODES if codes is None else codes
+    if not isinstance(codes, dict) or set(codes) != {"pu", "pd", "slew"}:
+        raise LoadError(f"driver codes must hold exactly pu, pd and slew, not {codes!r}")
+    slew = zq.STATIC_SLEW if codes["slew"] is None else codes["slew"]
+    try:
+        nets = zq.code_nets(codes["pu"], codes["pd"], slew)
+    except zq.ZQError as err:
+        raise LoadError(f"driver codes {codes}: {err}") from err
+    rails = {"vdd": vdd, "vss": vss}
+    legs = " ".join(rails[net] for net in nets)
+    return f"Xdrv_{name} {vss} {vss} {legs} {pad} {vdd} {vss} driver\n"
+
+
+def deck(corner=None, clamped=False):
+    """The receiving pin and, beside it, a bare pad, each driven by its own AC source at VDD/2.
+
+    A receiving pin is the receiver with its clamp low and its own disabled driver. Clamped,
+    it is the receiver alone with its clamp high and no pad, as beside its own driver, and
+    there is no bare pad.
+    """
+    if clamped:
+        pin = receiver_line("rx", "rx_pad", clamp="vdd", pads=0)
+        reference = ""
+    else:
+        pin = receiver_line("rx", "rx_pad") + disabled_driver_line("rx", "rx_pad")
+        reference = "Vbare bare_pad 0 dc {vdd/2} ac 1\nXbare bare_pad vss pad\n"
     return (
         "* receiver input admittance\n"
         + condition.at(corner).header()
@@ -86,24 +122,23 @@ def deck(corner=None):
         + f".include {RX_NETLIST}\n"
         + "Vdd vdd 0 {vdd}\nVss vss 0 0\n"
         + "Vrx rx_pad 0 dc {vdd/2} ac 1\n"
-        + receiver_line("rx", "rx_pad")
-        + "Vbare bare_pad 0 dc {vdd/2} ac 1\n"
-        + "Xbare bare_pad vss pad\n"
+        + pin
+        + reference
         + f".ac lin {AC_POINTS} {AC_STEP_HZ:g} {AC_POINTS * AC_STEP_HZ:g}\n"
         + ".end\n"
     )
 
 
-def admittance(plot):
+def admittance(plot, reference=True):
     """Receiver admittance less the bare pad's, from the currents of the two AC sources.
 
-    ngspice gives a source's current flowing into its positive terminal, so the current a
-    source delivers to its pad is -i.
+    Without a reference the receiver's source alone gives it. ngspice gives a source's current
+    flowing into its positive terminal, so the current a source delivers to its pad is -i.
     """
     try:
         freq_hz = np.real(plot["frequency"])
         total = -plot["i(vrx)"]
-        pad = -plot["i(vbare)"]
+        pad = -plot["i(vbare)"] if reference else np.zeros_like(total)
     except KeyError as err:
         raise LoadError(f"the AC run holds no {err.args[0]}") from err
     if freq_hz.size == 0 or not (freq_hz.size == total.size == pad.size):
@@ -126,10 +161,16 @@ def series_rc(freq_hz, admittance_s):
     return TapLoad(farad=farad, ohm=impedance.real, freq_hz=freq_hz)
 
 
-def measure(workdir, corner=None):
-    """The receiver's admittance from 1 to 8 GHz and its series RC at FREQUENCY_HZ, at the corner in force."""
-    plots, _ = run(deck(corner), workdir, "rx_admittance")
-    freq_hz, admittance_s = admittance(plots[0])
+def measure(workdir, corner=None, clamped=False):
+    """The receiving pin's admittance from 1 to 8 GHz and its series RC at FREQUENCY_HZ, at the corner in force.
+
+    clamped=False gives the load of a receiving pin (receiver and disabled driver) beside its
+    pad, clamped=True that of a clamped receiver beside its own transmitting driver.
+    """
+    if not isinstance(clamped, bool):
+        raise LoadError(f"clamped must be True or False, not {clamped!r}")
+    plots, _ = run(deck(corner, clamped), workdir, "rx_admittance_clamped" if clamped else "rx_admittance")
+    freq_hz, admittance_s = admittance(plots[0], reference=not clamped)
     index = np.flatnonzero(np.isclose(freq_hz, FREQUENCY_HZ, rtol=1e-9))
     if index.size != 1:
         raise LoadError(f"the AC run holds no point at {FREQUENCY_HZ:g} Hz")
@@ -139,13 +180,15 @@ def measure(workdir, corner=None):
 def main():
     parser = argparse.ArgumentParser(description="receiver input admittance at a corner")
     parser.add_argument("corner", choices=["tt", "ss", "ff"])
+    parser.add_argument("--clamped", action="store_true", help="the clamped receiver beside its own driver")
     args = parser.parse_args()
-    load, freq_hz, admittance_s = measure(ROOT / "build" / "dev" / "rxload" / args.corner, args.corner)
+    folder = args.corner + ("_clamped" if args.clamped else "")
+    load, freq_hz, admittance_s = measure(ROOT / "build" / "dev" / "rxload" / folder, args.corner, args.clamped)
     for freq, value in zip(freq_hz, admittance_s):
         equivalent = series_rc(freq, value)
         print(f"{freq / 1e9:g} GHz: Y = {value.real * 1e3:.4f} + j{value.imag * 1e3:.4f} mS, "
               f"series {equivalent.farad * 1e15:.2f} fF and {equivalent.ohm:.1f} ohm")
-    print(load.params(), end="")
+    print(load.params("rx_own" if args.clamped else "rx_tap"), end="")
 
 
 if __name__ == "__main__":

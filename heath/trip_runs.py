@@ -14,7 +14,7 @@ from heath.block_deck import ROOT, BlockError, deck, finite_array
 TRIM_CODES = (-8, 8)
 NOISE_BAND_HZ = (1e6, 1e12)
 NOISE_NODE = "o3"
-NOISE_NETWORK = ("Cac", "Rac", "Cref_up", "Cref_dn", "Cw_tap_ac", "Cw_cm", "Cw_ref_up", "Cw_ref_dn")
+NOISE_NETWORK = ("Cac", "Rac", "Ccm_hold", "Cref_up", "Cref_dn", "Cw_tap_ac", "Cw_cm", "Cw_ref_up", "Cw_ref_dn")
 RAW_OFFSET_SEEDS = range(1, 19)
 
 
@@ -31,7 +31,8 @@ def dac_runs(workdir, vdd_v):
     body = [
         "Vpad pad_src 0 {vdd/2}", "Rpad pad_src pad 75", "Vclr clr 0 {vdd}",
         rxload.receiver_line("rx", "pad", settings, clr="clr", sck="0", sckb="vdd_rx", out="rx", vdd="vdd_rx",
-                             vss="0", high="vdd_codes", low="0", trim_high="vdd").rstrip(),
+                             vss="0", high="vdd_codes", low="0", trim_high="vdd", clamp="0").rstrip(),
+        rxload.disabled_driver_line("rx", "pad", vdd="vdd", vss="0").rstrip(),
     ]
     text = deck("threshold dac", body, ("slice/rx.sp",), ".dc Vcodes 0 {vdd} {vdd}")
     plots, _ = spice.run(text, workdir, "dac")

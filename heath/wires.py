@@ -243,10 +243,11 @@ def rst_table(rows, figures):
             f"     - {'' if row['moved'] is None else format(row['moved'], '+.3g')}",
             f"     - {row['status_doubled']}",
         ]
-    lane = [entry for entry in figures if entry["bench"] == "lane" and entry["figure"] in LANE_FIGURES]
+    lanes = ("lane", "lane_read")
+    lane = [entry for entry in figures if entry["bench"] in lanes and entry["figure"] in LANE_FIGURES]
     out += [
         "",
-        ".. list-table:: Lane figures besides its rows (the model's margins at the lane's trained codes)",
+        ".. list-table:: Lane figures of both modes besides their rows (the model's margins at each lane's trained codes)",
         "   :header-rows: 1",
         "",
         "   * - Figure",
@@ -255,9 +256,10 @@ def rst_table(rows, figures):
         f"     - {cwire['doubled']:g} fF",
         "     - Moved",
     ]
-    for entry in sorted(lane, key=lambda entry: (LANE_FIGURES.index(entry["figure"]), CORNERS.index(entry["corner"]))):
+    for entry in sorted(lane, key=lambda entry: (lanes.index(entry["bench"]), LANE_FIGURES.index(entry["figure"]),
+                                                 CORNERS.index(entry["corner"]))):
         out += [
-            f"   * - lane.{entry['figure']}",
+            f"   * - {entry['bench']}.{entry['figure']}",
             f"     - {entry['corner']}",
             f"     - {number(entry['estimated'])}",
             f"     - {number(entry['doubled'])}",

@@ -4,9 +4,12 @@ import math
 import numpy as np
 import pytest
 
-from heath import block_deck, blocks, comparator_runs, spice, strobe_runs, trip_runs, zq
+from heath import block_deck, blocks, comparator_runs, edge_runs, spice, strobe_runs, trip_runs, zq
+from heath import channel as channel_lines
 from heath.block_deck import Bisection, BlockError
 from heath.blocks import BlockRuns
+from heath.edge_runs import Direction
+from heath.rxload import TapLoad
 
 PS = 1e-12
 VDD = 0.7
@@ -501,3 +504,256 @@ def test_delay_points_are_topped_up_from_the_least_overdrive(monkeypatch, least_
     # with the least overdrive under the fixed sweep, the sweep alone gives the points
     assert made[0].runs == comparator_runs.OVERDRIVE_ROUNDS + top_up
     assert found["least_overdrive_v"][1] == pytest.approx(least_mv * 1e-3, abs=0.4e-3)
+
+
+# modes and packages
+
+TAP_LOAD = TapLoad(farad=36.8e-15, ohm=82.5, freq_hz=4e9)
+OWN_LOAD = TapLoad(farad=123e-15, ohm=563.0, freq_hz=4e9)
+CODES = {"pu": 10, "pd": 10, "slew": 2}
+
+
+@pytest.mark.parametrize("mode, package, transmit, receive, aggressor", [
+    ("write", 4, "dq", "dq_tap4", "ag1"),
+    ("write", 1, "dq", "dq_tap1", "ag1"),
+    ("read", 4, "dq_tap4", "dq", "ag1_tap4"),
+    ("read", 2, "dq_tap2", "dq", "ag1_tap2"),
+])
+def test_direction_puts_each_end_on_its_port(mode, package, transmit, receive, aggressor):
+    direction = Direction(mode, package)
+    assert direction.port("dq", True) == transmit
+    assert direction.port("dq", False) == receive
+    assert direction.port("ag1", True) == aggressor
+    assert direction.nets(True, "tx", "rx") == {transmit.replace("dq", "dqs"): "tx", receive.replace("dq", "dqs"): "rx"}
+
+
+@pytest.mark.parametrize("mode, package", [("both", 4), ("Read", 4), ("read", 0), ("read", 5), ("write", True),
+                                           ("write", 4.0), ("write", "4")])
+def test_direction_refuses_an_unknown_mode_or_package(mode, package):
+    with pytest.raises(BlockError):
+        Direction(mode, package)
+
+
+def instance_ports(text, subcircuit):
+    """Port name to net of the one instance of a lines subcircuit in a deck."""
+    found = [line.split() for line in text.splitlines() if line.split()[-1:] == [subcircuit]]
+    assert len(found) == 1, f"{len(found)} instances of {subcircuit}"
+    ports = channel_lines.line_ports(subcircuit == "heath_strobe_lines")
+    assert len(found[0]) == len(ports) + 3
+    return dict(zip(ports + ["vtt"], found[0][1:-1]))
+
+
+def test_read_deck_drives_the_tap_and_reads_the_controller_end():
+    text = "\n".join(edge_runs.edge_body(CODES, True, VDD, TAP_LOAD, Direction("read", 3)))
+    nets = instance_ports(text, "heath_lines")
+    assert (nets["dq_tap3"], nets["dq"], nets["ag1_tap3"], nets["ag2_tap3"]) == ("dq_tx", "dq_rx", "ag1", "ag2")
+    assert nets["ag1"] == "channel_ag1" and nets["dq_tap4"] == "channel_dq_tap4" and nets["vtt"] == "vtt"
+    strobe = instance_ports(text, "heath_strobe_lines")
+    assert (strobe["dqs_tap3"], strobe["dqs"], strobe["dqs_tap4"]) == ("dqs_tx", "dqs_rx", "strobe_channel_dqs_tap4")
+
+    # the ports left out carry a pad each, the two ends in use none
+    pads = {line.split()[1] for line in text.splitlines() if line.startswith("Cpad_")}
+    assert "channel_ag1" in pads and "channel_dq_tap4" in pads and "strobe_channel_dqs_tap1" in pads
+    assert not pads & {"dq_tx", "dq_rx", "ag1", "ag2", "dqs_tx", "dqs_rx"}
+
+
+def test_receiving_pin_has_its_own_disabled_driver_and_one_pad():
+    for direction in (Direction("write", 4), Direction("read", 4)):
+        lines = edge_runs.edge_body(CODES, False, VDD, TAP_LOAD, direction)
+        text = "\n".join(lines)
+        for line in ("dq", "dqs"):
+            receivers = [row.split() for row in text.splitlines() if row.startswith(f"Xrx_{line} ")]
+            drivers = [row.split() for row in text.splitlines() if row.startswith(f"Xdrv_rx_{line} ")]
+            assert len(receivers) == len(drivers) == 1
+            assert receivers[0][1] == drivers[0][-4] == f"{line}_rx"
+            assert "pads=0" not in receivers[0]
+
+            # oe low, and the transmitter's own pad cell on the transmitting end alone
+            assert drivers[0][1:3] == ["0", "0"]
+            assert f"Xpad_tx_{line} {line}_tx 0 pad" in text
+            assert f"{line}_rx 0 pad" not in text
+
+
+def test_sending_pin_carries_its_own_clamped_receiver():
+    for direction in (Direction("write", 4), Direction("read", 2)):
+        edge = "\n".join(edge_runs.edge_body(CODES, True, VDD, TAP_LOAD, direction, own_load=OWN_LOAD))
+        aggressors = "\n".join(edge_runs.aggressor_body(CODES, VDD, TAP_LOAD, direction, own_load=OWN_LOAD))
+        for text, lines in ((edge, ("dq", "dqs")), (aggressors, ("dq",))):
+            assert ".param rx_own_f=1.23e-13 rx_own_ohm=563" in text
+            for line in lines:
+                assert f"Crx_own_tx_{line} {line}_tx {line}_tx_own {{rx_own_f}}" in text
+                assert f"Rrx_own_tx_{line} {line}_tx_own 0 {{rx_own_ohm}}" in text
+            assert "_rx_own" not in text
+
+    # without it the sending pad carries the driver and its pad alone
+    bare = "\n".join(edge_runs.edge_body(CODES, True, VDD, TAP_LOAD, Direction("write", 4)))
+    assert "rx_own" not in bare
+
+
+def test_write_deck_matches_the_wrapper_at_package_4():
+    # the wrapper loads every tap but tap4, as place() does when dq, ag1, ag2 and dq_tap4 are given
+    text = "\n".join(edge_runs.aggressor_body(CODES, VDD, TAP_LOAD, Direction("write", 4)))
+    nets = instance_ports(text, "heath_lines")
+    loaded = {port for port, net in nets.items() if net.startswith("channel_")}
+    assert loaded == set(channel_lines.line_ports(False)) - {"dq", "ag1", "ag2", "dq_tap4"}
+    assert (nets["dq"], nets["dq_tap4"], nets["ag1"], nets["ag2"]) == ("dq_tx", "dq_rx", "ag1", "ag2")
+
+
+def test_nodeset_keeps_the_deck_nodes_that_no_source_sets():
+    text = ("deck\n.option seed=1\n.options gmin=1e-15\nVdq dq_d_src 0 0\nRdq dq_d_src dq_d 50\n"
+            "Xrx_dq dq_rx clr heath_rx\nCx dq_rx 0 1f\n.options klu\n.tran 1p 1n\n.end\n")
+    point = {"dq_d_src": 0.0, "dq_d": 0.01, "dq_rx": 0.35, "xrx_dq.tap_ac": 0.448, "xrx_dqs.tap_ac": 0.447,
+             "dqs_rx": 0.35}
+    lines = edge_runs.nodeset(text, point)
+    assert lines.startswith(".nodeset ")
+    entries = set(lines[len(".nodeset "):].replace("\n+ ", " ").split())
+    assert entries == {"v(dq_d)=0.01", "v(dq_rx)=0.35", "v(xrx_dq.tap_ac)=0.448"}
+    started = edge_runs.with_start(text, point)
+    assert started.index(".options gmin") < started.index(".nodeset") < started.index(".options klu")
+    assert started.replace(lines + "\n", "") == text
+    assert edge_runs.with_start(text, None) == text
+    with pytest.raises(BlockError, match="no node"):
+        edge_runs.nodeset(text, {"dqs_rx": 0.35})
+    with pytest.raises(BlockError, match="options"):
+        edge_runs.with_start(text.replace(".options klu\n", "").replace(".options gmin=1e-15\n", ""), point)
+
+
+def test_record_keeps_mode_and_package(tmp_path):
+    runs = sample_runs(mode="read", package=2)
+    runs.to_json(tmp_path / "read.json")
+    again = BlockRuns.from_json(tmp_path / "read.json")
+    assert (again.mode, again.package) == ("read", 2)
+    assert_same(runs, again)
+    assert (sample_runs().mode, sample_runs().package) == ("write", 4)
+
+
+@pytest.mark.parametrize("changes", [{"mode": "both"}, {"mode": None}, {"package": 0}, {"package": 5},
+                                     {"package": 4.0}, {"package": True}])
+def test_record_refuses_a_bad_mode_or_package(changes):
+    with pytest.raises(BlockError):
+        sample_runs(**changes)
+
+
+def test_record_written_before_the_read_runs_reads_as_a_write_to_package_4(tmp_path):
+    sample_runs().to_json(tmp_path / "blocks.json")
+    record = json.loads((tmp_path / "blocks.json").read_text())
+    del record["mode"], record["package"]
+    (tmp_path / "old.json").write_text(json.dumps(record))
+    old = BlockRuns.from_json(tmp_path / "old.json")
+    assert (old.mode, old.package) == ("write", 4)
+
+    # one of the two alone is a damaged record
+    record["mode"] = "read"
+    (tmp_path / "half.json").write_text(json.dumps(record))
+    with pytest.raises(BlockError, match="both mode and package"):
+        BlockRuns.from_json(tmp_path / "half.json")
+
+
+@pytest.mark.parametrize("mode, package", [("read", 7), ("sideways", 4)])
+def test_measure_refuses_a_bad_mode_or_package_before_any_run(tmp_path, mode, package):
+    with pytest.raises(BlockError):
+        blocks.measure(tmp_path, mode=mode, package=package)
+    assert not any(tmp_path.iterdir())
+
+
+def stand_in_channel(monkeypatch, calls):
+    """Edge and aggressor runs whose responses name their mode and package: 1 mV a package, read negative."""
+
+    def level(mode, package):
+        return (-1e-3 if mode == "read" else 1e-3) * package
+
+    def shape(mode, package):
+        points = int(round(Direction(mode, package).response_s / PS))
+        return np.exp(-0.5 * ((np.arange(points) - 700) / 30.0) ** 2)
+
+    def starting_point(workdir, codes, vdd_v, tap_load, mode, package, rising=True, own_load=None):
+        assert own_load is OWN_LOAD
+        calls.append(("start", mode, package, rising))
+        return {"dq_rx": 0.35 if rising else 0.36}, 1.5
+
+    def started(start, rising):
+        assert start == {"dq_rx": 0.35 if rising else 0.36}
+        return True
+
+    def edge_runs(workdir, codes, rising, vdd_v, tap_load, mode, package, start=None, own_load=None):
+        assert own_load is OWN_LOAD
+        calls.append(("rise" if rising else "fall", mode, package, started(start, rising)))
+        value = (1 if rising else -1) * (0.06 + level(mode, package)) * shape(mode, package)
+        return {"dq": value, "dqs": 1.01 * value, "dq_pad": value, "dqs_pad": value, "cpu_s": 2.0}
+
+    def aggressor_runs(workdir, codes, vdd_v, tap_load, mode, package, start=None, own_load=None):
+        assert own_load is OWN_LOAD
+        calls.append(("aggressors", mode, package, started(start, True)))
+        row = level(mode, package) * shape(mode, package)
+        return np.vstack([row, row]), -np.vstack([row, row]), 3.0
+
+    monkeypatch.setattr(blocks, "starting_point", starting_point)
+    monkeypatch.setattr(blocks, "edge_runs", edge_runs)
+    monkeypatch.setattr(blocks, "aggressor_runs", aggressor_runs)
+
+
+def test_channel_copies_replace_the_channel_runs_alone(monkeypatch, tmp_path):
+    calls = []
+    stand_in_channel(monkeypatch, calls)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    monkeypatch.setattr(spice, "corner_values", lambda corner=None: {"vdd": 0.665})
+    runs = sample_runs()
+    copies = blocks.channel_copies(runs, tmp_path, [("read", 4), ("write", 2)], TAP_LOAD, own_load=OWN_LOAD)
+    assert set(copies) == {("read", 4), ("write", 2)}
+
+    read = copies[("read", 4)]
+    assert (read.mode, read.package) == ("read", 4)
+    assert read.response_time_s.size == read.victim_rise_v.size == 2800
+    assert copies[("write", 2)].response_time_s.size == 1600
+    assert read.victim_rise_v.max() == pytest.approx(0.056)
+    assert read.strobe_fall_v.min() == pytest.approx(-1.01 * 0.056)
+    assert read.aggressor_rise_v[1].min() == pytest.approx(-0.004)
+    assert read.aggressor_fall_v.max() == pytest.approx(0.004)
+    assert copies[("write", 2)].victim_fall_v.min() == pytest.approx(-0.062)
+    assert read.cpu_s == pytest.approx(runs.cpu_s + 1.5 + 1.5 + 2.0 + 2.0 + 3.0)
+
+    # every other field is the record's own
+    for name in ("overdrive_v", "least_overdrive_v", "strobe_rise_delay_s", "raw_offsets_v", "codes", "setup_s"):
+        assert np.array_equal(getattr(read, name), getattr(runs, name)), name
+    assert (runs.mode, runs.package) == ("write", 4)
+    assert runs.victim_rise_v.max() == pytest.approx(0.06)
+
+    # the falling run starts from its own operating point, the others from the rising one's
+    assert ("fall", "read", 4, True) in calls and ("rise", "read", 4, True) in calls
+    assert ("aggressors", "write", 2, True) in calls
+    assert calls.count(("start", "read", 4, True)) == calls.count(("start", "read", 4, False)) == 1
+    assert not any(call[0] == "start" and call[1:3] == ("write", 2) for call in calls)
+    assert copies[("write", 2)].cpu_s == pytest.approx(read.cpu_s)
+
+
+@pytest.mark.parametrize("corner, directions", [
+    ("tt", [("read", 4)]),
+    ("ss", [("read", 4), ("read", 4)]),
+    ("ss", []),
+    ("ss", [("read", 9)]),
+])
+def test_channel_copies_refuse_another_corner_or_a_bad_list(monkeypatch, tmp_path, corner, directions):
+    calls = []
+    stand_in_channel(monkeypatch, calls)
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setattr(spice, "corner_values", lambda name=None: {"vdd": 0.665 if corner == "ss" else 0.7})
+    with pytest.raises(BlockError):
+        blocks.channel_copies(sample_runs(), tmp_path, directions, TAP_LOAD)
+    assert not calls
+
+
+@pytest.mark.parametrize("mode, package, window_ps, spacing_ps", [
+    ("write", 4, 1600, 1100), ("write", 1, 1600, 1400), ("read", 4, 2800, 2800), ("read", 1, 2800, 2800),
+])
+def test_aggressor_events_stand_apart_by_their_windows(mode, package, window_ps, spacing_ps):
+    # the next event's crosstalk reaches the victim after the mainline's delay to the package's
+    # coupler (400 to 700 ps), which must come after this event's window closes
+    direction = Direction(mode, package)
+    assert direction.response_s == pytest.approx(window_ps * PS)
+    assert direction.aggressor_spacing_s == pytest.approx(spacing_ps * PS)
+    arrival_ps = 300 + 100 * package
+    assert spacing_ps + arrival_ps > window_ps
+    times_s = edge_runs.aggressor_times_s(direction)
+    starts_s = sorted(at_s for events in times_s.values() for at_s, _ in events)
+    assert np.diff(starts_s) == pytest.approx([spacing_ps * PS] * 3)
+    assert [sense for _, sense in times_s["ag1"]] == [1, -1] and [sense for _, sense in times_s["ag2"]] == [1, -1]

@@ -42,6 +42,16 @@ def instance(strobe):
     return "dq", "X1 dq ag1 ag2 tap4 vtt heath_channel\nRag1 ag1 vtt 75\nRag2 ag2 vtt 75"
 
 
+def read_instance(strobe):
+    """The lines driven at tap 4 and read at the controller pad, the aggressors' taps 4 idle at 75 ohm."""
+    line = "dqs" if strobe else "dq"
+    nets = {line: "pad", f"{line}_tap4": "tap4"}
+    if strobe:
+        return channel.place("ch", strobe, nets)
+    nets.update(ag1_tap4="ag1_tap4", ag2_tap4="ag2_tap4")
+    return "Rag1 ag1_tap4 vtt 75\nRag2 ag2_tap4 vtt 75\n" + channel.place("ch", strobe, nets)
+
+
 def tran(netlist, body, saves, stop_s, workdir, name):
     analysis = f".save {' '.join(f'v({node})' for node in saves)}\n.tran 1p {stop_s:g} 0 1p"
     plots, _ = run(deck(netlist, body, analysis), workdir, name)
@@ -68,6 +78,24 @@ def test_netlist_names_its_generator_and_ports(model):
     assert "do not edit by hand" in text.splitlines()[0]
     assert ".subckt heath_channel dq ag1 ag2 tap4 vtt\n" in text
     assert ".subckt heath_strobe_channel dqs tap4 vtt\n" in text
+    assert (".subckt heath_lines dq ag1 ag2 dq_tap1 dq_tap2 dq_tap3 dq_tap4 ag1_tap1 ag1_tap2 ag1_tap3 ag1_tap4 "
+            "ag2_tap1 ag2_tap2 ag2_tap3 ag2_tap4 vtt\n") in text
+    assert ".subckt heath_strobe_lines dqs dqs_tap1 dqs_tap2 dqs_tap3 dqs_tap4 vtt\n" in text
+
+
+def test_wrappers_are_the_lines_and_their_tap_loads(model):
+    text = channel.netlist(model)
+    wrapper = text[text.index(".subckt heath_channel "):text.index(".ends heath_channel")]
+    assert ("Xlines dq ag1 ag2 dq_tap1 dq_tap2 dq_tap3 tap4 ag1_tap1 ag1_tap2 ag1_tap3 ag1_tap4 "
+            "ag2_tap1 ag2_tap2 ag2_tap3 ag2_tap4 vtt heath_lines\n") in wrapper
+    assert wrapper.count("Cpad_") == 11 and "Cpad_tap4" not in wrapper
+    strobe = text[text.index(".subckt heath_strobe_channel "):text.index(".ends heath_strobe_channel")]
+    assert "Xlines dqs dqs_tap1 dqs_tap2 dqs_tap3 tap4 vtt heath_strobe_lines\n" in strobe
+
+    # the bare lines hold the terminations and nothing of a pad or a receiver
+    lines = text[text.index(".subckt heath_lines "):text.index(".ends heath_lines")]
+    assert "Rterm_dq dq_end vtt 75\n" in lines and "Rfar_ag2_4 ag2_far4 vtt 75\n" in lines
+    assert "Cpad" not in lines and "rx_tap" not in lines
 
 
 def test_taps_carry_the_receiver_series_rc(model):
@@ -136,11 +164,11 @@ def test_probe_leaves_its_node_open():
 def test_insertion_loss_at_4ghz(model, tmp_path):
     body = ("Vs source 0 dc 0.35 ac 1\nRs source dq 75\nRag1 ag1 vtt 75\nRag2 ag2 vtt 75\n"
             f"Ctap tap4 0 {TAP_F:g}\nX1 dq ag1 ag2 tap4 vtt heath_channel")
-    plots, _ = run(deck(channel.NETLIST, body, ".save v(x1.dq_in4)\n.ac lin 3 2e9 6e9"), tmp_path, "loss")
+    plots, _ = run(deck(channel.NETLIST, body, ".save v(x1.xlines.dq_in4)\n.ac lin 3 2e9 6e9"), tmp_path, "loss")
     ac = next(plot for plot in plots if plot["__name__"].lower().startswith("ac"))
     freq_hz = ac["frequency"].real
     assert np.allclose(freq_hz, [2e9, 4e9, 6e9])
-    spice_db = -20 * np.log10(np.abs(2 * ac["v(x1.dq_in4)"]))
+    spice_db = -20 * np.log10(np.abs(2 * ac["v(x1.xlines.dq_in4)"]))
     model_db = channel.insertion_loss_db(model, freq_hz)
 
     assert model_db[1] == pytest.approx(5.0, abs=0.01)
@@ -171,8 +199,8 @@ def test_kb_of_one_lossless_coupler(tmp_path):
     netlist = tmp_path / "single.sp"
     assert channel.main(["--options", str(CASES / "channel_single_coupler.toml"), "--output", str(netlist)]) == 0
     body = f"{step_source('dqs')}\nRtap tap1 vtt 75\nX1 dqs tap1 vtt heath_strobe_channel"
-    result = tran(netlist, body, ["tap1", "x1.dqs_in1"], 1.2e-9, tmp_path, "kb1")
-    time_s, tap, mainline = result["time"], result["v(tap1)"] - VTT, result["v(x1.dqs_in1)"] - VTT
+    result = tran(netlist, body, ["tap1", "x1.xlines.dqs_in1"], 1.2e-9, tmp_path, "kb1")
+    time_s, tap, mainline = result["time"], result["v(tap1)"] - VTT, result["v(x1.xlines.dqs_in1)"] - VTT
 
     # the coupled step lasts the round trip of 50 ps; its plateau is read after the 20 ps edge
     step = mainline[-1] - mainline[0]
@@ -186,8 +214,8 @@ def test_kb_of_one_lossless_coupler(tmp_path):
 
 def test_kb_at_tap4_of_lossless_channel(lossless_netlist, tmp_path):
     body = f"{step_source('dqs')}\nRtap tap4 vtt 75\nX1 dqs tap4 vtt heath_strobe_channel"
-    result = tran(lossless_netlist, body, ["tap4", "x1.dqs_in4"], 1.2e-9, tmp_path, "kb4")
-    time_s, tap, mainline = result["time"], result["v(tap4)"] - VTT, result["v(x1.dqs_in4)"] - VTT
+    result = tran(lossless_netlist, body, ["tap4", "x1.xlines.dqs_in4"], 1.2e-9, tmp_path, "kb4")
+    time_s, tap, mainline = result["time"], result["v(tap4)"] - VTT, result["v(x1.xlines.dqs_in4)"] - VTT
 
     # couplers 1 to 3 each pass 1 - Kb^2 of the step's first 50 ps
     arrival = crossing(time_s, mainline - mainline[0], INCIDENT_V * 0.4)
@@ -195,20 +223,49 @@ def test_kb_at_tap4_of_lossless_channel(lossless_netlist, tmp_path):
     assert plateau / INCIDENT_V == pytest.approx(0.25 * (1 - 0.25**2) ** 3, rel=0.05)
 
 
+@pytest.mark.parametrize("strobe", [True, False], ids=["strobe", "victim"])
+def test_read_kb_at_controller_of_lossless_channel(lossless_netlist, tmp_path, strobe):
+    body = f"{step_source('tap4')}\nRpad pad vtt 75\n{read_instance(strobe)}"
+    result = tran(lossless_netlist, body, ["pad"], 1.2e-9, tmp_path, "read_kb")
+    time_s, pad = result["time"], result["v(pad)"] - VTT
+
+    # the backward wave from coupler 4 crosses couplers 3 to 1, each passing 1 - Kb^2 of its first 50 ps
+    expected = 0.25 * (1 - 0.25**2) ** 3
+    arrival = crossing(time_s, pad, expected * INCIDENT_V / 2)
+    assert arrival == pytest.approx(START_S + EDGE_S / 2 + 700e-12, abs=2e-12)
+    plateau = pad[(time_s > arrival + 12e-12) & (time_s < arrival + 38e-12)].mean()
+    assert plateau / INCIDENT_V == pytest.approx(expected, rel=0.05)
+
+
 # pulse at the pad
+
+def check_pulse(time_s, volts, expected):
+    rising = time_s < channel.PULSE_START_S + channel.PULSE_LENGTH_S
+    for sign, part in ((1, rising), (-1, ~rising)):
+        peak = np.argmax(sign * volts[part])
+        model_peak = np.argmax(sign * expected[part])
+        assert sign * volts[part][peak] == pytest.approx(sign * expected[part][model_peak], rel=0.015)
+        assert time_s[part][peak] == pytest.approx(time_s[part][model_peak], abs=2e-12)
+        assert 0.40 < sign * volts[part][peak] / (2 * 0.25 * INCIDENT_V) < 0.55
+    assert np.abs(volts - expected).max() < 0.03 * expected.max()
+
+
+def test_fft_step_of_a_delay(monkeypatch):
+    # a pure delay of 700 ps: the 20 ps ramp crosses half way at 710 ps
+    monkeypatch.setattr(channel, "tap_transfer", lambda model, freq_hz: np.exp(-2j * np.pi * freq_hz * 700e-12))
+    time_s, volts = channel.step_response(None, 1.0, EDGE_S)
+    assert crossing(time_s, volts, 0.5) == pytest.approx(710e-12, abs=0.02e-12)
+    assert volts[-1] == pytest.approx(1.0, abs=1e-5)
+
 
 @pytest.mark.parametrize("strobe", [True, False], ids=["strobe", "victim"])
 def test_tap_pulse_matches_fft(tmp_path, strobe):
-    time_s, tap, expected = channel.tap_pulse(tmp_path, strobe)
+    check_pulse(*channel.tap_pulse(tmp_path, strobe))
 
-    rising = time_s < channel.PULSE_START_S + channel.PULSE_LENGTH_S
-    for sign, part in ((1, rising), (-1, ~rising)):
-        peak = np.argmax(sign * tap[part])
-        model_peak = np.argmax(sign * expected[part])
-        assert sign * tap[part][peak] == pytest.approx(sign * expected[part][model_peak], rel=0.015)
-        assert time_s[part][peak] == pytest.approx(time_s[part][model_peak], abs=2e-12)
-        assert 0.40 < sign * tap[part][peak] / (2 * 0.25 * INCIDENT_V) < 0.55
-    assert np.abs(tap - expected).max() < 0.03 * expected.max()
+
+@pytest.mark.parametrize("strobe", [True, False], ids=["strobe", "victim"])
+def test_read_pulse_matches_fft(tmp_path, strobe):
+    check_pulse(*channel.tap_pulse(tmp_path, strobe, read=True))
 
 
 # crosstalk
@@ -218,10 +275,10 @@ def test_crosstalk_from_aggressor(lossless_netlist, tmp_path, lossless):
     netlist = lossless_netlist if lossless else channel.NETLIST
     body = (f"{step_source('ag1')}\nRdq dq vtt 75\nRag2 ag2 vtt 75\nCtap tap4 0 {TAP_F:g}\n"
             "X1 dq ag1 ag2 tap4 vtt heath_channel")
-    result = tran(netlist, body, ["dq", "x1.dq_end"], 1.1e-9, tmp_path, "crosstalk")
+    result = tran(netlist, body, ["dq", "x1.xlines.dq_end"], 1.1e-9, tmp_path, "crosstalk")
     time_s = result["time"]
     near = (result["v(dq)"] - VTT) / INCIDENT_V
-    far = (result["v(x1.dq_end)"] - VTT) / INCIDENT_V
+    far = (result["v(x1.xlines.dq_end)"] - VTT) / INCIDENT_V
 
     # near-end crosstalk is read before the loss of the farther line sets in; the far end sees
     # only what the coupler junctions leave, which the lossless ladder's ringing doubles
@@ -232,6 +289,41 @@ def test_crosstalk_from_aggressor(lossless_netlist, tmp_path, lossless):
     else:
         assert 0.016 < early < 0.020
         assert np.abs(far).max() < 0.008
+
+
+# placing the lines
+
+def test_place_connects_every_port_in_order():
+    text = channel.place("rd", False, {"dq": "pad", "dq_tap4": "tap4", "ag1_tap4": "a1", "ag2_tap4": "a2"})
+    instances = [line for line in text.splitlines() if line.startswith("X")]
+    assert instances == ["Xrd pad rd_ag1 rd_ag2 rd_dq_tap1 rd_dq_tap2 rd_dq_tap3 tap4 rd_ag1_tap1 rd_ag1_tap2 "
+                         "rd_ag1_tap3 a1 rd_ag2_tap1 rd_ag2_tap2 rd_ag2_tap3 a2 vtt heath_lines"]
+    strobe = channel.place("rs", True, {"dqs": "pad", "dqs_tap1": "t1", "dqs_tap2": "t2", "dqs_tap3": "t3",
+                                        "dqs_tap4": "t4"})
+    assert strobe == "Xrs pad t1 t2 t3 t4 vtt heath_strobe_lines\n"
+
+
+def test_place_loads_every_port_left_out():
+    text = channel.place("rd", False, {"dq": "pad", "dq_tap4": "tap4", "ag1_tap4": "a1", "ag2_tap4": "a2"})
+    assert ("Cpad_rd_dq_tap1 rd_dq_tap1 0 {150f*cscale}\nCrx_rd_dq_tap1 rd_dq_tap1 rd_dq_tap1_rx {rx_tap_f}\n"
+            "Rrx_rd_dq_tap1 rd_dq_tap1_rx 0 {rx_tap_ohm}\n") in text
+    assert "Cpad_rd_ag1 rd_ag1 0 {150f*cscale}\n" in text and "Rrx_rd_ag2 rd_ag2_rx 0 {rx_tap_ohm}\n" in text
+    # 15 ports less the four connected
+    assert text.count("Cpad_") == text.count("{rx_tap_f}") == text.count("{rx_tap_ohm}") == 11
+    for net in ("pad", "tap4", "a1", "a2"):
+        assert f" {net} 0 " not in text and f"_{net}_rx" not in text
+
+
+@pytest.mark.parametrize("nets, message", [
+    ({"dq": "pad", "dq_tap5": "tap5"}, "no port dq_tap5"),
+    ({"vtt": "vtt"}, "no port vtt"),
+    ({"dqs": "pad"}, "no port dqs"),
+    ({"dq": ""}, "port dq needs a net"),
+    ({"dq_tap4": "tap 4"}, "port dq_tap4 needs a net"),
+])
+def test_place_rejects_bad_ports(nets, message):
+    with pytest.raises(ChannelError, match=message):
+        channel.place("rd", False, nets)
 
 
 # driver levels
@@ -307,6 +399,9 @@ def test_bad_model_calls(model):
         channel.Channel(channel.make_options(loss_db=0.5))
     with pytest.raises(ChannelError, match="no node dq_tap9"):
         channel.build_network(model).voltages([4e9], ["dq_tap9"])
+    for package in (0, 5, 2.5):
+        with pytest.raises(ChannelError, match="has no tap"):
+            channel.read_transfer(model, [4e9], package=package)
     with pytest.raises(ChannelError, match="no source port"):
         channel.Schematic(75.0).voltages([4e9], ["dq"])
     for freq_hz in ([0.0, 4e9], [4e9, 2e9], [4e9, float("nan")]):

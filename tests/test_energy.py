@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from heath.energy import SUPPLIES, dynamic_mw, split_pj, static_mw
+from heath.energy import COUNTED, SUPPLIES, dynamic_mw, split_pj, static_mw, transmit_pj
 from heath.measure import MeasureError
 
 UI_S = 125e-12
@@ -118,3 +118,43 @@ def test_static_power_needs_every_supply():
     del currents["strobe"]
     with pytest.raises(MeasureError, match="strobe"):
         static_mw(currents, VDD_V)
+
+
+def test_a_read_counts_the_receive_path_alone():
+    currents = steady()
+    _, parts = split_pj(TIME_S, currents, VDD_V, START_S, NBITS, UI_S, DELAY_S)
+    read_pj, read_parts = split_pj(TIME_S, currents, VDD_V, START_S, NBITS, UI_S, DELAY_S, mode="read")
+    each_pj = per_bit_pj(1e-3, NBITS * UI_S)
+    assert read_parts == parts
+    assert read_pj == pytest.approx(each_pj * (2 + 2 / 8), rel=1e-9)
+    assert transmit_pj(read_parts) == pytest.approx(each_pj * (1 + 1 / 8), rel=1e-9)
+    assert set(COUNTED["read"]) == {"rx_dq", "rx_dqs", "strobe", "deser"}
+
+
+def test_the_idle_transmitters_count_in_neither_mode():
+    currents = steady()
+    for name in ("idle_dq", "idle_dqs"):
+        currents[name] = currents[name] + pulse_a(1.2e-9, 3.5e-9, 20e-3)
+    for mode in ("write", "read"):
+        quiet_pj, _ = split_pj(TIME_S, steady(), VDD_V, START_S, NBITS, UI_S, DELAY_S, mode=mode)
+        busy_pj, parts = split_pj(TIME_S, currents, VDD_V, START_S, NBITS, UI_S, DELAY_S, mode=mode)
+        assert busy_pj == pytest.approx(quiet_pj, rel=1e-12)
+        assert parts["idle_dq"] == pytest.approx(8 * parts["idle_dqs"], rel=1e-9) and parts["idle_dq"] > 0
+    assert not any(name.startswith("idle") for names in COUNTED.values() for name in names)
+
+
+def test_idle_domains_have_their_static_power():
+    currents = steady(1e-3)
+    currents["idle_dq"] = np.full_like(TIME_S, -3e-3)
+    power = static_mw(currents, VDD_V)
+    assert power["idle_dq"] == pytest.approx(2.1, rel=1e-9)
+    del currents["idle_dqs"]
+    with pytest.raises(MeasureError, match="idle_dqs"):
+        static_mw(currents, VDD_V)
+
+
+def test_an_unknown_mode_or_missing_parts_fail():
+    with pytest.raises(MeasureError, match="mode"):
+        split_pj(TIME_S, steady(), VDD_V, START_S, NBITS, UI_S, DELAY_S, mode="loopback")
+    with pytest.raises(MeasureError, match="tx_dqs"):
+        transmit_pj({"tx_dq": 0.1})

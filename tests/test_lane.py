@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from heath import lane, measure, prbs, rxload, spice
+from heath import energy, lane, measure, prbs, rxload, spice
 from heath.stimulus import DATA_SEED, SOURCE_EDGE_S
 
 
@@ -40,8 +40,8 @@ def test_plan_keeps_the_burst_rules():
     plan = _plan(128)
     ui_s = plan.ui_s
 
-    # 16 UI low at the pads from the idle start, and no more than one slot over
-    assert 16 * ui_s <= plan.preamble_s < 18 * ui_s
+    # 16 UI low at the pad from the driver's enable, and no more than one slot over
+    assert 16 * ui_s <= plan.preamble_s - plan.enable_pad_s < 18 * ui_s
     assert plan.burst.strobe_start_ui % 2 == 0
 
     # the latches are released inside the preamble as the receiver sees it
@@ -68,12 +68,12 @@ def test_gate_edges_fall_in_ck4_low_phases():
         assert phase_s == pytest.approx(1.5 * plan.ui_s)
 
 
-def test_lane_deck_holds_one_gated_strobe_stage():
+def test_lane_deck_holds_a_gated_strobe_stage_at_each_end():
     plan = _plan()
-    plan.tap_load = rxload.TapLoad(9e-15, 600.0, 4e9)
     codes = lane.Codes(pu=10, pd=12, slew=1)
     text = lane.deck(plan, codes, "", start=".nodeset v(dq_q)=0\n", max_step_s=5e-12)
-    assert text.count("heath_strobe_tx") == 1 and text.count(" heath_tx") == 1
+    assert text.count("heath_strobe_tx") == 2 and text.count(" heath_tx") == 2
+    assert "Xtx_dqs dqs_gate " in text and "Xidle_dqs 0 " in text
     assert "Xstrobe dqs_q strobe vdd_strobe 0 heath_strobe" in text
     assert ".options klu" in text
     assert ".tran 2.5e-12 " in text and text.rstrip().endswith(".end")
@@ -110,9 +110,14 @@ def test_tx_words_send_pin_zero_first():
     assert "0.7" not in text.split("Bdq_d1")[1].split("Bdq_d2")[0]
 
 
-def _plan(nbits=64):
-    values = {"vdd": 0.7, "temp": 25, "rscale": 1.0, "cscale": 1.0, "cwire": 0.15e-15}
-    return lane.make_plan(values, 8.0, nbits)
+VALUES = {"vdd": 0.7, "temp": 25, "rscale": 1.0, "cscale": 1.0, "cwire": 0.15e-15}
+
+
+def _plan(nbits=64, mode="write", rate_gbps=8.0):
+    plan = lane.make_plan(VALUES, rate_gbps, nbits, mode)
+    plan.tap_load = rxload.TapLoad(9e-15, 600.0, 4e9)
+    plan.own_load = rxload.TapLoad(120e-15, 560.0, 4e9)
+    return plan
 
 
 def test_compare_finds_shift_and_counts_errors():
@@ -190,33 +195,44 @@ def test_behavioural_sources_match_pulse_and_pwl_sources(tmp_path):
     assert wave["v(ck_src)"][0] == 0 and wave["v(ckb_src)"][0] == pytest.approx(0.7)
 
 
-def test_lane_deck_gives_each_receiver_its_own_codes():
-    plan = _plan()
-    plan.tap_load = rxload.TapLoad(9e-15, 600.0, 4e9)
+@pytest.mark.parametrize("mode", lane.MODES)
+def test_lane_deck_gives_each_receiver_its_own_codes(mode):
+    plan = _plan(mode=mode)
     codes = lane.Codes(pu=10, pd=12, slew=6, dq=rxload.RxCodes(-2, 3, 9, 7), dqs=rxload.RxCodes(1, 0, 5, 6), delay=21)
     text = lane.deck(plan, codes, "", start="", max_step_s=1.5e-12)
-    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith(("Xrx_", "Xdeser", "Xtx_dq "))}
+    lines = {line.split()[0]: line.split() for line in text.splitlines()
+             if line.startswith(("Xrx_", "Xdeser", "Xtx_dq ", "Xidle_dq "))}
     dq, dqs = lines["Xrx_dq"], lines["Xrx_dqs"]
-    assert dq[5:10] == ["0", "vdd_codes", "0", "0", "vdd_codes"]
-    assert dqs[5:10] == ["vdd_codes", "0", "0", "0", "0"]
-    assert dq[15:19] == ["vdd_codes", "0", "0", "vdd_codes"]
-    assert dqs[15:19] == ["vdd_codes", "0", "vdd_codes", "0"]
+    assert dq[6:11] == ["0", "vdd_codes", "0", "0", "vdd_codes"]
+    assert dqs[6:11] == ["vdd_codes", "0", "0", "0", "0"]
+    assert dq[16:20] == ["vdd_codes", "0", "0", "vdd_codes"]
+    assert dqs[16:20] == ["vdd_codes", "0", "vdd_codes", "0"]
     assert lines["Xdeser"][4:10] == ["vdd_codes", "0", "vdd_codes", "0", "vdd_codes", "0"]
-    # pu0..pu4 active low, pd0..pd4 active high, then sl0 sl1 sl2
-    assert lines["Xtx_dq "[:-1]][16:29] == ["vdd_codes", "0", "vdd_codes", "0", "vdd_codes",
-                                            "0", "0", "vdd_codes", "vdd_codes", "0", "0", "vdd_codes", "vdd_codes"]
+    # pu0..pu4 active low, pd0..pd4 active high, then sl0 sl1 sl2, alike at both ends
+    driver = ["vdd_codes", "0", "vdd_codes", "0", "vdd_codes", "0", "0", "vdd_codes", "vdd_codes", "0", "0", "vdd_codes",
+              "vdd_codes"]
+    assert lines["Xtx_dq"][16:29] == driver and lines["Xidle_dq"][16:29] == driver
     assert ".param rx_tap_f=9e-15 rx_tap_ohm=600" in text
+    assert ".param rx_own_f=1.2e-13 rx_own_ohm=560" in text
 
 
 def test_lane_deck_without_a_tap_load_raises():
+    plan = _plan()
+    plan.tap_load = None
     with pytest.raises(ValueError, match="receiver load"):
-        lane.deck(_plan(), lane.Codes(pu=10, pd=12, slew=1), "", start="")
+        lane.deck(plan, lane.Codes(pu=10, pd=12, slew=1), "", start="")
+
+
+def test_lane_deck_without_the_clamped_receivers_load_raises():
+    plan = _plan(mode="read")
+    plan.own_load = None
+    with pytest.raises(ValueError, match="clamped receivers"):
+        lane.deck(plan, lane.Codes(pu=10, pd=12, slew=1), "", start="")
 
 
 def test_ten_gigabit_plan_scales_clocks_but_not_the_transmit_path():
-    values = {"vdd": 0.7, "temp": 25, "rscale": 1.0, "cscale": 1.0, "cwire": 0.15e-15}
-    slow = lane.make_plan(values, 8.0, 64)
-    fast = lane.make_plan(values, 10.0, 64)
+    slow = lane.make_plan(VALUES, 8.0, 64)
+    fast = lane.make_plan(VALUES, 10.0, 64)
     assert fast.ui_s == pytest.approx(100e-12)
     assert fast.tx.word_s == pytest.approx(800e-12)
     assert fast.tx.word_change_s == pytest.approx(200e-12)
@@ -232,16 +248,16 @@ def test_ten_gigabit_plan_scales_clocks_but_not_the_transmit_path():
     for plan in (slow, fast):
         assert plan.tx_time_s(0) - plan.launch_s(0) == pytest.approx(55e-12)
 
-    # the burst keeps its slots, so the 10 Gb/s run is shorter by the ratio of the rates
-    assert fast.burst.strobe_start_ui == slow.burst.strobe_start_ui == 10
-    assert 16 * fast.ui_s <= fast.preamble_s < 18 * fast.ui_s
+    # the turnaround keeps its times, so the strobe starts at a later slot at 10 Gb/s
+    assert (slow.burst.strobe_start_ui, fast.burst.strobe_start_ui) == (22, 26)
+    assert fast.enable_pad_s == slow.enable_pad_s
+    assert 16 * fast.ui_s <= fast.preamble_s - fast.enable_pad_s < 18 * fast.ui_s
     assert fast.stop_s - fast.channel_delay_s == pytest.approx(fast.tx_time_s(fast.burst.strobe_stop_ui))
     assert fast.tx_time_s(20) - fast.tx_time_s(10) == pytest.approx(1e-9)
 
 
 def test_ten_gigabit_clock_sources_have_the_scaled_periods():
-    values = {"vdd": 0.7, "temp": 25, "rscale": 1.0, "cscale": 1.0, "cwire": 0.15e-15}
-    text = lane.transmitter_sources(lane.make_plan(values, 10.0, 64))
+    text = lane.transmitter_sources(lane.make_plan(VALUES, 10.0, 64))
     for name, period_s in (("ck1", 800e-12), ("ck2", 400e-12), ("ck4", 200e-12)):
         line = next(row for row in text.splitlines() if row.startswith(f"B{name} "))
         assert "floor((time-" in line and f")/{period_s:.6g})" in line
@@ -249,10 +265,11 @@ def test_ten_gigabit_clock_sources_have_the_scaled_periods():
 
 def test_transmitter_latches_start_low():
     lines = lane.latch_states(0.735).splitlines()
-    # seven mux2 stages in the DQ transmitter, one in the strobe's
-    assert len(lines) == 2 * 8
+    # seven mux2 stages in each DQ transmitter, one in each strobe's, at both ends
+    assert len(lines) == 2 * 2 * 8
     assert ".ic v(xtx_dq.xs4.l_x)=0" in lines and ".ic v(xtx_dq.xs4.l_b)=0.735" in lines
     assert ".ic v(xtx_dqs.xs4.l_x)=0" in lines and ".ic v(xtx_dq.xs1a.l_b)=0.735" in lines
+    assert ".ic v(xidle_dq.xs4.l_x)=0" in lines and ".ic v(xidle_dqs.xs4.l_b)=0.735" in lines
     assert not any("=0.735" in line for line in lines if line.split("=")[0].endswith("l_x)"))
 
 
@@ -275,3 +292,173 @@ def test_from_rest_ramps_supplies_and_holds_sources_at_time_zero():
     assert lines[4:7] == ["Brst rst_src 0 V=min(1,time/1e-10)*(pwl(0,", "+ 0, 0.7,", "+ 1, 0))"]
     assert lines[7] == "Bsck sck_src 0 V=min(1,time/1e-10)*(0.7*u(0-3e-10))"
     assert lines[8] == "Xdeser dq_q strobe rst vdd_deser 0 heath_deser"
+
+
+# both directions and the turnaround
+
+
+def _instances(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+
+
+def _deck(mode):
+    return lane.deck(_plan(128, mode), lane.Codes(pu=10, pd=12, slew=2), "", start="")
+
+
+@pytest.mark.parametrize("mode, sending, receiving", [("write", "pad", "tap"), ("read", "tap", "pad")])
+def test_each_end_holds_its_transmitter_and_the_receiving_end_its_receivers(mode, sending, receiving):
+    found = _instances(_deck(mode))
+    for line in ("dq", "dqs"):
+        tx, idle, rx = found[f"Xtx_{line}"], found[f"Xidle_{line}"], found[f"Xrx_{line}"]
+        assert tx[-4:] == [f"{line}_{sending}", f"vdd_tx_{line}", "0", "heath_tx" if line == "dq" else "heath_strobe_tx"]
+        assert idle[-4:-2] == [f"{line}_{receiving}", f"vdd_idle_{line}"]
+        assert "oe_tx" in tx and "oe_idle" in idle and "oe_tx" not in idle
+        # pad, clr, clamp, then the synchroniser's clock; no pad cell of its own beside the driver's
+        assert rx[1:5] == [f"{line}_{receiving}", "clr", "clamp", "sck"]
+        assert rx[-3:] == [f"vdd_rx_{line}", "0", "heath_rx"] or rx[-4:] == [f"vdd_rx_{line}", "0", "heath_rx", "pads=0"]
+        assert rx[-1] == "pads=0"
+    # the receiving end's own words and gate are low
+    assert found["Xidle_dq"][1:9] == ["0"] * 8 and found["Xidle_dqs"][1] == "0"
+    assert found["Xtx_dq"][1:9] == [f"dq_d{pin}" for pin in range(8)] and found["Xtx_dqs"][1] == "dqs_gate"
+
+
+@pytest.mark.parametrize("mode, sending", [("write", "pad"), ("read", "tap")])
+def test_the_sending_end_carries_its_clamped_receivers_as_a_series_rc(mode, sending):
+    text = _deck(mode)
+    for line in ("dq", "dqs"):
+        assert f"Crx_own_{line} {line}_{sending} rx_own_{line} {{rx_own_f}}" in text
+        assert f"Rrx_own_{line} rx_own_{line} 0 {{rx_own_ohm}}" in text
+    assert text.count("Crx_own_") == 2
+
+
+@pytest.mark.parametrize("mode, aggressors", [("write", ("ag1", "ag2")), ("read", ("ag1_tap4", "ag2_tap4"))])
+def test_the_channel_is_placed_with_the_neighbours_at_the_sending_end(mode, aggressors):
+    found = _instances(_deck(mode))
+    ports = "dq ag1 ag2 dq_tap1 dq_tap2 dq_tap3 dq_tap4 ag1_tap1 ag1_tap2 ag1_tap3 ag1_tap4 ag2_tap1 ag2_tap2 ag2_tap3 ag2_tap4 vtt".split()
+    nets = dict(zip(ports, found["Xchannel"][1:-1]))
+    assert found["Xchannel"][-1] == "heath_lines"
+    assert (nets["dq"], nets["dq_tap4"], nets["vtt"]) == ("dq_pad", "dq_tap", "vtt")
+    assert [nets[port] for port in aggressors] == ["ag1", "ag2"]
+    # every other port loads itself with a pad and a receiver
+    loaded = [port for port, net in nets.items() if net == f"channel_{port}"]
+    assert len(loaded) == len(ports) - 1 - 4
+    strobe = found["Xstrobe_channel"]
+    assert strobe == ["Xstrobe_channel", "dqs_pad", "strobe_channel_dqs_tap1", "strobe_channel_dqs_tap2",
+                      "strobe_channel_dqs_tap3", "dqs_tap", "vtt", "heath_strobe_lines"]
+
+
+@pytest.mark.parametrize("mode", lane.MODES)
+@pytest.mark.parametrize("rate_gbps", (8.0, 10.0))
+def test_turnaround_order(mode, rate_gbps):
+    plan = _plan(128, mode, rate_gbps)
+    times = plan.turnaround()
+    assert times["turn_off_ps"] == pytest.approx(lane.TURN_OFF_S * 1e12)
+    assert times["clamp_release_ps"] - times["turn_off_ps"] == pytest.approx(lane.CLAMP_HOLD_S * 1e12)
+    assert times["preamble_arrival_ps"] - times["turn_off_ps"] == pytest.approx(lane.GAP_S * 1e12)
+    assert lane.GAP_S == 2e-9 and lane.CLAMP_HOLD_S == 1e-9
+    order = ["turn_off_ps", "clamp_release_ps", "preamble_arrival_ps", "latch_release_ps"]
+    assert all(times[first] < times[second] for first, second in zip(order, order[1:]))
+
+    # the preamble leaves the sending pad one channel delay and the enable path before its arrival
+    assert plan.enable_pad_s + plan.tap_delay_s == pytest.approx(plan.arrival_s)
+    assert plan.enable_s == pytest.approx(plan.enable_pad_s - lane.ENABLE_PATH_S)
+    assert plan.tap_delay_s == pytest.approx(700e-12)
+
+    # the latches come out of clear in the middle of the preamble at the receiving pad, after the burst's first edge has left
+    first_strobe_s = plan.preamble_s + plan.channel_delay_s
+    assert first_strobe_s - 16 * plan.ui_s < plan.release_s < first_strobe_s
+    assert plan.release_s > plan.arrival_s + 4 * plan.ui_s
+
+
+def _pwl(text, node):
+    """Time and level points of a table_source on node."""
+    line = next(row for row in text.replace("\n+ ", " ").splitlines() if row.startswith(f"B{node} "))
+    numbers = [float(word) for word in line.split("pwl(time,", 1)[1].rstrip(")").replace(",", " ").split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+@pytest.mark.parametrize("mode", lane.MODES)
+def test_every_control_is_a_bench_source_through_the_source_resistance(mode):
+    plan = _plan(128, mode)
+    text = _deck(mode)
+    vdd = plan.corner["vdd"]
+    for node in ("oe_tx", "oe_idle", "clamp", "clr", "rst"):
+        assert f"R{node} {node}_src {node} 50.0" in text
+    level = {node: (lambda t, node=node: np.interp(t, *_pwl(text, node))) for node in ("oe_tx", "oe_idle", "clamp", "clr", "rst")}
+    edge_s = SOURCE_EDGE_S
+
+    def high(node, time_s):
+        return level[node](time_s) == pytest.approx(vdd, abs=1e-9)
+
+    def low(node, time_s):
+        return level[node](time_s) == pytest.approx(0, abs=1e-9)
+
+    # the receiving end's driver holds its pad until the turn-off, its receivers clamp until the hold is over
+    assert high("oe_idle", 0) and high("oe_idle", plan.turn_off_s)
+    assert low("oe_idle", plan.turn_off_s + edge_s) and low("oe_idle", plan.stop_s)
+    assert high("clamp", 0) and high("clamp", plan.clamp_release_s)
+    assert low("clamp", plan.clamp_release_s + edge_s) and low("clamp", plan.stop_s)
+    # the sending end is disabled until its enable and stays enabled to the end of the run
+    assert low("oe_tx", 0) and low("oe_tx", plan.enable_s)
+    assert high("oe_tx", plan.enable_s + edge_s) and high("oe_tx", plan.stop_s)
+    for node in ("clr", "rst"):
+        assert high(node, 0) and high(node, plan.release_s)
+        assert low(node, plan.release_s + edge_s) and low(node, plan.stop_s)
+
+
+def test_control_source_can_stay_high():
+    text = lane.control_source("oe", "oe", [(1e-9, None)], 0.7)
+    times_s, volts = _pwl(text, "oe")
+    assert list(volts) == [0, 0, 0.7, 0.7]
+    assert times_s[-1] == 1
+
+
+@pytest.mark.parametrize("mode", lane.MODES)
+def test_every_domain_has_a_supply_and_a_saved_current(mode):
+    text = _deck(mode)
+    for name in energy.SUPPLIES:
+        assert f"Vsupply_{name} vdd_{name} 0 {{vdd}}" in text
+        assert f"i(vsupply_{name})" in text
+    found = _instances(text)
+    assert {name: found[name][-3] for name in ("Xtx_dq", "Xtx_dqs", "Xidle_dq", "Xidle_dqs")} == {
+        "Xtx_dq": "vdd_tx_dq", "Xtx_dqs": "vdd_tx_dqs", "Xidle_dq": "vdd_idle_dq", "Xidle_dqs": "vdd_idle_dqs"}
+    assert found["Xrx_dq"][-4] == "vdd_rx_dq" and found["Xstrobe"][-3] == "vdd_strobe" and found["Xdeser"][-3] == "vdd_deser"
+
+
+@pytest.mark.parametrize("mode", lane.MODES)
+def test_bias_decks_cover_every_instance_and_the_enabled_driver(mode):
+    plan = _plan(128, mode)
+    decks = lane.bias_decks(plan, lane.Codes(pu=10, pd=12, slew=2), "")
+    tx, _ = decks["tx"]
+    rx, rx_held = decks["rx"]
+    for name in ("Xtx_dq", "Xtx_dqs", "Xidle_dq", "Xidle_dqs"):
+        assert f"\n{name} " in tx
+    for pad in ("dq_pad", "dqs_pad", "dq_tap", "dqs_tap"):
+        assert f"Rload_{pad} {pad} vtt 75.0" in tx
+    assert "Boe_idle " in tx and "Boe_tx " in tx and ".ic v(xidle_dq.xs4.l_x)=0" in tx
+    # the receivers' pads take their level from the transmitters' deck
+    receiving = [plan.receiving_pad(line) for line in ("dq", "dqs")]
+    assert set(rx_held) == {f"v({pad})" for pad in receiving}
+    assert "Bclamp " in rx and "\nXrx_dq " in rx and "\nXrx_dqs " in rx
+
+
+def test_pad_edges_skip_the_disabled_pad_at_mid_rail():
+    plan = _plan(64, "read")
+    bits = plan.burst.dq()
+    vdd = plan.corner["vdd"]
+    time_s = np.arange(0, plan.stop_s, 1e-12)
+    levels = bits[np.clip(((time_s - plan.tx_time_s(0)) // plan.ui_s).astype(int), 0, len(bits) - 1)]
+    pad_v = np.where(levels > 0, 0.75, 0.25) * vdd
+    # the disabled pad rests at VTT and wanders across it until the driver is enabled
+    resting = time_s < plan.enable_pad_s
+    pad_v[resting] = vdd / 2 + 1e-3 * np.sin(time_s[resting] / 20e-12)
+    edges_s, slots, polarities = lane.pad_edges(plan, time_s, pad_v, bits, "DQ")
+    assert len(edges_s) == np.count_nonzero(np.diff(np.concatenate(([0], bits))))
+    assert edges_s[0] == pytest.approx(plan.tx_time_s(slots[0]), abs=1e-12)
+    assert lane.enable_edge_s(plan, time_s, pad_v) == pytest.approx(plan.enable_pad_s, abs=1e-12)
+
+
+def test_an_unknown_mode_raises():
+    with pytest.raises(ValueError, match="mode"):
+        lane.make_plan(VALUES, 8.0, 64, "loopback")
+

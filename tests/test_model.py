@@ -449,3 +449,56 @@ def test_a_pulse_under_its_threshold_closes_the_eye(rise_mv, fall_mv):
     assert margins.edge_spread_s == UI_S
     assert margins.margin_s < 0
     assert margins.margin_v < 0
+
+
+# both modes at every package
+
+def package_records():
+    """Victim pulses of 40 + k mV in a write to package k and 45 + k mV in a read from it, strobe 50 mV."""
+    records = {}
+    for package in bench.PACKAGES:
+        for mode, base_v in (("write", 40e-3), ("read", 45e-3)):
+            rise_v = two_tap(base_v + package * 1e-3, 0.0)
+            records[(mode, package)] = make_blocks(victim_rise_v=rise_v, victim_fall_v=-rise_v)
+    return records
+
+
+def test_every_package_on_the_codes_of_its_own_mode():
+    # 24 mV and the 4 mV least overdrive under a write pulse of 40 + k mV leave 12 + k above it,
+    # 26 mV under a read one 15 + k; the strobe and the quiet line leave more
+    codes = {"write": codes_at(threshold=12), "read": codes_at(threshold=13)}
+    printed = bench.package_figures(package_records(), codes)
+    assert len(printed) == 16
+    for package in bench.PACKAGES:
+        assert printed[f"write_margin_mv_p{package}"] == pytest.approx(12 + package - NOISE_1E12_V * 1e3, abs=1e-6)
+        assert printed[f"read_margin_mv_p{package}"] == pytest.approx(15 + package - NOISE_1E12_V * 1e3, abs=1e-6)
+        for mode in ("write", "read"):
+            margins = Model(package_records()[(mode, package)]).margins(codes[mode])
+            assert printed[f"{mode}_margin_ui_p{package}"] == pytest.approx(margins.margin_ui)
+
+
+def test_a_missing_package_fails():
+    records = package_records()
+    del records[("read", 2)]
+    with pytest.raises(ModelError, match="read at package 2"):
+        bench.package_figures(records, {"write": codes_at(), "read": codes_at()})
+
+
+def test_read_figures_carry_their_own_codes():
+    channel = Model(package_records()[("read", 4)])
+    codes, windows = channel.train()
+    margins = channel.margins(codes)
+    printed = bench.read_figures(codes, windows, margins)
+    assert printed["read_margin_mv"] == pytest.approx(margins.margin_v * 1e3)
+    assert printed["read_margin_ui"] == pytest.approx(margins.margin_ui)
+    assert printed["code_read_dq_threshold_up"] == codes.threshold_up[0]
+    assert printed["code_read_dqs_trim_n"] == codes.trim_n[model.STROBE]
+    assert printed["code_read_delay"] == codes.delay[0]
+    assert printed["window_read_coarse_low"] == windows["coarse"].low
+    assert not any(name.startswith("code_dq") or name == "margin_mv" for name in printed)
+
+
+def test_the_copies_and_the_write_record_cover_both_modes_at_every_package():
+    made = [("write", 4)] + bench.COPIES
+    assert len(made) == len(set(made)) == 8
+    assert set(made) == {(mode, package) for mode in ("write", "read") for package in bench.PACKAGES}

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from heath import plant
+from heath.blocks import BlockRuns
 from heath.model import (
     Model, ModelError, first_crossing, first_crossings, pulse_width_s, pulse_widths_s, superpose, transitions_of,
 )
@@ -171,6 +172,19 @@ def test_lane_plant_has_zero_offsets_and_the_spine_wires():
     assert channel.ui_s == UI_S
     assert not channel.offsets_v.any()
     assert channel.wire_delay_s == pytest.approx(np.array([7, 6, 4, 0, 0, 4, 6, 7]) * PS)
+
+
+def test_lane_plant_of_a_read_record_uses_its_own_responses():
+    # a read's record differs from a write's in its mode, package and channel responses alone
+    time_s = np.arange(TIME_S.size) * PS
+    write = BlockRuns(**vars(pulse_blocks(response_time_s=time_s)))
+    read = BlockRuns(**{**vars(pulse_blocks(height_v=36e-3, response_time_s=time_s)), "mode": "read", "package": 4})
+    assert (write.mode, read.mode) == ("write", "read")
+    write_plant, read_plant = plant.lane_plant(write), plant.lane_plant(read)
+    assert read_plant.model.rise_v.max() == pytest.approx(36e-3)
+    assert write_plant.model.rise_v.max() == pytest.approx(40e-3)
+    assert read_plant.wire_delay_s == pytest.approx(write_plant.wire_delay_s)
+    assert Model(read).margins(Codes.uniform(delay=24)).sides[1].pulse_min_v == pytest.approx(36e-3)
 
 
 def test_byte_plant_takes_its_wires_from_the_spine_run():

@@ -1,9 +1,11 @@
 import numpy as np
 import pytest
 
-from heath import pulse
+from heath import pulse, spice
+from heath.channel import line_ports
 from heath.measure import MeasureError
 from heath.prbs import edges as pattern_edges
+from heath.rxload import TapLoad
 
 PS = 1e-12
 VDD_V = 0.7
@@ -89,3 +91,67 @@ def test_wrong_pattern_or_garbled_pad_fails():
     cut = time_s < pulse.START_S + 10 * pulse.UI_S
     with pytest.raises(MeasureError):
         pulse.far_tap_heights(time_s[cut], pad_v[cut], tap_v[cut], vtt_v[cut], BITS, VDD_V, DELAY_S)
+
+
+# decks of both modes
+
+CODES = {"pu_code": 10, "pd_code": 11, "slew_code": 2}
+
+
+def deck_lines(mode, monkeypatch):
+    monkeypatch.setattr(spice, "corner_header", lambda *args, **kwargs: "* corner\n")
+    monkeypatch.setattr(spice, "cell_netlist", lambda: "* cells\n")
+    text, victim, stop_s = pulse.deck(CODES, TapLoad(36.8e-15, 82.5, 4e9), VDD_V, 16, mode)
+    assert stop_s == pytest.approx(pulse.START_S + 16 * pulse.UI_S + pulse.TAIL_S)
+    return text.splitlines()
+
+
+def lines_ports(lines):
+    found = [line.split() for line in lines if line.endswith(" heath_lines")]
+    assert len(found) == 1
+    return dict(zip(line_ports(False) + ["vtt"], found[0][1:-1]))
+
+
+@pytest.mark.parametrize("mode, sent, received, aggressor", [
+    ("write", "dq", "dq_tap4", "ag1"),
+    ("read", "dq_tap4", "dq", "ag1_tap4"),
+])
+def test_each_mode_sends_and_receives_at_its_own_ends(monkeypatch, mode, sent, received, aggressor):
+    lines = deck_lines(mode, monkeypatch)
+    ports = lines_ports(lines)
+    assert (ports[sent], ports[received], ports[aggressor]) == ("pad", "rx_pad", "ag1")
+    assert ports[aggressor.replace("ag1", "ag2")] == "ag2"
+    assert sum(1 for net in ports.values() if net.startswith("channel_")) == len(ports) - 5
+
+    # one receiver and one disabled driver on the receiving pad, the enabled driver on the other
+    receivers = [line.split() for line in lines if line.startswith("Xrx ")]
+    drivers = [line.split() for line in lines if line.startswith("Xdrv_rx ")]
+    assert len(receivers) == len(drivers) == 1 and receivers[0][1] == drivers[0][-4] == "rx_pad"
+    assert drivers[0][1:3] == ["vss", "vss"]
+    assert [line.split()[1] for line in lines if line.startswith("Xdrv ")] == ["data"]
+    assert "Xpad_tx pad vss pad" in lines
+    assert f"Rag1 ag1_src ag1 {pulse.AGGRESSOR_OHM:g}" in lines
+
+
+def test_both_modes_look_for_their_pulse_after_the_delay_to_coupler_4():
+    assert pulse.pulse_delay_s("write") == pytest.approx(700 * PS)
+    assert pulse.pulse_delay_s("read") == pytest.approx(700 * PS)
+
+
+def test_an_unknown_mode_fails(monkeypatch):
+    with pytest.raises(MeasureError, match="mode"):
+        deck_lines("both", monkeypatch)
+    with pytest.raises(MeasureError, match="mode"):
+        pulse.pulse_delay_s("Read")
+
+
+@pytest.mark.parametrize("mode", ["write", "read"])
+def test_sending_pad_carries_its_own_clamped_receiver_when_given(monkeypatch, mode):
+    monkeypatch.setattr(spice, "corner_header", lambda *args, **kwargs: "* corner\n")
+    monkeypatch.setattr(spice, "cell_netlist", lambda: "* cells\n")
+    own = TapLoad(123e-15, 563.0, 4e9)
+    text, _, _ = pulse.deck(CODES, TapLoad(36.8e-15, 82.5, 4e9), VDD_V, 16, mode, own)
+    lines = text.splitlines()
+    assert ".param rx_own_f=1.23e-13 rx_own_ohm=563" in lines
+    assert "Crx_own pad pad_own {rx_own_f}" in lines and "Rrx_own pad_own 0 {rx_own_ohm}" in lines
+    assert not any("rx_own" in line for line in deck_lines(mode, monkeypatch))

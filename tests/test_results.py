@@ -305,7 +305,7 @@ def test_interim_tables_come_from_signoff_sim_folders(tmp_path):
     assert corner_table(text, "Transmitter by corner (interim: driver in dev.driver)")[
         "Calibrated codes, pull-up, pull-down and slew"] == \
         ["23, 21, 3", "driver bench"]
-    assert "No run of the comparator, dac, lane, lane10g, model, pulse, tx benches" in text
+    assert "No run of the comparator, dac, lane, lane10g, lane_read, model, pulse, tx benches" in text
 
 
 def test_interim_refuses_a_failed_bench_and_a_bench_twice(tmp_path):
@@ -375,8 +375,8 @@ def test_interim_captions_name_their_runs(tmp_path):
 
 
 def test_a_pending_row_without_a_bench_is_listed_as_not_built():
-    row = results.Row("lane_read_errors", "lane_read.errors", "bits", maximum=0)
-    text = "\n".join(results.run_table([(row, [], "not met, pending (read mode is not built yet)")]))
+    row = results.Row("zq_pullup", "zq.pullup_ohm", "ohm", minimum=67.5, maximum=82.5)
+    text = "\n".join(results.run_table([(row, [], "not met, pending (the ZQ loop is not built yet)")]))
     assert "none yet, not built (signoff/pending)" in text and "no figure" in text
     with pytest.raises(results.ResultsError, match="no source is known"):
         results.run_table([(row, [], "not met")])

@@ -100,6 +100,7 @@ scikit-rf carries the channel's frequency-domain model in heath/channel.py. Each
 ```
 python3 -m pip install -r requirements.txt
 make lane CORNER=tt      # runs the whole transistor lane at typical and prints its figures
+make lane_read CORNER=tt # the read lane: package 4 sends, the controller receives, after a write at the minimum gap
 make lane10g             # the same lane at 10 Gb/s at typical, with its own block runs and training (stretch row)
 make blocks CORNER=ss    # block runs for the model at the slow corner, into build/blocks/ss.json
 make model CORNER=ss     # block runs and the model's margins at the slow corner
@@ -138,13 +139,15 @@ make check               # regenerates the channel, runs pytest, then signoff ru
 | rtl | the SystemVerilog byte logic, one module a file (doc/logic.rst) |
 | flow | the OpenROAD flow configurations and constraints of the byte and of its bit block, the bit blocks' placement, the power grids, the sign-off timing script, the cell count script and the layout picture script |
 | heath | Python: ngspice runs, channel generator, calibration, measurements, block runs, the peak-distortion model and the byte plant, lane |
-| benches | the sign-off benches, exactly those that signoff/heath.toml runs: lane, pulse, driver, dac, comparator, tx, model, logic, flow |
+| benches | the sign-off benches, exactly those that signoff/heath.toml runs: lane (lane, lane_read, lane10g), pulse, driver, dac, comparator, tx, model, logic, flow |
 | design | benches run by hand while designing and not by signoff, whose figures the design notes cite |
 | design/comparator_dev.py | the comparator and the receiver assembly (dc, trim, mismatch, noise, overdrive, prbs) |
 | design/dline_dev.py | the rslatch, clkbuf, delay line, sampler and deserializer |
 | design/tx_dev.py | the driver's slew code and the transmitter's load |
 | design/spine_dev.py | the strobe spine against other ways of driving it, and the strobe latch's load |
 | design/bias_dev.py | start-up of rxbias and both DACs on a supply ramp |
+| design/clamp_dev.py | the receiver's input clamp at a turnaround, its leakage and its load on the pad |
+| design/read_termination_dev.py | the read margins on the model with ideal terminations at the controller's ends or the idle packages' pins |
 | tests | pytest cases with known answers; tests/cases holds inputs written here, tests/logic the cocotb bench of the logic, tests/faults the planted faults |
 | doc | datasheet, design notes, design review, sizing tables and plots |
 | signoff | the configuration, the locked limits and the pending list |
