@@ -107,6 +107,22 @@ def package_figures(records, codes):
     return out
 
 
+def training(channel):
+    """The model's trained codes and windows, or the codes where training stopped and why.
+
+    A phase that finds no passing code stops the logic's training in Fail, which leaves the
+    trims nulled, the thresholds at code 8 and the delays at code 0. The margins are then
+    judged on those codes, so that a block that breaks training fails the margin rows rather
+    than the bench.
+    """
+    try:
+        codes, windows = channel.train()
+        return codes, windows, None
+    except model.ModelError as err:
+        print(f"training stopped: {err}")
+        return channel.trimmed(), {}, str(err)
+
+
 def main():
     parser = argparse.ArgumentParser(description="block runs and the peak-distortion margins at the corner in force")
     parser.add_argument("--corner", help="corner when run outside signoff")
@@ -136,14 +152,16 @@ def main():
         middle = cpu_s()
 
         channel = model.Model(runs)
-        codes, windows = channel.train()
+        codes, windows, stopped = training(channel)
         margins = channel.margins(codes)
         printed = figures(channel, codes, windows, margins)
+        printed["training_stopped"] = int(stopped is not None)
         if not args.write_only:
             reading = model.Model(records[("read", 4)])
-            read_codes, read_windows = reading.train()
+            read_codes, read_windows, read_stopped = training(reading)
             read_margins = reading.margins(read_codes)
             printed.update(read_figures(read_codes, read_windows, read_margins))
+            printed["read_training_stopped"] = int(read_stopped is not None)
             printed.update(package_figures(records, {"write": codes, "read": read_codes}))
     except (spice.SpiceError, zq.ZQError, measure.MeasureError, model.ModelError, ValueError) as err:
         print(f"model bench failed: {err}", file=sys.stderr)

@@ -786,12 +786,17 @@ class Model:
             passed.append(self._passes(trial, bit))
         return passing_window(passed, prefer_closed=False)
 
-    def train(self, bit=0):
-        """Codes the training sequence should reach, and the windows it finds on the way."""
+    def trimmed(self, bit=0):
+        """Codes after the trim phase: trims nulled, thresholds at COARSE_THRESHOLD, delays at code 0."""
         codes = Codes.uniform()
         for lane, offsets in ((bit, self.offsets_v), (STROBE, self.strobe_offsets_v)):
             codes.trim_p[lane] = self.null_trim(1, offsets[1])
             codes.trim_n[lane] = self.null_trim(-1, offsets[-1])
+        return codes
+
+    def train(self, bit=0):
+        """Codes the training sequence should reach, and the windows it finds on the way."""
+        codes = self.trimmed(bit)
         windows = {"coarse": self.delay_window(codes, bit)}
         if windows["coarse"] is None:
             raise ModelError(f"no delay code passes at threshold code {COARSE_THRESHOLD}")

@@ -502,3 +502,23 @@ def test_the_copies_and_the_write_record_cover_both_modes_at_every_package():
     made = [("write", 4)] + bench.COPIES
     assert len(made) == len(set(made)) == 8
     assert set(made) == {(mode, package) for mode in ("write", "read") for package in bench.PACKAGES}
+
+
+def test_a_training_that_stops_is_judged_on_the_codes_it_reached(monkeypatch, capsys):
+    channel = Model(package_records()[("write", 4)])
+    codes, windows, stopped = bench.training(channel)
+    assert stopped is None and windows and capsys.readouterr().out == ""
+    trimmed = channel.trimmed()
+    assert np.array_equal(trimmed.trim_p, codes.trim_p) and np.array_equal(trimmed.trim_n, codes.trim_n)
+
+    def stop(bit=0):
+        raise ModelError("no delay code passes at threshold code 8")
+
+    monkeypatch.setattr(channel, "train", stop)
+    codes, windows, stopped = bench.training(channel)
+    assert stopped == "no delay code passes at threshold code 8" and windows == {}
+    assert "training stopped: no delay code passes" in capsys.readouterr().out
+    assert np.all(codes.threshold_up == model.COARSE_THRESHOLD) and np.all(codes.delay == 0)
+    assert np.array_equal(codes.trim_p, trimmed.trim_p)
+    margins = channel.margins(codes)
+    assert np.isfinite(margins.margin_v)
