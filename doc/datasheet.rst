@@ -220,7 +220,7 @@ Every burst carries the logic's own PRBS7 data. The byte has no port for write d
 Results
 -------
 
-Every row of the specification and of the project's own, with the figure at each corner that the last sign-off run judged and the run's status, is in the first table below, which `make results RUN=build/signoff/heath` writes from that run's folder. That run is the one of .ci/run on a clean clone of commit e8ba8e2 on eight cores. It ended SIGNOFF OPEN: the 30 rows that the slice has benches for were met at their corners and all four planted faults were caught, and the ten read rows stand on signoff/pending because read mode is not built yet. The second table shows the rows judged at one corner at all three corners, from the estimated-load runs of `make wires`. The same command also writes every figure that each bench printed at each corner of the run into per-corner tables, which the sections below include.
+Every row of the specification and of the project's own, with the figure at each corner that the last sign-off run judged and the run's status, is in the first table below, which `make results RUN=build/signoff/heath` writes from that run's folder. That run is the one of .ci/run on a clean clone of commit e8ba8e2 on eight cores, before read mode, and its tables describe the slice without the clamp, the receiving pads' disabled drivers and the turnarounds. The run of .ci/run on a clean clone of f497560, which added them, met 53 of 58 rows and missed the read voltage margins, and its fault check failed because the model bench stopped with an error under one fault (README.md). Its run folder was overwritten before `make results` read it, so its figures appear only where a section quotes them, and the Read mode section's tables come from its printed figures. The second table shows the rows judged at one corner at all three corners, from the estimated-load runs of `make wires`. The same command also writes every figure that each bench printed at each corner of the run into per-corner tables, which the sections below include.
 
 .. include:: results.rst
    :end-before: .. end of rows
@@ -483,9 +483,9 @@ The CPU seconds are those of the same `make blocks-table` run, whose three corne
 Lane
 ----
 
-The lane bench trains its codes at its own corner and in its own run. It measures the block runs of the Model inputs section, builds the model and its plant for one DQ between two neighbours with zero offsets and the spine's strobe wires (heath.plant.lane_plant), and trains the SystemVerilog byte in Icarus against that plant through the whole sequence (heath.logic.train). The lane takes DQ3's trims, thresholds and delay code and the strobe's trims and thresholds from the logic's registers, and the driver codes from the ZQ and slew calibration. It then solves the transmitters, the receivers and the deserializer alone for a starting point and runs one transient of the whole transistor lane: the DQ transmitter from 1, 2 and 4 GHz bench clocks, the strobe transmitter (the last mux stage, gated from the bench, and its driver), the channel with both aggressors switching their own PRBS7 and every other tap loaded with the receiver's series RC, both receivers with their trim synchronisers on a 500 MHz bench clock, the strobe spine with the seven other delay lines' input stages at their taps, and one bit's deserializer on DQ3's tap. The lane holds 922 FinFETs (926 before the spine buffers took the place of the strobe's clkbuf). A burst is a 16 UI low preamble counted at the pads from the start of the run, one word of toggling strobe with DQ low, 128 bits of PRBS7 and a 24 UI toggling postamble. The bits are read from the deserializer's 1 GHz outputs and compared with those sent. A short run proves no low error rate: the figures count the bits simulated.
+The lane bench trains its codes at its own corner and in its own run. It measures the block runs of the Model inputs section, builds the model and its plant for one DQ between two neighbours with zero offsets and the spine's strobe wires (heath.plant.lane_plant), and trains the SystemVerilog byte in Icarus against that plant through the whole sequence (heath.logic.train). The lane takes DQ3's trims, thresholds and delay code and the strobe's trims and thresholds from the logic's registers, and the driver codes from the ZQ and slew calibration. It then solves the transmitters, the receivers and the deserializer alone for a starting point and runs one transient of the whole transistor lane: the DQ transmitter from 1, 2 and 4 GHz bench clocks, the strobe transmitter (the last mux stage, gated from the bench, and its driver), the channel with both aggressors switching their own PRBS7 and every other tap loaded with the series RC of a receiving pin (receiver and disabled driver), both receivers with their trim synchronisers on a 500 MHz bench clock, the strobe spine with the seven other delay lines' input stages at their taps, and one bit's deserializer on DQ3's tap. The lane starts from the tail of a read from package 4 at the minimum gap (Read mode): package 4's transmitter on its taps holds them low from the start and lets go, its receivers in transistors clamp and then receive, and the controller's transmitter enables into its low preamble. Each sending pad also carries its own receiver, clamped, as its series RC. The lane holds 1,158 FinFETs. A burst is a 16 UI low preamble from the driver's enable, one word of toggling strobe with DQ low, 128 bits of PRBS7 and a 24 UI toggling postamble. The bits are read from the deserializer's 1 GHz outputs and compared with those sent. A short run proves no low error rate: the figures count the bits simulated.
 
-The transient runs under KLU at a 1.5 ps maximum step, which `make stepcheck` holds to a 1 ps run of the same lane: doc/stepcheck_ss.txt on the trained lane at ss of this revision (sampling position 0.35 ps, tap peaks 0.23 mV, eye width 0.09 ps, same errors, 548 against 794 CPU seconds of transient). After the transient the model predicts the eye for the same DQ, strobe and aggressor bits, with the aggressors at the lane's own alignment, and the bench prints each figure beside the transistors' (definitions in the Model section). The transistors' eye height is taken on the DQ comparator input (tap_ac less cm) by the same function as the model's. The sampling position is positive when the sampler clock is late on the eye centre.
+The transient runs under KLU at a 1.5 ps maximum step, which `make stepcheck` holds to a 1 ps run of the same lane: doc/stepcheck_ss.txt on the trained lane at ss of the revision before read mode, not rerun with the turnaround (sampling position 0.35 ps, tap peaks 0.23 mV, eye width 0.09 ps, same errors, 548 against 794 CPU seconds of transient). After the transient the model predicts the eye for the same DQ, strobe and aggressor bits, with the aggressors at the lane's own alignment, and the bench prints each figure beside the transistors' (definitions in the Model section). The transistors' eye height is taken on the DQ comparator input (tap_ac less cm) by the same function as the model's. The sampling position is positive when the sampler clock is late on the eye centre.
 
 The table is written from the lane bench's printed figures at tt, ss and ff (`signoff sim signoff/heath.toml lane --corner CORNER`), including the codes that the logic chose.
 
@@ -555,17 +555,78 @@ The receiving end's dividers are reset in every preamble while its latches are h
 Read figures
 ~~~~~~~~~~~~
 
-The read pulse at the controller's pad from package 4, with its receiver and disabled driver there and both neighbours switching at their taps, is in the Receiver table (pulse bench at ss), and it is within 3.5 mV of the write pulse at tap 4, as reciprocity predicts. The read lane (`signoff sim signoff/heath.toml lane_read --corner CORNER`, `benches/lane.py --mode read`) is the write lane mirrored: package 4's transmitter on its taps, the aggressors as 75 ohm sources with 20 ps edges at their own taps 4, the controller's transmitter in transistors for the tail of its write, and the controller's receivers, strobe spine and one bit's deserializer. It trains its codes with the unchanged SystemVerilog byte on a plant built from read block runs of its own corner, and its energy counts the controller's receive and strobe paths, with the package's transmitter printed beside it. The table gives the read lane of the sign-off run at every corner.
+The read pulse at the controller's pad from package 4, with its receiver and disabled driver there and both neighbours switching at their taps, was 44.5 and 47.4 mV at ss, rising and falling, against 48.4 and 49.5 mV at tap 4 in a write (pulse bench in the run of .ci/run on a clean clone of f497560). An isolated edge gives the same pulse in both directions, as reciprocity predicts, and the read's smallest pulses are lower by the echoes that come back to the open controller end (Design notes, Read margin and the open controller end). The read lane (`signoff sim signoff/heath.toml lane_read --corner CORNER`, `benches/lane.py --mode read`) is the write lane mirrored: package 4's transmitter on its taps, the aggressors as 75 ohm sources with 20 ps edges at their own taps 4, the controller's transmitter in transistors for the tail of its write, and the controller's receivers, strobe spine and one bit's deserializer. It trains its codes with the unchanged SystemVerilog byte on a plant built from read block runs of its own corner, and its energy counts the controller's receive and strobe paths, with the package's transmitter printed beside it. The table gives the read lane of the sign-off run at every corner.
 
-.. include:: results.rst
-   :start-after: .. start of table read_lane
-   :end-before: .. end of table read_lane
+.. list-table:: Read lane by corner, from the printed figures of the lane_read bench in the run of .ci/run on a clean clone of f497560
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Errors in bits compared
+     - 0 in 128
+     - 0 in 128
+     - 0 in 128
+   * - Latch output eye width at the sampler input (UI)
+     - 0.843
+     - 0.800
+     - 0.837
+   * - Model's eye height error and eye width error (%)
+     - 9.48, 0.90
+     - 10.92, 4.22
+     - 6.61, 0.46
+   * - Model's edge spread error (%) and sampling position error (ps)
+     - 4.80, 0.31
+     - 16.84, 2.19
+     - 2.36, 0.46
+   * - Model's margins at the lane's trained codes (mV, UI)
+     - 4.87, 0.263
+     - 2.91, 0.219
+     - 4.75, 0.283
+   * - Energy a bit of the controller's receive and strobe paths (pJ)
+     - 0.236
+     - 0.178
+     - 0.329
+   * - Package's transmitter beside it (pJ)
+     - 0.126
+     - 0.118
+     - 0.138
+   * - Largest comparator input between the clamp release and the preamble, DQ and strobe (mV)
+     - 9.05, 4.12
+     - 10.03, 5.98
+     - 7.36, 4.24
+   * - Codes that the logic chose: DQ thresholds P/N, delay
+     - 8/8, 32
+     - 7/7, 11
+     - 8/8, 49
+   * - CPU seconds: block runs, transient, whole bench
+     - 386, 798, 1,241
+     - 337, 717, 1,096
+     - 380, 868, 1,305
 
 The model gives both modes at every package on the codes trained at package 4 (model bench at ss). The rows of the project's own require 6 mV and 0.15 UI at each.
 
-.. include:: results.rst
-   :start-after: .. start of table model_packages
-   :end-before: .. end of table model_packages
+.. list-table:: Margins of both modes at every package on the codes trained at package 4, model bench at ss in the run of .ci/run on a clean clone of f497560
+   :header-rows: 1
+
+   * - Package
+     - Write (mV, UI)
+     - Read (mV, UI)
+   * - 1
+     - 9.96, 0.357
+     - -3.86, 0.264
+   * - 2
+     - 11.40, 0.355
+     - -2.58, 0.272
+   * - 3
+     - 12.97, 0.344
+     - -2.36, 0.242
+   * - 4
+     - 12.59, 0.328
+     - 1.28, 0.213
+
+The read's strobe margin at package 4 is 17.96 mV (model bench at ss, build/signoff/ver.model.ss on the same netlists), so the DQ sets the read rows. The pulse bench at ss gave 48.4 and 49.5 mV at tap 4 in a write and 44.5 and 47.4 mV at the controller's pad in a read, each with the sending pin's own clamped receiver on its pad, in the same run.
 
 Model
 -----
@@ -731,7 +792,7 @@ The plant keeps the tap waveforms and pulse candidates of the last eight bursts 
 
 .. include:: crossings.rst
 
-The table above is doc/crossings.rst, written by `make crossings` from one signoff sim of every bench with corners at each crossing, on the cells of this revision. Every block bench met its rows at every crossing, except the DAC's largest step at ff with the passives 20% high (3.157 mV), which the specification judges at the slow corner only and which follows VDD by design. The model met both margin rows at every crossing, 13.79 to 17.07 mV and 0.329 to 0.368 UI, the least at ss with the passives 20% low. The lane compared 128 bits without an error at every crossing, with eyes of 0.862 to 0.899 UI. The pad edges lay between 16.22 and 22.83 ps, and the coupled pulses between 57.2 and 63.2 mV. The read rows print no figure (not measured), because read mode is not built yet, and for that reason and the DAC step the command exits non-zero.
+The table above is doc/crossings.rst, written by `make crossings` from one signoff sim of every bench with corners at each crossing, on the cells of the revision before read mode (without the clamp, the receiving pads' disabled drivers and the turnarounds). It has not been rerun on this revision, which adds lane_read to the benches it runs. Every block bench met its rows at every crossing, except the DAC's largest step at ff with the passives 20% high (3.157 mV), which the specification judges at the slow corner only and which follows VDD by design. The model met both margin rows at every crossing, 13.79 to 17.07 mV and 0.329 to 0.368 UI, the least at ss with the passives 20% low. The lane compared 128 bits without an error at every crossing, with eyes of 0.862 to 0.899 UI. The pad edges lay between 16.22 and 22.83 ps, and the coupled pulses between 57.2 and 63.2 mV. The read rows print no figure (not measured), because read mode is not built yet, and for that reason and the DAC step the command exits non-zero.
 
 
 .. include:: wires.rst
@@ -740,7 +801,7 @@ The table above is doc/crossings.rst, written by `make crossings` from one signo
 
 .. image:: plots/wires_eye_ss.png
 
-Nothing analog is drawn on ASAP7, so the run with every wire load doubled stands in for the layout step: it shows how far each figure moves once real wiring is added. The tables above and the two plots come from one `make wires` (heath/wires.py), which ran 44 signoff sims: every bench with corners at tt, ss and ff at both loads, and the 10 Gb/s stretch lane at tt at both loads. The sign-off configuration keeps the estimated 0.15 fF.
+Nothing analog is drawn on ASAP7, so the run with every wire load doubled stands in for the layout step: it shows how far each figure moves once real wiring is added. The tables above and the two plots come from one `make wires` (heath/wires.py), which ran 44 signoff sims: every bench with corners at tt, ss and ff at both loads, and the 10 Gb/s stretch lane at tt at both loads. The sign-off configuration keeps the estimated 0.15 fF. The run was made on the cells of the revision before read mode and has not been rerun on this revision, which adds lane_read to the benches it runs.
 
 Every row that holds with the estimated wire loads holds with them doubled, at every corner, on the cells of this revision. The DAC's largest step misses its row, which is judged at ss alone, at tt and ff at both loads (3.005 and 3.15 mV), as at the crossings; the DAC is static, so wire loads leave it unmoved. The read rows print no figure, because read mode is not built yet. The figures that moved most are these (all from that run):
 
@@ -889,7 +950,7 @@ Impedance calibration
    The driver's codes come from a search in the bench (heath/zq.py, a binary search of each side against a 75 ohm reference, then the slew code), and the logic has no calibration phase, so DRIVER must be written with codes found outside the byte. The codes do not follow temperature and supply, and codes found at 0 C give about 85 ohm at 105 C. At tt the codes found at 0.735 V and 0 C (9 and 9) give 86.4 ohm pulling up and 83.7 ohm pulling down at 0.665 V and 105 C, outside 67.5 to 82.5 ohm, where the search there finds 14 and 13. The other cases of the record give 80.2 to 85.1 ohm at 105 C (`make zq-carried`, doc/zq_carried.txt, on the cells of this revision). The on-die calibration loop of the architecture (ZQ pin, replicas and the logic's calibration phase) is not built.
 
 Threshold DAC step
-   The DAC step follows VDD by design, and the specification judges it at ss alone. At ff it exceeds 3 mV (3.042 mV at zero mismatch and 3.150 mV for the worst of 20 seeds), and the worst seed at tt reaches 3.005 mV (make wires, estimated loads, doc/wires.csv). The DAC is static, so capacitance leaves these figures unchanged, and the make wires run of this revision repeats them. No row judges the step at tt or ff.
+   The DAC step follows VDD by design, and the specification judges it at ss alone. At ff it exceeds 3 mV (3.042 mV at zero mismatch and 3.150 mV for the worst of 20 seeds), and the worst seed at tt reaches 3.005 mV (make wires, estimated loads, doc/wires.csv). The DAC is static, so capacitance leaves these figures unchanged, and the make wires run of the revision before read mode repeats them. No row judges the step at tt or ff.
 
 Error rate
    Every transistor lane compares 128 bits of PRBS7. A run that short proves no low error rate, and the margins at 1e-12 are estimates of the model with the noise, offset and jitter that it states.
@@ -910,5 +971,5 @@ Read margin
    The read voltage margin at ss is under the specification's 6 mV at every package on the codes trained at package 4, because the read's echoes and the neighbours' crosstalk come back to the open controller ends and double there (Results; Design notes, Read margin and the open controller end). A 75 ohm termination at VDD/2 on the idle packages' pins during a read met 6 mV and 0.15 UI at every package on the model with ideal resistors. That termination is not built.
 
 Turnaround residue
-   At the minimum gap the controller's pad has not settled when its clamp releases in a read, and the comparator input sits a few millivolts high at the latch release (residue_dq_mv in the read lane table), decaying over about 8 ns. The model does not count it.
+   At the minimum gap the controller's pad has not settled when its clamp releases in a read, and the comparator input sits a few millivolts high at the latch release (4.7 mV at tt and 6.9 mV at ss in the first read lane runs, Design notes, Controller pad after a turn-off), decaying over about 8 ns. The read lane table gives its largest value between the clamp release and the preamble. The model does not count it.
 

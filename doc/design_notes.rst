@@ -897,6 +897,9 @@ Strobe path drift on the junction netlists
    setting. No fix is built: the carried codes would need a strobe path with less fixed delay or a data
    path that tracks it, and the row stands on signoff/pending as training_drift.
 
+Training that stops in the model bench
+   With the sending pin's own clamped receiver in the block runs the pulses at ss are about 10% smaller, and under the planted fault thdac_dn_bit3_node, whose down step falls to about 1.3 mV, comparator N's threshold at code 8 no longer clears the quiet excursions. The model's training then found no delay code at threshold code 8, and the model bench stopped with an error, so the fault check failed: an error is no catch (.ci/run on a clean clone of f497560, fault phase). A phase that finds no passing code stops the logic's training in Fail with the trims nulled, the thresholds at code 8 and the delays at code 0, so the model bench now prints training_stopped and judges the margins on those codes, and a block that breaks training fails the margin rows instead of the bench (tests/test_model.py, case test_a_training_that_stops_is_judged_on_the_codes_it_reached).
+
 Logic
 -----
 

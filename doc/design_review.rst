@@ -274,7 +274,7 @@ The plan for bidirectional pins, read mode and the on-die impedance calibration 
      - A transmitting pad swings VDD/4 into its own receiver's AC coupling. After a PRBS write that ends low, comparator P's input jumps by about 52 mV when the driver lets go, so the first read bit rides on 25 to 28 mV, and up to 89 mV after a write heavy in zeros.
      - false strobe and data edges after turnaround
      - heath_rx clamps tap_ac to cm through a 48-fin PMOS with a 22-fin dummy while its own driver is enabled and for 1 ns after, and a 9 pF capacitor holds cm against the charge (Design notes, Input clamp after turnaround). Each lane starts from the other direction's tail at the minimum gap of one core cycle, from a pad held low at DC, which is the write heavy in zeros.
-     - lane and lane_read at tt, ss and ff in the sign-off run, with the turnaround residue at the latch release printed (residue_dq_mv, residue_dqs_mv). design/clamp_dev.py at tt, ss and ff: 0.13 to 0.16 mV left 1 ns after the release, against 115 to 133 mV without a clamp. A read lane at tt on a copy without the clamp devices (tests/cases/rx_clamp_lost.patch) lost its alignment and exited 1 (Design notes, Lost clamp).
+     - lane and lane_read at tt, ss and ff in the sign-off run, with the comparator input between the clamp release and the preamble printed (residue_dq_mv, residue_dqs_mv). design/clamp_dev.py at tt, ss and ff: 0.13 to 0.16 mV left 1 ns after the release, against 115 to 133 mV without a clamp. A read lane at tt on a copy without the clamp devices (tests/cases/rx_clamp_lost.patch) lost its alignment and exited 1 (Design notes, Lost clamp).
    * - V4
      - At ff the code step is 3.4%, and a pull-down matched to the pull-up carries both searches' errors. An untrimmed comparator's offset of a few mV costs 0.54% a mV.
      - breaks the driver rows between calibrations
@@ -284,7 +284,7 @@ The plan for bidirectional pins, read mode and the on-die impedance calibration 
      - The CI arithmetic took the flow at its hoped-for 15 minutes and left out the turnaround tails and the extra transmitter in each lane.
      - blocks CI's time
      - Lanes priced at about 1,100 CPU seconds a corner and the flow at its measured time.
-     - The lanes measured 1,175 to 1,440 CPU seconds a corner with their turnarounds (signoff sim lane and lane_read at tt, ss and ff), over the price, and CI's time with every lane is in README.md's Run time section. lane_cpu and flow_time stay on signoff/pending.
+     - In the run of .ci/run on a clean clone of f497560 the write lane took 996 to 1,171 CPU seconds a corner and the read lane 1,096 to 1,305, over the price in four of the six runs, the flow 47.8 minutes and CI 61 minutes (README.md, Run time). lane_cpu and flow_time stay on signoff/pending.
    * - W1
      - A read's echoes and crosstalk come back to the open controller ends and double there. At ss the model gave a read voltage margin of 3.84 mV at package 4 and -0.43 to 1.26 mV at packages 1 to 3 on package 4's codes, against 15.07 mV in a write.
      - breaks margin_read_voltage and the read rows at packages 1 to 4
@@ -298,7 +298,7 @@ The plan for bidirectional pins, read mode and the on-die impedance calibration 
    * - W3
      - In a read the controller's pad settles slowly after its turn-off, because the mainline's far termination is 1.5 ns away. At the clamp release it was still 4.2 mV (tt) and 5.1 mV (ss) under VTT, and the comparator input sat 4.7 and 6.9 mV high at the latch release, decaying over about 8 ns.
      - first read bits at the minimum gap
-     - Not fixed. No bit was lost at any corner, and the residue is printed by both lanes (residue_dq_mv, residue_dqs_mv). A longer clamp hold, or a gap longer than one core cycle, would lower it, and the model does not count it.
+     - Not fixed. No bit was lost at any corner, and both lanes print the largest comparator input between the clamp release and the preamble's arrival (residue_dq_mv, residue_dqs_mv), which in the read lane of the sign-off run was 9.0, 10.0 and 7.4 mV at tt, ss and ff. A longer clamp hold, or a gap longer than one core cycle, would lower it, and the model does not count it.
      - lane_read at tt, ss and ff in the sign-off run.
    * - W4
      - A sending pin's own receiver stays clamped through its whole burst, so its pad carries Cac in series with the clamp's switch (187 fF and 390 ohm at 4 GHz at ss), which costs about 10% of every coupled pulse: at ss the write pulses fell from 53.8 and 55.0 mV to 48.4 and 49.5 mV and the read pulses from 49.9 and 52.7 mV to 44.5 and 47.4 mV when the pulse bench placed it (pulse bench at ss, build/signoff/dev.read.pulse against build/signoff/ver.pulse.ss).

@@ -141,7 +141,7 @@ TABLES = (
          "{turn_off_ps}, {clamp_release_ps}, {enable_ps}"),
         ("lane_read", "Turnaround: preamble at the controller's pad, latch release (ps)",
          "{preamble_arrival_ps}, {latch_release_ps}"),
-        ("lane_read", "Comparator input left by the turnaround at the latch release, DQ and strobe (mV)",
+        ("lane_read", "Largest comparator input between the clamp release and the preamble, DQ and strobe (mV)",
          "{residue_dq_mv}, {residue_dqs_mv}"),
         ("lane_read", "Driver codes pull-up, pull-down, slew", "{code_pu}, {code_pd}, {code_slew}"),
         ("lane_read", "Codes that the logic chose: DQ trims P/N, thresholds P/N, delay",

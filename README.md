@@ -19,26 +19,33 @@ Every figure below comes from ngspice on the schematic netlists of the cells (tr
 
 | Row | Limit | Figure | Corner | Source and run |
 |---|---|---|---|---|
-| PRBS7 errors through driver, channel and receiver, both aggressors switching | 0 | 0 in 128 bits | tt, ss, ff | transistors, lane bench |
-| Latch output eye width at the sampler input | at least 0.55 UI | 0.876 UI at tt (0.881 at ss, 0.879 at ff) | tt, ss, ff | transistors, lane bench |
-| Energy a bit, driver, receiver and strobe path | at most 2 pJ | 0.356 pJ | tt | transistors, lane bench |
-| PRBS7 errors at 10 Gb/s (stretch row, gates nothing) | 0 | 0 in 128 bits, eye 0.785 UI | tt | transistors, lane10g bench |
-| Model against transistors, eye height and eye width | at most 20% | 2.2% and 1.8% at worst | tt, ss, ff | model and transistors, lane bench |
-| Model against transistors, edge spread and sampling position (own rows) | at most 20%, 6 ps | 13.1% and 1.14 ps at worst | tt, ss, ff | model and transistors, lane bench |
-| Estimated margin at 1e-12, crosstalk included, least of the DQ and strobe comparators | at least 6 mV and 0.15 UI | 15.19 mV, 0.334 UI | ss | model, model bench |
-| Coupled pulse at the far pad, rising and falling | at least 30 mV | 56.2 mV, 57.6 mV | ss | transistors, pulse bench |
+| PRBS7 errors through driver, channel and receiver, both aggressors switching, after a read at the minimum gap | 0 | 0 in 128 bits | tt, ss, ff | transistors, lane bench |
+| Latch output eye width at the sampler input | at least 0.55 UI | 0.862 UI at tt (0.826 at ss, 0.866 at ff) | tt, ss, ff | transistors, lane bench |
+| Energy a bit, driver, receiver and strobe path | at most 2 pJ | 0.362 pJ | tt | transistors, lane bench |
+| PRBS7 errors at 10 Gb/s (stretch row, gates nothing) | 0 | 0 in 128 bits, eye 0.754 UI | tt | transistors, lane10g bench |
+| Model against transistors, eye height and eye width | at most 20% | 10.9% and 2.1% at worst | tt, ss, ff | model and transistors, lane bench |
+| Model against transistors, edge spread and sampling position (own rows) | at most 20%, 6 ps | 10.1% and 1.90 ps at worst | tt, ss, ff | model and transistors, lane bench |
+| Read: PRBS7 errors from package 4 to the controller, both neighbours switching, after a write at the minimum gap | 0, at least 127 bits | 0 in 128 bits | tt, ss, ff | transistors, lane_read bench |
+| Read: latch output eye width at the controller's sampler input | at least 0.55 UI | 0.843 UI at tt (0.800 at ss, 0.837 at ff) | tt, ss, ff | transistors, lane_read bench |
+| Read: energy a bit of the controller's receive and strobe paths | at most 2 pJ | 0.236 pJ (package's transmitter beside it 0.126 pJ) | tt | transistors, lane_read bench |
+| Read: model against transistors, eye height and eye width | at most 20% | 10.9% and 4.2% at worst | tt, ss, ff | model and transistors, lane_read bench |
+| Read: model against transistors, edge spread and sampling position (own rows) | at most 20%, 6 ps | 16.8% and 2.19 ps at worst | tt, ss, ff | model and transistors, lane_read bench |
+| Estimated margin at 1e-12, crosstalk included, least of the DQ and strobe comparators | at least 6 mV and 0.15 UI | 12.59 mV, 0.328 UI | ss | model, model bench |
+| Read: estimated margin at 1e-12 from package 4 | at least 6 mV and 0.15 UI | **1.28 mV, not met** (signoff/pending), 0.213 UI | ss | model, model bench |
+| Both modes at packages 1 to 4 on the codes trained at package 4 (own rows) | at least 6 mV and 0.15 UI | write 9.96 to 12.97 mV, 0.328 to 0.357 UI; read **-3.86 to 1.28 mV, not met** (signoff/pending), 0.213 to 0.272 UI | ss | model, model bench |
+| Coupled pulse at the far pad, rising and falling | at least 30 mV | 48.4 mV, 49.5 mV | ss | transistors, pulse bench |
+| Read: coupled pulse at the controller's pad from package 4, rising and falling | at least 30 mV | 44.5 mV, 47.4 mV | ss | transistors, pulse bench |
 | Comparator offset after trim, worst of 30 mismatch seeds | at most 6 mV | 0.90 mV (raw 5.19 mV, sigma 2.16 mV) | ss | transistors, comparator bench |
 | Threshold DAC span, worst of 20 mismatch seeds | at least 40 mV | 41.4 mV | ss | transistors, dac bench |
 | Threshold DAC largest and smallest step, 20 seeds | at most 3 mV, at least 0 | 2.88 mV, 2.64 mV | ss | transistors, dac bench |
 | Driver impedance after calibration, high and low | 67.5 to 82.5 ohm | 76.5 ohm, 75.3 ohm | ss | transistors, driver bench |
-| Pad edge 20 to 80%, smallest and largest (own rows) | 15 to 25 ps | 16.3 to 22.4 ps over the corners | tt, ss, ff | transistors, tx bench |
+| Pad edge 20 to 80%, smallest and largest (own rows) | 15 to 25 ps | 16.3 to 22.2 ps over the corners | tt, ss, ff | transistors, tx bench |
 | Final mux2 stage data-dependent jitter (own row) | at most 3 ps | 1.34 ps at worst | tt, ss, ff | transistors, tx bench |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 2, 0 | 0, 21, 0 | none | Icarus, logic bench |
 | Logic through the stock OpenROAD flow: worst setup and hold slack, each corner alone, 5% derate | at least 0 ns | 0.0065 ns, 0.0194 ns | slow, fast (one row at tt) | flow: OpenSTA on the routed byte and bit block, flow bench |
 | Routing violations and unrouted nets of the routed logic | 0 | 0 | none | flow bench |
-| Ten read rows (lane_read_errors to margin_read_timing) | as locked | not built | tt, ss, ff | none yet: read mode, signoff/pending |
 
-Every figure in the table is that of `signoff run signoff/heath.toml` in the run of .ci/run on a clean clone of commit e8ba8e2 on eight cores, in a folder beside the shared one so that the lock was compared (PASS, 2 of 2). Its last line was `SIGNOFF OPEN heath (not signed off): 3 passed; open: spec; not applicable: logic, liberty, arcs, reference, goals`: the 30 rows that the slice has benches for were met at their corners, all four planted faults were caught (4 of 4), and the ten read rows of the lock stand on signoff/pending because read mode is not built yet. Only SIGNOFF PASS is signed off, so this revision is not. signoff/pending also holds lane_cpu and flow_time, two rows of the project's own that no signoff check reads. The lane bench trains its own codes: it measures the blocks, builds the model and its plant at its corner, trains the SystemVerilog byte on that plant in Icarus, and runs the whole transistor lane on the trims, thresholds and delay code read back from the logic's registers. At tt the logic chose thresholds 8 and 8 and delay code 32 for the lane's DQ, and the lane then compared 128 bits with no error. doc/results.rst holds every row at every corner and every figure that each bench printed, and doc/datasheet.rst includes it. Block figures at the crossings of the specification's ranges (`make crossings`, doc/crossings.rst), with every wire load doubled (`make wires`, doc/wires.rst) and at a 1 ps step (`make stepcheck CORNER=ss`) were rerun on the same netlists. The logic is in doc/logic.rst, design failures with their causes and fixes in doc/design_notes.rst, and the reviews in doc/design_review.rst.
+Every figure in the table is that of `signoff run signoff/heath.toml` in the run of .ci/run on a clean clone of commit f497560 on eight cores, in a folder beside the shared one so that the lock was compared (PASS, 2 of 2), as its benches printed them. The run exited 2 after 3,686 s. Its spec check was OPEN with 53 of 58 rows met: the five rows missed are margin_read_voltage and the project's own read margins at packages 1 to 4, which stand on signoff/pending with three recorded attempts (Datasheet, Limitations, Read margin). Its fault check failed, 3 of 4: under the planted thdac_dn_bit3_node the model's training found no delay code at threshold code 8 and the model bench stopped with an error, which is no catch. The model bench now judges the margins on the codes where training stopped (commit 4a7b299), and that commit has not been through a whole .ci/run: the last line of the run of f497560 was `SIGNOFF FAIL heath (not signed off): 2 passed; failed: faults; open: spec; not applicable: logic, liberty, arcs, reference, goals`, and only SIGNOFF PASS is signed off. signoff/pending also holds lane_cpu, flow_time and training_drift, rows of the project's own that no signoff check reads, and review_v1, review_v2 and review_v4, the review findings not covered yet. The lane benches train their own codes: each measures the blocks in its own direction, builds the model and its plant at its corner, trains the SystemVerilog byte on that plant in Icarus, and runs the whole transistor lane on the trims, thresholds and delay code read back from the logic's registers. At tt the logic chose thresholds 8 and 8 and delay code 32 for the lane's DQ in both directions, and both lanes compared 128 bits with no error. doc/results.rst and the datasheet's per-corner tables still come from the run of e8ba8e2, because the run folder of f497560 was overwritten before `make results` read it, and the datasheet's read tables were written by hand from that run's printed figures. Block figures at the crossings of the specification's ranges (`make crossings`, doc/crossings.rst), with every wire load doubled (`make wires`, doc/wires.rst) and at a 1 ps step (`make stepcheck CORNER=ss`) come from the netlists of the revision before read mode and have not been rerun on this one; both commands now run lane_read too. The logic is in doc/logic.rst, design failures with their causes and fixes in doc/design_notes.rst, and the reviews in doc/design_review.rst.
 
 Training trace at ss, codes against time from the logic bench's own record (doc/plots/training_ss.png):
 
@@ -54,28 +61,29 @@ CPU seconds of each bench at one corner, from each bench's own rusage in the run
 
 | Bench | Corners in CI | CPU seconds a corner | minutes in signoff/heath.toml |
 |---|---|---|---|
-| lane (block runs, training, starting point, transient) | tt, ss, ff | 820 to 938, of which the transient 538 to 656 and everything before it 282 to 286 | 40 |
-| lane10g (the same at 10 Gb/s) | tt | 803, of which the transient 506 | 30 |
-| model (block runs and the model) | ss | 249 | 10 |
-| logic (21 cases on five plants) | one | 274 | 10 |
-| comparator (30 seeds) | ss | 191 in `signoff sim signoff/heath.toml comparator --corner ss` on the re-sized comparator, before the RS latch's set follower grew (the bench prints no CPU figure) | 10 |
-| pulse | ss | 184 | 10 |
-| tx | tt, ss, ff | 73 to 102 | 5 |
+| lane (block runs, training, starting point, transient, after a read at the minimum gap) | tt, ss, ff | 996 to 1,171, of which the transient 707 to 857 and the block runs 242 to 291 | 40 |
+| lane_read (the same in a read from package 4, after a write) | tt, ss, ff | 1,096 to 1,305, of which the transient 717 to 868 and the block runs 337 to 386 | 40 |
+| lane10g (the write lane at 10 Gb/s) | tt | 1,007, of which the transient 665 | 30 |
+| model (the write record and seven copies of its channel runs, both modes at every package) | ss | 734 | 20 |
+| pulse (write and read side by side) | ss | 372 | 10 |
+| logic (21 cases on five plants) | one | 267 | 10 |
+| comparator (30 seeds) | ss | 213 in `signoff sim signoff/heath.toml comparator --corner ss` with the clamp in heath_rx (the bench prints no CPU figure) | 10 |
+| tx | tt, ss, ff | 77 to 100 | 5 |
 | driver | ss | 34 | 2 |
-| flow (OpenROAD flow of the byte and its bit block on the four cores beside the lanes, then timing) | one | 7,380 (40.2 minutes of wall time) | 60 |
-| dac (20 seeds) | ss | 16 to 19 in `signoff sim signoff/heath.toml dac` at ss, tt and ff on the junction netlists | 2 |
+| flow (OpenROAD flow of the byte and its bit block on the four cores beside the lanes, then timing) | one | 8,238 (47.8 minutes of wall time) | 60 |
+| dac (20 seeds) | ss | 18 in `signoff sim signoff/heath.toml dac --corner ss` with the clamp in heath_rx | 2 |
 
-| Step of .ci/run (run of e8ba8e2, eight cores) | Seconds |
+| Step of .ci/run (run of f497560, eight cores) | Seconds |
 |---|---|
-| tool checks, virtual environment, packages and `make channel` | about 51, by difference |
-| pytest (706 cases) | 37 |
-| signoff main phase (every bench and check) | 2,652 |
-| signoff fault phase (four planted faults) | 229 |
-| whole run, exit 0 | 2,976 (50 minutes) |
+| tool checks, virtual environment, packages and `make channel` | about 59, by difference |
+| pytest (805 cases) | 44 |
+| signoff main phase (every bench and check) | 3,148 |
+| signoff fault phase (four planted faults) | 435 |
+| whole run, exit 2 (the fault check failed) | 3,686 (61 minutes) |
 
-The main phase is set by the flow bench, which took 40.2 minutes on the four cores beside the lanes, so CI misses the 30 minutes aimed for on eight cores (flow_time in signoff/pending). The lanes were done 15 minutes into the main phase, and the flow then ran alone for 29 minutes with four cores idle. Its benches and the flow add up to about 12,500 CPU seconds, so on two cores it should take about 1.8 hours, under CI's limit. This is an estimate and has not been run on two cores.
+The main phase is set by the flow bench, which took 47.8 minutes on the four cores beside the lanes, so CI misses the 30 minutes aimed for on eight cores (flow_time in signoff/pending). The seven lane runs, the model and pulse benches and the block benches shared the other four cores and were done before the flow. Together the benches and the flow came to about 18,100 CPU seconds, so on two cores the run should take about 2.5 hours, over CI's limit of 120 minutes. This is an estimate and has not been run on two cores.
 
-The lane's transient is still over the 400 CPU seconds that the plan budgets, and the whole lane bench over 600 (lane_cpu in signoff/pending). Each BSIM-CMG instance costs about 10 microseconds a Newton iteration, and the lane's 934 FinFETs take about 3.7 iterations at each of its 15,193 time points, the step being held at 1.5 ps by the delay line's sensitivity to it (Design notes, Lane). The attempts to bring it down are recorded in doc/attempts/lane_cpu-1.md to lane_cpu-4.md.
+The lane's transient is still over the 400 CPU seconds that the plan budgets, and the whole lane bench over 600 and, in four of the six lane runs, over the 1,100 that the plan prices for a lane with its turnaround (lane_cpu in signoff/pending). Each BSIM-CMG instance costs about 10 microseconds a Newton iteration, and each lane's 1,158 FinFETs take 16,193 time points, the step being held at 1.5 ps by the delay line's sensitivity to it (Design notes, Lane). The attempts to bring it down are recorded in doc/attempts/lane_cpu-1.md to lane_cpu-4.md.
 
 ## Set-up
 
@@ -123,7 +131,7 @@ make plot-pulse          # tap 4's pulse from ngspice against the FFT of the mod
 make plot-eye LANE_RUN=build/signoff/heath      # comparator-input eye of the lane at ss with its trip points
 make plot-margins LANE_RUN=build/signoff/heath  # the model's margin scan on that lane's block runs at ss
 make plot-10g            # the model's margin scan at 10 Gb/s and tt; doc/plots/model_10g_tt.png
-python -m pytest -q tests  # the tests alone (697 cases), 38 seconds in the clean-clone run
+python -m pytest -q tests  # the tests alone (806 cases), 44 seconds in the clean-clone run
 make check               # regenerates the channel, runs pytest, then signoff run signoff/heath.toml
 ```
 
