@@ -898,7 +898,7 @@ Strobe path drift on the junction netlists
    path that tracks it, and the row stands on signoff/pending as training_drift.
 
 Training that stops in the model bench
-   With the sending pin's own clamped receiver in the block runs the pulses at ss are about 10% smaller, and under the planted fault thdac_dn_bit3_node, whose down step falls to about 1.3 mV, comparator N's threshold at code 8 no longer clears the quiet excursions. The model's training then found no delay code at threshold code 8, and the model bench stopped with an error, so the fault check failed: an error is no catch (.ci/run on a clean clone of f497560, fault phase). A phase that finds no passing code stops the logic's training in Fail with the trims nulled, the thresholds at code 8 and the delays at code 0, so the model bench now prints training_stopped and judges the margins on those codes, and a block that breaks training fails the margin rows instead of the bench (tests/test_model.py, case test_a_training_that_stops_is_judged_on_the_codes_it_reached).
+   Under the planted fault thdac_dn_bit3_node, whose down step falls to about 1.3 mV at ss, the read's training found no delay code at threshold code 8, because the read's quiet excursions are larger than the write's and the fault lowers comparator N's threshold at code 8. The model bench stopped with an error, and the fault check failed: an error is no catch (.ci/run on a clean clone of f497560, fault phase). A phase that finds no passing code stops the logic's training in Fail with the trims nulled, the thresholds at code 8 and the delays at code 0, so the model bench now prints training_stopped and judges the margins on those codes, and a block that breaks training fails the margin rows instead of the bench (tests/test_model.py, case test_a_training_that_stops_is_judged_on_the_codes_it_reached). On a copy of the tree with the fault applied, the model bench at ss then gave training_stopped 0 and margin_mv 3.45 mV against 6 (comparator N at 13.0 mV), read_training_stopped 1 and a read margin of -7.58 mV, and exited 0 (`signoff sim signoff/heath.toml model --corner ss` on that copy).
 
 Logic
 -----

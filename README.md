@@ -45,7 +45,7 @@ Every figure below comes from ngspice on the schematic netlists of the cells (tr
 | Logic through the stock OpenROAD flow: worst setup and hold slack, each corner alone, 5% derate | at least 0 ns | 0.0065 ns, 0.0194 ns | slow, fast (one row at tt) | flow: OpenSTA on the routed byte and bit block, flow bench |
 | Routing violations and unrouted nets of the routed logic | 0 | 0 | none | flow bench |
 
-Every figure in the table is that of `signoff run signoff/heath.toml` in the run of .ci/run on a clean clone of commit f497560 on eight cores, in a folder beside the shared one so that the lock was compared (PASS, 2 of 2), as its benches printed them. The run exited 2 after 3,686 s. Its spec check was OPEN with 53 of 58 rows met: the five rows missed are margin_read_voltage and the project's own read margins at packages 1 to 4, which stand on signoff/pending with three recorded attempts (Datasheet, Limitations, Read margin). Its fault check failed, 3 of 4: under the planted thdac_dn_bit3_node the model's training found no delay code at threshold code 8 and the model bench stopped with an error, which is no catch. The model bench now judges the margins on the codes where training stopped (commit 4a7b299), and that commit has not been through a whole .ci/run: the last line of the run of f497560 was `SIGNOFF FAIL heath (not signed off): 2 passed; failed: faults; open: spec; not applicable: logic, liberty, arcs, reference, goals`, and only SIGNOFF PASS is signed off. signoff/pending also holds lane_cpu, flow_time and training_drift, rows of the project's own that no signoff check reads, and review_v1, review_v2 and review_v4, the review findings not covered yet. The lane benches train their own codes: each measures the blocks in its own direction, builds the model and its plant at its corner, trains the SystemVerilog byte on that plant in Icarus, and runs the whole transistor lane on the trims, thresholds and delay code read back from the logic's registers. At tt the logic chose thresholds 8 and 8 and delay code 32 for the lane's DQ in both directions, and both lanes compared 128 bits with no error. doc/results.rst and the datasheet's per-corner tables still come from the run of e8ba8e2, because the run folder of f497560 was overwritten before `make results` read it, and the datasheet's read tables were written by hand from that run's printed figures. Block figures at the crossings of the specification's ranges (`make crossings`, doc/crossings.rst), with every wire load doubled (`make wires`, doc/wires.rst) and at a 1 ps step (`make stepcheck CORNER=ss`) come from the netlists of the revision before read mode and have not been rerun on this one; both commands now run lane_read too. The logic is in doc/logic.rst, design failures with their causes and fixes in doc/design_notes.rst, and the reviews in doc/design_review.rst.
+Every figure in the table is that of `signoff run signoff/heath.toml` in the run of .ci/run on a clean clone of commit f497560 on eight cores, in a folder beside the shared one so that the lock was compared (PASS, 2 of 2), as its benches printed them. The run exited 2 after 3,686 s. Its spec check was OPEN with 53 of 58 rows met: the five rows missed are margin_read_voltage and the project's own read margins at packages 1 to 4, which stand on signoff/pending with three recorded attempts (Datasheet, Limitations, Read margin). Its fault check failed, 3 of 4: under the planted thdac_dn_bit3_node the read's training found no delay code at threshold code 8 and the model bench stopped with an error, which is no catch. The model bench now judges the margins on the codes where training stopped (commit 4a7b299), and on a copy of the tree with that fault it exited 0 with margin_mv at 3.45 mV against 6 (`signoff sim signoff/heath.toml model --corner ss` on the copy). That commit has not been through a whole .ci/run: the last line of the run of f497560 was `SIGNOFF FAIL heath (not signed off): 2 passed; failed: faults; open: spec; not applicable: logic, liberty, arcs, reference, goals`, and only SIGNOFF PASS is signed off. signoff/pending also holds lane_cpu, flow_time and training_drift, rows of the project's own that no signoff check reads, and review_v1, review_v2 and review_v4, the review findings not covered yet. The lane benches train their own codes: each measures the blocks in its own direction, builds the model and its plant at its corner, trains the SystemVerilog byte on that plant in Icarus, and runs the whole transistor lane on the trims, thresholds and delay code read back from the logic's registers. At tt the logic chose thresholds 8 and 8 and delay code 32 for the lane's DQ in both directions, and both lanes compared 128 bits with no error. doc/results.rst and the datasheet's per-corner tables still come from the run of e8ba8e2, because the run folder of f497560 was overwritten before `make results` read it, and the datasheet's read tables were written by hand from that run's printed figures. Block figures at the crossings of the specification's ranges (`make crossings`, doc/crossings.rst), with every wire load doubled (`make wires`, doc/wires.rst) and at a 1 ps step (`make stepcheck CORNER=ss`) come from the netlists of the revision before read mode and have not been rerun on this one; both commands now run lane_read too. The logic is in doc/logic.rst, design failures with their causes and fixes in doc/design_notes.rst, and the reviews in doc/design_review.rst.
 
 Training trace at ss, codes against time from the logic bench's own record (doc/plots/training_ss.png):
 
