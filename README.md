@@ -66,7 +66,7 @@ CPU seconds of each bench at one corner, from each bench's own rusage in the run
 | lane10g (the write lane at 10 Gb/s) | tt | 1,007, of which the transient 665 | 30 |
 | model (the write record and seven copies of its channel runs, both modes at every package) | ss | 734 | 20 |
 | pulse (write and read side by side) | ss | 372 | 10 |
-| logic (21 cases on five plants) | one | 267 | 10 |
+| logic (21 cases on five plants) | one | 267 | 20 |
 | comparator (30 seeds) | ss | 213 in `signoff sim signoff/heath.toml comparator --corner ss` with the clamp in heath_rx (the bench prints no CPU figure) | 10 |
 | tx | tt, ss, ff | 77 to 100 | 5 |
 | driver | ss | 34 | 2 |
