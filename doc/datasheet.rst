@@ -10,13 +10,42 @@ HEATH carries write bursts from the controller to the DRAM packages of one byte,
 
 The normal programming sequence after power-up is:
 
-1. Release rst_ni. Every register takes its reset value: DRIVER 16, 16 and slew 2, every threshold 8, every trim and delay 0, BURST 16 words and R = 4, INTERVAL 0.
+1. Release rst_ni. Every register takes its reset value: DRIVER 16, 16 and slew 2, every threshold 8, every trim and delay 0, BURST 16 words and R = 0, INTERVAL 0.
 2. Write DRIVER with the pull-up, pull-down and slew codes of the impedance calibration (Limitations).
-3. Send a test burst (CTRL[2]), read ROUND_TRIP[7:0] and write BURST[13:8] with R = ROUND_TRIP - P - 5, where P is the preamble in core words of the burst that ROUND_TRIP was read on (1 for a test burst, 2 for a training burst). This releases the receive latches inside the preamble at the receivers, which needs R + 1 between T and T + P, T being the core cycles from word 0 at the gearbox to its arrival at the receivers.
+3. Send one test burst (CTRL[2]), read ROUND_TRIP[7:0] and write BURST[13:8] with R = ROUND_TRIP - P - 5, or 0 where that is negative, where P is the preamble in core words of the burst that ROUND_TRIP was read on (1 for a test burst, 2 for a training burst). At R = 0 the latches are released before the first burst reaches any receiver, so ROUND_TRIP reads the line and not the release. Send only this one burst before R is written, because on a line longer than about 12 ns a second burst at R = 0 would be released before the first one's line release has passed the receivers.
 4. Write CTRL[0] to start training, and poll STATUS until done (bit 1) or fail (bit 2). On a failure STATUS[6:4] gives the phase and each lane's FLAGS the cause.
 5. Write INTERVAL with a value from 1 to 65535. A deskew then starts INTERVAL x 1,024 core cycles after the write and again that long after each deskew ends (65535 is 134 ms), which holds the strobe path's drift within the timing margin (Drift after training). The count runs through test bursts, and a deskew that falls due during one starts when it ends.
 
-Test bursts (CTRL[2], BURST[4:0] words of PRBS7) and deskews on request (CTRL[1]) can follow at any time. A command written while the sequencer is busy is held, and shown in STATUS[18:16], until it is taken, and STATUS[31:24] counts the trainings that reached Done. TIMEOUT sets each phase's time-out (Logic reference). The 5 cycles of step 3 are the receive path from the pads to the first FIFO read in the logic bench, with its deserializer latency of 12 UI. Its line of 45 ns (22.5 core cycles) read back ROUND_TRIP = 29 after training with R = 22 (heath.logic.train on tests/cases/plant_tt.json).
+Test bursts (CTRL[2], BURST[4:0] words of PRBS7) and deskews on request (CTRL[1]) can follow at any time. A command written while the sequencer is busy is held, and shown in STATUS[18:16], until it is taken, and STATUS[31:24] counts the trainings that reached Done. TIMEOUT sets each phase's time-out (Logic reference). The 5 cycles of step 3 cover the receive path from the first strobe slot at the receivers to the first FIFO read, about 4 cycles in the logic bench with its deserializer latency of 12 UI, and round ROUND_TRIP's whole cycles down. R then releases the latches about one preamble before the first strobe slot arrives, and the burst's end follows every lane's last read, so no setting of R cuts a burst short. The logic bench ran the sequence from reset on four lines, each followed by training and a test burst of 16 words on every DQ with no error:
+
+.. list-table:: The programming sequence in the logic bench (cases sequence_package1, sequence_package4, sequence_4ns and sequence_long_line, tests/cases/plant_tt.json)
+   :header-rows: 1
+
+   * - Line, 1 GHz transmit word to the latches
+     - ROUND_TRIP, test burst
+     - R
+     - ROUND_TRIP after training
+     - Release before the first strobe slot, test burst
+   * - 1,025 ps (package 1)
+     - 6
+     - 0
+     - 7
+     - 1,975 ps
+   * - 1,325 ps (package 4)
+     - 6
+     - 0
+     - 7
+     - 2,275 ps
+   * - 4 ns
+     - 7
+     - 1
+     - 8
+     - 2,950 ps
+   * - 45 ns (the bench's own line)
+     - 28
+     - 22
+     - 29
+     - 1,950 ps
 
 Placement
 ---------
@@ -168,9 +197,9 @@ Latency
    * - Driver pad to the tap of package 4
      - 700 ps
      - channel model
-   * - Toggling word at the receiver pads to the first FIFO read
-     - about 4.5 core cycles (9 ns)
-     - logic bench, deserializer latency 12 UI: ROUND_TRIP 29 less P = 2 and the line's 22.5 cycles
+   * - Toggling word at the receivers to the first FIFO read
+     - 7.1 to 8.1 ns in whole cycles of ROUND_TRIP (about 4 core cycles)
+     - logic bench, deserializer latency 12 UI: ROUND_TRIP of the test burst less the first strobe slot's arrival, on the lines of Operation
    * - FIFO read to rx_data_o
      - a data word is valid with rx_valid_o once both pairs that it spans have been read
      - Logic reference, Receive path

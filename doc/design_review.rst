@@ -249,7 +249,7 @@ The signed-off release candidate was cloned fresh, run through CI and read again
 Review of the read mode and the impedance calibration plans
 -----------------------------------------------------------
 
-The plan for bidirectional pins, read mode and the on-die impedance calibration was read against the specification and the slice as built, and each finding was worked through the plan's own numbers. V3 and V5 are covered in this revision. V1, V2 and V4 concern the logic's read mode and the impedance calibration, which are not built, and stand in signoff/pending under review_v1, review_v2 and review_v4. W1 to W4 came from the first runs of read mode.
+The plan for bidirectional pins, read mode and the on-die impedance calibration was read against the specification and the slice as built, and each finding was worked through the plan's own numbers. V3 and V5 are covered in this revision. V1, V2 and V4 concern the logic's read mode and the impedance calibration, which are not built, and stand in signoff/pending under review_v1, review_v2 and review_v4. W1 to W4 came from the first runs of read mode, and W5 from the datasheet's programming sequence run in the logic bench.
 
 .. list-table::
    :header-rows: 1
@@ -305,6 +305,11 @@ The plan for bidirectional pins, read mode and the on-die impedance calibration 
      - lowers every margin
      - Not changed. The clamp is needed only while the pad is idle before a turnaround and for the hold after it, so it could be asserted from the end of the postamble, when the pad rests low, instead of from the driver's enable. The lanes, the block runs and the pulse bench place the clamped receiver beside every sending driver, so the rows are judged with the cost in.
      - pulse bench at ss and both lanes at every corner in the sign-off run, with the clamped receiver on the sending pad.
+   * - W5
+     - With R reset to 4, ROUND_TRIP read the release, failing training or the test burst on 1 to 4 ns lines.
+     - blocks training
+     - R resets to 0, and each burst ends after every lane's last read.
+     - logic bench, sequence cases
 
 Mutations of the model and measurement code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -138,11 +138,13 @@ Every burst is made of whole core words, counted from the first word that enters
    * - P + N + 1
      - toggling
      - low (postamble, 24 UI in all)
-   * - P + N + 2 to R + P + N + 1
+   * - P + N + 2 until every lane has read its last pair
      - low
      - low, line still driven
 
-The strobe starts each toggle high, so every UI boundary of the burst carries a strobe edge. The line enable is high from word 0 to word R + P + N + 1, where R is the release delay register. The receive latches are released R + 1 core cycles after word 0 enters the gearbox and cleared again P + N + 2 cycles later. R must be set so that the release lands inside the preamble at the receivers. The clear then follows the postamble's arrival and comes before the end of the line enable reaches the receivers. ROUND_TRIP reports the cycles from word 0 to the first word seen in a FIFO, from which R is set. Every DQ carries its own PRBS7 (x^7 + x^6 + 1) from a seed whose first bit is a one, so the first one after the low preamble and toggling word marks data bit 0. A training burst holds N = 16 data words (256 bits) in the delay sweeps and 8 words (128 bits, a whole PRBS7 period) in the threshold sweeps. A test burst holds the number of words in BURST.
+The strobe starts each toggle high, so every UI boundary of the burst carries a strobe edge. The receive latches are released R + 1 core cycles after word 0 enters the gearbox, where R is the release delay register. They are cleared again in the cycle after every lane has read the burst's last pair, or after 255 cycles if a lane never does, and the line enable falls in the same cycle. The clear therefore follows the postamble's arrival and comes before the end of the line enable reaches the receivers on a line of any length, and no setting of R can cut a burst short.
+
+The low preamble leaves a cleared latch as it is, so the release may land anywhere after the last burst's line release has passed the receivers and before the first strobe slot arrives. R resets to 0, which releases the latches before the preamble of the first burst reaches a receiver on every line, so the first test burst after reset reads the line's round trip. ROUND_TRIP reports the cycles from word 0 to the first word seen in a FIFO, and R is then set from it (datasheet, Operation) so that the release comes about one preamble before the first strobe slot and after the last burst has left the line. Every DQ carries its own PRBS7 (x^7 + x^6 + 1) from a seed whose first bit is a one, so the first one after the low preamble and toggling word marks data bit 0. A training burst holds N = 16 data words (256 bits) in the delay sweeps and 8 words (128 bits, a whole PRBS7 period) in the threshold sweeps. A test burst holds the number of words in BURST.
 
 Receive path
 ------------
@@ -251,7 +253,7 @@ Registers are 32 bits wide at byte addresses. Code, driver, burst and TIMEOUT re
    * - 0x0C
      - BURST
      - RW
-     - [4:0] data words of a test burst (1 to 16, reset 16), [13:8] release delay R in core cycles (reset 4)
+     - [4:0] data words of a test burst (1 to 16, reset 16), [13:8] release delay R in core cycles (reset 0)
    * - 0x10
      - INTERVAL
      - RW
@@ -329,7 +331,7 @@ The same script with the hierarchy kept (read_slang --keep-hierarchy, synth with
 Testbench
 ---------
 
-The bench (tests/logic/byte_bench.py, run by benches/logic.py) closes both loops around the plant of heath.plant in Icarus under cocotb. It serializes the transmit words, delays every slot by 45 ns of line, hands the slots after the latch release to the plant with the codes on the pins, and turns each bit's samples into words on that bit's own word clock through a deserializer with its own power-on word phase. The 45 ns delay lets a whole burst leave the transmitter before its first toggling slot arrives, because the plant takes whole bursts, and the bench sets R to 22 cycles to match. Training checks each trained code against that bit's own model windows (plant.windows()) and each trim against its comparator's 50% point within one code. Test bursts compare every received word with the data sent. Every burst is checked for its layout and for the release and clear of the latches at the receivers.
+The bench (tests/logic/byte_bench.py, run by benches/logic.py) closes both loops around the plant of heath.plant in Icarus under cocotb. It serializes the transmit words, delays every slot by a line of 45 ns from its 1 GHz transmit word to the receive latches, hands the slots after the latch release to the plant with the codes on the pins, and turns each bit's samples into words on that bit's own word clock through a deserializer with its own power-on word phase. The bench sets R to 22 cycles to match that line. The plant takes whole bursts, while on a short line the first slots reach the receivers before the burst has left the transmitter, so the line carries the burst that the framer announces at its first word (its preamble, its length and each DQ's PRBS7 from the bit block's seed), and every burst fails whose words sent differ from it. A latch released after the first strobe slot, or before the last burst's line release has reached the receivers, is a failure, and a late release loses the slots before it. Training checks each trained code against that bit's own model windows (plant.windows()) and each trim against its comparator's 50% point within one code. Test bursts compare every received word with the data sent. Every burst is checked for its layout and for the release and clear of the latches at the receivers.
 
 The logic takes a word only on the rising edge of its word clock. Each bit's word clock therefore falls, and its next word is set, at the next rise of another bit's word clock, or half a word clock after its own rise when no other rise comes first (heath.logic.word_clock_changes). This halves the changes that the bench drives and leaves every rising edge where the bit's samples put it. Both clocks of the logic are toggled by the simulator itself, and the bench reads STATUS at each rise of done_o or fail_o while training or deskewing. The start of a deskew is taken from the delay pins, which all go to code 0 in the cycle that it starts, and the start of each phase from the sequencer's phase register, which STATUS reports.
 

@@ -274,12 +274,16 @@ def sample(data_s, directions, clock_s, setup_s, hold_s, rng):
     return bits
 
 
-def prbs_burst(bits=256, preamble=32, postamble=24):
+def prbs_burst(bits=256, preamble=32, postamble=24, seeds=None):
     """PRBS7 on every DQ (each its own seed) after a low preamble and a word of toggling strobe."""
+    if seeds is None:
+        seeds = [1 + 13 * lane for lane in range(DQ_LANES)]
+    if len(seeds) != DQ_LANES:
+        raise PlantError(f"a burst needs {DQ_LANES} seeds, not {len(seeds)}")
     slots = preamble + 8 + bits + postamble
     dq_bits = np.zeros((DQ_LANES, slots), dtype=np.uint8)
     for lane in range(DQ_LANES):
-        dq_bits[lane, preamble + 8:preamble + 8 + bits] = prbs7(bits, 1 + 13 * lane)
+        dq_bits[lane, preamble + 8:preamble + 8 + bits] = prbs7(bits, seeds[lane])
     dqs_bits = np.zeros(slots, dtype=np.uint8)
     dqs_bits[preamble:] = (np.arange(slots - preamble) + 1) % 2
     return dq_bits, dqs_bits, preamble

@@ -45,18 +45,22 @@ module heath_framer import heath_pkg::*; (
 
   // burst layout in core words: preamble, toggling byte and data byte, data, last data byte
   // and postamble byte, postamble word
-  logic [7:0] first_data, last_data, frame_end, release_end;
-  logic [7:0] first_data_d, last_data_d, strobe_end_d, release_end_d, slot_cycle;
+  logic [7:0] first_data, last_data, frame_end;
+  logic [7:0] first_data_d, last_data_d, strobe_end_d, slot_cycle;
+  logic received;
 
   assign first_data  = {6'd0, preamble_q};
   assign last_data   = first_data + {3'd0, words_q};
   assign frame_end   = last_data + 8'd2;
-  assign release_end = frame_end + {2'd0, release_i};
 
   assign first_data_d  = {6'd0, preamble_d};
   assign last_data_d   = first_data_d + {3'd0, words_d};
   assign strobe_end_d  = last_data_d + 8'd1;
-  assign release_end_d = last_data_d + 8'd2 + {2'd0, release_i};
+
+  // The burst ends when every lane has read its last pair, whatever the line's length, so the
+  // round trip that sets the release is never needed to end it. The lanes still show the
+  // previous burst in its first cycles, so the postamble must have left first.
+  assign received = cycle_q >= frame_end && (&lane_done_i || cycle_q == BurstTimeout);
 
   always_comb begin
     state_d      = state_q;
@@ -88,7 +92,7 @@ module heath_framer import heath_pkg::*; (
       FrameSend: begin
         cycle_d = cycle_q + 8'd1;
 
-        rx_clear_d = cycle_q < {2'd0, release_i} || cycle_q >= release_end;
+        rx_clear_d = cycle_q < {2'd0, release_i} || received;
 
         // lanes still show the previous burst for the first cycles
         if (!seen_q && cycle_q > 8'd1 && lane_seen_i != '0) begin
@@ -96,7 +100,7 @@ module heath_framer import heath_pkg::*; (
           round_trip_d = cycle_q;
         end
 
-        if (cycle_q >= release_end && (&lane_done_i || cycle_q == BurstTimeout)) begin
+        if (received) begin
           state_d      = FrameGap;
           gap_d        = GapCycles;
           fifo_clear_d = 1'b1;
@@ -136,9 +140,8 @@ module heath_framer import heath_pkg::*; (
       end
       toggle_d = cycle_d >= first_data_d && cycle_d <= strobe_end_d;
 
-      // The line is driven from the first preamble word until the latches are cleared
-      // again, one round trip after the postamble has left.
-      oe_d = cycle_d < release_end_d;
+      // the line is driven from the first preamble word until the latches are cleared again
+      oe_d = 1'b1;
     end
   end
 

@@ -116,7 +116,7 @@ module heath_regs import heath_pkg::*; (
       pd_q       <= 5'd16;
       slew_q     <= 3'd2;
       words_q    <= 5'd16;
-      release_q  <= 6'd4;
+      release_q  <= 6'd0;
       interval_q <= '0;
       timeout_q  <= TimeoutReset;
       trim_p_q   <= '0;

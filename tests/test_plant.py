@@ -353,3 +353,19 @@ def test_comparators_drawn_together_match_one_at_a_time():
         channel.comparators_high([0, 9], "p", [0, 0], np.random.default_rng(0))
     with pytest.raises(PlantError):
         channel.comparators_high([0], "p", [16], np.random.default_rng(0))
+
+
+def test_prbs_burst_takes_each_lanes_own_seed():
+    # the logic's seeds, each opening with a one
+    seeds = [0x40, 0x30, 0x48, 0x54, 0x38, 0x5A, 0x46, 0x4C]
+    dq, dqs, first = plant.prbs_burst(16, 16, 24, seeds)
+    assert dq.shape == (8, 16 + 8 + 16 + 24) and first == 16
+    assert dq[0, 24:31].tolist() == [1, 0, 0, 0, 0, 0, 1]
+    assert dq[1, 24:31].tolist() == [1, 0, 1, 0, 0, 0, 1]
+    assert not dq[:, :24].any() and not dq[:, 40:].any()
+    assert dqs[:16].sum() == 0 and dqs[16:20].tolist() == [1, 0, 1, 0]
+
+
+def test_prbs_burst_refuses_a_wrong_number_of_seeds():
+    with pytest.raises(PlantError):
+        plant.prbs_burst(16, 16, 24, [0x40] * 7)

@@ -13,7 +13,7 @@ from cocotb.triggers import Event, FallingEdge, First, RisingEdge, Timer
 
 from heath import logic
 from heath.model import passing_window
-from heath.plant import BytePlant, Codes
+from heath.plant import BytePlant, Codes, prbs_burst
 
 # Every time of the bench is a whole number of unit intervals, so a plant at another rate
 # sees the same cycles. The plant files of tests/cases are at 8 Gb/s.
@@ -23,11 +23,16 @@ CORE_PERIOD_PS = 16 * UI_PS
 # the core clock comes from a divider on the transmit clock, so its edges lag
 CORE_LAG_PS = UI_PS * 2 // 5
 
-# The plant takes a whole burst, so the bench lets the line delay each slot by 360 UI: the
-# burst has left the transmitter and the latches have been released before its first
-# toggling slot arrives. The release register is set to match.
+# The bench's usual line delays each slot by 360 UI from its 1 GHz transmit word to the
+# receive latches, and the release register is set to match.
 LINE_DELAY_PS = 360 * UI_PS
 RELEASE_CYCLES = 22
+# lines of the datasheet's Latency table: 525 ps to the pad, 700 ps to tap 4 or 400 ps to
+# tap 1, and about 100 ps of receiver
+PACKAGE4_LINE_PS = 1325
+PACKAGE1_LINE_PS = 1025
+# receive path from the pads to the first FIFO read, in the datasheet's R = ROUND_TRIP - P - 5
+RECEIVE_PATH_CYCLES = 5
 DESER_LATENCY_PS = 12 * UI_PS
 HALF_WORD_PS = 4 * UI_PS
 TAIL_UI = 8
@@ -88,9 +93,11 @@ async def power_up(dut):
 class Byte:
     """The logic closed around the plant: serializers, line, receivers, deserializers and registers."""
 
-    def __init__(self, dut, plant, seed):
+    def __init__(self, dut, plant, seed, line_ps=LINE_DELAY_PS):
         self.dut = dut
         self.plant = plant
+        self.line_ps = line_ps
+        self.line_off_ps = None
         self.rng = np.random.default_rng(seed)
         self.phases_ps = list(WORD_PHASES_PS)
         self.deser = [logic.Deserializer(fill) for fill in DESER_FILL]
@@ -113,7 +120,8 @@ class Byte:
 
     # set-up
 
-    async def start(self):
+    async def start(self, release=RELEASE_CYCLES):
+        """Reset, the bench's processes, and the release delay written unless release is None."""
         dut = self.dut
         await power_up(dut)
         for _ in range(4):
@@ -124,7 +132,8 @@ class Byte:
         cocotb.start_soon(self.transmitter())
         cocotb.start_soon(self.latch_clear())
         cocotb.start_soon(self.sequencer_watch())
-        await self.write(logic.BURST, (RELEASE_CYCLES << 8) | TRAINING_WORDS)
+        if release is not None:
+            await self.write(logic.BURST, (release << 8) | TRAINING_WORDS)
 
     # register interface
 
@@ -330,44 +339,46 @@ class Byte:
                 self.released.set()
                 self.released = Event()
 
+    def announced_burst(self):
+        """Bits of the burst that the framer has started: its preamble, its length and each DQ's PRBS7."""
+        dut = self.dut
+        preamble_ui = dut.u_framer.preamble_q.value.to_unsigned() * logic.CORE_WORD_UI
+        data_ui = dut.u_framer.words_q.value.to_unsigned() * logic.CORE_WORD_UI
+        seeds = [dut.g_lane[lane].u_bit.seed_i.value.to_unsigned() for lane in range(logic.DQ_LANES)]
+        dq, dqs, _ = prbs_burst(data_ui, preamble_ui, logic.POSTAMBLE_UI, seeds)
+        return dq, dqs
+
     async def transmitter(self):
-        """Words into the serializers, from the line's enable to its release."""
+        """Words into the serializers, from the line's enable to its release.
+
+        The plant takes a whole burst, and on a short line the first slots reach the receivers
+        before the burst has left the transmitter. The line therefore carries the burst that the
+        framer announces at its first word, and the words sent must equal it.
+        """
         dut = self.dut
         enable, tx_words, tx_clock = dut.tx_oe_o, dut.tx_word_o, dut.clk_tx_i
         while True:
             await RisingEdge(enable)
-            start = now_ps()
+            burst = {"start_ps": now_ps(), "problems": []}
+            self.bursts.append(burst)
             self.line_busy = True
-            words, launch = [], []
-            toggled = delivered = False
+            words = []
+
+            # the enable changes on a rising clock edge, so the line is busy until the falling edge after it
             while True:
                 await FallingEdge(tx_clock)
                 if not int(enable.value):
                     break
-                value = tx_words.value.to_unsigned()
-                words.append(value)
-                launch.append(now_ps() - TX_PERIOD_PS // 2)
-                if field(value, logic.DQ_LANES, 8):
-                    toggled = True
-                elif toggled and not delivered:
-                    delivered = True
-                    burst = {"start_ps": start, "problems": []}
-                    self.bursts.append(burst)
-                    cocotb.start_soon(self.deliver(burst, list(words), list(launch)))
-
-                    # The rest of the enable carries no word that the burst uses. The enable
-                    # changes on a rising clock edge, so the line is still taken as busy until
-                    # the falling edge after it, as if every word were read.
-                    await FallingEdge(enable)
-                    await FallingEdge(tx_clock)
-                    break
+                if not words:
+                    dq, dqs = self.announced_burst()
+                    cocotb.start_soon(self.deliver(burst, dq, dqs, now_ps() - TX_PERIOD_PS // 2, self.line_off_ps))
+                words.append(tx_words.value.to_unsigned())
             self.line_busy = False
-            if not delivered:
-                self.bursts.append({"start_ps": start, "problems": ["the strobe never toggled and stopped"]})
-                continue
-            burst["line_off_ps"] = now_ps() - TX_PERIOD_PS // 2 + LINE_DELAY_PS
+            burst["line_off_ps"] = self.line_off_ps = now_ps() - TX_PERIOD_PS // 2 + self.line_ps
+            self.sent(burst, words)
+
             await Timer(4 * CORE_PERIOD_PS, unit="ps")
-            clears = [time for time in self.clear_ps if time > start]
+            clears = [time for time in self.clear_ps if time > burst["start_ps"]]
             if not clears:
                 burst["problems"].append("the latches were not cleared after the burst")
             elif "postamble_end_ps" in burst and not burst["postamble_end_ps"] <= clears[0] < burst["line_off_ps"]:
@@ -375,30 +386,66 @@ class Byte:
                     f"the latches were cleared at {clears[0]} ps, outside {burst['postamble_end_ps']} to "
                     f"{burst['line_off_ps']} ps (postamble arrived, line released at the receiver)")
 
-    async def deliver(self, burst, words, launch):
-        """The burst through the line and the plant into each bit's word clock."""
+    def sent(self, burst, words):
+        """The burst's layout from the words sent, which must equal the burst that the line carried."""
         dq = np.array([logic.serial_bits([field(word, lane, 8) for word in words]) for lane in range(logic.DQ_LANES)])
         dqs = logic.serial_bits([field(word, logic.DQ_LANES, 8) for word in words])
         data, problems = logic.split_burst(dq, dqs, self.expect_preamble_ui)
         burst["problems"] += problems
         burst["data"] = data
-        burst["codes"] = self.pin_codes()
+        if "announced" not in burst:
+            burst["problems"].append("the burst was never announced to the line")
+            return
+        announced_dq, announced_dqs = burst["announced"]
+        length = max(dqs.size, announced_dqs.size)
+        line = np.zeros((logic.LANES, length), dtype=np.uint8)
+        line[:logic.DQ_LANES, :announced_dqs.size] = announced_dq
+        line[logic.DQ_LANES, :announced_dqs.size] = announced_dqs
+        words_sent = np.zeros_like(line)
+        words_sent[:logic.DQ_LANES, :dqs.size] = dq
+        words_sent[logic.DQ_LANES, :dqs.size] = dqs
+        differ = np.flatnonzero((line != words_sent).any(axis=0))
+        if differ.size:
+            burst["problems"].append(f"the words sent differ from the burst on the line from UI {differ[0]}")
+
+    async def deliver(self, burst, dq, dqs, launch_ps, previous_off_ps):
+        """The announced burst through the line and the plant into each bit's word clock.
+
+        The latches may be released anywhere after the last burst's line release has passed the
+        receivers and before the first strobe slot arrives, since the preamble's low state
+        leaves a cleared latch as it is.
+        """
+        burst["announced"] = (dq, dqs)
+        data, _ = logic.split_burst(dq, dqs, self.expect_preamble_ui)
 
         def arrival_ps(slot):
-            return launch[slot // 8] + (slot % 8) * UI_PS + LINE_DELAY_PS
+            return launch_ps + slot * UI_PS + self.line_ps
 
         first = int(np.flatnonzero(dqs)[0])
         last = int(np.flatnonzero(dqs)[-1]) + 1
         burst["postamble_end_ps"] = arrival_ps(last - 1) + UI_PS
         deadline = arrival_ps(first)
+
+        # a late release loses the slots before it, and one after the postamble loses the burst
         releases = [time for time in self.release_ps if time > burst["start_ps"]]
-        while not releases and now_ps() < deadline:
-            await First(self.released.wait(), Timer(deadline - now_ps(), unit="ps"))
+        while not releases and now_ps() < burst["postamble_end_ps"]:
+            await First(self.released.wait(), Timer(burst["postamble_end_ps"] - now_ps(), unit="ps"))
             releases = [time for time in self.release_ps if time > burst["start_ps"]]
-        release = releases[0] if releases else deadline
+        release = releases[0] if releases else burst["postamble_end_ps"]
+        burst["release_ps"], burst["strobe_arrival_ps"] = release, deadline
+        burst["codes"] = self.pin_codes()
+        if release >= deadline:
+            burst["problems"].append(f"the latches were released at {release} ps, not before the first strobe "
+                                     f"slot arrived at {deadline} ps")
+        if previous_off_ps is not None and release < previous_off_ps:
+            burst["problems"].append(f"the latches were released at {release} ps, before the last burst's line "
+                                     f"release reached the receivers at {previous_off_ps} ps")
+        if release >= burst["postamble_end_ps"]:
+            return
         slot0 = next(slot for slot in range(dq.shape[1]) if arrival_ps(slot) >= release)
-        if not 0 < slot0 < first:
-            burst["problems"].append(f"the latches were released at slot {slot0}, outside the preamble (slots 1 to {first - 1})")
+
+        # a strobe latch released inside the toggling sets on the first rising slot after it
+        clock_slot = first if slot0 <= first else slot0 + (slot0 - first) % 2
 
         # the line past the captured words is idle and low
         stop = last + TAIL_UI
@@ -429,7 +476,7 @@ class Byte:
             code = int(burst["codes"].delay[lane])
             clock_ps = 1e12 * (self.plant.model.strobe_path_delay(1, code) + self.plant.wire_delay_s[lane])
             for word, index in self.deser[lane].feed(samples[lane]):
-                edge_ps = int(round(arrival_ps(first) + index * UI_PS + clock_ps + DESER_LATENCY_PS
+                edge_ps = int(round(arrival_ps(clock_slot) + index * UI_PS + clock_ps + DESER_LATENCY_PS
                                     + self.phases_ps[lane]))
                 rises.append((edge_ps, lane, word))
         if rises and min(rises)[0] - HALF_WORD_PS <= now_ps():
@@ -733,12 +780,12 @@ async def deskew_two_runs(dut):
     check(misses, "deskew with two runs")
 
 
-async def test_bursts(byte, words):
+async def test_bursts(byte, words, release=RELEASE_CYCLES):
     """One test burst of each length; returns the misses of its words and flags."""
     misses = []
     byte.expect_preamble_ui = logic.CORE_WORD_UI
     for count in words:
-        await byte.write(logic.BURST, (RELEASE_CYCLES << 8) | count)
+        await byte.write(logic.BURST, (release << 8) | count)
         first_word = [len(received) for received in byte.received]
         before = len(byte.bursts)
         await byte.write(logic.CTRL, 4)
@@ -801,6 +848,69 @@ async def burst_first_last(dut):
 async def burst_one_word(dut):
     """A burst of one core word is delivered with no FIFO flag (S4)."""
     await burst_case(dut, "burst_one_word", 51, [1, 1])
+
+
+async def datasheet_sequence(dut, label, line_ps, seed):
+    """The datasheet's programming sequence from reset on a line of line_ps, then a test burst of 16 words."""
+    start_s = cpu_s()
+    byte = Byte(dut, load_plant("tt"), seed, line_ps=line_ps)
+    await byte.start(release=None)
+    misses = []
+
+    # the plant has no driver, so the reset codes are written as a calibration would
+    await byte.write(logic.DRIVER, 16 | 16 << 8 | 2 << 16)
+
+    # round trip from a test burst, then the release delay
+    byte.expect_preamble_ui = logic.CORE_WORD_UI
+    await byte.write(logic.CTRL, 4)
+    await byte.wait_idle(limit_us=20)
+    measured = await byte.read(logic.ROUND_TRIP)
+    round_trip = measured & 0xFF
+    if measured >> 8 & 1 or not round_trip:
+        misses.append(f"the first test burst gave ROUND_TRIP {measured:#x}")
+    release = max(0, round_trip - 1 - RECEIVE_PATH_CYCLES)
+    await byte.write(logic.BURST, release << 8 | TRAINING_WORDS)
+
+    state = await run_training(byte)
+    misses += training_misses(byte, state)
+    misses += await test_bursts(byte, [TRAINING_WORDS], release)
+    misses = list(dict.fromkeys(misses))
+
+    cocotb.log.info(f"{label}: line {line_ps} ps, ROUND_TRIP {round_trip}, R {release}, training ended "
+                    f"{state['phase']} after {len(byte.bursts) - 2} bursts, codes {codes_table(state)}")
+    WORKDIR.mkdir(parents=True, exist_ok=True)
+    record = {"line_ps": line_ps, "round_trip": round_trip, "release": release,
+              "training_round_trip": state["round_trip"], "phase": state["phase"], "codes": codes_table(state),
+              "release_before_strobe_ps": [burst["strobe_arrival_ps"] - burst["release_ps"]
+                                           for burst in (byte.bursts[0], byte.bursts[-1]) if "release_ps" in burst],
+              "misses": misses}
+    (WORKDIR / f"{label.replace(' ', '_')}.json").write_text(json.dumps(record, indent=1, default=str))
+    cpu_note(label, start_s)
+    check(misses, label)
+
+
+@cocotb.test()
+async def sequence_package4(dut):
+    """The datasheet's sequence from reset on package 4's line trains the byte, and a test burst passes."""
+    await datasheet_sequence(dut, "sequence_package4", PACKAGE4_LINE_PS, seed=141)
+
+
+@cocotb.test()
+async def sequence_package1(dut):
+    """The datasheet's sequence from reset on package 1's line trains the byte, and a test burst passes."""
+    await datasheet_sequence(dut, "sequence_package1", PACKAGE1_LINE_PS, seed=142)
+
+
+@cocotb.test()
+async def sequence_4ns(dut):
+    """The datasheet's sequence from reset on a 4 ns line trains the byte, and a test burst passes."""
+    await datasheet_sequence(dut, "sequence_4ns", 4000, seed=143)
+
+
+@cocotb.test()
+async def sequence_long_line(dut):
+    """The datasheet's sequence from reset on the bench's 45 ns line trains the byte, and a test burst passes."""
+    await datasheet_sequence(dut, "sequence_long_line", LINE_DELAY_PS, seed=144)
 
 
 async def dead_line(dut, seed, dq=(), strobe=False):
