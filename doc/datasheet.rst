@@ -371,6 +371,8 @@ Receiver
    :start-after: .. start of table receiver
    :end-before: .. end of table receiver
 
+The offset after trim is taken with each seed trimmed to its own nearest trim code. The logic's trim search keeps the first code that reads as the high rail does, so a trained comparator can keep up to one trim step of offset, 1.611 mV at ss.
+
 The comparator chain's small-signal gain and bandwidth come from an .ac run of the comparator alone on the bench's 20 uA bias source, and its least overdrive from pulses at the pad of a whole receiver (heath_rx) at threshold code 10, each of the given width at half height and each from a cleared latch (comparator P, the lowest overdrive of the sweep that set the latch). Every device carries its junctions, and the third stage, output buffer and RS latch are on two or more fingers to keep them small (Design notes, Receive clock path).
 
 .. list-table::
@@ -684,7 +686,7 @@ Sampling position
 Margins
 ~~~~~~~
 
-The voltage margin is how far either threshold can move from its trained code before the worst pattern fails, the smallest of four figures. Above a threshold it is the smallest pulse less the threshold and less the least overdrive for that pulse's width. Below a threshold it is the threshold less the largest disturbance on a quiet bit. Each is reduced by the residual offset and by the noise at 1e-12, which is 7.03 times the comparator's input noise. The residual offset is the largest code-0 trip point left when each seed of the comparator bench is trimmed to its own nearest code.
+The voltage margin is how far either threshold can move from its trained code before the worst pattern fails, the smallest of four figures. Above a threshold it is the smallest pulse less the threshold and less the least overdrive for that pulse's width. Below a threshold it is the threshold less the largest disturbance on a quiet bit. Each is reduced by the residual offset and by the noise at 1e-12, which is 7.03 times the comparator's input noise. The residual offset is the largest code-0 trip point left when each seed of the comparator bench is trimmed to its own nearest code. The logic's trim search keeps the first code past the trip point instead and can leave up to one trim step (1.611 mV at ss against 0.8134 mV), so on a trained chip each voltage margin can be up to 0.80 mV smaller than the model's.
 
 The timing margin is how far the strobe can move from its trained position, the smaller side over both strobe edges. The earliest latch edge pairs the earliest threshold crossing with the delay of the largest pulse's overdrive, and the latest edge pairs the latest crossing with the delay of the smallest. The data eye at the sampler runs from the latest edge to the earliest one a unit interval later. The setup side is the distance from the latest edge to the sampler clock less the setup time, and the hold side is the distance from the clock to the next earliest edge less the hold time. Both are reduced by the random jitter at 1e-12 and by half a delay step, which allows for the resolution of training. The random jitter is the comparator noise over the isolated pulse's slope at the threshold, data and strobe added in quadrature. The strobe's duty error enters through the separate rising and falling path delays.
 

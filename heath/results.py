@@ -81,7 +81,7 @@ TABLES = (
          "{read_rise_mv}, {read_fall_mv}"),
         ("pulse", "Driver codes of the pulse bench, pull-up, pull-down and slew", "{pu_code}, {pd_code}, {slew_code}"),
         ("pulse", "Receiver's series equivalent on the taps, 4 GHz (fF, ohm)", "{rx_tap_ff}, {rx_tap_ohm}"),
-        ("comparator", "Comparator offset after trim, worst of the seeds (mV)", "{trimmed_offset_mv}"),
+        ("comparator", "Comparator offset after trim at each seed's nearest trim code, worst of the seeds (mV)", "{trimmed_offset_mv}"),
         ("comparator", "Raw offset, worst and sigma (mV)", "{raw_offset_mv}, {raw_offset_sigma_mv}"),
         ("comparator", "Trim step (mV a code)", "{trim_step_mv}"),
         ("comparator", "Mismatch seeds", "{samples}"),

@@ -35,7 +35,7 @@ Every figure below comes from ngspice on the schematic netlists of the cells (tr
 | Both modes at packages 1 to 4 on the codes trained at package 4 (own rows) | at least 6 mV and 0.15 UI | write 9.96 to 12.97 mV, 0.328 to 0.357 UI; read **-3.86 to 1.28 mV, not met** (signoff/pending), 0.213 to 0.272 UI | ss | model, model bench |
 | Coupled pulse at the far pad, rising and falling | at least 30 mV | 48.4 mV, 49.5 mV | ss | transistors, pulse bench |
 | Read: coupled pulse at the controller's pad from package 4, rising and falling | at least 30 mV | 44.5 mV, 47.4 mV | ss | transistors, pulse bench |
-| Comparator offset after trim, worst of 30 mismatch seeds | at most 6 mV | 0.90 mV (raw 5.19 mV, sigma 2.16 mV) | ss | transistors, comparator bench |
+| Comparator offset after trim at each seed's nearest trim code, worst of 30 mismatch seeds | at most 6 mV | 0.90 mV (raw 5.19 mV, sigma 2.16 mV); the logic's trim search keeps the first code past the trip point and can leave up to one trim step, 1.611 mV at ss | ss | transistors, comparator bench |
 | Threshold DAC span, worst of 20 mismatch seeds | at least 40 mV | 41.4 mV | ss | transistors, dac bench |
 | Threshold DAC largest and smallest step, 20 seeds | at most 3 mV, at least 0 | 2.88 mV, 2.64 mV | ss | transistors, dac bench |
 | Driver impedance after calibration, high and low | 67.5 to 82.5 ohm | 76.5 ohm, 75.3 ohm | ss | transistors, driver bench |
