@@ -15,6 +15,7 @@ from heath.stimulus import unit_interval_s  # noqa: E402
 
 MV = 1e3
 PS = 1e12
+MODES = ("write", "read")
 PACKAGES = (1, 2, 3, 4)
 
 # only the edge and aggressor runs differ between modes and packages, so these are copies of the write record
@@ -91,23 +92,24 @@ def read_figures(codes, windows, margins):
     }
 
 
-def package_figures(records, codes):
-    """Margins of both modes at every package, each on the codes trained at package 4 of its mode.
+def package_figures(trainings):
+    """Margins of both modes at every package, each on the codes trained for that package.
 
-    records maps (mode, package) to block runs and codes maps a mode to its codes.
+    trainings maps (mode, package) to its model, codes, windows and stop reason (training()).
     """
     out = {}
-    for mode in ("write", "read"):
+    for mode in MODES:
         for package in PACKAGES:
-            if (mode, package) not in records:
+            if (mode, package) not in trainings:
                 raise model.ModelError(f"no block runs of a {mode} at package {package}")
-            margins = model.Model(records[(mode, package)]).margins(codes[mode])
+            channel, codes, _, _ = trainings[(mode, package)]
+            margins = channel.margins(codes)
             out[f"{mode}_margin_mv_p{package}"] = margins.margin_v * MV
             out[f"{mode}_margin_ui_p{package}"] = margins.margin_ui
     return out
 
 
-def training(channel):
+def training(channel, label):
     """The model's trained codes and windows, or the codes where training stopped and why.
 
     A phase that finds no passing code stops the logic's training in Fail, which leaves the
@@ -119,8 +121,22 @@ def training(channel):
         codes, windows = channel.train()
         return codes, windows, None
     except model.ModelError as err:
-        print(f"training stopped: {err}")
+        print(f"training stopped ({label}): {err}")
         return channel.trimmed(), {}, str(err)
+
+
+def train_every(records):
+    """Each record's model trained on its own, as a controller trains each package."""
+    trainings = {}
+    for (mode, package), runs in records.items():
+        channel = model.Model(runs)
+        trainings[(mode, package)] = (channel, *training(channel, f"{mode} at package {package}"))
+    return trainings
+
+
+def stopped(trainings, mode):
+    """1 when any training of the mode stopped short of its codes."""
+    return int(any(reason is not None for (each, _), (*_, reason) in trainings.items() if each == mode))
 
 
 def main():
@@ -151,18 +167,17 @@ def main():
                 records[("read", 4)].to_json(args.save_read)
         middle = cpu_s()
 
-        channel = model.Model(runs)
-        codes, windows, stopped = training(channel)
+        trainings = train_every(records)
+        channel, codes, windows, _ = trainings[("write", 4)]
         margins = channel.margins(codes)
         printed = figures(channel, codes, windows, margins)
-        printed["training_stopped"] = int(stopped is not None)
+        printed["training_stopped"] = stopped(trainings, "write")
         if not args.write_only:
-            reading = model.Model(records[("read", 4)])
-            read_codes, read_windows, read_stopped = training(reading)
+            reading, read_codes, read_windows, _ = trainings[("read", 4)]
             read_margins = reading.margins(read_codes)
             printed.update(read_figures(read_codes, read_windows, read_margins))
-            printed["read_training_stopped"] = int(read_stopped is not None)
-            printed.update(package_figures(records, {"write": codes, "read": read_codes}))
+            printed["read_training_stopped"] = stopped(trainings, "read")
+            printed.update(package_figures(trainings))
     except (spice.SpiceError, zq.ZQError, measure.MeasureError, model.ModelError, ValueError) as err:
         print(f"model bench failed: {err}", file=sys.stderr)
         return 1

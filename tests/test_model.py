@@ -463,25 +463,50 @@ def package_records():
     return records
 
 
-def test_every_package_on_the_codes_of_its_own_mode():
-    # 24 mV and the 4 mV least overdrive under a write pulse of 40 + k mV leave 12 + k above it,
-    # 26 mV under a read one 15 + k; the strobe and the quiet line leave more
-    codes = {"write": codes_at(threshold=12), "read": codes_at(threshold=13)}
-    printed = bench.package_figures(package_records(), codes)
+def given_codes(records, thresholds):
+    """Each record's model on its own threshold code, as train_every gives them."""
+    return {key: (Model(runs), codes_at(threshold=thresholds[key]), {}, None) for key, runs in records.items()}
+
+
+def test_every_package_on_its_own_codes():
+    # a threshold of 2c mV and the 4 mV least overdrive under a pulse of 40 + k mV in a write
+    # and 45 + k mV in a read leave 36 + k - 2c above it; the strobe and the quiet line leave more
+    thresholds = {(mode, package): 12 + (package + (mode == "read")) % 3
+                  for mode in bench.MODES for package in bench.PACKAGES}
+    records = package_records()
+    printed = bench.package_figures(given_codes(records, thresholds))
     assert len(printed) == 16
-    for package in bench.PACKAGES:
-        assert printed[f"write_margin_mv_p{package}"] == pytest.approx(12 + package - NOISE_1E12_V * 1e3, abs=1e-6)
-        assert printed[f"read_margin_mv_p{package}"] == pytest.approx(15 + package - NOISE_1E12_V * 1e3, abs=1e-6)
-        for mode in ("write", "read"):
-            margins = Model(package_records()[(mode, package)]).margins(codes[mode])
-            assert printed[f"{mode}_margin_ui_p{package}"] == pytest.approx(margins.margin_ui)
+    for (mode, package), code in thresholds.items():
+        base_mv = 36 if mode == "write" else 41
+        assert printed[f"{mode}_margin_mv_p{package}"] == pytest.approx(
+            base_mv + package - 2 * code - NOISE_1E12_V * 1e3, abs=1e-6)
+        margins = Model(records[(mode, package)]).margins(codes_at(threshold=code))
+        assert printed[f"{mode}_margin_ui_p{package}"] == pytest.approx(margins.margin_ui)
+
+
+def test_every_package_is_trained_on_its_own():
+    records = package_records()
+    trainings = bench.train_every(records)
+    assert set(trainings) == set(records)
+    for key, (channel, codes, windows, reason) in trainings.items():
+        own, _ = Model(records[key]).train()
+        assert reason is None and windows
+        assert np.array_equal(codes.threshold_up, own.threshold_up) and np.array_equal(codes.delay, own.delay)
+
+
+def test_a_stopped_training_of_either_mode_is_counted_for_that_mode_alone():
+    trainings = given_codes(package_records(), {(mode, package): 12 for mode in bench.MODES for package in bench.PACKAGES})
+    assert bench.stopped(trainings, "write") == 0 and bench.stopped(trainings, "read") == 0
+    channel, codes, windows, _ = trainings[("read", 1)]
+    trainings[("read", 1)] = (channel, codes, windows, "no delay code passes at threshold code 8")
+    assert bench.stopped(trainings, "read") == 1 and bench.stopped(trainings, "write") == 0
 
 
 def test_a_missing_package_fails():
     records = package_records()
     del records[("read", 2)]
     with pytest.raises(ModelError, match="read at package 2"):
-        bench.package_figures(records, {"write": codes_at(), "read": codes_at()})
+        bench.package_figures(given_codes(records, dict.fromkeys(records, 12)))
 
 
 def test_read_figures_carry_their_own_codes():
@@ -506,7 +531,7 @@ def test_the_copies_and_the_write_record_cover_both_modes_at_every_package():
 
 def test_a_training_that_stops_is_judged_on_the_codes_it_reached(monkeypatch, capsys):
     channel = Model(package_records()[("write", 4)])
-    codes, windows, stopped = bench.training(channel)
+    codes, windows, stopped = bench.training(channel, "write at package 4")
     assert stopped is None and windows and capsys.readouterr().out == ""
     trimmed = channel.trimmed()
     assert np.array_equal(trimmed.trim_p, codes.trim_p) and np.array_equal(trimmed.trim_n, codes.trim_n)
@@ -515,9 +540,9 @@ def test_a_training_that_stops_is_judged_on_the_codes_it_reached(monkeypatch, ca
         raise ModelError("no delay code passes at threshold code 8")
 
     monkeypatch.setattr(channel, "train", stop)
-    codes, windows, stopped = bench.training(channel)
+    codes, windows, stopped = bench.training(channel, "write at package 4")
     assert stopped == "no delay code passes at threshold code 8" and windows == {}
-    assert "training stopped: no delay code passes" in capsys.readouterr().out
+    assert "training stopped (write at package 4): no delay code passes" in capsys.readouterr().out
     assert np.all(codes.threshold_up == model.COARSE_THRESHOLD) and np.all(codes.delay == 0)
     assert np.array_equal(codes.trim_p, trimmed.trim_p)
     margins = channel.margins(codes)
