@@ -636,26 +636,28 @@ The read pulse at the controller's pad from package 4, with its receiver and dis
      - 337, 717, 1,096
      - 380, 868, 1,305
 
-The model gives both modes at every package on the codes trained at package 4 (model bench at ss). The rows of the project's own require 6 mV and 0.15 UI at each.
+The model gives both modes at every package, each package on the codes trained for it in its own direction, as a controller trains each rank (model bench at ss). The rows require 6 mV and 0.15 UI at each.
 
-.. list-table:: Margins of both modes at every package on the codes trained at package 4, model bench at ss in the run of .ci/run on a clean clone of f497560
+.. list-table:: Margins of both modes at every package on its own codes, model bench at ss
    :header-rows: 1
 
    * - Package
      - Write (mV, UI)
      - Read (mV, UI)
    * - 1
-     - 9.96, 0.357
-     - -3.86, 0.264
+     - 12.75, 0.347
+     - 7.27, 0.304
    * - 2
-     - 11.40, 0.355
-     - -2.58, 0.272
+     - 14.18, 0.344
+     - 8.55, 0.308
    * - 3
-     - 12.97, 0.344
-     - -2.36, 0.242
+     - 15.75, 0.330
+     - 4.07, 0.287
    * - 4
      - 12.59, 0.328
      - 1.28, 0.213
+
+The table comes from one model bench run at ss, `signoff sim signoff/heath.toml model --corner ss` on the code of commit 654e2fc. On the codes trained at package 4 the read margins at packages 1 to 3 were -3.86, -2.58 and -2.36 mV in the run of .ci/run on a clean clone of f497560.
 
 The read's strobe margin at package 4 is 17.96 mV (model bench at ss, build/signoff/ver.model.ss on the same netlists), so the DQ sets the read rows. The pulse bench at ss gave 48.4 and 49.5 mV at tap 4 in a write and 44.5 and 47.4 mV at the controller's pad in a read, each with the sending pin's own clamped receiver on its pad, in the same run.
 
@@ -999,7 +1001,7 @@ Byte logic
    The logic holds both ends of the write direction in one design, sends only its own PRBS7 bursts and has no port for write data. It has no read direction yet: no second code bank, no round trip for each package, and no outputs for the driver enables, the clamps and the receive resets of a turnaround, which the lanes drive from bench sources with the timing of Read mode. The read lane trains its codes with the unchanged logic on a plant built from read block runs.
 
 Read margin
-   The read voltage margin at ss is under the specification's 6 mV at every package on the codes trained at package 4, because the read's echoes and the neighbours' crosstalk come back to the open controller ends and double there (Results; Design notes, Read margin and the open controller end). A 75 ohm termination at VDD/2 on the idle packages' pins during a read met 6 mV and 0.15 UI at every package on the model with ideal resistors. That termination is not built.
+   The read voltage margin at ss is under the specification's 6 mV at packages 3 and 4 on their own codes (4.07 and 1.28 mV), because the read's echoes and the neighbours' crosstalk come back to the open controller ends and double there (Results; Design notes, Read margin and the open controller end). A 75 ohm termination at VDD/2 on the idle packages' pins during a read met 6 mV and 0.15 UI at every package on the model with ideal resistors. That termination is not built.
 
 Turnaround residue
    At the minimum gap the controller's pad has not settled when its clamp releases in a read, and the comparator input sits a few millivolts high at the latch release (4.7 mV at tt and 6.9 mV at ss in the first read lane runs, Design notes, Controller pad after a turn-off), decaying over about 8 ns. The read lane table gives its largest value between the clamp release and the preamble. The model does not count it.

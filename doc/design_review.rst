@@ -350,3 +350,93 @@ Once the cases above were in, 45 mutations of heath/model.py and 25 of heath/mea
    * - Least compared bits of align_and_compare one short
      - The short overlap tried left far fewer bits than the limit.
      - tests/test_measure.py, test_align_rejects_short_overlap_and_bad_bits (32 bits pass, 31 fail)
+
+Review of read mode on transistors
+----------------------------------
+
+A fresh clone of the read-mode revision was run through CI and its netlists, waveforms, model, measurement code, logic and flow logs were read. T1 to T5 concern the read netlists, Q1 to Q4 the model and measurement code, H1 to H5 the logic and its constraints, and C1 the time of CI. Q3 and part of T3 and H2 are covered in this revision, and every other finding stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The read lane's neighbours are sources at package 4's taps that switch through the gap, while a byte turnaround releases every neighbour with the victim and leaves 3.75 to 14.3 mV at the latch release.
+     - unmodelled offset
+     - Neighbours as pins at both ends that turn around with the victim.
+     - Not covered yet (review_t1 on signoff/pending).
+   * - T2
+     - The driver lets go of its pad 0.3 to 0.85 ns after oe at ss, using up to 0.65 ns of the clamp's hold.
+     - eats the turnaround
+     - A disable path sized for speed, and the release time printed by the driver bench.
+     - Not covered yet (review_t2).
+   * - T3
+     - On package 4's codes the read margins at packages 1 to 3 stay under 6 mV even with an idle-package termination.
+     - blocks the read rows
+     - A code set for each package, the idle packages' switched series RC, and W4.
+     - In part. The model bench trains every package on its own codes in both directions (model bench at ss: read 7.27, 8.55, 4.07 and 1.28 mV at packages 1 to 4). The termination and W4 are not built (review_t3).
+   * - T4
+     - energy_read leaves out the package's driver, VTT's share, the sending pin's own receiver and any termination.
+     - energy understated
+     - Each mode counts its whole I/O.
+     - Not covered yet (review_t4). Both energy rows pass on the smaller figure.
+   * - T5
+     - The neighbours' edges are faster than the slice's driver, so their crosstalk is 6 to 20% too strong.
+     - optimistic and pessimistic at once
+     - Neighbours as real pins.
+     - Not worked on (review_t5).
+   * - Q1
+     - The transistor eye height is measured from the burst's first slot, before the latch release.
+     - agreement figures contaminated
+     - Measurement from the latch release.
+     - Not worked on (review_q1).
+   * - Q2
+     - The model trims to the nearest code while the logic keeps the first code past the trip point.
+     - margins judged on codes never used
+     - The model's training follows the logic's rules.
+     - Not worked on (review_q2). The datasheet's Model section states the difference, up to one trim step.
+   * - Q3
+     - training_stopped and read_training_stopped were gated by nothing.
+     - a broken training can pass
+     - The rows training_complete and read_training_complete.
+     - Model bench at ss, each training of every package counted (tests/test_model.py, test_a_stopped_training_of_either_mode_is_counted_for_that_mode_alone).
+   * - Q4
+     - The lane's evaluation and the read wiring of the model and pulse benches have no known-answer cases, and 18 of 40 mutations survived.
+     - figures unguarded
+     - Known-answer cases for each.
+     - Not worked on (review_q4).
+   * - H1
+     - The logic bench passes four regressions of the repaired rules.
+     - repairs unguarded
+     - A case for each.
+     - Not worked on (review_h1).
+   * - H2
+     - After a sweep time-out the framer still drives a burst unseen by STATUS.busy, and it reads the release delay live.
+     - contention in read mode
+     - The release delay latched at each burst's start, and the framer in STATUS.busy and the write guard.
+     - In part (review_h2). A burst now ends after every lane's last read, so the clear no longer depends on the release delay.
+   * - H3
+     - Some writes and accesses outside the map answer without pslverr.
+     - firmware errors unseen
+     - Decode as the logic reference states.
+     - Not worked on (review_h3).
+   * - H4
+     - The least setup slack rests on the assumed core clock lag, and rst_ni has no synchroniser.
+     - slack that depends on an assumption
+     - A reset synchroniser in each domain, or slack that does not depend on the lag.
+     - Not worked on (review_h4).
+   * - H5
+     - The Gray pointer window of 0 to 1,000 ps leaves nothing for the word clock's jitter.
+     - FIFO pointer error
+     - A window of about 500 ps.
+     - Not worked on (review_h5).
+   * - C1
+     - CI costs 14,860 CPU seconds, about 124 minutes on two cores.
+     - nothing lands on a small machine
+     - The flow at most 3,000 CPU seconds and CI at most 11,000.
+     - Not covered yet (flow_time and lane_cpu).

@@ -201,7 +201,7 @@ TABLES = (
         ("model", "Setup / hold side, falling strobe edge", "{strobe_fall_setup_ps} / {strobe_fall_hold_ps}"),
         ("model", "Timing margin (ps / UI)", "{margin_ps} / {margin_ui}"),
     )),
-    Table("model_packages", "Margins of both modes at every package on the codes trained at package 4, in mV and UI", (
+    Table("model_packages", "Margins of both modes at every package on its own codes, in mV and UI", (
         ("model", "Package 1: write, read", "{write_margin_mv_p1} and {write_margin_ui_p1}, {read_margin_mv_p1} and {read_margin_ui_p1}"),
         ("model", "Package 2: write, read", "{write_margin_mv_p2} and {write_margin_ui_p2}, {read_margin_mv_p2} and {read_margin_ui_p2}"),
         ("model", "Package 3: write, read", "{write_margin_mv_p3} and {write_margin_ui_p3}, {read_margin_mv_p3} and {read_margin_ui_p3}"),

@@ -32,7 +32,7 @@ Every figure below comes from ngspice on the schematic netlists of the cells (tr
 | Read: model against transistors, edge spread and sampling position (own rows) | at most 20%, 6 ps | 16.8% and 2.19 ps at worst | tt, ss, ff | model and transistors, lane_read bench |
 | Estimated margin at 1e-12, crosstalk included, least of the DQ and strobe comparators | at least 6 mV and 0.15 UI | 12.59 mV, 0.328 UI | ss | model, model bench |
 | Read: estimated margin at 1e-12 from package 4 | at least 6 mV and 0.15 UI | **1.28 mV, not met** (signoff/pending), 0.213 UI | ss | model, model bench |
-| Both modes at packages 1 to 4 on the codes trained at package 4 (own rows) | at least 6 mV and 0.15 UI | write 9.96 to 12.97 mV, 0.328 to 0.357 UI; read **-3.86 to 1.28 mV, not met** (signoff/pending), 0.213 to 0.272 UI | ss | model, model bench |
+| Both modes at packages 1 to 4, each on its own codes | at least 6 mV and 0.15 UI | write 12.59 to 15.75 mV, 0.328 to 0.347 UI; read 7.27 and 8.55 mV at packages 1 and 2, **4.07 and 1.28 mV at packages 3 and 4, not met** (signoff/pending), 0.213 to 0.308 UI | ss | model, model bench |
 | Coupled pulse at the far pad, rising and falling | at least 30 mV | 48.4 mV, 49.5 mV | ss | transistors, pulse bench |
 | Read: coupled pulse at the controller's pad from package 4, rising and falling | at least 30 mV | 44.5 mV, 47.4 mV | ss | transistors, pulse bench |
 | Comparator offset after trim at each seed's nearest trim code, worst of 30 mismatch seeds | at most 6 mV | 0.90 mV (raw 5.19 mV, sigma 2.16 mV); the logic's trim search keeps the first code past the trip point and can leave up to one trim step, 1.611 mV at ss | ss | transistors, comparator bench |
