@@ -10,7 +10,7 @@ HEATH carries write bursts from the controller to the DRAM packages of one byte,
 
 The normal programming sequence after power-up is:
 
-1. Release rst_ni. Every register takes its reset value: DRIVER 16, 16 and slew 2, every threshold 8, every trim and delay 0, BURST 16 words and R = 0, INTERVAL 0.
+1. Release rst_ni, and start the first register access two core cycles later or after. Every register takes its reset value: DRIVER 16, 16 and slew 2, every threshold 8, every trim and delay 0, BURST 16 words and R = 0, INTERVAL 0.
 2. Write DRIVER with the pull-up, pull-down and slew codes of the impedance calibration (Limitations).
 3. Send one test burst (CTRL[2]), read ROUND_TRIP[7:0] and write BURST[13:8] with R = ROUND_TRIP - P - 5, or 0 where that is negative, where P is the preamble in core words of the burst that ROUND_TRIP was read on (1 for a test burst, 2 for a training burst). At R = 0 the latches are released before the first burst reaches any receiver, so ROUND_TRIP reads the line and not the release. Send only this one burst before R is written, because on a line longer than about 12 ns a second burst at R = 0 would be released before the first one's line release has passed the receivers.
 4. Write CTRL[0] to start training, and poll STATUS until done (bit 1) or fail (bit 2). On a failure STATUS[6:4] gives the phase and each lane's FLAGS the cause.

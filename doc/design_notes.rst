@@ -940,6 +940,9 @@ Round trip read from the release
    The datasheet's sequence did not train the byte on the channel's own latency. R reset to 4, so the first test burst's latches were released 5 core cycles after word 0, after the preamble, the toggling word and the first data had arrived on any line shorter than about 5 ns. The lanes aligned on a later bit, and ROUND_TRIP read the release (9 cycles) instead of the line. In the logic bench's sequence cases on the unchanged logic, R = ROUND_TRIP - P - 5 = 3 then failed training in the coarse deskew on the lines of package 1 (1,025 ps) and package 4 (1,325 ps), and on a 4 ns line training ended in Done but the test burst failed every DQ with 128 to 130 errors in 256 bits. With R = 0 written before the first burst, training ended in Done on both package lines, but every burst's latches were cleared 150 ps before the postamble's end arrived at package 4 and 25 ps after the line's release at package 1, because the clear came a fixed P + N + 2 + R cycles after word 0. The logic bench had not shown it because its line delays every slot by 45 ns and it wrote R = 22 directly.
    R now resets to 0, which releases the latches before the first burst reaches a receiver on every line, and each burst ends, with the clear and the line enable, in the cycle after every lane has read its last pair. The sequence then trains and the test burst passes on lines of 1,025 ps, 1,325 ps, 4 ns and 45 ns (Datasheet, Operation), and the trained codes and phase lengths of train_tt, train_ss and train_ff did not change. The bench's line can now be shorter than a burst: it carries the burst that the framer announces at its first word and fails any burst whose words sent differ (Logic reference, Testbench).
 
+Reset recovery into the gearbox
+   With each burst ending after every lane's last read, the flow's sign-off timing missed setup by 10.6 ps at the slow corner (.ci/run on a clean clone of b08e408). The path was rst_ni's recovery into the gearbox's 1 GHz flip-flops (u_gearbox.word_o[68]) through seven buffers of one reset tree that served both clock domains, the path that had left 6.5 ps before. rst_ni now enters each domain through its own two-flop synchroniser (heath_sync with its input tied high), so every flip-flop is still reset at once, and rst_ni's recovery is timed into four flip-flops. The least setup slack became 72.1 ps and hold 17.7 ps, with 564 ps on the asynchronous paths (`signoff sim signoff/heath.toml flow` on the synchronised byte). The logic bench passed its 25 cases with the same trained codes.
+
 Bit blocks in a core sized to the cells
    With the byte's core cut from 118 um square to an 80 by 80 um square around its cells, the flow's macro placer found no legal place for the eight bit blocks and the flow stopped in floorplanning (doc/attempts/flow_time-1.md). The blocks are now placed by flow/macros.tcl in two rows of four, the lower row mirrored so that both rows' core-side edges face a band between them that holds the byte's own logic, on a core of 106.4 by 67.6 um for the leaner byte.
 

@@ -37,7 +37,7 @@ The byte logic (rtl/, top module ``heath_byte``) trains and runs one byte of eig
 Clocks and reset
 ----------------
 
-``clk_i`` is the 500 MHz core clock and ``clk_tx_i`` the 1 GHz transmit clock. Both come from one source, and the core clock is taken from a divider on the 1 GHz clock, so its edges lag the 1 GHz edges slightly. Each bit block drives its DQ's core word, and the framer the strobe's word and the line enable, from flip-flops. The gearbox marks each core word by a toggle and takes the words on the 1 GHz edge in the middle of the core cycle. ``rx_clk_i[i]`` is bit i's word clock. It runs only while a burst arrives and has any phase against the core clock. ``rst_ni`` is an asynchronous active-low reset of every flip-flop except the FIFO storage. The FIFO write pointers are also held reset between bursts by the core's FIFO clear, while the word clocks are stopped.
+``clk_i`` is the 500 MHz core clock and ``clk_tx_i`` the 1 GHz transmit clock. Both come from one source, and the core clock is taken from a divider on the 1 GHz clock, so its edges lag the 1 GHz edges slightly. Each bit block drives its DQ's core word, and the framer the strobe's word and the line enable, from flip-flops. The gearbox marks each core word by a toggle and takes the words on the 1 GHz edge in the middle of the core cycle. ``rx_clk_i[i]`` is bit i's word clock. It runs only while a burst arrives and has any phase against the core clock. ``rst_ni`` is an asynchronous active-low reset of every flip-flop except the FIFO storage. It enters the core and the 1 GHz side of the gearbox each through its own two-flop synchroniser, so every flip-flop is reset at once and leaves reset on the second rising edge of its own clock after rst_ni rises. The first register access may therefore begin two core cycles after rst_ni rises. The FIFO write pointers are also held reset between bursts by the core's FIFO clear, while the word clocks are stopped.
 
 Ports
 -----

@@ -90,9 +90,27 @@ module heath_byte import heath_pkg::*; (
   logic [NumDq-1:0] finder_found, finder_open;
   logic [NumDq-1:0][5:0] finder_centre;
 
+  // Each domain leaves reset on its own edge two cycles after rst_ni rises, so rst_ni's
+  // recovery is timed into these flip-flops alone and not across the whole reset tree.
+  logic core_rst_n, tx_rst_n;
+
+  heath_sync u_core_reset (
+    .clk_i  (clk_i),
+    .rst_ni (rst_ni),
+    .d_i    (1'b1),
+    .q_o    (core_rst_n)
+  );
+
+  heath_sync u_tx_reset (
+    .clk_i  (clk_tx_i),
+    .rst_ni (rst_ni),
+    .d_i    (1'b1),
+    .q_o    (tx_rst_n)
+  );
+
   heath_regs u_regs (
     .clk_i           (clk_i),
-    .rst_ni          (rst_ni),
+    .rst_ni          (core_rst_n),
     .psel_i          (psel_i),
     .penable_i       (penable_i),
     .pwrite_i        (pwrite_i),
@@ -156,14 +174,14 @@ module heath_byte import heath_pkg::*; (
 
   heath_sync #(.Width(NumComparators)) u_comparator_sync (
     .clk_i  (clk_i),
-    .rst_ni (rst_ni),
+    .rst_ni (core_rst_n),
     .d_i    (comparator_raw),
     .q_o    (comparator)
   );
 
   heath_sequencer u_sequencer (
     .clk_i               (clk_i),
-    .rst_ni              (rst_ni),
+    .rst_ni              (core_rst_n),
     .command_i           (command),
     .taken_o             (taken),
     .interval_i          (interval),
@@ -221,7 +239,7 @@ module heath_byte import heath_pkg::*; (
 
   heath_framer u_framer (
     .clk_i         (clk_i),
-    .rst_ni        (rst_ni),
+    .rst_ni        (core_rst_n),
     .start_i       (frame_start),
     .training_i    (frame_training),
     .words_i       (frame_words),
@@ -242,13 +260,14 @@ module heath_byte import heath_pkg::*; (
   );
 
   heath_tx_gearbox u_gearbox (
-    .clk_i    (clk_i),
-    .rst_ni   (rst_ni),
-    .word_i   (tx_word),
-    .oe_i     (frame_oe),
-    .clk_tx_i (clk_tx_i),
-    .word_o   (tx_word_o),
-    .oe_o     (tx_oe_o)
+    .clk_i     (clk_i),
+    .rst_ni    (core_rst_n),
+    .tx_rst_ni (tx_rst_n),
+    .word_i    (tx_word),
+    .oe_i      (frame_oe),
+    .clk_tx_i  (clk_tx_i),
+    .word_o    (tx_word_o),
+    .oe_o      (tx_oe_o)
   );
 
   // a burst of N data words arrives as N + 2 pairs: toggling byte, data, postamble
@@ -260,7 +279,7 @@ module heath_byte import heath_pkg::*; (
 
     heath_rx_bit u_bit (
       .clk_i               (clk_i),
-      .rst_ni              (rst_ni),
+      .rst_ni              (core_rst_n),
       .seed_i              (Seed),
       .tx_slot_i           (tx_slot),
       .tx_word_o           (tx_word[lane]),

@@ -7,6 +7,7 @@ module heath_tx_gearbox import heath_pkg::*; (
   input  logic                         oe_i,
 
   input  logic                         clk_tx_i,
+  input  logic                         tx_rst_ni,
   output logic [NumLanes-1:0][7:0]     word_o,
   output logic                         oe_o
 );
@@ -36,8 +37,8 @@ module heath_tx_gearbox import heath_pkg::*; (
 
   assign middle = toggle_q ^ seen_q;
 
-  always_ff @(posedge clk_tx_i or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always_ff @(posedge clk_tx_i or negedge tx_rst_ni) begin
+    if (!tx_rst_ni) begin
       seen_q <= 1'b0;
       oe_q   <= 1'b0;
       high_q <= '0;
