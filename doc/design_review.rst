@@ -354,7 +354,7 @@ Once the cases above were in, 45 mutations of heath/model.py and 25 of heath/mea
 Review of read mode on transistors
 ----------------------------------
 
-A fresh clone of the read-mode revision was run through CI and its netlists, waveforms, model, measurement code, logic and flow logs were read. T1 to T5 concern the read netlists, Q1 to Q4 the model and measurement code, H1 to H5 the logic and its constraints, and C1 the time of CI. Q3 and part of T3 and H2 are covered in this revision, and every other finding stands on signoff/pending.
+A fresh clone of the read-mode revision was run through CI and its netlists, waveforms, model, measurement code, logic and flow logs were read. T1 to T5 concern the read netlists, Q1 to Q4 the model and measurement code, H1 to H5 the logic and its constraints, and C1 the time of CI. Q3 and part of T3, H2 and H4 are covered in this revision, and every other finding stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -429,7 +429,7 @@ A fresh clone of the read-mode revision was run through CI and its netlists, wav
      - The least setup slack rests on the assumed core clock lag, and rst_ni has no synchroniser.
      - slack that depends on an assumption
      - A reset synchroniser in each domain, or slack that does not depend on the lag.
-     - Not worked on (review_h4).
+     - In part (review_h4). rst_ni enters each domain through its own synchroniser, and the asynchronous paths keep 564 ps in the flow bench (Design notes, Reset recovery into the gearbox). The lag is still one assumed value.
    * - H5
      - The Gray pointer window of 0 to 1,000 ps leaves nothing for the word clock's jitter.
      - FIFO pointer error

@@ -301,9 +301,9 @@ Each lane has five registers at 0x20 x (lane + 1), where lanes 0 to 7 are DQ0 to
 Size
 ----
 
-``make logic-cells`` synthesises the byte with Yosys (read_slang) and maps it on the ASAP7 RVT typical libraries with the flow's excluded cells left out (flow/synth.tcl). It gives 15,029 cells and 2,204 um2 on the code of commit 285fc8f, of which 2,461 are flip-flops: 512 hold the FIFO entries and 1,949 carry an asynchronous reset. The FIFO entries are 8-bit words on the 1 GHz side, which halves their flip-flops against 16-bit entries on the core side.
+``make logic-cells`` synthesises the byte with Yosys (read_slang) and maps it on the ASAP7 RVT typical libraries with the flow's excluded cells left out (flow/synth.tcl). It gives 15,093 cells and 2,208 um2 on the code of commit 7998c0e, of which 2,465 are flip-flops: 512 hold the FIFO entries and 1,953 carry an asynchronous reset. The FIFO entries are 8-bit words on the 1 GHz side, which halves their flip-flops against 16-bit entries on the core side.
 
-The same script with the hierarchy kept (read_slang --keep-hierarchy, synth without -flatten), as the flow sees the byte, gives the split below, 16,200 cells in all on the same code. The bit block is laid out once, so the top level that the flow places and routes around the eight copies holds 4,475 cells.
+The same script with the hierarchy kept (read_slang --keep-hierarchy, synth without -flatten), as the flow sees the byte, gives the split below, 16,208 cells in all on the same code. The bit block is laid out once, so the top level that the flow places and routes around the eight copies holds 4,475 cells.
 
 .. list-table::
    :header-rows: 1
@@ -311,8 +311,8 @@ The same script with the hierarchy kept (read_slang --keep-hierarchy, synth with
 
    * - Block
      - Cells
-   * - bit blocks, eight: each about 1,465, of which receive lane 615, FIFO 485 to 488 and its synchronisers 40, run finder 196, transmit lane 125
-     - 11,725
+   * - bit blocks, eight: each about 1,466, of which receive lane 615, FIFO 485 to 488 and its synchronisers 40, run finder 196, transmit lane 125
+     - 11,733
    * - registers
      - 1,992
    * - sequencer
@@ -325,8 +325,10 @@ The same script with the hierarchy kept (read_slang --keep-hierarchy, synth with
      - 281
    * - comparator synchronisers
      - 72
+   * - reset synchronisers
+     - 8
    * - top level glue
-     - 135
+     - 127
 
 Testbench
 ---------
@@ -337,7 +339,7 @@ The logic takes a word only on the rising edge of its word clock. Each bit's wor
 
 The interval, command and time-out cases run on the tt plant from the bench's centre codes rather than from a training, and cut every time-out that they need to 1,024 cycles, so that they add little CPU time. They check cycle counts exactly: the first code of a deskew N x 1,024 + 2 cycles after the INTERVAL write, or N x 1,024 + 1 after the entry into Done, and Fail 2^n + 1 cycles after a phase with a time-out of 2^n cycles began. The time-out cases write codes far from every trained code before the command (trims +9 and -9, thresholds 12 and 4, delays 5), so that a result finished before the time-out, a code kept from before and a code half-written can be told apart.
 
-The cases and their results below come from one run of ``signoff sim signoff/heath.toml logic`` on the code of commit 285fc8f on tests/cases/plant_tt.json, plant_ss.json and plant_ff.json, and on plant_drift_cold.json and plant_drift_hot.json for deskew_drift. It reported 0 failures in 25 cases and 0 unknown outputs, and took 145.3 CPU seconds. Every case also fails on a burst whose layout or latch timing is wrong. The trained codes and the cycles of each phase in train_tt, train_ss and train_ff are the same as those of the logic before the burst's end followed the lanes' last reads (`python3 benches/logic.py` on both). With tests/faults/logic_run_end.patch applied to a copy of the tree, the same bench (`python3 benches/logic.py` on that copy) reports 10 failures (train_tt, train_ss, train_ff, deskew_two_runs, the four sequence cases, deskew_repeat and timeout_threshold).
+The cases and their results below come from one run of ``signoff sim signoff/heath.toml logic`` on the code of commit 7998c0e on tests/cases/plant_tt.json, plant_ss.json and plant_ff.json, and on plant_drift_cold.json and plant_drift_hot.json for deskew_drift. It reported 0 failures in 25 cases and 0 unknown outputs, and took 144.7 CPU seconds. Every case also fails on a burst whose layout or latch timing is wrong. The trained codes and the cycles of each phase in train_tt, train_ss and train_ff are the same as those of the logic before the burst's end followed the lanes' last reads (`python3 benches/logic.py` on both). With tests/faults/logic_run_end.patch applied to a copy of the tree, the same bench (`python3 benches/logic.py` on that copy) reports 10 failures (train_tt, train_ss, train_ff, deskew_two_runs, the four sequence cases, deskew_repeat and timeout_threshold).
 
 .. list-table::
    :header-rows: 1
@@ -354,11 +356,11 @@ The cases and their results below come from one run of ``signoff sim signoff/hea
    * - train_tt, train_ss, train_ff
      - training ends in Done with no flag and STATUS counts one completed training; each trim within one code of its comparator's 50% point, each DQ threshold inside that bit's model window, each strobe threshold inside every bit's strobe window, each delay equal to the centre of the bench's own longest run and inside a passing run of that bit's model
      - pass
-     - 11, 10, 9
+     - 10, 10, 10
    * - deskew_two_runs
      - a deskew on the ff plant with every strobe wire 60 ps longer, where every bit passes a run cut at code 0, a closed run and a run cut at code 63, keeps the centre of the closed run for every bit
      - pass
-     - 3
+     - 4
    * - fifo_phase_sweep
      - 16 bursts of 16 words with every word clock stepped by 125 ps over the core cycle; every word of every bit received and no FIFO flag
      - pass
@@ -374,15 +376,15 @@ The cases and their results below come from one run of ``signoff sim signoff/hea
    * - sequence_package1, sequence_package4, sequence_4ns, sequence_long_line
      - the datasheet's programming sequence from reset on lines of 1,025 ps, 1,325 ps, 4 ns and 45 ns from the 1 GHz transmit word to the latches: DRIVER, one test burst, R = ROUND_TRIP - P - 5 (0 where negative), training, and a test burst of 16 words; the first burst's round trip read without a time-out, every check of train_tt, and every word of every bit received with no FIFO flag (ROUND_TRIP 6, 6, 7 and 28, R 0, 0, 1 and 22)
      - pass
-     - 9, 9, 12, 11
+     - 9, 9, 9, 11
    * - dead_dq, dead_strobe
      - DQ3 held low, or the strobe held low, in the line: training ends failed at the coarse deskew, with no time-out, with the delay flag of exactly the dead bits and no completed training counted
      - pass
-     - 5, 5
+     - 5, 4
    * - trim_out_of_range
      - DQ2's comparator p offset at 1.5 times the trim reach (31.8 mV against 21.2 mV at tt): training ends failed in the trim phase with that comparator's flag alone; the bench saw it 16.7 us after the start, against a time-out of 32.8 us
      - pass
-     - 1
+     - 2
    * - deskew_repeat
      - a deskew on request, then every strobe wire made 40 ps longer and a deskew started by INTERVAL = 1 exactly 1,026 cycles after the write; both keep the centre of the bench's own longest run (the codes moved by 10 to 11 at tt); with INTERVAL left at 1 the next deskew starts 1,025 cycles after the entry into Done
      - pass
@@ -390,7 +392,7 @@ The cases and their results below come from one run of ``signoff sim signoff/hea
    * - deskew_drift
      - training on plant_drift_cold.json (tt at 0.735 V, 0 C), then the plant turned to plant_drift_hot.json (0.665 V, 105 C) with INTERVAL = 1; the deskew must start within two intervals and leave every bit's delay code within one code of a full training on the hot plant, and a burst of 16 words after it must arrive without an error; then the same from hot to cold against the first training; STATUS counts one and then two completed trainings (the codes moved by 12 to 13, and each deskew started 2.05 us after the change)
      - pass
-     - 26
+     - 29
    * - interval_late_write
      - INTERVAL = 1 written 3,000 cycles after Done: the deskew starts 1,026 cycles after the write
      - pass
@@ -402,11 +404,11 @@ The cases and their results below come from one run of ``signoff sim signoff/hea
    * - interval_bursts
      - INTERVAL = 2 with test bursts 300, 1,200 and 2,028 cycles after the write: the count runs through them, the deskew falls due during the third burst and starts 1 cycle after the sequencer is back in Done (39 cycles after it fell due)
      - pass
-     - 3
+     - 4
    * - ctrl_while_busy
      - with the trim and deskew time-outs at 1,024 cycles, from Idle: CTRL.DESKEW during a test burst is held and shown, and the deskew starts after the burst; CTRL.TRAIN and CTRL.BURST during that deskew are held and shown; the deskew times out, the training starts within one burst and times out in the trim, then the test burst is sent; STATUS ends in Fail, phase trim, trim time-out, nothing held and no completed training; in Fail a deskew alone answers pslverr and is not held, and a deskew written during a test burst from Fail is dropped when the burst ends
      - pass
-     - 2
+     - 1
    * - timeout_trim
      - trim time-out at 1,024 cycles: Fail 1,025 cycles after the phase began, phase trim, the trim time-out flag alone; the 2 comparators searched in that time hold their trims, the other 16 and every other code hold the codes from before, and the pins show the registers
      - pass
