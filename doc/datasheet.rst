@@ -249,7 +249,7 @@ Every burst carries the logic's own PRBS7 data. The byte has no port for write d
 Results
 -------
 
-Every row of the specification and of the project's own, with the figure at each corner that the last sign-off run judged and the run's status, is in the first table below, which `make results RUN=build/signoff/heath` writes from that run's folder. That run is the one of .ci/run on a clean clone of commit e8ba8e2 on eight cores, before read mode, and its tables describe the slice without the clamp, the receiving pads' disabled drivers and the turnarounds. The run of .ci/run on a clean clone of f497560, which added them, met 53 of 58 rows and missed the read voltage margins, and its fault check failed because the model bench stopped with an error under one fault (README.md). Its run folder was overwritten before `make results` read it, so its figures appear only where a section quotes them, and the Read mode section's tables come from its printed figures. The second table shows the rows judged at one corner at all three corners, from the estimated-load runs of `make wires`. The same command also writes every figure that each bench printed at each corner of the run into per-corner tables, which the sections below include.
+Every row of the specification and of the project's own, with the figure at each corner that the last sign-off run judged and the run's status, is in the first table below, which `make results RUN=build/signoff/heath` writes from that run's folder. That run is the one of .ci/run on a clean clone of commit 3698aa0 on eight cores, beside the shared folder so that the lock was compared. It ended SIGNOFF OPEN with 57 of 60 rows met, the three missed being the read voltage margins on signoff/pending, and with its four planted faults caught. The second table shows the rows judged at one corner at all three corners, from the estimated-load runs of `make wires`, which have not been rerun since read mode. The same command also writes every figure that each bench printed at each corner of the run into per-corner tables, which the sections below include.
 
 .. include:: results.rst
    :end-before: .. end of rows
@@ -588,53 +588,9 @@ Read figures
 
 The read pulse at the controller's pad from package 4, with its receiver and disabled driver there and both neighbours switching at their taps, was 44.5 and 47.4 mV at ss, rising and falling, against 48.4 and 49.5 mV at tap 4 in a write (pulse bench in the run of .ci/run on a clean clone of f497560). An isolated edge gives the same pulse in both directions, as reciprocity predicts, and the read's smallest pulses are lower by the echoes that come back to the open controller end (Design notes, Read margin and the open controller end). The read lane (`signoff sim signoff/heath.toml lane_read --corner CORNER`, `benches/lane.py --mode read`) is the write lane mirrored: package 4's transmitter on its taps, the aggressors as 75 ohm sources with 20 ps edges at their own taps 4, the controller's transmitter in transistors for the tail of its write, and the controller's receivers, strobe spine and one bit's deserializer. It trains its codes with the unchanged SystemVerilog byte on a plant built from read block runs of its own corner, and its energy counts the controller's receive and strobe paths, with the package's transmitter printed beside it. The table gives the read lane of the sign-off run at every corner.
 
-.. list-table:: Read lane by corner, from the printed figures of the lane_read bench in the run of .ci/run on a clean clone of f497560
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - Errors in bits compared
-     - 0 in 128
-     - 0 in 128
-     - 0 in 128
-   * - Latch output eye width at the sampler input (UI)
-     - 0.843
-     - 0.800
-     - 0.837
-   * - Model's eye height error and eye width error (%)
-     - 9.48, 0.90
-     - 10.92, 4.22
-     - 6.61, 0.46
-   * - Model's edge spread error (%) and sampling position error (ps)
-     - 4.80, 0.31
-     - 16.84, 2.19
-     - 2.36, 0.46
-   * - Model's margins at the lane's trained codes (mV, UI)
-     - 4.87, 0.263
-     - 2.91, 0.219
-     - 4.75, 0.283
-   * - Energy a bit of the controller's receive and strobe paths (pJ)
-     - 0.236
-     - 0.178
-     - 0.329
-   * - Package's transmitter beside it (pJ)
-     - 0.126
-     - 0.118
-     - 0.138
-   * - Largest comparator input between the clamp release and the preamble, DQ and strobe (mV)
-     - 9.05, 4.12
-     - 10.03, 5.98
-     - 7.36, 4.24
-   * - Codes that the logic chose: DQ thresholds P/N, delay
-     - 8/8, 32
-     - 7/7, 11
-     - 8/8, 49
-   * - CPU seconds: block runs, transient, whole bench
-     - 386, 798, 1,241
-     - 337, 717, 1,096
-     - 380, 868, 1,305
+.. include:: results.rst
+   :start-after: .. start of table read_lane
+   :end-before: .. end of table read_lane
 
 The model gives both modes at every package, each package on the codes trained for it in its own direction, as a controller trains each rank (model bench at ss). The rows require 6 mV and 0.15 UI at each.
 
@@ -906,28 +862,28 @@ Sign-off timing runs flow/sta.tcl in OpenROAD on the routed database and its ext
      - heath_byte
      - heath_rx_bit
    * - Cells after synthesis at the slow corner
-     - 5,160 and eight bit blocks (2,645 um2 with the blocks)
+     - 5,103 and eight bit blocks (2,639 um2 with the blocks)
      - 1,644 (222 um2)
    * - Die
      - 110.4 um by 71.6 um
      - 21.24 um by 21.24 um
    * - Setup slack, slow corner alone, 5% derate
-     - 6.5 ps
+     - 72.1 ps
      - 205.2 ps
    * - Setup slack, fast corner alone
-     - 157.8 ps
+     - 590.1 ps
      - 348.2 ps
    * - Hold slack, slow corner alone
-     - 63.7 ps
+     - 62.9 ps
      - 60.5 ps
    * - Hold slack, fast corner alone
-     - 19.4 ps
+     - 17.7 ps
      - 19.4 ps
    * - Routing violations, unrouted nets
      - 0, 0
      - 0, 0
 
-The bench printed setup_slack_ns = 0.0065, hold_slack_ns = 0.0194 and violations = 0, so flow_setup_slack, flow_hold_slack and flow_violations are met. The byte's least setup slack is a recovery check at the slow corner, from rst_ni to the gearbox's flip-flops on the transmit clock. The whole flow of both layouts took 40.2 minutes of wall time and 7,380 CPU seconds by the bench's own rusage, on the four cores beside the lanes. That is over two and a half times the 15 minutes aimed for, because every pass of ASAP7's detailed router costs about 0.04 CPU seconds for each um of wire, and the byte's top level still routes about 59 mm (Design notes, Logic, and doc/attempts/flow_time-1.md to flow_time-3.md). The slacks come from the clean run of the layout fault's check in the same run (heath.flow sta on the routed byte and bit block).
+The bench printed setup_slack_ns = 0.0721, hold_slack_ns = 0.0177 and violations = 0, so flow_setup_slack, flow_hold_slack and flow_violations are met. The byte's least setup slack at the slow corner is on a core path from the framer into a bit block, and rst_ni's recovery paths keep 564 ps since rst_ni enters each clock domain through its own synchroniser (Design notes, Reset recovery into the gearbox). The whole flow of both layouts took 18.9 minutes of wall time and 3,184 CPU seconds by the bench's own rusage, on the four cores beside the lanes, against the 15 minutes and 3,000 CPU seconds aimed for (doc/attempts/flow_time-1.md to flow_time-3.md). The slacks come from the clean run of the layout fault's check in the same run (heath.flow sta on the routed byte and bit block).
 
 .. image:: plots/flow_layout.png
    :width: 60%
@@ -950,8 +906,8 @@ Each planted fault is a patch in tests/faults/ that signoff applies with `patch 
    * - thdac_dn_bit3_node
      - cells/thdac_dn.sp: bit 3's switch to ref has its drain on cm
      - margin_voltage, at least 6 mV at ss
-     - 15.19 mV
-     - 4.47 mV
+     - 12.59 mV
+     - 3.45 mV
    * - driver_pu4_resistor
      - cells/driver.sp: the 16-unit pull-up leg resistor typed 155/16 ohm for 1550/16
      - driver_pullup, 67.5 to 82.5 ohm at ss
@@ -960,17 +916,17 @@ Each planted fault is a patch in tests/faults/ that signoff applies with `patch 
    * - logic_run_end
      - rtl/heath_run_finder.sv: a run that ends on a failing code keeps that code as its last passing one
      - logic_failures, at most 0 cases
-     - 0 of 21 cases
-     - 6 of 21 cases
+     - 0 of 25 cases
+     - 10 of 25 cases
    * - flow_period_ns
      - flow/constraint.sdc: the transmit clock's period written as 1.0, in ns, where ASAP7's Liberty is read in ps
      - its own check: `python3 -m heath.flow sta` on the main run's routed byte and bit block must show no negative slack
-     - all eight slacks positive (least 6.5 ps)
-     - setup -992.5 ps at slow and -841.2 ps at fast in heath_byte
+     - all eight slacks positive (least 17.7 ps)
+     - setup -751.7 ps at slow and -408.9 ps at fast in heath_byte
 
-The figures come from the fault phase of the sign-off run named in Results, in which signoff applied each patch with `patch -p1` to a copy of the project and reran the row that the fault names, and from the same run's clean benches. All four were caught (faults 4 of 4, 229 seconds).
+The figures come from the fault phase of the sign-off run named in Results, in which signoff applied each patch with `patch -p1` to a copy of the project and reran the row that the fault names, and from the same run's clean benches. All four were caught (faults 4 of 4, 200 seconds).
 
-With bit 3 of the down DAC on cm, its eight units never pass through the reference resistor, so codes 8 to 15 give the thresholds of codes 0 to 7. The block runs take the DAC step from codes 0 and 15, so the model's down step falls to about a seventh of its value. Training then places comparator N at code 11 (14.3 mV), and after the residual offset (0.81 mV) and the noise at 1e-12 (3.40 mV) the margin below that threshold is 4.47 mV, under the 6 mV row. The timing margin stays met (0.271 UI against 0.334). These are the fault phase's model bench at ss.
+With bit 3 of the down DAC on cm, its eight units never pass through the reference resistor, so codes 8 to 15 give the thresholds of codes 0 to 7. The block runs take the DAC step from codes 0 and 15, so the model's down step falls to about a seventh of its value. Training then places comparator N at code 10 (13.0 mV), and after the residual offset (0.81 mV) and the noise at 1e-12 (3.33 mV) the margin below that threshold is 3.45 mV, under the 6 mV row. The timing margin stays met (0.219 UI against 0.328). The read's training stops at threshold code 8 at every package, so read_training_stopped is 1 as well. These are the fault phase's model bench at ss.
 
 With the resistor of the pull-up's 16-unit leg a tenth of its value, that leg is stronger than its weight. At ss code 16 is then already stronger than the 75 ohm reference while code 15 is weaker, so the ZQ search, which assumes binary weights, keeps code 15, and the pull-up impedance after calibration is 91.6 ohm. The pull-down side is untouched (75.3 ohm at code 21 in both runs).
 

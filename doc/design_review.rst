@@ -134,7 +134,7 @@ Review of the first lane and the revised plan
      - The lane cost 1,600 to 2,700 CPU s a corner against 400, and CI took about 52 minutes on eight cores.
      - blocks landing
      - KLU, a 1.5 ps step held to 1 ps, a starting point from the blocks' own bias, behavioural bench sources, a smaller bias and DAC set, a one-stage strobe transmitter and a shorter burst.
-     - The lane bench, `signoff sim signoff/heath.toml lane --corner tt,ss,ff`, prints its transient's and its whole run's CPU seconds (cpu_lane_s, cpu_bench_s), and the README's Run time gives them from the run of .ci/run. The transient is still over 400 CPU s, so lane_cpu stands in signoff/pending with its figures, and each attempt on it is recorded in doc/attempts/lane_cpu-1.md to lane_cpu-4.md.
+     - The lane bench, `signoff sim signoff/heath.toml lane --corner tt,ss,ff`, prints its transient's and its whole run's CPU seconds (cpu_lane_s, cpu_bench_s), and the README's Run time gives them from the run of .ci/run. In the run of .ci/run on a clean clone of 3698aa0 every transient took 295 to 364 CPU s and every whole lane bench 450 to 537, within 400 and 600, while the run of f497560 took about twice as much on the same lane netlists. Each attempt on the lane's cost is recorded in doc/attempts/lane_cpu-1.md to lane_cpu-4.md.
    * - P1
      - With a 1,000 s lane, the main phase was about 4,800 CPU s, and a command bench without minutes stops at 30.
      - blocks landing
@@ -144,7 +144,7 @@ Review of the first lane and the revised plan
      - The whole lane bench (block runs, model, training and transient) can't fit 400 CPU s once the repairs add devices.
      - blocks the CPU budget
      - 400 s for the transient and 600 s for the whole bench, each printed by the bench from its own rusage (cpu_lane_s, cpu_bench_s). The step comparison is repeated at ss on the trained lane.
-     - The lane bench, `signoff sim signoff/heath.toml lane --corner tt,ss,ff`, prints cpu_lane_s and cpu_bench_s, both still over their budgets (lane_cpu in signoff/pending). `make stepcheck CORNER=ss` (doc/stepcheck_ss.txt) repeated the step comparison on the trained lane at ss: every compared figure within its limit of the 1 ps run.
+     - The lane bench, `signoff sim signoff/heath.toml lane --corner tt,ss,ff`, prints cpu_lane_s and cpu_bench_s, within their budgets in the run of .ci/run on a clean clone of 3698aa0 (README.md, Run time). `make stepcheck CORNER=ss` (doc/stepcheck_ss.txt) repeated the step comparison on the trained lane at ss: every compared figure within its limit of the 1 ps run.
    * - P3
      - The eye-width agreement row can't fail: with 19 ps of spread in 0.845 UI, a model with no spread or twice the spread is within 20%.
      - model errors unseen
@@ -284,7 +284,7 @@ The plan for bidirectional pins, read mode and the on-die impedance calibration 
      - The CI arithmetic took the flow at its hoped-for 15 minutes and left out the turnaround tails and the extra transmitter in each lane.
      - blocks CI's time
      - Lanes priced at about 1,100 CPU seconds a corner and the flow at its measured time.
-     - In the run of .ci/run on a clean clone of f497560 the write lane took 996 to 1,171 CPU seconds a corner and the read lane 1,096 to 1,305, over the price in four of the six runs, the flow 47.8 minutes and CI 61 minutes (README.md, Run time). lane_cpu and flow_time stay on signoff/pending.
+     - In the run of .ci/run on a clean clone of f497560 the write lane took 996 to 1,171 CPU seconds a corner and the read lane 1,096 to 1,305, over the price in four of the six runs, the flow 47.8 minutes and CI 61 minutes. In the run of 3698aa0 the lanes took 450 to 537 CPU seconds, the flow 18.9 minutes and CI 25.1 minutes (README.md, Run time). flow_time stays on signoff/pending.
    * - W1
      - A read's echoes and crosstalk come back to the open controller ends and double there. At ss the model gave a read voltage margin of 3.84 mV at package 4 and -0.43 to 1.26 mV at packages 1 to 3 on package 4's codes, against 15.07 mV in a write.
      - breaks margin_read_voltage and the read rows at packages 1 to 4
@@ -439,4 +439,4 @@ A fresh clone of the read-mode revision was run through CI and its netlists, wav
      - CI costs 14,860 CPU seconds, about 124 minutes on two cores.
      - nothing lands on a small machine
      - The flow at most 3,000 CPU seconds and CI at most 11,000.
-     - Not covered yet (flow_time and lane_cpu).
+     - In part. .ci/run on a clean clone of 3698aa0 took 25.1 minutes on eight cores and about 8,100 CPU seconds by the sum of its benches' figures. The flow took 3,184 CPU seconds and 18.9 minutes (flow_time).

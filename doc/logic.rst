@@ -339,7 +339,7 @@ The logic takes a word only on the rising edge of its word clock. Each bit's wor
 
 The interval, command and time-out cases run on the tt plant from the bench's centre codes rather than from a training, and cut every time-out that they need to 1,024 cycles, so that they add little CPU time. They check cycle counts exactly: the first code of a deskew N x 1,024 + 2 cycles after the INTERVAL write, or N x 1,024 + 1 after the entry into Done, and Fail 2^n + 1 cycles after a phase with a time-out of 2^n cycles began. The time-out cases write codes far from every trained code before the command (trims +9 and -9, thresholds 12 and 4, delays 5), so that a result finished before the time-out, a code kept from before and a code half-written can be told apart.
 
-The cases and their results below come from one run of ``signoff sim signoff/heath.toml logic`` on the code of commit 7998c0e on tests/cases/plant_tt.json, plant_ss.json and plant_ff.json, and on plant_drift_cold.json and plant_drift_hot.json for deskew_drift. It reported 0 failures in 25 cases and 0 unknown outputs, and took 144.7 CPU seconds. Every case also fails on a burst whose layout or latch timing is wrong. The trained codes and the cycles of each phase in train_tt, train_ss and train_ff are the same as those of the logic before the burst's end followed the lanes' last reads (`python3 benches/logic.py` on both). With tests/faults/logic_run_end.patch applied to a copy of the tree, the same bench (`python3 benches/logic.py` on that copy) reports 10 failures (train_tt, train_ss, train_ff, deskew_two_runs, the four sequence cases, deskew_repeat and timeout_threshold).
+The cases and their results below come from one run of ``signoff sim signoff/heath.toml logic`` on the code of commit 7998c0e on tests/cases/plant_tt.json, plant_ss.json and plant_ff.json, and on plant_drift_cold.json and plant_drift_hot.json for deskew_drift. It reported 0 failures in 25 cases and 0 unknown outputs, and took 144.7 CPU seconds. Every case also fails on a burst whose layout or latch timing is wrong. The trained codes and the cycles of each phase in train_tt, train_ss and train_ff are the same as those of the logic before the burst's end followed the lanes' last reads (`python3 benches/logic.py` on both). With tests/faults/logic_run_end.patch applied to a copy of the tree, the same bench reports 10 failures in 25 cases (fault phase of .ci/run on a clean clone of 3698aa0) (train_tt, train_ss, train_ff, deskew_two_runs, the four sequence cases, deskew_repeat and timeout_threshold).
 
 .. list-table::
    :header-rows: 1

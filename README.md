@@ -41,11 +41,11 @@ Every figure below comes from ngspice on the schematic netlists of the cells (tr
 | Driver impedance after calibration, high and low | 67.5 to 82.5 ohm | 76.5 ohm, 75.3 ohm | ss | transistors, driver bench |
 | Pad edge 20 to 80%, smallest and largest (own rows) | 15 to 25 ps | 16.3 to 22.2 ps over the corners | tt, ss, ff | transistors, tx bench |
 | Final mux2 stage data-dependent jitter (own row) | at most 3 ps | 1.34 ps at worst | tt, ss, ff | transistors, tx bench |
-| Logic bench failures, cases, unknown outputs after reset | 0, at least 2, 0 | 0, 21, 0 | none | Icarus, logic bench |
-| Logic through the stock OpenROAD flow: worst setup and hold slack, each corner alone, 5% derate | at least 0 ns | 0.0065 ns, 0.0194 ns | slow, fast (one row at tt) | flow: OpenSTA on the routed byte and bit block, flow bench |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 2, 0 | 0, 25, 0 | none | Icarus, logic bench |
+| Logic through the stock OpenROAD flow: worst setup and hold slack, each corner alone, 5% derate | at least 0 ns | 0.0721 ns, 0.0177 ns | slow, fast (one row at tt) | flow: OpenSTA on the routed byte and bit block, flow bench |
 | Routing violations and unrouted nets of the routed logic | 0 | 0 | none | flow bench |
 
-Every figure in the table is that of `signoff run signoff/heath.toml` in the run of .ci/run on a clean clone of commit f497560 on eight cores, in a folder beside the shared one so that the lock was compared (PASS, 2 of 2), as its benches printed them. The run exited 2 after 3,686 s. Its spec check was OPEN with 53 of 58 rows met: the five rows missed are margin_read_voltage and the project's own read margins at packages 1 to 4, which stand on signoff/pending with three recorded attempts (Datasheet, Limitations, Read margin). Its fault check failed, 3 of 4: under the planted thdac_dn_bit3_node the read's training found no delay code at threshold code 8 and the model bench stopped with an error, which is no catch. The model bench now judges the margins on the codes where training stopped (commit 4a7b299), and on a copy of the tree with that fault it exited 0 with margin_mv at 3.45 mV against 6 (`signoff sim signoff/heath.toml model --corner ss` on the copy). That commit has not been through a whole .ci/run: the last line of the run of f497560 was `SIGNOFF FAIL heath (not signed off): 2 passed; failed: faults; open: spec; not applicable: logic, liberty, arcs, reference, goals`, and only SIGNOFF PASS is signed off. signoff/pending also holds lane_cpu, flow_time and training_drift, rows of the project's own that no signoff check reads, and review_v1, review_v2 and review_v4, the review findings not covered yet. The lane benches train their own codes: each measures the blocks in its own direction, builds the model and its plant at its corner, trains the SystemVerilog byte on that plant in Icarus, and runs the whole transistor lane on the trims, thresholds and delay code read back from the logic's registers. At tt the logic chose thresholds 8 and 8 and delay code 32 for the lane's DQ in both directions, and both lanes compared 128 bits with no error. doc/results.rst and the datasheet's per-corner tables still come from the run of e8ba8e2, because the run folder of f497560 was overwritten before `make results` read it, and the datasheet's read tables were written by hand from that run's printed figures. Block figures at the crossings of the specification's ranges (`make crossings`, doc/crossings.rst), with every wire load doubled (`make wires`, doc/wires.rst) and at a 1 ps step (`make stepcheck CORNER=ss`) come from the netlists of the revision before read mode and have not been rerun on this one; both commands now run lane_read too. The logic is in doc/logic.rst, design failures with their causes and fixes in doc/design_notes.rst, and the reviews in doc/design_review.rst.
+Every figure in the table is that of `signoff run signoff/heath.toml` in the run of .ci/run on a clean clone of commit 3698aa0 on eight cores with an empty HOME, in a folder beside the shared one so that the lock was compared (PASS, 2 of 2), as its benches printed them. The run exited 0 after 1,508 s, and its last line was `SIGNOFF OPEN heath (not signed off): 3 passed; open: spec; not applicable: logic, liberty, arcs, reference, goals`. Its spec check met 57 of 60 rows. The three rows missed are margin_read_voltage and the read margins at packages 3 and 4 on their own codes, which stand on signoff/pending with three recorded attempts (Datasheet, Limitations, Read margin), so the design is not signed off. Its fault check caught all four planted faults: under thdac_dn_bit3_node the model bench gave margin_mv 3.45 mV against 6, under driver_pu4_resistor the pull-up calibrated to 91.6 ohm, under logic_run_end the logic bench failed 10 of 25 cases, and under flow_period_ns the routed byte showed -751.7 ps of setup slack. signoff/pending also holds flow_time and training_drift, rows of the project's own that no signoff check reads, and a row for each review finding not covered yet (review_t1 to review_h5, review_v1, review_v2 and review_v4). The lane benches train their own codes: each measures the blocks in its own direction, builds the model and its plant at its corner, trains the SystemVerilog byte on that plant in Icarus, and runs the whole transistor lane on the trims, thresholds and delay code read back from the logic's registers. At tt the logic chose thresholds 8 and 8 and delay code 32 for the lane's DQ in both directions, and both lanes compared 128 bits with no error. doc/results.rst and the datasheet's per-corner tables are written by `make results` from that run's folder. Block figures at the crossings of the specification's ranges (`make crossings`, doc/crossings.rst), with every wire load doubled (`make wires`, doc/wires.rst) and at a 1 ps step (`make stepcheck CORNER=ss`) come from the netlists of the revision before read mode and have not been rerun on this one; both commands now run lane_read too. The logic is in doc/logic.rst, design failures with their causes and fixes in doc/design_notes.rst, and the reviews in doc/design_review.rst.
 
 Training trace at ss, codes against time from the logic bench's own record (doc/plots/training_ss.png):
 
@@ -57,33 +57,33 @@ The byte's logic routed by ASAP7's stock OpenROAD flow, M3 and M4 only, with its
 
 ## Run time
 
-CPU seconds of each bench at one corner, from each bench's own rusage in the run of .ci/run on a clean clone of e8ba8e2 (eight cores, every bench side by side), except where a row names another run:
+CPU seconds of each bench at one corner, from each bench's own rusage in the run of .ci/run on a clean clone of 3698aa0 (eight cores, every bench side by side), except where a row names another run:
 
 | Bench | Corners in CI | CPU seconds a corner | minutes in signoff/heath.toml |
 |---|---|---|---|
-| lane (block runs, training, starting point, transient, after a read at the minimum gap) | tt, ss, ff | 996 to 1,171, of which the transient 707 to 857 and the block runs 242 to 291 | 40 |
-| lane_read (the same in a read from package 4, after a write) | tt, ss, ff | 1,096 to 1,305, of which the transient 717 to 868 and the block runs 337 to 386 | 40 |
-| lane10g (the write lane at 10 Gb/s) | tt | 1,007, of which the transient 665 | 30 |
-| model (the write record and seven copies of its channel runs, both modes at every package) | ss | 734 | 20 |
-| pulse (write and read side by side) | ss | 372 | 10 |
-| logic (21 cases on five plants) | one | 267 | 20 |
+| lane (block runs, training, starting point, transient, after a read at the minimum gap) | tt, ss, ff | 450 to 505, of which the transient 314 to 364 and the block runs 117 to 133 | 40 |
+| lane_read (the same in a read from package 4, after a write) | tt, ss, ff | 461 to 537, of which the transient 312 to 362 and the block runs 131 to 169 | 40 |
+| lane10g (the write lane at 10 Gb/s) | tt | 450, of which the transient 295 | 30 |
+| model (the write record and seven copies of its channel runs, both modes trained at every package) | ss | 316 | 20 |
+| pulse (write and read side by side) | ss | 158 | 10 |
+| logic (25 cases on five plants) | one | 146 | 20 |
 | comparator (30 seeds) | ss | 213 in `signoff sim signoff/heath.toml comparator --corner ss` with the clamp in heath_rx (the bench prints no CPU figure) | 10 |
-| tx | tt, ss, ff | 77 to 100 | 5 |
-| driver | ss | 34 | 2 |
-| flow (OpenROAD flow of the byte and its bit block on the four cores beside the lanes, then timing) | one | 8,238 (47.8 minutes of wall time) | 60 |
+| tx | tt, ss, ff | 28 to 37 | 5 |
+| driver | ss | 14 | 2 |
+| flow (OpenROAD flow of the byte and its bit block on the four cores beside the lanes, then timing) | one | 3,184 (18.9 minutes of wall time) | 60 |
 | dac (20 seeds) | ss | 18 in `signoff sim signoff/heath.toml dac --corner ss` with the clamp in heath_rx | 2 |
 
-| Step of .ci/run (run of f497560, eight cores) | Seconds |
+| Step of .ci/run (run of 3698aa0, eight cores) | Seconds |
 |---|---|
-| tool checks, virtual environment, packages and `make channel` | about 59, by difference |
-| pytest (805 cases) | 44 |
-| signoff main phase (every bench and check) | 3,148 |
-| signoff fault phase (four planted faults) | 435 |
-| whole run, exit 2 (the fault check failed) | 3,686 (61 minutes) |
+| tool checks, virtual environment, packages and `make channel` | about 23, by difference |
+| pytest (810 cases) | 18 |
+| signoff main phase (every bench and check) | 1,267 |
+| signoff fault phase (four planted faults) | 200 |
+| whole run, exit 0 (SIGNOFF OPEN) | 1,508 (25.1 minutes) |
 
-The main phase is set by the flow bench, which took 47.8 minutes on the four cores beside the lanes, so CI misses the 30 minutes aimed for on eight cores (flow_time in signoff/pending). The seven lane runs, the model and pulse benches and the block benches shared the other four cores and were done before the flow. Together the benches and the flow came to about 18,100 CPU seconds, so on two cores the run should take about 2.5 hours, over CI's limit of 120 minutes. This is an estimate and has not been run on two cores.
+The main phase is set by the flow bench, which took 18.9 minutes on the four cores beside the lanes, against the 15 minutes and 3,000 CPU seconds aimed for (flow_time in signoff/pending); CI itself came within the 30 minutes aimed for on eight cores. The benches' own CPU figures in the main phase add up to 7,340 seconds, the comparator and dac benches, which print none, took about 230 more in their own runs, and the fault phase reruns about 500 seconds of the same benches, so CI costs about 8,100 CPU seconds, under the 11,000 held to. That total is a sum of the benches' figures and was not measured as one figure, and CI has not been run on two cores, where it should take about 70 minutes.
 
-The lane's transient is still over the 400 CPU seconds that the plan budgets, and the whole lane bench over 600 and, in four of the six lane runs, over the 1,100 that the plan prices for a lane with its turnaround (lane_cpu in signoff/pending). Each BSIM-CMG instance costs about 10 microseconds a Newton iteration, and each lane's 1,158 FinFETs take 16,193 time points, the step being held at 1.5 ps by the delay line's sensitivity to it (Design notes, Lane). The attempts to bring it down are recorded in doc/attempts/lane_cpu-1.md to lane_cpu-4.md.
+The same lanes took 996 to 1,305 CPU seconds a corner, and the flow 8,238, in the run of .ci/run on a clean clone of f497560, on the same lane netlists, so these figures depend on the machine that runs them. In the run of 3698aa0 every lane's transient was within the 400 CPU seconds that the plan budgets and every whole lane bench within 600. Each BSIM-CMG instance costs about 10 microseconds a Newton iteration, and each lane's 1,158 FinFETs take 16,193 time points, the step being held at 1.5 ps by the delay line's sensitivity to it (Design notes, Lane). The attempts to bring it down are recorded in doc/attempts/lane_cpu-1.md to lane_cpu-4.md.
 
 ## Set-up
 
@@ -131,7 +131,7 @@ make plot-pulse          # tap 4's pulse from ngspice against the FFT of the mod
 make plot-eye LANE_RUN=build/signoff/heath      # comparator-input eye of the lane at ss with its trip points
 make plot-margins LANE_RUN=build/signoff/heath  # the model's margin scan on that lane's block runs at ss
 make plot-10g            # the model's margin scan at 10 Gb/s and tt; doc/plots/model_10g_tt.png
-python -m pytest -q tests  # the tests alone (806 cases), 44 seconds in the clean-clone run
+python -m pytest -q tests  # the tests alone (810 cases), 18 seconds in the clean-clone run
 make check               # regenerates the channel, runs pytest, then signoff run signoff/heath.toml
 ```
 
